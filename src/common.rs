@@ -1,0 +1,123 @@
+use std::fmt;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+
+    pub fn opposite(self) -> Edge {
+        match self {
+            Edge::Rise => Edge::Fall,
+            Edge::Fall => Edge::Rise,
+        }
+    }
+}
+
+impl fmt::Display for Edge {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(self.name())
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum ArcKind {
+    Combinational,
+    ThreeStateEnable,
+}
+
+impl ArcKind {
+    /// Liberty's timing_type; a combinational arc has none.
+    pub fn timing_type(self) -> Option<&'static str> {
+        match self {
+            ArcKind::Combinational => None,
+            ArcKind::ThreeStateEnable => Some("three_state_enable"),
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            ArcKind::Combinational => "combinational",
+            ArcKind::ThreeStateEnable => "three_state_enable",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum Sense {
+    PositiveUnate,
+    NegativeUnate,
+}
+
+impl Sense {
+    pub fn name(self) -> &'static str {
+        match self {
+            Sense::PositiveUnate => "positive_unate",
+            Sense::NegativeUnate => "negative_unate",
+        }
+    }
+}
+
+/// Level at which an enable pin turns the driver on.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum Level {
+    High,
+    Low,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    /// section of the model library: tt, ff, ss, sf or fs
+    pub process: String,
+    /// degrees Celsius
+    pub temp: f64,
+    /// volts
+    pub vdd: f64,
+}
+
+/// A two-dimensional lookup table in SI units (seconds, farads).
+/// values[i][j] belongs to index_1[i] and index_2[j].
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+/// A Liberty unit such as time_unit "1ns" (multiplier 1, symbol "ns", si 1e-9)
+/// or capacitive_load_unit (1, "pf") (multiplier 1, symbol "pf", si 1e-12).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Unit {
+    pub multiplier: f64,
+    pub symbol: String,
+    pub si: f64,
+}
+
+/// What the kit Liberty's header says about thresholds, slew derate and units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct KitHeader {
+    pub input_threshold_pct_rise: f64,
+    pub input_threshold_pct_fall: f64,
+    pub output_threshold_pct_rise: f64,
+    pub output_threshold_pct_fall: f64,
+    pub slew_lower_threshold_pct_rise: f64,
+    pub slew_lower_threshold_pct_fall: f64,
+    pub slew_upper_threshold_pct_rise: f64,
+    pub slew_upper_threshold_pct_fall: f64,
+    pub slew_derate_from_library: f64,
+    pub time_unit: Unit,
+    pub voltage_unit: Unit,
+    pub current_unit: Unit,
+    pub pulling_resistance_unit: Unit,
+    pub leakage_power_unit: Unit,
+    pub capacitive_load_unit: Unit,
+}
