@@ -1,1 +1,1438 @@
+use std::collections::BTreeMap;
+use std::ffi::OsString;
+use std::fmt;
+use std::fs;
+use std::ops::Range;
+use std::path::{Path, PathBuf};
 
+use serde::Deserialize;
+use toml::Spanned;
+
+use crate::common::{Corner, Level};
+
+pub const KITS: [&str; 1] = ["sky130A"];
+pub const PROCESSES: [&str; 5] = ["tt", "ff", "ss", "sf", "fs"];
+pub const DEFAULT_OPTIONS: [&str; 1] = ["reltol=1e-3"];
+
+// corner limits
+const TEMP_C: (f64, f64) = (-40.0, 125.0);
+const VDD_V: (f64, f64) = (1.2, 1.95);
+
+const GRID_ENTRIES: (usize, usize) = (2, 12);
+const TRANSITION_NS_MAX: f64 = 10.0;
+const LOAD_PF: (f64, f64) = (0.0005, 10.0);
+
+#[derive(Debug, Clone)]
+pub struct Spec {
+    pub file: PathBuf,
+    pub kit: Kit,
+    pub options: Vec<String>,
+    pub corners: Vec<Corner>,
+    pub grids: BTreeMap<String, Grid>,
+    pub drivers: Vec<Driver>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Kit {
+    pub name: String,
+    pub models: PathBuf,
+    pub header: PathBuf,
+    pub lef: PathBuf,
+}
+
+/// Index values of one grid class. Every load entry is added to the
+/// measured capacitance of the driver's own Z pin.
+#[derive(Debug, Clone)]
+pub struct Grid {
+    pub transition_ns: Vec<f64>,
+    pub load_pf: Vec<f64>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Driver {
+    pub name: String,
+    pub netlist: PathBuf,
+    pub function: String,
+    pub input: String,
+    pub inverting: bool,
+    pub enable: String,
+    pub enable_level: Level,
+    pub class: String,
+}
+
+#[derive(Debug, Clone)]
+pub struct SpecError {
+    pub file: PathBuf,
+    pub key: String,
+    pub message: String,
+}
+
+impl fmt::Display for SpecError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        if self.key.is_empty() {
+            write!(f, "{}: {}", self.file.display(), self.message)
+        } else {
+            write!(f, "{}: {}: {}", self.file.display(), self.key, self.message)
+        }
+    }
+}
+
+impl std::error::Error for SpecError {}
+
+impl Spec {
+    pub fn driver(&self, name: &str) -> Option<&Driver> {
+        self.drivers.iter().find(|driver| driver.name == name)
+    }
+
+    pub fn corner(&self, name: &str) -> Option<&Corner> {
+        self.corners.iter().find(|corner| corner.name == name)
+    }
+
+    /// Panics if the driver's class is not a grid of this spec, which
+    /// cannot happen for a driver taken from it.
+    pub fn grid(&self, driver: &Driver) -> &Grid {
+        &self.grids[&driver.class]
+    }
+}
+
+pub fn read(path: &Path) -> Result<Spec, SpecError> {
+    let text = fs::read_to_string(path).map_err(|error| SpecError {
+        file: path.to_path_buf(),
+        key: String::new(),
+        message: format!("cannot read the spec: {error}"),
+    })?;
+    parse(&text, path)
+}
+
+pub fn parse(text: &str, file: &Path) -> Result<Spec, SpecError> {
+    let raw: RawSpec = toml::from_str(text).map_err(|error| toml_error(text, file, &error))?;
+    let fail = |key: String, message: String| SpecError {
+        file: file.to_path_buf(),
+        key,
+        message,
+    };
+
+    // kit
+    if !KITS.contains(&raw.kit.name.as_str()) {
+        return Err(fail(
+            "kit.name".into(),
+            format!(
+                "unknown kit `{}`, the supported kits are: {}",
+                raw.kit.name,
+                KITS.join(", ")
+            ),
+        ));
+    }
+    let kit = Kit {
+        models: existing_file(&raw.kit.models).map_err(|m| fail("kit.models".into(), m))?,
+        header: existing_file(&raw.kit.header).map_err(|m| fail("kit.header".into(), m))?,
+        lef: existing_file(&raw.kit.lef).map_err(|m| fail("kit.lef".into(), m))?,
+        name: raw.kit.name,
+    };
+
+    // simulator options
+    let options = match raw.options {
+        Some(words) => words,
+        None => DEFAULT_OPTIONS
+            .iter()
+            .map(|word| word.to_string())
+            .collect(),
+    };
+    for (index, word) in options.iter().enumerate() {
+        check_option(word).map_err(|m| fail(format!("options[{index}]"), m))?;
+    }
+
+    // corners
+    if raw.corner.is_empty() {
+        return Err(fail(
+            "corner".into(),
+            "at least one [[corner]] is required".into(),
+        ));
+    }
+    let mut corners: Vec<Corner> = Vec::new();
+    for (index, corner) in raw.corner.into_iter().enumerate() {
+        let key = |field: &str| format!("corner[{index}].{field}");
+        check_name(&corner.name).map_err(|m| fail(key("name"), m))?;
+        if let Some(first) = corners.iter().position(|other| other.name == corner.name) {
+            return Err(fail(
+                key("name"),
+                format!(
+                    "corner name `{}` is already used by corner[{first}]",
+                    corner.name
+                ),
+            ));
+        }
+        if !PROCESSES.contains(&corner.process.as_str()) {
+            return Err(fail(
+                key("process"),
+                format!(
+                    "unknown process `{}`, expected one of: {}",
+                    corner.process,
+                    PROCESSES.join(", ")
+                ),
+            ));
+        }
+        check_range(corner.temp, TEMP_C, "C").map_err(|m| fail(key("temp"), m))?;
+        check_range(corner.vdd, VDD_V, "V").map_err(|m| fail(key("vdd"), m))?;
+        corners.push(Corner {
+            name: corner.name,
+            process: corner.process,
+            temp: corner.temp,
+            vdd: corner.vdd,
+        });
+    }
+
+    // grids
+    if raw.grid.is_empty() {
+        return Err(fail(
+            "grid".into(),
+            "at least one [grid.CLASS] table is required".into(),
+        ));
+    }
+    let mut grids = BTreeMap::new();
+    for (class, grid) in raw.grid {
+        let key = |field: &str| format!("grid.{class}.{field}");
+        check_axis(&grid.transition_ns, transition_entry)
+            .map_err(|(entry, m)| fail(entry_key(key("transition_ns"), entry), m))?;
+        check_axis(&grid.load_pf, load_entry)
+            .map_err(|(entry, m)| fail(entry_key(key("load_pf"), entry), m))?;
+        grids.insert(
+            class,
+            Grid {
+                transition_ns: grid.transition_ns,
+                load_pf: grid.load_pf,
+            },
+        );
+    }
+
+    // drivers
+    if raw.driver.is_empty() {
+        return Err(fail(
+            "driver".into(),
+            "at least one [[driver]] is required".into(),
+        ));
+    }
+    let mut drivers: Vec<Driver> = Vec::new();
+    for (index, driver) in raw.driver.into_iter().enumerate() {
+        let key = |field: &str| format!("driver[{index}].{field}");
+        check_name(&driver.name).map_err(|m| fail(key("name"), m))?;
+        if let Some(first) = drivers.iter().position(|other| other.name == driver.name) {
+            return Err(fail(
+                key("name"),
+                format!(
+                    "driver name `{}` is already used by driver[{first}]",
+                    driver.name
+                ),
+            ));
+        }
+        let netlist = existing_file(&driver.netlist).map_err(|m| fail(key("netlist"), m))?;
+        let (input, inverting) =
+            parse_function(&driver.function).map_err(|m| fail(key("function"), m))?;
+        check_enable(&driver.enable, &input).map_err(|m| fail(key("enable"), m))?;
+        let enable_level = match driver.enable_level.as_str() {
+            "high" => Level::High,
+            "low" => Level::Low,
+            other => {
+                return Err(fail(
+                    key("enable_level"),
+                    format!("unknown level `{other}`, expected high or low"),
+                ))
+            }
+        };
+        if !grids.contains_key(&driver.class) {
+            let classes: Vec<&str> = grids.keys().map(String::as_str).collect();
+            return Err(fail(
+                key("class"),
+                format!(
+                    "no grid class `{}`, the spec defines: {}",
+                    driver.class,
+                    classes.join(", ")
+                ),
+            ));
+        }
+        drivers.push(Driver {
+            name: driver.name,
+            netlist,
+            function: driver.function,
+            input,
+            inverting,
+            enable: driver.enable,
+            enable_level,
+            class: driver.class,
+        });
+    }
+
+    Ok(Spec {
+        file: file.to_path_buf(),
+        kit,
+        options,
+        corners,
+        grids,
+        drivers,
+    })
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields, expecting = "a table")]
+struct RawSpec {
+    kit: RawKit,
+    options: Option<Vec<String>>,
+    #[serde(default)]
+    corner: Vec<RawCorner>,
+    #[serde(default)]
+    grid: BTreeMap<String, RawGrid>,
+    #[serde(default)]
+    driver: Vec<RawDriver>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields, expecting = "a table")]
+struct RawKit {
+    name: String,
+    models: String,
+    header: String,
+    lef: String,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields, expecting = "a table")]
+struct RawCorner {
+    name: String,
+    process: String,
+    temp: f64,
+    vdd: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields, expecting = "a table")]
+struct RawGrid {
+    transition_ns: Vec<f64>,
+    load_pf: Vec<f64>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields, expecting = "a table")]
+struct RawDriver {
+    name: String,
+    netlist: String,
+    function: String,
+    enable: String,
+    enable_level: String,
+    class: String,
+}
+
+// value checks
+
+fn is_name(text: &str) -> bool {
+    !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+fn is_identifier(text: &str) -> bool {
+    text.starts_with(|c: char| c.is_ascii_alphabetic() || c == '_') && is_name(text)
+}
+
+fn check_name(name: &str) -> Result<(), String> {
+    if is_name(name) {
+        Ok(())
+    } else {
+        Err(format!(
+            "`{name}` must be made of letters, digits and underscores"
+        ))
+    }
+}
+
+fn check_range(value: f64, (low, high): (f64, f64), unit: &str) -> Result<(), String> {
+    if !value.is_finite() {
+        return Err(format!(
+            "{value} is not a finite number, the range is {low} to {high} {unit}"
+        ));
+    }
+    if value < low || value > high {
+        return Err(format!(
+            "{value} is outside the range {low} to {high} {unit}"
+        ));
+    }
+    Ok(())
+}
+
+fn check_option(word: &str) -> Result<(), String> {
+    let (name, value) = match word.split_once('=') {
+        Some((name, value)) => (name, Some(value)),
+        None => (word, None),
+    };
+    let name_ok = !name.is_empty()
+        && name
+            .chars()
+            .all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_');
+    let value_ok =
+        value.is_none_or(|value| !value.is_empty() && !value.chars().any(char::is_whitespace));
+    if name_ok && value_ok {
+        Ok(())
+    } else {
+        Err(format!(
+            "`{word}` is not an option word, expected name or name=value with the name in \
+             lower-case letters, digits and underscores and the value without spaces"
+        ))
+    }
+}
+
+fn transition_entry(value: f64) -> Result<(), String> {
+    if value.is_finite() && value > 0.0 && value <= TRANSITION_NS_MAX {
+        Ok(())
+    } else {
+        Err(format!(
+            "{value} must be above 0 and at most {TRANSITION_NS_MAX} ns"
+        ))
+    }
+}
+
+fn load_entry(value: f64) -> Result<(), String> {
+    check_range(value, LOAD_PF, "pF")
+}
+
+/// Checks the entry count, every entry, and that entries strictly increase.
+/// An error carries the index of the entry at fault, or None for the count.
+fn check_axis(
+    values: &[f64],
+    entry: fn(f64) -> Result<(), String>,
+) -> Result<(), (Option<usize>, String)> {
+    let (fewest, most) = GRID_ENTRIES;
+    if values.len() < fewest || values.len() > most {
+        return Err((
+            None,
+            format!(
+                "the count of entries is {}, outside the range {fewest} to {most}",
+                values.len()
+            ),
+        ));
+    }
+    for (index, &value) in values.iter().enumerate() {
+        entry(value).map_err(|m| (Some(index), m))?;
+        if index > 0 && value <= values[index - 1] {
+            return Err((
+                Some(index),
+                format!(
+                    "{value} does not exceed the entry before it ({}), entries must strictly increase",
+                    values[index - 1]
+                ),
+            ));
+        }
+    }
+    Ok(())
+}
+
+fn entry_key(key: String, entry: Option<usize>) -> String {
+    match entry {
+        Some(index) => format!("{key}[{index}]"),
+        None => key,
+    }
+}
+
+fn parse_function(function: &str) -> Result<(String, bool), String> {
+    let (pin, inverting) = match function.strip_prefix('!') {
+        Some(pin) => (pin, true),
+        None => (function, false),
+    };
+    if !is_identifier(pin) {
+        return Err(format!(
+            "`{function}` is not a function, expected PIN or !PIN"
+        ));
+    }
+    if pin.eq_ignore_ascii_case("Z") {
+        return Err(format!("`{function}` uses the output pin Z as its input"));
+    }
+    Ok((pin.to_string(), inverting))
+}
+
+// pins are compared without case because SPICE node names ignore it
+fn check_enable(enable: &str, input: &str) -> Result<(), String> {
+    if !is_identifier(enable) {
+        return Err(format!("`{enable}` is not a pin name"));
+    }
+    if enable.eq_ignore_ascii_case(input) {
+        return Err(format!("`{enable}` is also the input pin of the function"));
+    }
+    if enable.eq_ignore_ascii_case("Z") {
+        return Err(format!("`{enable}` is the output pin"));
+    }
+    Ok(())
+}
+
+// paths
+
+fn existing_file(text: &str) -> Result<PathBuf, String> {
+    let path = expand(text, |name| std::env::var_os(name))?;
+    match fs::metadata(&path) {
+        Ok(metadata) if metadata.is_file() => Ok(path),
+        Ok(_) => Err(format!("{} is not a file", path.display())),
+        Err(error) => Err(format!("cannot open {}: {error}", path.display())),
+    }
+}
+
+/// Replaces `$NAME` and `${NAME}` with the value from `lookup`.
+fn expand(text: &str, lookup: impl Fn(&str) -> Option<OsString>) -> Result<PathBuf, String> {
+    let mut path = OsString::new();
+    let mut rest = text;
+    while let Some(dollar) = rest.find('$') {
+        path.push(&rest[..dollar]);
+        let after = &rest[dollar + 1..];
+        let (name, tail) = match after.strip_prefix('{') {
+            Some(braced) => {
+                let close = braced
+                    .find('}')
+                    .ok_or_else(|| format!("`${{` has no closing `}}` in `{text}`"))?;
+                (&braced[..close], &braced[close + 1..])
+            }
+            None => {
+                let end = after
+                    .find(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
+                    .unwrap_or(after.len());
+                after.split_at(end)
+            }
+        };
+        if !is_identifier(name) {
+            return Err(format!(
+                "`$` is not followed by a variable name in `{text}`"
+            ));
+        }
+        let value = lookup(name)
+            .ok_or_else(|| format!("environment variable {name} is not set (in `{text}`)"))?;
+        path.push(value);
+        rest = tail;
+    }
+    path.push(rest);
+    Ok(PathBuf::from(path))
+}
+
+// locating toml errors
+
+/// Outline of the spec's tables, read only to name the table in which a
+/// deserialization error lies.
+#[derive(Deserialize)]
+struct Outline {
+    kit: Option<Spanned<toml::Value>>,
+    #[serde(default)]
+    corner: Vec<Spanned<toml::Value>>,
+    #[serde(default)]
+    grid: BTreeMap<String, Spanned<toml::Value>>,
+    #[serde(default)]
+    driver: Vec<Spanned<toml::Value>>,
+}
+
+fn toml_error(text: &str, file: &Path, error: &toml::de::Error) -> SpecError {
+    let mut message: Vec<&str> = error.message().lines().map(str::trim).collect();
+    message.retain(|line| !line.is_empty());
+    let message = message.join(", ");
+    let Some((span, before)) = error
+        .span()
+        .and_then(|span| Some((span.clone(), text.get(..span.start)?)))
+    else {
+        return SpecError {
+            file: file.to_path_buf(),
+            key: String::new(),
+            message,
+        };
+    };
+    let line = before.matches('\n').count() + 1;
+    let line_start = before.rfind('\n').map_or(0, |at| at + 1);
+    let column = before[line_start..].chars().count() + 1;
+
+    // a syntax error has no key, only a place
+    let key = if text.parse::<toml::Table>().is_ok() {
+        key_at(text, &span)
+    } else {
+        String::new()
+    };
+    SpecError {
+        file: file.to_path_buf(),
+        key,
+        message: format!("line {line}, column {column}: {message}"),
+    }
+}
+
+fn key_at(text: &str, span: &Range<usize>) -> String {
+    let (table, table_start) = table_at(text, span.start).unwrap_or_default();
+    match field_at(text, span, table_start) {
+        Some(field) if table.is_empty() => field,
+        Some(field) => format!("{table}.{field}"),
+        None => table,
+    }
+}
+
+fn table_at(text: &str, offset: usize) -> Option<(String, usize)> {
+    let outline: Outline = toml::from_str(text).ok()?;
+    let contains = |span: Range<usize>| span.contains(&offset) || span.start == offset;
+    let mut tables: Vec<(String, Range<usize>)> = Vec::new();
+    if let Some(kit) = &outline.kit {
+        tables.push(("kit".into(), kit.span()));
+    }
+    for (index, corner) in outline.corner.iter().enumerate() {
+        tables.push((format!("corner[{index}]"), corner.span()));
+    }
+    for (class, grid) in &outline.grid {
+        tables.push((format!("grid.{class}"), grid.span()));
+    }
+    for (index, driver) in outline.driver.iter().enumerate() {
+        tables.push((format!("driver[{index}]"), driver.span()));
+    }
+    tables
+        .into_iter()
+        .find(|(_, span)| contains(span.clone()))
+        .map(|(name, span)| (name, span.start))
+}
+
+/// The key of the error span. That is the span itself when it covers a key
+/// (an unknown field), otherwise the key assigned last before the span on
+/// its line, skipping `=` inside quoted strings.
+fn field_at(text: &str, span: &Range<usize>, table_start: usize) -> Option<String> {
+    let is_key_char = |c: char| c.is_ascii_alphanumeric() || c == '_' || c == '-';
+    let spanned = text.get(span.clone())?;
+    if !spanned.is_empty()
+        && spanned.chars().all(is_key_char)
+        && text[span.end..]
+            .trim_start_matches([' ', '\t'])
+            .starts_with(['=', '.'])
+    {
+        return Some(spanned.to_string());
+    }
+
+    let line_start = text[..span.start].rfind('\n').map_or(0, |at| at + 1);
+    let start = line_start.max(table_start);
+    let segment = &text[start..span.start];
+    let mut quote = None;
+    let mut escaped = false;
+    let mut equals = None;
+    for (at, c) in segment.char_indices() {
+        match quote {
+            Some('"') if escaped => escaped = false,
+            Some('"') if c == '\\' => escaped = true,
+            Some(open) if c == open => quote = None,
+            Some(_) => {}
+            None if c == '"' || c == '\'' => quote = Some(c),
+            None if c == '=' => equals = Some(at),
+            None => {}
+        }
+    }
+    let before = segment[..equals?].trim_end();
+    let key_start = before
+        .rfind(|c: char| !is_key_char(c))
+        .map_or(0, |at| at + 1);
+    let key = &before[key_start..];
+    (!key.is_empty()).then(|| key.to_string())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CASE: &str = "inline.toml";
+    const SPEC: &str = include_str!("../tests/cases/spec/tristate.toml");
+
+    const CORNER_0: &str = "[[corner]]
+name = \"tt_025C_1v80\"
+process = \"tt\"
+temp = 25
+vdd = 1.8
+";
+    const CORNER_1: &str = "[[corner]]
+name = \"ss_100C_1v60\"
+process = \"ss\"
+temp = 100.0
+vdd = 1.6
+";
+    const GRID: &str = "[grid.anchor]
+transition_ns = [0.01, 0.04, 0.15, 0.5, 1.5]
+load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
+";
+    const TRANSITIONS: &str = "transition_ns = [0.01, 0.04, 0.15, 0.5, 1.5]";
+    const LOADS: &str = "load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]";
+
+    fn edited(edits: &[(&str, &str)]) -> String {
+        let mut text = SPEC.to_string();
+        for (from, to) in edits {
+            assert_eq!(
+                text.matches(from).count(),
+                1,
+                "`{from}` must occur once in the base spec"
+            );
+            text = text.replacen(from, to, 1);
+        }
+        text
+    }
+
+    fn accepts(edits: &[(&str, &str)]) -> Spec {
+        parse(&edited(edits), Path::new(CASE)).unwrap_or_else(|error| panic!("{error}"))
+    }
+
+    fn rejects(edits: &[(&str, &str)], key: &str, words: &[&str]) -> SpecError {
+        rejects_text(&edited(edits), key, words)
+    }
+
+    fn rejects_text(text: &str, key: &str, words: &[&str]) -> SpecError {
+        let error = match parse(text, Path::new(CASE)) {
+            Ok(_) => panic!("accepted a spec that must fail at `{key}`"),
+            Err(error) => error,
+        };
+        let shown = error.to_string();
+        assert_eq!(error.file, Path::new(CASE), "{shown}");
+        assert_eq!(error.key, key, "{shown}");
+        let lead = if key.is_empty() {
+            format!("{CASE}: ")
+        } else {
+            format!("{CASE}: {key}: ")
+        };
+        assert!(shown.starts_with(&lead), "{shown}");
+        for word in words {
+            assert!(shown.contains(word), "`{word}` missing from: {shown}");
+        }
+        error
+    }
+
+    fn list(values: impl Iterator<Item = f64>) -> String {
+        let values: Vec<String> = values.map(|value| value.to_string()).collect();
+        format!("[{}]", values.join(", "))
+    }
+
+    fn steps(count: usize, step: f64) -> String {
+        list((1..=count).map(|index| index as f64 * step))
+    }
+
+    // valid specs
+
+    #[test]
+    fn reads_the_case_file() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/spec/tristate.toml");
+        let spec = read(&path).unwrap_or_else(|error| panic!("{error}"));
+        assert_eq!(spec.file, path);
+        assert_eq!(spec.kit.name, "sky130A");
+        assert!(spec
+            .kit
+            .models
+            .ends_with("sky130A/libs.tech/combined/sky130.lib.spice"));
+        assert!(spec.kit.models.is_absolute());
+        assert!(spec
+            .kit
+            .header
+            .ends_with("sky130_fd_sc_hd__tt_025C_1v80.lib"));
+        assert!(spec.kit.lef.ends_with("sky130_fd_sc_hd.lef"));
+        assert_eq!(spec.options, vec!["reltol=1e-3".to_string()]);
+
+        let tt = spec.corner("tt_025C_1v80").expect("corner tt_025C_1v80");
+        assert_eq!((tt.process.as_str(), tt.temp, tt.vdd), ("tt", 25.0, 1.8));
+        let ss = spec.corner("ss_100C_1v60").expect("corner ss_100C_1v60");
+        assert_eq!((ss.process.as_str(), ss.temp, ss.vdd), ("ss", 100.0, 1.6));
+        assert!(spec.corner("ff_n40C_1v95").is_none());
+
+        let buffer = spec.driver("sky130_fd_sc_hd__ebufn_2").expect("ebufn_2");
+        assert_eq!(buffer.input, "A");
+        assert!(!buffer.inverting);
+        assert_eq!(buffer.enable, "TE_B");
+        assert_eq!(buffer.enable_level, Level::Low);
+        assert!(buffer
+            .netlist
+            .ends_with("sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"));
+        let inverter = spec.driver("sky130_fd_sc_hd__einvp_2").expect("einvp_2");
+        assert_eq!(inverter.function, "!A");
+        assert_eq!(inverter.input, "A");
+        assert!(inverter.inverting);
+        assert_eq!(inverter.enable_level, Level::High);
+        assert_eq!(inverter.netlist, buffer.netlist);
+        assert!(spec.driver("sky130_fd_sc_hd__ebufn_1").is_none());
+
+        let grid = spec.grid(buffer);
+        assert_eq!(grid.transition_ns, vec![0.01, 0.04, 0.15, 0.5, 1.5]);
+        assert_eq!(grid.load_pf, vec![0.0005, 0.004, 0.016, 0.06, 0.24]);
+    }
+
+    #[test]
+    fn missing_spec_file() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/spec/absent.toml");
+        let error = read(&path).expect_err("a missing spec must fail");
+        assert_eq!(error.file, path);
+        assert!(
+            error.to_string().starts_with(&path.display().to_string()),
+            "{error}"
+        );
+        assert!(error.to_string().contains("cannot read"), "{error}");
+    }
+
+    #[test]
+    fn options_given() {
+        let spec = accepts(&[(
+            "[kit]",
+            "options = [\"reltol=1e-4\", \"method=gear\", \"klu\"]\n\n[kit]",
+        )]);
+        assert_eq!(spec.options, vec!["reltol=1e-4", "method=gear", "klu"]);
+    }
+
+    #[test]
+    fn options_empty_list() {
+        assert!(accepts(&[("[kit]", "options = []\n\n[kit]")])
+            .options
+            .is_empty());
+    }
+
+    #[test]
+    fn relative_path_kept_as_given() {
+        // only existence is checked here, so any file below the crate will do
+        let spec = accepts(&[(
+            "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
+            "tests/cases/spec/tristate.toml",
+        )]);
+        assert_eq!(
+            spec.kit.lef,
+            PathBuf::from("tests/cases/spec/tristate.toml")
+        );
+    }
+
+    // unknown keys and garbled input
+
+    #[test]
+    fn unknown_top_level_key() {
+        rejects(
+            &[("[kit]", "colour = \"red\"\n\n[kit]")],
+            "colour",
+            &["unknown field `colour`", "line 1"],
+        );
+    }
+
+    #[test]
+    fn unknown_kit_key() {
+        rejects(
+            &[("name = \"sky130A\"", "name = \"sky130A\"\ncolour = 1")],
+            "kit.colour",
+            &["line 3"],
+        );
+    }
+
+    #[test]
+    fn unknown_corner_key() {
+        rejects(
+            &[("vdd = 1.6", "vdd = 1.6\ncolour = 1")],
+            "corner[1].colour",
+            &["unknown field"],
+        );
+    }
+
+    #[test]
+    fn unknown_grid_key() {
+        rejects(
+            &[(LOADS, "slew = [1, 2]")],
+            "grid.anchor.slew",
+            &["unknown field"],
+        );
+    }
+
+    #[test]
+    fn unknown_driver_key() {
+        rejects(
+            &[("enable = \"TE_B\"", "enable = \"TE_B\"\nslew = 1")],
+            "driver[0].slew",
+            &["unknown field"],
+        );
+    }
+
+    #[test]
+    fn unknown_key_in_inline_table() {
+        let corners =
+            "corner = [{ name = \"a\", process = \"tt\", temp = 25, vdd = 1.8, colour = 1 }]\n";
+        let text = format!("{corners}{}", edited(&[(CORNER_0, ""), (CORNER_1, "")]));
+        rejects_text(&text, "corner[0].colour", &["unknown field", "line 1"]);
+    }
+
+    #[test]
+    fn wrong_type() {
+        rejects(
+            &[("vdd = 1.6", "vdd = \"1.6\"")],
+            "corner[1].vdd",
+            &["invalid type", "line 17"],
+        );
+    }
+
+    #[test]
+    fn wrong_type_in_list() {
+        rejects(
+            &[(LOADS, "load_pf = [0.0005, \"0.004\"]")],
+            "grid.anchor.load_pf",
+            &["invalid type"],
+        );
+    }
+
+    #[test]
+    fn table_of_wrong_type() {
+        rejects(
+            &[("[grid.anchor]", "[grid]\nanchor = 3\n\n[grid.spare]")],
+            "grid.anchor",
+            &["expected a table", "line 20"],
+        );
+    }
+
+    #[test]
+    fn missing_key() {
+        rejects(
+            &[("vdd = 1.6\n", "")],
+            "corner[1]",
+            &["missing field `vdd`"],
+        );
+    }
+
+    #[test]
+    fn garbled_toml() {
+        rejects(&[("temp = 100.0", "temp = 100.0 C")], "", &["line 16"]);
+    }
+
+    #[test]
+    fn garbled_at_end() {
+        rejects_text(&format!("{SPEC}slew ="), "", &["line 38"]);
+    }
+
+    #[test]
+    fn garbled_table_header() {
+        rejects(&[("[grid.anchor]", "[grid.anchor")], "", &["line 19"]);
+    }
+
+    // kit
+
+    #[test]
+    fn unknown_kit() {
+        rejects(
+            &[("name = \"sky130A\"", "name = \"nokit\"")],
+            "kit.name",
+            &["nokit", "sky130A"],
+        );
+    }
+
+    #[test]
+    fn missing_models() {
+        rejects(
+            &[("sky130.lib.spice", "absent.lib.spice")],
+            "kit.models",
+            &["absent.lib.spice"],
+        );
+    }
+
+    #[test]
+    fn missing_header() {
+        rejects(
+            &[("tt_025C_1v80.lib", "tt_026C_1v80.lib")],
+            "kit.header",
+            &["tt_026C_1v80.lib"],
+        );
+    }
+
+    #[test]
+    fn missing_lef() {
+        rejects(
+            &[("sky130_fd_sc_hd.lef", "absent.lef")],
+            "kit.lef",
+            &["absent.lef"],
+        );
+    }
+
+    #[test]
+    fn directory_for_models() {
+        rejects(
+            &[(
+                "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+                "$PDK_ROOT/sky130A",
+            )],
+            "kit.models",
+            &["not a file"],
+        );
+    }
+
+    #[test]
+    fn unset_variable() {
+        assert!(std::env::var_os("ZONE_DRIFT_UNSET").is_none());
+        rejects(
+            &[(
+                "$PDK_ROOT/sky130A/libs.tech",
+                "$ZONE_DRIFT_UNSET/sky130A/libs.tech",
+            )],
+            "kit.models",
+            &["ZONE_DRIFT_UNSET", "not set"],
+        );
+    }
+
+    // expansion
+
+    fn lookup(name: &str) -> Option<OsString> {
+        match name {
+            "ROOT" => Some("/kit".into()),
+            "ROOT_2" => Some("/other".into()),
+            _ => None,
+        }
+    }
+
+    #[test]
+    fn expands_both_forms() {
+        assert_eq!(expand("$ROOT/a", lookup), Ok(PathBuf::from("/kit/a")));
+        assert_eq!(expand("${ROOT}/a", lookup), Ok(PathBuf::from("/kit/a")));
+        assert_eq!(expand("${ROOT}_2/a", lookup), Ok(PathBuf::from("/kit_2/a")));
+        assert_eq!(expand("$ROOT_2/a", lookup), Ok(PathBuf::from("/other/a")));
+        assert_eq!(expand("a/$ROOT", lookup), Ok(PathBuf::from("a//kit")));
+        assert_eq!(
+            expand("plain/path", lookup),
+            Ok(PathBuf::from("plain/path"))
+        );
+    }
+
+    #[test]
+    fn expansion_errors() {
+        assert!(expand("$ROOTS/a", lookup)
+            .unwrap_err()
+            .contains("ROOTS is not set"));
+        assert!(expand("${ROOTS}/a", lookup)
+            .unwrap_err()
+            .contains("ROOTS is not set"));
+        assert!(expand("${ROOT/a", lookup).unwrap_err().contains("closing"));
+        assert!(expand("a/$", lookup).unwrap_err().contains("variable name"));
+        assert!(expand("$/a", lookup).unwrap_err().contains("variable name"));
+        assert!(expand("${}/a", lookup)
+            .unwrap_err()
+            .contains("variable name"));
+        assert!(expand("$1/a", lookup)
+            .unwrap_err()
+            .contains("variable name"));
+    }
+
+    // options
+
+    #[test]
+    fn option_empty_word() {
+        rejects(
+            &[("[kit]", "options = [\"reltol=1e-3\", \"\"]\n\n[kit]")],
+            "options[1]",
+            &["``"],
+        );
+    }
+
+    #[test]
+    fn option_with_space() {
+        rejects(
+            &[("[kit]", "options = [\"reltol = 1e-3\"]\n\n[kit]")],
+            "options[0]",
+            &["reltol = 1e-3"],
+        );
+    }
+
+    #[test]
+    fn option_upper_case() {
+        rejects(
+            &[("[kit]", "options = [\"RELTOL=1e-3\"]\n\n[kit]")],
+            "options[0]",
+            &["lower-case"],
+        );
+    }
+
+    #[test]
+    fn option_empty_value() {
+        rejects(
+            &[("[kit]", "options = [\"reltol=\"]\n\n[kit]")],
+            "options[0]",
+            &["reltol="],
+        );
+    }
+
+    // corners
+
+    #[test]
+    fn no_corner() {
+        rejects(
+            &[(CORNER_0, ""), (CORNER_1, "")],
+            "corner",
+            &["at least one"],
+        );
+    }
+
+    #[test]
+    fn duplicate_corner_name() {
+        rejects(
+            &[("name = \"ss_100C_1v60\"", "name = \"tt_025C_1v80\"")],
+            "corner[1].name",
+            &["tt_025C_1v80", "corner[0]"],
+        );
+    }
+
+    #[test]
+    fn corner_name_with_dash() {
+        rejects(
+            &[("name = \"ss_100C_1v60\"", "name = \"ss-100C\"")],
+            "corner[1].name",
+            &["ss-100C"],
+        );
+    }
+
+    #[test]
+    fn unknown_process() {
+        rejects(
+            &[("process = \"ss\"", "process = \"xx\"")],
+            "corner[1].process",
+            &["xx", "tt, ff, ss, sf, fs"],
+        );
+    }
+
+    #[test]
+    fn temp_below_range() {
+        rejects(
+            &[("temp = 100.0", "temp = -40.5")],
+            "corner[1].temp",
+            &["-40.5", "-40 to 125 C"],
+        );
+    }
+
+    #[test]
+    fn temp_above_range() {
+        rejects(
+            &[("temp = 100.0", "temp = 125.5")],
+            "corner[1].temp",
+            &["125.5", "-40 to 125 C"],
+        );
+    }
+
+    #[test]
+    fn temp_at_limits() {
+        assert_eq!(
+            accepts(&[("temp = 100.0", "temp = -40")]).corners[1].temp,
+            -40.0
+        );
+        assert_eq!(
+            accepts(&[("temp = 100.0", "temp = 125")]).corners[1].temp,
+            125.0
+        );
+    }
+
+    #[test]
+    fn temp_not_finite() {
+        rejects(
+            &[("temp = 100.0", "temp = nan")],
+            "corner[1].temp",
+            &["finite", "-40 to 125 C"],
+        );
+        rejects(
+            &[("temp = 100.0", "temp = -inf")],
+            "corner[1].temp",
+            &["finite", "-40 to 125 C"],
+        );
+    }
+
+    #[test]
+    fn vdd_below_range() {
+        rejects(
+            &[("vdd = 1.6", "vdd = 1.19")],
+            "corner[1].vdd",
+            &["1.19", "1.2 to 1.95 V"],
+        );
+    }
+
+    #[test]
+    fn vdd_above_range() {
+        rejects(
+            &[("vdd = 1.6", "vdd = 1.96")],
+            "corner[1].vdd",
+            &["1.96", "1.2 to 1.95 V"],
+        );
+    }
+
+    #[test]
+    fn vdd_at_limits() {
+        assert_eq!(accepts(&[("vdd = 1.6", "vdd = 1.2")]).corners[1].vdd, 1.2);
+        assert_eq!(accepts(&[("vdd = 1.6", "vdd = 1.95")]).corners[1].vdd, 1.95);
+    }
+
+    // grids
+
+    #[test]
+    fn no_grid() {
+        rejects(&[(GRID, "")], "grid", &["at least one"]);
+    }
+
+    #[test]
+    fn transition_zero() {
+        let error = rejects(
+            &[(TRANSITIONS, "transition_ns = [0, 0.04]")],
+            "grid.anchor.transition_ns[0]",
+            &["above 0 and at most 10 ns"],
+        );
+        assert!(error.message.starts_with("0 "), "{error}");
+    }
+
+    #[test]
+    fn transition_above_range() {
+        rejects(
+            &[(TRANSITIONS, "transition_ns = [0.01, 10.01]")],
+            "grid.anchor.transition_ns[1]",
+            &["10.01", "above 0 and at most 10 ns"],
+        );
+    }
+
+    #[test]
+    fn transition_at_limits() {
+        let spec = accepts(&[(TRANSITIONS, "transition_ns = [0.0001, 10]")]);
+        assert_eq!(spec.grids["anchor"].transition_ns, vec![0.0001, 10.0]);
+    }
+
+    #[test]
+    fn transition_not_finite() {
+        rejects(
+            &[(TRANSITIONS, "transition_ns = [0.01, inf]")],
+            "grid.anchor.transition_ns[1]",
+            &["inf"],
+        );
+    }
+
+    #[test]
+    fn transition_count_one() {
+        rejects(
+            &[(TRANSITIONS, "transition_ns = [0.01]")],
+            "grid.anchor.transition_ns",
+            &["count of entries is 1", "2 to 12"],
+        );
+    }
+
+    #[test]
+    fn transition_count_thirteen() {
+        let line = format!("transition_ns = {}", steps(13, 0.01));
+        rejects(
+            &[(TRANSITIONS, &line)],
+            "grid.anchor.transition_ns",
+            &["count of entries is 13", "2 to 12"],
+        );
+    }
+
+    #[test]
+    fn transition_count_limits() {
+        let line = format!("transition_ns = {}", steps(2, 0.01));
+        assert_eq!(
+            accepts(&[(TRANSITIONS, &line)]).grids["anchor"]
+                .transition_ns
+                .len(),
+            2
+        );
+        let line = format!("transition_ns = {}", steps(12, 0.01));
+        assert_eq!(
+            accepts(&[(TRANSITIONS, &line)]).grids["anchor"]
+                .transition_ns
+                .len(),
+            12
+        );
+    }
+
+    #[test]
+    fn transition_pair_equal() {
+        rejects(
+            &[(TRANSITIONS, "transition_ns = [0.01, 0.04, 0.04, 0.5, 1.5]")],
+            "grid.anchor.transition_ns[2]",
+            &["strictly increase"],
+        );
+    }
+
+    #[test]
+    fn transition_pair_decreasing() {
+        rejects(
+            &[(TRANSITIONS, "transition_ns = [0.01, 0.04, 0.03, 0.5, 1.5]")],
+            "grid.anchor.transition_ns[2]",
+            &["0.03", "(0.04)", "strictly increase"],
+        );
+    }
+
+    #[test]
+    fn load_first_below_range() {
+        rejects(
+            &[(LOADS, "load_pf = [0.00049, 0.004]")],
+            "grid.anchor.load_pf[0]",
+            &["0.00049", "0.0005 to 10 pF"],
+        );
+    }
+
+    #[test]
+    fn load_above_range() {
+        rejects(
+            &[(LOADS, "load_pf = [0.0005, 10.01]")],
+            "grid.anchor.load_pf[1]",
+            &["10.01", "0.0005 to 10 pF"],
+        );
+    }
+
+    #[test]
+    fn load_at_limits() {
+        let spec = accepts(&[(LOADS, "load_pf = [0.0005, 10]")]);
+        assert_eq!(spec.grids["anchor"].load_pf, vec![0.0005, 10.0]);
+    }
+
+    #[test]
+    fn load_count_one() {
+        rejects(
+            &[(LOADS, "load_pf = [0.0005]")],
+            "grid.anchor.load_pf",
+            &["count of entries is 1", "2 to 12"],
+        );
+    }
+
+    #[test]
+    fn load_count_thirteen() {
+        let line = format!("load_pf = {}", steps(13, 0.001));
+        rejects(
+            &[(LOADS, &line)],
+            "grid.anchor.load_pf",
+            &["count of entries is 13", "2 to 12"],
+        );
+    }
+
+    #[test]
+    fn load_count_limits() {
+        let line = format!("load_pf = {}", steps(2, 0.001));
+        assert_eq!(accepts(&[(LOADS, &line)]).grids["anchor"].load_pf.len(), 2);
+        let line = format!("load_pf = {}", steps(12, 0.001));
+        assert_eq!(accepts(&[(LOADS, &line)]).grids["anchor"].load_pf.len(), 12);
+    }
+
+    #[test]
+    fn load_pair_equal() {
+        rejects(
+            &[(LOADS, "load_pf = [0.0005, 0.004, 0.016, 0.016, 0.24]")],
+            "grid.anchor.load_pf[3]",
+            &["strictly increase"],
+        );
+    }
+
+    #[test]
+    fn load_pair_decreasing() {
+        rejects(
+            &[(LOADS, "load_pf = [0.0005, 0.004, 0.016, 0.006, 0.24]")],
+            "grid.anchor.load_pf[3]",
+            &["0.006", "(0.016)", "strictly increase"],
+        );
+    }
+
+    #[test]
+    fn second_class() {
+        let spec = accepts(&[
+            (
+                GRID,
+                &format!("{GRID}\n[grid.strong]\n{TRANSITIONS}\nload_pf = [0.001, 0.5]\n"),
+            ),
+            (
+                "enable_level = \"high\"\nclass = \"anchor\"",
+                "enable_level = \"high\"\nclass = \"strong\"",
+            ),
+        ]);
+        assert_eq!(spec.grid(&spec.drivers[0]).load_pf.len(), 5);
+        assert_eq!(spec.grid(&spec.drivers[1]).load_pf, vec![0.001, 0.5]);
+    }
+
+    // drivers
+
+    #[test]
+    fn no_driver() {
+        let text = edited(&[]);
+        let text = &text[..text.find("[[driver]]").expect("driver table")];
+        rejects_text(text, "driver", &["at least one"]);
+    }
+
+    #[test]
+    fn missing_netlist() {
+        rejects(
+            &[(
+                "${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/",
+                "${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/absent/",
+            )],
+            "driver[0].netlist",
+            &["absent/sky130_fd_sc_hd.spice"],
+        );
+    }
+
+    #[test]
+    fn duplicate_driver_name() {
+        rejects(
+            &[("sky130_fd_sc_hd__einvp_2", "sky130_fd_sc_hd__ebufn_2")],
+            "driver[1].name",
+            &["sky130_fd_sc_hd__ebufn_2", "driver[0]"],
+        );
+    }
+
+    #[test]
+    fn function_garbled() {
+        rejects(
+            &[("function = \"!A\"", "function = \"A &\"")],
+            "driver[1].function",
+            &["A &", "PIN or !PIN"],
+        );
+    }
+
+    #[test]
+    fn function_bare_negation() {
+        rejects(
+            &[("function = \"!A\"", "function = \"!\"")],
+            "driver[1].function",
+            &["PIN or !PIN"],
+        );
+        rejects(
+            &[("function = \"!A\"", "function = \"!!A\"")],
+            "driver[1].function",
+            &["PIN or !PIN"],
+        );
+    }
+
+    #[test]
+    fn function_on_output() {
+        rejects(
+            &[("function = \"!A\"", "function = \"!Z\"")],
+            "driver[1].function",
+            &["output pin Z"],
+        );
+    }
+
+    #[test]
+    fn enable_is_input() {
+        rejects(
+            &[("enable = \"TE\"", "enable = \"A\"")],
+            "driver[1].enable",
+            &["input pin"],
+        );
+        rejects(
+            &[("enable = \"TE\"", "enable = \"a\"")],
+            "driver[1].enable",
+            &["input pin"],
+        );
+    }
+
+    #[test]
+    fn enable_is_output() {
+        rejects(
+            &[("enable = \"TE\"", "enable = \"Z\"")],
+            "driver[1].enable",
+            &["output pin"],
+        );
+    }
+
+    #[test]
+    fn enable_garbled() {
+        rejects(
+            &[("enable = \"TE\"", "enable = \"TE B\"")],
+            "driver[1].enable",
+            &["TE B"],
+        );
+    }
+
+    #[test]
+    fn unknown_enable_level() {
+        rejects(
+            &[("enable_level = \"low\"", "enable_level = \"medium\"")],
+            "driver[0].enable_level",
+            &["medium", "high or low"],
+        );
+    }
+
+    #[test]
+    fn unknown_class() {
+        rejects(
+            &[(
+                "enable_level = \"high\"\nclass = \"anchor\"",
+                "enable_level = \"high\"\nclass = \"fast\"",
+            )],
+            "driver[1].class",
+            &["fast", "anchor"],
+        );
+    }
+}
