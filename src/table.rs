@@ -1,1 +1,1363 @@
+use std::collections::BTreeMap;
 
+use crate::common::Table;
+
+impl Table {
+    pub fn check(&self) -> Result<(), String> {
+        check_axis("index_1", &self.index_1)?;
+        check_axis("index_2", &self.index_2)?;
+
+        if self.values.len() != self.index_1.len() {
+            return Err(format!(
+                "table has {} rows of values for {} index_1 points",
+                self.values.len(),
+                self.index_1.len()
+            ));
+        }
+        for (i, row) in self.values.iter().enumerate() {
+            if row.len() != self.index_2.len() {
+                return Err(format!(
+                    "row {i} of the table has {} values for {} index_2 points",
+                    row.len(),
+                    self.index_2.len()
+                ));
+            }
+            if let Some(j) = row.iter().position(|v| !v.is_finite()) {
+                return Err(format!("table value [{i}][{j}] is {}", row[j]));
+            }
+        }
+        Ok(())
+    }
+}
+
+fn check_axis(name: &str, index: &[f64]) -> Result<(), String> {
+    if index.len() < 2 {
+        return Err(format!(
+            "{name} has {} point(s), at least 2 are needed",
+            index.len()
+        ));
+    }
+    if let Some(k) = index.iter().position(|v| !v.is_finite()) {
+        return Err(format!("{name}[{k}] is {}", index[k]));
+    }
+    if let Some(k) = index.windows(2).position(|pair| pair[1] <= pair[0]) {
+        return Err(format!(
+            "{name} is not strictly increasing at {} ({:e} then {:e})",
+            k + 1,
+            index[k],
+            index[k + 1]
+        ));
+    }
+    Ok(())
+}
+
+/// Bilinear lookup in the manner of OpenSTA: a point outside an axis is
+/// extrapolated from that axis's end interval. A table that fails
+/// [`Table::check`] gives NaN.
+pub fn interpolate(table: &Table, x: f64, y: f64) -> f64 {
+    if table.check().is_err() {
+        return f64::NAN;
+    }
+
+    let i = interval(&table.index_1, x);
+    let j = interval(&table.index_2, y);
+    let dx = (x - table.index_1[i]) / (table.index_1[i + 1] - table.index_1[i]);
+    let dy = (y - table.index_2[j]) / (table.index_2[j + 1] - table.index_2[j]);
+    let v = &table.values;
+
+    (1.0 - dx) * (1.0 - dy) * v[i][j]
+        + dx * (1.0 - dy) * v[i + 1][j]
+        + dx * dy * v[i + 1][j + 1]
+        + (1.0 - dx) * dy * v[i][j + 1]
+}
+
+fn interval(index: &[f64], value: f64) -> usize {
+    let last = index.len() - 1;
+    if value <= index[0] {
+        0
+    } else if value >= index[last] {
+        last - 1
+    } else {
+        index.partition_point(|&v| v <= value) - 1
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Limits {
+    /// percent of the probe value
+    pub pct: f64,
+    /// seconds
+    pub abs: f64,
+    pub rounds: usize,
+    /// per axis
+    pub max_points: usize,
+    pub slope_ratio: f64,
+}
+
+impl Limits {
+    pub fn project() -> Limits {
+        Limits {
+            pct: 2.0,
+            abs: 0.8e-12,
+            rounds: 3,
+            max_points: 12,
+            slope_ratio: 2.0,
+        }
+    }
+
+    fn check(&self) -> Result<(), String> {
+        if !(self.pct.is_finite() && self.pct >= 0.0) {
+            return Err(format!("tolerance of {} % is not usable", self.pct));
+        }
+        if !(self.abs.is_finite() && self.abs >= 0.0) {
+            return Err(format!("tolerance of {:e} s is not usable", self.abs));
+        }
+        if self.rounds == 0 {
+            return Err("at least one refinement round is needed".to_string());
+        }
+        if self.max_points < 2 {
+            return Err(format!(
+                "an axis limit of {} points is below 2",
+                self.max_points
+            ));
+        }
+        if !(self.slope_ratio.is_finite() && self.slope_ratio >= 1.0) {
+            return Err(format!("slope ratio {} is not usable", self.slope_ratio));
+        }
+        Ok(())
+    }
+
+    fn tolerance(&self, probe: f64) -> f64 {
+        (self.pct * probe.abs() / 100.0).max(self.abs)
+    }
+
+    fn misses(&self, probe: f64, table: f64) -> bool {
+        (probe - table).abs() > self.tolerance(probe)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Miss {
+    pub quantity: usize,
+    pub x: f64,
+    pub y: f64,
+    /// interpolated from the grid
+    pub table: f64,
+    /// simulated
+    pub probe: f64,
+    pub error_pct: f64,
+    pub error_abs: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Refined {
+    /// one per quantity, on the final grid
+    pub tables: Vec<Table>,
+    /// simulated points off the final grid
+    pub probes: Vec<(f64, f64)>,
+    /// misses of the last judged round
+    pub misses: Vec<Miss>,
+    pub rounds: usize,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Stage {
+    Base,
+    Quarter,
+    Closing,
+    Done,
+}
+
+#[derive(Debug, Clone, Copy)]
+struct Probe {
+    x: f64,
+    y: f64,
+    add_1: Option<f64>,
+    add_2: Option<f64>,
+}
+
+type Key = (u64, u64);
+
+fn key(x: f64, y: f64) -> Key {
+    // adding zero folds -0.0 into 0.0
+    ((x + 0.0).to_bits(), (y + 0.0).to_bits())
+}
+
+fn midpoint(low: f64, high: f64) -> f64 {
+    (low + high) / 2.0
+}
+
+/// Quarter points are taken as midpoints of the halves, so they coincide
+/// exactly with the midpoint probes of a later round and are not simulated twice.
+fn quarters(low: f64, high: f64) -> (f64, f64) {
+    let mid = midpoint(low, high);
+    (midpoint(low, mid), midpoint(mid, high))
+}
+
+fn is_new_interval(previous: &[f64], low: f64, high: f64) -> bool {
+    !previous
+        .windows(2)
+        .any(|pair| pair[0] == low && pair[1] == high)
+}
+
+fn is_new_line(previous: &[f64], value: f64) -> bool {
+    !previous.contains(&value)
+}
+
+fn slopes_differ(left: f64, right: f64, ratio: f64) -> bool {
+    if left == 0.0 && right == 0.0 {
+        return false;
+    }
+    if left == 0.0 || right == 0.0 || (left > 0.0) != (right > 0.0) {
+        return true;
+    }
+    let (small, large) = if left.abs() < right.abs() {
+        (left.abs(), right.abs())
+    } else {
+        (right.abs(), left.abs())
+    };
+    large / small > ratio
+}
+
+// intervals next to a slope change
+fn bent_intervals(
+    index: &[f64],
+    lines: usize,
+    value: impl Fn(usize, usize) -> f64,
+    ratio: f64,
+) -> Vec<bool> {
+    let mut bent = vec![false; index.len() - 1];
+    for line in 0..lines {
+        for i in 1..index.len() - 1 {
+            let left = (value(i, line) - value(i - 1, line)) / (index[i] - index[i - 1]);
+            let right = (value(i + 1, line) - value(i, line)) / (index[i + 1] - index[i]);
+            if slopes_differ(left, right, ratio) {
+                bent[i - 1] = true;
+                bent[i] = true;
+            }
+        }
+    }
+    bent
+}
+
+/// Grid refinement for one arc, run as a state machine so that the caller
+/// can batch the points of many arcs into one simulation per step.
+#[derive(Debug, Clone)]
+pub struct Refiner {
+    index_1: Vec<f64>,
+    index_2: Vec<f64>,
+    previous_1: Vec<f64>,
+    previous_2: Vec<f64>,
+    quantities: usize,
+    limits: Limits,
+    known: BTreeMap<Key, Vec<f64>>,
+    batch: Vec<(f64, f64)>,
+    probes: Vec<Probe>,
+    misses: Vec<Miss>,
+    rounds: usize,
+    stage: Stage,
+    fault: Option<String>,
+}
+
+impl Refiner {
+    /// An unusable grid or limit is held and returned by every later call.
+    pub fn new(index_1: Vec<f64>, index_2: Vec<f64>, quantities: usize, limits: Limits) -> Refiner {
+        let mut refiner = Refiner {
+            index_1,
+            index_2,
+            previous_1: Vec::new(),
+            previous_2: Vec::new(),
+            quantities,
+            limits,
+            known: BTreeMap::new(),
+            batch: Vec::new(),
+            probes: Vec::new(),
+            misses: Vec::new(),
+            rounds: 0,
+            stage: Stage::Base,
+            fault: None,
+        };
+
+        if let Err(message) = refiner.check_setup() {
+            refiner.fault = Some(message);
+            return refiner;
+        }
+
+        refiner.start_round();
+        refiner
+    }
+
+    fn check_setup(&self) -> Result<(), String> {
+        check_axis("index_1", &self.index_1)?;
+        check_axis("index_2", &self.index_2)?;
+        self.limits.check()?;
+        if self.quantities == 0 {
+            return Err("no quantities to refine".to_string());
+        }
+        for (name, index) in [("index_1", &self.index_1), ("index_2", &self.index_2)] {
+            if index.len() > self.limits.max_points {
+                return Err(format!(
+                    "{name} starts with {} points, above the limit of {}",
+                    index.len(),
+                    self.limits.max_points
+                ));
+            }
+        }
+        Ok(())
+    }
+
+    pub fn wanted(&self) -> Vec<(f64, f64)> {
+        if self.fault.is_some() {
+            return Vec::new();
+        }
+        self.batch
+            .iter()
+            .copied()
+            .filter(|&(x, y)| !self.known.contains_key(&key(x, y)))
+            .collect()
+    }
+
+    pub fn supply(&mut self, x: f64, y: f64, values: Vec<f64>) -> Result<(), String> {
+        self.fault()?;
+
+        let point = key(x, y);
+        if !self.batch.iter().any(|&(bx, by)| key(bx, by) == point) {
+            return Err(format!("point ({x:e}, {y:e}) was not asked for"));
+        }
+        if self.known.contains_key(&point) {
+            return Err(format!("point ({x:e}, {y:e}) was supplied twice"));
+        }
+        if values.len() != self.quantities {
+            return Err(format!(
+                "point ({x:e}, {y:e}) came with {} values, {} expected",
+                values.len(),
+                self.quantities
+            ));
+        }
+        if let Some(q) = values.iter().position(|v| !v.is_finite()) {
+            return Err(format!("quantity {q} at ({x:e}, {y:e}) is {}", values[q]));
+        }
+
+        self.known.insert(point, values);
+        Ok(())
+    }
+
+    pub fn advance(&mut self) -> Result<(), String> {
+        self.fault()?;
+        if self.stage == Stage::Done {
+            return Err("refinement is already finished".to_string());
+        }
+
+        let missing = self.wanted();
+        if let Some(&(x, y)) = missing.first() {
+            return Err(format!(
+                "{} wanted point(s) not supplied, the first is ({x:e}, {y:e})",
+                missing.len()
+            ));
+        }
+
+        self.step()?;
+
+        // move on until a simulation is needed
+        while self.stage != Stage::Done && self.wanted().is_empty() {
+            self.step()?;
+        }
+        Ok(())
+    }
+
+    pub fn finished(&self) -> bool {
+        self.fault.is_none() && self.stage == Stage::Done
+    }
+
+    pub fn result(&self) -> Result<Refined, String> {
+        self.fault()?;
+        if self.stage != Stage::Done {
+            return Err("refinement is not finished".to_string());
+        }
+
+        let tables = self.grid_tables()?;
+
+        let mut probes: Vec<(f64, f64)> = self
+            .known
+            .keys()
+            .map(|&(x, y)| (f64::from_bits(x), f64::from_bits(y)))
+            .filter(|(x, y)| !(self.index_1.contains(x) && self.index_2.contains(y)))
+            .collect();
+        probes.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1)));
+
+        Ok(Refined {
+            tables,
+            probes,
+            misses: self.misses.clone(),
+            rounds: self.rounds,
+        })
+    }
+
+    fn fault(&self) -> Result<(), String> {
+        match &self.fault {
+            Some(message) => Err(message.clone()),
+            None => Ok(()),
+        }
+    }
+
+    fn step(&mut self) -> Result<(), String> {
+        match self.stage {
+            Stage::Base => {
+                let quarter = self.quarter_probes()?;
+                let points: Vec<(f64, f64)> = quarter.iter().map(|p| (p.x, p.y)).collect();
+                self.probes.extend(quarter);
+                self.set_batch(points);
+                self.stage = Stage::Quarter;
+            }
+            Stage::Quarter => self.judge()?,
+            Stage::Closing => self.stage = Stage::Done,
+            Stage::Done => {}
+        }
+        Ok(())
+    }
+
+    fn start_round(&mut self) {
+        self.probes = self.base_probes();
+        let mut points = self.grid_points();
+        points.extend(self.probes.iter().map(|p| (p.x, p.y)));
+        self.set_batch(points);
+        self.stage = Stage::Base;
+    }
+
+    fn set_batch(&mut self, mut points: Vec<(f64, f64)>) {
+        points.retain(|&(x, y)| !self.known.contains_key(&key(x, y)));
+        points.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1)));
+        points.dedup_by(|a, b| key(a.0, a.1) == key(b.0, b.1));
+        self.batch = points;
+    }
+
+    fn grid_points(&self) -> Vec<(f64, f64)> {
+        self.index_1
+            .iter()
+            .flat_map(|&x| self.index_2.iter().map(move |&y| (x, y)))
+            .collect()
+    }
+
+    fn grid_tables(&self) -> Result<Vec<Table>, String> {
+        let mut tables = Vec::with_capacity(self.quantities);
+        for q in 0..self.quantities {
+            let mut values = Vec::with_capacity(self.index_1.len());
+            for &x in &self.index_1 {
+                let mut row = Vec::with_capacity(self.index_2.len());
+                for &y in &self.index_2 {
+                    let entry = self
+                        .known
+                        .get(&key(x, y))
+                        .ok_or_else(|| format!("grid point ({x:e}, {y:e}) has no value"))?;
+                    row.push(entry[q]);
+                }
+                values.push(row);
+            }
+            let table = Table {
+                index_1: self.index_1.clone(),
+                index_2: self.index_2.clone(),
+                values,
+            };
+            table.check()?;
+            tables.push(table);
+        }
+        Ok(tables)
+    }
+
+    // midpoints of new edges, centres of new cells
+    fn base_probes(&self) -> Vec<Probe> {
+        let mut probes = Vec::new();
+
+        // along index_1
+        for pair in self.index_1.windows(2) {
+            let mid = midpoint(pair[0], pair[1]);
+            let new = is_new_interval(&self.previous_1, pair[0], pair[1]);
+            for &y in &self.index_2 {
+                if new || is_new_line(&self.previous_2, y) {
+                    probes.push(Probe {
+                        x: mid,
+                        y,
+                        add_1: Some(mid),
+                        add_2: None,
+                    });
+                }
+            }
+        }
+
+        // along index_2
+        for pair in self.index_2.windows(2) {
+            let mid = midpoint(pair[0], pair[1]);
+            let new = is_new_interval(&self.previous_2, pair[0], pair[1]);
+            for &x in &self.index_1 {
+                if new || is_new_line(&self.previous_1, x) {
+                    probes.push(Probe {
+                        x,
+                        y: mid,
+                        add_1: None,
+                        add_2: Some(mid),
+                    });
+                }
+            }
+        }
+
+        // cell centres
+        for pair_1 in self.index_1.windows(2) {
+            let new_1 = is_new_interval(&self.previous_1, pair_1[0], pair_1[1]);
+            let x = midpoint(pair_1[0], pair_1[1]);
+            for pair_2 in self.index_2.windows(2) {
+                if new_1 || is_new_interval(&self.previous_2, pair_2[0], pair_2[1]) {
+                    let y = midpoint(pair_2[0], pair_2[1]);
+                    probes.push(Probe {
+                        x,
+                        y,
+                        add_1: Some(x),
+                        add_2: Some(y),
+                    });
+                }
+            }
+        }
+
+        probes
+    }
+
+    // quarter points of bent intervals on new edges
+    fn quarter_probes(&self) -> Result<Vec<Probe>, String> {
+        let tables = self.grid_tables()?;
+        let ratio = self.limits.slope_ratio;
+        let mut bent_1 = vec![false; self.index_1.len() - 1];
+        let mut bent_2 = vec![false; self.index_2.len() - 1];
+        for table in &tables {
+            let values = &table.values;
+            let along_1 = bent_intervals(
+                &self.index_1,
+                self.index_2.len(),
+                |i, j| values[i][j],
+                ratio,
+            );
+            let along_2 = bent_intervals(
+                &self.index_2,
+                self.index_1.len(),
+                |j, i| values[i][j],
+                ratio,
+            );
+            bent_1
+                .iter_mut()
+                .zip(along_1)
+                .for_each(|(flag, bent)| *flag |= bent);
+            bent_2
+                .iter_mut()
+                .zip(along_2)
+                .for_each(|(flag, bent)| *flag |= bent);
+        }
+
+        let mut probes = Vec::new();
+
+        for (pair, _) in self
+            .index_1
+            .windows(2)
+            .zip(&bent_1)
+            .filter(|(_, &bent)| bent)
+        {
+            let new = is_new_interval(&self.previous_1, pair[0], pair[1]);
+            let (low, high) = quarters(pair[0], pair[1]);
+            for &y in &self.index_2 {
+                if new || is_new_line(&self.previous_2, y) {
+                    for x in [low, high] {
+                        probes.push(Probe {
+                            x,
+                            y,
+                            add_1: Some(x),
+                            add_2: None,
+                        });
+                    }
+                }
+            }
+        }
+
+        for (pair, _) in self
+            .index_2
+            .windows(2)
+            .zip(&bent_2)
+            .filter(|(_, &bent)| bent)
+        {
+            let new = is_new_interval(&self.previous_2, pair[0], pair[1]);
+            let (low, high) = quarters(pair[0], pair[1]);
+            for &x in &self.index_1 {
+                if new || is_new_line(&self.previous_1, x) {
+                    for y in [low, high] {
+                        probes.push(Probe {
+                            x,
+                            y,
+                            add_1: None,
+                            add_2: Some(y),
+                        });
+                    }
+                }
+            }
+        }
+
+        Ok(probes)
+    }
+
+    fn judge(&mut self) -> Result<(), String> {
+        let tables = self.grid_tables()?;
+        let mut misses = Vec::new();
+        // candidate index points with their worst error over tolerance
+        let mut wanted_1: BTreeMap<u64, (f64, f64)> = BTreeMap::new();
+        let mut wanted_2: BTreeMap<u64, (f64, f64)> = BTreeMap::new();
+
+        for probe in &self.probes {
+            let values = self
+                .known
+                .get(&key(probe.x, probe.y))
+                .ok_or_else(|| format!("probe ({:e}, {:e}) has no value", probe.x, probe.y))?;
+            for (q, table) in tables.iter().enumerate() {
+                let simulated = values[q];
+                let interpolated = interpolate(table, probe.x, probe.y);
+                if !self.limits.misses(simulated, interpolated) {
+                    continue;
+                }
+
+                let error = (simulated - interpolated).abs();
+                let severity = error / self.limits.tolerance(simulated);
+                for (add, wanted) in [(probe.add_1, &mut wanted_1), (probe.add_2, &mut wanted_2)] {
+                    if let Some(point) = add {
+                        let entry = wanted.entry(point.to_bits()).or_insert((point, severity));
+                        entry.1 = entry.1.max(severity);
+                    }
+                }
+                misses.push(Miss {
+                    quantity: q,
+                    x: probe.x,
+                    y: probe.y,
+                    table: interpolated,
+                    probe: simulated,
+                    error_pct: if simulated == 0.0 {
+                        f64::INFINITY
+                    } else {
+                        100.0 * error / simulated.abs()
+                    },
+                    error_abs: error,
+                });
+            }
+        }
+        self.rounds += 1;
+
+        let (added_1, dropped_1) = Self::admit(&self.index_1, wanted_1, self.limits.max_points);
+        let (added_2, dropped_2) = Self::admit(&self.index_2, wanted_2, self.limits.max_points);
+        let added = !added_1.is_empty() || !added_2.is_empty();
+
+        self.previous_1 = self.index_1.clone();
+        self.previous_2 = self.index_2.clone();
+        for (index, added) in [(&mut self.index_1, added_1), (&mut self.index_2, added_2)] {
+            index.extend(added);
+            index.sort_by(f64::total_cmp);
+            index.dedup();
+        }
+
+        if !added || dropped_1 || dropped_2 || self.rounds >= self.limits.rounds {
+            // the last round's additions still need their grid crossings
+            self.misses = misses;
+            self.probes.clear();
+            self.set_batch(self.grid_points());
+            self.stage = Stage::Closing;
+        } else {
+            self.start_round();
+        }
+        Ok(())
+    }
+
+    /// Takes candidate points worst first until the axis is full and tells
+    /// whether any were left out.
+    fn admit(
+        index: &[f64],
+        wanted: BTreeMap<u64, (f64, f64)>,
+        max_points: usize,
+    ) -> (Vec<f64>, bool) {
+        let mut candidates: Vec<(f64, f64)> = wanted
+            .into_values()
+            .filter(|(point, _)| !index.contains(point))
+            .collect();
+        candidates.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.total_cmp(&b.0)));
+
+        let room = max_points.saturating_sub(index.len());
+        let dropped = candidates.len() > room;
+        candidates.truncate(room);
+        (
+            candidates.into_iter().map(|(point, _)| point).collect(),
+            dropped,
+        )
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::collections::BTreeSet;
+
+    const NS: f64 = 1e-9;
+    const PF: f64 = 1e-12;
+    const PS: f64 = 1e-12;
+
+    fn close(actual: f64, expected: f64) {
+        assert!(
+            (actual - expected).abs() <= 1e-12 * expected.abs().max(1.0),
+            "{actual} is not {expected}"
+        );
+    }
+
+    fn sample() -> Table {
+        Table {
+            index_1: vec![1.0, 2.0, 4.0],
+            index_2: vec![10.0, 20.0, 40.0],
+            values: vec![
+                vec![1.0, 3.0, 4.0],
+                vec![2.0, 7.0, 9.0],
+                vec![5.0, 6.0, 12.0],
+            ],
+        }
+    }
+
+    #[test]
+    fn interpolates_inside_cells() {
+        let table = sample();
+        table.check().unwrap();
+
+        // first cell, corners 1, 2, 3, 7
+        close(interpolate(&table, 1.5, 15.0), 3.25);
+        close(interpolate(&table, 1.25, 12.5), 1.9375);
+
+        // last interval of both axes, corners 7, 6, 9, 12
+        close(interpolate(&table, 3.0, 30.0), 8.5);
+        close(interpolate(&table, 3.5, 25.0), 7.5);
+
+        // last interval of index_1, first of index_2
+        close(interpolate(&table, 3.0, 15.0), 5.0);
+    }
+
+    #[test]
+    fn grid_lines_return_entries() {
+        let table = sample();
+        for (i, &x) in table.index_1.iter().enumerate() {
+            for (j, &y) in table.index_2.iter().enumerate() {
+                assert_eq!(interpolate(&table, x, y), table.values[i][j]);
+            }
+        }
+        close(interpolate(&table, 2.0, 30.0), 8.0);
+        close(interpolate(&table, 3.0, 40.0), 10.5);
+    }
+
+    #[test]
+    fn extrapolates_from_end_intervals() {
+        let table = sample();
+        close(interpolate(&table, 0.0, 20.0), -1.0);
+        close(interpolate(&table, 6.0, 20.0), 5.0);
+        close(interpolate(&table, 2.0, 0.0), -3.0);
+        close(interpolate(&table, 2.0, 60.0), 11.0);
+        close(interpolate(&table, 0.0, 0.0), 1.0);
+    }
+
+    #[test]
+    fn garbled_tables_fail() {
+        let one_point = Table {
+            index_1: vec![1.0],
+            index_2: vec![10.0, 20.0],
+            values: vec![vec![1.0, 2.0]],
+        };
+        assert!(one_point.check().is_err());
+        assert!(interpolate(&one_point, 1.0, 15.0).is_nan());
+
+        let mut flat = sample();
+        flat.index_2[2] = 20.0;
+        assert!(flat.check().is_err());
+        assert!(interpolate(&flat, 1.5, 15.0).is_nan());
+
+        let mut falling = sample();
+        falling.index_1 = vec![4.0, 2.0, 1.0];
+        assert!(falling.check().is_err());
+
+        let mut short_row = sample();
+        short_row.values[1].pop();
+        assert!(short_row.check().is_err());
+        assert!(interpolate(&short_row, 1.5, 15.0).is_nan());
+
+        let mut extra_row = sample();
+        extra_row.values.push(vec![1.0, 2.0, 3.0]);
+        assert!(extra_row.check().is_err());
+
+        let mut nan_value = sample();
+        nan_value.values[2][0] = f64::NAN;
+        assert!(nan_value.check().is_err());
+        assert!(interpolate(&nan_value, 1.5, 15.0).is_nan());
+
+        let mut nan_index = sample();
+        nan_index.index_2[1] = f64::NAN;
+        assert!(nan_index.check().is_err());
+
+        let mut infinite = sample();
+        infinite.values[0][1] = f64::INFINITY;
+        assert!(infinite.check().is_err());
+    }
+
+    fn drive(
+        refiner: &mut Refiner,
+        simulate: impl Fn(f64, f64) -> Vec<f64>,
+    ) -> Vec<Vec<(f64, f64)>> {
+        let mut batches = Vec::new();
+        for _ in 0..50 {
+            if refiner.finished() {
+                return batches;
+            }
+            let points = refiner.wanted();
+            assert!(!points.is_empty(), "unfinished refiner wants nothing");
+            for &(x, y) in &points {
+                refiner.supply(x, y, simulate(x, y)).unwrap();
+            }
+            batches.push(points);
+            refiner.advance().unwrap();
+        }
+        panic!("refinement did not finish");
+    }
+
+    fn assert_no_repeats(batches: &[Vec<(f64, f64)>]) {
+        let all: Vec<Key> = batches.iter().flatten().map(|&(x, y)| key(x, y)).collect();
+        let unique: BTreeSet<Key> = all.iter().copied().collect();
+        assert_eq!(all.len(), unique.len(), "a point was asked for twice");
+    }
+
+    fn ns(values: &[f64]) -> Vec<f64> {
+        values.iter().map(|v| v * NS).collect()
+    }
+
+    fn pf(values: &[f64]) -> Vec<f64> {
+        values.iter().map(|v| v * PF).collect()
+    }
+
+    #[test]
+    fn bilinear_needs_no_points() {
+        let index_1 = ns(&[0.05, 0.2, 0.6, 1.5]);
+        let index_2 = pf(&[0.005, 0.02, 0.08]);
+        let simulate = |x: f64, y: f64| {
+            vec![
+                20.0 * PS + 0.3 * x + 2000.0 * y + 1e12 * x * y,
+                15.0 * PS + 0.1 * x + 4000.0 * y + 0.5e12 * x * y,
+            ]
+        };
+        let mut refiner = Refiner::new(index_1.clone(), index_2.clone(), 2, Limits::project());
+        let batches = drive(&mut refiner, simulate);
+
+        // 12 grid points, 9 + 8 edge midpoints, 6 centres
+        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![35]);
+
+        let refined = refiner.result().unwrap();
+        assert_eq!(refined.rounds, 1);
+        assert!(refined.misses.is_empty());
+        assert_eq!(refined.probes.len(), 23);
+        for &(x, y) in &refined.probes {
+            assert!(!(index_1.contains(&x) && index_2.contains(&y)));
+        }
+        assert_eq!(refined.tables.len(), 2);
+        for (q, table) in refined.tables.iter().enumerate() {
+            assert_eq!(table.index_1, index_1);
+            assert_eq!(table.index_2, index_2);
+            for (i, &x) in index_1.iter().enumerate() {
+                for (j, &y) in index_2.iter().enumerate() {
+                    assert_eq!(table.values[i][j], simulate(x, y)[q]);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn bend_gets_points_near_it() {
+        // two planes crossing along x = 0.84 ns - 4000 s/F * y, between 0.52 ns and 0.82 ns
+        let index_1 = ns(&[0.05, 0.2, 0.6, 1.5]);
+        let index_2 = pf(&[0.005, 0.02, 0.08]);
+        let simulate = |x: f64, y: f64| {
+            let shallow = 20.0 * PS + 0.1 * x + 1000.0 * y;
+            let steep = 20.0 * PS + 0.6 * (x - 0.7 * NS) + 3000.0 * y;
+            vec![shallow.max(steep)]
+        };
+        let mut refiner = Refiner::new(index_1.clone(), index_2.clone(), 1, Limits::project());
+        let batches = drive(&mut refiner, simulate);
+        assert_no_repeats(&batches);
+
+        let refined = refiner.result().unwrap();
+        let table = &refined.tables[0];
+        let added: Vec<f64> = table
+            .index_1
+            .iter()
+            .copied()
+            .filter(|x| !index_1.contains(x))
+            .collect();
+        assert!(!added.is_empty());
+        for &x in &added {
+            assert!(
+                x > 0.2 * NS && x < 1.5 * NS,
+                "added point {x:e} is away from the bend"
+            );
+        }
+        assert!(added.iter().any(|&x| (x - 0.7 * NS).abs() < 0.15 * NS));
+
+        // the refined grid follows the bend where the spec grid did not
+        let spec = Table {
+            index_1: index_1.clone(),
+            index_2: index_2.clone(),
+            values: index_1
+                .iter()
+                .map(|&x| index_2.iter().map(|&y| simulate(x, y)[0]).collect())
+                .collect(),
+        };
+        let worst = |table: &Table| {
+            let mut worst: f64 = 0.0;
+            for k in 0..=100 {
+                let y = 0.02 * PF;
+                let x = (0.2 + 1.3 * k as f64 / 100.0) * NS;
+                worst = worst.max((interpolate(table, x, y) - simulate(x, y)[0]).abs());
+            }
+            worst
+        };
+        assert!(worst(table) < worst(&spec) / 2.0);
+    }
+
+    #[test]
+    fn tolerance_edges() {
+        let limits = Limits::project();
+        assert!(!limits.misses(100.0, 98.0));
+        assert!(limits.misses(100.0, 97.99));
+        assert!(!limits.misses(100.0, 102.0));
+        assert!(limits.misses(100.0, 102.01));
+        assert!(!limits.misses(2.0 * limits.abs, limits.abs));
+        assert!(limits.misses(2.0 * limits.abs, 0.99 * limits.abs));
+        assert!(!limits.misses(0.0, limits.abs));
+        assert!(limits.misses(0.0, -1.01 * limits.abs));
+    }
+
+    /// Runs a single-cell grid whose simulated values are bilinear except at
+    /// one probe point, which is offset from the interpolated value.
+    fn one_deviation(
+        base: impl Fn(f64, f64) -> Vec<f64>,
+        at: (f64, f64),
+        quantity: usize,
+        offset: impl Fn(f64) -> f64,
+    ) -> Refined {
+        let index_1 = ns(&[0.1, 1.1]);
+        let index_2 = pf(&[0.01, 0.05]);
+        let quantities = base(0.0, 0.0).len();
+        let mut refiner = Refiner::new(index_1, index_2, quantities, Limits::project());
+        drive(&mut refiner, |x, y| {
+            let mut values = base(x, y);
+            if key(x, y) == key(at.0, at.1) {
+                values[quantity] = offset(values[quantity]);
+            }
+            values
+        });
+        refiner.result().unwrap()
+    }
+
+    #[test]
+    fn percent_threshold() {
+        // around 1.3 ns, so the 2 % part rules
+        let base = |x: f64, y: f64| vec![1.0 * NS + 0.5 * x + 5000.0 * y];
+        let at = (midpoint(0.1 * NS, 1.1 * NS), 0.01 * PF);
+
+        // probe p with |p - i| = k * 2 % of p
+        let past = one_deviation(base, at, 0, |i| i / (1.0 - 0.02 * 1.001));
+        assert_eq!(past.tables[0].index_1, vec![0.1 * NS, at.0, 1.1 * NS]);
+        assert_eq!(past.tables[0].index_2, pf(&[0.01, 0.05]));
+        assert_eq!(past.rounds, 2);
+        assert!(past.misses.is_empty());
+
+        let inside = one_deviation(base, at, 0, |i| i / (1.0 - 0.02 * 0.999));
+        assert_eq!(inside.tables[0].index_1, ns(&[0.1, 1.1]));
+        assert_eq!(inside.rounds, 1);
+        assert!(inside.misses.is_empty());
+    }
+
+    #[test]
+    fn absolute_threshold_on_any_quantity() {
+        // near 10 ps, so the 0.8 ps part rules, and only the second quantity deviates
+        let base = |x: f64, y: f64| {
+            vec![
+                1.0 * NS + 0.5 * x + 5000.0 * y,
+                10.0 * PS + 0.01 * x + 100.0 * y,
+            ]
+        };
+        let at = (0.1 * NS, midpoint(0.01 * PF, 0.05 * PF));
+        let abs = Limits::project().abs;
+
+        let past = one_deviation(base, at, 1, |i| i + 1.001 * abs);
+        assert_eq!(past.tables[1].index_1, ns(&[0.1, 1.1]));
+        assert_eq!(past.tables[1].index_2, vec![0.01 * PF, at.1, 0.05 * PF]);
+        assert_eq!(past.tables[0].index_2, past.tables[1].index_2);
+        assert!(past.misses.is_empty());
+
+        let inside = one_deviation(base, at, 1, |i| i + 0.999 * abs);
+        assert_eq!(inside.tables[1].index_2, pf(&[0.01, 0.05]));
+        assert_eq!(inside.rounds, 1);
+    }
+
+    #[test]
+    fn missed_centre_adds_both_midpoints() {
+        let index_1 = ns(&[0.1, 1.1]);
+        let index_2 = pf(&[0.01, 0.05]);
+        let centre = (
+            midpoint(index_1[0], index_1[1]),
+            midpoint(index_2[0], index_2[1]),
+        );
+        let limits = Limits {
+            rounds: 1,
+            ..Limits::project()
+        };
+        let mut refiner = Refiner::new(index_1.clone(), index_2.clone(), 1, limits);
+        drive(&mut refiner, |x, y| {
+            let dip = if key(x, y) == key(centre.0, centre.1) {
+                2.0 * PS
+            } else {
+                0.0
+            };
+            vec![10.0 * PS + 0.01 * x + 100.0 * y - dip]
+        });
+
+        let refined = refiner.result().unwrap();
+        assert_eq!(
+            refined.tables[0].index_1,
+            vec![index_1[0], centre.0, index_1[1]]
+        );
+        assert_eq!(
+            refined.tables[0].index_2,
+            vec![index_2[0], centre.1, index_2[1]]
+        );
+        assert_eq!(refined.misses.len(), 1);
+        assert_eq!((refined.misses[0].x, refined.misses[0].y), centre);
+    }
+
+    /// Supplies the first batch of a 3 x 2 grid whose values have slope
+    /// `left` on the first index_1 interval and `right` on the second, and
+    /// returns what is wanted next.
+    fn after_first_batch(left: f64, right: f64) -> (Vec<(f64, f64)>, bool) {
+        let index_1 = ns(&[0.0, 1.0, 2.0]);
+        let index_2 = pf(&[0.01, 0.05]);
+        let simulate = |x: f64, y: f64| {
+            let along = if x <= 1.0 * NS {
+                left * x
+            } else {
+                left * NS + right * (x - 1.0 * NS)
+            };
+            vec![10.0 * PS + along + 100.0 * y]
+        };
+        let mut refiner = Refiner::new(index_1, index_2, 1, Limits::project());
+        for (x, y) in refiner.wanted() {
+            refiner.supply(x, y, simulate(x, y)).unwrap();
+        }
+        refiner.advance().unwrap();
+        (refiner.wanted(), refiner.finished())
+    }
+
+    fn quarter_points() -> BTreeSet<Key> {
+        let mut points = BTreeSet::new();
+        for x in [quarters(0.0, NS), quarters(NS, 2.0 * NS)] {
+            for y in pf(&[0.01, 0.05]) {
+                points.insert(key(x.0, y));
+                points.insert(key(x.1, y));
+            }
+        }
+        points
+    }
+
+    #[test]
+    fn slope_ratio_edges() {
+        for (left, right, bent) in [
+            (0.1, 0.2001, true),
+            (0.2001, 0.1, true),
+            (0.1, 0.1999, false),
+            (0.1999, 0.1, false),
+            (0.1, -0.1, true),
+            (-0.1, 0.1, true),
+            (0.0, 0.1, true),
+            (0.1, 0.0, true),
+            (0.0, 0.0, false),
+        ] {
+            let (wanted, finished) = after_first_batch(left, right);
+            if bent {
+                let points: BTreeSet<Key> = wanted.iter().map(|&(x, y)| key(x, y)).collect();
+                assert_eq!(points, quarter_points(), "slopes {left} and {right}");
+                assert!(!finished);
+            } else {
+                assert!(wanted.is_empty(), "slopes {left} and {right}");
+                assert!(finished);
+            }
+        }
+    }
+
+    #[test]
+    fn slopes_differ_edges() {
+        assert!(slopes_differ(1.0, 2.001, 2.0));
+        assert!(slopes_differ(-2.001, -1.0, 2.0));
+        assert!(!slopes_differ(1.0, 2.0, 2.0));
+        assert!(!slopes_differ(-2.0, -1.0, 2.0));
+        assert!(slopes_differ(1e-30, -1e-30, 2.0));
+        assert!(!slopes_differ(0.0, -0.0, 2.0));
+    }
+
+    #[test]
+    fn missed_quarter_adds_quarter_point() {
+        let index_1 = ns(&[0.0, 1.0, 2.0]);
+        let index_2 = pf(&[0.01, 0.05]);
+        let bump_at = quarters(0.0, NS).0;
+        let simulate = |x: f64, y: f64| {
+            let along = if x <= 1.0 * NS {
+                0.1 * x
+            } else {
+                0.1 * NS + 0.3 * (x - 1.0 * NS)
+            };
+            let bump = if x == bump_at { 2.0 * PS } else { 0.0 };
+            vec![10.0 * PS + along + 100.0 * y + bump]
+        };
+        let limits = Limits {
+            rounds: 1,
+            ..Limits::project()
+        };
+        let mut refiner = Refiner::new(index_1, index_2.clone(), 1, limits);
+        drive(&mut refiner, simulate);
+
+        let refined = refiner.result().unwrap();
+        assert_eq!(refined.tables[0].index_1, ns(&[0.0, 0.25, 1.0, 2.0]));
+        assert_eq!(refined.tables[0].index_2, index_2);
+        assert_eq!(refined.misses.len(), 2);
+        for miss in &refined.misses {
+            assert_eq!(miss.x, bump_at);
+            close(miss.error_abs, 2.0 * PS);
+        }
+    }
+
+    /// Linear in y, bent at 1.5 ns: round 1 adds the bend, round 2 is clean.
+    fn bent_at_midpoint(x: f64, y: f64) -> Vec<f64> {
+        let (u, v) = (x / NS, y / PF);
+        vec![1.0 * PS * (u + v) + 4.0 * PS * (u - 1.5).max(0.0)]
+    }
+
+    #[test]
+    fn second_round_asks_only_new_points() {
+        let index_1 = ns(&[0.0, 1.0, 2.0]);
+        let index_2 = pf(&[0.0, 1.0, 2.0]);
+        let mut refiner = Refiner::new(index_1, index_2, 1, Limits::project());
+        let batches = drive(&mut refiner, bent_at_midpoint);
+
+        // round 1 asks for 9 grid points, 6 + 6 midpoints and 4 centres, then 4 x 3 quarter points
+        // round 2 asks for 4 + 16 midpoints and 12 centres not yet known, then 4 x 5 quarter points
+        assert_eq!(
+            batches.iter().map(Vec::len).collect::<Vec<_>>(),
+            vec![25, 12, 32, 20]
+        );
+        assert_no_repeats(&batches);
+
+        // known quarter points of round 1 are midpoints in round 2
+        let round_2: BTreeSet<Key> = batches[2].iter().map(|&(x, y)| key(x, y)).collect();
+        assert!(!round_2.contains(&key(1.25 * NS, 0.0)));
+        assert!(round_2.contains(&key(1.25 * NS, 0.5 * PF)));
+
+        let refined = refiner.result().unwrap();
+        assert_eq!(refined.rounds, 2);
+        assert!(refined.misses.is_empty());
+        assert_eq!(refined.tables[0].index_1, ns(&[0.0, 1.0, 1.5, 2.0]));
+        assert_eq!(refined.tables[0].index_2, pf(&[0.0, 0.5, 1.0, 1.5, 2.0]));
+        assert!(!refined.probes.contains(&(1.5 * NS, 0.0)));
+        assert!(refined.probes.contains(&(1.25 * NS, 0.0)));
+        assert_eq!(refined.probes.len(), 89 - 20);
+    }
+
+    #[test]
+    fn round_limit_stops_with_misses() {
+        let index_1 = ns(&[0.0, 1.0, 2.0]);
+        let index_2 = pf(&[0.0, 1.0, 2.0]);
+
+        let short = Limits {
+            rounds: 1,
+            ..Limits::project()
+        };
+        let mut refiner = Refiner::new(index_1.clone(), index_2.clone(), 1, short);
+        drive(&mut refiner, bent_at_midpoint);
+        let refined = refiner.result().unwrap();
+        assert_eq!(refined.rounds, 1);
+        assert_eq!(refined.tables[0].index_1, ns(&[0.0, 1.0, 1.5, 2.0]));
+        // three edge midpoints at 1.5 ns and two centres
+        assert_eq!(refined.misses.len(), 5);
+        for miss in &refined.misses {
+            assert_eq!(miss.x, 1.5 * NS);
+            close(miss.error_abs, 1.0 * PS);
+            close(miss.error_abs, (miss.probe - miss.table).abs());
+            close(miss.error_pct, 100.0 * miss.error_abs / miss.probe.abs());
+        }
+
+        let enough = Limits {
+            rounds: 2,
+            ..Limits::project()
+        };
+        let mut refiner = Refiner::new(index_1.clone(), index_2.clone(), 1, enough);
+        drive(&mut refiner, bent_at_midpoint);
+        let refined = refiner.result().unwrap();
+        assert_eq!(refined.rounds, 2);
+        assert!(refined.misses.is_empty());
+
+        // a bend off every dyadic point is never caught
+        let mut refiner = Refiner::new(index_1, index_2, 1, Limits::project());
+        drive(&mut refiner, |x, y| {
+            let (u, v) = (x / NS, y / PF);
+            vec![10.0 * PS + 1.0 * PS * v + 100.0 * PS * (u - 1.0 / 3.0).abs()]
+        });
+        let refined = refiner.result().unwrap();
+        assert_eq!(refined.rounds, 3);
+        assert!(!refined.misses.is_empty());
+        for miss in &refined.misses {
+            assert!(miss.error_abs > Limits::project().tolerance(miss.probe));
+        }
+    }
+
+    /// Bilinear values with two narrow dips that vanish on the grid, one of
+    /// depth `first` at `first_at` and one of depth `second` at `second_at`.
+    fn dips(
+        first_at: f64,
+        first: f64,
+        second_at: f64,
+        second: f64,
+    ) -> impl Fn(f64, f64) -> Vec<f64> {
+        move |x, y| {
+            let dip = |at: f64, depth: f64| depth * (1.0 - (x - at).abs() / (0.5 * NS)).max(0.0);
+            vec![10.0 * PS + 0.01 * x + 100.0 * y - dip(first_at, first) - dip(second_at, second)]
+        }
+    }
+
+    #[test]
+    fn point_limit_keeps_worst_and_stops() {
+        let index_1 = ns(&[0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0]);
+        let index_2 = pf(&[0.01, 0.05]);
+
+        for (strong, weak) in [(2.5 * NS, 7.5 * NS), (7.5 * NS, 2.5 * NS)] {
+            let mut refiner = Refiner::new(index_1.clone(), index_2.clone(), 1, Limits::project());
+            drive(&mut refiner, dips(strong, 5.0 * PS, weak, 2.0 * PS));
+            let refined = refiner.result().unwrap();
+
+            let table = &refined.tables[0];
+            assert_eq!(table.index_1.len(), 12);
+            assert!(table.index_1.contains(&strong));
+            assert!(!table.index_1.contains(&weak));
+            assert_eq!(table.index_2, pf(&[0.01, 0.03, 0.05]));
+            assert_eq!(refined.rounds, 1);
+
+            // two edge midpoints and a centre at each dip
+            assert_eq!(refined.misses.len(), 6);
+            assert_eq!(refined.misses.iter().filter(|m| m.x == weak).count(), 3);
+            for miss in refined
+                .misses
+                .iter()
+                .filter(|m| m.x == strong && index_2.contains(&m.y))
+            {
+                close(miss.error_abs, 5.0 * PS);
+            }
+        }
+    }
+
+    #[test]
+    fn point_limit_reached_exactly_continues() {
+        let index_1 = ns(&[0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0]);
+        let index_2 = pf(&[0.01, 0.05]);
+        let mut refiner = Refiner::new(index_1, index_2, 1, Limits::project());
+        drive(&mut refiner, dips(2.5 * NS, 5.0 * PS, 7.5 * NS, 2.0 * PS));
+        let refined = refiner.result().unwrap();
+        assert_eq!(refined.tables[0].index_1.len(), 12);
+        assert_eq!(refined.rounds, 2);
+        assert!(refined.misses.is_empty());
+    }
+
+    #[test]
+    fn supply_and_advance_misuse_fails() {
+        let index_1 = ns(&[0.1, 1.1]);
+        let index_2 = pf(&[0.01, 0.05]);
+        let simulate = |x: f64, y: f64| vec![10.0 * PS + 0.01 * x, 5.0 * PS + 100.0 * y];
+        let mut refiner = Refiner::new(index_1, index_2, 2, Limits::project());
+        let wanted = refiner.wanted();
+        assert_eq!(wanted.len(), 9);
+
+        assert!(refiner.supply(0.3 * NS, 0.02 * PF, vec![1.0, 2.0]).is_err());
+        let (x, y) = wanted[0];
+        assert!(refiner.supply(x, y, vec![1.0]).is_err());
+        assert!(refiner.supply(x, y, vec![1.0, 2.0, 3.0]).is_err());
+        assert!(refiner.supply(x, y, vec![1.0, f64::NAN]).is_err());
+        refiner.supply(x, y, simulate(x, y)).unwrap();
+        assert!(refiner.supply(x, y, simulate(x, y)).is_err());
+
+        assert!(refiner.advance().is_err());
+        assert!(refiner.result().is_err());
+        assert_eq!(refiner.wanted().len(), 8);
+
+        for &(x, y) in &wanted[1..] {
+            refiner.supply(x, y, simulate(x, y)).unwrap();
+        }
+        refiner.advance().unwrap();
+        assert!(refiner.finished());
+        assert!(refiner.wanted().is_empty());
+        assert!(refiner.advance().is_err());
+        assert!(refiner.result().is_ok());
+    }
+
+    #[test]
+    fn bad_setup_fails() {
+        let good_1 = ns(&[0.1, 1.1]);
+        let good_2 = pf(&[0.01, 0.05]);
+        let cases = [
+            Refiner::new(ns(&[0.1]), good_2.clone(), 1, Limits::project()),
+            Refiner::new(good_1.clone(), pf(&[0.05, 0.01]), 1, Limits::project()),
+            Refiner::new(
+                good_1.clone(),
+                vec![0.01 * PF, f64::NAN],
+                1,
+                Limits::project(),
+            ),
+            Refiner::new(good_1.clone(), good_2.clone(), 0, Limits::project()),
+            Refiner::new(
+                ns(&[1.0, 2.0, 3.0]),
+                good_2.clone(),
+                1,
+                Limits {
+                    max_points: 2,
+                    ..Limits::project()
+                },
+            ),
+            Refiner::new(
+                good_1.clone(),
+                good_2.clone(),
+                1,
+                Limits {
+                    rounds: 0,
+                    ..Limits::project()
+                },
+            ),
+            Refiner::new(
+                good_1.clone(),
+                good_2.clone(),
+                1,
+                Limits {
+                    pct: f64::NAN,
+                    ..Limits::project()
+                },
+            ),
+            Refiner::new(
+                good_1,
+                good_2,
+                1,
+                Limits {
+                    slope_ratio: 0.5,
+                    ..Limits::project()
+                },
+            ),
+        ];
+        for mut refiner in cases {
+            assert!(refiner.wanted().is_empty());
+            assert!(!refiner.finished());
+            assert!(refiner.supply(0.1 * NS, 0.01 * PF, vec![1.0]).is_err());
+            assert!(refiner.advance().is_err());
+            assert!(refiner.result().is_err());
+        }
+    }
+}
