@@ -1,5 +1,9 @@
+pub mod bench;
+pub mod characterise;
 pub mod common;
+pub mod deck;
 pub mod header;
+pub mod job;
 pub mod liberty;
 pub mod measure;
 pub mod netlist;

@@ -1,1 +1,148 @@
+use std::fs;
+use std::path::Path;
 
+/// One subcircuit as it stands in a SPICE file, continuation lines joined.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Subcircuit {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub text: String,
+}
+
+pub fn subcircuit(text: &str, name: &str, file: &Path) -> Result<Subcircuit, String> {
+    let mut lines: Vec<String> = Vec::new();
+    for raw in text.lines() {
+        if let Some(rest) = raw.strip_prefix('+') {
+            match lines.last_mut() {
+                Some(last) => {
+                    last.push(' ');
+                    last.push_str(rest.trim());
+                }
+                None => return Err(format!("{}: continuation line before any card", file.display())),
+            }
+        } else {
+            lines.push(raw.trim_end().to_string());
+        }
+    }
+
+    let mut found: Option<Subcircuit> = None;
+    let mut body: Vec<String> = Vec::new();
+    let mut inside = false;
+    for line in &lines {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let card = words.first().map(|word| word.to_ascii_lowercase());
+        match card.as_deref() {
+            Some(".subckt") if words.get(1) == Some(&name) => {
+                if found.is_some() {
+                    return Err(format!("{}: subcircuit {} is defined twice", file.display(), name));
+                }
+                if inside {
+                    return Err(format!("{}: nested .subckt in {}", file.display(), name));
+                }
+                let ports = words[2..].iter().take_while(|word| !word.contains('=')).map(|word| word.to_string()).collect();
+                found = Some(Subcircuit { name: name.to_string(), ports, text: String::new() });
+                inside = true;
+                body.push(line.clone());
+            }
+            Some(".ends") if inside => {
+                body.push(line.clone());
+                inside = false;
+                if let Some(subcircuit) = found.as_mut() {
+                    subcircuit.text = body.join("\n") + "\n";
+                }
+            }
+            _ if inside => body.push(line.clone()),
+            _ => {}
+        }
+    }
+
+    if inside {
+        return Err(format!("{}: subcircuit {} has no .ends", file.display(), name));
+    }
+    found.ok_or_else(|| format!("{}: no subcircuit named {}", file.display(), name))
+}
+
+pub fn read_subcircuit(file: &Path, name: &str) -> Result<Subcircuit, String> {
+    let text = fs::read_to_string(file).map_err(|error| format!("{}: {}", file.display(), error))?;
+    subcircuit(&text, name, file)
+}
+
+/// Cell area in square micrometres from the SIZE statement of a LEF macro.
+pub fn lef_area(text: &str, name: &str, file: &Path) -> Result<f64, String> {
+    let mut inside = false;
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", macro_name] if *macro_name == name => inside = true,
+            ["END", end_name] if inside && *end_name == name => break,
+            ["SIZE", width, "BY", height, ";"] if inside => {
+                let parse = |word: &str| {
+                    word.parse::<f64>()
+                        .ok()
+                        .filter(|value| value.is_finite() && *value > 0.0)
+                        .ok_or_else(|| format!("{}:{}: garbled SIZE of {}: {}", file.display(), number + 1, name, line.trim()))
+                };
+                return Ok(parse(width)? * parse(height)?);
+            }
+            ["SIZE", ..] if inside => {
+                return Err(format!("{}:{}: garbled SIZE of {}: {}", file.display(), number + 1, name, line.trim()));
+            }
+            _ => {}
+        }
+    }
+    if inside {
+        Err(format!("{}: macro {} has no SIZE", file.display(), name))
+    } else {
+        Err(format!("{}: no macro named {}", file.display(), name))
+    }
+}
+
+pub fn read_lef_area(file: &Path, name: &str) -> Result<f64, String> {
+    let text = fs::read_to_string(file).map_err(|error| format!("{}: {}", file.display(), error))?;
+    lef_area(&text, name, file)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SPICE: &str = "* cells\n.subckt other A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n\
+.subckt drv A TE_B VGND VNB\n+ VPB VPWR Z\nX0 Z A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u\n+ l=150000u\n.ends\n";
+
+    #[test]
+    fn subcircuit_with_continuations() {
+        let found = subcircuit(SPICE, "drv", Path::new("cells.spice")).unwrap();
+        assert_eq!(found.ports, ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]);
+        assert!(found.text.contains("w=650000u l=150000u"));
+        assert!(!found.text.contains("other"));
+    }
+
+    #[test]
+    fn missing_or_unterminated_subcircuit_fails() {
+        assert!(subcircuit(SPICE, "nothere", Path::new("cells.spice")).unwrap_err().contains("no subcircuit named nothere"));
+        let cut = ".subckt drv A Z\nX0 Z A 0 0 n\n";
+        assert!(subcircuit(cut, "drv", Path::new("cut.spice")).unwrap_err().contains("no .ends"));
+        let twice = ".subckt drv A Z\n.ends\n.subckt drv A Z\n.ends\n";
+        assert!(subcircuit(twice, "drv", Path::new("twice.spice")).unwrap_err().contains("twice"));
+    }
+
+    #[test]
+    fn kit_netlist_and_lef() {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set");
+        let kit = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd");
+        let found = read_subcircuit(&kit.join("spice/sky130_fd_sc_hd.spice"), "sky130_fd_sc_hd__einvn_4").unwrap();
+        assert_eq!(found.ports, ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]);
+        assert_eq!(found.text.lines().filter(|line| line.starts_with('X')).count(), 18);
+        let area = read_lef_area(&kit.join("lef/sky130_fd_sc_hd.lef"), "sky130_fd_sc_hd__einvn_4").unwrap();
+        assert!((area - 5.06 * 2.72).abs() < 1e-9);
+    }
+
+    #[test]
+    fn lef_errors() {
+        let lef = "MACRO a\n  SIZE 1.0 BY x ;\nEND a\nMACRO b\n  CLASS CORE ;\nEND b\n";
+        assert!(lef_area(lef, "a", Path::new("t.lef")).unwrap_err().contains("garbled SIZE"));
+        assert!(lef_area(lef, "b", Path::new("t.lef")).unwrap_err().contains("has no SIZE"));
+        assert!(lef_area(lef, "c", Path::new("t.lef")).unwrap_err().contains("no macro named c"));
+        assert!(read_lef_area(Path::new("tests/cases/absent.lef"), "a").is_err());
+    }
+}

@@ -155,7 +155,7 @@ pub struct Refined {
     pub tables: Vec<Table>,
     /// simulated points off the final grid
     pub probes: Vec<(f64, f64)>,
-    /// misses of the last judged round
+    /// simulated points off the final grid that miss the final tables
     pub misses: Vec<Miss>,
     pub rounds: usize,
 }
@@ -164,7 +164,7 @@ pub struct Refined {
 enum Stage {
     Base,
     Quarter,
-    Closing,
+    Final,
     Done,
 }
 
@@ -410,7 +410,10 @@ impl Refiner {
                 self.stage = Stage::Quarter;
             }
             Stage::Quarter => self.judge()?,
-            Stage::Closing => self.stage = Stage::Done,
+            Stage::Final => {
+                self.misses = self.final_misses()?;
+                self.stage = Stage::Done;
+            }
             Stage::Done => {}
         }
         Ok(())
@@ -601,7 +604,6 @@ impl Refiner {
 
     fn judge(&mut self) -> Result<(), String> {
         let tables = self.grid_tables()?;
-        let mut misses = Vec::new();
         // candidate index points with their worst error over tolerance
         let mut wanted_1: BTreeMap<u64, (f64, f64)> = BTreeMap::new();
         let mut wanted_2: BTreeMap<u64, (f64, f64)> = BTreeMap::new();
@@ -620,25 +622,13 @@ impl Refiner {
 
                 let error = (simulated - interpolated).abs();
                 let severity = error / self.limits.tolerance(simulated);
-                for (add, wanted) in [(probe.add_1, &mut wanted_1), (probe.add_2, &mut wanted_2)] {
+                let (add_1, add_2) = self.centre_axes(probe, q, simulated);
+                for (add, wanted) in [(add_1, &mut wanted_1), (add_2, &mut wanted_2)] {
                     if let Some(point) = add {
                         let entry = wanted.entry(point.to_bits()).or_insert((point, severity));
                         entry.1 = entry.1.max(severity);
                     }
                 }
-                misses.push(Miss {
-                    quantity: q,
-                    x: probe.x,
-                    y: probe.y,
-                    table: interpolated,
-                    probe: simulated,
-                    error_pct: if simulated == 0.0 {
-                        f64::INFINITY
-                    } else {
-                        100.0 * error / simulated.abs()
-                    },
-                    error_abs: error,
-                });
             }
         }
         self.rounds += 1;
@@ -655,16 +645,95 @@ impl Refiner {
             index.dedup();
         }
 
-        if !added || dropped_1 || dropped_2 || self.rounds >= self.limits.rounds {
-            // the last round's additions still need their grid crossings
-            self.misses = misses;
-            self.probes.clear();
-            self.set_batch(self.grid_points());
-            self.stage = Stage::Closing;
-        } else {
+        if added && !dropped_1 && !dropped_2 && self.rounds < self.limits.rounds {
             self.start_round();
+        } else if added {
+            // one more pass probes the intervals just made, and adds nothing
+            self.probes = self.base_probes();
+            let mut points = self.grid_points();
+            points.extend(self.probes.iter().map(|p| (p.x, p.y)));
+            self.set_batch(points);
+            self.stage = Stage::Final;
+        } else {
+            self.misses = self.final_misses()?;
+            self.probes.clear();
+            self.stage = Stage::Done;
         }
         Ok(())
+    }
+
+    /// A missed cell centre adds only the axis whose edge probes explain it: with the index_1
+    /// midpoint added, the centre is read between the two edge probes at that midpoint, and
+    /// likewise for index_2. Both are added where neither explains it.
+    fn centre_axes(&self, probe: &Probe, q: usize, simulated: f64) -> (Option<f64>, Option<f64>) {
+        let (Some(x), Some(y)) = (probe.add_1, probe.add_2) else {
+            return (probe.add_1, probe.add_2);
+        };
+        let bracket = |index: &[f64], value: f64| -> Option<(f64, f64)> {
+            index
+                .windows(2)
+                .find(|pair| pair[0] < value && value < pair[1])
+                .map(|pair| (pair[0], pair[1]))
+        };
+        let value = |a: f64, b: f64| self.known.get(&key(a, b)).map(|values| values[q]);
+        let line = |low: f64, high: f64, at: f64, v_low: f64, v_high: f64| {
+            v_low + (v_high - v_low) * (at - low) / (high - low)
+        };
+
+        if let Some((low, high)) = bracket(&self.index_2, y) {
+            if let (Some(v_low), Some(v_high)) = (value(x, low), value(x, high)) {
+                if !self
+                    .limits
+                    .misses(simulated, line(low, high, y, v_low, v_high))
+                {
+                    return (Some(x), None);
+                }
+            }
+        }
+        if let Some((low, high)) = bracket(&self.index_1, x) {
+            if let (Some(v_low), Some(v_high)) = (value(low, y), value(high, y)) {
+                if !self
+                    .limits
+                    .misses(simulated, line(low, high, x, v_low, v_high))
+                {
+                    return (None, Some(y));
+                }
+            }
+        }
+        (Some(x), Some(y))
+    }
+
+    /// Every simulated point off the final grid, judged against the final tables.
+    fn final_misses(&self) -> Result<Vec<Miss>, String> {
+        let tables = self.grid_tables()?;
+        let mut misses = Vec::new();
+        for (&(xb, yb), values) in &self.known {
+            let (x, y) = (f64::from_bits(xb), f64::from_bits(yb));
+            if self.index_1.contains(&x) && self.index_2.contains(&y) {
+                continue;
+            }
+            for (q, table) in tables.iter().enumerate() {
+                let simulated = values[q];
+                let interpolated = interpolate(table, x, y);
+                if self.limits.misses(simulated, interpolated) {
+                    let error = (simulated - interpolated).abs();
+                    misses.push(Miss {
+                        quantity: q,
+                        x,
+                        y,
+                        table: interpolated,
+                        probe: simulated,
+                        error_pct: if simulated == 0.0 {
+                            f64::INFINITY
+                        } else {
+                            100.0 * error / simulated.abs()
+                        },
+                        error_abs: error,
+                    });
+                }
+            }
+        }
+        Ok(misses)
     }
 
     /// Takes candidate points worst first until the axis is full and tells
@@ -997,39 +1066,175 @@ mod tests {
         assert_eq!(inside.rounds, 1);
     }
 
-    #[test]
-    fn missed_centre_adds_both_midpoints() {
+    /// Runs a single cell, one round, with a tent of depth `along_1` peaking
+    /// on the index_1 midpoint, one of depth `along_2` peaking on the index_2
+    /// midpoint, and the centre value moved by `shift`. Returns the batch sizes.
+    fn centre_case(along_1: f64, along_2: f64, shift: f64) -> (Refined, Vec<usize>) {
         let index_1 = ns(&[0.1, 1.1]);
         let index_2 = pf(&[0.01, 0.05]);
-        let centre = (
-            midpoint(index_1[0], index_1[1]),
-            midpoint(index_2[0], index_2[1]),
-        );
+        let centre = cell_centre();
         let limits = Limits {
             rounds: 1,
             ..Limits::project()
         };
-        let mut refiner = Refiner::new(index_1.clone(), index_2.clone(), 1, limits);
-        drive(&mut refiner, |x, y| {
-            let dip = if key(x, y) == key(centre.0, centre.1) {
-                2.0 * PS
+        let mut refiner = Refiner::new(index_1, index_2, 1, limits);
+        let batches = drive(&mut refiner, |x, y| {
+            let tent_1 = along_1 * (1.0 - (x - centre.0).abs() / (0.5 * NS)).max(0.0);
+            let tent_2 = along_2 * (1.0 - (y - centre.1).abs() / (0.02 * PF)).max(0.0);
+            let moved = if key(x, y) == key(centre.0, centre.1) {
+                shift
             } else {
                 0.0
             };
-            vec![10.0 * PS + 0.01 * x + 100.0 * y - dip]
+            vec![10.0 * PS + 0.01 * x + 100.0 * y - tent_1 - tent_2 + moved]
         });
+        (
+            refiner.result().unwrap(),
+            batches.iter().map(Vec::len).collect(),
+        )
+    }
 
-        let refined = refiner.result().unwrap();
+    fn cell_centre() -> (f64, f64) {
+        (midpoint(0.1 * NS, 1.1 * NS), midpoint(0.01 * PF, 0.05 * PF))
+    }
+
+    #[test]
+    fn centre_explained_along_index_1_adds_only_x() {
+        let centre = cell_centre();
+        let (refined, batches) = centre_case(3.0 * PS, 0.0, 0.0);
         assert_eq!(
             refined.tables[0].index_1,
-            vec![index_1[0], centre.0, index_1[1]]
+            vec![0.1 * NS, centre.0, 1.1 * NS]
         );
+        assert_eq!(refined.tables[0].index_2, pf(&[0.01, 0.05]));
+        assert_eq!(batches, vec![9, 6]);
+        assert_eq!(refined.rounds, 1);
+        assert!(refined.misses.is_empty());
+
+        let (refined, batches) = centre_case(1.5 * PS, 0.7 * PS, 1.2 * PS);
+        assert_eq!(
+            refined.tables[0].index_1,
+            vec![0.1 * NS, centre.0, 1.1 * NS]
+        );
+        assert_eq!(refined.tables[0].index_2, pf(&[0.01, 0.05]));
+        assert_eq!(batches, vec![9, 6]);
+        assert!(refined.misses.is_empty());
+    }
+
+    #[test]
+    fn centre_explained_along_index_2_adds_only_y() {
+        let centre = cell_centre();
+        let (refined, batches) = centre_case(0.0, 3.0 * PS, 0.0);
+        assert_eq!(refined.tables[0].index_1, ns(&[0.1, 1.1]));
         assert_eq!(
             refined.tables[0].index_2,
-            vec![index_2[0], centre.1, index_2[1]]
+            vec![0.01 * PF, centre.1, 0.05 * PF]
         );
-        assert_eq!(refined.misses.len(), 1);
-        assert_eq!((refined.misses[0].x, refined.misses[0].y), centre);
+        assert_eq!(batches, vec![9, 6]);
+        assert!(refined.misses.is_empty());
+    }
+
+    #[test]
+    fn unexplained_centre_adds_both_midpoints() {
+        let centre = cell_centre();
+        let both_1 = vec![0.1 * NS, centre.0, 1.1 * NS];
+        let both_2 = vec![0.01 * PF, centre.1, 0.05 * PF];
+
+        let (refined, batches) = centre_case(3.0 * PS, 3.0 * PS, 0.0);
+        assert_eq!(refined.tables[0].index_1, both_1);
+        assert_eq!(refined.tables[0].index_2, both_2);
+        assert_eq!(batches, vec![9, 16]);
+        assert!(refined.misses.is_empty());
+
+        let (refined, batches) = centre_case(0.0, 0.0, -2.0 * PS);
+        assert_eq!(refined.tables[0].index_1, both_1);
+        assert_eq!(refined.tables[0].index_2, both_2);
+        assert_eq!(batches, vec![9, 16]);
+        let missed: BTreeSet<Key> = refined.misses.iter().map(|m| key(m.x, m.y)).collect();
+        let next_to_centre: BTreeSet<Key> = [
+            (midpoint(0.1 * NS, centre.0), centre.1),
+            (midpoint(centre.0, 1.1 * NS), centre.1),
+            (centre.0, midpoint(0.01 * PF, centre.1)),
+            (centre.0, midpoint(centre.1, 0.05 * PF)),
+        ]
+        .iter()
+        .map(|&(x, y)| key(x, y))
+        .collect();
+        assert_eq!(refined.misses.len(), 4);
+        assert_eq!(missed, next_to_centre);
+        for miss in &refined.misses {
+            close(miss.error_abs / PS, 1.0);
+        }
+    }
+
+    #[test]
+    fn centre_explanation_tolerance_edges() {
+        let centre = cell_centre();
+        let abs = Limits::project().abs;
+        let spec_1 = ns(&[0.1, 1.1]);
+        let spec_2 = pf(&[0.01, 0.05]);
+        let both_1 = vec![0.1 * NS, centre.0, 1.1 * NS];
+        let both_2 = vec![0.01 * PF, centre.1, 0.05 * PF];
+
+        for sign in [1.0, -1.0] {
+            let (past, _) = centre_case(3.0 * PS, 0.0, sign * 1.001 * abs);
+            assert_eq!(past.tables[0].index_1, both_1);
+            assert_eq!(past.tables[0].index_2, both_2);
+            assert!(past.misses.is_empty());
+
+            let (inside, _) = centre_case(3.0 * PS, 0.0, sign * 0.999 * abs);
+            assert_eq!(inside.tables[0].index_1, both_1);
+            assert_eq!(inside.tables[0].index_2, spec_2);
+            assert!(inside.misses.is_empty());
+
+            let (past, _) = centre_case(0.0, 3.0 * PS, sign * 1.001 * abs);
+            assert_eq!(past.tables[0].index_1, both_1);
+            assert_eq!(past.tables[0].index_2, both_2);
+            assert!(past.misses.is_empty());
+
+            let (inside, _) = centre_case(0.0, 3.0 * PS, sign * 0.999 * abs);
+            assert_eq!(inside.tables[0].index_1, spec_1);
+            assert_eq!(inside.tables[0].index_2, both_2);
+            assert!(inside.misses.is_empty());
+        }
+    }
+
+    #[test]
+    fn centre_without_edge_probes_adds_both() {
+        let centre = cell_centre();
+        let mut refiner = Refiner::new(ns(&[0.1, 1.1]), pf(&[0.01, 0.05]), 1, Limits::project());
+        let probe = Probe {
+            x: centre.0,
+            y: centre.1,
+            add_1: Some(centre.0),
+            add_2: Some(centre.1),
+        };
+        let both = (Some(centre.0), Some(centre.1));
+        assert_eq!(refiner.centre_axes(&probe, 0, 10.0 * PS), both);
+
+        refiner
+            .supply(centre.0, 0.01 * PF, vec![10.0 * PS])
+            .unwrap();
+        assert_eq!(refiner.centre_axes(&probe, 0, 10.0 * PS), both);
+
+        refiner
+            .supply(centre.0, 0.05 * PF, vec![10.0 * PS])
+            .unwrap();
+        assert_eq!(
+            refiner.centre_axes(&probe, 0, 10.0 * PS),
+            (Some(centre.0), None)
+        );
+
+        let edge = Probe {
+            x: centre.0,
+            y: 0.01 * PF,
+            add_1: Some(centre.0),
+            add_2: None,
+        };
+        assert_eq!(
+            refiner.centre_axes(&edge, 0, 20.0 * PS),
+            (Some(centre.0), None)
+        );
     }
 
     /// Supplies the first batch of a 3 x 2 grid whose values have slope
@@ -1100,34 +1305,46 @@ mod tests {
         assert!(!slopes_differ(0.0, -0.0, 2.0));
     }
 
+    /// Bent at 1 ns, with a 2 ps bump on the lower quarter point of the first interval.
+    fn quarter_bump(x: f64, y: f64) -> Vec<f64> {
+        let along = if x <= 1.0 * NS {
+            0.1 * x
+        } else {
+            0.1 * NS + 0.3 * (x - 1.0 * NS)
+        };
+        let bump = if x == quarters(0.0, NS).0 {
+            2.0 * PS
+        } else {
+            0.0
+        };
+        vec![10.0 * PS + along + 100.0 * y + bump]
+    }
+
     #[test]
     fn missed_quarter_adds_quarter_point() {
         let index_1 = ns(&[0.0, 1.0, 2.0]);
         let index_2 = pf(&[0.01, 0.05]);
-        let bump_at = quarters(0.0, NS).0;
-        let simulate = |x: f64, y: f64| {
-            let along = if x <= 1.0 * NS {
-                0.1 * x
-            } else {
-                0.1 * NS + 0.3 * (x - 1.0 * NS)
-            };
-            let bump = if x == bump_at { 2.0 * PS } else { 0.0 };
-            vec![10.0 * PS + along + 100.0 * y + bump]
-        };
         let limits = Limits {
             rounds: 1,
             ..Limits::project()
         };
         let mut refiner = Refiner::new(index_1, index_2.clone(), 1, limits);
-        drive(&mut refiner, simulate);
+        drive(&mut refiner, quarter_bump);
 
         let refined = refiner.result().unwrap();
         assert_eq!(refined.tables[0].index_1, ns(&[0.0, 0.25, 1.0, 2.0]));
         assert_eq!(refined.tables[0].index_2, index_2);
-        assert_eq!(refined.misses.len(), 2);
+        assert_eq!(refined.misses.len(), 6);
+        let lines = [index_2[0], midpoint(index_2[0], index_2[1]), index_2[1]];
+        let missed: BTreeSet<Key> = refined.misses.iter().map(|m| key(m.x, m.y)).collect();
+        let expected: BTreeSet<Key> = [0.125 * NS, 0.5 * NS]
+            .iter()
+            .flat_map(|&x| lines.iter().map(move |&y| key(x, y)))
+            .collect();
+        assert_eq!(missed, expected);
         for miss in &refined.misses {
-            assert_eq!(miss.x, bump_at);
-            close(miss.error_abs, 2.0 * PS);
+            let error = if miss.x == 0.125 * NS { 1.0 } else { 4.0 / 3.0 };
+            close(miss.error_abs / PS, error);
         }
     }
 
@@ -1145,10 +1362,10 @@ mod tests {
         let batches = drive(&mut refiner, bent_at_midpoint);
 
         // round 1 asks for 9 grid points, 6 + 6 midpoints and 4 centres, then 4 x 3 quarter points
-        // round 2 asks for 4 + 16 midpoints and 12 centres not yet known, then 4 x 5 quarter points
+        // round 2 asks only for the 4 centres of the new cells, then 4 x 3 quarter points
         assert_eq!(
             batches.iter().map(Vec::len).collect::<Vec<_>>(),
-            vec![25, 12, 32, 20]
+            vec![25, 12, 4, 12]
         );
         assert_no_repeats(&batches);
 
@@ -1161,10 +1378,10 @@ mod tests {
         assert_eq!(refined.rounds, 2);
         assert!(refined.misses.is_empty());
         assert_eq!(refined.tables[0].index_1, ns(&[0.0, 1.0, 1.5, 2.0]));
-        assert_eq!(refined.tables[0].index_2, pf(&[0.0, 0.5, 1.0, 1.5, 2.0]));
+        assert_eq!(refined.tables[0].index_2, pf(&[0.0, 1.0, 2.0]));
         assert!(!refined.probes.contains(&(1.5 * NS, 0.0)));
         assert!(refined.probes.contains(&(1.25 * NS, 0.0)));
-        assert_eq!(refined.probes.len(), 89 - 20);
+        assert_eq!(refined.probes.len(), 53 - 12);
     }
 
     #[test]
@@ -1181,14 +1398,7 @@ mod tests {
         let refined = refiner.result().unwrap();
         assert_eq!(refined.rounds, 1);
         assert_eq!(refined.tables[0].index_1, ns(&[0.0, 1.0, 1.5, 2.0]));
-        // three edge midpoints at 1.5 ns and two centres
-        assert_eq!(refined.misses.len(), 5);
-        for miss in &refined.misses {
-            assert_eq!(miss.x, 1.5 * NS);
-            close(miss.error_abs, 1.0 * PS);
-            close(miss.error_abs, (miss.probe - miss.table).abs());
-            close(miss.error_pct, 100.0 * miss.error_abs / miss.probe.abs());
-        }
+        assert!(refined.misses.is_empty());
 
         let enough = Limits {
             rounds: 2,
@@ -1204,13 +1414,129 @@ mod tests {
         let mut refiner = Refiner::new(index_1, index_2, 1, Limits::project());
         drive(&mut refiner, |x, y| {
             let (u, v) = (x / NS, y / PF);
-            vec![10.0 * PS + 1.0 * PS * v + 100.0 * PS * (u - 1.0 / 3.0).abs()]
+            vec![10.0 * PS + 1.0 * PS * v + 300.0 * PS * (u - 1.0 / 3.0).abs()]
         });
         let refined = refiner.result().unwrap();
         assert_eq!(refined.rounds, 3);
-        assert!(!refined.misses.is_empty());
+        let grid = [
+            0.0, 0.25, 0.3125, 0.328125, 0.34375, 0.359375, 0.375, 0.4375, 0.5, 0.75, 1.0, 2.0,
+        ];
+        assert_eq!(refined.tables[0].index_1.len(), grid.len());
+        for (&x, expected) in refined.tables[0].index_1.iter().zip(grid) {
+            close(x / NS, expected);
+        }
+        assert_eq!(refined.misses.len(), 5);
         for miss in &refined.misses {
+            close(miss.x / NS, 0.3359375);
+            close(miss.error_abs / PS, 300.0 / 192.0);
             assert!(miss.error_abs > Limits::project().tolerance(miss.probe));
+        }
+    }
+
+    #[test]
+    fn final_pass_probes_new_intervals_and_judges_final_tables() {
+        let short = Limits {
+            rounds: 1,
+            ..Limits::project()
+        };
+        let lower = midpoint(NS, 1.5 * NS);
+        let upper = midpoint(1.5 * NS, 2.0 * NS);
+        let dip_at = (lower, 0.5 * PF);
+        let mut refiner = Refiner::new(ns(&[0.0, 1.0, 2.0]), pf(&[0.0, 1.0, 2.0]), 1, short);
+        let batches = drive(&mut refiner, |x, y| {
+            let mut values = bent_at_midpoint(x, y);
+            if key(x, y) == key(dip_at.0, dip_at.1) {
+                values[0] -= 1.0 * PS;
+            }
+            values
+        });
+        assert_eq!(
+            batches.iter().map(Vec::len).collect::<Vec<_>>(),
+            vec![25, 12, 4]
+        );
+        let last: BTreeSet<Key> = batches[2].iter().map(|&(x, y)| key(x, y)).collect();
+        let centres: BTreeSet<Key> = [lower, upper]
+            .iter()
+            .flat_map(|&x| [0.5 * PF, 1.5 * PF].map(|y| key(x, y)))
+            .collect();
+        assert_eq!(last, centres);
+
+        let refined = refiner.result().unwrap();
+        assert_eq!(refined.rounds, 1);
+        assert_eq!(refined.tables[0].index_1, ns(&[0.0, 1.0, 1.5, 2.0]));
+        assert_eq!(refined.tables[0].index_2, pf(&[0.0, 1.0, 2.0]));
+        assert_eq!(refined.misses.len(), 1);
+        let miss = &refined.misses[0];
+        assert_eq!((miss.quantity, miss.x, miss.y), (0, dip_at.0, dip_at.1));
+        close(miss.table / PS, 1.75);
+        close(miss.probe / PS, 0.75);
+        close(miss.error_abs / PS, 1.0);
+        close(miss.error_pct, 100.0 / 0.75);
+        assert_eq!(miss.table, interpolate(&refined.tables[0], miss.x, miss.y));
+
+        let index_2 = pf(&[0.01, 0.05]);
+        let mut refiner = Refiner::new(ns(&[0.0, 1.0, 2.0]), index_2.clone(), 1, short);
+        let batches = drive(&mut refiner, quarter_bump);
+        assert_eq!(
+            batches.iter().map(Vec::len).collect::<Vec<_>>(),
+            vec![15, 8, 7]
+        );
+        let added = quarters(0.0, NS).0;
+        let middle = midpoint(index_2[0], index_2[1]);
+        let last: BTreeSet<Key> = batches[2].iter().map(|&(x, y)| key(x, y)).collect();
+        let mut expected = BTreeSet::new();
+        for x in [midpoint(0.0, added), midpoint(added, NS)] {
+            for y in [index_2[0], middle, index_2[1]] {
+                expected.insert(key(x, y));
+            }
+        }
+        expected.insert(key(added, middle));
+        assert_eq!(last, expected);
+    }
+
+    #[test]
+    fn stop_without_additions_judges_earlier_probes() {
+        let index_2 = pf(&[0.01, 0.05]);
+        let full = Limits {
+            max_points: 4,
+            ..Limits::project()
+        };
+        let mut refiner = Refiner::new(ns(&[0.0, 1.0, 2.0]), index_2.clone(), 1, full);
+        let batches = drive(&mut refiner, quarter_bump);
+        assert_eq!(
+            batches.iter().map(Vec::len).collect::<Vec<_>>(),
+            vec![15, 8, 7, 4]
+        );
+
+        let refined = refiner.result().unwrap();
+        assert_eq!(refined.rounds, 2);
+        assert_eq!(refined.tables[0].index_1, ns(&[0.0, 0.25, 1.0, 2.0]));
+        assert_eq!(refined.tables[0].index_2, index_2);
+
+        let added = quarters(0.0, NS).0;
+        let lower = quarters(added, NS).0;
+        let middle = midpoint(index_2[0], index_2[1]);
+        let mut expected = BTreeSet::new();
+        for x in [midpoint(0.0, added), 0.5 * NS] {
+            for y in [index_2[0], middle, index_2[1]] {
+                expected.insert(key(x, y));
+            }
+        }
+        for y in [index_2[0], index_2[1]] {
+            expected.insert(key(lower, y));
+        }
+        let missed: BTreeSet<Key> = refined.misses.iter().map(|m| key(m.x, m.y)).collect();
+        assert_eq!(refined.misses.len(), 8);
+        assert_eq!(missed, expected);
+        for miss in &refined.misses {
+            let error = if miss.x == lower {
+                1.5
+            } else if miss.x == 0.5 * NS {
+                4.0 / 3.0
+            } else {
+                1.0
+            };
+            close(miss.error_abs / PS, error);
         }
     }
 
@@ -1242,18 +1568,13 @@ mod tests {
             assert_eq!(table.index_1.len(), 12);
             assert!(table.index_1.contains(&strong));
             assert!(!table.index_1.contains(&weak));
-            assert_eq!(table.index_2, pf(&[0.01, 0.03, 0.05]));
+            assert_eq!(table.index_2, index_2);
             assert_eq!(refined.rounds, 1);
 
-            // two edge midpoints and a centre at each dip
-            assert_eq!(refined.misses.len(), 6);
+            assert_eq!(refined.misses.len(), 3);
             assert_eq!(refined.misses.iter().filter(|m| m.x == weak).count(), 3);
-            for miss in refined
-                .misses
-                .iter()
-                .filter(|m| m.x == strong && index_2.contains(&m.y))
-            {
-                close(miss.error_abs, 5.0 * PS);
+            for miss in &refined.misses {
+                close(miss.error_abs / PS, 2.0);
             }
         }
     }

@@ -1,0 +1,430 @@
+use std::collections::BTreeMap;
+
+use crate::common::{ArcKind, Corner, Edge, KitHeader, Level};
+use crate::deck;
+use crate::measure::Expected;
+use crate::netlist::Subcircuit;
+
+/// Ramp start, the same in every point.
+pub const START: f64 = 50e-12;
+/// Ramp of the capacitance points.
+pub const CAPACITANCE_RAMP: f64 = 100e-12;
+/// Time after the ramp over which the charge is still collected.
+pub const SETTLE: f64 = 500e-12;
+/// Sweep of the on-resistance points, slow enough that Z's own capacitance adds under 1 % to the current.
+pub const RESISTANCE_SWEEP: f64 = 10e-9;
+pub const MAX_STEP: f64 = 20e-12;
+/// Output edges of these cells are as fast as 15 ps; a 5 ps step moved their slew by 1 to 3 %, 2 ps by under 0.5 %.
+pub const EDGE_STEP: f64 = 2e-12;
+
+/// The driver as the bench sees it.
+#[derive(Debug, Clone)]
+pub struct Driver {
+    pub name: String,
+    pub input: String,
+    pub enable: String,
+    pub enable_level: Level,
+    pub inverting: bool,
+    pub subcircuit: Subcircuit,
+}
+
+impl Driver {
+    /// Port map onto the bench's nodes; a port that is neither a signal pin nor a kit supply fails.
+    pub fn instance(&self) -> Result<String, String> {
+        let mut nodes = Vec::new();
+        for port in &self.subcircuit.ports {
+            let node = match port.as_str() {
+                "VPWR" | "VPB" => "vpwr",
+                "VGND" | "VNB" => "vgnd",
+                "Z" => "z",
+                name if name == self.input => "a",
+                name if name == self.enable => "en",
+                other => return Err(format!("{}: port {} is no pin of the spec's driver", self.name, other)),
+            };
+            nodes.push(node);
+        }
+        for (pin, node) in [(self.input.as_str(), "a"), (self.enable.as_str(), "en"), ("Z", "z")] {
+            if !nodes.contains(&node) {
+                return Err(format!("{}: the netlist has no port {}", self.name, pin));
+            }
+        }
+        Ok(format!("xdut {} {}", nodes.join(" "), self.name))
+    }
+
+    /// Logic level of the input that drives Z to `high`.
+    pub fn input_for(&self, high: bool) -> bool {
+        high != self.inverting
+    }
+
+    pub fn enable_on(&self) -> bool {
+        self.enable_level == Level::High
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Pin {
+    Input,
+    Enable,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Kind {
+    /// edge is Z's edge
+    Arc(ArcKind),
+    /// edge is the pin's own edge; side is the other signal pin's level
+    PinCapacitance { pin: Pin, side: bool },
+    /// edge is Z's edge with the driver off; side is the input's level
+    ZCapacitance { side: bool },
+    /// rise is the pull-up
+    Resistance,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Point {
+    pub kind: Kind,
+    pub edge: Edge,
+    /// index transition (s); the sweep time for resistance points
+    pub transition: f64,
+    /// load index (F); zero where the kind has none
+    pub load: f64,
+    /// external load placed on Z (F)
+    pub applied: f64,
+}
+
+impl Point {
+    pub fn label(&self) -> String {
+        let kind = match self.kind {
+            Kind::Arc(arc) => arc.name().to_string(),
+            Kind::PinCapacitance { pin: Pin::Input, side } => format!("input_capacitance side={}", u8::from(side)),
+            Kind::PinCapacitance { pin: Pin::Enable, side } => format!("enable_capacitance side={}", u8::from(side)),
+            Kind::ZCapacitance { side } => format!("z_capacitance side={}", u8::from(side)),
+            Kind::Resistance => "resistance".to_string(),
+        };
+        format!("{} {} tr={} load={}", kind, self.edge, number(self.transition), number(self.load))
+    }
+}
+
+/// Thresholds and supply of one corner, in volts.
+#[derive(Debug, Clone)]
+pub struct Levels {
+    pub vdd: f64,
+    pub header: KitHeader,
+}
+
+impl Levels {
+    pub fn new(corner: &Corner, header: &KitHeader) -> Levels {
+        Levels { vdd: corner.vdd, header: header.clone() }
+    }
+
+    fn rail(&self, high: bool) -> f64 {
+        if high {
+            self.vdd
+        } else {
+            0.0
+        }
+    }
+
+    fn input_threshold(&self, edge: Edge) -> f64 {
+        let pct = match edge {
+            Edge::Rise => self.header.input_threshold_pct_rise,
+            Edge::Fall => self.header.input_threshold_pct_fall,
+        };
+        pct / 100.0 * self.vdd
+    }
+
+    fn output_threshold(&self, edge: Edge) -> f64 {
+        let pct = match edge {
+            Edge::Rise => self.header.output_threshold_pct_rise,
+            Edge::Fall => self.header.output_threshold_pct_fall,
+        };
+        pct / 100.0 * self.vdd
+    }
+
+    /// Slew thresholds in the order the edge crosses them.
+    fn slew_levels(&self, edge: Edge) -> (f64, f64) {
+        let h = &self.header;
+        match edge {
+            Edge::Rise => (h.slew_lower_threshold_pct_rise / 100.0 * self.vdd, h.slew_upper_threshold_pct_rise / 100.0 * self.vdd),
+            Edge::Fall => (h.slew_upper_threshold_pct_fall / 100.0 * self.vdd, h.slew_lower_threshold_pct_fall / 100.0 * self.vdd),
+        }
+    }
+
+    /// Full-swing time of a straight ramp whose threshold-to-threshold time is the index transition times the derate.
+    pub fn full_swing(&self, transition: f64, edge: Edge) -> f64 {
+        let h = &self.header;
+        let span = match edge {
+            Edge::Rise => h.slew_upper_threshold_pct_rise - h.slew_lower_threshold_pct_rise,
+            Edge::Fall => h.slew_upper_threshold_pct_fall - h.slew_lower_threshold_pct_fall,
+        };
+        transition * h.slew_derate_from_library * 100.0 / span
+    }
+}
+
+pub fn number(value: f64) -> String {
+    format!("{:.6e}", value)
+}
+
+/// Largest time step: a tenth of the input transition, at most 20 ps, and small enough for the
+/// output edge, whose 20 to 80 % time is at least about 1.4 RC.
+fn step_for(transition: f64, output_rc: f64) -> f64 {
+    (transition / 10.0).min(MAX_STEP).min(EDGE_STEP.max(0.14 * output_rc))
+}
+
+fn input_edge(driver: &Driver, z_edge: Edge) -> Edge {
+    if driver.inverting {
+        z_edge.opposite()
+    } else {
+        z_edge
+    }
+}
+
+fn enable_edge(driver: &Driver) -> Edge {
+    if driver.enable_on() {
+        Edge::Rise
+    } else {
+        Edge::Fall
+    }
+}
+
+fn levels_of(edge: Edge) -> (bool, bool) {
+    match edge {
+        Edge::Rise => (false, true),
+        Edge::Fall => (true, false),
+    }
+}
+
+/// One point's control fragment and what its output must show.
+pub struct Rendered {
+    pub fragment: String,
+    pub expected: Expected,
+}
+
+/// Renders one point. `resistance` is the on-resistance for Z's edge (ohm), which sizes the end time of arcs.
+pub fn render(driver: &Driver, levels: &Levels, point: &Point, index: usize, resistance: f64) -> Result<Rendered, String> {
+    let mut values: BTreeMap<String, String> = BTreeMap::new();
+    let mut pending: Vec<(String, String)> = Vec::new();
+    let mut set = |key: &str, value: String| {
+        pending.push((key.to_string(), value));
+    };
+    let volts = |high: bool| number(levels.rail(high));
+
+    let vdd = levels.vdd;
+    let z_edge = point.edge;
+    let (z_from_high, z_to_high) = levels_of(z_edge);
+    let measures_charge;
+    let ramped;
+    let ramp_edge;
+    let template = match point.kind {
+        Kind::Arc(arc) => {
+            measures_charge = false;
+            let edge = match arc {
+                ArcKind::Combinational => input_edge(driver, z_edge),
+                ArcKind::ThreeStateEnable => enable_edge(driver),
+            };
+            ramp_edge = edge;
+            let (slew_from, slew_to) = levels.slew_levels(z_edge);
+            let (input_slew_from, input_slew_to) = levels.slew_levels(edge);
+            set("input_threshold", number(levels.input_threshold(edge)));
+            set("output_threshold", number(levels.output_threshold(z_edge)));
+            set("slew_from", number(slew_from));
+            set("slew_to", number(slew_to));
+            set("input_slew_from", number(input_slew_from));
+            set("input_slew_to", number(input_slew_to));
+            set("enable_on", volts(driver.enable_on()));
+            set("z_from", volts(z_from_high));
+            set("applied", number(point.applied));
+            set("load", number(point.load));
+            let stop = START + levels.full_swing(point.transition, edge) + 8.0 * resistance * point.load + 2e-9;
+            set("stop", number(stop));
+            set("step", number(step_for(point.transition, resistance * point.load)));
+            match arc {
+                ArcKind::Combinational => {
+                    ramped = "va";
+                    set("input_from", volts(driver.input_for(z_from_high)));
+                    set("input_to", volts(driver.input_for(z_to_high)));
+                    deck::COMBINATIONAL
+                }
+                ArcKind::ThreeStateEnable => {
+                    ramped = "ven";
+                    set("input_level", volts(driver.input_for(z_to_high)));
+                    set("enable_off", volts(!driver.enable_on()));
+                    deck::THREE_STATE_ENABLE
+                }
+            }
+        }
+        Kind::PinCapacitance { pin, side } => {
+            measures_charge = true;
+            ramp_edge = point.edge;
+            let (from, to) = levels_of(point.edge);
+            let (slew_from, slew_to) = levels.slew_levels(point.edge);
+            set("input_threshold", number(levels.input_threshold(point.edge)));
+            set("input_slew_from", number(slew_from));
+            set("input_slew_to", number(slew_to));
+            set("pin", match pin {
+                Pin::Input => driver.input.clone(),
+                Pin::Enable => driver.enable.clone(),
+            });
+            set("side", u8::from(side).to_string());
+            set("applied", number(point.applied));
+            let (input, enable) = match pin {
+                Pin::Input => ((from, to), (side, side)),
+                Pin::Enable => ((side, side), (from, to)),
+            };
+            set("select_input", u8::from(pin == Pin::Input).to_string());
+            set("select_enable", u8::from(pin == Pin::Enable).to_string());
+            set("input_from", volts(input.0));
+            set("input_to", volts(input.1));
+            set("enable_from", volts(enable.0));
+            set("enable_to", volts(enable.1));
+
+            // Z starts at the level that the input drives once the ramp has passed
+            set("z_from", volts(input.1 != driver.inverting));
+            let source = match pin {
+                Pin::Input => "va",
+                Pin::Enable => "ven",
+            };
+            set("source", source.to_string());
+            ramped = source;
+            charge_window(&mut set, levels, point);
+            deck::PIN_CAPACITANCE
+        }
+        Kind::ZCapacitance { side } => {
+            measures_charge = true;
+            ramp_edge = point.edge;
+            let (slew_from, slew_to) = levels.slew_levels(point.edge);
+            set("output_threshold", number(levels.output_threshold(point.edge)));
+            set("slew_from", number(slew_from));
+            set("slew_to", number(slew_to));
+            set("side", u8::from(side).to_string());
+            set("input_level", volts(side));
+            set("enable_off", volts(!driver.enable_on()));
+            set("z_from", volts(z_from_high));
+            set("z_to", volts(z_to_high));
+            ramped = "vz";
+            charge_window(&mut set, levels, point);
+            deck::Z_CAPACITANCE
+        }
+        Kind::Resistance => {
+            measures_charge = true;
+            ramp_edge = point.edge;
+            // the sweep runs from 0.8 vdd up to vdd for the pull-up, and from 0.2 vdd down to 0 for the pull-down
+            let high = point.edge == Edge::Rise;
+            let (from, to) = if high { (0.8 * vdd, vdd) } else { (0.2 * vdd, 0.0) };
+            let (sweep_from, sweep_to) = if high { (0.85 * vdd, 0.95 * vdd) } else { (0.15 * vdd, 0.05 * vdd) };
+            set("input_level", volts(driver.input_for(high)));
+            set("enable_on", volts(driver.enable_on()));
+            set("z_from", number(from));
+            set("z_to", number(to));
+            set("sweep_threshold", number((sweep_from + sweep_to) / 2.0));
+            set("sweep_from", number(sweep_from));
+            set("sweep_to", number(sweep_to));
+            set("full", number(point.transition));
+            set("charge_from", number(START));
+            set("charge_to", number(START + point.transition));
+            set("stop", number(START + point.transition + 50e-12));
+            set("step", number(MAX_STEP));
+            ramped = "vz";
+            deck::RESISTANCE
+        }
+    };
+
+    if !matches!(point.kind, Kind::Resistance) {
+        let full = match point.kind {
+            Kind::Arc(_) => levels.full_swing(point.transition, ramp_edge),
+            _ => levels.full_swing(point.transition, point.edge),
+        };
+        set("full", number(full));
+    }
+    set("point", index.to_string());
+    set("edge", point.edge.name().to_string());
+    set("tr", number(point.transition));
+
+    values.extend(pending);
+
+    // read-back of what the simulator applied
+    let full: f64 = values["full"].parse().map_err(|_| "bad full swing".to_string())?;
+    let mut readback = Vec::new();
+    let mut lines = Vec::new();
+    for (source, name) in [("va", "a"), ("ven", "e"), ("vz", "z")] {
+        let key0 = format!("rb_{}0", name);
+        let key1 = format!("rb_{}1", name);
+        lines.push(format!("let {} = @{}[pwl][1]", key0, source));
+        lines.push(format!("let {} = @{}[pwl][5]", key1, source));
+        let (from_key, to_key) = match (name, point.kind) {
+            ("a", _) => ("a0", "a1"),
+            ("e", _) => ("e0", "e1"),
+            _ => ("z0", "z1"),
+        };
+        let wanted0 = parameter_value(template, &values, from_key)?;
+        let wanted1 = parameter_value(template, &values, to_key)?;
+        readback.push((key0, wanted0));
+        readback.push((key1, wanted1));
+    }
+    lines.push(format!("let rb_tf = @{}[pwl][4] - @{}[pwl][2]", ramped, ramped));
+    readback.push(("rb_tf".to_string(), full));
+    let applied = match point.kind {
+        Kind::ZCapacitance { .. } | Kind::Resistance => 0.0,
+        _ => point.applied,
+    };
+    readback.push(("@cload[capacitance]".to_string(), applied));
+    lines.push("print rb_a0 rb_a1 rb_e0 rb_e1 rb_z0 rb_z1 rb_tf @cload[capacitance]".to_string());
+    values.insert("readback".to_string(), lines.join("\n"));
+
+    let fragment = deck::render(template, &values)?;
+    let echo = echo_pairs(&fragment)?;
+    let mut measures: Vec<String> = ["zd_delay", "zd_slew", "zd_tin", "zd_hold"].iter().map(|name| name.to_string()).collect();
+    if measures_charge {
+        measures.push("zd_q".to_string());
+    }
+    Ok(Rendered { fragment, expected: Expected { point: index, echo, measures, readback } })
+}
+
+fn charge_window(set: &mut impl FnMut(&str, String), levels: &Levels, point: &Point) {
+    let full = levels.full_swing(point.transition, point.edge);
+    set("charge_from", number(0.0));
+    set("charge_to", number(START + full + SETTLE));
+    set("stop", number(START + full + SETTLE + 50e-12));
+    set("step", number(step_for(point.transition, 0.0)));
+}
+
+/// The value a fragment gives an alterparam, looked up through its placeholder.
+fn parameter_value(template: &str, values: &BTreeMap<String, String>, parameter: &str) -> Result<f64, String> {
+    let prefix = format!("alterparam {}=", parameter);
+    let line = template
+        .lines()
+        .find(|line| line.starts_with(&prefix))
+        .ok_or_else(|| format!("template sets no {}", parameter))?;
+    let text = &line[prefix.len()..];
+    let value = match text.strip_prefix('{').and_then(|rest| rest.strip_suffix('}')) {
+        Some(name) => values.get(name).ok_or_else(|| format!("no value for {}", name))?.clone(),
+        None => text.to_string(),
+    };
+    value.parse::<f64>().map_err(|_| format!("{} is no number: {}", parameter, value))
+}
+
+fn echo_pairs(fragment: &str) -> Result<Vec<(String, String)>, String> {
+    let line = fragment
+        .lines()
+        .find(|line| line.starts_with("echo \"zd_point "))
+        .ok_or_else(|| "fragment has no zd_point echo".to_string())?;
+    let inner = line.trim_start_matches("echo \"zd_point ").trim_end_matches('"');
+    let mut words = inner.split_whitespace();
+    words.next();
+    words
+        .map(|word| {
+            word.split_once('=')
+                .map(|(key, value)| (key.to_string(), value.to_string()))
+                .ok_or_else(|| format!("echo word {} is not key=value", word))
+        })
+        .collect()
+}
+
+/// The whole deck of one job: bench circuit around the point fragments.
+pub fn deck(driver: &Driver, corner: &Corner, fragments: &[String]) -> Result<String, String> {
+    let mut values = BTreeMap::new();
+    values.insert("cell".to_string(), driver.name.clone());
+    values.insert("corner".to_string(), corner.name.clone());
+    values.insert("instance".to_string(), driver.instance()?);
+    values.insert("points".to_string(), fragments.join(""));
+    deck::render(deck::BENCH, &values)
+}

@@ -1,0 +1,145 @@
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::time::Instant;
+
+use crate::bench::{self, Driver, Levels, Point};
+use crate::common::Corner;
+use crate::measure;
+
+/// What every job needs besides its points.
+#[derive(Debug, Clone)]
+pub struct Setup {
+    pub models: PathBuf,
+    pub options: Vec<String>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Outcome {
+    pub point: Point,
+    pub values: BTreeMap<String, f64>,
+}
+
+pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
+
+/// The header that the runner writes for each job: model section, temperature, supply and options.
+pub fn header(setup: &Setup, corner: &Corner) -> String {
+    let mut lines = vec![
+        format!("* {} {} {} C {} V", corner.name, corner.process, corner.temp, corner.vdd),
+        format!(".lib \"{}\" {}", setup.models.display(), corner.process),
+        format!(".temp {}", corner.temp),
+        format!(".param vdd={}", corner.vdd),
+    ];
+    let mut options: Vec<String> = setup.options.iter().map(|option| option.to_ascii_lowercase()).collect();
+    options.sort();
+    if !options.is_empty() {
+        lines.push(format!(".option {}", options.join(" ")));
+    }
+    lines.push(".option autostop".to_string());
+    lines.join("\n") + "\n"
+}
+
+/// Runs every point in one ngspice process inside `folder`, which is emptied first.
+/// `resistance` gives the on-resistance (ohm) for a Z edge, used for the end time of arc points.
+pub fn run(
+    folder: &Path,
+    setup: &Setup,
+    corner: &Corner,
+    driver: &Driver,
+    levels: &Levels,
+    points: &[Point],
+    resistance: &dyn Fn(&Point) -> f64,
+) -> Result<Vec<Outcome>, String> {
+    if points.is_empty() {
+        return Ok(Vec::new());
+    }
+    if folder.exists() {
+        fs::remove_dir_all(folder).map_err(|error| format!("{}: {}", folder.display(), error))?;
+    }
+    fs::create_dir_all(folder).map_err(|error| format!("{}: {}", folder.display(), error))?;
+
+    let mut fragments = Vec::new();
+    let mut expected = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let rendered = bench::render(driver, levels, point, index, resistance(point))?;
+        fragments.push(rendered.fragment);
+        expected.push(rendered.expected);
+    }
+    let deck = bench::deck(driver, corner, &fragments)?;
+    let deck_path = folder.join("deck.sp");
+    let write = |name: &str, text: &str| fs::write(folder.join(name), text).map_err(|error| format!("{}/{}: {}", folder.display(), name, error));
+    write(".spiceinit", SPICEINIT)?;
+    write("header.sp", &header(setup, corner))?;
+    write("cell.sp", &driver.subcircuit.text)?;
+    write("deck.sp", &deck)?;
+
+    // stdout and stderr share one file, and stdout is line-buffered, so that ngspice's measure
+    // errors (on stderr) land inside the point that they belong to
+    let log_path = folder.join("ngspice.log");
+    let log = fs::File::create(&log_path).map_err(|error| format!("{}: {}", log_path.display(), error))?;
+    let log_err = log.try_clone().map_err(|error| format!("{}: {}", log_path.display(), error))?;
+    let status = Command::new("stdbuf")
+        .args(["-oL", "-eL", "ngspice", "-b", "deck.sp"])
+        .current_dir(folder)
+        .env("HOME", folder)
+        .env("OMP_NUM_THREADS", "1")
+        .env_remove("SPICE_USERINIT_DIR")
+        .stdin(std::process::Stdio::null())
+        .stdout(log)
+        .stderr(log_err)
+        .status()
+        .map_err(|error| format!("{}: cannot start ngspice: {}", deck_path.display(), error))?;
+    let bytes = fs::read(&log_path).map_err(|error| format!("{}: {}", log_path.display(), error))?;
+    let text = String::from_utf8_lossy(&bytes).into_owned();
+    if !status.success() {
+        return Err(format!("{}: ngspice exited with {}; see {}", deck_path.display(), status, log_path.display()));
+    }
+
+    let records = measure::read(&text, &expected, &deck_path).map_err(|error| error.to_string())?;
+    if records.len() != points.len() {
+        return Err(format!("{}: {} records for {} points", deck_path.display(), records.len(), points.len()));
+    }
+    let mut outcomes = Vec::new();
+    for (record, (point, wanted)) in records.into_iter().zip(points.iter().zip(&expected)) {
+        if record.point != wanted.point {
+            return Err(format!("{}: record {} arrived for point {}", deck_path.display(), record.point, wanted.point));
+        }
+        stimulus_check(&deck_path, levels, point, wanted.point, &record.values)?;
+        outcomes.push(Outcome { point: *point, values: record.values });
+    }
+    Ok(outcomes)
+}
+
+/// The input's own threshold-to-threshold time must be the requested one, because a fragment
+/// whose parameters did not take would still give plausible delays.
+fn stimulus_check(deck: &Path, levels: &Levels, point: &Point, index: usize, values: &BTreeMap<String, f64>) -> Result<(), String> {
+    let tin = values.get("zd_tin").copied().ok_or_else(|| format!("{}: point {} has no zd_tin", deck.display(), index))?;
+    let wanted = match point.kind {
+        bench::Kind::Resistance => point.transition / 2.0,
+        _ => point.transition * levels.header.slew_derate_from_library,
+    };
+    if (tin - wanted).abs() > 1e-4 * wanted + 1e-15 {
+        return Err(format!(
+            "{}: point {} ({}): the input ramp measured {} s between its thresholds, {} s was requested",
+            deck.display(),
+            index,
+            point.label(),
+            tin,
+            wanted
+        ));
+    }
+    Ok(())
+}
+
+pub struct Timer(Instant);
+
+impl Timer {
+    pub fn start() -> Timer {
+        Timer(Instant::now())
+    }
+
+    pub fn seconds(&self) -> f64 {
+        self.0.elapsed().as_secs_f64()
+    }
+}
