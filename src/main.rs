@@ -97,7 +97,7 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str) -
     for corner in &spec.corners {
         let folder = build.join("cells").join(set).join(&corner.name);
         let library = format!("zone_drift_{}_{}", set, corner.name);
-        write(&folder.join("header.lib"), &liberty::header(&library, &kit, corner, &generator))?;
+        write(&folder.join("library.head"), &liberty::header(&library, &kit, corner, &generator))?;
     }
     for result in results {
         match result {
