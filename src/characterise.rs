@@ -91,7 +91,7 @@ fn charge(outcome: &Outcome) -> Result<f64, String> {
 }
 
 /// Charge over swing, with the sign that the source must see for the edge.
-fn capacitance_of(outcome: &Outcome, vdd: f64) -> Result<f64, String> {
+pub fn capacitance_of(outcome: &Outcome, vdd: f64) -> Result<f64, String> {
     let q = charge(outcome)?;
     let sign = match outcome.point.edge {
         Edge::Rise => -1.0,
@@ -179,6 +179,16 @@ pub fn measure_pins(context: &Context, corner: &Corner, driver: &Driver, levels:
     Ok((pins, outcomes))
 }
 
+/// External load placed on Z for a load index: Z's own capacitance for the edge is taken out,
+/// because OpenSTA adds it to the net.
+pub fn applied_load(pins: &Pins, edge: Edge, index: f64) -> Result<f64, String> {
+    let applied = index - pins.z.of(edge);
+    if applied < 0.0 {
+        return Err(format!("load index {} F lies below Z's own {} capacitance {} F", index, edge, pins.z.of(edge)));
+    }
+    Ok(applied)
+}
+
 fn key(x: f64, y: f64) -> (u64, u64) {
     (x.to_bits(), y.to_bits())
 }
@@ -214,10 +224,7 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
                 if seen.insert((arc, key(x, y)), ()).is_some() {
                     continue;
                 }
-                let applied = y - pins.z.of(edge);
-                if applied < 0.0 {
-                    return Err(format!("{} {}: load index {} F lies below Z's own capacitance", driver.name, corner.name, y));
-                }
+                let applied = applied_load(&pins, edge, y).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
                 batch.push(Point { kind: Kind::Arc(kind), edge, transition: x, load: y, applied });
                 owners.push((arc, x, y));
             }

@@ -41,16 +41,8 @@ fn value(outcome: &Outcome, name: &str) -> f64 {
     outcome.values.get(name).copied().unwrap_or_else(|| panic!("{}: no {}", outcome.point.label(), name))
 }
 
-/// Charge over swing. ngspice counts a source's current into its positive terminal, so a rising ramp
-/// reads a negative charge.
 fn charge_over_swing(outcome: &Outcome, vdd: f64) -> f64 {
-    let q = value(outcome, "zd_q");
-    let sign = match outcome.point.edge {
-        Edge::Rise => -1.0,
-        Edge::Fall => 1.0,
-    };
-    assert!(q * sign > 0.0, "{}: charge {} C has the wrong sign for the edge", outcome.point.label(), q);
-    q.abs() / vdd
+    characterise::capacitance_of(outcome, vdd).unwrap_or_else(|error| panic!("{}", error))
 }
 
 #[test]
@@ -71,7 +63,8 @@ fn enable_arc_counts_z_capacitance_once() {
     let step = 10e-15;
     let (first, second) = (cz + step, cz + 2.0 * step);
     let arc = |load: f64, applied: f64| Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Rise, transition: 100e-12, load, applied };
-    let points = [arc(first, first - cz), arc(second, second - cz), arc(first, first)];
+    let convention = |index: f64| characterise::applied_load(&pins, Edge::Rise, index).unwrap_or_else(|error| panic!("{}", error));
+    let points = [arc(first, convention(first)), arc(second, convention(second)), arc(first, first)];
     let resistance = |point: &Point| pins.resistance.of(point.edge);
     let outcomes = job::run(&build.join("enable"), &bench.setup(), &bench.corner, &driver, &levels, &points, &resistance)
         .unwrap_or_else(|error| panic!("{}", error));

@@ -1,0 +1,243 @@
+Review findings
+===============
+
+This table records each finding raised against zone-drift and where it stands in the current build.
+Findings R1 to R12 come from the design review of the architecture, findings P1 to P4 from the plan's own review, which was made before the bench was built, and cases 1 to 5 from the second review of the plan.
+A part that is not built yet, or a bar that is not met, also stands as a row of the signoff pending list.
+
+Findings of the architecture review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 40 30
+
+   * - ID
+     - Case
+     - Fix, or the reason there is none yet
+     - Covered by
+   * - R1
+     - Fault in the model digests or the corner key
+     - The cache and its key are not built. The pending list carries the row ``own:unbuilt:cache`` and the fault rows.
+     - Not built yet
+   * - R2
+     - Z capacitance counted twice, once in the table index and once as the driver's own pin capacitance on the net
+     - Fixed by the per-edge load convention described under `Load convention and signoff`_.
+     - Integration test ``enable_arc_counts_z_capacitance_once``, the OpenSTA check of per-edge pin capacitance, and the reconciliation with signoff (tool rows and the own check, which is being built). The timed-path check is not built yet.
+   * - R3
+     - Disable pull on Z
+     - Disable arcs are not built. The on-resistance is measured already in the pins job.
+     - Not built yet, on the pending list
+   * - R4
+     - One cache key per point
+     - There is no cache yet. In later rounds the refiner asks only for new points. The comparison against reltol on a frozen grid is not built.
+     - Unit test ``second_round_asks_only_new_points``. The frozen-grid comparison is not built yet.
+   * - R5
+     - CI time budget
+     - One ngspice process per cell and corner for each refinement batch, the largest-step rule below, and autostop on every transient.
+     - ``make test`` prints the time of every stage. The figures of the CI run on 2 cores come from the closing run.
+   * - R6
+     - Ladder study
+     - Not built.
+     - Not built yet
+   * - R7
+     - Bus mapping
+     - Not built.
+     - Not built yet
+   * - R8
+     - CI configuration per cell set
+     - The signoff configuration ``kit-ci`` serves CI and has its own pending rows keyed ``kit-ci``.
+     - Stage ``signoff-ci`` of ``make test``
+   * - R9
+     - ngspice identity
+     - Not built, because it belongs to the cache.
+     - Not built yet
+   * - R10
+     - Refinement threshold of 2 % or 0.8 ps with quarter probes
+     - Built. A probe misses when \|probe - bilinear\| exceeds the larger of 2 % of \|probe\| and 0.8 ps. Quarter points are probed where neighbouring slopes differ by a ratio of more than 2.
+     - Unit tests ``tolerance_edges``, ``percent_threshold`` and ``absolute_threshold_on_any_quantity`` (cases just past and just inside each limit), and ``missed_quarter_adds_quarter_point``
+   * - R11
+     - Integer N
+     - Noise tables are not built.
+     - Not built yet
+   * - R12
+     - Line-driver budget
+     - Not built.
+     - Not built yet
+
+Largest time step
+~~~~~~~~~~~~~~~~~
+
+The largest transient step is min(tr/10, 20 ps, max(2 ps, 0.14 R C)), where R C is the time constant of the output edge.
+A step set by the input ramp alone is too coarse for a fast output edge, so the third term ties the step to the output edge, which takes at least about 1.4 R C.
+The table gives the output slew of the ebufn_2 combinational fall arc at an index of 3.35 fF.
+The 20 ps step reads 37 % high against the 1 ps step, and setting trtol=0.1 instead still left 4 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Largest step
+     - Output slew (ps)
+   * - 20 ps
+     - 27.5
+   * - 5 ps
+     - 20.4
+   * - 2 ps
+     - 20.19
+   * - 1 ps
+     - 20.2
+
+Findings of the plan's own review
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 35 25
+
+   * - ID
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - An integ measure written as a ``.meas`` card counts as done early, so autostop would cut the charge integral short and Z capacitance would read about 20 % low.
+     - Serious
+     - Charge (``zd_q``) is measured by a control-mode ``meas`` command after the transient. ``zd_hold``, a find at the end of the charge window, keeps the transient running to that time. ngspice itself disables autostop for the whole deck when an integ ``.meas`` card exists.
+     - No test names this case yet.
+   * - P2
+     - The echo alone cannot catch a fragment whose ``alterparam`` did not take. A wrong edge would give a plausible ``cell_rise`` inside ``cell_fall``.
+     - Serious
+     - Every point reads back the PWL levels of all three sources, the full-swing time of the ramp and the load capacitor as ngspice holds them. The parser compares each with the request (relative 1e-5), and the job compares the measured input 20 to 80 % time with the requested transition (relative 1e-4).
+     - Unit tests ``readback_tolerance``, ``missing_readback_fails``, ``garbled_readback_fails`` and ``unequal_duplicate_readback_fails``, and the read-back of every point in every run
+   * - P3
+     - One fixture capacitor cannot subtract rise and fall capacitances that differ, and it puts negative capacitance on Z wherever signoff's load is below Z's capacitance.
+     - Minor
+     - No fixture is used. Items that fail only through the load convention stand as ``tool:`` rows, and the own reconciliation check stands in for them.
+     - The fixture attempt below, in which the logic check at 2 fF confirmed the case
+   * - P4
+     - Negative delays need \|probe\| in the percentage test.
+     - Minor
+     - The refiner takes \|probe\| in its tolerance.
+     - No unit test yet has a negative probe large enough for the 2 % part to rule.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 50
+
+   * - Case
+     - Description
+     - Held
+     - Status
+   * - 1
+     - Drift blames deck text.
+     - Taken as a rule for the drift part
+     - Not built yet, on the pending list. Deck text is compared before the derived load and pull are filled in, and Z capacitance and on-resistance are measured again in each chain step under the field that changed.
+   * - 2
+     - CI configurations keep the pending list from ever being empty.
+     - Yes, for the plan
+     - Not built yet, on the pending list. The plan gives every locked corner a library in CI within 60 minutes, with smaller start grids that still pass every accuracy check, so that no ``-ci`` row stays for good. ``kit-ci`` builds only tt_025C_1v80 today, so its rows for ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80 and fs_025C_1v80 stand as not-built rows.
+   * - 3
+     - Disable transition tables would hold the RC of the pull.
+     - Taken as a rule for the disable arcs
+     - Not built yet, on the pending list. Disable arcs carry no transition tables, or only values that cannot set the slew of Z. OpenSTA must show that the slew of Z comes from the driving arcs.
+   * - 4
+     - A pending row for one failing arc passes CI while the arc stays in the library.
+     - Yes
+     - Still open, and its fix is being built. CI fails on any pending row for an accuracy item unless the named cell, arc or corner is absent from the written library, or the row is a ``tool:`` row whose item the reconciliation check explains.
+   * - 5
+     - Bounce window too short.
+     - Taken as a rule for the noise margin
+     - Not built yet, on the pending list. The least window is computed from the line delay, the reflection and the edge time, and the run stops with an error when ``window_ns`` is shorter. A test just below the limit goes with it.
+
+Load convention and signoff
+---------------------------
+
+The index of every table is the measured Z capacitance of the cell (the larger of rise and fall) plus each entry of ``load_pf`` for its grid class.
+The first entry is at least 0.5 fF.
+For a rising Z edge the bench applies the index minus the rise_capacitance of Z, and for a falling edge the index minus its fall_capacitance.
+The table below gives the pin figures of a run of spec/default.toml with 5x5 grids at tt_025C_1v80, with the Z capacitance of the kit Liberty for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 20 30
+
+   * - Cell
+     - Z capacitance rise/fall (fF)
+     - Kit Liberty (fF)
+     - On-resistance up/down (kohm)
+   * - ebufn_2
+     - 2.853/2.827
+     - 2.754
+     - 4.94/1.61
+   * - einvp_1
+     - 1.432/1.417
+     - 1.926
+     - 9.56/3.21
+   * - einvn_4
+     - 5.704/5.653
+     - 4.68
+     - 2.47/0.80
+
+OpenSTA check of per-edge pin capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenSTA 3.1 was run on a two-line library whose driver pin has rise_capacitance 0.001 and fall_capacitance 0.003.
+``report_net`` gives the pin capacitance of the driver as ``0.001-0.003``.
+The rising path uses 0.001 and the falling path 0.003, which is the load that per-edge subtraction reproduces.
+
+Gap without a fixture
+~~~~~~~~~~~~~~~~~~~~~
+
+On an earlier library of this project, signoff's arcs check compared the ebufn_2 TE_B to Z rise arc at 67.5 ps input slew and 3.353 fF.
+The table had been simulated with 0.5 fF of external load, while signoff applied 3.353 fF.
+An up resistance of 4.94 kohm with 2.85 fF gives about 20 ps of slew, which is the size of the gap.
+The kit median error over all arcs in that run was 13.8 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Quantity
+     - Table (ps)
+     - signoff's ngspice (ps)
+     - Error
+   * - Delay
+     - 60.07
+     - 81.84
+     - -26.6 %
+   * - Slew
+     - 26.13
+     - 55.4
+     -
+
+Fixture attempt
+~~~~~~~~~~~~~~~
+
+A fixture on Z was run with signoff in a scratch folder on a library of this project at tt_025C_1v80.
+Each fixture subtracts the mean of the cell's two Z capacitances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Cell
+     - Fixture
+   * - ebufn_2
+     - ``cfix z 0 -2.840f``
+   * - einvp_1
+     - ``cfix z 0 -1.425f``
+   * - einvn_4
+     - ``cfix z 0 -5.679f``
+
+signoff's logic check places ``cload_z`` = 2 fF on Z, so the net external capacitance became -0.84 fF for ebufn_2 and -3.68 fF for einvn_4.
+ngspice stopped with "Timestep too small", for ebufn_2 at 2.04 ns and for einvn_4 at 1.97 ns, with trouble at node ``vte_b#branch``.
+The retry with gear ran for over 10 minutes without ending.
+A single fixture value also cannot subtract two capacitances (rise and fall), and one fixture string per cell serves every corner.
+
+The fixture therefore cannot serve.
+Items of signoff's arcs check that fail only through the load convention stand as ``tool:`` rows on the pending list with their numbers.
+The own reconciliation check, which is being built, simulates each such item again at signoff's own point with both conventions.
