@@ -1,0 +1,1372 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::fs;
+use std::path::Path;
+
+use rayon::prelude::*;
+
+use crate::bench::{Driver, Kind, Levels, Point};
+use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
+use crate::header;
+use crate::job::{self, Setup, Timer};
+use crate::libread::{self, Library};
+use crate::netlist;
+use crate::spec::Spec;
+use crate::table::interpolate;
+
+/// A point passes within this percentage of ngspice or this many seconds, whichever is larger.
+pub const LIMIT_PCT: f64 = 5.0;
+pub const LIMIT_ABS: f64 = 2e-12;
+
+const SEED: u64 = 0x2d1f_7a3c_0b11_5eed;
+
+pub fn within(table: f64, measured: f64) -> bool {
+    (table - measured).abs() <= (LIMIT_PCT / 100.0 * measured.abs()).max(LIMIT_ABS)
+}
+
+// pins and polarity
+
+/// A single pin name, possibly negated with `!` or a trailing `'`, inside any number of parentheses.
+pub fn literal(expression: &str) -> Result<(String, bool), String> {
+    let garbled = || format!("`{}` is not a single pin or its negation", expression);
+    let mut text = expression.trim();
+    let mut negated = false;
+    loop {
+        if let Some(inner) = text.strip_prefix('(').and_then(|rest| rest.strip_suffix(')')) {
+            text = inner.trim();
+        } else if let Some(inner) = text.strip_prefix('!').or_else(|| text.strip_suffix('\'')) {
+            if negated {
+                return Err(garbled());
+            }
+            negated = true;
+            text = inner.trim();
+        } else {
+            break;
+        }
+    }
+    let plain = text.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_') && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+    if plain {
+        Ok((text.to_string(), negated))
+    } else {
+        Err(garbled())
+    }
+}
+
+/// Input pin and inversion from Z's function.
+pub fn input_of(function: &str) -> Result<(String, bool), String> {
+    literal(function).map_err(|message| format!("function {}", message))
+}
+
+/// Enable pin and the level that turns the driver on, from three_state, which is true while Z floats.
+pub fn enable_of(three_state: &str) -> Result<(String, Level), String> {
+    let (pin, negated) = literal(three_state).map_err(|message| format!("three_state {}", message))?;
+    Ok((pin, if negated { Level::High } else { Level::Low }))
+}
+
+pub fn arc_kind(timing_type: Option<&str>) -> Result<ArcKind, String> {
+    match timing_type {
+        None | Some("combinational") => Ok(ArcKind::Combinational),
+        Some("three_state_enable") => Ok(ArcKind::ThreeStateEnable),
+        Some(other) => Err(format!("timing_type {} has no bench", other)),
+    }
+}
+
+/// What the library says about a driver's pins.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Reading {
+    pub input: String,
+    pub inverting: bool,
+    pub enable: String,
+    pub enable_level: Level,
+    /// Z's own capacitance (F) for a rising and a falling edge
+    pub z_rise: f64,
+    pub z_fall: f64,
+}
+
+impl Reading {
+    pub fn z(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.z_rise,
+            Edge::Fall => self.z_fall,
+        }
+    }
+
+    pub fn sense(&self, kind: ArcKind) -> Sense {
+        let positive = match kind {
+            ArcKind::Combinational => !self.inverting,
+            ArcKind::ThreeStateEnable => self.enable_level == Level::High,
+        };
+        if positive {
+            Sense::PositiveUnate
+        } else {
+            Sense::NegativeUnate
+        }
+    }
+
+    pub fn related(&self, kind: ArcKind) -> &str {
+        match kind {
+            ArcKind::Combinational => &self.input,
+            ArcKind::ThreeStateEnable => &self.enable,
+        }
+    }
+}
+
+pub fn reading(cell: &libread::Cell) -> Result<Reading, String> {
+    let z = cell.pin("Z").ok_or_else(|| format!("cell {} has no pin Z", cell.name))?;
+    if z.direction.as_deref() != Some("output") {
+        return Err(format!("cell {} pin Z is not an output", cell.name));
+    }
+    let function = z.function.as_deref().ok_or_else(|| format!("cell {} pin Z has no function", cell.name))?;
+    let three_state = z.three_state.as_deref().ok_or_else(|| format!("cell {} pin Z has no three_state", cell.name))?;
+    let (input, inverting) = input_of(function).map_err(|message| format!("cell {} pin Z: {}", cell.name, message))?;
+    let (enable, enable_level) = enable_of(three_state).map_err(|message| format!("cell {} pin Z: {}", cell.name, message))?;
+    if input == enable {
+        return Err(format!("cell {}: function and three_state both use pin {}", cell.name, input));
+    }
+    for pin in [&input, &enable] {
+        match cell.pin(pin) {
+            Some(found) if found.direction.as_deref() == Some("input") => {}
+            _ => return Err(format!("cell {} has no input pin {}", cell.name, pin)),
+        }
+    }
+    let capacitance = |value: Option<f64>, what: &str| match value {
+        Some(value) if value > 0.0 => Ok(value),
+        Some(value) => Err(format!("cell {} pin Z {} is {} F", cell.name, what, value)),
+        None => Err(format!("cell {} pin Z has no {}", cell.name, what)),
+    };
+    Ok(Reading {
+        input,
+        inverting,
+        enable,
+        enable_level,
+        z_rise: capacitance(z.rise_capacitance, "rise_capacitance")?,
+        z_fall: capacitance(z.fall_capacitance, "fall_capacitance")?,
+    })
+}
+
+// point choice
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Role {
+    Grid,
+    HeldOut,
+}
+
+impl Role {
+    pub fn name(self) -> &'static str {
+        match self {
+            Role::Grid => "grid",
+            Role::HeldOut => "held-out",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Spot {
+    /// s
+    pub transition: f64,
+    /// load index (F)
+    pub load: f64,
+    pub role: Role,
+}
+
+/// Linear congruential generator with a fixed seed, so that every run checks the same points.
+#[derive(Debug, Clone)]
+pub struct Generator {
+    state: u64,
+}
+
+impl Default for Generator {
+    fn default() -> Generator {
+        Generator { state: SEED }
+    }
+}
+
+impl Generator {
+    pub fn below(&mut self, count: usize) -> usize {
+        self.state = self.state.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
+        ((self.state >> 33) % count as u64) as usize
+    }
+}
+
+/// Three grid points (first row last column, middle row middle column, last row first column) and
+/// three held-out points one or two thirds inside an interval of both axes. The refiner probes only
+/// binary fractions of intervals, so a third never lands on a point that shaped the table.
+pub fn spots(table: &Table, generator: &mut Generator) -> Result<Vec<Spot>, String> {
+    table.check()?;
+    let rows = table.index_1.len();
+    let columns = table.index_2.len();
+    let mut chosen = vec![
+        Spot {
+            transition: table.index_1[0],
+            load: table.index_2[columns - 1],
+            role: Role::Grid,
+        },
+        Spot {
+            transition: table.index_1[(rows - 1) / 2],
+            load: table.index_2[(columns - 1) / 2],
+            role: Role::Grid,
+        },
+        Spot {
+            transition: table.index_1[rows - 1],
+            load: table.index_2[0],
+            role: Role::Grid,
+        },
+    ];
+
+    let mut candidates = Vec::new();
+    for row in 0..rows - 1 {
+        for row_third in 1..=2 {
+            for column in 0..columns - 1 {
+                for column_third in 1..=2 {
+                    candidates.push((row, row_third, column, column_third));
+                }
+            }
+        }
+    }
+    let third = |index: &[f64], interval: usize, step: usize| index[interval] + (index[interval + 1] - index[interval]) * step as f64 / 3.0;
+    for _ in 0..3 {
+        let (row, row_third, column, column_third) = candidates.swap_remove(generator.below(candidates.len()));
+        chosen.push(Spot {
+            transition: third(&table.index_1, row, row_third),
+            load: third(&table.index_2, column, column_third),
+            role: Role::HeldOut,
+        });
+    }
+    Ok(chosen)
+}
+
+// comparison
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Quantity {
+    Delay,
+    Transition,
+}
+
+impl Quantity {
+    pub fn name(self) -> &'static str {
+        match self {
+            Quantity::Delay => "delay",
+            Quantity::Transition => "transition",
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Comparison {
+    pub cell: String,
+    pub related: String,
+    pub kind: ArcKind,
+    pub edge: Edge,
+    pub spot: Spot,
+    pub quantity: Quantity,
+    /// s
+    pub table: f64,
+    /// s
+    pub measured: f64,
+}
+
+impl Comparison {
+    pub fn passes(&self) -> bool {
+        within(self.table, self.measured)
+    }
+}
+
+/// The library's operating conditions must name a corner of the spec and agree with its supply and temperature.
+pub fn corner_of<'a>(library: &Library, corners: &'a [Corner]) -> Result<&'a Corner, String> {
+    let conditions = library.conditions()?;
+    let corner = corners.iter().find(|corner| corner.name == conditions.name).ok_or_else(|| {
+        format!(
+            "library {} is for operating conditions {}, which is no corner of the spec",
+            library.name, conditions.name
+        )
+    })?;
+    let agrees = |a: f64, b: f64| (a - b).abs() <= 1e-6 * a.abs().max(b.abs()).max(1.0);
+    if !agrees(corner.vdd, conditions.voltage) {
+        return Err(format!(
+            "corner {}: the spec gives vdd {} V, library {} gives {} V",
+            corner.name, corner.vdd, library.name, conditions.voltage
+        ));
+    }
+    if !agrees(corner.temp, conditions.temperature) {
+        return Err(format!(
+            "corner {}: the spec gives {} C, library {} gives {} C",
+            corner.name, corner.temp, library.name, conditions.temperature
+        ));
+    }
+    Ok(corner)
+}
+
+/// The kit header with the thresholds, derate and units that the library was written with.
+pub fn library_header(library: &Library, kit: &KitHeader) -> Result<KitHeader, String> {
+    let t = &library.thresholds;
+    let percent = |value: Option<f64>, name: &str| match value {
+        Some(value) if value > 0.0 && value < 100.0 => Ok(value),
+        Some(value) => Err(format!("library {} {} is {}, outside 0 to 100", library.name, name, value)),
+        None => Err(format!("library {} gives no {}", library.name, name)),
+    };
+    let header = KitHeader {
+        input_threshold_pct_rise: percent(t.input_threshold_pct_rise, "input_threshold_pct_rise")?,
+        input_threshold_pct_fall: percent(t.input_threshold_pct_fall, "input_threshold_pct_fall")?,
+        output_threshold_pct_rise: percent(t.output_threshold_pct_rise, "output_threshold_pct_rise")?,
+        output_threshold_pct_fall: percent(t.output_threshold_pct_fall, "output_threshold_pct_fall")?,
+        slew_lower_threshold_pct_rise: percent(t.slew_lower_threshold_pct_rise, "slew_lower_threshold_pct_rise")?,
+        slew_lower_threshold_pct_fall: percent(t.slew_lower_threshold_pct_fall, "slew_lower_threshold_pct_fall")?,
+        slew_upper_threshold_pct_rise: percent(t.slew_upper_threshold_pct_rise, "slew_upper_threshold_pct_rise")?,
+        slew_upper_threshold_pct_fall: percent(t.slew_upper_threshold_pct_fall, "slew_upper_threshold_pct_fall")?,
+        slew_derate_from_library: match t.slew_derate_from_library {
+            Some(value) if value > 0.0 && value <= 1.0 => value,
+            Some(value) => return Err(format!("library {} slew_derate_from_library is {}", library.name, value)),
+            None => return Err(format!("library {} gives no slew_derate_from_library", library.name)),
+        },
+        time_unit: library.time_unit.clone(),
+        capacitive_load_unit: library.capacitive_load_unit.clone(),
+        ..kit.clone()
+    };
+    if header.slew_lower_threshold_pct_rise >= header.slew_upper_threshold_pct_rise
+        || header.slew_lower_threshold_pct_fall >= header.slew_upper_threshold_pct_fall
+    {
+        return Err(format!(
+            "library {} has slew thresholds whose lower one is not below the upper one",
+            library.name
+        ));
+    }
+    Ok(header)
+}
+
+/// Output resistance (ohm) implied by the transition table's first row, which only sizes the end time
+/// and step of the run. An estimate that is too low keeps the step fine and still leaves 2 ns of settling.
+pub fn sizing_resistance(table: &Table, edge: Edge, header: &KitHeader) -> Result<f64, String> {
+    let last = table.index_2.len() - 1;
+    let slope = (table.values[0][last] - table.values[0][last - 1]) / (table.index_2[last] - table.index_2[last - 1]);
+    let span = match edge {
+        Edge::Rise => ((100.0 - header.slew_lower_threshold_pct_rise) / (100.0 - header.slew_upper_threshold_pct_rise)).ln(),
+        Edge::Fall => (header.slew_upper_threshold_pct_fall / header.slew_lower_threshold_pct_fall).ln(),
+    };
+    let resistance = slope * header.slew_derate_from_library / span;
+    if resistance.is_finite() && resistance > 0.0 {
+        Ok(resistance)
+    } else {
+        Err(format!("{} transition does not grow with load, so the run cannot be sized", edge))
+    }
+}
+
+/// One point of a cell's run and the tables it is compared against.
+struct Planned {
+    related: String,
+    kind: ArcKind,
+    spot: Spot,
+    point: Point,
+    delay: Table,
+    transition: Table,
+}
+
+struct CellPlan {
+    name: String,
+    reading: Reading,
+    planned: Vec<Planned>,
+    resistance: BTreeMap<(ArcKind, Edge), f64>,
+}
+
+fn plan_cell(cell: &libread::Cell, header: &KitHeader, generator: &mut Generator, errors: &mut Vec<String>) -> Result<CellPlan, String> {
+    let reading = reading(cell)?;
+    let z = cell.pin("Z").expect("reading found Z");
+    let mut plan = CellPlan {
+        name: cell.name.clone(),
+        reading,
+        planned: Vec::new(),
+        resistance: BTreeMap::new(),
+    };
+    let mut kinds = BTreeMap::new();
+    for timing in &z.timing {
+        let group = format!("cell {} timing group from {} (line {})", cell.name, timing.related_pin, timing.line);
+        match plan_group(&mut plan, timing, header, generator, &mut kinds) {
+            Ok(()) => {}
+            Err(message) => errors.push(format!("{}: {}", group, message)),
+        }
+    }
+    if z.timing.is_empty() {
+        errors.push(format!("cell {} has no timing group on Z", cell.name));
+    }
+    Ok(plan)
+}
+
+fn plan_group(
+    plan: &mut CellPlan,
+    timing: &libread::Timing,
+    header: &KitHeader,
+    generator: &mut Generator,
+    kinds: &mut BTreeMap<ArcKind, usize>,
+) -> Result<(), String> {
+    let kind = arc_kind(timing.timing_type.as_deref())?;
+    if let Some(first) = kinds.insert(kind, timing.line) {
+        return Err(format!("a second {} group, the first is on line {}", kind.name(), first));
+    }
+    let related = plan.reading.related(kind).to_string();
+    if timing.related_pin != related {
+        return Err(format!(
+            "related_pin {} is not {}, which Z's function and three_state make the {} pin",
+            timing.related_pin,
+            related,
+            kind.name()
+        ));
+    }
+    let sense = plan.reading.sense(kind);
+    if let Some(given) = &timing.timing_sense {
+        if given != sense.name() {
+            return Err(format!(
+                "timing_sense {} disagrees with Z's function and three_state, which give {}",
+                given,
+                sense.name()
+            ));
+        }
+    }
+
+    let mut planned = Vec::new();
+    for (edge, delay, transition) in [
+        (Edge::Rise, &timing.cell_rise, &timing.rise_transition),
+        (Edge::Fall, &timing.cell_fall, &timing.fall_transition),
+    ] {
+        let (delay, transition) = match (delay, transition) {
+            (Some(delay), Some(transition)) => (delay, transition),
+            _ => return Err(format!("both cell_{0} and {0}_transition are needed", edge)),
+        };
+        let resistance = sizing_resistance(transition, edge, header)?;
+        for spot in spots(delay, generator)? {
+            let applied = spot.load - plan.reading.z(edge);
+            if applied < 0.0 {
+                return Err(format!("load index {} F lies below Z's own {} capacitance", spot.load, edge));
+            }
+            let point = Point {
+                kind: Kind::Arc(kind),
+                edge,
+                transition: spot.transition,
+                load: spot.load,
+                applied,
+            };
+            planned.push(Planned {
+                related: related.clone(),
+                kind,
+                spot,
+                point,
+                delay: delay.clone(),
+                transition: transition.clone(),
+            });
+        }
+        plan.resistance.insert((kind, edge), resistance);
+    }
+    plan.planned.extend(planned);
+    Ok(())
+}
+
+fn run_cell(plan: &CellPlan, spec: &Spec, corner: &Corner, levels: &Levels, build: &Path) -> Result<Vec<Comparison>, String> {
+    let spec_driver = spec.driver(&plan.name).expect("only cells of the spec are planned");
+    let subcircuit = netlist::read_subcircuit(&spec_driver.netlist, &plan.name)?;
+    let driver = Driver {
+        name: plan.name.clone(),
+        input: plan.reading.input.clone(),
+        enable: plan.reading.enable.clone(),
+        enable_level: plan.reading.enable_level,
+        inverting: plan.reading.inverting,
+        subcircuit,
+    };
+    let setup = Setup {
+        models: spec.kit.models.clone(),
+        options: spec.options.clone(),
+    };
+    let folder = build.join("work").join("check").join(&corner.name).join(&plan.name);
+    let points: Vec<Point> = plan.planned.iter().map(|planned| planned.point).collect();
+    let resistance = |point: &Point| match point.kind {
+        Kind::Arc(kind) => plan.resistance[&(kind, point.edge)],
+        _ => 0.0,
+    };
+    let outcomes = job::run(&folder, &setup, corner, &driver, levels, &points, &resistance)?;
+
+    let derate = levels.header.slew_derate_from_library;
+    let mut comparisons = Vec::new();
+    for (planned, outcome) in plan.planned.iter().zip(&outcomes) {
+        let value = |name: &str| {
+            outcome
+                .values
+                .get(name)
+                .copied()
+                .ok_or_else(|| format!("{}: no {} measured", outcome.point.label(), name))
+        };
+        let measured = [
+            (Quantity::Delay, value("zd_delay")?, &planned.delay),
+            (Quantity::Transition, value("zd_slew")? / derate, &planned.transition),
+        ];
+        for (quantity, measured, table) in measured {
+            comparisons.push(Comparison {
+                cell: plan.name.clone(),
+                related: planned.related.clone(),
+                kind: planned.kind,
+                edge: planned.point.edge,
+                spot: planned.spot,
+                quantity,
+                table: interpolate(table, planned.spot.transition, planned.spot.load),
+                measured,
+            });
+        }
+    }
+    Ok(comparisons)
+}
+
+/// Everything a check found, for the report.
+#[derive(Debug, Clone, Default)]
+pub struct Checked {
+    pub library: String,
+    pub corner: String,
+    pub comparisons: Vec<Comparison>,
+    pub errors: Vec<String>,
+    /// spec drivers that the library lacks
+    pub absent: Vec<String>,
+}
+
+impl Checked {
+    pub fn failures(&self) -> usize {
+        self.comparisons.iter().filter(|comparison| !comparison.passes()).count()
+    }
+}
+
+/// Compares every timing group of the library's spec drivers against direct ngspice runs, writes the
+/// Markdown report and fails if any point fails or anything could not be checked.
+pub fn check_arcs(library_path: &Path, spec: &Spec, build: &Path, report_path: &Path, progress: &(dyn Fn(&str) + Sync)) -> Result<String, String> {
+    let checked = compare(library_path, spec, build, progress);
+    let text = report(library_path, &spec.file, &checked);
+    if let Some(parent) = report_path.parent() {
+        fs::create_dir_all(parent).map_err(|error| format!("{}: {}", parent.display(), error))?;
+    }
+    fs::write(report_path, text).map_err(|error| format!("{}: {}", report_path.display(), error))?;
+
+    let failures = checked.failures();
+    let summary = format!(
+        "{} of {} values pass, report {}",
+        checked.comparisons.len() - failures,
+        checked.comparisons.len(),
+        report_path.display()
+    );
+    if failures > 0 || !checked.errors.is_empty() {
+        let mut lines = checked.errors.clone();
+        if failures > 0 {
+            lines.push(format!("{} of {} values lie outside the limit", failures, checked.comparisons.len()));
+        }
+        lines.push(summary);
+        return Err(lines.join("\n"));
+    }
+    Ok(summary)
+}
+
+pub fn compare(library_path: &Path, spec: &Spec, build: &Path, progress: &(dyn Fn(&str) + Sync)) -> Checked {
+    let mut checked = Checked::default();
+    let library = match libread::read(library_path) {
+        Ok(library) => library,
+        Err(error) => {
+            checked.errors.push(error.to_string());
+            return checked;
+        }
+    };
+    checked.library = library.name.clone();
+    let prepared = corner_of(&library, &spec.corners).and_then(|corner| {
+        let kit = header::read(&spec.kit.header).map_err(|error| error.to_string())?;
+        Ok((corner, library_header(&library, &kit)?))
+    });
+    let (corner, header) = match prepared {
+        Ok(prepared) => prepared,
+        Err(message) => {
+            checked.errors.push(message);
+            return checked;
+        }
+    };
+    checked.corner = corner.name.clone();
+    checked.absent = spec
+        .drivers
+        .iter()
+        .filter(|driver| library.cell(&driver.name).is_none())
+        .map(|driver| driver.name.clone())
+        .collect();
+
+    let cells: Vec<&libread::Cell> = library.cells.iter().filter(|cell| spec.driver(&cell.name).is_some()).collect();
+    if cells.is_empty() {
+        checked.errors.push(format!("library {} has no cell of the spec", library.name));
+        return checked;
+    }
+
+    // the points are drawn in library order before any run, so that they never depend on scheduling
+    let mut generator = Generator::default();
+    let mut plans = Vec::new();
+    for cell in cells {
+        match plan_cell(cell, &header, &mut generator, &mut checked.errors) {
+            Ok(plan) => plans.push(plan),
+            Err(message) => checked.errors.push(message),
+        }
+    }
+
+    let levels = Levels::new(corner, &header);
+    let results: Vec<Result<Vec<Comparison>, String>> = plans
+        .par_iter()
+        .filter(|plan| !plan.planned.is_empty())
+        .map(|plan| {
+            let timer = Timer::start();
+            let result = run_cell(plan, spec, corner, &levels, build).map_err(|message| format!("cell {}: {}", plan.name, message));
+            progress(&format!(
+                "{} {} check: {} points, {:.1} s",
+                plan.name,
+                corner.name,
+                plan.planned.len(),
+                timer.seconds()
+            ));
+            result
+        })
+        .collect();
+    for result in results {
+        match result {
+            Ok(comparisons) => checked.comparisons.extend(comparisons),
+            Err(message) => checked.errors.push(message),
+        }
+    }
+    checked
+}
+
+pub fn report(library_path: &Path, spec_path: &Path, checked: &Checked) -> String {
+    let mut text = String::new();
+    let name = if checked.library.is_empty() {
+        library_path.display().to_string()
+    } else {
+        checked.library.clone()
+    };
+    let _ = writeln!(text, "# Arc check of {}\n", name);
+    let _ = writeln!(
+        text,
+        "The tables of `{}` were compared with direct ngspice runs of the drivers of `{}` at corner {}. \
+         A value passes when it lies within {} % of ngspice or within {} ps, whichever is larger. \
+         Grid points sit on table entries and held-out points lie one or two thirds inside an interval of both axes. \
+         Measured transitions are divided by the slew derate of the library before they are compared.\n",
+        library_path.display(),
+        spec_path.display(),
+        if checked.corner.is_empty() { "(none)" } else { &checked.corner },
+        LIMIT_PCT,
+        LIMIT_ABS * 1e12
+    );
+
+    if !checked.comparisons.is_empty() {
+        text.push_str("| cell | arc | edge | transition (ps) | load (fF) | role | quantity | table (ps) | ngspice (ps) | error (%) | error (ps) | result |\n");
+        text.push_str("| --- | --- | --- | ---: | ---: | --- | --- | ---: | ---: | ---: | ---: | --- |\n");
+        for comparison in &checked.comparisons {
+            let error = comparison.table - comparison.measured;
+            let _ = writeln!(
+                text,
+                "| {} | {}-Z {} | {} | {:.2} | {:.3} | {} | {} | {:.3} | {:.3} | {:.2} | {:.3} | {} |",
+                comparison.cell,
+                comparison.related,
+                comparison.kind.name(),
+                comparison.edge,
+                comparison.spot.transition * 1e12,
+                comparison.spot.load * 1e15,
+                comparison.spot.role.name(),
+                comparison.quantity.name(),
+                comparison.table * 1e12,
+                comparison.measured * 1e12,
+                error / comparison.measured.abs() * 100.0,
+                error * 1e12,
+                if comparison.passes() { "pass" } else { "fail" }
+            );
+        }
+        text.push('\n');
+    }
+    let failures = checked.failures();
+    let _ = writeln!(text, "{} of {} values pass.", checked.comparisons.len() - failures, checked.comparisons.len());
+
+    if !checked.absent.is_empty() {
+        let _ = writeln!(text, "\nThe library has no cell for these drivers of the spec: {}.", checked.absent.join(", "));
+    }
+    if !checked.errors.is_empty() {
+        text.push_str("\n## Errors\n\nThese could not be checked, so the check fails:\n\n");
+        for error in &checked.errors {
+            let _ = writeln!(text, "- {}", error.replace('\n', " "));
+        }
+    }
+    text
+}
+
+// enable-only median of signoff's reference table
+
+pub const REFERENCE_HEADER: &str = "cell,arc,timing_type,table,index,own_ps,kit_ps";
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Medians {
+    /// percent
+    pub enable: f64,
+    pub enable_count: usize,
+    /// percent
+    pub overall: f64,
+    pub overall_count: usize,
+}
+
+impl Medians {
+    pub fn line(&self) -> String {
+        format!(
+            "enable-only median error: {:.3} % ({} entries); overall median error: {:.3} % ({} entries)",
+            self.enable, self.enable_count, self.overall, self.overall_count
+        )
+    }
+}
+
+/// Middle value, or the mean of the two middle values of an even count.
+pub fn median(values: &[f64]) -> Option<f64> {
+    let mut sorted = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let count = sorted.len();
+    match count {
+        0 => None,
+        _ if count % 2 == 1 => Some(sorted[count / 2]),
+        _ => Some((sorted[count / 2 - 1] + sorted[count / 2]) / 2.0),
+    }
+}
+
+pub fn medians(text: &str, file: &Path) -> Result<Medians, String> {
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, header)) if header.trim_end_matches('\r') == REFERENCE_HEADER => {}
+        Some((_, header)) => return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, REFERENCE_HEADER)),
+        None => return Err(format!("{}: empty file", file.display())),
+    }
+
+    let mut enable = Vec::new();
+    let mut overall = Vec::new();
+    for (index, line) in lines {
+        let fail = |message: String| format!("{}:{}: {}", file.display(), index + 1, message);
+        let fields: Vec<&str> = line.trim_end_matches('\r').split(',').collect();
+        if fields.len() != 7 {
+            return Err(fail(format!("{} columns, expected 7", fields.len())));
+        }
+        let number = |column: usize| {
+            fields[column].trim().parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| {
+                fail(format!(
+                    "{} is `{}`, not a number",
+                    REFERENCE_HEADER.split(',').nth(column).unwrap_or(""),
+                    fields[column]
+                ))
+            })
+        };
+        let own = number(5)?;
+        let kit = number(6)?;
+        if kit <= 0.0 {
+            return Err(fail(format!("kit_ps is {}, so no relative error can be formed", kit)));
+        }
+        let error = (own / kit - 1.0).abs() * 100.0;
+        overall.push(error);
+        if fields[2].trim() == "three_state_enable" {
+            enable.push(error);
+        }
+    }
+
+    let enable_median = median(&enable).ok_or_else(|| format!("{}: no three_state_enable row", file.display()))?;
+    let overall_median = median(&overall).expect("an enable row is a row");
+    Ok(Medians {
+        enable: enable_median,
+        enable_count: enable.len(),
+        overall: overall_median,
+        overall_count: overall.len(),
+    })
+}
+
+/// The medians line, or a failure when the enable-only median lies above `max` percent.
+pub fn median_check(path: &Path, max: f64) -> Result<String, String> {
+    let text = fs::read_to_string(path).map_err(|error| format!("{}: {}", path.display(), error))?;
+    limit(&medians(&text, path)?, max)
+}
+
+pub fn limit(medians: &Medians, max: f64) -> Result<String, String> {
+    if !(max.is_finite() && max >= 0.0) {
+        return Err(format!("--max {} is not a usable limit", max));
+    }
+    let line = medians.line();
+    if medians.enable > max {
+        return Err(format!(
+            "{}\nenable-only median error {:.3} % lies above the limit of {} %",
+            line, medians.enable, max
+        ));
+    }
+    Ok(line)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+    }
+
+    fn small() -> Library {
+        libread::read(&case("libread/small.lib")).unwrap()
+    }
+
+    fn tiny_text() -> String {
+        fs::read_to_string(case("check/tiny.lib")).unwrap()
+    }
+
+    fn near(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-9 * b.abs().max(1e-30)
+    }
+
+    fn table(index_1: &[f64], index_2: &[f64]) -> Table {
+        let values = index_1.iter().map(|x| index_2.iter().map(|y| x + 2.0 * y).collect()).collect();
+        Table {
+            index_1: index_1.to_vec(),
+            index_2: index_2.to_vec(),
+            values,
+        }
+    }
+
+    // pins and polarity
+
+    #[test]
+    fn function_gives_input_and_inversion() {
+        assert_eq!(input_of("A"), Ok(("A".to_string(), false)));
+        assert_eq!(input_of("(!A)"), Ok(("A".to_string(), true)));
+        assert_eq!(input_of("!A"), Ok(("A".to_string(), true)));
+        assert_eq!(input_of("A'"), Ok(("A".to_string(), true)));
+        assert_eq!(input_of(" ( ( !A_1 ) ) "), Ok(("A_1".to_string(), true)));
+        assert_eq!(input_of("!(A)"), Ok(("A".to_string(), true)));
+    }
+
+    #[test]
+    fn three_state_gives_enable_and_level() {
+        assert_eq!(enable_of("TE_B"), Ok(("TE_B".to_string(), Level::Low)));
+        assert_eq!(enable_of("(!TE)"), Ok(("TE".to_string(), Level::High)));
+        assert_eq!(enable_of("TE'"), Ok(("TE".to_string(), Level::High)));
+    }
+
+    #[test]
+    fn garbled_expressions_fail() {
+        for garbled in [
+            "", " ", "()", "(!A", "!A)", "A B", "A&B", "(A)|(B)", "A+B", "!!A", "!A'", "!", "'", "1A", "(!)", "A!",
+        ] {
+            assert!(input_of(garbled).is_err(), "function `{garbled}` was taken");
+            assert!(enable_of(garbled).is_err(), "three_state `{garbled}` was taken");
+        }
+    }
+
+    #[test]
+    fn timing_type_gives_arc_kind() {
+        assert_eq!(arc_kind(None), Ok(ArcKind::Combinational));
+        assert_eq!(arc_kind(Some("combinational")), Ok(ArcKind::Combinational));
+        assert_eq!(arc_kind(Some("three_state_enable")), Ok(ArcKind::ThreeStateEnable));
+        assert!(arc_kind(Some("three_state_disable")).is_err());
+        assert!(arc_kind(Some("")).is_err());
+    }
+
+    #[test]
+    fn reading_takes_the_library_not_the_name() {
+        let library = small();
+        let buffer = reading(library.cell("case_buf").unwrap()).unwrap();
+        assert_eq!(buffer.input, "A");
+        assert!(!buffer.inverting);
+        assert_eq!(buffer.enable, "OE_N");
+        assert_eq!(buffer.enable_level, Level::Low);
+        assert!(near(buffer.z(Edge::Rise), 3e-15));
+        assert!(near(buffer.z(Edge::Fall), 3.2e-15));
+        assert_eq!(buffer.sense(ArcKind::Combinational), Sense::PositiveUnate);
+        assert_eq!(buffer.sense(ArcKind::ThreeStateEnable), Sense::NegativeUnate);
+
+        let inverter = reading(library.cell("case_inv").unwrap()).unwrap();
+        assert!(inverter.inverting);
+        assert_eq!(inverter.enable, "OE");
+        assert_eq!(inverter.enable_level, Level::High);
+        assert_eq!(inverter.sense(ArcKind::Combinational), Sense::NegativeUnate);
+        assert_eq!(inverter.sense(ArcKind::ThreeStateEnable), Sense::PositiveUnate);
+    }
+
+    #[test]
+    fn reading_fails_on_a_broken_z() {
+        let base = small();
+        let cell = |change: &dyn Fn(&mut libread::Pin)| {
+            let mut cell = base.cell("case_buf").unwrap().clone();
+            change(cell.pins.iter_mut().find(|pin| pin.name == "Z").unwrap());
+            reading(&cell)
+        };
+        assert!(cell(&|z| z.function = Some("A & OE_N".to_string())).unwrap_err().contains("function"));
+        assert!(cell(&|z| z.three_state = Some("(!OE_N".to_string())).unwrap_err().contains("three_state"));
+        assert!(cell(&|z| z.function = None).is_err());
+        assert!(cell(&|z| z.three_state = None).is_err());
+        assert!(cell(&|z| z.function = Some("B".to_string())).unwrap_err().contains("no input pin B"));
+        assert!(cell(&|z| z.three_state = Some("A".to_string())).unwrap_err().contains("both use"));
+        assert!(cell(&|z| z.rise_capacitance = None).unwrap_err().contains("rise_capacitance"));
+        assert!(cell(&|z| z.fall_capacitance = Some(0.0)).unwrap_err().contains("fall_capacitance"));
+        assert!(cell(&|z| z.direction = Some("input".to_string())).unwrap_err().contains("not an output"));
+        assert!(cell(&|z| z.name = "Y".to_string()).unwrap_err().contains("no pin Z"));
+    }
+
+    // point choice
+
+    fn fraction(index: &[f64], value: f64) -> Option<f64> {
+        let interval = index.windows(2).position(|pair| pair[0] < value && value < pair[1])?;
+        Some((value - index[interval]) / (index[interval + 1] - index[interval]))
+    }
+
+    fn is_third(fraction: f64) -> bool {
+        (fraction - 1.0 / 3.0).abs() < 1e-9 || (fraction - 2.0 / 3.0).abs() < 1e-9
+    }
+
+    #[test]
+    fn grid_points_are_the_three_fixed_entries() {
+        let shape = table(&[1.0, 2.0, 3.0, 4.0, 5.0], &[10.0, 20.0, 30.0]);
+        let chosen = spots(&shape, &mut Generator::default()).unwrap();
+        let grid: Vec<(f64, f64)> = chosen
+            .iter()
+            .filter(|spot| spot.role == Role::Grid)
+            .map(|spot| (spot.transition, spot.load))
+            .collect();
+        assert_eq!(grid, [(1.0, 30.0), (3.0, 20.0), (5.0, 10.0)]);
+
+        // an even count takes the lower middle
+        let even = table(&[1.0, 2.0, 3.0, 4.0], &[10.0, 20.0, 30.0, 40.0, 50.0, 60.0]);
+        let chosen = spots(&even, &mut Generator::default()).unwrap();
+        assert_eq!((chosen[1].transition, chosen[1].load), (2.0, 30.0));
+    }
+
+    #[test]
+    fn held_out_points_lie_off_the_grid_on_every_axis() {
+        let shapes = [
+            table(&[1.0, 2.0], &[10.0, 20.0]),
+            table(&[1.0, 2.0], &[10.0, 20.0, 40.0, 80.0, 160.0]),
+            table(&[1.0, 2.0, 4.0, 8.0, 16.0], &[10.0, 20.0]),
+            table(
+                &[0.01, 0.04, 0.0675, 0.095, 0.15, 0.2375, 0.325, 0.5, 0.75, 1.0, 1.25, 1.5],
+                &[0.3, 0.5, 0.8, 1.1, 2.4, 3.7, 8.5, 13.2],
+            ),
+        ];
+        let mut generator = Generator::default();
+        for shape in &shapes {
+            for _ in 0..50 {
+                let chosen = spots(shape, &mut generator).unwrap();
+                assert_eq!(chosen.len(), 6);
+                let held: Vec<&Spot> = chosen.iter().filter(|spot| spot.role == Role::HeldOut).collect();
+                assert_eq!(held.len(), 3);
+                for spot in &held {
+                    let across = fraction(&shape.index_1, spot.transition).expect("transition strictly inside an interval");
+                    let down = fraction(&shape.index_2, spot.load).expect("load strictly inside an interval");
+                    assert!(is_third(across), "transition fraction {across}");
+                    assert!(is_third(down), "load fraction {down}");
+                }
+                for (a, first) in held.iter().enumerate() {
+                    for second in &held[a + 1..] {
+                        assert!(first.transition != second.transition || first.load != second.load, "held-out points repeat");
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn held_out_points_reach_every_interval_and_both_thirds() {
+        let shape = table(&[1.0, 2.0, 4.0], &[10.0, 20.0, 40.0]);
+        let mut generator = Generator::default();
+        let mut seen = std::collections::BTreeSet::new();
+        for _ in 0..100 {
+            for spot in spots(&shape, &mut generator).unwrap().iter().filter(|spot| spot.role == Role::HeldOut) {
+                seen.insert((((spot.transition * 3.0).round()) as i64, ((spot.load * 3.0).round()) as i64));
+            }
+        }
+        // 2 intervals and 2 thirds on each axis
+        assert_eq!(seen.len(), 16);
+    }
+
+    #[test]
+    fn point_choice_is_fixed_by_the_seed() {
+        let shape = table(&[1.0, 2.0, 4.0, 8.0], &[10.0, 20.0, 40.0]);
+        let first = spots(&shape, &mut Generator::default()).unwrap();
+        let second = spots(&shape, &mut Generator::default()).unwrap();
+        assert_eq!(first, second);
+    }
+
+    #[test]
+    fn a_broken_table_gives_no_points() {
+        let mut broken = table(&[1.0, 2.0], &[10.0, 20.0]);
+        broken.index_1 = vec![2.0, 1.0];
+        assert!(spots(&broken, &mut Generator::default()).is_err());
+    }
+
+    // pass and fail
+
+    #[test]
+    fn five_percent_rule_with_the_table_above_and_below() {
+        let measured = 100e-12;
+        assert!(within(104.99e-12, measured));
+        assert!(!within(105.01e-12, measured));
+        assert!(within(95.01e-12, measured));
+        assert!(!within(94.99e-12, measured));
+    }
+
+    #[test]
+    fn two_picosecond_rule_with_the_table_above_and_below() {
+        let measured = 20e-12;
+        assert!(within(21.99e-12, measured));
+        assert!(!within(22.01e-12, measured));
+        assert!(within(18.01e-12, measured));
+        assert!(!within(17.99e-12, measured));
+    }
+
+    #[test]
+    fn a_table_value_that_is_no_number_fails() {
+        assert!(!within(f64::NAN, 20e-12));
+    }
+
+    // library against spec
+
+    #[test]
+    fn corner_must_match_by_name_supply_and_temperature() {
+        let corners = vec![
+            Corner {
+                name: "tt_025C_1v80".to_string(),
+                process: "tt".to_string(),
+                temp: 25.0,
+                vdd: 1.8,
+            },
+            Corner {
+                name: "ss_100C_1v60".to_string(),
+                process: "ss".to_string(),
+                temp: 100.0,
+                vdd: 1.6,
+            },
+        ];
+        let text = tiny_text();
+        let library = libread::parse(&text, Path::new("tiny.lib")).unwrap();
+        assert_eq!(corner_of(&library, &corners).unwrap().name, "tt_025C_1v80");
+
+        let moved = |old: &str, new: &str| libread::parse(&text.replacen(old, new, 1), Path::new("moved.lib")).unwrap();
+        let error = corner_of(&moved("voltage : 1.8;", "voltage : 1.62;"), &corners).unwrap_err();
+        assert!(error.contains("vdd"), "{error}");
+        let error = corner_of(&moved("temperature : 25;", "temperature : 26;"), &corners).unwrap_err();
+        assert!(error.contains("25 C"), "{error}");
+        let renamed = moved("operating_conditions (\"tt_025C_1v80\")", "operating_conditions (\"nokit_025C_1v80\")");
+        assert!(corner_of(&renamed, &corners).is_err());
+    }
+
+    fn kit() -> KitHeader {
+        let unit = |symbol: &str, si: f64| crate::common::Unit {
+            multiplier: 1.0,
+            symbol: symbol.to_string(),
+            si,
+        };
+        KitHeader {
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+            time_unit: unit("ns", 1e-9),
+            voltage_unit: unit("V", 1.0),
+            current_unit: unit("mA", 1e-3),
+            pulling_resistance_unit: unit("kohm", 1e3),
+            leakage_power_unit: unit("nW", 1e-9),
+            capacitive_load_unit: unit("pf", 1e-12),
+        }
+    }
+
+    #[test]
+    fn thresholds_come_from_the_library() {
+        let mut library = small();
+        let header = library_header(&library, &kit()).unwrap();
+        assert_eq!(header.slew_lower_threshold_pct_rise, 30.0);
+        assert_eq!(header.slew_upper_threshold_pct_fall, 70.0);
+        assert_eq!(header.slew_derate_from_library, 0.5);
+        assert_eq!(header.current_unit, kit().current_unit);
+
+        library.thresholds.output_threshold_pct_fall = None;
+        assert!(library_header(&library, &kit()).unwrap_err().contains("output_threshold_pct_fall"));
+        let mut library = small();
+        library.thresholds.slew_derate_from_library = Some(0.0);
+        assert!(library_header(&library, &kit()).is_err());
+        let mut library = small();
+        library.thresholds.slew_lower_threshold_pct_rise = Some(75.0);
+        assert!(library_header(&library, &kit()).is_err());
+    }
+
+    #[test]
+    fn sizing_resistance_follows_the_transition_slope() {
+        // 1.386 RC from 20 to 80 %: a slope of 1.386 ns/pF is 1 kohm
+        let slope = (4.0f64).ln();
+        let transition = Table {
+            index_1: vec![1e-10, 2e-10],
+            index_2: vec![1e-15, 2e-15],
+            values: vec![vec![1e-11, 1e-11 + slope * 1e-12], vec![2e-11, 3e-11]],
+        };
+        assert!((sizing_resistance(&transition, Edge::Rise, &kit()).unwrap() - 1e3).abs() < 1e-6);
+        assert!((sizing_resistance(&transition, Edge::Fall, &kit()).unwrap() - 1e3).abs() < 1e-6);
+        let flat = Table {
+            values: vec![vec![1e-11, 1e-11], vec![2e-11, 3e-11]],
+            ..transition
+        };
+        assert!(sizing_resistance(&flat, Edge::Rise, &kit()).is_err());
+    }
+
+    fn planned(library: &Library, cell: &str) -> (usize, Vec<String>) {
+        let header = library_header(library, &kit()).unwrap();
+        let mut errors = Vec::new();
+        let plan = plan_cell(library.cell(cell).unwrap(), &header, &mut Generator::default(), &mut errors).unwrap();
+        (plan.planned.len(), errors)
+    }
+
+    #[test]
+    fn every_group_and_edge_gets_six_points() {
+        let library = small();
+        let (count, errors) = planned(&library, "case_buf");
+        assert!(errors.is_empty(), "{errors:?}");
+        assert_eq!(count, 2 * 2 * 6);
+
+        let header = library_header(&library, &kit()).unwrap();
+        let mut errors = Vec::new();
+        let plan = plan_cell(library.cell("case_buf").unwrap(), &header, &mut Generator::default(), &mut errors).unwrap();
+        for item in &plan.planned {
+            assert!(near(item.point.applied, item.spot.load - plan.reading.z(item.point.edge)));
+            assert_eq!(item.point.kind, Kind::Arc(item.kind));
+        }
+    }
+
+    #[test]
+    fn groups_that_cannot_be_simulated_are_errors() {
+        let text = fs::read_to_string(case("libread/small.lib")).unwrap();
+        let broken = |old: &str, new: &str| {
+            assert_eq!(text.matches(old).count(), 1, "`{old}`");
+            let library = libread::parse(&text.replacen(old, new, 1), Path::new("broken.lib")).unwrap();
+            let (count, errors) = planned(&library, "case_buf");
+            assert_eq!(errors.len(), 1, "{errors:?}");
+            assert_eq!(count, 2 * 6, "the other group keeps its points");
+            errors[0].clone()
+        };
+        assert!(broken("timing_type : three_state_enable;", "timing_type : three_state_disable;").contains("three_state_disable"));
+        assert!(broken("related_pin : \"OE_N\";", "related_pin : \"A\";").contains("related_pin A is not OE_N"));
+        assert!(broken("timing_type : three_state_enable;", "").contains("second combinational"));
+        assert!(broken("timing_sense : positive_unate;", "timing_sense : negative_unate;").contains("timing_sense"));
+        assert!(broken(
+            "        fall_transition (case_2x2) {\n          index_1 (\"0.05, 0.4\");",
+            "        fall_table (case_2x2) {\n          index_1 (\"0.05, 0.4\");"
+        )
+        .contains("fall_transition"));
+        assert!(broken(
+            "        cell_rise (case_2x2) {\n          index_1 (\"0.05, 0.4\");\n          index_2 (\"0.01, 0.02\");",
+            "        cell_rise (case_2x2) {\n          index_1 (\"0.05, 0.4\");\n          index_2 (\"0.001, 0.02\");"
+        )
+        .contains("below Z's own rise capacitance"));
+        assert!(broken("values (\"0.045, 0.075\"", "values (\"0.045, 0.045\"").contains("cannot be sized"));
+    }
+
+    #[test]
+    fn report_lists_every_value_and_every_error() {
+        let spot = Spot {
+            transition: 60e-12,
+            load: 7e-15,
+            role: Role::HeldOut,
+        };
+        let comparison = |table: f64| Comparison {
+            cell: "case_buf".to_string(),
+            related: "A".to_string(),
+            kind: ArcKind::Combinational,
+            edge: Edge::Fall,
+            spot,
+            quantity: Quantity::Transition,
+            table,
+            measured: 100e-12,
+        };
+        let checked = Checked {
+            library: "case_small".to_string(),
+            corner: "typical_25C_1v50".to_string(),
+            comparisons: vec![comparison(104e-12), comparison(106e-12)],
+            errors: vec!["cell case_inv has no timing group on Z".to_string()],
+            absent: vec!["nokit_cell".to_string()],
+        };
+        assert_eq!(checked.failures(), 1);
+        let text = report(Path::new("case.lib"), Path::new("case.toml"), &checked);
+        assert!(text.starts_with("# Arc check of case_small\n"));
+        assert!(
+            text.contains("| case_buf | A-Z combinational | fall | 60.00 | 7.000 | held-out | transition | 104.000 | 100.000 | 4.00 | 4.000 | pass |"),
+            "{text}"
+        );
+        assert!(text.contains("| 106.000 | 100.000 | 6.00 | 6.000 | fail |"), "{text}");
+        assert!(text.contains("1 of 2 values pass."));
+        assert!(text.contains("nokit_cell"));
+        assert!(text.contains("- cell case_inv has no timing group on Z"));
+    }
+
+    #[test]
+    fn a_library_without_a_spec_cell_fails() {
+        let spec = crate::spec::read(&case("check/spec.toml")).unwrap();
+        let folder = std::env::temp_dir().join(format!("zone-drift-check-none-{}", std::process::id()));
+        let library = folder.join("other.lib");
+        fs::create_dir_all(&folder).unwrap();
+        fs::write(&library, tiny_text().replace("sky130_fd_sc_hd__einvp_1", "nokit_einvp_1")).unwrap();
+        let report_path = folder.join("report.md");
+        let error = check_arcs(&library, &spec, &folder.join("build"), &report_path, &|_| {}).unwrap_err();
+        assert!(error.contains("no cell of the spec"), "{error}");
+        assert!(fs::read_to_string(&report_path).unwrap().contains("no cell of the spec"));
+
+        let error = check_arcs(&folder.join("absent.lib"), &spec, &folder.join("build"), &report_path, &|_| {}).unwrap_err();
+        assert!(error.contains("cannot read"), "{error}");
+        fs::remove_dir_all(&folder).unwrap();
+    }
+
+    /// Runs ngspice through the whole check: the tiny library holds the project's own results for
+    /// einvp_1, so it passes, and a copy with one grid entry raised by a fifth must fail on that entry.
+    #[test]
+    fn ngspice_checks_the_tiny_library() {
+        let spec = crate::spec::read(&case("check/spec.toml")).unwrap();
+        let folder = std::env::temp_dir().join(format!("zone-drift-check-run-{}", std::process::id()));
+        let build = folder.join("build");
+        fs::create_dir_all(&folder).unwrap();
+
+        let report_path = folder.join("report.md");
+        let summary = check_arcs(&case("check/tiny.lib"), &spec, &build, &report_path, &|_| {}).unwrap();
+        assert!(summary.starts_with("48 of 48 values pass"), "{summary}");
+        let text = fs::read_to_string(&report_path).unwrap();
+        assert_eq!(text.lines().filter(|line| line.starts_with("| sky130_fd_sc_hd__einvp_1 |")).count(), 48);
+        assert_eq!(text.matches("| grid |").count(), 24);
+        assert_eq!(text.matches("| held-out |").count(), 24);
+        assert!(build.join("work/check/tt_025C_1v80/sky130_fd_sc_hd__einvp_1/deck.sp").exists());
+
+        // first row, last column of the combinational cell_fall
+        let raised = tiny_text().replacen("\"0.03330253, 0.05001546, 0.08252261\"", "\"0.03330253, 0.05001546, 0.09902713\"", 1);
+        assert_ne!(raised, tiny_text());
+        let library = folder.join("raised.lib");
+        fs::write(&library, raised).unwrap();
+        let checked = compare(&library, &spec, &build, &|_| {});
+        assert!(checked.errors.is_empty(), "{:?}", checked.errors);
+        let failed: Vec<&Comparison> = checked.comparisons.iter().filter(|comparison| !comparison.passes()).collect();
+        assert!(!failed.is_empty());
+        for comparison in &failed {
+            assert_eq!(
+                (comparison.kind, comparison.edge, comparison.quantity),
+                (ArcKind::Combinational, Edge::Fall, Quantity::Delay)
+            );
+        }
+        let entry = failed
+            .iter()
+            .find(|comparison| comparison.spot.role == Role::Grid)
+            .expect("the raised entry fails");
+        assert!(near(entry.spot.transition, 0.03e-9) && near(entry.spot.load, 0.013e-12));
+        assert!(near(entry.table, 0.09902713e-9));
+        assert!(check_arcs(&library, &spec, &build, &report_path, &|_| {})
+            .unwrap_err()
+            .contains("outside the limit"));
+        fs::remove_dir_all(&folder).unwrap();
+    }
+
+    // enable-only median
+
+    #[test]
+    fn median_of_odd_and_even_counts() {
+        assert_eq!(median(&[3.0, 1.0, 2.0]), Some(2.0));
+        assert_eq!(median(&[4.0, 1.0, 3.0, 2.0]), Some(2.5));
+        assert_eq!(median(&[7.0]), Some(7.0));
+        assert_eq!(median(&[]), None);
+    }
+
+    #[test]
+    fn median_of_unequal_values_in_both_orders() {
+        assert_eq!(median(&[1.0, 3.0]), Some(2.0));
+        assert_eq!(median(&[3.0, 1.0]), Some(2.0));
+        assert_eq!(median(&[1.0, 9.0, 5.0]), Some(5.0));
+        assert_eq!(median(&[9.0, 5.0, 1.0]), Some(5.0));
+    }
+
+    const HEADER: &str = "cell,arc,timing_type,table,index,own_ps,kit_ps\n";
+
+    fn rows(lines: &[&str]) -> String {
+        HEADER.to_string() + &lines.join("\n") + "\n"
+    }
+
+    #[test]
+    fn medians_of_the_case_file() {
+        let line = median_check(&case("check/reference.csv"), 25.0).unwrap();
+        assert_eq!(
+            line,
+            "enable-only median error: 10.000 % (3 entries); overall median error: 7.500 % (6 entries)"
+        );
+    }
+
+    #[test]
+    fn own_value_above_or_below_the_kit_counts_alike() {
+        let above = medians(
+            &rows(&[
+                "c,TE-Z,three_state_enable,cell_rise,0 0,120,100",
+                "c,TE-Z,three_state_enable,cell_fall,0 0,90,100",
+            ]),
+            Path::new("above.csv"),
+        )
+        .unwrap();
+        let below = medians(
+            &rows(&[
+                "c,TE-Z,three_state_enable,cell_fall,0 0,90,100",
+                "c,TE-Z,three_state_enable,cell_rise,0 0,120,100",
+            ]),
+            Path::new("below.csv"),
+        )
+        .unwrap();
+        assert_eq!(above, below);
+        assert!((above.enable - 15.0).abs() < 1e-9);
+        assert_eq!(above.enable_count, 2);
+        assert_eq!(above.overall_count, 2);
+    }
+
+    #[test]
+    fn median_just_past_and_just_inside_the_limit() {
+        let of = |own: &str| medians(&rows(&[&format!("c,TE-Z,three_state_enable,cell_rise,0 0,{own},100")]), Path::new("limit.csv")).unwrap();
+        assert!(limit(&of("125.001"), 25.0).is_err());
+        assert!(limit(&of("124.999"), 25.0).is_ok());
+        assert!(limit(&of("74.999"), 25.0).is_err());
+        assert!(limit(&of("75.001"), 25.0).is_ok());
+        let error = limit(&of("140"), 25.0).unwrap_err();
+        assert!(error.starts_with("enable-only median error: 40.000 % (1 entries)"), "{error}");
+        assert!(limit(&of("100"), f64::NAN).is_err());
+        assert!(limit(&of("100"), -1.0).is_err());
+    }
+
+    #[test]
+    fn only_enable_rows_count_for_the_limit() {
+        let mixed = medians(
+            &rows(&[
+                "c,A-Z,combinational,cell_rise,0 0,300,100",
+                "c,A-Z,combinational,cell_fall,0 0,300,100",
+                "c,TE-Z,three_state_enable,cell_rise,0 0,101,100",
+            ]),
+            Path::new("mixed.csv"),
+        )
+        .unwrap();
+        assert!((mixed.enable - 1.0).abs() < 1e-9);
+        assert!((mixed.overall - 200.0).abs() < 1e-9);
+        assert!(limit(&mixed, 25.0).is_ok());
+    }
+
+    #[test]
+    fn garbled_reference_files_fail() {
+        let file = Path::new("garbled.csv");
+        let good = "c,TE-Z,three_state_enable,cell_rise,0 0,101,100";
+        let fails = |text: &str, wanted: &str| {
+            let error = medians(text, file).unwrap_err();
+            assert!(error.contains(wanted), "`{error}` lacks `{wanted}`");
+        };
+        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101"]), ":3: 6 columns");
+        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,100,7"]), ":3: 8 columns");
+        fails(&rows(&[good, ""]), ":3: 1 columns");
+        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,1o1,100"]), "own_ps is `1o1`");
+        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,"]), "kit_ps is ``");
+        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,nan,100"]), "own_ps");
+        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,inf"]), "kit_ps");
+        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,0"]), "kit_ps is 0");
+        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,-100"]), "kit_ps is -100");
+        fails(&rows(&["c,A-Z,combinational,cell_rise,0 0,101,100"]), "no three_state_enable row");
+        fails(HEADER, "no three_state_enable row");
+        fails("cell,arc,table,index,own_ps,kit_ps\n", ":1: header");
+        fails("", "empty file");
+        let error = median_check(&case("check/absent.csv"), 25.0).unwrap_err();
+        assert!(error.contains("absent.csv"), "{error}");
+    }
+}

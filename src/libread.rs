@@ -1,0 +1,1153 @@
+use std::collections::BTreeMap;
+use std::fmt;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use nom::branch::alt;
+use nom::bytes::complete::{tag, take_until, take_while1};
+use nom::character::complete::{anychar, char, line_ending, multispace1, none_of, not_line_ending, space0};
+use nom::combinator::{all_consuming, cut, map, recognize};
+use nom::error::{ErrorKind, ParseError};
+use nom::multi::{many0_count, separated_list0};
+use nom::number::complete::recognize_float;
+use nom::sequence::{pair, preceded, terminated, tuple};
+use nom::IResult;
+
+use crate::common::{Table, Unit};
+
+/// A library in SI units: seconds, farads, volts and degrees Celsius.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Library {
+    pub name: String,
+    pub time_unit: Unit,
+    pub capacitive_load_unit: Unit,
+    pub voltage_unit: Option<Unit>,
+    pub thresholds: Thresholds,
+    pub operating_conditions: Vec<Conditions>,
+    pub default_operating_conditions: Option<String>,
+    pub cells: Vec<Cell>,
+}
+
+/// Threshold percentages and slew derate as the library gives them, None where it is silent.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Thresholds {
+    pub input_threshold_pct_rise: Option<f64>,
+    pub input_threshold_pct_fall: Option<f64>,
+    pub output_threshold_pct_rise: Option<f64>,
+    pub output_threshold_pct_fall: Option<f64>,
+    pub slew_lower_threshold_pct_rise: Option<f64>,
+    pub slew_lower_threshold_pct_fall: Option<f64>,
+    pub slew_upper_threshold_pct_rise: Option<f64>,
+    pub slew_upper_threshold_pct_fall: Option<f64>,
+    pub slew_derate_from_library: Option<f64>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Conditions {
+    pub name: String,
+    pub voltage: f64,
+    pub temperature: f64,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    /// square micrometres
+    pub area: Option<f64>,
+    pub pins: Vec<Pin>,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pin {
+    pub name: String,
+    pub direction: Option<String>,
+    pub capacitance: Option<f64>,
+    pub rise_capacitance: Option<f64>,
+    pub fall_capacitance: Option<f64>,
+    pub function: Option<String>,
+    pub three_state: Option<String>,
+    pub timing: Vec<Timing>,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Timing {
+    pub related_pin: String,
+    pub timing_sense: Option<String>,
+    pub timing_type: Option<String>,
+    pub cell_rise: Option<Table>,
+    pub cell_fall: Option<Table>,
+    pub rise_transition: Option<Table>,
+    pub fall_transition: Option<Table>,
+    pub line: usize,
+}
+
+impl Library {
+    pub fn cell(&self, name: &str) -> Option<&Cell> {
+        self.cells.iter().find(|cell| cell.name == name)
+    }
+
+    /// The operating conditions that the library's values belong to: the default ones, or the only ones.
+    pub fn conditions(&self) -> Result<&Conditions, String> {
+        match (&self.default_operating_conditions, self.operating_conditions.as_slice()) {
+            (Some(name), list) => list
+                .iter()
+                .find(|conditions| &conditions.name == name)
+                .ok_or_else(|| format!("library {} names default_operating_conditions {} but has no such group", self.name, name)),
+            (None, [only]) => Ok(only),
+            (None, []) => Err(format!("library {} has no operating_conditions", self.name)),
+            (None, _) => Err(format!(
+                "library {} has several operating_conditions and no default_operating_conditions",
+                self.name
+            )),
+        }
+    }
+}
+
+impl Cell {
+    pub fn pin(&self, name: &str) -> Option<&Pin> {
+        self.pins.iter().find(|pin| pin.name == name)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct ReadError {
+    pub file: PathBuf,
+    pub line: Option<usize>,
+    pub message: String,
+}
+
+impl fmt::Display for ReadError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self.line {
+            Some(line) => write!(f, "{}:{}: {}", self.file.display(), line, self.message),
+            None => write!(f, "{}: {}", self.file.display(), self.message),
+        }
+    }
+}
+
+impl std::error::Error for ReadError {}
+
+pub fn read(path: &Path) -> Result<Library, ReadError> {
+    let bytes = fs::read(path).map_err(|error| ReadError {
+        file: path.to_path_buf(),
+        line: None,
+        message: format!("cannot read: {error}"),
+    })?;
+    let text = String::from_utf8(bytes).map_err(|error| {
+        let valid = &error.as_bytes()[..error.utf8_error().valid_up_to()];
+        let line = valid.iter().filter(|&&byte| byte == b'\n').count() + 1;
+        ReadError {
+            file: path.to_path_buf(),
+            line: Some(line),
+            message: "text is not valid UTF-8".to_string(),
+        }
+    })?;
+    parse(&text, path)
+}
+
+pub fn parse(text: &str, file: &Path) -> Result<Library, ReadError> {
+    let reader = Reader { source: text, file };
+    let statements = match statements(text, None) {
+        Ok((_, list)) => list,
+        Err(nom::Err::Error(fault) | nom::Err::Failure(fault)) => {
+            return Err(reader.error(fault.at, fault.message.unwrap_or_else(|| "unreadable text".to_string())));
+        }
+        Err(nom::Err::Incomplete(_)) => return Err(reader.error(text, "incomplete text".to_string())),
+    };
+
+    let mut libraries = statements.iter().filter(|statement| statement.name == "library");
+    let library = libraries.next().ok_or_else(|| reader.error(text, "no library group".to_string()))?;
+    if let Some(second) = libraries.next() {
+        return Err(reader.error(second.name, "a second library group".to_string()));
+    }
+    if let Some(other) = statements.iter().find(|statement| statement.name != "library") {
+        return Err(reader.error(other.name, format!("`{}` stands outside the library group", other.name)));
+    }
+    reader.library(library)
+}
+
+// units and their SI values
+const TIME: &[(&str, f64)] = &[("fs", 1e-15), ("ps", 1e-12), ("ns", 1e-9), ("us", 1e-6), ("ms", 1e-3), ("s", 1.0)];
+const CAPACITANCE: &[(&str, f64)] = &[("ff", 1e-15), ("pf", 1e-12), ("nf", 1e-9), ("uf", 1e-6)];
+const VOLTAGE: &[(&str, f64)] = &[("mV", 1e-3), ("V", 1.0)];
+
+const TRANSITION_VARIABLE: &str = "input_net_transition";
+const LOAD_VARIABLE: &str = "total_output_net_capacitance";
+
+struct Reader<'a> {
+    source: &'a str,
+    file: &'a Path,
+}
+
+struct Scale<'a> {
+    time: &'a Unit,
+    capacitance: &'a Unit,
+    templates: &'a BTreeMap<String, (Option<String>, Option<String>)>,
+}
+
+impl<'a> Reader<'a> {
+    fn line(&self, at: &str) -> usize {
+        let offset = at.as_ptr() as usize - self.source.as_ptr() as usize;
+        self.source[..offset].matches('\n').count() + 1
+    }
+
+    fn error(&self, at: &str, message: String) -> ReadError {
+        ReadError {
+            file: self.file.to_path_buf(),
+            line: Some(self.line(at)),
+            message,
+        }
+    }
+
+    fn simple<'s>(&self, statement: &'s Statement<'a>) -> Result<&'s Word<'a>, ReadError> {
+        match &statement.body {
+            Body::Simple(word) => Ok(word),
+            _ => Err(self.error(statement.name, format!("`{}` expects the form `{} : value ;`", statement.name, statement.name))),
+        }
+    }
+
+    fn text(&self, statement: &Statement<'a>) -> Result<String, ReadError> {
+        Ok(self.simple(statement)?.text.to_string())
+    }
+
+    fn number(&self, statement: &Statement<'a>) -> Result<f64, ReadError> {
+        let word = self.simple(statement)?;
+        number(word.text).map_err(|message| self.error(word.text, format!("{}: {}", statement.name, message)))
+    }
+
+    fn group<'s>(&self, statement: &'s Statement<'a>) -> Result<(&'s [Word<'a>], &'s [Statement<'a>]), ReadError> {
+        match &statement.body {
+            Body::Group(words, body) => Ok((words, body)),
+            _ => Err(self.error(statement.name, format!("`{}` must be a group", statement.name))),
+        }
+    }
+
+    /// The single name in a group's parentheses.
+    fn group_name(&self, statement: &Statement<'a>, words: &[Word<'a>]) -> Result<String, ReadError> {
+        match words {
+            [word] if !word.text.is_empty() => Ok(word.text.to_string()),
+            _ => Err(self.error(statement.name, format!("`{}` group needs exactly one name", statement.name))),
+        }
+    }
+
+    fn once(&self, seen: &mut BTreeMap<&'a str, usize>, statement: &Statement<'a>) -> Result<(), ReadError> {
+        let line = self.line(statement.name);
+        if let Some(first) = seen.insert(statement.name, line) {
+            return Err(self.error(statement.name, format!("`{}` is given again, first on line {}", statement.name, first)));
+        }
+        Ok(())
+    }
+
+    fn unit(&self, statement: &Statement<'a>, table: &[(&str, f64)]) -> Result<Unit, ReadError> {
+        let word = self.simple(statement)?;
+        let fail = |message: String| self.error(word.text, format!("{}: {}", statement.name, message));
+        let (symbol, multiplier) =
+            recognize_float::<_, (&str, ErrorKind)>(word.text).map_err(|_| fail(format!("`{}` has no number before the unit", word.text)))?;
+        let multiplier = number(multiplier).map_err(&fail)?;
+        scaled(multiplier, symbol.trim(), table).map_err(fail)
+    }
+
+    fn capacitance_unit(&self, statement: &Statement<'a>) -> Result<Unit, ReadError> {
+        match &statement.body {
+            Body::Complex(words) if words.len() == 2 => {
+                let fail = |at: &str, message: String| self.error(at, format!("capacitive_load_unit: {}", message));
+                let multiplier = number(words[0].text).map_err(|message| fail(words[0].text, message))?;
+                scaled(multiplier, words[1].text, CAPACITANCE).map_err(|message| fail(words[1].text, message))
+            }
+            _ => Err(self.error(
+                statement.name,
+                "capacitive_load_unit expects the form `capacitive_load_unit (1, pf);`".to_string(),
+            )),
+        }
+    }
+
+    fn library(&self, statement: &Statement<'a>) -> Result<Library, ReadError> {
+        let (words, body) = self.group(statement)?;
+        let name = self.group_name(statement, words)?;
+
+        // library attributes come first, because every cell needs the units
+        let mut seen = BTreeMap::new();
+        let mut time_unit = None;
+        let mut capacitive_load_unit = None;
+        let mut voltage_unit = None;
+        let mut thresholds = Thresholds::default();
+        let mut default_operating_conditions = None;
+        let mut templates = BTreeMap::new();
+        for item in body {
+            let threshold = match item.name {
+                "input_threshold_pct_rise" => Some(&mut thresholds.input_threshold_pct_rise),
+                "input_threshold_pct_fall" => Some(&mut thresholds.input_threshold_pct_fall),
+                "output_threshold_pct_rise" => Some(&mut thresholds.output_threshold_pct_rise),
+                "output_threshold_pct_fall" => Some(&mut thresholds.output_threshold_pct_fall),
+                "slew_lower_threshold_pct_rise" => Some(&mut thresholds.slew_lower_threshold_pct_rise),
+                "slew_lower_threshold_pct_fall" => Some(&mut thresholds.slew_lower_threshold_pct_fall),
+                "slew_upper_threshold_pct_rise" => Some(&mut thresholds.slew_upper_threshold_pct_rise),
+                "slew_upper_threshold_pct_fall" => Some(&mut thresholds.slew_upper_threshold_pct_fall),
+                "slew_derate_from_library" => Some(&mut thresholds.slew_derate_from_library),
+                _ => None,
+            };
+            if let Some(slot) = threshold {
+                self.once(&mut seen, item)?;
+                *slot = Some(self.number(item)?);
+                continue;
+            }
+            match item.name {
+                "time_unit" => {
+                    self.once(&mut seen, item)?;
+                    time_unit = Some(self.unit(item, TIME)?);
+                }
+                "voltage_unit" => {
+                    self.once(&mut seen, item)?;
+                    voltage_unit = Some(self.unit(item, VOLTAGE)?);
+                }
+                "capacitive_load_unit" => {
+                    self.once(&mut seen, item)?;
+                    capacitive_load_unit = Some(self.capacitance_unit(item)?);
+                }
+                "default_operating_conditions" => {
+                    self.once(&mut seen, item)?;
+                    default_operating_conditions = Some(self.text(item)?);
+                }
+                "lu_table_template" => {
+                    let (words, template) = self.group(item)?;
+                    let template_name = self.group_name(item, words)?;
+                    let mut variables = (None, None);
+                    for attribute in template {
+                        match attribute.name {
+                            "variable_1" => variables.0 = Some(self.text(attribute)?),
+                            "variable_2" => variables.1 = Some(self.text(attribute)?),
+                            _ => {}
+                        }
+                    }
+                    if templates.insert(template_name.clone(), variables).is_some() {
+                        return Err(self.error(item.name, format!("lu_table_template {} is declared again", template_name)));
+                    }
+                }
+                _ => {}
+            }
+        }
+        let missing = |what: &str| self.error(statement.name, format!("library {} has no {}", name, what));
+        let time_unit = time_unit.ok_or_else(|| missing("time_unit"))?;
+        let capacitive_load_unit = capacitive_load_unit.ok_or_else(|| missing("capacitive_load_unit"))?;
+
+        let scale = Scale {
+            time: &time_unit,
+            capacitance: &capacitive_load_unit,
+            templates: &templates,
+        };
+        let mut operating_conditions: Vec<Conditions> = Vec::new();
+        let mut cells: Vec<Cell> = Vec::new();
+        for item in body {
+            match item.name {
+                "operating_conditions" => {
+                    let conditions = self.conditions(item, voltage_unit.as_ref())?;
+                    if operating_conditions.iter().any(|other| other.name == conditions.name) {
+                        return Err(self.error(item.name, format!("operating_conditions {} is declared again", conditions.name)));
+                    }
+                    operating_conditions.push(conditions);
+                }
+                "cell" => {
+                    let cell = self.cell(item, &scale)?;
+                    if let Some(other) = cells.iter().find(|other| other.name == cell.name) {
+                        return Err(self.error(item.name, format!("cell {} is declared again, first on line {}", cell.name, other.line)));
+                    }
+                    cells.push(cell);
+                }
+                _ => {}
+            }
+        }
+
+        Ok(Library {
+            name,
+            time_unit,
+            capacitive_load_unit,
+            voltage_unit,
+            thresholds,
+            operating_conditions,
+            default_operating_conditions,
+            cells,
+        })
+    }
+
+    fn conditions(&self, statement: &Statement<'a>, voltage_unit: Option<&Unit>) -> Result<Conditions, ReadError> {
+        let (words, body) = self.group(statement)?;
+        let name = self.group_name(statement, words)?;
+        let mut seen = BTreeMap::new();
+        let mut voltage = None;
+        let mut temperature = None;
+        for item in body {
+            match item.name {
+                "voltage" => {
+                    self.once(&mut seen, item)?;
+                    let unit =
+                        voltage_unit.ok_or_else(|| self.error(item.name, "operating_conditions voltage needs the library's voltage_unit".to_string()))?;
+                    voltage = Some(self.number(item)? * unit.si);
+                }
+                "temperature" => {
+                    self.once(&mut seen, item)?;
+                    temperature = Some(self.number(item)?);
+                }
+                _ => {}
+            }
+        }
+        let missing = |what: &str| self.error(statement.name, format!("operating_conditions {} has no {}", name, what));
+        Ok(Conditions {
+            voltage: voltage.ok_or_else(|| missing("voltage"))?,
+            temperature: temperature.ok_or_else(|| missing("temperature"))?,
+            line: self.line(statement.name),
+            name,
+        })
+    }
+
+    fn cell(&self, statement: &Statement<'a>, scale: &Scale) -> Result<Cell, ReadError> {
+        let (words, body) = self.group(statement)?;
+        let name = self.group_name(statement, words)?;
+        let mut seen = BTreeMap::new();
+        let mut area = None;
+        let mut pins: Vec<Pin> = Vec::new();
+        for item in body {
+            match item.name {
+                "area" => {
+                    self.once(&mut seen, item)?;
+                    area = Some(self.number(item)?);
+                }
+                "pin" => {
+                    for pin in self.pins(item, scale)? {
+                        if let Some(other) = pins.iter().find(|other| other.name == pin.name) {
+                            return Err(self.error(
+                                item.name,
+                                format!("pin {} of cell {} is declared again, first on line {}", pin.name, name, other.line),
+                            ));
+                        }
+                        pins.push(pin);
+                    }
+                }
+                _ => {}
+            }
+        }
+        Ok(Cell {
+            name,
+            area,
+            pins,
+            line: self.line(statement.name),
+        })
+    }
+
+    /// A pin group, which may name several pins that share its attributes.
+    fn pins(&self, statement: &Statement<'a>, scale: &Scale) -> Result<Vec<Pin>, ReadError> {
+        let (words, body) = self.group(statement)?;
+        if words.is_empty() || words.iter().any(|word| word.text.is_empty()) {
+            return Err(self.error(statement.name, "pin group needs a name".to_string()));
+        }
+        let mut seen = BTreeMap::new();
+        let mut pin = Pin {
+            name: String::new(),
+            direction: None,
+            capacitance: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            function: None,
+            three_state: None,
+            timing: Vec::new(),
+            line: self.line(statement.name),
+        };
+        for item in body {
+            let capacitance = match item.name {
+                "capacitance" => Some(&mut pin.capacitance),
+                "rise_capacitance" => Some(&mut pin.rise_capacitance),
+                "fall_capacitance" => Some(&mut pin.fall_capacitance),
+                _ => None,
+            };
+            if let Some(slot) = capacitance {
+                self.once(&mut seen, item)?;
+                *slot = Some(self.number(item)? * scale.capacitance.si);
+                continue;
+            }
+            match item.name {
+                "direction" => {
+                    self.once(&mut seen, item)?;
+                    pin.direction = Some(self.text(item)?);
+                }
+                "function" => {
+                    self.once(&mut seen, item)?;
+                    pin.function = Some(self.text(item)?);
+                }
+                "three_state" => {
+                    self.once(&mut seen, item)?;
+                    pin.three_state = Some(self.text(item)?);
+                }
+                "timing" => pin.timing.push(self.timing(item, scale)?),
+                _ => {}
+            }
+        }
+        Ok(words
+            .iter()
+            .map(|word| Pin {
+                name: word.text.to_string(),
+                ..pin.clone()
+            })
+            .collect())
+    }
+
+    fn timing(&self, statement: &Statement<'a>, scale: &Scale) -> Result<Timing, ReadError> {
+        let (_, body) = self.group(statement)?;
+        let mut seen = BTreeMap::new();
+        let mut related_pin = None;
+        let mut timing = Timing {
+            related_pin: String::new(),
+            timing_sense: None,
+            timing_type: None,
+            cell_rise: None,
+            cell_fall: None,
+            rise_transition: None,
+            fall_transition: None,
+            line: self.line(statement.name),
+        };
+        for item in body {
+            let table = match item.name {
+                "cell_rise" => Some(&mut timing.cell_rise),
+                "cell_fall" => Some(&mut timing.cell_fall),
+                "rise_transition" => Some(&mut timing.rise_transition),
+                "fall_transition" => Some(&mut timing.fall_transition),
+                _ => None,
+            };
+            if let Some(slot) = table {
+                self.once(&mut seen, item)?;
+                *slot = Some(self.table(item, scale)?);
+                continue;
+            }
+            match item.name {
+                "related_pin" => {
+                    self.once(&mut seen, item)?;
+                    related_pin = Some(self.text(item)?);
+                }
+                "timing_sense" => {
+                    self.once(&mut seen, item)?;
+                    timing.timing_sense = Some(self.text(item)?);
+                }
+                "timing_type" => {
+                    self.once(&mut seen, item)?;
+                    timing.timing_type = Some(self.text(item)?);
+                }
+                _ => {}
+            }
+        }
+        timing.related_pin = related_pin.ok_or_else(|| self.error(statement.name, "timing group has no related_pin".to_string()))?;
+        Ok(timing)
+    }
+
+    fn table(&self, statement: &Statement<'a>, scale: &Scale) -> Result<Table, ReadError> {
+        let (words, body) = self.group(statement)?;
+        let template = self.group_name(statement, words)?;
+        match scale.templates.get(&template) {
+            None => {
+                return Err(self.error(
+                    statement.name,
+                    format!("{} uses template {}, which the library does not declare", statement.name, template),
+                ))
+            }
+            Some((Some(first), Some(second))) if first == TRANSITION_VARIABLE && second == LOAD_VARIABLE => {}
+            Some(_) => {
+                return Err(self.error(
+                    statement.name,
+                    format!(
+                        "{} uses template {}, whose variables are not {} and {}",
+                        statement.name, template, TRANSITION_VARIABLE, LOAD_VARIABLE
+                    ),
+                ))
+            }
+        }
+
+        let mut seen = BTreeMap::new();
+        let mut index_1 = None;
+        let mut index_2 = None;
+        let mut rows = None;
+        for item in body {
+            match item.name {
+                "index_1" | "index_2" | "values" => self.once(&mut seen, item)?,
+                _ => continue,
+            }
+            let list = match &item.body {
+                Body::Complex(list) if !list.is_empty() => list,
+                _ => return Err(self.error(item.name, format!("`{}` expects the form `{} (\"...\");`", item.name, item.name))),
+            };
+            match item.name {
+                "index_1" | "index_2" => {
+                    let [word] = list.as_slice() else {
+                        return Err(self.error(item.name, format!("`{}` expects one quoted list", item.name)));
+                    };
+                    let unit = if item.name == "index_1" { scale.time } else { scale.capacitance };
+                    let values = self.numbers(word, unit.si)?;
+                    if item.name == "index_1" {
+                        index_1 = Some(values);
+                    } else {
+                        index_2 = Some(values);
+                    }
+                }
+                _ => {
+                    let mut table = Vec::new();
+                    for word in list {
+                        table.push((word, self.numbers(word, scale.time.si)?));
+                    }
+                    rows = Some((item, table));
+                }
+            }
+        }
+
+        let missing = |what: &str| self.error(statement.name, format!("{} has no {}", statement.name, what));
+        let index_1 = index_1.ok_or_else(|| missing("index_1"))?;
+        let index_2 = index_2.ok_or_else(|| missing("index_2"))?;
+        let (values_statement, rows) = rows.ok_or_else(|| missing("values"))?;
+        if rows.len() != index_1.len() {
+            return Err(self.error(
+                values_statement.name,
+                format!("{} values have {} rows for {} index_1 entries", statement.name, rows.len(), index_1.len()),
+            ));
+        }
+        for (row, (word, values)) in rows.iter().enumerate() {
+            if values.len() != index_2.len() {
+                return Err(self.error(
+                    word.text,
+                    format!(
+                        "{} values row {} has {} entries for {} index_2 entries",
+                        statement.name,
+                        row,
+                        values.len(),
+                        index_2.len()
+                    ),
+                ));
+            }
+        }
+        let table = Table {
+            index_1,
+            index_2,
+            values: rows.into_iter().map(|(_, values)| values).collect(),
+        };
+        table
+            .check()
+            .map_err(|message| self.error(statement.name, format!("{}: {}", statement.name, message)))?;
+        Ok(table)
+    }
+
+    /// A quoted, comma-separated list of numbers, scaled to SI.
+    fn numbers(&self, word: &Word<'a>, si: f64) -> Result<Vec<f64>, ReadError> {
+        let mut values = Vec::new();
+        for piece in word.text.split(',') {
+            let trimmed = piece.trim_matches(|c: char| c.is_whitespace() || c == '\\');
+            let at = if trimmed.is_empty() { piece } else { trimmed };
+            let value = number(trimmed).map_err(|message| self.error(at, message))?;
+            values.push(value * si);
+        }
+        Ok(values)
+    }
+}
+
+fn number(text: &str) -> Result<f64, String> {
+    // recognize_float keeps out inf and nan, which str::parse would take
+    all_consuming(recognize_float::<_, (&str, ErrorKind)>)(text)
+        .ok()
+        .and_then(|(_, digits)| digits.parse::<f64>().ok())
+        .filter(|value| value.is_finite())
+        .ok_or_else(|| format!("expected a number, found `{text}`"))
+}
+
+fn scaled(multiplier: f64, symbol: &str, table: &[(&str, f64)]) -> Result<Unit, String> {
+    if multiplier <= 0.0 {
+        return Err(format!("unit multiplier must be above 0, found {multiplier}"));
+    }
+    let (_, si) = table.iter().find(|(known, _)| known.eq_ignore_ascii_case(symbol)).ok_or_else(|| {
+        let known: Vec<&str> = table.iter().map(|(known, _)| *known).collect();
+        format!("unknown unit `{symbol}`, expected one of {}", known.join(", "))
+    })?;
+    Ok(Unit {
+        multiplier,
+        symbol: symbol.to_string(),
+        si: multiplier * si,
+    })
+}
+
+// syntax
+
+/// A quoted or bare value, as a slice of the text so that its line can be found.
+struct Word<'a> {
+    text: &'a str,
+}
+
+enum Body<'a> {
+    Simple(Word<'a>),
+    Complex(Vec<Word<'a>>),
+    Group(Vec<Word<'a>>, Vec<Statement<'a>>),
+}
+
+struct Statement<'a> {
+    name: &'a str,
+    body: Body<'a>,
+}
+
+#[derive(Debug)]
+struct Fault<'a> {
+    at: &'a str,
+    message: Option<String>,
+}
+
+impl<'a> ParseError<&'a str> for Fault<'a> {
+    fn from_error_kind(input: &'a str, _kind: ErrorKind) -> Self {
+        Fault { at: input, message: None }
+    }
+
+    fn append(_input: &'a str, _kind: ErrorKind, other: Self) -> Self {
+        other
+    }
+}
+
+type Parsed<'a, O> = IResult<&'a str, O, Fault<'a>>;
+
+fn failure(at: &str, message: String) -> nom::Err<Fault<'_>> {
+    nom::Err::Failure(Fault { at, message: Some(message) })
+}
+
+/// Turns a soft miss of `parser` into a failure that names what was expected where it started.
+fn expect<'a, O>(what: &'static str, mut parser: impl FnMut(&'a str) -> Parsed<'a, O>) -> impl FnMut(&'a str) -> Parsed<'a, O> {
+    move |input| {
+        parser(input).map_err(|error| match error {
+            nom::Err::Error(fault) => {
+                let at = if fault.at.is_empty() { input } else { fault.at };
+                failure(at, fault.message.unwrap_or_else(|| format!("expected {what}")))
+            }
+            other => other,
+        })
+    }
+}
+
+/// Statements up to the end of the text, or up to the `}` of the group whose name is `group`.
+fn statements<'a>(mut input: &'a str, group: Option<&'a str>) -> Parsed<'a, Vec<Statement<'a>>> {
+    let mut list = Vec::new();
+    loop {
+        let (rest, _) = blank(input)?;
+        if rest.is_empty() {
+            return match group {
+                Some(name) => Err(failure(name, format!("group `{}` is not closed", name_of(name)))),
+                None => Ok((rest, list)),
+            };
+        }
+        if let Some(after) = rest.strip_prefix('}') {
+            return match group {
+                Some(_) => Ok((after, list)),
+                None => Err(failure(rest, "`}` closes no group".to_string())),
+            };
+        }
+        if let Some(after) = rest.strip_prefix(';') {
+            input = after;
+            continue;
+        }
+        let (after, item) = expect("an attribute, a group or `}`", statement)(rest)?;
+        list.push(item);
+        input = after;
+    }
+}
+
+fn name_of(at: &str) -> &str {
+    identifier(at).map(|(_, name)| name).unwrap_or(at)
+}
+
+fn statement(input: &str) -> Parsed<'_, Statement<'_>> {
+    let (rest, name) = identifier(input)?;
+    let (rest, _) = blank(rest)?;
+    if let Ok((rest, _)) = char::<_, Fault>(':')(rest) {
+        let (rest, word) = preceded(blank, expect("a value after `:`", value))(rest)?;
+        let (rest, _) = preceded(blank, expect("`;` after the value", char(';')))(rest)?;
+        return Ok((
+            rest,
+            Statement {
+                name,
+                body: Body::Simple(word),
+            },
+        ));
+    }
+    let (rest, words) = expect("`:` or `(` after the name", arguments)(rest)?;
+    let (rest, _) = blank(rest)?;
+    if let Ok((rest, _)) = char::<_, Fault>('{')(rest) {
+        let (rest, body) = statements(rest, Some(input))?;
+        return Ok((
+            rest,
+            Statement {
+                name,
+                body: Body::Group(words, body),
+            },
+        ));
+    }
+    Ok((
+        rest,
+        Statement {
+            name,
+            body: Body::Complex(words),
+        },
+    ))
+}
+
+fn arguments(input: &str) -> Parsed<'_, Vec<Word<'_>>> {
+    let (rest, _) = char('(')(input)?;
+    let list = separated_list0(tuple((blank, char(','), blank)), value);
+    let close = preceded(blank, expect("`,` or `)`", char(')')));
+    cut(terminated(preceded(blank, list), close))(rest)
+}
+
+fn identifier(input: &str) -> Parsed<'_, &str> {
+    take_while1(|c: char| c.is_ascii_alphanumeric() || c == '_' || c == '.')(input)
+}
+
+fn value(input: &str) -> Parsed<'_, Word<'_>> {
+    map(alt((quoted, bare)), |text| Word { text })(input)
+}
+
+fn quoted(input: &str) -> Parsed<'_, &str> {
+    let character = alt((recognize(none_of("\\\"\r\n")), recognize(pair(char('\\'), anychar))));
+    let (rest, _) = char('"')(input)?;
+    let closed = terminated(recognize(many0_count(character)), char('"'));
+    expect("a closing quote on the same line", closed)(rest).map_err(|error| match error {
+        nom::Err::Failure(_) => failure(input, "string is not closed on its line".to_string()),
+        other => other,
+    })
+}
+
+fn bare(input: &str) -> Parsed<'_, &str> {
+    let token = take_while1(|c: char| !matches!(c, ';' | ',' | '"' | '(' | ')' | '{' | '}' | '\\' | '\r' | '\n'));
+    map(token, str::trim_end)(input)
+}
+
+/// Whitespace, comments and backslash line continuations.
+fn blank(input: &str) -> Parsed<'_, ()> {
+    let line_comment = map(pair(tag("//"), not_line_ending), |_| ());
+    let continuation = map(tuple((char('\\'), space0, line_ending)), |_| ());
+    map(many0_count(alt((map(multispace1, |_| ()), comment, line_comment, continuation))), |_| ())(input)
+}
+
+fn comment(input: &str) -> Parsed<'_, ()> {
+    let (rest, _) = tag("/*")(input)?;
+    match take_until::<_, _, Fault>("*/")(rest) {
+        Ok((rest, _)) => Ok((&rest[2..], ())),
+        Err(_) => Err(failure(input, "comment is not closed".to_string())),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SMALL: &str = include_str!("../tests/cases/libread/small.lib");
+
+    fn small() -> Library {
+        parse(SMALL, Path::new("small.lib")).expect("the case library reads")
+    }
+
+    fn fails(text: &str) -> ReadError {
+        parse(text, Path::new("broken.lib")).expect_err("the library must not read")
+    }
+
+    fn replaced(old: &str, new: &str) -> String {
+        assert_eq!(SMALL.matches(old).count(), 1, "`{old}` must occur once in the case");
+        SMALL.replacen(old, new, 1)
+    }
+
+    fn line_of(text: &str, needle: &str) -> usize {
+        let offset = text.find(needle).expect("needle in text");
+        text[..offset].matches('\n').count() + 1
+    }
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-9 * b.abs().max(1e-30)
+    }
+
+    #[test]
+    fn reads_the_case_library() {
+        let library = small();
+        assert_eq!(library.name, "case_small");
+        assert_eq!(
+            library.time_unit,
+            Unit {
+                multiplier: 1.0,
+                symbol: "ns".to_string(),
+                si: 1e-9
+            }
+        );
+        assert!(close(library.capacitive_load_unit.si, 1e-12));
+        assert_eq!(library.thresholds.input_threshold_pct_rise, Some(50.0));
+        assert_eq!(library.thresholds.slew_lower_threshold_pct_fall, Some(30.0));
+        assert_eq!(library.thresholds.slew_upper_threshold_pct_rise, Some(70.0));
+        assert_eq!(library.thresholds.slew_derate_from_library, Some(0.5));
+
+        let conditions = library.conditions().unwrap();
+        assert_eq!(conditions.name, "typical_25C_1v50");
+        assert_eq!(conditions.voltage, 1.5);
+        assert_eq!(conditions.temperature, 25.0);
+
+        let names: Vec<&str> = library.cells.iter().map(|cell| cell.name.as_str()).collect();
+        assert_eq!(names, ["case_buf", "case_inv"]);
+        let buffer = library.cell("case_buf").unwrap();
+        assert_eq!(buffer.area, Some(7.5));
+        let pins: Vec<&str> = buffer.pins.iter().map(|pin| pin.name.as_str()).collect();
+        assert_eq!(pins, ["A", "OE_N", "Z"]);
+
+        let input = buffer.pin("A").unwrap();
+        assert_eq!(input.direction.as_deref(), Some("input"));
+        assert!(close(input.capacitance.unwrap(), 2e-15));
+        assert!(close(input.rise_capacitance.unwrap(), 1.9e-15));
+        assert!(close(input.fall_capacitance.unwrap(), 2.1e-15));
+
+        let z = buffer.pin("Z").unwrap();
+        assert_eq!(z.direction.as_deref(), Some("output"));
+        assert_eq!(z.function.as_deref(), Some("A"));
+        assert_eq!(z.three_state.as_deref(), Some("OE_N"));
+        assert!(close(z.rise_capacitance.unwrap(), 3e-15));
+        assert!(close(z.fall_capacitance.unwrap(), 3.2e-15));
+        assert_eq!(z.timing.len(), 2);
+
+        let combinational = &z.timing[0];
+        assert_eq!(combinational.related_pin, "A");
+        assert_eq!(combinational.timing_sense.as_deref(), Some("positive_unate"));
+        assert_eq!(combinational.timing_type, None);
+        let rise = combinational.cell_rise.as_ref().unwrap();
+        assert_eq!(rise.index_1.len(), 3);
+        assert_eq!(rise.index_2.len(), 2);
+        assert!(close(rise.index_1[2], 0.4e-9));
+        assert!(close(rise.index_2[1], 0.02e-12));
+        assert!(close(rise.values[0][0], 0.11e-9));
+        assert!(close(rise.values[2][1], 0.41e-9));
+        assert!(combinational.cell_fall.is_some());
+        assert!(combinational.rise_transition.is_some());
+        assert!(combinational.fall_transition.is_some());
+
+        let enable = &z.timing[1];
+        assert_eq!(enable.related_pin, "OE_N");
+        assert_eq!(enable.timing_type.as_deref(), Some("three_state_enable"));
+        let fall = enable.fall_transition.as_ref().unwrap();
+        assert!(close(fall.values[1][0], 0.05e-9));
+
+        let inverter = library.cell("case_inv").unwrap();
+        assert_eq!(inverter.pin("Z").unwrap().function.as_deref(), Some("(!A)"));
+        assert_eq!(inverter.pin("Z").unwrap().three_state.as_deref(), Some("(!OE)"));
+        assert!(inverter.pin("Z").unwrap().timing.is_empty());
+    }
+
+    #[test]
+    fn reads_the_case_file() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/libread/small.lib");
+        assert_eq!(read(&path).unwrap(), small());
+        let absent = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/libread/absent.lib");
+        let error = read(&absent).unwrap_err();
+        assert_eq!(error.line, None);
+        assert!(error.message.contains("cannot read"), "{error}");
+    }
+
+    #[test]
+    fn converts_other_units() {
+        let text = replaced("time_unit : \"1ns\";", "time_unit : \"10ps\";").replace("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);");
+        let library = parse(&text, Path::new("units.lib")).unwrap();
+        let table = library.cell("case_buf").unwrap().pin("Z").unwrap().timing[0].cell_rise.clone().unwrap();
+        assert!(close(table.index_1[2], 0.4 * 10e-12));
+        assert!(close(table.index_2[1], 0.02e-15));
+        assert!(close(table.values[2][1], 0.41 * 10e-12));
+        assert!(close(library.cell("case_buf").unwrap().pin("A").unwrap().capacitance.unwrap(), 2e-18));
+    }
+
+    #[test]
+    fn garbled_table_number_fails_with_its_line() {
+        let text = replaced("\"0.21, 0.26\"", "\"0.21, 0.2x6\"");
+        let error = fails(&text);
+        assert_eq!(error.line, Some(line_of(&text, "0.2x6")));
+        assert!(error.message.contains("0.2x6"), "{error}");
+    }
+
+    #[test]
+    fn garbled_attribute_number_fails_with_its_line() {
+        let text = replaced("capacitance : 0.002;", "capacitance : 0.00.2;");
+        let error = fails(&text);
+        assert_eq!(error.line, Some(line_of(&text, "0.00.2")));
+    }
+
+    #[test]
+    fn garbled_index_number_fails_with_its_line() {
+        let text = replaced(
+            "index_1 (\"0.05, 0.1, 0.4\");\n          index_2 (\"0.01, 0.02\");\n          values (\"0.11",
+            "index_1 (\"0.05, nan, 0.4\");\n          index_2 (\"0.01, 0.02\");\n          values (\"0.11",
+        );
+        let error = fails(&text);
+        assert_eq!(error.line, Some(line_of(&text, "nan")));
+        let text = replaced("values (\"0.11, 0.16\"", "values (\"0.11,, 0.16\"");
+        let error = fails(&text);
+        assert_eq!(error.line, Some(line_of(&text, "0.11,,")));
+    }
+
+    #[test]
+    fn table_with_an_extra_row_fails() {
+        let text = replaced("\"0.36, 0.41\");", "\"0.36, 0.41\", \\\n                  \"0.46, 0.51\");");
+        let error = fails(&text);
+        assert_eq!(error.line, Some(line_of(&text, "values (\"0.11, 0.16\"")));
+        assert!(error.message.contains("4 rows for 3 index_1 entries"), "{error}");
+    }
+
+    #[test]
+    fn table_row_with_a_missing_column_fails() {
+        let text = replaced("\"0.21, 0.26\"", "\"0.21\"");
+        let error = fails(&text);
+        assert_eq!(error.line, Some(line_of(&text, "\"0.21\"")));
+        assert!(error.message.contains("row 1 has 1 entries for 2 index_2 entries"), "{error}");
+    }
+
+    #[test]
+    fn table_with_an_extra_column_fails() {
+        let text = replaced("\"0.21, 0.26\"", "\"0.21, 0.26, 0.31\"");
+        let error = fails(&text);
+        assert_eq!(error.line, Some(line_of(&text, "0.21, 0.26, 0.31")));
+    }
+
+    #[test]
+    fn table_without_values_or_index_fails() {
+        let text = replaced(
+            "index_2 (\"0.01, 0.02\");\n          values (\"0.11",
+            "index_9 (\"0.01, 0.02\");\n          values (\"0.11",
+        );
+        let error = fails(&text);
+        assert!(error.message.contains("cell_rise has no index_2"), "{error}");
+        assert_eq!(error.line, Some(line_of(&text, "cell_rise")));
+    }
+
+    #[test]
+    fn decreasing_index_fails() {
+        let text = replaced(
+            "index_1 (\"0.05, 0.1, 0.4\");\n          index_2 (\"0.01, 0.02\");\n          values (\"0.11",
+            "index_1 (\"0.05, 0.5, 0.4\");\n          index_2 (\"0.01, 0.02\");\n          values (\"0.11",
+        );
+        let error = fails(&text);
+        assert!(error.message.contains("not strictly increasing"), "{error}");
+    }
+
+    #[test]
+    fn undeclared_or_swapped_template_fails() {
+        let text = replaced("lu_table_template (case_3x2)", "lu_table_template (case_other)");
+        assert!(fails(&text).message.contains("does not declare"));
+        let text = replaced(
+            "variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"1, 2, 3\")",
+            "variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;\n    index_1 (\"1, 2, 3\")",
+        );
+        assert!(fails(&text).message.contains("whose variables are not"));
+    }
+
+    #[test]
+    fn missing_units_fail_at_the_library() {
+        let library_line = line_of(SMALL, "library (");
+        for unit in ["time_unit : \"1ns\";", "capacitive_load_unit (1, pf);"] {
+            let error = fails(&replaced(unit, ""));
+            assert_eq!(error.line, Some(library_line), "{error}");
+            assert!(error.message.contains(unit.split([' ', '(']).next().unwrap()), "{error}");
+        }
+        let error = fails(&replaced("voltage_unit : \"1V\";", ""));
+        assert!(error.message.contains("voltage_unit"), "{error}");
+    }
+
+    #[test]
+    fn unknown_or_garbled_units_fail() {
+        let text = replaced("time_unit : \"1ns\";", "time_unit : \"1nx\";");
+        let error = fails(&text);
+        assert_eq!(error.line, Some(line_of(&text, "1nx")));
+        assert!(error.message.contains("unknown unit"), "{error}");
+        assert!(fails(&replaced("time_unit : \"1ns\";", "time_unit : \"ns\";")).message.contains("no number"));
+        assert!(fails(&replaced("capacitive_load_unit (1, pf);", "capacitive_load_unit (0, pf);"))
+            .message
+            .contains("above 0"));
+        assert!(fails(&replaced("capacitive_load_unit (1, pf);", "capacitive_load_unit (pf);"))
+            .message
+            .contains("expects the form"));
+    }
+
+    #[test]
+    fn unterminated_group_fails_at_its_opening_line() {
+        let cut_at = SMALL.find("      timing () {\n        related_pin : \"OE_N\"").unwrap();
+        let text = &SMALL[..cut_at + "      timing () {\n".len()];
+        let error = fails(text);
+        assert_eq!(error.line, Some(line_of(SMALL, "      timing () {\n        related_pin : \"OE_N\"")));
+        assert!(error.message.contains("group `timing` is not closed"), "{error}");
+
+        let text = SMALL.trim_end().strip_suffix('}').unwrap();
+        let error = fails(text);
+        assert_eq!(error.line, Some(line_of(SMALL, "library (")));
+        assert!(error.message.contains("group `library` is not closed"), "{error}");
+    }
+
+    #[test]
+    fn unterminated_string_and_comment_fail() {
+        let text = replaced("function : \"A\";", "function : \"A;");
+        let error = fails(&text);
+        assert_eq!(error.line, Some(line_of(&text, "function : \"A;")));
+        assert!(error.message.contains("string"), "{error}");
+
+        let text = replaced("/* pin groups */", "/* pin groups");
+        let error = fails(&text);
+        assert_eq!(error.line, Some(line_of(&text, "/* pin groups")));
+        assert!(error.message.contains("comment"), "{error}");
+    }
+
+    #[test]
+    fn syntax_errors_carry_their_line() {
+        let text = replaced("area : 7.5;", "area : 7.5");
+        let error = fails(&text);
+        assert_eq!(error.line, Some(line_of(&text, "area : 7.5") + 1));
+        assert!(error.message.contains("`;`"), "{error}");
+
+        let text = replaced("direction : output;", "direction output;");
+        let error = fails(&text);
+        assert_eq!(error.line, Some(line_of(&text, "direction output")));
+
+        let text = format!("{SMALL}}}\n");
+        assert!(fails(&text).message.contains("closes no group"));
+        assert!(fails("").message.contains("no library group"));
+        assert!(fails(&format!("{SMALL}library (again) {{ }}\n")).message.contains("second library"));
+    }
+
+    #[test]
+    fn repeated_attributes_fail() {
+        let text = replaced("area : 7.5;", "area : 7.5;\n    area : 8;");
+        let error = fails(&text);
+        assert_eq!(error.line, Some(line_of(&text, "area : 8;")));
+        assert!(error.message.contains("again"), "{error}");
+    }
+
+    #[test]
+    fn timing_without_related_pin_fails() {
+        let text = replaced("related_pin : \"OE_N\";", "");
+        let error = fails(&text);
+        assert!(error.message.contains("related_pin"), "{error}");
+    }
+
+    #[test]
+    fn conditions_are_picked_by_default_or_alone() {
+        let mut library = small();
+        library.default_operating_conditions = None;
+        assert_eq!(library.conditions().unwrap().name, "typical_25C_1v50");
+        library.operating_conditions.push(Conditions {
+            name: "slow".to_string(),
+            voltage: 1.3,
+            temperature: 100.0,
+            line: 1,
+        });
+        assert!(library.conditions().is_err());
+        library.default_operating_conditions = Some("slow".to_string());
+        assert_eq!(library.conditions().unwrap().voltage, 1.3);
+        library.default_operating_conditions = Some("fast".to_string());
+        assert!(library.conditions().is_err());
+        library.operating_conditions.clear();
+        library.default_operating_conditions = None;
+        assert!(library.conditions().is_err());
+    }
+
+    #[test]
+    fn a_pin_group_may_name_several_pins() {
+        let text = replaced("pin (\"OE_N\") {", "pin (OE_N, EXTRA) {");
+        let library = parse(&text, Path::new("pins.lib")).unwrap();
+        let cell = library.cell("case_buf").unwrap();
+        assert_eq!(cell.pin("EXTRA").unwrap().capacitance, cell.pin("OE_N").unwrap().capacitance);
+    }
+}
