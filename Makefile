@@ -49,7 +49,7 @@ signoff-ci:
 checks:
 	mkdir -p build/reports
 	$(BIN) median build/signoff/kit-ci/models/reference.tt_025C_1v80.csv --max 25
-	$(BIN) check-arcs --lib build/lib/kit/tt_025C_1v80/zone_drift_kit_tt_025C_1v80.lib --spec spec/ci.toml --report build/reports/direct-kit-tt_025C_1v80.md
+	$(BIN) check-arcs build/lib/kit/tt_025C_1v80/zone_drift_kit_tt_025C_1v80.lib --spec spec/ci.toml --report build/reports/direct-kit-tt_025C_1v80.md
 
 pending:
 	@echo "signoff/pending:"

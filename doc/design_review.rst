@@ -3,7 +3,7 @@ Review findings
 
 This table records each finding raised against zone-drift and where it stands in the current build.
 Findings R1 to R12 come from the design review of the architecture, findings P1 to P4 from the plan's own review, which was made before the bench was built, and cases 1 to 5 from the second review of the plan.
-A part that is not built yet, or a bar that is not met, also stands as a row of the signoff pending list.
+Where a part is not built yet, the table names the row of the signoff pending list that carries it.
 
 Findings of the architecture review
 -----------------------------------
@@ -18,20 +18,20 @@ Findings of the architecture review
      - Covered by
    * - R1
      - Fault in the model digests or the corner key
-     - The cache and its key are not built. The pending list carries the row ``own:unbuilt:cache`` and the fault rows.
+     - The cache and its key are not built. The pending list carries the rows ``own:unbuilt:cache`` and ``own:unbuilt:fault_cache_corner``.
      - Not built yet
    * - R2
      - Z capacitance counted twice, once in the table index and once as the driver's own pin capacitance on the net
      - Fixed by the per-edge load convention described under `Load convention and signoff`_.
-     - Integration test ``enable_arc_counts_z_capacitance_once``, the OpenSTA check of per-edge pin capacitance, and the reconciliation with signoff (tool rows and the own check, which is being built). The timed-path check is not built yet.
+     - Integration test ``enable_arc_counts_z_capacitance_once``, the OpenSTA check of per-edge pin capacitance, and the reconciliation with signoff (tool rows and the own check, which is being built). The timed-path check is not built yet (``own:unbuilt:timed_paths``).
    * - R3
      - Disable pull on Z
      - Disable arcs are not built. The on-resistance is measured already in the pins job.
-     - Not built yet, on the pending list
+     - Not built yet (``own:unbuilt:three_state_disable``)
    * - R4
      - One cache key per point
      - There is no cache yet. In later rounds the refiner asks only for new points. The comparison against reltol on a frozen grid is not built.
-     - Unit test ``second_round_asks_only_new_points``. The frozen-grid comparison is not built yet.
+     - Unit test ``second_round_asks_only_new_points``. The frozen-grid comparison is not built yet (``own:unbuilt:reltol_study``).
    * - R5
      - CI time budget
      - One ngspice process per cell and corner for each refinement batch, the largest-step rule below, and autostop on every transient.
@@ -39,11 +39,11 @@ Findings of the architecture review
    * - R6
      - Ladder study
      - Not built.
-     - Not built yet
+     - Not built yet (``own:unbuilt:ladder_study``)
    * - R7
      - Bus mapping
      - Not built.
-     - Not built yet
+     - Not built yet (``own:unbuilt:mapping``)
    * - R8
      - CI configuration per cell set
      - The signoff configuration ``kit-ci`` serves CI and has its own pending rows keyed ``kit-ci``.
@@ -51,7 +51,7 @@ Findings of the architecture review
    * - R9
      - ngspice identity
      - Not built, because it belongs to the cache.
-     - Not built yet
+     - Not built yet (``own:unbuilt:cache``)
    * - R10
      - Refinement threshold of 2 % or 0.8 ps with quarter probes
      - Built. A probe misses when \|probe - bilinear\| exceeds the larger of 2 % of \|probe\| and 0.8 ps. Quarter points are probed where neighbouring slopes differ by a ratio of more than 2.
@@ -59,7 +59,7 @@ Findings of the architecture review
    * - R11
      - Integer N
      - Noise tables are not built.
-     - Not built yet
+     - Not built yet (``own:unbuilt:noise_margin``)
    * - R12
      - Line-driver budget
      - Not built.
@@ -104,7 +104,7 @@ Findings of the plan's own review
      - An integ measure written as a ``.meas`` card counts as done early, so autostop would cut the charge integral short and Z capacitance would read about 20 % low.
      - Serious
      - Charge (``zd_q``) is measured by a control-mode ``meas`` command after the transient. ``zd_hold``, a find at the end of the charge window, keeps the transient running to that time. ngspice itself disables autostop for the whole deck when an integ ``.meas`` card exists.
-     - No test names this case yet.
+     - Integration tests ``ideal_capacitors_read_back`` and ``second_ideal_value_reads_back``, which read ideal capacitors on Z and A back through the charge measure within 1 %
    * - P2
      - The echo alone cannot catch a fragment whose ``alterparam`` did not take. A wrong edge would give a plausible ``cell_rise`` inside ``cell_fall``.
      - Serious
@@ -135,15 +135,15 @@ Cases of the second review
    * - 1
      - Drift blames deck text.
      - Taken as a rule for the drift part
-     - Not built yet, on the pending list. Deck text is compared before the derived load and pull are filled in, and Z capacitance and on-resistance are measured again in each chain step under the field that changed.
+     - Not built yet (``own:unbuilt:drift``). Deck text is compared before the derived load and pull are filled in, and Z capacitance and on-resistance are measured again in each chain step under the field that changed.
    * - 2
      - CI configurations keep the pending list from ever being empty.
      - Yes, for the plan
-     - Not built yet, on the pending list. The plan gives every locked corner a library in CI within 60 minutes, with smaller start grids that still pass every accuracy check, so that no ``-ci`` row stays for good. ``kit-ci`` builds only tt_025C_1v80 today, so its rows for ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80 and fs_025C_1v80 stand as not-built rows.
+     - Not built yet (the ``kit-ci:liberty`` rows of the four corners). The plan gives every locked corner a library in CI within 60 minutes, with smaller start grids that still pass every accuracy check, so that no ``-ci`` row stays for good. ``kit-ci`` builds only tt_025C_1v80 today, so its rows for ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80 and fs_025C_1v80 stand as not-built rows.
    * - 3
      - Disable transition tables would hold the RC of the pull.
      - Taken as a rule for the disable arcs
-     - Not built yet, on the pending list. Disable arcs carry no transition tables, or only values that cannot set the slew of Z. OpenSTA must show that the slew of Z comes from the driving arcs.
+     - Not built yet (``own:unbuilt:three_state_disable``). Disable arcs carry no transition tables, or only values that cannot set the slew of Z. OpenSTA must show that the slew of Z comes from the driving arcs.
    * - 4
      - A pending row for one failing arc passes CI while the arc stays in the library.
      - Yes
@@ -151,7 +151,7 @@ Cases of the second review
    * - 5
      - Bounce window too short.
      - Taken as a rule for the noise margin
-     - Not built yet, on the pending list. The least window is computed from the line delay, the reflection and the edge time, and the run stops with an error when ``window_ns`` is shorter. A test just below the limit goes with it.
+     - Not built yet (``own:unbuilt:noise_margin``). The least window is computed from the line delay, the reflection and the edge time, and the run stops with an error when ``window_ns`` is shorter. A test just below the limit goes with it.
 
 Load convention and signoff
 ---------------------------
@@ -195,44 +195,27 @@ Gap without a fixture
 On an earlier library of this project, signoff's arcs check compared the ebufn_2 TE_B to Z rise arc at 67.5 ps input slew and 3.353 fF.
 The table had been simulated with 0.5 fF of external load, while signoff applied 3.353 fF.
 An up resistance of 4.94 kohm with 2.85 fF gives about 20 ps of slew, which is the size of the gap.
-The kit median error over all arcs in that run was 13.8 %.
+The delay error was -26.6 %, and the kit median error over all arcs in that run was 13.8 %.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 30 35 35
 
    * - Quantity
      - Table (ps)
      - signoff's ngspice (ps)
-     - Error
    * - Delay
      - 60.07
      - 81.84
-     - -26.6 %
    * - Slew
      - 26.13
      - 55.4
-     -
 
 Fixture attempt
 ~~~~~~~~~~~~~~~
 
-A fixture on Z was run with signoff in a scratch folder on a library of this project at tt_025C_1v80.
-Each fixture subtracts the mean of the cell's two Z capacitances.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 60
-
-   * - Cell
-     - Fixture
-   * - ebufn_2
-     - ``cfix z 0 -2.840f``
-   * - einvp_1
-     - ``cfix z 0 -1.425f``
-   * - einvn_4
-     - ``cfix z 0 -5.679f``
-
+signoff was run with a fixture on Z in a scratch folder on a library of this project at tt_025C_1v80.
+The fixtures were ``cfix z 0 -2.840f`` for ebufn_2, ``cfix z 0 -1.425f`` for einvp_1 and ``cfix z 0 -5.679f`` for einvn_4.
 signoff's logic check places ``cload_z`` = 2 fF on Z, so the net external capacitance became -0.84 fF for ebufn_2 and -3.68 fF for einvn_4.
 ngspice stopped with "Timestep too small", for ebufn_2 at 2.04 ns and for einvn_4 at 1.97 ns, with trouble at node ``vte_b#branch``.
 The retry with gear ran for over 10 minutes without ending.

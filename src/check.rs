@@ -752,10 +752,11 @@ pub fn medians(text: &str, file: &Path) -> Result<Medians, String> {
         };
         let own = number(5)?;
         let kit = number(6)?;
-        if kit <= 0.0 {
+        // the kit has negative delays at slow inputs, so the error is taken against |kit|
+        if kit == 0.0 {
             return Err(fail(format!("kit_ps is {}, so no relative error can be formed", kit)));
         }
-        let error = (own / kit - 1.0).abs() * 100.0;
+        let error = (own - kit).abs() / kit.abs() * 100.0;
         overall.push(error);
         if fields[2].trim() == "three_state_enable" {
             enable.push(error);
@@ -1346,6 +1347,16 @@ mod tests {
     }
 
     #[test]
+    fn negative_kit_delays_are_taken_against_their_magnitude() {
+        let text = rows(&["c,TE-Z,three_state_enable,cell_rise,0 0,101,100", "c,TE-Z,three_state_enable,cell_fall,6 0,-30,-20"]);
+        let found = medians(&text, Path::new("negative.csv")).unwrap();
+        assert!((found.enable - 25.5).abs() < 1e-9, "{}", found.enable);
+        let swapped = rows(&["c,TE-Z,three_state_enable,cell_fall,6 0,-20,-30", "c,TE-Z,three_state_enable,cell_rise,0 0,101,100"]);
+        let found = medians(&swapped, Path::new("negative.csv")).unwrap();
+        assert!((found.enable - (1.0 + 100.0 / 3.0) / 2.0).abs() < 1e-9, "{}", found.enable);
+    }
+
+    #[test]
     fn garbled_reference_files_fail() {
         let file = Path::new("garbled.csv");
         let good = "c,TE-Z,three_state_enable,cell_rise,0 0,101,100";
@@ -1361,7 +1372,6 @@ mod tests {
         fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,nan,100"]), "own_ps");
         fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,inf"]), "kit_ps");
         fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,0"]), "kit_ps is 0");
-        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,-100"]), "kit_ps is -100");
         fails(&rows(&["c,A-Z,combinational,cell_rise,0 0,101,100"]), "no three_state_enable row");
         fails(HEADER, "no three_state_enable row");
         fails("cell,arc,table,index,own_ps,kit_ps\n", ":1: header");

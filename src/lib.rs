@@ -1,9 +1,11 @@
 pub mod bench;
 pub mod characterise;
+pub mod check;
 pub mod common;
 pub mod deck;
 pub mod header;
 pub mod job;
+pub mod libread;
 pub mod liberty;
 pub mod measure;
 pub mod netlist;

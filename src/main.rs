@@ -7,7 +7,7 @@ use clap::{Parser, Subcommand};
 use rayon::prelude::*;
 
 use zone_drift::characterise::{self, Characterised, Context};
-use zone_drift::{header, liberty, spec};
+use zone_drift::{check, header, liberty, spec};
 
 const DEFAULT_SPEC: &str = include_str!("../spec/default.toml");
 
@@ -33,12 +33,34 @@ enum Command {
         #[arg(long, default_value = "kit")]
         set: String,
     },
+    /// Compares a written library with direct ngspice runs at grid and held-out points
+    CheckArcs {
+        library: PathBuf,
+        /// spec of the drivers (the embedded default spec without it)
+        #[arg(long)]
+        spec: Option<PathBuf>,
+        /// Markdown report
+        #[arg(long)]
+        report: PathBuf,
+        /// build folder
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Median relative error of the enable arcs in signoff's reference CSV
+    Median {
+        csv: PathBuf,
+        /// limit of the enable-only median (%)
+        #[arg(long, default_value_t = 25.0)]
+        max: f64,
+    },
 }
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
         Command::Run { spec, jobs, build, set } => run(spec.as_deref(), jobs, &build, &set),
+        Command::CheckArcs { library, spec, report, build } => check_arcs(&library, spec.as_deref(), &report, &build),
+        Command::Median { csv, max } => check::median_check(&csv, max).map(|line| println!("{}", line)),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -56,12 +78,24 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
     fs::write(path, text).map_err(|error| format!("{}: {}", path.display(), error))
 }
 
-fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str) -> Result<(), String> {
-    let spec = match spec_path {
+fn load_spec(spec_path: Option<&Path>) -> Result<spec::Spec, String> {
+    match spec_path {
         Some(path) => spec::read(path),
         None => spec::parse(DEFAULT_SPEC, Path::new("spec/default.toml")),
     }
-    .map_err(|error| error.to_string())?;
+    .map_err(|error| error.to_string())
+}
+
+fn check_arcs(library: &Path, spec_path: Option<&Path>, report: &Path, build: &Path) -> Result<(), String> {
+    let spec = load_spec(spec_path)?;
+    let progress = |line: &str| println!("{}", line);
+    let summary = check::check_arcs(library, &spec, build, report, &progress)?;
+    println!("{}", summary);
+    Ok(())
+}
+
+fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str) -> Result<(), String> {
+    let spec = load_spec(spec_path)?;
     if !set.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || set.is_empty() {
         return Err(format!("--set {}: letters, digits and underscores only", set));
     }

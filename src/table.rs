@@ -219,21 +219,21 @@ fn slopes_differ(left: f64, right: f64, ratio: f64) -> bool {
     large / small > ratio
 }
 
-// intervals next to a slope change
+// intervals next to a slope change, with the lines of the other axis where it shows
 fn bent_intervals(
     index: &[f64],
     lines: usize,
     value: impl Fn(usize, usize) -> f64,
     ratio: f64,
-) -> Vec<bool> {
-    let mut bent = vec![false; index.len() - 1];
+) -> Vec<Vec<bool>> {
+    let mut bent = vec![vec![false; lines]; index.len() - 1];
     for line in 0..lines {
         for i in 1..index.len() - 1 {
             let left = (value(i, line) - value(i - 1, line)) / (index[i] - index[i - 1]);
             let right = (value(i + 1, line) - value(i, line)) / (index[i + 1] - index[i]);
             if slopes_differ(left, right, ratio) {
-                bent[i - 1] = true;
-                bent[i] = true;
+                bent[i - 1][line] = true;
+                bent[i][line] = true;
             }
         }
     }
@@ -523,77 +523,45 @@ impl Refiner {
         probes
     }
 
-    // quarter points of bent intervals on new edges
+    // quarter points of bent intervals on new edges, on the lines where the bend shows
     fn quarter_probes(&self) -> Result<Vec<Probe>, String> {
         let tables = self.grid_tables()?;
         let ratio = self.limits.slope_ratio;
-        let mut bent_1 = vec![false; self.index_1.len() - 1];
-        let mut bent_2 = vec![false; self.index_2.len() - 1];
+        let mut bent_1 = vec![vec![false; self.index_2.len()]; self.index_1.len() - 1];
+        let mut bent_2 = vec![vec![false; self.index_1.len()]; self.index_2.len() - 1];
         for table in &tables {
             let values = &table.values;
-            let along_1 = bent_intervals(
-                &self.index_1,
-                self.index_2.len(),
-                |i, j| values[i][j],
-                ratio,
-            );
-            let along_2 = bent_intervals(
-                &self.index_2,
-                self.index_1.len(),
-                |j, i| values[i][j],
-                ratio,
-            );
-            bent_1
-                .iter_mut()
-                .zip(along_1)
-                .for_each(|(flag, bent)| *flag |= bent);
-            bent_2
-                .iter_mut()
-                .zip(along_2)
-                .for_each(|(flag, bent)| *flag |= bent);
+            let along_1 = bent_intervals(&self.index_1, self.index_2.len(), |i, j| values[i][j], ratio);
+            let along_2 = bent_intervals(&self.index_2, self.index_1.len(), |j, i| values[i][j], ratio);
+            for (flags, found) in bent_1.iter_mut().zip(along_1) {
+                flags.iter_mut().zip(found).for_each(|(flag, bent)| *flag |= bent);
+            }
+            for (flags, found) in bent_2.iter_mut().zip(along_2) {
+                flags.iter_mut().zip(found).for_each(|(flag, bent)| *flag |= bent);
+            }
         }
 
         let mut probes = Vec::new();
 
-        for (pair, _) in self
-            .index_1
-            .windows(2)
-            .zip(&bent_1)
-            .filter(|(_, &bent)| bent)
-        {
+        for (pair, lines) in self.index_1.windows(2).zip(&bent_1) {
             let new = is_new_interval(&self.previous_1, pair[0], pair[1]);
             let (low, high) = quarters(pair[0], pair[1]);
-            for &y in &self.index_2 {
+            for (&y, _) in self.index_2.iter().zip(lines).filter(|(_, &bent)| bent) {
                 if new || is_new_line(&self.previous_2, y) {
                     for x in [low, high] {
-                        probes.push(Probe {
-                            x,
-                            y,
-                            add_1: Some(x),
-                            add_2: None,
-                        });
+                        probes.push(Probe { x, y, add_1: Some(x), add_2: None });
                     }
                 }
             }
         }
 
-        for (pair, _) in self
-            .index_2
-            .windows(2)
-            .zip(&bent_2)
-            .filter(|(_, &bent)| bent)
-        {
+        for (pair, lines) in self.index_2.windows(2).zip(&bent_2) {
             let new = is_new_interval(&self.previous_2, pair[0], pair[1]);
             let (low, high) = quarters(pair[0], pair[1]);
-            for &x in &self.index_1 {
+            for (&x, _) in self.index_1.iter().zip(lines).filter(|(_, &bent)| bent) {
                 if new || is_new_line(&self.previous_1, x) {
                     for y in [low, high] {
-                        probes.push(Probe {
-                            x,
-                            y,
-                            add_1: None,
-                            add_2: Some(y),
-                        });
+                        probes.push(Probe { x, y, add_1: None, add_2: Some(y) });
                     }
                 }
             }

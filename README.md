@@ -1,0 +1,149 @@
+# zone-drift
+
+zone-drift characterises tri-state output drivers of the sky130 process and writes Liberty for them.
+It runs ngspice 45 in batch mode on the cell netlists of the sky130A kit and writes combinational and three_state_enable arcs with delay and transition tables, together with the capacitance of every input pin and of Z.
+Every number comes from its own ngspice runs.
+The kit Liberty is read only for its header (measurement thresholds, slew derate and units), a failed run is never given a default, and no tolerance is widened to pass.
+
+Each cell and corner starts with one pins job, which measures the input pin capacitances, the Z capacitance with the driver off (rise and fall) and the on-resistance up and down.
+One job per refinement batch follows.
+Each job is one ngspice process in its own folder build/work/CORNER/CELL/JOB, with `set num_threads=1` in its .spiceinit, HOME set to the folder and OMP_NUM_THREADS=1.
+Every point reads back the source levels, the ramp time and the load from ngspice and fails its job when a value did not take.
+
+The refiner probes the midpoints of both axes and the cell centres, and adds quarter points where neighbouring slopes differ by a ratio of more than 2.
+A probe misses when it differs from the bilinear value by more than 2 % of the probe or 0.8 ps, whichever is larger.
+Refinement takes at most 3 rounds and 12 points per axis.
+After the last round that added points, one more pass probes the new intervals and adds nothing.
+Every simulated point off the final grid is then judged against the final tables, and an arc with any miss is left out of the library and listed with its error.
+
+The table index is the measured Z capacitance (the larger of rise and fall) plus each entry of `load_pf`.
+For a rising Z edge the bench applies the index minus the rise_capacitance of Z, and for a falling edge the index minus its fall_capacitance, which matches the load that OpenSTA puts on the net.
+
+## Requirements
+
+zone-drift and its tests need these on the machine, and .ci/run checks for each before it starts.
+.ci/run installs make, coreutils and git with apt when they are missing.
+
+| Requirement | Check in .ci/run |
+|---|---|
+| `signoff` | on the PATH |
+| ngspice 45 | `ngspice -v` reports ngspice-45 |
+| OpenSTA | `sta` on the PATH |
+| Yosys | `yosys` on the PATH |
+| `stdbuf` | on the PATH |
+| sky130A kit | `$PDK_ROOT` is set and holds sky130A |
+| Rust toolchain | `cargo` on the PATH |
+
+signoff judges the Liberty that zone-drift writes, and its last line is the verdict.
+Only a last line of `SIGNOFF PASS` is signed off.
+
+## Setting up
+
+On a fresh machine two commands build and test the project.
+
+```
+make
+make test
+```
+
+`make` builds the release binary and characterises the embedded default spec into build/lib/.
+`make test` is the CI suite, and .ci/run calls it after its checks of the machine.
+Each stage of `make test` prints its time.
+
+| Stage | Action |
+|---|---|
+| `unit` | `cargo test --release --locked` |
+| `ci-lib` | characterises spec/ci.toml into build/lib/kit/ |
+| `signoff-ci` | runs signoff on the `kit-ci` configuration, report in build/reports/signoff-kit-ci.txt |
+| `checks` | median error of the enable arcs from signoff's reference CSV (at most 25 %), and the direct-run check of the tables in the written Liberty |
+| `pending` | prints signoff/pending |
+
+## Usage
+
+```
+zone-drift run [SPEC] [-j N] [--build DIR] [--set NAME]
+```
+
+| Option | Meaning | Default |
+|---|---|---|
+| `SPEC` | spec file | the embedded spec/default.toml (three kit anchors at tt_025C_1v80) |
+| `-j N` | parallel ngspice jobs | one per core |
+| `--build DIR` | build folder | `build` |
+| `--set NAME` | cell set, which names the library | `kit` |
+
+The run prints its progress per job and ends with `simulated N points in J ngspice jobs`.
+It writes one fragment per cell under build/cells/SET/CORNER, and `make merge SET=NAME` joins them into one library per corner.
+
+| Output | Content |
+|---|---|
+| build/cells/SET/CORNER/library.head | library header |
+| build/cells/SET/CORNER/CELL.lib | cell group |
+| build/cells/SET/CORNER/CELL.templates | table templates of the cell |
+| build/cells/SET/CORNER/CELL.points.csv | every simulated point |
+| build/cells/SET/CORNER/CELL.misses.csv | every miss of the arcs left out |
+| build/lib/SET/CORNER/zone_drift_SET_CORNER.lib | merged library |
+| build/work/CORNER/CELL/JOB | deck and ngspice output of one job |
+
+The points CSV has the columns cell, corner, role, kind, edge, transition_ns, load_pf, applied_pf, delay_ns, transition_out_ns and charge_fc.
+The misses CSV has the columns cell, corner, arc, edge, quantity, transition_ns, load_pf, table_ps, probe_ps and error_pct.
+
+## Spec file
+
+A spec is a TOML file.
+An unknown key, a wrong type or a value out of range stops the run with an error that names the key (for example `corner[1].vdd`) and, for a TOML error, the line.
+Paths may contain `$NAME` or `${NAME}` and must name existing files.
+
+| Key | Meaning | Allowed values |
+|---|---|---|
+| `options` | ngspice options for every deck | `name` or `name=value` words, default `["reltol=1e-3"]` |
+| `kit.name` | kit | `sky130A` |
+| `kit.models` | combined model library | file |
+| `kit.header` | kit Liberty whose header is used | file |
+| `kit.lef` | cell LEF | file |
+| `corner[].name` | corner name | letters, digits and underscores, unique |
+| `corner[].process` | model corner | `tt`, `ff`, `ss`, `sf`, `fs` |
+| `corner[].temp` | temperature (C) | -40 to 125 |
+| `corner[].vdd` | supply (V) | 1.2 to 1.95 |
+| `grid.CLASS.transition_ns` | input transitions of the start grid (ns) | 2 to 12 entries, strictly increasing, above 0 and at most 10 |
+| `grid.CLASS.load_pf` | load beyond the Z capacitance (pF) | 2 to 12 entries, strictly increasing, 0.0005 to 10 |
+| `driver[].name` | cell subcircuit | letters, digits and underscores, unique |
+| `driver[].netlist` | SPICE file that holds the subcircuit | file |
+| `driver[].function` | logic function of Z | `PIN` or `!PIN`, not Z |
+| `driver[].enable` | enable pin | a pin other than the function's input and Z |
+| `driver[].enable_level` | level that enables the driver | `high` or `low` |
+| `driver[].class` | grid class of the driver | a `grid.CLASS` of the spec |
+
+At least one corner, one grid class and one driver are required.
+Option names are lower-case letters, digits and underscores, and values hold no spaces.
+
+## Deck templates
+
+The bench is one circuit for every point of a job.
+Its `.control` block takes one fragment per point, and each fragment sets the bench parameters with `alterparam`, runs the transient and prints its read-back.
+
+| Template | Point | Stimulus | Result |
+|---|---|---|---|
+| decks/bench.sp | every job | PWL sources on A, the enable pin and Z (through a 1 mohm or 1e15 ohm switch), behavioural trig and out sources | `.meas` cards `zd_delay`, `zd_slew`, `zd_tin`, `zd_hold` |
+| decks/combinational.sp | combinational arc | ramp on the input, enable asserted, Z loaded | delay and transition |
+| decks/three_state_enable.sp | three_state_enable arc | ramp on the enable pin, Z held at the other rail by `.ic` alone | delay and transition |
+| decks/pin_capacitance.sp | input and enable pin capacitance | 100 ps ramp on the pin through its source | charge `zd_q` over the swing |
+| decks/z_capacitance.sp | Z capacitance | driver off, Z ramped through `vz` | charge `zd_q` over the swing |
+| decks/resistance.sp | on-resistance | driver on, Z swept slowly near the rail it drives | mean current from `zd_q` |
+
+The four `.meas` cards succeed in every kind of point, so autostop ends each transient.
+Charge is measured by a control-mode `meas` command after the transient, because an integ `.meas` card disables autostop for the whole deck.
+`zd_hold` sits at the end of the charge window and keeps autostop from cutting the integral short.
+
+Pin capacitance is the charge over the swing of the pin's source during the ramp plus 500 ps, taken as the mean over the other input's two levels, for rise and fall separately.
+Z capacitance is taken with the driver off as the mean of A = 0 and A = 1.
+
+The largest transient step is min(tr/10, 20 ps, max(2 ps, 0.14 R C)), so that the step follows the output edge as well as the input ramp.
+
+## Open items
+
+signoff/pending is the one list of what is not met or not built.
+Each row is keyed NAME:CHECK or NAME:CHECK:ITEM and gives its reason.
+A reason that starts with `tool:` marks an item for which signoff cannot serve this library, and gives what was seen and the own check that stands in.
+Rows keyed `own:` are the project's own (for example `own:unbuilt:cache`).
+`make test` prints the list at its end.
+The state of every finding of the design review of the architecture and of the plan's reviews is kept in *Review findings*.
