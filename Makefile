@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 SET ?= kit
 export TIMEFORMAT := stage time %0R s
 
-.PHONY: all bin lib merge test unit ci-lib signoff-ci checks pending clean
+.PHONY: all bin lib merge test unit ci-lib signoff-ci checks fault-einvn pending clean
 
 all: lib
 
@@ -50,6 +50,13 @@ checks:
 	mkdir -p build/reports
 	$(BIN) median build/signoff/kit-ci/models/reference.tt_025C_1v80.csv --max 25
 	$(BIN) check-arcs build/lib/kit/tt_025C_1v80/zone_drift_kit_tt_025C_1v80.lib --spec spec/ci.toml --report build/reports/direct-kit-tt_025C_1v80.md
+	$(BIN) reconcile build/signoff/kit-ci/report.json --spec spec/ci.toml --out build/reports/reconciled-kit-ci.csv --lib build/lib/kit/tt_025C_1v80/zone_drift_kit_tt_025C_1v80.lib
+	$(BIN) pending signoff/pending --lib build/lib/kit/*/*.lib --misses build/cells/kit/*/*.misses.csv --reconciled build/reports/reconciled-kit-ci.csv
+
+# the einvn polarity fault: einvn_4 alone is characterised again and merged with the other cells
+fault-einvn: bin
+	$(BIN) run tests/faults/einvn_4.toml -j $(JOBS) --build build --set kit
+	$(MAKE) --no-print-directory merge SET=kit
 
 pending:
 	@echo "signoff/pending:"

@@ -10,60 +10,73 @@ Findings of the architecture review
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 25 40 30
+   :widths: 5 35 8 27 25
 
    * - ID
      - Case
+     - Severity
      - Fix, or the reason there is none yet
      - Covered by
    * - R1
-     - Fault in the model digests or the corner key
+     - The model digest followed only the files that the corner's own section reaches, for example parameters_fet_tt.spice and corners/tt.spice for tt. With the corner field dropped from the key, tt and ss points still got different keys, so the dropped-corner fault went unnoticed and a tt to ss drift was blamed on the model files.
+     - Serious
      - The cache and its key are not built. The pending list carries the rows ``own:unbuilt:cache`` and ``own:unbuilt:fault_cache_corner``.
      - Not built yet
    * - R2
-     - Z capacitance counted twice, once in the table index and once as the driver's own pin capacitance on the net
+     - OpenSTA adds the driver's own pin capacitance to the net (``report_net`` on an unloaded einvn_4 gives 0.00468 pF), so a bench load equal to the index counts Z capacitance twice. The einvn_4 enable rise then gains about 4.3 ps per fF, and the einvp_1 rise about 26 ps on 85 ps.
+     - Serious
      - Fixed by the per-edge load convention described under `Load convention and signoff`_.
      - Integration test ``enable_arc_counts_z_capacitance_once``, the OpenSTA check of per-edge pin capacitance, and the reconciliation with signoff (tool rows and the own check, which is being built). The timed-path check is not built yet (``own:unbuilt:timed_paths``).
    * - R3
-     - Disable pull on Z
+     - einvp_1 at ss_100C_1v60 pulls up through about 13 kohm, so a fixed 100 kohm pull holds Z at 1.41 V, 12 % below vdd. The 5 % hold check would then stop every disable point.
+     - Serious
      - Disable arcs are not built. The on-resistance is measured already in the pins job.
      - Not built yet (``own:unbuilt:three_state_disable``)
    * - R4
-     - One cache key per point
+     - With one key per job, adding one row changed the deck text, so 162 points were simulated again for 25 new ones. A midpoint added only at reltol 1e-4 had no base value, and its change was blamed on the deck text.
+     - Serious
      - There is no cache yet. In later rounds the refiner asks only for new points. The comparison against reltol on a frozen grid is not built.
      - Unit test ``second_round_asks_only_new_points``. The frozen-grid comparison is not built yet (``own:unbuilt:reltol_study``).
    * - R5
-     - CI time budget
+     - Thirty cell-corners at 105 to 176 s each, with model loads and a full reltol repeat on top, came to 75 to 125 minutes on 2 cores. An einvn_4 point costs 3.6 times an inv_1 point.
+     - Serious
      - One ngspice process per cell and corner for each refinement batch, the largest-step rule below, and autostop on every transient.
      - ``make test`` prints the time of every stage. The figures of the CI run on 2 cores come from the closing run.
    * - R6
-     - Ladder study
+     - Successive ladder delays of 385.8, 385.1 and 384.7 ps differ by 0.7 and 0.4 ps, and a move of only 0.07 ps flips the 1/3 to 2/3 halving test. That move lies far inside the 1 % reltol allowance, so the test judged numerical noise.
+     - Serious
      - Not built.
      - Not built yet (``own:unbuilt:ladder_study``)
    * - R7
-     - Bus mapping
+     - The anchor cells give no inverter for the active-high enable of ``$_TBUF_``, so the bus design could not be mapped. ``write_spice`` wrote 3 nodes per blackbox against subcircuits with 7 ports, so the mapped netlist could not be simulated either.
+     - Serious
      - Not built.
      - Not built yet (``own:unbuilt:mapping``)
    * - R8
-     - CI configuration per cell set
+     - The signoff configurations named 70 cell-corners while CI built only 30. Every corner without a library needs a pending row, and a full build must remove those rows again.
+     - Serious
      - The signoff configuration ``kit-ci`` serves CI and has its own pending rows keyed ``kit-ci``.
      - Stage ``signoff-ci`` of ``make test``
    * - R9
-     - ngspice identity
+     - A KLU build and a Sparse build of ngspice 45 print the same version line. A .spiceinit in HOME or in the run folder was not keyed either.
+     - Minor
      - Not built, because it belongs to the cache.
      - Not built yet (``own:unbuilt:cache``)
    * - R10
-     - Refinement threshold of 2 % or 0.8 ps with quarter probes
+     - With refinement at half the accuracy bound, a centre error of 2.49 % passes, yet it can mean 4.7 % at a bend near an interval end and 5.7 % after a 1 % reltol move.
+     - Minor
      - Built. A probe misses when \|probe - bilinear\| exceeds the larger of 2 % of \|probe\| and 0.8 ps. Quarter points are probed where neighbouring slopes differ by a ratio of more than 2.
      - Unit tests ``tolerance_edges``, ``percent_threshold`` and ``absolute_threshold_on_any_quantity`` (cases just past and just inside each limit), and ``missed_quarter_adds_quarter_point``
    * - R11
-     - Integer N
+     - Refining the driver count N by halving the interval from 1 to 2 gives m = 1.5, which is no whole number of drivers.
+     - Minor
      - Noise tables are not built.
      - Not built yet (``own:unbuilt:noise_margin``)
    * - R12
-     - Line-driver budget
+     - The 40-section ladders and 8 ns windows of the line-driver and bounce benches cost 20 to 30 times a small-cell point, and the budget had no rows for them.
+     - Minor
      - Not built.
-     - Not built yet
+     - Not built yet (``own:unbuilt:noise_margin``)
 
 Largest time step
 ~~~~~~~~~~~~~~~~~

@@ -287,16 +287,8 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
         }
     }
 
-    // a timing group keeps only arcs that have both edges
-    let mut groups = Vec::new();
-    for (kind, group) in timing {
-        if group.cell_rise.is_some() && group.cell_fall.is_some() {
-            groups.push(group);
-        } else {
-            let edge = if group.cell_rise.is_some() { Edge::Fall } else { Edge::Rise };
-            let _ = (kind, edge);
-        }
-    }
+    // a timing group keeps the edges whose tables met the refinement bound
+    let groups: Vec<liberty::Timing> = timing.into_values().collect();
 
     let cell = liberty::Cell {
         name: driver.name.clone(),

@@ -9,5 +9,7 @@ pub mod libread;
 pub mod liberty;
 pub mod measure;
 pub mod netlist;
+pub mod pending;
+pub mod reconcile;
 pub mod spec;
 pub mod table;

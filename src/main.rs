@@ -7,7 +7,7 @@ use clap::{Parser, Subcommand};
 use rayon::prelude::*;
 
 use zone_drift::characterise::{self, Characterised, Context};
-use zone_drift::{check, header, liberty, spec};
+use zone_drift::{check, header, liberty, pending, reconcile, spec};
 
 const DEFAULT_SPEC: &str = include_str!("../spec/default.toml");
 
@@ -53,6 +53,37 @@ enum Command {
         #[arg(long, default_value_t = 25.0)]
         max: f64,
     },
+    /// Simulates the failed delay and slew items of signoff's arcs check with signoff's load and with the project's
+    Reconcile {
+        /// signoff's report.json
+        report: PathBuf,
+        /// libraries that signoff read, one per corner
+        #[arg(long = "lib", num_args = 1.., required = true)]
+        libraries: Vec<PathBuf>,
+        /// spec of the drivers (the embedded default spec without it)
+        #[arg(long)]
+        spec: Option<PathBuf>,
+        /// CSV of the items
+        #[arg(long)]
+        out: PathBuf,
+        /// build folder
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Gates the pending list against the written libraries, the arcs they leave out and the reconciled items
+    Pending {
+        /// pending list
+        pending: PathBuf,
+        /// written libraries
+        #[arg(long = "lib", num_args = 1.., required = true)]
+        libraries: Vec<PathBuf>,
+        /// misses CSVs of the run
+        #[arg(long, num_args = 1..)]
+        misses: Vec<PathBuf>,
+        /// CSVs written by reconcile
+        #[arg(long, num_args = 1..)]
+        reconciled: Vec<PathBuf>,
+    },
 }
 
 fn main() -> ExitCode {
@@ -61,6 +92,10 @@ fn main() -> ExitCode {
         Command::Run { spec, jobs, build, set } => run(spec.as_deref(), jobs, &build, &set),
         Command::CheckArcs { library, spec, report, build } => check_arcs(&library, spec.as_deref(), &report, &build),
         Command::Median { csv, max } => check::median_check(&csv, max).map(|line| println!("{}", line)),
+        Command::Reconcile { report, libraries, spec, out, build } => reconcile_items(&report, &libraries, spec.as_deref(), &out, &build),
+        Command::Pending { pending: list, libraries, misses, reconciled } => {
+            pending::gate(&list, &libraries, &misses, &reconciled).map(|summary| println!("{}", summary))
+        }
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -90,6 +125,14 @@ fn check_arcs(library: &Path, spec_path: Option<&Path>, report: &Path, build: &P
     let spec = load_spec(spec_path)?;
     let progress = |line: &str| println!("{}", line);
     let summary = check::check_arcs(library, &spec, build, report, &progress)?;
+    println!("{}", summary);
+    Ok(())
+}
+
+fn reconcile_items(report: &Path, libraries: &[PathBuf], spec_path: Option<&Path>, out: &Path, build: &Path) -> Result<(), String> {
+    let spec = load_spec(spec_path)?;
+    let progress = |line: &str| println!("{}", line);
+    let summary = reconcile::reconcile(report, libraries, &spec, build, out, &progress)?;
     println!("{}", summary);
     Ok(())
 }
