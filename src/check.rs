@@ -428,8 +428,10 @@ fn plan_group(
         (Edge::Rise, &timing.cell_rise, &timing.rise_transition),
         (Edge::Fall, &timing.cell_fall, &timing.fall_transition),
     ] {
+        // an edge left out by the refinement has neither table; one table alone is an error
         let (delay, transition) = match (delay, transition) {
             (Some(delay), Some(transition)) => (delay, transition),
+            (None, None) => continue,
             _ => return Err(format!("both cell_{0} and {0}_transition are needed", edge)),
         };
         let resistance = sizing_resistance(transition, edge, header)?;
@@ -1159,6 +1161,17 @@ mod tests {
         )
         .contains("below Z's own rise capacitance"));
         assert!(broken("values (\"0.045, 0.075\"", "values (\"0.045, 0.045\"").contains("cannot be sized"));
+    }
+
+    #[test]
+    fn an_edge_without_tables_is_left_out_of_the_plan() {
+        let text = fs::read_to_string(case("libread/small.lib")).unwrap();
+        let fall = "        cell_fall (case_2x2) {\n          index_1 (\"0.05, 0.4\");\n          index_2 (\"0.01, 0.02\");\n          values (\"0.14, 0.19\", \\\n                  \"0.34, 0.39\");\n        }\n        fall_transition (case_2x2) {\n          index_1 (\"0.05, 0.4\");\n          index_2 (\"0.01, 0.02\");\n          values (\"0.035, 0.065\", \\\n                  \"0.05, 0.095\");\n        }\n";
+        assert_eq!(text.matches(fall).count(), 1);
+        let library = libread::parse(&text.replacen(fall, "", 1), Path::new("rise_only.lib")).unwrap();
+        let (count, errors) = planned(&library, "case_buf");
+        assert!(errors.is_empty(), "{errors:?}");
+        assert_eq!(count, 2 * 6 + 6, "both edges of the combinational group and the enable rise");
     }
 
     #[test]

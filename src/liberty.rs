@@ -1126,10 +1126,13 @@ mod tests {
     fn sample_library_reads_cleanly() {
         let text = sample_library();
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/sample.lib");
-        if std::fs::read_to_string(&path).ok().as_deref() != Some(text.as_str()) {
+        // ZONE_DRIFT_WRITE_SAMPLES=1 writes the committed sample again; otherwise a stale one fails
+        if std::env::var("ZONE_DRIFT_WRITE_SAMPLES").as_deref() == Ok("1") {
             std::fs::create_dir_all(path.parent().unwrap()).unwrap();
             std::fs::write(&path, &text).unwrap();
         }
+        let committed = std::fs::read_to_string(&path).unwrap_or_default();
+        assert!(committed == text, "{} is stale or missing; run the test with ZONE_DRIFT_WRITE_SAMPLES=1", path.display());
         let file = path.to_str().unwrap();
 
         let script = std::env::temp_dir().join(format!("zd-liberty-{}.tcl", std::process::id()));

@@ -1227,6 +1227,25 @@ mod tests {
         (refiner.wanted(), refiner.finished())
     }
 
+    #[test]
+    fn quarter_probes_stay_on_the_bent_line() {
+        // the slope along index_1 changes by 3 at the load 0.05 pF only; at 0.01 pF it is straight
+        let index_1 = ns(&[0.0, 1.0, 2.0]);
+        let index_2 = pf(&[0.01, 0.05]);
+        let simulate = |x: f64, y: f64| {
+            let bend = if y > 0.03 * PF && x > 1.0 * NS { 2.0 * (x - 1.0 * NS) * 10.0 * PS / NS } else { 0.0 };
+            vec![10.0 * PS + 10.0 * PS / NS * x + 100.0 * y + bend]
+        };
+        let mut refiner = Refiner::new(index_1, index_2, 1, Limits::project());
+        for (x, y) in refiner.wanted() {
+            refiner.supply(x, y, simulate(x, y)).unwrap();
+        }
+        refiner.advance().unwrap();
+        let quarter: Vec<(f64, f64)> = refiner.wanted().into_iter().filter(|&(x, _)| x != 0.5 * NS && x != 1.5 * NS).collect();
+        assert_eq!(quarter.len(), 4, "{quarter:?}");
+        assert!(quarter.iter().all(|&(_, y)| y == 0.05 * PF), "{quarter:?}");
+    }
+
     fn quarter_points() -> BTreeSet<Key> {
         let mut points = BTreeSet::new();
         for x in [quarters(0.0, NS), quarters(NS, 2.0 * NS)] {

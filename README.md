@@ -55,7 +55,7 @@ Each stage of `make test` prints its time.
 | `unit` | `cargo test --release --locked` |
 | `ci-lib` | characterises spec/ci.toml into build/lib/kit/ |
 | `signoff-ci` | runs signoff on the `kit-ci` configuration, report in build/reports/signoff-kit-ci.txt |
-| `checks` | median error of the enable arcs from signoff's reference CSV (at most 25 %), and the direct-run check of the tables in the written Liberty |
+| `checks` | median error of the enable arcs from signoff's reference CSV (at most 25 %), the direct-run check of the tables in the written Liberty, the reconciliation of signoff's failed arcs items, and the gate on signoff/pending |
 | `pending` | prints signoff/pending |
 
 ## Usage
