@@ -26,7 +26,7 @@ Findings of the architecture review
      - OpenSTA adds the driver's own pin capacitance to the net (``report_net`` on an unloaded einvn_4 gives 0.00468 pF), so a bench load equal to the index counts Z capacitance twice. The einvn_4 enable rise then gains about 4.3 ps per fF, and the einvp_1 rise about 26 ps on 85 ps.
      - Serious
      - Fixed by the per-edge load convention described under `Load convention and signoff`_.
-     - Integration test ``enable_arc_counts_z_capacitance_once``, the OpenSTA check of per-edge pin capacitance, and the reconciliation with signoff (tool rows and the own check, which is being built). The timed-path check is not built yet (``own:unbuilt:timed_paths``).
+     - Integration test ``enable_arc_counts_z_capacitance_once``, the OpenSTA check of per-edge pin capacitance, and the reconciliation with signoff (``tool:`` rows and ``zone-drift reconcile`` in every CI run). The timed-path check is not built yet (``own:unbuilt:timed_paths``).
    * - R3
      - einvp_1 at ss_100C_1v60 pulls up through about 13 kohm, so a fixed 100 kohm pull holds Z at 1.41 V, 12 % below vdd. The 5 % hold check would then stop every disable point.
      - Serious
@@ -132,7 +132,7 @@ Findings of the plan's own review
      - Negative delays need \|probe\| in the percentage test.
      - Minor
      - The refiner takes \|probe\| in its tolerance.
-     - No unit test yet has a negative probe large enough for the 2 % part to rule.
+     - Unit test ``negative_delays_take_the_percentage_of_their_magnitude``, with a probe of -100 ps just inside and just past 2 ps on both sides
 
 Cases of the second review
 --------------------------
@@ -160,7 +160,7 @@ Cases of the second review
    * - 4
      - A pending row for one failing arc passes CI while the arc stays in the library.
      - Yes
-     - Still open, and its fix is being built. CI fails on any pending row for an accuracy item unless the named cell, arc or corner is absent from the written library, or the row is a ``tool:`` row whose item the reconciliation check explains.
+     - Fixed. ``zone-drift pending`` runs in the ``checks`` stage of ``make test`` and fails CI on any pending row for an accuracy item unless the named cell, arc or corner is absent from the written library, or the row is a ``tool:`` row whose item ``zone-drift reconcile`` explains. A row for a left-out arc must name an arc that the library lacks and the misses file lists, with its error. Unit tests in the pending gate cover each rule just inside and just past.
    * - 5
      - Bounce window too short.
      - Taken as a rule for the noise margin
@@ -236,4 +236,5 @@ A single fixture value also cannot subtract two capacitances (rise and fall), an
 
 The fixture therefore cannot serve.
 Items of signoff's arcs check that fail only through the load convention stand as ``tool:`` rows on the pending list with their numbers.
-The own reconciliation check, which is being built, simulates each such item again at signoff's own point with both conventions.
+The own reconciliation check (``zone-drift reconcile``) simulates each failed item again at signoff's own slew and load, once with signoff's load and once with the index less Z's capacitance for the edge.
+An item is explained when the first run agrees with signoff's ngspice figure and the second with the table, each within 5 % or 2 ps, and the pending gate accepts a ``tool:`` row only for an explained item.

@@ -970,6 +970,16 @@ mod tests {
         assert!(limits.misses(0.0, -1.01 * limits.abs));
     }
 
+    #[test]
+    fn negative_delays_take_the_percentage_of_their_magnitude() {
+        let limits = Limits::project();
+        let probe = -100.0 * PS;
+        assert!(!limits.misses(probe, -98.05 * PS), "2 % of 100 ps is 2 ps, above 0.8 ps");
+        assert!(!limits.misses(probe, -101.95 * PS));
+        assert!(limits.misses(probe, -97.9 * PS));
+        assert!(limits.misses(probe, -102.1 * PS));
+    }
+
     /// Runs a single-cell grid whose simulated values are bilinear except at
     /// one probe point, which is offset from the interpolated value.
     fn one_deviation(

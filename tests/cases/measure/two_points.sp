@@ -1,8 +1,9 @@
 * einvn_4 enable arc, two points for the measure parser
 * two_points.out is this deck's output from ngspice -b two_points.sp 2>&1, run with a HOME
-* whose .spiceinit sets num_threads=1 and ngbehavior=hsa
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+* whose .spiceinit sets num_threads=1 and ngbehavior=hsa, in a folder holding links to the kit's
+* libs.tech/combined/sky130.lib.spice and libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib "sky130.lib.spice" tt
+.include "sky130_fd_sc_hd.spice"
 .temp 25
 .param vdd=1.8
 .param tr=100p cl=10f zi=0 e0=1.8 e1=0 t0=100p dlo=0.9 slo=0.36 shi=1.44
