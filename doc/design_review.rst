@@ -238,3 +238,31 @@ The fixture therefore cannot serve.
 Items of signoff's arcs check that fail only through the load convention stand as ``tool:`` rows on the pending list with their numbers.
 The own reconciliation check (``zone-drift reconcile``) simulates each failed item again at signoff's own slew and load, once with signoff's load and once with the index less Z's capacitance for the edge.
 An item is explained when the first run agrees with signoff's ngspice figure and the second with the table, each within 5 % or 2 ps, and the pending gate accepts a ``tool:`` row only for an explained item.
+
+Figures of the CI run
+~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``.ci/run`` on a clean clone of commit 6812476 with an empty HOME, on all 8 cores of this machine.
+The run simulated 5072 points in 16 ngspice jobs and left out five arc edges, each listed on the pending list with its worst error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - signoff verdict of ``kit-ci``
+     - SIGNOFF OPEN (lock, logic, reference and faults pass)
+   * - enable-only median error against the kit's tables
+     - 13.98 % over 660 entries
+   * - median error over all arcs (signoff's ``kit_median_error_tt_025C_1v80_plain_pct``)
+     - 15.37 % over 876 entries
+   * - signoff arcs items that fail, all explained by the load convention
+     - 23 of 23
+   * - largest arcs error that signoff reported
+     - -55.5 % (ebufn_2 slew TE_B to Z rise at 40 ps and 3.353 fF, a ``tool:`` row)
+   * - largest error of an arcs item that passed
+     - 4.69 % (einvn_4 delay TE_B to Z rise, between grid points)
+   * - direct-run check of the written tables
+     - 84 of 84 values within 5 % or 2 ps
+

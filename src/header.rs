@@ -277,7 +277,7 @@ fn written(body: &Body) -> String {
     }
 }
 
-fn number(text: &str) -> Result<f64, String> {
+pub(crate) fn number(text: &str) -> Result<f64, String> {
     // recognize_float keeps out inf and nan, which str::parse would take
     all_consuming(recognize_float::<_, (&str, ErrorKind)>)(text)
         .ok()
@@ -286,7 +286,7 @@ fn number(text: &str) -> Result<f64, String> {
         .ok_or_else(|| format!("expected a number, found `{text}`"))
 }
 
-fn scaled(multiplier: f64, symbol: &str, table: &[(&str, f64)]) -> Result<Unit, String> {
+pub(crate) fn scaled(multiplier: f64, symbol: &str, table: &[(&str, f64)]) -> Result<Unit, String> {
     if multiplier <= 0.0 {
         return Err(format!(
             "unit multiplier must be above 0, found {multiplier}"

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use nom::branch::alt;
 use nom::bytes::complete::{tag, take_until, take_while1};
 use nom::character::complete::{anychar, char, line_ending, multispace1, none_of, not_line_ending, space0};
-use nom::combinator::{all_consuming, cut, map, recognize};
+use nom::combinator::{cut, map, recognize};
 use nom::error::{ErrorKind, ParseError};
 use nom::multi::{many0_count, separated_list0};
 use nom::number::complete::recognize_float;
@@ -14,6 +14,7 @@ use nom::sequence::{pair, preceded, terminated, tuple};
 use nom::IResult;
 
 use crate::common::{Table, Unit};
+use crate::header::{number, scaled};
 
 /// A library in SI units: seconds, farads, volts and degrees Celsius.
 #[derive(Debug, Clone, PartialEq)]
@@ -645,29 +646,6 @@ impl<'a> Reader<'a> {
     }
 }
 
-fn number(text: &str) -> Result<f64, String> {
-    // recognize_float keeps out inf and nan, which str::parse would take
-    all_consuming(recognize_float::<_, (&str, ErrorKind)>)(text)
-        .ok()
-        .and_then(|(_, digits)| digits.parse::<f64>().ok())
-        .filter(|value| value.is_finite())
-        .ok_or_else(|| format!("expected a number, found `{text}`"))
-}
-
-fn scaled(multiplier: f64, symbol: &str, table: &[(&str, f64)]) -> Result<Unit, String> {
-    if multiplier <= 0.0 {
-        return Err(format!("unit multiplier must be above 0, found {multiplier}"));
-    }
-    let (_, si) = table.iter().find(|(known, _)| known.eq_ignore_ascii_case(symbol)).ok_or_else(|| {
-        let known: Vec<&str> = table.iter().map(|(known, _)| *known).collect();
-        format!("unknown unit `{symbol}`, expected one of {}", known.join(", "))
-    })?;
-    Ok(Unit {
-        multiplier,
-        symbol: symbol.to_string(),
-        si: multiplier * si,
-    })
-}
 
 // syntax
 
