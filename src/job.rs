@@ -143,3 +143,76 @@ impl Timer {
         self.0.elapsed().as_secs_f64()
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::bench::{Kind, Point};
+    use crate::common::{ArcKind, Edge, KitHeader, Unit};
+
+    fn levels(derate: f64) -> Levels {
+        let unit = |symbol: &str, si: f64| Unit { multiplier: 1.0, symbol: symbol.to_string(), si };
+        let header = KitHeader {
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: derate,
+            time_unit: unit("ns", 1e-9),
+            voltage_unit: unit("V", 1.0),
+            current_unit: unit("mA", 1e-3),
+            pulling_resistance_unit: unit("kohm", 1e3),
+            leakage_power_unit: unit("nW", 1e-9),
+            capacitive_load_unit: unit("pf", 1e-12),
+        };
+        Levels { vdd: 1.8, header }
+    }
+
+    fn arc(transition: f64) -> Point {
+        Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Rise, transition, load: 5e-15, applied: 1e-15 }
+    }
+
+    fn tin(value: f64) -> BTreeMap<String, f64> {
+        [("zd_tin".to_string(), value)].into_iter().collect()
+    }
+
+    #[test]
+    fn input_ramp_just_inside_and_just_past_the_bound() {
+        let deck = Path::new("deck.sp");
+        let wanted = 100e-12;
+        for sign in [1.0, -1.0] {
+            let inside = wanted * (1.0 + sign * 0.99e-4);
+            let past = wanted * (1.0 + sign * 1.01e-4) + sign * 1e-15;
+            assert!(stimulus_check(deck, &levels(1.0), &arc(wanted), 0, &tin(inside)).is_ok());
+            assert!(stimulus_check(deck, &levels(1.0), &arc(wanted), 0, &tin(past)).is_err());
+        }
+    }
+
+    #[test]
+    fn input_ramp_follows_the_derate_and_the_sweep() {
+        let deck = Path::new("deck.sp");
+        assert!(stimulus_check(deck, &levels(0.5), &arc(100e-12), 0, &tin(50e-12)).is_ok());
+        assert!(stimulus_check(deck, &levels(0.5), &arc(100e-12), 0, &tin(100e-12)).is_err());
+        let sweep = Point { kind: Kind::Resistance, edge: Edge::Fall, transition: 10e-9, load: 0.0, applied: 0.0 };
+        assert!(stimulus_check(deck, &levels(1.0), &sweep, 0, &tin(5e-9)).is_ok());
+        assert!(stimulus_check(deck, &levels(1.0), &sweep, 0, &tin(10e-9)).is_err());
+    }
+
+    #[test]
+    fn missing_input_ramp_fails() {
+        let error = stimulus_check(Path::new("deck.sp"), &levels(1.0), &arc(100e-12), 3, &BTreeMap::new()).unwrap_err();
+        assert!(error.contains("point 3 has no zd_tin"), "{}", error);
+    }
+
+    #[test]
+    fn header_sorts_options_and_adds_autostop() {
+        let setup = Setup { models: PathBuf::from("models.lib"), options: vec!["RELTOL=1e-3".to_string(), "abstol=1e-12".to_string()] };
+        let corner = Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temp: 25.0, vdd: 1.8 };
+        let text = header(&setup, &corner);
+        assert!(text.contains(".lib \"models.lib\" tt\n.temp 25\n.param vdd=1.8\n.option abstol=1e-12 reltol=1e-3\n.option autostop\n"), "{}", text);
+    }
+}
