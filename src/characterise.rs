@@ -3,7 +3,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use crate::bench::{self, Driver, Kind, Levels, Pin, Point};
-use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
+use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense};
 use crate::job::{self, Outcome, Setup, Timer};
 use crate::liberty;
 use crate::netlist;
@@ -214,16 +214,12 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
     while refiners.iter().any(|refiner| !refiner.finished()) {
         let mut batch: Vec<Point> = Vec::new();
         let mut owners: Vec<(usize, f64, f64)> = Vec::new();
-        let mut seen = BTreeMap::new();
         for (arc, refiner) in refiners.iter().enumerate() {
             if refiner.finished() {
                 continue;
             }
             let (kind, edge) = ARCS[arc];
             for (x, y) in refiner.wanted() {
-                if seen.insert((arc, key(x, y)), ()).is_some() {
-                    continue;
-                }
                 let applied = applied_load(&pins, edge, y).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
                 batch.push(Point { kind: Kind::Arc(kind), edge, transition: x, load: y, applied });
                 owners.push((arc, x, y));
@@ -377,8 +373,4 @@ pub fn points_csv(cell: &str, corner: &Corner, points: &[(String, Outcome)]) -> 
         );
     }
     text
-}
-
-pub fn table_of(values: &Table) -> &Table {
-    values
 }

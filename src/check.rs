@@ -1051,28 +1051,7 @@ mod tests {
     }
 
     fn kit() -> KitHeader {
-        let unit = |symbol: &str, si: f64| crate::common::Unit {
-            multiplier: 1.0,
-            symbol: symbol.to_string(),
-            si,
-        };
-        KitHeader {
-            input_threshold_pct_rise: 50.0,
-            input_threshold_pct_fall: 50.0,
-            output_threshold_pct_rise: 50.0,
-            output_threshold_pct_fall: 50.0,
-            slew_lower_threshold_pct_rise: 20.0,
-            slew_lower_threshold_pct_fall: 20.0,
-            slew_upper_threshold_pct_rise: 80.0,
-            slew_upper_threshold_pct_fall: 80.0,
-            slew_derate_from_library: 1.0,
-            time_unit: unit("ns", 1e-9),
-            voltage_unit: unit("V", 1.0),
-            current_unit: unit("mA", 1e-3),
-            pulling_resistance_unit: unit("kohm", 1e3),
-            leakage_power_unit: unit("nW", 1e-9),
-            capacitive_load_unit: unit("pf", 1e-12),
-        }
+        crate::common::sky130_header()
     }
 
     #[test]

@@ -148,27 +148,11 @@ impl Timer {
 mod tests {
     use super::*;
     use crate::bench::{Kind, Point};
-    use crate::common::{ArcKind, Edge, KitHeader, Unit};
+    use crate::common::{ArcKind, Edge};
 
     fn levels(derate: f64) -> Levels {
-        let unit = |symbol: &str, si: f64| Unit { multiplier: 1.0, symbol: symbol.to_string(), si };
-        let header = KitHeader {
-            input_threshold_pct_rise: 50.0,
-            input_threshold_pct_fall: 50.0,
-            output_threshold_pct_rise: 50.0,
-            output_threshold_pct_fall: 50.0,
-            slew_lower_threshold_pct_rise: 20.0,
-            slew_lower_threshold_pct_fall: 20.0,
-            slew_upper_threshold_pct_rise: 80.0,
-            slew_upper_threshold_pct_fall: 80.0,
-            slew_derate_from_library: derate,
-            time_unit: unit("ns", 1e-9),
-            voltage_unit: unit("V", 1.0),
-            current_unit: unit("mA", 1e-3),
-            pulling_resistance_unit: unit("kohm", 1e3),
-            leakage_power_unit: unit("nW", 1e-9),
-            capacitive_load_unit: unit("pf", 1e-12),
-        };
+        let mut header = crate::common::sky130_header();
+        header.slew_derate_from_library = derate;
         Levels { vdd: 1.8, header }
     }
 

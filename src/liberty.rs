@@ -507,23 +507,7 @@ mod tests {
     }
 
     fn kit() -> KitHeader {
-        KitHeader {
-            input_threshold_pct_rise: 50.0,
-            input_threshold_pct_fall: 50.0,
-            output_threshold_pct_rise: 50.0,
-            output_threshold_pct_fall: 50.0,
-            slew_lower_threshold_pct_rise: 20.0,
-            slew_lower_threshold_pct_fall: 20.0,
-            slew_upper_threshold_pct_rise: 80.0,
-            slew_upper_threshold_pct_fall: 80.0,
-            slew_derate_from_library: 1.0,
-            time_unit: unit(1.0, "ns", 1e-9),
-            voltage_unit: unit(1.0, "V", 1.0),
-            current_unit: unit(1.0, "mA", 1e-3),
-            pulling_resistance_unit: unit(1.0, "kohm", 1e3),
-            leakage_power_unit: unit(1.0, "nW", 1e-9),
-            capacitive_load_unit: unit(1.0, "pf", 1e-12),
-        }
+        crate::common::sky130_header()
     }
 
     fn corner() -> Corner {
