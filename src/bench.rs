@@ -13,9 +13,11 @@ pub const CAPACITANCE_RAMP: f64 = 100e-12;
 pub const SETTLE: f64 = 500e-12;
 /// Sweep of the on-resistance points, slow enough that Z's own capacitance adds under 1 % to the current.
 pub const RESISTANCE_SWEEP: f64 = 10e-9;
+/// Largest steps that a point may take (s), smallest first.
+pub const STEP_LADDER: [f64; 6] = [0.5e-12, 1e-12, 2e-12, 5e-12, 10e-12, 20e-12];
 pub const MAX_STEP: f64 = 20e-12;
-/// Output edges of these cells are as fast as 15 ps; a 5 ps step moved their slew by 1 to 3 %, 2 ps by under 0.5 %.
-pub const EDGE_STEP: f64 = 2e-12;
+/// Step of the charge points, whose ramp is fixed.
+pub const CHARGE_STEP: f64 = 2e-12;
 
 /// The driver as the bench sees it.
 #[derive(Debug, Clone)]
@@ -164,10 +166,13 @@ pub fn number(value: f64) -> String {
     format!("{:.6e}", value)
 }
 
-/// Largest time step: a tenth of the input transition, at most 20 ps, and small enough for the
-/// output edge, whose 20 to 80 % time is at least about 1.4 RC.
-fn step_for(transition: f64, output_rc: f64) -> f64 {
-    (transition / 10.0).min(MAX_STEP).min(EDGE_STEP.max(0.14 * output_rc))
+/// Largest time step of an arc point: a tenth of the shorter of the expected output edge
+/// (1.4 times the edge's on-resistance times the point's own load index) and the input's
+/// threshold-to-threshold time, rounded down to the ladder. It uses nothing but the point's own
+/// inputs, so a point keeps its step whatever else is simulated with it.
+pub fn step_for(input_time: f64, resistance: f64, index: f64) -> f64 {
+    let wanted = (1.4 * resistance * index).min(input_time) / 10.0;
+    STEP_LADDER.iter().rev().copied().find(|&step| step <= wanted * (1.0 + 1e-9)).unwrap_or(STEP_LADDER[0])
 }
 
 fn input_edge(driver: &Driver, z_edge: Edge) -> Edge {
@@ -236,7 +241,8 @@ pub fn render(driver: &Driver, levels: &Levels, point: &Point, index: usize, res
             set("load", number(point.load));
             let stop = START + levels.full_swing(point.transition, edge) + 8.0 * resistance * point.load + 2e-9;
             set("stop", number(stop));
-            set("step", number(step_for(point.transition, resistance * point.load)));
+            let input_time = point.transition * levels.header.slew_derate_from_library;
+            set("step", number(step_for(input_time, resistance, point.load)));
             match arc {
                 ArcKind::Combinational => {
                     ramped = "va";
@@ -384,7 +390,7 @@ fn charge_window(set: &mut impl FnMut(&str, String), levels: &Levels, point: &Po
     set("charge_from", number(0.0));
     set("charge_to", number(START + full + SETTLE));
     set("stop", number(START + full + SETTLE + 50e-12));
-    set("step", number(step_for(point.transition, 0.0)));
+    set("step", number(CHARGE_STEP));
 }
 
 /// The value a fragment gives an alterparam, looked up through its placeholder.
@@ -427,4 +433,76 @@ pub fn deck(driver: &Driver, corner: &Corner, fragments: &[String]) -> Result<St
     values.insert("instance".to_string(), driver.instance()?);
     values.insert("points".to_string(), fragments.join(""));
     deck::render(deck::BENCH, &values)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::common::sky130_header;
+
+    fn driver() -> Driver {
+        let text = ".subckt cell A TE_B VGND VNB VPB VPWR Z\n.ends\n";
+        Driver {
+            name: "cell".to_string(),
+            input: "A".to_string(),
+            enable: "TE_B".to_string(),
+            enable_level: Level::Low,
+            inverting: true,
+            subcircuit: crate::netlist::subcircuit(text, "cell", std::path::Path::new("cell.sp")).unwrap(),
+        }
+    }
+
+    fn levels() -> Levels {
+        Levels { vdd: 1.8, header: sky130_header() }
+    }
+
+    fn arc(transition: f64, load: f64) -> Point {
+        Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Fall, transition, load, applied: load - 2e-15 }
+    }
+
+    fn tran_line(fragment: &str) -> String {
+        fragment.lines().find(|line| line.starts_with("tran ")).expect("fragment runs a transient").to_string()
+    }
+
+    #[test]
+    fn step_rounds_down_to_the_ladder() {
+        // input time alone: a tenth of it, rounded down
+        for (input, step) in [(200e-12, 20e-12), (199e-12, 10e-12), (100e-12, 10e-12), (99e-12, 5e-12), (50e-12, 5e-12), (49e-12, 2e-12), (20e-12, 2e-12), (19e-12, 1e-12), (10e-12, 1e-12), (9.9e-12, 0.5e-12), (1e-12, 0.5e-12)] {
+            assert_eq!(step_for(input, 1e6, 1e-12), step, "input {}", input);
+        }
+        assert_eq!(step_for(10e-9, 1e6, 1e-12), 20e-12);
+    }
+
+    #[test]
+    fn step_follows_the_shorter_of_edge_and_input() {
+        // 1.4 * 10 kohm * 5 fF = 70 ps, a tenth is 7 ps
+        assert_eq!(step_for(1.5e-9, 10e3, 5e-15), 5e-12);
+        assert_eq!(step_for(60e-12, 10e3, 5e-15), 5e-12);
+        assert_eq!(step_for(40e-12, 10e3, 5e-15), 2e-12);
+        // 1.4 * 800 ohm * 6 fF = 6.7 ps
+        assert_eq!(step_for(1.5e-9, 800.0, 6e-15), 0.5e-12);
+        // just past and just short of 1.4 R C = 100 ps
+        let resistance = 100e-12 / (1.4 * 10e-15);
+        assert_eq!(step_for(1e-9, resistance, 10e-15 * 1.001), 10e-12);
+        assert_eq!(step_for(1e-9, resistance, 10e-15 * 0.999), 5e-12);
+    }
+
+    #[test]
+    fn step_takes_the_derated_input_time() {
+        let mut levels = levels();
+        levels.header.slew_derate_from_library = 0.5;
+        let rendered = render(&driver(), &levels, &arc(100e-12, 1e-12), 0, 1e6).unwrap();
+        assert!(tran_line(&rendered.fragment).starts_with("tran 5.000000e-12 "), "{}", rendered.fragment);
+    }
+
+    #[test]
+    fn a_point_renders_alike_whatever_its_neighbours() {
+        let point = arc(0.35e-9, 8e-15);
+        let alone = render(&driver(), &levels(), &point, 0, 1500.0).unwrap();
+        let neighbour = arc(0.01e-9, 100e-15);
+        let _ = render(&driver(), &levels(), &neighbour, 0, 1500.0).unwrap();
+        let later = render(&driver(), &levels(), &point, 1, 1500.0).unwrap();
+        assert_eq!(alone.fragment.replace("zd_point 0 ", "zd_point 1 ").replace("zd_end 0", "zd_end 1"), later.fragment);
+        assert!(tran_line(&alone.fragment).starts_with("tran 1.000000e-12 "), "{}", alone.fragment);
+    }
 }

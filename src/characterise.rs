@@ -3,10 +3,13 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use crate::bench::{self, Driver, Kind, Levels, Pin, Point};
+use crate::check::{self, Checked, Comparison, Quantity};
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense};
-use crate::job::{self, Outcome, Setup, Timer};
+use crate::job::{Job, Outcome, Setup, Timer};
 use crate::liberty;
+use crate::libread;
 use crate::netlist;
+use crate::pool::{Pool, Role};
 use crate::spec;
 use crate::table::{Limits, Miss, Refiner};
 
@@ -46,11 +49,44 @@ pub struct Pins {
     pub resistance: RiseFall,
 }
 
+/// Which judgement found a point outside the specification's bound.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Source {
+    /// a point of the refinement off the final grid
+    Probe,
+    /// a grid or held-out point of the direct-run check
+    Direct,
+}
+
+impl Source {
+    pub fn name(self) -> &'static str {
+        match self {
+            Source::Probe => "probe",
+            Source::Direct => "direct",
+        }
+    }
+}
+
 #[derive(Debug, Clone)]
 pub struct ArcMiss {
     pub kind: ArcKind,
     pub edge: Edge,
     pub miss: Miss,
+    pub source: Source,
+}
+
+/// The worst probe of one arc edge against the refinement aim, and whether the arc was written.
+#[derive(Debug, Clone)]
+pub struct ArcSummary {
+    pub kind: ArcKind,
+    pub edge: Edge,
+    /// the probe with the largest error over the aim's tolerance
+    pub worst: Option<Miss>,
+    /// probes that miss the aim
+    pub over_aim: usize,
+    /// probes and direct-run points that miss the bound
+    pub over_bound: usize,
+    pub written: bool,
 }
 
 #[derive(Debug, Clone)]
@@ -58,16 +94,19 @@ pub struct Characterised {
     pub cell: liberty::Cell,
     pub pins: Pins,
     pub misses: Vec<ArcMiss>,
+    pub arcs: Vec<ArcSummary>,
+    pub checked: Checked,
     pub points: Vec<(String, Outcome)>,
     pub jobs: usize,
     pub simulated: usize,
+    /// CPU seconds of every ngspice process of the cell and corner
+    pub cpu: f64,
 }
 
 pub struct Context<'a> {
     pub spec: &'a spec::Spec,
-    pub header: &'a KitHeader,
     pub build: &'a Path,
-    pub progress: &'a (dyn Fn(&str) + Sync),
+    pub pool: &'a Pool<'a>,
 }
 
 pub fn driver_of(spec_driver: &spec::Driver) -> Result<Driver, String> {
@@ -103,7 +142,7 @@ pub fn capacitance_of(outcome: &Outcome, vdd: f64) -> Result<f64, String> {
     Ok(q.abs() / vdd)
 }
 
-pub fn measure_pins(context: &Context, corner: &Corner, driver: &Driver, levels: &Levels) -> Result<(Pins, Vec<Outcome>), String> {
+pub fn measure_pins(context: &Context, corner: &Corner, driver: &Driver, levels: &Levels) -> Result<(Pins, Vec<Outcome>, f64), String> {
     let mut points = Vec::new();
     let edges = [Edge::Rise, Edge::Fall];
     for pin in [Pin::Input, Pin::Enable] {
@@ -129,10 +168,21 @@ pub fn measure_pins(context: &Context, corner: &Corner, driver: &Driver, levels:
     }
 
     let timer = Timer::start();
-    let folder = work_folder(context.build, corner, &driver.name, "pins");
     let setup = Setup { models: context.spec.kit.models.clone(), options: context.spec.options.clone() };
-    let outcomes = job::run(&folder, &setup, corner, driver, levels, &points, &|_| 0.0)?;
-    (context.progress)(&format!("{} {} pins: {} points, {:.1} s", driver.name, corner.name, points.len(), timer.seconds()));
+    let count = points.len();
+    let job = Job {
+        label: format!("{} {} pins", driver.name, corner.name),
+        folder: work_folder(context.build, corner, &driver.name, "pins"),
+        setup: &setup,
+        corner,
+        driver,
+        levels,
+        resistances: vec![0.0; count],
+        points,
+    };
+    let ran = context.pool.run(job, Role::Setup)?;
+    let outcomes = ran.outcomes;
+    context.pool.progress(&format!("{} {} pins: {} points, {:.1} s, {:.1} CPU s", driver.name, corner.name, count, timer.seconds(), ran.cpu));
 
     let vdd = levels.vdd;
     let mean = |select: &dyn Fn(&Outcome) -> bool| -> Result<f64, String> {
@@ -176,7 +226,7 @@ pub fn measure_pins(context: &Context, corner: &Corner, driver: &Driver, levels:
     }
 
     let pins = Pins { input: pin_pair(Pin::Input)?, enable: pin_pair(Pin::Enable)?, z, resistance };
-    Ok((pins, outcomes))
+    Ok((pins, outcomes, ran.cpu))
 }
 
 /// External load placed on Z for a load index: Z's own capacitance for the edge is taken out,
@@ -193,23 +243,127 @@ fn key(x: f64, y: f64) -> (u64, u64) {
     (x.to_bits(), y.to_bits())
 }
 
-pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corner) -> Result<Characterised, String> {
+/// Load index of a table of Z's edge: that edge's own capacitance plus the spec's load.
+pub fn load_index(pins: &Pins, edge: Edge, load_pf: &[f64]) -> Vec<f64> {
+    load_pf.iter().map(|pf| pins.z.of(edge) + pf * 1e-12).collect()
+}
+
+/// Whether a simulated value lies outside the specification's bound around the table's.
+fn over_bound(miss: &Miss) -> bool {
+    !check::within(miss.table, miss.probe)
+}
+
+/// Error of a point over the aim's tolerance, which orders the probes of one arc.
+fn severity(miss: &Miss, limits: &Limits) -> f64 {
+    miss.error_abs / (limits.pct / 100.0 * miss.probe.abs()).max(limits.abs)
+}
+
+/// The worst of the judged points, by error over the aim's tolerance.
+pub fn worst<'m>(judged: &'m [Miss], limits: &Limits) -> Option<&'m Miss> {
+    judged.iter().max_by(|a, b| severity(a, limits).total_cmp(&severity(b, limits)))
+}
+
+fn cell_group(driver: &Driver, pins: &Pins, area: f64, groups: Vec<liberty::Timing>) -> liberty::Cell {
+    let input = |name: &str, capacitance: &RiseFall| liberty::Pin {
+        name: name.to_string(),
+        direction: liberty::Direction::Input,
+        capacitance: Some(liberty::PinCapacitance { rise: capacitance.rise, fall: capacitance.fall }),
+        function: None,
+        three_state: None,
+        timing: Vec::new(),
+    };
+    liberty::Cell {
+        name: driver.name.clone(),
+        area,
+        pins: vec![
+            input(&driver.input, &pins.input),
+            input(&driver.enable, &pins.enable),
+            liberty::Pin {
+                name: "Z".to_string(),
+                direction: liberty::Direction::Output,
+                capacitance: Some(liberty::PinCapacitance { rise: pins.z.rise, fall: pins.z.fall }),
+                function: Some(if driver.inverting { format!("(!{})", driver.input) } else { driver.input.clone() }),
+                three_state: Some(match driver.enable_level {
+                    Level::Low => driver.enable.clone(),
+                    Level::High => format!("(!{})", driver.enable),
+                }),
+                timing: groups,
+            },
+        ],
+    }
+}
+
+/// Timing groups of the arc edges that are kept, in the order of `ARCS`.
+fn timing_groups(driver: &Driver, tables: &BTreeMap<(ArcKind, Edge), (crate::common::Table, crate::common::Table)>) -> Vec<liberty::Timing> {
+    let mut timing: BTreeMap<ArcKind, liberty::Timing> = BTreeMap::new();
+    for ((kind, edge), (delay, transition)) in tables {
+        let entry = timing.entry(*kind).or_insert_with(|| liberty::Timing {
+            related_pin: match kind {
+                ArcKind::Combinational => driver.input.clone(),
+                ArcKind::ThreeStateEnable => driver.enable.clone(),
+            },
+            sense: sense_of(driver, *kind),
+            kind: *kind,
+            cell_rise: None,
+            cell_fall: None,
+            rise_transition: None,
+            fall_transition: None,
+        });
+        match edge {
+            Edge::Rise => {
+                entry.cell_rise = Some(delay.clone());
+                entry.rise_transition = Some(transition.clone());
+            }
+            Edge::Fall => {
+                entry.cell_fall = Some(delay.clone());
+                entry.fall_transition = Some(transition.clone());
+            }
+        }
+    }
+    timing.into_values().collect()
+}
+
+/// A comparison of the direct-run check as a miss of its arc.
+fn direct_miss(comparison: &Comparison) -> ArcMiss {
+    let error = (comparison.table - comparison.measured).abs();
+    ArcMiss {
+        kind: comparison.kind,
+        edge: comparison.edge,
+        source: Source::Direct,
+        miss: Miss {
+            quantity: match comparison.quantity {
+                Quantity::Delay => 0,
+                Quantity::Transition => 1,
+            },
+            x: comparison.spot.transition,
+            y: comparison.spot.load,
+            table: comparison.table,
+            probe: comparison.measured,
+            error_pct: if comparison.measured == 0.0 { f64::INFINITY } else { 100.0 * error / comparison.measured.abs() },
+            error_abs: error,
+        },
+    }
+}
+
+pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corner, header: &KitHeader) -> Result<Characterised, String> {
     let driver = driver_of(spec_driver)?;
-    let levels = Levels::new(corner, context.header);
+    let levels = Levels::new(corner, header);
     let setup = Setup { models: context.spec.kit.models.clone(), options: context.spec.options.clone() };
     let area = netlist::read_lef_area(&context.spec.kit.lef, &driver.name)?;
 
-    let (pins, pin_outcomes) = measure_pins(context, corner, &driver, &levels)?;
+    let (pins, pin_outcomes, mut cpu) = measure_pins(context, corner, &driver, &levels)?;
     let mut jobs = 1;
     let mut simulated = pin_outcomes.len();
     let mut points: Vec<(String, Outcome)> = pin_outcomes.into_iter().map(|outcome| ("pins".to_string(), outcome)).collect();
 
-    // the first load index lies the spec's first entry above the larger Z capacitance
+    // each edge's load index starts the spec's first load above Z's own capacitance for that edge
     let grid = context.spec.grid(spec_driver);
     let index_1: Vec<f64> = grid.transition_ns.iter().map(|ns| ns * 1e-9).collect();
-    let index_2: Vec<f64> = grid.load_pf.iter().map(|pf| pins.z.larger() + pf * 1e-12).collect();
-
-    let mut refiners: Vec<Refiner> = ARCS.iter().map(|_| Refiner::new(index_1.clone(), index_2.clone(), 2, Limits::project())).collect();
+    let limits = Limits::project();
+    let mut refiners: Vec<Refiner> = ARCS
+        .iter()
+        .map(|(_, edge)| Refiner::new(index_1.clone(), load_index(&pins, *edge, &grid.load_pf), 2, limits))
+        .collect();
     let mut round = 0;
     while refiners.iter().any(|refiner| !refiner.finished()) {
         let mut batch: Vec<Point> = Vec::new();
@@ -227,16 +381,26 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
         }
 
         let timer = Timer::start();
-        let folder = work_folder(context.build, corner, &driver.name, &format!("round{}", round));
-        let resistance = |point: &Point| pins.resistance.of(point.edge);
-        let outcomes = job::run(&folder, &setup, corner, &driver, &levels, &batch, &resistance)?;
-        jobs += usize::from(!batch.is_empty());
-        simulated += outcomes.len();
-        (context.progress)(&format!("{} {} round {}: {} points, {:.1} s", driver.name, corner.name, round, batch.len(), timer.seconds()));
+        let count = batch.len();
+        let job = Job {
+            label: format!("{} {} round {}", driver.name, corner.name, round),
+            folder: work_folder(context.build, corner, &driver.name, &format!("round{}", round)),
+            setup: &setup,
+            corner,
+            driver: &driver,
+            levels: &levels,
+            resistances: batch.iter().map(|point| pins.resistance.of(point.edge)).collect(),
+            points: batch,
+        };
+        let ran = context.pool.run(job, Role::Work)?;
+        jobs += ran.processes;
+        cpu += ran.cpu;
+        simulated += ran.outcomes.len();
+        context.pool.progress(&format!("{} {} round {}: {} points, {:.1} s, {:.1} CPU s", driver.name, corner.name, round, count, timer.seconds(), ran.cpu));
 
-        for ((arc, x, y), outcome) in owners.into_iter().zip(outcomes) {
+        for ((arc, x, y), outcome) in owners.into_iter().zip(ran.outcomes) {
             let delay = outcome.values["zd_delay"];
-            let transition = outcome.values["zd_slew"] / context.header.slew_derate_from_library;
+            let transition = outcome.values["zd_slew"] / header.slew_derate_from_library;
             refiners[arc].supply(x, y, vec![delay, transition])?;
             points.push((format!("round{}", round), outcome));
         }
@@ -246,79 +410,63 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
         round += 1;
     }
 
-    // build the cell, leaving out arcs whose tables still miss
+    // an arc edge stays when every probe lies within the bound, whatever it missed of the aim
     let mut misses = Vec::new();
-    let mut timing: BTreeMap<ArcKind, liberty::Timing> = BTreeMap::new();
+    let mut arcs = Vec::new();
+    let mut kept = BTreeMap::new();
     let mut probes: Vec<(usize, f64, f64)> = Vec::new();
     for (arc, refiner) in refiners.iter().enumerate() {
         let (kind, edge) = ARCS[arc];
         let refined = refiner.result()?;
         probes.extend(refined.probes.iter().map(|(x, y)| (arc, *x, *y)));
-        if !refined.misses.is_empty() {
-            misses.extend(refined.misses.iter().map(|miss| ArcMiss { kind, edge, miss: miss.clone() }));
-            continue;
-        }
-        let entry = timing.entry(kind).or_insert_with(|| liberty::Timing {
-            related_pin: match kind {
-                ArcKind::Combinational => driver.input.clone(),
-                ArcKind::ThreeStateEnable => driver.enable.clone(),
-            },
-            sense: sense_of(&driver, kind),
+        let outside: Vec<&Miss> = refined.judged.iter().filter(|miss| over_bound(miss)).collect();
+        arcs.push(ArcSummary {
             kind,
-            cell_rise: None,
-            cell_fall: None,
-            rise_transition: None,
-            fall_transition: None,
+            edge,
+            worst: worst(&refined.judged, &limits).cloned(),
+            over_aim: refined.misses.len(),
+            over_bound: outside.len(),
+            written: outside.is_empty(),
         });
-        let (delay, transition) = (refined.tables[0].clone(), refined.tables[1].clone());
-        match edge {
-            Edge::Rise => {
-                entry.cell_rise = Some(delay);
-                entry.rise_transition = Some(transition);
-            }
-            Edge::Fall => {
-                entry.cell_fall = Some(delay);
-                entry.fall_transition = Some(transition);
-            }
+        if outside.is_empty() {
+            kept.insert((kind, edge), (refined.tables[0].clone(), refined.tables[1].clone()));
+        } else {
+            misses.extend(outside.into_iter().map(|miss| ArcMiss { kind, edge, miss: miss.clone(), source: Source::Probe }));
         }
     }
 
-    // a timing group keeps the edges whose tables met the refinement bound
-    let groups: Vec<liberty::Timing> = timing.into_values().collect();
-
-    let cell = liberty::Cell {
-        name: driver.name.clone(),
-        area,
-        pins: vec![
-            liberty::Pin {
-                name: driver.input.clone(),
-                direction: liberty::Direction::Input,
-                capacitance: Some(liberty::PinCapacitance { rise: pins.input.rise, fall: pins.input.fall }),
-                function: None,
-                three_state: None,
-                timing: Vec::new(),
-            },
-            liberty::Pin {
-                name: driver.enable.clone(),
-                direction: liberty::Direction::Input,
-                capacitance: Some(liberty::PinCapacitance { rise: pins.enable.rise, fall: pins.enable.fall }),
-                function: None,
-                three_state: None,
-                timing: Vec::new(),
-            },
-            liberty::Pin {
-                name: "Z".to_string(),
-                direction: liberty::Direction::Output,
-                capacitance: Some(liberty::PinCapacitance { rise: pins.z.rise, fall: pins.z.fall }),
-                function: Some(if driver.inverting { format!("(!{})", driver.input) } else { driver.input.clone() }),
-                three_state: Some(match driver.enable_level {
-                    Level::Low => driver.enable.clone(),
-                    Level::High => format!("(!{})", driver.enable),
-                }),
-                timing: groups,
-            },
-        ],
-    };
+    // the direct-run check reads the cell back from its own Liberty, as any user would
+    let mut checked = Checked::default();
+    if !kept.is_empty() {
+        let cell = cell_group(&driver, &pins, area, timing_groups(&driver, &kept));
+        let library = format!("zone_drift_check_{}", corner.name);
+        let text = format!(
+            "{}{}\n{}}}\n",
+            liberty::header(&library, header, corner, "direct-run check of one cell"),
+            liberty::templates(&cell).join("\n"),
+            liberty::cell(&cell, header)?
+        );
+        let path = work_folder(context.build, corner, &driver.name, "check.lib");
+        let read = libread::parse(&text, &path).map_err(|error| format!("{} {}: the cell does not read back: {}", driver.name, corner.name, error))?;
+        let folder = |cell: &str, corner: &str| context.build.join("work").join(corner).join(cell).join("check");
+        checked = check::compare_library(&read, context.spec, header, &folder, context.pool);
+        if !checked.errors.is_empty() {
+            return Err(format!("{} {}: direct-run check: {}", driver.name, corner.name, checked.errors.join("; ")));
+        }
+        cpu += checked.cpu;
+        jobs += checked.jobs;
+        simulated += checked.comparisons.len() / 2;
+        for comparison in checked.comparisons.iter().filter(|comparison| !comparison.passes()) {
+            kept.remove(&(comparison.kind, comparison.edge));
+            misses.push(direct_miss(comparison));
+        }
+        for summary in arcs.iter_mut() {
+            let failed = checked.comparisons.iter().filter(|c| c.kind == summary.kind && c.edge == summary.edge && !c.passes()).count();
+            summary.over_bound += failed;
+            summary.written &= failed == 0;
+        }
+    }
+    let cell = cell_group(&driver, &pins, area, timing_groups(&driver, &kept));
 
     let mut marked = Vec::new();
     for (role, outcome) in points {
@@ -331,7 +479,7 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
         marked.push((role, outcome));
     }
 
-    Ok(Characterised { cell, pins, misses, points: marked, jobs, simulated })
+    Ok(Characterised { cell, pins, misses, arcs, checked, points: marked, jobs, simulated, cpu })
 }
 
 pub fn sense_of(driver: &Driver, kind: ArcKind) -> Sense {

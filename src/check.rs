@@ -1,16 +1,15 @@
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::fs;
-use std::path::Path;
-
-use rayon::prelude::*;
+use std::path::{Path, PathBuf};
 
 use crate::bench::{Driver, Kind, Levels, Point};
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
 use crate::header;
-use crate::job::{self, Setup, Timer};
+use crate::job::{Job, Ran, Setup, Timer};
 use crate::libread::{self, Library};
 use crate::netlist;
+use crate::pool::{self, Pool};
 use crate::spec::Spec;
 use crate::table::interpolate;
 
@@ -462,7 +461,7 @@ fn plan_group(
     Ok(())
 }
 
-fn run_cell(plan: &CellPlan, spec: &Spec, corner: &Corner, levels: &Levels, build: &Path) -> Result<Vec<Comparison>, String> {
+fn run_cell(plan: &CellPlan, spec: &Spec, corner: &Corner, levels: &Levels, folder: &Path, pool: &Pool) -> Result<(Vec<Comparison>, Ran), String> {
     let spec_driver = spec.driver(&plan.name).expect("only cells of the spec are planned");
     let subcircuit = netlist::read_subcircuit(&spec_driver.netlist, &plan.name)?;
     let driver = Driver {
@@ -477,17 +476,29 @@ fn run_cell(plan: &CellPlan, spec: &Spec, corner: &Corner, levels: &Levels, buil
         models: spec.kit.models.clone(),
         options: spec.options.clone(),
     };
-    let folder = build.join("work").join("check").join(&corner.name).join(&plan.name);
     let points: Vec<Point> = plan.planned.iter().map(|planned| planned.point).collect();
-    let resistance = |point: &Point| match point.kind {
-        Kind::Arc(kind) => plan.resistance[&(kind, point.edge)],
-        _ => 0.0,
+    let resistances = points
+        .iter()
+        .map(|point| match point.kind {
+            Kind::Arc(kind) => plan.resistance[&(kind, point.edge)],
+            _ => 0.0,
+        })
+        .collect();
+    let job = Job {
+        label: format!("{} {} check", plan.name, corner.name),
+        folder: folder.to_path_buf(),
+        setup: &setup,
+        corner,
+        driver: &driver,
+        levels,
+        points,
+        resistances,
     };
-    let outcomes = job::run(&folder, &setup, corner, &driver, levels, &points, &resistance)?;
+    let ran = pool.run(job, pool::Role::Work)?;
 
     let derate = levels.header.slew_derate_from_library;
     let mut comparisons = Vec::new();
-    for (planned, outcome) in plan.planned.iter().zip(&outcomes) {
+    for (planned, outcome) in plan.planned.iter().zip(&ran.outcomes) {
         let value = |name: &str| {
             outcome
                 .values
@@ -512,7 +523,7 @@ fn run_cell(plan: &CellPlan, spec: &Spec, corner: &Corner, levels: &Levels, buil
             });
         }
     }
-    Ok(comparisons)
+    Ok((comparisons, ran))
 }
 
 /// Everything a check found, for the report.
@@ -524,6 +535,9 @@ pub struct Checked {
     pub errors: Vec<String>,
     /// spec drivers that the library lacks
     pub absent: Vec<String>,
+    /// CPU seconds and processes of the runs
+    pub cpu: f64,
+    pub jobs: usize,
 }
 
 impl Checked {
@@ -534,8 +548,8 @@ impl Checked {
 
 /// Compares every timing group of the library's spec drivers against direct ngspice runs, writes the
 /// Markdown report and fails if any point fails or anything could not be checked.
-pub fn check_arcs(library_path: &Path, spec: &Spec, build: &Path, report_path: &Path, progress: &(dyn Fn(&str) + Sync)) -> Result<String, String> {
-    let checked = compare(library_path, spec, build, progress);
+pub fn check_arcs(library_path: &Path, spec: &Spec, build: &Path, report_path: &Path, pool: &Pool) -> Result<String, String> {
+    let checked = compare(library_path, spec, build, pool);
     let text = report(library_path, &spec.file, &checked);
     if let Some(parent) = report_path.parent() {
         fs::create_dir_all(parent).map_err(|error| format!("{}: {}", parent.display(), error))?;
@@ -560,20 +574,27 @@ pub fn check_arcs(library_path: &Path, spec: &Spec, build: &Path, report_path: &
     Ok(summary)
 }
 
-pub fn compare(library_path: &Path, spec: &Spec, build: &Path, progress: &(dyn Fn(&str) + Sync)) -> Checked {
-    let mut checked = Checked::default();
+pub fn compare(library_path: &Path, spec: &Spec, build: &Path, pool: &Pool) -> Checked {
     let library = match libread::read(library_path) {
         Ok(library) => library,
         Err(error) => {
-            checked.errors.push(error.to_string());
-            return checked;
+            return Checked { errors: vec![error.to_string()], ..Checked::default() };
         }
     };
-    checked.library = library.name.clone();
-    let prepared = corner_of(&library, &spec.corners).and_then(|corner| {
-        let kit = header::read(&spec.kit.header).map_err(|error| error.to_string())?;
-        Ok((corner, library_header(&library, &kit)?))
-    });
+    let kit = match header::read(&spec.kit.header) {
+        Ok(kit) => kit,
+        Err(error) => {
+            return Checked { library: library.name.clone(), errors: vec![error.to_string()], ..Checked::default() };
+        }
+    };
+    let folder = |cell: &str, corner: &str| build.join("work").join("check").join(corner).join(cell);
+    compare_library(&library, spec, &kit, &folder, pool)
+}
+
+/// The check of a library read already; `folder` gives the run folder of a cell at a corner.
+pub fn compare_library(library: &Library, spec: &Spec, kit: &KitHeader, folder: &(dyn Fn(&str, &str) -> PathBuf + Sync), pool: &Pool) -> Checked {
+    let mut checked = Checked { library: library.name.clone(), ..Checked::default() };
+    let prepared = corner_of(library, &spec.corners).and_then(|corner| Ok((corner, library_header(library, kit)?)));
     let (corner, header) = match prepared {
         Ok(prepared) => prepared,
         Err(message) => {
@@ -606,25 +627,30 @@ pub fn compare(library_path: &Path, spec: &Spec, build: &Path, progress: &(dyn F
     }
 
     let levels = Levels::new(corner, &header);
-    let results: Vec<Result<Vec<Comparison>, String>> = plans
-        .par_iter()
-        .filter(|plan| !plan.planned.is_empty())
-        .map(|plan| {
-            let timer = Timer::start();
-            let result = run_cell(plan, spec, corner, &levels, build).map_err(|message| format!("cell {}: {}", plan.name, message));
-            progress(&format!(
-                "{} {} check: {} points, {:.1} s",
-                plan.name,
-                corner.name,
-                plan.planned.len(),
-                timer.seconds()
-            ));
-            result
-        })
-        .collect();
+    let results: Vec<Result<(Vec<Comparison>, Ran), String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = plans
+            .iter()
+            .filter(|plan| !plan.planned.is_empty())
+            .map(|plan| {
+                let levels = &levels;
+                scope.spawn(move || {
+                    let timer = Timer::start();
+                    let result = run_cell(plan, spec, corner, levels, &folder(&plan.name, &corner.name), pool)
+                        .map_err(|message| format!("cell {}: {}", plan.name, message));
+                    pool.progress(&format!("{} {} check: {} points, {:.1} s", plan.name, corner.name, plan.planned.len(), timer.seconds()));
+                    result
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a check thread panicked".to_string()))).collect()
+    });
     for result in results {
         match result {
-            Ok(comparisons) => checked.comparisons.extend(comparisons),
+            Ok((comparisons, ran)) => {
+                checked.comparisons.extend(comparisons);
+                checked.cpu += ran.cpu;
+                checked.jobs += ran.processes;
+            }
             Err(message) => checked.errors.push(message),
         }
     }
@@ -798,6 +824,10 @@ pub fn limit(medians: &Medians, max: f64) -> Result<String, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn quiet() -> Pool<'static> {
+        Pool::new(2, &|_| {}).unwrap()
+    }
     use std::path::PathBuf;
 
     fn case(name: &str) -> PathBuf {
@@ -1171,6 +1201,8 @@ mod tests {
             measured: 100e-12,
         };
         let checked = Checked {
+            cpu: 0.0,
+            jobs: 0,
             library: "case_small".to_string(),
             corner: "typical_25C_1v50".to_string(),
             comparisons: vec![comparison(104e-12), comparison(106e-12)],
@@ -1198,11 +1230,11 @@ mod tests {
         fs::create_dir_all(&folder).unwrap();
         fs::write(&library, tiny_text().replace("sky130_fd_sc_hd__einvp_1", "nokit_einvp_1")).unwrap();
         let report_path = folder.join("report.md");
-        let error = check_arcs(&library, &spec, &folder.join("build"), &report_path, &|_| {}).unwrap_err();
+        let error = check_arcs(&library, &spec, &folder.join("build"), &report_path, &quiet()).unwrap_err();
         assert!(error.contains("no cell of the spec"), "{error}");
         assert!(fs::read_to_string(&report_path).unwrap().contains("no cell of the spec"));
 
-        let error = check_arcs(&folder.join("absent.lib"), &spec, &folder.join("build"), &report_path, &|_| {}).unwrap_err();
+        let error = check_arcs(&folder.join("absent.lib"), &spec, &folder.join("build"), &report_path, &quiet()).unwrap_err();
         assert!(error.contains("cannot read"), "{error}");
         fs::remove_dir_all(&folder).unwrap();
     }
@@ -1217,7 +1249,7 @@ mod tests {
         fs::create_dir_all(&folder).unwrap();
 
         let report_path = folder.join("report.md");
-        let summary = check_arcs(&case("check/tiny.lib"), &spec, &build, &report_path, &|_| {}).unwrap();
+        let summary = check_arcs(&case("check/tiny.lib"), &spec, &build, &report_path, &quiet()).unwrap();
         assert!(summary.starts_with("48 of 48 values pass"), "{summary}");
         let text = fs::read_to_string(&report_path).unwrap();
         assert_eq!(text.lines().filter(|line| line.starts_with("| sky130_fd_sc_hd__einvp_1 |")).count(), 48);
@@ -1230,7 +1262,7 @@ mod tests {
         assert_ne!(raised, tiny_text());
         let library = folder.join("raised.lib");
         fs::write(&library, raised).unwrap();
-        let checked = compare(&library, &spec, &build, &|_| {});
+        let checked = compare(&library, &spec, &build, &quiet());
         assert!(checked.errors.is_empty(), "{:?}", checked.errors);
         let failed: Vec<&Comparison> = checked.comparisons.iter().filter(|comparison| !comparison.passes()).collect();
         assert!(!failed.is_empty());
@@ -1246,7 +1278,7 @@ mod tests {
             .expect("the raised entry fails");
         assert!(near(entry.spot.transition, 0.03e-9) && near(entry.spot.load, 0.013e-12));
         assert!(near(entry.table, 0.09902713e-9));
-        assert!(check_arcs(&library, &spec, &build, &report_path, &|_| {})
+        assert!(check_arcs(&library, &spec, &build, &report_path, &quiet())
             .unwrap_err()
             .contains("outside the limit"));
         fs::remove_dir_all(&folder).unwrap();

@@ -52,6 +52,42 @@ impl HeaderError {
 }
 
 pub fn read(path: &Path) -> Result<KitHeader, HeaderError> {
+    let text = library_text(path)?;
+    parse(&text).map_err(|mut error| {
+        error.file = Some(path.to_path_buf());
+        error
+    })
+}
+
+/// Nominal conditions of a library, which name the corner its tables were made at.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Nominal {
+    /// V
+    pub voltage: f64,
+    /// C
+    pub temperature: f64,
+}
+
+pub fn read_nominal(path: &Path) -> Result<Nominal, HeaderError> {
+    let text = library_text(path)?;
+    nominal(&text).map_err(|mut error| {
+        error.file = Some(path.to_path_buf());
+        error
+    })
+}
+
+pub fn nominal(text: &str) -> Result<Nominal, HeaderError> {
+    let attributes = Attributes {
+        list: library_attributes(text)?,
+    };
+    Ok(Nominal {
+        voltage: attributes.number("nom_voltage")?.0,
+        temperature: attributes.number("nom_temperature")?.0,
+    })
+}
+
+/// The library group up to its first cell.
+fn library_text(path: &Path) -> Result<String, HeaderError> {
     let file_error = |line: Option<usize>, message: String| HeaderError {
         file: Some(path.to_path_buf()),
         attribute: String::new(),
@@ -80,15 +116,10 @@ pub fn read(path: &Path) -> Result<KitHeader, HeaderError> {
         }
     }
 
-    let text = String::from_utf8(bytes).map_err(|error| {
+    String::from_utf8(bytes).map_err(|error| {
         let valid = &error.as_bytes()[..error.utf8_error().valid_up_to()];
         let line = valid.iter().filter(|&&byte| byte == b'\n').count() + 1;
         file_error(Some(line), "text is not valid UTF-8".to_string())
-    })?;
-
-    parse(&text).map_err(|mut error| {
-        error.file = Some(path.to_path_buf());
-        error
     })
 }
 

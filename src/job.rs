@@ -1,7 +1,9 @@
 use std::collections::BTreeMap;
 use std::fs;
+use std::io::{BufRead, BufReader, Write};
+use std::os::unix::process::ExitStatusExt;
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::process::{Child, Command, ExitStatus, Stdio};
 use std::time::Instant;
 
 use crate::bench::{self, Driver, Levels, Point};
@@ -40,20 +42,44 @@ pub fn header(setup: &Setup, corner: &Corner) -> String {
     lines.join("\n") + "\n"
 }
 
-/// Runs every point in one ngspice process inside `folder`, which is emptied first.
-/// `resistance` gives the on-resistance (ohm) for a Z edge, used for the end time of arc points.
-pub fn run(
-    folder: &Path,
-    setup: &Setup,
-    corner: &Corner,
-    driver: &Driver,
-    levels: &Levels,
-    points: &[Point],
-    resistance: &dyn Fn(&Point) -> f64,
-) -> Result<Vec<Outcome>, String> {
+/// One ngspice process: points of one cell and corner, run in their own folder.
+pub struct Job<'a> {
+    /// cell, corner and step, for progress lines
+    pub label: String,
+    pub folder: PathBuf,
+    pub setup: &'a Setup,
+    pub corner: &'a Corner,
+    pub driver: &'a Driver,
+    pub levels: &'a Levels,
+    pub points: Vec<Point>,
+    /// on-resistance (ohm) of each point's Z edge, which sizes the end time and step of arc points
+    pub resistances: Vec<f64>,
+}
+
+/// What a job gave: one outcome per point, in point order, and the CPU time of its processes.
+#[derive(Debug, Clone, Default)]
+pub struct Ran {
+    pub outcomes: Vec<Outcome>,
+    /// user plus system seconds of the ngspice processes
+    pub cpu: f64,
+    pub processes: usize,
+}
+
+/// Progress lines inside a job: one at about every tenth of its points, for jobs of 50 points or more.
+fn progress_every(points: usize) -> Option<usize> {
+    (points >= 50).then(|| points.div_ceil(10))
+}
+
+/// Runs every point of the job in one ngspice process inside its folder, which is emptied first.
+pub fn run(job: &Job, progress: &(dyn Fn(&str) + Sync)) -> Result<Ran, String> {
+    let points = &job.points;
     if points.is_empty() {
-        return Ok(Vec::new());
+        return Ok(Ran::default());
     }
+    if points.len() != job.resistances.len() {
+        return Err(format!("{}: {} resistances for {} points", job.label, job.resistances.len(), points.len()));
+    }
+    let folder = &job.folder;
     if folder.exists() {
         fs::remove_dir_all(folder).map_err(|error| format!("{}: {}", folder.display(), error))?;
     }
@@ -61,36 +87,56 @@ pub fn run(
 
     let mut fragments = Vec::new();
     let mut expected = Vec::new();
-    for (index, point) in points.iter().enumerate() {
-        let rendered = bench::render(driver, levels, point, index, resistance(point))?;
+    for (index, (point, resistance)) in points.iter().zip(&job.resistances).enumerate() {
+        let rendered = bench::render(job.driver, job.levels, point, index, *resistance)?;
         fragments.push(rendered.fragment);
         expected.push(rendered.expected);
     }
-    let deck = bench::deck(driver, corner, &fragments)?;
+    let deck = bench::deck(job.driver, job.corner, &fragments)?;
     let deck_path = folder.join("deck.sp");
     let write = |name: &str, text: &str| fs::write(folder.join(name), text).map_err(|error| format!("{}/{}: {}", folder.display(), name, error));
     write(".spiceinit", SPICEINIT)?;
-    write("header.sp", &header(setup, corner))?;
-    write("cell.sp", &driver.subcircuit.text)?;
+    write("header.sp", &header(job.setup, job.corner))?;
+    write("cell.sp", &job.driver.subcircuit.text)?;
     write("deck.sp", &deck)?;
 
-    // stdout and stderr share one file, and stdout is line-buffered, so that ngspice's measure
-    // errors (on stderr) land inside the point that they belong to
+    // stdout and stderr share one line-buffered pipe, so that ngspice's measure errors (on stderr)
+    // land inside the point that they belong to
     let log_path = folder.join("ngspice.log");
-    let log = fs::File::create(&log_path).map_err(|error| format!("{}: {}", log_path.display(), error))?;
-    let log_err = log.try_clone().map_err(|error| format!("{}: {}", log_path.display(), error))?;
-    let status = Command::new("stdbuf")
-        .args(["-oL", "-eL", "ngspice", "-b", "deck.sp"])
+    let mut log = fs::File::create(&log_path).map_err(|error| format!("{}: {}", log_path.display(), error))?;
+    let mut child = Command::new("sh")
+        .args(["-c", "exec stdbuf -oL -eL ngspice -b deck.sp 2>&1"])
         .current_dir(folder)
         .env("HOME", folder)
         .env("OMP_NUM_THREADS", "1")
         .env_remove("SPICE_USERINIT_DIR")
-        .stdin(std::process::Stdio::null())
-        .stdout(log)
-        .stderr(log_err)
-        .status()
+        .stdin(Stdio::null())
+        .stdout(Stdio::piped())
+        .spawn()
         .map_err(|error| format!("{}: cannot start ngspice: {}", deck_path.display(), error))?;
-    let bytes = fs::read(&log_path).map_err(|error| format!("{}: {}", log_path.display(), error))?;
+    let stdout = child.stdout.take().expect("stdout is piped");
+
+    let every = progress_every(points.len());
+    let mut done = 0;
+    let mut bytes = Vec::new();
+    let mut reader = BufReader::new(stdout);
+    let mut line = Vec::new();
+    loop {
+        line.clear();
+        let read = reader.read_until(b'\n', &mut line).map_err(|error| format!("{}: reading ngspice output: {}", log_path.display(), error))?;
+        if read == 0 {
+            break;
+        }
+        log.write_all(&line).map_err(|error| format!("{}: {}", log_path.display(), error))?;
+        bytes.extend_from_slice(&line);
+        if line.starts_with(b"zd_end ") {
+            done += 1;
+            if every.is_some_and(|every| done % every == 0 && done < points.len()) {
+                progress(&format!("{}: {} of {} points", job.label, done, points.len()));
+            }
+        }
+    }
+    let (status, cpu) = reap(&mut child).map_err(|error| format!("{}: waiting for ngspice: {}", deck_path.display(), error))?;
     let text = String::from_utf8_lossy(&bytes).into_owned();
     if !status.success() {
         return Err(format!("{}: ngspice exited with {}; see {}", deck_path.display(), status, log_path.display()));
@@ -105,10 +151,31 @@ pub fn run(
         if record.point != wanted.point {
             return Err(format!("{}: record {} arrived for point {}", deck_path.display(), record.point, wanted.point));
         }
-        stimulus_check(&deck_path, levels, point, wanted.point, &record.values)?;
+        stimulus_check(&deck_path, job.levels, point, wanted.point, &record.values)?;
         outcomes.push(Outcome { point: *point, values: record.values });
     }
-    Ok(outcomes)
+    Ok(Ran { outcomes, cpu, processes: 1 })
+}
+
+/// Waits for the child and returns its exit status with its user plus system CPU seconds.
+fn reap(child: &mut Child) -> std::io::Result<(ExitStatus, f64)> {
+    let pid = child.id() as libc::pid_t;
+    let mut status: libc::c_int = 0;
+    // SAFETY: rusage is plain data that wait4 fills; the pid is our own unreaped child
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    loop {
+        // SAFETY: valid pointers to locals, and pid names a child of this process
+        let reaped = unsafe { libc::wait4(pid, &mut status, 0, &mut usage) };
+        if reaped == pid {
+            break;
+        }
+        let error = std::io::Error::last_os_error();
+        if error.kind() != std::io::ErrorKind::Interrupted {
+            return Err(error);
+        }
+    }
+    let seconds = |time: libc::timeval| time.tv_sec as f64 + time.tv_usec as f64 * 1e-6;
+    Ok((ExitStatus::from_raw(status), seconds(usage.ru_utime) + seconds(usage.ru_stime)))
 }
 
 /// The input's own threshold-to-threshold time must be the requested one, because a fragment

@@ -10,6 +10,8 @@ pub mod liberty;
 pub mod measure;
 pub mod netlist;
 pub mod pending;
+pub mod pool;
 pub mod reconcile;
+pub mod report;
 pub mod spec;
 pub mod table;

@@ -1,13 +1,14 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
-use std::sync::atomic::{AtomicUsize, Ordering};
 
 use clap::{Parser, Subcommand};
-use rayon::prelude::*;
 
 use zone_drift::characterise::{self, Characterised, Context};
-use zone_drift::{check, header, liberty, pending, reconcile, spec};
+use zone_drift::common::{Corner, KitHeader};
+use zone_drift::job::Timer;
+use zone_drift::pool::Pool;
+use zone_drift::{check, header, liberty, pending, reconcile, report, spec};
 
 const DEFAULT_SPEC: &str = include_str!("../spec/default.toml");
 
@@ -45,6 +46,9 @@ enum Command {
         /// build folder
         #[arg(long, default_value = "build")]
         build: PathBuf,
+        /// parallel ngspice jobs (default: one per core)
+        #[arg(short, long)]
+        jobs: Option<usize>,
     },
     /// Median relative error of the enable arcs in signoff's reference CSV
     Median {
@@ -69,6 +73,9 @@ enum Command {
         /// build folder
         #[arg(long, default_value = "build")]
         build: PathBuf,
+        /// parallel ngspice jobs (default: one per core)
+        #[arg(short, long)]
+        jobs: Option<usize>,
     },
     /// Gates the pending list against the written libraries, the arcs they leave out and the reconciled items
     Pending {
@@ -90,9 +97,9 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
         Command::Run { spec, jobs, build, set } => run(spec.as_deref(), jobs, &build, &set),
-        Command::CheckArcs { library, spec, report, build } => check_arcs(&library, spec.as_deref(), &report, &build),
+        Command::CheckArcs { library, spec, report, build, jobs } => check_arcs(&library, spec.as_deref(), &report, &build, jobs),
         Command::Median { csv, max } => check::median_check(&csv, max).map(|line| println!("{}", line)),
-        Command::Reconcile { report, libraries, spec, out, build } => reconcile_items(&report, &libraries, spec.as_deref(), &out, &build),
+        Command::Reconcile { report, libraries, spec, out, build, jobs } => reconcile_items(&report, &libraries, spec.as_deref(), &out, &build, jobs),
         Command::Pending { pending: list, libraries, misses, reconciled } => {
             pending::gate(&list, &libraries, &misses, &reconciled).map(|summary| println!("{}", summary))
         }
@@ -121,20 +128,39 @@ fn load_spec(spec_path: Option<&Path>) -> Result<spec::Spec, String> {
     .map_err(|error| error.to_string())
 }
 
-fn check_arcs(library: &Path, spec_path: Option<&Path>, report: &Path, build: &Path) -> Result<(), String> {
+fn workers(jobs: Option<usize>) -> usize {
+    jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()))
+}
+
+fn progress(line: &str) {
+    println!("{}", line);
+}
+
+fn check_arcs(library: &Path, spec_path: Option<&Path>, report: &Path, build: &Path, jobs: Option<usize>) -> Result<(), String> {
     let spec = load_spec(spec_path)?;
-    let progress = |line: &str| println!("{}", line);
-    let summary = check::check_arcs(library, &spec, build, report, &progress)?;
+    let pool = Pool::new(workers(jobs), &progress)?;
+    let summary = check::check_arcs(library, &spec, build, report, &pool)?;
     println!("{}", summary);
     Ok(())
 }
 
-fn reconcile_items(report: &Path, libraries: &[PathBuf], spec_path: Option<&Path>, out: &Path, build: &Path) -> Result<(), String> {
+fn reconcile_items(report: &Path, libraries: &[PathBuf], spec_path: Option<&Path>, out: &Path, build: &Path, jobs: Option<usize>) -> Result<(), String> {
     let spec = load_spec(spec_path)?;
-    let progress = |line: &str| println!("{}", line);
-    let summary = reconcile::reconcile(report, libraries, &spec, build, out, &progress)?;
+    let pool = Pool::new(workers(jobs), &progress)?;
+    let summary = reconcile::reconcile(report, libraries, &spec, build, out, &pool)?;
     println!("{}", summary);
     Ok(())
+}
+
+/// The header of each corner, with the file it came from.
+fn corner_headers(spec: &spec::Spec) -> Result<Vec<(Corner, KitHeader, PathBuf)>, String> {
+    let mut headers = Vec::new();
+    for corner in &spec.corners {
+        let path = spec.header_of(&corner.name).to_path_buf();
+        let header = header::read(&path).map_err(|error| error.to_string())?;
+        headers.push((corner.clone(), header, path));
+    }
+    Ok(headers)
 }
 
 fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str) -> Result<(), String> {
@@ -142,82 +168,64 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str) -
     if !set.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || set.is_empty() {
         return Err(format!("--set {}: letters, digits and underscores only", set));
     }
-    let kit = header::read(&spec.kit.header).map_err(|error| error.to_string())?;
-
-    let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
-    if workers == 0 {
-        return Err("-j 0: at least one job".to_string());
-    }
-    let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build().map_err(|error| error.to_string())?;
-
-    let progress = |line: &str| println!("{}", line);
-    let context = Context { spec: &spec, header: &kit, build, progress: &progress };
+    let headers = corner_headers(&spec)?;
+    let pool = Pool::new(workers(jobs), &progress)?;
+    let context = Context { spec: &spec, build, pool: &pool };
     let generator = format!("generated by zone-drift {} from its own ngspice runs of {}", env!("CARGO_PKG_VERSION"), spec.file.display());
 
-    let tasks: Vec<(&spec::Driver, &zone_drift::common::Corner)> =
-        spec.corners.iter().flat_map(|corner| spec.drivers.iter().map(move |driver| (driver, corner))).collect();
-    let simulated = AtomicUsize::new(0);
-    let jobs_run = AtomicUsize::new(0);
-    let results: Vec<Result<(String, Characterised), String>> = pool.install(|| {
-        tasks
-            .par_iter()
-            .map(|(driver, corner)| {
-                let done = characterise::characterise(&context, driver, corner).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
-                simulated.fetch_add(done.simulated, Ordering::Relaxed);
-                jobs_run.fetch_add(done.jobs, Ordering::Relaxed);
-                Ok((corner.name.clone(), done))
+    // one thread per cell and corner, each waiting on the one pool for its ngspice jobs
+    let timer = Timer::start();
+    let tasks: Vec<(&spec::Driver, &(Corner, KitHeader, PathBuf))> =
+        headers.iter().flat_map(|entry| spec.drivers.iter().map(move |driver| (driver, entry))).collect();
+    let results: Vec<Result<Characterised, String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = tasks
+            .iter()
+            .map(|(driver, (corner, header, _))| {
+                let context = &context;
+                scope.spawn(move || characterise::characterise(context, driver, corner, header).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error)))
             })
-            .collect()
+            .collect();
+        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a characterisation thread panicked".to_string()))).collect()
     });
+    let wall = timer.seconds();
 
     let mut failures = Vec::new();
-    for corner in &spec.corners {
+    let mut done = Vec::new();
+    for (corner, header, _) in &headers {
         let folder = build.join("cells").join(set).join(&corner.name);
         let library = format!("zone_drift_{}_{}", set, corner.name);
-        write(&folder.join("library.head"), &liberty::header(&library, &kit, corner, &generator))?;
+        write(&folder.join("library.head"), &liberty::header(&library, header, corner, &generator))?;
     }
-    for result in results {
+    for ((_, (corner, header, _)), result) in tasks.iter().zip(results) {
         match result {
             Err(message) => failures.push(message),
-            Ok((corner, done)) => {
-                let folder = build.join("cells").join(set).join(&corner);
-                let name = &done.cell.name;
-                let text = liberty::cell(&done.cell, &kit).map_err(|error| format!("{} {}: {}", name, corner, error))?;
+            Ok(cell) => {
+                let folder = build.join("cells").join(set).join(&corner.name);
+                let name = &cell.cell.name;
+                let text = liberty::cell(&cell.cell, header).map_err(|error| format!("{} {}: {}", name, corner.name, error))?;
                 write(&folder.join(format!("{}.lib", name)), &text)?;
-                write(&folder.join(format!("{}.templates", name)), &(liberty::templates(&done.cell).join("\n") + "\n"))?;
-                let corner_spec = spec.corner(&corner).expect("corner of the spec");
-                write(&folder.join(format!("{}.points.csv", name)), &characterise::points_csv(name, corner_spec, &done.points))?;
-                let mut misses = String::from("cell,corner,arc,edge,quantity,transition_ns,load_pf,table_ps,probe_ps,error_pct\n");
-                for miss in &done.misses {
-                    misses.push_str(&format!(
-                        "{},{},{},{},{},{:.6},{:.6},{:.4},{:.4},{:.3}\n",
-                        name,
-                        corner,
-                        miss.kind.name(),
-                        miss.edge,
-                        ["delay", "transition"][miss.miss.quantity],
-                        miss.miss.x * 1e9,
-                        miss.miss.y * 1e12,
-                        miss.miss.table * 1e12,
-                        miss.miss.probe * 1e12,
-                        miss.miss.error_pct
-                    ));
-                }
-                write(&folder.join(format!("{}.misses.csv", name)), &misses)?;
-                println!(
-                    "{} {}: Z {:.3}/{:.3} fF, on-resistance {:.2}/{:.2} kohm, {} arcs left out",
-                    name,
-                    corner,
-                    done.pins.z.rise * 1e15,
-                    done.pins.z.fall * 1e15,
-                    done.pins.resistance.rise / 1e3,
-                    done.pins.resistance.fall / 1e3,
-                    done.misses.iter().map(|miss| (miss.kind, miss.edge)).collect::<std::collections::BTreeSet<_>>().len()
-                );
+                write(&folder.join(format!("{}.templates", name)), &(liberty::templates(&cell.cell).join("\n") + "\n"))?;
+                write(&folder.join(format!("{}.points.csv", name)), &characterise::points_csv(name, corner, &cell.points))?;
+                write(&folder.join(format!("{}.misses.csv", name)), &report::misses_csv(name, &corner.name, &cell.misses))?;
+                write(&build.join("reports").join(format!("direct-{}-{}-{}.md", set, corner.name, name)), &check::report(&folder.join(format!("{}.lib", name)), &spec.file, &cell.checked))?;
+                println!("{}", report::cell_line(&cell, &corner.name));
+                done.push((corner.name.clone(), cell));
             }
         }
     }
-    println!("simulated {} points in {} ngspice jobs", simulated.load(Ordering::Relaxed), jobs_run.load(Ordering::Relaxed));
+
+    let sources: Vec<(String, PathBuf, bool)> = headers
+        .iter()
+        .map(|(corner, _, path)| {
+            let same = header::read_nominal(path).is_ok_and(|nominal| {
+                (nominal.voltage - corner.vdd).abs() < 1e-6 && (nominal.temperature - corner.temp).abs() < 1e-6
+            });
+            (corner.name.clone(), path.clone(), same)
+        })
+        .collect();
+    let text = report::run_report(&spec.file, set, &sources, &done, wall, pool.workers());
+    write(&build.join("cells").join(set).join("report.md"), &text)?;
+    println!("{}", report::totals_line(&done, wall));
     if !failures.is_empty() {
         return Err(failures.join("\n"));
     }

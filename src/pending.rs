@@ -7,7 +7,10 @@ use crate::common::{ArcKind, Edge};
 use crate::libread::{self, Library};
 use crate::reconcile::{self, arc_of, edge_of, place_word, plain_word, quantity_of};
 
-pub const MISSES_HEADER: &str = "cell,corner,arc,edge,quantity,transition_ns,load_pf,table_ps,probe_ps,error_pct";
+pub const MISSES_HEADER: &str = "cell,corner,arc,edge,quantity,transition_ns,load_pf,table_ps,probe_ps,error_pct,source";
+
+/// What found a miss: a refinement probe, a direct-run point or signoff's arcs check.
+pub const SOURCES: [&str; 3] = ["probe", "direct", "signoff"];
 
 // accuracy checks of signoff, and prefixes of the project's own
 const ACCURACY_CHECKS: [&str; 2] = ["arcs", "reference"];
@@ -365,15 +368,18 @@ pub fn read_misses(text: &str, file: &Path) -> Result<Vec<(LeftOut, usize)>, Str
     for (index, line) in lines {
         let fail = |message: String| format!("{}:{}: {}", file.display(), index + 1, message);
         let fields: Vec<&str> = line.trim_end_matches('\r').split(',').collect();
-        if fields.len() != 10 {
-            return Err(fail(format!("{} columns, expected 10", fields.len())));
+        if fields.len() != 11 {
+            return Err(fail(format!("{} columns, expected 11", fields.len())));
         }
         let item = format!("{}/{}/{}/{}", fields[0], fields[1], fields[2], fields[3]);
         let arc = left_out(&item).map_err(fail)?;
         if !matches!(fields[4], "delay" | "transition") {
             return Err(fail(format!("quantity is `{}`, not delay or transition", fields[4])));
         }
-        for (field, name) in fields.iter().zip(MISSES_HEADER.split(',')).skip(5) {
+        if !SOURCES.contains(&fields[10]) {
+            return Err(fail(format!("source is `{}`, not one of {}", fields[10], SOURCES.join(", "))));
+        }
+        for (field, name) in fields.iter().zip(MISSES_HEADER.split(',')).skip(5).take(5) {
             if !field.parse::<f64>().is_ok_and(f64::is_finite) {
                 return Err(fail(format!("{} is `{}`, not a number", name, field)));
             }
@@ -857,18 +863,19 @@ mod tests {
 
     #[test]
     fn garbled_misses_csv_fails() {
-        let good = "c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7";
+        let good = "c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7,probe";
         let fails = |line: &str, wanted: &str| {
             let error = read_misses(&format!("{MISSES_HEADER}\n{good}\n{line}\n"), Path::new("garbled.csv")).unwrap_err();
             assert!(error.contains(wanted), "`{error}` lacks `{wanted}`");
         };
-        fails("c,k,combinational,rise,delay,0.02,0.004,61.2,64.9", "9 columns");
-        fails("c,k,three_state_disable,rise,delay,0.02,0.004,61.2,64.9,-5.7", "three_state_disable");
-        fails("c,k,combinational,up,delay,0.02,0.004,61.2,64.9,-5.7", "edge");
-        fails("c,k,combinational,rise,slew,0.02,0.004,61.2,64.9,-5.7", "quantity");
-        fails("c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,x", "error_pct");
-        fails("c,k,combinational,rise,delay,nan,0.004,61.2,64.9,-5.7", "transition_ns");
-        fails(",k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7", "cell");
+        fails("c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7", "10 columns");
+        fails("c,k,three_state_disable,rise,delay,0.02,0.004,61.2,64.9,-5.7,probe", "three_state_disable");
+        fails("c,k,combinational,up,delay,0.02,0.004,61.2,64.9,-5.7,probe", "edge");
+        fails("c,k,combinational,rise,slew,0.02,0.004,61.2,64.9,-5.7,probe", "quantity");
+        fails("c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,x,probe", "error_pct");
+        fails("c,k,combinational,rise,delay,nan,0.004,61.2,64.9,-5.7,probe", "transition_ns");
+        fails(",k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7,probe", "cell");
+        fails("c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7,guess", "source");
         fails("", ":3: 1 columns");
         let error = read_misses("", Path::new("empty.csv")).unwrap_err();
         assert!(error.contains("empty file"), "{error}");

@@ -2,7 +2,6 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use rayon::prelude::*;
 use serde_json::Value;
 use sha2::{Digest, Sha256};
 
@@ -10,7 +9,8 @@ use crate::bench::{Driver, Kind, Levels, Point};
 use crate::check::{self, Quantity, Reading};
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Table};
 use crate::header;
-use crate::job::{self, Setup, Timer};
+use crate::job::{Job, Setup, Timer};
+use crate::pool::{self, Pool};
 use crate::libread::{self, Library};
 use crate::netlist;
 use crate::spec::Spec;
@@ -483,7 +483,7 @@ fn plan<'a>(given: &'a Given, cell_name: &str, items: &[(usize, &Failed)]) -> Re
 /// (item index, our figure with signoff's load, our figure with the project's load) in seconds
 type Figures = Vec<(usize, f64, f64)>;
 
-fn simulate(run: &CellRun, spec: &Spec, build: &Path) -> Result<Figures, String> {
+fn simulate(run: &CellRun, spec: &Spec, build: &Path, pool: &Pool) -> Result<Figures, String> {
     let given = run.given;
     let spec_driver = spec.driver(&run.cell).ok_or_else(|| format!("cell {} is no driver of the spec", run.cell))?;
     let subcircuit = netlist::read_subcircuit(&spec_driver.netlist, &run.cell)?;
@@ -500,12 +500,25 @@ fn simulate(run: &CellRun, spec: &Spec, build: &Path) -> Result<Figures, String>
         options: spec.options.clone(),
     };
     let levels = Levels::new(&given.corner, &given.header);
-    let folder = build.join("work").join("reconcile").join(&given.corner.name).join(&run.cell);
-    let resistance = |point: &Point| match point.kind {
-        Kind::Arc(kind) => run.resistance[&(kind, point.edge)],
-        _ => 0.0,
+    let resistances = run
+        .points
+        .iter()
+        .map(|point| match point.kind {
+            Kind::Arc(kind) => run.resistance[&(kind, point.edge)],
+            _ => 0.0,
+        })
+        .collect();
+    let job = Job {
+        label: format!("{} {} reconcile", run.cell, given.corner.name),
+        folder: build.join("work").join("reconcile").join(&given.corner.name).join(&run.cell),
+        setup: &setup,
+        corner: &given.corner,
+        driver: &driver,
+        levels: &levels,
+        points: run.points.clone(),
+        resistances,
     };
-    let outcomes = job::run(&folder, &setup, &given.corner, &driver, &levels, &run.points, &resistance)?;
+    let outcomes = pool.run(job, pool::Role::Work)?.outcomes;
 
     let derate = given.header.slew_derate_from_library;
     let figure = |index: usize, quantity: Quantity| -> Result<f64, String> {
@@ -547,7 +560,7 @@ pub fn reconcile(
     spec: &Spec,
     build: &Path,
     out: &Path,
-    progress: &(dyn Fn(&str) + Sync),
+    pool: &Pool,
 ) -> Result<String, String> {
     let text = fs::read_to_string(report_path).map_err(|error| format!("{}: cannot read: {}", report_path.display(), error))?;
     let report = parse_report(&text, report_path)?;
@@ -583,15 +596,20 @@ pub fn reconcile(
         runs.push(plan(library, cell, items).map_err(|message| format!("{} {}: {}", cell, corner, message))?);
     }
 
-    let results: Vec<Result<Figures, String>> = runs
-        .par_iter()
-        .map(|run| {
-            let timer = Timer::start();
-            let result = simulate(run, spec, build).map_err(|message| format!("{} {}: {}", run.cell, run.given.corner.name, message));
-            progress(&format!("{} {} reconcile: {} points, {:.1} s", run.cell, run.given.corner.name, run.points.len(), timer.seconds()));
-            result
-        })
-        .collect();
+    let results: Vec<Result<Figures, String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = runs
+            .iter()
+            .map(|run| {
+                scope.spawn(move || {
+                    let timer = Timer::start();
+                    let result = simulate(run, spec, build, pool).map_err(|message| format!("{} {}: {}", run.cell, run.given.corner.name, message));
+                    pool.progress(&format!("{} {} reconcile: {} points, {:.1} s", run.cell, run.given.corner.name, run.points.len(), timer.seconds()));
+                    result
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a reconcile thread panicked".to_string()))).collect()
+    });
     let mut figures = BTreeMap::new();
     let mut errors = Vec::new();
     for result in results {
@@ -632,6 +650,10 @@ pub fn reconcile(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn quiet() -> Pool<'static> {
+        Pool::new(2, &|_| {}).unwrap()
+    }
     use serde_json::json;
 
     fn case(name: &str) -> PathBuf {
@@ -1046,14 +1068,14 @@ mod tests {
         fs::create_dir_all(&folder).unwrap();
         let out = folder.join("out.csv");
         let library = case("reconcile/tiny.lib");
-        let error = reconcile(&folder.join("absent.json"), std::slice::from_ref(&library), &spec, &folder, &out, &|_| {}).unwrap_err();
+        let error = reconcile(&folder.join("absent.json"), std::slice::from_ref(&library), &spec, &folder, &out, &quiet()).unwrap_err();
         assert!(error.contains("cannot read"), "{error}");
 
         let report = folder.join("report.json");
         fs::write(&report, report_json(vec![item(DELAY, "fail", json!([150.0, 151.0]))], "ab")).unwrap();
-        let error = reconcile(&report, &[library], &spec, &folder, &out, &|_| {}).unwrap_err();
+        let error = reconcile(&report, &[library], &spec, &folder, &out, &quiet()).unwrap_err();
         assert!(error.contains("sha256"), "{error}");
-        let error = reconcile(&report, &[], &spec, &folder, &out, &|_| {}).unwrap_err();
+        let error = reconcile(&report, &[], &spec, &folder, &out, &quiet()).unwrap_err();
         assert!(error.contains("no library"), "{error}");
         assert!(!out.exists());
         fs::remove_dir_all(&folder).unwrap();
@@ -1078,7 +1100,7 @@ mod tests {
         };
 
         fs::write(&report, report_json(vec![with_table(DELAY, 141.7177, [1.0, 2.0]), with_table(SLEW, 133.558, [1.0, 2.0])], &digest)).unwrap();
-        let summary = reconcile(&report, std::slice::from_ref(&library), &spec, &build, &out, &|_| {}).unwrap();
+        let summary = reconcile(&report, std::slice::from_ref(&library), &spec, &build, &out, &quiet()).unwrap();
         assert!(summary.starts_with("0 of 2 failed delay and slew items"), "{summary}");
         assert!(build.join("work/reconcile/tt_025C_1v80/sky130_fd_sc_hd__einvp_1/deck.sp").exists());
         let first = read_rows(&fs::read_to_string(&out).unwrap(), &out).unwrap();
@@ -1095,7 +1117,7 @@ mod tests {
         let near_delay = [delay.ours_as_signoff_ps * 0.97, delay.ours_as_signoff_ps * 1.1];
         let far_slew = [slew.ours_as_signoff_ps * 1.2, slew.ours_as_signoff_ps * 1.3];
         fs::write(&report, report_json(vec![with_table(DELAY, 141.7177, near_delay), with_table(SLEW, 133.558, far_slew)], &digest)).unwrap();
-        let summary = reconcile(&report, std::slice::from_ref(&library), &spec, &build, &out, &|_| {}).unwrap();
+        let summary = reconcile(&report, std::slice::from_ref(&library), &spec, &build, &out, &quiet()).unwrap();
         assert!(summary.starts_with("1 of 2 failed delay and slew items"), "{summary}");
         let second = read_rows(&fs::read_to_string(&out).unwrap(), &out).unwrap();
         assert_eq!((second[0].1, second[1].1), (true, false));

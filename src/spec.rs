@@ -9,6 +9,7 @@ use serde::Deserialize;
 use toml::Spanned;
 
 use crate::common::{Corner, Level};
+use crate::header;
 
 pub const KITS: [&str; 1] = ["sky130A"];
 pub const PROCESSES: [&str; 5] = ["tt", "ff", "ss", "sf", "fs"];
@@ -28,6 +29,8 @@ pub struct Spec {
     pub kit: Kit,
     pub options: Vec<String>,
     pub corners: Vec<Corner>,
+    /// kit Liberty of each corner's own conditions, where the spec names one
+    pub corner_headers: BTreeMap<String, PathBuf>,
     pub grids: BTreeMap<String, Grid>,
     pub drivers: Vec<Driver>,
 }
@@ -93,6 +96,11 @@ impl Spec {
     pub fn grid(&self, driver: &Driver) -> &Grid {
         &self.grids[&driver.class]
     }
+
+    /// The kit Liberty whose header serves a corner: its own, or `kit.header`.
+    pub fn header_of(&self, corner: &str) -> &Path {
+        self.corner_headers.get(corner).unwrap_or(&self.kit.header)
+    }
 }
 
 pub fn read(path: &Path) -> Result<Spec, SpecError> {
@@ -150,6 +158,7 @@ pub fn parse(text: &str, file: &Path) -> Result<Spec, SpecError> {
         ));
     }
     let mut corners: Vec<Corner> = Vec::new();
+    let mut corner_headers = BTreeMap::new();
     for (index, corner) in raw.corner.into_iter().enumerate() {
         let key = |field: &str| format!("corner[{index}].{field}");
         check_name(&corner.name).map_err(|m| fail(key("name"), m))?;
@@ -174,6 +183,11 @@ pub fn parse(text: &str, file: &Path) -> Result<Spec, SpecError> {
         }
         check_range(corner.temp, TEMP_C, "C").map_err(|m| fail(key("temp"), m))?;
         check_range(corner.vdd, VDD_V, "V").map_err(|m| fail(key("vdd"), m))?;
+        if let Some(header) = &corner.header {
+            let path = existing_file(header).map_err(|m| fail(key("header"), m))?;
+            same_conditions(&path, corner.vdd, corner.temp).map_err(|m| fail(key("header"), m))?;
+            corner_headers.insert(corner.name.clone(), path);
+        }
         corners.push(Corner {
             name: corner.name,
             process: corner.process,
@@ -267,9 +281,27 @@ pub fn parse(text: &str, file: &Path) -> Result<Spec, SpecError> {
         kit,
         options,
         corners,
+        corner_headers,
         grids,
         drivers,
     })
+}
+
+/// A corner's own kit Liberty must be made at the corner's supply and temperature.
+fn same_conditions(path: &Path, vdd: f64, temp: f64) -> Result<(), String> {
+    let nominal = header::read_nominal(path).map_err(|error| error.to_string())?;
+    let agrees = |a: f64, b: f64| (a - b).abs() <= 1e-6 * a.abs().max(b.abs()).max(1.0);
+    if !agrees(nominal.voltage, vdd) || !agrees(nominal.temperature, temp) {
+        return Err(format!(
+            "{} is made at {} V and {} C, the corner at {} V and {} C",
+            path.display(),
+            nominal.voltage,
+            nominal.temperature,
+            vdd,
+            temp
+        ));
+    }
+    Ok(())
 }
 
 #[derive(Deserialize)]
@@ -301,6 +333,7 @@ struct RawCorner {
     process: String,
     temp: f64,
     vdd: f64,
+    header: Option<String>,
 }
 
 #[derive(Deserialize)]

@@ -157,6 +157,8 @@ pub struct Refined {
     pub probes: Vec<(f64, f64)>,
     /// simulated points off the final grid that miss the final tables
     pub misses: Vec<Miss>,
+    /// every simulated point off the final grid and quantity, judged against the final tables
+    pub judged: Vec<Miss>,
     pub rounds: usize,
 }
 
@@ -389,6 +391,7 @@ impl Refiner {
             tables,
             probes,
             misses: self.misses.clone(),
+            judged: self.judged()?,
             rounds: self.rounds,
         })
     }
@@ -672,9 +675,9 @@ impl Refiner {
     }
 
     /// Every simulated point off the final grid, judged against the final tables.
-    fn final_misses(&self) -> Result<Vec<Miss>, String> {
+    fn judged(&self) -> Result<Vec<Miss>, String> {
         let tables = self.grid_tables()?;
-        let mut misses = Vec::new();
+        let mut judged = Vec::new();
         for (&(xb, yb), values) in &self.known {
             let (x, y) = (f64::from_bits(xb), f64::from_bits(yb));
             if self.index_1.contains(&x) && self.index_2.contains(&y) {
@@ -683,25 +686,28 @@ impl Refiner {
             for (q, table) in tables.iter().enumerate() {
                 let simulated = values[q];
                 let interpolated = interpolate(table, x, y);
-                if self.limits.misses(simulated, interpolated) {
-                    let error = (simulated - interpolated).abs();
-                    misses.push(Miss {
-                        quantity: q,
-                        x,
-                        y,
-                        table: interpolated,
-                        probe: simulated,
-                        error_pct: if simulated == 0.0 {
-                            f64::INFINITY
-                        } else {
-                            100.0 * error / simulated.abs()
-                        },
-                        error_abs: error,
-                    });
-                }
+                let error = (simulated - interpolated).abs();
+                judged.push(Miss {
+                    quantity: q,
+                    x,
+                    y,
+                    table: interpolated,
+                    probe: simulated,
+                    error_pct: if simulated == 0.0 {
+                        f64::INFINITY
+                    } else {
+                        100.0 * error / simulated.abs()
+                    },
+                    error_abs: error,
+                });
             }
         }
-        Ok(misses)
+        Ok(judged)
+    }
+
+    /// The judged points that miss the aim.
+    fn final_misses(&self) -> Result<Vec<Miss>, String> {
+        Ok(self.judged()?.into_iter().filter(|miss| self.limits.misses(miss.probe, miss.table)).collect())
     }
 
     /// Takes candidate points worst first until the axis is full and tells

@@ -3,7 +3,8 @@ use std::path::{Path, PathBuf};
 use zone_drift::bench::{self, Driver, Kind, Levels, Pin, Point};
 use zone_drift::characterise::{self, Context};
 use zone_drift::common::{ArcKind, Corner, Edge, KitHeader, Level};
-use zone_drift::job::{self, Outcome, Setup};
+use zone_drift::job::{self, Job, Outcome, Setup};
+use zone_drift::pool::Pool;
 use zone_drift::{header, netlist, spec};
 
 const CELL: &str = "sky130_fd_sc_hd__einvn_4";
@@ -52,10 +53,11 @@ fn enable_arc_counts_z_capacitance_once() {
     let driver = characterise::driver_of(bench.spec.driver(CELL).expect("einvn_4 in the spec")).unwrap_or_else(|error| panic!("{}", error));
     let build = folder("load_convention");
     let progress = |line: &str| println!("{}", line);
-    let context = Context { spec: &bench.spec, header: &bench.kit, build: &build, progress: &progress };
+    let pool = Pool::new(1, &progress).unwrap();
+    let context = Context { spec: &bench.spec, build: &build, pool: &pool };
 
     // pins job
-    let (pins, _) = characterise::measure_pins(&context, &bench.corner, &driver, &levels).unwrap_or_else(|error| panic!("{}", error));
+    let (pins, _, _) = characterise::measure_pins(&context, &bench.corner, &driver, &levels).unwrap_or_else(|error| panic!("{}", error));
     let cz = pins.z.rise;
     assert!(cz > 0.0, "Z rise capacitance {} F", cz);
 
@@ -65,9 +67,18 @@ fn enable_arc_counts_z_capacitance_once() {
     let arc = |load: f64, applied: f64| Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Rise, transition: 100e-12, load, applied };
     let convention = |index: f64| characterise::applied_load(&pins, Edge::Rise, index).unwrap_or_else(|error| panic!("{}", error));
     let points = [arc(first, convention(first)), arc(second, convention(second)), arc(first, first)];
-    let resistance = |point: &Point| pins.resistance.of(point.edge);
-    let outcomes = job::run(&build.join("enable"), &bench.setup(), &bench.corner, &driver, &levels, &points, &resistance)
-        .unwrap_or_else(|error| panic!("{}", error));
+    let setup = bench.setup();
+    let job = Job {
+        label: "enable".to_string(),
+        folder: build.join("enable"),
+        setup: &setup,
+        corner: &bench.corner,
+        driver: &driver,
+        levels: &levels,
+        points: points.to_vec(),
+        resistances: points.iter().map(|point| pins.resistance.of(point.edge)).collect(),
+    };
+    let outcomes = job::run(&job, &progress).unwrap_or_else(|error| panic!("{}", error)).outcomes;
     assert_eq!(outcomes.len(), 3);
     let d1 = value(&outcomes[0], "zd_delay");
     let d2 = value(&outcomes[1], "zd_delay");
@@ -122,8 +133,19 @@ fn ideal_reads_back(test: &str, z_ff: f64, a_ff: f64) {
             });
         }
     }
-    let outcomes = job::run(&folder(test), &bench.setup(), &bench.corner, &driver, &levels, &points, &|_| 0.0)
-        .unwrap_or_else(|error| panic!("{}", error));
+    let setup = bench.setup();
+    let job = Job {
+        label: test.to_string(),
+        folder: folder(test),
+        setup: &setup,
+        corner: &bench.corner,
+        driver: &driver,
+        levels: &levels,
+        resistances: vec![0.0; points.len()],
+        points,
+    };
+    let points = job.points.clone();
+    let outcomes = job::run(&job, &|line: &str| println!("{}", line)).unwrap_or_else(|error| panic!("{}", error)).outcomes;
     assert_eq!(outcomes.len(), points.len());
 
     let mut failures = Vec::new();

@@ -1,0 +1,144 @@
+use std::collections::BTreeSet;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use crate::characterise::{ArcMiss, ArcSummary, Characterised};
+use crate::check::{LIMIT_ABS, LIMIT_PCT};
+use crate::pending::MISSES_HEADER;
+use crate::table::Limits;
+
+const QUANTITIES: [&str; 2] = ["delay", "transition"];
+
+/// Every point beyond the bound of the arcs that a cell leaves out.
+pub fn misses_csv(cell: &str, corner: &str, misses: &[ArcMiss]) -> String {
+    let mut text = format!("{}\n", MISSES_HEADER);
+    for miss in misses {
+        let _ = writeln!(
+            text,
+            "{},{},{},{},{},{:.6},{:.6},{:.4},{:.4},{:.3},{}",
+            cell,
+            corner,
+            miss.kind.name(),
+            miss.edge,
+            QUANTITIES[miss.miss.quantity],
+            miss.miss.x * 1e9,
+            miss.miss.y * 1e12,
+            miss.miss.table * 1e12,
+            miss.miss.probe * 1e12,
+            miss.miss.error_pct,
+            miss.source.name()
+        );
+    }
+    text
+}
+
+fn left_out(cell: &Characterised) -> usize {
+    cell.misses.iter().map(|miss| (miss.kind, miss.edge)).collect::<BTreeSet<_>>().len()
+}
+
+pub fn cell_line(cell: &Characterised, corner: &str) -> String {
+    format!(
+        "{} {}: Z {:.3}/{:.3} fF, on-resistance {:.2}/{:.2} kohm, {} points in {} jobs, {:.1} core-seconds, {} arcs left out",
+        cell.cell.name,
+        corner,
+        cell.pins.z.rise * 1e15,
+        cell.pins.z.fall * 1e15,
+        cell.pins.resistance.rise / 1e3,
+        cell.pins.resistance.fall / 1e3,
+        cell.simulated,
+        cell.jobs,
+        cell.cpu,
+        left_out(cell)
+    )
+}
+
+pub fn totals_line(done: &[(String, Characterised)], wall: f64) -> String {
+    let points: usize = done.iter().map(|(_, cell)| cell.simulated).sum();
+    let jobs: usize = done.iter().map(|(_, cell)| cell.jobs).sum();
+    let cpu: f64 = done.iter().map(|(_, cell)| cell.cpu).sum();
+    format!(
+        "simulated {} points in {} ngspice jobs, {:.0} core-seconds ({:.1} a cell and corner), {:.0} s wall",
+        points,
+        jobs,
+        cpu,
+        cpu / done.len().max(1) as f64,
+        wall
+    )
+}
+
+fn worst_text(summary: &ArcSummary) -> String {
+    match &summary.worst {
+        Some(miss) => format!(
+            "{:.2} % ({:.2} ps) on {} at {:.4} ns, {:.2} fF",
+            miss.error_pct,
+            miss.error_abs * 1e12,
+            QUANTITIES[miss.quantity],
+            miss.x * 1e9,
+            miss.y * 1e15
+        ),
+        None => "no probe".to_string(),
+    }
+}
+
+/// The run report: headers, cost and arcs of every cell and corner.
+pub fn run_report(spec: &Path, set: &str, headers: &[(String, PathBuf, bool)], done: &[(String, Characterised)], wall: f64, workers: usize) -> String {
+    let limits = Limits::project();
+    let mut text = String::new();
+    let _ = writeln!(text, "# Characterisation of {} (set {})\n", spec.display(), set);
+    let _ = writeln!(
+        text,
+        "Tables are refined until every probe lies within {} % or {} ps of bilinear interpolation, and an arc edge is written when every probe and every point of the direct-run check lies within {} % or {} ps, whichever is larger. {}\n",
+        limits.pct,
+        limits.abs * 1e12,
+        LIMIT_PCT,
+        LIMIT_ABS * 1e12,
+        totals_line(done, wall)
+    );
+    let _ = writeln!(text, "The run used {} workers.\n", workers);
+
+    text.push_str("## Headers\n\n| corner | kit Liberty | conditions |\n| --- | --- | --- |\n");
+    for (corner, path, same) in headers {
+        let _ = writeln!(text, "| {} | {} | {} |", corner, path.display(), if *same { "the corner's own" } else { "another corner's" });
+    }
+
+    text.push_str("\n## Cost\n\n| cell | corner | points | jobs | core-seconds |\n| --- | --- | ---: | ---: | ---: |\n");
+    for (corner, cell) in done {
+        let _ = writeln!(text, "| {} | {} | {} | {} | {:.1} |", cell.cell.name, corner, cell.simulated, cell.jobs, cell.cpu);
+    }
+
+    text.push_str("\n## Arcs\n\nThe worst probe of each arc edge is the one with the largest error over the refinement aim.\n\n");
+    text.push_str("| cell | corner | arc | edge | written | worst probe | probes over the aim | points over the bound |\n| --- | --- | --- | --- | --- | --- | ---: | ---: |\n");
+    for (corner, cell) in done {
+        for summary in &cell.arcs {
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} | {} | {} | {} | {} | {} |",
+                cell.cell.name,
+                corner,
+                summary.kind.name(),
+                summary.edge,
+                if summary.written { "yes" } else { "no" },
+                worst_text(summary),
+                summary.over_aim,
+                summary.over_bound
+            );
+        }
+    }
+
+    let between: Vec<String> = done
+        .iter()
+        .flat_map(|(corner, cell)| {
+            cell.arcs.iter().filter(|summary| summary.written && summary.over_aim > 0).map(move |summary| {
+                format!("- {} {} {} {}: worst probe {}", cell.cell.name, corner, summary.kind.name(), summary.edge, worst_text(summary))
+            })
+        })
+        .collect();
+    text.push_str("\n## Written between aim and bound\n\n");
+    if between.is_empty() {
+        text.push_str("Every written arc edge meets the refinement aim.\n");
+    } else {
+        text.push_str(&between.join("\n"));
+        text.push('\n');
+    }
+    text
+}
