@@ -26,6 +26,7 @@ bout out 0 v = so*v(z) + (1-so)*v(trig)
 .meas tran zd_tin trig v(trig) val='tlo' cross=1 targ v(trig) val='thi' cross=1
 .meas tran zd_hold find v(out) at='tend'
 
+* each point destroys its plots once they are read, because ngspice slows down as hundreds of plots pile up
 .control
 {points}
 echo "zd_done"

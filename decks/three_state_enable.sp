@@ -18,10 +18,11 @@ alterparam din={input_threshold}
 alterparam dout={output_threshold}
 alterparam slo={slew_from}
 alterparam shi={slew_to}
-alterparam tlo={input_slew_from}
-alterparam thi={input_slew_to}
+alterparam tlo={ramp_from}
+alterparam thi={ramp_to}
 alterparam tend=0
 reset
 tran {step} {stop} 0 {step}
 {readback}
+destroy all
 echo "zd_end {point}"

@@ -25,4 +25,5 @@ reset
 tran {step} {stop} 0 {step}
 meas tran zd_q integ i(vz) from={charge_from} to={charge_to}
 {readback}
+destroy all
 echo "zd_end {point}"

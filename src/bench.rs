@@ -202,6 +202,8 @@ fn levels_of(edge: Edge) -> (bool, bool) {
 pub struct Rendered {
     pub fragment: String,
     pub expected: Expected,
+    /// time (s) that the ramped source must take between the thresholds of `zd_tin`
+    pub input_time: f64,
 }
 
 /// Renders one point. `resistance` is the on-resistance for Z's edge (ohm), which sizes the end time of arcs.
@@ -218,6 +220,7 @@ pub fn render(driver: &Driver, levels: &Levels, point: &Point, index: usize, res
     let (z_from_high, z_to_high) = levels_of(z_edge);
     let measures_charge;
     let ramped;
+    let input_time;
     let ramp_edge;
     let template = match point.kind {
         Kind::Arc(arc) => {
@@ -228,13 +231,17 @@ pub fn render(driver: &Driver, levels: &Levels, point: &Point, index: usize, res
             };
             ramp_edge = edge;
             let (slew_from, slew_to) = levels.slew_levels(z_edge);
-            let (input_slew_from, input_slew_to) = levels.slew_levels(edge);
+            // the ramp check ends at the input's delay threshold, so that autostop need not wait
+            // for the rest of a slow ramp once Z has switched
+            let (ramp_from, _) = levels.slew_levels(edge);
+            let ramp_to = levels.input_threshold(edge);
+            input_time = (ramp_to - ramp_from).abs() / vdd * levels.full_swing(point.transition, edge);
             set("input_threshold", number(levels.input_threshold(edge)));
             set("output_threshold", number(levels.output_threshold(z_edge)));
             set("slew_from", number(slew_from));
             set("slew_to", number(slew_to));
-            set("input_slew_from", number(input_slew_from));
-            set("input_slew_to", number(input_slew_to));
+            set("ramp_from", number(ramp_from));
+            set("ramp_to", number(ramp_to));
             set("enable_on", volts(driver.enable_on()));
             set("z_from", volts(z_from_high));
             set("applied", number(point.applied));
@@ -263,6 +270,7 @@ pub fn render(driver: &Driver, levels: &Levels, point: &Point, index: usize, res
             ramp_edge = point.edge;
             let (from, to) = levels_of(point.edge);
             let (slew_from, slew_to) = levels.slew_levels(point.edge);
+            input_time = (slew_to - slew_from).abs() / vdd * levels.full_swing(point.transition, point.edge);
             set("input_threshold", number(levels.input_threshold(point.edge)));
             set("input_slew_from", number(slew_from));
             set("input_slew_to", number(slew_to));
@@ -298,6 +306,7 @@ pub fn render(driver: &Driver, levels: &Levels, point: &Point, index: usize, res
             measures_charge = true;
             ramp_edge = point.edge;
             let (slew_from, slew_to) = levels.slew_levels(point.edge);
+            input_time = (slew_to - slew_from).abs() / vdd * levels.full_swing(point.transition, point.edge);
             set("output_threshold", number(levels.output_threshold(point.edge)));
             set("slew_from", number(slew_from));
             set("slew_to", number(slew_to));
@@ -317,6 +326,7 @@ pub fn render(driver: &Driver, levels: &Levels, point: &Point, index: usize, res
             let high = point.edge == Edge::Rise;
             let (from, to) = if high { (0.8 * vdd, vdd) } else { (0.2 * vdd, 0.0) };
             let (sweep_from, sweep_to) = if high { (0.85 * vdd, 0.95 * vdd) } else { (0.15 * vdd, 0.05 * vdd) };
+            input_time = point.transition / 2.0;
             set("input_level", volts(driver.input_for(high)));
             set("enable_on", volts(driver.enable_on()));
             set("z_from", number(from));
@@ -382,7 +392,7 @@ pub fn render(driver: &Driver, levels: &Levels, point: &Point, index: usize, res
     if measures_charge {
         measures.push("zd_q".to_string());
     }
-    Ok(Rendered { fragment, expected: Expected { point: index, echo, measures, readback } })
+    Ok(Rendered { fragment, expected: Expected { point: index, echo, measures, readback }, input_time })
 }
 
 fn charge_window(set: &mut impl FnMut(&str, String), levels: &Levels, point: &Point) {
@@ -493,6 +503,23 @@ mod tests {
         levels.header.slew_derate_from_library = 0.5;
         let rendered = render(&driver(), &levels, &arc(100e-12, 1e-12), 0, 1e6).unwrap();
         assert!(tran_line(&rendered.fragment).starts_with("tran 5.000000e-12 "), "{}", rendered.fragment);
+    }
+
+    #[test]
+    fn ramp_check_spans_the_lower_slew_threshold_to_the_delay_threshold() {
+        // 20 % to 50 % of a ramp whose 20 to 80 % time is the transition
+        let rendered = render(&driver(), &levels(), &arc(300e-12, 5e-15), 0, 1e3).unwrap();
+        assert!((rendered.input_time - 150e-12).abs() < 1e-18, "{}", rendered.input_time);
+        let mut derated = levels();
+        derated.header.slew_derate_from_library = 0.5;
+        let rendered = render(&driver(), &derated, &arc(300e-12, 5e-15), 0, 1e3).unwrap();
+        assert!((rendered.input_time - 75e-12).abs() < 1e-18, "{}", rendered.input_time);
+        let sweep = Point { kind: Kind::Resistance, edge: Edge::Fall, transition: 10e-9, load: 0.0, applied: 0.0 };
+        let rendered = render(&driver(), &levels(), &sweep, 0, 0.0).unwrap();
+        assert!((rendered.input_time - 5e-9).abs() < 1e-18, "{}", rendered.input_time);
+        let pin = Point { kind: Kind::PinCapacitance { pin: Pin::Enable, side: true }, edge: Edge::Rise, transition: CAPACITANCE_RAMP, load: 0.0, applied: 0.5e-15 };
+        let rendered = render(&driver(), &levels(), &pin, 0, 0.0).unwrap();
+        assert!((rendered.input_time - CAPACITANCE_RAMP).abs() < 1e-18, "{}", rendered.input_time);
     }
 
     #[test]

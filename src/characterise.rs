@@ -179,6 +179,7 @@ pub fn measure_pins(context: &Context, corner: &Corner, driver: &Driver, levels:
         levels,
         resistances: vec![0.0; count],
         points,
+        lenient: false,
     };
     let ran = context.pool.run(job, Role::Setup)?;
     let outcomes = ran.outcomes;
@@ -391,6 +392,7 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
             levels: &levels,
             resistances: batch.iter().map(|point| pins.resistance.of(point.edge)).collect(),
             points: batch,
+            lenient: false,
         };
         let ran = context.pool.run(job, Role::Work)?;
         jobs += ran.processes;
@@ -449,7 +451,10 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
         let path = work_folder(context.build, corner, &driver.name, "check.lib");
         let read = libread::parse(&text, &path).map_err(|error| format!("{} {}: the cell does not read back: {}", driver.name, corner.name, error))?;
         let folder = |cell: &str, corner: &str| context.build.join("work").join(corner).join(cell).join("check");
-        checked = check::compare_library(&read, context.spec, header, &folder, context.pool);
+        // the check sizes its steps from the same on-resistance as the grid, so both run the same decks
+        let measured: BTreeMap<(String, Edge), f64> =
+            [Edge::Rise, Edge::Fall].into_iter().map(|edge| ((driver.name.clone(), edge), pins.resistance.of(edge))).collect();
+        checked = check::compare_library(&read, context.spec, header, &measured, &folder, context.pool);
         if !checked.errors.is_empty() {
             return Err(format!("{} {}: direct-run check: {}", driver.name, corner.name, checked.errors.join("; ")));
         }

@@ -368,7 +368,10 @@ struct CellPlan {
     resistance: BTreeMap<(ArcKind, Edge), f64>,
 }
 
-fn plan_cell(cell: &libread::Cell, header: &KitHeader, generator: &mut Generator, errors: &mut Vec<String>) -> Result<CellPlan, String> {
+/// On-resistance (ohm) of a cell's Z edge where the caller measured it; the check otherwise takes it from the transition table.
+pub type Measured = BTreeMap<(String, Edge), f64>;
+
+fn plan_cell(cell: &libread::Cell, header: &KitHeader, measured: &Measured, generator: &mut Generator, errors: &mut Vec<String>) -> Result<CellPlan, String> {
     let reading = reading(cell)?;
     let z = cell.pin("Z").expect("reading found Z");
     let mut plan = CellPlan {
@@ -380,7 +383,7 @@ fn plan_cell(cell: &libread::Cell, header: &KitHeader, generator: &mut Generator
     let mut kinds = BTreeMap::new();
     for timing in &z.timing {
         let group = format!("cell {} timing group from {} (line {})", cell.name, timing.related_pin, timing.line);
-        match plan_group(&mut plan, timing, header, generator, &mut kinds) {
+        match plan_group(&mut plan, timing, header, measured, generator, &mut kinds) {
             Ok(()) => {}
             Err(message) => errors.push(format!("{}: {}", group, message)),
         }
@@ -395,6 +398,7 @@ fn plan_group(
     plan: &mut CellPlan,
     timing: &libread::Timing,
     header: &KitHeader,
+    measured: &Measured,
     generator: &mut Generator,
     kinds: &mut BTreeMap<ArcKind, usize>,
 ) -> Result<(), String> {
@@ -433,7 +437,10 @@ fn plan_group(
             (None, None) => continue,
             _ => return Err(format!("both cell_{0} and {0}_transition are needed", edge)),
         };
-        let resistance = sizing_resistance(transition, edge, header)?;
+        let resistance = match measured.get(&(plan.name.clone(), edge)) {
+            Some(&resistance) => resistance,
+            None => sizing_resistance(transition, edge, header)?,
+        };
         for spot in spots(delay, generator)? {
             let applied = spot.load - plan.reading.z(edge);
             if applied < 0.0 {
@@ -493,13 +500,18 @@ fn run_cell(plan: &CellPlan, spec: &Spec, corner: &Corner, levels: &Levels, fold
         levels,
         points,
         resistances,
+        lenient: true,
     };
     let ran = pool.run(job, pool::Role::Work)?;
 
     let derate = levels.header.slew_derate_from_library;
     let mut comparisons = Vec::new();
     for (planned, outcome) in plan.planned.iter().zip(&ran.outcomes) {
+        // a measure that ngspice could not take (Z never crossed) fails its comparison as NaN
         let value = |name: &str| {
+            if outcome.failed.iter().any(|(failed, _)| failed == name) {
+                return Ok(f64::NAN);
+            }
             outcome
                 .values
                 .get(name)
@@ -588,11 +600,18 @@ pub fn compare(library_path: &Path, spec: &Spec, build: &Path, pool: &Pool) -> C
         }
     };
     let folder = |cell: &str, corner: &str| build.join("work").join("check").join(corner).join(cell);
-    compare_library(&library, spec, &kit, &folder, pool)
+    compare_library(&library, spec, &kit, &Measured::new(), &folder, pool)
 }
 
 /// The check of a library read already; `folder` gives the run folder of a cell at a corner.
-pub fn compare_library(library: &Library, spec: &Spec, kit: &KitHeader, folder: &(dyn Fn(&str, &str) -> PathBuf + Sync), pool: &Pool) -> Checked {
+pub fn compare_library(
+    library: &Library,
+    spec: &Spec,
+    kit: &KitHeader,
+    measured: &Measured,
+    folder: &(dyn Fn(&str, &str) -> PathBuf + Sync),
+    pool: &Pool,
+) -> Checked {
     let mut checked = Checked { library: library.name.clone(), ..Checked::default() };
     let prepared = corner_of(library, &spec.corners).and_then(|corner| Ok((corner, library_header(library, kit)?)));
     let (corner, header) = match prepared {
@@ -620,7 +639,7 @@ pub fn compare_library(library: &Library, spec: &Spec, kit: &KitHeader, folder: 
     let mut generator = Generator::default();
     let mut plans = Vec::new();
     for cell in cells {
-        match plan_cell(cell, &header, &mut generator, &mut checked.errors) {
+        match plan_cell(cell, &header, measured, &mut generator, &mut checked.errors) {
             Ok(plan) => plans.push(plan),
             Err(message) => checked.errors.push(message),
         }
@@ -1124,7 +1143,7 @@ mod tests {
     fn planned(library: &Library, cell: &str) -> (usize, Vec<String>) {
         let header = library_header(library, &kit()).unwrap();
         let mut errors = Vec::new();
-        let plan = plan_cell(library.cell(cell).unwrap(), &header, &mut Generator::default(), &mut errors).unwrap();
+        let plan = plan_cell(library.cell(cell).unwrap(), &header, &Measured::new(), &mut Generator::default(), &mut errors).unwrap();
         (plan.planned.len(), errors)
     }
 
@@ -1137,7 +1156,7 @@ mod tests {
 
         let header = library_header(&library, &kit()).unwrap();
         let mut errors = Vec::new();
-        let plan = plan_cell(library.cell("case_buf").unwrap(), &header, &mut Generator::default(), &mut errors).unwrap();
+        let plan = plan_cell(library.cell("case_buf").unwrap(), &header, &Measured::new(), &mut Generator::default(), &mut errors).unwrap();
         for item in &plan.planned {
             assert!(near(item.point.applied, item.spot.load - plan.reading.z(item.point.edge)));
             assert_eq!(item.point.kind, Kind::Arc(item.kind));

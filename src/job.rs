@@ -21,6 +21,8 @@ pub struct Setup {
 pub struct Outcome {
     pub point: Point,
     pub values: BTreeMap<String, f64>,
+    /// measures that ngspice could not take, in a lenient job only
+    pub failed: Vec<(String, String)>,
 }
 
 pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
@@ -54,6 +56,8 @@ pub struct Job<'a> {
     pub points: Vec<Point>,
     /// on-resistance (ohm) of each point's Z edge, which sizes the end time and step of arc points
     pub resistances: Vec<f64>,
+    /// a measure that ngspice cannot take is kept with its point rather than failing the job
+    pub lenient: bool,
 }
 
 /// What a job gave: one outcome per point, in point order, and the CPU time of its processes.
@@ -87,10 +91,12 @@ pub fn run(job: &Job, progress: &(dyn Fn(&str) + Sync)) -> Result<Ran, String> {
 
     let mut fragments = Vec::new();
     let mut expected = Vec::new();
+    let mut input_times = Vec::new();
     for (index, (point, resistance)) in points.iter().zip(&job.resistances).enumerate() {
         let rendered = bench::render(job.driver, job.levels, point, index, *resistance)?;
         fragments.push(rendered.fragment);
         expected.push(rendered.expected);
+        input_times.push(rendered.input_time);
     }
     let deck = bench::deck(job.driver, job.corner, &fragments)?;
     let deck_path = folder.join("deck.sp");
@@ -142,17 +148,17 @@ pub fn run(job: &Job, progress: &(dyn Fn(&str) + Sync)) -> Result<Ran, String> {
         return Err(format!("{}: ngspice exited with {}; see {}", deck_path.display(), status, log_path.display()));
     }
 
-    let records = measure::read(&text, &expected, &deck_path).map_err(|error| error.to_string())?;
+    let records = measure::read(&text, &expected, &deck_path, job.lenient).map_err(|error| error.to_string())?;
     if records.len() != points.len() {
         return Err(format!("{}: {} records for {} points", deck_path.display(), records.len(), points.len()));
     }
     let mut outcomes = Vec::new();
-    for (record, (point, wanted)) in records.into_iter().zip(points.iter().zip(&expected)) {
+    for ((record, (point, wanted)), input_time) in records.into_iter().zip(points.iter().zip(&expected)).zip(input_times) {
         if record.point != wanted.point {
             return Err(format!("{}: record {} arrived for point {}", deck_path.display(), record.point, wanted.point));
         }
-        stimulus_check(&deck_path, job.levels, point, wanted.point, &record.values)?;
-        outcomes.push(Outcome { point: *point, values: record.values });
+        stimulus_check(&deck_path, point, wanted.point, input_time, &record.values)?;
+        outcomes.push(Outcome { point: *point, values: record.values, failed: record.failed });
     }
     Ok(Ran { outcomes, cpu, processes: 1 })
 }
@@ -180,12 +186,8 @@ fn reap(child: &mut Child) -> std::io::Result<(ExitStatus, f64)> {
 
 /// The input's own threshold-to-threshold time must be the requested one, because a fragment
 /// whose parameters did not take would still give plausible delays.
-fn stimulus_check(deck: &Path, levels: &Levels, point: &Point, index: usize, values: &BTreeMap<String, f64>) -> Result<(), String> {
+fn stimulus_check(deck: &Path, point: &Point, index: usize, wanted: f64, values: &BTreeMap<String, f64>) -> Result<(), String> {
     let tin = values.get("zd_tin").copied().ok_or_else(|| format!("{}: point {} has no zd_tin", deck.display(), index))?;
-    let wanted = match point.kind {
-        bench::Kind::Resistance => point.transition / 2.0,
-        _ => point.transition * levels.header.slew_derate_from_library,
-    };
     if (tin - wanted).abs() > 1e-4 * wanted + 1e-15 {
         return Err(format!(
             "{}: point {} ({}): the input ramp measured {} s between its thresholds, {} s was requested",
@@ -217,12 +219,6 @@ mod tests {
     use crate::bench::{Kind, Point};
     use crate::common::{ArcKind, Edge};
 
-    fn levels(derate: f64) -> Levels {
-        let mut header = crate::common::sky130_header();
-        header.slew_derate_from_library = derate;
-        Levels { vdd: 1.8, header }
-    }
-
     fn arc(transition: f64) -> Point {
         Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Rise, transition, load: 5e-15, applied: 1e-15 }
     }
@@ -238,24 +234,14 @@ mod tests {
         for sign in [1.0, -1.0] {
             let inside = wanted * (1.0 + sign * 0.99e-4);
             let past = wanted * (1.0 + sign * 1.01e-4) + sign * 1e-15;
-            assert!(stimulus_check(deck, &levels(1.0), &arc(wanted), 0, &tin(inside)).is_ok());
-            assert!(stimulus_check(deck, &levels(1.0), &arc(wanted), 0, &tin(past)).is_err());
+            assert!(stimulus_check(deck, &arc(wanted), 0, wanted, &tin(inside)).is_ok());
+            assert!(stimulus_check(deck, &arc(wanted), 0, wanted, &tin(past)).is_err());
         }
     }
 
     #[test]
-    fn input_ramp_follows_the_derate_and_the_sweep() {
-        let deck = Path::new("deck.sp");
-        assert!(stimulus_check(deck, &levels(0.5), &arc(100e-12), 0, &tin(50e-12)).is_ok());
-        assert!(stimulus_check(deck, &levels(0.5), &arc(100e-12), 0, &tin(100e-12)).is_err());
-        let sweep = Point { kind: Kind::Resistance, edge: Edge::Fall, transition: 10e-9, load: 0.0, applied: 0.0 };
-        assert!(stimulus_check(deck, &levels(1.0), &sweep, 0, &tin(5e-9)).is_ok());
-        assert!(stimulus_check(deck, &levels(1.0), &sweep, 0, &tin(10e-9)).is_err());
-    }
-
-    #[test]
     fn missing_input_ramp_fails() {
-        let error = stimulus_check(Path::new("deck.sp"), &levels(1.0), &arc(100e-12), 3, &BTreeMap::new()).unwrap_err();
+        let error = stimulus_check(Path::new("deck.sp"), &arc(100e-12), 3, 100e-12, &BTreeMap::new()).unwrap_err();
         assert!(error.contains("point 3 has no zd_tin"), "{}", error);
     }
 

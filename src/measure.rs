@@ -27,6 +27,8 @@ pub struct Expected {
 pub struct Record {
     pub point: usize,
     pub values: BTreeMap<String, f64>,
+    /// measures that ngspice could not take, with its message, where the caller accepts them
+    pub failed: Vec<(String, String)>,
 }
 
 /// everything printed between zd_point and zd_end
@@ -598,10 +600,13 @@ fn check_echo(block: &Block, wanted: &Expected, deck: &Path) -> Result<(), Measu
     Ok(())
 }
 
+/// Checks every point against what was asked. With `lenient`, a measure that ngspice could not
+/// take is recorded with its point instead of failing the job; every other fault still fails.
 pub fn check(
     blocks: &[Block],
     expected: &[Expected],
     deck: &Path,
+    lenient: bool,
 ) -> Result<Vec<Record>, MeasureError> {
     if blocks.len() < expected.len() {
         return Err(MeasureError::Truncated {
@@ -643,12 +648,14 @@ pub fn check(
         }
 
         if let Some((name, message)) = block.failed.first() {
-            return Err(MeasureError::Failed {
-                deck: deck.to_path_buf(),
-                point: block.point,
-                name: name.clone(),
-                message: message.clone(),
-            });
+            if !lenient {
+                return Err(MeasureError::Failed {
+                    deck: deck.to_path_buf(),
+                    point: block.point,
+                    name: name.clone(),
+                    message: message.clone(),
+                });
+            }
         }
 
         let missing = |name: &str| MeasureError::Failed {
@@ -660,6 +667,9 @@ pub fn check(
 
         let mut values = BTreeMap::new();
         for name in &wanted.measures {
+            if block.failed.iter().any(|(failed, _)| failed == name) {
+                continue;
+            }
             let number = *block.values.get(name).ok_or_else(|| missing(name))?;
             values.insert(name.clone(), number);
         }
@@ -682,14 +692,15 @@ pub fn check(
         records.push(Record {
             point: block.point,
             values,
+            failed: block.failed.clone(),
         });
     }
     Ok(records)
 }
 
-pub fn read(output: &str, expected: &[Expected], deck: &Path) -> Result<Vec<Record>, MeasureError> {
+pub fn read(output: &str, expected: &[Expected], deck: &Path, lenient: bool) -> Result<Vec<Record>, MeasureError> {
     let blocks = parse(output, deck)?;
-    check(&blocks, expected, deck)
+    check(&blocks, expected, deck, lenient)
 }
 
 #[cfg(test)]
@@ -746,7 +757,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     }
 
     fn fails(output: &str) -> MeasureError {
-        on_deck(read(output, &single_expected(), &deck()).unwrap_err())
+        on_deck(read(output, &single_expected(), &deck(), false).unwrap_err())
     }
 
     fn real_expected() -> Vec<Expected> {
@@ -813,7 +824,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     #[test]
     fn real_first_point_checks() {
         let blocks = parse(TWO_POINTS, &deck()).unwrap();
-        let records = check(&blocks[..1], &real_expected()[..1], &deck()).unwrap();
+        let records = check(&blocks[..1], &real_expected()[..1], &deck(), false).unwrap();
         assert_eq!(records.len(), 1);
         assert_eq!(records[0].point, 0);
         assert_eq!(records[0].values["zd_delay"], 7.332125e-11);
@@ -823,7 +834,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
 
     #[test]
     fn failed_measure_carries_ngspice_message() {
-        let error = on_deck(read(TWO_POINTS, &real_expected(), &deck()).unwrap_err());
+        let error = on_deck(read(TWO_POINTS, &real_expected(), &deck(), false).unwrap_err());
         let MeasureError::Failed {
             point,
             name,
@@ -842,6 +853,25 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
             text.contains("Error: measure  zd_delay  trig(TARG) : out of interval"),
             "{text}"
         );
+    }
+
+    #[test]
+    fn lenient_check_keeps_the_failed_measure_with_its_point() {
+        let records = read(TWO_POINTS, &real_expected(), &deck(), true).unwrap();
+        assert_eq!(records.len(), 2);
+        assert!(records[0].failed.is_empty());
+        assert!(!records[1].values.contains_key("zd_delay"));
+        let names: Vec<&str> = records[1].failed.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(names, ["zd_delay", "zd_slew"]);
+        assert!(records[1].failed[0].1.contains("out of interval"));
+    }
+
+    #[test]
+    fn lenient_check_still_fails_a_missing_measure() {
+        let body = GOOD_BODY.replace("zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10\n", "");
+        assert!(body != GOOD_BODY);
+        let error = on_deck(read(&single(&body), &single_expected(), &deck(), true).unwrap_err());
+        assert!(error.to_string().contains("zd_slew"), "{error}");
     }
 
     #[test]
@@ -872,7 +902,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
 
     #[test]
     fn good_point_reads() {
-        let records = read(&single(GOOD_BODY), &single_expected(), &deck()).unwrap();
+        let records = read(&single(GOOD_BODY), &single_expected(), &deck(), false).unwrap();
         assert_eq!(records.len(), 1);
         assert_eq!(records[0].values.len(), 3);
         assert_eq!(records[0].values["zd_slew"], 7.151649e-11);
@@ -1043,13 +1073,13 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     fn fewer_points_than_requested_fails() {
         let mut wanted = single_expected();
         wanted.push(expected(1, ECHO, &["zd_delay"], 5e-15));
-        let error = on_deck(read(&single(GOOD_BODY), &wanted, &deck()).unwrap_err());
+        let error = on_deck(read(&single(GOOD_BODY), &wanted, &deck(), false).unwrap_err());
         assert!(matches!(error, MeasureError::Truncated { .. }), "{error}");
     }
 
     #[test]
     fn more_points_than_requested_fails() {
-        let error = on_deck(read(TWO_POINTS, &real_expected()[..1], &deck()).unwrap_err());
+        let error = on_deck(read(TWO_POINTS, &real_expected()[..1], &deck(), false).unwrap_err());
         assert!(
             matches!(
                 error,
@@ -1145,7 +1175,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
         ] {
             let body = GOOD_BODY.replace("5.000000e-15", printed);
             let wanted = vec![expected(0, ECHO, &["zd_delay"], 1e-14)];
-            let result = read(&single(&body), &wanted, &deck());
+            let result = read(&single(&body), &wanted, &deck(), false);
             match (pass, result) {
                 (true, Ok(records)) => {
                     assert_eq!(records[0].values[LOAD], printed.parse::<f64>().unwrap())
@@ -1193,7 +1223,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     #[test]
     fn equal_duplicate_reads() {
         let body = format!("{GOOD_BODY}\nzd_delay = 7.332125e-11");
-        let records = read(&single(&body), &single_expected(), &deck()).unwrap();
+        let records = read(&single(&body), &single_expected(), &deck(), false).unwrap();
         assert_eq!(records[0].values["zd_delay"], 7.332125e-11);
     }
 
@@ -1211,7 +1241,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
         let blocks = parse(&single(GOOD_BODY), &deck()).unwrap();
         let mut wanted = single_expected();
         wanted[0].point = 3;
-        let error = on_deck(check(&blocks, &wanted, &deck()).unwrap_err());
+        let error = on_deck(check(&blocks, &wanted, &deck(), false).unwrap_err());
         assert!(matches!(
             error,
             MeasureError::Order {

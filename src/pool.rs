@@ -159,6 +159,7 @@ impl<'a> Pool<'a> {
                 levels: job.levels,
                 points: indices.iter().map(|&index| job.points[index]).collect(),
                 resistances: indices.iter().map(|&index| job.resistances[index]).collect(),
+                lenient: job.lenient,
             })
             .collect();
         self.progress(&format!("{}: {} points split over {} processes", job.label, job.points.len(), count));

@@ -517,6 +517,7 @@ fn simulate(run: &CellRun, spec: &Spec, build: &Path, pool: &Pool) -> Result<Fig
         levels: &levels,
         points: run.points.clone(),
         resistances,
+        lenient: false,
     };
     let outcomes = pool.run(job, pool::Role::Work)?.outcomes;
 

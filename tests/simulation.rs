@@ -77,6 +77,7 @@ fn enable_arc_counts_z_capacitance_once() {
         levels: &levels,
         points: points.to_vec(),
         resistances: points.iter().map(|point| pins.resistance.of(point.edge)).collect(),
+        lenient: false,
     };
     let outcomes = job::run(&job, &progress).unwrap_or_else(|error| panic!("{}", error)).outcomes;
     assert_eq!(outcomes.len(), 3);
@@ -143,6 +144,7 @@ fn ideal_reads_back(test: &str, z_ff: f64, a_ff: f64) {
         levels: &levels,
         resistances: vec![0.0; points.len()],
         points,
+        lenient: false,
     };
     let points = job.points.clone();
     let outcomes = job::run(&job, &|line: &str| println!("{}", line)).unwrap_or_else(|error| panic!("{}", error)).outcomes;
