@@ -1053,6 +1053,98 @@ mod tests {
         assert_eq!(error.attribute, "slew_derate_from_library");
     }
 
+    // nominal conditions
+
+    const NOMINAL: &str = "    nom_voltage : 1.8;\n    nom_temperature : 25;";
+
+    /// BASE with `lines` placed just before its first cell.
+    fn with_nominal(lines: &str) -> String {
+        BASE.replacen("\n    cell (", &format!("\n{lines}\n    cell ("), 1)
+    }
+
+    #[test]
+    fn nominal_conditions() {
+        assert_eq!(
+            nominal(&with_nominal(NOMINAL)).unwrap(),
+            Nominal {
+                voltage: 1.8,
+                temperature: 25.0
+            }
+        );
+
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK installation");
+        let path = Path::new(&root)
+            .join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib");
+        let found = read_nominal(&path).unwrap_or_else(|error| panic!("{error}"));
+        assert_eq!((found.voltage, found.temperature), (1.6, 100.0));
+    }
+
+    #[test]
+    fn nominal_missing_attribute() {
+        for (name, lines) in [
+            ("nom_voltage", "    nom_temperature : 25;"),
+            ("nom_temperature", "    nom_voltage : 1.8;"),
+        ] {
+            let error = nominal(&with_nominal(lines)).unwrap_err();
+            assert_eq!((error.attribute.as_str(), error.line), (name, None));
+            assert!(error.to_string().contains("missing"), "{error}");
+        }
+
+        // operating_conditions holds them here, which is not the library group
+        let text = BASE.replace(
+            "        voltage : 1.8000000000;",
+            "        nom_voltage : 1.8;\n        nom_temperature : 25;",
+        );
+        assert_eq!(nominal(&text).unwrap_err().attribute, "nom_voltage");
+
+        let path = case("absent.lib");
+        let error = read_nominal(&path).unwrap_err();
+        assert_eq!(error.file.as_deref(), Some(path.as_path()));
+    }
+
+    #[test]
+    fn nominal_garbled_value() {
+        for (name, other) in [
+            ("nom_voltage", "nom_temperature : 25"),
+            ("nom_temperature", "nom_voltage : 1.8"),
+        ] {
+            for value in ["1.8V", "\"1.8 V\"", "typical", "nan", "inf", "\"\""] {
+                let text = with_nominal(&format!("    {name} : {value};\n    {other};"));
+                let error = nominal(&text).unwrap_err();
+                assert_eq!(
+                    (error.attribute.as_str(), error.line),
+                    (name, Some(attribute_line(&text, name))),
+                    "{value}"
+                );
+            }
+            let text = with_nominal(&format!("    {name} (1.8);\n    {other};"));
+            assert_eq!(nominal(&text).unwrap_err().attribute, name);
+        }
+    }
+
+    #[test]
+    fn nominal_given_twice() {
+        for (name, other, low, high) in [
+            ("nom_voltage", "nom_temperature : 25", "1.6", "1.8"),
+            ("nom_temperature", "nom_voltage : 1.8", "25", "100"),
+        ] {
+            for (first, second) in [(low, high), (high, low)] {
+                let text = with_nominal(&format!(
+                    "    {name} : {first};\n    /* again */\n    {name} : {second};\n    {other};"
+                ));
+                let error = nominal(&text).unwrap_err();
+                assert_eq!(error.attribute, name, "{first} then {second}");
+                assert_eq!(error.line, Some(line_in(&text, "again") + 1));
+                assert!(error.message.contains("differing"), "{error}");
+            }
+        }
+
+        let text = with_nominal(&format!(
+            "{NOMINAL}\n    nom_voltage : 1.80;\n    nom_temperature : 25.0;"
+        ));
+        assert_eq!(nominal(&text).unwrap().voltage, 1.8);
+    }
+
     // files
 
     #[test]

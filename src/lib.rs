@@ -3,6 +3,7 @@ pub mod characterise;
 pub mod check;
 pub mod common;
 pub mod deck;
+pub mod first_index;
 pub mod header;
 pub mod job;
 pub mod libread;

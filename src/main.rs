@@ -8,7 +8,7 @@ use zone_drift::characterise::{self, Characterised, Context};
 use zone_drift::common::{Corner, KitHeader};
 use zone_drift::job::Timer;
 use zone_drift::pool::Pool;
-use zone_drift::{check, header, liberty, pending, reconcile, report, spec};
+use zone_drift::{check, first_index, header, liberty, pending, reconcile, report, spec};
 
 const DEFAULT_SPEC: &str = include_str!("../spec/default.toml");
 
@@ -91,6 +91,15 @@ enum Command {
         #[arg(long, num_args = 1..)]
         reconciled: Vec<PathBuf>,
     },
+    /// Checks that the first load index of every table on Z is Z's own capacitance of that edge plus the first load of the driver's grid class
+    FirstIndex {
+        /// written libraries
+        #[arg(required = true)]
+        libraries: Vec<PathBuf>,
+        /// spec of the drivers
+        #[arg(long)]
+        spec: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -102,6 +111,9 @@ fn main() -> ExitCode {
         Command::Reconcile { report, libraries, spec, out, build, jobs } => reconcile_items(&report, &libraries, spec.as_deref(), &out, &build, jobs),
         Command::Pending { pending: list, libraries, misses, reconciled } => {
             pending::gate(&list, &libraries, &misses, &reconciled).map(|summary| println!("{}", summary))
+        }
+        Command::FirstIndex { libraries, spec } => {
+            load_spec(Some(&spec)).and_then(|spec| first_index::first_index(&libraries, &spec)).map(|summary| println!("{}", summary))
         }
     };
     match result {

@@ -1173,6 +1173,103 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
         assert_eq!(accepts(&[("vdd = 1.6", "vdd = 1.95")]).corners[1].vdd, 1.95);
     }
 
+    // corner headers
+
+    const HEADERS: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/spec/");
+
+    fn tt_header(file: &str) -> String {
+        format!("vdd = 1.8\nheader = \"{HEADERS}{file}\"\n")
+    }
+
+    #[test]
+    fn corner_header_serves_only_its_corner() {
+        let spec = accepts(&[("vdd = 1.8\n", &tt_header("nominal_tt_025C_1v80.lib"))]);
+        let own = Path::new(HEADERS).join("nominal_tt_025C_1v80.lib");
+        assert_eq!(spec.header_of("tt_025C_1v80"), own);
+        assert_eq!(spec.header_of("ss_100C_1v60"), spec.kit.header);
+        assert_eq!(spec.corner_headers.len(), 1);
+        header::read(&own).unwrap_or_else(|error| panic!("{error}"));
+
+        let spec = accepts(&[]);
+        assert!(spec.corner_headers.is_empty());
+        assert_eq!(spec.header_of("tt_025C_1v80"), spec.kit.header);
+    }
+
+    #[test]
+    fn corner_header_just_inside_on_each_side() {
+        for file in ["nominal_inside_above.lib", "nominal_inside_below.lib"] {
+            let spec = accepts(&[("vdd = 1.8\n", &tt_header(file))]);
+            assert_eq!(
+                spec.header_of("tt_025C_1v80"),
+                Path::new(HEADERS).join(file)
+            );
+        }
+    }
+
+    #[test]
+    fn corner_header_voltage_just_past_on_each_side() {
+        for (file, voltage) in [
+            ("nominal_vdd_above.lib", "1.8000019"),
+            ("nominal_vdd_below.lib", "1.7999981"),
+        ] {
+            rejects(
+                &[("vdd = 1.8\n", &tt_header(file))],
+                "corner[0].header",
+                &[
+                    file,
+                    &format!("made at {voltage} V and 25 C"),
+                    "the corner at 1.8 V and 25 C",
+                ],
+            );
+        }
+    }
+
+    #[test]
+    fn corner_header_temperature_just_past_on_each_side() {
+        for (file, temperature) in [
+            ("nominal_temp_above.lib", "25.000026"),
+            ("nominal_temp_below.lib", "24.999974"),
+        ] {
+            rejects(
+                &[("vdd = 1.8\n", &tt_header(file))],
+                "corner[0].header",
+                &[
+                    file,
+                    &format!("made at 1.8 V and {temperature} C"),
+                    "the corner at 1.8 V and 25 C",
+                ],
+            );
+        }
+    }
+
+    #[test]
+    fn corner_header_of_another_corner() {
+        let line = format!("vdd = 1.6\nheader = \"{HEADERS}nominal_tt_025C_1v80.lib\"\n");
+        rejects(
+            &[("vdd = 1.6\n", &line)],
+            "corner[1].header",
+            &["made at 1.8 V and 25 C, the corner at 1.6 V and 100 C"],
+        );
+    }
+
+    #[test]
+    fn corner_header_missing_file() {
+        rejects(
+            &[("vdd = 1.8\n", &tt_header("absent.lib"))],
+            "corner[0].header",
+            &["absent.lib", "cannot open"],
+        );
+    }
+
+    #[test]
+    fn corner_header_without_nom_voltage() {
+        rejects(
+            &[("vdd = 1.8\n", &tt_header("nominal_no_voltage.lib"))],
+            "corner[0].header",
+            &["nominal_no_voltage.lib", "nom_voltage", "missing"],
+        );
+    }
+
     // grids
 
     #[test]

@@ -1,0 +1,432 @@
+use std::path::{Path, PathBuf};
+
+use crate::check;
+use crate::common::{Edge, Table};
+use crate::libread::{self, Library, Timing};
+use crate::spec::Spec;
+
+/// The writer prints numbers to 0.01 %, so an index is taken as matching within that
+/// fraction of itself. The absolute part only keeps rounding of tiny indices from failing.
+const RELATIVE: f64 = 1e-4;
+const ABSOLUTE_PF: f64 = 1e-9;
+
+const PF: f64 = 1e-12;
+
+/// Checks every library and returns the summary line, or every problem found.
+pub fn first_index(paths: &[PathBuf], spec: &Spec) -> Result<String, String> {
+    if paths.is_empty() {
+        return Err("first index: no library given".to_string());
+    }
+
+    let mut problems = Vec::new();
+    let mut checked = 0;
+    for path in paths {
+        match libread::read(path) {
+            Ok(library) => checked += check_library(&library, path, spec, &mut problems),
+            Err(error) => problems.push(error.to_string()),
+        }
+    }
+
+    let summary = format!(
+        "first index: {} checked in {}",
+        count(checked, "table", "tables"),
+        count(paths.len(), "library", "libraries")
+    );
+    if problems.is_empty() {
+        Ok(summary)
+    } else {
+        Err(format!(
+            "{summary}, {} found:\n{}",
+            count(problems.len(), "problem", "problems"),
+            problems.join("\n")
+        ))
+    }
+}
+
+/// Checks every table on Z of every cell and returns how many tables it checked.
+pub fn check_library(
+    library: &Library,
+    path: &Path,
+    spec: &Spec,
+    problems: &mut Vec<String>,
+) -> usize {
+    let file = path.display();
+    let mut checked = 0;
+    for cell in &library.cells {
+        let Some(driver) = spec.driver(&cell.name) else {
+            problems.push(format!(
+                "{file}:{}: cell {} is no driver of {}",
+                cell.line,
+                cell.name,
+                spec.file.display()
+            ));
+            continue;
+        };
+        let reading = match check::reading(cell) {
+            Ok(reading) => reading,
+            Err(message) => {
+                problems.push(format!("{file}:{}: {message}", cell.line));
+                continue;
+            }
+        };
+        let wanted = spec.grid(driver).load_pf[0];
+        let z = cell.pin("Z").expect("reading found Z");
+
+        for timing in &z.timing {
+            for (name, edge, table) in tables(timing) {
+                checked += 1;
+                let Some(&index) = table.index_2.first() else {
+                    problems.push(format!(
+                        "{file}:{}: cell {} {name} of the {}-Z group has no index_2",
+                        timing.line, cell.name, timing.related_pin
+                    ));
+                    continue;
+                };
+                let index_pf = index / PF;
+                let found = index_pf - reading.z(edge) / PF;
+                if !matches(index_pf, found, wanted) {
+                    problems.push(format!(
+                        "{file}:{}: cell {} {name} of the {}-Z group: index_2[0] less Z's {edge}_capacitance \
+                         is {found:.8} pF, wanted {wanted} pF (load_pf[0] of grid.{})",
+                        timing.line, cell.name, timing.related_pin, driver.class
+                    ));
+                }
+            }
+        }
+    }
+
+    if checked == 0 {
+        problems.push(format!(
+            "{file}: library {} has no table on Z, so nothing was checked",
+            library.name
+        ));
+    }
+    checked
+}
+
+/// Whether the load found beyond Z's capacitance equals the spec's, all in pF.
+fn matches(index: f64, found: f64, wanted: f64) -> bool {
+    (found - wanted).abs() <= RELATIVE * index.abs() + ABSOLUTE_PF
+}
+
+fn tables(timing: &Timing) -> Vec<(&'static str, Edge, &Table)> {
+    [
+        ("cell_rise", Edge::Rise, &timing.cell_rise),
+        ("rise_transition", Edge::Rise, &timing.rise_transition),
+        ("cell_fall", Edge::Fall, &timing.cell_fall),
+        ("fall_transition", Edge::Fall, &timing.fall_transition),
+    ]
+    .into_iter()
+    .filter_map(|(name, edge, table)| table.as_ref().map(|table| (name, edge, table)))
+    .collect()
+}
+
+fn count(number: usize, one: &str, many: &str) -> String {
+    format!("{number} {}", if number == 1 { one } else { many })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/first_index")
+            .join(name)
+    }
+
+    fn spec() -> Spec {
+        crate::spec::read(&case("spec.toml")).unwrap_or_else(|error| panic!("{error}"))
+    }
+
+    fn passes(names: &[&str]) -> String {
+        let paths: Vec<PathBuf> = names.iter().map(|name| case(name)).collect();
+        first_index(&paths, &spec()).unwrap_or_else(|error| panic!("{error}"))
+    }
+
+    /// The problem lines of a failed check, after its summary line.
+    fn problems(names: &[&str]) -> (String, Vec<String>) {
+        let paths: Vec<PathBuf> = names.iter().map(|name| case(name)).collect();
+        let error = first_index(&paths, &spec()).expect_err("the check must fail");
+        let mut lines = error.lines().map(str::to_string);
+        let summary = lines.next().unwrap();
+        (summary, lines.collect())
+    }
+
+    /// Line of the `nth` timing group (from 0) in a case file.
+    fn group_line(name: &str, nth: usize) -> usize {
+        let text = std::fs::read_to_string(case(name)).unwrap();
+        text.lines()
+            .enumerate()
+            .filter(|(_, line)| line.trim() == "timing () {")
+            .nth(nth)
+            .map(|(number, _)| number + 1)
+            .expect("timing group in the case file")
+    }
+
+    // tolerance
+
+    #[test]
+    fn tolerance_just_inside_and_just_past() {
+        let limit = 1e-4 * 0.0055 + 1e-9;
+        assert!(matches(0.0055, 0.0025 + 0.99 * limit, 0.0025));
+        assert!(matches(0.0055, 0.0025 - 0.99 * limit, 0.0025));
+        assert!(!matches(0.0055, 0.0025 + 1.01 * limit, 0.0025));
+        assert!(!matches(0.0055, 0.0025 - 1.01 * limit, 0.0025));
+        assert!(matches(0.0, 0.5e-9, 0.0));
+        assert!(!matches(0.0, 1.5e-9, 0.0));
+        assert!(!matches(0.0055, f64::NAN, 0.0025));
+    }
+
+    // libraries that pass
+
+    #[test]
+    fn each_edge_on_its_own_capacitance_passes() {
+        assert_eq!(
+            passes(&["good.lib"]),
+            "first index: 16 tables checked in 1 library"
+        );
+    }
+
+    #[test]
+    fn indices_just_inside_the_tolerance_pass() {
+        assert_eq!(
+            passes(&["inside.lib"]),
+            "first index: 8 tables checked in 1 library"
+        );
+        assert_eq!(
+            passes(&["good.lib", "inside.lib"]),
+            "first index: 24 tables checked in 2 libraries"
+        );
+    }
+
+    // libraries that fail
+
+    #[test]
+    fn index_on_the_larger_capacitance_fails() {
+        let (summary, found) = problems(&["larger.lib"]);
+        assert_eq!(
+            summary,
+            "first index: 16 tables checked in 1 library, 8 problems found:"
+        );
+        assert_eq!(found.len(), 8, "{found:#?}");
+
+        // ebufn_2 has the larger fall capacitance, einvp_2 the larger rise capacitance
+        let of = |cell: &str| {
+            found
+                .iter()
+                .filter(|line| line.contains(cell))
+                .collect::<Vec<_>>()
+        };
+        for line in of("sky130_fd_sc_hd__ebufn_2 ") {
+            assert!(line.contains("rise_capacitance is 0.00290000 pF, wanted 0.0025 pF (load_pf[0] of grid.small)"), "{line}");
+        }
+        for line in of("sky130_fd_sc_hd__einvp_2 ") {
+            assert!(
+                line.contains(
+                    "fall_capacitance is 0.00550000 pF, wanted 0.005 pF (load_pf[0] of grid.large)"
+                ),
+                "{line}"
+            );
+        }
+        assert_eq!(of("sky130_fd_sc_hd__ebufn_2 ").len(), 4);
+        assert_eq!(of("sky130_fd_sc_hd__einvp_2 ").len(), 4);
+    }
+
+    #[test]
+    fn just_past_the_tolerance_above_fails() {
+        let (_, found) = problems(&["past_above.lib"]);
+        let line = group_line("past_above.lib", 0);
+        assert_eq!(
+            found,
+            vec![format!(
+                "{}:{line}: cell sky130_fd_sc_hd__ebufn_2 cell_rise of the A-Z group: index_2[0] less Z's \
+                 rise_capacitance is 0.00250056 pF, wanted 0.0025 pF (load_pf[0] of grid.small)",
+                case("past_above.lib").display()
+            )]
+        );
+    }
+
+    #[test]
+    fn just_past_the_tolerance_below_fails() {
+        let (_, found) = problems(&["past_below.lib"]);
+        let line = group_line("past_below.lib", 1);
+        assert_eq!(found.len(), 1, "{found:#?}");
+        assert!(
+            found[0].starts_with(&format!(
+                "{}:{line}: cell sky130_fd_sc_hd__ebufn_2 fall_transition of the TE_B-Z group",
+                case("past_below.lib").display()
+            )),
+            "{}",
+            found[0]
+        );
+        assert!(
+            found[0].contains("fall_capacitance is 0.00249940 pF, wanted 0.0025 pF"),
+            "{}",
+            found[0]
+        );
+    }
+
+    #[test]
+    fn z_counted_twice_fails() {
+        let (_, found) = problems(&["z_twice.lib"]);
+        assert_eq!(found.len(), 1, "{found:#?}");
+        assert!(
+            found[0].contains(&format!(":{}: ", group_line("z_twice.lib", 1))),
+            "{}",
+            found[0]
+        );
+        assert!(
+            found[0].contains("rise_transition of the TE_B-Z group"),
+            "{}",
+            found[0]
+        );
+        assert!(
+            found[0].contains("is 0.00550000 pF, wanted 0.0025 pF"),
+            "{}",
+            found[0]
+        );
+    }
+
+    #[test]
+    fn swapped_edges_fail() {
+        let (_, found) = problems(&["swapped.lib"]);
+        assert_eq!(found.len(), 8, "{found:#?}");
+        let rise = found
+            .iter()
+            .filter(|line| line.contains("rise_capacitance is 0.00290000 pF"))
+            .count();
+        let fall = found
+            .iter()
+            .filter(|line| line.contains("fall_capacitance is 0.00210000 pF"))
+            .count();
+        assert_eq!((rise, fall), (4, 4), "{found:#?}");
+    }
+
+    #[test]
+    fn cell_outside_the_spec_fails() {
+        let (summary, found) = problems(&["stranger.lib"]);
+        assert!(
+            summary.starts_with("first index: 8 tables checked in 1 library"),
+            "{summary}"
+        );
+        assert_eq!(found.len(), 1, "{found:#?}");
+        assert!(
+            found[0].contains("cell sky130_fd_sc_hd__ebufn_1 is no driver of"),
+            "{}",
+            found[0]
+        );
+        assert!(found[0].ends_with("first_index/spec.toml"), "{}", found[0]);
+    }
+
+    #[test]
+    fn missing_rise_capacitance_fails() {
+        let (summary, found) = problems(&["no_rise_capacitance.lib"]);
+        assert!(
+            found[0].contains("cell sky130_fd_sc_hd__ebufn_2 pin Z has no rise_capacitance"),
+            "{}",
+            found[0]
+        );
+        assert!(found[1].contains("has no table on Z"), "{}", found[1]);
+        assert_eq!(found.len(), 2, "{found:#?}");
+        assert!(
+            summary.starts_with("first index: 0 tables checked"),
+            "{summary}"
+        );
+    }
+
+    #[test]
+    fn library_without_tables_on_z_fails() {
+        let (summary, found) = problems(&["no_tables.lib"]);
+        assert!(
+            summary.starts_with("first index: 0 tables checked in 1 library"),
+            "{summary}"
+        );
+        assert_eq!(
+            found,
+            vec![format!(
+                "{}: library zone_drift_case_tt_025C_1v80 has no table on Z, so nothing was checked",
+                case("no_tables.lib").display()
+            )]
+        );
+    }
+
+    #[test]
+    fn table_without_index_2_fails() {
+        let (_, found) = problems(&["no_index_2.lib"]);
+        assert_eq!(found.len(), 1, "{found:#?}");
+        assert!(
+            found[0].contains("cell_fall has no index_2"),
+            "{}",
+            found[0]
+        );
+
+        // the reader refuses such a table, so the check's own guard is tried on a built library
+        let mut library = libread::read(&case("good.lib")).unwrap();
+        let z = library.cells[0]
+            .pins
+            .iter_mut()
+            .find(|pin| pin.name == "Z")
+            .unwrap();
+        z.timing[1].cell_fall.as_mut().unwrap().index_2.clear();
+        let mut found = Vec::new();
+        assert_eq!(
+            check_library(&library, Path::new("built.lib"), &spec(), &mut found),
+            16
+        );
+        assert_eq!(found.len(), 1, "{found:#?}");
+        assert!(found[0].starts_with("built.lib:"), "{}", found[0]);
+        assert!(
+            found[0].ends_with(
+                "cell sky130_fd_sc_hd__ebufn_2 cell_fall of the TE_B-Z group has no index_2"
+            ),
+            "{}",
+            found[0]
+        );
+    }
+
+    #[test]
+    fn garbled_or_missing_library_fails() {
+        let (summary, found) = problems(&["garbled.lib"]);
+        assert!(
+            summary.starts_with("first index: 0 tables checked in 1 library"),
+            "{summary}"
+        );
+        assert_eq!(found.len(), 1, "{found:#?}");
+        assert!(
+            found[0].starts_with(&case("garbled.lib").display().to_string()),
+            "{}",
+            found[0]
+        );
+
+        let (_, found) = problems(&["good.lib", "absent.lib"]);
+        assert_eq!(found.len(), 1, "{found:#?}");
+        assert!(
+            found[0].contains("absent.lib") && found[0].contains("cannot read"),
+            "{}",
+            found[0]
+        );
+
+        assert!(first_index(&[], &spec()).is_err());
+    }
+
+    #[test]
+    fn every_library_is_checked_in_either_order() {
+        for names in [
+            ["good.lib", "past_above.lib"],
+            ["past_above.lib", "good.lib"],
+        ] {
+            let (summary, found) = problems(&names);
+            assert_eq!(
+                summary,
+                "first index: 24 tables checked in 2 libraries, 1 problem found:"
+            );
+            assert_eq!(found.len(), 1, "{found:#?}");
+            assert!(
+                found[0].starts_with(&case("past_above.lib").display().to_string()),
+                "{}",
+                found[0]
+            );
+        }
+    }
+}

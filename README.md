@@ -16,8 +16,8 @@ Refinement takes at most 3 rounds and 12 points per axis.
 After the last round that added points, one more pass probes the new intervals and adds nothing.
 Every simulated point off the final grid is then judged against the final tables, and an arc with any miss is left out of the library and listed with its error.
 
-The table index is the measured Z capacitance (the larger of rise and fall) plus each entry of `load_pf`.
-For a rising Z edge the bench applies the index minus the rise_capacitance of Z, and for a falling edge the index minus its fall_capacitance, which matches the load that OpenSTA puts on the net.
+The load index of a table for a rising Z edge is the measured rise_capacitance of Z plus each entry of `load_pf`, and for a falling edge the fall_capacitance plus the same entries.
+The bench applies the index minus the capacitance of that edge, which matches the load that OpenSTA puts on the net.
 
 ## Requirements
 
@@ -87,6 +87,13 @@ It writes one fragment per cell under build/cells/SET/CORNER, and `make merge SE
 The points CSV has the columns cell, corner, role, kind, edge, transition_ns, load_pf, applied_pf, delay_ns, transition_out_ns and charge_fc.
 The misses CSV has the columns cell, corner, arc, edge, quantity, transition_ns, load_pf, table_ps, probe_ps and error_pct.
 
+```
+zone-drift first-index LIB... --spec SPEC
+```
+
+`first-index` checks that in every table on Z of the written libraries, index_2[0] less the rise_capacitance (cell_rise, rise_transition) or fall_capacitance (cell_fall, fall_transition) of Z equals the first `load_pf` entry of the driver's grid class within 0.01 % of index_2[0] plus 1e-9 pF.
+A miss, a cell that is not a driver of the spec, a missing Z capacitance or a library without a table on Z fails the check.
+
 ## Spec file
 
 A spec is a TOML file.
@@ -104,6 +111,7 @@ Paths may contain `$NAME` or `${NAME}` and must name existing files.
 | `corner[].process` | model corner | `tt`, `ff`, `ss`, `sf`, `fs` |
 | `corner[].temp` | temperature (C) | -40 to 125 |
 | `corner[].vdd` | supply (V) | 1.2 to 1.95 |
+| `corner[].header` | kit Liberty made at the corner's own conditions, used instead of `kit.header` for this corner | file whose nom_voltage and nom_temperature equal `vdd` and `temp` to 1 ppm of the larger value (at least 1e-6) |
 | `grid.CLASS.transition_ns` | input transitions of the start grid (ns) | 2 to 12 entries, strictly increasing, above 0 and at most 10 |
 | `grid.CLASS.load_pf` | load beyond the Z capacitance (pF) | 2 to 12 entries, strictly increasing, 0.0005 to 10 |
 | `driver[].name` | cell subcircuit | letters, digits and underscores, unique |
