@@ -228,12 +228,7 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str) -
 
     let sources: Vec<(String, PathBuf, bool)> = headers
         .iter()
-        .map(|(corner, _, path)| {
-            let same = header::read_nominal(path).is_ok_and(|nominal| {
-                (nominal.voltage - corner.vdd).abs() < 1e-6 && (nominal.temperature - corner.temp).abs() < 1e-6
-            });
-            (corner.name.clone(), path.clone(), same)
-        })
+        .map(|(corner, _, path)| (corner.name.clone(), path.clone(), spec::same_conditions(path, corner.vdd, corner.temp).is_ok()))
         .collect();
     let text = report::run_report(&spec.file, set, &sources, &done, wall, pool.workers());
     write(&build.join("cells").join(set).join("report.md"), &text)?;

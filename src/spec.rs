@@ -288,7 +288,7 @@ pub fn parse(text: &str, file: &Path) -> Result<Spec, SpecError> {
 }
 
 /// A corner's own kit Liberty must be made at the corner's supply and temperature.
-fn same_conditions(path: &Path, vdd: f64, temp: f64) -> Result<(), String> {
+pub fn same_conditions(path: &Path, vdd: f64, temp: f64) -> Result<(), String> {
     let nominal = header::read_nominal(path).map_err(|error| error.to_string())?;
     let agrees = |a: f64, b: f64| (a - b).abs() <= 1e-6 * a.abs().max(b.abs()).max(1.0);
     if !agrees(nominal.voltage, vdd) || !agrees(nominal.temperature, temp) {
