@@ -11,6 +11,7 @@ pub mod measure;
 pub mod netlist;
 pub mod pending;
 pub mod pool;
+pub mod prune;
 pub mod reconcile;
 pub mod report;
 pub mod spec;

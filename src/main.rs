@@ -8,7 +8,7 @@ use zone_drift::characterise::{self, Characterised, Context};
 use zone_drift::common::{Corner, KitHeader};
 use zone_drift::job::Timer;
 use zone_drift::pool::Pool;
-use zone_drift::{check, header, liberty, pending, reconcile, report, spec};
+use zone_drift::{check, header, liberty, pending, prune, reconcile, report, spec};
 
 const DEFAULT_SPEC: &str = include_str!("../spec/default.toml");
 
@@ -77,6 +77,20 @@ enum Command {
         #[arg(short, long)]
         jobs: Option<usize>,
     },
+    /// Removes from the libraries the arc edges of signoff's failed delay and slew items that reconcile does not explain
+    Prune {
+        /// signoff's report.json
+        report: PathBuf,
+        /// CSV that reconcile wrote for this report
+        #[arg(long)]
+        reconciled: PathBuf,
+        /// libraries that signoff read, one per corner, edited in place
+        #[arg(long = "lib", num_args = 1.., required = true)]
+        libraries: Vec<PathBuf>,
+        /// CSV of the removed items, in the form of a misses CSV
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// Gates the pending list against the written libraries, the arcs they leave out and the reconciled items
     Pending {
         /// pending list
@@ -100,6 +114,7 @@ fn main() -> ExitCode {
         Command::CheckArcs { library, spec, report, build, jobs } => check_arcs(&library, spec.as_deref(), &report, &build, jobs),
         Command::Median { csv, max } => check::median_check(&csv, max).map(|line| println!("{}", line)),
         Command::Reconcile { report, libraries, spec, out, build, jobs } => reconcile_items(&report, &libraries, spec.as_deref(), &out, &build, jobs),
+        Command::Prune { report, reconciled, libraries, out } => prune::prune(&report, &reconciled, &libraries, &out).map(|text| println!("{}", text)),
         Command::Pending { pending: list, libraries, misses, reconciled } => {
             pending::gate(&list, &libraries, &misses, &reconciled).map(|summary| println!("{}", summary))
         }

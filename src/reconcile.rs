@@ -200,9 +200,26 @@ fn failed_item(entry: &Value, name: &str) -> Result<Failed, String> {
     })
 }
 
+/// States of the arcs check in which it judged its items: every failed item is then in the report.
+pub const RAN: [&str; 3] = ["pass", "fail", "open"];
+
+fn arcs_ran(root: &Value) -> Result<(), String> {
+    let arcs = root.pointer("/checks/arcs").ok_or_else(|| "no check arcs, so signoff did not run it".to_string())?;
+    match arcs.get("status").and_then(Value::as_str) {
+        Some(status) if RAN.contains(&status) => Ok(()),
+        Some(status) => Err(format!(
+            "checks.arcs.status is `{}`, so the arcs check did not judge its items (it must be one of {})",
+            status,
+            RAN.join(", ")
+        )),
+        None => Err("checks.arcs has no status".to_string()),
+    }
+}
+
 pub fn parse_report(text: &str, file: &Path) -> Result<Report, String> {
     let fail = |message: String| format!("{}: {}", file.display(), message);
     let root: Value = serde_json::from_str(text).map_err(|error| fail(format!("not JSON: {}", error)))?;
+    arcs_ran(&root).map_err(fail)?;
     let items = root
         .pointer("/checks/arcs/items")
         .and_then(Value::as_array)
@@ -539,9 +556,14 @@ fn simulate(run: &CellRun, spec: &Spec, build: &Path, pool: &Pool) -> Result<Fig
         .collect()
 }
 
+/// The sha256 of a file's bytes as signoff lists it among its inputs.
+pub fn sha256(bytes: &[u8]) -> String {
+    Sha256::digest(bytes).iter().map(|byte| format!("{:02x}", byte)).collect()
+}
+
 fn read_given(path: &Path, digests: &[String], spec: &Spec, kit: &KitHeader) -> Result<Given, String> {
     let bytes = fs::read(path).map_err(|error| format!("{}: cannot read: {}", path.display(), error))?;
-    let digest: String = Sha256::digest(&bytes).iter().map(|byte| format!("{:02x}", byte)).collect();
+    let digest = sha256(&bytes);
     if !digests.contains(&digest) {
         return Err(format!("{}: signoff's report lists no input with this library's sha256 {}", path.display(), digest));
     }
@@ -947,10 +969,10 @@ mod tests {
         };
         fails("{", "not JSON");
         fails("", "not JSON");
-        fails(r#"{"checks": {"liberty": {"items": []}}, "inputs": {}}"#, "checks.arcs.items");
-        fails(r#"{"checks": {"arcs": {"items": 3}}, "inputs": {}}"#, "checks.arcs.items");
-        fails(r#"{"checks": {"arcs": {"items": []}}}"#, "no inputs");
-        fails(r#"{"checks": {"arcs": {"items": []}}, "inputs": {"a.lib": 7}}"#, "digest");
+        fails(r#"{"checks": {"arcs": {"status": "fail", "items": 3}}, "inputs": {}}"#, "checks.arcs.items");
+        fails(r#"{"checks": {"arcs": {"status": "fail"}}, "inputs": {}}"#, "checks.arcs.items");
+        fails(r#"{"checks": {"arcs": {"status": "fail", "items": []}}}"#, "no inputs");
+        fails(r#"{"checks": {"arcs": {"status": "fail", "items": []}}, "inputs": {"a.lib": 7}}"#, "digest");
         fails(&report_json(vec![json!({"status": "fail"})], "ab"), "no name or status");
         fails(&report_json(vec![item(DELAY, "fail", json!([150.0]))], "ab"), "two numbers");
         fails(&report_json(vec![item(DELAY, "fail", json!([]))], "ab"), "two numbers");
@@ -970,6 +992,39 @@ mod tests {
         )
         .unwrap_err();
         assert!(error.contains(DELAY) && error.contains(SLEW), "{error}");
+    }
+
+    fn with_status(status: serde_json::Value, items: Vec<serde_json::Value>) -> String {
+        json!({"checks": {"arcs": {"status": status, "items": items}}, "inputs": {"tiny.lib": "ab"}}).to_string()
+    }
+
+    #[test]
+    fn arcs_check_that_judged_its_items_is_taken() {
+        let items = || vec![item(DELAY, "fail", json!([150.0, 151.0]))];
+        for status in ["pass", "fail", "open"] {
+            let report = parse_report(&with_status(json!(status), items()), Path::new("report.json")).unwrap();
+            assert_eq!(report.failed.len(), 1, "{status}");
+        }
+    }
+
+    #[test]
+    fn arcs_check_that_did_not_run_is_refused() {
+        let fails = |text: &str, wanted: &str| {
+            let error = parse_report(text, Path::new("report.json")).unwrap_err();
+            assert!(error.starts_with("report.json: ") && error.contains(wanted), "`{error}` lacks `{wanted}`");
+        };
+        // signoff's own form of a check that could not run: one error item named run
+        let run = json!({"name": "run", "status": "error", "text": "the check judged nothing"});
+        fails(&with_status(json!("error"), vec![run]), "checks.arcs.status is `error`");
+        fails(&with_status(json!("error"), vec![]), "checks.arcs.status is `error`");
+        fails(&with_status(json!("error"), vec![item(DELAY, "fail", json!([150.0, 151.0]))]), "status is `error`");
+        fails(&with_status(json!("n/a"), vec![]), "checks.arcs.status is `n/a`");
+        fails(&with_status(json!("skipped"), vec![]), "checks.arcs.status is `skipped`");
+        fails(&with_status(json!("PASS"), vec![]), "checks.arcs.status is `PASS`");
+        fails(&with_status(json!(1), vec![]), "checks.arcs has no status");
+        fails(r#"{"checks": {"arcs": {"items": []}}, "inputs": {}}"#, "checks.arcs has no status");
+        fails(r#"{"checks": {"liberty": {"status": "pass", "items": []}}, "inputs": {}}"#, "no check arcs");
+        fails(r#"{"inputs": {}}"#, "no check arcs");
     }
 
     #[test]
