@@ -753,7 +753,18 @@ pub fn median(values: &[f64]) -> Option<f64> {
     }
 }
 
-pub fn medians(text: &str, file: &Path) -> Result<Medians, String> {
+/// One row of signoff's reference CSV, with its error against the kit in percent.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ReferenceRow {
+    pub cell: String,
+    pub arc: String,
+    pub timing_type: String,
+    pub table: String,
+    pub error_pct: f64,
+    pub line: usize,
+}
+
+pub fn reference_rows(text: &str, file: &Path) -> Result<Vec<ReferenceRow>, String> {
     let mut lines = text.lines().enumerate();
     match lines.next() {
         Some((_, header)) if header.trim_end_matches('\r') == REFERENCE_HEADER => {}
@@ -761,8 +772,7 @@ pub fn medians(text: &str, file: &Path) -> Result<Medians, String> {
         None => return Err(format!("{}: empty file", file.display())),
     }
 
-    let mut enable = Vec::new();
-    let mut overall = Vec::new();
+    let mut rows = Vec::new();
     for (index, line) in lines {
         let fail = |message: String| format!("{}:{}: {}", file.display(), index + 1, message);
         let fields: Vec<&str> = line.trim_end_matches('\r').split(',').collect();
@@ -784,13 +794,26 @@ pub fn medians(text: &str, file: &Path) -> Result<Medians, String> {
         if kit == 0.0 {
             return Err(fail(format!("kit_ps is {}, so no relative error can be formed", kit)));
         }
-        let error = (own - kit).abs() / kit.abs() * 100.0;
-        overall.push(error);
-        if fields[2].trim() == "three_state_enable" {
-            enable.push(error);
-        }
+        rows.push(ReferenceRow {
+            cell: fields[0].trim().to_string(),
+            arc: fields[1].trim().to_string(),
+            timing_type: fields[2].trim().to_string(),
+            table: fields[3].trim().to_string(),
+            error_pct: (own - kit).abs() / kit.abs() * 100.0,
+            line: index + 1,
+        });
     }
+    Ok(rows)
+}
 
+pub fn is_enable(row: &ReferenceRow) -> bool {
+    row.timing_type == "three_state_enable"
+}
+
+pub fn medians(text: &str, file: &Path) -> Result<Medians, String> {
+    let rows = reference_rows(text, file)?;
+    let overall: Vec<f64> = rows.iter().map(|row| row.error_pct).collect();
+    let enable: Vec<f64> = rows.iter().filter(|row| is_enable(row)).map(|row| row.error_pct).collect();
     let enable_median = median(&enable).ok_or_else(|| format!("{}: no three_state_enable row", file.display()))?;
     let overall_median = median(&overall).expect("an enable row is a row");
     Ok(Medians {

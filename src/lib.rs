@@ -8,6 +8,7 @@ pub mod job;
 pub mod libread;
 pub mod liberty;
 pub mod measure;
+pub mod medians;
 pub mod netlist;
 pub mod pending;
 pub mod pool;

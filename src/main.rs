@@ -8,7 +8,7 @@ use zone_drift::characterise::{self, Characterised, Context};
 use zone_drift::common::{Corner, KitHeader};
 use zone_drift::job::Timer;
 use zone_drift::pool::Pool;
-use zone_drift::{check, header, liberty, pending, prune, reconcile, report, spec};
+use zone_drift::{check, header, liberty, medians, pending, prune, reconcile, report, spec};
 
 const DEFAULT_SPEC: &str = include_str!("../spec/default.toml");
 
@@ -57,6 +57,18 @@ enum Command {
         #[arg(long, default_value_t = 25.0)]
         max: f64,
     },
+    /// Enable-only and overall median errors per corner from signoff's reference CSVs, less the rows of removed arcs
+    Medians {
+        /// signoff's reference.CORNER.csv files
+        #[arg(required = true)]
+        references: Vec<PathBuf>,
+        /// CSVs written by prune
+        #[arg(long, num_args = 1.., required = true)]
+        removed: Vec<PathBuf>,
+        /// table of the medians
+        #[arg(long, default_value = "build/reports/medians.csv")]
+        out: PathBuf,
+    },
     /// Simulates the failed delay and slew items of signoff's arcs check with signoff's load and with the project's
     Reconcile {
         /// signoff's report.json
@@ -91,19 +103,22 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
-    /// Gates the pending list against the written libraries, the arcs they leave out and the reconciled items
+    /// Gates the pending list against the written libraries, the arcs they leave out, the reconciled items and the medians
     Pending {
         /// pending list
         pending: PathBuf,
         /// written libraries
         #[arg(long = "lib", num_args = 1.., required = true)]
         libraries: Vec<PathBuf>,
-        /// misses CSVs of the run
+        /// misses CSVs of the run, and the removed CSVs of prune
         #[arg(long, num_args = 1..)]
         misses: Vec<PathBuf>,
         /// CSVs written by reconcile
         #[arg(long, num_args = 1..)]
         reconciled: Vec<PathBuf>,
+        /// medians.csv of the run
+        #[arg(long)]
+        medians: Option<PathBuf>,
     },
 }
 
@@ -113,10 +128,11 @@ fn main() -> ExitCode {
         Command::Run { spec, jobs, build, set } => run(spec.as_deref(), jobs, &build, &set),
         Command::CheckArcs { library, spec, report, build, jobs } => check_arcs(&library, spec.as_deref(), &report, &build, jobs),
         Command::Median { csv, max } => check::median_check(&csv, max).map(|line| println!("{}", line)),
+        Command::Medians { references, removed, out } => medians::medians(&references, &removed, &out).map(|text| println!("{}", text)),
         Command::Reconcile { report, libraries, spec, out, build, jobs } => reconcile_items(&report, &libraries, spec.as_deref(), &out, &build, jobs),
         Command::Prune { report, reconciled, libraries, out } => prune::prune(&report, &reconciled, &libraries, &out).map(|text| println!("{}", text)),
-        Command::Pending { pending: list, libraries, misses, reconciled } => {
-            pending::gate(&list, &libraries, &misses, &reconciled).map(|summary| println!("{}", summary))
+        Command::Pending { pending: list, libraries, misses, reconciled, medians } => {
+            pending::gate(&list, &libraries, &misses, &reconciled, medians.as_deref()).map(|summary| println!("{}", summary))
         }
     };
     match result {

@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 use crate::check::{self, Quantity};
 use crate::common::{ArcKind, Edge};
 use crate::libread::{self, Library};
+use crate::medians::{self, CornerMedians};
 use crate::reconcile::{self, arc_of, edge_of, place_word, plain_word, quantity_of};
 
 pub const MISSES_HEADER: &str = "cell,corner,arc,edge,quantity,transition_ns,load_pf,table_ps,probe_ps,error_pct,source";
@@ -187,6 +188,8 @@ pub enum Key {
     /// NAME:arcs or NAME:reference; no pattern waives the whole check
     Accuracy { check: String, item: String, pattern: Option<Pattern> },
     LeftOut(LeftOut),
+    /// NAME:liberty:CORNER/present, a corner left out of signoff
+    CornerPresent(String),
     /// own:unseen..., own:paths..., own:median...
     OwnAccuracy,
     Other,
@@ -219,6 +222,11 @@ pub fn key(text: &str) -> Result<(Key, String), String> {
         let key = Key::Accuracy { check: check.to_string(), item: item.to_string(), pattern };
         return Ok((key, check.to_string()));
     }
+    if check == "liberty" {
+        if let Some(corner) = item.strip_suffix("/present").filter(|corner| plain_word(corner)) {
+            return Ok((Key::CornerPresent(corner.to_string()), check.to_string()));
+        }
+    }
     if name != "own" {
         return Ok((Key::Other, check.to_string()));
     }
@@ -233,9 +241,24 @@ pub fn key(text: &str) -> Result<(Key, String), String> {
     Ok((Key::Other, kind))
 }
 
-/// Whether a reason gives a measured error: a number followed by % or ps.
-pub fn carries_error(reason: &str) -> bool {
+/// A number of a reason with the unit that follows it and the count of its decimals.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Measure {
+    pub value: f64,
+    pub decimals: usize,
+    pub unit: &'static str,
+}
+
+/// The numbers of a reason that `%` or `ps` follows.
+pub fn measures(reason: &str) -> Vec<Measure> {
     let characters: Vec<char> = reason.chars().collect();
+    let digits_from = |mut end: usize| {
+        while end < characters.len() && characters[end].is_ascii_digit() {
+            end += 1;
+        }
+        end
+    };
+    let mut found = Vec::new();
     let mut at = 0;
     while at < characters.len() {
         let starts = characters[at].is_ascii_digit() && (at == 0 || !(characters[at - 1].is_alphanumeric() || matches!(characters[at - 1], '_' | '.')));
@@ -243,32 +266,44 @@ pub fn carries_error(reason: &str) -> bool {
             at += 1;
             continue;
         }
-        let mut end = at;
-        while end < characters.len() && characters[end].is_ascii_digit() {
-            end += 1;
-        }
+        let mut end = digits_from(at);
+        let mut decimals = 0;
         if end + 1 < characters.len() && characters[end] == '.' && characters[end + 1].is_ascii_digit() {
-            end += 1;
-            while end < characters.len() && characters[end].is_ascii_digit() {
-                end += 1;
-            }
+            let point = end;
+            end = digits_from(end + 1);
+            decimals = end - point - 1;
         }
+        let value: f64 = characters[at..end].iter().collect::<String>().parse().expect("digits parse");
         let mut unit = end;
         while unit < characters.len() && characters[unit] == ' ' {
             unit += 1;
         }
         let rest: String = characters[unit..].iter().collect();
         if rest.starts_with('%') {
-            return true;
-        }
-        if let Some(after) = rest.strip_prefix("ps") {
-            if !after.starts_with(|c: char| c.is_alphanumeric() || c == '_') {
-                return true;
-            }
+            found.push(Measure { value, decimals, unit: "%" });
+        } else if rest.strip_prefix("ps").is_some_and(|after| !after.starts_with(|c: char| c.is_alphanumeric() || c == '_')) {
+            found.push(Measure { value, decimals, unit: "ps" });
         }
         at = end.max(at + 1);
     }
-    false
+    found
+}
+
+/// Whether a reason gives a measured error: a number followed by % or ps.
+pub fn carries_error(reason: &str) -> bool {
+    !measures(reason).is_empty()
+}
+
+/// Whether a reason gives a percentage that rounds, at its own decimals, to the value.
+pub fn carries_percent(reason: &str, value: f64) -> bool {
+    measures(reason)
+        .iter()
+        .any(|measure| measure.unit == "%" && (measure.value - value).abs() <= 0.5 * 10f64.powi(-(measure.decimals as i32)) + 1e-9)
+}
+
+/// Whether a reason gives every median that the corner has.
+pub fn carries_medians(reason: &str, corner: &CornerMedians) -> bool {
+    [corner.enable, corner.overall].into_iter().flatten().all(|value| carries_percent(reason, value))
 }
 
 // what the libraries hold
@@ -401,6 +436,8 @@ pub struct Facts {
     pub missed: BTreeMap<LeftOut, String>,
     /// items that a reconciled CSV lists as explained
     pub explained: BTreeSet<String>,
+    /// medians of each corner, with the file and line that gives them
+    pub medians: BTreeMap<String, (CornerMedians, String)>,
 }
 
 /// Nothing, or why the row fails.
@@ -410,22 +447,36 @@ pub fn judge(row: &Row, key: &Key, facts: &Facts) -> Option<String> {
         Key::OwnAccuracy => Some("waives one of the project's own accuracy checks".to_string()),
         Key::Accuracy { check, pattern: None, .. } => Some(format!("waives the whole {} check", check)),
         Key::Accuracy { check, item, pattern: Some(pattern) } => {
+            // a tool: row claims a fault of signoff, which needs the reconciliation even where the item is gone
+            if row.reason.starts_with("tool:") {
+                if !pattern.exact {
+                    return Some("a tool: row must name one item, not a pattern".to_string());
+                }
+                if !facts.explained.contains(item) {
+                    return Some(format!("no reconciled CSV explains {}", item));
+                }
+                return None;
+            }
             if facts.written.absence(pattern).is_some() {
                 return None;
             }
-            if !row.reason.starts_with("tool:") {
+            Some(format!(
+                "names a {} item of the written libraries, for which only a tool: row that reconciliation explains may stand",
+                check
+            ))
+        }
+        Key::CornerPresent(corner) => {
+            let (medians, listed) = facts.medians.get(corner)?;
+            if medians.passes() {
                 return Some(format!(
-                    "names a {} item of the written libraries, for which only a tool: row that reconciliation explains may stand",
-                    check
+                    "the corner's medians pass ({}, {}), so its library must be signed off",
+                    medians.words(),
+                    listed
                 ));
             }
-            if !pattern.exact {
-                return Some("a tool: row must name one item, not a pattern".to_string());
-            }
-            if !facts.explained.contains(item) {
-                return Some(format!("no reconciled CSV explains {}", item));
-            }
-            None
+            (!carries_medians(&row.reason, medians)).then(|| {
+                format!("the corner's medians fail, and the reason must give both as numbers with % ({}, {})", medians.words(), listed)
+            })
         }
         Key::LeftOut(arc) => {
             let mut faults = Vec::new();
@@ -467,14 +518,21 @@ pub fn gate_text(text: &str, file: &Path, facts: &Facts) -> Gated {
     let mut gated = Gated::default();
     let mut seen: BTreeMap<String, usize> = BTreeMap::new();
     let mut covered = BTreeSet::new();
+    let mut present = BTreeSet::new();
     for row in rows(text) {
         gated.rows += 1;
         let at = format!("{}:{}: {}", file.display(), row.line, row.key);
         let parsed = key(&row.key);
         let kind = parsed.as_ref().map_or("garbled".to_string(), |(_, kind)| kind.clone());
         *gated.kinds.entry(kind).or_default() += 1;
-        if let Ok((Key::LeftOut(arc), _)) = &parsed {
-            covered.insert(arc.clone());
+        match &parsed {
+            Ok((Key::LeftOut(arc), _)) => {
+                covered.insert(arc.clone());
+            }
+            Ok((Key::CornerPresent(corner), _)) => {
+                present.insert(corner.clone());
+            }
+            _ => {}
         }
 
         if let Some(first) = seen.insert(row.key.clone(), row.line) {
@@ -498,11 +556,23 @@ pub fn gate_text(text: &str, file: &Path, facts: &Facts) -> Gated {
             gated.failures.push(format!("{}: {} {} {} {} misses, and {} has no row {}", listed, arc.cell, arc.corner, arc.kind.name(), arc.edge, file.display(), arc.key()));
         }
     }
+    for (corner, (medians, listed)) in &facts.medians {
+        if !medians.passes() && !present.contains(corner) {
+            gated.failures.push(format!(
+                "{}: corner {} fails its medians ({}), and {} has no row NAME:liberty:{}/present that gives them",
+                listed,
+                corner,
+                medians.words(),
+                file.display(),
+                corner
+            ));
+        }
+    }
     gated
 }
 
 /// Reads every file, so that one that cannot be read fails the gate before any row is judged.
-pub fn facts(libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf]) -> Result<Facts, String> {
+pub fn facts(libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf], medians: Option<&Path>) -> Result<Facts, String> {
     let mut facts = Facts::default();
     let mut errors = Vec::new();
     if libraries.is_empty() {
@@ -531,6 +601,16 @@ pub fn facts(libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf]) 
             Err(message) => errors.push(message),
         }
     }
+    if let Some(path) = medians {
+        match read(path).and_then(|text| medians::read(&text, path)) {
+            Ok(list) => {
+                for (corner, line) in list {
+                    facts.medians.insert(corner.corner.clone(), (corner, format!("{}:{}", path.display(), line)));
+                }
+            }
+            Err(message) => errors.push(message),
+        }
+    }
     if errors.is_empty() {
         Ok(facts)
     } else {
@@ -539,9 +619,9 @@ pub fn facts(libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf]) 
 }
 
 /// The summary when every row passes; otherwise a line for each failure and the summary.
-pub fn gate(pending: &Path, libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf]) -> Result<String, String> {
+pub fn gate(pending: &Path, libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf], medians: Option<&Path>) -> Result<String, String> {
     let text = fs::read_to_string(pending).map_err(|error| format!("{}: cannot read: {}", pending.display(), error));
-    let (text, facts) = match (text, facts(libraries, misses, reconciled)) {
+    let (text, facts) = match (text, facts(libraries, misses, reconciled, medians)) {
         (Ok(text), Ok(facts)) => (text, facts),
         (text, facts) => return Err([text.err(), facts.err()].into_iter().flatten().collect::<Vec<String>>().join("\n")),
     };
@@ -574,7 +654,7 @@ mod tests {
     }
 
     fn facts() -> Facts {
-        super::facts(&[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")]).unwrap()
+        super::facts(&[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], None).unwrap()
     }
 
     /// The failures of a list of rows against the case files.
@@ -630,6 +710,9 @@ mod tests {
         for whole in ["kit:arcs", "kit:arcs:", "kit:arcs:*", "kit:arcs:**", "*:reference:*"] {
             assert!(matches!(key(whole).unwrap().0, Key::Accuracy { pattern: None, .. }), "{whole}");
         }
+        assert_eq!(key("kit-ci:liberty:ss_100C_1v60/present").unwrap(), (Key::CornerPresent("ss_100C_1v60".to_string()), "liberty".to_string()));
+        assert_eq!(key(&format!("kit:liberty:{CELL}/ss_100C_1v60/present")).unwrap().0, Key::Other);
+        assert_eq!(key("kit:liberty:ss_100C_1v60/absent").unwrap().0, Key::Other);
         match key(&format!("own:left_out:{CELL}/{CORNER}/combinational/fall")).unwrap().0 {
             Key::LeftOut(arc) => assert_eq!((arc.kind, arc.edge), (ArcKind::Combinational, Edge::Fall)),
             other => panic!("{other:?}"),
@@ -812,6 +895,22 @@ mod tests {
         fails(&format!("kit:reference:{CORNER}/plain   tool: the median is high"), "no reconciled CSV explains");
     }
 
+    #[test]
+    fn tool_row_of_an_absent_item_still_needs_reconciliation() {
+        let absent = format!("{CELL}/{CORNER}/delay/TE_B-Z/rise");
+        passes(&format!("kit:arcs:{absent}   the arc is left out"));
+        fails(&format!("kit:arcs:{absent}   tool: signoff applies the index"), &format!("no reconciled CSV explains {absent}"));
+        fails(&format!("kit:arcs:{CELL}/ss_100C_1v60/delay/A-Z/rise   tool: the corner is not written"), "no reconciled CSV explains");
+        fails("kit:arcs:nokit_ebufn_2/*   tool: the cell is not written", "not a pattern");
+        fails("kit:reference:ss_100C_1v60/plain   tool: the corner is not written", "no reconciled CSV explains");
+
+        // the same row passes once a reconciled CSV explains the item
+        let mut facts = facts();
+        facts.explained.insert(absent.clone());
+        let gated = gate_text(&format!("kit:arcs:{absent}   tool: signoff applies the index\n{}\n", left_out_row()), Path::new("pending"), &facts);
+        assert!(gated.failures.is_empty(), "{:?}", gated.failures);
+    }
+
     // rule 4: left-out arcs
 
     #[test]
@@ -883,23 +982,121 @@ mod tests {
         assert!(error.contains(":1: header"), "{error}");
     }
 
-    // rule 6: files
+    #[test]
+    fn removed_csv_of_prune_reads_as_a_misses_csv() {
+        let removed = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/prune/removed.csv");
+        let facts = super::facts(&[case("written.lib")], &[case("misses.csv"), removed], &[case("reconciled.csv")], None).unwrap();
+        let arc = LeftOut {
+            cell: "sky130_fd_sc_hd__einvp_1".to_string(),
+            corner: CORNER.to_string(),
+            kind: ArcKind::ThreeStateEnable,
+            edge: Edge::Rise,
+        };
+        assert!(facts.missed[&arc].ends_with("prune/removed.csv:2"), "{}", facts.missed[&arc]);
+
+        let row = format!("{}   signoff's arcs check: the delay misses by +31.129 % at the bend", arc.key());
+        let gated = gate_text(&format!("{}\n{row}\n", left_out_row()), Path::new("pending"), &facts);
+        assert!(gated.failures.is_empty(), "{:?}", gated.failures);
+        let gated = gate_text(&format!("{}\n", left_out_row()), Path::new("pending"), &facts);
+        assert_eq!(gated.failures.len(), 1, "{:?}", gated.failures);
+        assert!(gated.failures[0].contains("removed.csv:2: ") && gated.failures[0].ends_with(&arc.key()), "{}", gated.failures[0]);
+    }
+
+    // rule 6: medians of the corners
+
+    fn with_medians() -> Facts {
+        super::facts(&[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], Some(&case("medians.csv"))).unwrap()
+    }
+
+    /// Failures of the rows against the case files and medians.csv; ss_100C_1v60 and ff_n40C_1v95 need rows.
+    fn judged(rows: &[&str]) -> Vec<String> {
+        let mut text = format!("{}\n", left_out_row());
+        for row in rows {
+            text.push_str(row);
+            text.push('\n');
+        }
+        gate_text(&text, Path::new("pending"), &with_medians()).failures
+    }
+
+    const SLOW: &str = "kit:liberty:ss_100C_1v60/present   left out: enable-only median 27.41 %, overall 14.2 % from the kit";
+    const FAST: &str = "kit:liberty:ff_n40C_1v95/present   left out: overall median 25 % against the kit";
+
+    #[test]
+    fn present_row_of_a_passing_corner_fails() {
+        assert!(judged(&[SLOW, FAST]).is_empty());
+        let found = judged(&[SLOW, FAST, "kit:liberty:tt_025C_1v80/present   not signed off yet"]);
+        assert_eq!(found.len(), 1, "{found:?}");
+        assert!(found[0].starts_with("pending:4: kit:liberty:tt_025C_1v80/present: the corner's medians pass"), "{}", found[0]);
+        assert!(found[0].contains("so its library must be signed off") && found[0].contains("medians.csv:2"), "{}", found[0]);
+        // rows for a corner without medians, and for one cell of a passing corner, are not judged here
+        assert!(judged(&[SLOW, FAST, "kit:liberty:sf_025C_1v80/present   not built yet"]).is_empty());
+        assert!(judged(&[SLOW, FAST, &format!("kit:liberty:{CELL}/tt_025C_1v80/present   not built yet")]).is_empty());
+    }
+
+    #[test]
+    fn failing_corner_needs_a_row_that_gives_both_medians() {
+        let found = judged(&[FAST]);
+        assert_eq!(found.len(), 1, "{found:?}");
+        assert!(found[0].contains("pending/medians.csv:3: corner ss_100C_1v60 fails its medians"), "{}", found[0]);
+        assert!(found[0].contains("enable-only 27.413 %, overall 14.200 %") && found[0].ends_with("no row NAME:liberty:ss_100C_1v60/present that gives them"), "{}", found[0]);
+
+        let slow = |reason: &str| judged(&[FAST, &format!("kit-ci:liberty:ss_100C_1v60/present   {reason}")]);
+        assert!(slow("medians 27.41 % and 14.2 %").is_empty());
+        assert!(slow("medians 27.4 % and 14 %").is_empty());
+        assert!(slow("medians 27.413% and 14.200%").is_empty());
+        // just past the rounding of each number
+        for reason in ["medians 27.42 % and 14.2 %", "medians 27.5 % and 14.2 %", "medians 27.41 % and 14.3 %", "medians 27.41 % and 15 %"] {
+            let found = slow(reason);
+            assert_eq!(found.len(), 1, "`{reason}`: {found:?}");
+            assert!(found[0].contains("the reason must give both as numbers with %"), "{}", found[0]);
+        }
+        assert_eq!(slow("enable-only median 27.41 %").len(), 1);
+        assert_eq!(slow("medians 27.41 and 14.2").len(), 1);
+        assert_eq!(slow("medians 27.41 ps and 14.2 ps").len(), 1);
+
+        // a corner with no enable row needs only its overall median
+        let fast = |reason: &str| judged(&[SLOW, &format!("kit:liberty:ff_n40C_1v95/present   {reason}")]);
+        assert!(fast("overall 25.001 %").is_empty());
+        assert_eq!(fast("overall 25.01 %").len(), 1);
+    }
+
+    #[test]
+    fn percentages_round_at_their_own_decimals() {
+        assert!(carries_percent("27 %", 27.413));
+        assert!(!carries_percent("28 %", 27.413));
+        assert!(carries_percent("27.41%", 27.413));
+        assert!(!carries_percent("27.42%", 27.413));
+        assert!(!carries_percent("27.41 ps", 27.413));
+        assert!(!carries_percent("v27.41 %", 27.413));
+        let measures = measures("-5.70 % at 20 ps, 4.15 fF");
+        assert_eq!(measures, vec![Measure { value: 5.7, decimals: 2, unit: "%" }, Measure { value: 20.0, decimals: 0, unit: "ps" }]);
+    }
+
+    #[test]
+    fn unreadable_medians_fail() {
+        let error = super::facts(&[case("written.lib")], &[], &[], Some(&case("absent.csv"))).unwrap_err();
+        assert!(error.contains("absent.csv: cannot read"), "{error}");
+        let error = super::facts(&[case("written.lib")], &[], &[], Some(&case("misses.csv"))).unwrap_err();
+        assert!(error.contains("misses.csv:1: header"), "{error}");
+    }
+
+    // rule 7: files
 
     #[test]
     fn a_file_that_cannot_be_read_fails() {
         let absent = case("absent.csv");
-        let error = super::facts(&[case("written.lib")], std::slice::from_ref(&absent), &[]).unwrap_err();
+        let error = super::facts(&[case("written.lib")], std::slice::from_ref(&absent), &[], None).unwrap_err();
         assert!(error.contains("absent.csv: cannot read"), "{error}");
-        let error = super::facts(&[case("written.lib")], &[], &[absent]).unwrap_err();
+        let error = super::facts(&[case("written.lib")], &[], &[absent], None).unwrap_err();
         assert!(error.contains("absent.csv: cannot read"), "{error}");
-        let error = super::facts(&[case("absent.lib")], &[], &[]).unwrap_err();
+        let error = super::facts(&[case("absent.lib")], &[], &[], None).unwrap_err();
         assert!(error.contains("absent.lib"), "{error}");
-        let error = super::facts(&[], &[], &[]).unwrap_err();
+        let error = super::facts(&[], &[], &[], None).unwrap_err();
         assert!(error.contains("no written library"), "{error}");
         // a CSV of the wrong kind is garbled
-        let error = super::facts(&[case("written.lib")], &[case("reconciled.csv")], &[case("misses.csv")]).unwrap_err();
+        let error = super::facts(&[case("written.lib")], &[case("reconciled.csv")], &[case("misses.csv")], None).unwrap_err();
         assert!(error.contains("misses.csv:1: header") && error.contains("reconciled.csv:1: header"), "{error}");
-        let error = gate(&case("absent.pending"), &[case("written.lib")], &[case("misses.csv")], &[]).unwrap_err();
+        let error = gate(&case("absent.pending"), &[case("written.lib")], &[case("misses.csv")], &[], None).unwrap_err();
         assert!(error.contains("absent.pending: cannot read"), "{error}");
     }
 
@@ -907,11 +1104,11 @@ mod tests {
 
     #[test]
     fn case_list_passes_with_a_summary_by_kind() {
-        let summary = gate(&case("good.pending"), &[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")]).unwrap();
+        let summary = gate(&case("good.pending"), &[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], None).unwrap();
         assert!(summary.ends_with("good.pending: 6 rows (arcs 2, liberty 1, own:left_out 1, own:unbuilt 1, reference 1), 0 failing"), "{summary}");
 
         // without the reconciled CSV its tool: row fails, and without the misses CSV the left-out row does
-        let error = gate(&case("good.pending"), &[case("written.lib")], &[], &[]).unwrap_err();
+        let error = gate(&case("good.pending"), &[case("written.lib")], &[], &[], None).unwrap_err();
         let lines: Vec<&str> = error.lines().collect();
         assert_eq!(lines.len(), 3, "{error}");
         assert!(lines[0].contains("good.pending:5: own:left_out") && lines[0].contains("no misses CSV"), "{error}");

@@ -699,7 +699,7 @@ mod tests {
         fs::write(&copy.report, root.to_string()).unwrap();
     }
 
-    // the case of the issue
+    // a bend that the own run misses too
 
     #[test]
     fn unexplained_bend_item_removes_its_arc_edge() {
@@ -789,7 +789,7 @@ mod tests {
 
     #[test]
     fn removed_csv_takes_the_larger_of_signoff_and_own_error() {
-        // the case file has own 31.129 % above signoff's 18.408 %; here the own figure lies nearer
+        // the case file gives the own error as the larger, and here signoff's is
         let copy = Copy::new("signoff-larger");
         copy.replace_row(BEND, &BEND_ROW.replace("72.600000,no", "90.000000,no"));
         copy.run().unwrap();

@@ -85,7 +85,45 @@ It writes one fragment per cell under build/cells/SET/CORNER, and `make merge SE
 | build/work/CORNER/CELL/JOB | deck and ngspice output of one job |
 
 The points CSV has the columns cell, corner, role, kind, edge, transition_ns, load_pf, applied_pf, delay_ns, transition_out_ns and charge_fc.
-The misses CSV has the columns cell, corner, arc, edge, quantity, transition_ns, load_pf, table_ps, probe_ps and error_pct.
+The misses CSV has the columns cell, corner, arc, edge, quantity, transition_ns, load_pf, table_ps, probe_ps, error_pct and source (probe, direct or signoff).
+
+## Pruning after the first signoff pass
+
+The first signoff pass reads the library of every corner, and its arcs check lists the delay and slew items that miss their tables.
+`zone-drift reconcile` simulates each failed item again with signoff's load and with the index less Z's capacitance.
+`zone-drift prune` then removes from the libraries the arc edge of every failed item that reconciliation does not explain, and `zone-drift medians` computes the median errors against the kit for each corner without the removed arcs.
+
+```
+zone-drift prune REPORT --reconciled CSV --lib LIB... --out REMOVED_CSV
+zone-drift medians REFERENCE... --removed CSV... [--out FILE]
+```
+
+An item names its arc by related pin, and by sense where it carries `~neg` or `~pos`.
+Prune cuts the cell_rise and rise_transition groups (or the fall pair) out of that Z timing group, and a timing group left without a table is removed whole.
+The cut is made on the Liberty text, which is otherwise left as it was.
+Before the edited text replaces a library, it is read back and must hold exactly the former contents less the removed tables.
+
+Prune fails, and leaves every library as it was, in these cases:
+
+- the report's `checks.arcs.status` is missing or is not pass, fail or open (reconcile refuses such a report too),
+- the reconciled CSV does not list exactly the report's failed delay and slew items with their table figures,
+- a library is not among the report's inputs by its sha256, or no library is given for the corner of an item to remove.
+
+The edit changes the library's sha256, so prune runs once for each report.
+
+The removed CSV has the columns of the misses CSV, one row per removed item, with source `signoff`.
+Its table_ps comes from the report and probe_ps is the own figure at the index less Z.
+Both errors are (table - figure) / |figure|, signoff's taken against the end of its ngspice range nearer to the table, and error_pct is the one of larger magnitude.
+
+Medians reads signoff's reference.CORNER.csv of each corner and leaves out the rows of removed arcs, matched by cell, corner, timing_type and the edge of the table name.
+It writes build/reports/medians.csv and fails only on an input that cannot be read.
+
+| Column | Content |
+|---|---|
+| corner | from the name of the reference CSV |
+| enable_pct, enable_count | median error of the three_state_enable rows (%) and their count |
+| overall_pct, overall_count | median error of every row (%) and their count |
+| passes | `false` when either median lies above 25 % or has no row |
 
 ## Spec file
 
@@ -145,5 +183,10 @@ signoff/pending is the one list of what is not met or not built.
 Each row is keyed NAME:CHECK or NAME:CHECK:ITEM and gives its reason.
 A reason that starts with `tool:` marks an item for which signoff cannot serve this library, and gives what was seen and the own check that stands in.
 Rows keyed `own:` are the project's own (for example `own:unbuilt:cache`).
+
+`zone-drift pending` gates the list against the written libraries, the misses CSVs and the removed CSVs of prune (both given with `--misses`), the reconciled CSVs and, with `--medians`, medians.csv.
+A `tool:` row stands only for an item that a reconciled CSV explains, even where the item is absent from the libraries.
+A row NAME:liberty:CORNER/present fails for a corner whose medians pass, because that corner's library must be signed off.
+A corner whose medians fail needs such a row, and its reason must give each median as a number with %, equal to the CSV's value at the number's own decimals (27.4 % stands for 27.413).
 `make test` prints the list at its end.
 The state of every finding of the design review of the architecture and of the plan's reviews is kept in *Review findings*.
