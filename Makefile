@@ -5,7 +5,10 @@ JOBS ?= $(shell nproc)
 SET ?= kit
 export TIMEFORMAT := stage time %0R s
 
-.PHONY: all bin lib merge test unit ci-lib signoff-ci checks fault-einvn pending clean
+REPORTS := build/reports
+KIT_LIBS = $(wildcard build/lib/kit/*/zone_drift_kit_*.lib)
+
+.PHONY: all bin lib merge test unit ci-lib first-pass prune signoff checks bench fault-einvn pending clean
 
 all: lib
 
@@ -30,7 +33,9 @@ merge:
 test: bin
 	time $(MAKE) --no-print-directory unit
 	time $(MAKE) --no-print-directory ci-lib
-	time $(MAKE) --no-print-directory signoff-ci
+	time $(MAKE) --no-print-directory first-pass
+	time $(MAKE) --no-print-directory prune
+	time $(MAKE) --no-print-directory signoff
 	time $(MAKE) --no-print-directory checks
 	$(MAKE) --no-print-directory pending
 
@@ -38,20 +43,38 @@ unit:
 	cargo test --release --locked
 
 ci-lib:
-	rm -rf build/cells/kit build/lib/kit
+	rm -rf build/cells/kit build/lib/kit $(REPORTS)
 	$(BIN) run spec/ci.toml -j $(JOBS) --build build --set kit
 	$(MAKE) --no-print-directory merge SET=kit
 
-signoff-ci:
-	mkdir -p build/reports
-	signoff run signoff/kit-ci.toml | tee build/reports/signoff-kit-ci.txt
+# every corner's library through signoff's arcs and reference checks; only its data is taken,
+# so a FAIL (exit 1) passes here and the reconciliation insists that the arcs check ran
+first-pass:
+	mkdir -p $(REPORTS)
+	status=0; signoff run signoff/kit-first.toml --only arcs,reference > $(REPORTS)/signoff-kit-first.txt || status=$$?; \
+	  tail -n 1 $(REPORTS)/signoff-kit-first.txt; \
+	  [ $$status -le 1 ] || { cat $(REPORTS)/signoff-kit-first.txt; exit 1; }
+	$(BIN) reconcile build/signoff/kit-first/report.json -j $(JOBS) --spec spec/ci.toml --out $(REPORTS)/reconciled-first.csv --lib $(KIT_LIBS)
+
+# arcs outside the bound leave the libraries, then the medians of every corner are taken without them
+prune:
+	$(BIN) prune build/signoff/kit-first/report.json --reconciled $(REPORTS)/reconciled-first.csv --lib $(KIT_LIBS) --out $(REPORTS)/removed.csv
+	$(BIN) medians build/signoff/kit-first/models/reference.*.csv --removed $(REPORTS)/removed.csv --out $(REPORTS)/medians.csv
+	$(BIN) first-index $(KIT_LIBS) --spec spec/ci.toml
+
+signoff:
+	signoff run signoff/kit.toml | tee $(REPORTS)/signoff-kit.txt
 
 checks:
-	mkdir -p build/reports
-	$(BIN) median build/signoff/kit-ci/models/reference.tt_025C_1v80.csv --max 25
-	$(BIN) check-arcs build/lib/kit/tt_025C_1v80/zone_drift_kit_tt_025C_1v80.lib --spec spec/ci.toml --report build/reports/direct-kit-tt_025C_1v80.md
-	$(BIN) reconcile build/signoff/kit-ci/report.json --spec spec/ci.toml --out build/reports/reconciled-kit-ci.csv --lib build/lib/kit/tt_025C_1v80/zone_drift_kit_tt_025C_1v80.lib
-	$(BIN) pending signoff/pending --lib build/lib/kit/*/*.lib --misses build/cells/kit/*/*.misses.csv --reconciled build/reports/reconciled-kit-ci.csv
+	for csv in build/signoff/kit/models/reference.*.csv; do $(BIN) median $$csv --max 25; done
+	$(BIN) reconcile build/signoff/kit/report.json -j $(JOBS) --spec spec/ci.toml --out $(REPORTS)/reconciled.csv --lib $$(grep -o 'build/lib/kit/[^"]*\.lib' signoff/kit.toml)
+	$(BIN) pending signoff/pending --lib $(KIT_LIBS) --misses build/cells/kit/*/*.misses.csv $(REPORTS)/removed.csv --reconciled $(REPORTS)/reconciled.csv --medians $(REPORTS)/medians.csv
+
+# cost of the CI sample: points, jobs and core-seconds of every cell and corner, and the wall time
+bench: bin
+	rm -rf build/bench
+	time $(BIN) run spec/ci.toml -j $(JOBS) --build build/bench --set kit | grep -v ' of [0-9]* points'
+	sed -n '/^## Cost/,/^## Arcs/p' build/bench/cells/kit/report.md
 
 # the einvn polarity fault: einvn_4 alone is characterised again and merged with the other cells
 fault-einvn: bin

@@ -166,12 +166,12 @@ pub fn number(value: f64) -> String {
     format!("{:.6e}", value)
 }
 
-/// Largest time step of an arc point: a tenth of the shorter of the expected output edge
-/// (1.4 times the edge's on-resistance times the point's own load index) and the input's
-/// threshold-to-threshold time, rounded down to the ladder. It uses nothing but the point's own
-/// inputs, so a point keeps its step whatever else is simulated with it.
-pub fn step_for(input_time: f64, resistance: f64, index: f64) -> f64 {
-    let wanted = (1.4 * resistance * index).min(input_time) / 10.0;
+/// Largest time step of an arc point: a tenth of the expected output edge (1.4 times the edge's
+/// on-resistance times the point's own load index), rounded down to the ladder. The input ramp
+/// needs no limit of its own, because its two corners are breakpoints at which ngspice cuts the
+/// step to a tenth of the ramp; a stimulus other than a straight PWL ramp would need one again.
+pub fn step_for(resistance: f64, index: f64) -> f64 {
+    let wanted = 1.4 * resistance * index / 10.0;
     STEP_LADDER.iter().rev().copied().find(|&step| step <= wanted * (1.0 + 1e-9)).unwrap_or(STEP_LADDER[0])
 }
 
@@ -248,8 +248,7 @@ pub fn render(driver: &Driver, levels: &Levels, point: &Point, index: usize, res
             set("load", number(point.load));
             let stop = START + levels.full_swing(point.transition, edge) + 8.0 * resistance * point.load + 2e-9;
             set("stop", number(stop));
-            let input_time = point.transition * levels.header.slew_derate_from_library;
-            set("step", number(step_for(input_time, resistance, point.load)));
+            set("step", number(step_for(resistance, point.load)));
             match arc {
                 ArcKind::Combinational => {
                     ramped = "va";
@@ -476,33 +475,37 @@ mod tests {
 
     #[test]
     fn step_rounds_down_to_the_ladder() {
-        // input time alone: a tenth of it, rounded down
-        for (input, step) in [(200e-12, 20e-12), (199e-12, 10e-12), (100e-12, 10e-12), (99e-12, 5e-12), (50e-12, 5e-12), (49e-12, 2e-12), (20e-12, 2e-12), (19e-12, 1e-12), (10e-12, 1e-12), (9.9e-12, 0.5e-12), (1e-12, 0.5e-12)] {
-            assert_eq!(step_for(input, 1e6, 1e-12), step, "input {}", input);
+        // 1.4 R C of exactly ten times each ladder value, then just short of it
+        for step in STEP_LADDER {
+            let resistance = 10.0 * step / (1.4 * 1e-15);
+            assert_eq!(step_for(resistance, 1e-15), step, "step {}", step);
+            if step > STEP_LADDER[0] {
+                assert!(step_for(resistance, 0.999e-15) < step, "step {}", step);
+            }
         }
-        assert_eq!(step_for(10e-9, 1e6, 1e-12), 20e-12);
+        assert_eq!(step_for(1e6, 1e-12), 20e-12);
+        assert_eq!(step_for(10.0, 1e-15), 0.5e-12);
     }
 
     #[test]
-    fn step_follows_the_shorter_of_edge_and_input() {
+    fn step_follows_the_expected_output_edge() {
         // 1.4 * 10 kohm * 5 fF = 70 ps, a tenth is 7 ps
-        assert_eq!(step_for(1.5e-9, 10e3, 5e-15), 5e-12);
-        assert_eq!(step_for(60e-12, 10e3, 5e-15), 5e-12);
-        assert_eq!(step_for(40e-12, 10e3, 5e-15), 2e-12);
+        assert_eq!(step_for(10e3, 5e-15), 5e-12);
         // 1.4 * 800 ohm * 6 fF = 6.7 ps
-        assert_eq!(step_for(1.5e-9, 800.0, 6e-15), 0.5e-12);
-        // just past and just short of 1.4 R C = 100 ps
-        let resistance = 100e-12 / (1.4 * 10e-15);
-        assert_eq!(step_for(1e-9, resistance, 10e-15 * 1.001), 10e-12);
-        assert_eq!(step_for(1e-9, resistance, 10e-15 * 0.999), 5e-12);
+        assert_eq!(step_for(800.0, 6e-15), 0.5e-12);
+        // 1.4 * 2.47 kohm * 51.7 fF = 179 ps
+        assert_eq!(step_for(2470.0, 51.7e-15), 10e-12);
+        // 140 ps and 210 ps
+        assert_eq!(step_for(10e3, 10e-15), 10e-12);
+        assert_eq!(step_for(10e3, 15e-15), 20e-12);
     }
 
     #[test]
-    fn step_takes_the_derated_input_time() {
-        let mut levels = levels();
-        levels.header.slew_derate_from_library = 0.5;
-        let rendered = render(&driver(), &levels, &arc(100e-12, 1e-12), 0, 1e6).unwrap();
-        assert!(tran_line(&rendered.fragment).starts_with("tran 5.000000e-12 "), "{}", rendered.fragment);
+    fn step_ignores_the_input_ramp() {
+        let fast = render(&driver(), &levels(), &arc(10e-12, 100e-15), 0, 2470.0).unwrap();
+        let slow = render(&driver(), &levels(), &arc(1.5e-9, 100e-15), 0, 2470.0).unwrap();
+        assert!(tran_line(&fast.fragment).starts_with("tran 2.000000e-11 "), "{}", fast.fragment);
+        assert!(tran_line(&slow.fragment).starts_with("tran 2.000000e-11 "), "{}", slow.fragment);
     }
 
     #[test]
