@@ -2,7 +2,9 @@ Review findings
 ===============
 
 This table records each finding raised against zone-drift and where it stands in the current build.
-Findings R1 to R12 come from the design review of the architecture, findings P1 to P4 from the plan's own review, which was made before the bench was built, and cases 1 to 5 from the second review of the plan.
+Findings R1 to R12 come from the design review of the architecture and D1 to D7 from its second round.
+Findings P1 to P4 come from the review of the first slice's plan, which was made before the bench was built, and cases 1 to 5 from the second reading of the plan.
+Findings Q1 to Q8 come from the review of the plan for the five corners, and S1 and S2 from the review of the change to the largest step.
 Where a part is not built yet, the table names the row of the signoff pending list that carries it.
 
 Findings of the architecture review
@@ -40,8 +42,8 @@ Findings of the architecture review
    * - R5
      - Thirty cell-corners at 105 to 176 s each, with model loads and a full reltol repeat on top, came to 75 to 125 minutes on 2 cores. An einvn_4 point costs 3.6 times an inv_1 point.
      - Serious
-     - One ngspice process per cell and corner for each refinement batch, the largest-step rule below, and autostop on every transient.
-     - ``make test`` prints the time of every stage. The figures of the CI run on 2 cores come from the closing run.
+     - One ngspice process for each refinement batch of a cell and corner, one pool for the whole run, the largest-step rule below, autostop on every transient, a ramp check that ends at the input's delay threshold, and plots destroyed after each point.
+     - ``make test`` prints the time of every stage and the run prints the core-seconds of every cell and corner. The figures are under `Figures of the CI run`_.
    * - R6
      - Successive ladder delays of 385.8, 385.1 and 384.7 ps differ by 0.7 and 0.4 ps, and a move of only 0.07 ps flips the 1/3 to 2/3 halving test. That move lies far inside the 1 % reltol allowance, so the test judged numerical noise.
      - Serious
@@ -55,8 +57,8 @@ Findings of the architecture review
    * - R8
      - The signoff configurations named 70 cell-corners while CI built only 30. Every corner without a library needs a pending row, and a full build must remove those rows again.
      - Serious
-     - The signoff configuration ``kit-ci`` serves CI and has its own pending rows keyed ``kit-ci``.
-     - Stage ``signoff-ci`` of ``make test``
+     - CI runs signoff/kit.toml whole, with a library for every corner whose kit medians pass. The first slice's kit-ci configuration and its rows are gone. The own and 5 V sets are not built.
+     - Stage ``signoff`` of ``make test``, and the pending gate, which fails a corner row for a corner whose medians pass
    * - R9
      - A KLU build and a Sparse build of ngspice 45 print the same version line. A .spiceinit in HOME or in the run folder was not keyed either.
      - Minor
@@ -81,9 +83,9 @@ Findings of the architecture review
 Largest time step
 ~~~~~~~~~~~~~~~~~
 
-The largest transient step is min(tr/10, 20 ps, max(2 ps, 0.14 R C)), where R C is the time constant of the output edge.
-A step set by the input ramp alone is too coarse for a fast output edge, so the third term ties the step to the output edge, which takes at least about 1.4 R C.
-The table gives the output slew of the ebufn_2 combinational fall arc at an index of 3.35 fF.
+The largest transient step of an arc point is a tenth of the expected output edge, 1.4 times the measured on-resistance of the edge times the point's own load index, rounded down to 0.5, 1, 2, 5, 10 or 20 ps.
+A step set by the input ramp alone is too coarse for a fast output edge.
+The table gives the output slew of the ebufn_2 combinational fall arc at an index of 3.35 fF, measured for the first slice.
 The 20 ps step reads 37 % high against the 1 ps step, and setting trtol=0.1 instead still left 4 %.
 
 .. list-table::
@@ -101,8 +103,161 @@ The 20 ps step reads 37 % high against the 1 ps step, and setting trtol=0.1 inst
    * - 1 ps
      - 20.2
 
-Findings of the plan's own review
----------------------------------
+The plan's rule took the shorter of the expected edge and the input's 20 to 80 % time.
+The input term was dropped (finding S1), because the two corners of the PWL ramp are breakpoints, at which ngspice cuts the step to a tenth of the ramp and then lets it grow, so the input's crossings lie on the straight ramp between time points.
+A stimulus other than a straight PWL ramp would need the input term again.
+On einvn_4 at tt_025C_1v80 the first batch cost 90 ms a point at a 10 ps input under the old rule and 26 ms under the new one.
+The review ran all 176 einvn_4 points whose step changes (inputs of 10 to 160 ps, indices of 6.2 to 255.7 fF) against a 0.25 ps step.
+The worst delay error was -0.383 % (A to Z rise, 20 ps input, 75.7 fF, step 2 to 20 ps) and the worst slew error +0.195 %, inside the aim and below the 1 % that reltol may move an arc.
+
+.. list-table:: Errors against a 0.25 ps step at a 10 ps input, einvn_4 at tt_025C_1v80 (delay, then slew)
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - Arc, edge, index
+     - Expected edge
+     - Step taken
+     - 1 ps
+     - 5 ps
+     - 10 ps
+   * - A-Z rise, 51.7 fF
+     - 179 ps
+     - 10 ps
+     - -0.003 %, +0.004 %
+     - -0.060 %, +0.010 %
+     - -0.188 %, +0.038 %
+   * - A-Z fall, 51.7 fF
+     - 58 ps
+     - 5 ps
+     - -0.011 %, +0.006 %
+     - -0.165 %, +0.089 %
+     - -0.288 %, +0.125 %
+   * - TE_B-Z fall, 51.7 fF
+     - 58 ps
+     - 5 ps
+     - +0.001 %, +0.005 %
+     - -0.203 %, +0.104 %
+     - -0.752 %, +0.151 %
+   * - TE_B-Z fall, 255.7 fF
+     - 286 ps
+     - 20 ps
+     - -0.000 %, +0.000 %
+     - -0.066 %, +0.003 %
+     - -0.245 %, +0.006 %
+
+Findings of the second round of the architecture review
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason there is none yet
+     - Covered by
+   * - D1
+     - OpenSTA keeps the worst slew over every arc into Z, the enable arc included and case analysis notwithstanding, so a test of Z's slew that expects the combinational value fails on a correct library (kit ebufn_2 into buf_1 with a 1.5 ns enable ramp gives 209 ps at Z where the combinational table gives 59 ps).
+     - Serious
+     - The test expects the larger of the combinational and enable transitions, and the combinational value once the enable arcs are disabled, and is shown to fail on a patched copy with a non-zero disable transition. It belongs to the disable arcs, which are not built.
+     - Not built yet. The rule stands in the reason of ``own:unbuilt:three_state_disable``.
+   * - D2
+     - The kit's einvn_4 timing tables start at 0.0051797 pF, which is 0.0005 pF plus its Z capacitance of 0.00468 pF, so there is no index offset against the kit. A bench that forgot to take Z's capacitance off would still agree with signoff and stay under the median bound.
+     - Serious
+     - The load index of each table is Z's capacitance for its own edge plus the spec's load, and ``zone-drift first-index`` checks every written library for it. The measured Z capacitance is compared with the kit's pin value under `Load convention and signoff`_.
+     - ``zone-drift first-index`` in the ``prune`` stage on every library, and its unit tests (``index_on_the_larger_capacitance_fails``, ``z_counted_twice_fails``, ``swapped_edges_fail``, ``tolerance_just_inside_and_just_past``)
+   * - D3
+     - A step taken from neighbouring results has no neighbours in the first round and ties each key to other points, so a first-round point would change its step, and its key, once neighbours exist.
+     - Serious
+     - The step comes from the measured on-resistance of the edge and the point's own load index, on a fixed ladder, and the run sizes nothing else from other points. The input term was later dropped (S1).
+     - Unit tests ``step_rounds_down_to_the_ladder``, ``step_follows_the_expected_output_edge``, ``step_ignores_the_input_ramp`` and ``a_point_renders_alike_whatever_its_neighbours``. The cached re-run that simulates nothing belongs to the cache (``own:unbuilt:cache``).
+   * - D4
+     - The 60 core-second target could not be met, and splitting a round over 8 processes cost 78 core-seconds against 36 unsplit, so 41 cell-corners at the measured 211 core-seconds passed 60 minutes on 2 cores.
+     - Serious
+     - Target 100 core-seconds for each tri-state cell and corner, printed by every run. One pool for the run, and a round is split only when nothing else waits and each piece gets three model loads of work.
+     - Unit tests of the split rule (``no_split_without_estimates_or_with_waiting_work``, ``each_piece_keeps_three_model_loads_of_work``, ``dealing_keeps_every_point_once_in_order``), the cost table of every run, and ``make bench``. The target is not met yet (``own:budget:characterisation``).
+   * - D5
+     - An arc kept up to the bound can fail at signoff's bend probe, because a bend a quarter into an interval has 1.5 times the centre error, and nothing removed such an arc after writing.
+     - Serious
+     - An arc edge is left out when a probe or a direct-run point misses the bound. After signoff's first pass, ``zone-drift prune`` removes every arc whose failed item reconciliation does not explain, lists it, and signoff runs again on the pruned libraries.
+     - Unit test ``unexplained_bend_item_removes_its_arc_edge`` with the other prune tests, and the stages ``first-pass``, ``prune`` and ``signoff`` of ``make test``
+   * - D6
+     - Two CI paragraphs of the plan disagreed, figures were given twice with different values, and the direct-run check would have compared the scalar disable transitions with an RC edge.
+     - Minor
+     - One CI description in the README, each figure once. The direct-run check covers the tables that exist, and the disable tables are not built.
+     - Reading the plan and the README
+   * - D7
+     - Six round trips of a 50 cm line at 70 ps/cm are 42 ns alone, so the least bounce window is at least 45.5 ns, and at 5 V the ringing after six round trips can still be 39 mV.
+     - Minor
+     - Not built. The least window and the end-of-window check belong to the noise tables.
+     - Not built yet. The rule stands in the reason of ``own:unbuilt:noise_margin``.
+
+Findings of the review of the plan for the five corners
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason there is none yet
+     - Covered by
+   * - Q1
+     - The first pass runs a configuration whose name no pending row covers, so the load-convention items and a corner that misses its median make signoff exit 1, and make would stop before the medians were taken.
+     - Serious
+     - The ``first-pass`` stage accepts exit 1 and fails on any other. Reconcile then fails unless the report's arcs check ran.
+     - Stage ``first-pass`` and the reconcile test ``arcs_check_that_did_not_run_is_refused``
+   * - Q2
+     - In the second run every failed arcs item is pending, so signoff gives the arcs check the status open, and a reconcile that accepted only pass and fail would stop a good run.
+     - Serious
+     - Reconcile accepts pass, fail and open, and refuses error, n/a, any other status and a missing arcs check.
+     - Unit tests ``arcs_check_that_judged_its_items_is_taken`` and ``arcs_check_that_did_not_run_is_refused``
+   * - Q3
+     - Medians taken before prune can pass a corner that the pruned library then fails in signoff's reference check, or leave out a corner that would pass once pruned, and no committed state satisfies both checks.
+     - Serious
+     - ``zone-drift medians`` runs after prune and leaves out the reference rows of the removed arcs.
+     - Unit test ``rows_of_removed_arcs_are_left_out`` and the stage order of ``make test``
+   * - Q4
+     - The einvn polarity fault makes the direct-run check hold TE_B at the level that the patched three_state calls enabling, so Z never crosses, the measure fails, the run stops and signoff's faults check sees a failed build, which is no catch.
+     - Serious
+     - The direct-run check runs its job leniently: a measure that ngspice cannot take fails its comparison, the arc edge is left out, and the run writes the library, whose logic signoff still judges.
+     - Unit tests ``lenient_check_keeps_the_failed_measure_with_its_point`` and ``lenient_check_still_fails_a_missing_measure``, and signoff's faults check in every CI run (the patched build leaves all four einvn_4 arc edges out and signoff's logic check catches the inverted three_state)
+   * - Q5
+     - The run sizes a point's step from the measured on-resistance, while check and reconcile took it from the slope of the transition table, so the direct check could simulate a deck other than the grid's.
+     - Minor
+     - The direct-run check inside the run takes the measured on-resistance of each edge. ``check-arcs`` and ``reconcile``, which read only a library, still take the slope.
+     - The direct-run check of every run. Reconcile on the slope remains a known difference.
+   * - Q6
+     - A tool: row for an arc that prune removed stays on the list unnoticed, because the gate returned early for an item absent from the libraries.
+     - Minor
+     - The gate fails every tool: row whose item no reconciled CSV explains, present or absent.
+     - Unit test ``tool_row_of_an_absent_item_still_needs_reconciliation``
+   * - Q7
+     - The plan did not delete kit-ci.toml, its stage or its rows, so its rows would be judged against a reconciliation that no longer lists them.
+     - Minor
+     - kit-ci.toml, the ``signoff-ci`` stage and every kit-ci row are removed.
+     - Reading the Makefile and signoff/pending
+   * - Q8
+     - ``make bench`` did not exist, and nothing checks the budget row.
+     - Minor
+     - ``make bench`` prints the cost table and the wall time. The budget row is kept by hand from the measured runs, because core-seconds follow the load on the machine and a CI gate on them would pass or fail by chance.
+     - ``make bench``
+   * - S1
+     - The architecture and D3 say the step follows the input ramp as well, which the changed rule no longer does.
+     - Minor
+     - This record and the README state the rule and the reason, and that the input term must come back for any stimulus other than a straight PWL ramp.
+     - Reading the README
+   * - S2
+     - The evidence gave a 5 ps step for A to Z rise at 51.7 fF, where 1.4 times 2.47 kohm times 51.7 fF is 179 ps, which gives 10 ps.
+     - Minor
+     - Corrected in the table under `Largest time step`_.
+     - The review's run of all 176 changed points
+
+Findings of the first slice's plan review
+-----------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -151,8 +306,8 @@ Cases of the second review
      - Not built yet (``own:unbuilt:drift``). Deck text is compared before the derived load and pull are filled in, and Z capacitance and on-resistance are measured again in each chain step under the field that changed.
    * - 2
      - CI configurations keep the pending list from ever being empty.
-     - Yes, for the plan
-     - Not built yet (the ``kit-ci:liberty`` rows of the four corners). The plan gives every locked corner a library in CI within 60 minutes, with smaller start grids that still pass every accuracy check, so that no ``-ci`` row stays for good. ``kit-ci`` builds only tt_025C_1v80 today, so its rows for ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80 and fs_025C_1v80 stand as not-built rows.
+     - Yes
+     - Fixed. CI characterises the anchors at all five corners and runs signoff/kit.toml whole, so no CI configuration keeps a row for good. The kit-ci configuration and its rows are gone.
    * - 3
      - Disable transition tables would hold the RC of the pull.
      - Taken as a rule for the disable arcs
@@ -169,30 +324,38 @@ Cases of the second review
 Load convention and signoff
 ---------------------------
 
-The index of every table is the measured Z capacitance of the cell (the larger of rise and fall) plus each entry of ``load_pf`` for its grid class.
-The first entry is at least 0.5 fF.
-For a rising Z edge the bench applies the index minus the rise_capacitance of Z, and for a falling edge the index minus its fall_capacitance.
-The table below gives the pin figures of a run of spec/default.toml with 5x5 grids at tt_025C_1v80, with the Z capacitance of the kit Liberty for comparison.
+The load index of a table for a rising Z edge is the measured rise_capacitance of Z plus each entry of ``load_pf`` for its grid class, and for a falling edge the fall_capacitance plus the same entries.
+The first entry is at least 0.5 fF, and the bench applies exactly the ``load_pf`` entry at every grid column.
+The first slice built both edges on the larger of the two capacitances, so the tables of the smaller edge started up to 0.04 fF above the spec's first load (finding D2).
+``zone-drift first-index`` checks every written library for this in every run.
+
+The table below gives the pin figures of the CI sample at tt_025C_1v80, with the Z capacitance of the kit Liberty as the hand check of D2.
+The measured Z capacitance lies within 27 % of the kit's value for every anchor, which rules out a doubled or a missing capacitance.
+The plain netlists carry no wiring capacitance, and the kit's figures come from its own characterisation, so no closer agreement is expected.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 20 30
+   :widths: 20 25 15 15 25
 
    * - Cell
      - Z capacitance rise/fall (fF)
      - Kit Liberty (fF)
+     - Measured against the kit
      - On-resistance up/down (kohm)
    * - ebufn_2
      - 2.853/2.827
      - 2.754
+     - +3.6 %/+2.7 %
      - 4.94/1.61
    * - einvp_1
      - 1.432/1.417
      - 1.926
+     - -25.6 %/-26.4 %
      - 9.56/3.21
    * - einvn_4
      - 5.704/5.653
      - 4.68
+     - +21.9 %/+20.8 %
      - 2.47/0.80
 
 OpenSTA check of per-edge pin capacitance

@@ -82,6 +82,9 @@ enum Command {
         /// CSV of the items
         #[arg(long)]
         out: PathBuf,
+        /// pending rows of the explained items, keyed by the report's configuration
+        #[arg(long)]
+        rows: Option<PathBuf>,
         /// build folder
         #[arg(long, default_value = "build")]
         build: PathBuf,
@@ -138,7 +141,7 @@ fn main() -> ExitCode {
         Command::CheckArcs { library, spec, report, build, jobs } => check_arcs(&library, spec.as_deref(), &report, &build, jobs),
         Command::Median { csv, max } => check::median_check(&csv, max).map(|line| println!("{}", line)),
         Command::Medians { references, removed, out } => medians::medians(&references, &removed, &out).map(|text| println!("{}", text)),
-        Command::Reconcile { report, libraries, spec, out, build, jobs } => reconcile_items(&report, &libraries, spec.as_deref(), &out, &build, jobs),
+        Command::Reconcile { report, libraries, spec, out, rows, build, jobs } => reconcile_items(&report, &libraries, spec.as_deref(), &out, rows.as_deref(), &build, jobs),
         Command::Prune { report, reconciled, libraries, out } => prune::prune(&report, &reconciled, &libraries, &out).map(|text| println!("{}", text)),
         Command::Pending { pending: list, libraries, misses, reconciled, medians } => {
             pending::gate(&list, &libraries, &misses, &reconciled, medians.as_deref()).map(|summary| println!("{}", summary))
@@ -187,10 +190,10 @@ fn check_arcs(library: &Path, spec_path: Option<&Path>, report: &Path, build: &P
     Ok(())
 }
 
-fn reconcile_items(report: &Path, libraries: &[PathBuf], spec_path: Option<&Path>, out: &Path, build: &Path, jobs: Option<usize>) -> Result<(), String> {
+fn reconcile_items(report: &Path, libraries: &[PathBuf], spec_path: Option<&Path>, out: &Path, rows: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<(), String> {
     let spec = load_spec(spec_path)?;
     let pool = Pool::new(workers(jobs), &progress)?;
-    let summary = reconcile::reconcile(report, libraries, &spec, build, out, &pool)?;
+    let summary = reconcile::reconcile(report, libraries, &spec, build, out, rows, &pool)?;
     println!("{}", summary);
     Ok(())
 }

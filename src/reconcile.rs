@@ -168,6 +168,8 @@ pub struct Failed {
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Report {
+    /// name of the configuration, which keys its pending rows
+    pub name: String,
     pub failed: Vec<Failed>,
     /// failed items of the arcs check that are no delay or slew item
     pub others: usize,
@@ -260,10 +262,30 @@ pub fn parse_report(text: &str, file: &Path) -> Result<Report, String> {
     if !errors.is_empty() {
         return Err(errors.join("\n"));
     }
-    Ok(Report { failed, others, digests })
+    let name = root
+        .get("name")
+        .and_then(Value::as_str)
+        .filter(|name| !name.is_empty())
+        .ok_or_else(|| fail("no configuration name".to_string()))?
+        .to_string();
+    Ok(Report { name, failed, others, digests })
 }
 
 // decision
+
+/// Four significant digits, as the pending rows give their figures.
+pub fn significant(value: f64) -> String {
+    if value == 0.0 || !value.is_finite() {
+        return format!("{}", value);
+    }
+    let digits = (3 - value.abs().log10().floor() as i32).max(0) as usize;
+    let text = format!("{:.*}", digits, value);
+    if text.contains('.') {
+        text.trim_end_matches('0').trim_end_matches('.').to_string()
+    } else {
+        text
+    }
+}
 
 /// The end of signoff's range nearer to our own figure.
 pub fn nearer_end(range: [f64; 2], value: f64) -> f64 {
@@ -297,6 +319,23 @@ impl Row {
     /// with the table, so the item fails only through the load convention.
     pub fn explained(&self) -> bool {
         check::within(self.ours_as_signoff_ps * 1e-12, self.signoff_ps * 1e-12) && check::within(self.table_ps * 1e-12, self.ours_project_ps * 1e-12)
+    }
+
+    /// The pending row that lets an explained item stand, keyed under the configuration `name`.
+    pub fn pending_row(&self, name: &str) -> Option<String> {
+        self.explained().then(|| {
+            format!(
+                "{}:arcs:{} tool: signoff loads Z with the index {} fF, counting Z's own {} fF twice; at that load ngspice here gives {} ps (signoff {} ps), at the index less Z {} ps against the table's {} ps",
+                name,
+                self.item,
+                significant(self.load_ff),
+                significant(self.z_capacitance_ff),
+                significant(self.ours_as_signoff_ps),
+                significant(self.signoff_ps),
+                significant(self.ours_project_ps),
+                significant(self.table_ps)
+            )
+        })
     }
 
     pub fn line(&self) -> String {
@@ -583,6 +622,7 @@ pub fn reconcile(
     spec: &Spec,
     build: &Path,
     out: &Path,
+    rows_out: Option<&Path>,
     pool: &Pool,
 ) -> Result<String, String> {
     let text = fs::read_to_string(report_path).map_err(|error| format!("{}: cannot read: {}", report_path.display(), error))?;
@@ -659,6 +699,10 @@ pub fn reconcile(
         fs::create_dir_all(parent).map_err(|error| format!("{}: {}", parent.display(), error))?;
     }
     fs::write(out, csv(&rows)).map_err(|error| format!("{}: {}", out.display(), error))?;
+    if let Some(path) = rows_out {
+        let text: String = rows.iter().filter_map(|row| row.pending_row(&report.name)).map(|line| line + "\n").collect();
+        fs::write(path, text).map_err(|error| format!("{}: {}", path.display(), error))?;
+    }
 
     let explained = rows.iter().filter(|row| row.explained()).count();
     Ok(format!(
@@ -673,6 +717,42 @@ pub fn reconcile(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn figures_keep_four_significant_digits() {
+        assert_eq!(significant(113.94), "113.9");
+        assert_eq!(significant(4.1534), "4.153");
+        assert_eq!(significant(29.9), "29.9");
+        assert_eq!(significant(1000.4), "1000");
+        assert_eq!(significant(0.012345), "0.01235");
+        assert_eq!(significant(-55.51), "-55.51");
+        assert_eq!(significant(0.0), "0");
+    }
+
+    fn explained_row(table_ps: f64) -> Row {
+        Row {
+            item: "cell/tt/delay/A-Z/fall".to_string(),
+            slew_ps: 40.0,
+            load_ff: 4.153,
+            z_capacitance_ff: 2.827,
+            table_ps,
+            signoff_ps: 113.9,
+            ours_as_signoff_ps: 113.94,
+            ours_project_ps: 100.5,
+        }
+    }
+
+    #[test]
+    fn only_an_explained_item_gets_a_pending_row() {
+        let row = explained_row(100.4);
+        assert_eq!(
+            row.pending_row("kit").unwrap(),
+            "kit:arcs:cell/tt/delay/A-Z/fall tool: signoff loads Z with the index 4.153 fF, counting Z's own 2.827 fF twice; at that load ngspice here gives 113.9 ps (signoff 113.9 ps), at the index less Z 100.5 ps against the table's 100.4 ps"
+        );
+        // the table 5.1 % off the own figure at the index less Z
+        assert!(explained_row(100.5 * 1.051).pending_row("kit").is_none());
+        assert!(explained_row(100.5 * 0.949).pending_row("kit").is_none());
+    }
 
     fn quiet() -> Pool<'static> {
         Pool::new(2, &|_| {}).unwrap()
@@ -974,6 +1054,8 @@ mod tests {
         fails(r#"{"checks": {"arcs": {"status": "fail"}}, "inputs": {}}"#, "checks.arcs.items");
         fails(r#"{"checks": {"arcs": {"status": "fail", "items": []}}}"#, "no inputs");
         fails(r#"{"checks": {"arcs": {"status": "fail", "items": []}}, "inputs": {"a.lib": 7}}"#, "digest");
+        fails(r#"{"checks": {"arcs": {"status": "fail", "items": []}}, "inputs": {}}"#, "no configuration name");
+        fails(r#"{"name": "", "checks": {"arcs": {"status": "fail", "items": []}}, "inputs": {}}"#, "no configuration name");
         fails(&report_json(vec![json!({"status": "fail"})], "ab"), "no name or status");
         fails(&report_json(vec![item(DELAY, "fail", json!([150.0]))], "ab"), "two numbers");
         fails(&report_json(vec![item(DELAY, "fail", json!([]))], "ab"), "two numbers");
@@ -996,7 +1078,7 @@ mod tests {
     }
 
     fn with_status(status: serde_json::Value, items: Vec<serde_json::Value>) -> String {
-        json!({"checks": {"arcs": {"status": status, "items": items}}, "inputs": {"tiny.lib": "ab"}}).to_string()
+        json!({"name": "case", "checks": {"arcs": {"status": status, "items": items}}, "inputs": {"tiny.lib": "ab"}}).to_string()
     }
 
     #[test]
@@ -1124,14 +1206,14 @@ mod tests {
         fs::create_dir_all(&folder).unwrap();
         let out = folder.join("out.csv");
         let library = case("reconcile/tiny.lib");
-        let error = reconcile(&folder.join("absent.json"), std::slice::from_ref(&library), &spec, &folder, &out, &quiet()).unwrap_err();
+        let error = reconcile(&folder.join("absent.json"), std::slice::from_ref(&library), &spec, &folder, &out, None, &quiet()).unwrap_err();
         assert!(error.contains("cannot read"), "{error}");
 
         let report = folder.join("report.json");
         fs::write(&report, report_json(vec![item(DELAY, "fail", json!([150.0, 151.0]))], "ab")).unwrap();
-        let error = reconcile(&report, &[library], &spec, &folder, &out, &quiet()).unwrap_err();
+        let error = reconcile(&report, &[library], &spec, &folder, &out, None, &quiet()).unwrap_err();
         assert!(error.contains("sha256"), "{error}");
-        let error = reconcile(&report, &[], &spec, &folder, &out, &quiet()).unwrap_err();
+        let error = reconcile(&report, &[], &spec, &folder, &out, None, &quiet()).unwrap_err();
         assert!(error.contains("no library"), "{error}");
         assert!(!out.exists());
         fs::remove_dir_all(&folder).unwrap();
@@ -1156,7 +1238,7 @@ mod tests {
         };
 
         fs::write(&report, report_json(vec![with_table(DELAY, 141.7177, [1.0, 2.0]), with_table(SLEW, 133.558, [1.0, 2.0])], &digest)).unwrap();
-        let summary = reconcile(&report, std::slice::from_ref(&library), &spec, &build, &out, &quiet()).unwrap();
+        let summary = reconcile(&report, std::slice::from_ref(&library), &spec, &build, &out, None, &quiet()).unwrap();
         assert!(summary.starts_with("0 of 2 failed delay and slew items"), "{summary}");
         assert!(build.join("work/reconcile/tt_025C_1v80/sky130_fd_sc_hd__einvp_1/deck.sp").exists());
         let first = read_rows(&fs::read_to_string(&out).unwrap(), &out).unwrap();
@@ -1173,7 +1255,7 @@ mod tests {
         let near_delay = [delay.ours_as_signoff_ps * 0.97, delay.ours_as_signoff_ps * 1.1];
         let far_slew = [slew.ours_as_signoff_ps * 1.2, slew.ours_as_signoff_ps * 1.3];
         fs::write(&report, report_json(vec![with_table(DELAY, 141.7177, near_delay), with_table(SLEW, 133.558, far_slew)], &digest)).unwrap();
-        let summary = reconcile(&report, std::slice::from_ref(&library), &spec, &build, &out, &quiet()).unwrap();
+        let summary = reconcile(&report, std::slice::from_ref(&library), &spec, &build, &out, None, &quiet()).unwrap();
         assert!(summary.starts_with("1 of 2 failed delay and slew items"), "{summary}");
         let second = read_rows(&fs::read_to_string(&out).unwrap(), &out).unwrap();
         assert_eq!((second[0].1, second[1].1), (true, false));

@@ -6,15 +6,26 @@ Every number comes from its own ngspice runs.
 The kit Liberty is read only for its header (measurement thresholds, slew derate and units), a failed run is never given a default, and no tolerance is widened to pass.
 
 Each cell and corner starts with one pins job, which measures the input pin capacitances, the Z capacitance with the driver off (rise and fall) and the on-resistance up and down.
-One job per refinement batch follows.
+One job per refinement batch follows, and one more for the direct-run check.
 Each job is one ngspice process in its own folder build/work/CORNER/CELL/JOB, with `set num_threads=1` in its .spiceinit, HOME set to the folder and OMP_NUM_THREADS=1.
 Every point reads back the source levels, the ramp time and the load from ngspice and fails its job when a value did not take.
 
+All jobs of a run share one pool with one worker per core (`-j` sets another count).
+A job waits in a single queue with the jobs of every other cell and corner.
+When a worker takes a job while nothing else waits and other workers are idle, the job is split over several processes, each with at least three model loads of estimated transient work, and the outcomes are put back in point order.
+The run prints the points, jobs and core-seconds (user plus system time of its ngspice processes) of every cell and corner, and a progress line at every tenth of a job of 50 points or more.
+
 The refiner probes the midpoints of both axes and the cell centres, and adds quarter points where neighbouring slopes differ by a ratio of more than 2.
-A probe misses when it differs from the bilinear value by more than 2 % of the probe or 0.8 ps, whichever is larger.
+A probe misses the refinement aim when it differs from the bilinear value by more than 2 % of the probe or 0.8 ps, whichever is larger.
 Refinement takes at most 3 rounds and 12 points per axis.
 After the last round that added points, one more pass probes the new intervals and adds nothing.
-Every simulated point off the final grid is then judged against the final tables, and an arc with any miss is left out of the library and listed with its error.
+Every simulated point off the final grid is then judged against the final tables.
+An arc edge is left out of the library when any of them lies outside the specification's bound of 5 % or 2 ps, whichever is larger.
+An arc edge whose probes end between the aim and the bound is written, and the run report names it with its worst probe.
+
+The direct-run check then reads each cell back from a one-cell Liberty text and simulates every table again at three grid points and three held-out points, one or two thirds into an interval of both axes, chosen with a fixed seed.
+Its steps are sized from the same measured on-resistance as the grid.
+An arc edge with a point outside the bound is left out too, and a measure that ngspice cannot take (Z never crossing) counts as such a point.
 
 The load index of a table for a rising Z edge is the measured rise_capacitance of Z plus each entry of `load_pf`, and for a falling edge the fall_capacitance plus the same entries.
 The bench applies the index minus the capacitance of that edge, which matches the load that OpenSTA puts on the net.
@@ -53,10 +64,18 @@ Each stage of `make test` prints its time.
 | Stage | Action |
 |---|---|
 | `unit` | `cargo test --release --locked` |
-| `ci-lib` | characterises spec/ci.toml into build/lib/kit/ |
-| `signoff-ci` | runs signoff on the `kit-ci` configuration, report in build/reports/signoff-kit-ci.txt |
-| `checks` | median error of the enable arcs from signoff's reference CSV (at most 25 %), the direct-run check of the tables in the written Liberty, the reconciliation of signoff's failed arcs items, and the gate on signoff/pending |
+| `ci-lib` | characterises spec/ci.toml (the three anchors at the five 1.8 V corners) into build/lib/kit/ |
+| `first-pass` | `signoff run signoff/kit-first.toml --only arcs,reference` on every corner's library, then `zone-drift reconcile` on its arcs items |
+| `prune` | removes the arcs that the first pass found outside the bound, takes the kit medians of every corner without them, and runs `first-index` on every library |
+| `signoff` | `signoff run signoff/kit.toml`, whose last line is the verdict that counts, report in build/reports/signoff-kit.txt |
+| `checks` | the enable-only median of every corner that signoff judged (at most 25 %), the reconciliation of the second run's failed arcs items, and the gate on signoff/pending |
 | `pending` | prints signoff/pending |
+
+The first pass reads every corner, whatever signoff/kit.toml leaves out, so that each corner's medians are measured in every run.
+Its verdict is not taken, and a FAIL there (exit 1) does not stop `make test`, but reconcile fails when its arcs check did not run.
+signoff/kit.toml gives a `lib` to every corner whose medians pass, and only the second run's verdict counts.
+
+`make bench` characterises spec/ci.toml into build/bench and prints the cost table of the run report with the wall time.
 
 ## Usage
 
@@ -71,8 +90,9 @@ zone-drift run [SPEC] [-j N] [--build DIR] [--set NAME]
 | `--build DIR` | build folder | `build` |
 | `--set NAME` | cell set, which names the library | `kit` |
 
-The run prints its progress per job and ends with `simulated N points in J ngspice jobs`.
+The run ends with `simulated N points in J ngspice jobs`, the core-seconds and the wall time.
 It writes one fragment per cell under build/cells/SET/CORNER, and `make merge SET=NAME` joins them into one library per corner.
+`check-arcs` and `reconcile` take `-j` too and run their ngspice jobs through the same kind of pool.
 
 | Output | Content |
 |---|---|
@@ -80,7 +100,9 @@ It writes one fragment per cell under build/cells/SET/CORNER, and `make merge SE
 | build/cells/SET/CORNER/CELL.lib | cell group |
 | build/cells/SET/CORNER/CELL.templates | table templates of the cell |
 | build/cells/SET/CORNER/CELL.points.csv | every simulated point |
-| build/cells/SET/CORNER/CELL.misses.csv | every miss of the arcs left out |
+| build/cells/SET/CORNER/CELL.misses.csv | every point outside the bound of the arcs left out |
+| build/cells/SET/report.md | run report: the header of each corner, cost and arcs of each cell and corner, arcs written between aim and bound |
+| build/reports/direct-SET-CORNER-CELL.md | direct-run check of one cell and corner |
 | build/lib/SET/CORNER/zone_drift_SET_CORNER.lib | merged library |
 | build/work/CORNER/CELL/JOB | deck and ngspice output of one job |
 
@@ -183,7 +205,11 @@ Charge is measured by a control-mode `meas` command after the transient, because
 Pin capacitance is the charge over the swing of the pin's source during the ramp plus 500 ps, taken as the mean over the other input's two levels, for rise and fall separately.
 Z capacitance is taken with the driver off as the mean of A = 0 and A = 1.
 
-The largest transient step is min(tr/10, 20 ps, max(2 ps, 0.14 R C)), so that the step follows the output edge as well as the input ramp.
+The largest transient step of an arc point is a tenth of the expected output edge, 1.4 times the on-resistance of the edge times the point's own load index, rounded down to 0.5, 1, 2, 5, 10 or 20 ps.
+It depends on nothing but the point's own inputs.
+The input ramp needs no step limit of its own, because ngspice cuts the step at each corner of the PWL source.
+The ramp check `zd_tin` runs from the lower slew threshold to the delay threshold of the input, so that autostop can end a slow ramp soon after Z has switched.
+Each point destroys its plots once they are read, because ngspice slows down as hundreds of plots pile up in one process.
 
 ## Open items
 
