@@ -527,3 +527,63 @@ pub fn points_csv(cell: &str, corner: &Corner, points: &[(String, Outcome)]) -> 
     }
     text
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn judged(table_ps: f64, probe_ps: f64) -> Miss {
+        let error = (probe_ps - table_ps).abs() * 1e-12;
+        Miss {
+            quantity: 0,
+            x: 0.1e-9,
+            y: 5e-15,
+            table: table_ps * 1e-12,
+            probe: probe_ps * 1e-12,
+            error_pct: 100.0 * (probe_ps - table_ps).abs() / probe_ps.abs(),
+            error_abs: error,
+        }
+    }
+
+    #[test]
+    fn bound_is_five_percent_or_two_picoseconds() {
+        // 5 % of 100 ps
+        assert!(!over_bound(&judged(104.99, 100.0)));
+        assert!(over_bound(&judged(105.01, 100.0)));
+        assert!(!over_bound(&judged(95.01, 100.0)));
+        assert!(over_bound(&judged(94.99, 100.0)));
+        // 2 ps where 5 % is less
+        assert!(!over_bound(&judged(11.99, 10.0)));
+        assert!(over_bound(&judged(12.01, 10.0)));
+        assert!(!over_bound(&judged(-11.99, -10.0)));
+        assert!(over_bound(&judged(-12.01, -10.0)));
+    }
+
+    #[test]
+    fn worst_probe_is_the_largest_error_over_the_aim_in_either_order() {
+        let limits = Limits::project();
+        // 3 % of 100 ps is 1.5 times its tolerance; 1.2 ps on 10 ps is 1.5 times 0.8 ps, plus a little
+        let large = judged(103.0, 100.0);
+        let small_but_worse = judged(11.25, 10.0);
+        for order in [vec![large.clone(), small_but_worse.clone()], vec![small_but_worse.clone(), large.clone()]] {
+            assert_eq!(worst(&order, &limits), Some(&small_but_worse));
+        }
+        assert_eq!(worst(&[], &limits), None);
+    }
+
+    #[test]
+    fn load_index_takes_each_edge_its_own_capacitance() {
+        let pins = Pins {
+            input: RiseFall { rise: 1e-15, fall: 1e-15 },
+            enable: RiseFall { rise: 1e-15, fall: 1e-15 },
+            z: RiseFall { rise: 2.853e-15, fall: 2.827e-15 },
+            resistance: RiseFall { rise: 4.94e3, fall: 1.61e3 },
+        };
+        let rise = load_index(&pins, Edge::Rise, &[0.0005, 0.0013]);
+        let fall = load_index(&pins, Edge::Fall, &[0.0005, 0.0013]);
+        assert!((rise[0] - 3.353e-15).abs() < 1e-21 && (rise[1] - 4.153e-15).abs() < 1e-21, "{:?}", rise);
+        assert!((fall[0] - 3.327e-15).abs() < 1e-21 && (fall[1] - 4.127e-15).abs() < 1e-21, "{:?}", fall);
+        assert!((applied_load(&pins, Edge::Fall, fall[0]).unwrap() - 0.5e-15).abs() < 1e-21);
+        assert!(applied_load(&pins, Edge::Rise, 2.8e-15).is_err());
+    }
+}

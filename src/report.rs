@@ -142,3 +142,27 @@ pub fn run_report(spec: &Path, set: &str, headers: &[(String, PathBuf, bool)], d
     }
     text
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::characterise::Source;
+    use crate::common::{ArcKind, Edge};
+    use crate::pending::read_misses;
+    use crate::table::Miss;
+
+    #[test]
+    fn misses_csv_reads_back_through_the_pending_gate() {
+        let miss = ArcMiss {
+            kind: ArcKind::ThreeStateEnable,
+            edge: Edge::Fall,
+            source: Source::Direct,
+            miss: Miss { quantity: 1, x: 1.5e-9, y: 7.879e-15, table: 30.1e-12, probe: 32.4e-12, error_pct: 7.1, error_abs: 2.3e-12 },
+        };
+        let text = misses_csv("cell", "tt_025C_1v80", &[miss]);
+        assert!(text.ends_with("cell,tt_025C_1v80,three_state_enable,fall,transition,1.500000,0.007879,30.1000,32.4000,7.100,direct\n"), "{}", text);
+        let arcs = read_misses(&text, std::path::Path::new("cell.misses.csv")).unwrap();
+        assert_eq!(arcs.len(), 1);
+        assert_eq!(arcs[0].0.key(), "own:left_out:cell/tt_025C_1v80/three_state_enable/fall");
+    }
+}
