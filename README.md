@@ -222,5 +222,8 @@ Rows keyed `own:` are the project's own (for example `own:unbuilt:cache`).
 A `tool:` row stands only for an item that a reconciled CSV explains, even where the item is absent from the libraries.
 A row NAME:liberty:CORNER/present fails for a corner whose medians pass, because that corner's library must be signed off.
 A corner whose medians fail needs such a row, and its reason must give each median as a number with %, equal to the CSV's value at the number's own decimals (27.4 % stands for 27.413).
+An `own:left_out` row must name an arc edge that the libraries lack and a misses CSV lists, and its reason must give the measured error.
+The `tool:` rows of the arcs items are written by `zone-drift reconcile --rows` in the `checks` stage (build/reports/tool-rows.txt) and copied into the list.
+The row `own:budget:characterisation` gives the measured cost of the CI sample against the target of 100 core-seconds per cell and corner; the gate does not judge it, because core-seconds follow the load on the machine.
 `make test` prints the list at its end.
 The state of every finding of the design review of the architecture and of the plan's reviews is kept in *Review findings*.
