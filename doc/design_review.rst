@@ -403,10 +403,10 @@ The own reconciliation check (``zone-drift reconcile``) simulates each failed it
 An item is explained when the first run agrees with signoff's ngspice figure and the second with the table, each within 5 % or 2 ps, and the pending gate accepts a ``tool:`` row only for an explained item.
 
 Figures of the CI run
-~~~~~~~~~~~~~~~~~~~~~
+---------------------
 
-The figures below come from ``.ci/run`` on a clean clone of commit 6812476 with an empty HOME, on all 8 cores of this machine.
-The run simulated 5072 points in 16 ngspice jobs and left out five arc edges, each listed on the pending list with its worst error.
+The figures below come from ``.ci/run`` pinned to two cores (``taskset -c 0,1``) on a clean clone with an empty HOME, on 19 December 2026, with the sources of commit e07836a.
+A run of ``make ci-lib`` with 8 workers on the same sources simulated the same 25236 points and wrote libraries identical to the byte, with the same pending rows and medians.
 
 .. list-table::
    :header-rows: 1
@@ -414,18 +414,61 @@ The run simulated 5072 points in 16 ngspice jobs and left out five arc edges, ea
 
    * - Figure
      - Value
-   * - signoff verdict of ``kit-ci``
-     - SIGNOFF OPEN (lock, logic, reference and faults pass)
-   * - enable-only median error against the kit's tables
-     - 13.98 % over 660 entries
-   * - median error over all arcs (signoff's ``kit_median_error_tt_025C_1v80_plain_pct``)
-     - 15.37 % over 876 entries
-   * - signoff arcs items that fail, all explained by the load convention
-     - 23 of 23
-   * - largest arcs error that signoff reported
-     - -55.5 % (ebufn_2 slew TE_B to Z rise at 40 ps and 3.353 fF, a ``tool:`` row)
-   * - largest error of an arcs item that passed
-     - 4.69 % (einvn_4 delay TE_B to Z rise, between grid points)
-   * - direct-run check of the written tables
-     - 84 of 84 values within 5 % or 2 ps
+   * - whole run
+     - 1933 s
+   * - stages ``unit``, ``ci-lib``, ``first-pass``, ``prune``, ``signoff``, ``checks``
+     - 95, 1401, 90, 0, 183 and 58 s
+   * - characterisation
+     - 25236 points in 88 ngspice jobs, 2776 core-seconds, 135 to 257 (185 on average) for each cell and corner
+   * - signoff verdict of kit.toml
+     - SIGNOFF OPEN: liberty 65 of 65, logic 15 of 15, reference 3 of 3 and faults 1 of 1 pass; arcs 91 of 254 pass, and its 163 failing delay and slew items stand as ``tool:`` rows
+   * - reconciliation of the failing arcs items, both passes
+     - 163 of 163 explained by the load convention; prune removed nothing
+   * - largest difference between a table and the own run at the index less Z, among those items
+     - 0.64 ps (einvp_1 delay A to Z fall between grid points at tt_025C_1v80, -6.31 ps against -5.66 ps)
+   * - largest error of a passing delay or slew item
+     - -4.89 % (ebufn_2 delay A to Z rise at ff_n40C_1v95, 1313 ps, 47.79 fF)
+   * - direct-run check inside the run
+     - 672 of 672 values within 5 % or 2 ps, half of them at held-out points; the largest error 3.44 % (1.09 ps), einvn_4 A to Z rise transition
+   * - first-index check
+     - 112 tables in 5 libraries
+   * - arc edges written
+     - 56 of 60; the 4 left out are on the pending list with their worst error
 
+The kit medians below are signoff's figure (overall) and the own enable-only median from signoff's reference CSV.
+The overall median of ``zone-drift medians`` equals signoff's own figure at every corner to the printed digits, which checks the reading of the CSV.
+The kit ships no library at sf_025C_1v80 or fs_025C_1v80, so signoff compares none there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Corner
+     - Overall median
+     - Enable-only median
+     - Arc edges left out
+   * - tt_025C_1v80
+     - 11.694 %
+     - 11.988 %
+     - none
+   * - ss_100C_1v60
+     - 23.991 %
+     - 24.724 %
+     - none
+   * - ff_n40C_1v95
+     - 7.866 %
+     - 7.033 %
+     - einvn_4 A to Z fall (4.12 ps, 7.12 %), einvp_1 TE to Z fall (2.02 ps, 12.93 %)
+   * - sf_025C_1v80
+     - not compared
+     - not compared
+     - einvn_4 A to Z fall (2.67 ps, 57.79 %), einvp_1 TE to Z fall (2.40 ps, 5.78 %)
+   * - fs_025C_1v80
+     - not compared
+     - not compared
+     - none
+
+The ss_100C_1v60 enable-only median lies 0.28 points under the bound of 25 %.
+The first slice's method gave 27.4 % and 26.3 % there. This run differs from it in the per-edge load index, the corner's own header, the step rule and the arcs written up to the bound, and which of these moved the medians was not measured.
+
+The einvn polarity fault, built by hand with the patched sources, left all four arc edges of einvn_4 out through its failed direct-run measures and wrote the library with the inverted three_state, which signoff's logic check catches in the faults check of every run.
