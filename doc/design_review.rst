@@ -243,7 +243,7 @@ Findings of the review of the plan for the five corners
    * - Q8
      - ``make bench`` did not exist, and nothing checks the budget row.
      - Minor
-     - ``make bench`` prints the cost table and the wall time. The budget row is kept by hand from the measured runs, because core-seconds follow the load on the machine and a CI gate on them would pass or fail by chance.
+     - ``make bench`` prints the cost table and the wall time. The budget row carries the figures of the measured runs and is not gated, because core-seconds follow the load on the machine and a CI gate on them would pass or fail by chance.
      - ``make bench``
    * - S1
      - The architecture and D3 say the step follows the input ramp as well, which the changed rule no longer does.
@@ -471,4 +471,4 @@ The kit ships no library at sf_025C_1v80 or fs_025C_1v80, so signoff compares no
 The ss_100C_1v60 enable-only median lies 0.28 points under the bound of 25 %.
 The first slice's method gave 27.4 % and 26.3 % there. This run differs from it in the per-edge load index, the corner's own header, the step rule and the arcs written up to the bound, and which of these moved the medians was not measured.
 
-The einvn polarity fault, built by hand with the patched sources, left all four arc edges of einvn_4 out through its failed direct-run measures and wrote the library with the inverted three_state, which signoff's logic check catches in the faults check of every run.
+The einvn polarity fault, built once outside signoff from the patched sources with tests/faults/einvn_4.toml, left all four arc edges of einvn_4 out through its failed direct-run measures and wrote the library with the inverted three_state, which signoff's logic check catches in the faults check of every run.
