@@ -122,27 +122,17 @@ pub fn run(job: &Job, progress: &(dyn Fn(&str) + Sync)) -> Result<Ran, String> {
         .map_err(|error| format!("{}: cannot start ngspice: {}", deck_path.display(), error))?;
     let stdout = child.stdout.take().expect("stdout is piped");
 
+    // the child is reaped whatever the reading gave, so that no failed job leaves a zombie
     let every = progress_every(points.len());
-    let mut done = 0;
     let mut bytes = Vec::new();
-    let mut reader = BufReader::new(stdout);
-    let mut line = Vec::new();
-    loop {
-        line.clear();
-        let read = reader.read_until(b'\n', &mut line).map_err(|error| format!("{}: reading ngspice output: {}", log_path.display(), error))?;
-        if read == 0 {
-            break;
+    let read = copy_output(BufReader::new(stdout), &mut log, &mut bytes, |done| {
+        if every.is_some_and(|every| done % every == 0 && done < points.len()) {
+            progress(&format!("{}: {} of {} points", job.label, done, points.len()));
         }
-        log.write_all(&line).map_err(|error| format!("{}: {}", log_path.display(), error))?;
-        bytes.extend_from_slice(&line);
-        if line.starts_with(b"zd_end ") {
-            done += 1;
-            if every.is_some_and(|every| done % every == 0 && done < points.len()) {
-                progress(&format!("{}: {} of {} points", job.label, done, points.len()));
-            }
-        }
-    }
+    })
+    .map_err(|error| format!("{}: reading ngspice output: {}", log_path.display(), error));
     let (status, cpu) = reap(&mut child).map_err(|error| format!("{}: waiting for ngspice: {}", deck_path.display(), error))?;
+    read?;
     let text = String::from_utf8_lossy(&bytes).into_owned();
     if !status.success() {
         return Err(format!("{}: ngspice exited with {}; see {}", deck_path.display(), status, log_path.display()));
@@ -161,6 +151,25 @@ pub fn run(job: &Job, progress: &(dyn Fn(&str) + Sync)) -> Result<Ran, String> {
         outcomes.push(Outcome { point: *point, values: record.values, failed: record.failed });
     }
     Ok(Ran { outcomes, cpu, processes: 1 })
+}
+
+/// Copies ngspice's output to the log and to `bytes`, and calls `point_done` with the count of
+/// points finished so far at each point's end marker.
+fn copy_output(mut reader: impl BufRead, log: &mut impl Write, bytes: &mut Vec<u8>, mut point_done: impl FnMut(usize)) -> std::io::Result<()> {
+    let mut done = 0;
+    let mut line = Vec::new();
+    loop {
+        line.clear();
+        if reader.read_until(b'\n', &mut line)? == 0 {
+            return Ok(());
+        }
+        log.write_all(&line)?;
+        bytes.extend_from_slice(&line);
+        if line.starts_with(b"zd_end ") {
+            done += 1;
+            point_done(done);
+        }
+    }
 }
 
 /// Waits for the child and returns its exit status with its user plus system CPU seconds.
@@ -237,6 +246,25 @@ mod tests {
             assert!(stimulus_check(deck, &arc(wanted), 0, wanted, &tin(inside)).is_ok());
             assert!(stimulus_check(deck, &arc(wanted), 0, wanted, &tin(past)).is_err());
         }
+    }
+
+    #[test]
+    fn output_is_copied_and_points_counted_at_their_end_markers() {
+        let text = "zd_point 0 kind=x\nzd_end 0\nzd_point 1 kind=x\nzd_end 1\nzd_end_of_nothing\nzd_done\n";
+        let mut log = Vec::new();
+        let mut bytes = Vec::new();
+        let mut counts = Vec::new();
+        copy_output(text.as_bytes(), &mut log, &mut bytes, |done| counts.push(done)).unwrap();
+        assert_eq!(counts, [1, 2]);
+        assert_eq!(log, text.as_bytes());
+        assert_eq!(bytes, text.as_bytes());
+    }
+
+    #[test]
+    fn progress_every_tenth_of_jobs_from_fifty_points() {
+        assert_eq!(progress_every(49), None);
+        assert_eq!(progress_every(50), Some(5));
+        assert_eq!(progress_every(781), Some(79));
     }
 
     #[test]
