@@ -33,10 +33,6 @@ impl RiseFall {
             Edge::Fall => self.fall,
         }
     }
-
-    pub fn larger(&self) -> f64 {
-        self.rise.max(self.fall)
-    }
 }
 
 /// Pin capacitances (F) and on-resistance (ohm) of one cell and corner.
@@ -442,11 +438,10 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
     if !kept.is_empty() {
         let cell = cell_group(&driver, &pins, area, timing_groups(&driver, &kept));
         let library = format!("zone_drift_check_{}", corner.name);
-        let text = format!(
-            "{}{}\n{}}}\n",
-            liberty::header(&library, header, corner, "direct-run check of one cell"),
-            liberty::templates(&cell).join("\n"),
-            liberty::cell(&cell, header)?
+        let text = liberty::merge(
+            &liberty::header(&library, header, corner, "direct-run check of one cell"),
+            &liberty::templates(&cell),
+            &[liberty::cell(&cell, header)?],
         );
         let path = work_folder(context.build, corner, &driver.name, "check.lib");
         let read = libread::parse(&text, &path).map_err(|error| format!("{} {}: the cell does not read back: {}", driver.name, corner.name, error))?;
@@ -464,11 +459,10 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
         for comparison in checked.comparisons.iter().filter(|comparison| !comparison.passes()) {
             kept.remove(&(comparison.kind, comparison.edge));
             misses.push(direct_miss(comparison));
-        }
-        for summary in arcs.iter_mut() {
-            let failed = checked.comparisons.iter().filter(|c| c.kind == summary.kind && c.edge == summary.edge && !c.passes()).count();
-            summary.over_bound += failed;
-            summary.written &= failed == 0;
+            if let Some(summary) = arcs.iter_mut().find(|summary| summary.kind == comparison.kind && summary.edge == comparison.edge) {
+                summary.over_bound += 1;
+                summary.written = false;
+            }
         }
     }
     let cell = cell_group(&driver, &pins, area, timing_groups(&driver, &kept));
