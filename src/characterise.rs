@@ -3,6 +3,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use crate::simulate::bench::{self, Driver, Kind, Levels, Pin, Point};
+use crate::simulate::disable;
 use crate::checks::direct::{self, Checked, Comparison, Quantity};
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense};
 use crate::simulate::job::{self, Job, Outcome, Ran, Setup, Timer};
@@ -13,12 +14,24 @@ use crate::simulate::pool::{Pool, Role};
 use crate::spec;
 use crate::table::{Limits, Miss, Refiner};
 
-pub const ARCS: [(ArcKind, Edge); 4] = [
+pub const ARCS: [(ArcKind, Edge); 6] = [
     (ArcKind::Combinational, Edge::Rise),
     (ArcKind::Combinational, Edge::Fall),
     (ArcKind::ThreeStateEnable, Edge::Rise),
     (ArcKind::ThreeStateEnable, Edge::Fall),
+    (ArcKind::ThreeStateDisable, Edge::Rise),
+    (ArcKind::ThreeStateDisable, Edge::Fall),
 ];
+
+/// Quantities that the refinement tabulates for an arc: delay and transition, or the delay alone
+/// for a disable arc, whose transition is scalar 0.
+fn quantities(kind: ArcKind) -> usize {
+    if kind == ArcKind::ThreeStateDisable {
+        1
+    } else {
+        2
+    }
+}
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct RiseFall {
@@ -85,10 +98,21 @@ pub struct ArcSummary {
     pub written: bool,
 }
 
+/// One disable edge of a cell and corner: its pull, held level, delay range and hand check.
+#[derive(Debug, Clone)]
+pub struct DisableSummary {
+    pub edge: Edge,
+    pub held: disable::Held,
+    /// least and greatest delay of the table
+    pub range: (f64, f64),
+    pub hand: disable::HandCheck,
+}
+
 #[derive(Debug, Clone)]
 pub struct Characterised {
     pub cell: liberty::Cell,
     pub pins: Pins,
+    pub disable: Vec<DisableSummary>,
     pub misses: Vec<ArcMiss>,
     pub arcs: Vec<ArcSummary>,
     pub checked: Checked,
@@ -170,18 +194,17 @@ pub fn measure_pins(context: &Context, corner: &Corner, driver: &Driver, levels:
                     transition: bench::CAPACITANCE_RAMP,
                     load: 0.0,
                     applied: 0.5e-15,
+                    pull: 0.0,
                 });
             }
         }
     }
     for side in [false, true] {
         for edge in edges {
-            points.push(Point { kind: Kind::ZCapacitance { side }, edge, transition: bench::CAPACITANCE_RAMP, load: 0.0, applied: 0.0 });
+            points.push(Point { kind: Kind::ZCapacitance { side }, edge, transition: bench::CAPACITANCE_RAMP, load: 0.0, applied: 0.0, pull: 0.0 });
         }
     }
-    for edge in edges {
-        points.push(Point { kind: Kind::Resistance, edge, transition: bench::RESISTANCE_SWEEP, load: 0.0, applied: 0.0 });
-    }
+    points.extend(resistance_points());
 
     let timer = Timer::start();
     let setup = Setup { models: context.spec.kit.models.clone(), options: context.spec.options.clone() };
@@ -224,8 +247,32 @@ pub fn measure_pins(context: &Context, corner: &Corner, driver: &Driver, levels:
         fall: mean(&|outcome| matches!(outcome.point.kind, Kind::ZCapacitance { .. }) && outcome.point.edge == Edge::Fall)?,
     };
 
-    // the sweep covers the fifth of the supply next to the rail, so its mean distance from the rail is half its swing
-    let mut resistance = RiseFall { rise: 0.0, fall: 0.0 };
+    let resistance = resistance_pair(outcomes).map_err(|error| format!("{}: {}", driver.name, error))?;
+    let pins = Pins { input: pin_pair(Pin::Input)?, enable: pin_pair(Pin::Enable)?, z, resistance };
+    Ok((pins, ran))
+}
+
+/// On-resistance that sizes an arc point: the edge's own, or for a disable point the one that
+/// holds Z before the edge, which with the pull makes the divider of the held level.
+pub fn point_resistance(pins: &Pins, point: &Point) -> f64 {
+    match point.kind {
+        Kind::Arc(ArcKind::ThreeStateDisable) => pins.resistance.of(disable::holding(point.edge)),
+        _ => pins.resistance.of(point.edge),
+    }
+}
+
+/// Points of the on-resistance sweeps, pull-up (rise) and pull-down.
+pub fn resistance_points() -> Vec<Point> {
+    [Edge::Rise, Edge::Fall]
+        .into_iter()
+        .map(|edge| Point { kind: Kind::Resistance, edge, transition: bench::RESISTANCE_SWEEP, load: 0.0, applied: 0.0, pull: 0.0 })
+        .collect()
+}
+
+/// On-resistance of each sweep among the outcomes. The sweep covers the fifth of the supply next
+/// to the rail, so its mean distance from the rail is half its swing.
+pub fn resistance_pair(outcomes: &[Outcome]) -> Result<RiseFall, String> {
+    let mut found = [None, None];
     for outcome in outcomes.iter().filter(|outcome| outcome.point.kind == Kind::Resistance) {
         let q = charge(outcome)?;
         let sign = match outcome.point.edge {
@@ -233,17 +280,15 @@ pub fn measure_pins(context: &Context, corner: &Corner, driver: &Driver, levels:
             Edge::Fall => -1.0,
         };
         if q * sign <= 0.0 {
-            return Err(format!("{} {}: on-resistance sweep drew charge {} C of the wrong sign", driver.name, outcome.point.label(), q));
+            return Err(format!("{}: on-resistance sweep drew charge {} C of the wrong sign", outcome.point.label(), q));
         }
         let ohms = 0.5 * swing(outcome)? * outcome.point.transition / q.abs();
-        match outcome.point.edge {
-            Edge::Rise => resistance.rise = ohms,
-            Edge::Fall => resistance.fall = ohms,
-        }
+        found[usize::from(outcome.point.edge == Edge::Fall)] = Some(ohms);
     }
-
-    let pins = Pins { input: pin_pair(Pin::Input)?, enable: pin_pair(Pin::Enable)?, z, resistance };
-    Ok((pins, ran))
+    match found {
+        [Some(rise), Some(fall)] => Ok(RiseFall { rise, fall }),
+        _ => Err("the on-resistance of both edges was not measured".to_string()),
+    }
 }
 
 /// External load placed on Z for a load index: Z's own capacitance for the edge is taken out,
@@ -317,7 +362,7 @@ fn timing_groups(driver: &Driver, tables: &BTreeMap<(ArcKind, Edge), (crate::com
         let entry = timing.entry(*kind).or_insert_with(|| liberty::Timing {
             related_pin: match kind {
                 ArcKind::Combinational => driver.input.clone(),
-                ArcKind::ThreeStateEnable => driver.enable.clone(),
+                ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable => driver.enable.clone(),
             },
             sense: sense_of(driver, *kind),
             kind: *kind,
@@ -364,7 +409,9 @@ fn direct_miss(comparison: &Comparison) -> ArcMiss {
 
 pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corner, header: &KitHeader) -> Result<Characterised, String> {
     let driver = driver_of(spec_driver)?;
-    let levels = Levels::new(corner, header);
+    let mut levels = Levels::new(corner, header);
+    levels.change = context.spec.disable.change_pct / 100.0;
+    let ratio = context.spec.disable.pull_ratio;
     let setup = Setup { models: context.spec.kit.models.clone(), options: context.spec.options.clone() };
     let area = netlist::read_lef_area(&context.spec.kit.lef, &driver.name)?;
 
@@ -380,8 +427,9 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
     let limits = Limits::project();
     let mut refiners: Vec<Refiner> = ARCS
         .iter()
-        .map(|(_, edge)| Refiner::new(index_1.clone(), load_index(&pins, *edge, &grid.load_pf), 2, limits))
+        .map(|(kind, edge)| Refiner::new(index_1.clone(), load_index(&pins, *edge, &grid.load_pf), quantities(*kind), limits))
         .collect();
+    let mut helds: BTreeMap<Edge, disable::Held> = BTreeMap::new();
     let mut round = 0;
     while refiners.iter().any(|refiner| !refiner.finished()) {
         let mut batch: Vec<Point> = Vec::new();
@@ -393,7 +441,8 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
             let (kind, edge) = ARCS[arc];
             for (x, y) in refiner.wanted() {
                 let applied = applied_load(&pins, edge, y).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
-                batch.push(Point { kind: Kind::Arc(kind), edge, transition: x, load: y, applied });
+                let pull = if kind == ArcKind::ThreeStateDisable { disable::pull(pins.resistance.of(disable::holding(edge)), ratio) } else { 0.0 };
+                batch.push(Point { kind: Kind::Arc(kind), edge, transition: x, load: y, applied, pull });
                 owners.push((arc, x, y));
             }
         }
@@ -407,7 +456,7 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
             corner,
             driver: &driver,
             levels: &levels,
-            resistances: batch.iter().map(|point| pins.resistance.of(point.edge)).collect(),
+            resistances: batch.iter().map(|point| point_resistance(&pins, point)).collect(),
             points: batch,
             lenient: false,
             finished: None,
@@ -420,8 +469,14 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
 
         for ((arc, x, y), outcome) in owners.into_iter().zip(ran.outcomes) {
             let delay = outcome.values["zd_delay"];
-            let transition = outcome.values["zd_slew"] / header.slew_derate_from_library;
-            refiners[arc].supply(x, y, vec![delay, transition])?;
+            let values = if ARCS[arc].0 == ArcKind::ThreeStateDisable {
+                let held = disable::held(&outcome, point_resistance(&pins, &outcome.point), levels.change).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
+                helds.insert(ARCS[arc].1, held);
+                vec![delay]
+            } else {
+                vec![delay, outcome.values["zd_slew"] / header.slew_derate_from_library]
+            };
+            refiners[arc].supply(x, y, values)?;
             points.push((format!("round{}", round), outcome));
         }
         for refiner in refiners.iter_mut().filter(|refiner| !refiner.finished()) {
@@ -434,6 +489,7 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
     let mut misses = Vec::new();
     let mut arcs = Vec::new();
     let mut kept = BTreeMap::new();
+    let mut delays = BTreeMap::new();
     let mut probes: Vec<(usize, f64, f64)> = Vec::new();
     for (arc, refiner) in refiners.iter().enumerate() {
         let (kind, edge) = ARCS[arc];
@@ -448,11 +504,40 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
             over_bound: outside.len(),
             written: outside.is_empty(),
         });
+        let transition = if kind == ArcKind::ThreeStateDisable { crate::common::Table::scalar(0.0) } else { refined.tables[1].clone() };
+        delays.insert((kind, edge), refined.tables[0].clone());
         if outside.is_empty() {
-            kept.insert((kind, edge), (refined.tables[0].clone(), refined.tables[1].clone()));
+            kept.insert((kind, edge), (refined.tables[0].clone(), transition));
         } else {
             misses.extend(outside.into_iter().map(|miss| ArcMiss { kind, edge, miss: miss.clone(), source: Source::Probe }));
         }
+    }
+
+    // each disable edge against the time its pull takes to move Z
+    let mut disables = Vec::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        let table = &delays[&(ArcKind::ThreeStateDisable, edge)];
+        let held = *helds.get(&edge).ok_or_else(|| format!("{} {}: no disable {} point was run", driver.name, corner.name, edge))?;
+        let resistance = pins.resistance.of(disable::holding(edge));
+        let hand = disable::hand_check(table, &held, resistance, levels.change).map_err(|error| format!("{} {}: disable {} hand check: {}", driver.name, corner.name, edge, error))?;
+        if !hand.passes() {
+            return Err(format!(
+                "{} {}: disable {} delay {:.1} ps at {} ns and {} fF lies {:.1} % from the {:.1} ps that its pull of {:.0} ohm gives, over {} %",
+                driver.name,
+                corner.name,
+                edge,
+                hand.table * 1e12,
+                hand.transition * 1e9,
+                hand.load * 1e15,
+                hand.error_pct(),
+                hand.predicted * 1e12,
+                held.pull,
+                disable::HAND_PCT
+            ));
+        }
+        let values = table.values.iter().flatten().copied();
+        let range = values.clone().fold((f64::INFINITY, f64::NEG_INFINITY), |(least, most), value| (least.min(value), most.max(value)));
+        disables.push(DisableSummary { edge, held, range, hand });
     }
 
     // the direct-run check reads the cell back from its own Liberty, as any user would
@@ -461,7 +546,7 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
         let cell = cell_group(&driver, &pins, area, timing_groups(&driver, &kept));
         let library = format!("zone_drift_check_{}", corner.name);
         let text = liberty::merge(
-            &liberty::header(&library, header, corner, "direct-run check of one cell"),
+            &liberty::header(&library, header, corner, &context.spec.disable, "direct-run check of one cell"),
             &liberty::templates(&cell),
             &[liberty::cell(&cell, header)?],
         );
@@ -500,16 +585,11 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
         marked.push((role, outcome));
     }
 
-    Ok(Characterised { cell, pins, misses, arcs, checked, points: marked, jobs, simulated, cpu })
+    Ok(Characterised { cell, pins, disable: disables, misses, arcs, checked, points: marked, jobs, simulated, cpu })
 }
 
 pub fn sense_of(driver: &Driver, kind: ArcKind) -> Sense {
-    match kind {
-        ArcKind::Combinational if driver.inverting => Sense::NegativeUnate,
-        ArcKind::Combinational => Sense::PositiveUnate,
-        ArcKind::ThreeStateEnable if driver.enable_level == Level::High => Sense::PositiveUnate,
-        ArcKind::ThreeStateEnable => Sense::NegativeUnate,
-    }
+    kind.sense(driver.inverting, driver.enable_level)
 }
 
 /// Every simulated point of a cell, for later checks that must use other points.

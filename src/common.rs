@@ -32,6 +32,7 @@ impl fmt::Display for Edge {
 pub enum ArcKind {
     Combinational,
     ThreeStateEnable,
+    ThreeStateDisable,
 }
 
 impl ArcKind {
@@ -40,6 +41,22 @@ impl ArcKind {
         match self {
             ArcKind::Combinational => None,
             ArcKind::ThreeStateEnable => Some("three_state_enable"),
+            ArcKind::ThreeStateDisable => Some("three_state_disable"),
+        }
+    }
+
+    /// Sense of the arc into Z for a driver's polarity: the enable arc follows the enable's
+    /// active level, and the disable arc the other way.
+    pub fn sense(self, inverting: bool, enable_level: Level) -> Sense {
+        let positive = match self {
+            ArcKind::Combinational => !inverting,
+            ArcKind::ThreeStateEnable => enable_level == Level::High,
+            ArcKind::ThreeStateDisable => enable_level == Level::Low,
+        };
+        if positive {
+            Sense::PositiveUnate
+        } else {
+            Sense::NegativeUnate
         }
     }
 
@@ -47,6 +64,7 @@ impl ArcKind {
         match self {
             ArcKind::Combinational => "combinational",
             ArcKind::ThreeStateEnable => "three_state_enable",
+            ArcKind::ThreeStateDisable => "three_state_disable",
         }
     }
 }
@@ -91,6 +109,17 @@ pub struct Table {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     pub values: Vec<Vec<f64>>,
+}
+
+impl Table {
+    /// Liberty's `scalar` table: one value and no index.
+    pub fn scalar(value: f64) -> Table {
+        Table { index_1: Vec::new(), index_2: Vec::new(), values: vec![vec![value]] }
+    }
+
+    pub fn is_scalar(&self) -> bool {
+        self.index_1.is_empty() && self.index_2.is_empty() && self.values.len() == 1 && self.values[0].len() == 1
+    }
 }
 
 /// A Liberty unit such as time_unit "1ns" (multiplier 1, symbol "ns", si 1e-9)

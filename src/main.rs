@@ -304,7 +304,7 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str) -
     for (corner, header, _) in &headers {
         let folder = build.join("cells").join(set).join(&corner.name);
         let library = format!("zone_drift_{}_{}", set, corner.name);
-        heads.push(write_recorded(&folder.join("library.head"), &liberty::header(&library, header, corner, &generator))?);
+        heads.push(write_recorded(&folder.join("library.head"), &liberty::header(&library, header, corner, &spec.disable, &generator))?);
     }
     let mut fragments: Vec<Vec<record::CellFiles>> = vec![Vec::new(); headers.len()];
     for ((_, (corner, header, _)), result) in tasks.iter().zip(results) {
@@ -331,7 +331,7 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str) -
         .iter()
         .map(|(corner, _, path)| (corner.name.clone(), path.clone(), spec::same_conditions(path, corner.vdd, corner.temp).is_ok()))
         .collect();
-    let text = report::run_report(&spec.file, set, &sources, &done, wall, pool.workers());
+    let text = report::run_report(&spec.file, set, &sources, &done, &spec.disable, wall, pool.workers());
     write(&build.join("cells").join(set).join("report.md"), &text)?;
     println!("{}", report::totals_line(&done, wall));
     let (simulated, taken, garbled) = cache.counts();

@@ -50,7 +50,7 @@ pub struct PointRecord {
     pub fields: BTreeMap<String, String>,
     /// digest of the deck text before the derived values are filled in
     pub template: String,
-    /// transition, load index, applied load and on-resistance of the point
+    /// transition, load index, applied load, on-resistance, step and, for a disable point, pull
     pub derived: BTreeMap<String, f64>,
     pub values: BTreeMap<String, f64>,
     pub failed: Vec<(String, String)>,

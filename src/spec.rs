@@ -24,6 +24,12 @@ const GRID_ENTRIES: (usize, usize) = (2, 12);
 const TRANSITION_NS_MAX: f64 = 10.0;
 const LOAD_PF: (f64, f64) = (0.0005, 10.0);
 
+// disable bench: below a ratio of 19 the divider alone leaves Z more than 5 % of vdd off its rail
+const PULL_RATIO: (f64, f64) = (20.0, 100.0);
+const CHANGE_PCT: (f64, f64) = (2.0, 25.0);
+pub const DEFAULT_PULL_RATIO: f64 = 25.0;
+pub const DEFAULT_CHANGE_PCT: f64 = 10.0;
+
 #[derive(Debug, Clone)]
 pub struct Spec {
     pub file: PathBuf,
@@ -34,6 +40,21 @@ pub struct Spec {
     pub corner_headers: BTreeMap<String, PathBuf>,
     pub grids: BTreeMap<String, Grid>,
     pub drivers: Vec<Driver>,
+    pub disable: Disable,
+}
+
+/// Disable bench: the pull on Z as a multiple of the holding device's on-resistance, and
+/// the change of Z (percent of vdd) from its held level that ends the delay.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Disable {
+    pub pull_ratio: f64,
+    pub change_pct: f64,
+}
+
+impl Default for Disable {
+    fn default() -> Disable {
+        Disable { pull_ratio: DEFAULT_PULL_RATIO, change_pct: DEFAULT_CHANGE_PCT }
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -277,6 +298,20 @@ pub fn parse(text: &str, file: &Path) -> Result<Spec, SpecError> {
         });
     }
 
+    // disable bench
+    let disable = match raw.disable {
+        Some(raw) => {
+            let disable = Disable {
+                pull_ratio: raw.pull_ratio.unwrap_or(DEFAULT_PULL_RATIO),
+                change_pct: raw.change_pct.unwrap_or(DEFAULT_CHANGE_PCT),
+            };
+            check_range(disable.pull_ratio, PULL_RATIO, "times the on-resistance").map_err(|m| fail("disable.pull_ratio".into(), m))?;
+            check_range(disable.change_pct, CHANGE_PCT, "%").map_err(|m| fail("disable.change_pct".into(), m))?;
+            disable
+        }
+        None => Disable::default(),
+    };
+
     Ok(Spec {
         file: file.to_path_buf(),
         kit,
@@ -285,6 +320,7 @@ pub fn parse(text: &str, file: &Path) -> Result<Spec, SpecError> {
         corner_headers,
         grids,
         drivers,
+        disable,
     })
 }
 
@@ -419,6 +455,14 @@ struct RawSpec {
     grid: BTreeMap<String, RawGrid>,
     #[serde(default)]
     driver: Vec<RawDriver>,
+    disable: Option<RawDisable>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields, expecting = "a table")]
+struct RawDisable {
+    pull_ratio: Option<f64>,
+    change_pct: Option<f64>,
 }
 
 #[derive(Deserialize)]
@@ -768,6 +812,7 @@ struct Outline {
     grid: BTreeMap<String, Spanned<toml::Value>>,
     #[serde(default)]
     driver: Vec<Spanned<toml::Value>>,
+    disable: Option<Spanned<toml::Value>>,
 }
 
 fn toml_error(text: &str, file: &Path, error: &toml::de::Error) -> SpecError {
@@ -816,6 +861,9 @@ fn table_at(text: &str, offset: usize) -> Option<(String, usize)> {
     let mut tables: Vec<(String, Range<usize>)> = Vec::new();
     if let Some(kit) = &outline.kit {
         tables.push(("kit".into(), kit.span()));
+    }
+    if let Some(disable) = &outline.disable {
+        tables.push(("disable".into(), disable.span()));
     }
     for (index, corner) in outline.corner.iter().enumerate() {
         tables.push((format!("corner[{index}]"), corner.span()));
@@ -1502,6 +1550,61 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
     fn vdd_at_limits() {
         assert_eq!(accepts(&[("vdd = 1.6", "vdd = 1.2")]).corners[1].vdd, 1.2);
         assert_eq!(accepts(&[("vdd = 1.6", "vdd = 1.95")]).corners[1].vdd, 1.95);
+    }
+
+    // disable bench
+
+    fn disable(lines: &str) -> [(&'static str, String); 1] {
+        [("[grid.anchor]", format!("[disable]\n{lines}\n\n[grid.anchor]"))]
+    }
+
+    fn with_disable(lines: &str) -> String {
+        let [(from, to)] = disable(lines);
+        edited(&[(from, &to)])
+    }
+
+    #[test]
+    fn disable_defaults_without_the_table() {
+        let spec = accepts(&[]);
+        assert_eq!(spec.disable, Disable { pull_ratio: 25.0, change_pct: 10.0 });
+        let spec = parse(&with_disable("change_pct = 5"), Path::new(CASE)).unwrap();
+        assert_eq!(spec.disable, Disable { pull_ratio: 25.0, change_pct: 5.0 });
+    }
+
+    #[test]
+    fn pull_ratio_just_past_each_limit() {
+        for (value, fails) in [("19.9", true), ("20", false), ("100", false), ("100.1", true)] {
+            let text = with_disable(&format!("pull_ratio = {value}"));
+            match parse(&text, Path::new(CASE)) {
+                Ok(_) => assert!(!fails, "pull_ratio {value} passed"),
+                Err(error) => {
+                    assert!(fails, "pull_ratio {value}: {error}");
+                    assert_eq!(error.key, "disable.pull_ratio");
+                    assert!(error.message.contains("20 to 100"), "{}", error.message);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn change_pct_just_past_each_limit() {
+        for (value, fails) in [("1.9", true), ("2", false), ("25", false), ("25.1", true), ("nan", true)] {
+            let text = with_disable(&format!("change_pct = {value}"));
+            match parse(&text, Path::new(CASE)) {
+                Ok(_) => assert!(!fails, "change_pct {value} passed"),
+                Err(error) => {
+                    assert!(fails, "change_pct {value}: {error}");
+                    assert_eq!(error.key, "disable.change_pct");
+                    assert!(error.message.contains("2 to 25 %"), "{}", error.message);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn disable_table_refuses_unknown_keys_and_text() {
+        rejects_text(&with_disable("pull = 25"), "disable.pull", &["unknown field"]);
+        rejects_text(&with_disable("pull_ratio = \"25\""), "disable.pull_ratio", &[]);
     }
 
     // corner headers

@@ -52,9 +52,12 @@ fn check_axis(name: &str, index: &[f64]) -> Result<(), String> {
 }
 
 /// Bilinear lookup in the manner of OpenSTA: a point outside an axis is
-/// extrapolated from that axis's end interval. A table that fails
-/// [`Table::check`] gives NaN.
+/// extrapolated from that axis's end interval. A scalar table gives its
+/// value, and any other table that fails [`Table::check`] gives NaN.
 pub fn interpolate(table: &Table, x: f64, y: f64) -> f64 {
+    if table.is_scalar() {
+        return table.values[0][0];
+    }
     if table.check().is_err() {
         return f64::NAN;
     }

@@ -22,7 +22,7 @@ fn folder(test: &str) -> PathBuf {
 }
 
 fn pin_point(pin: Pin, edge: Edge) -> Point {
-    Point { kind: Kind::PinCapacitance { pin, side: false }, edge, transition: CAPACITANCE_RAMP, load: 0.0, applied: 0.5e-15 }
+    Point { kind: Kind::PinCapacitance { pin, side: false }, edge, transition: CAPACITANCE_RAMP, load: 0.0, applied: 0.5e-15, pull: 0.0 }
 }
 
 /// Every entry file under the cache, read back.

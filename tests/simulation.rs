@@ -65,7 +65,7 @@ fn enable_arc_counts_z_capacitance_once() {
     // enable arc at two indices, then the naive load at the first
     let step = 10e-15;
     let (first, second) = (cz + step, cz + 2.0 * step);
-    let arc = |load: f64, applied: f64| Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Rise, transition: 100e-12, load, applied };
+    let arc = |load: f64, applied: f64| Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Rise, transition: 100e-12, load, applied, pull: 0.0 };
     let convention = |index: f64| characterise::applied_load(&pins, Edge::Rise, index).unwrap_or_else(|error| panic!("{}", error));
     let points = [arc(first, convention(first)), arc(second, convention(second)), arc(first, first)];
     let setup = bench.setup();
@@ -126,13 +126,14 @@ fn ideal_reads_back(test: &str, z_ff: f64, a_ff: f64) {
     let mut points = Vec::new();
     for side in [false, true] {
         for edge in [Edge::Rise, Edge::Fall] {
-            points.push(Point { kind: Kind::ZCapacitance { side }, edge, transition: bench::CAPACITANCE_RAMP, load: 0.0, applied: 0.0 });
+            points.push(Point { kind: Kind::ZCapacitance { side }, edge, transition: bench::CAPACITANCE_RAMP, load: 0.0, applied: 0.0, pull: 0.0 });
             points.push(Point {
                 kind: Kind::PinCapacitance { pin: Pin::Input, side },
                 edge,
                 transition: bench::CAPACITANCE_RAMP,
                 load: 0.0,
                 applied: 0.5e-15,
+                pull: 0.0,
             });
         }
     }

@@ -4,8 +4,10 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::simulate::bench::{Driver, Kind, Levels, Point};
+use crate::simulate::disable;
+use crate::characterise;
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
-use crate::liberty::header;
+use crate::liberty::{self, header};
 use crate::simulate::job::{self, Job, Ran, Setup, Timer};
 use crate::liberty::reader::{self, Library};
 use crate::netlist;
@@ -66,6 +68,7 @@ pub fn arc_kind(timing_type: Option<&str>) -> Result<ArcKind, String> {
     match timing_type {
         None | Some("combinational") => Ok(ArcKind::Combinational),
         Some("three_state_enable") => Ok(ArcKind::ThreeStateEnable),
+        Some("three_state_disable") => Ok(ArcKind::ThreeStateDisable),
         Some(other) => Err(format!("timing_type {} has no bench", other)),
     }
 }
@@ -91,21 +94,13 @@ impl Reading {
     }
 
     pub fn sense(&self, kind: ArcKind) -> Sense {
-        let positive = match kind {
-            ArcKind::Combinational => !self.inverting,
-            ArcKind::ThreeStateEnable => self.enable_level == Level::High,
-        };
-        if positive {
-            Sense::PositiveUnate
-        } else {
-            Sense::NegativeUnate
-        }
+        kind.sense(self.inverting, self.enable_level)
     }
 
     pub fn related(&self, kind: ArcKind) -> &str {
         match kind {
             ArcKind::Combinational => &self.input,
-            ArcKind::ThreeStateEnable => &self.enable,
+            ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable => &self.enable,
         }
     }
 }
@@ -358,7 +353,8 @@ struct Planned {
     spot: Spot,
     point: Point,
     delay: Table,
-    transition: Table,
+    /// none for a disable arc, whose transition is scalar 0
+    transition: Option<Table>,
 }
 
 struct CellPlan {
@@ -371,7 +367,7 @@ struct CellPlan {
 /// On-resistance (ohm) of a cell's Z edge where the caller measured it; the check otherwise takes it from the transition table.
 pub type Measured = BTreeMap<(String, Edge), f64>;
 
-fn plan_cell(cell: &reader::Cell, header: &KitHeader, measured: &Measured, generator: &mut Generator, errors: &mut Vec<String>) -> Result<CellPlan, String> {
+fn plan_cell(cell: &reader::Cell, header: &KitHeader, measured: &Measured, ratio: f64, generator: &mut Generator, errors: &mut Vec<String>) -> Result<CellPlan, String> {
     let reading = reading(cell)?;
     let z = cell.pin("Z").expect("reading found Z");
     let mut plan = CellPlan {
@@ -383,7 +379,7 @@ fn plan_cell(cell: &reader::Cell, header: &KitHeader, measured: &Measured, gener
     let mut kinds = BTreeMap::new();
     for timing in &z.timing {
         let group = format!("cell {} timing group from {} (line {})", cell.name, timing.related_pin, timing.line);
-        match plan_group(&mut plan, timing, header, measured, generator, &mut kinds) {
+        match plan_group(&mut plan, timing, header, measured, ratio, generator, &mut kinds) {
             Ok(()) => {}
             Err(message) => errors.push(format!("{}: {}", group, message)),
         }
@@ -399,6 +395,7 @@ fn plan_group(
     timing: &reader::Timing,
     header: &KitHeader,
     measured: &Measured,
+    ratio: f64,
     generator: &mut Generator,
     kinds: &mut BTreeMap<ArcKind, usize>,
 ) -> Result<(), String> {
@@ -437,9 +434,23 @@ fn plan_group(
             (None, None) => continue,
             _ => return Err(format!("both cell_{0} and {0}_transition are needed", edge)),
         };
-        let resistance = match measured.get(&(plan.name.clone(), edge)) {
-            Some(&resistance) => resistance,
-            None => sizing_resistance(transition, edge, header)?,
+        let disabling = kind == ArcKind::ThreeStateDisable;
+        if disabling != transition.is_scalar() || (disabling && transition.values[0][0] != 0.0) {
+            return Err(format!("{}_transition of a {} arc must be {}", edge, kind.name(), if disabling { "scalar 0" } else { "a table" }));
+        }
+        let (resistance, pull) = if disabling {
+            // the pull follows the on-resistance that holds Z, which no Liberty table gives
+            let holding = disable::holding(edge);
+            let resistance = *measured
+                .get(&(plan.name.clone(), holding))
+                .ok_or_else(|| format!("no measured {} on-resistance for the {} disable pull", holding, edge))?;
+            (resistance, disable::pull(resistance, ratio))
+        } else {
+            let resistance = match measured.get(&(plan.name.clone(), edge)) {
+                Some(&resistance) => resistance,
+                None => sizing_resistance(transition, edge, header)?,
+            };
+            (resistance, 0.0)
         };
         for spot in spots(delay, generator)? {
             let applied = spot.load - plan.reading.z(edge);
@@ -452,6 +463,7 @@ fn plan_group(
                 transition: spot.transition,
                 load: spot.load,
                 applied,
+                pull,
             };
             planned.push(Planned {
                 related: related.clone(),
@@ -459,7 +471,7 @@ fn plan_group(
                 spot,
                 point,
                 delay: delay.clone(),
-                transition: transition.clone(),
+                transition: (!disabling).then(|| transition.clone()),
             });
         }
         plan.resistance.insert((kind, edge), resistance);
@@ -468,21 +480,26 @@ fn plan_group(
     Ok(())
 }
 
+/// The spec's netlist of a cell, with the polarity that its Liberty gives.
+fn library_driver(name: &str, reading: &Reading, spec: &Spec) -> Result<Driver, String> {
+    let spec_driver = spec.driver(name).ok_or_else(|| format!("cell {} is no driver of the spec", name))?;
+    Ok(Driver {
+        name: name.to_string(),
+        input: reading.input.clone(),
+        enable: reading.enable.clone(),
+        enable_level: reading.enable_level,
+        inverting: reading.inverting,
+        subcircuit: netlist::read_subcircuit(&spec_driver.netlist, name)?,
+    })
+}
+
+fn setup_of(spec: &Spec) -> Setup {
+    Setup { models: spec.kit.models.clone(), options: spec.options.clone() }
+}
+
 fn run_cell(plan: &CellPlan, spec: &Spec, corner: &Corner, levels: &Levels, folder: &Path, pool: &Pool) -> Result<(Vec<Comparison>, Ran), String> {
-    let spec_driver = spec.driver(&plan.name).expect("only cells of the spec are planned");
-    let subcircuit = netlist::read_subcircuit(&spec_driver.netlist, &plan.name)?;
-    let driver = Driver {
-        name: plan.name.clone(),
-        input: plan.reading.input.clone(),
-        enable: plan.reading.enable.clone(),
-        enable_level: plan.reading.enable_level,
-        inverting: plan.reading.inverting,
-        subcircuit,
-    };
-    let setup = Setup {
-        models: spec.kit.models.clone(),
-        options: spec.options.clone(),
-    };
+    let driver = library_driver(&plan.name, &plan.reading, spec)?;
+    let setup = setup_of(spec);
     let points: Vec<Point> = plan.planned.iter().map(|planned| planned.point).collect();
     let resistances = points
         .iter()
@@ -519,10 +536,13 @@ fn run_cell(plan: &CellPlan, spec: &Spec, corner: &Corner, levels: &Levels, fold
                 .copied()
                 .ok_or_else(|| format!("{}: no {} measured", outcome.point.label(), name))
         };
-        let measured = [
-            (Quantity::Delay, value("zd_delay")?, &planned.delay),
-            (Quantity::Transition, value("zd_slew")? / derate, &planned.transition),
-        ];
+        let mut measured = vec![(Quantity::Delay, value("zd_delay")?, &planned.delay)];
+        match &planned.transition {
+            Some(table) => measured.push((Quantity::Transition, value("zd_slew")? / derate, table)),
+            None => {
+                disable::held(outcome, plan.resistance[&(planned.kind, planned.point.edge)], levels.change)?;
+            }
+        }
         for (quantity, measured, table) in measured {
             comparisons.push(Comparison {
                 cell: plan.name.clone(),
@@ -603,7 +623,46 @@ pub fn compare(library_path: &Path, spec: &Spec, build: &Path, pool: &Pool) -> C
         }
     };
     let folder = |cell: &str, corner: &str| job::work_root(build).join("check").join(corner).join(cell);
-    compare_library(&library, spec, &kit, &Measured::new(), &folder, pool)
+    let measured = match measure_holding(&library, spec, &kit, &folder, pool) {
+        Ok(measured) => measured,
+        Err(error) => return Checked { library: library.name.clone(), errors: vec![error], ..Checked::default() },
+    };
+    compare_library(&library, spec, &kit, &measured, &folder, pool)
+}
+
+/// On-resistance of each cell of the spec whose Z has a disable arc, because its pull follows
+/// the on-resistance and no Liberty table gives that.
+fn measure_holding(library: &Library, spec: &Spec, kit: &KitHeader, folder: &(dyn Fn(&str, &str) -> PathBuf + Sync), pool: &Pool) -> Result<Measured, String> {
+    let corner = corner_of(library, &spec.corners)?;
+    let header = library_header(library, kit)?;
+    let levels = Levels::new(corner, &header);
+    let setup = setup_of(spec);
+    let mut measured = Measured::new();
+    for cell in library.cells.iter().filter(|cell| spec.driver(&cell.name).is_some()) {
+        let disabled = cell.pin("Z").is_some_and(|z| z.timing.iter().any(|timing| timing.timing_type.as_deref() == Some("three_state_disable")));
+        if !disabled {
+            continue;
+        }
+        let driver = library_driver(&cell.name, &reading(cell)?, spec)?;
+        let points = characterise::resistance_points();
+        let job = Job {
+            label: format!("{} {} on-resistance", cell.name, corner.name),
+            folder: folder(&cell.name, &corner.name).join("resistance"),
+            setup: &setup,
+            corner,
+            driver: &driver,
+            levels: &levels,
+            resistances: vec![0.0; points.len()],
+            points,
+            lenient: false,
+            finished: None,
+        };
+        let ran = pool.run(job, pool::Role::Setup)?;
+        let pair = characterise::resistance_pair(&ran.outcomes).map_err(|error| format!("cell {}: {}", cell.name, error))?;
+        measured.insert((cell.name.clone(), Edge::Rise), pair.rise);
+        measured.insert((cell.name.clone(), Edge::Fall), pair.fall);
+    }
+    Ok(measured)
 }
 
 /// The check of a library read already; `folder` gives the run folder of a cell at a corner.
@@ -638,17 +697,29 @@ pub fn compare_library(
         return checked;
     }
 
+    // the disable bench is the one that the library records, whatever the spec says
+    let disabled = cells.iter().any(|cell| cell.pin("Z").is_some_and(|z| z.timing.iter().any(|timing| timing.timing_type.as_deref() == Some("three_state_disable"))));
+    let bench = match (library.disable, disabled) {
+        (Some(bench), _) => bench,
+        (None, false) => spec.disable,
+        (None, true) => {
+            checked.errors.push(format!("library {} has three_state_disable arcs but records no {} and {}", library.name, liberty::PULL_RATIO, liberty::CHANGE_PCT));
+            return checked;
+        }
+    };
+
     // the points are drawn in library order before any run, so that they never depend on scheduling
     let mut generator = Generator::default();
     let mut plans = Vec::new();
     for cell in cells {
-        match plan_cell(cell, &header, measured, &mut generator, &mut checked.errors) {
+        match plan_cell(cell, &header, measured, bench.pull_ratio, &mut generator, &mut checked.errors) {
             Ok(plan) => plans.push(plan),
             Err(message) => checked.errors.push(message),
         }
     }
 
-    let levels = Levels::new(corner, &header);
+    let mut levels = Levels::new(corner, &header);
+    levels.change = bench.change_pct / 100.0;
     let results: Vec<Result<(Vec<Comparison>, Ran), String>> = std::thread::scope(|scope| {
         let handles: Vec<_> = plans
             .iter()
@@ -935,7 +1006,8 @@ mod tests {
         assert_eq!(arc_kind(None), Ok(ArcKind::Combinational));
         assert_eq!(arc_kind(Some("combinational")), Ok(ArcKind::Combinational));
         assert_eq!(arc_kind(Some("three_state_enable")), Ok(ArcKind::ThreeStateEnable));
-        assert!(arc_kind(Some("three_state_disable")).is_err());
+        assert_eq!(arc_kind(Some("three_state_disable")), Ok(ArcKind::ThreeStateDisable));
+        assert!(arc_kind(Some("setup_rising")).is_err());
         assert!(arc_kind(Some("")).is_err());
     }
 
@@ -1170,7 +1242,7 @@ mod tests {
     fn planned(library: &Library, cell: &str) -> (usize, Vec<String>) {
         let header = library_header(library, &kit()).unwrap();
         let mut errors = Vec::new();
-        let plan = plan_cell(library.cell(cell).unwrap(), &header, &Measured::new(), &mut Generator::default(), &mut errors).unwrap();
+        let plan = plan_cell(library.cell(cell).unwrap(), &header, &Measured::new(), 25.0, &mut Generator::default(), &mut errors).unwrap();
         (plan.planned.len(), errors)
     }
 
@@ -1183,7 +1255,7 @@ mod tests {
 
         let header = library_header(&library, &kit()).unwrap();
         let mut errors = Vec::new();
-        let plan = plan_cell(library.cell("case_buf").unwrap(), &header, &Measured::new(), &mut Generator::default(), &mut errors).unwrap();
+        let plan = plan_cell(library.cell("case_buf").unwrap(), &header, &Measured::new(), 25.0, &mut Generator::default(), &mut errors).unwrap();
         for item in &plan.planned {
             assert!(near(item.point.applied, item.spot.load - plan.reading.z(item.point.edge)));
             assert_eq!(item.point.kind, Kind::Arc(item.kind));
@@ -1201,7 +1273,8 @@ mod tests {
             assert_eq!(count, 2 * 6, "the other group keeps its points");
             errors[0].clone()
         };
-        assert!(broken("timing_type : three_state_enable;", "timing_type : three_state_disable;").contains("three_state_disable"));
+        assert!(broken("timing_sense : negative_unate;\n        timing_type : three_state_enable;", "timing_sense : negative_unate;\n        timing_type : three_state_disable;").contains("timing_sense negative_unate disagrees"));
+        assert!(broken("timing_sense : negative_unate;\n        timing_type : three_state_enable;", "timing_sense : positive_unate;\n        timing_type : three_state_disable;").contains("of a three_state_disable arc must be scalar 0"));
         assert!(broken("related_pin : \"OE_N\";", "related_pin : \"A\";").contains("related_pin A is not OE_N"));
         assert!(broken("timing_type : three_state_enable;", "").contains("second combinational"));
         assert!(broken("timing_sense : positive_unate;", "timing_sense : negative_unate;").contains("timing_sense"));

@@ -67,6 +67,7 @@ pub fn kind_of(word: &str) -> Option<ArcKind> {
     match word {
         "combinational" => Some(ArcKind::Combinational),
         "three_state_enable" => Some(ArcKind::ThreeStateEnable),
+        "three_state_disable" => Some(ArcKind::ThreeStateDisable),
         _ => None,
     }
 }
@@ -84,7 +85,7 @@ pub fn left_out(item: &str) -> Result<LeftOut, String> {
     Ok(LeftOut {
         cell: fields[0].to_string(),
         corner: fields[1].to_string(),
-        kind: kind_of(fields[2]).ok_or_else(|| format!("kind `{}` is neither combinational nor three_state_enable", fields[2]))?,
+        kind: kind_of(fields[2]).ok_or_else(|| format!("kind `{}` is not combinational, three_state_enable or three_state_disable", fields[2]))?,
         edge: edge_of(fields[3]).ok_or_else(|| format!("edge `{}` is neither rise nor fall", fields[3]))?,
     })
 }
@@ -743,7 +744,7 @@ mod tests {
             "kit:reference:plain",
             "kit:reference:/plain",
             "own:left_out:c/k/three_state_enable",
-            "own:left_out:c/k/three_state_disable/rise",
+            "own:left_out:c/k/three_state_disabled/rise",
             "own:left_out:c/k/combinational/up",
             "own:left_out:c/k/combinational/rise/more",
             "own:left_out:c/*/combinational/rise",
@@ -968,7 +969,7 @@ mod tests {
             assert!(error.contains(wanted), "`{error}` lacks `{wanted}`");
         };
         fails("c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7", "10 columns");
-        fails("c,k,three_state_disable,rise,delay,0.02,0.004,61.2,64.9,-5.7,probe", "three_state_disable");
+        fails("c,k,three_state_enabled,rise,delay,0.02,0.004,61.2,64.9,-5.7,probe", "three_state_enabled");
         fails("c,k,combinational,up,delay,0.02,0.004,61.2,64.9,-5.7,probe", "edge");
         fails("c,k,combinational,rise,slew,0.02,0.004,61.2,64.9,-5.7,probe", "quantity");
         fails("c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,x,probe", "error_pct");

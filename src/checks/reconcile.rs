@@ -525,7 +525,7 @@ fn plan<'a>(given: &'a Given, cell_name: &str, items: &[(usize, &Failed)]) -> Re
 
         let points = &mut run.points;
         let &mut (as_signoff, project) = known.entry((arc.kind, edge, slew.to_bits(), load.to_bits())).or_insert_with(|| {
-            let point = |applied: f64| Point { kind: Kind::Arc(arc.kind), edge, transition: slew, load, applied };
+            let point = |applied: f64| Point { kind: Kind::Arc(arc.kind), edge, transition: slew, load, applied, pull: 0.0 };
             points.push(point(load));
             points.push(point(load - z));
             (points.len() - 2, points.len() - 1)

@@ -3,6 +3,9 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use crate::characterise::{ArcMiss, ArcSummary, Characterised};
+use crate::common::{ArcKind, Edge};
+use crate::simulate::disable;
+use crate::spec::Disable;
 use crate::checks::direct::{LIMIT_ABS, LIMIT_PCT};
 use crate::checks::pending::MISSES_HEADER;
 use crate::table::Limits;
@@ -81,7 +84,7 @@ fn worst_text(summary: &ArcSummary) -> String {
 }
 
 /// The run report: headers, cost and arcs of every cell and corner.
-pub fn run_report(spec: &Path, set: &str, headers: &[(String, PathBuf, bool)], done: &[(String, Characterised)], wall: f64, workers: usize) -> String {
+pub fn run_report(spec: &Path, set: &str, headers: &[(String, PathBuf, bool)], done: &[(String, Characterised)], disable: &Disable, wall: f64, workers: usize) -> String {
     let limits = Limits::project();
     let mut text = String::new();
     let _ = writeln!(text, "# Characterisation of {} (set {})\n", spec.display(), set);
@@ -125,6 +128,8 @@ pub fn run_report(spec: &Path, set: &str, headers: &[(String, PathBuf, bool)], d
         }
     }
 
+    disable_section(&mut text, done, disable);
+
     let between: Vec<String> = done
         .iter()
         .flat_map(|(corner, cell)| {
@@ -143,11 +148,69 @@ pub fn run_report(spec: &Path, set: &str, headers: &[(String, PathBuf, bool)], d
     text
 }
 
+/// Worst direct-run error of a cell's disable delay table, in percent and seconds.
+fn worst_direct(cell: &Characterised, edge: Edge) -> Option<(f64, f64)> {
+    cell.checked
+        .comparisons
+        .iter()
+        .filter(|comparison| comparison.kind == ArcKind::ThreeStateDisable && comparison.edge == edge)
+        .map(|comparison| {
+            let error = comparison.table - comparison.measured;
+            (100.0 * error / comparison.measured, error)
+        })
+        .max_by(|a, b| a.0.abs().total_cmp(&b.0.abs()))
+}
+
+fn disable_section(text: &mut String, done: &[(String, Characterised)], bench: &Disable) {
+    let _ = writeln!(
+        text,
+        "\n## Disable arcs\n\n\
+         Z is held at a rail by the driver against a pull to the other rail, {} times the on-resistance that holds it, and the enable pin ramps. \
+         The delay runs from the enable pin crossing its threshold to Z moving {} % of vdd from the level held just before the edge. \
+         cell_rise is 0 to Z (held low, pulled up) and cell_fall is 1 to Z. \
+         The held level must lie within {} % of vdd of its rail and within {} % of the divider's distance from it. \
+         The hand check takes the enable-side delay from the table's first load and adds the time the pull takes to move the whole load index by the change, at the first transition and the last load, within {} %.\n",
+        bench.pull_ratio,
+        bench.change_pct,
+        disable::HOLD_PCT,
+        100.0 * disable::DIVIDER_SHARE,
+        disable::HAND_PCT
+    );
+    text.push_str("| cell | corner | edge | pull (kohm) | held (V) | divider (V) | off the rail (% of vdd) | delay (ps) | worst direct run | hand check (ps) |\n");
+    text.push_str("| --- | --- | --- | ---: | ---: | ---: | ---: | --- | --- | --- |\n");
+    for (corner, cell) in done {
+        for summary in &cell.disable {
+            let held = &summary.held;
+            let direct = match worst_direct(cell, summary.edge) {
+                Some((pct, error)) => format!("{:+.2} % ({:+.2} ps)", pct, error * 1e12),
+                None => "not run".to_string(),
+            };
+            let hand = &summary.hand;
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} | {:.1} | {:.4} | {:.4} | {:.2} | {:.1} to {:.1} | {} | {:.1} against {:.1} ({:+.1} %) |",
+                cell.cell.name,
+                corner,
+                summary.edge,
+                held.pull / 1e3,
+                held.level,
+                held.divider,
+                100.0 * held.distance() / held.vdd,
+                summary.range.0 * 1e12,
+                summary.range.1 * 1e12,
+                direct,
+                hand.table * 1e12,
+                hand.predicted * 1e12,
+                hand.error_pct()
+            );
+        }
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::characterise::Source;
-    use crate::common::{ArcKind, Edge};
     use crate::checks::pending::read_misses;
     use crate::table::Miss;
 

@@ -5,6 +5,7 @@ pub mod reader;
 use std::collections::BTreeSet;
 
 use crate::common::{ArcKind, Corner, KitHeader, Sense, Table, Unit};
+use crate::spec::Disable;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Direction {
@@ -118,7 +119,7 @@ fn unit_text(unit: &Unit) -> String {
     format!("{}{}", unit.multiplier, unit.symbol)
 }
 
-pub fn header(name: &str, kit: &KitHeader, corner: &Corner, generator: &str) -> String {
+pub fn header(name: &str, kit: &KitHeader, corner: &Corner, disable: &Disable, generator: &str) -> String {
     // the comment must stay one line and must not close early
     let comment = generator.replace("*/", "* /").replace(['\n', '\r'], " ");
     let thresholds = [
@@ -172,6 +173,12 @@ pub fn header(name: &str, kit: &KitHeader, corner: &Corner, generator: &str) -> 
         lines.push(format!("  {attribute} : {value};"));
     }
 
+    // disable bench, which a check of the disable tables must repeat
+    lines.push(format!("  define ({PULL_RATIO}, library, float);"));
+    lines.push(format!("  define ({CHANGE_PCT}, library, float);"));
+    lines.push(format!("  {PULL_RATIO} : {};", disable.pull_ratio));
+    lines.push(format!("  {CHANGE_PCT} : {};", disable.change_pct));
+
     // nominal corner
     lines.push("  nom_process : 1;".to_string());
     lines.push(format!("  nom_temperature : {};", corner.temp));
@@ -197,6 +204,10 @@ pub fn header(name: &str, kit: &KitHeader, corner: &Corner, generator: &str) -> 
     lines.join("\n") + "\n"
 }
 
+/// Library attributes that record the disable bench.
+pub const PULL_RATIO: &str = "zd_disable_pull_ratio";
+pub const CHANGE_PCT: &str = "zd_disable_change_pct";
+
 fn template_name(rows: usize, columns: usize) -> String {
     format!("zd_delay_{rows}x{columns}")
 }
@@ -213,7 +224,7 @@ pub fn templates(cell: &Cell) -> Vec<String> {
     for pin in &cell.pins {
         for timing in &pin.timing {
             for (_, table) in timing.tables() {
-                if let Some(table) = table {
+                if let Some(table) = table.filter(|table| !table.is_scalar()) {
                     shapes.insert((table.index_1.len(), table.index_2.len()));
                 }
             }
@@ -301,6 +312,14 @@ fn table_lines(
     what: &str,
 ) -> Result<Vec<String>, String> {
     let what = format!("{what} {group}");
+    if table.is_scalar() {
+        let value = convert(table.values[0][0], &kit.time_unit, &format!("{what} value"))?;
+        return Ok(vec![
+            format!("        {group} (scalar) {{"),
+            format!("          values (\"{value}\");"),
+            "        }".to_string(),
+        ]);
+    }
     let index_1 = index_text(&table.index_1, &kit.time_unit, &format!("{what} index_1"))?;
     let index_2 = index_text(
         &table.index_2,
@@ -377,10 +396,14 @@ fn timing_lines(
             "{what}: the related pin is not an input of the cell"
         ));
     }
-    if timing.kind == ArcKind::ThreeStateEnable && pin.three_state.is_none() {
+    if timing.kind != ArcKind::Combinational && pin.three_state.is_none() {
         return Err(format!(
-            "{what}: a three_state_enable arc needs a three_state pin"
+            "{what}: a {} arc needs a three_state pin",
+            timing.kind.name()
         ));
+    }
+    if timing.kind == ArcKind::ThreeStateDisable {
+        disable_transitions(timing).map_err(|message| format!("{what}: {message}"))?;
     }
     if timing.tables().iter().all(|(_, table)| table.is_none()) {
         return Err(format!("{what}: no table"));
@@ -401,6 +424,23 @@ fn timing_lines(
     }
     lines.push("      }".to_string());
     Ok(lines)
+}
+
+/// A disable arc drives no edge, so each of its delay tables comes with a scalar 0 transition,
+/// as in the kit's libraries. A transition table there would set Z's slew for every path through Z.
+fn disable_transitions(timing: &Timing) -> Result<(), String> {
+    for (delay, transition, edge) in [
+        (&timing.cell_rise, &timing.rise_transition, "rise"),
+        (&timing.cell_fall, &timing.fall_transition, "fall"),
+    ] {
+        match (delay, transition) {
+            (None, None) => {}
+            (Some(_), Some(table)) if table.is_scalar() && table.values[0][0] == 0.0 => {}
+            (Some(_), Some(_)) => return Err(format!("a three_state_disable {edge}_transition must be scalar 0")),
+            _ => return Err(format!("a three_state_disable arc needs cell_{edge} and a scalar 0 {edge}_transition together")),
+        }
+    }
+    Ok(())
 }
 
 fn pin_lines(pin: &Pin, cell: &Cell, kit: &KitHeader) -> Result<Vec<String>, String> {
@@ -593,6 +633,8 @@ mod tests {
                 1000.0 * PS,
             ),
         );
+        let [cell_rise, cell_fall, _, _] = four(&[10.0 * PS, 1000.0 * PS], &[2.0 * FF, 20.0 * FF], 2000.0 * PS);
+        let release = timing("TE_B", Sense::PositiveUnate, ArcKind::ThreeStateDisable, [cell_rise, cell_fall, Some(Table::scalar(0.0)), Some(Table::scalar(0.0))]);
         Cell {
             name: "sky130_fd_sc_hd__einvn_4".to_string(),
             area: 11.0,
@@ -608,10 +650,43 @@ mod tests {
                     }),
                     function: Some("(!A)".to_string()),
                     three_state: Some("TE_B".to_string()),
-                    timing: vec![data, enable],
+                    timing: vec![data, enable, release],
                 },
             ],
         }
+    }
+
+    fn release_of(cell: &mut Cell) -> &mut Timing {
+        cell.pins[2].timing.iter_mut().find(|timing| timing.kind == ArcKind::ThreeStateDisable).unwrap()
+    }
+
+    #[test]
+    fn disable_transitions_are_scalar_zero() {
+        let text = cell(&einvn(), &kit()).unwrap();
+        assert_eq!(text.matches("_transition (scalar) {\n          values (\"0\");").count(), 2, "{text}");
+        assert!(!templates(&einvn()).iter().any(|line| line.contains("scalar")));
+
+        let refused = |change: &dyn Fn(&mut Timing), wanted: &str| {
+            let mut sample = einvn();
+            change(release_of(&mut sample));
+            let error = cell(&sample, &kit()).unwrap_err();
+            assert!(error.contains(wanted), "{error}");
+        };
+        refused(&|timing| timing.rise_transition = Some(Table::scalar(1e-12)), "rise_transition must be scalar 0");
+        refused(&|timing| timing.fall_transition = timing.cell_fall.clone(), "fall_transition must be scalar 0");
+        refused(&|timing| timing.rise_transition = None, "cell_rise and a scalar 0 rise_transition together");
+        refused(&|timing| timing.cell_fall = None, "cell_fall and a scalar 0 fall_transition together");
+
+        let mut kept = einvn();
+        let release = release_of(&mut kept);
+        release.cell_fall = None;
+        release.fall_transition = None;
+        assert_eq!(cell(&kept, &kit()).unwrap().matches("(scalar)").count(), 1);
+
+        let mut plain = einvn();
+        plain.pins[2].three_state = None;
+        plain.pins[2].timing.retain(|timing| timing.kind != ArcKind::ThreeStateEnable);
+        assert!(cell(&plain, &kit()).unwrap_err().contains("a three_state_disable arc needs a three_state pin"));
     }
 
     fn output_mut(cell: &mut Cell) -> &mut Pin {
@@ -769,13 +844,14 @@ mod tests {
         assert_eq!(attribute(&text, "related_ground_pin"), ["VGND"; 3]);
         assert_eq!(attribute(&text, "function"), ["\"(!A)\""]);
         assert_eq!(attribute(&text, "three_state"), ["\"TE_B\""]);
-        assert_eq!(attribute(&text, "related_pin"), ["\"A\"", "\"TE_B\""]);
-        assert_eq!(attribute(&text, "timing_sense"), ["negative_unate"; 2]);
-        assert_eq!(attribute(&text, "timing_type"), ["three_state_enable"]);
+        assert_eq!(attribute(&text, "related_pin"), ["\"A\"", "\"TE_B\"", "\"TE_B\""]);
+        assert_eq!(attribute(&text, "timing_sense"), ["negative_unate", "negative_unate", "positive_unate"]);
+        assert_eq!(attribute(&text, "timing_type"), ["three_state_enable", "three_state_disable"]);
         assert_eq!(text.matches("cell_rise (zd_delay_2x3)").count(), 1);
         assert_eq!(text.matches("fall_transition (zd_delay_3x2)").count(), 1);
-        assert_eq!(text.matches("index_1 (").count(), 8);
-        assert_eq!(text.matches("index_2 (").count(), 8);
+        assert_eq!(text.matches("cell_fall (zd_delay_2x2)").count(), 1);
+        assert_eq!(text.matches("index_1 (").count(), 10);
+        assert_eq!(text.matches("index_2 (").count(), 10);
         assert_eq!(text.matches('{').count(), text.matches('}').count());
     }
 
@@ -786,8 +862,8 @@ mod tests {
         arc.rise_transition = None;
         arc.fall_transition = None;
         let text = cell(&sample, &kit()).unwrap();
-        assert_eq!(text.matches("rise_transition (").count(), 1);
-        assert_eq!(text.matches("cell_rise (").count(), 2);
+        assert_eq!(text.matches("rise_transition (").count(), 2);
+        assert_eq!(text.matches("cell_rise (").count(), 3);
     }
 
     #[test]
@@ -796,6 +872,8 @@ mod tests {
         assert_eq!(
             lines,
             [
+                "  lu_table_template (zd_delay_2x2) { variable_1 : input_net_transition; \
+                 variable_2 : total_output_net_capacitance; index_1 (\"1, 2\"); index_2 (\"1, 2\"); }",
                 "  lu_table_template (zd_delay_2x3) { variable_1 : input_net_transition; \
                  variable_2 : total_output_net_capacitance; index_1 (\"1, 2\"); index_2 (\"1, 2, 3\"); }",
                 "  lu_table_template (zd_delay_3x2) { variable_1 : input_net_transition; \
@@ -810,10 +888,10 @@ mod tests {
             0.0,
         );
         let lines = templates(&wide);
-        assert_eq!(lines.len(), 3);
-        assert!(lines[2].contains("(zd_delay_6x7)"));
+        assert_eq!(lines.len(), 4);
+        assert!(lines[3].contains("(zd_delay_6x7)"));
         assert!(
-            lines[2].contains("index_1 (\"1, 2, 3, 4, 5, 6\"); index_2 (\"1, 2, 3, 4, 5, 6, 7\");")
+            lines[3].contains("index_1 (\"1, 2, 3, 4, 5, 6\"); index_2 (\"1, 2, 3, 4, 5, 6, 7\");")
         );
         assert!(lines.iter().all(|line| !line.contains('\n')));
     }
@@ -947,11 +1025,13 @@ mod tests {
         output.three_state = Some("(!TE)".to_string());
         output.timing[1].related_pin = "TE".to_string();
         output.timing[1].sense = Sense::PositiveUnate;
+        output.timing[2].related_pin = "TE".to_string();
+        output.timing[2].sense = Sense::NegativeUnate;
         let text = cell(&sample, &kit()).unwrap();
         assert_eq!(attribute(&text, "three_state"), ["\"(!TE)\""]);
         assert_eq!(
             attribute(&text, "timing_sense"),
-            ["negative_unate", "positive_unate"]
+            ["negative_unate", "positive_unate", "negative_unate"]
         );
     }
 
@@ -971,6 +1051,7 @@ mod tests {
             "zd_tt_025C_1v80",
             &awkward,
             &corner(),
+            &Disable::default(),
             "generated by a test",
         );
 
@@ -1016,6 +1097,7 @@ mod tests {
             "zd_tt_025C_1v80",
             &kit(),
             &corner(),
+            &Disable::default(),
             "generated by zone-drift */ now\nhere",
         );
         let lines: Vec<&str> = text.lines().collect();
@@ -1056,7 +1138,7 @@ mod tests {
             temp: -40.0,
             vdd: 1.6,
         };
-        let text = header("zd_ss_n40C_1v60", &kit(), &cold, "generated");
+        let text = header("zd_ss_n40C_1v60", &kit(), &cold, &Disable::default(), "generated");
         assert_eq!(attribute(&text, "nom_temperature"), ["-40"]);
         assert_eq!(attribute(&text, "temperature"), ["-40"]);
         assert!(text.contains("  voltage_map (VPB, 1.6);"));
@@ -1083,7 +1165,7 @@ mod tests {
                          liberty::tests::sample_library_reads_cleanly from made-up tables";
         let sample = einvn();
         merge(
-            &header("zd_sample_tt_025C_1v80", &kit(), &corner(), generator),
+            &header("zd_sample_tt_025C_1v80", &kit(), &corner(), &Disable::default(), generator),
             &templates(&sample),
             &[cell(&sample, &kit()).unwrap()],
         )

@@ -6,6 +6,8 @@ use std::path::{Path, PathBuf};
 use crate::common::{Table, Unit};
 use crate::liberty::grammar::{self, Body, Statement, Value};
 use crate::liberty::header::{number, scaled, unit, CAPACITANCE, TIME, VOLTAGE};
+use crate::liberty;
+use crate::spec::Disable;
 
 /// A library in SI units: seconds, farads, volts and degrees Celsius.
 #[derive(Debug, Clone, PartialEq)]
@@ -18,6 +20,8 @@ pub struct Library {
     pub operating_conditions: Vec<Conditions>,
     pub default_operating_conditions: Option<String>,
     pub cells: Vec<Cell>,
+    /// disable bench that the library records
+    pub disable: Option<Disable>,
 }
 
 /// Threshold percentages and slew derate as the library gives them, None where it is silent.
@@ -245,6 +249,8 @@ impl<'a> Reader<'a> {
         let mut voltage_unit = None;
         let mut thresholds = Thresholds::default();
         let mut default_operating_conditions = None;
+        let mut pull_ratio = None;
+        let mut change_pct = None;
         let mut templates = BTreeMap::new();
         for item in body {
             let threshold = match item.name {
@@ -281,6 +287,14 @@ impl<'a> Reader<'a> {
                     self.once(&mut seen, item)?;
                     default_operating_conditions = Some(self.text(item)?);
                 }
+                name if name == liberty::PULL_RATIO => {
+                    self.once(&mut seen, item)?;
+                    pull_ratio = Some(self.number(item)?);
+                }
+                name if name == liberty::CHANGE_PCT => {
+                    self.once(&mut seen, item)?;
+                    change_pct = Some(self.number(item)?);
+                }
                 "lu_table_template" => {
                     let (names, template) = self.group(item)?;
                     let template_name = self.group_name(item, names)?;
@@ -300,6 +314,12 @@ impl<'a> Reader<'a> {
             }
         }
         let missing = |what: &str| self.error(statement.line, format!("library {} has no {}", name, what));
+        let disable = match (pull_ratio, change_pct) {
+            (Some(pull_ratio), Some(change_pct)) => Some(Disable { pull_ratio, change_pct }),
+            (None, None) => None,
+            (None, _) => return Err(missing(liberty::PULL_RATIO)),
+            (_, None) => return Err(missing(liberty::CHANGE_PCT)),
+        };
         let time_unit = time_unit.ok_or_else(|| missing("time_unit"))?;
         let capacitive_load_unit = capacitive_load_unit.ok_or_else(|| missing("capacitive_load_unit"))?;
 
@@ -339,6 +359,7 @@ impl<'a> Reader<'a> {
             operating_conditions,
             default_operating_conditions,
             cells,
+            disable,
         })
     }
 
@@ -512,6 +533,9 @@ impl<'a> Reader<'a> {
     fn table(&self, statement: &Statement<'a>, scale: &Scale) -> Result<Table, ReadError> {
         let (names, body) = self.group(statement)?;
         let template = self.group_name(statement, names)?;
+        if template == "scalar" {
+            return self.scalar(statement, body, scale);
+        }
         match scale.templates.get(&template) {
             None => {
                 return Err(self.error(
@@ -600,6 +624,30 @@ impl<'a> Reader<'a> {
             .check()
             .map_err(|message| self.error(statement.line, format!("{}: {}", statement.name, message)))?;
         Ok(table)
+    }
+
+    /// Liberty's predefined `scalar` template: one value and no index.
+    fn scalar(&self, statement: &Statement<'a>, body: &[Statement<'a>], scale: &Scale) -> Result<Table, ReadError> {
+        let mut seen = BTreeMap::new();
+        let mut value = None;
+        for item in body {
+            match item.name {
+                "values" => self.once(&mut seen, item)?,
+                "index_1" | "index_2" => return Err(self.error(item.line, format!("a scalar {} has no {}", statement.name, item.name))),
+                _ => continue,
+            }
+            let list = match &item.body {
+                Body::Complex(lists) if lists.len() == 1 => &lists[0],
+                _ => return Err(self.error(item.line, format!("a scalar {} expects the form `values (\"...\");`", statement.name))),
+            };
+            let numbers = self.numbers(list, scale.time.si)?;
+            let [number] = numbers.as_slice() else {
+                return Err(self.error(item.line, format!("a scalar {} has {} values", statement.name, numbers.len())));
+            };
+            value = Some(*number);
+        }
+        let value = value.ok_or_else(|| self.error(statement.line, format!("{} has no values", statement.name)))?;
+        Ok(Table::scalar(value))
     }
 
     /// A quoted, comma-separated list of numbers, scaled to SI.

@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level};
-use crate::simulate::deck;
+use crate::simulate::{deck, disable};
 use crate::simulate::measure::Expected;
 use crate::netlist::Subcircuit;
 
@@ -91,6 +91,8 @@ pub struct Point {
     pub load: f64,
     /// external load placed on Z (F)
     pub applied: f64,
+    /// resistance (ohm) that pulls Z to the other rail in a disable point, zero elsewhere
+    pub pull: f64,
 }
 
 impl Point {
@@ -102,7 +104,8 @@ impl Point {
             Kind::ZCapacitance { side } => format!("z_capacitance side={}", u8::from(side)),
             Kind::Resistance => "resistance".to_string(),
         };
-        format!("{} {} tr={} load={}", kind, self.edge, number(self.transition), number(self.load))
+        let pull = if self.kind == Kind::Arc(ArcKind::ThreeStateDisable) { format!(" pull={}", number(self.pull)) } else { String::new() };
+        format!("{} {} tr={} load={}{}", kind, self.edge, number(self.transition), number(self.load), pull)
     }
 }
 
@@ -111,11 +114,13 @@ impl Point {
 pub struct Levels {
     pub vdd: f64,
     pub header: KitHeader,
+    /// change of Z from its held level that ends a disable delay, as a share of the supply
+    pub change: f64,
 }
 
 impl Levels {
     pub fn new(corner: &Corner, header: &KitHeader) -> Levels {
-        Levels { vdd: corner.vdd, header: header.clone() }
+        Levels { vdd: corner.vdd, header: header.clone(), change: crate::spec::DEFAULT_CHANGE_PCT / 100.0 }
     }
 
     /// Thresholds below are shares of the supply, because a fragment gives every level as a share of `vdd`.
@@ -177,7 +182,22 @@ fn rail(high: bool) -> String {
 /// needs no limit of its own, because its two corners are breakpoints at which ngspice cuts the
 /// step to a tenth of the ramp; a stimulus other than a straight PWL ramp would need one again.
 pub fn step_for(resistance: f64, index: f64) -> f64 {
-    let wanted = 1.4 * resistance * index / 10.0;
+    on_ladder(1.4 * resistance * index / 10.0)
+}
+
+/// Largest time step of a point, a derived value like its applied load: arcs follow their
+/// expected output edge, the on-resistance sweeps and the charge points take fixed steps.
+pub fn step_of(point: &Point, resistance: f64, levels: &Levels) -> f64 {
+    match point.kind {
+        Kind::Arc(ArcKind::ThreeStateDisable) => disable::step(point.pull, point.load, levels.change),
+        Kind::Arc(_) => step_for(resistance, point.load),
+        Kind::Resistance => MAX_STEP,
+        Kind::PinCapacitance { .. } | Kind::ZCapacitance { .. } => CHARGE_STEP,
+    }
+}
+
+/// The largest step of the ladder that is not above `wanted`, or the smallest.
+pub fn on_ladder(wanted: f64) -> f64 {
     STEP_LADDER.iter().rev().copied().find(|&step| step <= wanted * (1.0 + 1e-9)).unwrap_or(STEP_LADDER[0])
 }
 
@@ -194,6 +214,22 @@ fn enable_edge(driver: &Driver) -> Edge {
         Edge::Rise
     } else {
         Edge::Fall
+    }
+}
+
+fn disable_edge(driver: &Driver) -> Edge {
+    enable_edge(driver).opposite()
+}
+
+/// Template of a point's kind.
+pub fn template_of(templates: &deck::Templates, kind: Kind) -> &'static str {
+    match kind {
+        Kind::Arc(ArcKind::Combinational) => templates.combinational,
+        Kind::Arc(ArcKind::ThreeStateEnable) => templates.three_state_enable,
+        Kind::Arc(ArcKind::ThreeStateDisable) => templates.three_state_disable,
+        Kind::PinCapacitance { .. } => templates.pin_capacitance,
+        Kind::ZCapacitance { .. } => templates.z_capacitance,
+        Kind::Resistance => templates.resistance,
     }
 }
 
@@ -230,11 +266,42 @@ pub fn render_with(templates: &deck::Templates, driver: &Driver, levels: &Levels
     let input_time;
     let ramp_edge;
     let template = match point.kind {
+        Kind::Arc(ArcKind::ThreeStateDisable) => {
+            // rise is 0 to Z: the pull-down holds Z against a pull to vdd, and the reverse for fall
+            measures_charge = false;
+            let edge = disable_edge(driver);
+            ramp_edge = edge;
+            let held_high = z_edge == Edge::Fall;
+            let (ramp_from, _) = levels.slew_levels(edge);
+            let ramp_to = levels.input_threshold(edge);
+            input_time = (ramp_to - ramp_from).abs() * levels.full_swing(point.transition, edge);
+            if !(point.pull > 0.0 && point.pull.is_finite()) {
+                return Err(format!("{}: a disable point needs a pull, not {}", point.label(), point.pull));
+            }
+            set("pull", number(point.pull));
+            set("pull_to", rail(!held_high));
+            set("toward", if held_high { "-" } else { "+" }.to_string());
+            set("change", number(levels.change));
+            set("input_threshold", share(levels.input_threshold(edge)));
+            set("ramp_from", share(ramp_from));
+            set("ramp_to", share(ramp_to));
+            set("held_at", number(START));
+            set("input_level", rail(driver.input_for(held_high)));
+            set("enable_on", rail(driver.enable_on()));
+            set("enable_off", rail(!driver.enable_on()));
+            set("applied", number(point.applied));
+            set("load", number(point.load));
+            let full = levels.full_swing(point.transition, edge);
+            set("stop", number(disable::stop(full, point.pull, point.load)));
+            set("step", number(step_of(point, resistance, levels)));
+            ramped = "ven";
+            templates.three_state_disable
+        }
         Kind::Arc(arc) => {
             measures_charge = false;
             let edge = match arc {
                 ArcKind::Combinational => input_edge(driver, z_edge),
-                ArcKind::ThreeStateEnable => enable_edge(driver),
+                _ => enable_edge(driver),
             };
             ramp_edge = edge;
             let (slew_from, slew_to) = levels.slew_levels(z_edge);
@@ -255,7 +322,7 @@ pub fn render_with(templates: &deck::Templates, driver: &Driver, levels: &Levels
             set("load", number(point.load));
             let stop = START + levels.full_swing(point.transition, edge) + 8.0 * resistance * point.load + 2e-9;
             set("stop", number(stop));
-            set("step", number(step_for(resistance, point.load)));
+            set("step", number(step_of(point, resistance, levels)));
             match arc {
                 ArcKind::Combinational => {
                     ramped = "va";
@@ -263,7 +330,7 @@ pub fn render_with(templates: &deck::Templates, driver: &Driver, levels: &Levels
                     set("input_to", rail(driver.input_for(z_to_high)));
                     templates.combinational
                 }
-                ArcKind::ThreeStateEnable => {
+                _ => {
                     ramped = "ven";
                     set("input_level", rail(driver.input_for(z_to_high)));
                     set("enable_off", rail(!driver.enable_on()));
@@ -344,7 +411,7 @@ pub fn render_with(templates: &deck::Templates, driver: &Driver, levels: &Levels
             set("charge_from", number(START));
             set("charge_to", number(START + point.transition));
             set("stop", number(START + point.transition + 50e-12));
-            set("step", number(MAX_STEP));
+            set("step", number(step_of(point, resistance, levels)));
             ramped = "vz";
             templates.resistance
         }
@@ -389,7 +456,12 @@ pub fn render_with(templates: &deck::Templates, driver: &Driver, levels: &Levels
         _ => point.applied,
     };
     readback.push(("@cload[capacitance]".to_string(), applied));
-    lines.push("print rb_a0 rb_a1 rb_e0 rb_e1 rb_z0 rb_z1 rb_tf @cload[capacitance]".to_string());
+    let mut printed = "print rb_a0 rb_a1 rb_e0 rb_e1 rb_z0 rb_z1 rb_tf @cload[capacitance]".to_string();
+    if point.kind == Kind::Arc(ArcKind::ThreeStateDisable) {
+        readback.push(("@rz[resistance]".to_string(), point.pull));
+        printed.push_str(" @rz[resistance]");
+    }
+    lines.push(printed);
     values.insert("readback".to_string(), lines.join("\n"));
 
     let fragment = deck::render(template, &values)?;
@@ -397,6 +469,9 @@ pub fn render_with(templates: &deck::Templates, driver: &Driver, levels: &Levels
     let mut measures: Vec<String> = ["zd_delay", "zd_slew", "zd_tin", "zd_hold"].iter().map(|name| name.to_string()).collect();
     if measures_charge {
         measures.push("zd_q".to_string());
+    }
+    if point.kind == Kind::Arc(ArcKind::ThreeStateDisable) {
+        measures.extend(disable::HELD.iter().map(|name| name.to_string()));
     }
     Ok(Rendered { fragment, expected: Expected { point: index, echo, measures, readback }, input_time })
 }
@@ -406,7 +481,7 @@ fn charge_window(set: &mut impl FnMut(&str, String), levels: &Levels, point: &Po
     set("charge_from", number(0.0));
     set("charge_to", number(START + full + SETTLE));
     set("stop", number(START + full + SETTLE + 50e-12));
-    set("step", number(CHARGE_STEP));
+    set("step", number(step_of(point, 0.0, levels)));
 }
 
 /// The value in volts that a fragment gives an alterparam, looked up through its placeholder.
@@ -483,11 +558,11 @@ mod tests {
 
 
     fn levels() -> Levels {
-        Levels { vdd: 1.8, header: sky130_header() }
+        Levels { vdd: 1.8, header: sky130_header(), change: 0.1 }
     }
 
     fn arc(transition: f64, load: f64) -> Point {
-        Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Fall, transition, load, applied: load - 2e-15 }
+        Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Fall, transition, load, applied: load - 2e-15, pull: 0.0 }
     }
 
     fn tran_line(fragment: &str) -> String {
@@ -538,10 +613,10 @@ mod tests {
         derated.header.slew_derate_from_library = 0.5;
         let rendered = render(&driver(), &derated, &arc(300e-12, 5e-15), 0, 1e3).unwrap();
         assert!((rendered.input_time - 75e-12).abs() < 1e-18, "{}", rendered.input_time);
-        let sweep = Point { kind: Kind::Resistance, edge: Edge::Fall, transition: 10e-9, load: 0.0, applied: 0.0 };
+        let sweep = Point { kind: Kind::Resistance, edge: Edge::Fall, transition: 10e-9, load: 0.0, applied: 0.0, pull: 0.0 };
         let rendered = render(&driver(), &levels(), &sweep, 0, 0.0).unwrap();
         assert!((rendered.input_time - 5e-9).abs() < 1e-18, "{}", rendered.input_time);
-        let pin = Point { kind: Kind::PinCapacitance { pin: Pin::Enable, side: true }, edge: Edge::Rise, transition: CAPACITANCE_RAMP, load: 0.0, applied: 0.5e-15 };
+        let pin = Point { kind: Kind::PinCapacitance { pin: Pin::Enable, side: true }, edge: Edge::Rise, transition: CAPACITANCE_RAMP, load: 0.0, applied: 0.5e-15, pull: 0.0 };
         let rendered = render(&driver(), &levels(), &pin, 0, 0.0).unwrap();
         assert!((rendered.input_time - CAPACITANCE_RAMP).abs() < 1e-18, "{}", rendered.input_time);
     }

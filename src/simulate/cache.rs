@@ -9,7 +9,7 @@ use serde::{Deserialize, Serialize};
 use crate::simulate::job::{self, Job, Outcome, Ran, Setup};
 use crate::simulate::key::{self, Key, Shared};
 use crate::simulate::pool::{Pool, Role};
-use crate::simulate::{identity, models, stop};
+use crate::simulate::{bench, identity, models, stop};
 
 /// One stored point: its key, the digests of its key fields, and what ngspice gave.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -253,8 +253,11 @@ impl Cache {
                 ("load", outcome.point.load),
                 ("applied", outcome.point.applied),
                 ("resistance", job.resistances[index]),
+                ("step", bench::step_of(&outcome.point, job.resistances[index], job.levels)),
+                ("pull", outcome.point.pull),
             ]
             .into_iter()
+            .filter(|&(name, value)| name != "pull" || value > 0.0)
             .map(|(name, value)| (name.to_string(), value))
             .collect(),
             values: outcome.values.clone(),
@@ -391,7 +394,7 @@ mod tests {
         let driver = crate::simulate::bench::test_driver();
         let corner = Corner { name: "a_025C_1v80".to_string(), process: "a".to_string(), temp: 25.0, vdd: 1.8 };
         let levels = Levels::new(&corner, &sky130_header());
-        let point = Point { kind: Kind::Arc(ArcKind::Combinational), edge: Edge::Fall, transition: 0.1e-9, load: 5e-15, applied: 3e-15 };
+        let point = Point { kind: Kind::Arc(ArcKind::Combinational), edge: Edge::Fall, transition: 0.1e-9, load: 5e-15, applied: 3e-15, pull: 0.0 };
         let old = key::point_key(&coarse, &driver, &levels, &corner, &point, 2000.0).unwrap();
         let new = key::point_key(&fine, &driver, &levels, &corner, &point, 2000.0).unwrap();
         assert_ne!(old.key, new.key);
@@ -419,7 +422,7 @@ mod tests {
         let driver = crate::simulate::bench::test_driver();
         let corner = Corner { name: "a_025C_1v80".to_string(), process: "a".to_string(), temp: 25.0, vdd: 1.8 };
         let levels = Levels::new(&corner, &sky130_header());
-        let point = Point { kind: Kind::Arc(ArcKind::Combinational), edge: Edge::Fall, transition: 0.1e-9, load: 5e-15, applied: 3e-15 };
+        let point = Point { kind: Kind::Arc(ArcKind::Combinational), edge: Edge::Fall, transition: 0.1e-9, load: 5e-15, applied: 3e-15, pull: 0.0 };
         let old = key::point_key(&before, &driver, &levels, &corner, &point, 2000.0).unwrap();
         let new = key::point_key(&after, &driver, &levels, &corner, &point, 2000.0).unwrap();
         assert_ne!(old.key, new.key);

@@ -3,6 +3,7 @@ use std::collections::{BTreeMap, BTreeSet};
 pub const BENCH: &str = include_str!("../../decks/bench.sp");
 pub const COMBINATIONAL: &str = include_str!("../../decks/combinational.sp");
 pub const THREE_STATE_ENABLE: &str = include_str!("../../decks/three_state_enable.sp");
+pub const THREE_STATE_DISABLE: &str = include_str!("../../decks/three_state_disable.sp");
 pub const PIN_CAPACITANCE: &str = include_str!("../../decks/pin_capacitance.sp");
 pub const Z_CAPACITANCE: &str = include_str!("../../decks/z_capacitance.sp");
 pub const RESISTANCE: &str = include_str!("../../decks/resistance.sp");
@@ -13,6 +14,7 @@ pub struct Templates {
     pub bench: &'static str,
     pub combinational: &'static str,
     pub three_state_enable: &'static str,
+    pub three_state_disable: &'static str,
     pub pin_capacitance: &'static str,
     pub z_capacitance: &'static str,
     pub resistance: &'static str,
@@ -22,6 +24,7 @@ pub const SHIPPED: Templates = Templates {
     bench: BENCH,
     combinational: COMBINATIONAL,
     three_state_enable: THREE_STATE_ENABLE,
+    three_state_disable: THREE_STATE_DISABLE,
     pin_capacitance: PIN_CAPACITANCE,
     z_capacitance: Z_CAPACITANCE,
     resistance: RESISTANCE,

@@ -302,7 +302,7 @@ mod tests {
     use crate::common::{ArcKind, Edge};
 
     fn arc(transition: f64) -> Point {
-        Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Rise, transition, load: 5e-15, applied: 1e-15 }
+        Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Rise, transition, load: 5e-15, applied: 1e-15, pull: 0.0 }
     }
 
     fn tin(value: f64) -> BTreeMap<String, f64> {

@@ -1,5 +1,5 @@
-use crate::common::{sha256, ArcKind, Corner};
-use crate::simulate::bench::{self, Driver, Kind, Levels, Point};
+use crate::common::{sha256, Corner};
+use crate::simulate::bench::{self, Driver, Levels, Point};
 use crate::simulate::deck::{Templates, SHIPPED};
 
 /// Key fields in the order they are hashed.
@@ -56,13 +56,7 @@ fn key_of_digests(fields: [String; 5]) -> Key {
 
 /// The bench and point templates of a point and the cell's netlist, before any value is filled in.
 pub fn template_text(templates: &Templates, driver: &Driver, point: &Point) -> String {
-    let fragment = match point.kind {
-        Kind::Arc(ArcKind::Combinational) => templates.combinational,
-        Kind::Arc(ArcKind::ThreeStateEnable) => templates.three_state_enable,
-        Kind::PinCapacitance { .. } => templates.pin_capacitance,
-        Kind::ZCapacitance { .. } => templates.z_capacitance,
-        Kind::Resistance => templates.resistance,
-    };
+    let fragment = bench::template_of(templates, point.kind);
     format!("{}\n{}\n{}", templates.bench, fragment, driver.subcircuit.text)
 }
 
@@ -78,7 +72,8 @@ pub fn point_key(shared: &Shared, driver: &Driver, levels: &Levels, corner: &Cor
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::common::{sky130_header, Edge};
+    use crate::common::{sky130_header, ArcKind, Edge};
+    use crate::simulate::bench::Kind;
 
     fn driver() -> Driver {
         bench::test_driver()
@@ -93,7 +88,7 @@ mod tests {
     }
 
     fn arc() -> Point {
-        Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Rise, transition: 0.1e-9, load: 5e-15, applied: 3e-15 }
+        Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Rise, transition: 0.1e-9, load: 5e-15, applied: 3e-15, pull: 0.0 }
     }
 
     #[test]
@@ -101,7 +96,8 @@ mod tests {
         let tt = corner("tt_025C_1v80", "tt", 25.0, 1.8);
         let ss = corner("ss_100C_1v60", "ss", 100.0, 1.6);
         let levels = |corner: &Corner| Levels::new(corner, &sky130_header());
-        for point in [arc(), Point { kind: Kind::Resistance, edge: Edge::Fall, transition: bench::RESISTANCE_SWEEP, load: 0.0, applied: 0.0 }] {
+        let disable = Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), pull: 50e3, ..arc() };
+        for point in [arc(), disable, Point { kind: Kind::Resistance, edge: Edge::Fall, transition: bench::RESISTANCE_SWEEP, load: 0.0, applied: 0.0, pull: 0.0 }] {
             let at_tt = deck_text(&SHIPPED, &driver(), &levels(&tt), &point, 2000.0).unwrap();
             let at_ss = deck_text(&SHIPPED, &driver(), &levels(&ss), &point, 2000.0).unwrap();
             assert_eq!(at_tt, at_ss);

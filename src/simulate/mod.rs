@@ -1,5 +1,6 @@
 pub mod deck;
 pub mod bench;
+pub mod disable;
 pub mod key;
 pub mod models;
 pub mod identity;

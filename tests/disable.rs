@@ -1,0 +1,88 @@
+use std::path::{Path, PathBuf};
+
+use zone_drift::characterise::{self, Context};
+use zone_drift::common::{ArcKind, Corner, Edge, KitHeader};
+use zone_drift::liberty::header;
+use zone_drift::simulate::bench::{Kind, Levels, Point};
+use zone_drift::simulate::disable;
+use zone_drift::simulate::job::{self, Job, Outcome, Setup};
+use zone_drift::simulate::pool::Pool;
+use zone_drift::spec;
+
+const CELL: &str = "sky130_fd_sc_hd__einvp_1";
+const CORNER: &str = "ss_100C_1v60";
+
+struct Bench {
+    spec: spec::Spec,
+    kit: KitHeader,
+    corner: Corner,
+}
+
+fn bench() -> Bench {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/disable/einvp_1.toml");
+    let spec = spec::read(&path).unwrap_or_else(|error| panic!("{}", error));
+    let kit = header::read(spec.header_of(CORNER)).unwrap_or_else(|error| panic!("{}", error));
+    let corner = spec.corner(CORNER).expect("the slow corner").clone();
+    Bench { spec, kit, corner }
+}
+
+fn folder(test: &str) -> PathBuf {
+    Path::new(env!("CARGO_TARGET_TMPDIR")).join("disable").join(test)
+}
+
+fn disable_point(edge: Edge, load: f64, applied: f64, pull: f64) -> Point {
+    Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), edge, transition: 0.1e-9, load, applied, pull }
+}
+
+/// einvp_1 at the slow corner pulls Z up through about 13 kohm, so a fixed 100 kohm pull leaves
+/// Z more than 5 % of vdd below its rail, while 25 times the measured on-resistance holds it.
+#[test]
+fn derived_pull_holds_where_a_fixed_pull_fails() {
+    let bench = bench();
+    let mut levels = Levels::new(&bench.corner, &bench.kit);
+    levels.change = bench.spec.disable.change_pct / 100.0;
+    let driver = characterise::driver_of(bench.spec.driver(CELL).expect("einvp_1 in the spec")).unwrap_or_else(|error| panic!("{}", error));
+    let build = folder("hold");
+    let progress = |line: &str| println!("{}", line);
+    let pool = Pool::new(1, &progress).unwrap();
+    let context = Context { spec: &bench.spec, build: &build, pool: &pool };
+    let (pins, _) = characterise::measure_pins(&context, &bench.corner, &driver, &levels).unwrap_or_else(|error| panic!("{}", error));
+    let up = pins.resistance.of(Edge::Rise);
+    let down = pins.resistance.of(Edge::Fall);
+    println!("{} {}: pull-up {:.0} ohm, pull-down {:.0} ohm", CELL, CORNER, up, down);
+    assert!(up > 10e3, "pull-up {} ohm", up);
+
+    let load = pins.z.fall + 10e-15;
+    let ratio = bench.spec.disable.pull_ratio;
+    let points = [
+        disable_point(Edge::Fall, load, 10e-15, 100e3),
+        disable_point(Edge::Fall, load, 10e-15, disable::pull(up, ratio)),
+        disable_point(Edge::Rise, pins.z.rise + 10e-15, 10e-15, disable::pull(down, ratio)),
+    ];
+    let resistances: Vec<f64> = points.iter().map(|point| pins.resistance.of(disable::holding(point.edge))).collect();
+    let setup = Setup { models: bench.spec.kit.models.clone(), options: bench.spec.options.clone() };
+    let job = Job {
+        label: "disable".to_string(),
+        folder: build.join("disable"),
+        setup: &setup,
+        corner: &bench.corner,
+        driver: &driver,
+        levels: &levels,
+        points: points.to_vec(),
+        resistances: resistances.clone(),
+        lenient: false,
+        finished: None,
+    };
+    let outcomes: Vec<Outcome> = job::run(&job, &progress).unwrap_or_else(|error| panic!("{}", error)).outcomes;
+    for (outcome, resistance) in outcomes.iter().zip(&resistances) {
+        let held = disable::held(outcome, *resistance, levels.change);
+        println!("{}: delay {:e} s, {:?}", outcome.point.label(), outcome.values["zd_delay"], held);
+    }
+
+    let fixed = disable::held(&outcomes[0], resistances[0], levels.change).expect_err("a fixed 100 kohm pull must fail the hold");
+    assert!(fixed.contains("outside 5 % of vdd"), "{}", fixed);
+    for (outcome, resistance) in outcomes.iter().zip(&resistances).skip(1) {
+        let held = disable::held(outcome, *resistance, levels.change).unwrap_or_else(|error| panic!("{}", error));
+        assert!(held.distance() < 0.05 * held.vdd);
+    }
+}
