@@ -6,6 +6,7 @@ Findings R1 to R12 come from the design review of the architecture and D1 to D7 
 Findings P1 to P4 come from the review of the first slice's plan, which was made before the bench was built, and cases 1 to 5 from the second reading of the plan.
 Findings Q1 to Q8 come from the review of the plan for the five corners, and S1 and S2 from the review of the change to the largest step.
 Findings F1 to F16 come from the review of the plan for the point cache, the run records and the safe stop.
+Findings T1 to T5 come from the review of the plan for the three_state_disable arcs.
 Where a part is not built yet, the table names the row of the signoff pending list that carries it.
 
 Findings of the architecture review
@@ -33,8 +34,8 @@ Findings of the architecture review
    * - R3
      - einvp_1 at ss_100C_1v60 pulls up through about 13 kohm, so a fixed 100 kohm pull holds Z at 1.41 V, 12 % below vdd. The 5 % hold check would then stop every disable point.
      - Serious
-     - Disable arcs are not built. The on-resistance is measured already in the pins job.
-     - Not built yet (``own:unbuilt:three_state_disable``)
+     - Fixed. The pull is ``disable.pull_ratio`` (25) times the on-resistance that holds Z, measured in the pins job of the same cell and corner, and every disable point fails when its held level lies more than 5 % of vdd from the rail or more than a quarter off the divider's distance. The end time follows the pull's RC.
+     - Integration test ``derived_pull_holds_where_a_fixed_pull_fails`` (einvp_1 at ss_100C_1v60: 100 kohm holds Z 11.4 % off the rail, 17 times the on-resistance 5.05 %, 17.5 times 4.90 %, 25 times 3.43 %), unit tests ``held_level_just_inside_and_past_five_percent_on_both_rails`` and ``held_level_must_follow_the_divider_within_a_quarter``, and the einvp_1 disable tables at ss in CI
    * - R4
      - With one key per job, adding one row changed the deck text, so 162 points were simulated again for 25 new ones. A midpoint added only at reltol 1e-4 had no base value, and its change was blamed on the deck text.
      - Serious
@@ -186,8 +187,8 @@ Findings of the second round of the architecture review
    * - D6
      - Two CI paragraphs of the plan disagreed, figures were given twice with different values, and the direct-run check would have compared the scalar disable transitions with an RC edge.
      - Minor
-     - One CI description in the README, each figure once. The direct-run check covers the tables that exist, and the disable tables are not built.
-     - Reading the plan and the README
+     - One CI description in the README, each figure once. The direct-run check compares the disable delay tables and never their scalar transitions.
+     - Reading the plan and the README, and the unit test ``groups_that_cannot_be_simulated_are_errors``, in which a disable group with transition tables is refused
    * - D7
      - Six round trips of a 50 cm line at 70 ps/cm are 42 ns alone, so the least bounce window is at least 45.5 ns, and at 5 V the ringing after six round trips can still be 39 mV.
      - Minor
@@ -383,6 +384,47 @@ Findings of the first slice's plan review
      - The refiner takes \|probe\| in its tolerance.
      - Unit test ``negative_delays_take_the_percentage_of_their_magnitude``, with a probe of -100 ps just inside and just past 2 ps on both sides
 
+Findings of the review of the disable-arc plan
+----------------------------------------------
+
+The reviewer ran the prototype disable bench on ngspice 45 for every anchor at every corner and both edges.
+At a pull of 25 times the on-resistance the held level lay 3.45 to 3.52 % of vdd off its rail, 0.90 to 0.92 of the divider's distance, and the hand check agreed with the bench within 0.85 % at the first transition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason there is none yet
+     - Covered by
+   * - T1
+     - The plan gave no test for R3, and put the 5 % boundary at the divider's ratio of 19. The device is stiffer near the rail than over the on-resistance sweep, so the held drop is only 0.90 of the divider's, and a case built from the divider (18.5 times, 5.13 % by the divider) still holds at about 4.65 %.
+     - Serious
+     - Fixed. The simulated cases take the pull directly: 17 times the on-resistance of einvp_1 at ss_100C_1v60 holds Z 5.05 % off the rail and fails, 17.5 times holds it at 4.90 % and passes. The unit cases sit at 4.99 and 5.01 % on both rails and just inside and past the divider band. The spec reader keeps the ratio between 20 and 100.
+     - ``derived_pull_holds_where_a_fixed_pull_fails``, ``held_level_just_inside_and_past_five_percent_on_both_rails``, ``held_level_must_follow_the_divider_within_a_quarter``, ``pull_ratio_just_past_each_limit``
+   * - T2
+     - A disable transition patched to 1 ns would not show at Z where the driving arcs are slower. einvp_1 into einvp_1 at ss with 0.5 ns inputs and 0.06 pF gives 1.9938 ns at Z with and without the patch.
+     - Minor
+     - Fixed. The patched copy takes twice the largest transition of the library, the test applies no extra load, and it expects OpenSTA to report the patched value on the patched edge.
+     - See D1
+   * - T3
+     - D1 also asks that timed paths give the enable ports the slew of the ngspice run.
+     - Minor
+     - Not built. The rule stands in the reason of ``own:unbuilt:timed_paths``.
+     - Not built yet
+   * - T4
+     - The library did not record the disable bench, so ``check-arcs`` with the default spec would judge a library made with a pull ratio of 50 against a bench of 25 (einvp_1 at ss, 1 to Z: 5.97 ns against 3.12 ns).
+     - Minor
+     - Fixed. Each library records ``zd_disable_pull_ratio`` and ``zd_disable_change_pct``, declared with ``define``, which OpenSTA and Yosys read without a warning. The direct-run check takes the bench from the library and fails a library with disable arcs that records none. A standalone ``check-arcs`` measures the on-resistance again for the pull.
+     - ``a_library_with_disable_arcs_must_record_its_bench``, ``disable_bench_reads_back_whole_or_fails``
+   * - T5
+     - The pulls span 13 to 330 kohm, because the pull-downs are 0.5 to 5.3 kohm, not the 100 to 400 kohm of the plan. The step rule then falls below the ladder (einvn_4 at ff_n40C_1v95, 0 to Z at the first load: 0.68 ps at a 10 % change, 0.14 ps at 2 %).
+     - Minor
+     - Fixed. The ladder's 0.5 ps is the least step, and the README gives the measured pulls.
+     - ``step_and_stop_follow_the_pull``
+
 Cases of the second review
 --------------------------
 
@@ -405,7 +447,7 @@ Cases of the second review
    * - 3
      - Disable transition tables would hold the RC of the pull.
      - Taken as a rule for the disable arcs
-     - Not built yet (``own:unbuilt:three_state_disable``). Disable arcs carry no transition tables, or only values that cannot set the slew of Z. OpenSTA must show that the slew of Z comes from the driving arcs.
+     - Fixed. Every disable delay table comes with a scalar 0 transition, as in the kit's libraries, and the Liberty writer refuses a disable arc with any other transition (unit test ``disable_transitions_are_scalar_zero``). The OpenSTA slew test of D1 shows that the slew of Z comes from the driving arcs.
    * - 4
      - A pending row for one failing arc passes CI while the arc stays in the library.
      - Yes

@@ -594,7 +594,7 @@ pub fn sense_of(driver: &Driver, kind: ArcKind) -> Sense {
 
 /// Every simulated point of a cell, for later checks that must use other points.
 pub fn points_csv(cell: &str, corner: &Corner, points: &[(String, Outcome)]) -> String {
-    let mut text = String::from("cell,corner,role,kind,edge,transition_ns,load_pf,applied_pf,delay_ns,transition_out_ns,charge_fc\n");
+    let mut text = String::from("cell,corner,role,kind,edge,transition_ns,load_pf,applied_pf,pull_kohm,delay_ns,transition_out_ns,charge_fc\n");
     for (role, outcome) in points {
         let point = &outcome.point;
         let kind = match point.kind {
@@ -607,7 +607,7 @@ pub fn points_csv(cell: &str, corner: &Corner, points: &[(String, Outcome)]) -> 
         let value = |name: &str, scale: f64| outcome.values.get(name).map_or(String::new(), |v| format!("{:.7e}", v * scale));
         let _ = writeln!(
             text,
-            "{},{},{},{},{},{:.7e},{:.7e},{:.7e},{},{},{}",
+            "{},{},{},{},{},{:.7e},{:.7e},{:.7e},{:.7e},{},{},{}",
             cell,
             corner.name,
             role,
@@ -616,6 +616,7 @@ pub fn points_csv(cell: &str, corner: &Corner, points: &[(String, Outcome)]) -> 
             point.transition * 1e9,
             point.load * 1e12,
             point.applied * 1e12,
+            point.pull * 1e-3,
             value("zd_delay", 1e9),
             value("zd_slew", 1e9),
             value("zd_q", 1e15)

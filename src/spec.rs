@@ -24,7 +24,7 @@ const GRID_ENTRIES: (usize, usize) = (2, 12);
 const TRANSITION_NS_MAX: f64 = 10.0;
 const LOAD_PF: (f64, f64) = (0.0005, 10.0);
 
-// disable bench: below a ratio of 19 the divider alone leaves Z more than 5 % of vdd off its rail
+// disable bench: at a ratio of 19 the divider alone leaves Z 5 % of vdd off its rail
 const PULL_RATIO: (f64, f64) = (20.0, 100.0);
 const CHANGE_PCT: (f64, f64) = (2.0, 25.0);
 pub const DEFAULT_PULL_RATIO: f64 = 25.0;

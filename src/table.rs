@@ -739,6 +739,16 @@ impl Refiner {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn scalar_table_gives_its_value_anywhere() {
+        let scalar = Table::scalar(0.0);
+        for (x, y) in [(0.0, 0.0), (1e-9, 5e-15), (-1.0, 1e3)] {
+            assert_eq!(interpolate(&scalar, x, y), 0.0);
+        }
+        assert_eq!(interpolate(&Table::scalar(2e-12), 1e-9, 5e-15), 2e-12);
+        assert!(scalar.check().is_err(), "a scalar is no two-dimensional table");
+    }
     use std::collections::BTreeSet;
 
     const NS: f64 = 1e-9;

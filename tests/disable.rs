@@ -36,6 +36,8 @@ fn disable_point(edge: Edge, load: f64, applied: f64, pull: f64) -> Point {
 
 /// einvp_1 at the slow corner pulls Z up through about 13 kohm, so a fixed 100 kohm pull leaves
 /// Z more than 5 % of vdd below its rail, while 25 times the measured on-resistance holds it.
+/// The device is stiffer near the rail than over the sweep, so the held level crosses 5 % between
+/// 17 times (5.05 %) and 17.5 times (4.90 %) rather than at the divider's 19.
 #[test]
 fn derived_pull_holds_where_a_fixed_pull_fails() {
     let bench = bench();
@@ -56,6 +58,8 @@ fn derived_pull_holds_where_a_fixed_pull_fails() {
     let ratio = bench.spec.disable.pull_ratio;
     let points = [
         disable_point(Edge::Fall, load, 10e-15, 100e3),
+        disable_point(Edge::Fall, load, 10e-15, disable::pull(up, 17.0)),
+        disable_point(Edge::Fall, load, 10e-15, disable::pull(up, 17.5)),
         disable_point(Edge::Fall, load, 10e-15, disable::pull(up, ratio)),
         disable_point(Edge::Rise, pins.z.rise + 10e-15, 10e-15, disable::pull(down, ratio)),
     ];
@@ -79,9 +83,11 @@ fn derived_pull_holds_where_a_fixed_pull_fails() {
         println!("{}: delay {:e} s, {:?}", outcome.point.label(), outcome.values["zd_delay"], held);
     }
 
-    let fixed = disable::held(&outcomes[0], resistances[0], levels.change).expect_err("a fixed 100 kohm pull must fail the hold");
-    assert!(fixed.contains("outside 5 % of vdd"), "{}", fixed);
-    for (outcome, resistance) in outcomes.iter().zip(&resistances).skip(1) {
+    for (index, what) in [(0, "a fixed 100 kohm pull"), (1, "17 times the on-resistance")] {
+        let error = disable::held(&outcomes[index], resistances[index], levels.change).expect_err(what);
+        assert!(error.contains("outside 5 % of vdd"), "{}: {}", what, error);
+    }
+    for (outcome, resistance) in outcomes.iter().zip(&resistances).skip(2) {
         let held = disable::held(outcome, *resistance, levels.change).unwrap_or_else(|error| panic!("{}", error));
         assert!(held.distance() < 0.05 * held.vdd);
     }

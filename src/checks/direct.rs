@@ -1359,6 +1359,32 @@ mod tests {
         fs::remove_dir_all(&folder).unwrap();
     }
 
+    #[test]
+    fn a_library_with_disable_arcs_must_record_its_bench() {
+        let spec = crate::spec::read(&case("simulation/einvn_4.toml")).unwrap();
+        let text = fs::read_to_string(case("liberty/sample.lib")).unwrap();
+        let kept = ["  zd_disable_pull_ratio : 25;\n", "  zd_disable_change_pct : 10;\n"];
+        for line in kept {
+            assert_eq!(text.matches(line).count(), 1, "{line}");
+        }
+        let bare = kept.iter().fold(text.clone(), |text, line| text.replace(line, ""));
+        let library = reader::parse(&bare, Path::new("bare.lib")).unwrap();
+        assert_eq!(library.disable, None);
+        let folder = |_: &str, _: &str| PathBuf::from("unused");
+        let checked = compare_library(&library, &spec, &kit(), &Measured::new(), &folder, &quiet());
+        assert_eq!(checked.errors.len(), 1, "{:?}", checked.errors);
+        assert!(checked.errors[0].contains("records no zd_disable_pull_ratio"), "{:?}", checked.errors);
+        assert!(checked.comparisons.is_empty());
+
+        // with the bench recorded, the pull still needs the measured on-resistance
+        let library = reader::parse(&text, Path::new("sample.lib")).unwrap();
+        assert_eq!(library.disable, Some(crate::spec::Disable { pull_ratio: 25.0, change_pct: 10.0 }));
+        let mut errors = Vec::new();
+        let header = library_header(&library, &kit()).unwrap();
+        plan_cell(library.cell("sky130_fd_sc_hd__einvn_4").unwrap(), &header, &Measured::new(), 25.0, &mut Generator::default(), &mut errors).unwrap();
+        assert!(errors.iter().any(|error| error.contains("no measured fall on-resistance for the rise disable pull")), "{errors:?}");
+    }
+
     /// Runs ngspice through the whole check: the tiny library holds the project's own results for
     /// einvp_1, so it passes, and a copy with one grid entry raised by a fifth must fail on that entry.
     #[test]

@@ -667,6 +667,33 @@ impl<'a> Reader<'a> {
 mod tests {
     use super::*;
 
+    #[test]
+    fn disable_bench_reads_back_whole_or_fails() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/sample.lib");
+        let text = fs::read_to_string(&path).unwrap();
+        let library = parse(&text, &path).unwrap();
+        assert_eq!(library.disable, Some(Disable { pull_ratio: 25.0, change_pct: 10.0 }));
+        let release = library.cell("sky130_fd_sc_hd__einvn_4").unwrap().pin("Z").unwrap().timing.iter().find(|timing| timing.timing_type.as_deref() == Some("three_state_disable")).unwrap();
+        assert_eq!(release.rise_transition, Some(Table::scalar(0.0)));
+        assert!(release.cell_rise.as_ref().is_some_and(|table| table.check().is_ok()));
+
+        for (line, missing) in [("  zd_disable_change_pct : 10;\n", liberty::CHANGE_PCT), ("  zd_disable_pull_ratio : 25;\n", liberty::PULL_RATIO)] {
+            let error = parse(&text.replace(line, ""), &path).unwrap_err();
+            assert!(error.message.contains(&format!("has no {missing}")), "{error}");
+        }
+        let error = parse(&text.replace("zd_disable_change_pct : 10;", "zd_disable_change_pct : ten;"), &path).unwrap_err();
+        assert!(error.message.contains("zd_disable_change_pct"), "{error}");
+        for (from, to, wanted) in [
+            ("        rise_transition (scalar) {\n          values (\"0\");", "        rise_transition (scalar) {\n          values (\"0, 1\");", "has 2 values"),
+            ("        rise_transition (scalar) {\n          values (\"0\");", "        rise_transition (scalar) {\n          index_1 (\"1\");\n          values (\"0\");", "has no index_1"),
+            ("        rise_transition (scalar) {\n          values (\"0\");", "        rise_transition (scalar) {", "has no values"),
+        ] {
+            assert_eq!(text.matches(from).count(), 1);
+            let error = parse(&text.replacen(from, to, 1), &path).unwrap_err();
+            assert!(error.message.contains(wanted), "{error}");
+        }
+    }
+
     const SMALL: &str = include_str!("../../tests/cases/libread/small.lib");
 
     fn small() -> Library {

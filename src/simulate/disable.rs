@@ -150,3 +150,177 @@ pub fn hand_check(delay: &Table, held: &Held, resistance: f64, change: f64) -> R
         enable_side,
     })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::common::ArcKind;
+    use crate::simulate::bench::{Kind, Point};
+    use std::collections::BTreeMap;
+
+    const VDD: f64 = 1.6;
+    const RESISTANCE: f64 = 13e3;
+    const PULL: f64 = 25.0 * RESISTANCE;
+
+    /// A disable outcome whose Z sits `off` volts from its rail, with the criterion taken from it.
+    fn outcome(edge: Edge, off: f64) -> Outcome {
+        let high = edge == Edge::Fall;
+        let level = if high { VDD - off } else { off };
+        let target = if high { level - 0.1 * VDD } else { level + 0.1 * VDD };
+        let values: BTreeMap<String, f64> = [
+            ("zd_hold", level),
+            ("zd_op", level),
+            ("zd_vdd", VDD),
+            ("zd_target", target),
+            ("@rz[resistance]", PULL),
+            ("zd_delay", 1e-9),
+        ]
+        .into_iter()
+        .map(|(name, value)| (name.to_string(), value))
+        .collect();
+        let point = Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), edge, transition: 0.1e-9, load: 10e-15, applied: 8.5e-15, pull: PULL };
+        Outcome { point, values, failed: Vec::new() }
+    }
+
+    fn divider_off() -> f64 {
+        VDD * RESISTANCE / (RESISTANCE + PULL)
+    }
+
+    #[test]
+    fn held_level_just_inside_and_past_five_percent_on_both_rails() {
+        // an on-resistance 1.35 times the pull's own puts the divider 5.1 % off the rail, inside the band of both cases
+        for edge in [Edge::Rise, Edge::Fall] {
+            let resistance = RESISTANCE * 1.35;
+            let inside = outcome(edge, 0.0499 * VDD);
+            let past = outcome(edge, 0.0501 * VDD);
+            assert!(held(&inside, resistance, 0.1).is_ok(), "{edge}: {:?}", held(&inside, resistance, 0.1));
+            let error = held(&past, resistance, 0.1).unwrap_err();
+            assert!(error.contains("outside 5 % of vdd from the rail") && error.contains("divider level"), "{error}");
+        }
+    }
+
+    #[test]
+    fn held_level_on_the_wrong_side_of_its_rail_fails() {
+        for edge in [Edge::Rise, Edge::Fall] {
+            assert!(held(&outcome(edge, -0.001), RESISTANCE, 0.1).unwrap_err().contains("outside 5 %"));
+        }
+    }
+
+    #[test]
+    fn held_level_must_follow_the_divider_within_a_quarter() {
+        for edge in [Edge::Rise, Edge::Fall] {
+            for (share, passes) in [(0.749, false), (0.751, true), (1.249, true), (1.251, false)] {
+                let result = held(&outcome(edge, share * divider_off()), RESISTANCE, 0.1);
+                assert_eq!(result.is_ok(), passes, "{edge} at {share} of the divider: {result:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn held_check_names_the_level_and_the_divider() {
+        let held = held(&outcome(Edge::Fall, 0.9 * divider_off()), RESISTANCE, 0.1).unwrap();
+        assert!((held.divider - (VDD - divider_off())).abs() < 1e-12);
+        assert!((held.distance() - 0.9 * divider_off()).abs() < 1e-12);
+        assert!(held.high);
+    }
+
+    #[test]
+    fn transient_that_left_the_operating_point_fails() {
+        let mut moved = outcome(Edge::Rise, divider_off());
+        *moved.values.get_mut("zd_hold").unwrap() += 0.0011 * VDD;
+        assert!(held(&moved, RESISTANCE, 0.1).unwrap_err().contains("moved"));
+        let mut kept = outcome(Edge::Rise, divider_off());
+        *kept.values.get_mut("zd_hold").unwrap() += 0.0009 * VDD;
+        assert!(held(&kept, RESISTANCE, 0.1).is_ok());
+    }
+
+    #[test]
+    fn criterion_of_another_change_or_sense_fails() {
+        assert!(held(&outcome(Edge::Fall, divider_off()), RESISTANCE, 0.2).unwrap_err().contains("the delay ends at"));
+        let mut swapped = outcome(Edge::Fall, divider_off());
+        let level = swapped.values["zd_op"];
+        swapped.values.insert("zd_target".to_string(), level + 0.1 * VDD);
+        assert!(held(&swapped, RESISTANCE, 0.1).unwrap_err().contains("the delay ends at"));
+    }
+
+    #[test]
+    fn missing_or_garbled_values_fail() {
+        for name in ["zd_hold", "zd_op", "zd_vdd", "zd_target", "@rz[resistance]"] {
+            let mut missing = outcome(Edge::Rise, divider_off());
+            missing.values.remove(name);
+            assert!(held(&missing, RESISTANCE, 0.1).unwrap_err().contains(name), "{name}");
+            let mut garbled = outcome(Edge::Rise, divider_off());
+            garbled.values.insert(name.to_string(), f64::NAN);
+            assert!(held(&garbled, RESISTANCE, 0.1).is_err(), "{name}");
+        }
+        assert!(held(&outcome(Edge::Rise, divider_off()), 0.0, 0.1).is_err());
+    }
+
+    /// A delay table made by the formula itself: enable-side delay plus the pull's time on the load.
+    fn made(pull: f64, resistance: f64, enable_side: f64) -> Table {
+        let start = VDD * pull / (pull + resistance);
+        let per_farad = pull * (start / (start - 0.1 * VDD)).ln();
+        let index_1 = vec![0.01e-9, 0.1e-9, 1.5e-9];
+        let index_2 = vec![2e-15, 10e-15, 80e-15];
+        let values = index_1
+            .iter()
+            .enumerate()
+            .map(|(row, _)| index_2.iter().map(|load| enable_side * (1.0 + row as f64) + per_farad * load).collect())
+            .collect();
+        Table { index_1, index_2, values }
+    }
+
+    fn fall_held(pull: f64) -> Held {
+        Held { level: VDD - divider_off(), divider: VDD - divider_off(), vdd: VDD, pull, high: true }
+    }
+
+    #[test]
+    fn hand_check_agrees_with_its_own_formula() {
+        let check = hand_check(&made(PULL, RESISTANCE, 150e-12), &fall_held(PULL), RESISTANCE, 0.1).unwrap();
+        assert!(check.error_pct().abs() < 1e-9, "{check:?}");
+        assert!((check.enable_side - 150e-12).abs() < 1e-18);
+        assert_eq!((check.transition, check.load), (0.01e-9, 80e-15));
+    }
+
+    #[test]
+    fn hand_check_catches_a_doubled_pull_and_a_swapped_edge() {
+        // the table made with twice the pull, or with the pull-down's pull (2.5 times smaller)
+        for table in [made(2.0 * PULL, RESISTANCE, 150e-12), made(PULL / 2.5, RESISTANCE / 2.5, 150e-12)] {
+            let check = hand_check(&table, &fall_held(PULL), RESISTANCE, 0.1).unwrap();
+            assert!(!check.passes(), "{check:?}");
+        }
+    }
+
+    #[test]
+    fn hand_check_just_inside_and_past_ten_percent_both_ways() {
+        let table = made(PULL, RESISTANCE, 150e-12);
+        let check = hand_check(&table, &fall_held(PULL), RESISTANCE, 0.1).unwrap();
+        for (scale, passes) in [(1.0999, true), (1.1001, false), (0.9001, true), (0.8999, false)] {
+            let mut moved = table.clone();
+            moved.values[0][2] = check.predicted * scale;
+            let moved = hand_check(&moved, &fall_held(PULL), RESISTANCE, 0.1).unwrap();
+            assert_eq!(moved.passes(), passes, "{scale}: {moved:?}");
+        }
+    }
+
+    #[test]
+    fn hand_check_refuses_a_change_beyond_the_swing_and_a_garbled_table() {
+        assert!(hand_check(&made(PULL, RESISTANCE, 150e-12), &fall_held(PULL), RESISTANCE, 0.97).is_err());
+        let mut garbled = made(PULL, RESISTANCE, 150e-12);
+        garbled.values[1].pop();
+        assert!(hand_check(&garbled, &fall_held(PULL), RESISTANCE, 0.1).is_err());
+        assert!(hand_check(&Table::scalar(0.0), &fall_held(PULL), RESISTANCE, 0.1).is_err());
+    }
+
+    #[test]
+    fn step_and_stop_follow_the_pull() {
+        // 330 kohm on 10 fF: 3.3 ns, a tenth of its tenth is 33 ps, so 20 ps; on 2 fF 6.6 ps gives 5 ps
+        assert_eq!(step(330e3, 10e-15, 0.1), 20e-12);
+        assert_eq!(step(330e3, 2e-15, 0.1), 5e-12);
+        // below the ladder the smallest step stands
+        assert_eq!(step(13e3, 5e-15, 0.02), 0.5e-12);
+        assert!((stop(0.5e-9, 330e3, 10e-15) - (bench::START + 0.5e-9 + 2e-9 + 3.3e-9)).abs() < 1e-18);
+        assert_eq!(holding(Edge::Rise), Edge::Fall);
+        assert_eq!(pull(13e3, 25.0), 325e3);
+    }
+}

@@ -1,7 +1,7 @@
 # zone-drift
 
 zone-drift characterises tri-state output drivers of the sky130 process and writes Liberty for them.
-It runs ngspice 45 in batch mode on the cell netlists of the sky130A kit and writes combinational and three_state_enable arcs with delay and transition tables, together with the capacitance of every input pin and of Z.
+It runs ngspice 45 in batch mode on the cell netlists of the sky130A kit and writes combinational and three_state_enable arcs with delay and transition tables, three_state_disable arcs with delay tables, and the capacitance of every input pin and of Z.
 Every number comes from its own ngspice runs.
 The kit Liberty is read only for its header (measurement thresholds, slew derate and units), a failed run is never given a default, and no tolerance is widened to pass.
 
@@ -29,6 +29,25 @@ An arc edge with a point outside the bound is left out too, and a measure that n
 
 The load index of a table for a rising Z edge is the measured rise_capacitance of Z plus each entry of `load_pf`, and for a falling edge the fall_capacitance plus the same entries.
 The bench applies the index minus the capacitance of that edge, which matches the load that OpenSTA puts on the net.
+
+### Disable arcs
+
+In a disable point the driver holds Z at a rail against a pull to the other rail, and the enable pin ramps to turn it off.
+The pull is `disable.pull_ratio` (25) times the on-resistance that holds Z, measured in the pins job of the same cell and corner, so cell_rise (0 to Z) uses the pull-down's and cell_fall (1 to Z) the pull-up's.
+On the anchors the pulls span 13 to 330 kohm.
+The delay runs from the enable pin crossing its input threshold to Z moving `disable.change_pct` (10) % of vdd from the level it held just before the edge.
+The fragment takes that level from an operating point (`op`, which ignores `.ic`), sets the `.ic` of Z and the target of `zd_delay` from it with `alterparam`, and then runs the transient.
+The held level must lie within 5 % of vdd of its rail, and its distance from the rail within a quarter of the distance that the divider of on-resistance and pull gives, or the point fails with both figures.
+The end time is the ramp plus 2 ns plus one time constant of the pull on the load index, and the largest step a tenth of the time the pull takes to move the load index by the change, on the same ladder (0.5 ps at least).
+The pull is a derived value of the point, kept in the cache entry and the run record beside the applied load and the step.
+
+A disable arc drives no edge, so its rise_transition and fall_transition are `scalar` 0, as in the kit's libraries, and the writer refuses any other value.
+A measured transition of the pull's RC would become the slew at Z of every path through Z, because OpenSTA takes the worst slew over the arcs into a pin.
+Each library records the bench in `zd_disable_pull_ratio` and `zd_disable_change_pct`, which the direct-run check uses in place of the spec's.
+The direct-run check compares the disable delay tables and never their transitions, and measures the on-resistance again when it runs on its own.
+
+The run report gives, for each disable edge, the pull, the held level beside the divider's, the range of the delay table, the worst direct-run error, and a hand check.
+The hand check takes the enable-side delay from the table at the first transition and first load, adds the time that the pull needs to move the last load index by the change from the divider level, pull times load times ln(d / (d - change)) with d the divider level's distance from the pull's rail, and must meet the table within 10 %.
 
 ## Requirements
 
@@ -227,6 +246,8 @@ Paths may contain `$NAME` or `${NAME}` and must name existing files.
 | `driver[].enable` | enable pin | a pin other than the function's input and Z |
 | `driver[].enable_level` | level that enables the driver | `high` or `low` |
 | `driver[].class` | grid class of the driver | a `grid.CLASS` of the spec |
+| `disable.pull_ratio` | pull of a disable point as a multiple of the holding on-resistance | 20 to 100, default 25 |
+| `disable.change_pct` | change of Z from its held level that ends a disable delay (% of vdd) | 2 to 25, default 10 |
 
 At least one corner, one grid class and one driver are required.
 Before any simulation each driver's subcircuit must be in its netlist, with its function's input pin, its enable pin and Z among its ports, and the cell must be in the LEF.
@@ -240,9 +261,10 @@ Its `.control` block takes one fragment per point, and each fragment sets the be
 
 | Template | Point | Stimulus | Result |
 |---|---|---|---|
-| decks/bench.sp | every job | PWL sources on A, the enable pin and Z (through a 1 mohm or 1e15 ohm switch), behavioural trig and out sources | `.meas` cards `zd_delay`, `zd_slew`, `zd_tin`, `zd_hold` |
+| decks/bench.sp | every job | PWL sources on A, the enable pin and Z (through `rz`: 1 mohm, the disable pull or 1e15 ohm), behavioural trig and out sources | `.meas` cards `zd_delay`, `zd_slew`, `zd_tin`, `zd_hold` |
 | decks/combinational.sp | combinational arc | ramp on the input, enable asserted, Z loaded | delay and transition |
 | decks/three_state_enable.sp | three_state_enable arc | ramp on the enable pin, Z held at the other rail by `.ic` alone | delay and transition |
+| decks/three_state_disable.sp | three_state_disable arc | driver on against the pull through `rz`, operating point, then a ramp on the enable pin | delay, and the held level `zd_op` with `zd_vdd` and `zd_target` |
 | decks/pin_capacitance.sp | input and enable pin capacitance | 100 ps ramp on the pin through its source | charge `zd_q` over the swing |
 | decks/z_capacitance.sp | Z capacitance | driver off, Z ramped through `vz` | charge `zd_q` over the swing |
 | decks/resistance.sp | on-resistance | driver on, Z swept slowly near the rail it drives | mean current from `zd_q` |
