@@ -109,7 +109,9 @@ fn matches(index: f64, found: f64, wanted: f64) -> bool {
     (found - wanted).abs() <= RELATIVE * index.abs() + ABSOLUTE_PF
 }
 
+/// The tables of a group that have a load index; the scalar transitions of a disable arc have none.
 fn tables(timing: &Timing) -> Vec<(&'static str, Edge, &Table)> {
+    let disabling = timing.timing_type.as_deref() == Some("three_state_disable");
     [
         ("cell_rise", Edge::Rise, &timing.cell_rise),
         ("rise_transition", Edge::Rise, &timing.rise_transition),
@@ -118,6 +120,7 @@ fn tables(timing: &Timing) -> Vec<(&'static str, Edge, &Table)> {
     ]
     .into_iter()
     .filter_map(|(name, edge, table)| table.as_ref().map(|table| (name, edge, table)))
+    .filter(|(_, _, table)| !(disabling && table.is_scalar()))
     .collect()
 }
 
@@ -383,6 +386,31 @@ mod tests {
             "{}",
             found[0]
         );
+    }
+
+    #[test]
+    fn scalar_disable_transitions_carry_no_index_but_their_delays_do() {
+        let mut library = reader::read(&case("good.lib")).unwrap();
+        let z = library.cells[0].pins.iter_mut().find(|pin| pin.name == "Z").unwrap();
+        let mut release = z.timing[1].clone();
+        release.timing_type = Some("three_state_disable".to_string());
+        release.rise_transition = Some(Table::scalar(0.0));
+        release.fall_transition = Some(Table::scalar(0.0));
+        z.timing.push(release);
+        let mut found = Vec::new();
+        assert_eq!(check_library(&library, Path::new("built.lib"), &spec(), &mut found), 18);
+        assert!(found.is_empty(), "{found:#?}");
+
+        // a disable delay off the grid's first load fails like any other table
+        let z = library.cells[0].pins.iter_mut().find(|pin| pin.name == "Z").unwrap();
+        z.timing[2].cell_rise.as_mut().unwrap().index_2[0] += 0.001 * PF;
+        // a scalar in another group has no index to check, which is a problem
+        z.timing[0].fall_transition = Some(Table::scalar(0.0));
+        let mut found = Vec::new();
+        check_library(&library, Path::new("built.lib"), &spec(), &mut found);
+        assert_eq!(found.len(), 2, "{found:#?}");
+        assert!(found.iter().any(|line| line.contains("cell_rise of the TE_B-Z group: index_2[0]")), "{found:#?}");
+        assert!(found.iter().any(|line| line.contains("fall_transition of the A-Z group has no index_2")), "{found:#?}");
     }
 
     #[test]
