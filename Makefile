@@ -63,6 +63,7 @@ checks:
 	for csv in build/signoff/kit/models/reference.*.csv; do $(BIN) median $$csv --max 25; done
 	$(BIN) reconcile build/signoff/kit/report.json -j $(JOBS) --spec spec/ci.toml --out $(REPORTS)/reconciled.csv --rows $(REPORTS)/tool-rows.txt --lib $$(grep -o 'build/lib/kit/[^"]*\.lib' signoff/kit.toml)
 	$(BIN) pending signoff/pending --lib $(KIT_LIBS) --misses build/cells/kit/*/*.misses.csv $(REPORTS)/removed.csv --reconciled $(REPORTS)/reconciled.csv --medians $(REPORTS)/medians.csv
+	$(BIN) slew-test $(KIT_LIBS) --out $(REPORTS)/slew.csv
 
 # cost of the CI sample: points, jobs and core-seconds of every cell and corner, and the wall time
 bench: bin

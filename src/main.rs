@@ -11,7 +11,7 @@ use zone_drift::simulate::cache::{self, Cache};
 use zone_drift::simulate::job::{self, Setup, Timer};
 use zone_drift::simulate::pool::Pool;
 use zone_drift::simulate::stop;
-use zone_drift::checks::{direct, first_index, medians, pending, prune, reconcile, report};
+use zone_drift::checks::{direct, first_index, medians, pending, prune, reconcile, report, slew};
 use zone_drift::liberty::{self, header};
 use zone_drift::spec;
 
@@ -149,6 +149,18 @@ enum Command {
         #[arg(long)]
         spec: PathBuf,
     },
+    /// Checks in OpenSTA that Z's slew is the larger of the combinational and three_state_enable transitions, and the combinational one once the enable arcs are disabled
+    SlewTest {
+        /// written libraries
+        #[arg(required = true)]
+        libraries: Vec<PathBuf>,
+        /// CSV of the items
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// build folder, which holds the sta runs under slew/
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -171,6 +183,7 @@ fn main() -> ExitCode {
         Command::FirstIndex { libraries, spec } => {
             load_spec(Some(&spec)).and_then(|spec| first_index::first_index(&libraries, &spec)).map(|summary| println!("{}", summary))
         }
+        Command::SlewTest { libraries, out, build } => slew::slew_test(&libraries, &build, out.as_deref()).map(|summary| println!("{}", summary)),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

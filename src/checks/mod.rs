@@ -5,3 +5,4 @@ pub mod prune;
 pub mod medians;
 pub mod first_index;
 pub mod pending;
+pub mod slew;

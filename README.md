@@ -69,7 +69,7 @@ Each stage of `make test` prints its time.
 | `first-pass` | `signoff run signoff/kit-first.toml --only arcs,reference` on every corner's library, then `zone-drift reconcile` on its arcs items |
 | `prune` | removes the arcs that the first pass found outside the bound, takes the kit medians of every corner without them, and runs `first-index` on every library |
 | `signoff` | `signoff run signoff/kit.toml`, whose last line is the verdict that counts, report in build/reports/signoff-kit.txt |
-| `checks` | the enable-only median of every corner that signoff judged (at most 25 %), the reconciliation of the second run's failed arcs items, and the gate on signoff/pending |
+| `checks` | the enable-only median of every corner that signoff judged (at most 25 %), the reconciliation of the second run's failed arcs items, the gate on signoff/pending, and the OpenSTA slew test of every library |
 | `pending` | prints signoff/pending |
 
 The first pass reads every corner, whatever signoff/kit.toml leaves out, so that each corner's medians are measured in every run.
@@ -200,6 +200,31 @@ zone-drift first-index LIB... --spec SPEC
 
 `first-index` checks that in every table on Z of the written libraries, index_2[0] less the rise_capacitance (cell_rise, rise_transition) or fall_capacitance (cell_fall, fall_transition) of Z equals the first `load_pf` entry of the driver's grid class within 0.01 % of index_2[0] plus 1e-9 pF.
 A miss, a cell that is not a driver of the spec, a missing Z capacitance or a library without a table on Z fails the check.
+
+## Slew at Z in OpenSTA
+
+OpenSTA keeps the worst slew over every arc into a pin, the enable arc included and whatever the case analysis, so the slew that a written library gives to the net behind Z is checked in OpenSTA itself.
+
+```
+zone-drift slew-test LIB... [--out CSV] [--build DIR]
+```
+
+For each cell whose Z has a combinational group and a group of its enable pin, a netlist is written in which instance u1 takes its data pin from port a and its enable pin from port en, and drives net z into the data pin of a second instance u2 (enable from port en2, Z to port y).
+`sta -no_init -no_splash -exit` runs a script in build/slew/LIBRARY/ that reads the library and the netlist, sets an input transition on a and a different one on en, both inside index_1 and off its points, and sets no load.
+It prints `get_property [get_pins u1/Z] slew_max_rise` and `slew_max_fall`, then disables u1's arcs from the enable pin to Z with `set_disable_timing` and prints both again.
+
+The expected slews are bilinear lookups in the library at the net's load, which OpenSTA takes for each edge as the rise_capacitance (or fall_capacitance) of Z plus that of u2's data pin, or the pin's capacitance where the edge has none.
+
+| Enable arcs | Expected slew of each Z edge |
+|---|---|
+| timed | the larger of the combinational transition at a's slew and the three_state_enable transition at en's slew |
+| disabled | the combinational transition at a's slew |
+
+A three_state_disable arc counts as 0, so a disable transition above 0 that sets the slew fails the edge.
+An arc edge that the library leaves out is left out of the expectation, and a missing combinational edge is named in the output, where OpenSTA must then report no slew (-INF) once the enable arcs are disabled.
+OpenSTA must agree within 0.1 % or 0.1 ps, whichever is larger.
+A library that cannot be read, a cell without a Z pin, a library with no slew to compare, sta missing or exiting with an error, output on stderr, or a line of sta output other than the four slews fails the check.
+The CSV has one row per cell, enable arcs and edge with the columns library, cell, enable_arcs, edge, data_slew_ns, enable_slew_ns, load_pf, combinational_ns, enable_ns, disable_ns, expected_ns, found_ns, result and note.
 
 ## Spec file
 
