@@ -162,8 +162,8 @@ Findings of the second round of the architecture review
    * - D1
      - OpenSTA keeps the worst slew over every arc into Z, the enable arc included and case analysis notwithstanding, so a test of Z's slew that expects the combinational value fails on a correct library (kit ebufn_2 into buf_1 with a 1.5 ns enable ramp gives 209 ps at Z where the combinational table gives 59 ps).
      - Serious
-     - The test expects the larger of the combinational and enable transitions, and the combinational value once the enable arcs are disabled, and is shown to fail on a patched copy with a non-zero disable transition. It belongs to the disable arcs, which are not built.
-     - Not built yet. The rule stands in the reason of ``own:unbuilt:three_state_disable``.
+     - Fixed. ``zone-drift slew-test`` runs OpenSTA on every written library with a path from the data pin through Z into a second instance of the cell, and expects at Z the larger of the combinational and three_state_enable transitions at the applied slews and load, then the combinational value after ``set_disable_timing`` on the enable arcs. A disable arc counts as the 0 it must give, so a larger disable transition shows as a miss. The part of D1 that concerns timed paths stands with ``own:unbuilt:timed_paths`` (T3).
+     - The ``checks`` stage of ``make test`` on every library (60 items on the 15 cells and corners of the CI sample), the integration tests ``sample_library_passes`` and ``disable_transition_above_zero_fails_on_its_edge`` (a patched copy of tests/cases/liberty/sample.lib whose disable rise_transition is twice the library's largest transition fails on the rise edge only), and the unit tests ``greatest_takes_the_larger_in_either_order`` and ``tolerance_just_inside_and_just_past``
    * - D2
      - The kit's einvn_4 timing tables start at 0.0051797 pF, which is 0.0005 pF plus its Z capacitance of 0.00468 pF, so there is no index offset against the kit. A bench that forgot to take Z's capacitance off would still agree with signoff and stay under the median bound.
      - Serious
@@ -408,7 +408,7 @@ At a pull of 25 times the on-resistance the held level lay 3.45 to 3.52 % of vdd
      - A disable transition patched to 1 ns would not show at Z where the driving arcs are slower. einvp_1 into einvp_1 at ss with 0.5 ns inputs and 0.06 pF gives 1.9938 ns at Z with and without the patch.
      - Minor
      - Fixed. The patched copy takes twice the largest transition of the library, the test applies no extra load, and it expects OpenSTA to report the patched value on the patched edge.
-     - See D1
+     - ``disable_transition_above_zero_fails_on_its_edge``
    * - T3
      - D1 also asks that timed paths give the enable ports the slew of the ngspice run.
      - Minor
