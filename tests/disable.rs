@@ -4,9 +4,10 @@ use zone_drift::characterise::{self, Context};
 use zone_drift::common::{ArcKind, Corner, Edge, KitHeader};
 use zone_drift::liberty::header;
 use zone_drift::simulate::bench::{Kind, Levels, Point};
+use zone_drift::simulate::cache::{self, Cache, Entry};
 use zone_drift::simulate::disable;
-use zone_drift::simulate::job::{self, Job, Outcome, Setup};
-use zone_drift::simulate::pool::Pool;
+use zone_drift::simulate::job::{Job, Outcome, Setup};
+use zone_drift::simulate::pool::{Pool, Role};
 use zone_drift::spec;
 
 const CELL: &str = "sky130_fd_sc_hd__einvp_1";
@@ -27,7 +28,9 @@ fn bench() -> Bench {
 }
 
 fn folder(test: &str) -> PathBuf {
-    Path::new(env!("CARGO_TARGET_TMPDIR")).join("disable").join(test)
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("disable").join(test);
+    let _ = std::fs::remove_dir_all(&folder);
+    folder
 }
 
 fn disable_point(edge: Edge, load: f64, applied: f64, pull: f64) -> Point {
@@ -77,7 +80,9 @@ fn derived_pull_holds_where_a_fixed_pull_fails() {
         lenient: false,
         finished: None,
     };
-    let outcomes: Vec<Outcome> = job::run(&job, &progress).unwrap_or_else(|error| panic!("{}", error)).outcomes;
+    let cache = Cache::open(&build.join("cache"), cache::shared_fields(&setup).unwrap(), Box::new(|line: &str| println!("{}", line))).unwrap();
+    let cached = Pool::new(1, &progress).unwrap().with_cache(&cache);
+    let outcomes: Vec<Outcome> = cached.run(job, Role::Work).unwrap_or_else(|error| panic!("{}", error)).outcomes;
     for (outcome, resistance) in outcomes.iter().zip(&resistances) {
         let held = disable::held(outcome, *resistance, levels.change);
         println!("{}: delay {:e} s, {:?}", outcome.point.label(), outcome.values["zd_delay"], held);
@@ -91,4 +96,21 @@ fn derived_pull_holds_where_a_fixed_pull_fails() {
         let held = disable::held(outcome, *resistance, levels.change).unwrap_or_else(|error| panic!("{}", error));
         assert!(held.distance() < 0.05 * held.vdd);
     }
+
+    // the pull and the step are derived values of each stored point, beside its applied load
+    let mut stored = 0;
+    for shard in std::fs::read_dir(build.join("cache")).unwrap().flatten().filter(|shard| shard.file_name() != "tmp") {
+        for file in std::fs::read_dir(shard.path()).unwrap().flatten() {
+            let entry: Entry = serde_json::from_str(&std::fs::read_to_string(file.path()).unwrap()).unwrap();
+            let (point, resistance) = points.iter().zip(&resistances).find(|(point, _)| point.label() == entry.label).expect("an entry of the job");
+            // serde_json reads a float back to within an ulp, not always to the bit
+            let close = |name: &str, wanted: f64| assert!((entry.derived[name] - wanted).abs() <= 1e-12 * wanted.abs(), "{}: {} {} against {}", entry.label, name, entry.derived[name], wanted);
+            close("pull", point.pull);
+            close("applied", point.applied);
+            close("resistance", *resistance);
+            close("step", disable::step(point.pull, point.load, levels.change));
+            stored += 1;
+        }
+    }
+    assert_eq!(stored, points.len());
 }

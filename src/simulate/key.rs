@@ -182,4 +182,23 @@ mod tests {
         let other = Point { load: 6e-15, ..arc() };
         assert_ne!(first.key, point_key(&shared(), &driver(), &levels, &tt, &other, 2000.0).unwrap().key);
     }
+
+    #[test]
+    fn disable_pull_and_change_enter_the_deck_field() {
+        let tt = corner("tt_025C_1v80", "tt", 25.0, 1.8);
+        let levels = Levels::new(&tt, &sky130_header());
+        let disable = Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), pull: 50e3, ..arc() };
+        let key = |levels: &Levels, point: &Point| point_key(&shared(), &driver(), levels, &tt, point, 2000.0).unwrap();
+        let base = key(&levels, &disable);
+        let pulled = key(&levels, &Point { pull: 51e3, ..disable });
+        let changed = key(&Levels { change: 0.05, ..levels.clone() }, &disable);
+        for other in [&pulled, &changed] {
+            assert_ne!(base.key, other.key);
+            assert_ne!(base.fields[0], other.fields[0]);
+            assert_eq!(base.fields[1..], other.fields[1..]);
+            assert_eq!(base.template, other.template);
+        }
+        assert_ne!(base.template, key(&levels, &arc()).template);
+        assert!(point_key(&shared(), &driver(), &levels, &tt, &Point { pull: 0.0, ..disable }, 2000.0).is_err());
+    }
 }
