@@ -1,31 +1,18 @@
 use std::path::{Path, PathBuf};
 
+mod common;
+use common::Bench;
+
 use zone_drift::characterise::{self, Context};
-use zone_drift::common::{ArcKind, Corner, Edge, KitHeader};
-use zone_drift::liberty::header;
-use zone_drift::simulate::bench::{Kind, Levels, Point};
+use zone_drift::common::{ArcKind, Edge};
+use zone_drift::simulate::bench::{Kind, Point};
 use zone_drift::simulate::cache::{self, Cache, Entry};
 use zone_drift::simulate::disable;
-use zone_drift::simulate::job::{Job, Outcome, Setup};
+use zone_drift::simulate::job::{Job, Outcome};
 use zone_drift::simulate::pool::{Pool, Role};
-use zone_drift::spec;
 
 const CELL: &str = "sky130_fd_sc_hd__einvp_1";
 const CORNER: &str = "ss_100C_1v60";
-
-struct Bench {
-    spec: spec::Spec,
-    kit: KitHeader,
-    corner: Corner,
-}
-
-fn bench() -> Bench {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/disable/einvp_1.toml");
-    let spec = spec::read(&path).unwrap_or_else(|error| panic!("{}", error));
-    let kit = header::read(spec.header_of(CORNER)).unwrap_or_else(|error| panic!("{}", error));
-    let corner = spec.corner(CORNER).expect("the slow corner").clone();
-    Bench { spec, kit, corner }
-}
 
 fn folder(test: &str) -> PathBuf {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("disable").join(test);
@@ -43,9 +30,8 @@ fn disable_point(edge: Edge, load: f64, applied: f64, pull: f64) -> Point {
 /// 17 times (5.05 %) and 17.5 times (4.90 %) rather than at the divider's 19.
 #[test]
 fn derived_pull_holds_where_a_fixed_pull_fails() {
-    let bench = bench();
-    let mut levels = Levels::new(&bench.corner, &bench.kit);
-    levels.change = bench.spec.disable.change_pct / 100.0;
+    let bench = Bench::load("disable/einvp_1.toml", CORNER);
+    let levels = bench.levels();
     let driver = characterise::driver_of(bench.spec.driver(CELL).expect("einvp_1 in the spec")).unwrap_or_else(|error| panic!("{}", error));
     let build = folder("hold");
     let progress = |line: &str| println!("{}", line);
@@ -67,7 +53,7 @@ fn derived_pull_holds_where_a_fixed_pull_fails() {
         disable_point(Edge::Rise, pins.z.rise + 10e-15, 10e-15, disable::pull(down, ratio)),
     ];
     let resistances: Vec<f64> = points.iter().map(|point| pins.resistance.of(disable::holding(point.edge))).collect();
-    let setup = Setup { models: bench.spec.kit.models.clone(), options: bench.spec.options.clone() };
+    let setup = bench.setup();
     let job = Job {
         label: "disable".to_string(),
         folder: build.join("disable"),

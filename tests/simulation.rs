@@ -1,39 +1,17 @@
 use std::path::{Path, PathBuf};
 
-use zone_drift::simulate::bench::{self, Driver, Kind, Levels, Pin, Point};
+mod common;
+use common::Bench;
+
+use zone_drift::simulate::bench::{self, Driver, Kind, Pin, Point};
 use zone_drift::characterise::{self, Context};
-use zone_drift::common::{ArcKind, Corner, Edge, KitHeader, Level};
-use zone_drift::simulate::job::{self, Job, Outcome, Setup};
+use zone_drift::common::{ArcKind, Edge, Level};
+use zone_drift::simulate::job::{self, Job, Outcome};
 use zone_drift::simulate::pool::Pool;
-use zone_drift::liberty::header;
-use zone_drift::{netlist, spec};
+use zone_drift::netlist;
 
 const CELL: &str = "sky130_fd_sc_hd__einvn_4";
 const CORNER: &str = "tt_025C_1v80";
-
-struct Bench {
-    spec: spec::Spec,
-    kit: KitHeader,
-    corner: Corner,
-}
-
-impl Bench {
-    fn load() -> Bench {
-        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/simulation/einvn_4.toml");
-        let spec = spec::read(&path).unwrap_or_else(|error| panic!("{}", error));
-        let kit = header::read(&spec.kit.header).unwrap_or_else(|error| panic!("{}", error));
-        let corner = spec.corner(CORNER).unwrap_or_else(|| panic!("{}: no corner {}", path.display(), CORNER)).clone();
-        Bench { spec, kit, corner }
-    }
-
-    fn setup(&self) -> Setup {
-        Setup { models: self.spec.kit.models.clone(), options: self.spec.options.clone() }
-    }
-
-    fn levels(&self) -> Levels {
-        Levels::new(&self.corner, &self.kit)
-    }
-}
 
 fn folder(test: &str) -> PathBuf {
     Path::new(env!("CARGO_TARGET_TMPDIR")).join("simulation").join(test)
@@ -49,7 +27,7 @@ fn charge_over_swing(outcome: &Outcome) -> f64 {
 
 #[test]
 fn enable_arc_counts_z_capacitance_once() {
-    let bench = Bench::load();
+    let bench = Bench::load("simulation/einvn_4.toml", CORNER);
     let levels = bench.levels();
     let driver = characterise::driver_of(bench.spec.driver(CELL).expect("einvn_4 in the spec")).unwrap_or_else(|error| panic!("{}", error));
     let build = folder("load_convention");
@@ -119,7 +97,7 @@ fn ideal_driver(z_ff: f64, a_ff: f64) -> Driver {
 
 /// The pins job's capacitance points on a driver made of two ideal capacitors, read back against their values.
 fn ideal_reads_back(test: &str, z_ff: f64, a_ff: f64) {
-    let bench = Bench::load();
+    let bench = Bench::load("simulation/einvn_4.toml", CORNER);
     let levels = bench.levels();
     let driver = ideal_driver(z_ff, a_ff);
 
