@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use crate::simulate::bench::{self, Driver, Kind, Levels, Pin, Point};
 use crate::simulate::disable;
 use crate::checks::direct::{self, Checked, Comparison, Quantity};
-use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense};
+use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
 use crate::simulate::job::{self, Job, Outcome, Ran, Setup, Timer};
 use crate::liberty;
 use crate::liberty::reader;
@@ -356,7 +356,7 @@ fn cell_group(driver: &Driver, pins: &Pins, area: f64, groups: Vec<liberty::Timi
 }
 
 /// Timing groups of the arc edges that are kept, in the order of `ARCS`.
-fn timing_groups(driver: &Driver, tables: &BTreeMap<(ArcKind, Edge), (crate::common::Table, crate::common::Table)>) -> Vec<liberty::Timing> {
+fn timing_groups(driver: &Driver, tables: &BTreeMap<(ArcKind, Edge), (Table, Table)>) -> Vec<liberty::Timing> {
     let mut timing: BTreeMap<ArcKind, liberty::Timing> = BTreeMap::new();
     for ((kind, edge), (delay, transition)) in tables {
         let entry = timing.entry(*kind).or_insert_with(|| liberty::Timing {
@@ -504,7 +504,7 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
             over_bound: outside.len(),
             written: outside.is_empty(),
         });
-        let transition = if kind == ArcKind::ThreeStateDisable { crate::common::Table::scalar(0.0) } else { refined.tables[1].clone() };
+        let transition = if kind == ArcKind::ThreeStateDisable { Table::scalar(0.0) } else { refined.tables[1].clone() };
         delays.insert((kind, edge), refined.tables[0].clone());
         if outside.is_empty() {
             kept.insert((kind, edge), (refined.tables[0].clone(), transition));
