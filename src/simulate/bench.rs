@@ -621,6 +621,38 @@ mod tests {
         assert!((rendered.input_time - CAPACITANCE_RAMP).abs() < 1e-18, "{}", rendered.input_time);
     }
 
+    fn alterparam<'f>(fragment: &'f str, name: &str) -> &'f str {
+        let prefix = format!("alterparam {}=", name);
+        fragment.lines().find_map(|line| line.strip_prefix(prefix.as_str())).unwrap_or_else(|| panic!("no {} in {}", name, fragment))
+    }
+
+    #[test]
+    fn disable_point_holds_z_against_the_pull_of_its_edge() {
+        // the test driver inverts and is enabled by TE_B low, so the disabling ramp rises
+        let point = |edge: Edge| Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), edge, transition: 0.1e-9, load: 10e-15, applied: 7e-15, pull: 100e3 };
+        let rise = render(&driver(), &levels(), &point(Edge::Rise), 0, 4e3).unwrap();
+        let fall = render(&driver(), &levels(), &point(Edge::Fall), 0, 4e3).unwrap();
+        for (rendered, pull_to, input, toward) in [(&rise, "'1.000000e0*vdd'", "'1.000000e0*vdd'", "+"), (&fall, "0", "0", "-")] {
+            let text = &rendered.fragment;
+            assert_eq!(alterparam(text, "rz"), "1.000000e5");
+            assert_eq!(alterparam(text, "z0"), pull_to);
+            assert_eq!(alterparam(text, "a0"), input);
+            assert_eq!(alterparam(text, "e0"), "0");
+            assert_eq!(alterparam(text, "e1"), "'1.000000e0*vdd'");
+            assert!(text.contains(&format!("let zd_target = zd_op {} 1.000000e-1*zd_vdd", toward)), "{text}");
+            assert!(text.find("\nop\n").unwrap() < text.find("alterparam dout=$&zd_target").unwrap());
+            assert!(text.find("alterparam dout=$&zd_target").unwrap() < text.find("\ntran ").unwrap());
+            assert!(rendered.expected.readback.contains(&("@rz[resistance]".to_string(), 100e3)));
+            for name in disable::HELD {
+                assert!(rendered.expected.measures.iter().any(|measure| measure == name), "{name}");
+            }
+            assert!(rendered.expected.echo.contains(&("pull".to_string(), "1.000000e5".to_string())));
+        }
+        // 100 kohm on 10 fF: 1 ns, so the step is a tenth of its tenth, 10 ps, and the end one time constant on
+        assert!(tran_line(&rise.fragment).starts_with("tran 1.000000e-11 "), "{}", rise.fragment);
+        assert!(render(&driver(), &levels(), &Point { pull: 0.0, ..point(Edge::Rise) }, 0, 4e3).is_err());
+    }
+
     #[test]
     fn a_point_renders_alike_whatever_its_neighbours() {
         let point = arc(0.35e-9, 8e-15);
