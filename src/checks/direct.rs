@@ -539,9 +539,9 @@ fn run_cell(plan: &CellPlan, spec: &Spec, corner: &Corner, levels: &Levels, fold
         let mut measured = vec![(Quantity::Delay, value("zd_delay")?, &planned.delay)];
         match &planned.transition {
             Some(table) => measured.push((Quantity::Transition, value("zd_slew")? / derate, table)),
-            None => {
-                disable::held(outcome, plan.resistance[&(planned.kind, planned.point.edge)], levels.change)?;
-            }
+            // a driver that does not hold Z, as under a wrong polarity in the library, fails the point
+            None if disable::held(outcome, plan.resistance[&(planned.kind, planned.point.edge)], levels.change).is_err() => measured[0].1 = f64::NAN,
+            None => {}
         }
         for (quantity, measured, table) in measured {
             comparisons.push(Comparison {

@@ -25,7 +25,7 @@ An arc edge whose probes end between the aim and the bound is written, and the r
 
 The direct-run check then reads each cell back from a one-cell Liberty text and simulates every table again at three grid points and three held-out points, one or two thirds into an interval of both axes, chosen with a fixed seed.
 Its steps are sized from the same measured on-resistance as the grid.
-An arc edge with a point outside the bound is left out too, and a measure that ngspice cannot take (Z never crossing) counts as such a point.
+An arc edge with a point outside the bound is left out too, and a measure that ngspice cannot take (Z never crossing) counts as such a point, as does a disable point whose held level fails its check.
 
 The load index of a table for a rising Z edge is the measured rise_capacitance of Z plus each entry of `load_pf`, and for a falling edge the fall_capacitance plus the same entries.
 The bench applies the index minus the capacitance of that edge, which matches the load that OpenSTA puts on the net.
