@@ -8,7 +8,7 @@ use crate::simulate::disable;
 use crate::characterise;
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
 use crate::liberty::{self, header};
-use crate::simulate::job::{self, Job, Ran, Setup, Timer};
+use crate::simulate::job::{self, Job, Outcome, Ran, Setup, Timer};
 use crate::liberty::reader::{self, Library};
 use crate::netlist;
 use crate::simulate::pool::{self, Pool};
@@ -521,10 +521,15 @@ fn run_cell(plan: &CellPlan, spec: &Spec, corner: &Corner, levels: &Levels, fold
         finished: None,
     };
     let ran = pool.run(job, pool::Role::Work)?;
+    let comparisons = comparisons_of(plan, &ran.outcomes, levels)?;
+    Ok((comparisons, ran))
+}
 
+/// Each planned point's delay, and transition where the arc has a table, against the library.
+fn comparisons_of(plan: &CellPlan, outcomes: &[Outcome], levels: &Levels) -> Result<Vec<Comparison>, String> {
     let derate = levels.header.slew_derate_from_library;
     let mut comparisons = Vec::new();
-    for (planned, outcome) in plan.planned.iter().zip(&ran.outcomes) {
+    for (planned, outcome) in plan.planned.iter().zip(outcomes) {
         // a measure that ngspice could not take (Z never crossed) fails its comparison as NaN
         let value = |name: &str| {
             if outcome.failed.iter().any(|(failed, _)| failed == name) {
@@ -556,7 +561,7 @@ fn run_cell(plan: &CellPlan, spec: &Spec, corner: &Corner, levels: &Levels, fold
             });
         }
     }
-    Ok((comparisons, ran))
+    Ok(comparisons)
 }
 
 /// Everything a check found, for the report.
@@ -1383,6 +1388,49 @@ mod tests {
         let header = library_header(&library, &kit()).unwrap();
         plan_cell(library.cell("sky130_fd_sc_hd__einvn_4").unwrap(), &header, &Measured::new(), 25.0, &mut Generator::default(), &mut errors).unwrap();
         assert!(errors.iter().any(|error| error.contains("no measured fall on-resistance for the rise disable pull")), "{errors:?}");
+    }
+
+    #[test]
+    fn a_disable_point_that_does_not_hold_z_fails_its_comparison() {
+        // the sample's made-up indices start below its Z capacitance, which is lowered here
+        let mut library = reader::read(&case("liberty/sample.lib")).unwrap();
+        let z = library.cells[0].pins.iter_mut().find(|pin| pin.name == "Z").unwrap();
+        (z.capacitance, z.rise_capacitance, z.fall_capacitance) = (Some(0.5e-15), Some(0.5e-15), Some(0.5e-15));
+        let header = library_header(&library, &kit()).unwrap();
+        let measured: Measured = [(Edge::Rise, 6e3), (Edge::Fall, 2e3)].into_iter().map(|(edge, ohms)| (("sky130_fd_sc_hd__einvn_4".to_string(), edge), ohms)).collect();
+        let mut errors = Vec::new();
+        let plan = plan_cell(library.cell("sky130_fd_sc_hd__einvn_4").unwrap(), &header, &measured, 25.0, &mut Generator::default(), &mut errors).unwrap();
+        assert!(errors.is_empty(), "{errors:?}");
+        let levels = Levels::new(&Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temp: 25.0, vdd: 1.8 }, &header);
+        let chosen: Vec<&Planned> = plan.planned.iter().filter(|planned| planned.kind == ArcKind::ThreeStateDisable).collect();
+        assert_eq!(chosen.len(), 12, "three grid and three held-out points on each edge");
+
+        // an outcome of each point with the delay that its table gives, Z held by the divider or left at the pull's rail
+        let outcome = |planned: &Planned, holds: bool| {
+            let resistance = plan.resistance[&(planned.kind, planned.point.edge)];
+            let high = planned.point.edge == Edge::Fall;
+            let off = if holds { 1.8 * resistance / (resistance + planned.point.pull) } else { 1.8 };
+            let level = if high { 1.8 - off } else { off };
+            let values = [
+                ("zd_delay", interpolate(&planned.delay, planned.spot.transition, planned.spot.load)),
+                ("zd_hold", level),
+                ("zd_op", level),
+                ("zd_vdd", 1.8),
+                ("zd_target", if high { level - 0.18 } else { level + 0.18 }),
+                ("@rz[resistance]", planned.point.pull),
+            ];
+            Outcome { point: planned.point, values: values.iter().map(|(name, value)| (name.to_string(), *value)).collect(), failed: Vec::new() }
+        };
+        let cell = CellPlan { name: plan.name.clone(), reading: plan.reading.clone(), planned: vec![clone_planned(chosen[0])], resistance: plan.resistance.clone() };
+        for holds in [true, false] {
+            let found = comparisons_of(&cell, &[outcome(&cell.planned[0], holds)], &levels).unwrap();
+            assert_eq!(found.len(), 1, "a disable point compares its delay alone");
+            assert_eq!(found[0].passes(), holds, "{:?}", found[0]);
+        }
+    }
+
+    fn clone_planned(planned: &Planned) -> Planned {
+        Planned { related: planned.related.clone(), kind: planned.kind, spot: planned.spot, point: planned.point, delay: planned.delay.clone(), transition: planned.transition.clone() }
     }
 
     /// Runs ngspice through the whole check: the tiny library holds the project's own results for

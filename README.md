@@ -34,7 +34,7 @@ The bench applies the index minus the capacitance of that edge, which matches th
 
 In a disable point the driver holds Z at a rail against a pull to the other rail, and the enable pin ramps to turn it off.
 The pull is `disable.pull_ratio` (25) times the on-resistance that holds Z, measured in the pins job of the same cell and corner, so cell_rise (0 to Z) uses the pull-down's and cell_fall (1 to Z) the pull-up's.
-On the anchors the pulls span 13 to 330 kohm.
+In run 58de3c1b25cd of spec/ci.toml the pulls of the anchors span 13.1 to 330.6 kohm, and every held level lies 3.42 to 3.52 % of vdd off its rail.
 The delay runs from the enable pin crossing its input threshold to Z moving `disable.change_pct` (10) % of vdd from the level it held just before the edge.
 The fragment takes that level from an operating point (`op`, which ignores `.ic`), sets the `.ic` of Z and the target of `zd_delay` from it with `alterparam`, and then runs the transient.
 The held level must lie within 5 % of vdd of its rail, and its distance from the rail within a quarter of the distance that the divider of on-resistance and pull gives, or the point fails with both figures.
