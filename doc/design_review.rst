@@ -541,9 +541,9 @@ An item is explained when the first run agrees with signoff's ngspice figure and
 Figures of the CI run
 ---------------------
 
-The figures below come from ``.ci/run`` pinned to two cores (``taskset -c 0,1``) on a clean clone with an empty HOME and a copy of the shared folder, on 20 December 2026, with the sources of commit 7e0f5b4.
-The same command on all 8 cores with the sources of 2012bae passed in 780 s (stages 114, 429, 29, 0, 163 and 0 s).
-Both runs wrote libraries identical to the byte to those of the run at e07836a, with the same pending rows and medians.
+The figures below come from ``.ci/run`` pinned to two cores (``taskset -c 0,1``) on a clean clone with an empty HOME and a copy of the shared folder, on 20 December 2026, with the sources of commit 1d13b90, which wrote run 58de3c1b25cd.
+The same command on all 8 cores with the same sources passed in 509 s (stages 85, 291, 15, 0, 97 and 0 s).
+Both runs wrote the same libraries to the byte, and the combinational and enable tables are those of the run at 7e0f5b4.
 
 .. list-table::
    :header-rows: 1
@@ -552,31 +552,31 @@ Both runs wrote libraries identical to the byte to those of the run at e07836a, 
    * - Figure
      - Value
    * - whole run
-     - 2081 s
+     - 1735 s
    * - stages ``unit``, ``ci-lib``, ``first-pass``, ``prune``, ``signoff``, ``checks``
-     - 194, 1455, 83, 0, 247 and 0 s
+     - 102, 1349, 63, 0, 168 and 0 s
    * - characterisation
-     - 25236 points, 25091 of them simulated in 88 ngspice jobs and 145 taken from the cache (direct-run points that fall on grid points), 2862 core-seconds, 140 to 257 (191 on average) for each cell and corner
-   * - second run of spec/ci.toml on the filled cache, 8 workers
-     - 0 points simulated and 25236 taken, 1.85 to 2.23 s wall in three runs (6 CPU seconds)
-   * - reconciliation in the ``checks`` stage
-     - every point taken from the cache, because the first pass simulated the same items
+     - 34206 points, 33987 of them simulated in 89 ngspice jobs and 219 taken from the cache (direct-run points that fall on grid points), 2658 core-seconds, 122 to 259 (177 on average) for each cell and corner
    * - signoff verdict of kit.toml
-     - SIGNOFF OPEN: lock 2 of 2, liberty 65 of 65, logic 15 of 15, reference 3 of 3 and faults 2 of 2 (218 s) pass; arcs 91 of 254 pass, and its 163 failing delay and slew items stand as ``tool:`` rows
+     - SIGNOFF OPEN: lock 2 of 2, liberty 65 of 65, logic 15 of 15, reference 3 of 3 and faults 2 of 2 (152 s) pass; arcs 79 of 250 pass, and its 171 failing delay and slew items stand as ``tool:`` rows
    * - catch of the fault "cache key drops the corner"
-     - arcs item einvp_1 delay A to Z fall at ss_100C_1v60: the table gives 198.9 ps (the tt figure) against 326.8 ps from ngspice, -39.2 % against 16.3 ps allowed; its build simulated 445 points (71 core-seconds) at tt and took all 912 points of its second run from the cache
-   * - reconciliation of the failing arcs items, both passes
-     - 163 of 163 explained by the load convention; prune removed nothing
-   * - largest difference between a table and the own run at the index less Z, among those items
-     - 0.64 ps (einvp_1 delay A to Z fall between grid points at tt_025C_1v80, -6.31 ps against -5.66 ps)
-   * - largest error of a passing delay or slew item
-     - -4.89 % (ebufn_2 delay A to Z rise at ff_n40C_1v95, 1313 ps, 47.79 fF)
+     - arcs item einvp_1 delay A to Z fall at ss_100C_1v60: the table gives 198.9 ps (the tt figure) against 326.8 ps from ngspice, -39.2 % against 16.3 ps allowed; its build simulated 526 points (56 core-seconds) at tt and took all 1084 points of its second run from the cache
+   * - catch of the fault "enable polarity inverted on einvn"
+     - logic item einvn_4 Z at tt_025C_1v80: 8 of 10 steps differ
+   * - reconciliation of the failing arcs items
+     - first pass 174 of 175 explained by the load convention, and prune removed the einvp_1 enable rise arc at sf_025C_1v80 for the last one; second pass 171 of 171
    * - direct-run check inside the run
-     - 672 of 672 values within 5 % or 2 ps, half of them at held-out points; the largest error 3.44 % (1.09 ps), einvn_4 A to Z rise transition
+     - 852 of 852 values within 5 % or 2 ps, half of them at held-out points; the largest error 3.44 % (1.09 ps), einvn_4 A to Z rise transition
+   * - direct-run check of the disable delay tables
+     - 180 of the 852 values; the largest error -2.30 % (-0.52 ps), einvn_4 disable fall at fs_025C_1v80 between grid points
+   * - disable arcs
+     - 30 of 30 arc edges written; pulls 13.1 to 330.6 kohm; held levels 3.42 to 3.52 % of vdd off the rail; hand checks -0.3 to +1.4 %
    * - first-index check
-     - 112 tables in 5 libraries
+     - 140 tables in 5 libraries, the disable delay tables included
+   * - OpenSTA slew test
+     - 60 items on the 15 cells and corners; 58 equal the expectation to the printed digit, and in the other 2 (einvn_4 fall with the enable arcs disabled at ff_n40C_1v95 and sf_025C_1v80, whose combinational fall arc is left out) OpenSTA gives no slew, as expected
    * - arc edges written
-     - 56 of 60; the 4 left out are on the pending list with their worst error
+     - 85 of 90; the 5 left out are on the pending list with their error
 
 The kit medians below are signoff's figure (overall) and the own enable-only median from signoff's reference CSV.
 The overall median of ``zone-drift medians`` equals signoff's own figure at every corner to the printed digits, which checks the reading of the CSV.
@@ -605,7 +605,7 @@ The kit ships no library at sf_025C_1v80 or fs_025C_1v80, so signoff compares no
    * - sf_025C_1v80
      - not compared
      - not compared
-     - einvn_4 A to Z fall (2.67 ps, 57.79 %), einvp_1 TE to Z fall (2.40 ps, 5.78 %)
+     - einvn_4 A to Z fall (2.67 ps, 57.79 %), einvp_1 TE to Z fall (2.40 ps, 5.78 %), einvp_1 TE to Z rise (removed by prune, -47.3 % against signoff between grid points)
    * - fs_025C_1v80
      - not compared
      - not compared
@@ -614,4 +614,4 @@ The kit ships no library at sf_025C_1v80 or fs_025C_1v80, so signoff compares no
 The ss_100C_1v60 enable-only median lies 0.28 points under the bound of 25 %.
 The first slice's method gave 27.4 % and 26.3 % there. This run differs from it in the per-edge load index, the corner's own header, the step rule and the arcs written up to the bound, and which of these moved the medians was not measured.
 
-The einvn polarity fault, built once outside signoff from the patched sources with tests/faults/einvn_4.toml, left all four arc edges of einvn_4 out through its failed direct-run measures and wrote the library with the inverted three_state, which signoff's logic check catches in the faults check of every run.
+The einvn polarity fault's build in the faults check of the run above left all six arc edges of einvn_4 out through its failed direct-run points, the disable points among them failing their held check, and wrote the library with the inverted three_state, which signoff's logic check catches.
