@@ -614,4 +614,4 @@ The kit ships no library at sf_025C_1v80 or fs_025C_1v80, so signoff compares no
 The ss_100C_1v60 enable-only median lies 0.28 points under the bound of 25 %.
 The first slice's method gave 27.4 % and 26.3 % there. This run differs from it in the per-edge load index, the corner's own header, the step rule and the arcs written up to the bound, and which of these moved the medians was not measured.
 
-The einvn polarity fault, built from the patched sources of that commit with tests/faults/einvn_4.toml, leaves all six arc edges of einvn_4 out through its failed direct-run points (46 of 48 fail, and each of the 12 disable points because Z is not held), and writes the library with the inverted three_state, which signoff's logic check catches.
+The einvn polarity fault, built from the patched sources with tests/faults/einvn_4.toml (run c8731e2fc2d3), leaves all six arc edges of einvn_4 out through its failed direct-run points (46 of 48 fail, and each of the 12 disable points because Z is not held), and writes the library with the inverted three_state, which signoff's logic check catches.
