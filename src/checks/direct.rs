@@ -635,6 +635,10 @@ pub fn compare(library_path: &Path, spec: &Spec, build: &Path, pool: &Pool) -> C
     compare_library(&library, spec, &kit, &measured, &folder, pool)
 }
 
+fn has_disable(cell: &reader::Cell) -> bool {
+    cell.pin("Z").is_some_and(|z| z.timing.iter().any(|timing| timing.timing_type.as_deref() == Some("three_state_disable")))
+}
+
 /// On-resistance of each cell of the spec whose Z has a disable arc, because its pull follows
 /// the on-resistance and no Liberty table gives that.
 fn measure_holding(library: &Library, spec: &Spec, kit: &KitHeader, folder: &(dyn Fn(&str, &str) -> PathBuf + Sync), pool: &Pool) -> Result<Measured, String> {
@@ -644,8 +648,7 @@ fn measure_holding(library: &Library, spec: &Spec, kit: &KitHeader, folder: &(dy
     let setup = setup_of(spec);
     let mut measured = Measured::new();
     for cell in library.cells.iter().filter(|cell| spec.driver(&cell.name).is_some()) {
-        let disabled = cell.pin("Z").is_some_and(|z| z.timing.iter().any(|timing| timing.timing_type.as_deref() == Some("three_state_disable")));
-        if !disabled {
+        if !has_disable(cell) {
             continue;
         }
         let driver = library_driver(&cell.name, &reading(cell)?, spec)?;
@@ -703,7 +706,7 @@ pub fn compare_library(
     }
 
     // the disable bench is the one that the library records, whatever the spec says
-    let disabled = cells.iter().any(|cell| cell.pin("Z").is_some_and(|z| z.timing.iter().any(|timing| timing.timing_type.as_deref() == Some("three_state_disable"))));
+    let disabled = cells.iter().any(|cell| has_disable(cell));
     let bench = match (library.disable, disabled) {
         (Some(bench), _) => bench,
         (None, false) => spec.disable,
