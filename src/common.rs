@@ -175,6 +175,11 @@ impl KitHeader {
 }
 
 /// The sky130_fd_sc_hd typical header (50 % delay, 20 and 80 % slew, derate 1, ns, V, mA, kohm, nW, pf), for unit tests.
+/// A count with its noun, singular for one.
+pub fn count(number: usize, one: &str, many: &str) -> String {
+    format!("{number} {}", if number == 1 { one } else { many })
+}
+
 #[cfg(test)]
 pub(crate) fn sky130_header() -> KitHeader {
     let unit = |symbol: &str, si: f64| Unit { multiplier: 1.0, symbol: symbol.to_string(), si };

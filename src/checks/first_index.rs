@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 
 use crate::checks::direct;
-use crate::common::{Edge, Table};
+use crate::common::{count, Edge, Table};
 use crate::liberty::reader::{self, Library, Timing};
 use crate::spec::Spec;
 
@@ -124,9 +124,6 @@ fn tables(timing: &Timing) -> Vec<(&'static str, Edge, &Table)> {
     .collect()
 }
 
-fn count(number: usize, one: &str, many: &str) -> String {
-    format!("{number} {}", if number == 1 { one } else { many })
-}
 
 #[cfg(test)]
 mod tests {

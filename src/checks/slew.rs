@@ -3,7 +3,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
-use crate::common::{Edge, Table};
+use crate::common::{count, Edge, Table};
 use crate::liberty::reader::{self, Cell, Library, Pin, Timing};
 use crate::table::interpolate;
 
@@ -595,9 +595,6 @@ pub fn csv(items: &[Item]) -> String {
     text
 }
 
-fn count(number: usize, one: &str, many: &str) -> String {
-    format!("{number} {}", if number == 1 { one } else { many })
-}
 
 #[cfg(test)]
 mod tests {
