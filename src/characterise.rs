@@ -6,6 +6,8 @@ use crate::simulate::bench::{self, Driver, Kind, Levels, Pin, Point};
 use crate::simulate::disable;
 use crate::checks::direct::{self, Checked, Comparison, Quantity};
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
+use crate::simulate::deck::{Templates, SHIPPED};
+use crate::record::{self, ArcIndex};
 use crate::simulate::job::{self, Job, Outcome, Ran, Setup, Timer};
 use crate::liberty;
 use crate::liberty::reader;
@@ -117,6 +119,8 @@ pub struct Characterised {
     pub arcs: Vec<ArcSummary>,
     pub checked: Checked,
     pub points: Vec<(String, Outcome)>,
+    /// final index of each arc edge, written or left out
+    pub index: Vec<ArcIndex>,
     pub jobs: usize,
     pub simulated: usize,
     /// CPU seconds of every ngspice process of the cell and corner
@@ -181,38 +185,35 @@ pub fn capacitance_of(outcome: &Outcome) -> Result<f64, String> {
     Ok(q.abs() / swing(outcome)?)
 }
 
+/// Where a cell and corner's jobs run: the pool, the build folder, the setup and the templates.
+pub struct Setting<'a> {
+    pub pool: &'a Pool<'a>,
+    pub build: &'a Path,
+    pub setup: Setup,
+    pub templates: &'a Templates,
+}
+
 /// Pin capacitances and on-resistance, with the job that gave them.
 pub fn measure_pins(context: &Context, corner: &Corner, driver: &Driver, levels: &Levels) -> Result<(Pins, Ran), String> {
-    let mut points = Vec::new();
-    let edges = [Edge::Rise, Edge::Fall];
-    for pin in [Pin::Input, Pin::Enable] {
-        for side in [false, true] {
-            for edge in edges {
-                points.push(Point {
-                    kind: Kind::PinCapacitance { pin, side },
-                    edge,
-                    transition: bench::CAPACITANCE_RAMP,
-                    load: 0.0,
-                    applied: 0.5e-15,
-                    pull: 0.0,
-                });
-            }
-        }
-    }
-    for side in [false, true] {
-        for edge in edges {
-            points.push(Point { kind: Kind::ZCapacitance { side }, edge, transition: bench::CAPACITANCE_RAMP, load: 0.0, applied: 0.0, pull: 0.0 });
-        }
-    }
-    points.extend(resistance_points());
+    let setting = Setting {
+        pool: context.pool,
+        build: context.build,
+        setup: Setup { models: context.spec.kit.models.clone(), options: context.spec.options.clone() },
+        templates: &SHIPPED,
+    };
+    measure_pins_with(&setting, corner, driver, levels)
+}
+
+pub fn measure_pins_with(setting: &Setting, corner: &Corner, driver: &Driver, levels: &Levels) -> Result<(Pins, Ran), String> {
+    let points = bench::pins_points();
 
     let timer = Timer::start();
-    let setup = Setup { models: context.spec.kit.models.clone(), options: context.spec.options.clone() };
     let count = points.len();
     let job = Job {
         label: format!("{} {} pins", driver.name, corner.name),
-        folder: work_folder(context.build, corner, &driver.name, "pins"),
-        setup: &setup,
+        folder: work_folder(setting.build, corner, &driver.name, "pins"),
+        setup: &setting.setup,
+        templates: setting.templates,
         corner,
         driver,
         levels,
@@ -221,9 +222,9 @@ pub fn measure_pins(context: &Context, corner: &Corner, driver: &Driver, levels:
         lenient: false,
         finished: None,
     };
-    let ran = context.pool.run(job, Role::Setup)?;
+    let ran = setting.pool.run(job, Role::Setup)?;
     let outcomes = &ran.outcomes;
-    context.pool.progress(&format!("{} {} pins: {} points, {:.1} s, {:.1} CPU s", driver.name, corner.name, count, timer.seconds(), ran.cpu));
+    setting.pool.progress(&format!("{} {} pins: {} points, {:.1} s, {:.1} CPU s", driver.name, corner.name, count, timer.seconds(), ran.cpu));
 
     let mean = |select: &dyn Fn(&Outcome) -> bool| -> Result<f64, String> {
         let chosen: Vec<&Outcome> = outcomes.iter().filter(|outcome| select(outcome)).collect();
@@ -261,13 +262,7 @@ pub fn point_resistance(pins: &Pins, point: &Point) -> f64 {
     }
 }
 
-/// Points of the on-resistance sweeps, pull-up (rise) and pull-down.
-pub fn resistance_points() -> Vec<Point> {
-    [Edge::Rise, Edge::Fall]
-        .into_iter()
-        .map(|edge| Point { kind: Kind::Resistance, edge, transition: bench::RESISTANCE_SWEEP, load: 0.0, applied: 0.0, pull: 0.0 })
-        .collect()
-}
+pub use bench::resistance_points;
 
 /// On-resistance of each sweep among the outcomes. The sweep covers the fifth of the supply next
 /// to the rail, so its mean distance from the rail is half its swing.
@@ -453,6 +448,7 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
             label: format!("{} {} round {}", driver.name, corner.name, round),
             folder: work_folder(context.build, corner, &driver.name, &format!("round{}", round)),
             setup: &setup,
+            templates: &SHIPPED,
             corner,
             driver: &driver,
             levels: &levels,
@@ -491,9 +487,11 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
     let mut kept = BTreeMap::new();
     let mut delays = BTreeMap::new();
     let mut probes: Vec<(usize, f64, f64)> = Vec::new();
+    let mut index = Vec::new();
     for (arc, refiner) in refiners.iter().enumerate() {
         let (kind, edge) = ARCS[arc];
         let refined = refiner.result()?;
+        index.push(arc_index(kind, edge, &refined.tables[0]));
         probes.extend(refined.probes.iter().map(|(x, y)| (arc, *x, *y)));
         let outside: Vec<&Miss> = refined.judged.iter().filter(|miss| over_bound(miss)).collect();
         arcs.push(ArcSummary {
@@ -585,7 +583,98 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
         marked.push((role, outcome));
     }
 
-    Ok(Characterised { cell, pins, disable: disables, misses, arcs, checked, points: marked, jobs, simulated, cpu })
+    Ok(Characterised { cell, pins, disable: disables, misses, arcs, checked, points: marked, index, jobs, simulated, cpu })
+}
+
+fn arc_index(kind: ArcKind, edge: Edge, table: &Table) -> ArcIndex {
+    ArcIndex { kind: kind.name().to_string(), edge: edge.name().to_string(), index_1: table.index_1.clone(), index_2: table.index_2.clone() }
+}
+
+/// Figures of the pins job by the names of a cell record.
+pub fn pin_figures(pins: &Pins) -> BTreeMap<String, f64> {
+    let values = [pins.input.rise, pins.input.fall, pins.enable.rise, pins.enable.fall, pins.z.rise, pins.z.fall, pins.resistance.rise, pins.resistance.fall];
+    record::PIN_FIGURES.iter().map(|name| name.to_string()).zip(values).collect()
+}
+
+/// Where the points of a frozen run lie: the spec's start grid, or the final index of each arc
+/// edge of an earlier run, whose load index is taken as it stands.
+#[derive(Debug, Clone)]
+pub enum Frozen {
+    Start { transition_ns: Vec<f64>, load_pf: Vec<f64> },
+    Index(Vec<ArcIndex>),
+}
+
+/// A cell and corner on a frozen grid: the pins job, then every grid point of the six arc edges
+/// in one job, with no refinement and no direct-run check.
+#[derive(Debug, Clone)]
+pub struct FrozenRun {
+    pub pins: Pins,
+    pub index: Vec<ArcIndex>,
+    pub outcomes: Vec<Outcome>,
+    pub jobs: usize,
+    pub simulated: usize,
+    pub cpu: f64,
+}
+
+pub fn characterise_frozen(setting: &Setting, driver: &Driver, corner: &Corner, levels: &Levels, pull_ratio: f64, frozen: &Frozen) -> Result<FrozenRun, String> {
+    let (pins, pins_ran) = measure_pins_with(setting, corner, driver, levels)?;
+    let index: Vec<ArcIndex> = match frozen {
+        Frozen::Start { transition_ns, load_pf } => {
+            let index_1: Vec<f64> = transition_ns.iter().map(|ns| ns * 1e-9).collect();
+            ARCS.iter().map(|(kind, edge)| arc_index(*kind, *edge, &Table { index_1: index_1.clone(), index_2: load_index(&pins, *edge, load_pf), values: Vec::new() })).collect()
+        }
+        Frozen::Index(index) => {
+            for (kind, edge) in ARCS {
+                let found = index.iter().filter(|arc| arc.kind == kind.name() && arc.edge == edge.name()).count();
+                if found != 1 {
+                    return Err(format!("{} {}: the index holds {} {} {} arc edges, not one", driver.name, corner.name, found, kind.name(), edge));
+                }
+            }
+            index.clone()
+        }
+    };
+
+    let mut batch = Vec::new();
+    for arc in &index {
+        let kind = ArcKind::from_name(&arc.kind).ok_or_else(|| format!("{}: no arc kind {}", driver.name, arc.kind))?;
+        let edge = Edge::from_name(&arc.edge).ok_or_else(|| format!("{}: no edge {}", driver.name, arc.edge))?;
+        for &x in &arc.index_1 {
+            for &y in &arc.index_2 {
+                let applied = applied_load(&pins, edge, y).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
+                let pull = if kind == ArcKind::ThreeStateDisable { disable::pull(pins.resistance.of(disable::holding(edge)), pull_ratio) } else { 0.0 };
+                batch.push(Point { kind: Kind::Arc(kind), edge, transition: x, load: y, applied, pull });
+            }
+        }
+    }
+
+    let timer = Timer::start();
+    let count = batch.len();
+    let job = Job {
+        label: format!("{} {} frozen", driver.name, corner.name),
+        folder: work_folder(setting.build, corner, &driver.name, "frozen"),
+        setup: &setting.setup,
+        templates: setting.templates,
+        corner,
+        driver,
+        levels,
+        resistances: batch.iter().map(|point| point_resistance(&pins, point)).collect(),
+        points: batch,
+        lenient: false,
+        finished: None,
+    };
+    let ran = setting.pool.run(job, Role::Work)?;
+    setting.pool.progress(&format!("{} {} frozen: {} points, {:.1} s, {:.1} CPU s", driver.name, corner.name, count, timer.seconds(), ran.cpu));
+    for outcome in ran.outcomes.iter().filter(|outcome| outcome.point.kind == Kind::Arc(ArcKind::ThreeStateDisable)) {
+        disable::held(outcome, point_resistance(&pins, &outcome.point), levels.change).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
+    }
+    Ok(FrozenRun {
+        pins,
+        index,
+        outcomes: ran.outcomes,
+        jobs: pins_ran.processes + ran.processes,
+        simulated: pins_ran.simulated + ran.simulated,
+        cpu: pins_ran.cpu + ran.cpu,
+    })
 }
 
 pub fn sense_of(driver: &Driver, kind: ArcKind) -> Sense {

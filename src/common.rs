@@ -1,5 +1,7 @@
 use std::fmt;
 
+use serde::{Deserialize, Serialize};
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Edge {
     Rise,
@@ -7,6 +9,10 @@ pub enum Edge {
 }
 
 impl Edge {
+    pub fn from_name(name: &str) -> Option<Edge> {
+        [Edge::Rise, Edge::Fall].into_iter().find(|edge| edge.name() == name)
+    }
+
     pub fn name(self) -> &'static str {
         match self {
             Edge::Rise => "rise",
@@ -58,6 +64,10 @@ impl ArcKind {
         } else {
             Sense::NegativeUnate
         }
+    }
+
+    pub fn from_name(name: &str) -> Option<ArcKind> {
+        [ArcKind::Combinational, ArcKind::ThreeStateEnable, ArcKind::ThreeStateDisable].into_iter().find(|kind| kind.name() == name)
     }
 
     pub fn name(self) -> &'static str {
@@ -124,7 +134,8 @@ impl Table {
 
 /// A Liberty unit such as time_unit "1ns" (multiplier 1, symbol "ns", si 1e-9)
 /// or capacitive_load_unit (1, "pf") (multiplier 1, symbol "pf", si 1e-12).
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Unit {
     pub multiplier: f64,
     pub symbol: String,
@@ -132,7 +143,8 @@ pub struct Unit {
 }
 
 /// What the kit Liberty's header says about thresholds, slew derate and units.
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct KitHeader {
     pub input_threshold_pct_rise: f64,
     pub input_threshold_pct_fall: f64,

@@ -6,10 +6,13 @@ use clap::{Parser, Subcommand};
 
 use zone_drift::characterise::{self, Characterised, Context};
 use zone_drift::common::{sha256, Corner, KitHeader};
+use zone_drift::drift;
 use zone_drift::record;
 use zone_drift::simulate::cache::{self, Cache};
 use zone_drift::simulate::job::{self, Setup, Timer};
 use zone_drift::simulate::pool::Pool;
+use zone_drift::simulate::bench::Levels;
+use zone_drift::simulate::deck::SHIPPED;
 use zone_drift::simulate::stop;
 use zone_drift::checks::{direct, first_index, medians, pending, prune, reconcile, report, slew};
 use zone_drift::liberty::{self, header};
@@ -38,6 +41,12 @@ enum Command {
         /// cell set, which names the library (zone_drift_SET_CORNER)
         #[arg(long, default_value = "kit")]
         set: String,
+        /// the spec's start grid with refinement and the direct-run check off; the run writes its record and no library
+        #[arg(long, conflicts_with = "index")]
+        frozen: bool,
+        /// the final index of that run's record (its drivers by name, corners by name, else by position), refinement and the direct-run check off
+        #[arg(long)]
+        index: Option<PathBuf>,
     },
     /// Writes one library per corner from the fragments that run records name; a later record replaces a cell at its corner
     Merge {
@@ -149,6 +158,34 @@ enum Command {
         #[arg(long)]
         spec: PathBuf,
     },
+    /// Compares two run records on the base run's final index and names the input that moved each entry
+    Drift {
+        /// the base run's build/runs/RUN/manifest.json
+        base: PathBuf,
+        /// the new run's record
+        new: PathBuf,
+        /// build folder, whose cache fills the new run and the chain
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// folder of the Markdown and CSV reports
+        #[arg(long, default_value = "build/report")]
+        out: PathBuf,
+        /// parallel ngspice jobs (default: one per core)
+        #[arg(short, long)]
+        jobs: Option<usize>,
+        /// the fields that must differ, comma-separated (ngspice, options, models, corner, deck), or none
+        #[arg(long)]
+        expect: Option<String>,
+        /// the model files whose digests must differ, comma-separated
+        #[arg(long)]
+        expect_files: Option<String>,
+        /// the arc edges and pin figures that must be flagged, comma-separated as */KIND/EDGE
+        #[arg(long)]
+        flagged: Option<String>,
+        /// a drift CSV of one field, whose changes each chain share of that field must equal
+        #[arg(long)]
+        shares_of: Option<PathBuf>,
+    },
     /// Checks in OpenSTA that Z's slew is the larger of the combinational and three_state_enable transitions, and the combinational one once the enable arcs are disabled
     SlewTest {
         /// written libraries
@@ -171,7 +208,14 @@ fn main() -> ExitCode {
     }
     let result = match cli.command {
         Command::Merge { manifests, set, build } => merge(&manifests, &set, &build),
-        Command::Run { spec, jobs, build, set } => run(spec.as_deref(), jobs, &build, &set),
+        Command::Run { spec, jobs, build, set, frozen, index } => {
+            let grid = match (frozen, index) {
+                (true, _) => Grid::Start,
+                (false, Some(path)) => Grid::Index(path),
+                (false, None) => Grid::Refined,
+            };
+            run(spec.as_deref(), jobs, &build, &set, &grid)
+        }
         Command::CheckArcs { library, spec, report, build, jobs } => check_arcs(&library, spec.as_deref(), &report, &build, jobs),
         Command::Median { csv, max } => direct::median_check(&csv, max).map(|line| println!("{}", line)),
         Command::Medians { references, removed, out } => medians::medians(&references, &removed, &out).map(|text| println!("{}", text)),
@@ -182,6 +226,11 @@ fn main() -> ExitCode {
         }
         Command::FirstIndex { libraries, spec } => {
             load_spec(Some(&spec)).and_then(|spec| first_index::first_index(&libraries, &spec)).map(|summary| println!("{}", summary))
+        }
+        Command::Drift { base, new, build, out, jobs, expect, expect_files, flagged, shares_of } => {
+            let list = |text: Option<String>| text.map(|text| if text == "none" { Vec::new() } else { text.split(',').map(|item| item.trim().to_string()).collect() });
+            let expect = drift::report::Expect { fields: list(expect), files: list(expect_files), flagged: list(flagged), shares_of };
+            drift::drift(&base, &new, &build, &out, workers(jobs), &expect, &progress).map(|line| println!("{}", line))
         }
         Command::SlewTest { libraries, out, build } => slew::slew_test(&libraries, &build, out.as_deref()).map(|summary| println!("{}", summary)),
     };
@@ -283,15 +332,45 @@ fn corner_headers(spec: &spec::Spec) -> Result<Vec<(Corner, KitHeader, PathBuf)>
     Ok(headers)
 }
 
-fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str) -> Result<(), String> {
+/// The grid of a run.
+enum Grid {
+    Refined,
+    Start,
+    Index(PathBuf),
+}
+
+/// What rebuilds the decks of a spec's run.
+fn inputs_of(spec: &spec::Spec) -> Result<record::Inputs, String> {
+    let mut drivers = Vec::new();
+    for driver in &spec.drivers {
+        drivers.push(record::DriverRecord::of(&characterise::driver_of(driver)?, &driver.netlist));
+    }
+    Ok(record::Inputs {
+        options: spec.options.clone(),
+        models: spec.kit.models.clone(),
+        pull_ratio: spec.disable.pull_ratio,
+        change_pct: spec.disable.change_pct,
+        templates: record::TemplateTexts::of(&SHIPPED),
+        drivers,
+    })
+}
+
+fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str, grid: &Grid) -> Result<(), String> {
     let spec = load_spec(spec_path)?;
     spec::check_drivers(&spec).map_err(|errors| errors.to_string())?;
     if !set.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || set.is_empty() {
         return Err(format!("--set {}: letters, digits and underscores only", set));
     }
     let headers = corner_headers(&spec)?;
+    let base = match grid {
+        Grid::Index(path) => Some(record::read(path)?),
+        _ => None,
+    };
     let cache = open_cache(&spec, build)?;
     let pool = Pool::new(workers(jobs), &progress)?.with_cache(&cache);
+    if !matches!(grid, Grid::Refined) {
+        return run_frozen(&spec, &headers, base.as_ref(), build, set, &cache, &pool);
+    }
     let context = Context { spec: &spec, build, pool: &pool };
     let generator = format!("generated by zone-drift {} from its own ngspice runs of {}", env!("CARGO_PKG_VERSION"), spec.file.display());
 
@@ -330,7 +409,13 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str) -
                 let lib = write_recorded(&folder.join(format!("{}.lib", name)), &text)?;
                 let templates = write_recorded(&folder.join(format!("{}.templates", name)), &(liberty::templates(&cell.cell).join("\n") + "\n"))?;
                 let position = headers.iter().position(|(other, _, _)| other.name == corner.name).expect("the task's corner is a header's");
-                fragments[position].push(record::CellFiles { name: name.clone(), lib, templates });
+                fragments[position].push(record::CellFiles {
+                    name: name.clone(),
+                    lib: Some(lib),
+                    templates: Some(templates),
+                    pins: characterise::pin_figures(&cell.pins),
+                    arcs: cell.index.clone(),
+                });
                 write(&folder.join(format!("{}.points.csv", name)), &characterise::points_csv(name, corner, &cell.points))?;
                 write(&folder.join(format!("{}.misses.csv", name)), &report::misses_csv(name, &corner.name, &cell.misses))?;
                 write(&build.join("reports").join(format!("direct-{}-{}-{}.md", set, corner.name, name)), &direct::report(&folder.join(format!("{}.lib", name)), &spec.file, &cell.checked))?;
@@ -357,9 +442,115 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str) -
         .iter()
         .zip(heads)
         .zip(fragments)
-        .map(|(((corner, _, path), head), cells)| record::corner_record(corner, path, head, cells))
+        .map(|(((corner, header, path), head), cells)| record::corner_record(corner, path, header, head, cells))
         .collect();
-    let manifest = record::manifest(&spec.file, set, cache.shared(), corners, cache.taken())?;
+    let manifest = record::manifest(&spec.file, set, "refined", inputs_of(&spec)?, cache.shared(), corners, cache.taken())?;
+    let path = record::write(build, &manifest)?;
+    println!("run {}: {}", manifest.run, path.display());
+    Ok(())
+}
+
+/// A run on a frozen grid: the start grid, or the final index of a base run. It writes the run
+/// record with each cell's pins and index, and no library.
+fn run_frozen(
+    spec: &spec::Spec,
+    headers: &[(Corner, KitHeader, PathBuf)],
+    base: Option<&record::Manifest>,
+    build: &Path,
+    set: &str,
+    cache: &Cache,
+    pool: &Pool,
+) -> Result<(), String> {
+    let setting = characterise::Setting { pool, build, setup: Setup { models: spec.kit.models.clone(), options: spec.options.clone() }, templates: &SHIPPED };
+    let names: Vec<String> = headers.iter().map(|(corner, _, _)| corner.name.clone()).collect();
+    let paired: Vec<Option<usize>> = match base {
+        Some(base) => {
+            let base_names: Vec<String> = base.corners.iter().map(|corner| corner.name.clone()).collect();
+            record::pair_corners(&base_names, &names)?.into_iter().map(Some).collect()
+        }
+        None => vec![None; names.len()],
+    };
+
+    let mut tasks = Vec::new();
+    for ((corner, header, _), pair) in headers.iter().zip(&paired) {
+        for driver in &spec.drivers {
+            let frozen = match (base, pair) {
+                (Some(base), Some(position)) => {
+                    let base_corner = &base.corners[*position];
+                    let cell = base_corner
+                        .cells
+                        .iter()
+                        .find(|cell| cell.name == driver.name)
+                        .ok_or_else(|| format!("run {} holds no {} at {}", base.run, driver.name, base_corner.name))?;
+                    characterise::Frozen::Index(cell.arcs.clone())
+                }
+                _ => {
+                    let grid = spec.grid(driver);
+                    characterise::Frozen::Start { transition_ns: grid.transition_ns.clone(), load_pf: grid.load_pf.clone() }
+                }
+            };
+            tasks.push((driver, corner, header, frozen));
+        }
+    }
+
+    let timer = Timer::start();
+    let results: Vec<Result<characterise::FrozenRun, String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = tasks
+            .iter()
+            .map(|(driver, corner, header, frozen)| {
+                let setting = &setting;
+                scope.spawn(move || {
+                    let bench_driver = characterise::driver_of(driver)?;
+                    let mut levels = Levels::new(corner, header);
+                    levels.change = spec.disable.change_pct / 100.0;
+                    characterise::characterise_frozen(setting, &bench_driver, corner, &levels, spec.disable.pull_ratio, frozen)
+                        .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a characterisation thread panicked".to_string()))).collect()
+    });
+    let wall = timer.seconds();
+
+    let mut failures = Vec::new();
+    let mut cells: Vec<Vec<record::CellFiles>> = vec![Vec::new(); headers.len()];
+    let (mut points, mut jobs, mut cpu) = (0, 0, 0.0);
+    for ((driver, corner, _, _), result) in tasks.iter().zip(results) {
+        match result {
+            Err(message) => failures.push(message),
+            Ok(done) => {
+                println!("{} {}: Z {:.3}/{:.3} fF, on-resistance {:.2}/{:.2} kohm, {} points in {} jobs, {:.1} core-seconds", driver.name, corner.name, done.pins.z.rise * 1e15, done.pins.z.fall * 1e15, done.pins.resistance.rise / 1e3, done.pins.resistance.fall / 1e3, done.simulated, done.jobs, done.cpu);
+                points += done.simulated;
+                jobs += done.jobs;
+                cpu += done.cpu;
+                let position = headers.iter().position(|(other, _, _)| other.name == corner.name).expect("the task's corner is a header's");
+                cells[position].push(record::CellFiles { name: driver.name.clone(), lib: None, templates: None, pins: characterise::pin_figures(&done.pins), arcs: done.index });
+            }
+        }
+    }
+    println!("simulated {} points in {} ngspice jobs, {:.0} core-seconds, {:.0} s wall", points, jobs, cpu, wall);
+    let (simulated, taken, garbled) = cache.counts();
+    println!("{} points simulated, {} taken from the cache{}", simulated, taken, if garbled > 0 { format!(", {} garbled entries simulated again", garbled) } else { String::new() });
+    if !failures.is_empty() {
+        return Err(failures.join("\n"));
+    }
+
+    let mut corners = Vec::new();
+    for (((corner, header, path), corner_cells), pair) in headers.iter().zip(cells).zip(&paired) {
+        let folder = build.join("cells").join(set).join(&corner.name);
+        let library = format!("zone_drift_{}_{}", set, corner.name);
+        let from = match (base, pair) {
+            (Some(base), Some(position)) => format!("on the final index of {} at {} in run {}", base.spec.display(), base.corners[*position].name, base.run),
+            _ => "on the start grid".to_string(),
+        };
+        let head = write_recorded(&folder.join("library.head"), &liberty::header(&library, header, corner, &spec.disable, &format!("frozen run of {} {}, no library written", spec.file.display(), from)))?;
+        corners.push(record::corner_record(corner, path, header, head, corner_cells));
+    }
+    let grid = match base {
+        Some(base) => format!("index {}", base.run),
+        None => "frozen".to_string(),
+    };
+    let manifest = record::manifest(&spec.file, set, &grid, inputs_of(spec)?, cache.shared(), corners, cache.taken())?;
     let path = record::write(build, &manifest)?;
     println!("run {}: {}", manifest.run, path.display());
     Ok(())

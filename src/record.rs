@@ -4,9 +4,12 @@ use std::path::{Path, PathBuf};
 
 use serde::{Deserialize, Serialize};
 
-use crate::common::{sha256, Corner};
+use crate::common::{sha256, Corner, KitHeader, Level};
 use crate::liberty;
+use crate::netlist;
+use crate::simulate::bench::Driver;
 use crate::simulate::cache::Taken;
+use crate::simulate::deck::{Templates, SHIPPED};
 use crate::simulate::key::{Shared, FIELDS};
 use crate::simulate::stop;
 
@@ -17,12 +20,138 @@ pub struct File {
     pub sha256: String,
 }
 
+/// Final index of one arc edge of a cell and corner, whether the edge was written or left out.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ArcIndex {
+    pub kind: String,
+    pub edge: String,
+    /// s
+    pub index_1: Vec<f64>,
+    /// load index (F)
+    pub index_2: Vec<f64>,
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellFiles {
     pub name: String,
-    pub lib: File,
-    pub templates: File,
+    /// fragment and templates; a frozen run writes none
+    pub lib: Option<File>,
+    pub templates: Option<File>,
+    /// pin capacitances (F) and on-resistances (ohm) by name, see `PIN_FIGURES`
+    pub pins: BTreeMap<String, f64>,
+    pub arcs: Vec<ArcIndex>,
+}
+
+/// Names of the figures of the pins job in a cell record.
+pub const PIN_FIGURES: [&str; 8] = ["input_rise", "input_fall", "enable_rise", "enable_fall", "z_rise", "z_fall", "resistance_rise", "resistance_fall"];
+
+/// Deck templates of a run, so that a drift chain can render its decks again.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TemplateTexts {
+    pub bench: String,
+    pub combinational: String,
+    pub three_state_enable: String,
+    pub three_state_disable: String,
+    pub pin_capacitance: String,
+    pub z_capacitance: String,
+    pub resistance: String,
+}
+
+impl TemplateTexts {
+    pub fn of(templates: &Templates) -> TemplateTexts {
+        TemplateTexts {
+            bench: templates.bench.to_string(),
+            combinational: templates.combinational.to_string(),
+            three_state_enable: templates.three_state_enable.to_string(),
+            three_state_disable: templates.three_state_disable.to_string(),
+            pin_capacitance: templates.pin_capacitance.to_string(),
+            z_capacitance: templates.z_capacitance.to_string(),
+            resistance: templates.resistance.to_string(),
+        }
+    }
+
+    /// The texts as templates that a job renders. The shipped templates are taken where the
+    /// texts are theirs; other texts are leaked, which a command does once for each run it reads.
+    pub fn templates(&self) -> Templates {
+        if *self == TemplateTexts::of(&SHIPPED) {
+            return SHIPPED;
+        }
+        let leak = |text: &String| -> &'static str { Box::leak(text.clone().into_boxed_str()) };
+        Templates {
+            bench: leak(&self.bench),
+            combinational: leak(&self.combinational),
+            three_state_enable: leak(&self.three_state_enable),
+            three_state_disable: leak(&self.three_state_disable),
+            pin_capacitance: leak(&self.pin_capacitance),
+            z_capacitance: leak(&self.z_capacitance),
+            resistance: leak(&self.resistance),
+        }
+    }
+}
+
+/// A driver as the bench sees it, with its subcircuit text.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DriverRecord {
+    pub name: String,
+    pub input: String,
+    pub enable: String,
+    /// high or low
+    pub enable_level: String,
+    pub inverting: bool,
+    pub netlist: PathBuf,
+    pub subcircuit: String,
+}
+
+impl DriverRecord {
+    pub fn of(driver: &Driver, netlist: &Path) -> DriverRecord {
+        DriverRecord {
+            name: driver.name.clone(),
+            input: driver.input.clone(),
+            enable: driver.enable.clone(),
+            enable_level: match driver.enable_level {
+                Level::High => "high",
+                Level::Low => "low",
+            }
+            .to_string(),
+            inverting: driver.inverting,
+            netlist: netlist.to_path_buf(),
+            subcircuit: driver.subcircuit.text.clone(),
+        }
+    }
+
+    pub fn driver(&self) -> Result<Driver, String> {
+        let enable_level = match self.enable_level.as_str() {
+            "high" => Level::High,
+            "low" => Level::Low,
+            other => return Err(format!("driver {}: enable level {} is neither high nor low", self.name, other)),
+        };
+        Ok(Driver {
+            name: self.name.clone(),
+            input: self.input.clone(),
+            enable: self.enable.clone(),
+            enable_level,
+            inverting: self.inverting,
+            subcircuit: netlist::subcircuit(&self.subcircuit, &self.name, &self.netlist)?,
+        })
+    }
+}
+
+/// What rebuilds the decks of a run, apart from the corners: options, model library, disable
+/// bench, templates and drivers.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Inputs {
+    pub options: Vec<String>,
+    /// top file of the model library
+    pub models: PathBuf,
+    pub pull_ratio: f64,
+    pub change_pct: f64,
+    pub templates: TemplateTexts,
+    pub drivers: Vec<DriverRecord>,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -34,6 +163,8 @@ pub struct CornerRecord {
     pub vdd: f64,
     /// kit Liberty whose header the corner took
     pub header: PathBuf,
+    /// thresholds, slew derate and units of that header
+    pub kit_header: KitHeader,
     /// library head of the corner's fragments
     pub head: File,
     pub cells: Vec<CellFiles>,
@@ -63,11 +194,33 @@ pub struct Manifest {
     pub run: String,
     pub spec: PathBuf,
     pub set: String,
+    /// `refined`, `frozen` (the start grid) or `index RUN` (the final index of that run)
+    pub grid: String,
+    pub inputs: Inputs,
     pub options: String,
     pub ngspice: String,
     pub models: Vec<File>,
     pub corners: Vec<CornerRecord>,
     pub points: Vec<PointRecord>,
+}
+
+pub fn point_record(taken: Taken) -> PointRecord {
+    PointRecord {
+        cell: taken.cell,
+        corner: taken.corner,
+        label: taken.entry.label,
+        key: taken.entry.key,
+        fields: FIELDS.iter().map(|name| name.to_string()).zip(taken.entry.fields).collect(),
+        template: taken.entry.template,
+        derived: taken.entry.derived,
+        values: taken.entry.values,
+        failed: taken.entry.failed,
+    }
+}
+
+/// The model field's text of a record: each file's path and digest, as the cache writes it.
+pub fn models_text(files: &[File]) -> String {
+    files.iter().map(|file| format!("{} {}\n", file.path.display(), file.sha256)).collect()
 }
 
 /// First 12 hex digits of the digest of the sorted point keys.
@@ -78,41 +231,57 @@ pub fn run_name(keys: &[&str]) -> String {
     sha256(sorted.join("\n").as_bytes())[..12].to_string()
 }
 
-pub fn corner_record(corner: &Corner, header: &Path, head: File, cells: Vec<CellFiles>) -> CornerRecord {
-    CornerRecord { name: corner.name.clone(), section: corner.process.clone(), temp: corner.temp, vdd: corner.vdd, header: header.to_path_buf(), head, cells }
+pub fn corner_record(corner: &Corner, header: &Path, kit_header: &KitHeader, head: File, cells: Vec<CellFiles>) -> CornerRecord {
+    CornerRecord {
+        name: corner.name.clone(),
+        section: corner.process.clone(),
+        temp: corner.temp,
+        vdd: corner.vdd,
+        header: header.to_path_buf(),
+        kit_header: kit_header.clone(),
+        head,
+        cells,
+    }
 }
 
-pub fn manifest(spec: &Path, set: &str, shared: &Shared, corners: Vec<CornerRecord>, taken: Vec<Taken>) -> Result<Manifest, String> {
+impl CornerRecord {
+    pub fn corner(&self) -> Corner {
+        Corner { name: self.name.clone(), process: self.section.clone(), temp: self.temp, vdd: self.vdd }
+    }
+}
+
+pub fn manifest(spec: &Path, set: &str, grid: &str, inputs: Inputs, shared: &Shared, corners: Vec<CornerRecord>, taken: Vec<Taken>) -> Result<Manifest, String> {
     let mut models = Vec::new();
     for line in shared.models.lines() {
         let (path, sha256) = line.rsplit_once(' ').ok_or_else(|| format!("model digest line without a digest: {}", line))?;
         models.push(File { path: PathBuf::from(path), sha256: sha256.to_string() });
     }
-    let points: Vec<PointRecord> = taken
-        .into_iter()
-        .map(|taken| PointRecord {
-            cell: taken.cell,
-            corner: taken.corner,
-            label: taken.entry.label,
-            key: taken.entry.key,
-            fields: FIELDS.iter().map(|name| name.to_string()).zip(taken.entry.fields).collect(),
-            template: taken.entry.template,
-            derived: taken.entry.derived,
-            values: taken.entry.values,
-            failed: taken.entry.failed,
-        })
-        .collect();
+    let points: Vec<PointRecord> = taken.into_iter().map(point_record).collect();
     let keys: Vec<&str> = points.iter().map(|point| point.key.as_str()).collect();
     Ok(Manifest {
         run: run_name(&keys),
         spec: spec.to_path_buf(),
         set: set.to_string(),
+        grid: grid.to_string(),
+        inputs,
         options: shared.options.clone(),
         ngspice: shared.ngspice.clone(),
         models,
         corners,
         points,
     })
+}
+
+/// The base corner of each new corner: the one of the same name, else the one at the same place
+/// among those that no name matched. The counts must agree.
+pub fn pair_corners(base: &[String], new: &[String]) -> Result<Vec<usize>, String> {
+    if base.len() != new.len() {
+        return Err(format!("{} corners ({}) cannot be paired with {} ({})", new.len(), new.join(", "), base.len(), base.join(", ")));
+    }
+    let named: Vec<Option<usize>> = new.iter().map(|name| base.iter().position(|other| other == name)).collect();
+    let taken = named.clone();
+    let mut free = (0..base.len()).filter(|index| !taken.contains(&Some(*index)));
+    Ok(named.into_iter().map(|found| found.unwrap_or_else(|| free.next().expect("equal counts leave a free corner for each unnamed one"))).collect())
 }
 
 /// Writes build/runs/RUN/manifest.json and build/runs/SET.last, which names the run.
@@ -183,8 +352,11 @@ pub fn merge(manifests: &[Manifest], set: &str, build: &Path) -> Result<Vec<Path
         let mut templates = Vec::new();
         let mut fragments = Vec::new();
         for cell in cells[corner].values() {
-            templates.extend(recorded(&cell.templates)?.lines().map(str::to_string));
-            fragments.push(recorded(&cell.lib)?);
+            let (Some(lib), Some(cell_templates)) = (&cell.lib, &cell.templates) else {
+                return Err(format!("{} at {}: its run wrote no library fragment, because it ran on a frozen grid", cell.name, corner));
+            };
+            templates.extend(recorded(cell_templates)?.lines().map(str::to_string));
+            fragments.push(recorded(lib)?);
         }
         let text = liberty::merge(&recorded(head)?, &templates, &fragments);
         let path = folder.join(corner).join(format!("zone_drift_{}_{}.lib", set, corner));
@@ -213,8 +385,10 @@ mod tests {
             .iter()
             .map(|(name, body)| CellFiles {
                 name: name.to_string(),
-                lib: write_file(folder, &format!("{}/{}/{}.lib", run, corner, name), &format!("  cell ({}) {{ {} }}\n", name, body)),
-                templates: write_file(folder, &format!("{}/{}/{}.templates", run, corner, name), "  lu_table_template (t2x2) { }\n"),
+                lib: Some(write_file(folder, &format!("{}/{}/{}.lib", run, corner, name), &format!("  cell ({}) {{ {} }}\n", name, body))),
+                templates: Some(write_file(folder, &format!("{}/{}/{}.templates", run, corner, name), "  lu_table_template (t2x2) { }\n")),
+                pins: BTreeMap::new(),
+                arcs: Vec::new(),
             })
             .collect();
         let corner = Corner { name: corner.to_string(), process: "tt".to_string(), temp: 25.0, vdd: 1.8 };
@@ -222,18 +396,65 @@ mod tests {
             run: run.to_string(),
             spec: PathBuf::from("spec/ci.toml"),
             set: "kit".to_string(),
+            grid: "refined".to_string(),
+            inputs: test_inputs(),
             options: String::new(),
             ngspice: String::new(),
             models: Vec::new(),
-            corners: vec![corner_record(&corner, Path::new("kit.lib"), head, cells)],
+            corners: vec![corner_record(&corner, Path::new("kit.lib"), &crate::common::sky130_header(), head, cells)],
             points: Vec::new(),
         }
+    }
+
+    fn test_inputs() -> Inputs {
+        let driver = crate::simulate::bench::test_driver();
+        Inputs {
+            options: vec!["reltol=1e-3".to_string()],
+            models: PathBuf::from("sky130.lib.spice"),
+            pull_ratio: 25.0,
+            change_pct: 10.0,
+            templates: TemplateTexts::of(&SHIPPED),
+            drivers: vec![DriverRecord::of(&driver, Path::new("cell.sp"))],
+        }
+    }
+
+    #[test]
+    fn inputs_give_back_the_driver_and_templates() {
+        let inputs = test_inputs();
+        let driver = inputs.drivers[0].driver().unwrap();
+        assert_eq!(driver.subcircuit.ports, crate::simulate::bench::test_driver().subcircuit.ports);
+        assert_eq!(driver.enable_level, Level::Low);
+        let templates = inputs.templates.templates();
+        assert_eq!(templates.bench, SHIPPED.bench);
+        let mut edited = inputs.templates.clone();
+        edited.bench.push_str("* edited\n");
+        assert!(edited.templates().bench.ends_with("* edited\n"));
+        let garbled = DriverRecord { enable_level: "sideways".to_string(), ..inputs.drivers[0].clone() };
+        assert!(garbled.driver().unwrap_err().contains("neither high nor low"));
+    }
+
+    #[test]
+    fn a_frozen_record_does_not_merge() {
+        let folder = scratch("frozen");
+        let mut frozen = record(&folder, "one", "tt_025C_1v80", &[("cell_a", "1")]);
+        frozen.corners[0].cells[0].lib = None;
+        assert!(merge(&[frozen], "kit", &folder).unwrap_err().contains("frozen grid"));
+        let _ = fs::remove_dir_all(&folder);
     }
 
     fn scratch(name: &str) -> PathBuf {
         let folder = std::env::temp_dir().join(format!("zone-drift-record-{}-{}", name, std::process::id()));
         let _ = fs::remove_dir_all(&folder);
         folder
+    }
+
+    #[test]
+    fn corners_pair_by_name_then_by_place() {
+        let names = |list: &[&str]| list.iter().map(|name| name.to_string()).collect::<Vec<_>>();
+        assert_eq!(pair_corners(&names(&["tt", "ss"]), &names(&["ss", "tt"])).unwrap(), vec![1, 0]);
+        assert_eq!(pair_corners(&names(&["tt", "ss"]), &names(&["ff", "tt"])).unwrap(), vec![1, 0]);
+        assert_eq!(pair_corners(&names(&["tt"]), &names(&["ff"])).unwrap(), vec![0]);
+        assert!(pair_corners(&names(&["tt", "ss"]), &names(&["tt"])).unwrap_err().contains("cannot be paired"));
     }
 
     #[test]

@@ -8,6 +8,7 @@ use zone_drift::common::{Corner, Edge};
 use zone_drift::liberty::header;
 use zone_drift::simulate::bench::{Kind, Levels, Pin, Point, CAPACITANCE_RAMP};
 use zone_drift::simulate::cache::{self, Cache, Entry};
+use zone_drift::simulate::deck::SHIPPED;
 use zone_drift::simulate::job::{Job, Setup};
 use zone_drift::simulate::pool::{Pool, Role};
 use zone_drift::spec;
@@ -58,6 +59,7 @@ fn stored_points_are_taken_and_garbled_entries_simulated_again() {
             label: "pins".to_string(),
             folder: build.join("work"),
             setup: &setup,
+            templates: &SHIPPED,
             corner: &corner,
             driver: &driver,
             levels: &levels,

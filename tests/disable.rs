@@ -8,6 +8,7 @@ use zone_drift::common::{ArcKind, Edge};
 use zone_drift::simulate::bench::{Kind, Point};
 use zone_drift::simulate::cache::{self, Cache, Entry};
 use zone_drift::simulate::disable;
+use zone_drift::simulate::deck::SHIPPED;
 use zone_drift::simulate::job::{Job, Outcome};
 use zone_drift::simulate::pool::{Pool, Role};
 
@@ -58,6 +59,7 @@ fn derived_pull_holds_where_a_fixed_pull_fails() {
         label: "disable".to_string(),
         folder: build.join("disable"),
         setup: &setup,
+        templates: &SHIPPED,
         corner: &bench.corner,
         driver: &driver,
         levels: &levels,

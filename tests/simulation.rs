@@ -6,6 +6,7 @@ use common::Bench;
 use zone_drift::simulate::bench::{self, Driver, Kind, Pin, Point};
 use zone_drift::characterise::{self, Context};
 use zone_drift::common::{ArcKind, Edge, Level};
+use zone_drift::simulate::deck::SHIPPED;
 use zone_drift::simulate::job::{self, Job, Outcome};
 use zone_drift::simulate::pool::Pool;
 use zone_drift::netlist;
@@ -51,6 +52,7 @@ fn enable_arc_counts_z_capacitance_once() {
         label: "enable".to_string(),
         folder: build.join("enable"),
         setup: &setup,
+        templates: &SHIPPED,
         corner: &bench.corner,
         driver: &driver,
         levels: &levels,
@@ -120,6 +122,7 @@ fn ideal_reads_back(test: &str, z_ff: f64, a_ff: f64) {
         label: test.to_string(),
         folder: folder(test),
         setup: &setup,
+        templates: &SHIPPED,
         corner: &bench.corner,
         driver: &driver,
         levels: &levels,

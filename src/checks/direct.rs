@@ -8,6 +8,7 @@ use crate::simulate::disable;
 use crate::characterise;
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
 use crate::liberty::{self, header};
+use crate::simulate::deck::SHIPPED;
 use crate::simulate::job::{self, Job, Outcome, Ran, Setup, Timer};
 use crate::liberty::reader::{self, Library};
 use crate::netlist;
@@ -512,6 +513,7 @@ fn run_cell(plan: &CellPlan, spec: &Spec, corner: &Corner, levels: &Levels, fold
         label: format!("{} {} check", plan.name, corner.name),
         folder: folder.to_path_buf(),
         setup: &setup,
+        templates: &SHIPPED,
         corner,
         driver: &driver,
         levels,
@@ -657,6 +659,7 @@ fn measure_holding(library: &Library, spec: &Spec, kit: &KitHeader, folder: &(dy
             label: format!("{} {} on-resistance", cell.name, corner.name),
             folder: folder(&cell.name, &corner.name).join("resistance"),
             setup: &setup,
+            templates: &SHIPPED,
             corner,
             driver: &driver,
             levels: &levels,

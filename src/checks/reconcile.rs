@@ -8,6 +8,7 @@ use crate::simulate::bench::{Driver, Kind, Levels, Point};
 use crate::checks::direct::{self, Quantity, Reading};
 use crate::common::{sha256, ArcKind, Corner, Edge, KitHeader, Table};
 use crate::liberty::header;
+use crate::simulate::deck::SHIPPED;
 use crate::simulate::job::{self, Job, Setup, Timer};
 use crate::simulate::pool::{self, Pool};
 use crate::liberty::reader::{self, Library};
@@ -567,6 +568,7 @@ fn simulate(run: &CellRun, spec: &Spec, build: &Path, pool: &Pool) -> Result<Fig
         label: format!("{} {} reconcile", run.cell, given.corner.name),
         folder: job::work_root(build).join("reconcile").join(&given.corner.name).join(&run.cell),
         setup: &setup,
+        templates: &SHIPPED,
         corner: &given.corner,
         driver: &driver,
         levels: &levels,

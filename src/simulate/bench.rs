@@ -19,6 +19,40 @@ pub const MAX_STEP: f64 = 20e-12;
 /// Step of the charge points, whose ramp is fixed.
 pub const CHARGE_STEP: f64 = 2e-12;
 
+/// Version of the rules that derive a point's applied load, step, stop time and pull, and the
+/// pin figures from the pins job. It enters the deck field of every arc point, so that a change
+/// of those rules shows in a drift report as a deck change; a test pins the rules' results.
+pub const DERIVATION: u32 = 1;
+
+/// The points of a pins job: each signal pin's capacitance, rise and fall, at both levels of the
+/// other pin, Z's capacitance with the driver off at both input levels, and the on-resistance sweeps.
+pub fn pins_points() -> Vec<Point> {
+    let mut points = Vec::new();
+    let edges = [Edge::Rise, Edge::Fall];
+    for pin in [Pin::Input, Pin::Enable] {
+        for side in [false, true] {
+            for edge in edges {
+                points.push(Point { kind: Kind::PinCapacitance { pin, side }, edge, transition: CAPACITANCE_RAMP, load: 0.0, applied: 0.5e-15, pull: 0.0 });
+            }
+        }
+    }
+    for side in [false, true] {
+        for edge in edges {
+            points.push(Point { kind: Kind::ZCapacitance { side }, edge, transition: CAPACITANCE_RAMP, load: 0.0, applied: 0.0, pull: 0.0 });
+        }
+    }
+    points.extend(resistance_points());
+    points
+}
+
+/// Points of the on-resistance sweeps, pull-up (rise) and pull-down.
+pub fn resistance_points() -> Vec<Point> {
+    [Edge::Rise, Edge::Fall]
+        .into_iter()
+        .map(|edge| Point { kind: Kind::Resistance, edge, transition: RESISTANCE_SWEEP, load: 0.0, applied: 0.0, pull: 0.0 })
+        .collect()
+}
+
 /// The driver as the bench sees it.
 #[derive(Debug, Clone)]
 pub struct Driver {
@@ -254,6 +288,21 @@ pub fn render(driver: &Driver, levels: &Levels, point: &Point, index: usize, res
 }
 
 pub fn render_with(templates: &deck::Templates, driver: &Driver, levels: &Levels, point: &Point, index: usize, resistance: f64) -> Result<Rendered, String> {
+    render_point(templates, driver, levels, point, index, resistance, false)
+}
+
+/// Values of an arc point that follow from the pins job rather than from the point's own inputs.
+pub const DERIVED: [&str; 4] = ["applied", "step", "stop", "pull"];
+
+/// The fragment of a point before its derived values are filled in: applied load, step and stop
+/// time stay symbols, and a disable pull is written as its ratio to the holding on-resistance.
+/// A drift report compares this text, so that a model change which moves the on-resistance, and
+/// with it every derived value, never shows as a deck edit.
+pub fn symbolic(templates: &deck::Templates, driver: &Driver, levels: &Levels, point: &Point, resistance: f64) -> Result<String, String> {
+    Ok(render_point(templates, driver, levels, point, 0, resistance, true)?.fragment)
+}
+
+fn render_point(templates: &deck::Templates, driver: &Driver, levels: &Levels, point: &Point, index: usize, resistance: f64, symbols: bool) -> Result<Rendered, String> {
     let mut values: BTreeMap<String, String> = BTreeMap::new();
     let mut pending: Vec<(String, String)> = Vec::new();
     let mut set = |key: &str, value: String| {
@@ -464,6 +513,20 @@ pub fn render_with(templates: &deck::Templates, driver: &Driver, levels: &Levels
     lines.push(printed);
     values.insert("readback".to_string(), lines.join("\n"));
 
+    if symbols && matches!(point.kind, Kind::Arc(_)) {
+        for name in DERIVED {
+            if let Some(value) = values.get_mut(name) {
+                *value = if name == "pull" {
+                    if !(resistance > 0.0) {
+                        return Err(format!("{}: a disable point needs its holding on-resistance, not {}", point.label(), resistance));
+                    }
+                    format!("'{}*{{rhold}}'", number(point.pull / resistance))
+                } else {
+                    format!("{{{}}}", name)
+                };
+            }
+        }
+    }
     let fragment = deck::render(template, &values)?;
     let echo = echo_pairs(&fragment)?;
     let mut measures: Vec<String> = ["zd_delay", "zd_slew", "zd_tin", "zd_hold"].iter().map(|name| name.to_string()).collect();

@@ -29,7 +29,10 @@ pub struct Entry {
 
 /// Version of the entries. It must change with every change to how a point's values are read
 /// from ngspice's output, because the key covers only what ngspice reads.
-pub const ENTRY_VERSION: u32 = 1;
+pub const ENTRY_VERSION: u32 = 2;
+
+/// Words of the failure of a closed cache that lacks a point.
+pub const CLOSED: &str = "are not in the cache and cannot be simulated";
 
 /// A point that a command took, simulated or stored, for its run record.
 #[derive(Debug, Clone, PartialEq)]
@@ -52,6 +55,9 @@ pub struct Cache {
     garbled: AtomicUsize,
     log: Mutex<BTreeMap<(String, String, String), Taken>>,
     report: Box<dyn Fn(&str) + Sync>,
+    /// why a point that the cache lacks cannot be simulated: the shared fields are those of a
+    /// recorded run, and the machine no longer has its model library or ngspice
+    closed: Option<String>,
 }
 
 /// The shared key fields of a setup: options, model library and ngspice.
@@ -89,7 +95,13 @@ impl Cache {
             garbled: AtomicUsize::new(0),
             log: Mutex::new(BTreeMap::new()),
             report,
+            closed: None,
         })
+    }
+
+    /// A cache that only reads: a point that it lacks fails with the reason given.
+    pub fn closed(self, reason: String) -> Cache {
+        Cache { closed: Some(reason), ..self }
     }
 
     pub fn shared(&self) -> &Shared {
@@ -163,9 +175,10 @@ impl Cache {
     /// Runs a job through the cache: stored points are taken, points with equal keys are
     /// simulated once in the whole command, and the rest run as one job of the pool.
     pub fn run(&self, pool: &Pool, job: Job, role: Role) -> Result<Ran, String> {
+        let pins = key::pins_digest(job.templates, job.driver, job.levels)?;
         let mut keys = Vec::with_capacity(job.points.len());
         for (point, resistance) in job.points.iter().zip(&job.resistances) {
-            keys.push(key::point_key(&self.shared, job.driver, job.levels, job.corner, point, *resistance)?);
+            keys.push(key::point_key(&self.shared, job.templates, job.driver, job.levels, job.corner, point, *resistance, &pins)?);
         }
         let mut first: BTreeMap<&str, usize> = BTreeMap::new();
         for (index, key) in keys.iter().enumerate() {
@@ -197,7 +210,10 @@ impl Cache {
             };
 
             if !mine.is_empty() {
-                let result = self.simulate(pool, &job, role, &keys, &mine);
+                let result = match &self.closed {
+                    Some(reason) => Err(format!("{}: {} points {}: {}", job.label, mine.len(), CLOSED, reason)),
+                    None => self.simulate(pool, &job, role, &keys, &mine),
+                };
                 {
                     let mut running = self.lock();
                     for &index in &mine {
@@ -272,6 +288,7 @@ impl Cache {
             label: job.label.clone(),
             folder: job.folder.clone(),
             setup: job.setup,
+            templates: job.templates,
             corner: job.corner,
             driver: job.driver,
             levels: job.levels,
@@ -303,6 +320,7 @@ mod tests {
     use super::*;
     use crate::common::{sky130_header, ArcKind, Corner, Edge};
     use crate::simulate::bench::{Kind, Levels, Point};
+    use crate::simulate::deck::SHIPPED;
 
     fn copy(from: &Path, to: &Path) {
         fs::create_dir_all(to).unwrap();
@@ -362,7 +380,7 @@ mod tests {
         }
         assert_eq!(cache.counts().2, 3);
         let reports = reports.lock().unwrap();
-        assert!(reports[0].contains("entry version 2, the reader's is 1"), "{:?}", reports);
+        assert!(reports[0].contains(&format!("entry version {}, the reader's is {}", ENTRY_VERSION + 1, ENTRY_VERSION)), "{:?}", reports);
         assert!(reports[1].contains("its key or key fields differ from its name"), "{:?}", reports);
         assert!(reports.iter().all(|line| line.ends_with("simulated again")), "{:?}", reports);
         fs::remove_dir_all(&folder).unwrap();
@@ -395,8 +413,8 @@ mod tests {
         let corner = Corner { name: "a_025C_1v80".to_string(), process: "a".to_string(), temp: 25.0, vdd: 1.8 };
         let levels = Levels::new(&corner, &sky130_header());
         let point = Point { kind: Kind::Arc(ArcKind::Combinational), edge: Edge::Fall, transition: 0.1e-9, load: 5e-15, applied: 3e-15, pull: 0.0 };
-        let old = key::point_key(&coarse, &driver, &levels, &corner, &point, 2000.0).unwrap();
-        let new = key::point_key(&fine, &driver, &levels, &corner, &point, 2000.0).unwrap();
+        let old = key::point_key(&coarse, &SHIPPED, &driver, &levels, &corner, &point, 2000.0, "pins").unwrap();
+        let new = key::point_key(&fine, &SHIPPED, &driver, &levels, &corner, &point, 2000.0, "pins").unwrap();
         assert_ne!(old.key, new.key);
         for field in 0..5 {
             assert_eq!(old.fields[field] == new.fields[field], field != 2, "field {}", key::FIELDS[field]);
@@ -423,8 +441,8 @@ mod tests {
         let corner = Corner { name: "a_025C_1v80".to_string(), process: "a".to_string(), temp: 25.0, vdd: 1.8 };
         let levels = Levels::new(&corner, &sky130_header());
         let point = Point { kind: Kind::Arc(ArcKind::Combinational), edge: Edge::Fall, transition: 0.1e-9, load: 5e-15, applied: 3e-15, pull: 0.0 };
-        let old = key::point_key(&before, &driver, &levels, &corner, &point, 2000.0).unwrap();
-        let new = key::point_key(&after, &driver, &levels, &corner, &point, 2000.0).unwrap();
+        let old = key::point_key(&before, &SHIPPED, &driver, &levels, &corner, &point, 2000.0, "pins").unwrap();
+        let new = key::point_key(&after, &SHIPPED, &driver, &levels, &corner, &point, 2000.0, "pins").unwrap();
         assert_ne!(old.key, new.key);
         for field in 0..5 {
             assert_eq!(old.fields[field] == new.fields[field], field != 3, "field {}", key::FIELDS[field]);

@@ -9,6 +9,7 @@ use std::time::Instant;
 use crate::simulate::bench::{self, Driver, Levels, Point};
 use crate::simulate::stop;
 use crate::common::Corner;
+use crate::simulate::deck::Templates;
 use crate::simulate::measure;
 
 /// What every job needs besides its points.
@@ -58,6 +59,8 @@ pub struct Job<'a> {
     pub label: String,
     pub folder: PathBuf,
     pub setup: &'a Setup,
+    /// deck templates, the shipped ones but where a drift chain rebuilds an older run
+    pub templates: &'a Templates,
     pub corner: &'a Corner,
     pub driver: &'a Driver,
     pub levels: &'a Levels,
@@ -116,12 +119,12 @@ pub fn run(job: &Job, progress: &(dyn Fn(&str) + Sync)) -> Result<Ran, String> {
     let mut expected = Vec::new();
     let mut input_times = Vec::new();
     for (index, (point, resistance)) in points.iter().zip(&job.resistances).enumerate() {
-        let rendered = bench::render(job.driver, job.levels, point, index, *resistance)?;
+        let rendered = bench::render_with(job.templates, job.driver, job.levels, point, index, *resistance)?;
         fragments.push(rendered.fragment);
         expected.push(rendered.expected);
         input_times.push(rendered.input_time);
     }
-    let deck = bench::deck(job.driver, &fragments)?;
+    let deck = bench::deck_with(job.templates, job.driver, &fragments)?;
     let deck_path = folder.join("deck.sp");
     let write = |name: &str, text: &str| fs::write(folder.join(name), text).map_err(|error| format!("{}/{}: {}", folder.display(), name, error));
     write(".spiceinit", SPICEINIT)?;

@@ -1,6 +1,6 @@
 use crate::common::{sha256, Corner};
-use crate::simulate::bench::{self, Driver, Levels, Point};
-use crate::simulate::deck::{Templates, SHIPPED};
+use crate::simulate::bench::{self, Driver, Kind, Levels, Point};
+use crate::simulate::deck::Templates;
 
 /// Key fields in the order they are hashed.
 pub const FIELDS: [&str; 5] = ["deck", "corner", "options", "models", "ngspice"];
@@ -54,16 +54,33 @@ fn key_of_digests(fields: [String; 5]) -> Key {
     Key { key: sha256(lines.as_bytes()), fields, template: String::new() }
 }
 
-/// The bench and point templates of a point and the cell's netlist, before any value is filled in.
-pub fn template_text(templates: &Templates, driver: &Driver, point: &Point) -> String {
-    let fragment = bench::template_of(templates, point.kind);
-    format!("{}\n{}\n{}", templates.bench, fragment, driver.subcircuit.text)
+/// Digest of the decks of a cell's pins job, from which every derived value of its arc points follows.
+pub fn pins_digest(templates: &Templates, driver: &Driver, levels: &Levels) -> Result<String, String> {
+    let mut text = String::new();
+    for point in bench::pins_points() {
+        text.push_str(&deck_text(templates, driver, levels, &point, 0.0)?);
+    }
+    Ok(sha256(text.as_bytes()))
 }
 
-pub fn point_key(shared: &Shared, driver: &Driver, levels: &Levels, corner: &Corner, point: &Point, resistance: f64) -> Result<Key, String> {
-    let deck = deck_text(&SHIPPED, driver, levels, point, resistance)?;
+/// Deck text of one point before its derived values are filled in, and the cell's netlist: the
+/// deck field that a drift report compares. An arc point adds the digest of its pins decks and
+/// the version of the derivation rules, because its derived values follow from both.
+pub fn template_text(templates: &Templates, driver: &Driver, levels: &Levels, point: &Point, resistance: f64, pins: &str) -> Result<String, String> {
+    let fragment = bench::symbolic(templates, driver, levels, point, resistance)?;
+    let deck = bench::deck_with(templates, driver, &[fragment])?;
+    let basis = match point.kind {
+        Kind::Arc(_) => format!("* derivation {} pins {}\n", bench::DERIVATION, pins),
+        _ => String::new(),
+    };
+    Ok(format!("{}\n{}{}", deck, driver.subcircuit.text, basis))
+}
+
+/// Key of one point; `pins` is the `pins_digest` of its cell, taken once for a job.
+pub fn point_key(shared: &Shared, templates: &Templates, driver: &Driver, levels: &Levels, corner: &Corner, point: &Point, resistance: f64, pins: &str) -> Result<Key, String> {
+    let deck = deck_text(templates, driver, levels, point, resistance)?;
     let corner = corner_text(corner);
-    let template = sha256(template_text(&SHIPPED, driver, point).as_bytes());
+    let template = sha256(template_text(templates, driver, levels, point, resistance, pins)?.as_bytes());
     let [options, models, ngspice] = shared.digests.clone();
     let fields = [sha256(deck.as_bytes()), sha256(corner.as_bytes()), options, models, ngspice];
     Ok(Key { template, ..key_of_digests(fields) })
@@ -73,7 +90,7 @@ pub fn point_key(shared: &Shared, driver: &Driver, levels: &Levels, corner: &Cor
 mod tests {
     use super::*;
     use crate::common::{sky130_header, ArcKind, Edge};
-    use crate::simulate::bench::Kind;
+    use crate::simulate::deck::SHIPPED;
 
     fn driver() -> Driver {
         bench::test_driver()
@@ -110,7 +127,7 @@ mod tests {
     fn points_that_differ_only_in_corner_get_different_keys() {
         let tt = corner("tt_025C_1v80", "tt", 25.0, 1.8);
         let cases = [corner("ss_100C_1v60", "ss", 25.0, 1.8), corner("tt_100C_1v80", "tt", 100.0, 1.8), corner("tt_025C_1v60", "tt", 25.0, 1.6)];
-        let key = |corner: &Corner| point_key(&shared(), &driver(), &Levels::new(corner, &sky130_header()), corner, &arc(), 2000.0).unwrap();
+        let key = |corner: &Corner| point_key(&shared(), &SHIPPED, &driver(), &Levels::new(corner, &sky130_header()), corner, &arc(), 2000.0, "pins").unwrap();
         let base = key(&tt);
         for other in &cases {
             let changed = key(other);
@@ -161,7 +178,7 @@ mod tests {
         let deck = deck_text(&SHIPPED, &driver(), &levels, &arc(), 2000.0).unwrap();
         let shared = shared();
         let by_text = key_of([&deck, &corner_text(&tt), &shared.options, &shared.models, &shared.ngspice]);
-        let point = point_key(&shared, &driver(), &levels, &tt, &arc(), 2000.0).unwrap();
+        let point = point_key(&shared, &SHIPPED, &driver(), &levels, &tt, &arc(), 2000.0, "pins").unwrap();
         assert_eq!((point.key, point.fields), (by_text.key, by_text.fields));
     }
 
@@ -176,29 +193,51 @@ mod tests {
     fn the_job_index_does_not_enter_the_key() {
         let tt = corner("tt_025C_1v80", "tt", 25.0, 1.8);
         let levels = Levels::new(&tt, &sky130_header());
-        let first = point_key(&shared(), &driver(), &levels, &tt, &arc(), 2000.0).unwrap();
-        let again = point_key(&shared(), &driver(), &levels, &tt, &arc(), 2000.0).unwrap();
+        let first = point_key(&shared(), &SHIPPED, &driver(), &levels, &tt, &arc(), 2000.0, "pins").unwrap();
+        let again = point_key(&shared(), &SHIPPED, &driver(), &levels, &tt, &arc(), 2000.0, "pins").unwrap();
         assert_eq!(first, again);
         let other = Point { load: 6e-15, ..arc() };
-        assert_ne!(first.key, point_key(&shared(), &driver(), &levels, &tt, &other, 2000.0).unwrap().key);
+        assert_ne!(first.key, point_key(&shared(), &SHIPPED, &driver(), &levels, &tt, &other, 2000.0, "pins").unwrap().key);
     }
 
     #[test]
-    fn disable_pull_and_change_enter_the_deck_field() {
+    fn derived_values_leave_the_template_and_spec_values_enter_it() {
         let tt = corner("tt_025C_1v80", "tt", 25.0, 1.8);
         let levels = Levels::new(&tt, &sky130_header());
         let disable = Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), pull: 50e3, ..arc() };
-        let key = |levels: &Levels, point: &Point| point_key(&shared(), &driver(), levels, &tt, point, 2000.0).unwrap();
-        let base = key(&levels, &disable);
-        let pulled = key(&levels, &Point { pull: 51e3, ..disable });
-        let changed = key(&Levels { change: 0.05, ..levels.clone() }, &disable);
-        for other in [&pulled, &changed] {
+        let key = |levels: &Levels, point: &Point, resistance: f64| point_key(&shared(), &SHIPPED, &driver(), levels, &tt, point, resistance, "pins").unwrap();
+        let base = key(&levels, &disable, 2000.0);
+
+        // a stiffer or weaker driver moves the pull, step, stop time and applied load, never the template
+        let moved = [key(&levels, &Point { pull: 60e3, applied: 2.5e-15, ..disable }, 2400.0), key(&levels, &Point { applied: 2.5e-15, ..arc() }, 2400.0)];
+        assert_ne!(base.fields[0], moved[0].fields[0]);
+        assert_eq!(base.template, moved[0].template);
+        assert_eq!(key(&levels, &arc(), 2000.0).template, moved[1].template);
+        assert_ne!(key(&levels, &arc(), 2000.0).fields[0], moved[1].fields[0]);
+
+        // the spec's pull ratio and change criterion are deck text
+        let ratio = key(&levels, &Point { pull: 60e3, ..disable }, 2000.0);
+        let changed = key(&Levels { change: 0.05, ..levels.clone() }, &disable, 2000.0);
+        for other in [&ratio, &changed] {
             assert_ne!(base.key, other.key);
             assert_ne!(base.fields[0], other.fields[0]);
             assert_eq!(base.fields[1..], other.fields[1..]);
-            assert_eq!(base.template, other.template);
+            assert_ne!(base.template, other.template);
         }
-        assert_ne!(base.template, key(&levels, &arc()).template);
-        assert!(point_key(&shared(), &driver(), &levels, &tt, &Point { pull: 0.0, ..disable }, 2000.0).is_err());
+        assert_ne!(base.template, key(&levels, &arc(), 2000.0).template);
+        assert!(point_key(&shared(), &SHIPPED, &driver(), &levels, &tt, &Point { pull: 0.0, ..disable }, 2000.0, "pins").is_err());
+        assert!(point_key(&shared(), &SHIPPED, &driver(), &levels, &tt, &disable, 0.0, "pins").is_err());
+    }
+
+    #[test]
+    fn the_template_holds_no_derived_number() {
+        let tt = corner("tt_025C_1v80", "tt", 25.0, 1.8);
+        let levels = Levels::new(&tt, &sky130_header());
+        let disable = Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), pull: 50e3, applied: 1.2345e-15, ..arc() };
+        let text = template_text(&SHIPPED, &driver(), &levels, &disable, 2000.0, "pins").unwrap();
+        for symbol in ["cl={applied}", "rz='2.500000e1*{rhold}'", "tran {step} {stop} 0 {step}"] {
+            assert!(text.contains(symbol), "{} in {}", symbol, text);
+        }
+        assert!(!text.contains("1.234500e-15") && !text.contains("5.000000e4"), "{}", text);
     }
 }

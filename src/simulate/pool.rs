@@ -180,6 +180,7 @@ impl<'a> Pool<'a> {
                     piece + 1
                 )),
                 setup: job.setup,
+            templates: job.templates,
                 corner: job.corner,
                 driver: job.driver,
                 levels: job.levels,

@@ -1,0 +1,163 @@
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use crate::characterise::{self, Frozen, Setting};
+use crate::drift::{figures, CellView, Figures, CHAIN};
+use crate::record::{self, CellFiles, CornerRecord, Manifest};
+use crate::simulate::bench::Levels;
+use crate::simulate::cache::{self, Cache, CLOSED};
+use crate::simulate::job::Setup;
+use crate::simulate::key::Shared;
+use crate::simulate::pool::Pool;
+
+/// The cells and corners that two runs share: each new corner with its base corner, and the
+/// cells that both runs hold at both.
+pub struct Pairing {
+    /// (base corner, new corner) by place in each record
+    pub corners: Vec<(usize, usize)>,
+    pub cells: Vec<String>,
+    /// cells that one run holds and the other lacks
+    pub unpaired: Vec<String>,
+}
+
+pub fn pairing(base: &Manifest, new: &Manifest) -> Result<Pairing, String> {
+    let base_names: Vec<String> = base.corners.iter().map(|corner| corner.name.clone()).collect();
+    let new_names: Vec<String> = new.corners.iter().map(|corner| corner.name.clone()).collect();
+    let corners: Vec<(usize, usize)> = record::pair_corners(&base_names, &new_names)?.into_iter().enumerate().map(|(new, base)| (base, new)).collect();
+    let held = |manifest: &Manifest, corner: usize, name: &str| manifest.corners[corner].cells.iter().any(|cell| cell.name == name);
+    let mut names: Vec<String> = base.inputs.drivers.iter().chain(&new.inputs.drivers).map(|driver| driver.name.clone()).collect();
+    names.sort();
+    names.dedup();
+    let (cells, unpaired) = names.into_iter().partition(|name| corners.iter().all(|&(b, n)| held(base, b, name) && held(new, n, name)));
+    Ok(Pairing { corners, cells, unpaired })
+}
+
+fn cell<'a>(corner: &'a CornerRecord, name: &str) -> Result<&'a CellFiles, String> {
+    corner.cells.iter().find(|cell| cell.name == name).ok_or_else(|| format!("the record holds no {} at {}", name, corner.name))
+}
+
+/// The base run's own figures, on its final index.
+pub fn base_figures(base: &Manifest, pairing: &Pairing) -> Result<Figures, String> {
+    let mut views = Vec::new();
+    for &(b, _) in &pairing.corners {
+        let corner = &base.corners[b];
+        for name in &pairing.cells {
+            views.push(CellView { cell: cell(corner, name)?, corner: &corner.name, own_corner: &corner.name, slew_derate: corner.kit_header.slew_derate_from_library });
+        }
+    }
+    figures(&views, &base.points)
+}
+
+/// Why a state could not be taken: its inputs are gone from the machine, or a run failed.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Missed {
+    Gone(String),
+    Failed(String),
+}
+
+/// Takes the state of the chain in which the fields `switched` come from the new run and the
+/// rest from the base run, on the base run's final index, through the cache. Each cell and
+/// corner measures its pins again, so that every derived value follows the state's inputs. The
+/// shared key fields are the recorded ones, so points already taken come from the cache even
+/// where the machine has changed since; a point that must be simulated needs the machine's
+/// model library and ngspice to be the recorded ones.
+pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairing, build: &Path, workers: usize, progress: &(dyn Fn(&str) + Sync)) -> Result<Figures, Missed> {
+    let from = |field: &str| if switched.contains(&field) { new } else { base };
+    let failed = |message: String| Missed::Failed(message);
+    let (options, models, ngspice, deck) = (from("options"), from("models"), from("ngspice"), from("deck"));
+
+    let recorded = Shared::new(options.options.clone(), record::models_text(&models.models), ngspice.ngspice.clone());
+    let setup = Setup { models: models.inputs.models.clone(), options: options.inputs.options.clone() };
+    let closed = match cache::shared_fields(&setup) {
+        Err(error) => Some(format!("the model library of run {} cannot be read: {}", models.run, error)),
+        Ok(installed) => installed_differs(&installed, &recorded, options, models, ngspice),
+    };
+    let mut cache = Cache::open(&build.join("cache"), recorded, Box::new(|line: &str| eprintln!("{}", line))).map_err(failed)?;
+    if let Some(reason) = closed {
+        cache = cache.closed(reason);
+    }
+    let pool = Pool::new(workers, progress).map_err(failed)?.with_cache(&cache);
+    let templates = deck.inputs.templates.templates();
+    let setting = Setting { pool: &pool, build, setup, templates: &templates };
+
+    let mut tasks = Vec::new();
+    for &(b, n) in &pairing.corners {
+        let corner = if switched.contains(&"corner") { &new.corners[n] } else { &base.corners[b] };
+        let deck_corner = if switched.contains(&"deck") { &new.corners[n] } else { &base.corners[b] };
+        for name in &pairing.cells {
+            let driver = deck.inputs.drivers.iter().find(|driver| &driver.name == name).ok_or_else(|| failed(format!("run {} has no driver {}", deck.run, name)))?;
+            let index = cell(&base.corners[b], name).map_err(failed)?.arcs.clone();
+            tasks.push((b, corner, deck_corner, driver, index));
+        }
+    }
+
+    let results: Vec<Result<(usize, String, String, f64, characterise::FrozenRun), String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = tasks
+            .iter()
+            .map(|(b, corner, deck_corner, driver, index)| {
+                let setting = &setting;
+                scope.spawn(move || {
+                    let bench_driver = driver.driver()?;
+                    let levels = Levels { vdd: corner.vdd, header: deck_corner.kit_header.clone(), change: deck.inputs.change_pct / 100.0 };
+                    let frozen = Frozen::Index(index.clone());
+                    let run = characterise::characterise_frozen(setting, &bench_driver, &corner.corner(), &levels, deck.inputs.pull_ratio, &frozen)
+                        .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
+                    Ok((*b, corner.name.clone(), driver.name.clone(), deck_corner.kit_header.slew_derate_from_library, run))
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a chain thread panicked".to_string()))).collect()
+    });
+
+    let mut done = Vec::new();
+    let mut errors = Vec::new();
+    for result in results {
+        match result {
+            Ok(found) => done.push(found),
+            Err(error) => errors.push(error),
+        }
+    }
+    if !errors.is_empty() {
+        let message = errors.join("\n");
+        return Err(if message.contains(CLOSED) { Missed::Gone(message) } else { Missed::Failed(message) });
+    }
+
+    let records: Vec<CellFiles> = done
+        .iter()
+        .map(|(_, _, name, _, run)| CellFiles { name: name.clone(), lib: None, templates: None, pins: characterise::pin_figures(&run.pins), arcs: run.index.clone() })
+        .collect();
+    let views: Vec<CellView> = done
+        .iter()
+        .zip(&records)
+        .map(|((b, own, _, derate, _), record)| CellView { cell: record, corner: &base.corners[*b].name, own_corner: own, slew_derate: *derate })
+        .collect();
+    let points: Vec<record::PointRecord> = cache.taken().into_iter().map(record::point_record).collect();
+    figures(&views, &points).map_err(failed)
+}
+
+/// Why the machine cannot simulate for the recorded fields, or none where it can.
+fn installed_differs(installed: &Shared, recorded: &Shared, options: &Manifest, models: &Manifest, ngspice: &Manifest) -> Option<String> {
+    if installed.ngspice != recorded.ngspice {
+        return Some(format!("the ngspice on PATH is not the one of run {}", ngspice.run));
+    }
+    if installed.options != recorded.options {
+        return Some(format!("the options of run {} no longer give its option text", options.run));
+    }
+    if installed.models != recorded.models {
+        let now: BTreeMap<&str, &str> = installed.models.lines().filter_map(|line| line.rsplit_once(' ')).collect();
+        let then: BTreeMap<&str, &str> = recorded.models.lines().filter_map(|line| line.rsplit_once(' ')).collect();
+        let changed: Vec<&str> = then.keys().chain(now.keys()).copied().filter(|path| now.get(path) != then.get(path)).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
+        return Some(format!("model library {} changed since run {}: {}", models.inputs.models.display(), models.run, changed.join(", ")));
+    }
+    None
+}
+
+/// The chain fields switched in each state: none for the base, all for the new run.
+pub fn switched_after(chain: &[&'static str], steps: usize) -> Vec<&'static str> {
+    chain[..steps].to_vec()
+}
+
+/// Every field, for the new run's own state.
+pub fn all() -> Vec<&'static str> {
+    CHAIN.to_vec()
+}
