@@ -7,8 +7,14 @@ export TIMEFORMAT := stage time %0R s
 
 REPORTS := build/reports
 KIT_LIBS = $(wildcard build/lib/kit/*/zone_drift_kit_*.lib)
+DRIFT := build/drift
+CASES := tests/cases/drift
+# record of a run of the drift set, saved under a name by `save`
+record = build/runs/$$(cat $(DRIFT)/$(1).run)/manifest.json
+save = cp build/runs/drift.last $(DRIFT)/$(1).run
+report = build/report/drift-$$(cat $(DRIFT)/$(1).run)-$$(cat $(DRIFT)/$(2).run).csv
 
-.PHONY: all bin lib merge test unit ci-lib first-pass prune signoff checks bench fault-einvn fault-corner-key pending clean
+.PHONY: all bin lib merge test unit ci-lib drift first-pass prune signoff checks bench fault-einvn fault-corner-key pending clean
 
 all: lib
 
@@ -27,6 +33,7 @@ merge:
 test: bin
 	time $(MAKE) --no-print-directory unit
 	time $(MAKE) --no-print-directory ci-lib
+	time $(MAKE) --no-print-directory drift
 	time $(MAKE) --no-print-directory first-pass
 	time $(MAKE) --no-print-directory prune
 	time $(MAKE) --no-print-directory signoff
@@ -40,6 +47,28 @@ ci-lib:
 	rm -rf build/cells/kit build/lib/kit build/runs $(REPORTS)
 	$(BIN) run spec/ci.toml -j $(JOBS) --build build --set kit
 	$(MAKE) --no-print-directory merge SET=kit
+
+# drift reports of einvp_1 at tt against runs on its final index that change one input each, or
+# two, and the reltol study; the base points come from the cache of ci-lib
+drift: bin
+	rm -rf $(DRIFT) build/report build/runs/drift.last
+	mkdir -p $(DRIFT) build/report
+	bash $(CASES)/edit_models.sh $(DRIFT)/models
+	$(BIN) run $(CASES)/einvp_1_tt.toml -j $(JOBS) --set drift && $(call save,base)
+	$(BIN) run $(CASES)/einvp_1_tt.toml -j $(JOBS) --set drift --index $(call record,base) && $(call save,control)
+	$(BIN) run $(CASES)/einvp_1_tt.toml -j $(JOBS) --set drift --index $(call record,base) --option reltol=1e-4 && $(call save,reltol)
+	$(BIN) run $(CASES)/einvp_1_ff.toml -j $(JOBS) --set drift --index $(call record,base) && $(call save,corner)
+	$(BIN) run $(CASES)/einvp_1_edited_models.toml -j $(JOBS) --set drift --index $(call record,base) && $(call save,models)
+	$(BIN) run $(CASES)/einvp_1_ff.toml -j $(JOBS) --set drift --index $(call record,base) --option reltol=1e-4 && $(call save,two)
+	$(BIN) drift $(call record,base) $(call record,control) -j $(JOBS) --expect none
+	$(BIN) drift $(call record,base) $(call record,reltol) -j $(JOBS) --expect options
+	$(BIN) drift $(call record,base) $(call record,corner) -j $(JOBS) --expect corner
+	$(BIN) drift $(call record,base) $(call record,models) -j $(JOBS) --expect models --expect-files continuous/parameters_fet_tt.spice
+	$(BIN) drift $(call record,base) $(call record,two) -j $(JOBS) --expect options,corner --shares-of $(call report,base,reltol)
+	$(BIN) run $(CASES)/reltol_study.toml -j $(JOBS) --set drift --frozen && $(call save,study)
+	$(BIN) run $(CASES)/reltol_study.toml -j $(JOBS) --set drift --index $(call record,study) --option reltol=1e-4 && $(call save,study_fine)
+	$(BIN) drift $(call record,study) $(call record,study_fine) -j $(JOBS) --expect options --rows build/report/reltol-rows.txt
+	cp $(call report,study,study_fine) build/report/reltol.csv
 
 # every corner's library through signoff's arcs and reference checks; only its data is taken,
 # so a FAIL (exit 1) passes here and the reconciliation insists that the arcs check ran
@@ -62,7 +91,7 @@ signoff:
 checks:
 	for csv in build/signoff/kit/models/reference.*.csv; do $(BIN) median $$csv --max 25; done
 	$(BIN) reconcile build/signoff/kit/report.json -j $(JOBS) --spec spec/ci.toml --out $(REPORTS)/reconciled.csv --rows $(REPORTS)/tool-rows.txt --lib $$(grep -o 'build/lib/kit/[^"]*\.lib' signoff/kit.toml)
-	$(BIN) pending signoff/pending --lib $(KIT_LIBS) --misses build/cells/kit/*/*.misses.csv $(REPORTS)/removed.csv --reconciled $(REPORTS)/reconciled.csv --medians $(REPORTS)/medians.csv
+	$(BIN) pending signoff/pending --lib $(KIT_LIBS) --misses build/cells/kit/*/*.misses.csv $(REPORTS)/removed.csv --reconciled $(REPORTS)/reconciled.csv --medians $(REPORTS)/medians.csv --reltol build/report/reltol.csv
 	$(BIN) slew-test $(KIT_LIBS) --out $(REPORTS)/slew.csv
 
 # cost of the CI sample: points, jobs and core-seconds of every cell and corner, and the wall time

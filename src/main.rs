@@ -47,6 +47,9 @@ enum Command {
         /// the final index of that run's record (its drivers by name, corners by name, else by position), refinement and the direct-run check off
         #[arg(long)]
         index: Option<PathBuf>,
+        /// an ngspice option (name=value, or name for a flag) that replaces the spec's option of that name
+        #[arg(long = "option")]
+        options: Vec<String>,
     },
     /// Writes one library per corner from the fragments that run records name; a later record replaces a cell at its corner
     Merge {
@@ -148,6 +151,9 @@ enum Command {
         /// medians.csv of the run
         #[arg(long)]
         medians: Option<PathBuf>,
+        /// drift CSV of the reltol study, whose flagged arc edges must stand as own:reltol rows
+        #[arg(long)]
+        reltol: Option<PathBuf>,
     },
     /// Checks that the first load index of every table on Z is Z's own capacitance of that edge plus the first load of the driver's grid class
     FirstIndex {
@@ -185,6 +191,9 @@ enum Command {
         /// a drift CSV of one field, whose changes each chain share of that field must equal
         #[arg(long)]
         shares_of: Option<PathBuf>,
+        /// pending rows (own:reltol) of the flagged arc edges, where the options alone differ
+        #[arg(long)]
+        rows: Option<PathBuf>,
     },
     /// Checks in OpenSTA that Z's slew is the larger of the combinational and three_state_enable transitions, and the combinational one once the enable arcs are disabled
     SlewTest {
@@ -208,29 +217,29 @@ fn main() -> ExitCode {
     }
     let result = match cli.command {
         Command::Merge { manifests, set, build } => merge(&manifests, &set, &build),
-        Command::Run { spec, jobs, build, set, frozen, index } => {
+        Command::Run { spec, jobs, build, set, frozen, index, options } => {
             let grid = match (frozen, index) {
                 (true, _) => Grid::Start,
                 (false, Some(path)) => Grid::Index(path),
                 (false, None) => Grid::Refined,
             };
-            run(spec.as_deref(), jobs, &build, &set, &grid)
+            run(spec.as_deref(), jobs, &build, &set, &grid, &options)
         }
         Command::CheckArcs { library, spec, report, build, jobs } => check_arcs(&library, spec.as_deref(), &report, &build, jobs),
         Command::Median { csv, max } => direct::median_check(&csv, max).map(|line| println!("{}", line)),
         Command::Medians { references, removed, out } => medians::medians(&references, &removed, &out).map(|text| println!("{}", text)),
         Command::Reconcile { report, libraries, spec, out, rows, build, jobs } => reconcile_items(&report, &libraries, spec.as_deref(), &out, rows.as_deref(), &build, jobs),
         Command::Prune { report, reconciled, libraries, out } => prune::prune(&report, &reconciled, &libraries, &out).map(|text| println!("{}", text)),
-        Command::Pending { pending: list, libraries, misses, reconciled, medians } => {
-            pending::gate(&list, &libraries, &misses, &reconciled, medians.as_deref()).map(|summary| println!("{}", summary))
+        Command::Pending { pending: list, libraries, misses, reconciled, medians, reltol } => {
+            pending::gate(&list, &libraries, &misses, &reconciled, medians.as_deref(), reltol.as_deref()).map(|summary| println!("{}", summary))
         }
         Command::FirstIndex { libraries, spec } => {
             load_spec(Some(&spec)).and_then(|spec| first_index::first_index(&libraries, &spec)).map(|summary| println!("{}", summary))
         }
-        Command::Drift { base, new, build, out, jobs, expect, expect_files, flagged, shares_of } => {
+        Command::Drift { base, new, build, out, jobs, expect, expect_files, flagged, shares_of, rows } => {
             let list = |text: Option<String>| text.map(|text| if text == "none" { Vec::new() } else { text.split(',').map(|item| item.trim().to_string()).collect() });
             let expect = drift::report::Expect { fields: list(expect), files: list(expect_files), flagged: list(flagged), shares_of };
-            drift::drift(&base, &new, &build, &out, workers(jobs), &expect, &progress).map(|line| println!("{}", line))
+            drift::drift(&base, &new, &build, &out, workers(jobs), &expect, rows.as_deref(), &progress).map(|line| println!("{}", line))
         }
         Command::SlewTest { libraries, out, build } => slew::slew_test(&libraries, &build, out.as_deref()).map(|summary| println!("{}", summary)),
     };
@@ -355,8 +364,11 @@ fn inputs_of(spec: &spec::Spec) -> Result<record::Inputs, String> {
     })
 }
 
-fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str, grid: &Grid) -> Result<(), String> {
-    let spec = load_spec(spec_path)?;
+fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str, grid: &Grid, options: &[String]) -> Result<(), String> {
+    let mut spec = load_spec(spec_path)?;
+    for option in options {
+        spec::set_option(&mut spec, option)?;
+    }
     spec::check_drivers(&spec).map_err(|errors| errors.to_string())?;
     if !set.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || set.is_empty() {
         return Err(format!("--set {}: letters, digits and underscores only", set));

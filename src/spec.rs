@@ -536,6 +536,15 @@ fn check_range(value: f64, (low, high): (f64, f64), unit: &str) -> Result<(), St
     Ok(())
 }
 
+/// Sets an option on the command line: it replaces the spec's option of the same name or is added.
+pub fn set_option(spec: &mut Spec, word: &str) -> Result<(), String> {
+    check_option(word).map_err(|message| format!("--option {word}: {message}"))?;
+    let name = |word: &str| word.split_once('=').map_or(word, |(name, _)| name).to_string();
+    spec.options.retain(|option| name(option) != name(word));
+    spec.options.push(word.to_string());
+    Ok(())
+}
+
 fn check_option(word: &str) -> Result<(), String> {
     let (name, value) = match word.split_once('=') {
         Some((name, value)) => (name, Some(value)),
@@ -922,6 +931,20 @@ fn field_at(text: &str, span: &Range<usize>, table_start: usize) -> Option<Strin
 
 #[cfg(test)]
 mod tests {
+    #[test]
+    fn an_option_on_the_command_line_replaces_the_spec_one() {
+        let mut spec = accepts(&[]);
+        set_option(&mut spec, "reltol=1e-4").unwrap();
+        assert_eq!(spec.options, vec!["reltol=1e-4".to_string()]);
+        set_option(&mut spec, "klu").unwrap();
+        assert_eq!(spec.options, vec!["reltol=1e-4".to_string(), "klu".to_string()]);
+        for (word, message) in [("temp=30", "temp is set"), ("nokit_option=1", "has no option"), ("reltol", "takes a value"), ("reltol=1e-4 x", "not an option word")] {
+            let error = set_option(&mut spec, word).unwrap_err();
+            assert!(error.starts_with(&format!("--option {word}:")) && error.contains(message), "{error}");
+        }
+        assert_eq!(spec.options, vec!["reltol=1e-4".to_string(), "klu".to_string()]);
+    }
+
     use super::*;
 
     const CASE: &str = "inline.toml";

@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 
 use crate::checks::direct::{self, Quantity};
 use crate::common::{ArcKind, Edge};
+use crate::drift;
 use crate::liberty::reader::{self, Library};
 use crate::checks::medians::{self, CornerMedians};
 use crate::checks::reconcile::{self, arc_of, edge_of, place_word, plain_word, quantity_of};
@@ -191,6 +192,9 @@ pub enum Key {
     LeftOut(LeftOut),
     /// NAME:liberty:CORNER/present, a corner left out of signoff
     CornerPresent(String),
+    /// own:reltol:CELL/CORNER/KIND/EDGE, an arc edge that moves more than the drift tolerance
+    /// between reltol 1e-3 and 1e-4
+    Reltol(String),
     /// own:unseen..., own:paths..., own:median...
     OwnAccuracy,
     Other,
@@ -235,6 +239,10 @@ pub fn key(text: &str) -> Result<(Key, String), String> {
     if check == "left_out" {
         let arc = left_out(item).map_err(|message| format!("key `{}`: {}", text, message))?;
         return Ok((Key::LeftOut(arc), kind));
+    }
+    if check == "reltol" {
+        left_out(item).map_err(|message| format!("key `{}`: {}", text, message))?;
+        return Ok((Key::Reltol(item.to_string()), kind));
     }
     if OWN_ACCURACY.iter().any(|prefix| check.starts_with(prefix)) {
         return Ok((Key::OwnAccuracy, kind));
@@ -439,6 +447,9 @@ pub struct Facts {
     pub explained: BTreeSet<String>,
     /// medians of each corner, with the file and line that gives them
     pub medians: BTreeMap<String, (CornerMedians, String)>,
+    /// arc edges that the reltol study's drift report flags, with their largest move in percent
+    /// and the report; none where no report is given
+    pub reltol: Option<(BTreeMap<String, f64>, String)>,
 }
 
 /// Nothing, or why the row fails.
@@ -465,6 +476,16 @@ pub fn judge(row: &Row, key: &Key, facts: &Facts) -> Option<String> {
                 "names a {} item of the written libraries, for which only a tool: row that reconciliation explains may stand",
                 check
             ))
+        }
+        Key::Reltol(arc) => {
+            let Some((flagged, report)) = &facts.reltol else {
+                return Some("no drift report of the reltol study is given".to_string());
+            };
+            match flagged.get(arc) {
+                None => Some(format!("{} does not flag the arc", report)),
+                Some(pct) if !carries_percent(&row.reason, pct.abs()) => Some(format!("the reason must give the largest move, {:.2} % ({})", pct, report)),
+                Some(_) => None,
+            }
         }
         Key::CornerPresent(corner) => {
             let (medians, listed) = facts.medians.get(corner)?;
@@ -520,6 +541,7 @@ pub fn gate_text(text: &str, file: &Path, facts: &Facts) -> Gated {
     let mut seen: BTreeMap<String, usize> = BTreeMap::new();
     let mut covered = BTreeSet::new();
     let mut present = BTreeSet::new();
+    let mut moved = BTreeSet::new();
     for row in rows(text) {
         gated.rows += 1;
         let at = format!("{}:{}: {}", file.display(), row.line, row.key);
@@ -532,6 +554,9 @@ pub fn gate_text(text: &str, file: &Path, facts: &Facts) -> Gated {
             }
             Ok((Key::CornerPresent(corner), _)) => {
                 present.insert(corner.clone());
+            }
+            Ok((Key::Reltol(arc), _)) => {
+                moved.insert(arc.clone());
             }
             _ => {}
         }
@@ -557,6 +582,13 @@ pub fn gate_text(text: &str, file: &Path, facts: &Facts) -> Gated {
             gated.failures.push(format!("{}: {} {} {} {} misses, and {} has no row {}", listed, arc.cell, arc.corner, arc.kind.name(), arc.edge, file.display(), arc.key()));
         }
     }
+    if let Some((flagged, report)) = &facts.reltol {
+        for (arc, pct) in flagged {
+            if !moved.contains(arc) {
+                gated.failures.push(format!("{}: {} moves by up to {:.2} %, and {} has no row own:reltol:{}", report, arc, pct, file.display(), arc));
+            }
+        }
+    }
     for (corner, (medians, listed)) in &facts.medians {
         if !medians.passes() && !present.contains(corner) {
             gated.failures.push(format!(
@@ -573,7 +605,7 @@ pub fn gate_text(text: &str, file: &Path, facts: &Facts) -> Gated {
 }
 
 /// Reads every file, so that one that cannot be read fails the gate before any row is judged.
-pub fn facts(libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf], medians: Option<&Path>) -> Result<Facts, String> {
+pub fn facts(libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf], medians: Option<&Path>, reltol: Option<&Path>) -> Result<Facts, String> {
     let mut facts = Facts::default();
     let mut errors = Vec::new();
     if libraries.is_empty() {
@@ -612,6 +644,12 @@ pub fn facts(libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf], 
             Err(message) => errors.push(message),
         }
     }
+    if let Some(path) = reltol {
+        match read(path).and_then(|text| drift::report::flagged_arcs(&text, path)) {
+            Ok(flagged) => facts.reltol = Some((flagged.into_iter().map(|(arc, moved)| (arc, moved.change_pct)).collect(), path.display().to_string())),
+            Err(message) => errors.push(message),
+        }
+    }
     if errors.is_empty() {
         Ok(facts)
     } else {
@@ -620,9 +658,9 @@ pub fn facts(libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf], 
 }
 
 /// The summary when every row passes; otherwise a line for each failure and the summary.
-pub fn gate(pending: &Path, libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf], medians: Option<&Path>) -> Result<String, String> {
+pub fn gate(pending: &Path, libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf], medians: Option<&Path>, reltol: Option<&Path>) -> Result<String, String> {
     let text = fs::read_to_string(pending).map_err(|error| format!("{}: cannot read: {}", pending.display(), error));
-    let (text, facts) = match (text, facts(libraries, misses, reconciled, medians)) {
+    let (text, facts) = match (text, facts(libraries, misses, reconciled, medians, reltol)) {
         (Ok(text), Ok(facts)) => (text, facts),
         (text, facts) => return Err([text.err(), facts.err()].into_iter().flatten().collect::<Vec<String>>().join("\n")),
     };
@@ -655,7 +693,7 @@ mod tests {
     }
 
     fn facts() -> Facts {
-        super::facts(&[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], None).unwrap()
+        super::facts(&[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], None, None).unwrap()
     }
 
     /// The failures of a list of rows against the case files.
@@ -986,7 +1024,7 @@ mod tests {
     #[test]
     fn removed_csv_of_prune_reads_as_a_misses_csv() {
         let removed = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/prune/removed.csv");
-        let facts = super::facts(&[case("written.lib")], &[case("misses.csv"), removed], &[case("reconciled.csv")], None).unwrap();
+        let facts = super::facts(&[case("written.lib")], &[case("misses.csv"), removed], &[case("reconciled.csv")], None, None).unwrap();
         let arc = LeftOut {
             cell: "sky130_fd_sc_hd__einvp_1".to_string(),
             corner: CORNER.to_string(),
@@ -1006,7 +1044,7 @@ mod tests {
     // rule 6: medians of the corners
 
     fn with_medians() -> Facts {
-        super::facts(&[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], Some(&case("medians.csv"))).unwrap()
+        super::facts(&[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], Some(&case("medians.csv")), None).unwrap()
     }
 
     /// Failures of the rows against the case files and medians.csv; ss_100C_1v60 and ff_n40C_1v95 need rows.
@@ -1075,9 +1113,9 @@ mod tests {
 
     #[test]
     fn unreadable_medians_fail() {
-        let error = super::facts(&[case("written.lib")], &[], &[], Some(&case("absent.csv"))).unwrap_err();
+        let error = super::facts(&[case("written.lib")], &[], &[], Some(&case("absent.csv")), None).unwrap_err();
         assert!(error.contains("absent.csv: cannot read"), "{error}");
-        let error = super::facts(&[case("written.lib")], &[], &[], Some(&case("misses.csv"))).unwrap_err();
+        let error = super::facts(&[case("written.lib")], &[], &[], Some(&case("misses.csv")), None).unwrap_err();
         assert!(error.contains("misses.csv:1: header"), "{error}");
     }
 
@@ -1086,18 +1124,18 @@ mod tests {
     #[test]
     fn a_file_that_cannot_be_read_fails() {
         let absent = case("absent.csv");
-        let error = super::facts(&[case("written.lib")], std::slice::from_ref(&absent), &[], None).unwrap_err();
+        let error = super::facts(&[case("written.lib")], std::slice::from_ref(&absent), &[], None, None).unwrap_err();
         assert!(error.contains("absent.csv: cannot read"), "{error}");
-        let error = super::facts(&[case("written.lib")], &[], &[absent], None).unwrap_err();
+        let error = super::facts(&[case("written.lib")], &[], &[absent], None, None).unwrap_err();
         assert!(error.contains("absent.csv: cannot read"), "{error}");
-        let error = super::facts(&[case("absent.lib")], &[], &[], None).unwrap_err();
+        let error = super::facts(&[case("absent.lib")], &[], &[], None, None).unwrap_err();
         assert!(error.contains("absent.lib"), "{error}");
-        let error = super::facts(&[], &[], &[], None).unwrap_err();
+        let error = super::facts(&[], &[], &[], None, None).unwrap_err();
         assert!(error.contains("no written library"), "{error}");
         // a CSV of the wrong kind is garbled
-        let error = super::facts(&[case("written.lib")], &[case("reconciled.csv")], &[case("misses.csv")], None).unwrap_err();
+        let error = super::facts(&[case("written.lib")], &[case("reconciled.csv")], &[case("misses.csv")], None, None).unwrap_err();
         assert!(error.contains("misses.csv:1: header") && error.contains("reconciled.csv:1: header"), "{error}");
-        let error = gate(&case("absent.pending"), &[case("written.lib")], &[case("misses.csv")], &[], None).unwrap_err();
+        let error = gate(&case("absent.pending"), &[case("written.lib")], &[case("misses.csv")], &[], None, None).unwrap_err();
         assert!(error.contains("absent.pending: cannot read"), "{error}");
     }
 
@@ -1105,11 +1143,11 @@ mod tests {
 
     #[test]
     fn case_list_passes_with_a_summary_by_kind() {
-        let summary = gate(&case("good.pending"), &[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], None).unwrap();
+        let summary = gate(&case("good.pending"), &[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], None, None).unwrap();
         assert!(summary.ends_with("good.pending: 6 rows (arcs 2, liberty 1, own:left_out 1, own:unbuilt 1, reference 1), 0 failing"), "{summary}");
 
         // without the reconciled CSV its tool: row fails, and without the misses CSV the left-out row does
-        let error = gate(&case("good.pending"), &[case("written.lib")], &[], &[], None).unwrap_err();
+        let error = gate(&case("good.pending"), &[case("written.lib")], &[], &[], None, None).unwrap_err();
         let lines: Vec<&str> = error.lines().collect();
         assert_eq!(lines.len(), 3, "{error}");
         assert!(lines[0].contains("good.pending:5: own:left_out") && lines[0].contains("no misses CSV"), "{error}");
@@ -1124,5 +1162,31 @@ mod tests {
         assert_eq!(gated.failures.len(), 1);
         let empty = gate_text("# nothing\n", Path::new("pending"), &Facts::default());
         assert_eq!(empty.summary(Path::new("pending")), "pending: 0 rows (none), 0 failing");
+    }
+
+    fn reltol_facts(flagged: &[(&str, f64)]) -> Facts {
+        let mut facts = facts();
+        facts.reltol = Some((flagged.iter().map(|(arc, pct)| (arc.to_string(), *pct)).collect(), "drift.csv".to_string()));
+        facts
+    }
+
+    #[test]
+    fn reltol_rows_stand_for_exactly_the_flagged_arcs_with_their_figure() {
+        let arc = format!("{CELL}/{CORNER}/three_state_disable/rise");
+        let other = format!("{CELL}/{CORNER}/combinational/fall");
+        let row = |arc: &str, reason: &str| format!("own:reltol:{arc}   {reason}\n{}\n", left_out_row());
+        let gate = |text: &str, facts: &Facts| gate_text(text, Path::new("pending"), facts).failures;
+        let facts = reltol_facts(&[(&arc, -1.234)]);
+        assert!(gate(&row(&arc, "moves by up to -1.23 % (-0.61 ps)"), &facts).is_empty());
+        let wrong = gate(&row(&arc, "moves by up to -1.25 %"), &facts);
+        assert!(wrong.len() == 1 && wrong[0].contains("largest move"), "{wrong:?}");
+        let unflagged = gate(&row(&other, "moves by up to 1.23 %"), &facts);
+        assert!(unflagged.iter().any(|failure| failure.contains("does not flag")) && unflagged.iter().any(|failure| failure.contains("has no row own:reltol")), "{unflagged:?}");
+        let missing = gate(&format!("{}\n", left_out_row()), &reltol_facts(&[(&arc, 2.0), (&other, -3.0)]));
+        assert_eq!(missing.len(), 2, "{missing:?}");
+        let unread = gate(&row(&arc, "moves by up to -1.23 %"), &super::facts(&[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], None, None).unwrap());
+        assert!(unread.len() == 1 && unread[0].contains("no drift report"), "{unread:?}");
+        let garbled = gate(&row(&format!("{CELL}/{CORNER}/three_state_disable"), "moves by 1 %"), &facts);
+        assert!(garbled.iter().any(|failure| failure.contains("garbled key")), "{garbled:?}");
     }
 }

@@ -344,7 +344,7 @@ fn shares(id: &EntryId, old: f64, new: f64, chain: &[&'static str], states: &[St
 
 /// Compares two runs on the base run's final index and writes build/report/drift-BASE-NEW.md and
 /// .csv; fails where an expectation does not hold or an entry moved that no field explains.
-pub fn drift(base_path: &Path, new_path: &Path, build: &Path, out: &Path, workers: usize, expect: &report::Expect, progress: &(dyn Fn(&str) + Sync)) -> Result<String, String> {
+pub fn drift(base_path: &Path, new_path: &Path, build: &Path, out: &Path, workers: usize, expect: &report::Expect, rows: Option<&Path>, progress: &(dyn Fn(&str) + Sync)) -> Result<String, String> {
     let base = record::read(base_path)?;
     let new = record::read(new_path)?;
     let pairing = chain::pairing(&base, &new)?;
@@ -394,6 +394,10 @@ pub fn drift(base_path: &Path, new_path: &Path, build: &Path, out: &Path, worker
     };
     write("md", &report::markdown(&summary, &compared))?;
     write("csv", &report::csv(&compared))?;
+    if let Some(path) = rows {
+        let text = report::option_rows(&base, &new, &compared)?;
+        fs::write(path, text).map_err(|error| format!("{}: {}", path.display(), error))?;
+    }
 
     let fields: BTreeSet<&str> = compared.iter().flat_map(|entry| entry.fields.iter().copied()).collect();
     let moved = compared.iter().filter(|entry| entry.change() != 0.0).count();

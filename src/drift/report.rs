@@ -255,6 +255,71 @@ pub fn check(expect: &Expect, compared: &[Compared], files: &[(String, Option<St
     Ok(failures)
 }
 
+/// A flagged arc edge of a report: its largest move among the entries out of tolerance.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Moved {
+    pub change_pct: f64,
+    pub change: f64,
+    pub transition_ns: f64,
+    pub load_pf: f64,
+    pub unit: String,
+}
+
+/// The arc edges of a report with an entry out of tolerance, by CELL/CORNER/KIND/EDGE (the base
+/// run's corner), each with the entry of the largest move in percent.
+pub fn flagged_arcs(text: &str, file: &Path) -> Result<BTreeMap<String, Moved>, String> {
+    read_csv(text, file)?;
+    let mut found: BTreeMap<String, Moved> = BTreeMap::new();
+    for (index, line) in text.lines().enumerate().skip(1) {
+        let fields: Vec<&str> = line.split(',').collect();
+        let fail = |what: &str| format!("{}:{}: {} is `{}`", file.display(), index + 1, what, line);
+        let out = match fields[19] {
+            "true" => true,
+            "false" => false,
+            _ => return Err(fail("out_of_tolerance")),
+        };
+        if !out || crate::common::ArcKind::from_name(fields[3]).is_none() {
+            continue;
+        }
+        let number = |column: usize| fields[column].parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| fail(HEADER.split(',').nth(column).unwrap_or("")));
+        // an old value of 0 gives no percentage, so its move counts as unbounded
+        let change_pct = if fields[12].is_empty() { f64::INFINITY } else { number(12)? };
+        let moved = Moved { change_pct, change: number(11)?, transition_ns: number(6)?, load_pf: number(7)?, unit: fields[8].to_string() };
+        let arc = format!("{}/{}/{}/{}", fields[0], fields[1], fields[3], fields[4]);
+        match found.get(&arc) {
+            Some(other) if other.change_pct.abs() >= moved.change_pct.abs() => {}
+            _ => {
+                found.insert(arc, moved);
+            }
+        }
+    }
+    Ok(found)
+}
+
+/// Pending rows of the flagged arc edges of a report whose runs differ in their options alone.
+pub fn option_rows(summary_base: &Manifest, summary_new: &Manifest, compared: &[Compared]) -> Result<String, String> {
+    let fields: BTreeSet<&str> = compared.iter().flat_map(|entry| entry.fields.iter().copied()).collect();
+    if fields.iter().copied().collect::<Vec<_>>() != ["options"] {
+        return Err(format!("rows are written where the options alone differ, not {}", fields.into_iter().collect::<Vec<_>>().join(", ")));
+    }
+    let mut text = String::new();
+    for (arc, moved) in flagged_arcs(&csv(compared), Path::new("this report"))? {
+        let _ = writeln!(
+            text,
+            "own:reltol:{}   moves by up to {:+.2} % ({:+.3} {}) at {} ns, {} pF when the options go from {} to {}, outside 1 % or 0.5 ps",
+            arc,
+            moved.change_pct,
+            moved.change,
+            moved.unit,
+            moved.transition_ns,
+            moved.load_pf,
+            summary_base.inputs.options.join(" "),
+            summary_new.inputs.options.join(" ")
+        );
+    }
+    Ok(text)
+}
+
 /// A report's rows by entry: cause and change in the entry's unit.
 pub fn read_csv(text: &str, file: &Path) -> Result<BTreeMap<String, (String, f64, Vec<String>)>, String> {
     let mut lines = text.lines().enumerate();
@@ -344,6 +409,20 @@ mod tests {
         assert!(lines[2].ends_with(",-1.000000,-1.000000,chain,,0.500000,,-1.500000,,true"), "{}", lines[2]);
         let read = read_csv(&text, Path::new("r.csv")).unwrap();
         assert_eq!(read.len(), 2);
+    }
+
+    #[test]
+    fn flagged_arcs_take_the_largest_move_in_either_order() {
+        let small = entry("three_state_enable", "fall", 100e-12, 102e-12, vec!["options"], Cause::Field("options"));
+        let large = Compared { old: 50e-12, new: 47e-12, ..small.clone() };
+        let inside = entry("combinational", "rise", 100e-12, 100.5e-12, vec!["options"], Cause::Field("options"));
+        for order in [vec![small.clone(), large.clone(), inside.clone()], vec![large.clone(), small.clone(), inside.clone()]] {
+            let found = flagged_arcs(&csv(&order), Path::new("r.csv")).unwrap();
+            assert_eq!(found.keys().collect::<Vec<_>>(), vec!["cell/tt/three_state_enable/fall"]);
+            assert!((found["cell/tt/three_state_enable/fall"].change_pct + 6.0).abs() < 1e-9, "{:?}", found);
+        }
+        let garbled = csv(&[small]).replace(",true", ",maybe");
+        assert!(flagged_arcs(&garbled, Path::new("r.csv")).unwrap_err().contains("out_of_tolerance"));
     }
 
     #[test]
