@@ -161,3 +161,28 @@ pub fn switched_after(chain: &[&'static str], steps: usize) -> Vec<&'static str>
 pub fn all() -> Vec<&'static str> {
     CHAIN.to_vec()
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn record(run: &str) -> Manifest {
+        serde_json::from_str(&format!(
+            "{{\"run\":\"{}\",\"spec\":\"s.toml\",\"set\":\"drift\",\"grid\":\"refined\",\"inputs\":{{\"options\":[],\"models\":\"m/sky130.lib.spice\",\"pull_ratio\":25.0,\"change_pct\":10.0,\"templates\":{{\"bench\":\"\",\"combinational\":\"\",\"three_state_enable\":\"\",\"three_state_disable\":\"\",\"pin_capacitance\":\"\",\"z_capacitance\":\"\",\"resistance\":\"\"}},\"drivers\":[]}},\"options\":\"\",\"ngspice\":\"\",\"models\":[],\"corners\":[],\"points\":[]}}",
+            run
+        ))
+        .unwrap()
+    }
+
+    #[test]
+    fn the_machine_must_have_the_recorded_library_and_ngspice() {
+        let recorded = Shared::new("o".to_string(), "sky130.lib.spice 11\ncontinuous/parameters_fet_tt.spice 22\n".to_string(), "ngspice-45 a".to_string());
+        let (options, models, ngspice) = (record("opt"), record("mod"), record("ngs"));
+        assert_eq!(installed_differs(&recorded, &recorded, &options, &models, &ngspice), None);
+        let edited = Shared::new("o".to_string(), "sky130.lib.spice 11\ncontinuous/parameters_fet_tt.spice 33\n".to_string(), "ngspice-45 a".to_string());
+        let reason = installed_differs(&edited, &recorded, &options, &models, &ngspice).unwrap();
+        assert!(reason.contains("changed since run mod: continuous/parameters_fet_tt.spice") && !reason.contains("sky130.lib.spice,"), "{}", reason);
+        let other = Shared::new("o".to_string(), recorded.models.clone(), "ngspice-44".to_string());
+        assert!(installed_differs(&other, &recorded, &options, &models, &ngspice).unwrap().contains("not the one of run ngs"));
+    }
+}

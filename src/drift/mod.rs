@@ -532,4 +532,96 @@ mod tests {
         assert_eq!(identity("three_state_disable rise tr=1.000000e-11 load=5.000000e-15 pull=5.000000e4"), "three_state_disable rise tr=1.000000e-11 load=5.000000e-15");
         assert_eq!(identity("combinational fall tr=1.000000e-11 load=5.000000e-15"), "combinational fall tr=1.000000e-11 load=5.000000e-15");
     }
+
+    fn key_figure(models: &str, resistance: f64, point: crate::simulate::bench::Point) -> Figure {
+        use crate::simulate::{bench, deck::SHIPPED, key};
+        let corner = crate::common::Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temp: 25.0, vdd: 1.8 };
+        let levels = bench::Levels::new(&corner, &crate::common::sky130_header());
+        let shared = key::Shared::new(".option reltol=1e-3\n.option autostop".to_string(), models.to_string(), "ngspice-45".to_string());
+        let driver = bench::test_driver();
+        let pins = key::pins_digest(&SHIPPED, &driver, &levels).unwrap();
+        let key = key::point_key(&shared, &SHIPPED, &driver, &levels, &corner, &point, resistance, &pins).unwrap();
+        let mut fields: BTreeMap<String, String> = key::FIELDS.iter().map(|name| name.to_string()).zip(key.fields.iter().cloned()).collect();
+        fields.insert("deck".to_string(), key.template.clone());
+        Figure { value: 0.0, fields }
+    }
+
+    #[test]
+    fn a_model_change_that_raises_the_pull_is_counted_under_the_models() {
+        use crate::simulate::bench::{Kind, Point};
+        // the edited model raises the holding on-resistance from 2 to 2.4 kohm, so the pull goes
+        // from 50 to 60 kohm and the applied load and step move with it
+        let point = |pull: f64, applied: f64| Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), edge: Edge::Rise, transition: 0.1e-9, load: 5e-15, applied, pull };
+        let old = key_figure("sky130.lib.spice aa\n", 2000.0, point(50e3, 3e-15));
+        let new = key_figure("sky130.lib.spice bb\n", 2400.0, point(60e3, 2.9e-15));
+        assert_eq!(differing(&old, &new), vec!["models"]);
+        // the same pull from a deck edit of the ratio is a deck change
+        let edited = key_figure("sky130.lib.spice aa\n", 2000.0, point(60e3, 3e-15));
+        assert_eq!(differing(&old, &edited), vec!["deck"]);
+    }
+
+    fn cell_record(arcs: Vec<crate::record::ArcIndex>) -> CellFiles {
+        CellFiles { name: "cell".to_string(), lib: None, templates: None, pins: PIN_FIGURES.iter().map(|name| (name.to_string(), 1.0)).collect(), arcs }
+    }
+
+    fn point_record(label: &str, values: &[(&str, f64)]) -> PointRecord {
+        PointRecord {
+            cell: "cell".to_string(),
+            corner: "tt".to_string(),
+            label: label.to_string(),
+            key: format!("key {}", label),
+            fields: ["deck", "corner", "options", "models", "ngspice"].iter().map(|name| (name.to_string(), format!("{} digest", name))).collect(),
+            template: format!("template {}", label),
+            derived: BTreeMap::new(),
+            values: values.iter().map(|(name, value)| (name.to_string(), *value)).collect(),
+            failed: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn figures_take_every_index_point_and_the_pins() {
+        let arcs = vec![
+            crate::record::ArcIndex { kind: "combinational".to_string(), edge: "rise".to_string(), index_1: vec![1e-11, 2e-11], index_2: vec![5e-15] },
+            crate::record::ArcIndex { kind: "three_state_disable".to_string(), edge: "fall".to_string(), index_1: vec![1e-11], index_2: vec![5e-15] },
+        ];
+        let mut points = vec![
+            point_record("combinational rise tr=1.000000e-11 load=5.000000e-15", &[("zd_delay", 3e-11), ("zd_slew", 4e-11)]),
+            point_record("combinational rise tr=2.000000e-11 load=5.000000e-15", &[("zd_delay", 3.5e-11), ("zd_slew", 4.5e-11)]),
+            point_record("three_state_disable fall tr=1.000000e-11 load=5.000000e-15 pull=5.000000e4", &[("zd_delay", 2e-10), ("zd_slew", 0.0)]),
+            point_record("resistance rise tr=1.000000e-8 load=0.000000e0", &[("zd_q", 1e-15)]),
+            point_record("z_capacitance side=0 fall tr=1.000000e-10 load=0.000000e0", &[("zd_q", 1e-15)]),
+        ];
+        let record = cell_record(arcs);
+        let view = || vec![CellView { cell: &record, corner: "tt", own_corner: "tt", slew_derate: 0.5 }];
+        let found = figures(&view(), &points).unwrap();
+        // two delays and two transitions, one disable delay, eight pin figures
+        assert_eq!(found.len(), 13);
+        let transition = found.iter().find(|(id, _)| id.quantity == Quantity::Transition && id.transition() == 2e-11).unwrap().1;
+        assert!((transition.value - 9e-11).abs() < 1e-22);
+        assert_eq!(transition.fields["deck"], "template combinational rise tr=2.000000e-11 load=5.000000e-15");
+        let pins = found.iter().find(|(id, _)| id.kind == "resistance").unwrap().1;
+        assert_ne!(pins.fields["deck"], "template resistance rise tr=1.000000e-8 load=0.000000e0");
+
+        points[1].values.remove("zd_slew");
+        assert!(figures(&view(), &points).unwrap_err().contains("has no zd_slew"));
+        points.remove(1);
+        assert!(figures(&view(), &points).unwrap_err().contains("no point combinational rise tr=2.000000e-11"));
+        let empty = cell_record(Vec::new());
+        assert!(figures(&[CellView { cell: &empty, corner: "tt", own_corner: "tt", slew_derate: 1.0 }], &points).unwrap_err().contains("no index"));
+    }
+
+    #[test]
+    fn missing_or_garbled_records_fail_before_any_run() {
+        let folder = std::env::temp_dir().join(format!("zone-drift-drift-{}", std::process::id()));
+        fs::create_dir_all(&folder).unwrap();
+        let garbled = folder.join("garbled.json");
+        fs::write(&garbled, "{\"run\": \"abc\"").unwrap();
+        let quiet = |_: &str| {};
+        let expect = report::Expect::default();
+        let missing = drift(&folder.join("absent.json"), &garbled, &folder, &folder, 1, &expect, None, &quiet).unwrap_err();
+        assert!(missing.contains("absent.json"), "{}", missing);
+        let error = drift(&garbled, &garbled, &folder, &folder, 1, &expect, None, &quiet).unwrap_err();
+        assert!(error.contains("not a run record"), "{}", error);
+        let _ = fs::remove_dir_all(&folder);
+    }
 }
