@@ -7,3 +7,4 @@ pub mod characterise;
 pub mod liberty;
 pub mod record;
 pub mod checks;
+pub mod drift;

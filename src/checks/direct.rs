@@ -862,6 +862,8 @@ pub struct ReferenceRow {
     pub arc: String,
     pub timing_type: String,
     pub table: String,
+    pub own_ps: f64,
+    pub kit_ps: f64,
     pub error_pct: f64,
     pub line: usize,
 }
@@ -901,6 +903,8 @@ pub fn reference_rows(text: &str, file: &Path) -> Result<Vec<ReferenceRow>, Stri
             arc: fields[1].trim().to_string(),
             timing_type: fields[2].trim().to_string(),
             table: fields[3].trim().to_string(),
+            own_ps: own,
+            kit_ps: kit,
             error_pct: (own - kit).abs() / kit.abs() * 100.0,
             line: index + 1,
         });

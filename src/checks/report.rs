@@ -12,6 +12,8 @@ use crate::table::Limits;
 
 const QUANTITIES: [&str; 2] = ["delay", "transition"];
 
+pub const COMPARISONS_HEADER: &str = "cell,corner,arc,edge,quantity,transition_ns,load_pf,table_ps,measured_ps,error_pct";
+
 /// Every point beyond the bound of the arcs that a cell leaves out.
 pub fn misses_csv(cell: &str, corner: &str, misses: &[ArcMiss]) -> String {
     let mut text = format!("{}\n", MISSES_HEADER);
@@ -30,6 +32,28 @@ pub fn misses_csv(cell: &str, corner: &str, misses: &[ArcMiss]) -> String {
             miss.miss.probe * 1e12,
             miss.miss.error_pct,
             miss.source.name()
+        );
+    }
+    text
+}
+
+/// Every point of the direct-run check, with the table's signed error against ngspice.
+pub fn comparisons_csv(corner: &str, comparisons: &[crate::checks::direct::Comparison]) -> String {
+    let mut text = format!("{}\n", COMPARISONS_HEADER);
+    for comparison in comparisons {
+        let _ = writeln!(
+            text,
+            "{},{},{},{},{},{:.6},{:.6},{:.4},{:.4},{:.3}",
+            comparison.cell,
+            corner,
+            comparison.kind.name(),
+            comparison.edge,
+            comparison.quantity.name(),
+            comparison.spot.transition * 1e9,
+            comparison.spot.load * 1e12,
+            comparison.table * 1e12,
+            comparison.measured * 1e12,
+            (comparison.table - comparison.measured) / comparison.measured.abs() * 100.0
         );
     }
     text
@@ -227,5 +251,26 @@ mod tests {
         let arcs = read_misses(&text, std::path::Path::new("cell.misses.csv")).unwrap();
         assert_eq!(arcs.len(), 1);
         assert_eq!(arcs[0].0.key(), "own:left_out:cell/tt_025C_1v80/three_state_enable/fall");
+    }
+
+    #[test]
+    fn comparisons_csv_gives_the_signed_error() {
+        use crate::checks::direct::{Comparison, Quantity, Role, Spot};
+        let comparison = |table: f64, measured: f64| Comparison {
+            cell: "cell".to_string(),
+            related: "TE_B".to_string(),
+            kind: ArcKind::ThreeStateDisable,
+            edge: Edge::Rise,
+            spot: Spot { transition: 0.5e-9, load: 12.5e-15, role: Role::HeldOut },
+            quantity: Quantity::Delay,
+            table,
+            measured,
+        };
+        let text = comparisons_csv("ss_100C_1v60", &[comparison(105e-12, 100e-12), comparison(100e-12, 105e-12)]);
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[0], COMPARISONS_HEADER);
+        assert_eq!(lines[1], "cell,ss_100C_1v60,three_state_disable,rise,delay,0.500000,0.012500,105.0000,100.0000,5.000");
+        assert_eq!(lines[2], "cell,ss_100C_1v60,three_state_disable,rise,delay,0.500000,0.012500,100.0000,105.0000,-4.762");
+        assert_eq!(lines.len(), 3);
     }
 }
