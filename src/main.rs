@@ -195,6 +195,21 @@ enum Command {
         #[arg(long)]
         rows: Option<PathBuf>,
     },
+    /// Error histograms per arc class and quantity against the kit tables, the own direct runs and between two runs
+    Histograms {
+        /// signoff's reference.CORNER.csv files
+        #[arg(long, num_args = 1..)]
+        kit: Vec<PathBuf>,
+        /// CELL.direct.csv files of a run
+        #[arg(long, num_args = 1..)]
+        direct: Vec<PathBuf>,
+        /// drift CSVs
+        #[arg(long, num_args = 1..)]
+        drift: Vec<PathBuf>,
+        /// folder of the CSVs and pictures
+        #[arg(long, default_value = "build/report")]
+        out: PathBuf,
+    },
     /// Checks in OpenSTA that Z's slew is the larger of the combinational and three_state_enable transitions, and the combinational one once the enable arcs are disabled
     SlewTest {
         /// written libraries
@@ -241,6 +256,7 @@ fn main() -> ExitCode {
             let expect = drift::report::Expect { fields: list(expect), files: list(expect_files), flagged: list(flagged), shares_of };
             drift::drift(&base, &new, &build, &out, workers(jobs), &expect, rows.as_deref(), &progress).map(|line| println!("{}", line))
         }
+        Command::Histograms { kit, direct, drift: reports, out } => drift::histogram::histograms(&kit, &direct, &reports, &out).map(|summary| println!("{}", summary)),
         Command::SlewTest { libraries, out, build } => slew::slew_test(&libraries, &build, out.as_deref()).map(|summary| println!("{}", summary)),
     };
     match result {
@@ -428,6 +444,7 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str, g
                     pins: characterise::pin_figures(&cell.pins),
                     arcs: cell.index.clone(),
                 });
+                write(&folder.join(format!("{}.direct.csv", name)), &report::comparisons_csv(&corner.name, &cell.checked.comparisons))?;
                 write(&folder.join(format!("{}.points.csv", name)), &characterise::points_csv(name, corner, &cell.points))?;
                 write(&folder.join(format!("{}.misses.csv", name)), &report::misses_csv(name, &corner.name, &cell.misses))?;
                 write(&build.join("reports").join(format!("direct-{}-{}-{}.md", set, corner.name, name)), &direct::report(&folder.join(format!("{}.lib", name)), &spec.file, &cell.checked))?;

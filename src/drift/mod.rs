@@ -1,4 +1,5 @@
 pub mod chain;
+pub mod histogram;
 pub mod report;
 
 use std::collections::{BTreeMap, BTreeSet};
