@@ -93,6 +93,7 @@ checks:
 	$(BIN) reconcile build/signoff/kit/report.json -j $(JOBS) --spec spec/ci.toml --out $(REPORTS)/reconciled.csv --rows $(REPORTS)/tool-rows.txt --lib $$(grep -o 'build/lib/kit/[^"]*\.lib' signoff/kit.toml)
 	$(BIN) pending signoff/pending --lib $(KIT_LIBS) --misses build/cells/kit/*/*.misses.csv $(REPORTS)/removed.csv --reconciled $(REPORTS)/reconciled.csv --medians $(REPORTS)/medians.csv --reltol build/report/reltol.csv
 	$(BIN) slew-test $(KIT_LIBS) --out $(REPORTS)/slew.csv
+	$(BIN) histograms --kit build/signoff/kit/models/reference.*.csv --direct build/cells/kit/*/*.direct.csv --drift build/report/reltol.csv $(call report,base,models) --out build/report
 
 # cost of the CI sample: points, jobs and core-seconds of every cell and corner, and the wall time
 bench: bin

@@ -716,6 +716,25 @@ pub fn points_csv(cell: &str, corner: &Corner, points: &[(String, Outcome)]) -> 
 
 #[cfg(test)]
 mod tests {
+
+    /// The pin figures of fixed outcomes, which belong to the derivation version as the derived values do.
+    #[test]
+    fn pin_figures_are_pinned_to_their_derivation_version() {
+        assert_eq!(bench::DERIVATION, 1, "the pinned values below belong to derivation 1");
+        let outcome = |point: Point, q: f64, from: f64, to: f64| Outcome {
+            point,
+            values: [("zd_q", q), ("rb_z0", from), ("rb_z1", to), ("rb_a0", 0.0), ("rb_a1", 1.8)].into_iter().map(|(name, value)| (name.to_string(), value)).collect(),
+            failed: Vec::new(),
+        };
+        let [up, down] = [bench::resistance_points()[0], bench::resistance_points()[1]];
+        // 0.36 V of sweep over 10 ns: half the swing over the mean current
+        let pair = resistance_pair(&[outcome(up, 2e-13, 1.44, 1.8), outcome(down, -1e-13, 0.36, 0.0)]).unwrap();
+        assert!((pair.rise - 9000.0).abs() < 1e-9 && (pair.fall - 18000.0).abs() < 1e-9, "{:?}", pair);
+        let z = Point { kind: Kind::ZCapacitance { side: false }, edge: Edge::Fall, transition: bench::CAPACITANCE_RAMP, load: 0.0, applied: 0.0, pull: 0.0 };
+        assert!((capacitance_of(&outcome(z, 5.4e-15, 1.8, 0.0)).unwrap() - 3e-15).abs() < 1e-27);
+        assert!(capacitance_of(&outcome(z, -5.4e-15, 1.8, 0.0)).unwrap_err().contains("wrong sign"));
+    }
+
     use super::*;
 
     fn judged(table_ps: f64, probe_ps: f64) -> Miss {

@@ -612,6 +612,29 @@ pub(crate) fn test_driver() -> Driver {
 
 #[cfg(test)]
 mod tests {
+    use crate::simulate::deck;
+
+    /// The derived values of fixed points. A change here changes the decks that every arc point
+    /// simulates while its deck field stays the same, so DERIVATION must change with it.
+    #[test]
+    fn derived_values_are_pinned_to_their_derivation_version() {
+        assert_eq!(DERIVATION, 1, "the pinned values below belong to derivation 1");
+        let levels = levels();
+        let enable = Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Fall, transition: 0.16e-9, load: 12e-15, applied: 9e-15, pull: 0.0 };
+        let disable = Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), pull: disable::pull(3000.0, 25.0), ..enable };
+        assert_eq!(step_of(&enable, 3000.0, &levels), 5e-12);
+        assert_eq!(step_of(&disable, 3000.0, &levels), 5e-12);
+        assert_eq!(disable.pull, 75e3);
+        let stop = |point: &Point| -> f64 {
+            let fragment = render_with(&deck::SHIPPED, &driver(), &levels, point, 0, 3000.0).unwrap().fragment;
+            let line = fragment.lines().find(|line| line.starts_with("tran ")).unwrap().to_string();
+            line.split_whitespace().nth(2).unwrap().parse().unwrap()
+        };
+        // start, full swing of 0.16 ns at 20 to 80 %, eight RC of the index and 2 ns; the pull's RC for a disable point
+        assert!((stop(&enable) - 2.6046667e-9).abs() < 1e-15, "{}", stop(&enable));
+        assert!((stop(&disable) - 3.2166667e-9).abs() < 1e-15, "{}", stop(&disable));
+    }
+
     use super::*;
     use crate::common::sky130_header;
 

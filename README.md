@@ -85,10 +85,11 @@ Each stage of `make test` prints its time.
 |---|---|
 | `unit` | `cargo test --release --locked` |
 | `ci-lib` | characterises spec/ci.toml (the three anchors at the five 1.8 V corners) into build/lib/kit/ |
+| `drift` | the drift reports of the demonstration runs and the reltol study (see [Drift](#drift)), every base point taken from the cache of `ci-lib` |
 | `first-pass` | `signoff run signoff/kit-first.toml --only arcs,reference` on every corner's library, then `zone-drift reconcile` on its arcs items |
 | `prune` | removes the arcs that the first pass found outside the bound, takes the kit medians of every corner without them, and runs `first-index` on every library |
 | `signoff` | `signoff run signoff/kit.toml`, whose last line is the verdict that counts, report in build/reports/signoff-kit.txt |
-| `checks` | the enable-only median of every corner that signoff judged (at most 25 %), the reconciliation of the second run's failed arcs items, the gate on signoff/pending, and the OpenSTA slew test of every library |
+| `checks` | the enable-only median of every corner that signoff judged (at most 25 %), the reconciliation of the second run's failed arcs items, the gate on signoff/pending, the OpenSTA slew test of every library, and the error histograms |
 | `pending` | prints signoff/pending |
 
 The first pass reads every corner, whatever signoff/kit.toml leaves out, so that each corner's medians are measured in every run.
@@ -109,7 +110,7 @@ Each fault target saves the name of the base run, characterises its own small sp
 ## Usage
 
 ```
-zone-drift run [SPEC] [-j N] [--build DIR] [--set NAME]
+zone-drift run [SPEC] [-j N] [--build DIR] [--set NAME] [--frozen | --index MANIFEST] [--option WORD]...
 ```
 
 | Option | Meaning | Default |
@@ -118,6 +119,13 @@ zone-drift run [SPEC] [-j N] [--build DIR] [--set NAME]
 | `-j N` | parallel ngspice jobs | one per core |
 | `--build DIR` | build folder | `build` |
 | `--set NAME` | cell set, which names the library | `kit` |
+| `--frozen` | the spec's start grid, with refinement and the direct-run check off | refined |
+| `--index MANIFEST` | the final index of every arc edge of that run record, refinement and the direct-run check off | refined |
+| `--option WORD` | an ngspice option (`name=value`, or `name` for a flag) that replaces the spec's option of that name | the spec's options |
+
+A frozen run and a run on an index measure the pins of each cell and corner again and derive the applied load, step and pull from them.
+With `--index`, drivers are paired with the record's by name and corners by name, else by place among the corners that no name pairs, and the load index is taken as it stands, so a point whose index lies below the run's own Z capacitance fails.
+Such a run writes its run record and the library head, but no cell fragment, and its record cannot be merged.
 
 The run ends with `simulated N points in J ngspice jobs`, the core-seconds and the wall time, then `N points simulated, M taken from the cache` and the name of its run record.
 It writes one fragment per cell under build/cells/SET/CORNER and the run record build/runs/RUN/manifest.json.
@@ -138,6 +146,7 @@ A fragment whose digest differs from the one recorded, or a record of another se
 | build/cells/SET/CORNER/CELL.templates | table templates of the cell |
 | build/cells/SET/CORNER/CELL.points.csv | every simulated point |
 | build/cells/SET/CORNER/CELL.misses.csv | every point outside the bound of the arcs left out |
+| build/cells/SET/CORNER/CELL.direct.csv | every comparison of the direct-run check |
 | build/cells/SET/report.md | run report: the header of each corner, cost and arcs of each cell and corner, arcs written between aim and bound |
 | build/reports/direct-SET-CORNER-CELL.md | direct-run check of one cell and corner |
 | build/lib/SET/CORNER/zone_drift_SET_CORNER.lib | merged library |
@@ -148,6 +157,7 @@ A fragment whose digest differs from the one recorded, or a record of another se
 
 The points CSV has the columns cell, corner, role, kind, edge, transition_ns, load_pf, applied_pf, delay_ns, transition_out_ns and charge_fc.
 The misses CSV has the columns cell, corner, arc, edge, quantity, transition_ns, load_pf, table_ps, probe_ps, error_pct and source (probe, direct or signoff).
+The direct CSV has the columns cell, corner, arc, edge, quantity, transition_ns, load_pf, table_ps, measured_ps and error_pct, the error being (table - measured) / |measured|.
 
 ## Cache and run records
 
@@ -155,7 +165,7 @@ Every point has a key, the SHA-256 of five fields, each written as its name and 
 
 | Field | Text |
 |---|---|
-| deck | the bench with the point's fragment, rendered at point index 0, and the cell's subcircuit; every level is a share of the `vdd` parameter, and the derived values (applied load, step, stop time) are numbers |
+| deck | the bench with the point's fragment, rendered at point index 0, and the cell's subcircuit; every level is a share of the `vdd` parameter, and the derived values (applied load, step, stop time, pull) are numbers |
 | corner | model section, temperature and supply |
 | options | the `.option` lines of every job, lower case and sorted, then `autostop` |
 | model library | the path (relative to the top file's folder) and SHA-256 of every file that any section of `kit.models` reaches through `.lib` and `.include`, sorted by path |
@@ -168,12 +178,91 @@ An entry is written under build/cache/tmp and renamed into place, so no reader s
 An entry that does not read back, or that was written by another version of the reader, is reported and simulated again.
 Capacitance and on-resistance are taken from the swing that ngspice read back, so every value derived from a point follows from its record.
 
+Each entry and record also holds the digest of the point's deck before its derived values are filled in.
+That text is the deck field that a drift report compares.
+An arc point's applied load, step and stop time stay symbols in it, and a disable pull is written as its ratio to the holding on-resistance (`'2.500000e1*{rhold}'`).
+It adds the digest of the decks of the cell's pins job and the version of the rules that derive those values (`DERIVATION` in src/simulate/bench.rs), because an arc point's derived values follow from both.
+A test pins the results of those rules, and the version must change with them.
+
 Every corner must measure by the thresholds and slew derate of `kit.header`, because they enter the deck text and the corner field holds none of them.
-The run record holds the spec, the set, the option and ngspice texts, every model file with its digest, each corner with the fragments it wrote and their digests, and every point taken with its cell, corner, key, field digests, template digest, derived values and measured values.
+The run record holds the spec, the set, the grid (`refined`, `frozen` or `index RUN`), the option and ngspice texts, every model file with its digest, each corner with its kit header and the fragments it wrote and their digests, and every point taken with its cell, corner, key, field digests, deck digest before the derived values, derived values and measured values.
+For each cell and corner it holds the pin capacitances and on-resistances and the final index of all six arc edges, written or left out.
+It also holds what rebuilds the decks of the run: the options, the top file of the model library, the disable bench, every deck template and each driver's pins, polarity and subcircuit text.
 RUN is the first 12 digits of the SHA-256 of the run's sorted point keys.
 
 SIGINT or SIGTERM stops zone-drift: it kills every ngspice it started (each runs in a process group of its own), waits for any entry or output file being written, and exits with 130 or 143.
 The next run takes every finished point from the cache.
+
+## Drift
+
+```
+zone-drift drift BASE NEW [-j N] [--build DIR] [--out DIR] [--expect FIELDS] [--expect-files FILES] [--flagged ARCS] [--shares-of CSV] [--rows FILE]
+```
+
+The differ compares two run records entry by entry on the base run's final index.
+An entry is the delay or transition at one index point of an arc edge (the delay alone for a disable arc), or one of the eight pin figures of a cell and corner.
+The new figures are the new run's inputs taken on the base run's final index with refinement off, through the cache, so a new run made with `run --index BASE` gives every point from the cache.
+The cache of that run is opened with the new record's option, model and ngspice fields, so recorded points are found even where the machine has changed since, and a point that must be simulated needs the machine's model library and ngspice to be the recorded ones.
+
+For each entry the fields ngspice, options, models, corner and deck (the deck text before the derived values) of its base and new points are compared.
+
+| Fields that differ | Cause given |
+|---|---|
+| none, value equal | `none` |
+| one | that field; for models the report also lists the files whose digests differ |
+| several | `chain`, with each step's share |
+| none, value moved | `unexplained`, which fails the command |
+
+The chain runs the base run's inputs with one more field switched to the new run's at each state, in the order ngspice, options, models, corner, deck, over every field that differs for an entry with more than one.
+Each state measures the pins of its cells again with its own inputs and takes every point through the cache.
+A step's share is the state's value less the previous state's, so the shares add up to the change.
+A state whose inputs are gone (a model file no longer has its recorded digest, or the ngspice on PATH is not the recorded one) leaves the entries that need it unattributed, and the report names the input.
+An entry with one differing field needs no state, so it keeps its cause whatever is gone.
+
+An entry is out of tolerance when it moves by more than 1 % of its old value or, for a time, 0.5 ps, whichever is larger, and its arc edge is flagged.
+The report is build/report/drift-BASE-NEW.md and .csv.
+The CSV has the columns cell, base_corner, corner, kind, edge, quantity, transition_ns, load_pf, unit (ps, fF or ohm), old, new, change, change_pct, cause, share_ngspice, share_options, share_models, share_corner, share_deck and out_of_tolerance.
+Corners of the two runs pair as for `run --index`.
+
+| Option | Fails the command unless |
+|---|---|
+| `--expect FIELDS` | the fields that differ over all entries are exactly these (comma-separated), or with `none` no field differs and nothing moves |
+| `--expect-files FILES` | the model files whose digests differ are exactly these |
+| `--flagged ARCS` | the flagged arc edges and pin figures are exactly these, as `*/KIND/EDGE` |
+| `--shares-of CSV` | each chain share of a field equals the entry's change in that report, where the field was the single cause |
+| `--rows FILE` | the options alone differ; writes an `own:reltol` row for each flagged arc edge |
+
+### Demonstration runs
+
+`make drift` compares einvp_1 at tt_025C_1v80 (tests/cases/drift/einvp_1_tt.toml, refined, every point from the cache of `ci-lib`) with runs on its final index.
+
+| Run | Change | Expectation |
+|---|---|---|
+| control | none | no field differs and nothing moves |
+| reltol | `--option reltol=1e-4` | options |
+| corner | ff_n40C_1v95 | corner |
+| models | a copy of the combined library built by tests/cases/drift/edit_models.sh, whose one change is `sw_vth0_sky130_fd_pr__nfet_01v8` from 0.0 to 0.05 in continuous/parameters_fet_tt.spice | models, and that file alone |
+| two | reltol 1e-4 and ff_n40C_1v95 | options and corner, each options share equal to the change of the reltol run |
+
+The copy of the library keeps the kit's layout of libs.tech/combined and libs.ref/sky130_fd_pr/spice under build/drift/models, because the corner files include the device models through `../../../libs.ref`.
+The threshold switch is read by the nfet_01v8 model of the tt section and not by ss, ff, sf or fs, which include their own parameter files.
+
+### reltol study
+
+The three anchors, one of each grid class, at tt_025C_1v80 and ss_100C_1v60 (tests/cases/drift/reltol_study.toml) run on their start grid with `--frozen` at reltol 1e-3, whose points come from the cache of `ci-lib`, and again on that index at reltol 1e-4.
+Their drift report is build/report/reltol.csv.
+Every arc edge that it flags must stand on signoff/pending as `own:reltol:CELL/CORNER/KIND/EDGE` with its largest move in percent, and every such row must name a flagged edge.
+
+### Histograms
+
+```
+zone-drift histograms [--kit CSV...] [--direct CSV...] [--drift CSV...] [--out DIR]
+```
+
+Each source gives signed errors per arc class and quantity: against the kit tables ((own - kit) / |kit| from signoff's reference.CORNER.csv), against the own direct runs (the direct CSVs) and between two runs (change_pct of drift CSVs).
+For each source given, build/report/histogram-SOURCE.csv counts the errors in fixed bins with an underflow and an overflow bin, and histogram-SOURCE.svg draws six panels (combinational, three_state_enable and three_state_disable, each for delay and transition) with the median and the bound of the source.
+A disable arc has no transition to compare, and its panel says so.
+The `checks` stage draws all three sources, the drift one from the reltol study and the model run.
 
 ## Pruning after the first signoff pass
 
@@ -312,9 +401,9 @@ Each point destroys its plots once they are read, because ngspice slows down as 
 signoff/pending is the one list of what is not met or not built.
 Each row is keyed NAME:CHECK or NAME:CHECK:ITEM and gives its reason.
 A reason that starts with `tool:` marks an item for which signoff cannot serve this library, and gives what was seen and the own check that stands in.
-Rows keyed `own:` are the project's own (for example `own:unbuilt:drift`).
+Rows keyed `own:` are the project's own (for example `own:unbuilt:ladder_study`).
 
-`zone-drift pending` gates the list against the written libraries, the misses CSVs and the removed CSVs of prune (both given with `--misses`), the reconciled CSVs and, with `--medians`, medians.csv.
+`zone-drift pending` gates the list against the written libraries, the misses CSVs and the removed CSVs of prune (both given with `--misses`), the reconciled CSVs, with `--medians` medians.csv, and with `--reltol` the drift CSV of the reltol study.
 A `tool:` row stands only for an item that a reconciled CSV explains, even where the item is absent from the libraries.
 A row NAME:liberty:CORNER/present fails for a corner whose medians pass, because that corner's library must be signed off.
 A corner whose medians fail needs such a row, and its reason must give each median as a number with %, equal to the CSV's value at the number's own decimals (27.4 % stands for 27.413).
