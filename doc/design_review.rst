@@ -7,6 +7,7 @@ Findings P1 to P4 come from the review of the first slice's plan, which was made
 Findings Q1 to Q8 come from the review of the plan for the five corners, and S1 and S2 from the review of the change to the largest step.
 Findings F1 to F16 come from the review of the plan for the point cache, the run records and the safe stop.
 Findings T1 to T5 come from the review of the plan for the three_state_disable arcs.
+Findings G1 to G9 come from the review of the plan for the drift report, the reltol study and the histograms.
 Where a part is not built yet, the table names the row of the signoff pending list that carries it.
 
 Findings of the architecture review
@@ -25,7 +26,7 @@ Findings of the architecture review
      - The model digest followed only the files that the corner's own section reaches, for example parameters_fet_tt.spice and corners/tt.spice for tt. With the corner field dropped from the key, tt and ss points still got different keys, so the dropped-corner fault went unnoticed and a tt to ss drift was blamed on the model files.
      - Serious
      - Fixed. The model field of the point key digests every file that any section of the model library reaches through ``.lib`` and ``.include`` (194 files of the sky130A library), and the corner field holds the section name, temperature and supply.
-     - Unit tests ``points_that_differ_only_in_corner_get_different_keys`` and ``one_byte_in_a_file_of_section_b_changes_its_digest_only`` (models) and ``a_byte_that_only_another_section_reaches_changes_the_key``, the fault "cache key drops the corner" in signoff/kit.toml. The drift run from tt to ss is not built yet (``own:unbuilt:drift``).
+     - Unit tests ``points_that_differ_only_in_corner_get_different_keys`` and ``one_byte_in_a_file_of_section_b_changes_its_digest_only`` (models) and ``a_byte_that_only_another_section_reaches_changes_the_key``, the fault "cache key drops the corner" in signoff/kit.toml, and the corner run of ``make drift`` (einvp_1 from tt_025C_1v80 to ff_n40C_1v95), whose every entry has the corner as its single cause (``--expect corner``).
    * - R2
      - OpenSTA adds the driver's own pin capacitance to the net (``report_net`` on an unloaded einvn_4 gives 0.00468 pF), so a bench load equal to the index counts Z capacitance twice. The einvn_4 enable rise then gains about 4.3 ps per fF, and the einvp_1 rise about 26 ps on 85 ps.
      - Serious
@@ -39,8 +40,8 @@ Findings of the architecture review
    * - R4
      - With one key per job, adding one row changed the deck text, so 162 points were simulated again for 25 new ones. A midpoint added only at reltol 1e-4 had no base value, and its change was blamed on the deck text.
      - Serious
-     - Fixed. Each point has its own key, whose deck text is the point's fragment rendered at index 0, so neither its neighbours nor its place in a job enter it. A job takes its stored points and simulates the rest. The comparison against reltol on a frozen grid is not built.
-     - Unit tests ``second_round_asks_only_new_points`` and ``the_job_index_does_not_enter_the_key``, and the integration test ``stored_points_are_taken_and_garbled_entries_simulated_again``, in which a job of points A and B followed by A, B and C simulates only C. The frozen-grid comparison is not built yet (``own:unbuilt:reltol_study``).
+     - Fixed. Each point has its own key, whose deck text is the point's fragment rendered at index 0, so neither its neighbours nor its place in a job enter it. A job takes its stored points and simulates the rest. Drift and reltol runs take the base run's final index with refinement off (``run --index``).
+     - Unit tests ``second_round_asks_only_new_points`` and ``the_job_index_does_not_enter_the_key``, and the integration test ``stored_points_are_taken_and_garbled_entries_simulated_again``, in which a job of points A and B followed by A, B and C simulates only C; the reltol study of ``make drift`` on the frozen start grid.
    * - R5
      - Thirty cell-corners at 105 to 176 s each, with model loads and a full reltol repeat on top, came to 75 to 125 minutes on 2 cores. An einvn_4 point costs 3.6 times an inv_1 point.
      - Serious
@@ -220,8 +221,8 @@ Findings of the review of the cache plan
    * - F3
      - The run record held only the digest of each key field, and the deck text includes the derived load and step, so a drift report could not tell a model change that moved the Z capacitance from an edit of the deck.
      - Serious
-     - Partly fixed. Each point of the record also carries the digest of its deck before any value is filled in (bench and point templates and the netlist) and its derived values (transition, load index, applied load, on-resistance). The texts themselves are not stored, which the drift differ needs.
-     - Not built yet (``own:unbuilt:drift``)
+     - Fixed. Each point of the record carries the digest of its deck before the derived values are filled in and its derived values, and the record holds the templates, the drivers' subcircuit texts and the other inputs that rebuild the decks of a chain state (finding G1 adds the pins decks and the derivation version).
+     - Unit test ``a_model_change_that_raises_the_pull_is_counted_under_the_models``; the model run of ``make drift``, attributed to the models alone.
    * - F4
      - A Ctrl-C at the terminal reached every ngspice of the process group, so jobs failed and the main thread went on writing fragments and the run report while the signal thread exited.
      - Minor
@@ -425,6 +426,66 @@ At a pull of 25 times the on-resistance the held level lay 3.45 to 3.52 % of vdd
      - Fixed. The ladder's 0.5 ps is the least step, and the README gives the measured pulls.
      - ``step_and_stop_follow_the_pull``
 
+Findings of the review of the drift plan
+----------------------------------------
+
+The reviewer worked the plan by reading the landed code and ran one ngspice case (G4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason there is none yet
+     - Covered by
+   * - G1
+     - An arc point's symbolic deck held only the bench, its fragment and the netlist, so an edit of the resistance deck that raised the on-resistance 5 % beside a reltol change was credited to the options alone, although every disable pull moved with it. A change of the step, stop or pull rules changed no field at all.
+     - Serious
+     - The deck field of an arc point adds the digest of its cell's pins decks and the version of the derivation rules, which a test pins. An entry that moves while no field differs is given as unexplained and fails the command.
+     - Unit tests ``derived_values_leave_the_template_and_spec_values_enter_it``, ``derived_values_are_pinned_to_their_derivation_version``, ``pin_figures_are_pinned_to_their_derivation_version`` and ``a_move_without_a_differing_field_is_unexplained``; the control run of ``make drift`` (``--expect none``).
+   * - G2
+     - The new side was computed from whatever the machine held at the time of the report, so after a model update every new key missed and the report showed the installed library while naming the recorded files as the cause.
+     - Serious
+     - Every state opens the cache with the recorded option, model and ngspice fields of the runs it takes them from, so recorded points are found by their own keys. A point that must be simulated needs the machine's fields to equal the recorded ones, else the cache refuses it and the state's entries are unattributed (the new run's own state fails the command).
+     - Unit test ``the_machine_must_have_the_recorded_library_and_ngspice`` and ``an_entry_whose_chain_state_is_gone_is_unattributed``.
+   * - G3
+     - The combined library reaches ``../../../libs.ref/sky130_fd_pr/spice`` from its corner files, so a copy of libs.tech/combined alone cannot be read, and rewriting those paths would change the digests of many files.
+     - Serious
+     - The script copies libs.tech/combined and libs.ref/sky130_fd_pr/spice in the kit's layout and fails unless exactly one line of one file differs from the kit.
+     - tests/cases/drift/edit_models.sh in ``make drift``, whose model report must name continuous/parameters_fet_tt.spice alone (``--expect-files``).
+   * - G4
+     - A demonstration that checks only the field digests cannot fail. ``sw_u0_sky130_fd_pr__nfet_01v8`` is read only in commented lines of models_fet.spice (296.15 uA at 1.0 and at 0.5), so a model run on it would pass with every change at 0.
+     - Serious
+     - The edit is ``sw_vth0_sky130_fd_pr__nfet_01v8`` (238.86 uA at +0.05 V). The demonstration adds a control run that must move nothing, holds each options share of the two-field run against the reltol run's change (``--shares-of``), and gives the flagged arc edges of the model run (``--flagged``).
+     - ``make drift`` in CI.
+   * - G5
+     - Runs of the default set overwrite build/runs/kit.last, which the fault targets take as their base, and a chain state with the keys of another run would overwrite its record.
+     - Serious
+     - Every demonstration and study run uses ``--set drift``, and the chain states write no record.
+     - ``make drift`` before ``first-pass`` and the fault builds of signoff in the same CI run.
+   * - G6
+     - Changing the stored digest beside the key reports every stored arc entry as garbled.
+     - Minor
+     - ``ENTRY_VERSION`` is 2, so the old entries are reported as written by another version and simulated again.
+     - Unit test ``lookup_takes_a_good_entry_and_reports_every_other_one``.
+   * - G7
+     - "More than 1 % or 0.5 ps" can be read as either limit; the reltol study used 1 % alone, so a 4.6 ps delay moving 0.06 ps would stand on the list while the drift report called it within tolerance, and the change in percent is undefined at an old value of 0.
+     - Minor
+     - One rule for the report and the study: out of tolerance beyond 1 % of the old value or, for a time, 0.5 ps, whichever is larger. An old value of 0 gives no percentage, and such an entry counts as unbounded in the study's figure.
+     - Unit tests ``tolerance_is_one_percent_or_half_a_picosecond`` and ``flagged_arcs_take_the_largest_move_in_either_order``.
+   * - G8
+     - ``own:reltol`` rows would collide with the own configuration (E1), and a row parsed as ``left_out`` fails while its arc is written.
+     - Minor
+     - The rows keep the ``own:`` prefix of every other project row until the house-order work renames them all to ``zd:``. They are their own kind on the gate, which requires exactly the flagged arc edges with their largest move.
+     - Unit test ``reltol_rows_stand_for_exactly_the_flagged_arcs_with_their_figure``.
+   * - G9
+     - Cases left open: the pull ratio as a word or a number, the pins points' deck text, disable transitions, a single-field model update made in place, a partial match of corner names, and the tests.
+     - Minor
+     - The pull is written as its ratio to the holding on-resistance as a number; a pins point's deck field is its whole deck; a disable arc gives its delay alone and its histogram panel says that there is no transition; an entry with one differing field keeps that cause whatever is gone; corners pair by name, then by place among the rest.
+     - Unit tests ``the_template_holds_no_derived_number``, ``figures_take_every_index_point_and_the_pins``, ``corners_pair_by_name_then_by_place``, and the drift tests of single fields, the chain, gone states, the tolerance and garbled records.
+
 Cases of the second review
 --------------------------
 
@@ -438,8 +499,8 @@ Cases of the second review
      - Status
    * - 1
      - Drift blames deck text.
-     - Taken as a rule for the drift part
-     - Not built yet (``own:unbuilt:drift``). Deck text is compared before the derived load and pull are filled in, and Z capacitance and on-resistance are measured again in each chain step under the field that changed.
+     - Taken as a rule for the drift part and built
+     - Built. Deck text is compared before the derived load, step and pull are filled in, and Z capacitance and on-resistance are measured again in each chain state. Covered by ``a_model_change_that_raises_the_pull_is_counted_under_the_models`` and the model run of ``make drift``.
    * - 2
      - CI configurations keep the pending list from ever being empty.
      - Yes

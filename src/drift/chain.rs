@@ -61,7 +61,14 @@ pub enum Missed {
 /// shared key fields are the recorded ones, so points already taken come from the cache even
 /// where the machine has changed since; a point that must be simulated needs the machine's
 /// model library and ngspice to be the recorded ones.
-pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairing, build: &Path, workers: usize, progress: &(dyn Fn(&str) + Sync)) -> Result<Figures, Missed> {
+/// Figures of a state, with the points it simulated and the points it took from the cache.
+pub struct Taken {
+    pub figures: Figures,
+    pub simulated: usize,
+    pub stored: usize,
+}
+
+pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairing, build: &Path, workers: usize, progress: &(dyn Fn(&str) + Sync)) -> Result<Taken, Missed> {
     let from = |field: &str| if switched.contains(&field) { new } else { base };
     let failed = |message: String| Missed::Failed(message);
     let (options, models, ngspice, deck) = (from("options"), from("models"), from("ngspice"), from("deck"));
@@ -132,7 +139,8 @@ pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairin
         .map(|((b, own, _, derate, _), record)| CellView { cell: record, corner: &base.corners[*b].name, own_corner: own, slew_derate: *derate })
         .collect();
     let points: Vec<record::PointRecord> = cache.taken().into_iter().map(record::point_record).collect();
-    figures(&views, &points).map_err(failed)
+    let (simulated, stored, _) = cache.counts();
+    Ok(Taken { figures: figures(&views, &points).map_err(failed)?, simulated, stored })
 }
 
 /// Why the machine cannot simulate for the recorded fields, or none where it can.

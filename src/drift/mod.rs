@@ -355,19 +355,20 @@ pub fn drift(base_path: &Path, new_path: &Path, build: &Path, out: &Path, worker
     let old = chain::base_figures(&base, &pairing)?;
 
     let timer = crate::simulate::job::Timer::start();
-    let taken = chain::take(&base, &new, &CHAIN, &pairing, build, workers, progress).map_err(|missed| match missed {
+    let newest = chain::take(&base, &new, &CHAIN, &pairing, build, workers, progress).map_err(|missed| match missed {
         chain::Missed::Gone(reason) => format!("the new run's inputs cannot be taken on the base run's index: {}", reason),
         chain::Missed::Failed(reason) => reason,
     })?;
+    let taken = newest.figures;
     let path = chain_of(&old, &taken);
     let mut states = Vec::new();
     let mut lines = Vec::new();
     for steps in 1..path.len() {
         let switched = path[..steps].to_vec();
         match chain::take(&base, &new, &switched, &pairing, build, workers, progress) {
-            Ok(figures) => {
-                lines.push(report::StateLine { switched: switched.clone(), outcome: "taken".to_string() });
-                states.push(Ok(figures));
+            Ok(state) => {
+                lines.push(report::StateLine { switched: switched.clone(), outcome: format!("taken: {} points simulated, {} from the cache", state.simulated, state.stored) });
+                states.push(Ok(state.figures));
             }
             Err(chain::Missed::Gone(reason)) => {
                 lines.push(report::StateLine { switched: switched.clone(), outcome: format!("inputs gone: {}", reason) });
@@ -382,6 +383,7 @@ pub fn drift(base_path: &Path, new_path: &Path, build: &Path, out: &Path, worker
     let summary = report::Summary {
         base: &base,
         new: &new,
+        taken: (newest.simulated, newest.stored),
         corners: corners.clone().into_iter().collect(),
         cells: pairing.cells.clone(),
         unpaired: pairing.unpaired.clone(),
@@ -405,9 +407,11 @@ pub fn drift(base_path: &Path, new_path: &Path, build: &Path, out: &Path, worker
     let out_count = compared.iter().filter(|entry| entry.out_of_tolerance).count();
     let unattributed = compared.iter().filter(|entry| matches!(entry.cause, Cause::Unattributed(_))).count();
     let line = format!(
-        "drift {} -> {}: {} entries, {} moved, {} out of tolerance on {} arc edges and pin figures, {} unattributed; fields that differ: {}; {} chain states; {:.0} s; report {}.md",
+        "drift {} -> {}: new run on the base index with {} points simulated and {} from the cache; {} entries, {} moved, {} out of tolerance on {} arc edges and pin figures, {} unattributed; fields that differ: {}; {} chain states; {:.0} s; report {}.md",
         base.run,
         new.run,
+        newest.simulated,
+        newest.stored,
         compared.len(),
         moved,
         out_count,

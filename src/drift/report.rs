@@ -18,10 +18,20 @@ pub struct StateLine {
 pub struct Summary<'a> {
     pub base: &'a Manifest,
     pub new: &'a Manifest,
+    /// points of the new run on the base index that were simulated, and taken from the cache
+    pub taken: (usize, usize),
     pub corners: Vec<(String, String)>,
     pub cells: Vec<String>,
     pub unpaired: Vec<String>,
     pub states: Vec<StateLine>,
+}
+
+fn grid_words(grid: &str) -> String {
+    match grid.strip_prefix("index ") {
+        Some(run) => format!("on the final index of run {}", run),
+        None if grid == "frozen" => "on the start grid, not refined".to_string(),
+        None => format!("{} grid", grid),
+    }
 }
 
 /// Files of the model library whose digests differ: path, base digest, new digest.
@@ -114,8 +124,13 @@ pub fn flagged(compared: &[Compared]) -> BTreeSet<String> {
 pub fn markdown(summary: &Summary, compared: &[Compared]) -> String {
     let (base, new) = (summary.base, summary.new);
     let mut text = format!("# Drift from run {} to run {}\n\n", base.run, new.run);
-    let _ = writeln!(text, "The base run {} of {} ({} grid) is compared with the new run {} of {} ({} grid).", base.run, base.spec.display(), base.grid, new.run, new.spec.display(), new.grid);
-    let _ = writeln!(text, "The new figures are the new run's inputs on the base run's final index, with refinement off, taken through the cache.");
+    let _ = writeln!(text, "The base run {} of {} ({}) is compared with the new run {} of {} ({}).", base.run, base.spec.display(), grid_words(&base.grid), new.run, new.spec.display(), grid_words(&new.grid));
+    let _ = writeln!(
+        text,
+        "The new figures are the new run's inputs on the base run's final index, with refinement off, taken through the cache ({} points simulated, {} from the cache).",
+        summary.taken.0,
+        summary.taken.1
+    );
     let _ = writeln!(
         text,
         "An entry is out of tolerance when it moves by more than {} % of its old value or, for a time, {} ps, whichever is larger.\n",
