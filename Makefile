@@ -13,6 +13,9 @@ CASES := tests/cases/drift
 record = build/runs/$$(cat $(DRIFT)/$(1).run)/manifest.json
 save = cp build/runs/drift.last $(DRIFT)/$(1).run
 report = build/report/drift-$$(cat $(DRIFT)/$(1).run)-$$(cat $(DRIFT)/$(2).run).csv
+# the nfet threshold moves every arc edge of einvp_1 and its pull-down, while its pull-up and the
+# fall capacitance of A stay within tolerance
+MODEL_FLAGS := */combinational/fall,*/combinational/rise,*/three_state_enable/fall,*/three_state_enable/rise,*/three_state_disable/fall,*/three_state_disable/rise,*/resistance/fall,*/z_capacitance/fall,*/z_capacitance/rise,*/enable_capacitance/fall,*/enable_capacitance/rise,*/input_capacitance/rise
 
 .PHONY: all bin lib merge test unit ci-lib drift first-pass prune signoff checks bench fault-einvn fault-corner-key pending clean
 
@@ -63,7 +66,8 @@ drift: bin
 	$(BIN) drift $(call record,base) $(call record,control) -j $(JOBS) --expect none
 	$(BIN) drift $(call record,base) $(call record,reltol) -j $(JOBS) --expect options
 	$(BIN) drift $(call record,base) $(call record,corner) -j $(JOBS) --expect corner
-	$(BIN) drift $(call record,base) $(call record,models) -j $(JOBS) --expect models --expect-files continuous/parameters_fet_tt.spice
+	$(BIN) drift $(call record,base) $(call record,models) -j $(JOBS) --expect models --expect-files continuous/parameters_fet_tt.spice \
+	  --flagged $(MODEL_FLAGS)
 	$(BIN) drift $(call record,base) $(call record,two) -j $(JOBS) --expect options,corner --shares-of $(call report,base,reltol)
 	$(BIN) run $(CASES)/reltol_study.toml -j $(JOBS) --set drift --frozen && $(call save,study)
 	$(BIN) run $(CASES)/reltol_study.toml -j $(JOBS) --set drift --index $(call record,study) --option reltol=1e-4 && $(call save,study_fine)
@@ -93,7 +97,7 @@ checks:
 	$(BIN) reconcile build/signoff/kit/report.json -j $(JOBS) --spec spec/ci.toml --out $(REPORTS)/reconciled.csv --rows $(REPORTS)/tool-rows.txt --lib $$(grep -o 'build/lib/kit/[^"]*\.lib' signoff/kit.toml)
 	$(BIN) pending signoff/pending --lib $(KIT_LIBS) --misses build/cells/kit/*/*.misses.csv $(REPORTS)/removed.csv --reconciled $(REPORTS)/reconciled.csv --medians $(REPORTS)/medians.csv --reltol build/report/reltol.csv
 	$(BIN) slew-test $(KIT_LIBS) --out $(REPORTS)/slew.csv
-	$(BIN) histograms --kit build/signoff/kit/models/reference.*.csv --direct build/cells/kit/*/*.direct.csv --drift build/report/reltol.csv $(call report,base,models) --out build/report
+	$(BIN) histograms --kit build/signoff/kit/models/reference.*.csv --direct build/cells/kit/*/*.direct.csv --drift build/report/reltol.csv --out build/report
 
 # cost of the CI sample: points, jobs and core-seconds of every cell and corner, and the wall time
 bench: bin

@@ -12,7 +12,7 @@ use crate::simulate::job::{self, Job, Outcome, Ran, Setup, Timer};
 use crate::liberty;
 use crate::liberty::reader;
 use crate::netlist;
-use crate::simulate::pool::{Pool, Role};
+use crate::simulate::pool::{self, Pool, Role};
 use crate::spec;
 use crate::table::{Limits, Miss, Refiner};
 
@@ -596,6 +596,9 @@ pub fn pin_figures(pins: &Pins) -> BTreeMap<String, f64> {
     record::PIN_FIGURES.iter().map(|name| name.to_string()).zip(values).collect()
 }
 
+/// Least points of a piece of a frozen run, about three model loads of transient work.
+const FROZEN_PIECE: usize = 150;
+
 /// Where the points of a frozen run lie: the spec's start grid, or the final index of each arc
 /// edge of an earlier run, whose load index is taken as it stands.
 #[derive(Debug, Clone)]
@@ -647,23 +650,52 @@ pub fn characterise_frozen(setting: &Setting, driver: &Driver, corner: &Corner, 
         }
     }
 
+    // one job of a few hundred points would run on one core while the others idle, so the
+    // points are dealt to pieces of at least FROZEN_PIECE points, one per worker at most
+    let pieces = batch.len().div_ceil(FROZEN_PIECE).clamp(1, setting.pool.workers());
+    let dealt = pool::deal(batch.len(), pieces);
     let timer = Timer::start();
     let count = batch.len();
-    let job = Job {
-        label: format!("{} {} frozen", driver.name, corner.name),
-        folder: work_folder(setting.build, corner, &driver.name, "frozen"),
-        setup: &setting.setup,
-        templates: setting.templates,
-        corner,
-        driver,
-        levels,
-        resistances: batch.iter().map(|point| point_resistance(&pins, point)).collect(),
-        points: batch,
-        lenient: false,
-        finished: None,
-    };
-    let ran = setting.pool.run(job, Role::Work)?;
-    setting.pool.progress(&format!("{} {} frozen: {} points, {:.1} s, {:.1} CPU s", driver.name, corner.name, count, timer.seconds(), ran.cpu));
+    let results: Vec<Result<Ran, String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = dealt
+            .iter()
+            .enumerate()
+            .map(|(piece, indices)| {
+                let points: Vec<Point> = indices.iter().map(|&index| batch[index]).collect();
+                let pins = &pins;
+                scope.spawn(move || {
+                    let job = Job {
+                        label: format!("{} {} frozen {}", driver.name, corner.name, piece),
+                        folder: work_folder(setting.build, corner, &driver.name, &format!("frozen{}", piece)),
+                        setup: &setting.setup,
+                        templates: setting.templates,
+                        corner,
+                        driver,
+                        levels,
+                        resistances: points.iter().map(|point| point_resistance(pins, point)).collect(),
+                        points,
+                        lenient: false,
+                        finished: None,
+                    };
+                    setting.pool.run(job, Role::Work)
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a frozen job panicked".to_string()))).collect()
+    });
+    let mut ran = Ran::default();
+    let mut placed: Vec<Option<Outcome>> = vec![None; count];
+    for (indices, result) in dealt.iter().zip(results) {
+        let piece = result?;
+        ran.cpu += piece.cpu;
+        ran.processes += piece.processes;
+        ran.simulated += piece.simulated;
+        for (&index, outcome) in indices.iter().zip(piece.outcomes) {
+            placed[index] = Some(outcome);
+        }
+    }
+    ran.outcomes = placed.into_iter().map(|outcome| outcome.ok_or_else(|| format!("{} {}: a frozen point came back without its outcome", driver.name, corner.name))).collect::<Result<_, _>>()?;
+    setting.pool.progress(&format!("{} {} frozen: {} points in {} pieces, {:.1} s, {:.1} CPU s", driver.name, corner.name, count, pieces, timer.seconds(), ran.cpu));
     for outcome in ran.outcomes.iter().filter(|outcome| outcome.point.kind == Kind::Arc(ArcKind::ThreeStateDisable)) {
         disable::held(outcome, point_resistance(&pins, &outcome.point), levels.change).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
     }

@@ -84,9 +84,9 @@ impl EntryId {
         ArcKind::from_name(&self.kind).is_some()
     }
 
-    /// CELL/KIND/EDGE, the arc edge an entry is flagged on.
+    /// CELL/CORNER/KIND/EDGE, the arc edge or pin figure that an entry is flagged on.
     pub fn arc(&self) -> String {
-        format!("{}/{}/{}", self.cell, self.kind, self.edge)
+        format!("{}/{}/{}/{}", self.cell, self.corner, self.kind, self.edge)
     }
 }
 

@@ -116,7 +116,7 @@ fn groups(compared: &[Compared]) -> BTreeMap<(String, String, String, String), G
     found
 }
 
-/// Arc edges and pin figures flagged out of tolerance, as CELL/KIND/EDGE.
+/// Arc edges and pin figures flagged out of tolerance, as CELL/CORNER/KIND/EDGE.
 pub fn flagged(compared: &[Compared]) -> BTreeSet<String> {
     compared.iter().filter(|entry| entry.out_of_tolerance).map(|entry| entry.id.arc()).collect()
 }
@@ -254,7 +254,7 @@ pub fn check(expect: &Expect, compared: &[Compared], files: &[(String, Option<St
         }
     }
     if let Some(wanted) = &expect.flagged {
-        let found: BTreeSet<String> = flagged(compared).into_iter().map(|arc| arc.split_once('/').map_or(arc.clone(), |(_, rest)| format!("*/{}", rest))).collect();
+        let found: BTreeSet<String> = flagged(compared).into_iter().map(|arc| format!("*/{}", arc.splitn(3, '/').nth(2).unwrap_or(&arc))).collect();
         let wanted: BTreeSet<String> = wanted.iter().cloned().collect();
         if found != wanted {
             failures.push(format!("the flagged arcs are [{}], not [{}]", found.into_iter().collect::<Vec<_>>().join(", "), wanted.into_iter().collect::<Vec<_>>().join(", ")));
@@ -321,13 +321,13 @@ pub fn option_rows(summary_base: &Manifest, summary_new: &Manifest, compared: &[
     for (arc, moved) in flagged_arcs(&csv(compared), Path::new("this report"))? {
         let _ = writeln!(
             text,
-            "own:reltol:{}   moves by up to {:+.2} % ({:+.3} {}) at {} ns, {} pF when the options go from {} to {}, outside 1 % or 0.5 ps",
+            "own:reltol:{}   moves by up to {:+.2} % ({:+.3} {}) at {:.4} ns and {:.2} fF when the options go from {} to {}, outside 1 % or 0.5 ps",
             arc,
             moved.change_pct,
             moved.change,
             moved.unit,
             moved.transition_ns,
-            moved.load_pf,
+            moved.load_pf * 1e3,
             summary_base.inputs.options.join(" "),
             summary_new.inputs.options.join(" ")
         );

@@ -33,7 +33,8 @@ pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomod
 pub fn header(setup: &Setup, corner: &Corner) -> String {
     let mut lines = vec![
         format!("* {} {} {} C {} V", corner.name, corner.process, corner.temp, corner.vdd),
-        format!(".lib \"{}\" {}", setup.models.display(), corner.process),
+        // the job runs in its own folder, so a relative library path is made absolute
+        format!(".lib \"{}\" {}", fs::canonicalize(&setup.models).unwrap_or_else(|_| setup.models.clone()).display(), corner.process),
         format!(".temp {}", corner.temp),
         format!(".param vdd={}", corner.vdd),
     ];

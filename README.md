@@ -262,7 +262,7 @@ zone-drift histograms [--kit CSV...] [--direct CSV...] [--drift CSV...] [--out D
 Each source gives signed errors per arc class and quantity: against the kit tables ((own - kit) / |kit| from signoff's reference.CORNER.csv), against the own direct runs (the direct CSVs) and between two runs (change_pct of drift CSVs).
 For each source given, build/report/histogram-SOURCE.csv counts the errors in fixed bins with an underflow and an overflow bin, and histogram-SOURCE.svg draws six panels (combinational, three_state_enable and three_state_disable, each for delay and transition) with the median and the bound of the source.
 A disable arc has no transition to compare, and its panel says so.
-The `checks` stage draws all three sources, the drift one from the reltol study and the model run.
+The `checks` stage draws all three sources, the drift one from the reltol study.
 
 ## Pruning after the first signoff pass
 
