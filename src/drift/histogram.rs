@@ -46,7 +46,7 @@ pub const DIRECT_BINS: Bins = Bins { low: -10.0, width: 0.5, count: 40, label_st
 /// Drift changes mostly lie within a few percent, and 1 % is the out-of-tolerance line.
 pub const DRIFT_BINS: Bins = Bins { low: -5.0, width: 0.25, count: 40, label_step: 1.0, bound: Some(DRIFT_TOLERANCE_PCT) };
 
-pub const DRIFT_TOLERANCE_PCT: f64 = 1.0;
+pub const DRIFT_TOLERANCE_PCT: f64 = crate::drift::TOLERANCE_PCT;
 
 impl Bins {
     pub fn edge(&self, index: usize) -> f64 {

@@ -351,12 +351,12 @@ pub fn read_csv(text: &str, file: &Path) -> Result<BTreeMap<String, (String, f64
             return Err(format!("{}:{}: {} columns, expected {}", file.display(), index + 1, fields.len(), columns));
         }
         let change: f64 = fields[11].parse().ok().filter(|value: &f64| value.is_finite()).ok_or_else(|| format!("{}:{}: change is `{}`, not a number", file.display(), index + 1, fields[11]))?;
-        let entry = [0, 1, 3, 4, 5, 6, 7].iter().map(|&column| fields[column]).collect::<Vec<_>>().join(",");
-        rows.insert(entry, (fields[13].to_string(), change, fields[14..19].iter().map(|share| share.to_string()).collect()));
+        rows.insert(entry_of(line), (fields[13].to_string(), change, fields[14..19].iter().map(|share| share.to_string()).collect()));
     }
     Ok(rows)
 }
 
+/// The columns that name an entry: cell, base corner, kind, edge, quantity, transition and load.
 fn entry_of(row: &str) -> String {
     let fields: Vec<&str> = row.split(',').collect();
     [0, 1, 3, 4, 5, 6, 7].iter().map(|&column| fields[column]).collect::<Vec<_>>().join(",")

@@ -244,6 +244,19 @@ Corners of the two runs pair as for `run --index`.
 | models | a copy of the combined library built by tests/cases/drift/edit_models.sh, whose one change is `sw_vth0_sky130_fd_pr__nfet_01v8` from 0.0 to 0.05 in continuous/parameters_fet_tt.spice | models, and that file alone |
 | two | reltol 1e-4 and ff_n40C_1v95 | options and corner, each options share equal to the change of the reltol run |
 
+In the CI run of this version the base is run 0cd934318948, and every report names the cause that its run changed.
+
+| Run | Record | Entries moved (of 1132) | Out of tolerance | Flagged arc edges and pin figures |
+|---|---|---|---|---|
+| control | 58273ce0dc7b | 0 | 0 | none |
+| reltol | 0fcb3b274785 | 1076 | 0 | none |
+| corner | b857321a209b | 1132 | 1129 | all 12 |
+| models | 5280bbd8f761 | 1132 | 889 | 12, all but the pull-up resistance and A's fall capacitance |
+| two | 6a42838ea0d6 | 1132 | 1129 | all 12; the options shares lie within 2.67 ps, the corner shares have a median of 37.1 ps |
+
+In the model run the pull-down on-resistance rises 20.33 % and the pull-up moves 0.001 %.
+A separate DC run of einvp_1 with the same two libraries, V/I with Z held at 0.05 to 0.15 V, gives +17.8 to +19.0 % for the pull-down and 0.00 % for the pull-up, which the sweep over 0.05 to 0.15 V of the pins job matches in size and edge.
+
 The copy of the library keeps the kit's layout of libs.tech/combined and libs.ref/sky130_fd_pr/spice under build/drift/models, because the corner files include the device models through `../../../libs.ref`.
 The threshold switch is read by the nfet_01v8 model of the tt section and not by ss, ff, sf or fs, which include their own parameter files.
 
@@ -251,6 +264,7 @@ The threshold switch is read by the nfet_01v8 model of the tt section and not by
 
 The three anchors, one of each grid class, at tt_025C_1v80 and ss_100C_1v60 (tests/cases/drift/reltol_study.toml) run on their start grid with `--frozen` at reltol 1e-3, whose points come from the cache of `ci-lib`, and again on that index at reltol 1e-4.
 Their drift report is build/report/reltol.csv.
+In the CI run of this version (run 4b0bc128d8ad against fd0bf53fa431) 3255 of 3408 entries move, and two are out of tolerance: ebufn_2's disable fall delay at 10 ps and the first load, +1.31 % (+3.03 ps) at tt_025C_1v80 and +1.13 % (+2.93 ps) at ss_100C_1v60.
 Every arc edge that it flags must stand on signoff/pending as `own:reltol:CELL/CORNER/KIND/EDGE` with its largest move in percent, and every such row must name a flagged edge.
 
 ### Histograms
