@@ -572,7 +572,8 @@ fn run_frozen(
             (Some(base), Some(position)) => format!("on the final index of {} at {} in run {}", base.spec.display(), base.corners[*position].name, base.run),
             _ => "on the start grid".to_string(),
         };
-        let head = write_recorded(&folder.join("library.head"), &liberty::header(&library, header, corner, &spec.disable, &format!("frozen run of {} {}, no library written", spec.file.display(), from)))?;
+        // a head of its own name, so that a refined run of the set keeps the head its record names
+        let head = write_recorded(&folder.join("frozen.head"), &liberty::header(&library, header, corner, &spec.disable, &format!("frozen run of {} {}, no library written", spec.file.display(), from)))?;
         corners.push(record::corner_record(corner, path, header, head, corner_cells));
     }
     let grid = match base {

@@ -196,3 +196,42 @@ fn a_corner_header_of_other_thresholds_stops_the_run_before_any_simulation() {
     assert!(message.contains("corner[0].header: tests/cases/cache/thresholds_40.lib has other thresholds or slew derate than kit.header"), "{}", message);
     assert!(!build.exists());
 }
+
+#[test]
+fn a_closed_cache_gives_stored_points_and_refuses_to_simulate() {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/simulation/einvn_4.toml");
+    let spec = spec::read(&path).unwrap_or_else(|error| panic!("{}", error));
+    let kit = header::read(&spec.kit.header).unwrap_or_else(|error| panic!("{}", error));
+    let corner: Corner = spec.corner(CORNER).expect("tt in the spec").clone();
+    let levels = Levels::new(&corner, &kit);
+    let driver = characterise::driver_of(spec.driver(CELL).expect("einvn_4 in the spec")).unwrap_or_else(|error| panic!("{}", error));
+    let setup = Setup { models: spec.kit.models.clone(), options: spec.options.clone() };
+    let build = folder("closed");
+    let quiet = |_: &str| {};
+    let job = |points: Vec<Point>| Job {
+        label: "pins".to_string(),
+        folder: build.join("work"),
+        setup: &setup,
+        templates: &SHIPPED,
+        corner: &corner,
+        driver: &driver,
+        levels: &levels,
+        resistances: vec![0.0; points.len()],
+        points,
+        lenient: false,
+        finished: None,
+    };
+    let a = pin_point(Pin::Input, Edge::Rise);
+    let b = pin_point(Pin::Enable, Edge::Fall);
+
+    let open = Cache::open(&build.join("cache"), cache::shared_fields(&setup).unwrap(), Box::new(|_: &str| {})).unwrap();
+    let stored = Pool::new(1, &quiet).unwrap().with_cache(&open).run(job(vec![a]), Role::Setup).unwrap_or_else(|error| panic!("{}", error));
+
+    let closed = Cache::open(&build.join("cache"), cache::shared_fields(&setup).unwrap(), Box::new(|_: &str| {})).unwrap().closed("model library changed".to_string());
+    let pool = Pool::new(1, &quiet).unwrap().with_cache(&closed);
+    let again = pool.run(job(vec![a]), Role::Setup).unwrap_or_else(|error| panic!("{}", error));
+    assert_eq!((again.simulated, &again.outcomes[0].values), (0, &stored.outcomes[0].values));
+    let error = pool.run(job(vec![a, b]), Role::Setup).unwrap_err();
+    assert!(error.contains(cache::CLOSED) && error.contains("model library changed") && error.contains("1 points"), "{}", error);
+    assert_eq!(closed.counts().0, 0);
+}

@@ -125,7 +125,7 @@ zone-drift run [SPEC] [-j N] [--build DIR] [--set NAME] [--frozen | --index MANI
 
 A frozen run and a run on an index measure the pins of each cell and corner again and derive the applied load, step and pull from them.
 With `--index`, drivers are paired with the record's by name and corners by name, else by place among the corners that no name pairs, and the load index is taken as it stands, so a point whose index lies below the run's own Z capacitance fails.
-Such a run writes its run record and the library head, but no cell fragment, and its record cannot be merged.
+Such a run writes its run record and a library head of its own (build/cells/SET/CORNER/frozen.head), but no cell fragment, and its record cannot be merged.
 
 The run ends with `simulated N points in J ngspice jobs`, the core-seconds and the wall time, then `N points simulated, M taken from the cache` and the name of its run record.
 It writes one fragment per cell under build/cells/SET/CORNER and the run record build/runs/RUN/manifest.json.
