@@ -449,7 +449,7 @@ The reviewer worked the plan by reading the landed code and ran one ngspice case
      - The new side was computed from whatever the machine held at the time of the report, so after a model update every new key missed and the report showed the installed library while naming the recorded files as the cause.
      - Serious
      - Every state opens the cache with the recorded option, model and ngspice fields of the runs it takes them from, so recorded points are found by their own keys. A point that must be simulated needs the machine's fields to equal the recorded ones, else the cache refuses it and the state's entries are unattributed (the new run's own state fails the command).
-     - Unit test ``the_machine_must_have_the_recorded_library_and_ngspice`` and ``an_entry_whose_chain_state_is_gone_is_unattributed``.
+     - Unit tests ``the_machine_must_have_the_recorded_library_and_ngspice`` and ``an_entry_whose_chain_state_is_gone_is_unattributed``, and the integration test ``a_closed_cache_gives_stored_points_and_refuses_to_simulate`` on ngspice.
    * - G3
      - The combined library reaches ``../../../libs.ref/sky130_fd_pr/spice`` from its corner files, so a copy of libs.tech/combined alone cannot be read, and rewriting those paths would change the digests of many files.
      - Serious

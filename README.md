@@ -2,6 +2,7 @@
 
 zone-drift characterises tri-state output drivers of the sky130 process and writes Liberty for them.
 It runs ngspice 45 in batch mode on the cell netlists of the sky130A kit and writes combinational and three_state_enable arcs with delay and transition tables, three_state_disable arcs with delay tables, and the capacitance of every input pin and of Z.
+When models, options, ngspice or corners change, `zone-drift drift` reports which enable, disable and other figures moved between two runs, by how much, and which input moved them.
 Every number comes from its own ngspice runs.
 The kit Liberty is read only for its header (measurement thresholds, slew derate and units), a failed run is never given a default, and no tolerance is widened to pass.
 
