@@ -254,7 +254,8 @@ fn main() -> ExitCode {
         Command::Drift { base, new, build, out, jobs, expect, expect_files, flagged, shares_of, rows } => {
             let list = |text: Option<String>| text.map(|text| if text == "none" { Vec::new() } else { text.split(',').map(|item| item.trim().to_string()).collect() });
             let expect = drift::report::Expect { fields: list(expect), files: list(expect_files), flagged: list(flagged), shares_of };
-            drift::drift(&base, &new, &build, &out, workers(jobs), &expect, rows.as_deref(), &progress).map(|line| println!("{}", line))
+            let request = drift::Request { base: &base, new: &new, build: &build, out: &out, workers: workers(jobs), expect: &expect, rows: rows.as_deref() };
+            drift::drift(&request, &progress).map(|line| println!("{}", line))
         }
         Command::Histograms { kit, direct, drift: reports, out } => drift::histogram::histograms(&kit, &direct, &reports, &out).map(|summary| println!("{}", summary)),
         Command::SlewTest { libraries, out, build } => slew::slew_test(&libraries, &build, out.as_deref()).map(|summary| println!("{}", summary)),

@@ -98,7 +98,7 @@ pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairin
         }
     }
 
-    let results: Vec<Result<(usize, String, String, f64, characterise::FrozenRun), String>> = std::thread::scope(|scope| {
+    let results: Vec<Result<Done, String>> = std::thread::scope(|scope| {
         let handles: Vec<_> = tasks
             .iter()
             .map(|(b, corner, deck_corner, driver, index)| {
@@ -109,7 +109,7 @@ pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairin
                     let frozen = Frozen::Index(index.clone());
                     let run = characterise::characterise_frozen(setting, &bench_driver, &corner.corner(), &levels, deck.inputs.pull_ratio, &frozen)
                         .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
-                    Ok((*b, corner.name.clone(), driver.name.clone(), deck_corner.kit_header.slew_derate_from_library, run))
+                    Ok(Done { base_corner: *b, corner: corner.name.clone(), cell: driver.name.clone(), slew_derate: deck_corner.kit_header.slew_derate_from_library, run })
                 })
             })
             .collect();
@@ -131,16 +131,25 @@ pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairin
 
     let records: Vec<CellFiles> = done
         .iter()
-        .map(|(_, _, name, _, run)| CellFiles { name: name.clone(), lib: None, templates: None, pins: characterise::pin_figures(&run.pins), arcs: run.index.clone() })
+        .map(|done| CellFiles { name: done.cell.clone(), lib: None, templates: None, pins: characterise::pin_figures(&done.run.pins), arcs: done.run.index.clone() })
         .collect();
     let views: Vec<CellView> = done
         .iter()
         .zip(&records)
-        .map(|((b, own, _, derate, _), record)| CellView { cell: record, corner: &base.corners[*b].name, own_corner: own, slew_derate: *derate })
+        .map(|(done, record)| CellView { cell: record, corner: &base.corners[done.base_corner].name, own_corner: &done.corner, slew_derate: done.slew_derate })
         .collect();
     let points: Vec<record::PointRecord> = cache.taken().into_iter().map(record::point_record).collect();
     let (simulated, stored, _) = cache.counts();
     Ok(Taken { figures: figures(&views, &points).map_err(failed)?, simulated, stored })
+}
+
+/// A cell and corner of a state, with the base corner it stands for.
+struct Done {
+    base_corner: usize,
+    corner: String,
+    cell: String,
+    slew_derate: f64,
+    run: characterise::FrozenRun,
 }
 
 /// Why the machine cannot simulate for the recorded fields, or none where it can.

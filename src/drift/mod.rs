@@ -343,9 +343,23 @@ fn shares(id: &EntryId, old: f64, new: f64, chain: &[&'static str], states: &[St
     Cause::Chain(chain.iter().copied().zip(values.windows(2).map(|pair| pair[1] - pair[0])).collect())
 }
 
+/// What a drift command compares and where it writes.
+pub struct Request<'a> {
+    pub base: &'a Path,
+    pub new: &'a Path,
+    pub build: &'a Path,
+    /// folder of the reports
+    pub out: &'a Path,
+    pub workers: usize,
+    pub expect: &'a report::Expect,
+    /// pending rows of an options change
+    pub rows: Option<&'a Path>,
+}
+
 /// Compares two runs on the base run's final index and writes build/report/drift-BASE-NEW.md and
 /// .csv; fails where an expectation does not hold or an entry moved that no field explains.
-pub fn drift(base_path: &Path, new_path: &Path, build: &Path, out: &Path, workers: usize, expect: &report::Expect, rows: Option<&Path>, progress: &(dyn Fn(&str) + Sync)) -> Result<String, String> {
+pub fn drift(request: &Request, progress: &(dyn Fn(&str) + Sync)) -> Result<String, String> {
+    let Request { base: base_path, new: new_path, build, out, workers, expect, rows } = *request;
     let base = record::read(base_path)?;
     let new = record::read(new_path)?;
     let pairing = chain::pairing(&base, &new)?;
@@ -623,9 +637,11 @@ mod tests {
         fs::write(&garbled, "{\"run\": \"abc\"").unwrap();
         let quiet = |_: &str| {};
         let expect = report::Expect::default();
-        let missing = drift(&folder.join("absent.json"), &garbled, &folder, &folder, 1, &expect, None, &quiet).unwrap_err();
+        let absent = folder.join("absent.json");
+        let ask = |base: &Path, new: &Path| drift(&Request { base, new, build: &folder, out: &folder, workers: 1, expect: &expect, rows: None }, &quiet);
+        let missing = ask(&absent, &garbled).unwrap_err();
         assert!(missing.contains("absent.json"), "{}", missing);
-        let error = drift(&garbled, &garbled, &folder, &folder, 1, &expect, None, &quiet).unwrap_err();
+        let error = ask(&garbled, &garbled).unwrap_err();
         assert!(error.contains("not a run record"), "{}", error);
         let _ = fs::remove_dir_all(&folder);
     }

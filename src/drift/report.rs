@@ -335,8 +335,11 @@ pub fn option_rows(summary_base: &Manifest, summary_new: &Manifest, compared: &[
     Ok(text)
 }
 
-/// A report's rows by entry: cause and change in the entry's unit.
-pub fn read_csv(text: &str, file: &Path) -> Result<BTreeMap<String, (String, f64, Vec<String>)>, String> {
+/// A report's row of one entry: its cause, its change in the entry's unit and its five shares.
+pub type Row = (String, f64, Vec<String>);
+
+/// A report's rows by entry.
+pub fn read_csv(text: &str, file: &Path) -> Result<BTreeMap<String, Row>, String> {
     let mut lines = text.lines().enumerate();
     match lines.next() {
         Some((_, header)) if header == HEADER => {}
