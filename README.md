@@ -155,6 +155,10 @@ A fragment whose digest differs from the one recorded, or a record of another se
 | build/cache/KK/KEY.json | one simulated point, KK being the first two digits of its key |
 | build/runs/RUN/manifest.json | run record |
 | build/runs/SET.last | name of the set's last run |
+| build/report/drift-BASE-NEW.md, .csv | drift report of two runs |
+| build/report/reltol.csv, reltol-rows.txt | drift report of the reltol study and its pending rows |
+| build/report/histogram-SOURCE.csv, .svg | error histograms of kit, direct or drift |
+| build/drift/ | the model copy and the run names of `make drift` |
 
 The points CSV has the columns cell, corner, role, kind, edge, transition_ns, load_pf, applied_pf, delay_ns, transition_out_ns and charge_fc.
 The misses CSV has the columns cell, corner, arc, edge, quantity, transition_ns, load_pf, table_ps, probe_ps, error_pct and source (probe, direct or signoff).
