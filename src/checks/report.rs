@@ -12,7 +12,7 @@ use crate::table::Limits;
 
 const QUANTITIES: [&str; 2] = ["delay", "transition"];
 
-pub const COMPARISONS_HEADER: &str = "cell,corner,arc,edge,quantity,transition_ns,load_pf,table_ps,measured_ps,error_pct";
+pub const COMPARISONS_HEADER: &str = "cell,corner,arc,edge,quantity,transition_ns,load_pf,role,table_ps,measured_ps,error_pct";
 
 /// Every point beyond the bound of the arcs that a cell leaves out.
 pub fn misses_csv(cell: &str, corner: &str, misses: &[ArcMiss]) -> String {
@@ -43,7 +43,7 @@ pub fn comparisons_csv(corner: &str, comparisons: &[crate::checks::direct::Compa
     for comparison in comparisons {
         let _ = writeln!(
             text,
-            "{},{},{},{},{},{:.6},{:.6},{:.4},{:.4},{:.3}",
+            "{},{},{},{},{},{:.6},{:.6},{},{:.4},{:.4},{:.3}",
             comparison.cell,
             corner,
             comparison.kind.name(),
@@ -51,6 +51,7 @@ pub fn comparisons_csv(corner: &str, comparisons: &[crate::checks::direct::Compa
             comparison.quantity.name(),
             comparison.spot.transition * 1e9,
             comparison.spot.load * 1e12,
+            comparison.spot.role.name(),
             comparison.table * 1e12,
             comparison.measured * 1e12,
             (comparison.table - comparison.measured) / comparison.measured.abs() * 100.0
@@ -269,8 +270,8 @@ mod tests {
         let text = comparisons_csv("ss_100C_1v60", &[comparison(105e-12, 100e-12), comparison(100e-12, 105e-12)]);
         let lines: Vec<&str> = text.lines().collect();
         assert_eq!(lines[0], COMPARISONS_HEADER);
-        assert_eq!(lines[1], "cell,ss_100C_1v60,three_state_disable,rise,delay,0.500000,0.012500,105.0000,100.0000,5.000");
-        assert_eq!(lines[2], "cell,ss_100C_1v60,three_state_disable,rise,delay,0.500000,0.012500,100.0000,105.0000,-4.762");
+        assert_eq!(lines[1], "cell,ss_100C_1v60,three_state_disable,rise,delay,0.500000,0.012500,held-out,105.0000,100.0000,5.000");
+        assert_eq!(lines[2], "cell,ss_100C_1v60,three_state_disable,rise,delay,0.500000,0.012500,held-out,100.0000,105.0000,-4.762");
         assert_eq!(lines.len(), 3);
     }
 }

@@ -144,7 +144,7 @@ impl Source {
     fn formula(self) -> &'static str {
         match self {
             Source::Kit => "error = (own - kit) / |kit|",
-            Source::Direct => "error = (table - ngspice) / |ngspice|",
+            Source::Direct => "error = (table - ngspice) / |ngspice| at the held-out points",
             Source::Drift => "change = (new - old) / |old|",
         }
     }
@@ -272,7 +272,14 @@ pub fn direct_samples(text: &str, file: &Path) -> Result<Vec<Sample>, String> {
         for name in ["transition_ns", "load_pf", "table_ps", "measured_ps"] {
             row.number(name)?;
         }
-        samples.push(Sample { kind, quantity, error_pct: row.number("error_pct")? });
+        let error_pct = row.number("error_pct")?;
+        // a grid point takes the cache entry that made the table wherever its index reads back to the
+        // same digits, so its error tells nothing of the interpolation
+        match row.field("role") {
+            "held-out" => samples.push(Sample { kind, quantity, error_pct }),
+            "grid" => {}
+            other => return Err(row.fail(format!("role `{}` is neither grid nor held-out", other))),
+        }
     }
     Ok(samples)
 }
@@ -656,7 +663,7 @@ mod tests {
             related: "TE".to_string(),
             kind: ArcKind::ThreeStateEnable,
             edge: Edge::Fall,
-            spot: Spot { transition: 1.5e-9, load: 7.879e-15, role: Role::Grid },
+            spot: Spot { transition: 1.5e-9, load: 7.879e-15, role: Role::HeldOut },
             quantity: Quantity::Delay,
             table,
             measured,
@@ -672,10 +679,13 @@ mod tests {
         let file = Path::new("garbled.csv");
         let good = first_row(name);
         let read = |rows: &[&str]| direct_samples(&with_rows(name, rows), file);
-        let row = |arc: &str, edge: &str, quantity: &str, error: &str| format!("c,tt_025C_1v80,{arc},{edge},{quantity},0.03,0.013,82.5,82.4,{error}");
+        let row = |arc: &str, edge: &str, quantity: &str, error: &str| format!("c,tt_025C_1v80,{arc},{edge},{quantity},0.03,0.013,held-out,82.5,82.4,{error}");
         assert_eq!(read(&[&row("combinational", "rise", "delay", "0.121")]).unwrap().len(), 1);
+        let grid = row("combinational", "rise", "delay", "0.000").replace("held-out", "grid");
+        assert!(read(&[&grid]).unwrap().is_empty());
+        fails(read(&[&good, &row("combinational", "rise", "delay", "0.121").replace("held-out", "probe")]), "garbled.csv:3: role `probe`");
         fails(direct_samples(&with_rows("reference.tt_025C_1v80.csv", &[]), file), "garbled.csv:1: header");
-        fails(read(&[&good, "c,tt_025C_1v80,combinational,rise,delay,0.03,0.013,82.5,82.4"]), "garbled.csv:3: 9 columns");
+        fails(read(&[&good, "c,tt_025C_1v80,combinational,rise,delay,0.03,0.013,held-out,82.5,82.4"]), "garbled.csv:3: 10 columns");
         fails(read(&[&good, &row("combinational", "rise", "delay", "0.1.2")]), "garbled.csv:3: error_pct is `0.1.2`");
         fails(read(&[&good, &row("combinational", "rise", "delay", "NaN")]), "garbled.csv:3: error_pct");
         fails(read(&[&good, &row("nokit", "rise", "delay", "0.121")]), "garbled.csv:3: arc `nokit` is no arc class");

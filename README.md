@@ -162,7 +162,7 @@ A fragment whose digest differs from the one recorded, or a record of another se
 
 The points CSV has the columns cell, corner, role, kind, edge, transition_ns, load_pf, applied_pf, delay_ns, transition_out_ns and charge_fc.
 The misses CSV has the columns cell, corner, arc, edge, quantity, transition_ns, load_pf, table_ps, probe_ps, error_pct and source (probe, direct or signoff).
-The direct CSV has the columns cell, corner, arc, edge, quantity, transition_ns, load_pf, table_ps, measured_ps and error_pct, the error being (table - measured) / |measured|.
+The direct CSV has the columns cell, corner, arc, edge, quantity, transition_ns, load_pf, role (grid or held-out), table_ps, measured_ps and error_pct, the error being (table - measured) / |measured|.
 
 ## Cache and run records
 
@@ -278,7 +278,7 @@ Every arc edge that it flags must stand on signoff/pending as `own:reltol:CELL/C
 zone-drift histograms [--kit CSV...] [--direct CSV...] [--drift CSV...] [--out DIR]
 ```
 
-Each source gives signed errors per arc class and quantity: against the kit tables ((own - kit) / |kit| from signoff's reference.CORNER.csv), against the own direct runs (the direct CSVs) and between two runs (change_pct of drift CSVs).
+Each source gives signed errors per arc class and quantity: against the kit tables ((own - kit) / |kit| from signoff's reference.CORNER.csv), against the own direct runs (the held-out points of the direct CSVs, because a grid point mostly takes the cache entry that made the table) and between two runs (change_pct of drift CSVs).
 For each source given, build/report/histogram-SOURCE.csv counts the errors in fixed bins with an underflow and an overflow bin, and histogram-SOURCE.svg draws six panels (combinational, three_state_enable and three_state_disable, each for delay and transition) with the median and the bound of the source.
 A disable arc has no transition to compare, and its panel says so.
 The `checks` stage draws all three sources, the drift one from the reltol study.
