@@ -262,8 +262,6 @@ pub fn point_resistance(pins: &Pins, point: &Point) -> f64 {
     }
 }
 
-pub use bench::resistance_points;
-
 /// On-resistance of each sweep among the outcomes. The sweep covers the fifth of the supply next
 /// to the rail, so its mean distance from the rail is half its swing.
 pub fn resistance_pair(outcomes: &[Outcome]) -> Result<RiseFall, String> {
@@ -294,6 +292,14 @@ pub fn applied_load(pins: &Pins, edge: Edge, index: f64) -> Result<f64, String> 
         return Err(format!("load index {} F lies below Z's own {} capacitance {} F", index, edge, pins.z.of(edge)));
     }
     Ok(applied)
+}
+
+/// An arc point at one index point with its derived values: the applied load from Z's own
+/// capacitance and, for a disable point, the pull from the on-resistance that holds Z.
+pub fn arc_point(pins: &Pins, kind: ArcKind, edge: Edge, transition: f64, index: f64, pull_ratio: f64) -> Result<Point, String> {
+    let applied = applied_load(pins, edge, index)?;
+    let pull = if kind == ArcKind::ThreeStateDisable { disable::pull(pins.resistance.of(disable::holding(edge)), pull_ratio) } else { 0.0 };
+    Ok(Point { kind: Kind::Arc(kind), edge, transition, load: index, applied, pull })
 }
 
 fn key(x: f64, y: f64) -> (u64, u64) {
@@ -435,9 +441,7 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
             }
             let (kind, edge) = ARCS[arc];
             for (x, y) in refiner.wanted() {
-                let applied = applied_load(&pins, edge, y).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
-                let pull = if kind == ArcKind::ThreeStateDisable { disable::pull(pins.resistance.of(disable::holding(edge)), ratio) } else { 0.0 };
-                batch.push(Point { kind: Kind::Arc(kind), edge, transition: x, load: y, applied, pull });
+                batch.push(arc_point(&pins, kind, edge, x, y, ratio).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?);
                 owners.push((arc, x, y));
             }
         }
@@ -607,8 +611,8 @@ pub enum Frozen {
     Index(Vec<ArcIndex>),
 }
 
-/// A cell and corner on a frozen grid: the pins job, then every grid point of the six arc edges
-/// in one job, with no refinement and no direct-run check.
+/// A cell and corner on a frozen grid: the pins job, then every grid point of the six arc edges,
+/// with no refinement and no direct-run check.
 #[derive(Debug, Clone)]
 pub struct FrozenRun {
     pub pins: Pins,
@@ -617,6 +621,13 @@ pub struct FrozenRun {
     pub jobs: usize,
     pub simulated: usize,
     pub cpu: f64,
+}
+
+impl FrozenRun {
+    /// The cell record of the run, which holds no library fragment.
+    pub fn record(&self, name: &str) -> record::CellFiles {
+        record::CellFiles { name: name.to_string(), lib: None, templates: None, pins: pin_figures(&self.pins), arcs: self.index.clone() }
+    }
 }
 
 pub fn characterise_frozen(setting: &Setting, driver: &Driver, corner: &Corner, levels: &Levels, pull_ratio: f64, frozen: &Frozen) -> Result<FrozenRun, String> {
@@ -643,9 +654,7 @@ pub fn characterise_frozen(setting: &Setting, driver: &Driver, corner: &Corner, 
         let edge = Edge::from_name(&arc.edge).ok_or_else(|| format!("{}: no edge {}", driver.name, arc.edge))?;
         for &x in &arc.index_1 {
             for &y in &arc.index_2 {
-                let applied = applied_load(&pins, edge, y).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
-                let pull = if kind == ArcKind::ThreeStateDisable { disable::pull(pins.resistance.of(disable::holding(edge)), pull_ratio) } else { 0.0 };
-                batch.push(Point { kind: Kind::Arc(kind), edge, transition: x, load: y, applied, pull });
+                batch.push(arc_point(&pins, kind, edge, x, y, pull_ratio).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?);
             }
         }
     }

@@ -554,7 +554,7 @@ fn run_frozen(
                 jobs += done.jobs;
                 cpu += done.cpu;
                 let position = headers.iter().position(|(other, _, _)| other.name == corner.name).expect("the task's corner is a header's");
-                cells[position].push(record::CellFiles { name: driver.name.clone(), lib: None, templates: None, pins: characterise::pin_figures(&done.pins), arcs: done.index });
+                cells[position].push(done.record(&driver.name));
             }
         }
     }

@@ -6,7 +6,7 @@ use std::process::{Child, Command, Stdio};
 use zone_drift::characterise;
 use zone_drift::common::{Corner, Edge};
 use zone_drift::liberty::header;
-use zone_drift::simulate::bench::{Kind, Levels, Pin, Point, CAPACITANCE_RAMP};
+use zone_drift::simulate::bench::{Driver, Kind, Levels, Pin, Point, CAPACITANCE_RAMP};
 use zone_drift::simulate::cache::{self, Cache, Entry};
 use zone_drift::simulate::deck::SHIPPED;
 use zone_drift::simulate::job::{Job, Setup};
@@ -26,6 +26,43 @@ fn pin_point(pin: Pin, edge: Edge) -> Point {
     Point { kind: Kind::PinCapacitance { pin, side: false }, edge, transition: CAPACITANCE_RAMP, load: 0.0, applied: 0.5e-15, pull: 0.0 }
 }
 
+/// einvn_4 at tt from the simulation case, for jobs of pins points.
+struct Pins {
+    corner: Corner,
+    levels: Levels,
+    driver: Driver,
+    setup: Setup,
+}
+
+impl Pins {
+    fn load() -> Pins {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/simulation/einvn_4.toml");
+        let spec = spec::read(&path).unwrap_or_else(|error| panic!("{}", error));
+        let kit = header::read(&spec.kit.header).unwrap_or_else(|error| panic!("{}", error));
+        let corner: Corner = spec.corner(CORNER).expect("tt in the spec").clone();
+        let levels = Levels::new(&corner, &kit);
+        let driver = characterise::driver_of(spec.driver(CELL).expect("einvn_4 in the spec")).unwrap_or_else(|error| panic!("{}", error));
+        let setup = Setup { models: spec.kit.models.clone(), options: spec.options.clone() };
+        Pins { corner, levels, driver, setup }
+    }
+
+    fn job(&self, build: &Path, points: Vec<Point>) -> Job<'_> {
+        Job {
+            label: "pins".to_string(),
+            folder: build.join("work"),
+            setup: &self.setup,
+            templates: &SHIPPED,
+            corner: &self.corner,
+            driver: &self.driver,
+            levels: &self.levels,
+            resistances: vec![0.0; points.len()],
+            points,
+            lenient: false,
+            finished: None,
+        }
+    }
+}
+
 /// Every entry file under the cache, read back.
 fn entries(cache: &Path) -> Vec<(PathBuf, Result<Entry, String>)> {
     let mut found = Vec::new();
@@ -40,36 +77,16 @@ fn entries(cache: &Path) -> Vec<(PathBuf, Result<Entry, String>)> {
 
 #[test]
 fn stored_points_are_taken_and_garbled_entries_simulated_again() {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/simulation/einvn_4.toml");
-    let spec = spec::read(&path).unwrap_or_else(|error| panic!("{}", error));
-    let kit = header::read(&spec.kit.header).unwrap_or_else(|error| panic!("{}", error));
-    let corner: Corner = spec.corner(CORNER).expect("tt in the spec").clone();
-    let levels = Levels::new(&corner, &kit);
-    let driver = characterise::driver_of(spec.driver(CELL).expect("einvn_4 in the spec")).unwrap_or_else(|error| panic!("{}", error));
-    let setup = Setup { models: spec.kit.models.clone(), options: spec.options.clone() };
+    let bench = Pins::load();
+    let setup = &bench.setup;
     let build = folder("entries");
     let reports = std::sync::Mutex::new(Vec::new());
     let report = move |line: &str| println!("{}", line);
-    let cache = Cache::open(&build.join("cache"), cache::shared_fields(&setup).unwrap(), Box::new(report)).unwrap();
+    let cache = Cache::open(&build.join("cache"), cache::shared_fields(setup).unwrap(), Box::new(report)).unwrap();
     let progress = |line: &str| reports.lock().unwrap().push(line.to_string());
     let pool = Pool::new(1, &progress).unwrap().with_cache(&cache);
 
-    let run = |points: Vec<Point>| {
-        let job = Job {
-            label: "pins".to_string(),
-            folder: build.join("work"),
-            setup: &setup,
-            templates: &SHIPPED,
-            corner: &corner,
-            driver: &driver,
-            levels: &levels,
-            resistances: vec![0.0; points.len()],
-            points,
-            lenient: false,
-            finished: None,
-        };
-        pool.run(job, Role::Setup).unwrap_or_else(|error| panic!("{}", error))
-    };
+    let run = |points: Vec<Point>| pool.run(bench.job(&build, points), Role::Setup).unwrap_or_else(|error| panic!("{}", error));
     let a = pin_point(Pin::Input, Edge::Rise);
     let b = pin_point(Pin::Enable, Edge::Fall);
     let c = pin_point(Pin::Input, Edge::Fall);
@@ -199,35 +216,18 @@ fn a_corner_header_of_other_thresholds_stops_the_run_before_any_simulation() {
 
 #[test]
 fn a_closed_cache_gives_stored_points_and_refuses_to_simulate() {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/simulation/einvn_4.toml");
-    let spec = spec::read(&path).unwrap_or_else(|error| panic!("{}", error));
-    let kit = header::read(&spec.kit.header).unwrap_or_else(|error| panic!("{}", error));
-    let corner: Corner = spec.corner(CORNER).expect("tt in the spec").clone();
-    let levels = Levels::new(&corner, &kit);
-    let driver = characterise::driver_of(spec.driver(CELL).expect("einvn_4 in the spec")).unwrap_or_else(|error| panic!("{}", error));
-    let setup = Setup { models: spec.kit.models.clone(), options: spec.options.clone() };
+    let bench = Pins::load();
+    let setup = &bench.setup;
     let build = folder("closed");
     let quiet = |_: &str| {};
-    let job = |points: Vec<Point>| Job {
-        label: "pins".to_string(),
-        folder: build.join("work"),
-        setup: &setup,
-        templates: &SHIPPED,
-        corner: &corner,
-        driver: &driver,
-        levels: &levels,
-        resistances: vec![0.0; points.len()],
-        points,
-        lenient: false,
-        finished: None,
-    };
+    let job = |points: Vec<Point>| bench.job(&build, points);
     let a = pin_point(Pin::Input, Edge::Rise);
     let b = pin_point(Pin::Enable, Edge::Fall);
 
-    let open = Cache::open(&build.join("cache"), cache::shared_fields(&setup).unwrap(), Box::new(|_: &str| {})).unwrap();
+    let open = Cache::open(&build.join("cache"), cache::shared_fields(setup).unwrap(), Box::new(|_: &str| {})).unwrap();
     let stored = Pool::new(1, &quiet).unwrap().with_cache(&open).run(job(vec![a]), Role::Setup).unwrap_or_else(|error| panic!("{}", error));
 
-    let closed = Cache::open(&build.join("cache"), cache::shared_fields(&setup).unwrap(), Box::new(|_: &str| {})).unwrap().closed("model library changed".to_string());
+    let closed = Cache::open(&build.join("cache"), cache::shared_fields(setup).unwrap(), Box::new(|_: &str| {})).unwrap().closed("model library changed".to_string());
     let pool = Pool::new(1, &quiet).unwrap().with_cache(&closed);
     let again = pool.run(job(vec![a]), Role::Setup).unwrap_or_else(|error| panic!("{}", error));
     assert_eq!((again.simulated, &again.outcomes[0].values), (0, &stored.outcomes[0].values));

@@ -3,7 +3,7 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::simulate::bench::{Driver, Kind, Levels, Point};
+use crate::simulate::bench::{self, Driver, Kind, Levels, Point};
 use crate::simulate::disable;
 use crate::characterise;
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
@@ -654,7 +654,7 @@ fn measure_holding(library: &Library, spec: &Spec, kit: &KitHeader, folder: &(dy
             continue;
         }
         let driver = library_driver(&cell.name, &reading(cell)?, spec)?;
-        let points = characterise::resistance_points();
+        let points = bench::resistance_points();
         let job = Job {
             label: format!("{} {} on-resistance", cell.name, corner.name),
             folder: folder(&cell.name, &corner.name).join("resistance"),

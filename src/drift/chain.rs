@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::characterise::{self, Frozen, Setting};
-use crate::drift::{figures, CellView, Figures, CHAIN};
+use crate::drift::{figures, CellView, Figures};
 use crate::record::{self, CellFiles, CornerRecord, Manifest};
 use crate::simulate::bench::Levels;
 use crate::simulate::cache::{self, Cache, CLOSED};
@@ -131,7 +131,7 @@ pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairin
 
     let records: Vec<CellFiles> = done
         .iter()
-        .map(|done| CellFiles { name: done.cell.clone(), lib: None, templates: None, pins: characterise::pin_figures(&done.run.pins), arcs: done.run.index.clone() })
+        .map(|done| done.run.record(&done.cell))
         .collect();
     let views: Vec<CellView> = done
         .iter()
@@ -167,16 +167,6 @@ fn installed_differs(installed: &Shared, recorded: &Shared, options: &Manifest, 
         return Some(format!("model library {} changed since run {}: {}", models.inputs.models.display(), models.run, changed.join(", ")));
     }
     None
-}
-
-/// The chain fields switched in each state: none for the base, all for the new run.
-pub fn switched_after(chain: &[&'static str], steps: usize) -> Vec<&'static str> {
-    chain[..steps].to_vec()
-}
-
-/// Every field, for the new run's own state.
-pub fn all() -> Vec<&'static str> {
-    CHAIN.to_vec()
 }
 
 #[cfg(test)]

@@ -255,18 +255,6 @@ fn disable_edge(driver: &Driver) -> Edge {
     enable_edge(driver).opposite()
 }
 
-/// Template of a point's kind.
-pub fn template_of(templates: &deck::Templates, kind: Kind) -> &'static str {
-    match kind {
-        Kind::Arc(ArcKind::Combinational) => templates.combinational,
-        Kind::Arc(ArcKind::ThreeStateEnable) => templates.three_state_enable,
-        Kind::Arc(ArcKind::ThreeStateDisable) => templates.three_state_disable,
-        Kind::PinCapacitance { .. } => templates.pin_capacitance,
-        Kind::ZCapacitance { .. } => templates.z_capacitance,
-        Kind::Resistance => templates.resistance,
-    }
-}
-
 fn levels_of(edge: Edge) -> (bool, bool) {
     match edge {
         Edge::Rise => (false, true),
