@@ -55,12 +55,6 @@ pub enum Missed {
     Failed(String),
 }
 
-/// Takes the state of the chain in which the fields `switched` come from the new run and the
-/// rest from the base run, on the base run's final index, through the cache. Each cell and
-/// corner measures its pins again, so that every derived value follows the state's inputs. The
-/// shared key fields are the recorded ones, so points already taken come from the cache even
-/// where the machine has changed since; a point that must be simulated needs the machine's
-/// model library and ngspice to be the recorded ones.
 /// Figures of a state, with the points it simulated and the points it took from the cache.
 pub struct Taken {
     pub figures: Figures,
@@ -68,6 +62,12 @@ pub struct Taken {
     pub stored: usize,
 }
 
+/// Takes the state of the chain in which the fields `switched` come from the new run and the
+/// rest from the base run, on the base run's final index, through the cache. Each cell and
+/// corner measures its pins again, so that every derived value follows the state's inputs. The
+/// shared key fields are the recorded ones, so points already taken come from the cache even
+/// where the machine has changed since; a point that must be simulated needs the machine's
+/// model library and ngspice to be the recorded ones.
 pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairing, build: &Path, workers: usize, progress: &(dyn Fn(&str) + Sync)) -> Result<Taken, Missed> {
     let from = |field: &str| if switched.contains(&field) { new } else { base };
     let failed = |message: String| Missed::Failed(message);
@@ -129,10 +129,7 @@ pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairin
         return Err(if message.contains(CLOSED) { Missed::Gone(message) } else { Missed::Failed(message) });
     }
 
-    let records: Vec<CellFiles> = done
-        .iter()
-        .map(|done| done.run.record(&done.cell))
-        .collect();
+    let records: Vec<CellFiles> = done.iter().map(|done| done.run.record(&done.cell)).collect();
     let views: Vec<CellView> = done
         .iter()
         .zip(&records)
