@@ -17,7 +17,7 @@ report = build/report/drift-$$(cat $(DRIFT)/$(1).run)-$$(cat $(DRIFT)/$(2).run).
 # fall capacitance of A stay within tolerance
 MODEL_FLAGS := */combinational/fall,*/combinational/rise,*/three_state_enable/fall,*/three_state_enable/rise,*/three_state_disable/fall,*/three_state_disable/rise,*/resistance/fall,*/z_capacitance/fall,*/z_capacitance/rise,*/enable_capacitance/fall,*/enable_capacitance/rise,*/input_capacitance/rise
 
-.PHONY: all bin lib merge test unit ci-lib drift first-pass prune signoff checks bench fault-einvn fault-corner-key pending clean
+.PHONY: all bin lib merge test unit lock ci-lib drift first-pass prune signoff checks bench fault-einvn fault-corner-key pending clean
 
 all: lib
 
@@ -35,6 +35,7 @@ merge:
 
 test: bin
 	time $(MAKE) --no-print-directory unit
+	time $(MAKE) --no-print-directory lock
 	time $(MAKE) --no-print-directory ci-lib
 	time $(MAKE) --no-print-directory drift
 	time $(MAKE) --no-print-directory first-pass
@@ -45,6 +46,13 @@ test: bin
 
 unit:
 	cargo test --release --locked
+
+# each configuration reads signoff/pending under its own name
+lock:
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config --only lock | tail -n 1; \
+	done
 
 ci-lib:
 	rm -rf build/cells/kit build/lib/kit build/runs $(REPORTS)

@@ -31,7 +31,7 @@ Findings of the architecture review
      - OpenSTA adds the driver's own pin capacitance to the net (``report_net`` on an unloaded einvn_4 gives 0.00468 pF), so a bench load equal to the index counts Z capacitance twice. The einvn_4 enable rise then gains about 4.3 ps per fF, and the einvp_1 rise about 26 ps on 85 ps.
      - Serious
      - Fixed by the per-edge load convention described under `Load convention and signoff`_.
-     - Integration test ``enable_arc_counts_z_capacitance_once``, the OpenSTA check of per-edge pin capacitance, and the reconciliation with signoff (``tool:`` rows and ``zone-drift reconcile`` in every CI run). The timed-path check is not built yet (``own:unbuilt:timed_paths``).
+     - Integration test ``enable_arc_counts_z_capacitance_once``, the OpenSTA check of per-edge pin capacitance, and the reconciliation with signoff (``tool:`` rows and ``zone-drift reconcile`` in every CI run). The timed-path check is not built yet (``zd:unbuilt:timed_paths``).
    * - R3
      - einvp_1 at ss_100C_1v60 pulls up through about 13 kohm, so a fixed 100 kohm pull holds Z at 1.41 V, 12 % below vdd. The 5 % hold check would then stop every disable point.
      - Serious
@@ -51,12 +51,12 @@ Findings of the architecture review
      - Successive ladder delays of 385.8, 385.1 and 384.7 ps differ by 0.7 and 0.4 ps, and a move of only 0.07 ps flips the 1/3 to 2/3 halving test. That move lies far inside the 1 % reltol allowance, so the test judged numerical noise.
      - Serious
      - Not built.
-     - Not built yet (``own:unbuilt:ladder_study``)
+     - Not built yet (``zd:unbuilt:ladder_study``)
    * - R7
      - The anchor cells give no inverter for the active-high enable of ``$_TBUF_``, so the bus design could not be mapped. ``write_spice`` wrote 3 nodes per blackbox against subcircuits with 7 ports, so the mapped netlist could not be simulated either.
      - Serious
      - Not built.
-     - Not built yet (``own:unbuilt:mapping``)
+     - Not built yet (``zd:unbuilt:mapping``)
    * - R8
      - The signoff configurations named 70 cell-corners while CI built only 30. Every corner without a library needs a pending row, and a full build must remove those rows again.
      - Serious
@@ -76,12 +76,12 @@ Findings of the architecture review
      - Refining the driver count N by halving the interval from 1 to 2 gives m = 1.5, which is no whole number of drivers.
      - Minor
      - Noise tables are not built.
-     - Not built yet (``own:unbuilt:noise_margin``)
+     - Not built yet (``zd:unbuilt:noise_margin``)
    * - R12
      - The 40-section ladders and 8 ns windows of the line-driver and bounce benches cost 20 to 30 times a small-cell point, and the budget had no rows for them.
      - Minor
      - Not built.
-     - Not built yet (``own:unbuilt:noise_margin``)
+     - Not built yet (``zd:unbuilt:noise_margin``)
 
 Largest time step
 ~~~~~~~~~~~~~~~~~
@@ -163,7 +163,7 @@ Findings of the second round of the architecture review
    * - D1
      - OpenSTA keeps the worst slew over every arc into Z, the enable arc included and case analysis notwithstanding, so a test of Z's slew that expects the combinational value fails on a correct library (kit ebufn_2 into buf_1 with a 1.5 ns enable ramp gives 209 ps at Z where the combinational table gives 59 ps).
      - Serious
-     - Fixed. ``zone-drift slew-test`` runs OpenSTA on every written library with a path from the data pin through Z into a second instance of the cell, and expects at Z the larger of the combinational and three_state_enable transitions at the applied slews and load, then the combinational value after ``set_disable_timing`` on the enable arcs. A disable arc counts as the 0 it must give, so a larger disable transition shows as a miss. The part of D1 that concerns timed paths stands with ``own:unbuilt:timed_paths`` (T3).
+     - Fixed. ``zone-drift slew-test`` runs OpenSTA on every written library with a path from the data pin through Z into a second instance of the cell, and expects at Z the larger of the combinational and three_state_enable transitions at the applied slews and load, then the combinational value after ``set_disable_timing`` on the enable arcs. A disable arc counts as the 0 it must give, so a larger disable transition shows as a miss. The part of D1 that concerns timed paths stands with ``zd:unbuilt:timed_paths`` (T3).
      - The ``checks`` stage of ``make test`` on every library (60 items on the 15 cells and corners of the CI sample), the integration tests ``sample_library_passes`` and ``disable_transition_above_zero_fails_on_its_edge`` (a patched copy of tests/cases/liberty/sample.lib whose disable rise_transition is twice the library's largest transition fails on the rise edge only), and the unit tests ``greatest_takes_the_larger_in_either_order`` and ``tolerance_just_inside_and_just_past``
    * - D2
      - The kit's einvn_4 timing tables start at 0.0051797 pF, which is 0.0005 pF plus its Z capacitance of 0.00468 pF, so there is no index offset against the kit. A bench that forgot to take Z's capacitance off would still agree with signoff and stay under the median bound.
@@ -174,12 +174,12 @@ Findings of the second round of the architecture review
      - A step taken from neighbouring results has no neighbours in the first round and ties each key to other points, so a first-round point would change its step, and its key, once neighbours exist.
      - Serious
      - The step comes from the measured on-resistance of the edge and the point's own load index, on a fixed ladder, and the run sizes nothing else from other points. The input term was later dropped (S1).
-     - Unit tests ``step_rounds_down_to_the_ladder``, ``step_follows_the_expected_output_edge``, ``step_ignores_the_input_ramp`` and ``a_point_renders_alike_whatever_its_neighbours``. The cached re-run that simulates nothing belongs to the cache (``own:unbuilt:cache``).
+     - Unit tests ``step_rounds_down_to_the_ladder``, ``step_follows_the_expected_output_edge``, ``step_ignores_the_input_ramp`` and ``a_point_renders_alike_whatever_its_neighbours``. The cached re-run that simulates nothing belongs to the cache (``zd:unbuilt:cache``).
    * - D4
      - The 60 core-second target could not be met, and splitting a round over 8 processes cost 78 core-seconds against 36 unsplit, so 41 cell-corners at the measured 211 core-seconds passed 60 minutes on 2 cores.
      - Serious
      - Target 100 core-seconds for each tri-state cell and corner, printed by every run. One pool for the run, and a round is split only when nothing else waits and each piece gets three model loads of work.
-     - Unit tests of the split rule (``no_split_without_estimates_or_with_waiting_work``, ``each_piece_keeps_three_model_loads_of_work``, ``dealing_keeps_every_point_once_in_order``), the cost table of every run, and ``make bench``. The target is not met yet (``own:budget:characterisation``).
+     - Unit tests of the split rule (``no_split_without_estimates_or_with_waiting_work``, ``each_piece_keeps_three_model_loads_of_work``, ``dealing_keeps_every_point_once_in_order``), the cost table of every run, and ``make bench``. The target is not met yet (``zd:budget:characterisation``).
    * - D5
      - An arc kept up to the bound can fail at signoff's bend probe, because a bend a quarter into an interval has 1.5 times the centre error, and nothing removed such an arc after writing.
      - Serious
@@ -194,7 +194,7 @@ Findings of the second round of the architecture review
      - Six round trips of a 50 cm line at 70 ps/cm are 42 ns alone, so the least bounce window is at least 45.5 ns, and at 5 V the ringing after six round trips can still be 39 mV.
      - Minor
      - Not built. The least window and the end-of-window check belong to the noise tables.
-     - Not built yet. The rule stands in the reason of ``own:unbuilt:noise_margin``.
+     - Not built yet. The rule stands in the reason of ``zd:unbuilt:noise_margin``.
 
 Findings of the review of the cache plan
 ----------------------------------------
@@ -413,7 +413,7 @@ At a pull of 25 times the on-resistance the held level lay 3.45 to 3.52 % of vdd
    * - T3
      - D1 also asks that timed paths give the enable ports the slew of the ngspice run.
      - Minor
-     - Not built. The rule stands in the reason of ``own:unbuilt:timed_paths``.
+     - Not built. The rule stands in the reason of ``zd:unbuilt:timed_paths``.
      - Not built yet
    * - T4
      - The library did not record the disable bench, so ``check-arcs`` with the default spec would judge a library made with a pull ratio of 50 against a bench of 25 (einvp_1 at ss, 1 to Z: 5.97 ns against 3.12 ns).
@@ -478,7 +478,7 @@ The reviewer worked the plan by reading the landed code and ran one ngspice case
    * - G8
      - ``own:reltol`` rows would collide with the own configuration (E1), and a row parsed as ``left_out`` fails while its arc is written.
      - Minor
-     - The rows keep the ``own:`` prefix of every other project row until the house-order work renames them all to ``zd:``. They are their own kind on the gate, which requires exactly the flagged arc edges with their largest move.
+     - Every project row now takes the prefix ``zd:``, which names no signoff configuration. They are their own kind on the gate, which requires exactly the flagged arc edges with their largest move.
      - Unit test ``reltol_rows_stand_for_exactly_the_flagged_arcs_with_their_figure``.
    * - G9
      - Cases left open: the pull ratio as a word or a number, the pins points' deck text, disable transitions, a single-field model update made in place, a partial match of corner names, and the tests.
@@ -516,7 +516,7 @@ Cases of the second review
    * - 5
      - Bounce window too short.
      - Taken as a rule for the noise margin
-     - Not built yet (``own:unbuilt:noise_margin``). The least window is computed from the line delay, the reflection and the edge time, and the run stops with an error when ``window_ns`` is shorter. A test just below the limit goes with it.
+     - Not built yet (``zd:unbuilt:noise_margin``). The least window is computed from the line delay, the reflection and the edge time, and the run stops with an error when ``window_ns`` is shorter. A test just below the limit goes with it.
 
 Load convention and signoff
 ---------------------------

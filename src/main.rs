@@ -151,7 +151,7 @@ enum Command {
         /// medians.csv of the run
         #[arg(long)]
         medians: Option<PathBuf>,
-        /// drift CSV of the reltol study, whose flagged arc edges must stand as own:reltol rows
+        /// drift CSV of the reltol study, whose flagged arc edges must stand as zd:reltol rows
         #[arg(long)]
         reltol: Option<PathBuf>,
     },
@@ -191,7 +191,7 @@ enum Command {
         /// a drift CSV of one field, whose changes each chain share of that field must equal
         #[arg(long)]
         shares_of: Option<PathBuf>,
-        /// pending rows (own:reltol) of the flagged arc edges, where the options alone differ
+        /// pending rows (zd:reltol) of the flagged arc edges, where the options alone differ
         #[arg(long)]
         rows: Option<PathBuf>,
     },

@@ -17,6 +17,8 @@ pub const SOURCES: [&str; 3] = ["probe", "direct", "signoff"];
 // accuracy checks of signoff, and prefixes of the project's own
 const ACCURACY_CHECKS: [&str; 2] = ["arcs", "reference"];
 const OWN_ACCURACY: [&str; 3] = ["unseen", "paths", "median"];
+/// the name of the project's own rows, which no signoff configuration takes
+pub const PROJECT: &str = "zd";
 
 // rows
 
@@ -49,7 +51,7 @@ pub fn rows(text: &str) -> Vec<Row> {
 
 // keys
 
-/// An arc that the project left out of its library: own:left_out:CELL/CORNER/KIND/EDGE.
+/// An arc that the project left out of its library: zd:left_out:CELL/CORNER/KIND/EDGE.
 #[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
 pub struct LeftOut {
     pub cell: String,
@@ -60,7 +62,7 @@ pub struct LeftOut {
 
 impl LeftOut {
     pub fn key(&self) -> String {
-        format!("own:left_out:{}/{}/{}/{}", self.cell, self.corner, self.kind.name(), self.edge)
+        format!("zd:left_out:{}/{}/{}/{}", self.cell, self.corner, self.kind.name(), self.edge)
     }
 }
 
@@ -192,10 +194,10 @@ pub enum Key {
     LeftOut(LeftOut),
     /// NAME:liberty:CORNER/present, a corner left out of signoff
     CornerPresent(String),
-    /// own:reltol:CELL/CORNER/KIND/EDGE, an arc edge that moves more than the drift tolerance
+    /// zd:reltol:CELL/CORNER/KIND/EDGE, an arc edge that moves more than the drift tolerance
     /// between reltol 1e-3 and 1e-4
     Reltol(String),
-    /// own:unseen..., own:paths..., own:median...
+    /// zd:unseen..., zd:paths..., zd:median...
     OwnAccuracy,
     Other,
 }
@@ -232,10 +234,10 @@ pub fn key(text: &str) -> Result<(Key, String), String> {
             return Ok((Key::CornerPresent(corner.to_string()), check.to_string()));
         }
     }
-    if name != "own" {
+    if name != PROJECT {
         return Ok((Key::Other, check.to_string()));
     }
-    let kind = format!("own:{}", check);
+    let kind = format!("{PROJECT}:{check}");
     if check == "left_out" {
         let arc = left_out(item).map_err(|message| format!("key `{}`: {}", text, message))?;
         return Ok((Key::LeftOut(arc), kind));
@@ -585,7 +587,7 @@ pub fn gate_text(text: &str, file: &Path, facts: &Facts) -> Gated {
     if let Some((flagged, report)) = &facts.reltol {
         for (arc, pct) in flagged {
             if !moved.contains(arc) {
-                gated.failures.push(format!("{}: {} moves by up to {:.2} %, and {} has no row own:reltol:{}", report, arc, pct, file.display(), arc));
+                gated.failures.push(format!("{}: {} moves by up to {:.2} %, and {} has no row zd:reltol:{}", report, arc, pct, file.display(), arc));
             }
         }
     }
@@ -713,19 +715,19 @@ mod tests {
     }
 
     fn left_out_row() -> String {
-        format!("own:left_out:{CELL}/{CORNER}/three_state_enable/rise   misses by -5.7 %")
+        format!("zd:left_out:{CELL}/{CORNER}/three_state_enable/rise   misses by -5.7 %")
     }
 
     // rows and keys
 
     #[test]
     fn rows_skip_comments_and_blank_lines() {
-        let found = rows("# note\n\n  # indented note\nkit:liberty:x   not built yet  \nown:unbuilt:cache\t\tthe cache |\nlonely\n");
+        let found = rows("# note\n\n  # indented note\nkit:liberty:x   not built yet  \nzd:unbuilt:cache\t\tthe cache |\nlonely\n");
         assert_eq!(
             found,
             vec![
                 Row { line: 4, key: "kit:liberty:x".to_string(), reason: "not built yet".to_string() },
-                Row { line: 5, key: "own:unbuilt:cache".to_string(), reason: "the cache".to_string() },
+                Row { line: 5, key: "zd:unbuilt:cache".to_string(), reason: "the cache".to_string() },
                 Row { line: 6, key: "lonely".to_string(), reason: String::new() },
             ]
         );
@@ -738,12 +740,12 @@ mod tests {
         assert_eq!(kind("kit:liberty:ss_100C_1v60/present"), "liberty");
         assert_eq!(kind("kit-ci:arcs:c/k/delay/A-Z/rise"), "arcs");
         assert_eq!(kind("kit:reference:tt_025C_1v80/plain"), "reference");
-        assert_eq!(kind("own:unbuilt:cache"), "own:unbuilt");
-        assert_eq!(kind("own:median"), "own:median");
+        assert_eq!(kind("zd:unbuilt:cache"), "zd:unbuilt");
+        assert_eq!(kind("zd:median"), "zd:median");
         assert_eq!(kind("own:arcs:c/k/capacitance/A"), "arcs");
-        assert_eq!(key("own:unseen_points:x").unwrap().0, Key::OwnAccuracy);
-        assert_eq!(key("own:paths").unwrap().0, Key::OwnAccuracy);
-        assert_eq!(key("own:unbuilt:timed_paths").unwrap().0, Key::Other);
+        assert_eq!(key("zd:unseen_points:x").unwrap().0, Key::OwnAccuracy);
+        assert_eq!(key("zd:paths").unwrap().0, Key::OwnAccuracy);
+        assert_eq!(key("zd:unbuilt:timed_paths").unwrap().0, Key::Other);
         assert_eq!(key("early/kit:sdc:driver/*").unwrap().0, Key::Other);
         assert_eq!(key("kit:*:anything").unwrap().0, Key::Other);
         for whole in ["kit:arcs", "kit:arcs:", "kit:arcs:*", "kit:arcs:**", "*:reference:*"] {
@@ -752,7 +754,7 @@ mod tests {
         assert_eq!(key("kit-ci:liberty:ss_100C_1v60/present").unwrap(), (Key::CornerPresent("ss_100C_1v60".to_string()), "liberty".to_string()));
         assert_eq!(key(&format!("kit:liberty:{CELL}/ss_100C_1v60/present")).unwrap().0, Key::Other);
         assert_eq!(key("kit:liberty:ss_100C_1v60/absent").unwrap().0, Key::Other);
-        match key(&format!("own:left_out:{CELL}/{CORNER}/combinational/fall")).unwrap().0 {
+        match key(&format!("zd:left_out:{CELL}/{CORNER}/combinational/fall")).unwrap().0 {
             Key::LeftOut(arc) => assert_eq!((arc.kind, arc.edge), (ArcKind::Combinational, Edge::Fall)),
             other => panic!("{other:?}"),
         }
@@ -781,12 +783,12 @@ mod tests {
             "kit:arcs:c k/*",
             "kit:reference:plain",
             "kit:reference:/plain",
-            "own:left_out:c/k/three_state_enable",
-            "own:left_out:c/k/three_state_disabled/rise",
-            "own:left_out:c/k/combinational/up",
-            "own:left_out:c/k/combinational/rise/more",
-            "own:left_out:c/*/combinational/rise",
-            "own:left_out",
+            "zd:left_out:c/k/three_state_enable",
+            "zd:left_out:c/k/three_state_disabled/rise",
+            "zd:left_out:c/k/combinational/up",
+            "zd:left_out:c/k/combinational/rise/more",
+            "zd:left_out:c/*/combinational/rise",
+            "zd:left_out",
         ] {
             assert!(key(garbled).is_err(), "`{garbled}` was taken");
         }
@@ -878,15 +880,15 @@ mod tests {
 
     #[test]
     fn a_garbled_key_fails() {
-        passes("own:unbuilt:cache   the cache is not built");
-        fails("own:unbuilt   ", "no reason");
+        passes("zd:unbuilt:cache   the cache is not built");
+        fails("zd:unbuilt   ", "no reason");
         fails("unbuilt   the cache is not built", "garbled key");
         fails("kit:arcs:c/k/delay/A-Y/rise   tool: anything", "garbled key");
     }
 
     #[test]
     fn a_key_given_twice_fails() {
-        let found = failures(&format!("own:unbuilt:cache   one\nown:unbuilt:cache   two\n{}\n", left_out_row()));
+        let found = failures(&format!("zd:unbuilt:cache   one\nzd:unbuilt:cache   two\n{}\n", left_out_row()));
         assert_eq!(found.len(), 1, "{found:?}");
         assert!(found[0].contains(": given again, first on line 1"), "{}", found[0]);
     }
@@ -899,11 +901,11 @@ mod tests {
         fails("kit-ci:reference   the median", "waives the whole reference check");
         fails("kit:arcs:*   tool: every item", "waives the whole arcs check");
         fails("kit:arcs:**   tool: every item", "waives the whole arcs check");
-        fails("own:median   the enable median", "own accuracy checks");
-        fails("own:unseen:held_out   not yet", "own accuracy checks");
-        fails("own:paths_bus   not yet", "own accuracy checks");
+        fails("zd:median   the enable median", "own accuracy checks");
+        fails("zd:unseen:held_out   not yet", "own accuracy checks");
+        fails("zd:paths_bus   not yet", "own accuracy checks");
         passes("kit:liberty   the whole liberty check is not accuracy");
-        passes("own:unbuilt:median_study   the study is not built");
+        passes("zd:unbuilt:median_study   the study is not built");
     }
 
     // rule 3: one accuracy item
@@ -955,7 +957,7 @@ mod tests {
     #[test]
     fn left_out_row_passes_for_an_absent_listed_measured_arc() {
         assert!(failures(&format!("{}\n", left_out_row())).is_empty());
-        let row = |kind: &str, edge: &str, reason: &str| format!("own:left_out:{CELL}/{CORNER}/{kind}/{edge}   {reason}");
+        let row = |kind: &str, edge: &str, reason: &str| format!("zd:left_out:{CELL}/{CORNER}/{kind}/{edge}   {reason}");
         // the same row without a number, and for an arc that the library holds
         let found = failures(&format!("{}\n", row("three_state_enable", "rise", "misses")));
         assert_eq!(found.len(), 1, "{found:?}");
@@ -967,7 +969,7 @@ mod tests {
 
     #[test]
     fn left_out_row_fails_when_no_misses_csv_lists_the_arc() {
-        let row = format!("own:left_out:nokit_ebufn_2/{CORNER}/three_state_enable/rise   misses by 6 %");
+        let row = format!("zd:left_out:nokit_ebufn_2/{CORNER}/three_state_enable/rise   misses by 6 %");
         let found = failures(&format!("{}\n{row}\n", left_out_row()));
         assert_eq!(found.len(), 1, "{found:?}");
         assert!(found[0].contains("no misses CSV lists the arc") && !found[0].contains("still holds"), "{}", found[0]);
@@ -977,7 +979,7 @@ mod tests {
 
     #[test]
     fn a_listed_miss_needs_its_row() {
-        let found = failures("own:unbuilt:cache   not built\n");
+        let found = failures("zd:unbuilt:cache   not built\n");
         assert_eq!(found.len(), 1, "{found:?}");
         assert!(found[0].contains("misses.csv:2:") && found[0].contains(&left_out_row()[..60]), "{}", found[0]);
 
@@ -1144,15 +1146,15 @@ mod tests {
     #[test]
     fn case_list_passes_with_a_summary_by_kind() {
         let summary = gate(&case("good.pending"), &[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], None, None).unwrap();
-        assert!(summary.ends_with("good.pending: 6 rows (arcs 2, liberty 1, own:left_out 1, own:unbuilt 1, reference 1), 0 failing"), "{summary}");
+        assert!(summary.ends_with("good.pending: 6 rows (arcs 2, liberty 1, reference 1, zd:left_out 1, zd:unbuilt 1), 0 failing"), "{summary}");
 
         // without the reconciled CSV its tool: row fails, and without the misses CSV the left-out row does
         let error = gate(&case("good.pending"), &[case("written.lib")], &[], &[], None, None).unwrap_err();
         let lines: Vec<&str> = error.lines().collect();
         assert_eq!(lines.len(), 3, "{error}");
-        assert!(lines[0].contains("good.pending:5: own:left_out") && lines[0].contains("no misses CSV"), "{error}");
+        assert!(lines[0].contains("good.pending:5: zd:left_out") && lines[0].contains("no misses CSV"), "{error}");
         assert!(lines[1].contains("good.pending:6: kit:arcs") && lines[1].contains("no reconciled CSV explains"), "{error}");
-        assert!(lines[2].ends_with("6 rows (arcs 2, liberty 1, own:left_out 1, own:unbuilt 1, reference 1), 2 failing"), "{error}");
+        assert!(lines[2].ends_with("6 rows (arcs 2, liberty 1, reference 1, zd:left_out 1, zd:unbuilt 1), 2 failing"), "{error}");
     }
 
     #[test]
@@ -1174,14 +1176,14 @@ mod tests {
     fn reltol_rows_stand_for_exactly_the_flagged_arcs_with_their_figure() {
         let arc = format!("{CELL}/{CORNER}/three_state_disable/rise");
         let other = format!("{CELL}/{CORNER}/combinational/fall");
-        let row = |arc: &str, reason: &str| format!("own:reltol:{arc}   {reason}\n{}\n", left_out_row());
+        let row = |arc: &str, reason: &str| format!("zd:reltol:{arc}   {reason}\n{}\n", left_out_row());
         let gate = |text: &str, facts: &Facts| gate_text(text, Path::new("pending"), facts).failures;
         let facts = reltol_facts(&[(&arc, -1.234)]);
         assert!(gate(&row(&arc, "moves by up to -1.23 % (-0.61 ps)"), &facts).is_empty());
         let wrong = gate(&row(&arc, "moves by up to -1.25 %"), &facts);
         assert!(wrong.len() == 1 && wrong[0].contains("largest move"), "{wrong:?}");
         let unflagged = gate(&row(&other, "moves by up to 1.23 %"), &facts);
-        assert!(unflagged.iter().any(|failure| failure.contains("does not flag")) && unflagged.iter().any(|failure| failure.contains("has no row own:reltol")), "{unflagged:?}");
+        assert!(unflagged.iter().any(|failure| failure.contains("does not flag")) && unflagged.iter().any(|failure| failure.contains("has no row zd:reltol")), "{unflagged:?}");
         let missing = gate(&format!("{}\n", left_out_row()), &reltol_facts(&[(&arc, 2.0), (&other, -3.0)]));
         assert_eq!(missing.len(), 2, "{missing:?}");
         let unread = gate(&row(&arc, "moves by up to -1.23 %"), &super::facts(&[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], None, None).unwrap());

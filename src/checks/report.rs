@@ -251,7 +251,7 @@ mod tests {
         assert!(text.ends_with("cell,tt_025C_1v80,three_state_enable,fall,transition,1.500000,0.007879,30.1000,32.4000,7.100,direct\n"), "{}", text);
         let arcs = read_misses(&text, std::path::Path::new("cell.misses.csv")).unwrap();
         assert_eq!(arcs.len(), 1);
-        assert_eq!(arcs[0].0.key(), "own:left_out:cell/tt_025C_1v80/three_state_enable/fall");
+        assert_eq!(arcs[0].0.key(), "zd:left_out:cell/tt_025C_1v80/three_state_enable/fall");
     }
 
     #[test]

@@ -321,7 +321,7 @@ pub fn option_rows(summary_base: &Manifest, summary_new: &Manifest, compared: &[
     for (arc, moved) in flagged_arcs(&csv(compared), Path::new("this report"))? {
         let _ = writeln!(
             text,
-            "own:reltol:{}   moves by up to {:+.2} % ({:+.3} {}) at {:.4} ns and {:.2} fF when the options go from {} to {}, outside 1 % or 0.5 ps",
+            "zd:reltol:{}   moves by up to {:+.2} % ({:+.3} {}) at {:.4} ns and {:.2} fF when the options go from {} to {}, outside 1 % or 0.5 ps",
             arc,
             moved.change_pct,
             moved.change,

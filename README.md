@@ -235,7 +235,7 @@ Corners of the two runs pair as for `run --index`.
 | `--expect-files FILES` | the model files whose digests differ are exactly these |
 | `--flagged ARCS` | the flagged arc edges and pin figures are exactly these, as `*/KIND/EDGE` |
 | `--shares-of CSV` | each chain share of a field equals the entry's change in that report, where the field was the single cause |
-| `--rows FILE` | the options alone differ; writes an `own:reltol` row for each flagged arc edge |
+| `--rows FILE` | the options alone differ; writes an `zd:reltol` row for each flagged arc edge |
 
 ### Demonstration runs
 
@@ -270,7 +270,7 @@ The threshold switch is read by the nfet_01v8 model of the tt section and not by
 The three anchors, one of each grid class, at tt_025C_1v80 and ss_100C_1v60 (tests/cases/drift/reltol_study.toml) run on their start grid with `--frozen` at reltol 1e-3, whose points come from the cache of `ci-lib`, and again on that index at reltol 1e-4.
 Their drift report is build/report/reltol.csv.
 In the CI run of this version (run 4b0bc128d8ad against fd0bf53fa431) 3255 of 3408 entries move, and two are out of tolerance: ebufn_2's disable fall delay at 10 ps and the first load, +1.31 % (+3.03 ps) at tt_025C_1v80 and +1.13 % (+2.93 ps) at ss_100C_1v60.
-Every arc edge that it flags must stand on signoff/pending as `own:reltol:CELL/CORNER/KIND/EDGE` with its largest move in percent, and every such row must name a flagged edge.
+Every arc edge that it flags must stand on signoff/pending as `zd:reltol:CELL/CORNER/KIND/EDGE` with its largest move in percent, and every such row must name a flagged edge.
 
 ### Histograms
 
@@ -420,14 +420,14 @@ Each point destroys its plots once they are read, because ngspice slows down as 
 signoff/pending is the one list of what is not met or not built.
 Each row is keyed NAME:CHECK or NAME:CHECK:ITEM and gives its reason.
 A reason that starts with `tool:` marks an item for which signoff cannot serve this library, and gives what was seen and the own check that stands in.
-Rows keyed `own:` are the project's own (for example `own:unbuilt:ladder_study`).
+Rows keyed `zd:` are the project's own (for example `zd:unbuilt:ladder_study`).
 
 `zone-drift pending` gates the list against the written libraries, the misses CSVs and the removed CSVs of prune (both given with `--misses`), the reconciled CSVs, with `--medians` medians.csv, and with `--reltol` the drift CSV of the reltol study.
 A `tool:` row stands only for an item that a reconciled CSV explains, even where the item is absent from the libraries.
 A row NAME:liberty:CORNER/present fails for a corner whose medians pass, because that corner's library must be signed off.
 A corner whose medians fail needs such a row, and its reason must give each median as a number with %, equal to the CSV's value at the number's own decimals (27.4 % stands for 27.413).
-An `own:left_out` row must name an arc edge that the libraries lack and a misses CSV lists, and its reason must give the measured error.
+A `zd:left_out` row must name an arc edge that the libraries lack and a misses CSV lists, and its reason must give the measured error.
 The `tool:` rows of the arcs items are written by `zone-drift reconcile --rows` in the `checks` stage (build/reports/tool-rows.txt) and copied into the list.
-The row `own:budget:characterisation` gives the measured cost of the CI sample against the target of 100 core-seconds per cell and corner; the gate does not judge it, because core-seconds follow the load on the machine.
+The row `zd:budget:characterisation` gives the measured cost of the CI sample against the target of 100 core-seconds per cell and corner; the gate does not judge it, because core-seconds follow the load on the machine.
 `make test` prints the list at its end.
 The state of every finding of the design review of the architecture and of the plan's reviews is kept in *Review findings*.
