@@ -2,16 +2,16 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-use crate::simulate::bench::{self, Driver, Kind, Levels, Pin, Point};
-use crate::simulate::disable;
 use crate::checks::direct::{self, Checked, Comparison, Quantity};
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
-use crate::simulate::deck::{Templates, SHIPPED};
-use crate::record::{self, ArcIndex};
-use crate::simulate::job::{self, Job, Outcome, Ran, Setup, Timer};
 use crate::liberty;
 use crate::liberty::reader;
 use crate::netlist;
+use crate::record::{self, ArcIndex};
+use crate::simulate::bench::{self, Driver, Kind, Levels, Pin, Point};
+use crate::simulate::deck::{Templates, SHIPPED};
+use crate::simulate::disable;
+use crate::simulate::job::{self, Job, Outcome, Ran, Setup, Timer};
 use crate::simulate::pool::{self, Pool, Role};
 use crate::spec;
 use crate::table::{Limits, Miss, Refiner};
@@ -194,7 +194,12 @@ pub struct Setting<'a> {
 }
 
 /// Pin capacitances and on-resistance, with the job that gave them.
-pub fn measure_pins(context: &Context, corner: &Corner, driver: &Driver, levels: &Levels) -> Result<(Pins, Ran), String> {
+pub fn measure_pins(
+    context: &Context,
+    corner: &Corner,
+    driver: &Driver,
+    levels: &Levels,
+) -> Result<(Pins, Ran), String> {
     let setting = Setting {
         pool: context.pool,
         build: context.build,
@@ -204,7 +209,12 @@ pub fn measure_pins(context: &Context, corner: &Corner, driver: &Driver, levels:
     measure_pins_with(&setting, corner, driver, levels)
 }
 
-pub fn measure_pins_with(setting: &Setting, corner: &Corner, driver: &Driver, levels: &Levels) -> Result<(Pins, Ran), String> {
+pub fn measure_pins_with(
+    setting: &Setting,
+    corner: &Corner,
+    driver: &Driver,
+    levels: &Levels,
+) -> Result<(Pins, Ran), String> {
     let points = bench::pins_points();
 
     let timer = Timer::start();
@@ -224,7 +234,14 @@ pub fn measure_pins_with(setting: &Setting, corner: &Corner, driver: &Driver, le
     };
     let ran = setting.pool.run(job, Role::Setup)?;
     let outcomes = &ran.outcomes;
-    setting.pool.progress(&format!("{} {} pins: {} points, {:.1} s, {:.1} CPU s", driver.name, corner.name, count, timer.seconds(), ran.cpu));
+    setting.pool.progress(&format!(
+        "{} {} pins: {} points, {:.1} s, {:.1} CPU s",
+        driver.name,
+        corner.name,
+        count,
+        timer.seconds(),
+        ran.cpu
+    ));
 
     let mean = |select: &dyn Fn(&Outcome) -> bool| -> Result<f64, String> {
         let chosen: Vec<&Outcome> = outcomes.iter().filter(|outcome| select(outcome)).collect();
@@ -239,13 +256,23 @@ pub fn measure_pins_with(setting: &Setting, corner: &Corner, driver: &Driver, le
     };
     let pin_pair = |pin: Pin| -> Result<RiseFall, String> {
         Ok(RiseFall {
-            rise: mean(&|outcome| matches!(outcome.point.kind, Kind::PinCapacitance { pin: p, .. } if p == pin) && outcome.point.edge == Edge::Rise)?,
-            fall: mean(&|outcome| matches!(outcome.point.kind, Kind::PinCapacitance { pin: p, .. } if p == pin) && outcome.point.edge == Edge::Fall)?,
+            rise: mean(&|outcome| {
+                matches!(outcome.point.kind, Kind::PinCapacitance { pin: p, .. } if p == pin)
+                    && outcome.point.edge == Edge::Rise
+            })?,
+            fall: mean(&|outcome| {
+                matches!(outcome.point.kind, Kind::PinCapacitance { pin: p, .. } if p == pin)
+                    && outcome.point.edge == Edge::Fall
+            })?,
         })
     };
     let z = RiseFall {
-        rise: mean(&|outcome| matches!(outcome.point.kind, Kind::ZCapacitance { .. }) && outcome.point.edge == Edge::Rise)?,
-        fall: mean(&|outcome| matches!(outcome.point.kind, Kind::ZCapacitance { .. }) && outcome.point.edge == Edge::Fall)?,
+        rise: mean(&|outcome| {
+            matches!(outcome.point.kind, Kind::ZCapacitance { .. }) && outcome.point.edge == Edge::Rise
+        })?,
+        fall: mean(&|outcome| {
+            matches!(outcome.point.kind, Kind::ZCapacitance { .. }) && outcome.point.edge == Edge::Fall
+        })?,
     };
 
     let resistance = resistance_pair(outcomes).map_err(|error| format!("{}: {}", driver.name, error))?;
@@ -273,7 +300,11 @@ pub fn resistance_pair(outcomes: &[Outcome]) -> Result<RiseFall, String> {
             Edge::Fall => -1.0,
         };
         if q * sign <= 0.0 {
-            return Err(format!("{}: on-resistance sweep drew charge {} C of the wrong sign", outcome.point.label(), q));
+            return Err(format!(
+                "{}: on-resistance sweep drew charge {} C of the wrong sign",
+                outcome.point.label(),
+                q
+            ));
         }
         let ohms = 0.5 * swing(outcome)? * outcome.point.transition / q.abs();
         found[usize::from(outcome.point.edge == Edge::Fall)] = Some(ohms);
@@ -296,9 +327,20 @@ pub fn applied_load(pins: &Pins, edge: Edge, index: f64) -> Result<f64, String> 
 
 /// An arc point at one index point with its derived values: the applied load from Z's own
 /// capacitance and, for a disable point, the pull from the on-resistance that holds Z.
-pub fn arc_point(pins: &Pins, kind: ArcKind, edge: Edge, transition: f64, index: f64, pull_ratio: f64) -> Result<Point, String> {
+pub fn arc_point(
+    pins: &Pins,
+    kind: ArcKind,
+    edge: Edge,
+    transition: f64,
+    index: f64,
+    pull_ratio: f64,
+) -> Result<Point, String> {
     let applied = applied_load(pins, edge, index)?;
-    let pull = if kind == ArcKind::ThreeStateDisable { disable::pull(pins.resistance.of(disable::holding(edge)), pull_ratio) } else { 0.0 };
+    let pull = if kind == ArcKind::ThreeStateDisable {
+        disable::pull(pins.resistance.of(disable::holding(edge)), pull_ratio)
+    } else {
+        0.0
+    };
     Ok(Point { kind: Kind::Arc(kind), edge, transition, load: index, applied, pull })
 }
 
@@ -402,13 +444,22 @@ fn direct_miss(comparison: &Comparison) -> ArcMiss {
             y: comparison.spot.load,
             table: comparison.table,
             probe: comparison.measured,
-            error_pct: if comparison.measured == 0.0 { f64::INFINITY } else { 100.0 * error / comparison.measured.abs() },
+            error_pct: if comparison.measured == 0.0 {
+                f64::INFINITY
+            } else {
+                100.0 * error / comparison.measured.abs()
+            },
             error_abs: error,
         },
     }
 }
 
-pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corner, header: &KitHeader) -> Result<Characterised, String> {
+pub fn characterise(
+    context: &Context,
+    spec_driver: &spec::Driver,
+    corner: &Corner,
+    header: &KitHeader,
+) -> Result<Characterised, String> {
     let driver = driver_of(spec_driver)?;
     let mut levels = Levels::new(corner, header);
     levels.change = context.spec.disable.change_pct / 100.0;
@@ -420,7 +471,8 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
     let mut cpu = pins_ran.cpu;
     let mut jobs = pins_ran.processes;
     let mut simulated = pins_ran.simulated;
-    let mut points: Vec<(String, Outcome)> = pins_ran.outcomes.into_iter().map(|outcome| ("pins".to_string(), outcome)).collect();
+    let mut points: Vec<(String, Outcome)> =
+        pins_ran.outcomes.into_iter().map(|outcome| ("pins".to_string(), outcome)).collect();
 
     // each edge's load index starts the spec's first load above Z's own capacitance for that edge
     let grid = context.spec.grid(spec_driver);
@@ -428,7 +480,9 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
     let limits = Limits::project();
     let mut refiners: Vec<Refiner> = ARCS
         .iter()
-        .map(|(kind, edge)| Refiner::new(index_1.clone(), load_index(&pins, *edge, &grid.load_pf), quantities(*kind), limits))
+        .map(|(kind, edge)| {
+            Refiner::new(index_1.clone(), load_index(&pins, *edge, &grid.load_pf), quantities(*kind), limits)
+        })
         .collect();
     let mut helds: BTreeMap<Edge, disable::Held> = BTreeMap::new();
     let mut round = 0;
@@ -441,7 +495,10 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
             }
             let (kind, edge) = ARCS[arc];
             for (x, y) in refiner.wanted() {
-                batch.push(arc_point(&pins, kind, edge, x, y, ratio).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?);
+                batch.push(
+                    arc_point(&pins, kind, edge, x, y, ratio)
+                        .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?,
+                );
                 owners.push((arc, x, y));
             }
         }
@@ -465,12 +522,21 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
         jobs += ran.processes;
         cpu += ran.cpu;
         simulated += ran.simulated;
-        context.pool.progress(&format!("{} {} round {}: {} points, {:.1} s, {:.1} CPU s", driver.name, corner.name, round, count, timer.seconds(), ran.cpu));
+        context.pool.progress(&format!(
+            "{} {} round {}: {} points, {:.1} s, {:.1} CPU s",
+            driver.name,
+            corner.name,
+            round,
+            count,
+            timer.seconds(),
+            ran.cpu
+        ));
 
         for ((arc, x, y), outcome) in owners.into_iter().zip(ran.outcomes) {
             let delay = outcome.values["zd_delay"];
             let values = if ARCS[arc].0 == ArcKind::ThreeStateDisable {
-                let held = disable::held(&outcome, point_resistance(&pins, &outcome.point), levels.change).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
+                let held = disable::held(&outcome, point_resistance(&pins, &outcome.point), levels.change)
+                    .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
                 helds.insert(ARCS[arc].1, held);
                 vec![delay]
             } else {
@@ -506,12 +572,18 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
             over_bound: outside.len(),
             written: outside.is_empty(),
         });
-        let transition = if kind == ArcKind::ThreeStateDisable { Table::scalar(0.0) } else { refined.tables[1].clone() };
+        let transition =
+            if kind == ArcKind::ThreeStateDisable { Table::scalar(0.0) } else { refined.tables[1].clone() };
         delays.insert((kind, edge), refined.tables[0].clone());
         if outside.is_empty() {
             kept.insert((kind, edge), (refined.tables[0].clone(), transition));
         } else {
-            misses.extend(outside.into_iter().map(|miss| ArcMiss { kind, edge, miss: miss.clone(), source: Source::Probe }));
+            misses.extend(outside.into_iter().map(|miss| ArcMiss {
+                kind,
+                edge,
+                miss: miss.clone(),
+                source: Source::Probe,
+            }));
         }
     }
 
@@ -519,9 +591,12 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
     let mut disables = Vec::new();
     for edge in [Edge::Rise, Edge::Fall] {
         let table = &delays[&(ArcKind::ThreeStateDisable, edge)];
-        let held = *helds.get(&edge).ok_or_else(|| format!("{} {}: no disable {} point was run", driver.name, corner.name, edge))?;
+        let held = *helds
+            .get(&edge)
+            .ok_or_else(|| format!("{} {}: no disable {} point was run", driver.name, corner.name, edge))?;
         let resistance = pins.resistance.of(disable::holding(edge));
-        let hand = disable::hand_check(table, &held, resistance, levels.change).map_err(|error| format!("{} {}: disable {} hand check: {}", driver.name, corner.name, edge, error))?;
+        let hand = disable::hand_check(table, &held, resistance, levels.change)
+            .map_err(|error| format!("{} {}: disable {} hand check: {}", driver.name, corner.name, edge, error))?;
         if !hand.passes() {
             return Err(format!(
                 "{} {}: disable {} delay {:.1} ps at {} ns and {} fF lies {:.1} % from the {:.1} ps that its pull of {:.0} ohm gives, over {} %",
@@ -538,7 +613,9 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
             ));
         }
         let values = table.values.iter().flatten().copied();
-        let range = values.clone().fold((f64::INFINITY, f64::NEG_INFINITY), |(least, most), value| (least.min(value), most.max(value)));
+        let range = values
+            .clone()
+            .fold((f64::INFINITY, f64::NEG_INFINITY), |(least, most), value| (least.min(value), most.max(value)));
         disables.push(DisableSummary { edge, held, range, hand });
     }
 
@@ -553,11 +630,14 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
             &[liberty::cell(&cell, header)?],
         );
         let path = work_folder(context.build, corner, &driver.name, "check.lib");
-        let read = reader::parse(&text, &path).map_err(|error| format!("{} {}: the cell does not read back: {}", driver.name, corner.name, error))?;
+        let read = reader::parse(&text, &path)
+            .map_err(|error| format!("{} {}: the cell does not read back: {}", driver.name, corner.name, error))?;
         let folder = |cell: &str, corner: &str| job::work_root(context.build).join(corner).join(cell).join("check");
         // the check sizes its steps from the same on-resistance as the grid, so both run the same decks
-        let measured: BTreeMap<(String, Edge), f64> =
-            [Edge::Rise, Edge::Fall].into_iter().map(|edge| ((driver.name.clone(), edge), pins.resistance.of(edge))).collect();
+        let measured: BTreeMap<(String, Edge), f64> = [Edge::Rise, Edge::Fall]
+            .into_iter()
+            .map(|edge| ((driver.name.clone(), edge), pins.resistance.of(edge)))
+            .collect();
         checked = direct::compare_library(&read, context.spec, header, &measured, &folder, context.pool);
         if !checked.errors.is_empty() {
             return Err(format!("{} {}: direct-run check: {}", driver.name, corner.name, checked.errors.join("; ")));
@@ -568,7 +648,9 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
         for comparison in checked.comparisons.iter().filter(|comparison| !comparison.passes()) {
             kept.remove(&(comparison.kind, comparison.edge));
             misses.push(direct_miss(comparison));
-            if let Some(summary) = arcs.iter_mut().find(|summary| summary.kind == comparison.kind && summary.edge == comparison.edge) {
+            if let Some(summary) =
+                arcs.iter_mut().find(|summary| summary.kind == comparison.kind && summary.edge == comparison.edge)
+            {
                 summary.over_bound += 1;
                 summary.written = false;
             }
@@ -581,22 +663,56 @@ pub fn characterise(context: &Context, spec_driver: &spec::Driver, corner: &Corn
         let probe = matches!(outcome.point.kind, Kind::Arc(_))
             && probes.iter().any(|(arc, x, y)| {
                 let (kind, edge) = ARCS[*arc];
-                outcome.point.kind == Kind::Arc(kind) && outcome.point.edge == edge && key(*x, *y) == key(outcome.point.transition, outcome.point.load)
+                outcome.point.kind == Kind::Arc(kind)
+                    && outcome.point.edge == edge
+                    && key(*x, *y) == key(outcome.point.transition, outcome.point.load)
             });
-        let role = if probe { "probe".to_string() } else if role == "pins" { role } else { "grid".to_string() };
+        let role = if probe {
+            "probe".to_string()
+        } else if role == "pins" {
+            role
+        } else {
+            "grid".to_string()
+        };
         marked.push((role, outcome));
     }
 
-    Ok(Characterised { cell, pins, disable: disables, misses, arcs, checked, points: marked, index, jobs, simulated, cpu })
+    Ok(Characterised {
+        cell,
+        pins,
+        disable: disables,
+        misses,
+        arcs,
+        checked,
+        points: marked,
+        index,
+        jobs,
+        simulated,
+        cpu,
+    })
 }
 
 fn arc_index(kind: ArcKind, edge: Edge, table: &Table) -> ArcIndex {
-    ArcIndex { kind: kind.name().to_string(), edge: edge.name().to_string(), index_1: table.index_1.clone(), index_2: table.index_2.clone() }
+    ArcIndex {
+        kind: kind.name().to_string(),
+        edge: edge.name().to_string(),
+        index_1: table.index_1.clone(),
+        index_2: table.index_2.clone(),
+    }
 }
 
 /// Figures of the pins job by the names of a cell record.
 pub fn pin_figures(pins: &Pins) -> BTreeMap<String, f64> {
-    let values = [pins.input.rise, pins.input.fall, pins.enable.rise, pins.enable.fall, pins.z.rise, pins.z.fall, pins.resistance.rise, pins.resistance.fall];
+    let values = [
+        pins.input.rise,
+        pins.input.fall,
+        pins.enable.rise,
+        pins.enable.fall,
+        pins.z.rise,
+        pins.z.fall,
+        pins.resistance.rise,
+        pins.resistance.fall,
+    ];
     record::PIN_FIGURES.iter().map(|name| name.to_string()).zip(values).collect()
 }
 
@@ -626,22 +742,54 @@ pub struct FrozenRun {
 impl FrozenRun {
     /// The cell record of the run, which holds no library fragment.
     pub fn record(&self, name: &str) -> record::CellFiles {
-        record::CellFiles { name: name.to_string(), lib: None, templates: None, pins: pin_figures(&self.pins), arcs: self.index.clone() }
+        record::CellFiles {
+            name: name.to_string(),
+            lib: None,
+            templates: None,
+            pins: pin_figures(&self.pins),
+            arcs: self.index.clone(),
+        }
     }
 }
 
-pub fn characterise_frozen(setting: &Setting, driver: &Driver, corner: &Corner, levels: &Levels, pull_ratio: f64, frozen: &Frozen) -> Result<FrozenRun, String> {
+pub fn characterise_frozen(
+    setting: &Setting,
+    driver: &Driver,
+    corner: &Corner,
+    levels: &Levels,
+    pull_ratio: f64,
+    frozen: &Frozen,
+) -> Result<FrozenRun, String> {
     let (pins, pins_ran) = measure_pins_with(setting, corner, driver, levels)?;
     let index: Vec<ArcIndex> = match frozen {
         Frozen::Start { transition_ns, load_pf } => {
             let index_1: Vec<f64> = transition_ns.iter().map(|ns| ns * 1e-9).collect();
-            ARCS.iter().map(|(kind, edge)| arc_index(*kind, *edge, &Table { index_1: index_1.clone(), index_2: load_index(&pins, *edge, load_pf), values: Vec::new() })).collect()
+            ARCS.iter()
+                .map(|(kind, edge)| {
+                    arc_index(
+                        *kind,
+                        *edge,
+                        &Table {
+                            index_1: index_1.clone(),
+                            index_2: load_index(&pins, *edge, load_pf),
+                            values: Vec::new(),
+                        },
+                    )
+                })
+                .collect()
         }
         Frozen::Index(index) => {
             for (kind, edge) in ARCS {
                 let found = index.iter().filter(|arc| arc.kind == kind.name() && arc.edge == edge.name()).count();
                 if found != 1 {
-                    return Err(format!("{} {}: the index holds {} {} {} arc edges, not one", driver.name, corner.name, found, kind.name(), edge));
+                    return Err(format!(
+                        "{} {}: the index holds {} {} {} arc edges, not one",
+                        driver.name,
+                        corner.name,
+                        found,
+                        kind.name(),
+                        edge
+                    ));
                 }
             }
             index.clone()
@@ -654,7 +802,10 @@ pub fn characterise_frozen(setting: &Setting, driver: &Driver, corner: &Corner, 
         let edge = Edge::from_name(&arc.edge).ok_or_else(|| format!("{}: no edge {}", driver.name, arc.edge))?;
         for &x in &arc.index_1 {
             for &y in &arc.index_2 {
-                batch.push(arc_point(&pins, kind, edge, x, y, pull_ratio).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?);
+                batch.push(
+                    arc_point(&pins, kind, edge, x, y, pull_ratio)
+                        .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?,
+                );
             }
         }
     }
@@ -690,7 +841,10 @@ pub fn characterise_frozen(setting: &Setting, driver: &Driver, corner: &Corner, 
                 })
             })
             .collect();
-        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a frozen job panicked".to_string()))).collect()
+        handles
+            .into_iter()
+            .map(|handle| handle.join().unwrap_or_else(|_| Err("a frozen job panicked".to_string())))
+            .collect()
     });
     let mut ran = Ran::default();
     let mut placed: Vec<Option<Outcome>> = vec![None; count];
@@ -703,10 +857,25 @@ pub fn characterise_frozen(setting: &Setting, driver: &Driver, corner: &Corner, 
             placed[index] = Some(outcome);
         }
     }
-    ran.outcomes = placed.into_iter().map(|outcome| outcome.ok_or_else(|| format!("{} {}: a frozen point came back without its outcome", driver.name, corner.name))).collect::<Result<_, _>>()?;
-    setting.pool.progress(&format!("{} {} frozen: {} points in {} pieces, {:.1} s, {:.1} CPU s", driver.name, corner.name, count, pieces, timer.seconds(), ran.cpu));
+    ran.outcomes = placed
+        .into_iter()
+        .map(|outcome| {
+            outcome
+                .ok_or_else(|| format!("{} {}: a frozen point came back without its outcome", driver.name, corner.name))
+        })
+        .collect::<Result<_, _>>()?;
+    setting.pool.progress(&format!(
+        "{} {} frozen: {} points in {} pieces, {:.1} s, {:.1} CPU s",
+        driver.name,
+        corner.name,
+        count,
+        pieces,
+        timer.seconds(),
+        ran.cpu
+    ));
     for outcome in ran.outcomes.iter().filter(|outcome| outcome.point.kind == Kind::Arc(ArcKind::ThreeStateDisable)) {
-        disable::held(outcome, point_resistance(&pins, &outcome.point), levels.change).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
+        disable::held(outcome, point_resistance(&pins, &outcome.point), levels.change)
+            .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
     }
     Ok(FrozenRun {
         pins,
@@ -724,7 +893,9 @@ pub fn sense_of(driver: &Driver, kind: ArcKind) -> Sense {
 
 /// Every simulated point of a cell, for later checks that must use other points.
 pub fn points_csv(cell: &str, corner: &Corner, points: &[(String, Outcome)]) -> String {
-    let mut text = String::from("cell,corner,role,kind,edge,transition_ns,load_pf,applied_pf,pull_kohm,delay_ns,transition_out_ns,charge_fc\n");
+    let mut text = String::from(
+        "cell,corner,role,kind,edge,transition_ns,load_pf,applied_pf,pull_kohm,delay_ns,transition_out_ns,charge_fc\n",
+    );
     for (role, outcome) in points {
         let point = &outcome.point;
         let kind = match point.kind {
@@ -734,7 +905,8 @@ pub fn points_csv(cell: &str, corner: &Corner, points: &[(String, Outcome)]) -> 
             Kind::ZCapacitance { side } => format!("z_capacitance_side{}", u8::from(side)),
             Kind::Resistance => "resistance".to_string(),
         };
-        let value = |name: &str, scale: f64| outcome.values.get(name).map_or(String::new(), |v| format!("{:.7e}", v * scale));
+        let value =
+            |name: &str, scale: f64| outcome.values.get(name).map_or(String::new(), |v| format!("{:.7e}", v * scale));
         let _ = writeln!(
             text,
             "{},{},{},{},{},{:.7e},{:.7e},{:.7e},{:.7e},{},{},{}",
@@ -764,14 +936,24 @@ mod tests {
         assert_eq!(bench::DERIVATION, 1, "the pinned values below belong to derivation 1");
         let outcome = |point: Point, q: f64, from: f64, to: f64| Outcome {
             point,
-            values: [("zd_q", q), ("rb_z0", from), ("rb_z1", to), ("rb_a0", 0.0), ("rb_a1", 1.8)].into_iter().map(|(name, value)| (name.to_string(), value)).collect(),
+            values: [("zd_q", q), ("rb_z0", from), ("rb_z1", to), ("rb_a0", 0.0), ("rb_a1", 1.8)]
+                .into_iter()
+                .map(|(name, value)| (name.to_string(), value))
+                .collect(),
             failed: Vec::new(),
         };
         let [up, down] = [bench::resistance_points()[0], bench::resistance_points()[1]];
         // 0.36 V of sweep over 10 ns: half the swing over the mean current
         let pair = resistance_pair(&[outcome(up, 2e-13, 1.44, 1.8), outcome(down, -1e-13, 0.36, 0.0)]).unwrap();
         assert!((pair.rise - 9000.0).abs() < 1e-9 && (pair.fall - 18000.0).abs() < 1e-9, "{:?}", pair);
-        let z = Point { kind: Kind::ZCapacitance { side: false }, edge: Edge::Fall, transition: bench::CAPACITANCE_RAMP, load: 0.0, applied: 0.0, pull: 0.0 };
+        let z = Point {
+            kind: Kind::ZCapacitance { side: false },
+            edge: Edge::Fall,
+            transition: bench::CAPACITANCE_RAMP,
+            load: 0.0,
+            applied: 0.0,
+            pull: 0.0,
+        };
         assert!((capacitance_of(&outcome(z, 5.4e-15, 1.8, 0.0)).unwrap() - 3e-15).abs() < 1e-27);
         assert!(capacitance_of(&outcome(z, -5.4e-15, 1.8, 0.0)).unwrap_err().contains("wrong sign"));
     }

@@ -67,7 +67,9 @@ impl ArcKind {
     }
 
     pub fn from_name(name: &str) -> Option<ArcKind> {
-        [ArcKind::Combinational, ArcKind::ThreeStateEnable, ArcKind::ThreeStateDisable].into_iter().find(|kind| kind.name() == name)
+        [ArcKind::Combinational, ArcKind::ThreeStateEnable, ArcKind::ThreeStateDisable]
+            .into_iter()
+            .find(|kind| kind.name() == name)
     }
 
     pub fn name(self) -> &'static str {

@@ -1,10 +1,10 @@
-pub mod common;
-pub mod spec;
-pub mod netlist;
-pub mod simulate;
-pub mod table;
 pub mod characterise;
-pub mod liberty;
-pub mod record;
 pub mod checks;
+pub mod common;
 pub mod drift;
+pub mod liberty;
+pub mod netlist;
+pub mod record;
+pub mod simulate;
+pub mod spec;
+pub mod table;

@@ -5,23 +5,27 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use zone_drift::characterise::{self, Characterised, Context};
+use zone_drift::checks::{direct, first_index, medians, pending, prune, reconcile, report, slew};
 use zone_drift::common::{sha256, Corner, KitHeader};
 use zone_drift::drift;
+use zone_drift::liberty::{self, header};
 use zone_drift::record;
+use zone_drift::simulate::bench::Levels;
 use zone_drift::simulate::cache::{self, Cache};
+use zone_drift::simulate::deck::SHIPPED;
 use zone_drift::simulate::job::{self, Setup, Timer};
 use zone_drift::simulate::pool::Pool;
-use zone_drift::simulate::bench::Levels;
-use zone_drift::simulate::deck::SHIPPED;
 use zone_drift::simulate::stop;
-use zone_drift::checks::{direct, first_index, medians, pending, prune, reconcile, report, slew};
-use zone_drift::liberty::{self, header};
 use zone_drift::spec;
 
 const DEFAULT_SPEC: &str = include_str!("../spec/default.toml");
 
 #[derive(Parser)]
-#[command(name = "zone-drift", version, about = "Characterises tri-state output drivers with ngspice and writes Liberty")]
+#[command(
+    name = "zone-drift",
+    version,
+    about = "Characterises tri-state output drivers with ngspice and writes Liberty"
+)]
 struct Cli {
     #[command(subcommand)]
     command: Command,
@@ -240,25 +244,59 @@ fn main() -> ExitCode {
             };
             run(spec.as_deref(), jobs, &build, &set, &grid, &options)
         }
-        Command::CheckArcs { library, spec, report, build, jobs } => check_arcs(&library, spec.as_deref(), &report, &build, jobs),
+        Command::CheckArcs { library, spec, report, build, jobs } => {
+            check_arcs(&library, spec.as_deref(), &report, &build, jobs)
+        }
         Command::Median { csv, max } => direct::median_check(&csv, max).map(|line| println!("{}", line)),
-        Command::Medians { references, removed, out } => medians::medians(&references, &removed, &out).map(|text| println!("{}", text)),
-        Command::Reconcile { report, libraries, spec, out, rows, build, jobs } => reconcile_items(&report, &libraries, spec.as_deref(), &out, rows.as_deref(), &build, jobs),
-        Command::Prune { report, reconciled, libraries, out } => prune::prune(&report, &reconciled, &libraries, &out).map(|text| println!("{}", text)),
+        Command::Medians { references, removed, out } => {
+            medians::medians(&references, &removed, &out).map(|text| println!("{}", text))
+        }
+        Command::Reconcile { report, libraries, spec, out, rows, build, jobs } => {
+            reconcile_items(&report, &libraries, spec.as_deref(), &out, rows.as_deref(), &build, jobs)
+        }
+        Command::Prune { report, reconciled, libraries, out } => {
+            prune::prune(&report, &reconciled, &libraries, &out).map(|text| println!("{}", text))
+        }
         Command::Pending { pending: list, libraries, misses, reconciled, medians, reltol } => {
-            pending::gate(&list, &libraries, &misses, &reconciled, medians.as_deref(), reltol.as_deref()).map(|summary| println!("{}", summary))
+            pending::gate(&list, &libraries, &misses, &reconciled, medians.as_deref(), reltol.as_deref())
+                .map(|summary| println!("{}", summary))
         }
-        Command::FirstIndex { libraries, spec } => {
-            load_spec(Some(&spec)).and_then(|spec| first_index::first_index(&libraries, &spec)).map(|summary| println!("{}", summary))
-        }
+        Command::FirstIndex { libraries, spec } => load_spec(Some(&spec))
+            .and_then(|spec| first_index::first_index(&libraries, &spec))
+            .map(|summary| println!("{}", summary)),
         Command::Drift { base, new, build, out, jobs, expect, expect_files, flagged, shares_of, rows } => {
-            let list = |text: Option<String>| text.map(|text| if text == "none" { Vec::new() } else { text.split(',').map(|item| item.trim().to_string()).collect() });
-            let expect = drift::report::Expect { fields: list(expect), files: list(expect_files), flagged: list(flagged), shares_of };
-            let request = drift::Request { base: &base, new: &new, build: &build, out: &out, workers: workers(jobs), expect: &expect, rows: rows.as_deref() };
+            let list = |text: Option<String>| {
+                text.map(|text| {
+                    if text == "none" {
+                        Vec::new()
+                    } else {
+                        text.split(',').map(|item| item.trim().to_string()).collect()
+                    }
+                })
+            };
+            let expect = drift::report::Expect {
+                fields: list(expect),
+                files: list(expect_files),
+                flagged: list(flagged),
+                shares_of,
+            };
+            let request = drift::Request {
+                base: &base,
+                new: &new,
+                build: &build,
+                out: &out,
+                workers: workers(jobs),
+                expect: &expect,
+                rows: rows.as_deref(),
+            };
             drift::drift(&request, &progress).map(|line| println!("{}", line))
         }
-        Command::Histograms { kit, direct, drift: reports, out } => drift::histogram::histograms(&kit, &direct, &reports, &out).map(|summary| println!("{}", summary)),
-        Command::SlewTest { libraries, out, build } => slew::slew_test(&libraries, &build, out.as_deref()).map(|summary| println!("{}", summary)),
+        Command::Histograms { kit, direct, drift: reports, out } => {
+            drift::histogram::histograms(&kit, &direct, &reports, &out).map(|summary| println!("{}", summary))
+        }
+        Command::SlewTest { libraries, out, build } => {
+            slew::slew_test(&libraries, &build, out.as_deref()).map(|summary| println!("{}", summary))
+        }
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -316,7 +354,13 @@ fn merge(manifests: &[PathBuf], set: &str, build: &Path) -> Result<(), String> {
     Ok(())
 }
 
-fn check_arcs(library: &Path, spec_path: Option<&Path>, report: &Path, build: &Path, jobs: Option<usize>) -> Result<(), String> {
+fn check_arcs(
+    library: &Path,
+    spec_path: Option<&Path>,
+    report: &Path,
+    build: &Path,
+    jobs: Option<usize>,
+) -> Result<(), String> {
     let spec = load_spec(spec_path)?;
     spec::check_drivers(&spec).map_err(|errors| errors.to_string())?;
     let cache = open_cache(&spec, build)?;
@@ -326,7 +370,15 @@ fn check_arcs(library: &Path, spec_path: Option<&Path>, report: &Path, build: &P
     Ok(())
 }
 
-fn reconcile_items(report: &Path, libraries: &[PathBuf], spec_path: Option<&Path>, out: &Path, rows: Option<&Path>, build: &Path, jobs: Option<usize>) -> Result<(), String> {
+fn reconcile_items(
+    report: &Path,
+    libraries: &[PathBuf],
+    spec_path: Option<&Path>,
+    out: &Path,
+    rows: Option<&Path>,
+    build: &Path,
+    jobs: Option<usize>,
+) -> Result<(), String> {
     let spec = load_spec(spec_path)?;
     spec::check_drivers(&spec).map_err(|errors| errors.to_string())?;
     let cache = open_cache(&spec, build)?;
@@ -381,7 +433,14 @@ fn inputs_of(spec: &spec::Spec) -> Result<record::Inputs, String> {
     })
 }
 
-fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str, grid: &Grid, options: &[String]) -> Result<(), String> {
+fn run(
+    spec_path: Option<&Path>,
+    jobs: Option<usize>,
+    build: &Path,
+    set: &str,
+    grid: &Grid,
+    options: &[String],
+) -> Result<(), String> {
     let mut spec = load_spec(spec_path)?;
     for option in options {
         spec::set_option(&mut spec, option)?;
@@ -401,7 +460,11 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str, g
         return run_frozen(&spec, &headers, base.as_ref(), build, set, &cache, &pool);
     }
     let context = Context { spec: &spec, build, pool: &pool };
-    let generator = format!("generated by zone-drift {} from its own ngspice runs of {}", env!("CARGO_PKG_VERSION"), spec.file.display());
+    let generator = format!(
+        "generated by zone-drift {} from its own ngspice runs of {}",
+        env!("CARGO_PKG_VERSION"),
+        spec.file.display()
+    );
 
     // one thread per cell and corner, each waiting on the one pool for its ngspice jobs
     let timer = Timer::start();
@@ -412,10 +475,16 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str, g
             .iter()
             .map(|(driver, (corner, header, _))| {
                 let context = &context;
-                scope.spawn(move || characterise::characterise(context, driver, corner, header).map_err(|error| format!("{} {}: {}", driver.name, corner.name, error)))
+                scope.spawn(move || {
+                    characterise::characterise(context, driver, corner, header)
+                        .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))
+                })
             })
             .collect();
-        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a characterisation thread panicked".to_string()))).collect()
+        handles
+            .into_iter()
+            .map(|handle| handle.join().unwrap_or_else(|_| Err("a characterisation thread panicked".to_string())))
+            .collect()
     });
     let wall = timer.seconds();
 
@@ -425,7 +494,10 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str, g
     for (corner, header, _) in &headers {
         let folder = build.join("cells").join(set).join(&corner.name);
         let library = format!("zone_drift_{}_{}", set, corner.name);
-        heads.push(write_recorded(&folder.join("library.head"), &liberty::header(&library, header, corner, &spec.disable, &generator))?);
+        heads.push(write_recorded(
+            &folder.join("library.head"),
+            &liberty::header(&library, header, corner, &spec.disable, &generator),
+        )?);
     }
     let mut fragments: Vec<Vec<record::CellFiles>> = vec![Vec::new(); headers.len()];
     for ((_, (corner, header, _)), result) in tasks.iter().zip(results) {
@@ -434,10 +506,17 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str, g
             Ok(cell) => {
                 let folder = build.join("cells").join(set).join(&corner.name);
                 let name = &cell.cell.name;
-                let text = liberty::cell(&cell.cell, header).map_err(|error| format!("{} {}: {}", name, corner.name, error))?;
+                let text = liberty::cell(&cell.cell, header)
+                    .map_err(|error| format!("{} {}: {}", name, corner.name, error))?;
                 let lib = write_recorded(&folder.join(format!("{}.lib", name)), &text)?;
-                let templates = write_recorded(&folder.join(format!("{}.templates", name)), &(liberty::templates(&cell.cell).join("\n") + "\n"))?;
-                let position = headers.iter().position(|(other, _, _)| other.name == corner.name).expect("the task's corner is a header's");
+                let templates = write_recorded(
+                    &folder.join(format!("{}.templates", name)),
+                    &(liberty::templates(&cell.cell).join("\n") + "\n"),
+                )?;
+                let position = headers
+                    .iter()
+                    .position(|(other, _, _)| other.name == corner.name)
+                    .expect("the task's corner is a header's");
                 fragments[position].push(record::CellFiles {
                     name: name.clone(),
                     lib: Some(lib),
@@ -445,10 +524,22 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str, g
                     pins: characterise::pin_figures(&cell.pins),
                     arcs: cell.index.clone(),
                 });
-                write(&folder.join(format!("{}.direct.csv", name)), &report::comparisons_csv(&corner.name, &cell.checked.comparisons))?;
-                write(&folder.join(format!("{}.points.csv", name)), &characterise::points_csv(name, corner, &cell.points))?;
-                write(&folder.join(format!("{}.misses.csv", name)), &report::misses_csv(name, &corner.name, &cell.misses))?;
-                write(&build.join("reports").join(format!("direct-{}-{}-{}.md", set, corner.name, name)), &direct::report(&folder.join(format!("{}.lib", name)), &spec.file, &cell.checked))?;
+                write(
+                    &folder.join(format!("{}.direct.csv", name)),
+                    &report::comparisons_csv(&corner.name, &cell.checked.comparisons),
+                )?;
+                write(
+                    &folder.join(format!("{}.points.csv", name)),
+                    &characterise::points_csv(name, corner, &cell.points),
+                )?;
+                write(
+                    &folder.join(format!("{}.misses.csv", name)),
+                    &report::misses_csv(name, &corner.name, &cell.misses),
+                )?;
+                write(
+                    &build.join("reports").join(format!("direct-{}-{}-{}.md", set, corner.name, name)),
+                    &direct::report(&folder.join(format!("{}.lib", name)), &spec.file, &cell.checked),
+                )?;
                 println!("{}", report::cell_line(&cell, &corner.name));
                 done.push((corner.name.clone(), cell));
             }
@@ -457,13 +548,20 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str, g
 
     let sources: Vec<(String, PathBuf, bool)> = headers
         .iter()
-        .map(|(corner, _, path)| (corner.name.clone(), path.clone(), spec::same_conditions(path, corner.vdd, corner.temp).is_ok()))
+        .map(|(corner, _, path)| {
+            (corner.name.clone(), path.clone(), spec::same_conditions(path, corner.vdd, corner.temp).is_ok())
+        })
         .collect();
     let text = report::run_report(&spec.file, set, &sources, &done, &spec.disable, wall, pool.workers());
     write(&build.join("cells").join(set).join("report.md"), &text)?;
     println!("{}", report::totals_line(&done, wall));
     let (simulated, taken, garbled) = cache.counts();
-    println!("{} points simulated, {} taken from the cache{}", simulated, taken, if garbled > 0 { format!(", {} garbled entries simulated again", garbled) } else { String::new() });
+    println!(
+        "{} points simulated, {} taken from the cache{}",
+        simulated,
+        taken,
+        if garbled > 0 { format!(", {} garbled entries simulated again", garbled) } else { String::new() }
+    );
     if !failures.is_empty() {
         return Err(failures.join("\n"));
     }
@@ -474,7 +572,8 @@ fn run(spec_path: Option<&Path>, jobs: Option<usize>, build: &Path, set: &str, g
         .zip(fragments)
         .map(|(((corner, header, path), head), cells)| record::corner_record(corner, path, header, head, cells))
         .collect();
-    let manifest = record::manifest(&spec.file, set, "refined", inputs_of(&spec)?, cache.shared(), corners, cache.taken())?;
+    let manifest =
+        record::manifest(&spec.file, set, "refined", inputs_of(&spec)?, cache.shared(), corners, cache.taken())?;
     let path = record::write(build, &manifest)?;
     println!("run {}: {}", manifest.run, path.display());
     Ok(())
@@ -491,7 +590,12 @@ fn run_frozen(
     cache: &Cache,
     pool: &Pool,
 ) -> Result<(), String> {
-    let setting = characterise::Setting { pool, build, setup: Setup { models: spec.kit.models.clone(), options: spec.options.clone() }, templates: &SHIPPED };
+    let setting = characterise::Setting {
+        pool,
+        build,
+        setup: Setup { models: spec.kit.models.clone(), options: spec.options.clone() },
+        templates: &SHIPPED,
+    };
     let names: Vec<String> = headers.iter().map(|(corner, _, _)| corner.name.clone()).collect();
     let paired: Vec<Option<usize>> = match base {
         Some(base) => {
@@ -507,16 +611,18 @@ fn run_frozen(
             let frozen = match (base, pair) {
                 (Some(base), Some(position)) => {
                     let base_corner = &base.corners[*position];
-                    let cell = base_corner
-                        .cells
-                        .iter()
-                        .find(|cell| cell.name == driver.name)
-                        .ok_or_else(|| format!("run {} holds no {} at {}", base.run, driver.name, base_corner.name))?;
+                    let cell =
+                        base_corner.cells.iter().find(|cell| cell.name == driver.name).ok_or_else(|| {
+                            format!("run {} holds no {} at {}", base.run, driver.name, base_corner.name)
+                        })?;
                     characterise::Frozen::Index(cell.arcs.clone())
                 }
                 _ => {
                     let grid = spec.grid(driver);
-                    characterise::Frozen::Start { transition_ns: grid.transition_ns.clone(), load_pf: grid.load_pf.clone() }
+                    characterise::Frozen::Start {
+                        transition_ns: grid.transition_ns.clone(),
+                        load_pf: grid.load_pf.clone(),
+                    }
                 }
             };
             tasks.push((driver, corner, header, frozen));
@@ -533,12 +639,22 @@ fn run_frozen(
                     let bench_driver = characterise::driver_of(driver)?;
                     let mut levels = Levels::new(corner, header);
                     levels.change = spec.disable.change_pct / 100.0;
-                    characterise::characterise_frozen(setting, &bench_driver, corner, &levels, spec.disable.pull_ratio, frozen)
-                        .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))
+                    characterise::characterise_frozen(
+                        setting,
+                        &bench_driver,
+                        corner,
+                        &levels,
+                        spec.disable.pull_ratio,
+                        frozen,
+                    )
+                    .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))
                 })
             })
             .collect();
-        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a characterisation thread panicked".to_string()))).collect()
+        handles
+            .into_iter()
+            .map(|handle| handle.join().unwrap_or_else(|_| Err("a characterisation thread panicked".to_string())))
+            .collect()
     });
     let wall = timer.seconds();
 
@@ -549,18 +665,37 @@ fn run_frozen(
         match result {
             Err(message) => failures.push(message),
             Ok(done) => {
-                println!("{} {}: Z {:.3}/{:.3} fF, on-resistance {:.2}/{:.2} kohm, {} points in {} jobs, {:.1} core-seconds", driver.name, corner.name, done.pins.z.rise * 1e15, done.pins.z.fall * 1e15, done.pins.resistance.rise / 1e3, done.pins.resistance.fall / 1e3, done.simulated, done.jobs, done.cpu);
+                println!(
+                    "{} {}: Z {:.3}/{:.3} fF, on-resistance {:.2}/{:.2} kohm, {} points in {} jobs, {:.1} core-seconds",
+                    driver.name,
+                    corner.name,
+                    done.pins.z.rise * 1e15,
+                    done.pins.z.fall * 1e15,
+                    done.pins.resistance.rise / 1e3,
+                    done.pins.resistance.fall / 1e3,
+                    done.simulated,
+                    done.jobs,
+                    done.cpu
+                );
                 points += done.simulated;
                 jobs += done.jobs;
                 cpu += done.cpu;
-                let position = headers.iter().position(|(other, _, _)| other.name == corner.name).expect("the task's corner is a header's");
+                let position = headers
+                    .iter()
+                    .position(|(other, _, _)| other.name == corner.name)
+                    .expect("the task's corner is a header's");
                 cells[position].push(done.record(&driver.name));
             }
         }
     }
     println!("simulated {} points in {} ngspice jobs, {:.0} core-seconds, {:.0} s wall", points, jobs, cpu, wall);
     let (simulated, taken, garbled) = cache.counts();
-    println!("{} points simulated, {} taken from the cache{}", simulated, taken, if garbled > 0 { format!(", {} garbled entries simulated again", garbled) } else { String::new() });
+    println!(
+        "{} points simulated, {} taken from the cache{}",
+        simulated,
+        taken,
+        if garbled > 0 { format!(", {} garbled entries simulated again", garbled) } else { String::new() }
+    );
     if !failures.is_empty() {
         return Err(failures.join("\n"));
     }
@@ -570,11 +705,25 @@ fn run_frozen(
         let folder = build.join("cells").join(set).join(&corner.name);
         let library = format!("zone_drift_{}_{}", set, corner.name);
         let from = match (base, pair) {
-            (Some(base), Some(position)) => format!("on the final index of {} at {} in run {}", base.spec.display(), base.corners[*position].name, base.run),
+            (Some(base), Some(position)) => format!(
+                "on the final index of {} at {} in run {}",
+                base.spec.display(),
+                base.corners[*position].name,
+                base.run
+            ),
             _ => "on the start grid".to_string(),
         };
         // a head of its own name, so that a refined run of the set keeps the head its record names
-        let head = write_recorded(&folder.join("frozen.head"), &liberty::header(&library, header, corner, &spec.disable, &format!("frozen run of {} {}, no library written", spec.file.display(), from)))?;
+        let head = write_recorded(
+            &folder.join("frozen.head"),
+            &liberty::header(
+                &library,
+                header,
+                corner,
+                &spec.disable,
+                &format!("frozen run of {} {}, no library written", spec.file.display(), from),
+            ),
+        )?;
         corners.push(record::corner_record(corner, path, header, head, corner_cells));
     }
     let grid = match base {

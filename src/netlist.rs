@@ -56,7 +56,8 @@ impl Netlist {
                     if inside {
                         return Err(format!("{}: nested .subckt in {}", file, name));
                     }
-                    let ports = words[2..].iter().take_while(|word| !word.contains('=')).map(|word| word.to_string()).collect();
+                    let ports =
+                        words[2..].iter().take_while(|word| !word.contains('=')).map(|word| word.to_string()).collect();
                     found = Some(Subcircuit { name: name.to_string(), ports, text: String::new() });
                     inside = true;
                     body.push(line.clone());
@@ -98,10 +99,9 @@ pub fn lef_area(text: &str, name: &str, file: &Path) -> Result<f64, String> {
             ["END", end_name] if inside && *end_name == name => break,
             ["SIZE", width, "BY", height, ";"] if inside => {
                 let parse = |word: &str| {
-                    word.parse::<f64>()
-                        .ok()
-                        .filter(|value| value.is_finite() && *value > 0.0)
-                        .ok_or_else(|| format!("{}:{}: garbled SIZE of {}: {}", file.display(), number + 1, name, line.trim()))
+                    word.parse::<f64>().ok().filter(|value| value.is_finite() && *value > 0.0).ok_or_else(|| {
+                        format!("{}:{}: garbled SIZE of {}: {}", file.display(), number + 1, name, line.trim())
+                    })
                 };
                 return Ok(parse(width)? * parse(height)?);
             }
@@ -127,7 +127,8 @@ pub fn read_lef_area(file: &Path, name: &str) -> Result<f64, String> {
 mod tests {
     use super::*;
 
-    const SPICE: &str = "* cells\n.subckt other A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n\
+    const SPICE: &str =
+        "* cells\n.subckt other A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n\
 .subckt drv A TE_B VGND VNB\n+ VPB VPWR Z\nX0 Z A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u\n+ l=150000u\n.ends\n";
 
     #[test]
@@ -140,7 +141,9 @@ mod tests {
 
     #[test]
     fn missing_or_unterminated_subcircuit_fails() {
-        assert!(subcircuit(SPICE, "nothere", Path::new("cells.spice")).unwrap_err().contains("no subcircuit named nothere"));
+        assert!(subcircuit(SPICE, "nothere", Path::new("cells.spice"))
+            .unwrap_err()
+            .contains("no subcircuit named nothere"));
         let cut = ".subckt drv A Z\nX0 Z A 0 0 n\n";
         assert!(subcircuit(cut, "drv", Path::new("cut.spice")).unwrap_err().contains("no .ends"));
         let twice = ".subckt drv A Z\n.ends\n.subckt drv A Z\n.ends\n";

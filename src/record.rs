@@ -45,7 +45,16 @@ pub struct CellFiles {
 }
 
 /// Names of the figures of the pins job in a cell record.
-pub const PIN_FIGURES: [&str; 8] = ["input_rise", "input_fall", "enable_rise", "enable_fall", "z_rise", "z_fall", "resistance_rise", "resistance_fall"];
+pub const PIN_FIGURES: [&str; 8] = [
+    "input_rise",
+    "input_fall",
+    "enable_rise",
+    "enable_fall",
+    "z_rise",
+    "z_fall",
+    "resistance_rise",
+    "resistance_fall",
+];
 
 /// Deck templates of a run, so that a drift chain can render its decks again.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -231,7 +240,13 @@ pub fn run_name(keys: &[&str]) -> String {
     sha256(sorted.join("\n").as_bytes())[..12].to_string()
 }
 
-pub fn corner_record(corner: &Corner, header: &Path, kit_header: &KitHeader, head: File, cells: Vec<CellFiles>) -> CornerRecord {
+pub fn corner_record(
+    corner: &Corner,
+    header: &Path,
+    kit_header: &KitHeader,
+    head: File,
+    cells: Vec<CellFiles>,
+) -> CornerRecord {
     CornerRecord {
         name: corner.name.clone(),
         section: corner.process.clone(),
@@ -250,10 +265,19 @@ impl CornerRecord {
     }
 }
 
-pub fn manifest(spec: &Path, set: &str, grid: &str, inputs: Inputs, shared: &Shared, corners: Vec<CornerRecord>, taken: Vec<Taken>) -> Result<Manifest, String> {
+pub fn manifest(
+    spec: &Path,
+    set: &str,
+    grid: &str,
+    inputs: Inputs,
+    shared: &Shared,
+    corners: Vec<CornerRecord>,
+    taken: Vec<Taken>,
+) -> Result<Manifest, String> {
     let mut models = Vec::new();
     for line in shared.models.lines() {
-        let (path, sha256) = line.rsplit_once(' ').ok_or_else(|| format!("model digest line without a digest: {}", line))?;
+        let (path, sha256) =
+            line.rsplit_once(' ').ok_or_else(|| format!("model digest line without a digest: {}", line))?;
         models.push(File { path: PathBuf::from(path), sha256: sha256.to_string() });
     }
     let points: Vec<PointRecord> = taken.into_iter().map(point_record).collect();
@@ -276,12 +300,23 @@ pub fn manifest(spec: &Path, set: &str, grid: &str, inputs: Inputs, shared: &Sha
 /// among those that no name matched. The counts must agree.
 pub fn pair_corners(base: &[String], new: &[String]) -> Result<Vec<usize>, String> {
     if base.len() != new.len() {
-        return Err(format!("{} corners ({}) cannot be paired with {} ({})", new.len(), new.join(", "), base.len(), base.join(", ")));
+        return Err(format!(
+            "{} corners ({}) cannot be paired with {} ({})",
+            new.len(),
+            new.join(", "),
+            base.len(),
+            base.join(", ")
+        ));
     }
     let named: Vec<Option<usize>> = new.iter().map(|name| base.iter().position(|other| other == name)).collect();
     let taken = named.clone();
     let mut free = (0..base.len()).filter(|index| !taken.contains(&Some(*index)));
-    Ok(named.into_iter().map(|found| found.unwrap_or_else(|| free.next().expect("equal counts leave a free corner for each unnamed one"))).collect())
+    Ok(named
+        .into_iter()
+        .map(|found| {
+            found.unwrap_or_else(|| free.next().expect("equal counts leave a free corner for each unnamed one"))
+        })
+        .collect())
 }
 
 /// Writes build/runs/RUN/manifest.json and build/runs/SET.last, which names the run.
@@ -342,7 +377,9 @@ pub fn merge(manifests: &[Manifest], set: &str, build: &Path) -> Result<Vec<Path
         for entry in listing.flatten() {
             let name = entry.file_name().to_string_lossy().into_owned();
             if !heads.contains_key(name.as_str()) {
-                stop::guarded(|| fs::remove_dir_all(entry.path()).map_err(|error| format!("{}: {}", entry.path().display(), error)))?;
+                stop::guarded(|| {
+                    fs::remove_dir_all(entry.path()).map_err(|error| format!("{}: {}", entry.path().display(), error))
+                })?;
             }
         }
     }
@@ -353,7 +390,10 @@ pub fn merge(manifests: &[Manifest], set: &str, build: &Path) -> Result<Vec<Path
         let mut fragments = Vec::new();
         for cell in cells[corner].values() {
             let (Some(lib), Some(cell_templates)) = (&cell.lib, &cell.templates) else {
-                return Err(format!("{} at {}: its run wrote no library fragment, because it ran on a frozen grid", cell.name, corner));
+                return Err(format!(
+                    "{} at {}: its run wrote no library fragment, because it ran on a frozen grid",
+                    cell.name, corner
+                ));
             };
             templates.extend(recorded(cell_templates)?.lines().map(str::to_string));
             fragments.push(recorded(lib)?);
@@ -380,13 +420,25 @@ mod tests {
     }
 
     fn record(folder: &Path, run: &str, corner: &str, cells: &[(&str, &str)]) -> Manifest {
-        let head = write_file(folder, &format!("{}/{}/library.head", run, corner), &format!("library (zone_drift_kit_{}) {{\n", corner));
+        let head = write_file(
+            folder,
+            &format!("{}/{}/library.head", run, corner),
+            &format!("library (zone_drift_kit_{}) {{\n", corner),
+        );
         let cells = cells
             .iter()
             .map(|(name, body)| CellFiles {
                 name: name.to_string(),
-                lib: Some(write_file(folder, &format!("{}/{}/{}.lib", run, corner, name), &format!("  cell ({}) {{ {} }}\n", name, body))),
-                templates: Some(write_file(folder, &format!("{}/{}/{}.templates", run, corner, name), "  lu_table_template (t2x2) { }\n")),
+                lib: Some(write_file(
+                    folder,
+                    &format!("{}/{}/{}.lib", run, corner, name),
+                    &format!("  cell ({}) {{ {} }}\n", name, body),
+                )),
+                templates: Some(write_file(
+                    folder,
+                    &format!("{}/{}/{}.templates", run, corner, name),
+                    "  lu_table_template (t2x2) { }\n",
+                )),
                 pins: BTreeMap::new(),
                 arcs: Vec::new(),
             })
@@ -472,7 +524,13 @@ mod tests {
         fs::write(folder.join("one/tt_025C_1v80/cell_z.lib"), "  cell (cell_z) { }\n").unwrap();
         let written = merge(&[first], "kit", &folder).unwrap();
         let text = fs::read_to_string(&written[0]).unwrap();
-        assert!(text.starts_with("library (zone_drift_kit_tt_025C_1v80) {\n  lu_table_template (t2x2) { }\n  cell (cell_a)"), "{}", text);
+        assert!(
+            text.starts_with(
+                "library (zone_drift_kit_tt_025C_1v80) {\n  lu_table_template (t2x2) { }\n  cell (cell_a)"
+            ),
+            "{}",
+            text
+        );
         assert!(text.contains("cell (cell_b)") && !text.contains("cell_z") && text.ends_with("}\n"), "{}", text);
         let _ = fs::remove_dir_all(&folder);
     }
@@ -483,7 +541,13 @@ mod tests {
         let base = record(&folder, "base", "tt_025C_1v80", &[("cell_a", "base"), ("cell_b", "base")]);
         let fault = record(&folder, "fault", "tt_025C_1v80", &[("cell_b", "fault")]);
         let text = fs::read_to_string(&merge(&[base.clone(), fault.clone()], "kit", &folder).unwrap()[0]).unwrap();
-        assert!(text.contains("cell (cell_a) { base }") && text.contains("cell (cell_b) { fault }") && !text.contains("cell (cell_b) { base }"), "{}", text);
+        assert!(
+            text.contains("cell (cell_a) { base }")
+                && text.contains("cell (cell_b) { fault }")
+                && !text.contains("cell (cell_b) { base }"),
+            "{}",
+            text
+        );
         let text = fs::read_to_string(&merge(&[fault, base], "kit", &folder).unwrap()[0]).unwrap();
         assert!(text.contains("cell (cell_b) { base }"), "{}", text);
         let _ = fs::remove_dir_all(&folder);

@@ -136,21 +136,13 @@ pub fn read(path: &Path) -> Result<Spec, SpecError> {
 
 pub fn parse(text: &str, file: &Path) -> Result<Spec, SpecError> {
     let raw: RawSpec = toml::from_str(text).map_err(|error| toml_error(text, file, &error))?;
-    let fail = |key: String, message: String| SpecError {
-        file: file.to_path_buf(),
-        key,
-        message,
-    };
+    let fail = |key: String, message: String| SpecError { file: file.to_path_buf(), key, message };
 
     // kit
     if !KITS.contains(&raw.kit.name.as_str()) {
         return Err(fail(
             "kit.name".into(),
-            format!(
-                "unknown kit `{}`, the supported kits are: {}",
-                raw.kit.name,
-                KITS.join(", ")
-            ),
+            format!("unknown kit `{}`, the supported kits are: {}", raw.kit.name, KITS.join(", ")),
         ));
     }
     let kit = Kit {
@@ -163,10 +155,7 @@ pub fn parse(text: &str, file: &Path) -> Result<Spec, SpecError> {
     // simulator options
     let options = match raw.options {
         Some(words) => words,
-        None => DEFAULT_OPTIONS
-            .iter()
-            .map(|word| word.to_string())
-            .collect(),
+        None => DEFAULT_OPTIONS.iter().map(|word| word.to_string()).collect(),
     };
     for (index, word) in options.iter().enumerate() {
         check_option(word).map_err(|m| fail(format!("options[{index}]"), m))?;
@@ -174,10 +163,7 @@ pub fn parse(text: &str, file: &Path) -> Result<Spec, SpecError> {
 
     // corners
     if raw.corner.is_empty() {
-        return Err(fail(
-            "corner".into(),
-            "at least one [[corner]] is required".into(),
-        ));
+        return Err(fail("corner".into(), "at least one [[corner]] is required".into()));
     }
     let mut corners: Vec<Corner> = Vec::new();
     let mut corner_headers = BTreeMap::new();
@@ -185,22 +171,12 @@ pub fn parse(text: &str, file: &Path) -> Result<Spec, SpecError> {
         let key = |field: &str| format!("corner[{index}].{field}");
         check_name(&corner.name).map_err(|m| fail(key("name"), m))?;
         if let Some(first) = corners.iter().position(|other| other.name == corner.name) {
-            return Err(fail(
-                key("name"),
-                format!(
-                    "corner name `{}` is already used by corner[{first}]",
-                    corner.name
-                ),
-            ));
+            return Err(fail(key("name"), format!("corner name `{}` is already used by corner[{first}]", corner.name)));
         }
         if !PROCESSES.contains(&corner.process.as_str()) {
             return Err(fail(
                 key("process"),
-                format!(
-                    "unknown process `{}`, expected one of: {}",
-                    corner.process,
-                    PROCESSES.join(", ")
-                ),
+                format!("unknown process `{}`, expected one of: {}", corner.process, PROCESSES.join(", ")),
             ));
         }
         check_range(corner.temp, TEMP_C, "C").map_err(|m| fail(key("temp"), m))?;
@@ -210,80 +186,46 @@ pub fn parse(text: &str, file: &Path) -> Result<Spec, SpecError> {
             same_conditions(&path, corner.vdd, corner.temp).map_err(|m| fail(key("header"), m))?;
             corner_headers.insert(corner.name.clone(), path);
         }
-        corners.push(Corner {
-            name: corner.name,
-            process: corner.process,
-            temp: corner.temp,
-            vdd: corner.vdd,
-        });
+        corners.push(Corner { name: corner.name, process: corner.process, temp: corner.temp, vdd: corner.vdd });
     }
 
     // grids
     if raw.grid.is_empty() {
-        return Err(fail(
-            "grid".into(),
-            "at least one [grid.CLASS] table is required".into(),
-        ));
+        return Err(fail("grid".into(), "at least one [grid.CLASS] table is required".into()));
     }
     let mut grids = BTreeMap::new();
     for (class, grid) in raw.grid {
         let key = |field: &str| format!("grid.{class}.{field}");
         check_axis(&grid.transition_ns, transition_entry)
             .map_err(|(entry, m)| fail(entry_key(key("transition_ns"), entry), m))?;
-        check_axis(&grid.load_pf, load_entry)
-            .map_err(|(entry, m)| fail(entry_key(key("load_pf"), entry), m))?;
-        grids.insert(
-            class,
-            Grid {
-                transition_ns: grid.transition_ns,
-                load_pf: grid.load_pf,
-            },
-        );
+        check_axis(&grid.load_pf, load_entry).map_err(|(entry, m)| fail(entry_key(key("load_pf"), entry), m))?;
+        grids.insert(class, Grid { transition_ns: grid.transition_ns, load_pf: grid.load_pf });
     }
 
     // drivers
     if raw.driver.is_empty() {
-        return Err(fail(
-            "driver".into(),
-            "at least one [[driver]] is required".into(),
-        ));
+        return Err(fail("driver".into(), "at least one [[driver]] is required".into()));
     }
     let mut drivers: Vec<Driver> = Vec::new();
     for (index, driver) in raw.driver.into_iter().enumerate() {
         let key = |field: &str| format!("driver[{index}].{field}");
         check_name(&driver.name).map_err(|m| fail(key("name"), m))?;
         if let Some(first) = drivers.iter().position(|other| other.name == driver.name) {
-            return Err(fail(
-                key("name"),
-                format!(
-                    "driver name `{}` is already used by driver[{first}]",
-                    driver.name
-                ),
-            ));
+            return Err(fail(key("name"), format!("driver name `{}` is already used by driver[{first}]", driver.name)));
         }
         let netlist = existing_file(&driver.netlist).map_err(|m| fail(key("netlist"), m))?;
-        let (input, inverting) =
-            parse_function(&driver.function).map_err(|m| fail(key("function"), m))?;
+        let (input, inverting) = parse_function(&driver.function).map_err(|m| fail(key("function"), m))?;
         check_enable(&driver.enable, &input).map_err(|m| fail(key("enable"), m))?;
         let enable_level = match driver.enable_level.as_str() {
             "high" => Level::High,
             "low" => Level::Low,
-            other => {
-                return Err(fail(
-                    key("enable_level"),
-                    format!("unknown level `{other}`, expected high or low"),
-                ))
-            }
+            other => return Err(fail(key("enable_level"), format!("unknown level `{other}`, expected high or low"))),
         };
         if !grids.contains_key(&driver.class) {
             let classes: Vec<&str> = grids.keys().map(String::as_str).collect();
             return Err(fail(
                 key("class"),
-                format!(
-                    "no grid class `{}`, the spec defines: {}",
-                    driver.class,
-                    classes.join(", ")
-                ),
+                format!("no grid class `{}`, the spec defines: {}", driver.class, classes.join(", ")),
             ));
         }
         drivers.push(Driver {
@@ -305,23 +247,15 @@ pub fn parse(text: &str, file: &Path) -> Result<Spec, SpecError> {
                 pull_ratio: raw.pull_ratio.unwrap_or(DEFAULT_PULL_RATIO),
                 change_pct: raw.change_pct.unwrap_or(DEFAULT_CHANGE_PCT),
             };
-            check_range(disable.pull_ratio, PULL_RATIO, "times the on-resistance").map_err(|m| fail("disable.pull_ratio".into(), m))?;
+            check_range(disable.pull_ratio, PULL_RATIO, "times the on-resistance")
+                .map_err(|m| fail("disable.pull_ratio".into(), m))?;
             check_range(disable.change_pct, CHANGE_PCT, "%").map_err(|m| fail("disable.change_pct".into(), m))?;
             disable
         }
         None => Disable::default(),
     };
 
-    Ok(Spec {
-        file: file.to_path_buf(),
-        kit,
-        options,
-        corners,
-        corner_headers,
-        grids,
-        drivers,
-        disable,
-    })
+    Ok(Spec { file: file.to_path_buf(), kit, options, corners, corner_headers, grids, drivers, disable })
 }
 
 /// A corner's own kit Liberty must be made at the corner's supply and temperature.
@@ -358,29 +292,17 @@ impl std::error::Error for SpecErrors {}
 /// subcircuit must exist with the function's input pin, the enable pin and Z among its ports,
 /// and the cell must have a LEF macro. Each netlist and the LEF are read once.
 pub fn check_drivers(spec: &Spec) -> Result<(), SpecErrors> {
-    check_drivers_reading(spec, &mut |path| {
-        fs::read_to_string(path).map_err(|error| error.to_string())
-    })
+    check_drivers_reading(spec, &mut |path| fs::read_to_string(path).map_err(|error| error.to_string()))
 }
 
-fn check_drivers_reading(
-    spec: &Spec,
-    read: &mut dyn FnMut(&Path) -> Result<String, String>,
-) -> Result<(), SpecErrors> {
-    let fail = |key: String, message: String| SpecError {
-        file: spec.file.clone(),
-        key,
-        message,
-    };
+fn check_drivers_reading(spec: &Spec, read: &mut dyn FnMut(&Path) -> Result<String, String>) -> Result<(), SpecErrors> {
+    let fail = |key: String, message: String| SpecError { file: spec.file.clone(), key, message };
     let mut errors = Vec::new();
 
     let lef = match read(&spec.kit.lef) {
         Ok(text) => Some(text),
         Err(error) => {
-            errors.push(fail(
-                "kit.lef".into(),
-                format!("cannot read {}: {error}", spec.kit.lef.display()),
-            ));
+            errors.push(fail("kit.lef".into(), format!("cannot read {}: {error}", spec.kit.lef.display())));
             None
         }
     };
@@ -404,11 +326,7 @@ fn check_drivers_reading(
                     let ports = subcircuit.ports.join(" ");
                     let missing = |pin: &str| !subcircuit.ports.iter().any(|port| port == pin);
                     let not_a_port = |pin: &str| {
-                        format!(
-                            "pin {pin} is not a port of {} in {} (ports: {ports})",
-                            driver.name,
-                            path.display()
-                        )
+                        format!("pin {pin} is not a port of {} in {} (ports: {ports})", driver.name, path.display())
                     };
                     if missing(&driver.input) {
                         errors.push(fail(key("function"), not_a_port(&driver.input)));
@@ -419,11 +337,7 @@ fn check_drivers_reading(
                     if missing("Z") {
                         errors.push(fail(
                             key("name"),
-                            format!(
-                                "{} in {} has no output port Z (ports: {ports})",
-                                driver.name,
-                                path.display()
-                            ),
+                            format!("{} in {} has no output port Z (ports: {ports})", driver.name, path.display()),
                         ));
                     }
                 }
@@ -516,22 +430,16 @@ fn check_name(name: &str) -> Result<(), String> {
     if is_name(name) {
         Ok(())
     } else {
-        Err(format!(
-            "`{name}` must be made of letters, digits and underscores"
-        ))
+        Err(format!("`{name}` must be made of letters, digits and underscores"))
     }
 }
 
 fn check_range(value: f64, (low, high): (f64, f64), unit: &str) -> Result<(), String> {
     if !value.is_finite() {
-        return Err(format!(
-            "{value} is not a finite number, the range is {low} to {high} {unit}"
-        ));
+        return Err(format!("{value} is not a finite number, the range is {low} to {high} {unit}"));
     }
     if value < low || value > high {
-        return Err(format!(
-            "{value} is outside the range {low} to {high} {unit}"
-        ));
+        return Err(format!("{value} is outside the range {low} to {high} {unit}"));
     }
     Ok(())
 }
@@ -550,12 +458,8 @@ fn check_option(word: &str) -> Result<(), String> {
         Some((name, value)) => (name, Some(value)),
         None => (word, None),
     };
-    let name_ok = !name.is_empty()
-        && name
-            .chars()
-            .all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_');
-    let value_ok =
-        value.is_none_or(|value| !value.is_empty() && !value.chars().any(char::is_whitespace));
+    let name_ok = !name.is_empty() && name.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_');
+    let value_ok = value.is_none_or(|value| !value.is_empty() && !value.chars().any(char::is_whitespace));
     if !name_ok || !value_ok {
         return Err(format!(
             "`{word}` is not an option word, expected name or name=value with the name in \
@@ -564,19 +468,14 @@ fn check_option(word: &str) -> Result<(), String> {
     }
     // a deck's .temp card overrides the option whichever comes first
     if name.eq_ignore_ascii_case("temp") {
-        return Err(
-            "temp is set by each corner's .temp card, which overrides the option in ngspice 45"
-                .into(),
-        );
+        return Err("temp is set by each corner's .temp card, which overrides the option in ngspice 45".into());
     }
     match (ngspice_option(name), value) {
         (None, _) => Err(format!("ngspice 45 has no option {name}")),
-        (Some(Takes::Nothing), Some(_)) => Err(format!(
-            "ngspice 45 option {name} is a flag and takes no value, write `{name}` alone"
-        )),
-        (Some(Takes::Value), None) => Err(format!(
-            "ngspice 45 option {name} takes a value, write `{name}=VALUE`"
-        )),
+        (Some(Takes::Nothing), Some(_)) => {
+            Err(format!("ngspice 45 option {name} is a flag and takes no value, write `{name}` alone"))
+        }
+        (Some(Takes::Value), None) => Err(format!("ngspice 45 option {name} takes a value, write `{name}=VALUE`")),
         _ => Ok(()),
     }
 }
@@ -674,19 +573,14 @@ const NGSPICE_OPTIONS: [(&str, Takes); 70] = [
 ];
 
 fn ngspice_option(name: &str) -> Option<Takes> {
-    NGSPICE_OPTIONS
-        .iter()
-        .find(|(known, _)| known.eq_ignore_ascii_case(name))
-        .map(|&(_, takes)| takes)
+    NGSPICE_OPTIONS.iter().find(|(known, _)| known.eq_ignore_ascii_case(name)).map(|&(_, takes)| takes)
 }
 
 fn transition_entry(value: f64) -> Result<(), String> {
     if value.is_finite() && value > 0.0 && value <= TRANSITION_NS_MAX {
         Ok(())
     } else {
-        Err(format!(
-            "{value} must be above 0 and at most {TRANSITION_NS_MAX} ns"
-        ))
+        Err(format!("{value} must be above 0 and at most {TRANSITION_NS_MAX} ns"))
     }
 }
 
@@ -696,19 +590,10 @@ fn load_entry(value: f64) -> Result<(), String> {
 
 /// Checks the entry count, every entry, and that entries strictly increase.
 /// An error carries the index of the entry at fault, or None for the count.
-fn check_axis(
-    values: &[f64],
-    entry: fn(f64) -> Result<(), String>,
-) -> Result<(), (Option<usize>, String)> {
+fn check_axis(values: &[f64], entry: fn(f64) -> Result<(), String>) -> Result<(), (Option<usize>, String)> {
     let (fewest, most) = GRID_ENTRIES;
     if values.len() < fewest || values.len() > most {
-        return Err((
-            None,
-            format!(
-                "the count of entries is {}, outside the range {fewest} to {most}",
-                values.len()
-            ),
-        ));
+        return Err((None, format!("the count of entries is {}, outside the range {fewest} to {most}", values.len())));
     }
     for (index, &value) in values.iter().enumerate() {
         entry(value).map_err(|m| (Some(index), m))?;
@@ -738,9 +623,7 @@ fn parse_function(function: &str) -> Result<(String, bool), String> {
         None => (function, false),
     };
     if !is_identifier(pin) {
-        return Err(format!(
-            "`{function}` is not a function, expected PIN or !PIN"
-        ));
+        return Err(format!("`{function}` is not a function, expected PIN or !PIN"));
     }
     if pin.eq_ignore_ascii_case("Z") {
         return Err(format!("`{function}` uses the output pin Z as its input"));
@@ -782,25 +665,18 @@ fn expand(text: &str, lookup: impl Fn(&str) -> Option<OsString>) -> Result<PathB
         let after = &rest[dollar + 1..];
         let (name, tail) = match after.strip_prefix('{') {
             Some(braced) => {
-                let close = braced
-                    .find('}')
-                    .ok_or_else(|| format!("`${{` has no closing `}}` in `{text}`"))?;
+                let close = braced.find('}').ok_or_else(|| format!("`${{` has no closing `}}` in `{text}`"))?;
                 (&braced[..close], &braced[close + 1..])
             }
             None => {
-                let end = after
-                    .find(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
-                    .unwrap_or(after.len());
+                let end = after.find(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).unwrap_or(after.len());
                 after.split_at(end)
             }
         };
         if !is_identifier(name) {
-            return Err(format!(
-                "`$` is not followed by a variable name in `{text}`"
-            ));
+            return Err(format!("`$` is not followed by a variable name in `{text}`"));
         }
-        let value = lookup(name)
-            .ok_or_else(|| format!("environment variable {name} is not set (in `{text}`)"))?;
+        let value = lookup(name).ok_or_else(|| format!("environment variable {name} is not set (in `{text}`)"))?;
         path.push(value);
         rest = tail;
     }
@@ -828,31 +704,16 @@ fn toml_error(text: &str, file: &Path, error: &toml::de::Error) -> SpecError {
     let mut message: Vec<&str> = error.message().lines().map(str::trim).collect();
     message.retain(|line| !line.is_empty());
     let message = message.join(", ");
-    let Some((span, before)) = error
-        .span()
-        .and_then(|span| Some((span.clone(), text.get(..span.start)?)))
-    else {
-        return SpecError {
-            file: file.to_path_buf(),
-            key: String::new(),
-            message,
-        };
+    let Some((span, before)) = error.span().and_then(|span| Some((span.clone(), text.get(..span.start)?))) else {
+        return SpecError { file: file.to_path_buf(), key: String::new(), message };
     };
     let line = before.matches('\n').count() + 1;
     let line_start = before.rfind('\n').map_or(0, |at| at + 1);
     let column = before[line_start..].chars().count() + 1;
 
     // a syntax error has no key, only a place
-    let key = if text.parse::<toml::Table>().is_ok() {
-        key_at(text, &span)
-    } else {
-        String::new()
-    };
-    SpecError {
-        file: file.to_path_buf(),
-        key,
-        message: format!("line {line}, column {column}: {message}"),
-    }
+    let key = if text.parse::<toml::Table>().is_ok() { key_at(text, &span) } else { String::new() };
+    SpecError { file: file.to_path_buf(), key, message: format!("line {line}, column {column}: {message}") }
 }
 
 fn key_at(text: &str, span: &Range<usize>) -> String {
@@ -883,10 +744,7 @@ fn table_at(text: &str, offset: usize) -> Option<(String, usize)> {
     for (index, driver) in outline.driver.iter().enumerate() {
         tables.push((format!("driver[{index}]"), driver.span()));
     }
-    tables
-        .into_iter()
-        .find(|(_, span)| contains(span.clone()))
-        .map(|(name, span)| (name, span.start))
+    tables.into_iter().find(|(_, span)| contains(span.clone())).map(|(name, span)| (name, span.start))
 }
 
 /// The key of the error span. That is the span itself when it covers a key
@@ -897,9 +755,7 @@ fn field_at(text: &str, span: &Range<usize>, table_start: usize) -> Option<Strin
     let spanned = text.get(span.clone())?;
     if !spanned.is_empty()
         && spanned.chars().all(is_key_char)
-        && text[span.end..]
-            .trim_start_matches([' ', '\t'])
-            .starts_with(['=', '.'])
+        && text[span.end..].trim_start_matches([' ', '\t']).starts_with(['=', '.'])
     {
         return Some(spanned.to_string());
     }
@@ -922,9 +778,7 @@ fn field_at(text: &str, span: &Range<usize>, table_start: usize) -> Option<Strin
         }
     }
     let before = segment[..equals?].trim_end();
-    let key_start = before
-        .rfind(|c: char| !is_key_char(c))
-        .map_or(0, |at| at + 1);
+    let key_start = before.rfind(|c: char| !is_key_char(c)).map_or(0, |at| at + 1);
     let key = &before[key_start..];
     (!key.is_empty()).then(|| key.to_string())
 }
@@ -938,7 +792,12 @@ mod tests {
         assert_eq!(spec.options, vec!["reltol=1e-4".to_string()]);
         set_option(&mut spec, "klu").unwrap();
         assert_eq!(spec.options, vec!["reltol=1e-4".to_string(), "klu".to_string()]);
-        for (word, message) in [("temp=30", "temp is set"), ("nokit_option=1", "has no option"), ("reltol", "takes a value"), ("reltol=1e-4 x", "not an option word")] {
+        for (word, message) in [
+            ("temp=30", "temp is set"),
+            ("nokit_option=1", "has no option"),
+            ("reltol", "takes a value"),
+            ("reltol=1e-4 x", "not an option word"),
+        ] {
             let error = set_option(&mut spec, word).unwrap_err();
             assert!(error.starts_with(&format!("--option {word}:")) && error.contains(message), "{error}");
         }
@@ -972,11 +831,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
     fn edited(edits: &[(&str, &str)]) -> String {
         let mut text = SPEC.to_string();
         for (from, to) in edits {
-            assert_eq!(
-                text.matches(from).count(),
-                1,
-                "`{from}` must occur once in the base spec"
-            );
+            assert_eq!(text.matches(from).count(), 1, "`{from}` must occur once in the base spec");
             text = text.replacen(from, to, 1);
         }
         text
@@ -998,11 +853,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
         let shown = error.to_string();
         assert_eq!(error.file, Path::new(CASE), "{shown}");
         assert_eq!(error.key, key, "{shown}");
-        let lead = if key.is_empty() {
-            format!("{CASE}: ")
-        } else {
-            format!("{CASE}: {key}: ")
-        };
+        let lead = if key.is_empty() { format!("{CASE}: ") } else { format!("{CASE}: {key}: ") };
         assert!(shown.starts_with(&lead), "{shown}");
         for word in words {
             assert!(shown.contains(word), "`{word}` missing from: {shown}");
@@ -1027,15 +878,9 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
         let spec = read(&path).unwrap_or_else(|error| panic!("{error}"));
         assert_eq!(spec.file, path);
         assert_eq!(spec.kit.name, "sky130A");
-        assert!(spec
-            .kit
-            .models
-            .ends_with("sky130A/libs.tech/combined/sky130.lib.spice"));
+        assert!(spec.kit.models.ends_with("sky130A/libs.tech/combined/sky130.lib.spice"));
         assert!(spec.kit.models.is_absolute());
-        assert!(spec
-            .kit
-            .header
-            .ends_with("sky130_fd_sc_hd__tt_025C_1v80.lib"));
+        assert!(spec.kit.header.ends_with("sky130_fd_sc_hd__tt_025C_1v80.lib"));
         assert!(spec.kit.lef.ends_with("sky130_fd_sc_hd.lef"));
         assert_eq!(spec.options, vec!["reltol=1e-3".to_string()]);
 
@@ -1050,9 +895,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
         assert!(!buffer.inverting);
         assert_eq!(buffer.enable, "TE_B");
         assert_eq!(buffer.enable_level, Level::Low);
-        assert!(buffer
-            .netlist
-            .ends_with("sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"));
+        assert!(buffer.netlist.ends_with("sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"));
         let inverter = spec.driver("sky130_fd_sc_hd__einvp_2").expect("einvp_2");
         assert_eq!(inverter.function, "!A");
         assert_eq!(inverter.input, "A");
@@ -1071,27 +914,19 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/spec/absent.toml");
         let error = read(&path).expect_err("a missing spec must fail");
         assert_eq!(error.file, path);
-        assert!(
-            error.to_string().starts_with(&path.display().to_string()),
-            "{error}"
-        );
+        assert!(error.to_string().starts_with(&path.display().to_string()), "{error}");
         assert!(error.to_string().contains("cannot read"), "{error}");
     }
 
     #[test]
     fn options_given() {
-        let spec = accepts(&[(
-            "[kit]",
-            "options = [\"reltol=1e-4\", \"method=gear\", \"klu\"]\n\n[kit]",
-        )]);
+        let spec = accepts(&[("[kit]", "options = [\"reltol=1e-4\", \"method=gear\", \"klu\"]\n\n[kit]")]);
         assert_eq!(spec.options, vec!["reltol=1e-4", "method=gear", "klu"]);
     }
 
     #[test]
     fn options_empty_list() {
-        assert!(accepts(&[("[kit]", "options = []\n\n[kit]")])
-            .options
-            .is_empty());
+        assert!(accepts(&[("[kit]", "options = []\n\n[kit]")]).options.is_empty());
     }
 
     #[test]
@@ -1101,83 +936,51 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
             "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
             "tests/cases/spec/tristate.toml",
         )]);
-        assert_eq!(
-            spec.kit.lef,
-            PathBuf::from("tests/cases/spec/tristate.toml")
-        );
+        assert_eq!(spec.kit.lef, PathBuf::from("tests/cases/spec/tristate.toml"));
     }
 
     // unknown keys and garbled input
 
     #[test]
     fn unknown_top_level_key() {
-        rejects(
-            &[("[kit]", "colour = \"red\"\n\n[kit]")],
-            "colour",
-            &["unknown field `colour`", "line 1"],
-        );
+        rejects(&[("[kit]", "colour = \"red\"\n\n[kit]")], "colour", &["unknown field `colour`", "line 1"]);
     }
 
     #[test]
     fn unknown_kit_key() {
-        rejects(
-            &[("name = \"sky130A\"", "name = \"sky130A\"\ncolour = 1")],
-            "kit.colour",
-            &["line 3"],
-        );
+        rejects(&[("name = \"sky130A\"", "name = \"sky130A\"\ncolour = 1")], "kit.colour", &["line 3"]);
     }
 
     #[test]
     fn unknown_corner_key() {
-        rejects(
-            &[("vdd = 1.6", "vdd = 1.6\ncolour = 1")],
-            "corner[1].colour",
-            &["unknown field"],
-        );
+        rejects(&[("vdd = 1.6", "vdd = 1.6\ncolour = 1")], "corner[1].colour", &["unknown field"]);
     }
 
     #[test]
     fn unknown_grid_key() {
-        rejects(
-            &[(LOADS, "slew = [1, 2]")],
-            "grid.anchor.slew",
-            &["unknown field"],
-        );
+        rejects(&[(LOADS, "slew = [1, 2]")], "grid.anchor.slew", &["unknown field"]);
     }
 
     #[test]
     fn unknown_driver_key() {
-        rejects(
-            &[("enable = \"TE_B\"", "enable = \"TE_B\"\nslew = 1")],
-            "driver[0].slew",
-            &["unknown field"],
-        );
+        rejects(&[("enable = \"TE_B\"", "enable = \"TE_B\"\nslew = 1")], "driver[0].slew", &["unknown field"]);
     }
 
     #[test]
     fn unknown_key_in_inline_table() {
-        let corners =
-            "corner = [{ name = \"a\", process = \"tt\", temp = 25, vdd = 1.8, colour = 1 }]\n";
+        let corners = "corner = [{ name = \"a\", process = \"tt\", temp = 25, vdd = 1.8, colour = 1 }]\n";
         let text = format!("{corners}{}", edited(&[(CORNER_0, ""), (CORNER_1, "")]));
         rejects_text(&text, "corner[0].colour", &["unknown field", "line 1"]);
     }
 
     #[test]
     fn wrong_type() {
-        rejects(
-            &[("vdd = 1.6", "vdd = \"1.6\"")],
-            "corner[1].vdd",
-            &["invalid type", "line 17"],
-        );
+        rejects(&[("vdd = 1.6", "vdd = \"1.6\"")], "corner[1].vdd", &["invalid type", "line 17"]);
     }
 
     #[test]
     fn wrong_type_in_list() {
-        rejects(
-            &[(LOADS, "load_pf = [0.0005, \"0.004\"]")],
-            "grid.anchor.load_pf",
-            &["invalid type"],
-        );
+        rejects(&[(LOADS, "load_pf = [0.0005, \"0.004\"]")], "grid.anchor.load_pf", &["invalid type"]);
     }
 
     #[test]
@@ -1191,11 +994,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
 
     #[test]
     fn missing_key() {
-        rejects(
-            &[("vdd = 1.6\n", "")],
-            "corner[1]",
-            &["missing field `vdd`"],
-        );
+        rejects(&[("vdd = 1.6\n", "")], "corner[1]", &["missing field `vdd`"]);
     }
 
     #[test]
@@ -1217,47 +1016,28 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
 
     #[test]
     fn unknown_kit() {
-        rejects(
-            &[("name = \"sky130A\"", "name = \"nokit\"")],
-            "kit.name",
-            &["nokit", "sky130A"],
-        );
+        rejects(&[("name = \"sky130A\"", "name = \"nokit\"")], "kit.name", &["nokit", "sky130A"]);
     }
 
     #[test]
     fn missing_models() {
-        rejects(
-            &[("sky130.lib.spice", "absent.lib.spice")],
-            "kit.models",
-            &["absent.lib.spice"],
-        );
+        rejects(&[("sky130.lib.spice", "absent.lib.spice")], "kit.models", &["absent.lib.spice"]);
     }
 
     #[test]
     fn missing_header() {
-        rejects(
-            &[("tt_025C_1v80.lib", "tt_026C_1v80.lib")],
-            "kit.header",
-            &["tt_026C_1v80.lib"],
-        );
+        rejects(&[("tt_025C_1v80.lib", "tt_026C_1v80.lib")], "kit.header", &["tt_026C_1v80.lib"]);
     }
 
     #[test]
     fn missing_lef() {
-        rejects(
-            &[("sky130_fd_sc_hd.lef", "absent.lef")],
-            "kit.lef",
-            &["absent.lef"],
-        );
+        rejects(&[("sky130_fd_sc_hd.lef", "absent.lef")], "kit.lef", &["absent.lef"]);
     }
 
     #[test]
     fn directory_for_models() {
         rejects(
-            &[(
-                "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
-                "$PDK_ROOT/sky130A",
-            )],
+            &[("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice", "$PDK_ROOT/sky130A")],
             "kit.models",
             &["not a file"],
         );
@@ -1267,10 +1047,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
     fn unset_variable() {
         assert!(std::env::var_os("ZONE_DRIFT_UNSET").is_none());
         rejects(
-            &[(
-                "$PDK_ROOT/sky130A/libs.tech",
-                "$ZONE_DRIFT_UNSET/sky130A/libs.tech",
-            )],
+            &[("$PDK_ROOT/sky130A/libs.tech", "$ZONE_DRIFT_UNSET/sky130A/libs.tech")],
             "kit.models",
             &["ZONE_DRIFT_UNSET", "not set"],
         );
@@ -1293,67 +1070,40 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
         assert_eq!(expand("${ROOT}_2/a", lookup), Ok(PathBuf::from("/kit_2/a")));
         assert_eq!(expand("$ROOT_2/a", lookup), Ok(PathBuf::from("/other/a")));
         assert_eq!(expand("a/$ROOT", lookup), Ok(PathBuf::from("a//kit")));
-        assert_eq!(
-            expand("plain/path", lookup),
-            Ok(PathBuf::from("plain/path"))
-        );
+        assert_eq!(expand("plain/path", lookup), Ok(PathBuf::from("plain/path")));
     }
 
     #[test]
     fn expansion_errors() {
-        assert!(expand("$ROOTS/a", lookup)
-            .unwrap_err()
-            .contains("ROOTS is not set"));
-        assert!(expand("${ROOTS}/a", lookup)
-            .unwrap_err()
-            .contains("ROOTS is not set"));
+        assert!(expand("$ROOTS/a", lookup).unwrap_err().contains("ROOTS is not set"));
+        assert!(expand("${ROOTS}/a", lookup).unwrap_err().contains("ROOTS is not set"));
         assert!(expand("${ROOT/a", lookup).unwrap_err().contains("closing"));
         assert!(expand("a/$", lookup).unwrap_err().contains("variable name"));
         assert!(expand("$/a", lookup).unwrap_err().contains("variable name"));
-        assert!(expand("${}/a", lookup)
-            .unwrap_err()
-            .contains("variable name"));
-        assert!(expand("$1/a", lookup)
-            .unwrap_err()
-            .contains("variable name"));
+        assert!(expand("${}/a", lookup).unwrap_err().contains("variable name"));
+        assert!(expand("$1/a", lookup).unwrap_err().contains("variable name"));
     }
 
     // options
 
     #[test]
     fn option_empty_word() {
-        rejects(
-            &[("[kit]", "options = [\"reltol=1e-3\", \"\"]\n\n[kit]")],
-            "options[1]",
-            &["``"],
-        );
+        rejects(&[("[kit]", "options = [\"reltol=1e-3\", \"\"]\n\n[kit]")], "options[1]", &["``"]);
     }
 
     #[test]
     fn option_with_space() {
-        rejects(
-            &[("[kit]", "options = [\"reltol = 1e-3\"]\n\n[kit]")],
-            "options[0]",
-            &["reltol = 1e-3"],
-        );
+        rejects(&[("[kit]", "options = [\"reltol = 1e-3\"]\n\n[kit]")], "options[0]", &["reltol = 1e-3"]);
     }
 
     #[test]
     fn option_upper_case() {
-        rejects(
-            &[("[kit]", "options = [\"RELTOL=1e-3\"]\n\n[kit]")],
-            "options[0]",
-            &["lower-case"],
-        );
+        rejects(&[("[kit]", "options = [\"RELTOL=1e-3\"]\n\n[kit]")], "options[0]", &["lower-case"]);
     }
 
     #[test]
     fn option_empty_value() {
-        rejects(
-            &[("[kit]", "options = [\"reltol=\"]\n\n[kit]")],
-            "options[0]",
-            &["reltol="],
-        );
+        rejects(&[("[kit]", "options = [\"reltol=\"]\n\n[kit]")], "options[0]", &["reltol="]);
     }
 
     #[test]
@@ -1372,11 +1122,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
             "options[0]",
             &["ngspice 45 has no option reltoll"],
         );
-        rejects(
-            &[("[kit]", "options = [\"relto=1e-4\"]\n\n[kit]")],
-            "options[0]",
-            &["ngspice 45 has no option relto"],
-        );
+        rejects(&[("[kit]", "options = [\"relto=1e-4\"]\n\n[kit]")], "options[0]", &["ngspice 45 has no option relto"]);
     }
 
     #[test]
@@ -1408,10 +1154,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
             &["option sparse is a flag", "takes no value"],
         );
         rejects(
-            &[(
-                "[kit]",
-                "options = [\"reltol=1e-3\", \"autostop=1\"]\n\n[kit]",
-            )],
+            &[("[kit]", "options = [\"reltol=1e-3\", \"autostop=1\"]\n\n[kit]")],
             "options[1]",
             &["option autostop is a flag"],
         );
@@ -1464,20 +1207,14 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
         assert_eq!(ngspice_option("RELTOL"), Some(Takes::Value));
         assert_eq!(ngspice_option("Klu"), Some(Takes::Nothing));
         assert_eq!(ngspice_option("RELTOLL"), None);
-        assert!(check_option("RELTOL=1e-3")
-            .unwrap_err()
-            .contains("lower-case"));
+        assert!(check_option("RELTOL=1e-3").unwrap_err().contains("lower-case"));
     }
 
     // corners
 
     #[test]
     fn no_corner() {
-        rejects(
-            &[(CORNER_0, ""), (CORNER_1, "")],
-            "corner",
-            &["at least one"],
-        );
+        rejects(&[(CORNER_0, ""), (CORNER_1, "")], "corner", &["at least one"]);
     }
 
     #[test]
@@ -1491,82 +1228,44 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
 
     #[test]
     fn corner_name_with_dash() {
-        rejects(
-            &[("name = \"ss_100C_1v60\"", "name = \"ss-100C\"")],
-            "corner[1].name",
-            &["ss-100C"],
-        );
+        rejects(&[("name = \"ss_100C_1v60\"", "name = \"ss-100C\"")], "corner[1].name", &["ss-100C"]);
     }
 
     #[test]
     fn unknown_process() {
-        rejects(
-            &[("process = \"ss\"", "process = \"xx\"")],
-            "corner[1].process",
-            &["xx", "tt, ff, ss, sf, fs"],
-        );
+        rejects(&[("process = \"ss\"", "process = \"xx\"")], "corner[1].process", &["xx", "tt, ff, ss, sf, fs"]);
     }
 
     #[test]
     fn temp_below_range() {
-        rejects(
-            &[("temp = 100.0", "temp = -40.5")],
-            "corner[1].temp",
-            &["-40.5", "-40 to 125 C"],
-        );
+        rejects(&[("temp = 100.0", "temp = -40.5")], "corner[1].temp", &["-40.5", "-40 to 125 C"]);
     }
 
     #[test]
     fn temp_above_range() {
-        rejects(
-            &[("temp = 100.0", "temp = 125.5")],
-            "corner[1].temp",
-            &["125.5", "-40 to 125 C"],
-        );
+        rejects(&[("temp = 100.0", "temp = 125.5")], "corner[1].temp", &["125.5", "-40 to 125 C"]);
     }
 
     #[test]
     fn temp_at_limits() {
-        assert_eq!(
-            accepts(&[("temp = 100.0", "temp = -40")]).corners[1].temp,
-            -40.0
-        );
-        assert_eq!(
-            accepts(&[("temp = 100.0", "temp = 125")]).corners[1].temp,
-            125.0
-        );
+        assert_eq!(accepts(&[("temp = 100.0", "temp = -40")]).corners[1].temp, -40.0);
+        assert_eq!(accepts(&[("temp = 100.0", "temp = 125")]).corners[1].temp, 125.0);
     }
 
     #[test]
     fn temp_not_finite() {
-        rejects(
-            &[("temp = 100.0", "temp = nan")],
-            "corner[1].temp",
-            &["finite", "-40 to 125 C"],
-        );
-        rejects(
-            &[("temp = 100.0", "temp = -inf")],
-            "corner[1].temp",
-            &["finite", "-40 to 125 C"],
-        );
+        rejects(&[("temp = 100.0", "temp = nan")], "corner[1].temp", &["finite", "-40 to 125 C"]);
+        rejects(&[("temp = 100.0", "temp = -inf")], "corner[1].temp", &["finite", "-40 to 125 C"]);
     }
 
     #[test]
     fn vdd_below_range() {
-        rejects(
-            &[("vdd = 1.6", "vdd = 1.19")],
-            "corner[1].vdd",
-            &["1.19", "1.2 to 1.95 V"],
-        );
+        rejects(&[("vdd = 1.6", "vdd = 1.19")], "corner[1].vdd", &["1.19", "1.2 to 1.95 V"]);
     }
 
     #[test]
     fn vdd_above_range() {
-        rejects(
-            &[("vdd = 1.6", "vdd = 1.96")],
-            "corner[1].vdd",
-            &["1.96", "1.2 to 1.95 V"],
-        );
+        rejects(&[("vdd = 1.6", "vdd = 1.96")], "corner[1].vdd", &["1.96", "1.2 to 1.95 V"]);
     }
 
     #[test]
@@ -1656,45 +1355,28 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
     fn corner_header_just_inside_on_each_side() {
         for file in ["nominal_inside_above.lib", "nominal_inside_below.lib"] {
             let spec = accepts(&[("vdd = 1.8\n", &tt_header(file))]);
-            assert_eq!(
-                spec.header_of("tt_025C_1v80"),
-                Path::new(HEADERS).join(file)
-            );
+            assert_eq!(spec.header_of("tt_025C_1v80"), Path::new(HEADERS).join(file));
         }
     }
 
     #[test]
     fn corner_header_voltage_just_past_on_each_side() {
-        for (file, voltage) in [
-            ("nominal_vdd_above.lib", "1.8000019"),
-            ("nominal_vdd_below.lib", "1.7999981"),
-        ] {
+        for (file, voltage) in [("nominal_vdd_above.lib", "1.8000019"), ("nominal_vdd_below.lib", "1.7999981")] {
             rejects(
                 &[("vdd = 1.8\n", &tt_header(file))],
                 "corner[0].header",
-                &[
-                    file,
-                    &format!("made at {voltage} V and 25 C"),
-                    "the corner at 1.8 V and 25 C",
-                ],
+                &[file, &format!("made at {voltage} V and 25 C"), "the corner at 1.8 V and 25 C"],
             );
         }
     }
 
     #[test]
     fn corner_header_temperature_just_past_on_each_side() {
-        for (file, temperature) in [
-            ("nominal_temp_above.lib", "25.000026"),
-            ("nominal_temp_below.lib", "24.999974"),
-        ] {
+        for (file, temperature) in [("nominal_temp_above.lib", "25.000026"), ("nominal_temp_below.lib", "24.999974")] {
             rejects(
                 &[("vdd = 1.8\n", &tt_header(file))],
                 "corner[0].header",
-                &[
-                    file,
-                    &format!("made at 1.8 V and {temperature} C"),
-                    "the corner at 1.8 V and 25 C",
-                ],
+                &[file, &format!("made at 1.8 V and {temperature} C"), "the corner at 1.8 V and 25 C"],
             );
         }
     }
@@ -1711,11 +1393,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
 
     #[test]
     fn corner_header_missing_file() {
-        rejects(
-            &[("vdd = 1.8\n", &tt_header("absent.lib"))],
-            "corner[0].header",
-            &["absent.lib", "cannot open"],
-        );
+        rejects(&[("vdd = 1.8\n", &tt_header("absent.lib"))], "corner[0].header", &["absent.lib", "cannot open"]);
     }
 
     #[test]
@@ -1761,11 +1439,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
 
     #[test]
     fn transition_not_finite() {
-        rejects(
-            &[(TRANSITIONS, "transition_ns = [0.01, inf]")],
-            "grid.anchor.transition_ns[1]",
-            &["inf"],
-        );
+        rejects(&[(TRANSITIONS, "transition_ns = [0.01, inf]")], "grid.anchor.transition_ns[1]", &["inf"]);
     }
 
     #[test]
@@ -1780,29 +1454,15 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
     #[test]
     fn transition_count_thirteen() {
         let line = format!("transition_ns = {}", steps(13, 0.01));
-        rejects(
-            &[(TRANSITIONS, &line)],
-            "grid.anchor.transition_ns",
-            &["count of entries is 13", "2 to 12"],
-        );
+        rejects(&[(TRANSITIONS, &line)], "grid.anchor.transition_ns", &["count of entries is 13", "2 to 12"]);
     }
 
     #[test]
     fn transition_count_limits() {
         let line = format!("transition_ns = {}", steps(2, 0.01));
-        assert_eq!(
-            accepts(&[(TRANSITIONS, &line)]).grids["anchor"]
-                .transition_ns
-                .len(),
-            2
-        );
+        assert_eq!(accepts(&[(TRANSITIONS, &line)]).grids["anchor"].transition_ns.len(), 2);
         let line = format!("transition_ns = {}", steps(12, 0.01));
-        assert_eq!(
-            accepts(&[(TRANSITIONS, &line)]).grids["anchor"]
-                .transition_ns
-                .len(),
-            12
-        );
+        assert_eq!(accepts(&[(TRANSITIONS, &line)]).grids["anchor"].transition_ns.len(), 12);
     }
 
     #[test]
@@ -1825,20 +1485,12 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
 
     #[test]
     fn load_first_below_range() {
-        rejects(
-            &[(LOADS, "load_pf = [0.00049, 0.004]")],
-            "grid.anchor.load_pf[0]",
-            &["0.00049", "0.0005 to 10 pF"],
-        );
+        rejects(&[(LOADS, "load_pf = [0.00049, 0.004]")], "grid.anchor.load_pf[0]", &["0.00049", "0.0005 to 10 pF"]);
     }
 
     #[test]
     fn load_above_range() {
-        rejects(
-            &[(LOADS, "load_pf = [0.0005, 10.01]")],
-            "grid.anchor.load_pf[1]",
-            &["10.01", "0.0005 to 10 pF"],
-        );
+        rejects(&[(LOADS, "load_pf = [0.0005, 10.01]")], "grid.anchor.load_pf[1]", &["10.01", "0.0005 to 10 pF"]);
     }
 
     #[test]
@@ -1849,21 +1501,13 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
 
     #[test]
     fn load_count_one() {
-        rejects(
-            &[(LOADS, "load_pf = [0.0005]")],
-            "grid.anchor.load_pf",
-            &["count of entries is 1", "2 to 12"],
-        );
+        rejects(&[(LOADS, "load_pf = [0.0005]")], "grid.anchor.load_pf", &["count of entries is 1", "2 to 12"]);
     }
 
     #[test]
     fn load_count_thirteen() {
         let line = format!("load_pf = {}", steps(13, 0.001));
-        rejects(
-            &[(LOADS, &line)],
-            "grid.anchor.load_pf",
-            &["count of entries is 13", "2 to 12"],
-        );
+        rejects(&[(LOADS, &line)], "grid.anchor.load_pf", &["count of entries is 13", "2 to 12"]);
     }
 
     #[test]
@@ -1895,14 +1539,8 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
     #[test]
     fn second_class() {
         let spec = accepts(&[
-            (
-                GRID,
-                &format!("{GRID}\n[grid.strong]\n{TRANSITIONS}\nload_pf = [0.001, 0.5]\n"),
-            ),
-            (
-                "enable_level = \"high\"\nclass = \"anchor\"",
-                "enable_level = \"high\"\nclass = \"strong\"",
-            ),
+            (GRID, &format!("{GRID}\n[grid.strong]\n{TRANSITIONS}\nload_pf = [0.001, 0.5]\n")),
+            ("enable_level = \"high\"\nclass = \"anchor\"", "enable_level = \"high\"\nclass = \"strong\""),
         ]);
         assert_eq!(spec.grid(&spec.drivers[0]).load_pf.len(), 5);
         assert_eq!(spec.grid(&spec.drivers[1]).load_pf, vec![0.001, 0.5]);
@@ -1940,66 +1578,34 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
 
     #[test]
     fn function_garbled() {
-        rejects(
-            &[("function = \"!A\"", "function = \"A &\"")],
-            "driver[1].function",
-            &["A &", "PIN or !PIN"],
-        );
+        rejects(&[("function = \"!A\"", "function = \"A &\"")], "driver[1].function", &["A &", "PIN or !PIN"]);
     }
 
     #[test]
     fn function_bare_negation() {
-        rejects(
-            &[("function = \"!A\"", "function = \"!\"")],
-            "driver[1].function",
-            &["PIN or !PIN"],
-        );
-        rejects(
-            &[("function = \"!A\"", "function = \"!!A\"")],
-            "driver[1].function",
-            &["PIN or !PIN"],
-        );
+        rejects(&[("function = \"!A\"", "function = \"!\"")], "driver[1].function", &["PIN or !PIN"]);
+        rejects(&[("function = \"!A\"", "function = \"!!A\"")], "driver[1].function", &["PIN or !PIN"]);
     }
 
     #[test]
     fn function_on_output() {
-        rejects(
-            &[("function = \"!A\"", "function = \"!Z\"")],
-            "driver[1].function",
-            &["output pin Z"],
-        );
+        rejects(&[("function = \"!A\"", "function = \"!Z\"")], "driver[1].function", &["output pin Z"]);
     }
 
     #[test]
     fn enable_is_input() {
-        rejects(
-            &[("enable = \"TE\"", "enable = \"A\"")],
-            "driver[1].enable",
-            &["input pin"],
-        );
-        rejects(
-            &[("enable = \"TE\"", "enable = \"a\"")],
-            "driver[1].enable",
-            &["input pin"],
-        );
+        rejects(&[("enable = \"TE\"", "enable = \"A\"")], "driver[1].enable", &["input pin"]);
+        rejects(&[("enable = \"TE\"", "enable = \"a\"")], "driver[1].enable", &["input pin"]);
     }
 
     #[test]
     fn enable_is_output() {
-        rejects(
-            &[("enable = \"TE\"", "enable = \"Z\"")],
-            "driver[1].enable",
-            &["output pin"],
-        );
+        rejects(&[("enable = \"TE\"", "enable = \"Z\"")], "driver[1].enable", &["output pin"]);
     }
 
     #[test]
     fn enable_garbled() {
-        rejects(
-            &[("enable = \"TE\"", "enable = \"TE B\"")],
-            "driver[1].enable",
-            &["TE B"],
-        );
+        rejects(&[("enable = \"TE\"", "enable = \"TE B\"")], "driver[1].enable", &["TE B"]);
     }
 
     #[test]
@@ -2014,10 +1620,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
     #[test]
     fn unknown_class() {
         rejects(
-            &[(
-                "enable_level = \"high\"\nclass = \"anchor\"",
-                "enable_level = \"high\"\nclass = \"fast\"",
-            )],
+            &[("enable_level = \"high\"\nclass = \"anchor\"", "enable_level = \"high\"\nclass = \"fast\"")],
             "driver[1].class",
             &["fast", "anchor"],
         );
@@ -2027,17 +1630,12 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
 
     const PREFLIGHT: &str = include_str!("../tests/cases/preflight/cells.toml");
     const BUFFER: &str = "name = \"drv_buffer\"\nnetlist = \"tests/cases/preflight/cells.spice\"";
-    const INVERTER: &str =
-        "name = \"drv_inverter\"\nnetlist = \"tests/cases/preflight/cells.spice\"";
+    const INVERTER: &str = "name = \"drv_inverter\"\nnetlist = \"tests/cases/preflight/cells.spice\"";
 
     fn preflight_spec(edits: &[(&str, &str)]) -> Spec {
         let mut text = PREFLIGHT.to_string();
         for (from, to) in edits {
-            assert_eq!(
-                text.matches(from).count(),
-                1,
-                "`{from}` must occur once in the preflight spec"
-            );
+            assert_eq!(text.matches(from).count(), 1, "`{from}` must occur once in the preflight spec");
             text = text.replacen(from, to, 1);
         }
         parse(&text, Path::new(CASE)).unwrap_or_else(|error| panic!("{error}"))
@@ -2052,8 +1650,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
         let keys: Vec<&str> = errors.0.iter().map(|error| error.key.as_str()).collect();
         let wanted: Vec<&str> = expected.iter().map(|(key, _)| *key).collect();
         assert_eq!(keys, wanted, "{shown}");
-        for ((key, words), (error, line)) in expected.iter().zip(errors.0.iter().zip(shown.lines()))
-        {
+        for ((key, words), (error, line)) in expected.iter().zip(errors.0.iter().zip(shown.lines())) {
             assert_eq!(error.file, Path::new(CASE), "{shown}");
             assert!(line.starts_with(&format!("{CASE}: {key}: ")), "{shown}");
             for word in *words {
@@ -2082,10 +1679,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
         refused(
             &[("name = \"drv_inverter\"", "name = \"drv_absent\"")],
             &[
-                (
-                    "driver[1].name",
-                    &["cells.spice: no subcircuit named drv_absent"],
-                ),
+                ("driver[1].name", &["cells.spice: no subcircuit named drv_absent"]),
                 ("driver[1].name", &["cells.lef: no macro named drv_absent"]),
             ],
         );
@@ -2097,11 +1691,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
             &[("function = \"!A\"", "function = \"!B\"")],
             &[(
                 "driver[1].function",
-                &[
-                    "pin B is not a port of drv_inverter",
-                    "cells.spice",
-                    "(ports: A TE VGND VNB VPB VPWR Z)",
-                ],
+                &["pin B is not a port of drv_inverter", "cells.spice", "(ports: A TE VGND VNB VPB VPWR Z)"],
             )],
         );
     }
@@ -2110,10 +1700,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
     fn function_pin_in_other_case() {
         refused(
             &[("function = \"A\"", "function = \"a\"")],
-            &[(
-                "driver[0].function",
-                &["pin a is not a port of drv_buffer", "(ports: A TE_B"],
-            )],
+            &[("driver[0].function", &["pin a is not a port of drv_buffer", "(ports: A TE_B"])],
         );
     }
 
@@ -2121,10 +1708,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
     fn enable_pin_not_a_port() {
         refused(
             &[("enable = \"TE\"", "enable = \"EN\"")],
-            &[(
-                "driver[1].enable",
-                &["pin EN is not a port of drv_inverter"],
-            )],
+            &[("driver[1].enable", &["pin EN is not a port of drv_inverter"])],
         );
     }
 
@@ -2132,14 +1716,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
     fn output_not_a_port() {
         refused(
             &[("name = \"drv_inverter\"", "name = \"drv_no_z\"")],
-            &[(
-                "driver[1].name",
-                &[
-                    "drv_no_z in",
-                    "has no output port Z",
-                    "(ports: A TE VGND VNB VPB VPWR Y)",
-                ],
-            )],
+            &[("driver[1].name", &["drv_no_z in", "has no output port Z", "(ports: A TE VGND VNB VPB VPWR Y)"])],
         );
     }
 
@@ -2147,10 +1724,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
     fn cell_missing_from_lef() {
         refused(
             &[("name = \"drv_inverter\"", "name = \"drv_unplaced\"")],
-            &[(
-                "driver[1].name",
-                &["cells.lef: no macro named drv_unplaced"],
-            )],
+            &[("driver[1].name", &["cells.lef: no macro named drv_unplaced"])],
         );
     }
 
@@ -2159,10 +1733,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
         let latin = BUFFER.replace("cells.spice", "latin1.spice");
         refused(
             &[(BUFFER, &latin)],
-            &[(
-                "driver[0].netlist",
-                &["cannot read tests/cases/preflight/latin1.spice", "UTF-8"],
-            )],
+            &[("driver[0].netlist", &["cannot read tests/cases/preflight/latin1.spice", "UTF-8"])],
         );
     }
 
@@ -2171,10 +1742,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
         let garbled = INVERTER.replace("cells.spice", "garbled.spice");
         refused(
             &[(INVERTER, &garbled)],
-            &[(
-                "driver[1].netlist",
-                &["garbled.spice: continuation line before any card"],
-            )],
+            &[("driver[1].netlist", &["garbled.spice: continuation line before any card"])],
         );
     }
 
@@ -2183,48 +1751,27 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
         let latin = |text: &str| text.replace("cells.spice", "latin1.spice");
         refused(
             &[(BUFFER, &latin(BUFFER)), (INVERTER, &latin(INVERTER))],
-            &[
-                ("driver[0].netlist", &["latin1.spice"]),
-                ("driver[1].netlist", &["latin1.spice"]),
-            ],
+            &[("driver[0].netlist", &["latin1.spice"]), ("driver[1].netlist", &["latin1.spice"])],
         );
     }
 
     #[test]
     fn unreadable_lef() {
         refused(
-            &[(
-                "lef = \"tests/cases/preflight/cells.lef\"",
-                "lef = \"tests/cases/preflight/latin1.spice\"",
-            )],
-            &[(
-                "kit.lef",
-                &["cannot read tests/cases/preflight/latin1.spice"],
-            )],
+            &[("lef = \"tests/cases/preflight/cells.lef\"", "lef = \"tests/cases/preflight/latin1.spice\"")],
+            &[("kit.lef", &["cannot read tests/cases/preflight/latin1.spice"])],
         );
     }
 
     #[test]
     fn every_driver_reported_in_spec_order() {
         refused(
-            &[
-                ("function = \"A\"", "function = \"B\""),
-                ("enable = \"TE\"", "enable = \"EN\""),
-            ],
-            &[
-                ("driver[0].function", &["pin B"]),
-                ("driver[1].enable", &["pin EN"]),
-            ],
+            &[("function = \"A\"", "function = \"B\""), ("enable = \"TE\"", "enable = \"EN\"")],
+            &[("driver[0].function", &["pin B"]), ("driver[1].enable", &["pin EN"])],
         );
         refused(
-            &[
-                ("enable = \"TE_B\"", "enable = \"EN_B\""),
-                ("function = \"!A\"", "function = \"!B\""),
-            ],
-            &[
-                ("driver[0].enable", &["pin EN_B"]),
-                ("driver[1].function", &["pin B"]),
-            ],
+            &[("enable = \"TE_B\"", "enable = \"EN_B\""), ("function = \"!A\"", "function = \"!B\"")],
+            &[("driver[0].enable", &["pin EN_B"]), ("driver[1].function", &["pin B"])],
         );
     }
 

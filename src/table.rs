@@ -32,21 +32,13 @@ impl Table {
 
 fn check_axis(name: &str, index: &[f64]) -> Result<(), String> {
     if index.len() < 2 {
-        return Err(format!(
-            "{name} has {} point(s), at least 2 are needed",
-            index.len()
-        ));
+        return Err(format!("{name} has {} point(s), at least 2 are needed", index.len()));
     }
     if let Some(k) = index.iter().position(|v| !v.is_finite()) {
         return Err(format!("{name}[{k}] is {}", index[k]));
     }
     if let Some(k) = index.windows(2).position(|pair| pair[1] <= pair[0]) {
-        return Err(format!(
-            "{name} is not strictly increasing at {} ({:e} then {:e})",
-            k + 1,
-            index[k],
-            index[k + 1]
-        ));
+        return Err(format!("{name} is not strictly increasing at {} ({:e} then {:e})", k + 1, index[k], index[k + 1]));
     }
     Ok(())
 }
@@ -99,13 +91,7 @@ pub struct Limits {
 
 impl Limits {
     pub fn project() -> Limits {
-        Limits {
-            pct: 2.0,
-            abs: 0.8e-12,
-            rounds: 3,
-            max_points: 12,
-            slope_ratio: 2.0,
-        }
+        Limits { pct: 2.0, abs: 0.8e-12, rounds: 3, max_points: 12, slope_ratio: 2.0 }
     }
 
     fn check(&self) -> Result<(), String> {
@@ -119,10 +105,7 @@ impl Limits {
             return Err("at least one refinement round is needed".to_string());
         }
         if self.max_points < 2 {
-            return Err(format!(
-                "an axis limit of {} points is below 2",
-                self.max_points
-            ));
+            return Err(format!("an axis limit of {} points is below 2", self.max_points));
         }
         if !(self.slope_ratio.is_finite() && self.slope_ratio >= 1.0) {
             return Err(format!("slope ratio {} is not usable", self.slope_ratio));
@@ -200,9 +183,7 @@ fn quarters(low: f64, high: f64) -> (f64, f64) {
 }
 
 fn is_new_interval(previous: &[f64], low: f64, high: f64) -> bool {
-    !previous
-        .windows(2)
-        .any(|pair| pair[0] == low && pair[1] == high)
+    !previous.windows(2).any(|pair| pair[0] == low && pair[1] == high)
 }
 
 fn is_new_line(previous: &[f64], value: f64) -> bool {
@@ -216,21 +197,12 @@ fn slopes_differ(left: f64, right: f64, ratio: f64) -> bool {
     if left == 0.0 || right == 0.0 || (left > 0.0) != (right > 0.0) {
         return true;
     }
-    let (small, large) = if left.abs() < right.abs() {
-        (left.abs(), right.abs())
-    } else {
-        (right.abs(), left.abs())
-    };
+    let (small, large) = if left.abs() < right.abs() { (left.abs(), right.abs()) } else { (right.abs(), left.abs()) };
     large / small > ratio
 }
 
 // intervals next to a slope change, with the lines of the other axis where it shows
-fn bent_intervals(
-    index: &[f64],
-    lines: usize,
-    value: impl Fn(usize, usize) -> f64,
-    ratio: f64,
-) -> Vec<Vec<bool>> {
+fn bent_intervals(index: &[f64], lines: usize, value: impl Fn(usize, usize) -> f64, ratio: f64) -> Vec<Vec<bool>> {
     let mut bent = vec![vec![false; lines]; index.len() - 1];
     for line in 0..lines {
         for i in 1..index.len() - 1 {
@@ -315,11 +287,7 @@ impl Refiner {
         if self.fault.is_some() {
             return Vec::new();
         }
-        self.batch
-            .iter()
-            .copied()
-            .filter(|&(x, y)| !self.known.contains_key(&key(x, y)))
-            .collect()
+        self.batch.iter().copied().filter(|&(x, y)| !self.known.contains_key(&key(x, y))).collect()
     }
 
     pub fn supply(&mut self, x: f64, y: f64, values: Vec<f64>) -> Result<(), String> {
@@ -355,10 +323,7 @@ impl Refiner {
 
         let missing = self.wanted();
         if let Some(&(x, y)) = missing.first() {
-            return Err(format!(
-                "{} wanted point(s) not supplied, the first is ({x:e}, {y:e})",
-                missing.len()
-            ));
+            return Err(format!("{} wanted point(s) not supplied, the first is ({x:e}, {y:e})", missing.len()));
         }
 
         self.step()?;
@@ -390,13 +355,7 @@ impl Refiner {
             .collect();
         probes.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1)));
 
-        Ok(Refined {
-            tables,
-            probes,
-            misses: self.misses.clone(),
-            judged: self.judged()?,
-            rounds: self.rounds,
-        })
+        Ok(Refined { tables, probes, misses: self.misses.clone(), judged: self.judged()?, rounds: self.rounds })
     }
 
     fn fault(&self) -> Result<(), String> {
@@ -441,10 +400,7 @@ impl Refiner {
     }
 
     fn grid_points(&self) -> Vec<(f64, f64)> {
-        self.index_1
-            .iter()
-            .flat_map(|&x| self.index_2.iter().map(move |&y| (x, y)))
-            .collect()
+        self.index_1.iter().flat_map(|&x| self.index_2.iter().map(move |&y| (x, y))).collect()
     }
 
     fn grid_tables(&self) -> Result<Vec<Table>, String> {
@@ -454,19 +410,13 @@ impl Refiner {
             for &x in &self.index_1 {
                 let mut row = Vec::with_capacity(self.index_2.len());
                 for &y in &self.index_2 {
-                    let entry = self
-                        .known
-                        .get(&key(x, y))
-                        .ok_or_else(|| format!("grid point ({x:e}, {y:e}) has no value"))?;
+                    let entry =
+                        self.known.get(&key(x, y)).ok_or_else(|| format!("grid point ({x:e}, {y:e}) has no value"))?;
                     row.push(entry[q]);
                 }
                 values.push(row);
             }
-            let table = Table {
-                index_1: self.index_1.clone(),
-                index_2: self.index_2.clone(),
-                values,
-            };
+            let table = Table { index_1: self.index_1.clone(), index_2: self.index_2.clone(), values };
             table.check()?;
             tables.push(table);
         }
@@ -483,12 +433,7 @@ impl Refiner {
             let new = is_new_interval(&self.previous_1, pair[0], pair[1]);
             for &y in &self.index_2 {
                 if new || is_new_line(&self.previous_2, y) {
-                    probes.push(Probe {
-                        x: mid,
-                        y,
-                        add_1: Some(mid),
-                        add_2: None,
-                    });
+                    probes.push(Probe { x: mid, y, add_1: Some(mid), add_2: None });
                 }
             }
         }
@@ -499,12 +444,7 @@ impl Refiner {
             let new = is_new_interval(&self.previous_2, pair[0], pair[1]);
             for &x in &self.index_1 {
                 if new || is_new_line(&self.previous_1, x) {
-                    probes.push(Probe {
-                        x,
-                        y: mid,
-                        add_1: None,
-                        add_2: Some(mid),
-                    });
+                    probes.push(Probe { x, y: mid, add_1: None, add_2: Some(mid) });
                 }
             }
         }
@@ -516,12 +456,7 @@ impl Refiner {
             for pair_2 in self.index_2.windows(2) {
                 if new_1 || is_new_interval(&self.previous_2, pair_2[0], pair_2[1]) {
                     let y = midpoint(pair_2[0], pair_2[1]);
-                    probes.push(Probe {
-                        x,
-                        y,
-                        add_1: Some(x),
-                        add_2: Some(y),
-                    });
+                    probes.push(Probe { x, y, add_1: Some(x), add_2: Some(y) });
                 }
             }
         }
@@ -644,10 +579,7 @@ impl Refiner {
             return (probe.add_1, probe.add_2);
         };
         let bracket = |index: &[f64], value: f64| -> Option<(f64, f64)> {
-            index
-                .windows(2)
-                .find(|pair| pair[0] < value && value < pair[1])
-                .map(|pair| (pair[0], pair[1]))
+            index.windows(2).find(|pair| pair[0] < value && value < pair[1]).map(|pair| (pair[0], pair[1]))
         };
         let value = |a: f64, b: f64| self.known.get(&key(a, b)).map(|values| values[q]);
         let line = |low: f64, high: f64, at: f64, v_low: f64, v_high: f64| {
@@ -656,20 +588,14 @@ impl Refiner {
 
         if let Some((low, high)) = bracket(&self.index_2, y) {
             if let (Some(v_low), Some(v_high)) = (value(x, low), value(x, high)) {
-                if !self
-                    .limits
-                    .misses(simulated, line(low, high, y, v_low, v_high))
-                {
+                if !self.limits.misses(simulated, line(low, high, y, v_low, v_high)) {
                     return (Some(x), None);
                 }
             }
         }
         if let Some((low, high)) = bracket(&self.index_1, x) {
             if let (Some(v_low), Some(v_high)) = (value(low, y), value(high, y)) {
-                if !self
-                    .limits
-                    .misses(simulated, line(low, high, x, v_low, v_high))
-                {
+                if !self.limits.misses(simulated, line(low, high, x, v_low, v_high)) {
                     return (None, Some(y));
                 }
             }
@@ -696,11 +622,7 @@ impl Refiner {
                     y,
                     table: interpolated,
                     probe: simulated,
-                    error_pct: if simulated == 0.0 {
-                        f64::INFINITY
-                    } else {
-                        100.0 * error / simulated.abs()
-                    },
+                    error_pct: if simulated == 0.0 { f64::INFINITY } else { 100.0 * error / simulated.abs() },
                     error_abs: error,
                 });
             }
@@ -715,24 +637,15 @@ impl Refiner {
 
     /// Takes candidate points worst first until the axis is full and tells
     /// whether any were left out.
-    fn admit(
-        index: &[f64],
-        wanted: BTreeMap<u64, (f64, f64)>,
-        max_points: usize,
-    ) -> (Vec<f64>, bool) {
-        let mut candidates: Vec<(f64, f64)> = wanted
-            .into_values()
-            .filter(|(point, _)| !index.contains(point))
-            .collect();
+    fn admit(index: &[f64], wanted: BTreeMap<u64, (f64, f64)>, max_points: usize) -> (Vec<f64>, bool) {
+        let mut candidates: Vec<(f64, f64)> =
+            wanted.into_values().filter(|(point, _)| !index.contains(point)).collect();
         candidates.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.total_cmp(&b.0)));
 
         let room = max_points.saturating_sub(index.len());
         let dropped = candidates.len() > room;
         candidates.truncate(room);
-        (
-            candidates.into_iter().map(|(point, _)| point).collect(),
-            dropped,
-        )
+        (candidates.into_iter().map(|(point, _)| point).collect(), dropped)
     }
 }
 
@@ -756,21 +669,14 @@ mod tests {
     const PS: f64 = 1e-12;
 
     fn close(actual: f64, expected: f64) {
-        assert!(
-            (actual - expected).abs() <= 1e-12 * expected.abs().max(1.0),
-            "{actual} is not {expected}"
-        );
+        assert!((actual - expected).abs() <= 1e-12 * expected.abs().max(1.0), "{actual} is not {expected}");
     }
 
     fn sample() -> Table {
         Table {
             index_1: vec![1.0, 2.0, 4.0],
             index_2: vec![10.0, 20.0, 40.0],
-            values: vec![
-                vec![1.0, 3.0, 4.0],
-                vec![2.0, 7.0, 9.0],
-                vec![5.0, 6.0, 12.0],
-            ],
+            values: vec![vec![1.0, 3.0, 4.0], vec![2.0, 7.0, 9.0], vec![5.0, 6.0, 12.0]],
         }
     }
 
@@ -815,11 +721,7 @@ mod tests {
 
     #[test]
     fn garbled_tables_fail() {
-        let one_point = Table {
-            index_1: vec![1.0],
-            index_2: vec![10.0, 20.0],
-            values: vec![vec![1.0, 2.0]],
-        };
+        let one_point = Table { index_1: vec![1.0], index_2: vec![10.0, 20.0], values: vec![vec![1.0, 2.0]] };
         assert!(one_point.check().is_err());
         assert!(interpolate(&one_point, 1.0, 15.0).is_nan());
 
@@ -855,10 +757,7 @@ mod tests {
         assert!(infinite.check().is_err());
     }
 
-    fn drive(
-        refiner: &mut Refiner,
-        simulate: impl Fn(f64, f64) -> Vec<f64>,
-    ) -> Vec<Vec<(f64, f64)>> {
+    fn drive(refiner: &mut Refiner, simulate: impl Fn(f64, f64) -> Vec<f64>) -> Vec<Vec<(f64, f64)>> {
         let mut batches = Vec::new();
         for _ in 0..50 {
             if refiner.finished() {
@@ -894,10 +793,7 @@ mod tests {
         let index_1 = ns(&[0.05, 0.2, 0.6, 1.5]);
         let index_2 = pf(&[0.005, 0.02, 0.08]);
         let simulate = |x: f64, y: f64| {
-            vec![
-                20.0 * PS + 0.3 * x + 2000.0 * y + 1e12 * x * y,
-                15.0 * PS + 0.1 * x + 4000.0 * y + 0.5e12 * x * y,
-            ]
+            vec![20.0 * PS + 0.3 * x + 2000.0 * y + 1e12 * x * y, 15.0 * PS + 0.1 * x + 4000.0 * y + 0.5e12 * x * y]
         };
         let mut refiner = Refiner::new(index_1.clone(), index_2.clone(), 2, Limits::project());
         let batches = drive(&mut refiner, simulate);
@@ -940,18 +836,10 @@ mod tests {
 
         let refined = refiner.result().unwrap();
         let table = &refined.tables[0];
-        let added: Vec<f64> = table
-            .index_1
-            .iter()
-            .copied()
-            .filter(|x| !index_1.contains(x))
-            .collect();
+        let added: Vec<f64> = table.index_1.iter().copied().filter(|x| !index_1.contains(x)).collect();
         assert!(!added.is_empty());
         for &x in &added {
-            assert!(
-                x > 0.2 * NS && x < 1.5 * NS,
-                "added point {x:e} is away from the bend"
-            );
+            assert!(x > 0.2 * NS && x < 1.5 * NS, "added point {x:e} is away from the bend");
         }
         assert!(added.iter().any(|&x| (x - 0.7 * NS).abs() < 0.15 * NS));
 
@@ -959,10 +847,7 @@ mod tests {
         let spec = Table {
             index_1: index_1.clone(),
             index_2: index_2.clone(),
-            values: index_1
-                .iter()
-                .map(|&x| index_2.iter().map(|&y| simulate(x, y)[0]).collect())
-                .collect(),
+            values: index_1.iter().map(|&x| index_2.iter().map(|&y| simulate(x, y)[0]).collect()).collect(),
         };
         let worst = |table: &Table| {
             let mut worst: f64 = 0.0;
@@ -1043,12 +928,7 @@ mod tests {
     #[test]
     fn absolute_threshold_on_any_quantity() {
         // near 10 ps, so the 0.8 ps part rules, and only the second quantity deviates
-        let base = |x: f64, y: f64| {
-            vec![
-                1.0 * NS + 0.5 * x + 5000.0 * y,
-                10.0 * PS + 0.01 * x + 100.0 * y,
-            ]
-        };
+        let base = |x: f64, y: f64| vec![1.0 * NS + 0.5 * x + 5000.0 * y, 10.0 * PS + 0.01 * x + 100.0 * y];
         let at = (0.1 * NS, midpoint(0.01 * PF, 0.05 * PF));
         let abs = Limits::project().abs;
 
@@ -1070,25 +950,15 @@ mod tests {
         let index_1 = ns(&[0.1, 1.1]);
         let index_2 = pf(&[0.01, 0.05]);
         let centre = cell_centre();
-        let limits = Limits {
-            rounds: 1,
-            ..Limits::project()
-        };
+        let limits = Limits { rounds: 1, ..Limits::project() };
         let mut refiner = Refiner::new(index_1, index_2, 1, limits);
         let batches = drive(&mut refiner, |x, y| {
             let tent_1 = along_1 * (1.0 - (x - centre.0).abs() / (0.5 * NS)).max(0.0);
             let tent_2 = along_2 * (1.0 - (y - centre.1).abs() / (0.02 * PF)).max(0.0);
-            let moved = if key(x, y) == key(centre.0, centre.1) {
-                shift
-            } else {
-                0.0
-            };
+            let moved = if key(x, y) == key(centre.0, centre.1) { shift } else { 0.0 };
             vec![10.0 * PS + 0.01 * x + 100.0 * y - tent_1 - tent_2 + moved]
         });
-        (
-            refiner.result().unwrap(),
-            batches.iter().map(Vec::len).collect(),
-        )
+        (refiner.result().unwrap(), batches.iter().map(Vec::len).collect())
     }
 
     fn cell_centre() -> (f64, f64) {
@@ -1099,20 +969,14 @@ mod tests {
     fn centre_explained_along_index_1_adds_only_x() {
         let centre = cell_centre();
         let (refined, batches) = centre_case(3.0 * PS, 0.0, 0.0);
-        assert_eq!(
-            refined.tables[0].index_1,
-            vec![0.1 * NS, centre.0, 1.1 * NS]
-        );
+        assert_eq!(refined.tables[0].index_1, vec![0.1 * NS, centre.0, 1.1 * NS]);
         assert_eq!(refined.tables[0].index_2, pf(&[0.01, 0.05]));
         assert_eq!(batches, vec![9, 6]);
         assert_eq!(refined.rounds, 1);
         assert!(refined.misses.is_empty());
 
         let (refined, batches) = centre_case(1.5 * PS, 0.7 * PS, 1.2 * PS);
-        assert_eq!(
-            refined.tables[0].index_1,
-            vec![0.1 * NS, centre.0, 1.1 * NS]
-        );
+        assert_eq!(refined.tables[0].index_1, vec![0.1 * NS, centre.0, 1.1 * NS]);
         assert_eq!(refined.tables[0].index_2, pf(&[0.01, 0.05]));
         assert_eq!(batches, vec![9, 6]);
         assert!(refined.misses.is_empty());
@@ -1123,10 +987,7 @@ mod tests {
         let centre = cell_centre();
         let (refined, batches) = centre_case(0.0, 3.0 * PS, 0.0);
         assert_eq!(refined.tables[0].index_1, ns(&[0.1, 1.1]));
-        assert_eq!(
-            refined.tables[0].index_2,
-            vec![0.01 * PF, centre.1, 0.05 * PF]
-        );
+        assert_eq!(refined.tables[0].index_2, vec![0.01 * PF, centre.1, 0.05 * PF]);
         assert_eq!(batches, vec![9, 6]);
         assert!(refined.misses.is_empty());
     }
@@ -1200,38 +1061,18 @@ mod tests {
     fn centre_without_edge_probes_adds_both() {
         let centre = cell_centre();
         let mut refiner = Refiner::new(ns(&[0.1, 1.1]), pf(&[0.01, 0.05]), 1, Limits::project());
-        let probe = Probe {
-            x: centre.0,
-            y: centre.1,
-            add_1: Some(centre.0),
-            add_2: Some(centre.1),
-        };
+        let probe = Probe { x: centre.0, y: centre.1, add_1: Some(centre.0), add_2: Some(centre.1) };
         let both = (Some(centre.0), Some(centre.1));
         assert_eq!(refiner.centre_axes(&probe, 0, 10.0 * PS), both);
 
-        refiner
-            .supply(centre.0, 0.01 * PF, vec![10.0 * PS])
-            .unwrap();
+        refiner.supply(centre.0, 0.01 * PF, vec![10.0 * PS]).unwrap();
         assert_eq!(refiner.centre_axes(&probe, 0, 10.0 * PS), both);
 
-        refiner
-            .supply(centre.0, 0.05 * PF, vec![10.0 * PS])
-            .unwrap();
-        assert_eq!(
-            refiner.centre_axes(&probe, 0, 10.0 * PS),
-            (Some(centre.0), None)
-        );
+        refiner.supply(centre.0, 0.05 * PF, vec![10.0 * PS]).unwrap();
+        assert_eq!(refiner.centre_axes(&probe, 0, 10.0 * PS), (Some(centre.0), None));
 
-        let edge = Probe {
-            x: centre.0,
-            y: 0.01 * PF,
-            add_1: Some(centre.0),
-            add_2: None,
-        };
-        assert_eq!(
-            refiner.centre_axes(&edge, 0, 20.0 * PS),
-            (Some(centre.0), None)
-        );
+        let edge = Probe { x: centre.0, y: 0.01 * PF, add_1: Some(centre.0), add_2: None };
+        assert_eq!(refiner.centre_axes(&edge, 0, 20.0 * PS), (Some(centre.0), None));
     }
 
     /// Supplies the first batch of a 3 x 2 grid whose values have slope
@@ -1241,11 +1082,7 @@ mod tests {
         let index_1 = ns(&[0.0, 1.0, 2.0]);
         let index_2 = pf(&[0.01, 0.05]);
         let simulate = |x: f64, y: f64| {
-            let along = if x <= 1.0 * NS {
-                left * x
-            } else {
-                left * NS + right * (x - 1.0 * NS)
-            };
+            let along = if x <= 1.0 * NS { left * x } else { left * NS + right * (x - 1.0 * NS) };
             vec![10.0 * PS + along + 100.0 * y]
         };
         let mut refiner = Refiner::new(index_1, index_2, 1, Limits::project());
@@ -1270,7 +1107,8 @@ mod tests {
             refiner.supply(x, y, simulate(x, y)).unwrap();
         }
         refiner.advance().unwrap();
-        let quarter: Vec<(f64, f64)> = refiner.wanted().into_iter().filter(|&(x, _)| x != 0.5 * NS && x != 1.5 * NS).collect();
+        let quarter: Vec<(f64, f64)> =
+            refiner.wanted().into_iter().filter(|&(x, _)| x != 0.5 * NS && x != 1.5 * NS).collect();
         assert_eq!(quarter.len(), 4, "{quarter:?}");
         assert!(quarter.iter().all(|&(_, y)| y == 0.05 * PF), "{quarter:?}");
     }
@@ -1323,16 +1161,8 @@ mod tests {
 
     /// Bent at 1 ns, with a 2 ps bump on the lower quarter point of the first interval.
     fn quarter_bump(x: f64, y: f64) -> Vec<f64> {
-        let along = if x <= 1.0 * NS {
-            0.1 * x
-        } else {
-            0.1 * NS + 0.3 * (x - 1.0 * NS)
-        };
-        let bump = if x == quarters(0.0, NS).0 {
-            2.0 * PS
-        } else {
-            0.0
-        };
+        let along = if x <= 1.0 * NS { 0.1 * x } else { 0.1 * NS + 0.3 * (x - 1.0 * NS) };
+        let bump = if x == quarters(0.0, NS).0 { 2.0 * PS } else { 0.0 };
         vec![10.0 * PS + along + 100.0 * y + bump]
     }
 
@@ -1340,10 +1170,7 @@ mod tests {
     fn missed_quarter_adds_quarter_point() {
         let index_1 = ns(&[0.0, 1.0, 2.0]);
         let index_2 = pf(&[0.01, 0.05]);
-        let limits = Limits {
-            rounds: 1,
-            ..Limits::project()
-        };
+        let limits = Limits { rounds: 1, ..Limits::project() };
         let mut refiner = Refiner::new(index_1, index_2.clone(), 1, limits);
         drive(&mut refiner, quarter_bump);
 
@@ -1353,10 +1180,8 @@ mod tests {
         assert_eq!(refined.misses.len(), 6);
         let lines = [index_2[0], midpoint(index_2[0], index_2[1]), index_2[1]];
         let missed: BTreeSet<Key> = refined.misses.iter().map(|m| key(m.x, m.y)).collect();
-        let expected: BTreeSet<Key> = [0.125 * NS, 0.5 * NS]
-            .iter()
-            .flat_map(|&x| lines.iter().map(move |&y| key(x, y)))
-            .collect();
+        let expected: BTreeSet<Key> =
+            [0.125 * NS, 0.5 * NS].iter().flat_map(|&x| lines.iter().map(move |&y| key(x, y))).collect();
         assert_eq!(missed, expected);
         for miss in &refined.misses {
             let error = if miss.x == 0.125 * NS { 1.0 } else { 4.0 / 3.0 };
@@ -1379,10 +1204,7 @@ mod tests {
 
         // round 1 asks for 9 grid points, 6 + 6 midpoints and 4 centres, then 4 x 3 quarter points
         // round 2 asks only for the 4 centres of the new cells, then 4 x 3 quarter points
-        assert_eq!(
-            batches.iter().map(Vec::len).collect::<Vec<_>>(),
-            vec![25, 12, 4, 12]
-        );
+        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![25, 12, 4, 12]);
         assert_no_repeats(&batches);
 
         // known quarter points of round 1 are midpoints in round 2
@@ -1405,10 +1227,7 @@ mod tests {
         let index_1 = ns(&[0.0, 1.0, 2.0]);
         let index_2 = pf(&[0.0, 1.0, 2.0]);
 
-        let short = Limits {
-            rounds: 1,
-            ..Limits::project()
-        };
+        let short = Limits { rounds: 1, ..Limits::project() };
         let mut refiner = Refiner::new(index_1.clone(), index_2.clone(), 1, short);
         drive(&mut refiner, bent_at_midpoint);
         let refined = refiner.result().unwrap();
@@ -1416,10 +1235,7 @@ mod tests {
         assert_eq!(refined.tables[0].index_1, ns(&[0.0, 1.0, 1.5, 2.0]));
         assert!(refined.misses.is_empty());
 
-        let enough = Limits {
-            rounds: 2,
-            ..Limits::project()
-        };
+        let enough = Limits { rounds: 2, ..Limits::project() };
         let mut refiner = Refiner::new(index_1.clone(), index_2.clone(), 1, enough);
         drive(&mut refiner, bent_at_midpoint);
         let refined = refiner.result().unwrap();
@@ -1434,9 +1250,7 @@ mod tests {
         });
         let refined = refiner.result().unwrap();
         assert_eq!(refined.rounds, 3);
-        let grid = [
-            0.0, 0.25, 0.3125, 0.328125, 0.34375, 0.359375, 0.375, 0.4375, 0.5, 0.75, 1.0, 2.0,
-        ];
+        let grid = [0.0, 0.25, 0.3125, 0.328125, 0.34375, 0.359375, 0.375, 0.4375, 0.5, 0.75, 1.0, 2.0];
         assert_eq!(refined.tables[0].index_1.len(), grid.len());
         for (&x, expected) in refined.tables[0].index_1.iter().zip(grid) {
             close(x / NS, expected);
@@ -1451,10 +1265,7 @@ mod tests {
 
     #[test]
     fn final_pass_probes_new_intervals_and_judges_final_tables() {
-        let short = Limits {
-            rounds: 1,
-            ..Limits::project()
-        };
+        let short = Limits { rounds: 1, ..Limits::project() };
         let lower = midpoint(NS, 1.5 * NS);
         let upper = midpoint(1.5 * NS, 2.0 * NS);
         let dip_at = (lower, 0.5 * PF);
@@ -1466,15 +1277,10 @@ mod tests {
             }
             values
         });
-        assert_eq!(
-            batches.iter().map(Vec::len).collect::<Vec<_>>(),
-            vec![25, 12, 4]
-        );
+        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![25, 12, 4]);
         let last: BTreeSet<Key> = batches[2].iter().map(|&(x, y)| key(x, y)).collect();
-        let centres: BTreeSet<Key> = [lower, upper]
-            .iter()
-            .flat_map(|&x| [0.5 * PF, 1.5 * PF].map(|y| key(x, y)))
-            .collect();
+        let centres: BTreeSet<Key> =
+            [lower, upper].iter().flat_map(|&x| [0.5 * PF, 1.5 * PF].map(|y| key(x, y))).collect();
         assert_eq!(last, centres);
 
         let refined = refiner.result().unwrap();
@@ -1493,10 +1299,7 @@ mod tests {
         let index_2 = pf(&[0.01, 0.05]);
         let mut refiner = Refiner::new(ns(&[0.0, 1.0, 2.0]), index_2.clone(), 1, short);
         let batches = drive(&mut refiner, quarter_bump);
-        assert_eq!(
-            batches.iter().map(Vec::len).collect::<Vec<_>>(),
-            vec![15, 8, 7]
-        );
+        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![15, 8, 7]);
         let added = quarters(0.0, NS).0;
         let middle = midpoint(index_2[0], index_2[1]);
         let last: BTreeSet<Key> = batches[2].iter().map(|&(x, y)| key(x, y)).collect();
@@ -1513,16 +1316,10 @@ mod tests {
     #[test]
     fn stop_without_additions_judges_earlier_probes() {
         let index_2 = pf(&[0.01, 0.05]);
-        let full = Limits {
-            max_points: 4,
-            ..Limits::project()
-        };
+        let full = Limits { max_points: 4, ..Limits::project() };
         let mut refiner = Refiner::new(ns(&[0.0, 1.0, 2.0]), index_2.clone(), 1, full);
         let batches = drive(&mut refiner, quarter_bump);
-        assert_eq!(
-            batches.iter().map(Vec::len).collect::<Vec<_>>(),
-            vec![15, 8, 7, 4]
-        );
+        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![15, 8, 7, 4]);
 
         let refined = refiner.result().unwrap();
         assert_eq!(refined.rounds, 2);
@@ -1558,12 +1355,7 @@ mod tests {
 
     /// Bilinear values with two narrow dips that vanish on the grid, one of
     /// depth `first` at `first_at` and one of depth `second` at `second_at`.
-    fn dips(
-        first_at: f64,
-        first: f64,
-        second_at: f64,
-        second: f64,
-    ) -> impl Fn(f64, f64) -> Vec<f64> {
+    fn dips(first_at: f64, first: f64, second_at: f64, second: f64) -> impl Fn(f64, f64) -> Vec<f64> {
         move |x, y| {
             let dip = |at: f64, depth: f64| depth * (1.0 - (x - at).abs() / (0.5 * NS)).max(0.0);
             vec![10.0 * PS + 0.01 * x + 100.0 * y - dip(first_at, first) - dip(second_at, second)]
@@ -1645,49 +1437,12 @@ mod tests {
         let cases = [
             Refiner::new(ns(&[0.1]), good_2.clone(), 1, Limits::project()),
             Refiner::new(good_1.clone(), pf(&[0.05, 0.01]), 1, Limits::project()),
-            Refiner::new(
-                good_1.clone(),
-                vec![0.01 * PF, f64::NAN],
-                1,
-                Limits::project(),
-            ),
+            Refiner::new(good_1.clone(), vec![0.01 * PF, f64::NAN], 1, Limits::project()),
             Refiner::new(good_1.clone(), good_2.clone(), 0, Limits::project()),
-            Refiner::new(
-                ns(&[1.0, 2.0, 3.0]),
-                good_2.clone(),
-                1,
-                Limits {
-                    max_points: 2,
-                    ..Limits::project()
-                },
-            ),
-            Refiner::new(
-                good_1.clone(),
-                good_2.clone(),
-                1,
-                Limits {
-                    rounds: 0,
-                    ..Limits::project()
-                },
-            ),
-            Refiner::new(
-                good_1.clone(),
-                good_2.clone(),
-                1,
-                Limits {
-                    pct: f64::NAN,
-                    ..Limits::project()
-                },
-            ),
-            Refiner::new(
-                good_1,
-                good_2,
-                1,
-                Limits {
-                    slope_ratio: 0.5,
-                    ..Limits::project()
-                },
-            ),
+            Refiner::new(ns(&[1.0, 2.0, 3.0]), good_2.clone(), 1, Limits { max_points: 2, ..Limits::project() }),
+            Refiner::new(good_1.clone(), good_2.clone(), 1, Limits { rounds: 0, ..Limits::project() }),
+            Refiner::new(good_1.clone(), good_2.clone(), 1, Limits { pct: f64::NAN, ..Limits::project() }),
+            Refiner::new(good_1, good_2, 1, Limits { slope_ratio: 0.5, ..Limits::project() }),
         ];
         for mut refiner in cases {
             assert!(refiner.wanted().is_empty());

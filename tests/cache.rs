@@ -23,7 +23,14 @@ fn folder(test: &str) -> PathBuf {
 }
 
 fn pin_point(pin: Pin, edge: Edge) -> Point {
-    Point { kind: Kind::PinCapacitance { pin, side: false }, edge, transition: CAPACITANCE_RAMP, load: 0.0, applied: 0.5e-15, pull: 0.0 }
+    Point {
+        kind: Kind::PinCapacitance { pin, side: false },
+        edge,
+        transition: CAPACITANCE_RAMP,
+        load: 0.0,
+        applied: 0.5e-15,
+        pull: 0.0,
+    }
 }
 
 /// einvn_4 at tt from the simulation case, for jobs of pins points.
@@ -41,7 +48,8 @@ impl Pins {
         let kit = header::read(&spec.kit.header).unwrap_or_else(|error| panic!("{}", error));
         let corner: Corner = spec.corner(CORNER).expect("tt in the spec").clone();
         let levels = Levels::new(&corner, &kit);
-        let driver = characterise::driver_of(spec.driver(CELL).expect("einvn_4 in the spec")).unwrap_or_else(|error| panic!("{}", error));
+        let driver = characterise::driver_of(spec.driver(CELL).expect("einvn_4 in the spec"))
+            .unwrap_or_else(|error| panic!("{}", error));
         let setup = Setup { models: spec.kit.models.clone(), options: spec.options.clone() };
         Pins { corner, levels, driver, setup }
     }
@@ -86,7 +94,9 @@ fn stored_points_are_taken_and_garbled_entries_simulated_again() {
     let progress = |line: &str| reports.lock().unwrap().push(line.to_string());
     let pool = Pool::new(1, &progress).unwrap().with_cache(&cache);
 
-    let run = |points: Vec<Point>| pool.run(bench.job(&build, points), Role::Setup).unwrap_or_else(|error| panic!("{}", error));
+    let run = |points: Vec<Point>| {
+        pool.run(bench.job(&build, points), Role::Setup).unwrap_or_else(|error| panic!("{}", error))
+    };
     let a = pin_point(Pin::Input, Edge::Rise);
     let b = pin_point(Pin::Enable, Edge::Fall);
     let c = pin_point(Pin::Input, Edge::Fall);
@@ -193,10 +203,17 @@ fn a_stopped_run_leaves_no_ngspice_and_its_finished_points_serve_the_next() {
     assert!(second.wait().unwrap().success(), "{}", rest);
 
     // and a third run of the unchanged spec simulates nothing
-    let third = Command::new(env!("CARGO_BIN_EXE_zone-drift")).args(["run", spec.to_str().unwrap(), "--build", build.to_str().unwrap()]).output().unwrap();
+    let third = Command::new(env!("CARGO_BIN_EXE_zone-drift"))
+        .args(["run", spec.to_str().unwrap(), "--build", build.to_str().unwrap()])
+        .output()
+        .unwrap();
     let text = String::from_utf8_lossy(&third.stdout);
     assert!(third.status.success(), "{}", text);
-    assert!(text.lines().any(|line| line.starts_with("0 points simulated, ") && line.ends_with(" taken from the cache")), "{}", text);
+    assert!(
+        text.lines().any(|line| line.starts_with("0 points simulated, ") && line.ends_with(" taken from the cache")),
+        "{}",
+        text
+    );
 }
 
 #[test]
@@ -210,7 +227,13 @@ fn a_corner_header_of_other_thresholds_stops_the_run_before_any_simulation() {
         .unwrap();
     let message = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1), "{}", message);
-    assert!(message.contains("corner[0].header: tests/cases/cache/thresholds_40.lib has other thresholds or slew derate than kit.header"), "{}", message);
+    assert!(
+        message.contains(
+            "corner[0].header: tests/cases/cache/thresholds_40.lib has other thresholds or slew derate than kit.header"
+        ),
+        "{}",
+        message
+    );
     assert!(!build.exists());
 }
 
@@ -225,13 +248,23 @@ fn a_closed_cache_gives_stored_points_and_refuses_to_simulate() {
     let b = pin_point(Pin::Enable, Edge::Fall);
 
     let open = Cache::open(&build.join("cache"), cache::shared_fields(setup).unwrap(), Box::new(|_: &str| {})).unwrap();
-    let stored = Pool::new(1, &quiet).unwrap().with_cache(&open).run(job(vec![a]), Role::Setup).unwrap_or_else(|error| panic!("{}", error));
+    let stored = Pool::new(1, &quiet)
+        .unwrap()
+        .with_cache(&open)
+        .run(job(vec![a]), Role::Setup)
+        .unwrap_or_else(|error| panic!("{}", error));
 
-    let closed = Cache::open(&build.join("cache"), cache::shared_fields(setup).unwrap(), Box::new(|_: &str| {})).unwrap().closed("model library changed".to_string());
+    let closed = Cache::open(&build.join("cache"), cache::shared_fields(setup).unwrap(), Box::new(|_: &str| {}))
+        .unwrap()
+        .closed("model library changed".to_string());
     let pool = Pool::new(1, &quiet).unwrap().with_cache(&closed);
     let again = pool.run(job(vec![a]), Role::Setup).unwrap_or_else(|error| panic!("{}", error));
     assert_eq!((again.simulated, &again.outcomes[0].values), (0, &stored.outcomes[0].values));
     let error = pool.run(job(vec![a, b]), Role::Setup).unwrap_err();
-    assert!(error.contains(cache::CLOSED) && error.contains("model library changed") && error.contains("1 points"), "{}", error);
+    assert!(
+        error.contains(cache::CLOSED) && error.contains("model library changed") && error.contains("1 points"),
+        "{}",
+        error
+    );
     assert_eq!(closed.counts().0, 0);
 }

@@ -7,8 +7,8 @@ use zone_drift::characterise::{self, Context};
 use zone_drift::common::{ArcKind, Edge};
 use zone_drift::simulate::bench::{Kind, Point};
 use zone_drift::simulate::cache::{self, Cache, Entry};
-use zone_drift::simulate::disable;
 use zone_drift::simulate::deck::SHIPPED;
+use zone_drift::simulate::disable;
 use zone_drift::simulate::job::{Job, Outcome};
 use zone_drift::simulate::pool::{Pool, Role};
 
@@ -33,12 +33,14 @@ fn disable_point(edge: Edge, load: f64, applied: f64, pull: f64) -> Point {
 fn derived_pull_holds_where_a_fixed_pull_fails() {
     let bench = Bench::load("disable/einvp_1.toml", CORNER);
     let levels = bench.levels();
-    let driver = characterise::driver_of(bench.spec.driver(CELL).expect("einvp_1 in the spec")).unwrap_or_else(|error| panic!("{}", error));
+    let driver = characterise::driver_of(bench.spec.driver(CELL).expect("einvp_1 in the spec"))
+        .unwrap_or_else(|error| panic!("{}", error));
     let build = folder("hold");
     let progress = |line: &str| println!("{}", line);
     let pool = Pool::new(1, &progress).unwrap();
     let context = Context { spec: &bench.spec, build: &build, pool: &pool };
-    let (pins, _) = characterise::measure_pins(&context, &bench.corner, &driver, &levels).unwrap_or_else(|error| panic!("{}", error));
+    let (pins, _) = characterise::measure_pins(&context, &bench.corner, &driver, &levels)
+        .unwrap_or_else(|error| panic!("{}", error));
     let up = pins.resistance.of(Edge::Rise);
     let down = pins.resistance.of(Edge::Fall);
     println!("{} {}: pull-up {:.0} ohm, pull-down {:.0} ohm", CELL, CORNER, up, down);
@@ -68,7 +70,12 @@ fn derived_pull_holds_where_a_fixed_pull_fails() {
         lenient: false,
         finished: None,
     };
-    let cache = Cache::open(&build.join("cache"), cache::shared_fields(&setup).unwrap(), Box::new(|line: &str| println!("{}", line))).unwrap();
+    let cache = Cache::open(
+        &build.join("cache"),
+        cache::shared_fields(&setup).unwrap(),
+        Box::new(|line: &str| println!("{}", line)),
+    )
+    .unwrap();
     let cached = Pool::new(1, &progress).unwrap().with_cache(&cache);
     let outcomes: Vec<Outcome> = cached.run(job, Role::Work).unwrap_or_else(|error| panic!("{}", error)).outcomes;
     for (outcome, resistance) in outcomes.iter().zip(&resistances) {
@@ -90,9 +97,22 @@ fn derived_pull_holds_where_a_fixed_pull_fails() {
     for shard in std::fs::read_dir(build.join("cache")).unwrap().flatten().filter(|shard| shard.file_name() != "tmp") {
         for file in std::fs::read_dir(shard.path()).unwrap().flatten() {
             let entry: Entry = serde_json::from_str(&std::fs::read_to_string(file.path()).unwrap()).unwrap();
-            let (point, resistance) = points.iter().zip(&resistances).find(|(point, _)| point.label() == entry.label).expect("an entry of the job");
+            let (point, resistance) = points
+                .iter()
+                .zip(&resistances)
+                .find(|(point, _)| point.label() == entry.label)
+                .expect("an entry of the job");
             // serde_json reads a float back to within an ulp, not always to the bit
-            let close = |name: &str, wanted: f64| assert!((entry.derived[name] - wanted).abs() <= 1e-12 * wanted.abs(), "{}: {} {} against {}", entry.label, name, entry.derived[name], wanted);
+            let close = |name: &str, wanted: f64| {
+                assert!(
+                    (entry.derived[name] - wanted).abs() <= 1e-12 * wanted.abs(),
+                    "{}: {} {} against {}",
+                    entry.label,
+                    name,
+                    entry.derived[name],
+                    wanted
+                )
+            };
             close("pull", point.pull);
             close("applied", point.applied);
             close("resistance", *resistance);

@@ -69,5 +69,9 @@ fn stand_in_marks_a_start() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1), "{}", stderr);
     // the run reaches ngspice at the identity of the cache's key, which the stand-in fails
-    assert!(stderr.contains(&format!("{}: no data folder compiled in", folder.join("bin/ngspice").display())), "{}", stderr);
+    assert!(
+        stderr.contains(&format!("{}: no data folder compiled in", folder.join("bin/ngspice").display())),
+        "{}",
+        stderr
+    );
 }

@@ -3,13 +3,13 @@ use std::path::{Path, PathBuf};
 mod common;
 use common::Bench;
 
-use zone_drift::simulate::bench::{self, Driver, Kind, Pin, Point};
 use zone_drift::characterise::{self, Context};
 use zone_drift::common::{ArcKind, Edge, Level};
+use zone_drift::netlist;
+use zone_drift::simulate::bench::{self, Driver, Kind, Pin, Point};
 use zone_drift::simulate::deck::SHIPPED;
 use zone_drift::simulate::job::{self, Job, Outcome};
 use zone_drift::simulate::pool::Pool;
-use zone_drift::netlist;
 
 const CELL: &str = "sky130_fd_sc_hd__einvn_4";
 const CORNER: &str = "tt_025C_1v80";
@@ -30,22 +30,32 @@ fn charge_over_swing(outcome: &Outcome) -> f64 {
 fn enable_arc_counts_z_capacitance_once() {
     let bench = Bench::load("simulation/einvn_4.toml", CORNER);
     let levels = bench.levels();
-    let driver = characterise::driver_of(bench.spec.driver(CELL).expect("einvn_4 in the spec")).unwrap_or_else(|error| panic!("{}", error));
+    let driver = characterise::driver_of(bench.spec.driver(CELL).expect("einvn_4 in the spec"))
+        .unwrap_or_else(|error| panic!("{}", error));
     let build = folder("load_convention");
     let progress = |line: &str| println!("{}", line);
     let pool = Pool::new(1, &progress).unwrap();
     let context = Context { spec: &bench.spec, build: &build, pool: &pool };
 
     // pins job
-    let (pins, _) = characterise::measure_pins(&context, &bench.corner, &driver, &levels).unwrap_or_else(|error| panic!("{}", error));
+    let (pins, _) = characterise::measure_pins(&context, &bench.corner, &driver, &levels)
+        .unwrap_or_else(|error| panic!("{}", error));
     let cz = pins.z.rise;
     assert!(cz > 0.0, "Z rise capacitance {} F", cz);
 
     // enable arc at two indices, then the naive load at the first
     let step = 10e-15;
     let (first, second) = (cz + step, cz + 2.0 * step);
-    let arc = |load: f64, applied: f64| Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Rise, transition: 100e-12, load, applied, pull: 0.0 };
-    let convention = |index: f64| characterise::applied_load(&pins, Edge::Rise, index).unwrap_or_else(|error| panic!("{}", error));
+    let arc = |load: f64, applied: f64| Point {
+        kind: Kind::Arc(ArcKind::ThreeStateEnable),
+        edge: Edge::Rise,
+        transition: 100e-12,
+        load,
+        applied,
+        pull: 0.0,
+    };
+    let convention =
+        |index: f64| characterise::applied_load(&pins, Edge::Rise, index).unwrap_or_else(|error| panic!("{}", error));
     let points = [arc(first, convention(first)), arc(second, convention(second)), arc(first, first)];
     let setup = bench.setup();
     let job = Job {
@@ -92,9 +102,18 @@ fn enable_arc_counts_z_capacitance_once() {
 
 fn ideal_driver(z_ff: f64, a_ff: f64) -> Driver {
     let name = format!("ideal_z{}f_a{}f", z_ff, a_ff).replace('.', "p");
-    let text = format!(".subckt {} A TE_B VGND VNB VPB VPWR Z\ncz Z VGND {}f\nca A VGND {}f\n.ends\n", name, z_ff, a_ff);
-    let subcircuit = netlist::subcircuit(&text, &name, Path::new("ideal.spice")).unwrap_or_else(|error| panic!("{}", error));
-    Driver { name, input: "A".to_string(), enable: "TE_B".to_string(), enable_level: Level::Low, inverting: true, subcircuit }
+    let text =
+        format!(".subckt {} A TE_B VGND VNB VPB VPWR Z\ncz Z VGND {}f\nca A VGND {}f\n.ends\n", name, z_ff, a_ff);
+    let subcircuit =
+        netlist::subcircuit(&text, &name, Path::new("ideal.spice")).unwrap_or_else(|error| panic!("{}", error));
+    Driver {
+        name,
+        input: "A".to_string(),
+        enable: "TE_B".to_string(),
+        enable_level: Level::Low,
+        inverting: true,
+        subcircuit,
+    }
 }
 
 /// The pins job's capacitance points on a driver made of two ideal capacitors, read back against their values.
@@ -106,7 +125,14 @@ fn ideal_reads_back(test: &str, z_ff: f64, a_ff: f64) {
     let mut points = Vec::new();
     for side in [false, true] {
         for edge in [Edge::Rise, Edge::Fall] {
-            points.push(Point { kind: Kind::ZCapacitance { side }, edge, transition: bench::CAPACITANCE_RAMP, load: 0.0, applied: 0.0, pull: 0.0 });
+            points.push(Point {
+                kind: Kind::ZCapacitance { side },
+                edge,
+                transition: bench::CAPACITANCE_RAMP,
+                load: 0.0,
+                applied: 0.0,
+                pull: 0.0,
+            });
             points.push(Point {
                 kind: Kind::PinCapacitance { pin: Pin::Input, side },
                 edge,
@@ -132,7 +158,8 @@ fn ideal_reads_back(test: &str, z_ff: f64, a_ff: f64) {
         finished: None,
     };
     let points = job.points.clone();
-    let outcomes = job::run(&job, &|line: &str| println!("{}", line)).unwrap_or_else(|error| panic!("{}", error)).outcomes;
+    let outcomes =
+        job::run(&job, &|line: &str| println!("{}", line)).unwrap_or_else(|error| panic!("{}", error)).outcomes;
     assert_eq!(outcomes.len(), points.len());
 
     let mut failures = Vec::new();
@@ -144,7 +171,15 @@ fn ideal_reads_back(test: &str, z_ff: f64, a_ff: f64) {
         };
         let read = charge_over_swing(outcome);
         let error = (read - wanted) / wanted;
-        println!("{} {}: {} {:.4} fF for {} fF ({:+.3} %)", driver.name, outcome.point.label(), pin, read * 1e15, wanted * 1e15, error * 100.0);
+        println!(
+            "{} {}: {} {:.4} fF for {} fF ({:+.3} %)",
+            driver.name,
+            outcome.point.label(),
+            pin,
+            read * 1e15,
+            wanted * 1e15,
+            error * 100.0
+        );
         if error.abs() > 0.01 {
             failures.push(format!("{} on {}: {} F for {} F", outcome.point.label(), pin, read, wanted));
         }

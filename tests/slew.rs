@@ -102,7 +102,8 @@ fn disable_transition_above_zero_fails_on_its_edge() {
     fs::write(&patched, text.replacen(old, &new, 1)).unwrap();
 
     let out = build.join("slew.csv");
-    let error = slew::slew_test(std::slice::from_ref(&patched), &build, Some(&out)).expect_err("the patched library must fail");
+    let error =
+        slew::slew_test(std::slice::from_ref(&patched), &build, Some(&out)).expect_err("the patched library must fail");
     let lines: Vec<&str> = error.lines().collect();
     assert_eq!(lines.len(), 3, "{error}");
     assert_eq!(lines[1], "1 problem found:");
@@ -114,7 +115,11 @@ fn disable_transition_above_zero_fails_on_its_edge() {
         "{}",
         lines[2]
     );
-    assert!(lines[2].ends_with(&format!("; the three_state_disable rise_transition is {patched_ns} ns")), "{}", lines[2]);
+    assert!(
+        lines[2].ends_with(&format!("; the three_state_disable rise_transition is {patched_ns} ns")),
+        "{}",
+        lines[2]
+    );
 
     let failed: Vec<Vec<String>> = rows(&out).into_iter().filter(|row| row[12] != "pass").collect();
     assert_eq!(failed.len(), 1, "{failed:?}");
@@ -129,7 +134,13 @@ fn missing_library_fails() {
     let build = folder("missing");
     let error = slew::slew_test(&[sample(), build.join("absent.lib")], &build, None).unwrap_err();
     assert!(error.starts_with("slew test: 4 items compared on 1 cell in 2 libraries"), "{error}");
-    assert!(error.ends_with(&format!("{}: cannot read: No such file or directory (os error 2)", build.join("absent.lib").display())), "{error}");
+    assert!(
+        error.ends_with(&format!(
+            "{}: cannot read: No such file or directory (os error 2)",
+            build.join("absent.lib").display()
+        )),
+        "{error}"
+    );
 }
 
 #[test]
@@ -170,7 +181,10 @@ fn unparsed_sta_line_fails() {
     let good = "echo 'zd_slew timed rise 1.315932'\necho 'zd_slew timed fall 1.416043'\n\
                 echo 'zd_slew disabled rise 0.303656'\necho 'zd_slew disabled fall 0.403878'\n";
     let bin = stand_in(&build, &format!("{good}echo 'Warning: sample.lib line 154, no rise_transition'\n"));
-    fails_with(&slew_test_on_path(&bin, &sample(), &build), "unparsed sta output `Warning: sample.lib line 154, no rise_transition`");
+    fails_with(
+        &slew_test_on_path(&bin, &sample(), &build),
+        "unparsed sta output `Warning: sample.lib line 154, no rise_transition`",
+    );
 
     // the same four lines alone pass, so the stand-in is read as sta would be
     let bin = stand_in(&build, good);

@@ -3,15 +3,15 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::simulate::bench::{self, Driver, Kind, Levels, Point};
-use crate::simulate::disable;
 use crate::characterise;
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
-use crate::liberty::{self, header};
-use crate::simulate::deck::SHIPPED;
-use crate::simulate::job::{self, Job, Outcome, Ran, Setup, Timer};
 use crate::liberty::reader::{self, Library};
+use crate::liberty::{self, header};
 use crate::netlist;
+use crate::simulate::bench::{self, Driver, Kind, Levels, Point};
+use crate::simulate::deck::SHIPPED;
+use crate::simulate::disable;
+use crate::simulate::job::{self, Job, Outcome, Ran, Setup, Timer};
 use crate::simulate::pool::{self, Pool};
 use crate::spec::Spec;
 use crate::table::interpolate;
@@ -46,7 +46,8 @@ pub fn literal(expression: &str) -> Result<(String, bool), String> {
             break;
         }
     }
-    let plain = text.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_') && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+    let plain = text.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+        && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
     if plain {
         Ok((text.to_string(), negated))
     } else {
@@ -114,7 +115,8 @@ pub fn reading(cell: &reader::Cell) -> Result<Reading, String> {
     let function = z.function.as_deref().ok_or_else(|| format!("cell {} pin Z has no function", cell.name))?;
     let three_state = z.three_state.as_deref().ok_or_else(|| format!("cell {} pin Z has no three_state", cell.name))?;
     let (input, inverting) = input_of(function).map_err(|message| format!("cell {} pin Z: {}", cell.name, message))?;
-    let (enable, enable_level) = enable_of(three_state).map_err(|message| format!("cell {} pin Z: {}", cell.name, message))?;
+    let (enable, enable_level) =
+        enable_of(three_state).map_err(|message| format!("cell {} pin Z: {}", cell.name, message))?;
     if input == enable {
         return Err(format!("cell {}: function and three_state both use pin {}", cell.name, input));
     }
@@ -192,21 +194,9 @@ pub fn spots(table: &Table, generator: &mut Generator) -> Result<Vec<Spot>, Stri
     let rows = table.index_1.len();
     let columns = table.index_2.len();
     let mut chosen = vec![
-        Spot {
-            transition: table.index_1[0],
-            load: table.index_2[columns - 1],
-            role: Role::Grid,
-        },
-        Spot {
-            transition: table.index_1[(rows - 1) / 2],
-            load: table.index_2[(columns - 1) / 2],
-            role: Role::Grid,
-        },
-        Spot {
-            transition: table.index_1[rows - 1],
-            load: table.index_2[0],
-            role: Role::Grid,
-        },
+        Spot { transition: table.index_1[0], load: table.index_2[columns - 1], role: Role::Grid },
+        Spot { transition: table.index_1[(rows - 1) / 2], load: table.index_2[(columns - 1) / 2], role: Role::Grid },
+        Spot { transition: table.index_1[rows - 1], load: table.index_2[0], role: Role::Grid },
     ];
 
     let mut candidates = Vec::new();
@@ -219,7 +209,9 @@ pub fn spots(table: &Table, generator: &mut Generator) -> Result<Vec<Spot>, Stri
             }
         }
     }
-    let third = |index: &[f64], interval: usize, step: usize| index[interval] + (index[interval + 1] - index[interval]) * step as f64 / 3.0;
+    let third = |index: &[f64], interval: usize, step: usize| {
+        index[interval] + (index[interval + 1] - index[interval]) * step as f64 / 3.0
+    };
     for _ in 0..3 {
         let (row, row_third, column, column_third) = candidates.swap_remove(generator.below(candidates.len()));
         chosen.push(Spot {
@@ -322,10 +314,7 @@ pub fn library_header(library: &Library, kit: &KitHeader) -> Result<KitHeader, S
     if header.slew_lower_threshold_pct_rise >= header.slew_upper_threshold_pct_rise
         || header.slew_lower_threshold_pct_fall >= header.slew_upper_threshold_pct_fall
     {
-        return Err(format!(
-            "library {} has slew thresholds whose lower one is not below the upper one",
-            library.name
-        ));
+        return Err(format!("library {} has slew thresholds whose lower one is not below the upper one", library.name));
     }
     Ok(header)
 }
@@ -336,7 +325,9 @@ pub fn sizing_resistance(table: &Table, edge: Edge, header: &KitHeader) -> Resul
     let last = table.index_2.len() - 1;
     let slope = (table.values[0][last] - table.values[0][last - 1]) / (table.index_2[last] - table.index_2[last - 1]);
     let span = match edge {
-        Edge::Rise => ((100.0 - header.slew_lower_threshold_pct_rise) / (100.0 - header.slew_upper_threshold_pct_rise)).ln(),
+        Edge::Rise => {
+            ((100.0 - header.slew_lower_threshold_pct_rise) / (100.0 - header.slew_upper_threshold_pct_rise)).ln()
+        }
         Edge::Fall => (header.slew_upper_threshold_pct_fall / header.slew_lower_threshold_pct_fall).ln(),
     };
     let resistance = slope * header.slew_derate_from_library / span;
@@ -368,15 +359,17 @@ struct CellPlan {
 /// On-resistance (ohm) of a cell's Z edge where the caller measured it; the check otherwise takes it from the transition table.
 pub type Measured = BTreeMap<(String, Edge), f64>;
 
-fn plan_cell(cell: &reader::Cell, header: &KitHeader, measured: &Measured, ratio: f64, generator: &mut Generator, errors: &mut Vec<String>) -> Result<CellPlan, String> {
+fn plan_cell(
+    cell: &reader::Cell,
+    header: &KitHeader,
+    measured: &Measured,
+    ratio: f64,
+    generator: &mut Generator,
+    errors: &mut Vec<String>,
+) -> Result<CellPlan, String> {
     let reading = reading(cell)?;
     let z = cell.pin("Z").expect("reading found Z");
-    let mut plan = CellPlan {
-        name: cell.name.clone(),
-        reading,
-        planned: Vec::new(),
-        resistance: BTreeMap::new(),
-    };
+    let mut plan = CellPlan { name: cell.name.clone(), reading, planned: Vec::new(), resistance: BTreeMap::new() };
     let mut kinds = BTreeMap::new();
     for timing in &z.timing {
         let group = format!("cell {} timing group from {} (line {})", cell.name, timing.related_pin, timing.line);
@@ -437,7 +430,12 @@ fn plan_group(
         };
         let disabling = kind == ArcKind::ThreeStateDisable;
         if disabling != transition.is_scalar() || (disabling && transition.values[0][0] != 0.0) {
-            return Err(format!("{}_transition of a {} arc must be {}", edge, kind.name(), if disabling { "scalar 0" } else { "a table" }));
+            return Err(format!(
+                "{}_transition of a {} arc must be {}",
+                edge,
+                kind.name(),
+                if disabling { "scalar 0" } else { "a table" }
+            ));
         }
         let (resistance, pull) = if disabling {
             // the pull follows the on-resistance that holds Z, which no Liberty table gives
@@ -458,14 +456,8 @@ fn plan_group(
             if applied < 0.0 {
                 return Err(format!("load index {} F lies below Z's own {} capacitance", spot.load, edge));
             }
-            let point = Point {
-                kind: Kind::Arc(kind),
-                edge,
-                transition: spot.transition,
-                load: spot.load,
-                applied,
-                pull,
-            };
+            let point =
+                Point { kind: Kind::Arc(kind), edge, transition: spot.transition, load: spot.load, applied, pull };
             planned.push(Planned {
                 related: related.clone(),
                 kind,
@@ -498,7 +490,14 @@ fn setup_of(spec: &Spec) -> Setup {
     Setup { models: spec.kit.models.clone(), options: spec.options.clone() }
 }
 
-fn run_cell(plan: &CellPlan, spec: &Spec, corner: &Corner, levels: &Levels, folder: &Path, pool: &Pool) -> Result<(Vec<Comparison>, Ran), String> {
+fn run_cell(
+    plan: &CellPlan,
+    spec: &Spec,
+    corner: &Corner,
+    levels: &Levels,
+    folder: &Path,
+    pool: &Pool,
+) -> Result<(Vec<Comparison>, Ran), String> {
     let driver = library_driver(&plan.name, &plan.reading, spec)?;
     let setup = setup_of(spec);
     let points: Vec<Point> = plan.planned.iter().map(|planned| planned.point).collect();
@@ -537,17 +536,17 @@ fn comparisons_of(plan: &CellPlan, outcomes: &[Outcome], levels: &Levels) -> Res
             if outcome.failed.iter().any(|(failed, _)| failed == name) {
                 return Ok(f64::NAN);
             }
-            outcome
-                .values
-                .get(name)
-                .copied()
-                .ok_or_else(|| format!("{}: no {} measured", outcome.point.label(), name))
+            outcome.values.get(name).copied().ok_or_else(|| format!("{}: no {} measured", outcome.point.label(), name))
         };
         let mut measured = vec![(Quantity::Delay, value("zd_delay")?, &planned.delay)];
         match &planned.transition {
             Some(table) => measured.push((Quantity::Transition, value("zd_slew")? / derate, table)),
             // a driver that does not hold Z, as under a wrong polarity in the library, fails the point
-            None if disable::held(outcome, plan.resistance[&(planned.kind, planned.point.edge)], levels.change).is_err() => measured[0].1 = f64::NAN,
+            None if disable::held(outcome, plan.resistance[&(planned.kind, planned.point.edge)], levels.change)
+                .is_err() =>
+            {
+                measured[0].1 = f64::NAN
+            }
             None => {}
         }
         for (quantity, measured, table) in measured {
@@ -590,7 +589,13 @@ impl Checked {
 
 /// Compares every timing group of the library's spec drivers against direct ngspice runs, writes the
 /// Markdown report and fails if any point fails or anything could not be checked.
-pub fn check_arcs(library_path: &Path, spec: &Spec, build: &Path, report_path: &Path, pool: &Pool) -> Result<String, String> {
+pub fn check_arcs(
+    library_path: &Path,
+    spec: &Spec,
+    build: &Path,
+    report_path: &Path,
+    pool: &Pool,
+) -> Result<String, String> {
     let checked = compare(library_path, spec, build, pool);
     let text = report(library_path, &spec.file, &checked);
     if let Some(parent) = report_path.parent() {
@@ -638,12 +643,19 @@ pub fn compare(library_path: &Path, spec: &Spec, build: &Path, pool: &Pool) -> C
 }
 
 fn has_disable(cell: &reader::Cell) -> bool {
-    cell.pin("Z").is_some_and(|z| z.timing.iter().any(|timing| timing.timing_type.as_deref() == Some("three_state_disable")))
+    cell.pin("Z")
+        .is_some_and(|z| z.timing.iter().any(|timing| timing.timing_type.as_deref() == Some("three_state_disable")))
 }
 
 /// On-resistance of each cell of the spec whose Z has a disable arc, because its pull follows
 /// the on-resistance and no Liberty table gives that.
-fn measure_holding(library: &Library, spec: &Spec, kit: &KitHeader, folder: &(dyn Fn(&str, &str) -> PathBuf + Sync), pool: &Pool) -> Result<Measured, String> {
+fn measure_holding(
+    library: &Library,
+    spec: &Spec,
+    kit: &KitHeader,
+    folder: &(dyn Fn(&str, &str) -> PathBuf + Sync),
+    pool: &Pool,
+) -> Result<Measured, String> {
     let corner = corner_of(library, &spec.corners)?;
     let header = library_header(library, kit)?;
     let levels = Levels::new(corner, &header);
@@ -669,7 +681,8 @@ fn measure_holding(library: &Library, spec: &Spec, kit: &KitHeader, folder: &(dy
             finished: None,
         };
         let ran = pool.run(job, pool::Role::Setup)?;
-        let pair = characterise::resistance_pair(&ran.outcomes).map_err(|error| format!("cell {}: {}", cell.name, error))?;
+        let pair =
+            characterise::resistance_pair(&ran.outcomes).map_err(|error| format!("cell {}: {}", cell.name, error))?;
         measured.insert((cell.name.clone(), Edge::Rise), pair.rise);
         measured.insert((cell.name.clone(), Edge::Fall), pair.fall);
     }
@@ -714,7 +727,12 @@ pub fn compare_library(
         (Some(bench), _) => bench,
         (None, false) => spec.disable,
         (None, true) => {
-            checked.errors.push(format!("library {} has three_state_disable arcs but records no {} and {}", library.name, liberty::PULL_RATIO, liberty::CHANGE_PCT));
+            checked.errors.push(format!(
+                "library {} has three_state_disable arcs but records no {} and {}",
+                library.name,
+                liberty::PULL_RATIO,
+                liberty::CHANGE_PCT
+            ));
             return checked;
         }
     };
@@ -741,12 +759,21 @@ pub fn compare_library(
                     let timer = Timer::start();
                     let result = run_cell(plan, spec, corner, levels, &folder(&plan.name, &corner.name), pool)
                         .map_err(|message| format!("cell {}: {}", plan.name, message));
-                    pool.progress(&format!("{} {} check: {} points, {:.1} s", plan.name, corner.name, plan.planned.len(), timer.seconds()));
+                    pool.progress(&format!(
+                        "{} {} check: {} points, {:.1} s",
+                        plan.name,
+                        corner.name,
+                        plan.planned.len(),
+                        timer.seconds()
+                    ));
                     result
                 })
             })
             .collect();
-        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a check thread panicked".to_string()))).collect()
+        handles
+            .into_iter()
+            .map(|handle| handle.join().unwrap_or_else(|_| Err("a check thread panicked".to_string())))
+            .collect()
     });
     for result in results {
         match result {
@@ -764,11 +791,7 @@ pub fn compare_library(
 
 pub fn report(library_path: &Path, spec_path: &Path, checked: &Checked) -> String {
     let mut text = String::new();
-    let name = if checked.library.is_empty() {
-        library_path.display().to_string()
-    } else {
-        checked.library.clone()
-    };
+    let name = if checked.library.is_empty() { library_path.display().to_string() } else { checked.library.clone() };
     let _ = writeln!(text, "# Arc check of {}\n", name);
     let _ = writeln!(
         text,
@@ -812,7 +835,8 @@ pub fn report(library_path: &Path, spec_path: &Path, checked: &Checked) -> Strin
     let _ = writeln!(text, "{} of {} values pass.", checked.comparisons.len() - failures, checked.comparisons.len());
 
     if !checked.absent.is_empty() {
-        let _ = writeln!(text, "\nThe library has no cell for these drivers of the spec: {}.", checked.absent.join(", "));
+        let _ =
+            writeln!(text, "\nThe library has no cell for these drivers of the spec: {}.", checked.absent.join(", "));
     }
     if !checked.errors.is_empty() {
         text.push_str("\n## Errors\n\nThese could not be checked, so the check fails:\n\n");
@@ -875,7 +899,9 @@ pub fn reference_rows(text: &str, file: &Path) -> Result<Vec<ReferenceRow>, Stri
     let mut lines = text.lines().enumerate();
     match lines.next() {
         Some((_, header)) if header.trim_end_matches('\r') == REFERENCE_HEADER => {}
-        Some((_, header)) => return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, REFERENCE_HEADER)),
+        Some((_, header)) => {
+            return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, REFERENCE_HEADER))
+        }
         None => return Err(format!("{}: empty file", file.display())),
     }
 
@@ -980,11 +1006,7 @@ mod tests {
 
     fn table(index_1: &[f64], index_2: &[f64]) -> Table {
         let values = index_1.iter().map(|x| index_2.iter().map(|y| x + 2.0 * y).collect()).collect();
-        Table {
-            index_1: index_1.to_vec(),
-            index_2: index_2.to_vec(),
-            values,
-        }
+        Table { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values }
     }
 
     // pins and polarity
@@ -1008,9 +1030,9 @@ mod tests {
 
     #[test]
     fn garbled_expressions_fail() {
-        for garbled in [
-            "", " ", "()", "(!A", "!A)", "A B", "A&B", "(A)|(B)", "A+B", "!!A", "!A'", "!", "'", "1A", "(!)", "A!",
-        ] {
+        for garbled in
+            ["", " ", "()", "(!A", "!A)", "A B", "A&B", "(A)|(B)", "A+B", "!!A", "!A'", "!", "'", "1A", "(!)", "A!"]
+        {
             assert!(input_of(garbled).is_err(), "function `{garbled}` was taken");
             assert!(enable_of(garbled).is_err(), "three_state `{garbled}` was taken");
         }
@@ -1082,11 +1104,8 @@ mod tests {
     fn grid_points_are_the_three_fixed_entries() {
         let shape = table(&[1.0, 2.0, 3.0, 4.0, 5.0], &[10.0, 20.0, 30.0]);
         let chosen = spots(&shape, &mut Generator::default()).unwrap();
-        let grid: Vec<(f64, f64)> = chosen
-            .iter()
-            .filter(|spot| spot.role == Role::Grid)
-            .map(|spot| (spot.transition, spot.load))
-            .collect();
+        let grid: Vec<(f64, f64)> =
+            chosen.iter().filter(|spot| spot.role == Role::Grid).map(|spot| (spot.transition, spot.load)).collect();
         assert_eq!(grid, [(1.0, 30.0), (3.0, 20.0), (5.0, 10.0)]);
 
         // an even count takes the lower middle
@@ -1114,14 +1133,18 @@ mod tests {
                 let held: Vec<&Spot> = chosen.iter().filter(|spot| spot.role == Role::HeldOut).collect();
                 assert_eq!(held.len(), 3);
                 for spot in &held {
-                    let across = fraction(&shape.index_1, spot.transition).expect("transition strictly inside an interval");
+                    let across =
+                        fraction(&shape.index_1, spot.transition).expect("transition strictly inside an interval");
                     let down = fraction(&shape.index_2, spot.load).expect("load strictly inside an interval");
                     assert!(is_third(across), "transition fraction {across}");
                     assert!(is_third(down), "load fraction {down}");
                 }
                 for (a, first) in held.iter().enumerate() {
                     for second in &held[a + 1..] {
-                        assert!(first.transition != second.transition || first.load != second.load, "held-out points repeat");
+                        assert!(
+                            first.transition != second.transition || first.load != second.load,
+                            "held-out points repeat"
+                        );
                     }
                 }
             }
@@ -1187,18 +1210,8 @@ mod tests {
     #[test]
     fn corner_must_match_by_name_supply_and_temperature() {
         let corners = vec![
-            Corner {
-                name: "tt_025C_1v80".to_string(),
-                process: "tt".to_string(),
-                temp: 25.0,
-                vdd: 1.8,
-            },
-            Corner {
-                name: "ss_100C_1v60".to_string(),
-                process: "ss".to_string(),
-                temp: 100.0,
-                vdd: 1.6,
-            },
+            Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temp: 25.0, vdd: 1.8 },
+            Corner { name: "ss_100C_1v60".to_string(), process: "ss".to_string(), temp: 100.0, vdd: 1.6 },
         ];
         let text = tiny_text();
         let library = reader::parse(&text, Path::new("tiny.lib")).unwrap();
@@ -1247,17 +1260,22 @@ mod tests {
         };
         assert!((sizing_resistance(&transition, Edge::Rise, &kit()).unwrap() - 1e3).abs() < 1e-6);
         assert!((sizing_resistance(&transition, Edge::Fall, &kit()).unwrap() - 1e3).abs() < 1e-6);
-        let flat = Table {
-            values: vec![vec![1e-11, 1e-11], vec![2e-11, 3e-11]],
-            ..transition
-        };
+        let flat = Table { values: vec![vec![1e-11, 1e-11], vec![2e-11, 3e-11]], ..transition };
         assert!(sizing_resistance(&flat, Edge::Rise, &kit()).is_err());
     }
 
     fn planned(library: &Library, cell: &str) -> (usize, Vec<String>) {
         let header = library_header(library, &kit()).unwrap();
         let mut errors = Vec::new();
-        let plan = plan_cell(library.cell(cell).unwrap(), &header, &Measured::new(), 25.0, &mut Generator::default(), &mut errors).unwrap();
+        let plan = plan_cell(
+            library.cell(cell).unwrap(),
+            &header,
+            &Measured::new(),
+            25.0,
+            &mut Generator::default(),
+            &mut errors,
+        )
+        .unwrap();
         (plan.planned.len(), errors)
     }
 
@@ -1270,7 +1288,15 @@ mod tests {
 
         let header = library_header(&library, &kit()).unwrap();
         let mut errors = Vec::new();
-        let plan = plan_cell(library.cell("case_buf").unwrap(), &header, &Measured::new(), 25.0, &mut Generator::default(), &mut errors).unwrap();
+        let plan = plan_cell(
+            library.cell("case_buf").unwrap(),
+            &header,
+            &Measured::new(),
+            25.0,
+            &mut Generator::default(),
+            &mut errors,
+        )
+        .unwrap();
         for item in &plan.planned {
             assert!(near(item.point.applied, item.spot.load - plan.reading.z(item.point.edge)));
             assert_eq!(item.point.kind, Kind::Arc(item.kind));
@@ -1288,8 +1314,16 @@ mod tests {
             assert_eq!(count, 2 * 6, "the other group keeps its points");
             errors[0].clone()
         };
-        assert!(broken("timing_sense : negative_unate;\n        timing_type : three_state_enable;", "timing_sense : negative_unate;\n        timing_type : three_state_disable;").contains("timing_sense negative_unate disagrees"));
-        assert!(broken("timing_sense : negative_unate;\n        timing_type : three_state_enable;", "timing_sense : positive_unate;\n        timing_type : three_state_disable;").contains("of a three_state_disable arc must be scalar 0"));
+        assert!(broken(
+            "timing_sense : negative_unate;\n        timing_type : three_state_enable;",
+            "timing_sense : negative_unate;\n        timing_type : three_state_disable;"
+        )
+        .contains("timing_sense negative_unate disagrees"));
+        assert!(broken(
+            "timing_sense : negative_unate;\n        timing_type : three_state_enable;",
+            "timing_sense : positive_unate;\n        timing_type : three_state_disable;"
+        )
+        .contains("of a three_state_disable arc must be scalar 0"));
         assert!(broken("related_pin : \"OE_N\";", "related_pin : \"A\";").contains("related_pin A is not OE_N"));
         assert!(broken("timing_type : three_state_enable;", "").contains("second combinational"));
         assert!(broken("timing_sense : positive_unate;", "timing_sense : negative_unate;").contains("timing_sense"));
@@ -1319,11 +1353,7 @@ mod tests {
 
     #[test]
     fn report_lists_every_value_and_every_error() {
-        let spot = Spot {
-            transition: 60e-12,
-            load: 7e-15,
-            role: Role::HeldOut,
-        };
+        let spot = Spot { transition: 60e-12, load: 7e-15, role: Role::HeldOut };
         let comparison = |table: f64| Comparison {
             cell: "case_buf".to_string(),
             related: "A".to_string(),
@@ -1369,7 +1399,8 @@ mod tests {
         assert!(error.contains("no cell of the spec"), "{error}");
         assert!(fs::read_to_string(&report_path).unwrap().contains("no cell of the spec"));
 
-        let error = check_arcs(&folder.join("absent.lib"), &spec, &folder.join("build"), &report_path, &quiet()).unwrap_err();
+        let error =
+            check_arcs(&folder.join("absent.lib"), &spec, &folder.join("build"), &report_path, &quiet()).unwrap_err();
         assert!(error.contains("cannot read"), "{error}");
         fs::remove_dir_all(&folder).unwrap();
     }
@@ -1396,8 +1427,19 @@ mod tests {
         assert_eq!(library.disable, Some(crate::spec::Disable { pull_ratio: 25.0, change_pct: 10.0 }));
         let mut errors = Vec::new();
         let header = library_header(&library, &kit()).unwrap();
-        plan_cell(library.cell("sky130_fd_sc_hd__einvn_4").unwrap(), &header, &Measured::new(), 25.0, &mut Generator::default(), &mut errors).unwrap();
-        assert!(errors.iter().any(|error| error.contains("no measured fall on-resistance for the rise disable pull")), "{errors:?}");
+        plan_cell(
+            library.cell("sky130_fd_sc_hd__einvn_4").unwrap(),
+            &header,
+            &Measured::new(),
+            25.0,
+            &mut Generator::default(),
+            &mut errors,
+        )
+        .unwrap();
+        assert!(
+            errors.iter().any(|error| error.contains("no measured fall on-resistance for the rise disable pull")),
+            "{errors:?}"
+        );
     }
 
     #[test]
@@ -1407,12 +1449,27 @@ mod tests {
         let z = library.cells[0].pins.iter_mut().find(|pin| pin.name == "Z").unwrap();
         (z.capacitance, z.rise_capacitance, z.fall_capacitance) = (Some(0.5e-15), Some(0.5e-15), Some(0.5e-15));
         let header = library_header(&library, &kit()).unwrap();
-        let measured: Measured = [(Edge::Rise, 6e3), (Edge::Fall, 2e3)].into_iter().map(|(edge, ohms)| (("sky130_fd_sc_hd__einvn_4".to_string(), edge), ohms)).collect();
+        let measured: Measured = [(Edge::Rise, 6e3), (Edge::Fall, 2e3)]
+            .into_iter()
+            .map(|(edge, ohms)| (("sky130_fd_sc_hd__einvn_4".to_string(), edge), ohms))
+            .collect();
         let mut errors = Vec::new();
-        let plan = plan_cell(library.cell("sky130_fd_sc_hd__einvn_4").unwrap(), &header, &measured, 25.0, &mut Generator::default(), &mut errors).unwrap();
+        let plan = plan_cell(
+            library.cell("sky130_fd_sc_hd__einvn_4").unwrap(),
+            &header,
+            &measured,
+            25.0,
+            &mut Generator::default(),
+            &mut errors,
+        )
+        .unwrap();
         assert!(errors.is_empty(), "{errors:?}");
-        let levels = Levels::new(&Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temp: 25.0, vdd: 1.8 }, &header);
-        let chosen: Vec<&Planned> = plan.planned.iter().filter(|planned| planned.kind == ArcKind::ThreeStateDisable).collect();
+        let levels = Levels::new(
+            &Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temp: 25.0, vdd: 1.8 },
+            &header,
+        );
+        let chosen: Vec<&Planned> =
+            plan.planned.iter().filter(|planned| planned.kind == ArcKind::ThreeStateDisable).collect();
         assert_eq!(chosen.len(), 12, "three grid and three held-out points on each edge");
 
         // an outcome of each point with the delay that its table gives, Z held by the divider or left at the pull's rail
@@ -1429,9 +1486,18 @@ mod tests {
                 ("zd_target", if high { level - 0.18 } else { level + 0.18 }),
                 ("@rz[resistance]", planned.point.pull),
             ];
-            Outcome { point: planned.point, values: values.iter().map(|(name, value)| (name.to_string(), *value)).collect(), failed: Vec::new() }
+            Outcome {
+                point: planned.point,
+                values: values.iter().map(|(name, value)| (name.to_string(), *value)).collect(),
+                failed: Vec::new(),
+            }
         };
-        let cell = CellPlan { name: plan.name.clone(), reading: plan.reading.clone(), planned: vec![clone_planned(chosen[0])], resistance: plan.resistance.clone() };
+        let cell = CellPlan {
+            name: plan.name.clone(),
+            reading: plan.reading.clone(),
+            planned: vec![clone_planned(chosen[0])],
+            resistance: plan.resistance.clone(),
+        };
         for holds in [true, false] {
             let found = comparisons_of(&cell, &[outcome(&cell.planned[0], holds)], &levels).unwrap();
             assert_eq!(found.len(), 1, "a disable point compares its delay alone");
@@ -1440,7 +1506,14 @@ mod tests {
     }
 
     fn clone_planned(planned: &Planned) -> Planned {
-        Planned { related: planned.related.clone(), kind: planned.kind, spot: planned.spot, point: planned.point, delay: planned.delay.clone(), transition: planned.transition.clone() }
+        Planned {
+            related: planned.related.clone(),
+            kind: planned.kind,
+            spot: planned.spot,
+            point: planned.point,
+            delay: planned.delay.clone(),
+            transition: planned.transition.clone(),
+        }
     }
 
     /// Runs ngspice through the whole check: the tiny library holds the project's own results for
@@ -1462,7 +1535,8 @@ mod tests {
         assert!(job::work_root(&build).join("check/tt_025C_1v80/sky130_fd_sc_hd__einvp_1/deck.sp").exists());
 
         // first row, last column of the combinational cell_fall
-        let raised = tiny_text().replacen("\"0.03330253, 0.05001546, 0.08252261\"", "\"0.03330253, 0.05001546, 0.09902713\"", 1);
+        let raised =
+            tiny_text().replacen("\"0.03330253, 0.05001546, 0.08252261\"", "\"0.03330253, 0.05001546, 0.09902713\"", 1);
         assert_ne!(raised, tiny_text());
         let library = folder.join("raised.lib");
         fs::write(&library, raised).unwrap();
@@ -1476,15 +1550,11 @@ mod tests {
                 (ArcKind::Combinational, Edge::Fall, Quantity::Delay)
             );
         }
-        let entry = failed
-            .iter()
-            .find(|comparison| comparison.spot.role == Role::Grid)
-            .expect("the raised entry fails");
+        let entry =
+            failed.iter().find(|comparison| comparison.spot.role == Role::Grid).expect("the raised entry fails");
         assert!(near(entry.spot.transition, 0.03e-9) && near(entry.spot.load, 0.013e-12));
         assert!(near(entry.table, 0.09902713e-9));
-        assert!(check_arcs(&library, &spec, &build, &report_path, &quiet())
-            .unwrap_err()
-            .contains("outside the limit"));
+        assert!(check_arcs(&library, &spec, &build, &report_path, &quiet()).unwrap_err().contains("outside the limit"));
         fs::remove_dir_all(&folder).unwrap();
     }
 
@@ -1515,10 +1585,7 @@ mod tests {
     #[test]
     fn medians_of_the_case_file() {
         let line = median_check(&case("check/reference.csv"), 25.0).unwrap();
-        assert_eq!(
-            line,
-            "enable-only median error: 10.000 % (3 entries); overall median error: 7.500 % (6 entries)"
-        );
+        assert_eq!(line, "enable-only median error: 10.000 % (3 entries); overall median error: 7.500 % (6 entries)");
     }
 
     #[test]
@@ -1547,7 +1614,10 @@ mod tests {
 
     #[test]
     fn median_just_past_and_just_inside_the_limit() {
-        let of = |own: &str| medians(&rows(&[&format!("c,TE-Z,three_state_enable,cell_rise,0 0,{own},100")]), Path::new("limit.csv")).unwrap();
+        let of = |own: &str| {
+            medians(&rows(&[&format!("c,TE-Z,three_state_enable,cell_rise,0 0,{own},100")]), Path::new("limit.csv"))
+                .unwrap()
+        };
         assert!(limit(&of("125.001"), 25.0).is_err());
         assert!(limit(&of("124.999"), 25.0).is_ok());
         assert!(limit(&of("74.999"), 25.0).is_err());
@@ -1576,10 +1646,16 @@ mod tests {
 
     #[test]
     fn negative_kit_delays_are_taken_against_their_magnitude() {
-        let text = rows(&["c,TE-Z,three_state_enable,cell_rise,0 0,101,100", "c,TE-Z,three_state_enable,cell_fall,6 0,-30,-20"]);
+        let text = rows(&[
+            "c,TE-Z,three_state_enable,cell_rise,0 0,101,100",
+            "c,TE-Z,three_state_enable,cell_fall,6 0,-30,-20",
+        ]);
         let found = medians(&text, Path::new("negative.csv")).unwrap();
         assert!((found.enable - 25.5).abs() < 1e-9, "{}", found.enable);
-        let swapped = rows(&["c,TE-Z,three_state_enable,cell_fall,6 0,-20,-30", "c,TE-Z,three_state_enable,cell_rise,0 0,101,100"]);
+        let swapped = rows(&[
+            "c,TE-Z,three_state_enable,cell_fall,6 0,-20,-30",
+            "c,TE-Z,three_state_enable,cell_rise,0 0,101,100",
+        ]);
         let found = medians(&swapped, Path::new("negative.csv")).unwrap();
         assert!((found.enable - (1.0 + 100.0 / 3.0) / 2.0).abs() < 1e-9, "{}", found.enable);
     }

@@ -35,31 +35,17 @@ pub fn first_index(paths: &[PathBuf], spec: &Spec) -> Result<String, String> {
     if problems.is_empty() {
         Ok(summary)
     } else {
-        Err(format!(
-            "{summary}, {} found:\n{}",
-            count(problems.len(), "problem", "problems"),
-            problems.join("\n")
-        ))
+        Err(format!("{summary}, {} found:\n{}", count(problems.len(), "problem", "problems"), problems.join("\n")))
     }
 }
 
 /// Checks every table on Z of every cell and returns how many tables it checked.
-pub fn check_library(
-    library: &Library,
-    path: &Path,
-    spec: &Spec,
-    problems: &mut Vec<String>,
-) -> usize {
+pub fn check_library(library: &Library, path: &Path, spec: &Spec, problems: &mut Vec<String>) -> usize {
     let file = path.display();
     let mut checked = 0;
     for cell in &library.cells {
         let Some(driver) = spec.driver(&cell.name) else {
-            problems.push(format!(
-                "{file}:{}: cell {} is no driver of {}",
-                cell.line,
-                cell.name,
-                spec.file.display()
-            ));
+            problems.push(format!("{file}:{}: cell {} is no driver of {}", cell.line, cell.name, spec.file.display()));
             continue;
         };
         let reading = match direct::reading(cell) {
@@ -96,10 +82,7 @@ pub fn check_library(
     }
 
     if checked == 0 {
-        problems.push(format!(
-            "{file}: library {} has no table on Z, so nothing was checked",
-            library.name
-        ));
+        problems.push(format!("{file}: library {} has no table on Z, so nothing was checked", library.name));
     }
     checked
 }
@@ -124,15 +107,12 @@ fn tables(timing: &Timing) -> Vec<(&'static str, Edge, &Table)> {
     .collect()
 }
 
-
 #[cfg(test)]
 mod tests {
     use super::*;
 
     fn case(name: &str) -> PathBuf {
-        Path::new(env!("CARGO_MANIFEST_DIR"))
-            .join("tests/cases/first_index")
-            .join(name)
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/first_index").join(name)
     }
 
     fn spec() -> Spec {
@@ -182,22 +162,13 @@ mod tests {
 
     #[test]
     fn each_edge_on_its_own_capacitance_passes() {
-        assert_eq!(
-            passes(&["good.lib"]),
-            "first index: 16 tables checked in 1 library"
-        );
+        assert_eq!(passes(&["good.lib"]), "first index: 16 tables checked in 1 library");
     }
 
     #[test]
     fn indices_just_inside_the_tolerance_pass() {
-        assert_eq!(
-            passes(&["inside.lib"]),
-            "first index: 8 tables checked in 1 library"
-        );
-        assert_eq!(
-            passes(&["good.lib", "inside.lib"]),
-            "first index: 24 tables checked in 2 libraries"
-        );
+        assert_eq!(passes(&["inside.lib"]), "first index: 8 tables checked in 1 library");
+        assert_eq!(passes(&["good.lib", "inside.lib"]), "first index: 24 tables checked in 2 libraries");
     }
 
     // libraries that fail
@@ -205,27 +176,20 @@ mod tests {
     #[test]
     fn index_on_the_larger_capacitance_fails() {
         let (summary, found) = problems(&["larger.lib"]);
-        assert_eq!(
-            summary,
-            "first index: 16 tables checked in 1 library, 8 problems found:"
-        );
+        assert_eq!(summary, "first index: 16 tables checked in 1 library, 8 problems found:");
         assert_eq!(found.len(), 8, "{found:#?}");
 
         // ebufn_2 has the larger fall capacitance, einvp_2 the larger rise capacitance
-        let of = |cell: &str| {
-            found
-                .iter()
-                .filter(|line| line.contains(cell))
-                .collect::<Vec<_>>()
-        };
+        let of = |cell: &str| found.iter().filter(|line| line.contains(cell)).collect::<Vec<_>>();
         for line in of("sky130_fd_sc_hd__ebufn_2 ") {
-            assert!(line.contains("rise_capacitance is 0.00290000 pF, wanted 0.0025 pF (load_pf[0] of grid.small)"), "{line}");
+            assert!(
+                line.contains("rise_capacitance is 0.00290000 pF, wanted 0.0025 pF (load_pf[0] of grid.small)"),
+                "{line}"
+            );
         }
         for line in of("sky130_fd_sc_hd__einvp_2 ") {
             assert!(
-                line.contains(
-                    "fall_capacitance is 0.00550000 pF, wanted 0.005 pF (load_pf[0] of grid.large)"
-                ),
+                line.contains("fall_capacitance is 0.00550000 pF, wanted 0.005 pF (load_pf[0] of grid.large)"),
                 "{line}"
             );
         }
@@ -260,88 +224,49 @@ mod tests {
             "{}",
             found[0]
         );
-        assert!(
-            found[0].contains("fall_capacitance is 0.00249940 pF, wanted 0.0025 pF"),
-            "{}",
-            found[0]
-        );
+        assert!(found[0].contains("fall_capacitance is 0.00249940 pF, wanted 0.0025 pF"), "{}", found[0]);
     }
 
     #[test]
     fn z_counted_twice_fails() {
         let (_, found) = problems(&["z_twice.lib"]);
         assert_eq!(found.len(), 1, "{found:#?}");
-        assert!(
-            found[0].contains(&format!(":{}: ", group_line("z_twice.lib", 1))),
-            "{}",
-            found[0]
-        );
-        assert!(
-            found[0].contains("rise_transition of the TE_B-Z group"),
-            "{}",
-            found[0]
-        );
-        assert!(
-            found[0].contains("is 0.00550000 pF, wanted 0.0025 pF"),
-            "{}",
-            found[0]
-        );
+        assert!(found[0].contains(&format!(":{}: ", group_line("z_twice.lib", 1))), "{}", found[0]);
+        assert!(found[0].contains("rise_transition of the TE_B-Z group"), "{}", found[0]);
+        assert!(found[0].contains("is 0.00550000 pF, wanted 0.0025 pF"), "{}", found[0]);
     }
 
     #[test]
     fn swapped_edges_fail() {
         let (_, found) = problems(&["swapped.lib"]);
         assert_eq!(found.len(), 8, "{found:#?}");
-        let rise = found
-            .iter()
-            .filter(|line| line.contains("rise_capacitance is 0.00290000 pF"))
-            .count();
-        let fall = found
-            .iter()
-            .filter(|line| line.contains("fall_capacitance is 0.00210000 pF"))
-            .count();
+        let rise = found.iter().filter(|line| line.contains("rise_capacitance is 0.00290000 pF")).count();
+        let fall = found.iter().filter(|line| line.contains("fall_capacitance is 0.00210000 pF")).count();
         assert_eq!((rise, fall), (4, 4), "{found:#?}");
     }
 
     #[test]
     fn cell_outside_the_spec_fails() {
         let (summary, found) = problems(&["stranger.lib"]);
-        assert!(
-            summary.starts_with("first index: 8 tables checked in 1 library"),
-            "{summary}"
-        );
+        assert!(summary.starts_with("first index: 8 tables checked in 1 library"), "{summary}");
         assert_eq!(found.len(), 1, "{found:#?}");
-        assert!(
-            found[0].contains("cell sky130_fd_sc_hd__ebufn_1 is no driver of"),
-            "{}",
-            found[0]
-        );
+        assert!(found[0].contains("cell sky130_fd_sc_hd__ebufn_1 is no driver of"), "{}", found[0]);
         assert!(found[0].ends_with("first_index/spec.toml"), "{}", found[0]);
     }
 
     #[test]
     fn missing_rise_capacitance_fails() {
         let (summary, found) = problems(&["no_rise_capacitance.lib"]);
-        assert!(
-            found[0].contains("cell sky130_fd_sc_hd__ebufn_2 pin Z has no rise_capacitance"),
-            "{}",
-            found[0]
-        );
+        assert!(found[0].contains("cell sky130_fd_sc_hd__ebufn_2 pin Z has no rise_capacitance"), "{}", found[0]);
         assert!(found[1].contains("has no table on Z"), "{}", found[1]);
         assert_eq!(found.len(), 2, "{found:#?}");
-        assert!(
-            summary.starts_with("first index: 0 tables checked"),
-            "{summary}"
-        );
+        assert!(summary.starts_with("first index: 0 tables checked"), "{summary}");
     }
 
     #[test]
     fn library_without_tables_on_z_fails() {
         let (summary, found) = problems(&["no_tables.lib"]);
-        assert!(
-            summary.starts_with("first index: 0 tables checked in 1 library"),
-            "{summary}"
-        );
+        assert!(summary.starts_with("first index: 0 tables checked in 1 library"), "{summary}");
         assert_eq!(
             found,
             vec![format!(
@@ -355,31 +280,18 @@ mod tests {
     fn table_without_index_2_fails() {
         let (_, found) = problems(&["no_index_2.lib"]);
         assert_eq!(found.len(), 1, "{found:#?}");
-        assert!(
-            found[0].contains("cell_fall has no index_2"),
-            "{}",
-            found[0]
-        );
+        assert!(found[0].contains("cell_fall has no index_2"), "{}", found[0]);
 
         // the reader refuses such a table, so the check's own guard is tried on a built library
         let mut library = reader::read(&case("good.lib")).unwrap();
-        let z = library.cells[0]
-            .pins
-            .iter_mut()
-            .find(|pin| pin.name == "Z")
-            .unwrap();
+        let z = library.cells[0].pins.iter_mut().find(|pin| pin.name == "Z").unwrap();
         z.timing[1].cell_fall.as_mut().unwrap().index_2.clear();
         let mut found = Vec::new();
-        assert_eq!(
-            check_library(&library, Path::new("built.lib"), &spec(), &mut found),
-            16
-        );
+        assert_eq!(check_library(&library, Path::new("built.lib"), &spec(), &mut found), 16);
         assert_eq!(found.len(), 1, "{found:#?}");
         assert!(found[0].starts_with("built.lib:"), "{}", found[0]);
         assert!(
-            found[0].ends_with(
-                "cell sky130_fd_sc_hd__ebufn_2 cell_fall of the TE_B-Z group has no index_2"
-            ),
+            found[0].ends_with("cell sky130_fd_sc_hd__ebufn_2 cell_fall of the TE_B-Z group has no index_2"),
             "{}",
             found[0]
         );
@@ -407,51 +319,33 @@ mod tests {
         check_library(&library, Path::new("built.lib"), &spec(), &mut found);
         assert_eq!(found.len(), 2, "{found:#?}");
         assert!(found.iter().any(|line| line.contains("cell_rise of the TE_B-Z group: index_2[0]")), "{found:#?}");
-        assert!(found.iter().any(|line| line.contains("fall_transition of the A-Z group has no index_2")), "{found:#?}");
+        assert!(
+            found.iter().any(|line| line.contains("fall_transition of the A-Z group has no index_2")),
+            "{found:#?}"
+        );
     }
 
     #[test]
     fn garbled_or_missing_library_fails() {
         let (summary, found) = problems(&["garbled.lib"]);
-        assert!(
-            summary.starts_with("first index: 0 tables checked in 1 library"),
-            "{summary}"
-        );
+        assert!(summary.starts_with("first index: 0 tables checked in 1 library"), "{summary}");
         assert_eq!(found.len(), 1, "{found:#?}");
-        assert!(
-            found[0].starts_with(&case("garbled.lib").display().to_string()),
-            "{}",
-            found[0]
-        );
+        assert!(found[0].starts_with(&case("garbled.lib").display().to_string()), "{}", found[0]);
 
         let (_, found) = problems(&["good.lib", "absent.lib"]);
         assert_eq!(found.len(), 1, "{found:#?}");
-        assert!(
-            found[0].contains("absent.lib") && found[0].contains("cannot read"),
-            "{}",
-            found[0]
-        );
+        assert!(found[0].contains("absent.lib") && found[0].contains("cannot read"), "{}", found[0]);
 
         assert!(first_index(&[], &spec()).is_err());
     }
 
     #[test]
     fn every_library_is_checked_in_either_order() {
-        for names in [
-            ["good.lib", "past_above.lib"],
-            ["past_above.lib", "good.lib"],
-        ] {
+        for names in [["good.lib", "past_above.lib"], ["past_above.lib", "good.lib"]] {
             let (summary, found) = problems(&names);
-            assert_eq!(
-                summary,
-                "first index: 24 tables checked in 2 libraries, 1 problem found:"
-            );
+            assert_eq!(summary, "first index: 24 tables checked in 2 libraries, 1 problem found:");
             assert_eq!(found.len(), 1, "{found:#?}");
-            assert!(
-                found[0].starts_with(&case("past_above.lib").display().to_string()),
-                "{}",
-                found[0]
-            );
+            assert!(found[0].starts_with(&case("past_above.lib").display().to_string()), "{}", found[0]);
         }
     }
 }

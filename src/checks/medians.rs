@@ -4,8 +4,8 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::checks::direct::{self, ReferenceRow};
-use crate::common::Edge;
 use crate::checks::pending::{self, kind_of, LeftOut};
+use crate::common::Edge;
 
 pub const HEADER: &str = "corner,enable_pct,enable_count,overall_pct,overall_count,passes";
 
@@ -21,7 +21,9 @@ pub fn corner_of(path: &Path) -> Result<String, String> {
         .and_then(|rest| rest.strip_suffix(".csv"))
         .filter(|corner| crate::checks::reconcile::plain_word(corner))
         .map(str::to_string)
-        .ok_or_else(|| format!("{}: the file is not named reference.CORNER.csv, so its corner is unknown", path.display()))
+        .ok_or_else(|| {
+            format!("{}: the file is not named reference.CORNER.csv, so its corner is unknown", path.display())
+        })
 }
 
 fn read_text(path: &Path) -> Result<String, String> {
@@ -67,7 +69,8 @@ pub fn related_of(arc: &str) -> Option<&str> {
 fn of_removed(row: &ReferenceRow, corner: &str, removed: &BTreeSet<LeftOut>, file: &Path) -> Result<bool, String> {
     let fail = |message: String| format!("{}:{}: {}", file.display(), row.line, message);
     related_of(&row.arc).ok_or_else(|| fail(format!("arc `{}` is not RELATED-PIN", row.arc)))?;
-    let edge = edge_of_table(&row.table).ok_or_else(|| fail(format!("table `{}` is no delay or transition table", row.table)))?;
+    let edge = edge_of_table(&row.table)
+        .ok_or_else(|| fail(format!("table `{}` is no delay or transition table", row.table)))?;
     let Some(kind) = kind_of(&row.timing_type) else {
         return Ok(false);
     };
@@ -112,13 +115,19 @@ impl CornerMedians {
 
     /// Both medians in words, for messages.
     pub fn words(&self) -> String {
-        let percent = |median: Option<f64>| median.map(|value| format!("{:.3} %", value)).unwrap_or_else(|| "none".to_string());
+        let percent =
+            |median: Option<f64>| median.map(|value| format!("{:.3} %", value)).unwrap_or_else(|| "none".to_string());
         format!("enable-only {}, overall {}", percent(self.enable), percent(self.overall))
     }
 }
 
 /// The medians of a corner's reference rows less the rows of removed arcs, and the count left out.
-pub fn corner_medians(corner: &str, rows: &[ReferenceRow], removed: &BTreeSet<LeftOut>, file: &Path) -> Result<(CornerMedians, usize), String> {
+pub fn corner_medians(
+    corner: &str,
+    rows: &[ReferenceRow],
+    removed: &BTreeSet<LeftOut>,
+    file: &Path,
+) -> Result<(CornerMedians, usize), String> {
     let mut kept = Vec::new();
     for row in rows {
         if !of_removed(row, corner, removed, file)? {
@@ -151,7 +160,9 @@ pub fn read(text: &str, file: &Path) -> Result<Vec<(CornerMedians, usize)>, Stri
     let mut lines = text.lines().enumerate();
     match lines.next() {
         Some((_, header)) if header.trim_end_matches('\r') == HEADER => {}
-        Some((_, header)) => return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, HEADER)),
+        Some((_, header)) => {
+            return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, HEADER))
+        }
         None => return Err(format!("{}: empty file", file.display())),
     }
     let mut found: Vec<(CornerMedians, usize)> = Vec::new();
@@ -164,11 +175,16 @@ pub fn read(text: &str, file: &Path) -> Result<Vec<(CornerMedians, usize)>, Stri
         let column = |at: usize| HEADER.split(',').nth(at).unwrap_or("");
         let percent = |at: usize| match fields[at] {
             "" => Ok(None),
-            text => text.parse::<f64>().ok().filter(|value| value.is_finite() && *value >= 0.0).map(Some).ok_or_else(|| {
-                fail(format!("{} is `{}`, not a percentage", column(at), text))
-            }),
+            text => text
+                .parse::<f64>()
+                .ok()
+                .filter(|value| value.is_finite() && *value >= 0.0)
+                .map(Some)
+                .ok_or_else(|| fail(format!("{} is `{}`, not a percentage", column(at), text))),
         };
-        let count = |at: usize| fields[at].parse::<usize>().map_err(|_| fail(format!("{} is `{}`, not a count", column(at), fields[at])));
+        let count = |at: usize| {
+            fields[at].parse::<usize>().map_err(|_| fail(format!("{} is `{}`, not a count", column(at), fields[at])))
+        };
         let medians = CornerMedians {
             corner: fields[0].to_string(),
             enable: percent(1)?,
@@ -179,7 +195,9 @@ pub fn read(text: &str, file: &Path) -> Result<Vec<(CornerMedians, usize)>, Stri
         if !crate::checks::reconcile::plain_word(&medians.corner) {
             return Err(fail(format!("corner `{}` is no plain name", medians.corner)));
         }
-        if medians.enable.is_none() != (medians.enable_count == 0) || medians.overall.is_none() != (medians.overall_count == 0) {
+        if medians.enable.is_none() != (medians.enable_count == 0)
+            || medians.overall.is_none() != (medians.overall_count == 0)
+        {
             return Err(fail("a median is given without rows or missing with rows".to_string()));
         }
         let passes = match fields[5] {
@@ -276,8 +294,18 @@ mod tests {
 
     #[test]
     fn corner_comes_from_the_file_name() {
-        assert_eq!(corner_of(Path::new("build/signoff/kit-first/models/reference.ss_100C_1v60.csv")), Ok("ss_100C_1v60".to_string()));
-        for garbled in ["reference.csv", "reference..csv", "ref.tt_025C_1v80.csv", "reference.tt 025C.csv", "reference.tt_025C_1v80.txt", ""] {
+        assert_eq!(
+            corner_of(Path::new("build/signoff/kit-first/models/reference.ss_100C_1v60.csv")),
+            Ok("ss_100C_1v60".to_string())
+        );
+        for garbled in [
+            "reference.csv",
+            "reference..csv",
+            "ref.tt_025C_1v80.csv",
+            "reference.tt 025C.csv",
+            "reference.tt_025C_1v80.txt",
+            "",
+        ] {
             assert!(corner_of(Path::new(garbled)).is_err(), "`{garbled}` was taken");
         }
     }
@@ -349,13 +377,20 @@ mod tests {
         assert_eq!((all.enable, all.enable_count), (Some(70.0), 5));
         assert!(!all.passes());
 
-        let removed = BTreeSet::from([arc("c", CORNER, ArcKind::ThreeStateEnable, Edge::Rise), arc("d", "ss_100C_1v60", ArcKind::ThreeStateEnable, Edge::Rise)]);
+        let removed = BTreeSet::from([
+            arc("c", CORNER, ArcKind::ThreeStateEnable, Edge::Rise),
+            arc("d", "ss_100C_1v60", ArcKind::ThreeStateEnable, Edge::Rise),
+        ]);
         let (pruned, left_out) = corner_medians(CORNER, &rows(&lines), &removed, Path::new(FILE)).unwrap();
         assert_eq!(left_out, 2, "d is removed at another corner only");
         assert_eq!((pruned.enable, pruned.enable_count), (Some(12.0), 3));
         assert_eq!((pruned.overall, pruned.overall_count), (Some(31.0), 4));
 
-        let every = BTreeSet::from([arc("c", CORNER, ArcKind::ThreeStateEnable, Edge::Rise), arc("c", CORNER, ArcKind::ThreeStateEnable, Edge::Fall), arc("d", CORNER, ArcKind::ThreeStateEnable, Edge::Rise)]);
+        let every = BTreeSet::from([
+            arc("c", CORNER, ArcKind::ThreeStateEnable, Edge::Rise),
+            arc("c", CORNER, ArcKind::ThreeStateEnable, Edge::Fall),
+            arc("d", CORNER, ArcKind::ThreeStateEnable, Edge::Rise),
+        ]);
         let bare = of(&lines, &every);
         assert_eq!((bare.enable, bare.enable_count, bare.overall_count), (None, 0, 1));
         assert!(!bare.passes(), "a corner with no enable row left cannot pass");
@@ -373,7 +408,11 @@ mod tests {
         };
         fails("c,TE_B-Z,three_state_enable,rise_constraint,0 0,101,100", "table `rise_constraint`");
         fails("c,TE_B,three_state_enable,cell_rise,0 0,101,100", "arc `TE_B`");
-        let text = format!("{}\n{}\nc,TE_B-Z,three_state_enable,cell_rise,0 0,1o1,100\n", direct::REFERENCE_HEADER, enable("101"));
+        let text = format!(
+            "{}\n{}\nc,TE_B-Z,three_state_enable,cell_rise,0 0,1o1,100\n",
+            direct::REFERENCE_HEADER,
+            enable("101")
+        );
         assert!(direct::reference_rows(&text, Path::new(FILE)).unwrap_err().contains("own_ps is `1o1`"));
     }
 
@@ -400,7 +439,13 @@ mod tests {
         fails(&[folder.join("reference.ss_100C_1v60.csv")], std::slice::from_ref(&removed), "cannot read");
         fails(&[reference.clone(), reference.clone()], std::slice::from_ref(&removed), "two reference CSVs");
         fails(std::slice::from_ref(&reference), &[folder.join("absent.csv")], "absent.csv: cannot read");
-        let garbled = removed_file(&folder, &format!("{}\nc,{CORNER},three_state_enable,up,delay,0.1,0.0069,95.2,72.6,31.1,signoff\n", pending::MISSES_HEADER));
+        let garbled = removed_file(
+            &folder,
+            &format!(
+                "{}\nc,{CORNER},three_state_enable,up,delay,0.1,0.0069,95.2,72.6,31.1,signoff\n",
+                pending::MISSES_HEADER
+            ),
+        );
         fails(std::slice::from_ref(&reference), &[garbled], "removed.csv:2: edge");
         let other = folder.join("medians.tt_025C_1v80.csv");
         fs::copy(&reference, &other).unwrap();
@@ -422,7 +467,10 @@ mod tests {
         fs::write(&slow, format!("{}\n{}\n{}\n", direct::REFERENCE_HEADER, enable("130"), input("101"))).unwrap();
         let removed = removed_file(
             &folder,
-            &format!("{}\nc,{CORNER},three_state_enable,rise,delay,0.100000,0.006900,95.2000,72.6000,31.129,signoff\n", pending::MISSES_HEADER),
+            &format!(
+                "{}\nc,{CORNER},three_state_enable,rise,delay,0.100000,0.006900,95.2000,72.6000,31.129,signoff\n",
+                pending::MISSES_HEADER
+            ),
         );
         let out = folder.join("reports/medians.csv");
         let summary = medians(&[typical.clone(), slow.clone()], std::slice::from_ref(&removed), &out).unwrap();
@@ -442,8 +490,20 @@ mod tests {
     #[test]
     fn medians_csv_reads_back_with_the_same_verdict() {
         let list = [
-            CornerMedians { corner: CORNER.to_string(), enable: Some(25.0), enable_count: 3, overall: Some(12.5), overall_count: 9 },
-            CornerMedians { corner: "ss_100C_1v60".to_string(), enable: Some(25.001), enable_count: 3, overall: Some(12.5), overall_count: 9 },
+            CornerMedians {
+                corner: CORNER.to_string(),
+                enable: Some(25.0),
+                enable_count: 3,
+                overall: Some(12.5),
+                overall_count: 9,
+            },
+            CornerMedians {
+                corner: "ss_100C_1v60".to_string(),
+                enable: Some(25.001),
+                enable_count: 3,
+                overall: Some(12.5),
+                overall_count: 9,
+            },
         ];
         let text = csv(&list);
         let read = read(&text, Path::new("medians.csv")).unwrap();

@@ -1,8 +1,8 @@
 pub mod direct;
-pub mod report;
-pub mod reconcile;
-pub mod prune;
-pub mod medians;
 pub mod first_index;
+pub mod medians;
 pub mod pending;
+pub mod prune;
+pub mod reconcile;
+pub mod report;
 pub mod slew;

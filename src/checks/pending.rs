@@ -3,13 +3,14 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::checks::direct::{self, Quantity};
+use crate::checks::medians::{self, CornerMedians};
+use crate::checks::reconcile::{self, arc_of, edge_of, place_word, plain_word, quantity_of};
 use crate::common::{ArcKind, Edge};
 use crate::drift;
 use crate::liberty::reader::{self, Library};
-use crate::checks::medians::{self, CornerMedians};
-use crate::checks::reconcile::{self, arc_of, edge_of, place_word, plain_word, quantity_of};
 
-pub const MISSES_HEADER: &str = "cell,corner,arc,edge,quantity,transition_ns,load_pf,table_ps,probe_ps,error_pct,source";
+pub const MISSES_HEADER: &str =
+    "cell,corner,arc,edge,quantity,transition_ns,load_pf,table_ps,probe_ps,error_pct,source";
 
 /// What found a miss: a refinement probe, a direct-run point or signoff's arcs check.
 pub const SOURCES: [&str; 3] = ["probe", "direct", "signoff"];
@@ -40,11 +41,7 @@ pub fn rows(text: &str) -> Vec<Row> {
         let (key, rest) = trimmed.split_once(char::is_whitespace).unwrap_or((trimmed, ""));
         // signoff trims these characters off a reason, so a reason of only these is none
         let reason = rest.trim_matches(|c: char| c.is_whitespace() || c == '|' || c == '#');
-        found.push(Row {
-            line: index + 1,
-            key: key.to_string(),
-            reason: reason.to_string(),
-        });
+        found.push(Row { line: index + 1, key: key.to_string(), reason: reason.to_string() });
     }
     found
 }
@@ -88,7 +85,9 @@ pub fn left_out(item: &str) -> Result<LeftOut, String> {
     Ok(LeftOut {
         cell: fields[0].to_string(),
         corner: fields[1].to_string(),
-        kind: kind_of(fields[2]).ok_or_else(|| format!("kind `{}` is not combinational, three_state_enable or three_state_disable", fields[2]))?,
+        kind: kind_of(fields[2]).ok_or_else(|| {
+            format!("kind `{}` is not combinational, three_state_enable or three_state_disable", fields[2])
+        })?,
         edge: edge_of(fields[3]).ok_or_else(|| format!("edge `{}` is neither rise nor fall", fields[3]))?,
     })
 }
@@ -190,7 +189,11 @@ pub fn reference_pattern(item: &str) -> Result<Pattern, String> {
 #[derive(Debug, Clone, PartialEq)]
 pub enum Key {
     /// NAME:arcs or NAME:reference; no pattern waives the whole check
-    Accuracy { check: String, item: String, pattern: Option<Pattern> },
+    Accuracy {
+        check: String,
+        item: String,
+        pattern: Option<Pattern>,
+    },
     LeftOut(LeftOut),
     /// NAME:liberty:CORNER/present, a corner left out of signoff
     CornerPresent(String),
@@ -208,7 +211,8 @@ pub fn key(text: &str) -> Result<(Key, String), String> {
     let name = parts.next().unwrap_or("");
     let check = parts.next().ok_or_else(|| format!("key `{}` is not NAME:CHECK[:ITEM]", text))?;
     let item = parts.next().unwrap_or("");
-    let name_ok = !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '-' | '.' | '*' | '/'));
+    let name_ok =
+        !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '-' | '.' | '*' | '/'));
     if !name_ok {
         return Err(format!("key `{}` has no usable name before its first colon", text));
     }
@@ -272,7 +276,8 @@ pub fn measures(reason: &str) -> Vec<Measure> {
     let mut found = Vec::new();
     let mut at = 0;
     while at < characters.len() {
-        let starts = characters[at].is_ascii_digit() && (at == 0 || !(characters[at - 1].is_alphanumeric() || matches!(characters[at - 1], '_' | '.')));
+        let starts = characters[at].is_ascii_digit()
+            && (at == 0 || !(characters[at - 1].is_alphanumeric() || matches!(characters[at - 1], '_' | '.')));
         if !starts {
             at += 1;
             continue;
@@ -292,7 +297,10 @@ pub fn measures(reason: &str) -> Vec<Measure> {
         let rest: String = characters[unit..].iter().collect();
         if rest.starts_with('%') {
             found.push(Measure { value, decimals, unit: "%" });
-        } else if rest.strip_prefix("ps").is_some_and(|after| !after.starts_with(|c: char| c.is_alphanumeric() || c == '_')) {
+        } else if rest
+            .strip_prefix("ps")
+            .is_some_and(|after| !after.starts_with(|c: char| c.is_alphanumeric() || c == '_'))
+        {
             found.push(Measure { value, decimals, unit: "ps" });
         }
         at = end.max(at + 1);
@@ -307,9 +315,9 @@ pub fn carries_error(reason: &str) -> bool {
 
 /// Whether a reason gives a percentage that rounds, at its own decimals, to the value.
 pub fn carries_percent(reason: &str, value: f64) -> bool {
-    measures(reason)
-        .iter()
-        .any(|measure| measure.unit == "%" && (measure.value - value).abs() <= 0.5 * 10f64.powi(-(measure.decimals as i32)) + 1e-9)
+    measures(reason).iter().any(|measure| {
+        measure.unit == "%" && (measure.value - value).abs() <= 0.5 * 10f64.powi(-(measure.decimals as i32)) + 1e-9
+    })
 }
 
 /// Whether a reason gives every median that the corner has.
@@ -379,7 +387,10 @@ impl Written {
         let groups = &self.cells[&(corner.clone(), cell.clone())];
         let present = groups.iter().any(|group| {
             group.related == timing.related
-                && timing.sense.as_ref().is_none_or(|sense| group.sense.as_deref().is_some_and(|given| given.starts_with(sense.as_str())))
+                && timing
+                    .sense
+                    .as_ref()
+                    .is_none_or(|sense| group.sense.as_deref().is_some_and(|given| given.starts_with(sense.as_str())))
                 && group.tables.contains(&(timing.quantity, timing.edge))
         });
         if present {
@@ -395,9 +406,9 @@ impl Written {
     /// Whether the library of the arc's corner has a group of its kind with a table for its edge.
     pub fn holds(&self, arc: &LeftOut) -> bool {
         self.cells.get(&(arc.corner.clone(), arc.cell.clone())).is_some_and(|groups| {
-            groups.iter().any(|group| {
-                group.kind == Some(arc.kind) && group.tables.iter().any(|&(_, edge)| edge == arc.edge)
-            })
+            groups
+                .iter()
+                .any(|group| group.kind == Some(arc.kind) && group.tables.iter().any(|&(_, edge)| edge == arc.edge))
         })
     }
 }
@@ -407,7 +418,9 @@ pub fn read_misses(text: &str, file: &Path) -> Result<Vec<(LeftOut, usize)>, Str
     let mut lines = text.lines().enumerate();
     match lines.next() {
         Some((_, header)) if header.trim_end_matches('\r') == MISSES_HEADER => {}
-        Some((_, header)) => return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, MISSES_HEADER)),
+        Some((_, header)) => {
+            return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, MISSES_HEADER))
+        }
         None => return Err(format!("{}: empty file", file.display())),
     }
     let mut arcs: Vec<(LeftOut, usize)> = Vec::new();
@@ -485,7 +498,9 @@ pub fn judge(row: &Row, key: &Key, facts: &Facts) -> Option<String> {
             };
             match flagged.get(arc) {
                 None => Some(format!("{} does not flag the arc", report)),
-                Some(pct) if !carries_percent(&row.reason, pct.abs()) => Some(format!("the reason must give the largest move, {:.2} % ({})", pct, report)),
+                Some(pct) if !carries_percent(&row.reason, pct.abs()) => {
+                    Some(format!("the reason must give the largest move, {:.2} % ({})", pct, report))
+                }
                 Some(_) => None,
             }
         }
@@ -499,7 +514,11 @@ pub fn judge(row: &Row, key: &Key, facts: &Facts) -> Option<String> {
                 ));
             }
             (!carries_medians(&row.reason, medians)).then(|| {
-                format!("the corner's medians fail, and the reason must give both as numbers with % ({}, {})", medians.words(), listed)
+                format!(
+                    "the corner's medians fail, and the reason must give both as numbers with % ({}, {})",
+                    medians.words(),
+                    listed
+                )
             })
         }
         Key::LeftOut(arc) => {
@@ -581,13 +600,29 @@ pub fn gate_text(text: &str, file: &Path, facts: &Facts) -> Gated {
     }
     for (arc, listed) in &facts.missed {
         if !covered.contains(arc) {
-            gated.failures.push(format!("{}: {} {} {} {} misses, and {} has no row {}", listed, arc.cell, arc.corner, arc.kind.name(), arc.edge, file.display(), arc.key()));
+            gated.failures.push(format!(
+                "{}: {} {} {} {} misses, and {} has no row {}",
+                listed,
+                arc.cell,
+                arc.corner,
+                arc.kind.name(),
+                arc.edge,
+                file.display(),
+                arc.key()
+            ));
         }
     }
     if let Some((flagged, report)) = &facts.reltol {
         for (arc, pct) in flagged {
             if !moved.contains(arc) {
-                gated.failures.push(format!("{}: {} moves by up to {:.2} %, and {} has no row zd:reltol:{}", report, arc, pct, file.display(), arc));
+                gated.failures.push(format!(
+                    "{}: {} moves by up to {:.2} %, and {} has no row zd:reltol:{}",
+                    report,
+                    arc,
+                    pct,
+                    file.display(),
+                    arc
+                ));
             }
         }
     }
@@ -607,7 +642,13 @@ pub fn gate_text(text: &str, file: &Path, facts: &Facts) -> Gated {
 }
 
 /// Reads every file, so that one that cannot be read fails the gate before any row is judged.
-pub fn facts(libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf], medians: Option<&Path>, reltol: Option<&Path>) -> Result<Facts, String> {
+pub fn facts(
+    libraries: &[PathBuf],
+    misses: &[PathBuf],
+    reconciled: &[PathBuf],
+    medians: Option<&Path>,
+    reltol: Option<&Path>,
+) -> Result<Facts, String> {
     let mut facts = Facts::default();
     let mut errors = Vec::new();
     if libraries.is_empty() {
@@ -619,7 +660,8 @@ pub fn facts(libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf], 
             Err(message) => errors.push(format!("{}: {}", path.display(), message)),
         }
     }
-    let read = |path: &Path| fs::read_to_string(path).map_err(|error| format!("{}: cannot read: {}", path.display(), error));
+    let read =
+        |path: &Path| fs::read_to_string(path).map_err(|error| format!("{}: cannot read: {}", path.display(), error));
     for path in misses {
         match read(path).and_then(|text| read_misses(&text, path)) {
             Ok(arcs) => {
@@ -632,7 +674,9 @@ pub fn facts(libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf], 
     }
     for path in reconciled {
         match read(path).and_then(|text| reconcile::read_rows(&text, path)) {
-            Ok(rows) => facts.explained.extend(rows.into_iter().filter(|(_, explained)| *explained).map(|(row, _)| row.item)),
+            Ok(rows) => {
+                facts.explained.extend(rows.into_iter().filter(|(_, explained)| *explained).map(|(row, _)| row.item))
+            }
             Err(message) => errors.push(message),
         }
     }
@@ -648,7 +692,12 @@ pub fn facts(libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf], 
     }
     if let Some(path) = reltol {
         match read(path).and_then(|text| drift::report::flagged_arcs(&text, path)) {
-            Ok(flagged) => facts.reltol = Some((flagged.into_iter().map(|(arc, moved)| (arc, moved.change_pct)).collect(), path.display().to_string())),
+            Ok(flagged) => {
+                facts.reltol = Some((
+                    flagged.into_iter().map(|(arc, moved)| (arc, moved.change_pct)).collect(),
+                    path.display().to_string(),
+                ))
+            }
             Err(message) => errors.push(message),
         }
     }
@@ -660,11 +709,20 @@ pub fn facts(libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf], 
 }
 
 /// The summary when every row passes; otherwise a line for each failure and the summary.
-pub fn gate(pending: &Path, libraries: &[PathBuf], misses: &[PathBuf], reconciled: &[PathBuf], medians: Option<&Path>, reltol: Option<&Path>) -> Result<String, String> {
+pub fn gate(
+    pending: &Path,
+    libraries: &[PathBuf],
+    misses: &[PathBuf],
+    reconciled: &[PathBuf],
+    medians: Option<&Path>,
+    reltol: Option<&Path>,
+) -> Result<String, String> {
     let text = fs::read_to_string(pending).map_err(|error| format!("{}: cannot read: {}", pending.display(), error));
     let (text, facts) = match (text, facts(libraries, misses, reconciled, medians, reltol)) {
         (Ok(text), Ok(facts)) => (text, facts),
-        (text, facts) => return Err([text.err(), facts.err()].into_iter().flatten().collect::<Vec<String>>().join("\n")),
+        (text, facts) => {
+            return Err([text.err(), facts.err()].into_iter().flatten().collect::<Vec<String>>().join("\n"))
+        }
     };
     let gated = gate_text(&text, pending, &facts);
     let summary = gated.summary(pending);
@@ -722,7 +780,9 @@ mod tests {
 
     #[test]
     fn rows_skip_comments_and_blank_lines() {
-        let found = rows("# note\n\n  # indented note\nkit:liberty:x   not built yet  \nzd:unbuilt:cache\t\tthe cache |\nlonely\n");
+        let found = rows(
+            "# note\n\n  # indented note\nkit:liberty:x   not built yet  \nzd:unbuilt:cache\t\tthe cache |\nlonely\n",
+        );
         assert_eq!(
             found,
             vec![
@@ -751,7 +811,10 @@ mod tests {
         for whole in ["kit:arcs", "kit:arcs:", "kit:arcs:*", "kit:arcs:**", "*:reference:*"] {
             assert!(matches!(key(whole).unwrap().0, Key::Accuracy { pattern: None, .. }), "{whole}");
         }
-        assert_eq!(key("kit-ci:liberty:ss_100C_1v60/present").unwrap(), (Key::CornerPresent("ss_100C_1v60".to_string()), "liberty".to_string()));
+        assert_eq!(
+            key("kit-ci:liberty:ss_100C_1v60/present").unwrap(),
+            (Key::CornerPresent("ss_100C_1v60".to_string()), "liberty".to_string())
+        );
         assert_eq!(key(&format!("kit:liberty:{CELL}/ss_100C_1v60/present")).unwrap().0, Key::Other);
         assert_eq!(key("kit:liberty:ss_100C_1v60/absent").unwrap().0, Key::Other);
         match key(&format!("zd:left_out:{CELL}/{CORNER}/combinational/fall")).unwrap().0 {
@@ -800,7 +863,10 @@ mod tests {
         assert!(!pattern.exact);
         assert_eq!((pattern.cell.as_deref(), pattern.corner.as_deref()), (Some("c"), Some("k")));
         let timing = pattern.timing.unwrap();
-        assert_eq!((timing.quantity, timing.related.as_str(), timing.sense.as_deref(), timing.edge), (Quantity::Delay, "A", Some("neg"), Edge::Rise));
+        assert_eq!(
+            (timing.quantity, timing.related.as_str(), timing.sense.as_deref(), timing.edge),
+            (Quantity::Delay, "A", Some("neg"), Edge::Rise)
+        );
 
         let pattern = arcs_pattern("c/k*/delay/A-Z/rise").unwrap();
         assert_eq!((pattern.cell.as_deref(), pattern.corner.as_deref(), pattern.timing), (Some("c"), None, None));
@@ -813,7 +879,9 @@ mod tests {
 
     #[test]
     fn measured_errors_in_reasons() {
-        for carrying in ["misses by 4.1 %", "misses by 4.1%", "off by 3 ps", "-2.5 ps at 20 ps", "worst 12%.", "error 7ps"] {
+        for carrying in
+            ["misses by 4.1 %", "misses by 4.1%", "off by 3 ps", "-2.5 ps at 20 ps", "worst 12%.", "error 7ps"]
+        {
             assert!(carries_error(carrying), "`{carrying}`");
         }
         for lacking in ["", "misses", "at tt_025C_1v80", "2 psi", "ps 3", "100 fF", "v80 ps", "4.1 percent", "x4 %"] {
@@ -860,7 +928,8 @@ mod tests {
     #[test]
     fn held_arcs_need_their_kind_and_edge() {
         let written = written();
-        let arc = |kind: ArcKind, edge: Edge| LeftOut { cell: CELL.to_string(), corner: CORNER.to_string(), kind, edge };
+        let arc =
+            |kind: ArcKind, edge: Edge| LeftOut { cell: CELL.to_string(), corner: CORNER.to_string(), kind, edge };
         assert!(written.holds(&arc(ArcKind::ThreeStateEnable, Edge::Fall)));
         assert!(!written.holds(&arc(ArcKind::ThreeStateEnable, Edge::Rise)));
         assert!(written.holds(&arc(ArcKind::Combinational, Edge::Rise)));
@@ -940,15 +1009,25 @@ mod tests {
     fn tool_row_of_an_absent_item_still_needs_reconciliation() {
         let absent = format!("{CELL}/{CORNER}/delay/TE_B-Z/rise");
         passes(&format!("kit:arcs:{absent}   the arc is left out"));
-        fails(&format!("kit:arcs:{absent}   tool: signoff applies the index"), &format!("no reconciled CSV explains {absent}"));
-        fails(&format!("kit:arcs:{CELL}/ss_100C_1v60/delay/A-Z/rise   tool: the corner is not written"), "no reconciled CSV explains");
+        fails(
+            &format!("kit:arcs:{absent}   tool: signoff applies the index"),
+            &format!("no reconciled CSV explains {absent}"),
+        );
+        fails(
+            &format!("kit:arcs:{CELL}/ss_100C_1v60/delay/A-Z/rise   tool: the corner is not written"),
+            "no reconciled CSV explains",
+        );
         fails("kit:arcs:nokit_ebufn_2/*   tool: the cell is not written", "not a pattern");
         fails("kit:reference:ss_100C_1v60/plain   tool: the corner is not written", "no reconciled CSV explains");
 
         // the same row passes once a reconciled CSV explains the item
         let mut facts = facts();
         facts.explained.insert(absent.clone());
-        let gated = gate_text(&format!("kit:arcs:{absent}   tool: signoff applies the index\n{}\n", left_out_row()), Path::new("pending"), &facts);
+        let gated = gate_text(
+            &format!("kit:arcs:{absent}   tool: signoff applies the index\n{}\n", left_out_row()),
+            Path::new("pending"),
+            &facts,
+        );
         assert!(gated.failures.is_empty(), "{:?}", gated.failures);
     }
 
@@ -957,7 +1036,8 @@ mod tests {
     #[test]
     fn left_out_row_passes_for_an_absent_listed_measured_arc() {
         assert!(failures(&format!("{}\n", left_out_row())).is_empty());
-        let row = |kind: &str, edge: &str, reason: &str| format!("zd:left_out:{CELL}/{CORNER}/{kind}/{edge}   {reason}");
+        let row =
+            |kind: &str, edge: &str, reason: &str| format!("zd:left_out:{CELL}/{CORNER}/{kind}/{edge}   {reason}");
         // the same row without a number, and for an arc that the library holds
         let found = failures(&format!("{}\n", row("three_state_enable", "rise", "misses")));
         assert_eq!(found.len(), 1, "{found:?}");
@@ -984,11 +1064,20 @@ mod tests {
         assert!(found[0].contains("misses.csv:2:") && found[0].contains(&left_out_row()[..60]), "{}", found[0]);
 
         let mut facts = facts();
-        let other = LeftOut { cell: CELL.to_string(), corner: CORNER.to_string(), kind: ArcKind::Combinational, edge: Edge::Fall };
+        let other = LeftOut {
+            cell: CELL.to_string(),
+            corner: CORNER.to_string(),
+            kind: ArcKind::Combinational,
+            edge: Edge::Fall,
+        };
         facts.missed.insert(other.clone(), "other.csv:2".to_string());
         let gated = gate_text(&format!("{}\n", left_out_row()), Path::new("pending"), &facts);
         assert_eq!(gated.failures.len(), 1, "{:?}", gated.failures);
-        assert!(gated.failures[0].starts_with("other.csv:2: ") && gated.failures[0].ends_with(&other.key()), "{}", gated.failures[0]);
+        assert!(
+            gated.failures[0].starts_with("other.csv:2: ") && gated.failures[0].ends_with(&other.key()),
+            "{}",
+            gated.failures[0]
+        );
     }
 
     #[test]
@@ -1005,7 +1094,8 @@ mod tests {
     fn garbled_misses_csv_fails() {
         let good = "c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7,probe";
         let fails = |line: &str, wanted: &str| {
-            let error = read_misses(&format!("{MISSES_HEADER}\n{good}\n{line}\n"), Path::new("garbled.csv")).unwrap_err();
+            let error =
+                read_misses(&format!("{MISSES_HEADER}\n{good}\n{line}\n"), Path::new("garbled.csv")).unwrap_err();
             assert!(error.contains(wanted), "`{error}` lacks `{wanted}`");
         };
         fails("c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7", "10 columns");
@@ -1026,7 +1116,9 @@ mod tests {
     #[test]
     fn removed_csv_of_prune_reads_as_a_misses_csv() {
         let removed = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/prune/removed.csv");
-        let facts = super::facts(&[case("written.lib")], &[case("misses.csv"), removed], &[case("reconciled.csv")], None, None).unwrap();
+        let facts =
+            super::facts(&[case("written.lib")], &[case("misses.csv"), removed], &[case("reconciled.csv")], None, None)
+                .unwrap();
         let arc = LeftOut {
             cell: "sky130_fd_sc_hd__einvp_1".to_string(),
             corner: CORNER.to_string(),
@@ -1040,13 +1132,24 @@ mod tests {
         assert!(gated.failures.is_empty(), "{:?}", gated.failures);
         let gated = gate_text(&format!("{}\n", left_out_row()), Path::new("pending"), &facts);
         assert_eq!(gated.failures.len(), 1, "{:?}", gated.failures);
-        assert!(gated.failures[0].contains("removed.csv:2: ") && gated.failures[0].ends_with(&arc.key()), "{}", gated.failures[0]);
+        assert!(
+            gated.failures[0].contains("removed.csv:2: ") && gated.failures[0].ends_with(&arc.key()),
+            "{}",
+            gated.failures[0]
+        );
     }
 
     // rule 6: medians of the corners
 
     fn with_medians() -> Facts {
-        super::facts(&[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], Some(&case("medians.csv")), None).unwrap()
+        super::facts(
+            &[case("written.lib")],
+            &[case("misses.csv")],
+            &[case("reconciled.csv")],
+            Some(&case("medians.csv")),
+            None,
+        )
+        .unwrap()
     }
 
     /// Failures of the rows against the case files and medians.csv; ss_100C_1v60 and ff_n40C_1v95 need rows.
@@ -1059,7 +1162,8 @@ mod tests {
         gate_text(&text, Path::new("pending"), &with_medians()).failures
     }
 
-    const SLOW: &str = "kit:liberty:ss_100C_1v60/present   left out: enable-only median 27.41 %, overall 14.2 % from the kit";
+    const SLOW: &str =
+        "kit:liberty:ss_100C_1v60/present   left out: enable-only median 27.41 %, overall 14.2 % from the kit";
     const FAST: &str = "kit:liberty:ff_n40C_1v95/present   left out: overall median 25 % against the kit";
 
     #[test]
@@ -1067,8 +1171,16 @@ mod tests {
         assert!(judged(&[SLOW, FAST]).is_empty());
         let found = judged(&[SLOW, FAST, "kit:liberty:tt_025C_1v80/present   not signed off yet"]);
         assert_eq!(found.len(), 1, "{found:?}");
-        assert!(found[0].starts_with("pending:4: kit:liberty:tt_025C_1v80/present: the corner's medians pass"), "{}", found[0]);
-        assert!(found[0].contains("so its library must be signed off") && found[0].contains("medians.csv:2"), "{}", found[0]);
+        assert!(
+            found[0].starts_with("pending:4: kit:liberty:tt_025C_1v80/present: the corner's medians pass"),
+            "{}",
+            found[0]
+        );
+        assert!(
+            found[0].contains("so its library must be signed off") && found[0].contains("medians.csv:2"),
+            "{}",
+            found[0]
+        );
         // rows for a corner without medians, and for one cell of a passing corner, are not judged here
         assert!(judged(&[SLOW, FAST, "kit:liberty:sf_025C_1v80/present   not built yet"]).is_empty());
         assert!(judged(&[SLOW, FAST, &format!("kit:liberty:{CELL}/tt_025C_1v80/present   not built yet")]).is_empty());
@@ -1079,14 +1191,24 @@ mod tests {
         let found = judged(&[FAST]);
         assert_eq!(found.len(), 1, "{found:?}");
         assert!(found[0].contains("pending/medians.csv:3: corner ss_100C_1v60 fails its medians"), "{}", found[0]);
-        assert!(found[0].contains("enable-only 27.413 %, overall 14.200 %") && found[0].ends_with("no row NAME:liberty:ss_100C_1v60/present that gives them"), "{}", found[0]);
+        assert!(
+            found[0].contains("enable-only 27.413 %, overall 14.200 %")
+                && found[0].ends_with("no row NAME:liberty:ss_100C_1v60/present that gives them"),
+            "{}",
+            found[0]
+        );
 
         let slow = |reason: &str| judged(&[FAST, &format!("kit-ci:liberty:ss_100C_1v60/present   {reason}")]);
         assert!(slow("medians 27.41 % and 14.2 %").is_empty());
         assert!(slow("medians 27.4 % and 14 %").is_empty());
         assert!(slow("medians 27.413% and 14.200%").is_empty());
         // just past the rounding of each number
-        for reason in ["medians 27.42 % and 14.2 %", "medians 27.5 % and 14.2 %", "medians 27.41 % and 14.3 %", "medians 27.41 % and 15 %"] {
+        for reason in [
+            "medians 27.42 % and 14.2 %",
+            "medians 27.5 % and 14.2 %",
+            "medians 27.41 % and 14.3 %",
+            "medians 27.41 % and 15 %",
+        ] {
             let found = slow(reason);
             assert_eq!(found.len(), 1, "`{reason}`: {found:?}");
             assert!(found[0].contains("the reason must give both as numbers with %"), "{}", found[0]);
@@ -1110,7 +1232,10 @@ mod tests {
         assert!(!carries_percent("27.41 ps", 27.413));
         assert!(!carries_percent("v27.41 %", 27.413));
         let measures = measures("-5.70 % at 20 ps, 4.15 fF");
-        assert_eq!(measures, vec![Measure { value: 5.7, decimals: 2, unit: "%" }, Measure { value: 20.0, decimals: 0, unit: "ps" }]);
+        assert_eq!(
+            measures,
+            vec![Measure { value: 5.7, decimals: 2, unit: "%" }, Measure { value: 20.0, decimals: 0, unit: "ps" }]
+        );
     }
 
     #[test]
@@ -1135,9 +1260,11 @@ mod tests {
         let error = super::facts(&[], &[], &[], None, None).unwrap_err();
         assert!(error.contains("no written library"), "{error}");
         // a CSV of the wrong kind is garbled
-        let error = super::facts(&[case("written.lib")], &[case("reconciled.csv")], &[case("misses.csv")], None, None).unwrap_err();
+        let error = super::facts(&[case("written.lib")], &[case("reconciled.csv")], &[case("misses.csv")], None, None)
+            .unwrap_err();
         assert!(error.contains("misses.csv:1: header") && error.contains("reconciled.csv:1: header"), "{error}");
-        let error = gate(&case("absent.pending"), &[case("written.lib")], &[case("misses.csv")], &[], None, None).unwrap_err();
+        let error =
+            gate(&case("absent.pending"), &[case("written.lib")], &[case("misses.csv")], &[], None, None).unwrap_err();
         assert!(error.contains("absent.pending: cannot read"), "{error}");
     }
 
@@ -1145,16 +1272,35 @@ mod tests {
 
     #[test]
     fn case_list_passes_with_a_summary_by_kind() {
-        let summary = gate(&case("good.pending"), &[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], None, None).unwrap();
-        assert!(summary.ends_with("good.pending: 6 rows (arcs 2, liberty 1, reference 1, zd:left_out 1, zd:unbuilt 1), 0 failing"), "{summary}");
+        let summary = gate(
+            &case("good.pending"),
+            &[case("written.lib")],
+            &[case("misses.csv")],
+            &[case("reconciled.csv")],
+            None,
+            None,
+        )
+        .unwrap();
+        assert!(
+            summary.ends_with(
+                "good.pending: 6 rows (arcs 2, liberty 1, reference 1, zd:left_out 1, zd:unbuilt 1), 0 failing"
+            ),
+            "{summary}"
+        );
 
         // without the reconciled CSV its tool: row fails, and without the misses CSV the left-out row does
         let error = gate(&case("good.pending"), &[case("written.lib")], &[], &[], None, None).unwrap_err();
         let lines: Vec<&str> = error.lines().collect();
         assert_eq!(lines.len(), 3, "{error}");
         assert!(lines[0].contains("good.pending:5: zd:left_out") && lines[0].contains("no misses CSV"), "{error}");
-        assert!(lines[1].contains("good.pending:6: kit:arcs") && lines[1].contains("no reconciled CSV explains"), "{error}");
-        assert!(lines[2].ends_with("6 rows (arcs 2, liberty 1, reference 1, zd:left_out 1, zd:unbuilt 1), 2 failing"), "{error}");
+        assert!(
+            lines[1].contains("good.pending:6: kit:arcs") && lines[1].contains("no reconciled CSV explains"),
+            "{error}"
+        );
+        assert!(
+            lines[2].ends_with("6 rows (arcs 2, liberty 1, reference 1, zd:left_out 1, zd:unbuilt 1), 2 failing"),
+            "{error}"
+        );
     }
 
     #[test]
@@ -1168,7 +1314,8 @@ mod tests {
 
     fn reltol_facts(flagged: &[(&str, f64)]) -> Facts {
         let mut facts = facts();
-        facts.reltol = Some((flagged.iter().map(|(arc, pct)| (arc.to_string(), *pct)).collect(), "drift.csv".to_string()));
+        facts.reltol =
+            Some((flagged.iter().map(|(arc, pct)| (arc.to_string(), *pct)).collect(), "drift.csv".to_string()));
         facts
     }
 
@@ -1183,10 +1330,18 @@ mod tests {
         let wrong = gate(&row(&arc, "moves by up to -1.25 %"), &facts);
         assert!(wrong.len() == 1 && wrong[0].contains("largest move"), "{wrong:?}");
         let unflagged = gate(&row(&other, "moves by up to 1.23 %"), &facts);
-        assert!(unflagged.iter().any(|failure| failure.contains("does not flag")) && unflagged.iter().any(|failure| failure.contains("has no row zd:reltol")), "{unflagged:?}");
+        assert!(
+            unflagged.iter().any(|failure| failure.contains("does not flag"))
+                && unflagged.iter().any(|failure| failure.contains("has no row zd:reltol")),
+            "{unflagged:?}"
+        );
         let missing = gate(&format!("{}\n", left_out_row()), &reltol_facts(&[(&arc, 2.0), (&other, -3.0)]));
         assert_eq!(missing.len(), 2, "{missing:?}");
-        let unread = gate(&row(&arc, "moves by up to -1.23 %"), &super::facts(&[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], None, None).unwrap());
+        let unread = gate(
+            &row(&arc, "moves by up to -1.23 %"),
+            &super::facts(&[case("written.lib")], &[case("misses.csv")], &[case("reconciled.csv")], None, None)
+                .unwrap(),
+        );
         assert!(unread.len() == 1 && unread[0].contains("no drift report"), "{unread:?}");
         let garbled = gate(&row(&format!("{CELL}/{CORNER}/three_state_disable"), "moves by 1 %"), &facts);
         assert!(garbled.iter().any(|failure| failure.contains("garbled key")), "{garbled:?}");

@@ -4,10 +4,10 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::checks::direct;
-use crate::common::{ArcKind, Edge};
-use crate::liberty::reader::{self, Library, Timing};
 use crate::checks::pending::MISSES_HEADER;
 use crate::checks::reconcile::{self, Failed, ItemName, Row};
+use crate::common::{ArcKind, Edge};
+use crate::liberty::reader::{self, Library, Timing};
 
 const TABLES: [&str; 4] = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"];
 
@@ -101,7 +101,11 @@ fn read_given(path: &Path, digests: &[String]) -> Result<Given, String> {
     let bytes = fs::read(path).map_err(|error| format!("{}: cannot read: {}", path.display(), error))?;
     let digest = crate::common::sha256(&bytes);
     if !digests.contains(&digest) {
-        return Err(format!("{}: signoff's report lists no input with this library's sha256 {}", path.display(), digest));
+        return Err(format!(
+            "{}: signoff's report lists no input with this library's sha256 {}",
+            path.display(),
+            digest
+        ));
     }
     let text = String::from_utf8(bytes).map_err(|_| format!("{}: text is not valid UTF-8", path.display()))?;
     let library = reader::parse(&text, path).map_err(|error| error.to_string())?;
@@ -135,7 +139,9 @@ pub struct Place {
 }
 
 fn sense_fits(timing: &Timing, sense: &Option<String>) -> bool {
-    sense.as_ref().is_none_or(|sense| timing.timing_sense.as_deref().is_some_and(|given| given.starts_with(sense.as_str())))
+    sense
+        .as_ref()
+        .is_none_or(|sense| timing.timing_sense.as_deref().is_some_and(|given| given.starts_with(sense.as_str())))
 }
 
 fn table_of(timing: &Timing, name: &str) -> bool {
@@ -174,11 +180,21 @@ pub fn place_of(library: &Library, name: &ItemName) -> Result<Place, String> {
     let timing = match groups.as_slice() {
         [one] => *one,
         [] => return Err(format!("Z of {} has no timing group from {}", name.cell, name.related)),
-        _ => return Err(format!("Z of {} has {} timing groups from {}, and the item tells no sense", name.cell, groups.len(), name.related)),
+        _ => {
+            return Err(format!(
+                "Z of {} has {} timing groups from {}, and the item tells no sense",
+                name.cell,
+                groups.len(),
+                name.related
+            ))
+        }
     };
     let group = &pins[pin].timing[timing];
     if !edge_tables(name.edge).iter().any(|table| table_of(group, table)) {
-        return Err(format!("the timing group from {} of {} holds no {} table, so the report does not fit this library", name.related, name.cell, name.edge));
+        return Err(format!(
+            "the timing group from {} of {} holds no {} table, so the report does not fit this library",
+            name.related, name.cell, name.edge
+        ));
     }
     Ok(Place { cell, pin, timing })
 }
@@ -344,7 +360,8 @@ pub fn scan(text: &str) -> Result<Vec<Group>, String> {
         match bytes[at] {
             b'"' => {
                 start.get_or_insert(at);
-                at = closing_quote(bytes, at).ok_or_else(|| fail(at, "string is not closed on its line".to_string()))?;
+                at =
+                    closing_quote(bytes, at).ok_or_else(|| fail(at, "string is not closed on its line".to_string()))?;
             }
             b'{' => {
                 let first = start.take().ok_or_else(|| fail(at, "`{` opens a group with no name".to_string()))?;
@@ -391,17 +408,31 @@ fn only<'g>(found: Vec<&'g Group>, what: &str) -> Result<&'g Group, String> {
 }
 
 /// The text's timing group that libread read as `timing`, found by its cell, pin and line.
-fn timing_group<'g>(groups: &'g [Group], text: &str, cell: &str, pin: &str, timing: &Timing) -> Result<&'g Group, String> {
+fn timing_group<'g>(
+    groups: &'g [Group],
+    text: &str,
+    cell: &str,
+    pin: &str,
+    timing: &Timing,
+) -> Result<&'g Group, String> {
     let library = only(groups.iter().filter(|group| group.name == "library").collect(), "library group")?;
-    let cell_group = only(library.groups.iter().filter(|group| group.name == "cell" && group.argument == cell).collect(), &format!("cell {}", cell))?;
+    let cell_group = only(
+        library.groups.iter().filter(|group| group.name == "cell" && group.argument == cell).collect(),
+        &format!("cell {}", cell),
+    )?;
     let pin_group = only(
         cell_group.groups.iter().filter(|group| group.name == "pin" && group.argument == pin).collect(),
         &format!("pin {} of cell {}", pin, cell),
     )?;
     let found = pin_group.groups.iter().filter(|group| {
-        group.name == "timing" && line_at(text, group.start) == timing.line && group.attribute("related_pin") == Some(timing.related_pin.as_str())
+        group.name == "timing"
+            && line_at(text, group.start) == timing.line
+            && group.attribute("related_pin") == Some(timing.related_pin.as_str())
     });
-    only(found.collect(), &format!("timing group from {} on line {} in pin {} of cell {}", timing.related_pin, timing.line, pin, cell))
+    only(
+        found.collect(),
+        &format!("timing group from {} on line {} in pin {} of cell {}", timing.related_pin, timing.line, pin, cell),
+    )
 }
 
 /// The bytes of a group, widened to whole lines where nothing else stands on its first and last line.
@@ -426,7 +457,9 @@ pub fn edit(text: &str, library: &Library, cuts: &Cuts) -> Result<String, String
         if tables.clone().all(|table| removed.contains(&table.name.as_str())) {
             spans.push(whole_lines(text, group));
         } else {
-            spans.extend(tables.filter(|table| removed.contains(&table.name.as_str())).map(|table| whole_lines(text, table)));
+            spans.extend(
+                tables.filter(|table| removed.contains(&table.name.as_str())).map(|table| whole_lines(text, table)),
+            );
         }
     }
 
@@ -469,7 +502,8 @@ pub fn same(expected: &Library, found: &Library, file: &Path) -> Result<(), Stri
     if expected == found {
         return Ok(());
     }
-    let cell = expected.cells.iter().zip(&found.cells).find(|(one, other)| one != other).map(|(cell, _)| cell.name.as_str());
+    let cell =
+        expected.cells.iter().zip(&found.cells).find(|(one, other)| one != other).map(|(cell, _)| cell.name.as_str());
     Err(format!(
         "{}: the edited library does not hold what it held less the removed tables{}",
         file.display(),
@@ -482,7 +516,8 @@ fn replace(path: &Path, text: &str, expected: &Library) -> Result<(), String> {
     let name = path.file_name().ok_or_else(|| format!("{}: no file name", path.display()))?;
     let scratch = path.with_file_name(format!("{}.prune", name.to_string_lossy()));
     fs::write(&scratch, text).map_err(|error| format!("{}: {}", scratch.display(), error))?;
-    let checked = reader::read(&scratch).map_err(|error| error.to_string()).and_then(|found| same(expected, &found, path));
+    let checked =
+        reader::read(&scratch).map_err(|error| error.to_string()).and_then(|found| same(expected, &found, path));
     if let Err(message) = checked {
         let _ = fs::remove_file(&scratch);
         return Err(message);
@@ -529,7 +564,8 @@ fn arc_lines(removals: &[Removal], given: &BTreeMap<String, Given>) -> Vec<Strin
             let cell = &given[corner].library.cells[place.cell];
             let timing = &cell.pins[place.pin].timing[place.timing];
             let worst = items.iter().map(|removal| removal.error_pct).fold(0.0, larger);
-            let quantities: BTreeSet<&str> = items.iter().map(|removal| removal.item.failed.name.quantity.name()).collect();
+            let quantities: BTreeSet<&str> =
+                items.iter().map(|removal| removal.item.failed.name.quantity.name()).collect();
             format!(
                 "removed {} {} {} from {} {}: {} ({}), worst error {:+.3} %",
                 cell.name,
@@ -570,7 +606,9 @@ pub fn prune(report_path: &Path, reconciled: &Path, library_paths: &[PathBuf], o
     for item in &items {
         let corner = &item.failed.name.corner;
         match given.get(corner) {
-            None => errors.push(format!("no library of corner {} is given, which item {} needs", corner, item.failed.item)),
+            None => {
+                errors.push(format!("no library of corner {} is given, which item {} needs", corner, item.failed.item))
+            }
             Some(library) => match removal(item, library) {
                 Ok(found) => removals.push(found),
                 Err(message) => errors.push(message),
@@ -590,8 +628,10 @@ pub fn prune(report_path: &Path, reconciled: &Path, library_paths: &[PathBuf], o
         }
         let cuts = cuts(&own);
         let expected = less(&library.library, &cuts);
-        let text = edit(&library.text, &library.library, &cuts).map_err(|message| format!("{}: {}", library.path.display(), message))?;
-        let found = reader::parse(&text, &library.path).map_err(|error| format!("the edited library does not read: {}", error))?;
+        let text = edit(&library.text, &library.library, &cuts)
+            .map_err(|message| format!("{}: {}", library.path.display(), message))?;
+        let found = reader::parse(&text, &library.path)
+            .map_err(|error| format!("the edited library does not read: {}", error))?;
         same(&expected, &found, &library.path)?;
         edited.push((library, text, expected));
     }
@@ -674,7 +714,10 @@ mod tests {
 
         fn replace_row(&self, item: &str, line: &str) {
             let text = fs::read_to_string(&self.reconciled).unwrap();
-            let replaced: Vec<String> = text.lines().map(|old| if old.starts_with(&format!("{item},")) { line.to_string() } else { old.to_string() }).collect();
+            let replaced: Vec<String> = text
+                .lines()
+                .map(|old| if old.starts_with(&format!("{item},")) { line.to_string() } else { old.to_string() })
+                .collect();
             fs::write(&self.reconciled, replaced.join("\n") + "\n").unwrap();
         }
 
@@ -922,7 +965,11 @@ mod tests {
         let pruned = reader::read(&case("kit.pruned.lib")).unwrap();
         assert_eq!(same(&expected, &pruned, file), Ok(()));
         let error = same(&expected, &library, file).unwrap_err();
-        assert!(error.contains("does not hold what it held less the removed tables") && error.contains("sky130_fd_sc_hd__einvp_1"), "{error}");
+        assert!(
+            error.contains("does not hold what it held less the removed tables")
+                && error.contains("sky130_fd_sc_hd__einvp_1"),
+            "{error}"
+        );
 
         // one more table gone, in the other cell
         let text = fixture("kit.pruned.lib");
@@ -946,9 +993,15 @@ mod tests {
         assert_eq!(library.attribute("time_unit"), Some("1ns"));
         assert_eq!((library.start, library.end), (0, text.len() - 1));
         let pin = &library.groups[0].groups[0];
-        assert_eq!((pin.name.as_str(), pin.argument.as_str(), pin.attribute("direction")), ("pin", "Z", Some("output")));
+        assert_eq!(
+            (pin.name.as_str(), pin.argument.as_str(), pin.attribute("direction")),
+            ("pin", "Z", Some("output"))
+        );
         assert_eq!(&text[pin.start..pin.end], "pin (\"Z\") { direction : output; }");
-        assert_eq!(&text[whole_lines(text, pin).0..whole_lines(text, pin).1], "    pin (\"Z\") { direction : output; }\n");
+        assert_eq!(
+            &text[whole_lines(text, pin).0..whole_lines(text, pin).1],
+            "    pin (\"Z\") { direction : output; }\n"
+        );
     }
 
     #[test]

@@ -4,18 +4,19 @@ use std::path::{Path, PathBuf};
 
 use serde_json::Value;
 
-use crate::simulate::bench::{Driver, Kind, Levels, Point};
 use crate::checks::direct::{self, Quantity, Reading};
 use crate::common::{sha256, ArcKind, Corner, Edge, KitHeader, Table};
 use crate::liberty::header;
+use crate::liberty::reader::{self, Library};
+use crate::netlist;
+use crate::simulate::bench::{Driver, Kind, Levels, Point};
 use crate::simulate::deck::SHIPPED;
 use crate::simulate::job::{self, Job, Setup, Timer};
 use crate::simulate::pool::{self, Pool};
-use crate::liberty::reader::{self, Library};
-use crate::netlist;
 use crate::spec::Spec;
 
-pub const HEADER: &str = "item,slew_ps,load_ff,z_capacitance_ff,table_ps,signoff_ps,ours_as_signoff_ps,ours_project_ps,explained";
+pub const HEADER: &str =
+    "item,slew_ps,load_ff,z_capacitance_ff,table_ps,signoff_ps,ours_as_signoff_ps,ours_project_ps,explained";
 
 // item names
 
@@ -74,7 +75,10 @@ pub fn arc_of(word: &str) -> Result<(String, Option<String>), String> {
 }
 
 pub fn place_word(word: &str) -> bool {
-    word == "between" || word.strip_prefix("bend").is_some_and(|digits| !digits.is_empty() && digits.chars().all(|c| c.is_ascii_digit()))
+    word == "between"
+        || word
+            .strip_prefix("bend")
+            .is_some_and(|digits| !digits.is_empty() && digits.chars().all(|c| c.is_ascii_digit()))
 }
 
 /// Whether an item of the arcs check is a delay or slew item, judged by its third field.
@@ -86,7 +90,10 @@ pub fn parse_name(name: &str) -> Result<ItemName, String> {
     let fail = |message: String| format!("item {}: {}", name, message);
     let fields: Vec<&str> = name.split('/').collect();
     if !(5..=6).contains(&fields.len()) {
-        return Err(fail(format!("{} fields, expected CELL/CORNER/QUANTITY/ARC/EDGE with an optional place", fields.len())));
+        return Err(fail(format!(
+            "{} fields, expected CELL/CORNER/QUANTITY/ARC/EDGE with an optional place",
+            fields.len()
+        )));
     }
     for (field, what) in fields[..2].iter().zip(["cell", "corner"]) {
         if !plain_word(field) {
@@ -101,15 +108,7 @@ pub fn parse_name(name: &str) -> Result<ItemName, String> {
         Some(word) => return Err(fail(format!("`{}` is neither between nor a bend", word))),
         None => None,
     };
-    Ok(ItemName {
-        cell: fields[0].to_string(),
-        corner: fields[1].to_string(),
-        quantity,
-        related,
-        sense,
-        edge,
-        place,
-    })
+    Ok(ItemName { cell: fields[0].to_string(), corner: fields[1].to_string(), quantity, related, sense, edge, place })
 }
 
 // item text
@@ -318,7 +317,8 @@ impl Row {
     /// Our run with signoff's load agrees with signoff, and our run with the project's load agrees
     /// with the table, so the item fails only through the load convention.
     pub fn explained(&self) -> bool {
-        direct::within(self.ours_as_signoff_ps * 1e-12, self.signoff_ps * 1e-12) && direct::within(self.table_ps * 1e-12, self.ours_project_ps * 1e-12)
+        direct::within(self.ours_as_signoff_ps * 1e-12, self.signoff_ps * 1e-12)
+            && direct::within(self.table_ps * 1e-12, self.ours_project_ps * 1e-12)
     }
 
     /// The pending row that lets an explained item stand, keyed under the configuration `name`.
@@ -383,7 +383,9 @@ pub fn read_rows(text: &str, file: &Path) -> Result<Vec<(Row, bool)>, String> {
     let mut lines = text.lines().enumerate();
     match lines.next() {
         Some((_, header)) if header.trim_end_matches('\r') == HEADER => {}
-        Some((_, header)) => return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, HEADER)),
+        Some((_, header)) => {
+            return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, HEADER))
+        }
         None => return Err(format!("{}: empty file", file.display())),
     }
     let mut rows = Vec::new();
@@ -456,7 +458,9 @@ fn arc_for<'a>(cell: &'a reader::Cell, reading: &Reading, name: &ItemName) -> Re
     let mut groups = z.timing.iter().filter(|timing| {
         timing.related_pin == name.related
             && direct::arc_kind(timing.timing_type.as_deref()) == Ok(kind)
-            && name.sense.as_ref().is_none_or(|sense| timing.timing_sense.as_deref().is_some_and(|given| given.starts_with(sense.as_str())))
+            && name.sense.as_ref().is_none_or(|sense| {
+                timing.timing_sense.as_deref().is_some_and(|given| given.starts_with(sense.as_str()))
+            })
     });
     let group = groups.next().ok_or_else(|| format!("Z has no {} group from {}", kind.name(), name.related))?;
     if groups.next().is_some() {
@@ -519,18 +523,31 @@ fn plan<'a>(given: &'a Given, cell_name: &str, items: &[(usize, &Failed)]) -> Re
         let load = snap(failed.load_ff, &grid.index_2.iter().map(|value| value * 1e15).collect::<Vec<f64>>()) * 1e-15;
         let z = run.reading.z(edge);
         if load < z {
-            return Err(fail(format!("load {} fF lies below Z's own {} capacitance {} fF", load * 1e15, edge, z * 1e15)));
+            return Err(fail(format!(
+                "load {} fF lies below Z's own {} capacitance {} fF",
+                load * 1e15,
+                edge,
+                z * 1e15
+            )));
         }
         let resistance = direct::sizing_resistance(arc.transition, edge, &given.header).map_err(fail)?;
         run.resistance.insert((arc.kind, edge), resistance);
 
         let points = &mut run.points;
-        let &mut (as_signoff, project) = known.entry((arc.kind, edge, slew.to_bits(), load.to_bits())).or_insert_with(|| {
-            let point = |applied: f64| Point { kind: Kind::Arc(arc.kind), edge, transition: slew, load, applied, pull: 0.0 };
-            points.push(point(load));
-            points.push(point(load - z));
-            (points.len() - 2, points.len() - 1)
-        });
+        let &mut (as_signoff, project) =
+            known.entry((arc.kind, edge, slew.to_bits(), load.to_bits())).or_insert_with(|| {
+                let point = |applied: f64| Point {
+                    kind: Kind::Arc(arc.kind),
+                    edge,
+                    transition: slew,
+                    load,
+                    applied,
+                    pull: 0.0,
+                };
+                points.push(point(load));
+                points.push(point(load - z));
+                (points.len() - 2, points.len() - 1)
+            });
         run.planned.push(Planned { failed: index, quantity: failed.name.quantity, as_signoff, project, slew, load, z });
     }
     Ok(run)
@@ -551,10 +568,7 @@ fn simulate(run: &CellRun, spec: &Spec, build: &Path, pool: &Pool) -> Result<Fig
         inverting: run.reading.inverting,
         subcircuit,
     };
-    let setup = Setup {
-        models: spec.kit.models.clone(),
-        options: spec.options.clone(),
-    };
+    let setup = Setup { models: spec.kit.models.clone(), options: spec.options.clone() };
     let levels = Levels::new(&given.corner, &given.header);
     let resistances = run
         .points
@@ -586,7 +600,11 @@ fn simulate(run: &CellRun, spec: &Spec, build: &Path, pool: &Pool) -> Result<Fig
             Quantity::Delay => "zd_delay",
             Quantity::Transition => "zd_slew",
         };
-        let value = outcome.values.get(name).copied().ok_or_else(|| format!("{}: no {} measured", outcome.point.label(), name))?;
+        let value = outcome
+            .values
+            .get(name)
+            .copied()
+            .ok_or_else(|| format!("{}: no {} measured", outcome.point.label(), name))?;
         Ok(match quantity {
             Quantity::Delay => value,
             Quantity::Transition => value / derate,
@@ -594,7 +612,13 @@ fn simulate(run: &CellRun, spec: &Spec, build: &Path, pool: &Pool) -> Result<Fig
     };
     run.planned
         .iter()
-        .map(|planned| Ok((planned.failed, figure(planned.as_signoff, planned.quantity)?, figure(planned.project, planned.quantity)?)))
+        .map(|planned| {
+            Ok((
+                planned.failed,
+                figure(planned.as_signoff, planned.quantity)?,
+                figure(planned.project, planned.quantity)?,
+            ))
+        })
         .collect()
 }
 
@@ -602,7 +626,11 @@ fn read_given(path: &Path, digests: &[String], spec: &Spec, kit: &KitHeader) -> 
     let bytes = fs::read(path).map_err(|error| format!("{}: cannot read: {}", path.display(), error))?;
     let digest = sha256(&bytes);
     if !digests.contains(&digest) {
-        return Err(format!("{}: signoff's report lists no input with this library's sha256 {}", path.display(), digest));
+        return Err(format!(
+            "{}: signoff's report lists no input with this library's sha256 {}",
+            path.display(),
+            digest
+        ));
     }
     let text = String::from_utf8(bytes).map_err(|_| format!("{}: text is not valid UTF-8", path.display()))?;
     let library = reader::parse(&text, path).map_err(|error| error.to_string())?;
@@ -622,7 +650,8 @@ pub fn reconcile(
     rows_out: Option<&Path>,
     pool: &Pool,
 ) -> Result<String, String> {
-    let text = fs::read_to_string(report_path).map_err(|error| format!("{}: cannot read: {}", report_path.display(), error))?;
+    let text = fs::read_to_string(report_path)
+        .map_err(|error| format!("{}: cannot read: {}", report_path.display(), error))?;
     let report = parse_report(&text, report_path)?;
     if library_paths.is_empty() {
         return Err("no library given".to_string());
@@ -652,7 +681,9 @@ pub fn reconcile(
     }
     let mut runs = Vec::new();
     for ((corner, cell), items) in keys.iter().zip(&groups) {
-        let library = given.get(corner).ok_or_else(|| format!("no library of corner {} is given, which item {} needs", corner, items[0].1.item))?;
+        let library = given
+            .get(corner)
+            .ok_or_else(|| format!("no library of corner {} is given, which item {} needs", corner, items[0].1.item))?;
         runs.push(plan(library, cell, items).map_err(|message| format!("{} {}: {}", cell, corner, message))?);
     }
 
@@ -662,19 +693,31 @@ pub fn reconcile(
             .map(|run| {
                 scope.spawn(move || {
                     let timer = Timer::start();
-                    let result = simulate(run, spec, build, pool).map_err(|message| format!("{} {}: {}", run.cell, run.given.corner.name, message));
-                    pool.progress(&format!("{} {} reconcile: {} points, {:.1} s", run.cell, run.given.corner.name, run.points.len(), timer.seconds()));
+                    let result = simulate(run, spec, build, pool)
+                        .map_err(|message| format!("{} {}: {}", run.cell, run.given.corner.name, message));
+                    pool.progress(&format!(
+                        "{} {} reconcile: {} points, {:.1} s",
+                        run.cell,
+                        run.given.corner.name,
+                        run.points.len(),
+                        timer.seconds()
+                    ));
                     result
                 })
             })
             .collect();
-        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a reconcile thread panicked".to_string()))).collect()
+        handles
+            .into_iter()
+            .map(|handle| handle.join().unwrap_or_else(|_| Err("a reconcile thread panicked".to_string())))
+            .collect()
     });
     let mut figures = BTreeMap::new();
     let mut errors = Vec::new();
     for result in results {
         match result {
-            Ok(list) => figures.extend(list.into_iter().map(|(index, as_signoff, project)| (index, (as_signoff, project)))),
+            Ok(list) => {
+                figures.extend(list.into_iter().map(|(index, as_signoff, project)| (index, (as_signoff, project))))
+            }
             Err(message) => errors.push(message),
         }
     }
@@ -687,7 +730,17 @@ pub fn reconcile(
         for planned in &run.planned {
             let failed = &report.failed[planned.failed];
             let (as_signoff, project) = figures[&planned.failed];
-            rows.push((planned.failed, row(failed, planned.slew * 1e12, planned.load * 1e15, planned.z * 1e15, as_signoff * 1e12, project * 1e12)));
+            rows.push((
+                planned.failed,
+                row(
+                    failed,
+                    planned.slew * 1e12,
+                    planned.load * 1e15,
+                    planned.z * 1e15,
+                    as_signoff * 1e12,
+                    project * 1e12,
+                ),
+            ));
         }
     }
     rows.sort_by_key(|(index, _)| *index);
@@ -697,7 +750,8 @@ pub fn reconcile(
     }
     fs::write(out, csv(&rows)).map_err(|error| format!("{}: {}", out.display(), error))?;
     if let Some(path) = rows_out {
-        let text: String = rows.iter().filter_map(|row| row.pending_row(&report.name)).map(|line| line + "\n").collect();
+        let text: String =
+            rows.iter().filter_map(|row| row.pending_row(&report.name)).map(|line| line + "\n").collect();
         fs::write(path, text).map_err(|error| format!("{}: {}", path.display(), error))?;
     }
 
@@ -781,7 +835,10 @@ mod tests {
         assert_eq!(name.place, None);
 
         let name = parse_name("c/k/slew/A-Z~neg/fall/between").unwrap();
-        assert_eq!((name.quantity, name.related.as_str(), name.sense.as_deref(), name.edge), (Quantity::Transition, "A", Some("neg"), Edge::Fall));
+        assert_eq!(
+            (name.quantity, name.related.as_str(), name.sense.as_deref(), name.edge),
+            (Quantity::Transition, "A", Some("neg"), Edge::Fall)
+        );
         assert_eq!(name.place.as_deref(), Some("between"));
         assert_eq!(parse_name("c/k/delay/A-Z~pos/rise/bend2").unwrap().place.as_deref(), Some("bend2"));
     }
@@ -826,7 +883,10 @@ mod tests {
     fn text_gives_slew_and_load() {
         let text = "the table gives 60.07 ps at slew 67.5 ps (a straight ramp), load 3.353 fF, Z starting at 0 V; ngspice 81.84 ps (-26.6%, allowed 4.09 ps) from A=1 TE_B=1";
         assert_eq!(point_of(text), Ok((67.5, 3.353)));
-        assert_eq!(point_of("the table gives 1 ps at slew 1.25e+04 ps (a straight ramp), load 132.9 fF; ngspice 2 ps"), Ok((12500.0, 132.9)));
+        assert_eq!(
+            point_of("the table gives 1 ps at slew 1.25e+04 ps (a straight ramp), load 132.9 fF; ngspice 2 ps"),
+            Ok((12500.0, 132.9))
+        );
     }
 
     #[test]
@@ -1052,7 +1112,10 @@ mod tests {
         fails(r#"{"checks": {"arcs": {"status": "fail", "items": []}}}"#, "no inputs");
         fails(r#"{"checks": {"arcs": {"status": "fail", "items": []}}, "inputs": {"a.lib": 7}}"#, "digest");
         fails(r#"{"checks": {"arcs": {"status": "fail", "items": []}}, "inputs": {}}"#, "no configuration name");
-        fails(r#"{"name": "", "checks": {"arcs": {"status": "fail", "items": []}}, "inputs": {}}"#, "no configuration name");
+        fails(
+            r#"{"name": "", "checks": {"arcs": {"status": "fail", "items": []}}, "inputs": {}}"#,
+            "no configuration name",
+        );
         fails(&report_json(vec![json!({"status": "fail"})], "ab"), "no name or status");
         fails(&report_json(vec![item(DELAY, "fail", json!([150.0]))], "ab"), "two numbers");
         fails(&report_json(vec![item(DELAY, "fail", json!([]))], "ab"), "two numbers");
@@ -1075,7 +1138,8 @@ mod tests {
     }
 
     fn with_status(status: serde_json::Value, items: Vec<serde_json::Value>) -> String {
-        json!({"name": "case", "checks": {"arcs": {"status": status, "items": items}}, "inputs": {"tiny.lib": "ab"}}).to_string()
+        json!({"name": "case", "checks": {"arcs": {"status": status, "items": items}}, "inputs": {"tiny.lib": "ab"}})
+            .to_string()
     }
 
     #[test]
@@ -1109,7 +1173,11 @@ mod tests {
 
     #[test]
     fn an_empty_list_of_failures_is_no_error() {
-        let report = parse_report(&report_json(vec![item(DELAY, "pass", json!([140.0, 141.0]))], "ab"), Path::new("report.json")).unwrap();
+        let report = parse_report(
+            &report_json(vec![item(DELAY, "pass", json!([140.0, 141.0]))], "ab"),
+            Path::new("report.json"),
+        )
+        .unwrap();
         assert!(report.failed.is_empty());
         assert_eq!(report.others, 0);
     }
@@ -1157,7 +1225,8 @@ mod tests {
         assert!(near(points[1].applied, 7e-15 - 1.4e-15));
 
         // 45 ps and 5.5 fF are the midpoints of the grid, printed as signoff prints them
-        let (points, places) = planned(&[failing(DELAY, 60.0, 7.0), failing(&format!("{DELAY}/between"), 45.0, 5.5)]).unwrap();
+        let (points, places) =
+            planned(&[failing(DELAY, 60.0, 7.0), failing(&format!("{DELAY}/between"), 45.0, 5.5)]).unwrap();
         assert_eq!(points.len(), 4);
         assert_eq!(places, vec![(0, 1), (2, 3)]);
         assert!(near(points[2].transition, 45e-12) && near(points[3].applied, 5.5e-15 - 1.4e-15));
@@ -1169,10 +1238,19 @@ mod tests {
             let error = planned(&[failing(DELAY, 60.0, 7.0), item]).map(|_| ()).unwrap_err();
             assert!(error.contains(wanted), "`{error}` lacks `{wanted}`");
         };
-        fails(failing("sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/B-Z/rise", 60.0, 7.0), "neither the input nor the enable");
-        fails(failing("sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/A-Z/rise", 60.0, 7.0), "no combinational group from A");
+        fails(
+            failing("sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/B-Z/rise", 60.0, 7.0),
+            "neither the input nor the enable",
+        );
+        fails(
+            failing("sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/A-Z/rise", 60.0, 7.0),
+            "no combinational group from A",
+        );
         fails(failing("sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/TE-Z/fall", 60.0, 7.0), "no cell_fall");
-        fails(failing("sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/TE-Z~neg/rise", 60.0, 7.0), "no three_state_enable group");
+        fails(
+            failing("sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/TE-Z~neg/rise", 60.0, 7.0),
+            "no three_state_enable group",
+        );
         fails(failing(DELAY, 60.0, 1.39), "below Z's own rise capacitance");
         assert!(planned(&[failing(DELAY, 60.0, 1.41)]).is_ok());
         assert!(planned(&[failing("sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/TE-Z~pos/rise", 60.0, 7.0)]).is_ok());
@@ -1203,7 +1281,16 @@ mod tests {
         fs::create_dir_all(&folder).unwrap();
         let out = folder.join("out.csv");
         let library = case("reconcile/tiny.lib");
-        let error = reconcile(&folder.join("absent.json"), std::slice::from_ref(&library), &spec, &folder, &out, None, &quiet()).unwrap_err();
+        let error = reconcile(
+            &folder.join("absent.json"),
+            std::slice::from_ref(&library),
+            &spec,
+            &folder,
+            &out,
+            None,
+            &quiet(),
+        )
+        .unwrap_err();
         assert!(error.contains("cannot read"), "{error}");
 
         let report = folder.join("report.json");
@@ -1234,7 +1321,11 @@ mod tests {
             entry
         };
 
-        fs::write(&report, report_json(vec![with_table(DELAY, 141.7177, [1.0, 2.0]), with_table(SLEW, 133.558, [1.0, 2.0])], &digest)).unwrap();
+        fs::write(
+            &report,
+            report_json(vec![with_table(DELAY, 141.7177, [1.0, 2.0]), with_table(SLEW, 133.558, [1.0, 2.0])], &digest),
+        )
+        .unwrap();
         let summary = reconcile(&report, std::slice::from_ref(&library), &spec, &build, &out, None, &quiet()).unwrap();
         assert!(summary.starts_with("0 of 2 failed delay and slew items"), "{summary}");
         assert!(job::work_root(&build).join("reconcile/tt_025C_1v80/sky130_fd_sc_hd__einvp_1/deck.sp").exists());
@@ -1251,7 +1342,11 @@ mod tests {
 
         let near_delay = [delay.ours_as_signoff_ps * 0.97, delay.ours_as_signoff_ps * 1.1];
         let far_slew = [slew.ours_as_signoff_ps * 1.2, slew.ours_as_signoff_ps * 1.3];
-        fs::write(&report, report_json(vec![with_table(DELAY, 141.7177, near_delay), with_table(SLEW, 133.558, far_slew)], &digest)).unwrap();
+        fs::write(
+            &report,
+            report_json(vec![with_table(DELAY, 141.7177, near_delay), with_table(SLEW, 133.558, far_slew)], &digest),
+        )
+        .unwrap();
         let summary = reconcile(&report, std::slice::from_ref(&library), &spec, &build, &out, None, &quiet()).unwrap();
         assert!(summary.starts_with("1 of 2 failed delay and slew items"), "{summary}");
         let second = read_rows(&fs::read_to_string(&out).unwrap(), &out).unwrap();

@@ -3,16 +3,17 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use crate::characterise::{ArcMiss, ArcSummary, Characterised};
+use crate::checks::direct::{LIMIT_ABS, LIMIT_PCT};
+use crate::checks::pending::MISSES_HEADER;
 use crate::common::{ArcKind, Edge};
 use crate::simulate::disable;
 use crate::spec::Disable;
-use crate::checks::direct::{LIMIT_ABS, LIMIT_PCT};
-use crate::checks::pending::MISSES_HEADER;
 use crate::table::Limits;
 
 const QUANTITIES: [&str; 2] = ["delay", "transition"];
 
-pub const COMPARISONS_HEADER: &str = "cell,corner,arc,edge,quantity,transition_ns,load_pf,role,table_ps,measured_ps,error_pct";
+pub const COMPARISONS_HEADER: &str =
+    "cell,corner,arc,edge,quantity,transition_ns,load_pf,role,table_ps,measured_ps,error_pct";
 
 /// Every point beyond the bound of the arcs that a cell leaves out.
 pub fn misses_csv(cell: &str, corner: &str, misses: &[ArcMiss]) -> String {
@@ -109,7 +110,15 @@ fn worst_text(summary: &ArcSummary) -> String {
 }
 
 /// The run report: headers, cost and arcs of every cell and corner.
-pub fn run_report(spec: &Path, set: &str, headers: &[(String, PathBuf, bool)], done: &[(String, Characterised)], disable: &Disable, wall: f64, workers: usize) -> String {
+pub fn run_report(
+    spec: &Path,
+    set: &str,
+    headers: &[(String, PathBuf, bool)],
+    done: &[(String, Characterised)],
+    disable: &Disable,
+    wall: f64,
+    workers: usize,
+) -> String {
     let limits = Limits::project();
     let mut text = String::new();
     let _ = writeln!(text, "# Characterisation of {} (set {})\n", spec.display(), set);
@@ -126,15 +135,29 @@ pub fn run_report(spec: &Path, set: &str, headers: &[(String, PathBuf, bool)], d
 
     text.push_str("## Headers\n\n| corner | kit Liberty | conditions |\n| --- | --- | --- |\n");
     for (corner, path, same) in headers {
-        let _ = writeln!(text, "| {} | {} | {} |", corner, path.display(), if *same { "the corner's own" } else { "another corner's" });
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} |",
+            corner,
+            path.display(),
+            if *same { "the corner's own" } else { "another corner's" }
+        );
     }
 
-    text.push_str("\n## Cost\n\n| cell | corner | points | jobs | core-seconds |\n| --- | --- | ---: | ---: | ---: |\n");
+    text.push_str(
+        "\n## Cost\n\n| cell | corner | points | jobs | core-seconds |\n| --- | --- | ---: | ---: | ---: |\n",
+    );
     for (corner, cell) in done {
-        let _ = writeln!(text, "| {} | {} | {} | {} | {:.1} |", cell.cell.name, corner, cell.simulated, cell.jobs, cell.cpu);
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {:.1} |",
+            cell.cell.name, corner, cell.simulated, cell.jobs, cell.cpu
+        );
     }
 
-    text.push_str("\n## Arcs\n\nThe worst probe of each arc edge is the one with the largest error over the refinement aim.\n\n");
+    text.push_str(
+        "\n## Arcs\n\nThe worst probe of each arc edge is the one with the largest error over the refinement aim.\n\n",
+    );
     text.push_str("| cell | corner | arc | edge | written | worst probe | probes over the aim | points over the bound |\n| --- | --- | --- | --- | --- | --- | ---: | ---: |\n");
     for (corner, cell) in done {
         for summary in &cell.arcs {
@@ -159,7 +182,14 @@ pub fn run_report(spec: &Path, set: &str, headers: &[(String, PathBuf, bool)], d
         .iter()
         .flat_map(|(corner, cell)| {
             cell.arcs.iter().filter(|summary| summary.written && summary.over_aim > 0).map(move |summary| {
-                format!("- {} {} {} {}: worst probe {}", cell.cell.name, corner, summary.kind.name(), summary.edge, worst_text(summary))
+                format!(
+                    "- {} {} {} {}: worst probe {}",
+                    cell.cell.name,
+                    corner,
+                    summary.kind.name(),
+                    summary.edge,
+                    worst_text(summary)
+                )
             })
         })
         .collect();
@@ -245,10 +275,24 @@ mod tests {
             kind: ArcKind::ThreeStateEnable,
             edge: Edge::Fall,
             source: Source::Direct,
-            miss: Miss { quantity: 1, x: 1.5e-9, y: 7.879e-15, table: 30.1e-12, probe: 32.4e-12, error_pct: 7.1, error_abs: 2.3e-12 },
+            miss: Miss {
+                quantity: 1,
+                x: 1.5e-9,
+                y: 7.879e-15,
+                table: 30.1e-12,
+                probe: 32.4e-12,
+                error_pct: 7.1,
+                error_abs: 2.3e-12,
+            },
         };
         let text = misses_csv("cell", "tt_025C_1v80", &[miss]);
-        assert!(text.ends_with("cell,tt_025C_1v80,three_state_enable,fall,transition,1.500000,0.007879,30.1000,32.4000,7.100,direct\n"), "{}", text);
+        assert!(
+            text.ends_with(
+                "cell,tt_025C_1v80,three_state_enable,fall,transition,1.500000,0.007879,30.1000,32.4000,7.100,direct\n"
+            ),
+            "{}",
+            text
+        );
         let arcs = read_misses(&text, std::path::Path::new("cell.misses.csv")).unwrap();
         assert_eq!(arcs.len(), 1);
         assert_eq!(arcs[0].0.key(), "zd:left_out:cell/tt_025C_1v80/three_state_enable/fall");
@@ -270,8 +314,14 @@ mod tests {
         let text = comparisons_csv("ss_100C_1v60", &[comparison(105e-12, 100e-12), comparison(100e-12, 105e-12)]);
         let lines: Vec<&str> = text.lines().collect();
         assert_eq!(lines[0], COMPARISONS_HEADER);
-        assert_eq!(lines[1], "cell,ss_100C_1v60,three_state_disable,rise,delay,0.500000,0.012500,held-out,105.0000,100.0000,5.000");
-        assert_eq!(lines[2], "cell,ss_100C_1v60,three_state_disable,rise,delay,0.500000,0.012500,held-out,100.0000,105.0000,-4.762");
+        assert_eq!(
+            lines[1],
+            "cell,ss_100C_1v60,three_state_disable,rise,delay,0.500000,0.012500,held-out,105.0000,100.0000,5.000"
+        );
+        assert_eq!(
+            lines[2],
+            "cell,ss_100C_1v60,three_state_disable,rise,delay,0.500000,0.012500,held-out,100.0000,105.0000,-4.762"
+        );
         assert_eq!(lines.len(), 3);
     }
 }

@@ -319,11 +319,8 @@ impl Transition for Timing {
 fn plan(cell: &Cell) -> Result<Option<Plan<'_>>, String> {
     let z = cell.pin("Z").ok_or_else(|| format!("cell {} has no pin Z", cell.name))?;
     let group = |kind: &str| -> Result<Option<&Timing>, String> {
-        let found: Vec<&Timing> = z
-            .timing
-            .iter()
-            .filter(|timing| timing.timing_type.as_deref().unwrap_or("combinational") == kind)
-            .collect();
+        let found: Vec<&Timing> =
+            z.timing.iter().filter(|timing| timing.timing_type.as_deref().unwrap_or("combinational") == kind).collect();
         match found.as_slice() {
             [] => Ok(None),
             [one] => Ok(Some(one)),
@@ -352,7 +349,10 @@ fn plan(cell: &Cell) -> Result<Option<Plan<'_>>, String> {
         return Err(format!("cell {}: the enable and disable groups of Z name other related pins", cell.name));
     }
     if data.name == enable.name {
-        return Err(format!("cell {}: the combinational and enable groups of Z both relate to {}", cell.name, data.name));
+        return Err(format!(
+            "cell {}: the combinational and enable groups of Z both relate to {}",
+            cell.name, data.name
+        ));
     }
     for name in [&cell.name, &data.name, &enable.name] {
         if !identifier(name) {
@@ -369,12 +369,24 @@ fn plan(cell: &Cell) -> Result<Option<Plan<'_>>, String> {
     if enable_tables.is_empty() {
         enable_tables = data_tables.clone();
     }
-    let data_slew = slew_inside(&data_tables, &DATA_FRACTIONS, None)
-        .ok_or_else(|| format!("cell {}: no slew for {} lies inside index_1 and off its points", cell.name, data.name))?;
-    let enable_slew = slew_inside(&enable_tables, &ENABLE_FRACTIONS, Some(data_slew))
-        .ok_or_else(|| format!("cell {}: no slew for {} lies inside index_1 and off its points", cell.name, enable.name))?;
+    let data_slew = slew_inside(&data_tables, &DATA_FRACTIONS, None).ok_or_else(|| {
+        format!("cell {}: no slew for {} lies inside index_1 and off its points", cell.name, data.name)
+    })?;
+    let enable_slew = slew_inside(&enable_tables, &ENABLE_FRACTIONS, Some(data_slew)).ok_or_else(|| {
+        format!("cell {}: no slew for {} lies inside index_1 and off its points", cell.name, enable.name)
+    })?;
 
-    Ok(Some(Plan { cell, z, data, enable, combinational, three_state_enable, three_state_disable, data_slew, enable_slew }))
+    Ok(Some(Plan {
+        cell,
+        z,
+        data,
+        enable,
+        combinational,
+        three_state_enable,
+        three_state_disable,
+        data_slew,
+        enable_slew,
+    }))
 }
 
 fn identifier(name: &str) -> bool {
@@ -386,21 +398,19 @@ fn identifier(name: &str) -> bool {
 /// A slew strictly inside index_1 of every graded table and away from each of their points, at the
 /// first fraction of the common range that gives one, rounded to the femtosecond that the script prints.
 fn slew_inside(tables: &[&Table], fractions: &[f64], other: Option<f64>) -> Option<f64> {
-    let graded: Vec<&Table> = tables.iter().copied().filter(|table| !table.is_scalar() && !table.index_1.is_empty()).collect();
+    let graded: Vec<&Table> =
+        tables.iter().copied().filter(|table| !table.is_scalar() && !table.index_1.is_empty()).collect();
     if graded.is_empty() {
         return None;
     }
     let low = graded.iter().map(|table| table.index_1[0]).fold(f64::NEG_INFINITY, f64::max);
     let high = graded.iter().map(|table| table.index_1[table.index_1.len() - 1]).fold(f64::INFINITY, f64::min);
-    fractions
-        .iter()
-        .map(|fraction| ((low + fraction * (high - low)) / NS * 1e6).round() / 1e6 * NS)
-        .find(|&slew| {
-            slew > low
-                && slew < high
-                && other.is_none_or(|other| (other - slew).abs() > 1e-6 * slew)
-                && graded.iter().all(|table| table.index_1.iter().all(|&point| (point - slew).abs() > 1e-3 * slew))
-        })
+    fractions.iter().map(|fraction| ((low + fraction * (high - low)) / NS * 1e6).round() / 1e6 * NS).find(|&slew| {
+        slew > low
+            && slew < high
+            && other.is_none_or(|other| (other - slew).abs() > 1e-6 * slew)
+            && graded.iter().all(|table| table.index_1.iter().all(|&point| (point - slew).abs() > 1e-3 * slew))
+    })
 }
 
 /// Edge capacitance of a pin as OpenSTA takes it: rise_capacitance or fall_capacitance, else capacitance.
@@ -559,7 +569,12 @@ fn run(plan: &Plan, liberty: &Path, folder: &Path) -> Result<Found, String> {
     let stderr = String::from_utf8_lossy(&output.stderr);
     fs::write(&log, format!("{stdout}{stderr}")).map_err(|error| format!("{}: {}", log.display(), error))?;
     if !output.status.success() {
-        return Err(format!("{}: sta exited with {}; see {}", folder.join(&tcl).display(), output.status, log.display()));
+        return Err(format!(
+            "{}: sta exited with {}; see {}",
+            folder.join(&tcl).display(),
+            output.status,
+            log.display()
+        ));
     }
     if !stderr.trim().is_empty() {
         return Err(format!("{}: sta wrote to stderr; see {}", folder.join(&tcl).display(), log.display()));
@@ -570,7 +585,9 @@ fn run(plan: &Plan, liberty: &Path, folder: &Path) -> Result<Found, String> {
 // report
 
 pub fn csv(items: &[Item]) -> String {
-    let number = |value: Option<f64>, unit: f64, digits: usize| value.map_or_else(String::new, |value| format!("{:.*}", digits, value / unit));
+    let number = |value: Option<f64>, unit: f64, digits: usize| {
+        value.map_or_else(String::new, |value| format!("{:.*}", digits, value / unit))
+    };
     let mut text = format!("{CSV_HEADER}\n");
     for item in items {
         let _ = writeln!(
@@ -594,7 +611,6 @@ pub fn csv(items: &[Item]) -> String {
     }
     text
 }
-
 
 #[cfg(test)]
 mod tests {
@@ -722,7 +738,11 @@ mod tests {
         item.found = Some(5.0 * NS);
         assert!(!item.passes());
         assert!(item.problem().contains("OpenSTA gave 5.000000 ns, expected 1.3"), "{}", item.problem());
-        assert!(item.problem().ends_with("; the three_state_disable rise_transition is 5.000000 ns"), "{}", item.problem());
+        assert!(
+            item.problem().ends_with("; the three_state_disable rise_transition is 5.000000 ns"),
+            "{}",
+            item.problem()
+        );
     }
 
     // slews
@@ -810,7 +830,12 @@ mod tests {
         parse(&(lines.join("\n") + "\n"), Path::new("run/cell.log"))
     }
 
-    const GOOD: [&str; 4] = ["zd_slew timed rise 1.313889", "zd_slew timed fall 1.414000", "zd_slew disabled rise 0.303556", "zd_slew disabled fall -INF"];
+    const GOOD: [&str; 4] = [
+        "zd_slew timed rise 1.313889",
+        "zd_slew timed fall 1.414000",
+        "zd_slew disabled rise 0.303556",
+        "zd_slew disabled fall -INF",
+    ];
 
     #[test]
     fn four_slews_read() {
@@ -827,12 +852,19 @@ mod tests {
             lines.insert(2, extra);
             printed(&lines).unwrap_err()
         };
-        assert_eq!(with("Warning: sample.lib line 154, rise_transition"), "run/cell.log:3: unparsed sta output `Warning: sample.lib line 154, rise_transition`");
+        assert_eq!(
+            with("Warning: sample.lib line 154, rise_transition"),
+            "run/cell.log:3: unparsed sta output `Warning: sample.lib line 154, rise_transition`"
+        );
         assert!(with("zd_slew timed rise 1.3").contains("printed again"));
         assert!(with("zd_slew enabled rise 1.3").contains("unparsed"));
         assert!(with("zd_slew timed rise 1.3 ns").contains("unparsed"));
-        assert!(printed(&["zd_slew timed rise 1.3x", GOOD[1], GOOD[2], GOOD[3]]).unwrap_err().contains("`1.3x` is no slew"));
-        assert!(printed(&["zd_slew timed rise INF", GOOD[1], GOOD[2], GOOD[3]]).unwrap_err().contains("`INF` is no slew"));
+        assert!(printed(&["zd_slew timed rise 1.3x", GOOD[1], GOOD[2], GOOD[3]])
+            .unwrap_err()
+            .contains("`1.3x` is no slew"));
+        assert!(printed(&["zd_slew timed rise INF", GOOD[1], GOOD[2], GOOD[3]])
+            .unwrap_err()
+            .contains("`INF` is no slew"));
         assert_eq!(printed(&GOOD[..3]).unwrap_err(), "run/cell.log: sta printed no disabled fall slew");
         assert!(printed(&[]).is_err());
     }

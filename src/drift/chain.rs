@@ -23,17 +23,26 @@ pub struct Pairing {
 pub fn pairing(base: &Manifest, new: &Manifest) -> Result<Pairing, String> {
     let base_names: Vec<String> = base.corners.iter().map(|corner| corner.name.clone()).collect();
     let new_names: Vec<String> = new.corners.iter().map(|corner| corner.name.clone()).collect();
-    let corners: Vec<(usize, usize)> = record::pair_corners(&base_names, &new_names)?.into_iter().enumerate().map(|(new, base)| (base, new)).collect();
-    let held = |manifest: &Manifest, corner: usize, name: &str| manifest.corners[corner].cells.iter().any(|cell| cell.name == name);
-    let mut names: Vec<String> = base.inputs.drivers.iter().chain(&new.inputs.drivers).map(|driver| driver.name.clone()).collect();
+    let corners: Vec<(usize, usize)> =
+        record::pair_corners(&base_names, &new_names)?.into_iter().enumerate().map(|(new, base)| (base, new)).collect();
+    let held = |manifest: &Manifest, corner: usize, name: &str| {
+        manifest.corners[corner].cells.iter().any(|cell| cell.name == name)
+    };
+    let mut names: Vec<String> =
+        base.inputs.drivers.iter().chain(&new.inputs.drivers).map(|driver| driver.name.clone()).collect();
     names.sort();
     names.dedup();
-    let (cells, unpaired) = names.into_iter().partition(|name| corners.iter().all(|&(b, n)| held(base, b, name) && held(new, n, name)));
+    let (cells, unpaired) =
+        names.into_iter().partition(|name| corners.iter().all(|&(b, n)| held(base, b, name) && held(new, n, name)));
     Ok(Pairing { corners, cells, unpaired })
 }
 
 fn cell<'a>(corner: &'a CornerRecord, name: &str) -> Result<&'a CellFiles, String> {
-    corner.cells.iter().find(|cell| cell.name == name).ok_or_else(|| format!("the record holds no {} at {}", name, corner.name))
+    corner
+        .cells
+        .iter()
+        .find(|cell| cell.name == name)
+        .ok_or_else(|| format!("the record holds no {} at {}", name, corner.name))
 }
 
 /// The base run's own figures, on its final index.
@@ -42,7 +51,12 @@ pub fn base_figures(base: &Manifest, pairing: &Pairing) -> Result<Figures, Strin
     for &(b, _) in &pairing.corners {
         let corner = &base.corners[b];
         for name in &pairing.cells {
-            views.push(CellView { cell: cell(corner, name)?, corner: &corner.name, own_corner: &corner.name, slew_derate: corner.kit_header.slew_derate_from_library });
+            views.push(CellView {
+                cell: cell(corner, name)?,
+                corner: &corner.name,
+                own_corner: &corner.name,
+                slew_derate: corner.kit_header.slew_derate_from_library,
+            });
         }
     }
     figures(&views, &base.points)
@@ -68,7 +82,15 @@ pub struct Taken {
 /// shared key fields are the recorded ones, so points already taken come from the cache even
 /// where the machine has changed since; a point that must be simulated needs the machine's
 /// model library and ngspice to be the recorded ones.
-pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairing, build: &Path, workers: usize, progress: &(dyn Fn(&str) + Sync)) -> Result<Taken, Missed> {
+pub fn take(
+    base: &Manifest,
+    new: &Manifest,
+    switched: &[&str],
+    pairing: &Pairing,
+    build: &Path,
+    workers: usize,
+    progress: &(dyn Fn(&str) + Sync),
+) -> Result<Taken, Missed> {
     let from = |field: &str| if switched.contains(&field) { new } else { base };
     let failed = |message: String| Missed::Failed(message);
     let (options, models, ngspice, deck) = (from("options"), from("models"), from("ngspice"), from("deck"));
@@ -79,7 +101,8 @@ pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairin
         Err(error) => Some(format!("the model library of run {} cannot be read: {}", models.run, error)),
         Ok(installed) => installed_differs(&installed, &recorded, options, models, ngspice),
     };
-    let mut cache = Cache::open(&build.join("cache"), recorded, Box::new(|line: &str| eprintln!("{}", line))).map_err(failed)?;
+    let mut cache =
+        Cache::open(&build.join("cache"), recorded, Box::new(|line: &str| eprintln!("{}", line))).map_err(failed)?;
     if let Some(reason) = closed {
         cache = cache.closed(reason);
     }
@@ -92,7 +115,12 @@ pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairin
         let corner = if switched.contains(&"corner") { &new.corners[n] } else { &base.corners[b] };
         let deck_corner = if switched.contains(&"deck") { &new.corners[n] } else { &base.corners[b] };
         for name in &pairing.cells {
-            let driver = deck.inputs.drivers.iter().find(|driver| &driver.name == name).ok_or_else(|| failed(format!("run {} has no driver {}", deck.run, name)))?;
+            let driver = deck
+                .inputs
+                .drivers
+                .iter()
+                .find(|driver| &driver.name == name)
+                .ok_or_else(|| failed(format!("run {} has no driver {}", deck.run, name)))?;
             let index = cell(&base.corners[b], name).map_err(failed)?.arcs.clone();
             tasks.push((b, corner, deck_corner, driver, index));
         }
@@ -105,15 +133,35 @@ pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairin
                 let setting = &setting;
                 scope.spawn(move || {
                     let bench_driver = driver.driver()?;
-                    let levels = Levels { vdd: corner.vdd, header: deck_corner.kit_header.clone(), change: deck.inputs.change_pct / 100.0 };
+                    let levels = Levels {
+                        vdd: corner.vdd,
+                        header: deck_corner.kit_header.clone(),
+                        change: deck.inputs.change_pct / 100.0,
+                    };
                     let frozen = Frozen::Index(index.clone());
-                    let run = characterise::characterise_frozen(setting, &bench_driver, &corner.corner(), &levels, deck.inputs.pull_ratio, &frozen)
-                        .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
-                    Ok(Done { base_corner: *b, corner: corner.name.clone(), cell: driver.name.clone(), slew_derate: deck_corner.kit_header.slew_derate_from_library, run })
+                    let run = characterise::characterise_frozen(
+                        setting,
+                        &bench_driver,
+                        &corner.corner(),
+                        &levels,
+                        deck.inputs.pull_ratio,
+                        &frozen,
+                    )
+                    .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
+                    Ok(Done {
+                        base_corner: *b,
+                        corner: corner.name.clone(),
+                        cell: driver.name.clone(),
+                        slew_derate: deck_corner.kit_header.slew_derate_from_library,
+                        run,
+                    })
                 })
             })
             .collect();
-        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a chain thread panicked".to_string()))).collect()
+        handles
+            .into_iter()
+            .map(|handle| handle.join().unwrap_or_else(|_| Err("a chain thread panicked".to_string())))
+            .collect()
     });
 
     let mut done = Vec::new();
@@ -133,7 +181,12 @@ pub fn take(base: &Manifest, new: &Manifest, switched: &[&str], pairing: &Pairin
     let views: Vec<CellView> = done
         .iter()
         .zip(&records)
-        .map(|(done, record)| CellView { cell: record, corner: &base.corners[done.base_corner].name, own_corner: &done.corner, slew_derate: done.slew_derate })
+        .map(|(done, record)| CellView {
+            cell: record,
+            corner: &base.corners[done.base_corner].name,
+            own_corner: &done.corner,
+            slew_derate: done.slew_derate,
+        })
         .collect();
     let points: Vec<record::PointRecord> = cache.taken().into_iter().map(record::point_record).collect();
     let (simulated, stored, _) = cache.counts();
@@ -150,7 +203,13 @@ struct Done {
 }
 
 /// Why the machine cannot simulate for the recorded fields, or none where it can.
-fn installed_differs(installed: &Shared, recorded: &Shared, options: &Manifest, models: &Manifest, ngspice: &Manifest) -> Option<String> {
+fn installed_differs(
+    installed: &Shared,
+    recorded: &Shared,
+    options: &Manifest,
+    models: &Manifest,
+    ngspice: &Manifest,
+) -> Option<String> {
     if installed.ngspice != recorded.ngspice {
         return Some(format!("the ngspice on PATH is not the one of run {}", ngspice.run));
     }
@@ -160,8 +219,20 @@ fn installed_differs(installed: &Shared, recorded: &Shared, options: &Manifest, 
     if installed.models != recorded.models {
         let now: BTreeMap<&str, &str> = installed.models.lines().filter_map(|line| line.rsplit_once(' ')).collect();
         let then: BTreeMap<&str, &str> = recorded.models.lines().filter_map(|line| line.rsplit_once(' ')).collect();
-        let changed: Vec<&str> = then.keys().chain(now.keys()).copied().filter(|path| now.get(path) != then.get(path)).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
-        return Some(format!("model library {} changed since run {}: {}", models.inputs.models.display(), models.run, changed.join(", ")));
+        let changed: Vec<&str> = then
+            .keys()
+            .chain(now.keys())
+            .copied()
+            .filter(|path| now.get(path) != then.get(path))
+            .collect::<std::collections::BTreeSet<_>>()
+            .into_iter()
+            .collect();
+        return Some(format!(
+            "model library {} changed since run {}: {}",
+            models.inputs.models.display(),
+            models.run,
+            changed.join(", ")
+        ));
     }
     None
 }
@@ -180,13 +251,28 @@ mod tests {
 
     #[test]
     fn the_machine_must_have_the_recorded_library_and_ngspice() {
-        let recorded = Shared::new("o".to_string(), "sky130.lib.spice 11\ncontinuous/parameters_fet_tt.spice 22\n".to_string(), "ngspice-45 a".to_string());
+        let recorded = Shared::new(
+            "o".to_string(),
+            "sky130.lib.spice 11\ncontinuous/parameters_fet_tt.spice 22\n".to_string(),
+            "ngspice-45 a".to_string(),
+        );
         let (options, models, ngspice) = (record("opt"), record("mod"), record("ngs"));
         assert_eq!(installed_differs(&recorded, &recorded, &options, &models, &ngspice), None);
-        let edited = Shared::new("o".to_string(), "sky130.lib.spice 11\ncontinuous/parameters_fet_tt.spice 33\n".to_string(), "ngspice-45 a".to_string());
+        let edited = Shared::new(
+            "o".to_string(),
+            "sky130.lib.spice 11\ncontinuous/parameters_fet_tt.spice 33\n".to_string(),
+            "ngspice-45 a".to_string(),
+        );
         let reason = installed_differs(&edited, &recorded, &options, &models, &ngspice).unwrap();
-        assert!(reason.contains("changed since run mod: continuous/parameters_fet_tt.spice") && !reason.contains("sky130.lib.spice,"), "{}", reason);
+        assert!(
+            reason.contains("changed since run mod: continuous/parameters_fet_tt.spice")
+                && !reason.contains("sky130.lib.spice,"),
+            "{}",
+            reason
+        );
         let other = Shared::new("o".to_string(), recorded.models.clone(), "ngspice-44".to_string());
-        assert!(installed_differs(&other, &recorded, &options, &models, &ngspice).unwrap().contains("not the one of run ngs"));
+        assert!(installed_differs(&other, &recorded, &options, &models, &ngspice)
+            .unwrap()
+            .contains("not the one of run ngs"));
     }
 }

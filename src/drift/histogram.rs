@@ -41,10 +41,12 @@ pub struct Bins {
 pub const KIT_BINS: Bins = Bins { low: -60.0, width: 5.0, count: 24, label_step: 20.0, bound: None };
 
 /// Direct-run errors mostly lie within the bound of the check, so 0.5 % bins span twice it.
-pub const DIRECT_BINS: Bins = Bins { low: -10.0, width: 0.5, count: 40, label_step: 2.5, bound: Some(direct::LIMIT_PCT) };
+pub const DIRECT_BINS: Bins =
+    Bins { low: -10.0, width: 0.5, count: 40, label_step: 2.5, bound: Some(direct::LIMIT_PCT) };
 
 /// Drift changes mostly lie within a few percent, and 1 % is the out-of-tolerance line.
-pub const DRIFT_BINS: Bins = Bins { low: -5.0, width: 0.25, count: 40, label_step: 1.0, bound: Some(DRIFT_TOLERANCE_PCT) };
+pub const DRIFT_BINS: Bins =
+    Bins { low: -5.0, width: 0.25, count: 40, label_step: 1.0, bound: Some(DRIFT_TOLERANCE_PCT) };
 
 pub const DRIFT_TOLERANCE_PCT: f64 = crate::drift::TOLERANCE_PCT;
 
@@ -152,7 +154,10 @@ impl Source {
     fn bound_note(self) -> String {
         match self {
             Source::Kit => String::new(),
-            Source::Direct => format!(", the percent bound of the direct-run check, which also passes a point within {} ps", direct::LIMIT_ABS * 1e12),
+            Source::Direct => format!(
+                ", the percent bound of the direct-run check, which also passes a point within {} ps",
+                direct::LIMIT_ABS * 1e12
+            ),
             Source::Drift => ", the out-of-tolerance line".to_string(),
         }
     }
@@ -209,7 +214,10 @@ impl Row<'_> {
 
     fn number(&self, name: &str) -> Result<f64, String> {
         let text = self.field(name);
-        text.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| self.fail(format!("{} is `{}`, not a number", name, text)))
+        text.parse::<f64>()
+            .ok()
+            .filter(|value| value.is_finite())
+            .ok_or_else(|| self.fail(format!("{} is `{}`, not a number", name, text)))
     }
 
     fn kind(&self, name: &str) -> Result<ArcKind, String> {
@@ -255,8 +263,10 @@ pub fn kit_samples(text: &str, file: &Path) -> Result<Vec<Sample>, String> {
     let mut samples = Vec::new();
     for row in direct::reference_rows(text, file)? {
         let fail = |message: String| format!("{}:{}: {}", file.display(), row.line, message);
-        let kind = kind_of(&row.timing_type).ok_or_else(|| fail(format!("timing_type `{}` is no arc class", row.timing_type)))?;
-        let quantity = quantity_of_table(&row.table).ok_or_else(|| fail(format!("table `{}` is no delay or transition table", row.table)))?;
+        let kind = kind_of(&row.timing_type)
+            .ok_or_else(|| fail(format!("timing_type `{}` is no arc class", row.timing_type)))?;
+        let quantity = quantity_of_table(&row.table)
+            .ok_or_else(|| fail(format!("table `{}` is no delay or transition table", row.table)))?;
         samples.push(Sample { kind, quantity, error_pct: (row.own_ps - row.kit_ps) / row.kit_ps.abs() * 100.0 });
     }
     Ok(samples)
@@ -322,7 +332,9 @@ impl Panel {
     fn title(&self) -> String {
         let name = format!("{} {}", self.kind.name(), self.quantity.name());
         match median(&self.errors) {
-            Some(middle) => format!("{}: {}, median {:+.2} %", name, count(self.errors.len(), "sample", "samples"), middle),
+            Some(middle) => {
+                format!("{}: {}, median {:+.2} %", name, count(self.errors.len(), "sample", "samples"), middle)
+            }
             None => format!("{}: no samples", name),
         }
     }
@@ -335,7 +347,11 @@ fn panels(samples: &[Sample]) -> Vec<Panel> {
         .map(|(kind, quantity)| Panel {
             kind,
             quantity,
-            errors: samples.iter().filter(|sample| sample.kind == kind && sample.quantity == quantity).map(|sample| sample.error_pct).collect(),
+            errors: samples
+                .iter()
+                .filter(|sample| sample.kind == kind && sample.quantity == quantity)
+                .map(|sample| sample.error_pct)
+                .collect(),
         })
         .collect()
 }
@@ -350,7 +366,16 @@ fn table(source: Source, panels: &[Panel]) -> String {
     for panel in panels {
         for (index, samples) in bins.counts(&panel.errors).into_iter().enumerate() {
             let (low, high) = bins.range(index);
-            let _ = writeln!(text, "{},{},{},{},{},{}", source.name(), panel.kind.name(), panel.quantity.name(), edge_text(low), edge_text(high), samples);
+            let _ = writeln!(
+                text,
+                "{},{},{},{},{},{}",
+                source.name(),
+                panel.kind.name(),
+                panel.quantity.name(),
+                edge_text(low),
+                edge_text(high),
+                samples
+            );
         }
     }
     text
@@ -416,7 +441,9 @@ fn draw(source: Source, panels: &[Panel], root: &Area) -> Drawn {
     );
     top.draw_text(&bars, &key, (24, 50))?;
     let lines = match bins.bound {
-        Some(bound) => format!("The black line is the median, and the red lines lie at +/-{} %{}.", bound, source.bound_note()),
+        Some(bound) => {
+            format!("The black line is the median, and the red lines lie at +/-{} %{}.", bound, source.bound_note())
+        }
         None => "The black line is the median.".to_string(),
     };
     top.draw_text(&lines, &key, (24, 72))?;
@@ -457,7 +484,8 @@ fn draw_panel(source: Source, panel: &Panel, area: &Area) -> Drawn {
     chart.draw_series(counts.iter().enumerate().filter(|(_, samples)| **samples > 0).map(|(index, &samples)| {
         let (low, high) = bins.range(index);
         let colour = if low.is_some() && high.is_some() { blue } else { grey };
-        let mut bar = Rectangle::new([(low.unwrap_or(left), 0), (high.unwrap_or(right), samples as u32)], colour.filled());
+        let mut bar =
+            Rectangle::new([(low.unwrap_or(left), 0), (high.unwrap_or(right), samples as u32)], colour.filled());
         bar.set_margin(0, 0, 1, 1);
         bar
     }))?;
@@ -467,7 +495,8 @@ fn draw_panel(source: Source, panel: &Panel, area: &Area) -> Drawn {
         chart.draw_series([-bound, bound].map(|at| PathElement::new(vec![(at, 0), (at, top)], RED.stroke_width(2))))?;
     }
     if let Some(middle) = median(&panel.errors).filter(|middle| (left..=right).contains(middle)) {
-        chart.draw_series(std::iter::once(PathElement::new(vec![(middle, 0), (middle, top)], BLACK.stroke_width(2))))?;
+        chart
+            .draw_series(std::iter::once(PathElement::new(vec![(middle, 0), (middle, top)], BLACK.stroke_width(2))))?;
     }
     Ok(())
 }
@@ -495,8 +524,10 @@ fn samples_of(source: Source, paths: &[PathBuf]) -> Result<Vec<Sample>, String> 
 
 /// Writes histogram-SOURCE.csv and histogram-SOURCE.svg into `out` for every source given a file.
 pub fn histograms(kit: &[PathBuf], direct: &[PathBuf], drift: &[PathBuf], out: &Path) -> Result<String, String> {
-    let given: Vec<(Source, &[PathBuf])> =
-        [(Source::Kit, kit), (Source::Direct, direct), (Source::Drift, drift)].into_iter().filter(|(_, paths)| !paths.is_empty()).collect();
+    let given: Vec<(Source, &[PathBuf])> = [(Source::Kit, kit), (Source::Direct, direct), (Source::Drift, drift)]
+        .into_iter()
+        .filter(|(_, paths)| !paths.is_empty())
+        .collect();
     if given.is_empty() {
         return Err("no kit, direct or drift file given, so there is no histogram to draw".to_string());
     }
@@ -569,7 +600,10 @@ mod tests {
 
     /// What every text element of an SVG says.
     fn texts(svg: &str) -> Vec<String> {
-        svg.split("<text").skip(1).map(|element| element.split_once('>').unwrap().1.split("</text>").next().unwrap().trim().to_string()).collect()
+        svg.split("<text")
+            .skip(1)
+            .map(|element| element.split_once('>').unwrap().1.split("</text>").next().unwrap().trim().to_string())
+            .collect()
     }
 
     fn fails(result: Result<Vec<Sample>, String>, wanted: &str) {
@@ -631,8 +665,12 @@ mod tests {
         assert!(near(found[6].error_pct, -52.5), "a negative kit delay is taken against its magnitude");
 
         let file = Path::new("sense.csv");
-        let above = kit_samples(&with_rows("reference.tt_025C_1v80.csv", &["c,A-Z,combinational,cell_rise,0 0,110,100"]), file).unwrap();
-        let below = kit_samples(&with_rows("reference.tt_025C_1v80.csv", &["c,A-Z,combinational,cell_rise,0 0,100,110"]), file).unwrap();
+        let above =
+            kit_samples(&with_rows("reference.tt_025C_1v80.csv", &["c,A-Z,combinational,cell_rise,0 0,110,100"]), file)
+                .unwrap();
+        let below =
+            kit_samples(&with_rows("reference.tt_025C_1v80.csv", &["c,A-Z,combinational,cell_rise,0 0,100,110"]), file)
+                .unwrap();
         assert!(near(above[0].error_pct, 10.0));
         assert!(near(below[0].error_pct, -100.0 / 11.0));
     }
@@ -648,13 +686,20 @@ mod tests {
         fails(read(&[&good, "c,A-Z,combinational,cell_rise,0 0,110"]), "garbled.csv:3: 6 columns");
         fails(read(&[&good, "c,A-Z,combinational,cell_rise,0 0,11o,100"]), "garbled.csv:3: own_ps is `11o`");
         fails(read(&[&good, "c,A-Z,combinational,cell_rise,0 0,110,inf"]), "garbled.csv:3: kit_ps");
-        fails(read(&[&good, "c,A-Z,nokit,cell_rise,0 0,110,100"]), "garbled.csv:3: timing_type `nokit` is no arc class");
-        fails(read(&[&good, "c,A-Z,combinational,rise_constraint,0 0,110,100"]), "garbled.csv:3: table `rise_constraint`");
+        fails(
+            read(&[&good, "c,A-Z,nokit,cell_rise,0 0,110,100"]),
+            "garbled.csv:3: timing_type `nokit` is no arc class",
+        );
+        fails(
+            read(&[&good, "c,A-Z,combinational,rise_constraint,0 0,110,100"]),
+            "garbled.csv:3: table `rise_constraint`",
+        );
     }
 
     #[test]
     fn direct_errors_keep_the_sign_of_table_against_ngspice() {
-        let found = direct_samples(&text("comparisons.tt_025C_1v80.csv"), &case("comparisons.tt_025C_1v80.csv")).unwrap();
+        let found =
+            direct_samples(&text("comparisons.tt_025C_1v80.csv"), &case("comparisons.tt_025C_1v80.csv")).unwrap();
         assert_eq!(found.len(), 7);
         assert_eq!(errors(&found)[4], (ArcKind::ThreeStateEnable, Quantity::Transition, -6.2));
 
@@ -670,7 +715,13 @@ mod tests {
         };
         let written = comparisons_csv("tt_025C_1v80", &[comparison(110e-12, 100e-12), comparison(100e-12, 110e-12)]);
         let read = direct_samples(&written, Path::new("written.csv")).unwrap();
-        assert_eq!(errors(&read), vec![(ArcKind::ThreeStateEnable, Quantity::Delay, 10.0), (ArcKind::ThreeStateEnable, Quantity::Delay, -9.091)]);
+        assert_eq!(
+            errors(&read),
+            vec![
+                (ArcKind::ThreeStateEnable, Quantity::Delay, 10.0),
+                (ArcKind::ThreeStateEnable, Quantity::Delay, -9.091)
+            ]
+        );
     }
 
     #[test]
@@ -679,13 +730,21 @@ mod tests {
         let file = Path::new("garbled.csv");
         let good = first_row(name);
         let read = |rows: &[&str]| direct_samples(&with_rows(name, rows), file);
-        let row = |arc: &str, edge: &str, quantity: &str, error: &str| format!("c,tt_025C_1v80,{arc},{edge},{quantity},0.03,0.013,held-out,82.5,82.4,{error}");
+        let row = |arc: &str, edge: &str, quantity: &str, error: &str| {
+            format!("c,tt_025C_1v80,{arc},{edge},{quantity},0.03,0.013,held-out,82.5,82.4,{error}")
+        };
         assert_eq!(read(&[&row("combinational", "rise", "delay", "0.121")]).unwrap().len(), 1);
         let grid = row("combinational", "rise", "delay", "0.000").replace("held-out", "grid");
         assert!(read(&[&grid]).unwrap().is_empty());
-        fails(read(&[&good, &row("combinational", "rise", "delay", "0.121").replace("held-out", "probe")]), "garbled.csv:3: role `probe`");
+        fails(
+            read(&[&good, &row("combinational", "rise", "delay", "0.121").replace("held-out", "probe")]),
+            "garbled.csv:3: role `probe`",
+        );
         fails(direct_samples(&with_rows("reference.tt_025C_1v80.csv", &[]), file), "garbled.csv:1: header");
-        fails(read(&[&good, "c,tt_025C_1v80,combinational,rise,delay,0.03,0.013,held-out,82.5,82.4"]), "garbled.csv:3: 10 columns");
+        fails(
+            read(&[&good, "c,tt_025C_1v80,combinational,rise,delay,0.03,0.013,held-out,82.5,82.4"]),
+            "garbled.csv:3: 10 columns",
+        );
         fails(read(&[&good, &row("combinational", "rise", "delay", "0.1.2")]), "garbled.csv:3: error_pct is `0.1.2`");
         fails(read(&[&good, &row("combinational", "rise", "delay", "NaN")]), "garbled.csv:3: error_pct");
         fails(read(&[&good, &row("nokit", "rise", "delay", "0.121")]), "garbled.csv:3: arc `nokit` is no arc class");
@@ -719,9 +778,15 @@ mod tests {
         fails(read(&[&good, "c,tt_025C_1v80,tt_025C_1v80,combinational,rise,delay"]), "garbled.csv:3: 6 columns");
         fails(read(&[&good, &row("combinational", "delay", "100", "half")]), "garbled.csv:3: change_pct is `half`");
         fails(read(&[&good, &row("combinational", "delay", "1e400", "0.5")]), "garbled.csv:3: old is `1e400`");
-        fails(read(&[&good, &row("nokit_capacitance", "delay", "100", "0.5")]), "garbled.csv:3: kind `nokit_capacitance`");
+        fails(
+            read(&[&good, &row("nokit_capacitance", "delay", "100", "0.5")]),
+            "garbled.csv:3: kind `nokit_capacitance`",
+        );
         fails(read(&[&good, &row("combinational", "power", "100", "0.5")]), "garbled.csv:3: quantity `power`");
-        fails(read(&[&good, &row("combinational", "delay", "100", "")]), "garbled.csv:3: change_pct is empty though old is 100");
+        fails(
+            read(&[&good, &row("combinational", "delay", "100", "")]),
+            "garbled.csv:3: change_pct is empty though old is 100",
+        );
         assert!(read(&[&row("three_state_enable", "delay", "0", "")]).unwrap().is_empty());
     }
 
@@ -730,7 +795,11 @@ mod tests {
         let row = |old: &str, new: &str, change: &str, change_pct: &str| {
             format!("c,tt_025C_1v80,tt_025C_1v80,combinational,rise,delay,0.03,0.013,ps,{old},{new},{change},{change_pct},ngspice,1,0,0,0,0,yes")
         };
-        let read = drift_samples(&with_rows("drift.csv", &[&row("100", "102", "2", "2"), &row("102", "100", "-2", "-1.961")]), Path::new("sense.csv")).unwrap();
+        let read = drift_samples(
+            &with_rows("drift.csv", &[&row("100", "102", "2", "2"), &row("102", "100", "-2", "-1.961")]),
+            Path::new("sense.csv"),
+        )
+        .unwrap();
         assert_eq!(read[0].error_pct, 2.0);
         assert_eq!(read[1].error_pct, -1.961);
     }
@@ -749,7 +818,12 @@ mod tests {
         fs::create_dir_all(&out).unwrap();
         let pins = out.join("pins.csv");
         let whole = text("drift.csv");
-        let lines: Vec<&str> = whole.lines().filter(|line| line.starts_with("cell,") || PIN_KINDS.iter().any(|kind| line.contains(&format!(",{kind},")))).collect();
+        let lines: Vec<&str> = whole
+            .lines()
+            .filter(|line| {
+                line.starts_with("cell,") || PIN_KINDS.iter().any(|kind| line.contains(&format!(",{kind},")))
+            })
+            .collect();
         assert_eq!(lines.len(), 4);
         fs::write(&pins, lines.join("\n") + "\n").unwrap();
         let error = histograms(&[case("reference.tt_025C_1v80.csv")], &[], &[pins], &out).unwrap_err();
@@ -794,7 +868,11 @@ mod tests {
             ("three_state_disable", "transition", 0),
         ] {
             let prefix = format!("kit,{kind},{quantity},");
-            let total: usize = lines.iter().filter(|line| line.starts_with(&prefix)).map(|line| line.rsplit(',').next().unwrap().parse::<usize>().unwrap()).sum();
+            let total: usize = lines
+                .iter()
+                .filter(|line| line.starts_with(&prefix))
+                .map(|line| line.rsplit(',').next().unwrap().parse::<usize>().unwrap())
+                .sum();
             assert_eq!(total, samples, "{prefix}");
         }
 

@@ -119,7 +119,9 @@ fn chain_fields(point: &PointRecord) -> Result<BTreeMap<String, String>, String>
     let mut fields = BTreeMap::new();
     for name in CHAIN {
         let digest = if name == "deck" { Some(&point.template) } else { point.fields.get(name) };
-        let digest = digest.filter(|digest| !digest.is_empty()).ok_or_else(|| format!("point {} of {} has no {} digest", point.label, point.cell, name))?;
+        let digest = digest
+            .filter(|digest| !digest.is_empty())
+            .ok_or_else(|| format!("point {} of {} has no {} digest", point.label, point.cell, name))?;
         fields.insert(name.to_string(), digest.clone());
     }
     Ok(fields)
@@ -163,13 +165,22 @@ pub fn figures(cells: &[CellView], points: &[PointRecord]) -> Result<Figures, St
                         .get(&(cell.as_str(), view.own_corner, label.as_str()))
                         .ok_or_else(|| format!("{} at {}: no point {} on the index", cell, view.own_corner, label))?;
                     let fields = chain_fields(point)?;
-                    let value = |name: &str| {
-                        point.values.get(name).copied().filter(|value| value.is_finite()).ok_or_else(|| format!("{} at {}: point {} has no {}", cell, view.own_corner, label, name))
-                    };
-                    found.insert(id(&arc.kind, &arc.edge, Quantity::Delay, x, y), Figure { value: value("zd_delay")?, fields: fields.clone() });
+                    let value =
+                        |name: &str| {
+                            point.values.get(name).copied().filter(|value| value.is_finite()).ok_or_else(|| {
+                                format!("{} at {}: point {} has no {}", cell, view.own_corner, label, name)
+                            })
+                        };
+                    found.insert(
+                        id(&arc.kind, &arc.edge, Quantity::Delay, x, y),
+                        Figure { value: value("zd_delay")?, fields: fields.clone() },
+                    );
                     if kind != ArcKind::ThreeStateDisable {
                         let transition = value("zd_slew")? / view.slew_derate;
-                        found.insert(id(&arc.kind, &arc.edge, Quantity::Transition, x, y), Figure { value: transition, fields });
+                        found.insert(
+                            id(&arc.kind, &arc.edge, Quantity::Transition, x, y),
+                            Figure { value: transition, fields },
+                        );
                     }
                 }
             }
@@ -178,7 +189,11 @@ pub fn figures(cells: &[CellView], points: &[PointRecord]) -> Result<Figures, St
         // the pin figures follow from every pins point of the cell and corner
         let pins: Vec<&PointRecord> = points
             .iter()
-            .filter(|point| point.cell == *cell && point.corner == view.own_corner && ArcKind::from_name(point.label.split(' ').next().unwrap_or("")).is_none())
+            .filter(|point| {
+                point.cell == *cell
+                    && point.corner == view.own_corner
+                    && ArcKind::from_name(point.label.split(' ').next().unwrap_or("")).is_none()
+            })
             .collect();
         if pins.is_empty() {
             return Err(format!("{} at {}: no pins point was taken", cell, view.own_corner));
@@ -189,7 +204,10 @@ pub fn figures(cells: &[CellView], points: &[PointRecord]) -> Result<Figures, St
             let own = chain_fields(point)?;
             for name in ["ngspice", "options", "models", "corner"] {
                 if own[name] != fields[name] {
-                    return Err(format!("{} at {}: the pins points differ in their {} field", cell, view.own_corner, name));
+                    return Err(format!(
+                        "{} at {}: the pins points differ in their {} field",
+                        cell, view.own_corner, name
+                    ));
                 }
             }
             decks.push(own["deck"].clone());
@@ -197,7 +215,13 @@ pub fn figures(cells: &[CellView], points: &[PointRecord]) -> Result<Figures, St
         decks.sort();
         fields.insert("deck".to_string(), sha256(decks.join("\n").as_bytes()));
         for name in PIN_FIGURES {
-            let value = view.cell.pins.get(name).copied().filter(|value| value.is_finite()).ok_or_else(|| format!("{} at {}: the record has no pin figure {}", cell, view.own_corner, name))?;
+            let value = view
+                .cell
+                .pins
+                .get(name)
+                .copied()
+                .filter(|value| value.is_finite())
+                .ok_or_else(|| format!("{} at {}: the record has no pin figure {}", cell, view.own_corner, name))?;
             let (what, edge) = name.rsplit_once('_').expect("pin figures are WHAT_EDGE");
             let (kind, quantity) = match what {
                 "resistance" => ("resistance".to_string(), Quantity::Resistance),
@@ -295,18 +319,44 @@ pub fn chain_of(old: &Figures, new: &Figures) -> Vec<&'static str> {
 /// Compares the base figures with the new ones on the base run's entries. `states` holds the
 /// chain's intermediate states in the order of `chain_of`, one fewer than its fields. An entry
 /// that only one run has fails, because both were taken on the base run's index.
-pub fn compare(old: &Figures, new: &Figures, corners: &BTreeMap<String, String>, states: &[State]) -> Result<Vec<Compared>, String> {
+pub fn compare(
+    old: &Figures,
+    new: &Figures,
+    corners: &BTreeMap<String, String>,
+    states: &[State],
+) -> Result<Vec<Compared>, String> {
     let chain = chain_of(old, new);
     if !chain.is_empty() && states.len() != chain.len() - 1 {
-        return Err(format!("the chain over {} needs {} intermediate states, not {}", chain.join(", "), chain.len() - 1, states.len()));
+        return Err(format!(
+            "the chain over {} needs {} intermediate states, not {}",
+            chain.join(", "),
+            chain.len() - 1,
+            states.len()
+        ));
     }
     if let Some(id) = new.keys().find(|id| !old.contains_key(*id)) {
-        return Err(format!("{} {} {} {} at {}: the new run has an entry that the base run lacks", id.cell, id.kind, id.edge, id.quantity.name(), id.corner));
+        return Err(format!(
+            "{} {} {} {} at {}: the new run has an entry that the base run lacks",
+            id.cell,
+            id.kind,
+            id.edge,
+            id.quantity.name(),
+            id.corner
+        ));
     }
 
     let mut compared = Vec::new();
     for (id, figure) in old {
-        let other = new.get(id).ok_or_else(|| format!("{} {} {} {} at {}: the new run lacks an entry of the base run", id.cell, id.kind, id.edge, id.quantity.name(), id.corner))?;
+        let other = new.get(id).ok_or_else(|| {
+            format!(
+                "{} {} {} {} at {}: the new run lacks an entry of the base run",
+                id.cell,
+                id.kind,
+                id.edge,
+                id.quantity.name(),
+                id.corner
+            )
+        })?;
         let fields = differing(figure, other);
         let cause = match fields.len() {
             0 if other.value == figure.value => Cause::None,
@@ -336,7 +386,12 @@ fn shares(id: &EntryId, old: f64, new: f64, chain: &[&'static str], states: &[St
                 Some(figure) => values.push(figure.value),
                 None => return Cause::Unattributed(format!("the chain state after {} has no such entry", chain[step])),
             },
-            Err(reason) => return Cause::Unattributed(format!("the chain state after {} could not be taken: {}", chain[step], reason)),
+            Err(reason) => {
+                return Cause::Unattributed(format!(
+                    "the chain state after {} could not be taken: {}",
+                    chain[step], reason
+                ))
+            }
         }
     }
     values.push(new);
@@ -369,10 +424,13 @@ pub fn drift(request: &Request, progress: &(dyn Fn(&str) + Sync)) -> Result<Stri
     let old = chain::base_figures(&base, &pairing)?;
 
     let timer = crate::simulate::job::Timer::start();
-    let newest = chain::take(&base, &new, &CHAIN, &pairing, build, workers, progress).map_err(|missed| match missed {
-        chain::Missed::Gone(reason) => format!("the new run's inputs cannot be taken on the base run's index: {}", reason),
-        chain::Missed::Failed(reason) => reason,
-    })?;
+    let newest =
+        chain::take(&base, &new, &CHAIN, &pairing, build, workers, progress).map_err(|missed| match missed {
+            chain::Missed::Gone(reason) => {
+                format!("the new run's inputs cannot be taken on the base run's index: {}", reason)
+            }
+            chain::Missed::Failed(reason) => reason,
+        })?;
     let taken = newest.figures;
     let path = chain_of(&old, &taken);
     let mut states = Vec::new();
@@ -381,17 +439,24 @@ pub fn drift(request: &Request, progress: &(dyn Fn(&str) + Sync)) -> Result<Stri
         let switched = path[..steps].to_vec();
         match chain::take(&base, &new, &switched, &pairing, build, workers, progress) {
             Ok(state) => {
-                lines.push(report::StateLine { switched: switched.clone(), outcome: format!("taken: {} points simulated, {} from the cache", state.simulated, state.stored) });
+                lines.push(report::StateLine {
+                    switched: switched.clone(),
+                    outcome: format!("taken: {} points simulated, {} from the cache", state.simulated, state.stored),
+                });
                 states.push(Ok(state.figures));
             }
             Err(chain::Missed::Gone(reason)) => {
-                lines.push(report::StateLine { switched: switched.clone(), outcome: format!("inputs gone: {}", reason) });
+                lines.push(report::StateLine {
+                    switched: switched.clone(),
+                    outcome: format!("inputs gone: {}", reason),
+                });
                 states.push(Err(reason));
             }
             Err(chain::Missed::Failed(reason)) => return Err(reason),
         }
     }
-    let corners: BTreeMap<String, String> = pairing.corners.iter().map(|&(b, n)| (base.corners[b].name.clone(), new.corners[n].name.clone())).collect();
+    let corners: BTreeMap<String, String> =
+        pairing.corners.iter().map(|&(b, n)| (base.corners[b].name.clone(), new.corners[n].name.clone())).collect();
     let compared = compare(&old, &taken, &corners, &states)?;
 
     let summary = report::Summary {
@@ -448,11 +513,27 @@ mod tests {
     use super::*;
 
     fn fields(changed: &[&str]) -> BTreeMap<String, String> {
-        CHAIN.iter().map(|name| (name.to_string(), if changed.contains(name) { format!("{}-new", name) } else { format!("{}-old", name) })).collect()
+        CHAIN
+            .iter()
+            .map(|name| {
+                (
+                    name.to_string(),
+                    if changed.contains(name) { format!("{}-new", name) } else { format!("{}-old", name) },
+                )
+            })
+            .collect()
     }
 
     fn id(kind: &str, quantity: Quantity) -> EntryId {
-        EntryId { cell: "cell".to_string(), corner: "tt".to_string(), kind: kind.to_string(), edge: "fall".to_string(), quantity, transition: 0.1e-9f64.to_bits(), load: 5e-15f64.to_bits() }
+        EntryId {
+            cell: "cell".to_string(),
+            corner: "tt".to_string(),
+            kind: kind.to_string(),
+            edge: "fall".to_string(),
+            quantity,
+            transition: 0.1e-9f64.to_bits(),
+            load: 5e-15f64.to_bits(),
+        }
     }
 
     fn one(id: &EntryId, value: f64, changed: &[&str]) -> Figures {
@@ -467,7 +548,8 @@ mod tests {
     fn each_single_field_is_the_cause() {
         let entry = id("three_state_enable", Quantity::Delay);
         for field in CHAIN {
-            let compared = compare(&one(&entry, 100e-12, &[]), &one(&entry, 103e-12, &[field]), &corners(), &[]).unwrap();
+            let compared =
+                compare(&one(&entry, 100e-12, &[]), &one(&entry, 103e-12, &[field]), &corners(), &[]).unwrap();
             assert_eq!(compared[0].cause, Cause::Field(field));
             assert_eq!(compared[0].fields, vec![field]);
             assert!(compared[0].out_of_tolerance);
@@ -495,9 +577,17 @@ mod tests {
         let entry = id("combinational", Quantity::Transition);
         let old = one(&entry, 50e-12, &[]);
         let new = one(&entry, 52e-12, &["models", "deck"]);
-        let gone = compare(&old, &new, &corners(), &[Err("model library continuous/parameters_fet_tt.spice changed since run abc".to_string())]).unwrap();
+        let gone = compare(
+            &old,
+            &new,
+            &corners(),
+            &[Err("model library continuous/parameters_fet_tt.spice changed since run abc".to_string())],
+        )
+        .unwrap();
         match &gone[0].cause {
-            Cause::Unattributed(reason) => assert!(reason.contains("after models") && reason.contains("parameters_fet_tt.spice"), "{}", reason),
+            Cause::Unattributed(reason) => {
+                assert!(reason.contains("after models") && reason.contains("parameters_fet_tt.spice"), "{}", reason)
+            }
             other => panic!("{:?}", other),
         }
         let missing = compare(&old, &new, &corners(), &[Ok(Figures::new())]).unwrap();
@@ -520,7 +610,9 @@ mod tests {
     fn entries_of_one_run_only_fail() {
         let entry = id("combinational", Quantity::Delay);
         let other = EntryId { edge: "rise".to_string(), ..entry.clone() };
-        assert!(compare(&one(&entry, 1e-12, &[]), &Figures::new(), &corners(), &[]).unwrap_err().contains("lacks an entry"));
+        assert!(compare(&one(&entry, 1e-12, &[]), &Figures::new(), &corners(), &[])
+            .unwrap_err()
+            .contains("lacks an entry"));
         let mut both = one(&entry, 1e-12, &[]);
         both.extend(one(&other, 1e-12, &[]));
         assert!(compare(&one(&entry, 1e-12, &[]), &both, &corners(), &[]).unwrap_err().contains("base run lacks"));
@@ -548,19 +640,31 @@ mod tests {
 
     #[test]
     fn identity_leaves_the_pull_out() {
-        assert_eq!(identity("three_state_disable rise tr=1.000000e-11 load=5.000000e-15 pull=5.000000e4"), "three_state_disable rise tr=1.000000e-11 load=5.000000e-15");
-        assert_eq!(identity("combinational fall tr=1.000000e-11 load=5.000000e-15"), "combinational fall tr=1.000000e-11 load=5.000000e-15");
+        assert_eq!(
+            identity("three_state_disable rise tr=1.000000e-11 load=5.000000e-15 pull=5.000000e4"),
+            "three_state_disable rise tr=1.000000e-11 load=5.000000e-15"
+        );
+        assert_eq!(
+            identity("combinational fall tr=1.000000e-11 load=5.000000e-15"),
+            "combinational fall tr=1.000000e-11 load=5.000000e-15"
+        );
     }
 
     fn key_figure(models: &str, resistance: f64, point: crate::simulate::bench::Point) -> Figure {
         use crate::simulate::{bench, deck::SHIPPED, key};
-        let corner = crate::common::Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temp: 25.0, vdd: 1.8 };
+        let corner =
+            crate::common::Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temp: 25.0, vdd: 1.8 };
         let levels = bench::Levels::new(&corner, &crate::common::sky130_header());
-        let shared = key::Shared::new(".option reltol=1e-3\n.option autostop".to_string(), models.to_string(), "ngspice-45".to_string());
+        let shared = key::Shared::new(
+            ".option reltol=1e-3\n.option autostop".to_string(),
+            models.to_string(),
+            "ngspice-45".to_string(),
+        );
         let driver = bench::test_driver();
         let pins = key::pins_digest(&SHIPPED, &driver, &levels).unwrap();
         let key = key::point_key(&shared, &SHIPPED, &driver, &levels, &corner, &point, resistance, &pins).unwrap();
-        let mut fields: BTreeMap<String, String> = key::FIELDS.iter().map(|name| name.to_string()).zip(key.fields.iter().cloned()).collect();
+        let mut fields: BTreeMap<String, String> =
+            key::FIELDS.iter().map(|name| name.to_string()).zip(key.fields.iter().cloned()).collect();
         fields.insert("deck".to_string(), key.template.clone());
         Figure { value: 0.0, fields }
     }
@@ -570,7 +674,14 @@ mod tests {
         use crate::simulate::bench::{Kind, Point};
         // the edited model raises the holding on-resistance from 2 to 2.4 kohm, so the pull goes
         // from 50 to 60 kohm and the applied load and step move with it
-        let point = |pull: f64, applied: f64| Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), edge: Edge::Rise, transition: 0.1e-9, load: 5e-15, applied, pull };
+        let point = |pull: f64, applied: f64| Point {
+            kind: Kind::Arc(ArcKind::ThreeStateDisable),
+            edge: Edge::Rise,
+            transition: 0.1e-9,
+            load: 5e-15,
+            applied,
+            pull,
+        };
         let old = key_figure("sky130.lib.spice aa\n", 2000.0, point(50e3, 3e-15));
         let new = key_figure("sky130.lib.spice bb\n", 2400.0, point(60e3, 2.9e-15));
         assert_eq!(differing(&old, &new), vec!["models"]);
@@ -580,7 +691,13 @@ mod tests {
     }
 
     fn cell_record(arcs: Vec<crate::record::ArcIndex>) -> CellFiles {
-        CellFiles { name: "cell".to_string(), lib: None, templates: None, pins: PIN_FIGURES.iter().map(|name| (name.to_string(), 1.0)).collect(), arcs }
+        CellFiles {
+            name: "cell".to_string(),
+            lib: None,
+            templates: None,
+            pins: PIN_FIGURES.iter().map(|name| (name.to_string(), 1.0)).collect(),
+            arcs,
+        }
     }
 
     fn point_record(label: &str, values: &[(&str, f64)]) -> PointRecord {
@@ -589,7 +706,10 @@ mod tests {
             corner: "tt".to_string(),
             label: label.to_string(),
             key: format!("key {}", label),
-            fields: ["deck", "corner", "options", "models", "ngspice"].iter().map(|name| (name.to_string(), format!("{} digest", name))).collect(),
+            fields: ["deck", "corner", "options", "models", "ngspice"]
+                .iter()
+                .map(|name| (name.to_string(), format!("{} digest", name)))
+                .collect(),
             template: format!("template {}", label),
             derived: BTreeMap::new(),
             values: values.iter().map(|(name, value)| (name.to_string(), *value)).collect(),
@@ -600,13 +720,32 @@ mod tests {
     #[test]
     fn figures_take_every_index_point_and_the_pins() {
         let arcs = vec![
-            crate::record::ArcIndex { kind: "combinational".to_string(), edge: "rise".to_string(), index_1: vec![1e-11, 2e-11], index_2: vec![5e-15] },
-            crate::record::ArcIndex { kind: "three_state_disable".to_string(), edge: "fall".to_string(), index_1: vec![1e-11], index_2: vec![5e-15] },
+            crate::record::ArcIndex {
+                kind: "combinational".to_string(),
+                edge: "rise".to_string(),
+                index_1: vec![1e-11, 2e-11],
+                index_2: vec![5e-15],
+            },
+            crate::record::ArcIndex {
+                kind: "three_state_disable".to_string(),
+                edge: "fall".to_string(),
+                index_1: vec![1e-11],
+                index_2: vec![5e-15],
+            },
         ];
         let mut points = vec![
-            point_record("combinational rise tr=1.000000e-11 load=5.000000e-15", &[("zd_delay", 3e-11), ("zd_slew", 4e-11)]),
-            point_record("combinational rise tr=2.000000e-11 load=5.000000e-15", &[("zd_delay", 3.5e-11), ("zd_slew", 4.5e-11)]),
-            point_record("three_state_disable fall tr=1.000000e-11 load=5.000000e-15 pull=5.000000e4", &[("zd_delay", 2e-10), ("zd_slew", 0.0)]),
+            point_record(
+                "combinational rise tr=1.000000e-11 load=5.000000e-15",
+                &[("zd_delay", 3e-11), ("zd_slew", 4e-11)],
+            ),
+            point_record(
+                "combinational rise tr=2.000000e-11 load=5.000000e-15",
+                &[("zd_delay", 3.5e-11), ("zd_slew", 4.5e-11)],
+            ),
+            point_record(
+                "three_state_disable fall tr=1.000000e-11 load=5.000000e-15 pull=5.000000e4",
+                &[("zd_delay", 2e-10), ("zd_slew", 0.0)],
+            ),
             point_record("resistance rise tr=1.000000e-8 load=0.000000e0", &[("zd_q", 1e-15)]),
             point_record("z_capacitance side=0 fall tr=1.000000e-10 load=0.000000e0", &[("zd_q", 1e-15)]),
         ];
@@ -615,7 +754,8 @@ mod tests {
         let found = figures(&view(), &points).unwrap();
         // two delays and two transitions, one disable delay, eight pin figures
         assert_eq!(found.len(), 13);
-        let transition = found.iter().find(|(id, _)| id.quantity == Quantity::Transition && id.transition() == 2e-11).unwrap().1;
+        let transition =
+            found.iter().find(|(id, _)| id.quantity == Quantity::Transition && id.transition() == 2e-11).unwrap().1;
         assert!((transition.value - 9e-11).abs() < 1e-22);
         assert_eq!(transition.fields["deck"], "template combinational rise tr=2.000000e-11 load=5.000000e-15");
         let pins = found.iter().find(|(id, _)| id.kind == "resistance").unwrap().1;
@@ -626,7 +766,9 @@ mod tests {
         points.remove(1);
         assert!(figures(&view(), &points).unwrap_err().contains("no point combinational rise tr=2.000000e-11"));
         let empty = cell_record(Vec::new());
-        assert!(figures(&[CellView { cell: &empty, corner: "tt", own_corner: "tt", slew_derate: 1.0 }], &points).unwrap_err().contains("no index"));
+        assert!(figures(&[CellView { cell: &empty, corner: "tt", own_corner: "tt", slew_derate: 1.0 }], &points)
+            .unwrap_err()
+            .contains("no index"));
     }
 
     #[test]
@@ -638,7 +780,9 @@ mod tests {
         let quiet = |_: &str| {};
         let expect = report::Expect::default();
         let absent = folder.join("absent.json");
-        let ask = |base: &Path, new: &Path| drift(&Request { base, new, build: &folder, out: &folder, workers: 1, expect: &expect, rows: None }, &quiet);
+        let ask = |base: &Path, new: &Path| {
+            drift(&Request { base, new, build: &folder, out: &folder, workers: 1, expect: &expect, rows: None }, &quiet)
+        };
         let missing = ask(&absent, &garbled).unwrap_err();
         assert!(missing.contains("absent.json"), "{}", missing);
         let error = ask(&garbled, &garbled).unwrap_err();

@@ -36,13 +36,21 @@ fn grid_words(grid: &str) -> String {
 
 /// Files of the model library whose digests differ: path, base digest, new digest.
 pub fn model_files(base: &Manifest, new: &Manifest) -> Vec<(String, Option<String>, Option<String>)> {
-    let old: BTreeMap<String, &str> = base.models.iter().map(|file| (file.path.display().to_string(), file.sha256.as_str())).collect();
-    let now: BTreeMap<String, &str> = new.models.iter().map(|file| (file.path.display().to_string(), file.sha256.as_str())).collect();
+    let old: BTreeMap<String, &str> =
+        base.models.iter().map(|file| (file.path.display().to_string(), file.sha256.as_str())).collect();
+    let now: BTreeMap<String, &str> =
+        new.models.iter().map(|file| (file.path.display().to_string(), file.sha256.as_str())).collect();
     let paths: BTreeSet<&String> = old.keys().chain(now.keys()).collect();
     paths
         .into_iter()
         .filter(|path| old.get(*path) != now.get(*path))
-        .map(|path| (path.clone(), old.get(path).map(|digest| digest.to_string()), now.get(path).map(|digest| digest.to_string())))
+        .map(|path| {
+            (
+                path.clone(),
+                old.get(path).map(|digest| digest.to_string()),
+                now.get(path).map(|digest| digest.to_string()),
+            )
+        })
         .collect()
 }
 
@@ -52,7 +60,9 @@ fn unit_value(entry: &Compared, value: f64) -> String {
 
 fn share(entry: &Compared, field: &str) -> String {
     match &entry.cause {
-        Cause::Chain(steps) => steps.iter().find(|(name, _)| *name == field).map_or(String::new(), |(_, value)| unit_value(entry, *value)),
+        Cause::Chain(steps) => {
+            steps.iter().find(|(name, _)| *name == field).map_or(String::new(), |(_, value)| unit_value(entry, *value))
+        }
         _ => String::new(),
     }
 }
@@ -94,7 +104,11 @@ struct Group<'a> {
 
 impl Group<'_> {
     fn worst(&self) -> &Compared {
-        self.entries.iter().copied().max_by(|a, b| a.change().abs().total_cmp(&b.change().abs())).expect("a group has an entry")
+        self.entries
+            .iter()
+            .copied()
+            .max_by(|a, b| a.change().abs().total_cmp(&b.change().abs()))
+            .expect("a group has an entry")
     }
 
     fn out(&self) -> usize {
@@ -111,7 +125,11 @@ fn groups(compared: &[Compared]) -> BTreeMap<(String, String, String, String), G
     let mut found: BTreeMap<(String, String, String, String), Group> = BTreeMap::new();
     for entry in compared {
         let id = &entry.id;
-        found.entry((id.cell.clone(), id.corner.clone(), id.kind.clone(), id.edge.clone())).or_insert_with(|| Group { entries: Vec::new() }).entries.push(entry);
+        found
+            .entry((id.cell.clone(), id.corner.clone(), id.kind.clone(), id.edge.clone()))
+            .or_insert_with(|| Group { entries: Vec::new() })
+            .entries
+            .push(entry);
     }
     found
 }
@@ -124,7 +142,16 @@ pub fn flagged(compared: &[Compared]) -> BTreeSet<String> {
 pub fn markdown(summary: &Summary, compared: &[Compared]) -> String {
     let (base, new) = (summary.base, summary.new);
     let mut text = format!("# Drift from run {} to run {}\n\n", base.run, new.run);
-    let _ = writeln!(text, "The base run {} of {} ({}) is compared with the new run {} of {} ({}).", base.run, base.spec.display(), grid_words(&base.grid), new.run, new.spec.display(), grid_words(&new.grid));
+    let _ = writeln!(
+        text,
+        "The base run {} of {} ({}) is compared with the new run {} of {} ({}).",
+        base.run,
+        base.spec.display(),
+        grid_words(&base.grid),
+        new.run,
+        new.spec.display(),
+        grid_words(&new.grid)
+    );
     let _ = writeln!(
         text,
         "The new figures are the new run's inputs on the base run's final index, with refinement off, taken through the cache ({} points simulated, {} from the cache).",
@@ -166,7 +193,13 @@ pub fn markdown(summary: &Summary, compared: &[Compared]) -> String {
     if !files.is_empty() {
         text.push_str("\nModel files whose digests differ:\n\n| file | base sha256 | new sha256 |\n|---|---|---|\n");
         for (path, old, now) in &files {
-            let _ = writeln!(text, "| {} | {} | {} |", path, old.as_deref().unwrap_or("absent"), now.as_deref().unwrap_or("absent"));
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} |",
+                path,
+                old.as_deref().unwrap_or("absent"),
+                now.as_deref().unwrap_or("absent")
+            );
         }
     }
     if !summary.states.is_empty() {
@@ -181,7 +214,11 @@ pub fn markdown(summary: &Summary, compared: &[Compared]) -> String {
     for ((cell, corner, kind, edge), group) in groups(compared) {
         let worst = group.worst();
         let moved = group.entries.iter().filter(|entry| entry.change() != 0.0).count();
-        let at = if worst.id.is_arc() { format!("{:.4} ns, {:.4} fF", worst.id.transition() * 1e9, worst.id.load() * 1e15) } else { String::new() };
+        let at = if worst.id.is_arc() {
+            format!("{:.4} ns, {:.4} fF", worst.id.transition() * 1e9, worst.id.load() * 1e15)
+        } else {
+            String::new()
+        };
         let flag = if group.out() > 0 { " **flagged**" } else { "" };
         let _ = writeln!(
             text,
@@ -202,17 +239,27 @@ pub fn markdown(summary: &Summary, compared: &[Compared]) -> String {
         );
     }
 
-    let unattributed: Vec<&Compared> = compared.iter().filter(|entry| matches!(entry.cause, Cause::Unattributed(_))).collect();
+    let unattributed: Vec<&Compared> =
+        compared.iter().filter(|entry| matches!(entry.cause, Cause::Unattributed(_))).collect();
     if !unattributed.is_empty() {
         let _ = writeln!(text, "\n## Unattributed entries\n\n{} entries differ in several fields and a state of the chain could not be taken, so no share is given:\n", unattributed.len());
-        let reasons: BTreeSet<String> = unattributed.iter().filter_map(|entry| if let Cause::Unattributed(reason) = &entry.cause { Some(reason.clone()) } else { None }).collect();
+        let reasons: BTreeSet<String> = unattributed
+            .iter()
+            .filter_map(
+                |entry| if let Cause::Unattributed(reason) = &entry.cause { Some(reason.clone()) } else { None },
+            )
+            .collect();
         for reason in reasons {
             let _ = writeln!(text, "- {}", reason);
         }
     }
     let unexplained = compared.iter().filter(|entry| entry.cause == Cause::Unexplained).count();
     if unexplained > 0 {
-        let _ = writeln!(text, "\n{} entries moved while no key field differs, which the records cannot explain.", unexplained);
+        let _ = writeln!(
+            text,
+            "\n{} entries moved while no key field differs, which the records cannot explain.",
+            unexplained
+        );
     }
     text
 }
@@ -231,13 +278,21 @@ pub struct Expect {
 }
 
 /// Failures of the expectations, none where all hold.
-pub fn check(expect: &Expect, compared: &[Compared], files: &[(String, Option<String>, Option<String>)]) -> Result<Vec<String>, String> {
+pub fn check(
+    expect: &Expect,
+    compared: &[Compared],
+    files: &[(String, Option<String>, Option<String>)],
+) -> Result<Vec<String>, String> {
     let mut failures = Vec::new();
     if let Some(wanted) = &expect.fields {
         let found: BTreeSet<&str> = compared.iter().flat_map(|entry| entry.fields.iter().copied()).collect();
         let wanted: BTreeSet<&str> = wanted.iter().map(String::as_str).collect();
         if found != wanted {
-            failures.push(format!("the fields that differ are [{}], not [{}]", found.iter().copied().collect::<Vec<_>>().join(", "), wanted.iter().copied().collect::<Vec<_>>().join(", ")));
+            failures.push(format!(
+                "the fields that differ are [{}], not [{}]",
+                found.iter().copied().collect::<Vec<_>>().join(", "),
+                wanted.iter().copied().collect::<Vec<_>>().join(", ")
+            ));
         }
         if wanted.is_empty() {
             let moved = compared.iter().filter(|entry| entry.change() != 0.0).count();
@@ -250,14 +305,25 @@ pub fn check(expect: &Expect, compared: &[Compared], files: &[(String, Option<St
         let found: BTreeSet<&str> = files.iter().map(|(path, _, _)| path.as_str()).collect();
         let wanted: BTreeSet<&str> = wanted.iter().map(String::as_str).collect();
         if found != wanted {
-            failures.push(format!("the model files that differ are [{}], not [{}]", found.into_iter().collect::<Vec<_>>().join(", "), wanted.into_iter().collect::<Vec<_>>().join(", ")));
+            failures.push(format!(
+                "the model files that differ are [{}], not [{}]",
+                found.into_iter().collect::<Vec<_>>().join(", "),
+                wanted.into_iter().collect::<Vec<_>>().join(", ")
+            ));
         }
     }
     if let Some(wanted) = &expect.flagged {
-        let found: BTreeSet<String> = flagged(compared).into_iter().map(|arc| format!("*/{}", arc.splitn(3, '/').nth(2).unwrap_or(&arc))).collect();
+        let found: BTreeSet<String> = flagged(compared)
+            .into_iter()
+            .map(|arc| format!("*/{}", arc.splitn(3, '/').nth(2).unwrap_or(&arc)))
+            .collect();
         let wanted: BTreeSet<String> = wanted.iter().cloned().collect();
         if found != wanted {
-            failures.push(format!("the flagged arcs are [{}], not [{}]", found.into_iter().collect::<Vec<_>>().join(", "), wanted.into_iter().collect::<Vec<_>>().join(", ")));
+            failures.push(format!(
+                "the flagged arcs are [{}], not [{}]",
+                found.into_iter().collect::<Vec<_>>().join(", "),
+                wanted.into_iter().collect::<Vec<_>>().join(", ")
+            ));
         }
     }
     if let Some(path) = &expect.shares_of {
@@ -296,10 +362,22 @@ pub fn flagged_arcs(text: &str, file: &Path) -> Result<BTreeMap<String, Moved>, 
         if !out || crate::common::ArcKind::from_name(fields[3]).is_none() {
             continue;
         }
-        let number = |column: usize| fields[column].parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| fail(HEADER.split(',').nth(column).unwrap_or("")));
+        let number = |column: usize| {
+            fields[column]
+                .parse::<f64>()
+                .ok()
+                .filter(|value| value.is_finite())
+                .ok_or_else(|| fail(HEADER.split(',').nth(column).unwrap_or("")))
+        };
         // an old value of 0 gives no percentage, so its move counts as unbounded
         let change_pct = if fields[12].is_empty() { f64::INFINITY } else { number(12)? };
-        let moved = Moved { change_pct, change: number(11)?, transition_ns: number(6)?, load_pf: number(7)?, unit: fields[8].to_string() };
+        let moved = Moved {
+            change_pct,
+            change: number(11)?,
+            transition_ns: number(6)?,
+            load_pf: number(7)?,
+            unit: fields[8].to_string(),
+        };
         let arc = format!("{}/{}/{}/{}", fields[0], fields[1], fields[3], fields[4]);
         match found.get(&arc) {
             Some(other) if other.change_pct.abs() >= moved.change_pct.abs() => {}
@@ -315,7 +393,10 @@ pub fn flagged_arcs(text: &str, file: &Path) -> Result<BTreeMap<String, Moved>, 
 pub fn option_rows(summary_base: &Manifest, summary_new: &Manifest, compared: &[Compared]) -> Result<String, String> {
     let fields: BTreeSet<&str> = compared.iter().flat_map(|entry| entry.fields.iter().copied()).collect();
     if fields.iter().copied().collect::<Vec<_>>() != ["options"] {
-        return Err(format!("rows are written where the options alone differ, not {}", fields.into_iter().collect::<Vec<_>>().join(", ")));
+        return Err(format!(
+            "rows are written where the options alone differ, not {}",
+            fields.into_iter().collect::<Vec<_>>().join(", ")
+        ));
     }
     let mut text = String::new();
     for (arc, moved) in flagged_arcs(&csv(compared), Path::new("this report"))? {
@@ -343,7 +424,9 @@ pub fn read_csv(text: &str, file: &Path) -> Result<BTreeMap<String, Row>, String
     let mut lines = text.lines().enumerate();
     match lines.next() {
         Some((_, header)) if header == HEADER => {}
-        Some((_, header)) => return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, HEADER)),
+        Some((_, header)) => {
+            return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, HEADER))
+        }
         None => return Err(format!("{}: empty file", file.display())),
     }
     let columns = HEADER.split(',').count();
@@ -353,8 +436,15 @@ pub fn read_csv(text: &str, file: &Path) -> Result<BTreeMap<String, Row>, String
         if fields.len() != columns {
             return Err(format!("{}:{}: {} columns, expected {}", file.display(), index + 1, fields.len(), columns));
         }
-        let change: f64 = fields[11].parse().ok().filter(|value: &f64| value.is_finite()).ok_or_else(|| format!("{}:{}: change is `{}`, not a number", file.display(), index + 1, fields[11]))?;
-        rows.insert(entry_of(line), (fields[13].to_string(), change, fields[14..19].iter().map(|share| share.to_string()).collect()));
+        let change: f64 = fields[11]
+            .parse()
+            .ok()
+            .filter(|value: &f64| value.is_finite())
+            .ok_or_else(|| format!("{}:{}: change is `{}`, not a number", file.display(), index + 1, fields[11]))?;
+        rows.insert(
+            entry_of(line),
+            (fields[13].to_string(), change, fields[14..19].iter().map(|share| share.to_string()).collect()),
+        );
     }
     Ok(rows)
 }
@@ -386,9 +476,17 @@ fn shares_against(compared: &[Compared], path: &Path) -> Result<Vec<String>, Str
             failures.push(format!("{}: {} gives the cause {}, not a single field", entry, path.display(), field));
             continue;
         };
-        let share: f64 = shares[position].parse().map_err(|_| format!("{}: the chain gives no {} share", entry, field))?;
+        let share: f64 =
+            shares[position].parse().map_err(|_| format!("{}: the chain gives no {} share", entry, field))?;
         if (share - change).abs() > 1e-6 * share.abs().max(change.abs()) + 1e-9 {
-            failures.push(format!("{}: the {} share is {} against {} in {}", entry, field, share, change, path.display()));
+            failures.push(format!(
+                "{}: the {} share is {} against {} in {}",
+                entry,
+                field,
+                share,
+                change,
+                path.display()
+            ));
         }
         checked += 1;
     }
@@ -413,13 +511,28 @@ mod tests {
             transition: 0.1e-9f64.to_bits(),
             load: 5e-15f64.to_bits(),
         };
-        Compared { id, corner: "tt".to_string(), old, new, out_of_tolerance: crate::drift::out_of_tolerance(Quantity::Delay, old, new), fields, cause }
+        Compared {
+            id,
+            corner: "tt".to_string(),
+            old,
+            new,
+            out_of_tolerance: crate::drift::out_of_tolerance(Quantity::Delay, old, new),
+            fields,
+            cause,
+        }
     }
 
     #[test]
     fn csv_gives_change_cause_and_shares() {
         let single = entry("three_state_enable", "fall", 100e-12, 102e-12, vec!["options"], Cause::Field("options"));
-        let chain = entry("combinational", "rise", 100e-12, 99e-12, vec!["options", "corner"], Cause::Chain(vec![("options", 0.5e-12), ("corner", -1.5e-12)]));
+        let chain = entry(
+            "combinational",
+            "rise",
+            100e-12,
+            99e-12,
+            vec!["options", "corner"],
+            Cause::Chain(vec![("options", 0.5e-12), ("corner", -1.5e-12)]),
+        );
         let text = csv(&[single, chain]);
         let lines: Vec<&str> = text.lines().collect();
         assert_eq!(lines[0], HEADER);
@@ -434,7 +547,9 @@ mod tests {
         let small = entry("three_state_enable", "fall", 100e-12, 102e-12, vec!["options"], Cause::Field("options"));
         let large = Compared { old: 50e-12, new: 47e-12, ..small.clone() };
         let inside = entry("combinational", "rise", 100e-12, 100.5e-12, vec!["options"], Cause::Field("options"));
-        for order in [vec![small.clone(), large.clone(), inside.clone()], vec![large.clone(), small.clone(), inside.clone()]] {
+        for order in
+            [vec![small.clone(), large.clone(), inside.clone()], vec![large.clone(), small.clone(), inside.clone()]]
+        {
             let found = flagged_arcs(&csv(&order), Path::new("r.csv")).unwrap();
             assert_eq!(found.keys().collect::<Vec<_>>(), vec!["cell/tt/three_state_enable/fall"]);
             assert!((found["cell/tt/three_state_enable/fall"].change_pct + 6.0).abs() < 1e-9, "{:?}", found);
@@ -458,15 +573,27 @@ mod tests {
             entry("three_state_enable", "fall", 100e-12, 103e-12, vec!["models"], Cause::Field("models")),
             entry("three_state_enable", "rise", 100e-12, 100.2e-12, vec!["models"], Cause::Field("models")),
         ];
-        let holds = Expect { fields: Some(vec!["models".to_string()]), flagged: Some(vec!["*/three_state_enable/fall".to_string()]), ..Expect::default() };
+        let holds = Expect {
+            fields: Some(vec!["models".to_string()]),
+            flagged: Some(vec!["*/three_state_enable/fall".to_string()]),
+            ..Expect::default()
+        };
         assert!(check(&holds, &compared, &[]).unwrap().is_empty());
-        let wrong = Expect { fields: Some(vec!["deck".to_string()]), flagged: Some(vec!["*/three_state_enable/rise".to_string()]), ..Expect::default() };
+        let wrong = Expect {
+            fields: Some(vec!["deck".to_string()]),
+            flagged: Some(vec!["*/three_state_enable/rise".to_string()]),
+            ..Expect::default()
+        };
         let failures = check(&wrong, &compared, &[]).unwrap();
         assert_eq!(failures.len(), 2, "{:?}", failures);
         let none = Expect { fields: Some(Vec::new()), ..Expect::default() };
         assert_eq!(check(&none, &compared, &[]).unwrap().len(), 2);
-        let files = vec![("continuous/parameters_fet_tt.spice".to_string(), Some("a".to_string()), Some("b".to_string()))];
-        let expect_files = |list: &[&str]| Expect { files: Some(list.iter().map(|file| file.to_string()).collect()), ..Expect::default() };
+        let files =
+            vec![("continuous/parameters_fet_tt.spice".to_string(), Some("a".to_string()), Some("b".to_string()))];
+        let expect_files = |list: &[&str]| Expect {
+            files: Some(list.iter().map(|file| file.to_string()).collect()),
+            ..Expect::default()
+        };
         assert!(check(&expect_files(&["continuous/parameters_fet_tt.spice"]), &compared, &files).unwrap().is_empty());
         assert_eq!(check(&expect_files(&["corners/tt.spice"]), &compared, &files).unwrap().len(), 1);
     }
@@ -476,8 +603,21 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("zone-drift-shares-{}", std::process::id()));
         fs::create_dir_all(&folder).unwrap();
         let single = folder.join("options.csv");
-        fs::write(&single, csv(&[entry("combinational", "rise", 100e-12, 100.5e-12, vec!["options"], Cause::Field("options"))])).unwrap();
-        let chain = |share: f64| vec![entry("combinational", "rise", 100e-12, 99e-12, vec!["options", "corner"], Cause::Chain(vec![("options", share), ("corner", -1e-12 - share)]))];
+        fs::write(
+            &single,
+            csv(&[entry("combinational", "rise", 100e-12, 100.5e-12, vec!["options"], Cause::Field("options"))]),
+        )
+        .unwrap();
+        let chain = |share: f64| {
+            vec![entry(
+                "combinational",
+                "rise",
+                100e-12,
+                99e-12,
+                vec!["options", "corner"],
+                Cause::Chain(vec![("options", share), ("corner", -1e-12 - share)]),
+            )]
+        };
         let expect = Expect { shares_of: Some(single.clone()), ..Expect::default() };
         assert!(check(&expect, &chain(0.5e-12), &[]).unwrap().is_empty());
         let failures = check(&expect, &chain(0.6e-12), &[]).unwrap();

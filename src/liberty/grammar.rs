@@ -38,9 +38,7 @@ impl Value<'_> {
     pub fn line_of(&self, part: &str) -> usize {
         let start = self.text.as_ptr() as usize;
         match (part.as_ptr() as usize).checked_sub(start) {
-            Some(offset) if offset <= self.text.len() => {
-                self.line + newlines(&self.text.as_bytes()[..offset])
-            }
+            Some(offset) if offset <= self.text.len() => self.line + newlines(&self.text.as_bytes()[..offset]),
             _ => self.line,
         }
     }
@@ -90,12 +88,7 @@ enum Item<'a> {
 
 impl<'a> Parser<'a> {
     pub fn new(text: &'a str) -> Parser<'a> {
-        Parser {
-            text,
-            rest: text,
-            counted: (0, 1),
-            open: Vec::new(),
-        }
+        Parser { text, rest: text, counted: (0, 1), open: Vec::new() }
     }
 
     /// The next statement of the group being read, a group with its whole body.
@@ -165,32 +158,18 @@ impl<'a> Parser<'a> {
 
         let Ok((after, name)) = identifier(start) else {
             let group = self.open.last().copied();
-            return Err(self.failed(
-                nom::Err::Failure(Fault::expected(start, "an attribute, a group or `}`")),
-                group,
-            ));
+            return Err(self.failed(nom::Err::Failure(Fault::expected(start, "an attribute, a group or `}`")), group));
         };
         let line = self.line(start);
         let (rest, form) = form(after).map_err(|error| self.failed(error, Some((name, line))))?;
         self.rest = rest;
 
         let values = |parser: &mut Self, texts: Vec<&'a str>| {
-            texts
-                .into_iter()
-                .map(|text| parser.value(text))
-                .collect::<Vec<_>>()
+            texts.into_iter().map(|text| parser.value(text)).collect::<Vec<_>>()
         };
         Ok(match form {
-            Form::Simple(text) => Item::Statement(Statement {
-                name,
-                line,
-                body: Body::Simple(self.value(text)),
-            }),
-            Form::Complex(texts) => Item::Statement(Statement {
-                name,
-                line,
-                body: Body::Complex(values(self, texts)),
-            }),
+            Form::Simple(text) => Item::Statement(Statement { name, line, body: Body::Simple(self.value(text)) }),
+            Form::Complex(texts) => Item::Statement(Statement { name, line, body: Body::Complex(values(self, texts)) }),
             Form::Group(texts) => {
                 let body = Body::Group(values(self, texts), Vec::new());
                 self.open.push((name, line));
@@ -213,10 +192,7 @@ impl<'a> Parser<'a> {
     }
 
     fn value(&mut self, text: &'a str) -> Value<'a> {
-        Value {
-            text,
-            line: self.line(text),
-        }
+        Value { text, line: self.line(text) }
     }
 
     /// Line of a position in the text. Positions are mostly asked for in order,
@@ -232,11 +208,7 @@ impl<'a> Parser<'a> {
         line
     }
 
-    fn failed(
-        &mut self,
-        error: nom::Err<Fault<'a>>,
-        within: Option<(&'a str, usize)>,
-    ) -> SyntaxError {
+    fn failed(&mut self, error: nom::Err<Fault<'a>>, within: Option<(&'a str, usize)>) -> SyntaxError {
         let fault = match error {
             nom::Err::Error(fault) | nom::Err::Failure(fault) => fault,
             nom::Err::Incomplete(_) => Fault::expected(&self.text[self.text.len()..], "more text"),
@@ -245,28 +217,18 @@ impl<'a> Parser<'a> {
 
         if fault.at.is_empty() {
             if let Some((name, line)) = within {
-                return SyntaxError {
-                    line,
-                    within: owned,
-                    message: format!("text ends inside `{name}`"),
-                };
+                return SyntaxError { line, within: owned, message: format!("text ends inside `{name}`") };
             }
         }
 
         let line = self.line(fault.at);
-        let mut message = fault
-            .message
-            .unwrap_or_else(|| "unreadable text".to_string());
+        let mut message = fault.message.unwrap_or_else(|| "unreadable text".to_string());
         if let Some((name, start)) = within {
             if line != start {
                 message += &format!(" in `{name}` from line {start}");
             }
         }
-        SyntaxError {
-            line,
-            within: owned,
-            message,
-        }
+        SyntaxError { line, within: owned, message }
     }
 }
 
@@ -284,19 +246,13 @@ struct Fault<'a> {
 
 impl<'a> Fault<'a> {
     fn expected(at: &'a str, what: &str) -> Fault<'a> {
-        Fault {
-            at,
-            message: Some(format!("expected {what}")),
-        }
+        Fault { at, message: Some(format!("expected {what}")) }
     }
 }
 
 impl<'a> ParseError<&'a str> for Fault<'a> {
     fn from_error_kind(input: &'a str, _kind: ErrorKind) -> Self {
-        Fault {
-            at: input,
-            message: None,
-        }
+        Fault { at: input, message: None }
     }
 
     fn append(_input: &'a str, _kind: ErrorKind, other: Self) -> Self {
@@ -307,10 +263,7 @@ impl<'a> ParseError<&'a str> for Fault<'a> {
 type Parsed<'a, O> = IResult<&'a str, O, Fault<'a>>;
 
 fn failure<'a>(at: &'a str, message: &str) -> nom::Err<Fault<'a>> {
-    nom::Err::Failure(Fault {
-        at,
-        message: Some(message.to_string()),
-    })
+    nom::Err::Failure(Fault { at, message: Some(message.to_string()) })
 }
 
 /// Turns a miss of `parser` into a failure that names what was expected.
@@ -371,38 +324,24 @@ fn value(input: &str) -> Parsed<'_, &str> {
 
 fn quoted(input: &str) -> Parsed<'_, &str> {
     let (rest, _) = char('"')(input)?;
-    let character = alt((
-        recognize(none_of("\\\"\r\n")),
-        recognize(pair(char('\\'), anychar)),
-    ));
+    let character = alt((recognize(none_of("\\\"\r\n")), recognize(pair(char('\\'), anychar))));
     let (after, text) = recognize(many0_count(character))(rest)?;
     match char::<_, Fault>('"')(after) {
         Ok((after, _)) => Ok((after, text)),
-        Err(_) if after.is_empty() => Err(nom::Err::Failure(Fault {
-            at: after,
-            message: None,
-        })),
+        Err(_) if after.is_empty() => Err(nom::Err::Failure(Fault { at: after, message: None })),
         Err(_) => Err(failure(input, "string is not closed on its line")),
     }
 }
 
 fn bare(input: &str) -> Parsed<'_, &str> {
-    let token = take_while1(|c: char| {
-        !matches!(
-            c,
-            ';' | ',' | '"' | '(' | ')' | '{' | '}' | '\\' | '\r' | '\n'
-        )
-    });
+    let token = take_while1(|c: char| !matches!(c, ';' | ',' | '"' | '(' | ')' | '{' | '}' | '\\' | '\r' | '\n'));
     map(token, str::trim_end)(input)
 }
 
 /// Whitespace, comments and backslash line continuations.
 fn blank(input: &str) -> Parsed<'_, ()> {
     let continuation = recognize(tuple((char('\\'), space0, line_ending)));
-    map(
-        many0_count(alt((multispace1, comment, continuation))),
-        |_| (),
-    )(input)
+    map(many0_count(alt((multispace1, comment, continuation))), |_| ())(input)
 }
 
 fn comment(input: &str) -> Parsed<'_, &str> {
@@ -429,10 +368,7 @@ mod tests {
     }
 
     fn within(error: &SyntaxError) -> Option<(&str, usize)> {
-        error
-            .within
-            .as_ref()
-            .map(|(name, line)| (name.as_str(), *line))
+        error.within.as_ref().map(|(name, line)| (name.as_str(), *line))
     }
 
     #[test]
@@ -442,28 +378,16 @@ mod tests {
         assert_eq!(statements.len(), 1);
         let library = &statements[0];
         assert_eq!((library.name, library.line), ("library", 1));
-        let Body::Group(names, body) = &library.body else {
-            panic!("library is not a group")
-        };
+        let Body::Group(names, body) = &library.body else { panic!("library is not a group") };
         assert_eq!(texts(names), ["demo"]);
         assert_eq!(body.len(), 3);
 
         assert_eq!((body[0].name, body[0].line), ("area", 2));
-        assert_eq!(
-            body[0].body,
-            Body::Simple(Value {
-                text: "1.5",
-                line: 2
-            })
-        );
-        let Body::Complex(values) = &body[1].body else {
-            panic!("index_1 is not complex")
-        };
+        assert_eq!(body[0].body, Body::Simple(Value { text: "1.5", line: 2 }));
+        let Body::Complex(values) = &body[1].body else { panic!("index_1 is not complex") };
         assert_eq!(texts(values), ["1, 2", "x"]);
 
-        let Body::Group(names, pin) = &body[2].body else {
-            panic!("pin is not a group")
-        };
+        let Body::Group(names, pin) = &body[2].body else { panic!("pin is not a group") };
         assert_eq!((texts(names), body[2].line), (vec!["A", "B"], 4));
         assert_eq!((pin[0].name, pin[0].line), ("direction", 5));
     }
@@ -472,9 +396,7 @@ mod tests {
     fn blanks_between_tokens() {
         let text = "/* head */ library /* a */ ( /* b */ demo /* c */ ) /* d */ {\n\tarea /* e */ : /* f */ \"2\" /* g */ ; \\\n  \\\n  size : \\\n 3;\n}\n/* tail */\n";
         let statements = parse(text).unwrap();
-        let Body::Group(_, body) = &statements[0].body else {
-            panic!("library is not a group")
-        };
+        let Body::Group(_, body) = &statements[0].body else { panic!("library is not a group") };
         assert_eq!(body[0].body, Body::Simple(Value { text: "2", line: 2 }));
         assert_eq!((body[1].name, body[1].line), ("size", 4));
         assert_eq!(body[1].body, Body::Simple(Value { text: "3", line: 5 }));
@@ -482,11 +404,10 @@ mod tests {
 
     #[test]
     fn values_bare_and_quoted() {
-        let text = "g () {\n  a : top level ;\n  b : \"x \\\"y\\\" z\";\n  c : \"\";\n  d : -1.5e-3;\n  e : \"%s[%d]\";\n}\n";
+        let text =
+            "g () {\n  a : top level ;\n  b : \"x \\\"y\\\" z\";\n  c : \"\";\n  d : -1.5e-3;\n  e : \"%s[%d]\";\n}\n";
         let statements = parse(text).unwrap();
-        let Body::Group(_, body) = &statements[0].body else {
-            panic!("g is not a group")
-        };
+        let Body::Group(_, body) = &statements[0].body else { panic!("g is not a group") };
         let found: Vec<&str> = body
             .iter()
             .map(|statement| match &statement.body {
@@ -494,27 +415,19 @@ mod tests {
                 _ => panic!("{} is not simple", statement.name),
             })
             .collect();
-        assert_eq!(
-            found,
-            ["top level", "x \\\"y\\\" z", "", "-1.5e-3", "%s[%d]"]
-        );
+        assert_eq!(found, ["top level", "x \\\"y\\\" z", "", "-1.5e-3", "%s[%d]"]);
     }
 
     #[test]
     fn continued_string_gives_the_line_of_each_part() {
         let text = "values (\"1, 2\", \\\n        \"3, \\\n         4\");\n";
         let statements = parse(text).unwrap();
-        let Body::Complex(values) = &statements[0].body else {
-            panic!("values is not complex")
-        };
+        let Body::Complex(values) = &statements[0].body else { panic!("values is not complex") };
         assert_eq!((values[0].line, values[1].line), (1, 2));
         let parts: Vec<&str> = values[1].text.split(',').collect();
         assert_eq!(values[1].line_of(parts[0]), 2);
         assert_eq!(values[1].line_of(parts[1].trim_start()), 2);
-        assert_eq!(
-            values[1].line_of(parts[1].trim_matches(|c: char| c.is_whitespace() || c == '\\')),
-            3
-        );
+        assert_eq!(values[1].line_of(parts[1].trim_matches(|c: char| c.is_whitespace() || c == '\\')), 3);
         assert_eq!(values[1].line_of("elsewhere"), 2);
     }
 
@@ -522,22 +435,9 @@ mod tests {
     fn dotted_names_and_open_complex_attributes() {
         let text = "library (x) {\n  revision.note : 1;\n  technology (cmos)\n  define (a, b, c) ;\n  empty ()\n}\n";
         let statements = parse(text).unwrap();
-        let Body::Group(_, body) = &statements[0].body else {
-            panic!("library is not a group")
-        };
-        let names: Vec<(&str, usize)> = body
-            .iter()
-            .map(|statement| (statement.name, statement.line))
-            .collect();
-        assert_eq!(
-            names,
-            [
-                ("revision.note", 2),
-                ("technology", 3),
-                ("define", 4),
-                ("empty", 5)
-            ]
-        );
+        let Body::Group(_, body) = &statements[0].body else { panic!("library is not a group") };
+        let names: Vec<(&str, usize)> = body.iter().map(|statement| (statement.name, statement.line)).collect();
+        assert_eq!(names, [("revision.note", 2), ("technology", 3), ("define", 4), ("empty", 5)]);
         assert_eq!(body[3].body, Body::Complex(Vec::new()));
     }
 
@@ -571,20 +471,14 @@ mod tests {
 
         let error = fails("library (x) {\n  index_1 (\"1\"\n    \"2\");\n}\n");
         assert_eq!((error.line, within(&error)), (3, Some(("index_1", 2))));
-        assert_eq!(
-            error.message,
-            "expected `,` or `)` in `index_1` from line 2"
-        );
+        assert_eq!(error.message, "expected `,` or `)` in `index_1` from line 2");
     }
 
     #[test]
     fn missing_semicolon() {
         let error = fails("library (x) {\n  area : 7.5\n  size : 2;\n}\n");
         assert_eq!((error.line, within(&error)), (3, Some(("area", 2))));
-        assert_eq!(
-            error.message,
-            "expected `;` after the value in `area` from line 2"
-        );
+        assert_eq!(error.message, "expected `;` after the value in `area` from line 2");
 
         let error = fails("library (x) {\n  area : 7.5 }\n");
         assert_eq!((error.line, within(&error)), (2, Some(("area", 2))));
@@ -595,10 +489,7 @@ mod tests {
         let text = "library (x) {\n  pin (A) {\n    direction : input;\n";
         let error = fails(text);
         assert_eq!((error.line, within(&error)), (2, Some(("pin", 2))));
-        assert_eq!(
-            error.message,
-            "group `pin` is not closed (the text ends inside it)"
-        );
+        assert_eq!(error.message, "group `pin` is not closed (the text ends inside it)");
 
         let error = fails(&format!("{text}  }}\n"));
         assert_eq!((error.line, within(&error)), (1, Some(("library", 1))));
@@ -610,18 +501,9 @@ mod tests {
 
     #[test]
     fn text_ends_inside_a_statement() {
-        for text in [
-            "g () {\n  a :",
-            "g () {\n  a : 1",
-            "g () {\n  a (1",
-            "g () {\n  a : \"1",
-        ] {
+        for text in ["g () {\n  a :", "g () {\n  a : 1", "g () {\n  a (1", "g () {\n  a : \"1"] {
             let error = fails(text);
-            assert_eq!(
-                (error.line, within(&error)),
-                (2, Some(("a", 2))),
-                "{text:?}"
-            );
+            assert_eq!((error.line, within(&error)), (2, Some(("a", 2))), "{text:?}");
             assert_eq!(error.message, "text ends inside `a`", "{text:?}");
         }
     }
@@ -647,10 +529,7 @@ mod tests {
         let library = parser.enter().unwrap().unwrap();
         assert_eq!(
             (library.name, library.body),
-            (
-                "library",
-                Body::Group(vec![Value { text: "x", line: 1 }], Vec::new())
-            )
+            ("library", Body::Group(vec![Value { text: "x", line: 1 }], Vec::new()))
         );
 
         let mut names = Vec::new();
@@ -676,11 +555,7 @@ mod tests {
             ("cel (x) {}", false),
             ("", false),
         ] {
-            assert_eq!(
-                Parser::new(text).starts("cell").unwrap(),
-                expected,
-                "{text:?}"
-            );
+            assert_eq!(Parser::new(text).starts("cell").unwrap(), expected, "{text:?}");
         }
         assert!(Parser::new("/* open").starts("cell").is_err());
     }
@@ -688,14 +563,8 @@ mod tests {
     #[test]
     fn group_closes_and_text_ends() {
         let mut parser = Parser::new("a (1) { b : 2; }\n/* end */\n");
-        assert_eq!(
-            parser.enter().unwrap().map(|statement| statement.name),
-            Some("a")
-        );
-        assert_eq!(
-            parser.statement().unwrap().map(|statement| statement.name),
-            Some("b")
-        );
+        assert_eq!(parser.enter().unwrap().map(|statement| statement.name), Some("a"));
+        assert_eq!(parser.statement().unwrap().map(|statement| statement.name), Some("b"));
         assert_eq!(parser.statement().unwrap(), None);
         assert_eq!(parser.statement().unwrap(), None);
         assert_eq!(parse("  \n/* only */\n").unwrap(), Vec::new());

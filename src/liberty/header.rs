@@ -37,12 +37,7 @@ impl std::error::Error for HeaderError {}
 
 impl HeaderError {
     fn new(attribute: &str, line: Option<usize>, message: String) -> HeaderError {
-        HeaderError {
-            file: None,
-            attribute: attribute.to_string(),
-            line,
-            message,
-        }
+        HeaderError { file: None, attribute: attribute.to_string(), line, message }
     }
 }
 
@@ -72,13 +67,8 @@ pub fn read_nominal(path: &Path) -> Result<Nominal, HeaderError> {
 }
 
 pub fn nominal(text: &str) -> Result<Nominal, HeaderError> {
-    let attributes = Attributes {
-        list: library_attributes(text)?,
-    };
-    Ok(Nominal {
-        voltage: attributes.number("nom_voltage")?.0,
-        temperature: attributes.number("nom_temperature")?.0,
-    })
+    let attributes = Attributes { list: library_attributes(text)? };
+    Ok(Nominal { voltage: attributes.number("nom_voltage")?.0, temperature: attributes.number("nom_temperature")?.0 })
 }
 
 /// The library group up to its first cell.
@@ -90,8 +80,7 @@ fn library_text(path: &Path) -> Result<String, HeaderError> {
         message,
     };
 
-    let file =
-        File::open(path).map_err(|error| file_error(None, format!("cannot open: {error}")))?;
+    let file = File::open(path).map_err(|error| file_error(None, format!("cannot open: {error}")))?;
     let mut reader = BufReader::new(file);
 
     // the cell groups make up nearly all of a kit library and are never needed here
@@ -99,9 +88,8 @@ fn library_text(path: &Path) -> Result<String, HeaderError> {
     let mut line = Vec::new();
     loop {
         line.clear();
-        let count = reader
-            .read_until(b'\n', &mut line)
-            .map_err(|error| file_error(None, format!("cannot read: {error}")))?;
+        let count =
+            reader.read_until(b'\n', &mut line).map_err(|error| file_error(None, format!("cannot read: {error}")))?;
         if count == 0 {
             break;
         }
@@ -119,26 +107,18 @@ fn library_text(path: &Path) -> Result<String, HeaderError> {
 }
 
 fn opens_cell(line: &[u8]) -> bool {
-    line.trim_ascii_start()
-        .strip_prefix(b"cell")
-        .is_some_and(|rest| rest.trim_ascii_start().starts_with(b"("))
+    line.trim_ascii_start().strip_prefix(b"cell").is_some_and(|rest| rest.trim_ascii_start().starts_with(b"("))
 }
 
 pub fn parse(text: &str) -> Result<KitHeader, HeaderError> {
-    let attributes = Attributes {
-        list: library_attributes(text)?,
-    };
+    let attributes = Attributes { list: library_attributes(text)? };
 
     let threshold = |name: &str| {
         let (value, line) = attributes.number(name)?;
         if value > 0.0 && value < 100.0 {
             Ok((value, line))
         } else {
-            Err(HeaderError::new(
-                name,
-                Some(line),
-                format!("must lie strictly between 0 and 100, found {value}"),
-            ))
+            Err(HeaderError::new(name, Some(line), format!("must lie strictly between 0 and 100, found {value}")))
         }
     };
 
@@ -151,18 +131,12 @@ pub fn parse(text: &str) -> Result<KitHeader, HeaderError> {
     let upper_rise = threshold("slew_upper_threshold_pct_rise")?;
     let upper_fall = threshold("slew_upper_threshold_pct_fall")?;
 
-    for (edge, lower, upper) in [
-        ("rise", lower_rise, upper_rise),
-        ("fall", lower_fall, upper_fall),
-    ] {
+    for (edge, lower, upper) in [("rise", lower_rise, upper_rise), ("fall", lower_fall, upper_fall)] {
         if lower.0 >= upper.0 {
             return Err(HeaderError::new(
                 &format!("slew_lower_threshold_pct_{edge}"),
                 Some(lower.1),
-                format!(
-                    "{} must be below slew_upper_threshold_pct_{edge} ({}, line {})",
-                    lower.0, upper.0, upper.1
-                ),
+                format!("{} must be below slew_upper_threshold_pct_{edge} ({}, line {})", lower.0, upper.0, upper.1),
             ));
         }
     }
@@ -200,13 +174,7 @@ pub(crate) const TIME: &[(&str, f64)] = &[("ps", 1e-12), ("ns", 1e-9), ("us", 1e
 pub(crate) const VOLTAGE: &[(&str, f64)] = &[("mV", 1e-3), ("V", 1.0)];
 pub(crate) const CURRENT: &[(&str, f64)] = &[("uA", 1e-6), ("mA", 1e-3), ("A", 1.0)];
 pub(crate) const RESISTANCE: &[(&str, f64)] = &[("ohm", 1.0), ("kohm", 1e3), ("Mohm", 1e6)];
-pub(crate) const POWER: &[(&str, f64)] = &[
-    ("pW", 1e-12),
-    ("nW", 1e-9),
-    ("uW", 1e-6),
-    ("mW", 1e-3),
-    ("W", 1.0),
-];
+pub(crate) const POWER: &[(&str, f64)] = &[("pW", 1e-12), ("nW", 1e-9), ("uW", 1e-6), ("mW", 1e-3), ("W", 1.0)];
 pub(crate) const CAPACITANCE: &[(&str, f64)] = &[("ff", 1e-15), ("pf", 1e-12)];
 
 struct Attributes<'a> {
@@ -223,8 +191,8 @@ impl<'a> Attributes<'a> {
     ) -> Result<(T, usize), HeaderError> {
         let mut found: Option<(T, usize, String)> = None;
         for attribute in self.list.iter().filter(|attribute| attribute.name == name) {
-            let value = read(&attribute.body)
-                .map_err(|message| HeaderError::new(name, Some(attribute.line), message))?;
+            let value =
+                read(&attribute.body).map_err(|message| HeaderError::new(name, Some(attribute.line), message))?;
             match &found {
                 None => found = Some((value, attribute.line, written(&attribute.body))),
                 Some((first, first_line, first_text)) => {
@@ -243,9 +211,9 @@ impl<'a> Attributes<'a> {
                 }
             }
         }
-        found.map(|(value, line, _)| (value, line)).ok_or_else(|| {
-            HeaderError::new(name, None, "missing from the library group".to_string())
-        })
+        found
+            .map(|(value, line, _)| (value, line))
+            .ok_or_else(|| HeaderError::new(name, None, "missing from the library group".to_string()))
     }
 
     fn number(&self, name: &str) -> Result<(f64, usize), HeaderError> {
@@ -278,11 +246,7 @@ fn simple<'a>(body: &Body<'a>) -> Result<&'a str, String> {
 fn written(body: &Body) -> String {
     match body {
         Body::Simple(value) => value.text.to_string(),
-        Body::Complex(arguments) => arguments
-            .iter()
-            .map(|argument| argument.text)
-            .collect::<Vec<_>>()
-            .join(", "),
+        Body::Complex(arguments) => arguments.iter().map(|argument| argument.text).collect::<Vec<_>>().join(", "),
         Body::Group(..) => String::new(),
     }
 }
@@ -298,31 +262,20 @@ pub(crate) fn number(text: &str) -> Result<f64, String> {
 
 pub(crate) fn scaled(multiplier: f64, symbol: &str, table: &[(&str, f64)]) -> Result<Unit, String> {
     if multiplier <= 0.0 {
-        return Err(format!(
-            "unit multiplier must be above 0, found {multiplier}"
-        ));
+        return Err(format!("unit multiplier must be above 0, found {multiplier}"));
     }
     let known: Vec<&str> = table.iter().map(|(known, _)| *known).collect();
     let (_, si) = table
         .iter()
         .find(|(known, _)| known.eq_ignore_ascii_case(symbol))
-        .ok_or_else(|| {
-            format!(
-                "unknown unit `{symbol}`, expected one of {}",
-                known.join(", ")
-            )
-        })?;
-    Ok(Unit {
-        multiplier,
-        symbol: symbol.to_string(),
-        si: multiplier * si,
-    })
+        .ok_or_else(|| format!("unknown unit `{symbol}`, expected one of {}", known.join(", ")))?;
+    Ok(Unit { multiplier, symbol: symbol.to_string(), si: multiplier * si })
 }
 
 /// A unit written as a number and a symbol with nothing between them, such as `10ps`.
 pub(crate) fn unit(text: &str, table: &[(&str, f64)]) -> Result<Unit, String> {
-    let (symbol, multiplier) = recognize_float::<_, (&str, ErrorKind)>(text)
-        .map_err(|_| format!("`{text}` has no number before the unit"))?;
+    let (symbol, multiplier) =
+        recognize_float::<_, (&str, ErrorKind)>(text).map_err(|_| format!("`{text}` has no number before the unit"))?;
     if symbol.is_empty() {
         return Err(format!("`{text}` has no unit after the number"));
     }
@@ -336,33 +289,19 @@ fn same_unit(a: &Unit, b: &Unit) -> bool {
 // library group
 
 fn syntax(error: SyntaxError) -> HeaderError {
-    let attribute = error
-        .within
-        .map_or_else(|| "library".to_string(), |(name, _)| name);
-    HeaderError {
-        file: None,
-        attribute,
-        line: Some(error.line),
-        message: error.message,
-    }
+    let attribute = error.within.map_or_else(|| "library".to_string(), |(name, _)| name);
+    HeaderError { file: None, attribute, line: Some(error.line), message: error.message }
 }
 
 /// The simple and complex attributes of the library group, up to its first cell.
 fn library_attributes(text: &str) -> Result<Vec<Statement<'_>>, HeaderError> {
     let mut parser = Parser::new(text);
-    let library = parser.enter().map_err(syntax)?.ok_or_else(|| {
-        HeaderError::new(
-            "library",
-            Some(1),
-            "no library group in the text".to_string(),
-        )
-    })?;
+    let library = parser
+        .enter()
+        .map_err(syntax)?
+        .ok_or_else(|| HeaderError::new("library", Some(1), "no library group in the text".to_string()))?;
     if library.name != "library" || !matches!(library.body, Body::Group(..)) {
-        return Err(HeaderError::new(
-            "library",
-            Some(library.line),
-            "expected a `library` group".to_string(),
-        ));
+        return Err(HeaderError::new("library", Some(library.line), "expected a `library` group".to_string()));
     }
 
     let mut attributes = Vec::new();
@@ -482,23 +421,15 @@ mod tests {
     fn with(settings: &[(&str, &str)]) -> String {
         settings
             .iter()
-            .fold(BASE.to_string(), |text, (name, value)| {
-                replaced(&text, name, &format!("    {name} : {value};"))
-            })
+            .fold(BASE.to_string(), |text, (name, value)| replaced(&text, name, &format!("    {name} : {value};")))
     }
 
     fn attribute_line(text: &str, name: &str) -> usize {
-        text.lines()
-            .position(|line| library_level(line, name))
-            .expect("attribute in text")
-            + 1
+        text.lines().position(|line| library_level(line, name)).expect("attribute in text") + 1
     }
 
     fn line_in(text: &str, needle: &str) -> usize {
-        text.lines()
-            .position(|line| line.contains(needle))
-            .expect("needle in text")
-            + 1
+        text.lines().position(|line| line.contains(needle)).expect("needle in text") + 1
     }
 
     fn fails(text: &str) -> HeaderError {
@@ -509,9 +440,7 @@ mod tests {
     }
 
     fn case(name: &str) -> PathBuf {
-        Path::new(env!("CARGO_MANIFEST_DIR"))
-            .join("tests/cases/header")
-            .join(name)
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/header").join(name)
     }
 
     fn threshold(header: &KitHeader, name: &str) -> f64 {
@@ -529,11 +458,7 @@ mod tests {
     }
 
     fn unit(multiplier: f64, symbol: &str, si: f64) -> Unit {
-        Unit {
-            multiplier,
-            symbol: symbol.to_string(),
-            si,
-        }
+        Unit { multiplier, symbol: symbol.to_string(), si }
     }
 
     // good headers
@@ -541,8 +466,7 @@ mod tests {
     #[test]
     fn kit_header() {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK installation");
-        let path = Path::new(&root)
-            .join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+        let path = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
         let header = read(&path).unwrap_or_else(|error| panic!("{error}"));
         assert_eq!(header, crate::common::sky130_header());
     }
@@ -551,26 +475,14 @@ mod tests {
     fn kit_headers_read_as_before() {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK installation");
         let expected = crate::common::sky130_header();
-        let corners = [
-            ("tt_025C_1v80", 1.8, 25.0),
-            ("ss_100C_1v60", 1.6, 100.0),
-            ("ff_n40C_1v95", 1.95, -40.0),
-        ];
+        let corners = [("tt_025C_1v80", 1.8, 25.0), ("ss_100C_1v60", 1.6, 100.0), ("ff_n40C_1v95", 1.95, -40.0)];
         for (corner, voltage, temperature) in corners {
-            let path = Path::new(&root).join(format!(
-                "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
-            ));
+            let path =
+                Path::new(&root).join(format!("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"));
             let header = read(&path).unwrap_or_else(|error| panic!("{error}"));
             assert_eq!(header, expected, "{corner}");
             let found = read_nominal(&path).unwrap_or_else(|error| panic!("{error}"));
-            assert_eq!(
-                found,
-                Nominal {
-                    voltage,
-                    temperature
-                },
-                "{corner}"
-            );
+            assert_eq!(found, Nominal { voltage, temperature }, "{corner}");
         }
     }
 
@@ -596,13 +508,7 @@ mod tests {
             capacitive_load_unit: unit(1.0, "ff", 1e-15),
         };
         assert_eq!(header, expected);
-        assert_eq!(
-            read_nominal(&path).unwrap(),
-            Nominal {
-                voltage: 1.6,
-                temperature: -40.0
-            }
-        );
+        assert_eq!(read_nominal(&path).unwrap(), Nominal { voltage: 1.6, temperature: -40.0 });
     }
 
     #[test]
@@ -622,10 +528,7 @@ mod tests {
         let text = format!("{}}}\n/* end */\n", &BASE[..end]);
         assert_eq!(parse(&text).unwrap(), parse(BASE).unwrap());
 
-        let error = fails(&format!(
-            "{}}}\nlibrary (\"second\") {{\n}}\n",
-            &BASE[..end]
-        ));
+        let error = fails(&format!("{}}}\nlibrary (\"second\") {{\n}}\n", &BASE[..end]));
         assert_eq!(error.attribute, "library");
         assert_eq!(error.line, Some(line_in(BASE, "    cell (") + 1));
     }
@@ -638,17 +541,9 @@ mod tests {
             ("voltage_unit", "\"1mV\"", unit(1.0, "mV", 1e-3)),
             ("current_unit", "\"100uA\"", unit(100.0, "uA", 100.0 * 1e-6)),
             ("current_unit", "1A", unit(1.0, "A", 1.0)),
-            (
-                "pulling_resistance_unit",
-                "\"1MOhm\"",
-                unit(1.0, "MOhm", 1e6),
-            ),
+            ("pulling_resistance_unit", "\"1MOhm\"", unit(1.0, "MOhm", 1e6)),
             ("leakage_power_unit", "\"1pW\"", unit(1.0, "pW", 1e-12)),
-            (
-                "leakage_power_unit",
-                "\"0.5mw\"",
-                unit(0.5, "mw", 0.5 * 1e-3),
-            ),
+            ("leakage_power_unit", "\"0.5mw\"", unit(0.5, "mw", 0.5 * 1e-3)),
         ];
         for (name, value, expected) in cases {
             let header = parse(&with(&[(name, value)])).unwrap_or_else(|error| panic!("{error}"));
@@ -662,15 +557,8 @@ mod tests {
             assert_eq!(found, &expected, "{name} : {value}");
         }
 
-        let text = replaced(
-            BASE,
-            "capacitive_load_unit",
-            "    capacitive_load_unit (10, \"fF\");",
-        );
-        assert_eq!(
-            parse(&text).unwrap().capacitive_load_unit,
-            unit(10.0, "fF", 10.0 * 1e-15)
-        );
+        let text = replaced(BASE, "capacitive_load_unit", "    capacitive_load_unit (10, \"fF\");");
+        assert_eq!(parse(&text).unwrap().capacitive_load_unit, unit(10.0, "fF", 10.0 * 1e-15));
     }
 
     // missing and garbled attributes
@@ -698,18 +586,10 @@ mod tests {
             let text = with(&[("output_threshold_pct_fall", value)]);
             let error = fails(&text);
             assert_eq!(error.attribute, "output_threshold_pct_fall", "{value}");
-            assert_eq!(
-                error.line,
-                Some(attribute_line(&text, "output_threshold_pct_fall")),
-                "{value}"
-            );
+            assert_eq!(error.line, Some(attribute_line(&text, "output_threshold_pct_fall")), "{value}");
         }
 
-        let text = replaced(
-            BASE,
-            "capacitive_load_unit",
-            "    capacitive_load_unit(one, \"pf\");",
-        );
+        let text = replaced(BASE, "capacitive_load_unit", "    capacitive_load_unit(one, \"pf\");");
         let error = fails(&text);
         assert_eq!(error.attribute, "capacitive_load_unit");
         assert_eq!(error.line, Some(line_in(&text, "capacitive_load_unit(")));
@@ -735,18 +615,10 @@ mod tests {
         }
 
         for arguments in ["1, \"nf\"", "1, pf, 2", "\"pf\"", ""] {
-            let text = replaced(
-                BASE,
-                "capacitive_load_unit",
-                &format!("    capacitive_load_unit({arguments});"),
-            );
+            let text = replaced(BASE, "capacitive_load_unit", &format!("    capacitive_load_unit({arguments});"));
             let error = fails(&text);
             assert_eq!(error.attribute, "capacitive_load_unit", "{arguments}");
-            assert_eq!(
-                error.line,
-                Some(line_in(&text, "capacitive_load_unit(")),
-                "{arguments}"
-            );
+            assert_eq!(error.line, Some(line_in(&text, "capacitive_load_unit(")), "{arguments}");
         }
     }
 
@@ -756,11 +628,7 @@ mod tests {
             let error = fails(&with(&[("time_unit", value)]));
             assert_eq!(error.attribute, "time_unit", "{value}");
         }
-        let text = replaced(
-            BASE,
-            "capacitive_load_unit",
-            "    capacitive_load_unit(0, \"pf\");",
-        );
+        let text = replaced(BASE, "capacitive_load_unit", "    capacitive_load_unit(0, \"pf\");");
         assert_eq!(fails(&text).attribute, "capacitive_load_unit");
 
         let header = parse(&with(&[("time_unit", "\"0.001ns\"")])).unwrap();
@@ -771,16 +639,9 @@ mod tests {
     fn wrong_attribute_form() {
         let text = replaced(BASE, "time_unit", "    time_unit (1, \"ns\");");
         let error = fails(&text);
-        assert_eq!(
-            (error.attribute.as_str(), error.line),
-            ("time_unit", Some(line_in(&text, "time_unit (")))
-        );
+        assert_eq!((error.attribute.as_str(), error.line), ("time_unit", Some(line_in(&text, "time_unit ("))));
 
-        let text = replaced(
-            BASE,
-            "capacitive_load_unit",
-            "    capacitive_load_unit : \"1pf\";",
-        );
+        let text = replaced(BASE, "capacitive_load_unit", "    capacitive_load_unit : \"1pf\";");
         let error = fails(&text);
         assert_eq!(error.attribute, "capacitive_load_unit");
         assert_eq!(error.line, Some(line_in(&text, "capacitive_load_unit :")));
@@ -788,68 +649,31 @@ mod tests {
 
     #[test]
     fn dotted_names_and_open_complex_attributes() {
-        let text = replaced(
-            BASE,
-            "define",
-            "    revision.note : \"first\";\n    define(def_sim_opt,library,string)",
-        );
-        let text = replaced(
-            &text,
-            "technology",
-            "    technology(\"cmos\") /* no semicolon */",
-        );
+        let text = replaced(BASE, "define", "    revision.note : \"first\";\n    define(def_sim_opt,library,string)");
+        let text = replaced(&text, "technology", "    technology(\"cmos\") /* no semicolon */");
         assert_eq!(parse(&text).unwrap(), parse(BASE).unwrap());
     }
 
     #[test]
     fn broken_statements_fail_with_their_line() {
         let cases = [
-            (
-                "garbled_statement.lib",
-                "output_threshold_pct_fall",
-                10,
-                "`:` or `(`",
-            ),
-            (
-                "missing_semicolon.lib",
-                "time_unit",
-                3,
-                "`;` after the value in `time_unit` from line 2",
-            ),
-            (
-                "unclosed_group.lib",
-                "operating_conditions",
-                17,
-                "not closed",
-            ),
+            ("garbled_statement.lib", "output_threshold_pct_fall", 10, "`:` or `(`"),
+            ("missing_semicolon.lib", "time_unit", 3, "`;` after the value in `time_unit` from line 2"),
+            ("unclosed_group.lib", "operating_conditions", 17, "not closed"),
         ];
         for (name, attribute, line, message) in cases {
-            let path = Path::new(env!("CARGO_MANIFEST_DIR"))
-                .join("tests/cases/grammar")
-                .join(name);
+            let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/grammar").join(name);
             let error = read(&path).unwrap_err();
-            assert_eq!(
-                (error.attribute.as_str(), error.line),
-                (attribute, Some(line)),
-                "{name}"
-            );
+            assert_eq!((error.attribute.as_str(), error.line), (attribute, Some(line)), "{name}");
             assert!(error.message.contains(message), "{error}");
-            assert!(
-                error
-                    .to_string()
-                    .starts_with(&format!("{}:{line}: ", path.display())),
-                "{error}"
-            );
+            assert!(error.to_string().starts_with(&format!("{}:{line}: ", path.display())), "{error}");
         }
     }
 
     #[test]
     fn forms_outside_liberty_fail() {
         for (name, line) in [
-            (
-                "delay_model",
-                "    delay_model : \"table_lookup\"; // kit default",
-            ),
+            ("delay_model", "    delay_model : \"table_lookup\"; // kit default"),
             ("delay_model", "    delay_model : \"table_lookup\";;"),
         ] {
             let text = replaced(BASE, name, line);
@@ -911,10 +735,7 @@ mod tests {
             }
 
             let header = parse(&with(&[(&lower, "79.999"), (&upper, "80")])).unwrap();
-            assert_eq!(
-                (threshold(&header, &lower), threshold(&header, &upper)),
-                (79.999, 80.0)
-            );
+            assert_eq!((threshold(&header, &lower), threshold(&header, &upper)), (79.999, 80.0));
         }
     }
 
@@ -924,10 +745,7 @@ mod tests {
             let text = with(&[("slew_derate_from_library", value)]);
             let error = fails(&text);
             assert_eq!(error.attribute, "slew_derate_from_library", "{value}");
-            assert_eq!(
-                error.line,
-                Some(attribute_line(&text, "slew_derate_from_library"))
-            );
+            assert_eq!(error.line, Some(attribute_line(&text, "slew_derate_from_library")));
         }
         for value in [0.001, 0.5, 1.0] {
             let header = parse(&with(&[("slew_derate_from_library", &value.to_string())])).unwrap();
@@ -954,16 +772,11 @@ mod tests {
             let text = replaced(BASE, name, &lines);
             let error = fails(&text);
             assert_eq!(error.attribute, name, "{first} then {second}");
-            assert_eq!(
-                error.line,
-                Some(line_in(&text, "again") + 1),
-                "{first} then {second}"
-            );
+            assert_eq!(error.line, Some(line_in(&text, "again") + 1), "{first} then {second}");
         }
 
         for (first, second) in [("1, \"pf\"", "1, \"ff\""), ("1, \"ff\"", "1, \"pf\"")] {
-            let lines =
-                format!("    capacitive_load_unit({first});\n    capacitive_load_unit({second});");
+            let lines = format!("    capacitive_load_unit({first});\n    capacitive_load_unit({second});");
             let text = replaced(BASE, "capacitive_load_unit", &lines);
             let error = fails(&text);
             assert_eq!(error.attribute, "capacitive_load_unit");
@@ -982,11 +795,7 @@ mod tests {
         assert_eq!(header.input_threshold_pct_rise, 50.0);
         assert_eq!(header.time_unit.symbol, "ns");
 
-        for name in [
-            "slew_derate_from_library",
-            "input_threshold_pct_rise",
-            "time_unit",
-        ] {
+        for name in ["slew_derate_from_library", "input_threshold_pct_rise", "time_unit"] {
             let text = replaced(BASE, name, "");
             assert!(text.contains(&format!("        {name} :")));
             let error = fails(&text);
@@ -1013,37 +822,27 @@ mod tests {
 
     #[test]
     fn nominal_conditions() {
-        assert_eq!(
-            nominal(&with_nominal(NOMINAL)).unwrap(),
-            Nominal {
-                voltage: 1.8,
-                temperature: 25.0
-            }
-        );
+        assert_eq!(nominal(&with_nominal(NOMINAL)).unwrap(), Nominal { voltage: 1.8, temperature: 25.0 });
 
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK installation");
-        let path = Path::new(&root)
-            .join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib");
+        let path = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib");
         let found = read_nominal(&path).unwrap_or_else(|error| panic!("{error}"));
         assert_eq!((found.voltage, found.temperature), (1.6, 100.0));
     }
 
     #[test]
     fn nominal_missing_attribute() {
-        for (name, lines) in [
-            ("nom_voltage", "    nom_temperature : 25;"),
-            ("nom_temperature", "    nom_voltage : 1.8;"),
-        ] {
+        for (name, lines) in
+            [("nom_voltage", "    nom_temperature : 25;"), ("nom_temperature", "    nom_voltage : 1.8;")]
+        {
             let error = nominal(&with_nominal(lines)).unwrap_err();
             assert_eq!((error.attribute.as_str(), error.line), (name, None));
             assert!(error.to_string().contains("missing"), "{error}");
         }
 
         // operating_conditions holds them here, which is not the library group
-        let text = BASE.replace(
-            "        voltage : 1.8000000000;",
-            "        nom_voltage : 1.8;\n        nom_temperature : 25;",
-        );
+        let text = BASE
+            .replace("        voltage : 1.8000000000;", "        nom_voltage : 1.8;\n        nom_temperature : 25;");
         assert_eq!(nominal(&text).unwrap_err().attribute, "nom_voltage");
 
         let path = case("absent.lib");
@@ -1053,10 +852,7 @@ mod tests {
 
     #[test]
     fn nominal_garbled_value() {
-        for (name, other) in [
-            ("nom_voltage", "nom_temperature : 25"),
-            ("nom_temperature", "nom_voltage : 1.8"),
-        ] {
+        for (name, other) in [("nom_voltage", "nom_temperature : 25"), ("nom_temperature", "nom_voltage : 1.8")] {
             for value in ["1.8V", "\"1.8 V\"", "typical", "nan", "inf", "\"\""] {
                 let text = with_nominal(&format!("    {name} : {value};\n    {other};"));
                 let error = nominal(&text).unwrap_err();
@@ -1088,9 +884,7 @@ mod tests {
             }
         }
 
-        let text = with_nominal(&format!(
-            "{NOMINAL}\n    nom_voltage : 1.80;\n    nom_temperature : 25.0;"
-        ));
+        let text = with_nominal(&format!("{NOMINAL}\n    nom_voltage : 1.80;\n    nom_temperature : 25.0;"));
         assert_eq!(nominal(&text).unwrap().voltage, 1.8);
     }
 
@@ -1122,17 +916,11 @@ mod tests {
         assert_eq!(error.file.as_deref(), Some(path.as_path()));
         assert_eq!(error.attribute, "slew_derate_from_library");
         assert_eq!(error.line, Some(19));
-        assert!(error.to_string().starts_with(&format!(
-            "{}:19: slew_derate_from_library: ",
-            path.display()
-        )));
+        assert!(error.to_string().starts_with(&format!("{}:19: slew_derate_from_library: ", path.display())));
 
         let path = case("not_utf8.lib");
         let error = read(&path).unwrap_err();
-        assert_eq!(
-            (error.file.as_deref(), error.line),
-            (Some(path.as_path()), Some(3))
-        );
+        assert_eq!((error.file.as_deref(), error.line), (Some(path.as_path()), Some(3)));
     }
 
     // broken text
@@ -1152,14 +940,8 @@ mod tests {
         let cuts = [
             ("        fanout_length( 1, 23.2746);", "wire_load"),
             ("        voltage : 1.8000000000;", "operating_conditions"),
-            (
-                "            \"0.0000000000, 2.5000000000\");",
-                "normalized_driver_waveform",
-            ),
-            (
-                "    slew_upper_threshold_pct_rise :  80.00000000;",
-                "library",
-            ),
+            ("            \"0.0000000000, 2.5000000000\");", "normalized_driver_waveform"),
+            ("    slew_upper_threshold_pct_rise :  80.00000000;", "library"),
         ];
         for (last, group) in cuts {
             let end = BASE.find(last).unwrap() + last.len();
@@ -1184,10 +966,7 @@ mod tests {
 
         let end = BASE.find("time_unit : \"1ns\"").unwrap() + 11;
         let error = fails(&BASE[..end]);
-        assert_eq!(
-            (error.attribute.as_str(), error.line),
-            ("time_unit", Some(7))
-        );
+        assert_eq!((error.attribute.as_str(), error.line), ("time_unit", Some(7)));
     }
 
     #[test]
@@ -1196,36 +975,18 @@ mod tests {
         let error = fails(&text);
         assert_eq!(error.attribute, "time_unit");
         assert_eq!(error.line, Some(line_in(&text, "voltage_unit")));
-        assert!(
-            error.message.contains("`;`") && error.message.contains("line 7"),
-            "{error}"
-        );
+        assert!(error.message.contains("`;`") && error.message.contains("line 7"), "{error}");
 
         let text = replaced(BASE, "current_unit", "    current_unit : \"1mA;");
         let error = fails(&text);
-        assert_eq!(
-            (error.attribute.as_str(), error.line),
-            ("current_unit", Some(line_in(&text, "current_unit")))
-        );
+        assert_eq!((error.attribute.as_str(), error.line), ("current_unit", Some(line_in(&text, "current_unit"))));
 
-        let text = BASE.replace(
-            "        capacitance : 1.42e-05;",
-            "        capacitance 1.42e-05;",
-        );
+        let text = BASE.replace("        capacitance : 1.42e-05;", "        capacitance 1.42e-05;");
         let error = fails(&text);
-        assert_eq!(
-            (error.attribute.as_str(), error.line),
-            ("capacitance", Some(line_in(&text, "capacitance")))
-        );
+        assert_eq!((error.attribute.as_str(), error.line), ("capacitance", Some(line_in(&text, "capacitance"))));
 
-        let text = BASE.replace(
-            "    default_wire_load_mode : top;",
-            "    ; default_wire_load_mode : top;",
-        );
+        let text = BASE.replace("    default_wire_load_mode : top;", "    ; default_wire_load_mode : top;");
         let error = fails(&text);
-        assert_eq!(
-            (error.attribute.as_str(), error.line),
-            ("library", Some(line_in(&text, "default_wire_load_mode")))
-        );
+        assert_eq!((error.attribute.as_str(), error.line), ("library", Some(line_in(&text, "default_wire_load_mode"))));
     }
 }

@@ -70,12 +70,8 @@ pub struct Cell {
     pub pins: Vec<Pin>,
 }
 
-const POWER_PINS: [(&str, &str); 4] = [
-    ("VPWR", "primary_power"),
-    ("VGND", "primary_ground"),
-    ("VPB", "nwell"),
-    ("VNB", "pwell"),
-];
+const POWER_PINS: [(&str, &str); 4] =
+    [("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")];
 
 /// Prints a value with 7 significant digits, as a plain decimal where that
 /// stays short and with an exponent otherwise.
@@ -127,22 +123,10 @@ pub fn header(name: &str, kit: &KitHeader, corner: &Corner, disable: &Disable, g
         ("input_threshold_pct_fall", kit.input_threshold_pct_fall),
         ("output_threshold_pct_rise", kit.output_threshold_pct_rise),
         ("output_threshold_pct_fall", kit.output_threshold_pct_fall),
-        (
-            "slew_lower_threshold_pct_rise",
-            kit.slew_lower_threshold_pct_rise,
-        ),
-        (
-            "slew_lower_threshold_pct_fall",
-            kit.slew_lower_threshold_pct_fall,
-        ),
-        (
-            "slew_upper_threshold_pct_rise",
-            kit.slew_upper_threshold_pct_rise,
-        ),
-        (
-            "slew_upper_threshold_pct_fall",
-            kit.slew_upper_threshold_pct_fall,
-        ),
+        ("slew_lower_threshold_pct_rise", kit.slew_lower_threshold_pct_rise),
+        ("slew_lower_threshold_pct_fall", kit.slew_lower_threshold_pct_fall),
+        ("slew_upper_threshold_pct_rise", kit.slew_upper_threshold_pct_rise),
+        ("slew_upper_threshold_pct_fall", kit.slew_upper_threshold_pct_fall),
         ("slew_derate_from_library", kit.slew_derate_from_library),
     ];
 
@@ -183,12 +167,7 @@ pub fn header(name: &str, kit: &KitHeader, corner: &Corner, disable: &Disable, g
     lines.push("  nom_process : 1;".to_string());
     lines.push(format!("  nom_temperature : {};", corner.temp));
     lines.push(format!("  nom_voltage : {};", corner.vdd));
-    for (rail, volts) in [
-        ("VPWR", corner.vdd),
-        ("VPB", corner.vdd),
-        ("VGND", 0.0),
-        ("VNB", 0.0),
-    ] {
+    for (rail, volts) in [("VPWR", corner.vdd), ("VPB", corner.vdd), ("VGND", 0.0), ("VNB", 0.0)] {
         lines.push(format!("  voltage_map ({rail}, {volts});"));
     }
     lines.push(format!("  operating_conditions (\"{}\") {{", corner.name));
@@ -196,10 +175,7 @@ pub fn header(name: &str, kit: &KitHeader, corner: &Corner, disable: &Disable, g
     lines.push(format!("    temperature : {};", corner.temp));
     lines.push(format!("    voltage : {};", corner.vdd));
     lines.push("  }".to_string());
-    lines.push(format!(
-        "  default_operating_conditions : \"{}\";",
-        corner.name
-    ));
+    lines.push(format!("  default_operating_conditions : \"{}\";", corner.name));
 
     lines.join("\n") + "\n"
 }
@@ -213,10 +189,7 @@ fn template_name(rows: usize, columns: usize) -> String {
 }
 
 fn placeholder_index(length: usize) -> String {
-    (1..=length)
-        .map(|step| step.to_string())
-        .collect::<Vec<_>>()
-        .join(", ")
+    (1..=length).map(|step| step.to_string()).collect::<Vec<_>>().join(", ")
 }
 
 pub fn templates(cell: &Cell) -> Vec<String> {
@@ -247,10 +220,7 @@ pub fn templates(cell: &Cell) -> Vec<String> {
 }
 
 fn check_name(name: &str, what: &str) -> Result<(), String> {
-    let valid = name
-        .chars()
-        .next()
-        .is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+    let valid = name.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
         && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
     if valid {
         Ok(())
@@ -261,9 +231,7 @@ fn check_name(name: &str, what: &str) -> Result<(), String> {
 
 fn check_expression(expression: &str, what: &str) -> Result<(), String> {
     if expression.trim().is_empty() || expression.contains(['"', '\\', '\n', '\r']) {
-        Err(format!(
-            "{what} {expression:?} cannot be written as a Liberty string"
-        ))
+        Err(format!("{what} {expression:?} cannot be written as a Liberty string"))
     } else {
         Ok(())
     }
@@ -274,10 +242,7 @@ fn convert(value: f64, unit: &Unit, what: &str) -> Result<String, String> {
     if scaled.is_finite() {
         Ok(number(scaled))
     } else {
-        Err(format!(
-            "{what} is {value}, which is not a finite number of {}",
-            unit_text(unit)
-        ))
+        Err(format!("{what} is {value}, which is not a finite number of {}", unit_text(unit)))
     }
 }
 
@@ -305,12 +270,7 @@ fn index_text(index: &[f64], unit: &Unit, what: &str) -> Result<String, String> 
     Ok(texts.join(", "))
 }
 
-fn table_lines(
-    group: &str,
-    table: &Table,
-    kit: &KitHeader,
-    what: &str,
-) -> Result<Vec<String>, String> {
+fn table_lines(group: &str, table: &Table, kit: &KitHeader, what: &str) -> Result<Vec<String>, String> {
     let what = format!("{what} {group}");
     if table.is_scalar() {
         let value = convert(table.values[0][0], &kit.time_unit, &format!("{what} value"))?;
@@ -321,18 +281,10 @@ fn table_lines(
         ]);
     }
     let index_1 = index_text(&table.index_1, &kit.time_unit, &format!("{what} index_1"))?;
-    let index_2 = index_text(
-        &table.index_2,
-        &kit.capacitive_load_unit,
-        &format!("{what} index_2"),
-    )?;
+    let index_2 = index_text(&table.index_2, &kit.capacitive_load_unit, &format!("{what} index_2"))?;
 
     if table.values.len() != table.index_1.len() {
-        return Err(format!(
-            "{what} has {} rows for {} index_1 entries",
-            table.values.len(),
-            table.index_1.len()
-        ));
+        return Err(format!("{what} has {} rows for {} index_1 entries", table.values.len(), table.index_1.len()));
     }
     let mut rows = Vec::with_capacity(table.values.len());
     for (row, values) in table.values.iter().enumerate() {
@@ -345,30 +297,19 @@ fn table_lines(
         }
         let mut texts = Vec::with_capacity(values.len());
         for (column, &value) in values.iter().enumerate() {
-            texts.push(convert(
-                value,
-                &kit.time_unit,
-                &format!("{what} value [{row}][{column}]"),
-            )?);
+            texts.push(convert(value, &kit.time_unit, &format!("{what} value [{row}][{column}]"))?);
         }
         rows.push(format!("\"{}\"", texts.join(", ")));
     }
 
     let mut lines = vec![
-        format!(
-            "        {group} ({}) {{",
-            template_name(table.index_1.len(), table.index_2.len())
-        ),
+        format!("        {group} ({}) {{", template_name(table.index_1.len(), table.index_2.len())),
         format!("          index_1 (\"{index_1}\");"),
         format!("          index_2 (\"{index_2}\");"),
     ];
     let last = rows.len() - 1;
     for (row, text) in rows.iter().enumerate() {
-        let lead = if row == 0 {
-            "          values ("
-        } else {
-            "                  "
-        };
+        let lead = if row == 0 { "          values (" } else { "                  " };
         let tail = if row == last { ");" } else { ", \\" };
         lines.push(format!("{lead}{text}{tail}"));
     }
@@ -376,31 +317,15 @@ fn table_lines(
     Ok(lines)
 }
 
-fn timing_lines(
-    timing: &Timing,
-    pin: &Pin,
-    cell: &Cell,
-    kit: &KitHeader,
-) -> Result<Vec<String>, String> {
-    let what = format!(
-        "cell {} pin {} timing from {}",
-        cell.name, pin.name, timing.related_pin
-    );
+fn timing_lines(timing: &Timing, pin: &Pin, cell: &Cell, kit: &KitHeader) -> Result<Vec<String>, String> {
+    let what = format!("cell {} pin {} timing from {}", cell.name, pin.name, timing.related_pin);
 
-    let related = cell
-        .pins
-        .iter()
-        .find(|other| other.name == timing.related_pin);
+    let related = cell.pins.iter().find(|other| other.name == timing.related_pin);
     if !related.is_some_and(|other| other.direction == Direction::Input) {
-        return Err(format!(
-            "{what}: the related pin is not an input of the cell"
-        ));
+        return Err(format!("{what}: the related pin is not an input of the cell"));
     }
     if timing.kind != ArcKind::Combinational && pin.three_state.is_none() {
-        return Err(format!(
-            "{what}: a {} arc needs a three_state pin",
-            timing.kind.name()
-        ));
+        return Err(format!("{what}: a {} arc needs a three_state pin", timing.kind.name()));
     }
     if timing.kind == ArcKind::ThreeStateDisable {
         disable_transitions(timing).map_err(|message| format!("{what}: {message}"))?;
@@ -429,15 +354,18 @@ fn timing_lines(
 /// A disable arc drives no edge, so each of its delay tables comes with a scalar 0 transition,
 /// as in the kit's libraries. A transition table there would set Z's slew for every path through Z.
 fn disable_transitions(timing: &Timing) -> Result<(), String> {
-    for (delay, transition, edge) in [
-        (&timing.cell_rise, &timing.rise_transition, "rise"),
-        (&timing.cell_fall, &timing.fall_transition, "fall"),
-    ] {
+    for (delay, transition, edge) in
+        [(&timing.cell_rise, &timing.rise_transition, "rise"), (&timing.cell_fall, &timing.fall_transition, "fall")]
+    {
         match (delay, transition) {
             (None, None) => {}
             (Some(_), Some(table)) if table.is_scalar() && table.values[0][0] == 0.0 => {}
             (Some(_), Some(_)) => return Err(format!("a three_state_disable {edge}_transition must be scalar 0")),
-            _ => return Err(format!("a three_state_disable arc needs cell_{edge} and a scalar 0 {edge}_transition together")),
+            _ => {
+                return Err(format!(
+                    "a three_state_disable arc needs cell_{edge} and a scalar 0 {edge}_transition together"
+                ))
+            }
         }
     }
     Ok(())
@@ -457,10 +385,7 @@ fn pin_lines(pin: &Pin, cell: &Cell, kit: &KitHeader) -> Result<Vec<String>, Str
     if let Some(capacitance) = pin.capacitance {
         let unit = &kit.capacitive_load_unit;
         let mean = (capacitance.rise + capacitance.fall) / 2.0;
-        lines.push(format!(
-            "      capacitance : {};",
-            convert(mean, unit, &format!("{what} capacitance"))?
-        ));
+        lines.push(format!("      capacitance : {};", convert(mean, unit, &format!("{what} capacitance"))?));
         lines.push(format!(
             "      rise_capacitance : {};",
             convert(capacitance.rise, unit, &format!("{what} rise_capacitance"))?
@@ -499,10 +424,7 @@ pub fn cell(cell: &Cell, kit: &KitHeader) -> Result<String, String> {
         return Err(format!("cell {} area is {}", cell.name, cell.area));
     }
 
-    let mut lines = vec![
-        format!("  cell (\"{}\") {{", cell.name),
-        format!("    area : {};", number(cell.area)),
-    ];
+    let mut lines = vec![format!("  cell (\"{}\") {{", cell.name), format!("    area : {};", number(cell.area))];
     for (name, kind) in POWER_PINS {
         lines.push(format!("    pg_pin ({name}) {{"));
         lines.push(format!("      pg_type : {kind};"));
@@ -543,11 +465,7 @@ mod tests {
     const FF: f64 = 1e-15;
 
     fn unit(multiplier: f64, symbol: &str, si: f64) -> Unit {
-        Unit {
-            multiplier,
-            symbol: symbol.to_string(),
-            si,
-        }
+        Unit { multiplier, symbol: symbol.to_string(), si }
     }
 
     fn kit() -> KitHeader {
@@ -555,28 +473,15 @@ mod tests {
     }
 
     fn corner() -> Corner {
-        Corner {
-            name: "tt_025C_1v80".to_string(),
-            process: "tt".to_string(),
-            temp: 25.0,
-            vdd: 1.8,
-        }
+        Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temp: 25.0, vdd: 1.8 }
     }
 
     // synthetic figures, base plus 10 ps a row and 1 ps a column
     fn table(index_1: &[f64], index_2: &[f64], base: f64) -> Table {
         let values = (0..index_1.len())
-            .map(|row| {
-                (0..index_2.len())
-                    .map(|column| base + (10 * row + column) as f64 * PS)
-                    .collect()
-            })
+            .map(|row| (0..index_2.len()).map(|column| base + (10 * row + column) as f64 * PS).collect())
             .collect();
-        Table {
-            index_1: index_1.to_vec(),
-            index_2: index_2.to_vec(),
-            values,
-        }
+        Table { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values }
     }
 
     fn four(index_1: &[f64], index_2: &[f64], base: f64) -> [Option<Table>; 4] {
@@ -594,12 +499,7 @@ mod tests {
         }
     }
 
-    fn timing(
-        related_pin: &str,
-        sense: Sense,
-        kind: ArcKind,
-        tables: [Option<Table>; 4],
-    ) -> Timing {
+    fn timing(related_pin: &str, sense: Sense, kind: ArcKind, tables: [Option<Table>; 4]) -> Timing {
         let [cell_rise, cell_fall, rise_transition, fall_transition] = tables;
         Timing {
             related_pin: related_pin.to_string(),
@@ -617,24 +517,21 @@ mod tests {
             "A",
             Sense::NegativeUnate,
             ArcKind::Combinational,
-            four(
-                &[10.0 * PS, 100.0 * PS],
-                &[1.0 * FF, 10.0 * FF, 100.0 * FF],
-                0.0,
-            ),
+            four(&[10.0 * PS, 100.0 * PS], &[1.0 * FF, 10.0 * FF, 100.0 * FF], 0.0),
         );
         let enable = timing(
             "TE_B",
             Sense::NegativeUnate,
             ArcKind::ThreeStateEnable,
-            four(
-                &[10.0 * PS, 100.0 * PS, 1000.0 * PS],
-                &[2.0 * FF, 20.0 * FF],
-                1000.0 * PS,
-            ),
+            four(&[10.0 * PS, 100.0 * PS, 1000.0 * PS], &[2.0 * FF, 20.0 * FF], 1000.0 * PS),
         );
         let [cell_rise, cell_fall, _, _] = four(&[10.0 * PS, 1000.0 * PS], &[2.0 * FF, 20.0 * FF], 2000.0 * PS);
-        let release = timing("TE_B", Sense::PositiveUnate, ArcKind::ThreeStateDisable, [cell_rise, cell_fall, Some(Table::scalar(0.0)), Some(Table::scalar(0.0))]);
+        let release = timing(
+            "TE_B",
+            Sense::PositiveUnate,
+            ArcKind::ThreeStateDisable,
+            [cell_rise, cell_fall, Some(Table::scalar(0.0)), Some(Table::scalar(0.0))],
+        );
         Cell {
             name: "sky130_fd_sc_hd__einvn_4".to_string(),
             area: 11.0,
@@ -644,10 +541,7 @@ mod tests {
                 Pin {
                     name: "Z".to_string(),
                     direction: Direction::Output,
-                    capacitance: Some(PinCapacitance {
-                        rise: 5.0 * FF,
-                        fall: 6.0 * FF,
-                    }),
+                    capacitance: Some(PinCapacitance { rise: 5.0 * FF, fall: 6.0 * FF }),
                     function: Some("(!A)".to_string()),
                     three_state: Some("TE_B".to_string()),
                     timing: vec![data, enable, release],
@@ -747,23 +641,12 @@ mod tests {
         ];
         for value in awkward {
             let text = number(value);
-            let back: f64 = text
-                .parse()
-                .unwrap_or_else(|_| panic!("{text} does not parse"));
+            let back: f64 = text.parse().unwrap_or_else(|_| panic!("{text} does not parse"));
             let relative = ((back - value) / value).abs();
-            assert!(
-                relative <= 5e-7 * (1.0 + 1e-9),
-                "{value:e} printed {text}, off by {relative:e}"
-            );
+            assert!(relative <= 5e-7 * (1.0 + 1e-9), "{value:e} printed {text}, off by {relative:e}");
             assert!(relative <= 1e-4);
-            let significant = text
-                .trim_start_matches('-')
-                .split('e')
-                .next()
-                .unwrap()
-                .replace('.', "")
-                .trim_start_matches('0')
-                .len();
+            let significant =
+                text.trim_start_matches('-').split('e').next().unwrap().replace('.', "").trim_start_matches('0').len();
             assert!(significant <= 7, "{text} has {significant} digits");
         }
     }
@@ -774,26 +657,14 @@ mod tests {
         *first_table(&mut sample) = Table {
             index_1: vec![1.0 * PS, 2.0 * PS],
             index_2: vec![1.0 * FF, 3.0 * FF, 5.0 * FF],
-            values: vec![
-                vec![1.0 * PS, 2.0 * PS, 3.0 * PS],
-                vec![4.0 * PS, 5.0 * PS, 6.0 * PS],
-            ],
+            values: vec![vec![1.0 * PS, 2.0 * PS, 3.0 * PS], vec![4.0 * PS, 5.0 * PS, 6.0 * PS]],
         };
-        sample.pins[0].capacitance = Some(PinCapacitance {
-            rise: 1.0 * FF,
-            fall: 1.0 * FF,
-        });
+        sample.pins[0].capacitance = Some(PinCapacitance { rise: 1.0 * FF, fall: 1.0 * FF });
 
         let text = cell(&sample, &kit()).unwrap();
         assert!(text.contains("index_1 (\"0.001, 0.002\");"), "{text}");
-        assert!(
-            text.contains("index_2 (\"0.001, 0.003, 0.005\");"),
-            "{text}"
-        );
-        assert!(
-            text.contains("values (\"0.001, 0.002, 0.003\", \\\n"),
-            "{text}"
-        );
+        assert!(text.contains("index_2 (\"0.001, 0.003, 0.005\");"), "{text}");
+        assert!(text.contains("values (\"0.001, 0.002, 0.003\", \\\n"), "{text}");
         assert!(text.contains("\"0.004, 0.005, 0.006\");"), "{text}");
         let capacitance = attribute(&text, "capacitance");
         assert_eq!(capacitance[0], "0.001");
@@ -812,18 +683,9 @@ mod tests {
     #[test]
     fn capacitance_is_the_mean_of_rise_and_fall() {
         let text = cell(&einvn(), &kit()).unwrap();
-        assert_eq!(
-            attribute(&text, "capacitance"),
-            ["0.0015", "0.0035", "0.0055"]
-        );
-        assert_eq!(
-            attribute(&text, "rise_capacitance"),
-            ["0.001", "0.003", "0.005"]
-        );
-        assert_eq!(
-            attribute(&text, "fall_capacitance"),
-            ["0.002", "0.004", "0.006"]
-        );
+        assert_eq!(attribute(&text, "capacitance"), ["0.0015", "0.0035", "0.0055"]);
+        assert_eq!(attribute(&text, "rise_capacitance"), ["0.001", "0.003", "0.005"]);
+        assert_eq!(attribute(&text, "fall_capacitance"), ["0.002", "0.004", "0.006"]);
     }
 
     #[test]
@@ -831,14 +693,8 @@ mod tests {
         let text = cell(&einvn(), &kit()).unwrap();
         assert!(text.starts_with("  cell (\"sky130_fd_sc_hd__einvn_4\") {\n"));
         assert!(text.ends_with("\n  }\n"));
-        assert_eq!(
-            attribute(&text, "pg_type"),
-            ["primary_power", "primary_ground", "nwell", "pwell"]
-        );
-        assert_eq!(
-            attribute(&text, "voltage_name"),
-            ["VPWR", "VGND", "VPB", "VNB"]
-        );
+        assert_eq!(attribute(&text, "pg_type"), ["primary_power", "primary_ground", "nwell", "pwell"]);
+        assert_eq!(attribute(&text, "voltage_name"), ["VPWR", "VGND", "VPB", "VNB"]);
         assert_eq!(attribute(&text, "direction"), ["input", "input", "output"]);
         assert_eq!(attribute(&text, "related_power_pin"), ["VPWR"; 3]);
         assert_eq!(attribute(&text, "related_ground_pin"), ["VGND"; 3]);
@@ -890,9 +746,7 @@ mod tests {
         let lines = templates(&wide);
         assert_eq!(lines.len(), 4);
         assert!(lines[3].contains("(zd_delay_6x7)"));
-        assert!(
-            lines[3].contains("index_1 (\"1, 2, 3, 4, 5, 6\"); index_2 (\"1, 2, 3, 4, 5, 6, 7\");")
-        );
+        assert!(lines[3].contains("index_1 (\"1, 2, 3, 4, 5, 6\"); index_2 (\"1, 2, 3, 4, 5, 6, 7\");"));
         assert!(lines.iter().all(|line| !line.contains('\n')));
     }
 
@@ -915,10 +769,7 @@ mod tests {
             fails(&sample, "index_2[0]");
 
             let mut sample = einvn();
-            sample.pins[1].capacitance = Some(PinCapacitance {
-                rise: 1.0 * FF,
-                fall: bad,
-            });
+            sample.pins[1].capacitance = Some(PinCapacitance { rise: 1.0 * FF, fall: bad });
             fails(&sample, "pin TE_B capacitance");
 
             let mut sample = einvn();
@@ -946,11 +797,7 @@ mod tests {
         fails(&sample, "has 2 rows for 3 index_1 entries");
 
         let mut sample = einvn();
-        *first_table(&mut sample) = Table {
-            index_1: vec![],
-            index_2: vec![1.0 * FF],
-            values: vec![],
-        };
+        *first_table(&mut sample) = Table { index_1: vec![], index_2: vec![1.0 * FF], values: vec![] };
         fails(&sample, "index_1 is empty");
     }
 
@@ -1029,10 +876,7 @@ mod tests {
         output.timing[2].sense = Sense::NegativeUnate;
         let text = cell(&sample, &kit()).unwrap();
         assert_eq!(attribute(&text, "three_state"), ["\"(!TE)\""]);
-        assert_eq!(
-            attribute(&text, "timing_sense"),
-            ["negative_unate", "positive_unate", "negative_unate"]
-        );
+        assert_eq!(attribute(&text, "timing_sense"), ["negative_unate", "positive_unate", "negative_unate"]);
     }
 
     #[test]
@@ -1047,41 +891,17 @@ mod tests {
         awkward.slew_upper_threshold_pct_rise = 90.0;
         awkward.slew_upper_threshold_pct_fall = 79.99999999;
         awkward.slew_derate_from_library = 0.5;
-        let text = header(
-            "zd_tt_025C_1v80",
-            &awkward,
-            &corner(),
-            &Disable::default(),
-            "generated by a test",
-        );
+        let text = header("zd_tt_025C_1v80", &awkward, &corner(), &Disable::default(), "generated by a test");
 
         let expected = [
             ("input_threshold_pct_rise", awkward.input_threshold_pct_rise),
             ("input_threshold_pct_fall", awkward.input_threshold_pct_fall),
-            (
-                "output_threshold_pct_rise",
-                awkward.output_threshold_pct_rise,
-            ),
-            (
-                "output_threshold_pct_fall",
-                awkward.output_threshold_pct_fall,
-            ),
-            (
-                "slew_lower_threshold_pct_rise",
-                awkward.slew_lower_threshold_pct_rise,
-            ),
-            (
-                "slew_lower_threshold_pct_fall",
-                awkward.slew_lower_threshold_pct_fall,
-            ),
-            (
-                "slew_upper_threshold_pct_rise",
-                awkward.slew_upper_threshold_pct_rise,
-            ),
-            (
-                "slew_upper_threshold_pct_fall",
-                awkward.slew_upper_threshold_pct_fall,
-            ),
+            ("output_threshold_pct_rise", awkward.output_threshold_pct_rise),
+            ("output_threshold_pct_fall", awkward.output_threshold_pct_fall),
+            ("slew_lower_threshold_pct_rise", awkward.slew_lower_threshold_pct_rise),
+            ("slew_lower_threshold_pct_fall", awkward.slew_lower_threshold_pct_fall),
+            ("slew_upper_threshold_pct_rise", awkward.slew_upper_threshold_pct_rise),
+            ("slew_upper_threshold_pct_fall", awkward.slew_upper_threshold_pct_fall),
             ("slew_derate_from_library", awkward.slew_derate_from_library),
         ];
         for (name, value) in expected {
@@ -1093,13 +913,8 @@ mod tests {
 
     #[test]
     fn header_lines() {
-        let text = header(
-            "zd_tt_025C_1v80",
-            &kit(),
-            &corner(),
-            &Disable::default(),
-            "generated by zone-drift */ now\nhere",
-        );
+        let text =
+            header("zd_tt_025C_1v80", &kit(), &corner(), &Disable::default(), "generated by zone-drift */ now\nhere");
         let lines: Vec<&str> = text.lines().collect();
         assert_eq!(lines[0], "/* generated by zone-drift * / now here */");
         assert_eq!(lines[1], "library (\"zd_tt_025C_1v80\") {");
@@ -1125,19 +940,11 @@ mod tests {
         ] {
             assert!(lines.contains(&expected), "missing {expected:?}\n{text}");
         }
-        assert_eq!(
-            *lines.last().unwrap(),
-            "  default_operating_conditions : \"tt_025C_1v80\";"
-        );
+        assert_eq!(*lines.last().unwrap(), "  default_operating_conditions : \"tt_025C_1v80\";");
         assert!(!text.contains("normalized_driver_waveform"));
         assert_eq!(text.matches('{').count(), text.matches('}').count() + 1);
 
-        let cold = Corner {
-            name: "ss_n40C_1v60".to_string(),
-            process: "ss".to_string(),
-            temp: -40.0,
-            vdd: 1.6,
-        };
+        let cold = Corner { name: "ss_n40C_1v60".to_string(), process: "ss".to_string(), temp: -40.0, vdd: 1.6 };
         let text = header("zd_ss_n40C_1v60", &kit(), &cold, &Disable::default(), "generated");
         assert_eq!(attribute(&text, "nom_temperature"), ["-40"]);
         assert_eq!(attribute(&text, "temperature"), ["-40"]);
@@ -1148,12 +955,7 @@ mod tests {
     fn merge_sorts_and_drops_repeated_templates() {
         let merged = merge(
             "head\n",
-            &[
-                "  b".to_string(),
-                "  a".to_string(),
-                "  b".to_string(),
-                "  B".to_string(),
-            ],
+            &["  b".to_string(), "  a".to_string(), "  b".to_string(), "  B".to_string()],
             &["  cell one\n".to_string(), "  cell two\n".to_string()],
         );
         assert_eq!(merged, "head\n  B\n  a\n  b\n  cell one\n  cell two\n}\n");
@@ -1176,19 +978,11 @@ mod tests {
             .args(arguments)
             .output()
             .unwrap_or_else(|error| panic!("{program} cannot be run: {error}"));
-        let text = String::from_utf8_lossy(&output.stdout).to_string()
-            + &String::from_utf8_lossy(&output.stderr);
-        assert!(
-            output.status.success(),
-            "{program} exited with {}:\n{text}",
-            output.status
-        );
+        let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+        assert!(output.status.success(), "{program} exited with {}:\n{text}", output.status);
         // the path is left out of the scan, because a checkout folder may be named anything
         let lower = text.replace(file, "").to_lowercase();
-        assert!(
-            !lower.contains("warning") && !lower.contains("error"),
-            "{program} complained:\n{text}"
-        );
+        assert!(!lower.contains("warning") && !lower.contains("error"), "{program} complained:\n{text}");
         text
     }
 
@@ -1202,22 +996,18 @@ mod tests {
             std::fs::write(&path, &text).unwrap();
         }
         let committed = std::fs::read_to_string(&path).unwrap_or_default();
-        assert!(committed == text, "{} is stale or missing; run the test with ZONE_DRIFT_WRITE_SAMPLES=1", path.display());
+        assert!(
+            committed == text,
+            "{} is stale or missing; run the test with ZONE_DRIFT_WRITE_SAMPLES=1",
+            path.display()
+        );
         let file = path.to_str().unwrap();
 
         let script = std::env::temp_dir().join(format!("zd-liberty-{}.tcl", std::process::id()));
-        std::fs::write(
-            &script,
-            format!("read_liberty {file}\nputs \"cells [llength [get_lib_cells */*]]\"\nexit\n"),
-        )
-        .unwrap();
-        let result = std::panic::catch_unwind(|| {
-            run(
-                "sta",
-                &["-no_init", "-no_splash", script.to_str().unwrap()],
-                file,
-            )
-        });
+        std::fs::write(&script, format!("read_liberty {file}\nputs \"cells [llength [get_lib_cells */*]]\"\nexit\n"))
+            .unwrap();
+        let result =
+            std::panic::catch_unwind(|| run("sta", &["-no_init", "-no_splash", script.to_str().unwrap()], file));
         std::fs::remove_file(&script).unwrap();
         match result {
             Ok(log) => assert_eq!(log.trim(), "cells 1"),
@@ -1225,9 +1015,6 @@ mod tests {
         }
 
         let log = run("yosys", &["-p", &format!("read_liberty -lib {file}")], file);
-        assert!(
-            log.contains("Imported 1 cell types from liberty file."),
-            "{log}"
-        );
+        assert!(log.contains("Imported 1 cell types from liberty file."), "{log}");
     }
 }

@@ -4,9 +4,9 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::common::{Table, Unit};
+use crate::liberty;
 use crate::liberty::grammar::{self, Body, Statement, Value};
 use crate::liberty::header::{number, scaled, unit, CAPACITANCE, TIME, VOLTAGE};
-use crate::liberty;
 use crate::spec::Disable;
 
 /// A library in SI units: seconds, farads, volts and degrees Celsius.
@@ -88,10 +88,9 @@ impl Library {
     /// The operating conditions that the library's values belong to: the default ones, or the only ones.
     pub fn conditions(&self) -> Result<&Conditions, String> {
         match (&self.default_operating_conditions, self.operating_conditions.as_slice()) {
-            (Some(name), list) => list
-                .iter()
-                .find(|conditions| &conditions.name == name)
-                .ok_or_else(|| format!("library {} names default_operating_conditions {} but has no such group", self.name, name)),
+            (Some(name), list) => list.iter().find(|conditions| &conditions.name == name).ok_or_else(|| {
+                format!("library {} names default_operating_conditions {} but has no such group", self.name, name)
+            }),
             (None, [only]) => Ok(only),
             (None, []) => Err(format!("library {} has no operating_conditions", self.name)),
             (None, _) => Err(format!(
@@ -135,11 +134,7 @@ pub fn read(path: &Path) -> Result<Library, ReadError> {
     let text = String::from_utf8(bytes).map_err(|error| {
         let valid = &error.as_bytes()[..error.utf8_error().valid_up_to()];
         let line = valid.iter().filter(|&&byte| byte == b'\n').count() + 1;
-        ReadError {
-            file: path.to_path_buf(),
-            line: Some(line),
-            message: "text is not valid UTF-8".to_string(),
-        }
+        ReadError { file: path.to_path_buf(), line: Some(line), message: "text is not valid UTF-8".to_string() }
     })?;
     parse(&text, path)
 }
@@ -174,17 +169,16 @@ struct Scale<'a> {
 
 impl<'a> Reader<'a> {
     fn error(&self, line: usize, message: String) -> ReadError {
-        ReadError {
-            file: self.file.to_path_buf(),
-            line: Some(line),
-            message,
-        }
+        ReadError { file: self.file.to_path_buf(), line: Some(line), message }
     }
 
     fn simple<'s>(&self, statement: &'s Statement<'a>) -> Result<&'s Value<'a>, ReadError> {
         match &statement.body {
             Body::Simple(value) => Ok(value),
-            _ => Err(self.error(statement.line, format!("`{}` expects the form `{} : value ;`", statement.name, statement.name))),
+            _ => Err(self.error(
+                statement.line,
+                format!("`{}` expects the form `{} : value ;`", statement.name, statement.name),
+            )),
         }
     }
 
@@ -214,7 +208,9 @@ impl<'a> Reader<'a> {
 
     fn once(&self, seen: &mut BTreeMap<&'a str, usize>, statement: &Statement<'a>) -> Result<(), ReadError> {
         if let Some(first) = seen.insert(statement.name, statement.line) {
-            return Err(self.error(statement.line, format!("`{}` is given again, first on line {}", statement.name, first)));
+            return Err(
+                self.error(statement.line, format!("`{}` is given again, first on line {}", statement.name, first))
+            );
         }
         Ok(())
     }
@@ -227,7 +223,9 @@ impl<'a> Reader<'a> {
     fn capacitance_unit(&self, statement: &Statement<'a>) -> Result<Unit, ReadError> {
         match &statement.body {
             Body::Complex(values) if values.len() == 2 => {
-                let fail = |value: &Value, message: String| self.error(value.line, format!("capacitive_load_unit: {}", message));
+                let fail = |value: &Value, message: String| {
+                    self.error(value.line, format!("capacitive_load_unit: {}", message))
+                };
                 let multiplier = number(values[0].text).map_err(|message| fail(&values[0], message))?;
                 scaled(multiplier, values[1].text, CAPACITANCE).map_err(|message| fail(&values[1], message))
             }
@@ -307,7 +305,9 @@ impl<'a> Reader<'a> {
                         }
                     }
                     if templates.insert(template_name.clone(), variables).is_some() {
-                        return Err(self.error(item.line, format!("lu_table_template {} is declared again", template_name)));
+                        return Err(
+                            self.error(item.line, format!("lu_table_template {} is declared again", template_name))
+                        );
                     }
                 }
                 _ => {}
@@ -323,11 +323,7 @@ impl<'a> Reader<'a> {
         let time_unit = time_unit.ok_or_else(|| missing("time_unit"))?;
         let capacitive_load_unit = capacitive_load_unit.ok_or_else(|| missing("capacitive_load_unit"))?;
 
-        let scale = Scale {
-            time: &time_unit,
-            capacitance: &capacitive_load_unit,
-            templates: &templates,
-        };
+        let scale = Scale { time: &time_unit, capacitance: &capacitive_load_unit, templates: &templates };
         let mut operating_conditions: Vec<Conditions> = Vec::new();
         let mut cells: Vec<Cell> = Vec::new();
         for item in body {
@@ -335,14 +331,18 @@ impl<'a> Reader<'a> {
                 "operating_conditions" => {
                     let conditions = self.conditions(item, voltage_unit.as_ref())?;
                     if operating_conditions.iter().any(|other| other.name == conditions.name) {
-                        return Err(self.error(item.line, format!("operating_conditions {} is declared again", conditions.name)));
+                        return Err(self
+                            .error(item.line, format!("operating_conditions {} is declared again", conditions.name)));
                     }
                     operating_conditions.push(conditions);
                 }
                 "cell" => {
                     let cell = self.cell(item, &scale)?;
                     if let Some(other) = cells.iter().find(|other| other.name == cell.name) {
-                        return Err(self.error(item.line, format!("cell {} is declared again, first on line {}", cell.name, other.line)));
+                        return Err(self.error(
+                            item.line,
+                            format!("cell {} is declared again, first on line {}", cell.name, other.line),
+                        ));
                     }
                     cells.push(cell);
                 }
@@ -373,8 +373,12 @@ impl<'a> Reader<'a> {
             match item.name {
                 "voltage" => {
                     self.once(&mut seen, item)?;
-                    let unit =
-                        voltage_unit.ok_or_else(|| self.error(item.line, "operating_conditions voltage needs the library's voltage_unit".to_string()))?;
+                    let unit = voltage_unit.ok_or_else(|| {
+                        self.error(
+                            item.line,
+                            "operating_conditions voltage needs the library's voltage_unit".to_string(),
+                        )
+                    })?;
                     voltage = Some(self.number(item)? * unit.si);
                 }
                 "temperature" => {
@@ -410,7 +414,10 @@ impl<'a> Reader<'a> {
                         if let Some(other) = pins.iter().find(|other| other.name == pin.name) {
                             return Err(self.error(
                                 item.line,
-                                format!("pin {} of cell {} is declared again, first on line {}", pin.name, name, other.line),
+                                format!(
+                                    "pin {} of cell {} is declared again, first on line {}",
+                                    pin.name, name, other.line
+                                ),
                             ));
                         }
                         pins.push(pin);
@@ -419,12 +426,7 @@ impl<'a> Reader<'a> {
                 _ => {}
             }
         }
-        Ok(Cell {
-            name,
-            area,
-            pins,
-            line: statement.line,
-        })
+        Ok(Cell { name, area, pins, line: statement.line })
     }
 
     /// A pin group, which may name several pins that share its attributes.
@@ -474,13 +476,7 @@ impl<'a> Reader<'a> {
                 _ => {}
             }
         }
-        Ok(names
-            .iter()
-            .map(|name| Pin {
-                name: name.text.to_string(),
-                ..pin.clone()
-            })
-            .collect())
+        Ok(names.iter().map(|name| Pin { name: name.text.to_string(), ..pin.clone() }).collect())
     }
 
     fn timing(&self, statement: &Statement<'a>, scale: &Scale) -> Result<Timing, ReadError> {
@@ -526,7 +522,8 @@ impl<'a> Reader<'a> {
                 _ => {}
             }
         }
-        timing.related_pin = related_pin.ok_or_else(|| self.error(statement.line, "timing group has no related_pin".to_string()))?;
+        timing.related_pin =
+            related_pin.ok_or_else(|| self.error(statement.line, "timing group has no related_pin".to_string()))?;
         Ok(timing)
     }
 
@@ -566,7 +563,11 @@ impl<'a> Reader<'a> {
             }
             let lists = match &item.body {
                 Body::Complex(lists) if !lists.is_empty() => lists,
-                _ => return Err(self.error(item.line, format!("`{}` expects the form `{} (\"...\");`", item.name, item.name))),
+                _ => {
+                    return Err(
+                        self.error(item.line, format!("`{}` expects the form `{} (\"...\");`", item.name, item.name))
+                    )
+                }
             };
             match item.name {
                 "index_1" | "index_2" => {
@@ -615,14 +616,8 @@ impl<'a> Reader<'a> {
                 ));
             }
         }
-        let table = Table {
-            index_1,
-            index_2,
-            values: rows.into_iter().map(|(_, values)| values).collect(),
-        };
-        table
-            .check()
-            .map_err(|message| self.error(statement.line, format!("{}: {}", statement.name, message)))?;
+        let table = Table { index_1, index_2, values: rows.into_iter().map(|(_, values)| values).collect() };
+        table.check().map_err(|message| self.error(statement.line, format!("{}: {}", statement.name, message)))?;
         Ok(table)
     }
 
@@ -633,12 +628,17 @@ impl<'a> Reader<'a> {
         for item in body {
             match item.name {
                 "values" => self.once(&mut seen, item)?,
-                "index_1" | "index_2" => return Err(self.error(item.line, format!("a scalar {} has no {}", statement.name, item.name))),
+                "index_1" | "index_2" => {
+                    return Err(self.error(item.line, format!("a scalar {} has no {}", statement.name, item.name)))
+                }
                 _ => continue,
             }
             let list = match &item.body {
                 Body::Complex(lists) if lists.len() == 1 => &lists[0],
-                _ => return Err(self.error(item.line, format!("a scalar {} expects the form `values (\"...\");`", statement.name))),
+                _ => {
+                    return Err(self
+                        .error(item.line, format!("a scalar {} expects the form `values (\"...\");`", statement.name)))
+                }
             };
             let numbers = self.numbers(list, scale.time.si)?;
             let [number] = numbers.as_slice() else {
@@ -673,20 +673,44 @@ mod tests {
         let text = fs::read_to_string(&path).unwrap();
         let library = parse(&text, &path).unwrap();
         assert_eq!(library.disable, Some(Disable { pull_ratio: 25.0, change_pct: 10.0 }));
-        let release = library.cell("sky130_fd_sc_hd__einvn_4").unwrap().pin("Z").unwrap().timing.iter().find(|timing| timing.timing_type.as_deref() == Some("three_state_disable")).unwrap();
+        let release = library
+            .cell("sky130_fd_sc_hd__einvn_4")
+            .unwrap()
+            .pin("Z")
+            .unwrap()
+            .timing
+            .iter()
+            .find(|timing| timing.timing_type.as_deref() == Some("three_state_disable"))
+            .unwrap();
         assert_eq!(release.rise_transition, Some(Table::scalar(0.0)));
         assert!(release.cell_rise.as_ref().is_some_and(|table| table.check().is_ok()));
 
-        for (line, missing) in [("  zd_disable_change_pct : 10;\n", liberty::CHANGE_PCT), ("  zd_disable_pull_ratio : 25;\n", liberty::PULL_RATIO)] {
+        for (line, missing) in [
+            ("  zd_disable_change_pct : 10;\n", liberty::CHANGE_PCT),
+            ("  zd_disable_pull_ratio : 25;\n", liberty::PULL_RATIO),
+        ] {
             let error = parse(&text.replace(line, ""), &path).unwrap_err();
             assert!(error.message.contains(&format!("has no {missing}")), "{error}");
         }
-        let error = parse(&text.replace("zd_disable_change_pct : 10;", "zd_disable_change_pct : ten;"), &path).unwrap_err();
+        let error =
+            parse(&text.replace("zd_disable_change_pct : 10;", "zd_disable_change_pct : ten;"), &path).unwrap_err();
         assert!(error.message.contains("zd_disable_change_pct"), "{error}");
         for (from, to, wanted) in [
-            ("        rise_transition (scalar) {\n          values (\"0\");", "        rise_transition (scalar) {\n          values (\"0, 1\");", "has 2 values"),
-            ("        rise_transition (scalar) {\n          values (\"0\");", "        rise_transition (scalar) {\n          index_1 (\"1\");\n          values (\"0\");", "has no index_1"),
-            ("        rise_transition (scalar) {\n          values (\"0\");", "        rise_transition (scalar) {", "has no values"),
+            (
+                "        rise_transition (scalar) {\n          values (\"0\");",
+                "        rise_transition (scalar) {\n          values (\"0, 1\");",
+                "has 2 values",
+            ),
+            (
+                "        rise_transition (scalar) {\n          values (\"0\");",
+                "        rise_transition (scalar) {\n          index_1 (\"1\");\n          values (\"0\");",
+                "has no index_1",
+            ),
+            (
+                "        rise_transition (scalar) {\n          values (\"0\");",
+                "        rise_transition (scalar) {",
+                "has no values",
+            ),
         ] {
             assert_eq!(text.matches(from).count(), 1);
             let error = parse(&text.replacen(from, to, 1), &path).unwrap_err();
@@ -722,14 +746,7 @@ mod tests {
     fn reads_the_case_library() {
         let library = small();
         assert_eq!(library.name, "case_small");
-        assert_eq!(
-            library.time_unit,
-            Unit {
-                multiplier: 1.0,
-                symbol: "ns".to_string(),
-                si: 1e-9
-            }
-        );
+        assert_eq!(library.time_unit, Unit { multiplier: 1.0, symbol: "ns".to_string(), si: 1e-9 });
         assert!(close(library.capacitive_load_unit.si, 1e-12));
         assert_eq!(library.thresholds.input_threshold_pct_rise, Some(50.0));
         assert_eq!(library.thresholds.slew_lower_threshold_pct_fall, Some(30.0));
@@ -810,7 +827,8 @@ mod tests {
             .filter(|path| path.extension().is_some_and(|extension| extension == "lib"))
             .collect();
         cases.sort();
-        let names: Vec<String> = cases.iter().map(|path| path.file_name().unwrap().to_string_lossy().to_string()).collect();
+        let names: Vec<String> =
+            cases.iter().map(|path| path.file_name().unwrap().to_string_lossy().to_string()).collect();
         assert_eq!(names, ["layout.lib", "small.lib"]);
         for path in cases {
             let expected = std::fs::read_to_string(path.with_extension("expected"))
@@ -868,7 +886,8 @@ mod tests {
 
     #[test]
     fn converts_other_units() {
-        let text = replaced("time_unit : \"1ns\";", "time_unit : \"10ps\";").replace("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);");
+        let text = replaced("time_unit : \"1ns\";", "time_unit : \"10ps\";")
+            .replace("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);");
         let library = parse(&text, Path::new("units.lib")).unwrap();
         let table = library.cell("case_buf").unwrap().pin("Z").unwrap().timing[0].cell_rise.clone().unwrap();
         assert!(close(table.index_1[2], 0.4 * 10e-12));

@@ -1,9 +1,9 @@
 use std::collections::BTreeMap;
 
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level};
-use crate::simulate::{deck, disable};
-use crate::simulate::measure::Expected;
 use crate::netlist::Subcircuit;
+use crate::simulate::measure::Expected;
+use crate::simulate::{deck, disable};
 
 /// Ramp start, the same in every point.
 pub const START: f64 = 50e-12;
@@ -32,13 +32,27 @@ pub fn pins_points() -> Vec<Point> {
     for pin in [Pin::Input, Pin::Enable] {
         for side in [false, true] {
             for edge in edges {
-                points.push(Point { kind: Kind::PinCapacitance { pin, side }, edge, transition: CAPACITANCE_RAMP, load: 0.0, applied: 0.5e-15, pull: 0.0 });
+                points.push(Point {
+                    kind: Kind::PinCapacitance { pin, side },
+                    edge,
+                    transition: CAPACITANCE_RAMP,
+                    load: 0.0,
+                    applied: 0.5e-15,
+                    pull: 0.0,
+                });
             }
         }
     }
     for side in [false, true] {
         for edge in edges {
-            points.push(Point { kind: Kind::ZCapacitance { side }, edge, transition: CAPACITANCE_RAMP, load: 0.0, applied: 0.0, pull: 0.0 });
+            points.push(Point {
+                kind: Kind::ZCapacitance { side },
+                edge,
+                transition: CAPACITANCE_RAMP,
+                load: 0.0,
+                applied: 0.0,
+                pull: 0.0,
+            });
         }
     }
     points.extend(resistance_points());
@@ -49,7 +63,14 @@ pub fn pins_points() -> Vec<Point> {
 pub fn resistance_points() -> Vec<Point> {
     [Edge::Rise, Edge::Fall]
         .into_iter()
-        .map(|edge| Point { kind: Kind::Resistance, edge, transition: RESISTANCE_SWEEP, load: 0.0, applied: 0.0, pull: 0.0 })
+        .map(|edge| Point {
+            kind: Kind::Resistance,
+            edge,
+            transition: RESISTANCE_SWEEP,
+            load: 0.0,
+            applied: 0.0,
+            pull: 0.0,
+        })
         .collect()
 }
 
@@ -138,7 +159,11 @@ impl Point {
             Kind::ZCapacitance { side } => format!("z_capacitance side={}", u8::from(side)),
             Kind::Resistance => "resistance".to_string(),
         };
-        let pull = if self.kind == Kind::Arc(ArcKind::ThreeStateDisable) { format!(" pull={}", number(self.pull)) } else { String::new() };
+        let pull = if self.kind == Kind::Arc(ArcKind::ThreeStateDisable) {
+            format!(" pull={}", number(self.pull))
+        } else {
+            String::new()
+        };
         format!("{} {} tr={} load={}{}", kind, self.edge, number(self.transition), number(self.load), pull)
     }
 }
@@ -271,11 +296,24 @@ pub struct Rendered {
 }
 
 /// Renders one point. `resistance` is the on-resistance for Z's edge (ohm), which sizes the end time of arcs.
-pub fn render(driver: &Driver, levels: &Levels, point: &Point, index: usize, resistance: f64) -> Result<Rendered, String> {
+pub fn render(
+    driver: &Driver,
+    levels: &Levels,
+    point: &Point,
+    index: usize,
+    resistance: f64,
+) -> Result<Rendered, String> {
     render_with(&deck::SHIPPED, driver, levels, point, index, resistance)
 }
 
-pub fn render_with(templates: &deck::Templates, driver: &Driver, levels: &Levels, point: &Point, index: usize, resistance: f64) -> Result<Rendered, String> {
+pub fn render_with(
+    templates: &deck::Templates,
+    driver: &Driver,
+    levels: &Levels,
+    point: &Point,
+    index: usize,
+    resistance: f64,
+) -> Result<Rendered, String> {
     render_point(templates, driver, levels, point, index, resistance, false)
 }
 
@@ -286,11 +324,25 @@ pub const DERIVED: [&str; 4] = ["applied", "step", "stop", "pull"];
 /// time stay symbols, and a disable pull is written as its ratio to the holding on-resistance.
 /// A drift report compares this text, so that a model change which moves the on-resistance, and
 /// with it every derived value, never shows as a deck edit.
-pub fn symbolic(templates: &deck::Templates, driver: &Driver, levels: &Levels, point: &Point, resistance: f64) -> Result<String, String> {
+pub fn symbolic(
+    templates: &deck::Templates,
+    driver: &Driver,
+    levels: &Levels,
+    point: &Point,
+    resistance: f64,
+) -> Result<String, String> {
     Ok(render_point(templates, driver, levels, point, 0, resistance, true)?.fragment)
 }
 
-fn render_point(templates: &deck::Templates, driver: &Driver, levels: &Levels, point: &Point, index: usize, resistance: f64, symbols: bool) -> Result<Rendered, String> {
+fn render_point(
+    templates: &deck::Templates,
+    driver: &Driver,
+    levels: &Levels,
+    point: &Point,
+    index: usize,
+    resistance: f64,
+    symbols: bool,
+) -> Result<Rendered, String> {
     let mut values: BTreeMap<String, String> = BTreeMap::new();
     let mut pending: Vec<(String, String)> = Vec::new();
     let mut set = |key: &str, value: String| {
@@ -384,10 +436,13 @@ fn render_point(templates: &deck::Templates, driver: &Driver, levels: &Levels, p
             set("input_threshold", share(levels.input_threshold(point.edge)));
             set("input_slew_from", share(slew_from));
             set("input_slew_to", share(slew_to));
-            set("pin", match pin {
-                Pin::Input => driver.input.clone(),
-                Pin::Enable => driver.enable.clone(),
-            });
+            set(
+                "pin",
+                match pin {
+                    Pin::Input => driver.input.clone(),
+                    Pin::Enable => driver.enable.clone(),
+                },
+            );
             set("side", u8::from(side).to_string());
             set("applied", number(point.applied));
             let (input, enable) = match pin {
@@ -506,7 +561,11 @@ fn render_point(templates: &deck::Templates, driver: &Driver, levels: &Levels, p
             if let Some(value) = values.get_mut(name) {
                 *value = if name == "pull" {
                     if !(resistance > 0.0) {
-                        return Err(format!("{}: a disable point needs its holding on-resistance, not {}", point.label(), resistance));
+                        return Err(format!(
+                            "{}: a disable point needs its holding on-resistance, not {}",
+                            point.label(),
+                            resistance
+                        ));
                     }
                     format!("'{}*{{rhold}}'", number(point.pull / resistance))
                 } else {
@@ -517,7 +576,8 @@ fn render_point(templates: &deck::Templates, driver: &Driver, levels: &Levels, p
     }
     let fragment = deck::render(template, &values)?;
     let echo = echo_pairs(&fragment)?;
-    let mut measures: Vec<String> = ["zd_delay", "zd_slew", "zd_tin", "zd_hold"].iter().map(|name| name.to_string()).collect();
+    let mut measures: Vec<String> =
+        ["zd_delay", "zd_slew", "zd_tin", "zd_hold"].iter().map(|name| name.to_string()).collect();
     if measures_charge {
         measures.push("zd_q".to_string());
     }
@@ -536,7 +596,12 @@ fn charge_window(set: &mut impl FnMut(&str, String), levels: &Levels, point: &Po
 }
 
 /// The value in volts that a fragment gives an alterparam, looked up through its placeholder.
-fn parameter_value(template: &str, values: &BTreeMap<String, String>, parameter: &str, vdd: f64) -> Result<f64, String> {
+fn parameter_value(
+    template: &str,
+    values: &BTreeMap<String, String>,
+    parameter: &str,
+    vdd: f64,
+) -> Result<f64, String> {
     let prefix = format!("alterparam {}=", parameter);
     let line = template
         .lines()
@@ -594,7 +659,8 @@ pub(crate) fn test_driver() -> Driver {
         enable: "TE_B".to_string(),
         enable_level: Level::Low,
         inverting: true,
-        subcircuit: crate::netlist::subcircuit(text, "cell", std::path::Path::new("cell.sp")).expect("the test subcircuit parses"),
+        subcircuit: crate::netlist::subcircuit(text, "cell", std::path::Path::new("cell.sp"))
+            .expect("the test subcircuit parses"),
     }
 }
 
@@ -608,8 +674,16 @@ mod tests {
     fn derived_values_are_pinned_to_their_derivation_version() {
         assert_eq!(DERIVATION, 1, "the pinned values below belong to derivation 1");
         let levels = levels();
-        let enable = Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Fall, transition: 0.16e-9, load: 12e-15, applied: 9e-15, pull: 0.0 };
-        let disable = Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), pull: disable::pull(3000.0, 25.0), ..enable };
+        let enable = Point {
+            kind: Kind::Arc(ArcKind::ThreeStateEnable),
+            edge: Edge::Fall,
+            transition: 0.16e-9,
+            load: 12e-15,
+            applied: 9e-15,
+            pull: 0.0,
+        };
+        let disable =
+            Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), pull: disable::pull(3000.0, 25.0), ..enable };
         assert_eq!(step_of(&enable, 3000.0, &levels), 5e-12);
         assert_eq!(step_of(&disable, 3000.0, &levels), 5e-12);
         assert_eq!(disable.pull, 75e3);
@@ -630,13 +704,19 @@ mod tests {
         test_driver()
     }
 
-
     fn levels() -> Levels {
         Levels { vdd: 1.8, header: sky130_header(), change: 0.1 }
     }
 
     fn arc(transition: f64, load: f64) -> Point {
-        Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Fall, transition, load, applied: load - 2e-15, pull: 0.0 }
+        Point {
+            kind: Kind::Arc(ArcKind::ThreeStateEnable),
+            edge: Edge::Fall,
+            transition,
+            load,
+            applied: load - 2e-15,
+            pull: 0.0,
+        }
     }
 
     fn tran_line(fragment: &str) -> String {
@@ -687,26 +767,46 @@ mod tests {
         derated.header.slew_derate_from_library = 0.5;
         let rendered = render(&driver(), &derated, &arc(300e-12, 5e-15), 0, 1e3).unwrap();
         assert!((rendered.input_time - 75e-12).abs() < 1e-18, "{}", rendered.input_time);
-        let sweep = Point { kind: Kind::Resistance, edge: Edge::Fall, transition: 10e-9, load: 0.0, applied: 0.0, pull: 0.0 };
+        let sweep =
+            Point { kind: Kind::Resistance, edge: Edge::Fall, transition: 10e-9, load: 0.0, applied: 0.0, pull: 0.0 };
         let rendered = render(&driver(), &levels(), &sweep, 0, 0.0).unwrap();
         assert!((rendered.input_time - 5e-9).abs() < 1e-18, "{}", rendered.input_time);
-        let pin = Point { kind: Kind::PinCapacitance { pin: Pin::Enable, side: true }, edge: Edge::Rise, transition: CAPACITANCE_RAMP, load: 0.0, applied: 0.5e-15, pull: 0.0 };
+        let pin = Point {
+            kind: Kind::PinCapacitance { pin: Pin::Enable, side: true },
+            edge: Edge::Rise,
+            transition: CAPACITANCE_RAMP,
+            load: 0.0,
+            applied: 0.5e-15,
+            pull: 0.0,
+        };
         let rendered = render(&driver(), &levels(), &pin, 0, 0.0).unwrap();
         assert!((rendered.input_time - CAPACITANCE_RAMP).abs() < 1e-18, "{}", rendered.input_time);
     }
 
     fn alterparam<'f>(fragment: &'f str, name: &str) -> &'f str {
         let prefix = format!("alterparam {}=", name);
-        fragment.lines().find_map(|line| line.strip_prefix(prefix.as_str())).unwrap_or_else(|| panic!("no {} in {}", name, fragment))
+        fragment
+            .lines()
+            .find_map(|line| line.strip_prefix(prefix.as_str()))
+            .unwrap_or_else(|| panic!("no {} in {}", name, fragment))
     }
 
     #[test]
     fn disable_point_holds_z_against_the_pull_of_its_edge() {
         // the test driver inverts and is enabled by TE_B low, so the disabling ramp rises
-        let point = |edge: Edge| Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), edge, transition: 0.1e-9, load: 10e-15, applied: 7e-15, pull: 100e3 };
+        let point = |edge: Edge| Point {
+            kind: Kind::Arc(ArcKind::ThreeStateDisable),
+            edge,
+            transition: 0.1e-9,
+            load: 10e-15,
+            applied: 7e-15,
+            pull: 100e3,
+        };
         let rise = render(&driver(), &levels(), &point(Edge::Rise), 0, 4e3).unwrap();
         let fall = render(&driver(), &levels(), &point(Edge::Fall), 0, 4e3).unwrap();
-        for (rendered, pull_to, input, toward) in [(&rise, "'1.000000e0*vdd'", "'1.000000e0*vdd'", "+"), (&fall, "0", "0", "-")] {
+        for (rendered, pull_to, input, toward) in
+            [(&rise, "'1.000000e0*vdd'", "'1.000000e0*vdd'", "+"), (&fall, "0", "0", "-")]
+        {
             let text = &rendered.fragment;
             assert_eq!(alterparam(text, "rz"), "1.000000e5");
             assert_eq!(alterparam(text, "z0"), pull_to);
@@ -734,7 +834,10 @@ mod tests {
         let neighbour = arc(0.01e-9, 100e-15);
         let _ = render(&driver(), &levels(), &neighbour, 0, 1500.0).unwrap();
         let later = render(&driver(), &levels(), &point, 1, 1500.0).unwrap();
-        assert_eq!(alone.fragment.replace("zd_point 0 ", "zd_point 1 ").replace("zd_end 0", "zd_end 1"), later.fragment);
+        assert_eq!(
+            alone.fragment.replace("zd_point 0 ", "zd_point 1 ").replace("zd_end 0", "zd_end 1"),
+            later.fragment
+        );
         assert!(tran_line(&alone.fragment).starts_with("tran 1.000000e-12 "), "{}", alone.fragment);
     }
 }

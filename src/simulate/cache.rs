@@ -68,7 +68,10 @@ pub fn shared_fields(setup: &Setup) -> Result<Shared, String> {
     Ok(Shared::new(
         job::options_text(setup),
         models,
-        format!("{}\nbinary {}\nspinit {}\nspiceinit {}\n", ngspice.version, ngspice.binary, ngspice.spinit, ngspice.spiceinit),
+        format!(
+            "{}\nbinary {}\nspinit {}\nspiceinit {}\n",
+            ngspice.version, ngspice.binary, ngspice.spinit, ngspice.spiceinit
+        ),
     ))
 }
 
@@ -134,7 +137,9 @@ impl Cache {
                 self.garbled(&path, &format!("entry version {}, the reader's is {}", entry.version, ENTRY_VERSION));
                 None
             }
-            Ok(entry) if entry.key == key.key && entry.fields == key.fields && entry.template == key.template => Some(entry),
+            Ok(entry) if entry.key == key.key && entry.fields == key.fields && entry.template == key.template => {
+                Some(entry)
+            }
             Ok(_) => {
                 self.garbled(&path, "its key or key fields differ from its name");
                 None
@@ -157,7 +162,12 @@ impl Cache {
         let path = entry_path(&self.folder, &entry.key);
         let parent = path.parent().expect("an entry lies in a folder");
         fs::create_dir_all(parent).map_err(|error| format!("{}: {}", parent.display(), error))?;
-        let temporary = self.folder.join("tmp").join(format!("{}.{}.{}", entry.key, std::process::id(), self.sequence.fetch_add(1, Ordering::SeqCst)));
+        let temporary = self.folder.join("tmp").join(format!(
+            "{}.{}.{}",
+            entry.key,
+            std::process::id(),
+            self.sequence.fetch_add(1, Ordering::SeqCst)
+        ));
         let text = serde_json::to_string(entry).map_err(|error| format!("{}: {}", entry.key, error))?;
         stop::replace(&path, &temporary, &text)
     }
@@ -178,7 +188,16 @@ impl Cache {
         let pins = key::pins_digest(job.templates, job.driver, job.levels)?;
         let mut keys = Vec::with_capacity(job.points.len());
         for (point, resistance) in job.points.iter().zip(&job.resistances) {
-            keys.push(key::point_key(&self.shared, job.templates, job.driver, job.levels, job.corner, point, *resistance, &pins)?);
+            keys.push(key::point_key(
+                &self.shared,
+                job.templates,
+                job.driver,
+                job.levels,
+                job.corner,
+                point,
+                *resistance,
+                &pins,
+            )?);
         }
         let mut first: BTreeMap<&str, usize> = BTreeMap::new();
         for (index, key) in keys.iter().enumerate() {
@@ -202,7 +221,8 @@ impl Cache {
 
             let (mine, others): (Vec<usize>, Vec<usize>) = {
                 let mut running = self.lock();
-                let (others, mine): (Vec<usize>, Vec<usize>) = wanted.iter().partition(|&&index| running.contains(&keys[index].key));
+                let (others, mine): (Vec<usize>, Vec<usize>) =
+                    wanted.iter().partition(|&&index| running.contains(&keys[index].key));
                 for &index in &mine {
                     running.insert(keys[index].key.clone());
                 }
@@ -242,7 +262,13 @@ impl Cache {
         for (point, key) in job.points.iter().zip(&keys) {
             let entry = &found[&key.key];
             if let (false, Some((name, message))) = (job.lenient, entry.failed.first()) {
-                return Err(format!("{}: {}: measure {} failed where the point was simulated: {}", job.label, point.label(), name, message));
+                return Err(format!(
+                    "{}: {}: measure {} failed where the point was simulated: {}",
+                    job.label,
+                    point.label(),
+                    name,
+                    message
+                ));
             }
             self.record(&job, entry);
             ran.outcomes.push(Outcome { point: *point, values: entry.values.clone(), failed: entry.failed.clone() });
@@ -257,7 +283,14 @@ impl Cache {
     }
 
     /// Simulates the points `chosen` of the job and stores each as soon as ngspice has finished it.
-    fn simulate(&self, pool: &Pool, job: &Job, role: Role, keys: &[Key], chosen: &[usize]) -> Result<(Ran, Vec<Entry>), String> {
+    fn simulate(
+        &self,
+        pool: &Pool,
+        job: &Job,
+        role: Role,
+        keys: &[Key],
+        chosen: &[usize],
+    ) -> Result<(Ran, Vec<Entry>), String> {
         let entry = |index: usize, outcome: &Outcome| Entry {
             version: ENTRY_VERSION,
             key: keys[index].key.clone(),
@@ -358,7 +391,12 @@ mod tests {
         let folder = scratch("lookup");
         let reports = std::sync::Arc::new(Mutex::new(Vec::new()));
         let sink = reports.clone();
-        let cache = Cache::open(&folder, Shared::new(String::new(), String::new(), String::new()), Box::new(move |line: &str| sink.lock().unwrap().push(line.to_string()))).unwrap();
+        let cache = Cache::open(
+            &folder,
+            Shared::new(String::new(), String::new(), String::new()),
+            Box::new(move |line: &str| sink.lock().unwrap().push(line.to_string())),
+        )
+        .unwrap();
         let key = key::key_of(["deck", "corner", "options", "models", "ngspice"]);
         let other = key::key_of(["other", "corner", "options", "models", "ngspice"]);
         assert_eq!(cache.lookup(&key), None);
@@ -380,7 +418,11 @@ mod tests {
         }
         assert_eq!(cache.counts().2, 3);
         let reports = reports.lock().unwrap();
-        assert!(reports[0].contains(&format!("entry version {}, the reader's is {}", ENTRY_VERSION + 1, ENTRY_VERSION)), "{:?}", reports);
+        assert!(
+            reports[0].contains(&format!("entry version {}, the reader's is {}", ENTRY_VERSION + 1, ENTRY_VERSION)),
+            "{:?}",
+            reports
+        );
         assert!(reports[1].contains("its key or key fields differ from its name"), "{:?}", reports);
         assert!(reports.iter().all(|line| line.ends_with("simulated again")), "{:?}", reports);
         fs::remove_dir_all(&folder).unwrap();
@@ -407,12 +449,20 @@ mod tests {
     #[test]
     fn an_option_changes_the_options_field_alone() {
         let models = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/models/kit/top.lib");
-        let shared = |option: &str| shared_fields(&Setup { models: models.clone(), options: vec![option.to_string()] }).unwrap();
+        let shared =
+            |option: &str| shared_fields(&Setup { models: models.clone(), options: vec![option.to_string()] }).unwrap();
         let (coarse, fine) = (shared("reltol=1e-3"), shared("reltol=1e-4"));
         let driver = crate::simulate::bench::test_driver();
         let corner = Corner { name: "a_025C_1v80".to_string(), process: "a".to_string(), temp: 25.0, vdd: 1.8 };
         let levels = Levels::new(&corner, &sky130_header());
-        let point = Point { kind: Kind::Arc(ArcKind::Combinational), edge: Edge::Fall, transition: 0.1e-9, load: 5e-15, applied: 3e-15, pull: 0.0 };
+        let point = Point {
+            kind: Kind::Arc(ArcKind::Combinational),
+            edge: Edge::Fall,
+            transition: 0.1e-9,
+            load: 5e-15,
+            applied: 3e-15,
+            pull: 0.0,
+        };
         let old = key::point_key(&coarse, &SHIPPED, &driver, &levels, &corner, &point, 2000.0, "pins").unwrap();
         let new = key::point_key(&fine, &SHIPPED, &driver, &levels, &corner, &point, 2000.0, "pins").unwrap();
         assert_ne!(old.key, new.key);
@@ -440,7 +490,14 @@ mod tests {
         let driver = crate::simulate::bench::test_driver();
         let corner = Corner { name: "a_025C_1v80".to_string(), process: "a".to_string(), temp: 25.0, vdd: 1.8 };
         let levels = Levels::new(&corner, &sky130_header());
-        let point = Point { kind: Kind::Arc(ArcKind::Combinational), edge: Edge::Fall, transition: 0.1e-9, load: 5e-15, applied: 3e-15, pull: 0.0 };
+        let point = Point {
+            kind: Kind::Arc(ArcKind::Combinational),
+            edge: Edge::Fall,
+            transition: 0.1e-9,
+            load: 5e-15,
+            applied: 3e-15,
+            pull: 0.0,
+        };
         let old = key::point_key(&before, &SHIPPED, &driver, &levels, &corner, &point, 2000.0, "pins").unwrap();
         let new = key::point_key(&after, &SHIPPED, &driver, &levels, &corner, &point, 2000.0, "pins").unwrap();
         assert_ne!(old.key, new.key);

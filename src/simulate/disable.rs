@@ -79,12 +79,20 @@ impl Held {
 pub fn held(outcome: &Outcome, resistance: f64, change: f64) -> Result<Held, String> {
     let label = outcome.point.label();
     let value = |name: &str| {
-        outcome.values.get(name).copied().filter(|value| value.is_finite()).ok_or_else(|| format!("{}: no {} measured", label, name))
+        outcome
+            .values
+            .get(name)
+            .copied()
+            .filter(|value| value.is_finite())
+            .ok_or_else(|| format!("{}: no {} measured", label, name))
     };
     let vdd = value("zd_vdd")?;
     let pull = value("@rz[resistance]")?;
     if !(vdd > 0.0 && pull > 0.0 && resistance > 0.0 && resistance.is_finite()) {
-        return Err(format!("{}: supply {} V, pull {} ohm and on-resistance {} ohm must be positive", label, vdd, pull, resistance));
+        return Err(format!(
+            "{}: supply {} V, pull {} ohm and on-resistance {} ohm must be positive",
+            label, vdd, pull, resistance
+        ));
     }
     let high = outcome.point.edge == Edge::Fall;
     let divider = if high { vdd * pull / (pull + resistance) } else { vdd * resistance / (pull + resistance) };
@@ -95,16 +103,30 @@ pub fn held(outcome: &Outcome, resistance: f64, change: f64) -> Result<Held, Str
         return Err(format!("{}: {}, outside {} % of vdd from the rail", label, held.figures(), HOLD_PCT));
     }
     if (distance - held.divider_distance()).abs() > DIVIDER_SHARE * held.divider_distance() {
-        return Err(format!("{}: {}, which differ by more than {} % of the divider's distance", label, held.figures(), 100.0 * DIVIDER_SHARE));
+        return Err(format!(
+            "{}: {}, which differ by more than {} % of the divider's distance",
+            label,
+            held.figures(),
+            100.0 * DIVIDER_SHARE
+        ));
     }
     let operating = value("zd_op")?;
     if (held.level - operating).abs() > SETTLE_SHARE * vdd {
-        return Err(format!("{}: Z moved from {:.4} V at the operating point to {:.4} V before the edge", label, operating, held.level));
+        return Err(format!(
+            "{}: Z moved from {:.4} V at the operating point to {:.4} V before the edge",
+            label, operating, held.level
+        ));
     }
     let target = value("zd_target")?;
     let wanted = if high { operating - change * vdd } else { operating + change * vdd };
     if (target - wanted).abs() > 1e-4 * vdd {
-        return Err(format!("{}: the delay ends at {:.4} V, not {:.4} V ({} % of vdd from the held level)", label, target, wanted, 100.0 * change));
+        return Err(format!(
+            "{}: the delay ends at {:.4} V, not {:.4} V ({} % of vdd from the held level)",
+            label,
+            target,
+            wanted,
+            100.0 * change
+        ));
     }
     Ok(held)
 }
@@ -178,7 +200,14 @@ mod tests {
         .into_iter()
         .map(|(name, value)| (name.to_string(), value))
         .collect();
-        let point = Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), edge, transition: 0.1e-9, load: 10e-15, applied: 8.5e-15, pull: PULL };
+        let point = Point {
+            kind: Kind::Arc(ArcKind::ThreeStateDisable),
+            edge,
+            transition: 0.1e-9,
+            load: 10e-15,
+            applied: 8.5e-15,
+            pull: PULL,
+        };
         Outcome { point, values, failed: Vec::new() }
     }
 

@@ -26,12 +26,23 @@ pub fn ngspice(spiceinit: &str) -> Result<Ngspice, String> {
     ngspice_with(path.as_deref(), None, None, spiceinit)
 }
 
-fn ngspice_with(path: Option<&OsStr>, scripts: Option<&OsStr>, library: Option<&OsStr>, spiceinit: &str) -> Result<Ngspice, String> {
+fn ngspice_with(
+    path: Option<&OsStr>,
+    scripts: Option<&OsStr>,
+    library: Option<&OsStr>,
+    spiceinit: &str,
+) -> Result<Ngspice, String> {
     let binary = binary_on(path)?;
     let bytes = fs::read(&binary).map_err(|error| format!("{}: cannot read ngspice: {}", binary.display(), error))?;
     let spinit = spinit_path(scripts, library, &binary, &bytes)?;
-    let spinit_bytes = fs::read(&spinit).map_err(|error| format!("{}: cannot read the spinit of {}: {}", spinit.display(), binary.display(), error))?;
-    Ok(Ngspice { version: version(&binary)?, binary: sha256(&bytes), spinit: sha256(&spinit_bytes), spiceinit: sha256(spiceinit.as_bytes()) })
+    let spinit_bytes = fs::read(&spinit)
+        .map_err(|error| format!("{}: cannot read the spinit of {}: {}", spinit.display(), binary.display(), error))?;
+    Ok(Ngspice {
+        version: version(&binary)?,
+        binary: sha256(&bytes),
+        spinit: sha256(&spinit_bytes),
+        spiceinit: sha256(spiceinit.as_bytes()),
+    })
 }
 
 /// The `ngspice` that a search of `path` finds, as execvp searches it, with symbolic links
@@ -54,7 +65,12 @@ fn binary_on(path: Option<&OsStr>) -> Result<PathBuf, String> {
 
 /// ngspice's own rule: `$SPICE_SCRIPTS/spinit`, else `$SPICE_LIB_DIR/scripts/spinit`, else
 /// `scripts/spinit` under the data folder compiled into the binary. No other place is tried.
-fn spinit_path(scripts: Option<&OsStr>, library: Option<&OsStr>, binary: &Path, bytes: &[u8]) -> Result<PathBuf, String> {
+fn spinit_path(
+    scripts: Option<&OsStr>,
+    library: Option<&OsStr>,
+    binary: &Path,
+    bytes: &[u8],
+) -> Result<PathBuf, String> {
     let folder = match (scripts, library) {
         (Some(scripts), _) => scripts.to_os_string(),
         (None, Some(library)) => [library, OsStr::new("/scripts")].into_iter().collect(),
@@ -90,7 +106,9 @@ fn data_folder(binary: &Path, bytes: &[u8]) -> Result<OsString, String> {
     match found.as_slice() {
         [folder] => Ok(OsStr::from_bytes(folder).to_os_string()),
         [] => Err(format!("{}: no data folder compiled in; set SPICE_LIB_DIR", binary.display())),
-        _ => Err(format!("{}: {} candidate data folders compiled in; set SPICE_LIB_DIR", binary.display(), found.len())),
+        _ => {
+            Err(format!("{}: {} candidate data folders compiled in; set SPICE_LIB_DIR", binary.display(), found.len()))
+        }
     }
 }
 
@@ -161,7 +179,10 @@ mod tests {
     #[test]
     fn data_folder_is_exactly_one_string_of_the_binary() {
         let binary = Path::new("nokit");
-        assert_eq!(data_folder(binary, b"\0/usr/bin\0/opt/tools/share/ngspice\0spinit\0").unwrap(), "/opt/tools/share/ngspice");
+        assert_eq!(
+            data_folder(binary, b"\0/usr/bin\0/opt/tools/share/ngspice\0spinit\0").unwrap(),
+            "/opt/tools/share/ngspice"
+        );
         assert!(data_folder(binary, b"\0/usr/bin\0share/ngspice\0").is_err());
         assert!(data_folder(binary, b"\0/usr/share/ngspice\0/usr/local/share/ngspice\0").is_err());
     }
@@ -169,7 +190,8 @@ mod tests {
     #[test]
     fn spinit_is_the_one_in_the_search_path_that_ngspice_reports() {
         let folder = scratch("sourcepath");
-        fs::write(folder.join("ask.sp"), "* sourcepath\n.control\necho zd_sourcepath $sourcepath\n.endc\n.end\n").unwrap();
+        fs::write(folder.join("ask.sp"), "* sourcepath\n.control\necho zd_sourcepath $sourcepath\n.endc\n.end\n")
+            .unwrap();
         let binary = binary_on(std::env::var_os("PATH").as_deref()).unwrap();
         let output = Command::new(&binary)
             .args(["-n", "-b", "ask.sp"])
@@ -183,7 +205,8 @@ mod tests {
             .unwrap();
         fs::remove_dir_all(&folder).unwrap();
         let text = String::from_utf8_lossy(&output.stdout);
-        let line = text.lines().find_map(|line| line.strip_prefix("zd_sourcepath ")).unwrap_or_else(|| panic!("{}", text));
+        let line =
+            text.lines().find_map(|line| line.strip_prefix("zd_sourcepath ")).unwrap_or_else(|| panic!("{}", text));
         let spinit = spinit_path(None, None, &binary, &fs::read(&binary).unwrap()).unwrap();
         let scripts = spinit.parent().unwrap().to_str().unwrap();
         assert_eq!(line.split_whitespace().nth(1), Some(scripts), "{}", line);

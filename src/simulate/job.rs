@@ -6,11 +6,11 @@ use std::path::{Path, PathBuf};
 use std::process::{Child, Command, ExitStatus, Stdio};
 use std::time::Instant;
 
-use crate::simulate::bench::{self, Driver, Levels, Point};
-use crate::simulate::stop;
 use crate::common::Corner;
+use crate::simulate::bench::{self, Driver, Levels, Point};
 use crate::simulate::deck::Templates;
 use crate::simulate::measure;
+use crate::simulate::stop;
 
 /// What every job needs besides its points.
 #[derive(Debug, Clone)]
@@ -34,7 +34,11 @@ pub fn header(setup: &Setup, corner: &Corner) -> String {
     let mut lines = vec![
         format!("* {} {} {} C {} V", corner.name, corner.process, corner.temp, corner.vdd),
         // the job runs in its own folder, so a relative library path is made absolute
-        format!(".lib \"{}\" {}", fs::canonicalize(&setup.models).unwrap_or_else(|_| setup.models.clone()).display(), corner.process),
+        format!(
+            ".lib \"{}\" {}",
+            fs::canonicalize(&setup.models).unwrap_or_else(|_| setup.models.clone()).display(),
+            corner.process
+        ),
         format!(".temp {}", corner.temp),
         format!(".param vdd={}", corner.vdd),
     ];
@@ -127,7 +131,9 @@ pub fn run(job: &Job, progress: &(dyn Fn(&str) + Sync)) -> Result<Ran, String> {
     }
     let deck = bench::deck_with(job.templates, job.driver, &fragments)?;
     let deck_path = folder.join("deck.sp");
-    let write = |name: &str, text: &str| fs::write(folder.join(name), text).map_err(|error| format!("{}/{}: {}", folder.display(), name, error));
+    let write = |name: &str, text: &str| {
+        fs::write(folder.join(name), text).map_err(|error| format!("{}/{}: {}", folder.display(), name, error))
+    };
     write(".spiceinit", SPICEINIT)?;
     write("header.sp", &header(job.setup, job.corner))?;
     write("cell.sp", &job.driver.subcircuit.text)?;
@@ -148,7 +154,8 @@ pub fn run(job: &Job, progress: &(dyn Fn(&str) + Sync)) -> Result<Ran, String> {
         .env_remove("SPICE_SCRIPTS")
         .stdin(Stdio::null())
         .stdout(Stdio::piped());
-    let mut child = stop::spawn(&mut command).map_err(|error| format!("{}: cannot start ngspice: {}", deck_path.display(), error))?;
+    let mut child = stop::spawn(&mut command)
+        .map_err(|error| format!("{}: cannot start ngspice: {}", deck_path.display(), error))?;
     let stdout = child.stdout.take().expect("stdout is piped");
 
     // the child is reaped whatever the reading gave, so that no failed job leaves a zombie
@@ -166,13 +173,17 @@ pub fn run(job: &Job, progress: &(dyn Fn(&str) + Sync)) -> Result<Ran, String> {
             return;
         }
         if let Some(finished) = job.finished {
-            if let Some(outcome) = done.checked_sub(1).and_then(|index| early_outcome(job, &expected, &input_times, index, block, &deck_path)) {
+            if let Some(outcome) = done
+                .checked_sub(1)
+                .and_then(|index| early_outcome(job, &expected, &input_times, index, block, &deck_path))
+            {
                 finished(done - 1, &outcome);
             }
         }
     })
     .map_err(|error| format!("{}: reading ngspice output: {}", log_path.display(), error));
-    let (status, cpu) = reap(&mut child).map_err(|error| format!("{}: waiting for ngspice: {}", deck_path.display(), error))?;
+    let (status, cpu) =
+        reap(&mut child).map_err(|error| format!("{}: waiting for ngspice: {}", deck_path.display(), error))?;
     read?;
     let text = String::from_utf8_lossy(&bytes).into_owned();
     if !status.success() {
@@ -184,7 +195,9 @@ pub fn run(job: &Job, progress: &(dyn Fn(&str) + Sync)) -> Result<Ran, String> {
         return Err(format!("{}: {} records for {} points", deck_path.display(), records.len(), points.len()));
     }
     let mut outcomes = Vec::new();
-    for ((record, (point, wanted)), input_time) in records.into_iter().zip(points.iter().zip(&expected)).zip(input_times) {
+    for ((record, (point, wanted)), input_time) in
+        records.into_iter().zip(points.iter().zip(&expected)).zip(input_times)
+    {
         if record.point != wanted.point {
             return Err(format!("{}: record {} arrived for point {}", deck_path.display(), record.point, wanted.point));
         }
@@ -196,12 +209,20 @@ pub fn run(job: &Job, progress: &(dyn Fn(&str) + Sync)) -> Result<Ran, String> {
 
 /// Whether text between points (or before the first) passes the read of the whole output.
 fn gap_reads(gap: &[u8], deck: &Path) -> bool {
-    gap.iter().all(u8::is_ascii_whitespace) || std::str::from_utf8(gap).is_ok_and(|gap| measure::parse(&format!("{}zd_done\n", gap), deck).is_ok())
+    gap.iter().all(u8::is_ascii_whitespace)
+        || std::str::from_utf8(gap).is_ok_and(|gap| measure::parse(&format!("{}zd_done\n", gap), deck).is_ok())
 }
 
 /// One point's outcome from its own block of output, checked as the whole output will be, or
 /// nothing where the block does not check out; the read of the whole output then gives the error.
-fn early_outcome(job: &Job, expected: &[measure::Expected], input_times: &[f64], index: usize, block: &[u8], deck: &Path) -> Option<Outcome> {
+fn early_outcome(
+    job: &Job,
+    expected: &[measure::Expected],
+    input_times: &[f64],
+    index: usize,
+    block: &[u8],
+    deck: &Path,
+) -> Option<Outcome> {
     let wanted = expected.get(index)?;
     let text = std::str::from_utf8(block).ok()?;
     let record = measure::read_one(text, wanted, deck, job.lenient).ok()?;
@@ -213,7 +234,12 @@ fn early_outcome(job: &Job, expected: &[measure::Expected], input_times: &[f64],
 /// Copies ngspice's output to the log and to `bytes`, and calls `point_done` at each point's end
 /// marker with the count of points finished so far, the output between the previous point's end
 /// marker and this point's start marker, and the output of this point.
-fn copy_output(mut reader: impl BufRead, log: &mut impl Write, bytes: &mut Vec<u8>, mut point_done: impl FnMut(usize, &[u8], &[u8])) -> std::io::Result<()> {
+fn copy_output(
+    mut reader: impl BufRead,
+    log: &mut impl Write,
+    bytes: &mut Vec<u8>,
+    mut point_done: impl FnMut(usize, &[u8], &[u8]),
+) -> std::io::Result<()> {
     let mut done = 0;
     let mut start = 0;
     let mut end = 0;
@@ -272,8 +298,15 @@ fn reap(child: &mut Child) -> std::io::Result<(ExitStatus, f64)> {
 
 /// The input's own threshold-to-threshold time must be the requested one, because a fragment
 /// whose parameters did not take would still give plausible delays.
-fn stimulus_check(deck: &Path, point: &Point, index: usize, wanted: f64, values: &BTreeMap<String, f64>) -> Result<(), String> {
-    let tin = values.get("zd_tin").copied().ok_or_else(|| format!("{}: point {} has no zd_tin", deck.display(), index))?;
+fn stimulus_check(
+    deck: &Path,
+    point: &Point,
+    index: usize,
+    wanted: f64,
+    values: &BTreeMap<String, f64>,
+) -> Result<(), String> {
+    let tin =
+        values.get("zd_tin").copied().ok_or_else(|| format!("{}: point {} has no zd_tin", deck.display(), index))?;
     if (tin - wanted).abs() > 1e-4 * wanted + 1e-15 {
         return Err(format!(
             "{}: point {} ({}): the input ramp measured {} s between its thresholds, {} s was requested",
@@ -302,11 +335,18 @@ impl Timer {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::simulate::bench::{Kind, Point};
     use crate::common::{ArcKind, Edge};
+    use crate::simulate::bench::{Kind, Point};
 
     fn arc(transition: f64) -> Point {
-        Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Rise, transition, load: 5e-15, applied: 1e-15, pull: 0.0 }
+        Point {
+            kind: Kind::Arc(ArcKind::ThreeStateEnable),
+            edge: Edge::Rise,
+            transition,
+            load: 5e-15,
+            applied: 1e-15,
+            pull: 0.0,
+        }
     }
 
     fn tin(value: f64) -> BTreeMap<String, f64> {
@@ -336,7 +376,13 @@ mod tests {
             counts.push((done, String::from_utf8(gap.to_vec()).unwrap(), String::from_utf8(block.to_vec()).unwrap()))
         })
         .unwrap();
-        assert_eq!(counts, [(1, "banner\n".to_string(), "zd_point 0 kind=x\nzd_end 0\n".to_string()), (2, String::new(), "zd_point 1 kind=x\nzd_end 1\n".to_string())]);
+        assert_eq!(
+            counts,
+            [
+                (1, "banner\n".to_string(), "zd_point 0 kind=x\nzd_end 0\n".to_string()),
+                (2, String::new(), "zd_point 1 kind=x\nzd_end 1\n".to_string())
+            ]
+        );
         assert_eq!(log, text.as_bytes());
         assert_eq!(bytes, text.as_bytes());
     }
@@ -367,7 +413,10 @@ mod tests {
 
     #[test]
     fn header_sorts_options_and_adds_autostop() {
-        let setup = Setup { models: PathBuf::from("models.lib"), options: vec!["RELTOL=1e-3".to_string(), "abstol=1e-12".to_string()] };
+        let setup = Setup {
+            models: PathBuf::from("models.lib"),
+            options: vec!["RELTOL=1e-3".to_string(), "abstol=1e-12".to_string()],
+        };
         let corner = Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temp: 25.0, vdd: 1.8 };
         let text = header(&setup, &corner);
         assert!(text.contains(".lib \"models.lib\" tt\n.temp 25\n.param vdd=1.8\n.option abstol=1e-12 reltol=1e-3\n.option autostop\n"), "{}", text);

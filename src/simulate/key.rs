@@ -38,7 +38,13 @@ pub fn corner_text(corner: &Corner) -> String {
 
 /// Deck text of one point: the bench around its fragment, rendered at index 0 so that a point
 /// keys alike wherever it stands in a job, and the cell's netlist.
-pub fn deck_text(templates: &Templates, driver: &Driver, levels: &Levels, point: &Point, resistance: f64) -> Result<String, String> {
+pub fn deck_text(
+    templates: &Templates,
+    driver: &Driver,
+    levels: &Levels,
+    point: &Point,
+    resistance: f64,
+) -> Result<String, String> {
     let rendered = bench::render_with(templates, driver, levels, point, 0, resistance)?;
     let deck = bench::deck_with(templates, driver, &[rendered.fragment])?;
     Ok(format!("{}\n{}", deck, driver.subcircuit.text))
@@ -66,7 +72,14 @@ pub fn pins_digest(templates: &Templates, driver: &Driver, levels: &Levels) -> R
 /// Deck text of one point before its derived values are filled in, and the cell's netlist: the
 /// deck field that a drift report compares. An arc point adds the digest of its pins decks and
 /// the version of the derivation rules, because its derived values follow from both.
-pub fn template_text(templates: &Templates, driver: &Driver, levels: &Levels, point: &Point, resistance: f64, pins: &str) -> Result<String, String> {
+pub fn template_text(
+    templates: &Templates,
+    driver: &Driver,
+    levels: &Levels,
+    point: &Point,
+    resistance: f64,
+    pins: &str,
+) -> Result<String, String> {
     let fragment = bench::symbolic(templates, driver, levels, point, resistance)?;
     let deck = bench::deck_with(templates, driver, &[fragment])?;
     let basis = match point.kind {
@@ -77,7 +90,16 @@ pub fn template_text(templates: &Templates, driver: &Driver, levels: &Levels, po
 }
 
 /// Key of one point; `pins` is the `pins_digest` of its cell, taken once for a job.
-pub fn point_key(shared: &Shared, templates: &Templates, driver: &Driver, levels: &Levels, corner: &Corner, point: &Point, resistance: f64, pins: &str) -> Result<Key, String> {
+pub fn point_key(
+    shared: &Shared,
+    templates: &Templates,
+    driver: &Driver,
+    levels: &Levels,
+    corner: &Corner,
+    point: &Point,
+    resistance: f64,
+    pins: &str,
+) -> Result<Key, String> {
     let deck = deck_text(templates, driver, levels, point, resistance)?;
     let corner = corner_text(corner);
     let template = sha256(template_text(templates, driver, levels, point, resistance, pins)?.as_bytes());
@@ -101,11 +123,22 @@ mod tests {
     }
 
     fn shared() -> Shared {
-        Shared::new(".option reltol=1e-3\n.option autostop".to_string(), "sky130.lib.spice 00\n".to_string(), "ngspice-45".to_string())
+        Shared::new(
+            ".option reltol=1e-3\n.option autostop".to_string(),
+            "sky130.lib.spice 00\n".to_string(),
+            "ngspice-45".to_string(),
+        )
     }
 
     fn arc() -> Point {
-        Point { kind: Kind::Arc(ArcKind::ThreeStateEnable), edge: Edge::Rise, transition: 0.1e-9, load: 5e-15, applied: 3e-15, pull: 0.0 }
+        Point {
+            kind: Kind::Arc(ArcKind::ThreeStateEnable),
+            edge: Edge::Rise,
+            transition: 0.1e-9,
+            load: 5e-15,
+            applied: 3e-15,
+            pull: 0.0,
+        }
     }
 
     #[test]
@@ -114,11 +147,26 @@ mod tests {
         let ss = corner("ss_100C_1v60", "ss", 100.0, 1.6);
         let levels = |corner: &Corner| Levels::new(corner, &sky130_header());
         let disable = Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), pull: 50e3, ..arc() };
-        for point in [arc(), disable, Point { kind: Kind::Resistance, edge: Edge::Fall, transition: bench::RESISTANCE_SWEEP, load: 0.0, applied: 0.0, pull: 0.0 }] {
+        for point in [
+            arc(),
+            disable,
+            Point {
+                kind: Kind::Resistance,
+                edge: Edge::Fall,
+                transition: bench::RESISTANCE_SWEEP,
+                load: 0.0,
+                applied: 0.0,
+                pull: 0.0,
+            },
+        ] {
             let at_tt = deck_text(&SHIPPED, &driver(), &levels(&tt), &point, 2000.0).unwrap();
             let at_ss = deck_text(&SHIPPED, &driver(), &levels(&ss), &point, 2000.0).unwrap();
             assert_eq!(at_tt, at_ss);
-            assert!(!at_tt.contains("=1.800000e0") && !at_tt.contains("=9.000000e-1") && !at_tt.contains("tt_025C"), "{}", at_tt);
+            assert!(
+                !at_tt.contains("=1.800000e0") && !at_tt.contains("=9.000000e-1") && !at_tt.contains("tt_025C"),
+                "{}",
+                at_tt
+            );
             assert!(at_tt.contains("*vdd'"), "{}", at_tt);
         }
     }
@@ -126,8 +174,24 @@ mod tests {
     #[test]
     fn points_that_differ_only_in_corner_get_different_keys() {
         let tt = corner("tt_025C_1v80", "tt", 25.0, 1.8);
-        let cases = [corner("ss_100C_1v60", "ss", 25.0, 1.8), corner("tt_100C_1v80", "tt", 100.0, 1.8), corner("tt_025C_1v60", "tt", 25.0, 1.6)];
-        let key = |corner: &Corner| point_key(&shared(), &SHIPPED, &driver(), &Levels::new(corner, &sky130_header()), corner, &arc(), 2000.0, "pins").unwrap();
+        let cases = [
+            corner("ss_100C_1v60", "ss", 25.0, 1.8),
+            corner("tt_100C_1v80", "tt", 100.0, 1.8),
+            corner("tt_025C_1v60", "tt", 25.0, 1.6),
+        ];
+        let key = |corner: &Corner| {
+            point_key(
+                &shared(),
+                &SHIPPED,
+                &driver(),
+                &Levels::new(corner, &sky130_header()),
+                corner,
+                &arc(),
+                2000.0,
+                "pins",
+            )
+            .unwrap()
+        };
         let base = key(&tt);
         for other in &cases {
             let changed = key(other);
@@ -164,7 +228,8 @@ mod tests {
             Templates { three_state_enable: Box::leak(edited_enable.into_boxed_str()), ..SHIPPED },
             Templates { bench: Box::leak(edited_bench.into_boxed_str()), ..SHIPPED },
         ];
-        let text = |templates: &Templates, point: &Point| deck_text(templates, &driver(), &levels, point, 2000.0).unwrap();
+        let text =
+            |templates: &Templates, point: &Point| deck_text(templates, &driver(), &levels, point, 2000.0).unwrap();
         assert_ne!(text(&SHIPPED, &enable), text(&variants[0], &enable));
         assert_eq!(text(&SHIPPED, &combinational), text(&variants[0], &combinational));
         assert_ne!(text(&SHIPPED, &enable), text(&variants[1], &enable));
@@ -197,7 +262,10 @@ mod tests {
         let again = point_key(&shared(), &SHIPPED, &driver(), &levels, &tt, &arc(), 2000.0, "pins").unwrap();
         assert_eq!(first, again);
         let other = Point { load: 6e-15, ..arc() };
-        assert_ne!(first.key, point_key(&shared(), &SHIPPED, &driver(), &levels, &tt, &other, 2000.0, "pins").unwrap().key);
+        assert_ne!(
+            first.key,
+            point_key(&shared(), &SHIPPED, &driver(), &levels, &tt, &other, 2000.0, "pins").unwrap().key
+        );
     }
 
     #[test]
@@ -205,11 +273,16 @@ mod tests {
         let tt = corner("tt_025C_1v80", "tt", 25.0, 1.8);
         let levels = Levels::new(&tt, &sky130_header());
         let disable = Point { kind: Kind::Arc(ArcKind::ThreeStateDisable), pull: 50e3, ..arc() };
-        let key = |levels: &Levels, point: &Point, resistance: f64| point_key(&shared(), &SHIPPED, &driver(), levels, &tt, point, resistance, "pins").unwrap();
+        let key = |levels: &Levels, point: &Point, resistance: f64| {
+            point_key(&shared(), &SHIPPED, &driver(), levels, &tt, point, resistance, "pins").unwrap()
+        };
         let base = key(&levels, &disable, 2000.0);
 
         // a stiffer or weaker driver moves the pull, step, stop time and applied load, never the template
-        let moved = [key(&levels, &Point { pull: 60e3, applied: 2.5e-15, ..disable }, 2400.0), key(&levels, &Point { applied: 2.5e-15, ..arc() }, 2400.0)];
+        let moved = [
+            key(&levels, &Point { pull: 60e3, applied: 2.5e-15, ..disable }, 2400.0),
+            key(&levels, &Point { applied: 2.5e-15, ..arc() }, 2400.0),
+        ];
         assert_ne!(base.fields[0], moved[0].fields[0]);
         assert_eq!(base.template, moved[0].template);
         assert_eq!(key(&levels, &arc(), 2000.0).template, moved[1].template);
@@ -225,7 +298,17 @@ mod tests {
             assert_ne!(base.template, other.template);
         }
         assert_ne!(base.template, key(&levels, &arc(), 2000.0).template);
-        assert!(point_key(&shared(), &SHIPPED, &driver(), &levels, &tt, &Point { pull: 0.0, ..disable }, 2000.0, "pins").is_err());
+        assert!(point_key(
+            &shared(),
+            &SHIPPED,
+            &driver(),
+            &levels,
+            &tt,
+            &Point { pull: 0.0, ..disable },
+            2000.0,
+            "pins"
+        )
+        .is_err());
         assert!(point_key(&shared(), &SHIPPED, &driver(), &levels, &tt, &disable, 0.0, "pins").is_err());
     }
 

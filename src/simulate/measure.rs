@@ -44,68 +44,17 @@ pub struct Block {
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum MeasureError {
-    Empty {
-        deck: PathBuf,
-    },
-    Truncated {
-        deck: PathBuf,
-        reason: String,
-    },
-    Garbled {
-        deck: PathBuf,
-        line: usize,
-        text: String,
-        reason: String,
-    },
-    Ngspice {
-        deck: PathBuf,
-        point: usize,
-        text: String,
-    },
-    Stray {
-        deck: PathBuf,
-        line: usize,
-        text: String,
-    },
-    Failed {
-        deck: PathBuf,
-        point: usize,
-        name: String,
-        message: String,
-    },
-    Conflict {
-        deck: PathBuf,
-        point: usize,
-        name: String,
-        first: f64,
-        second: f64,
-        line: usize,
-    },
-    Echo {
-        deck: PathBuf,
-        point: usize,
-        key: String,
-        wanted: String,
-        got: String,
-    },
-    Readback {
-        deck: PathBuf,
-        point: usize,
-        name: String,
-        wanted: f64,
-        got: f64,
-    },
-    Order {
-        deck: PathBuf,
-        index: usize,
-        wanted: usize,
-        got: usize,
-    },
-    Surplus {
-        deck: PathBuf,
-        printed: usize,
-        requested: usize,
-    },
+    Empty { deck: PathBuf },
+    Truncated { deck: PathBuf, reason: String },
+    Garbled { deck: PathBuf, line: usize, text: String, reason: String },
+    Ngspice { deck: PathBuf, point: usize, text: String },
+    Stray { deck: PathBuf, line: usize, text: String },
+    Failed { deck: PathBuf, point: usize, name: String, message: String },
+    Conflict { deck: PathBuf, point: usize, name: String, first: f64, second: f64, line: usize },
+    Echo { deck: PathBuf, point: usize, key: String, wanted: String, got: String },
+    Readback { deck: PathBuf, point: usize, name: String, wanted: f64, got: f64 },
+    Order { deck: PathBuf, index: usize, wanted: usize, got: usize },
+    Surplus { deck: PathBuf, printed: usize, requested: usize },
 }
 
 impl MeasureError {
@@ -132,64 +81,30 @@ impl fmt::Display for MeasureError {
         match self {
             MeasureError::Empty { .. } => write!(f, "ngspice printed nothing"),
             MeasureError::Truncated { reason, .. } => write!(f, "output truncated, {reason}"),
-            MeasureError::Garbled {
-                line, text, reason, ..
-            } => write!(f, "line {line}: {reason}: {text:?}"),
+            MeasureError::Garbled { line, text, reason, .. } => write!(f, "line {line}: {reason}: {text:?}"),
             MeasureError::Ngspice { point, text, .. } => {
                 write!(f, "point {point}: ngspice reported {text:?}")
             }
             MeasureError::Stray { line, text, .. } => {
                 write!(f, "line {line}: ngspice reported {text:?} outside any point")
             }
-            MeasureError::Failed {
-                point,
-                name,
-                message,
-                ..
-            } => write!(f, "point {point}: {name} failed: {message}"),
-            MeasureError::Conflict {
-                point,
-                name,
-                first,
-                second,
-                line,
-                ..
-            } => write!(
-                f,
-                "point {point}: {name} printed as {first:e} and again as {second:e} at line {line}"
-            ),
-            MeasureError::Echo {
-                point,
-                key,
-                wanted,
-                got,
-                ..
-            } => write!(
-                f,
-                "point {point}: echo differs at key {key}, wanted {wanted}, got {got}"
-            ),
-            MeasureError::Readback {
-                point,
-                name,
-                wanted,
-                got,
-                ..
-            } => write!(
+            MeasureError::Failed { point, name, message, .. } => write!(f, "point {point}: {name} failed: {message}"),
+            MeasureError::Conflict { point, name, first, second, line, .. } => {
+                write!(f, "point {point}: {name} printed as {first:e} and again as {second:e} at line {line}")
+            }
+            MeasureError::Echo { point, key, wanted, got, .. } => {
+                write!(f, "point {point}: echo differs at key {key}, wanted {wanted}, got {got}")
+            }
+            MeasureError::Readback { point, name, wanted, got, .. } => write!(
                 f,
                 "point {point}: read-back {name} is {got:e}, wanted {wanted:e} within a relative {READBACK_TOLERANCE:e}"
             ),
-            MeasureError::Order {
-                index,
-                wanted,
-                got,
-                ..
-            } => write!(
-                f,
-                "block {index} is point {got}, wanted point {wanted}"
-            ),
-            MeasureError::Surplus {
-                printed, requested, ..
-            } => write!(f, "{printed} points printed, {requested} requested"),
+            MeasureError::Order { index, wanted, got, .. } => {
+                write!(f, "block {index} is point {got}, wanted point {wanted}")
+            }
+            MeasureError::Surplus { printed, requested, .. } => {
+                write!(f, "{printed} points printed, {requested} requested")
+            }
         }
     }
 }
@@ -244,10 +159,7 @@ fn index(input: &str) -> IResult<&str, usize> {
 fn marker(input: &str) -> IResult<&str, Marker<'_>> {
     let pairs = many0(preceded(space1, separated_pair(key, char('='), key)));
     all_consuming(alt((
-        map(
-            tuple((tag("zd_point"), space1, index, pairs)),
-            |(_, _, point, pairs)| Marker::Point(point, pairs),
-        ),
+        map(tuple((tag("zd_point"), space1, index, pairs)), |(_, _, point, pairs)| Marker::Point(point, pairs)),
         map(preceded(pair(tag("zd_end"), space1), index), Marker::End),
         value(Marker::Done, tag("zd_done")),
     )))(input)
@@ -268,10 +180,7 @@ fn result(input: &str) -> IResult<&str, Printed<'_>> {
             char('='),
             space0,
             word,
-            many0(preceded(
-                space1,
-                separated_pair(alpha1, pair(char('='), space0), word),
-            )),
+            many0(preceded(space1, separated_pair(alpha1, pair(char('='), space0), word))),
         ))),
         |(name, _, _, _, value, extra)| Printed { name, value, extra },
     )(input)
@@ -281,12 +190,7 @@ fn result(input: &str) -> IResult<&str, Printed<'_>> {
 fn measure_failed(input: &str) -> IResult<&str, &str> {
     map(
         tuple((
-            alt((
-                tag_no_case(".measure"),
-                tag_no_case(".meas"),
-                tag_no_case("measure"),
-                tag_no_case("meas"),
-            )),
+            alt((tag_no_case(".measure"), tag_no_case(".meas"), tag_no_case("measure"), tag_no_case("meas"))),
             space1,
             word,
             space1,
@@ -298,27 +202,17 @@ fn measure_failed(input: &str) -> IResult<&str, &str> {
 }
 
 fn print(input: &str) -> IResult<&str, (&str, &str)> {
-    all_consuming(separated_pair(
-        key,
-        tuple((space1, char('='), space1)),
-        word,
-    ))(input)
+    all_consuming(separated_pair(key, tuple((space1, char('='), space1)), word))(input)
 }
 
 // finite numbers only
 fn number(token: &str) -> Option<f64> {
-    let (_, digits) =
-        all_consuming(recognize_float::<&str, nom::error::Error<&str>>)(token).ok()?;
-    digits
-        .parse::<f64>()
-        .ok()
-        .filter(|number| number.is_finite())
+    let (_, digits) = all_consuming(recognize_float::<&str, nom::error::Error<&str>>)(token).ok()?;
+    digits.parse::<f64>().ok().filter(|number| number.is_finite())
 }
 
 fn complaint(text: &str) -> bool {
-    let starts_with_error = text
-        .get(..5)
-        .is_some_and(|head| head.eq_ignore_ascii_case("error"));
+    let starts_with_error = text.get(..5).is_some_and(|head| head.eq_ignore_ascii_case("error"));
     starts_with_error || COMPLAINTS.iter().any(|phrase| text.contains(phrase))
 }
 
@@ -377,13 +271,7 @@ impl Open {
         self.block.errors.append(&mut self.pending);
     }
 
-    fn store(
-        &mut self,
-        name: &str,
-        number: f64,
-        line: usize,
-        deck: &Path,
-    ) -> Result<(), MeasureError> {
+    fn store(&mut self, name: &str, number: f64, line: usize, deck: &Path) -> Result<(), MeasureError> {
         match self.block.values.get(name) {
             Some(&first) if first != number => Err(MeasureError::Conflict {
                 deck: deck.to_path_buf(),
@@ -411,9 +299,7 @@ enum State {
 /// splits ngspice's output, stdout and stderr merged in one pipe, into one block per point
 pub fn parse(output: &str, deck: &Path) -> Result<Vec<Block>, MeasureError> {
     if output.trim().is_empty() {
-        return Err(MeasureError::Empty {
-            deck: deck.to_path_buf(),
-        });
+        return Err(MeasureError::Empty { deck: deck.to_path_buf() });
     }
 
     let garbled = |line: usize, text: &str, reason: &str| MeasureError::Garbled {
@@ -422,11 +308,8 @@ pub fn parse(output: &str, deck: &Path) -> Result<Vec<Block>, MeasureError> {
         text: text.to_string(),
         reason: reason.to_string(),
     };
-    let stray = |line: usize, text: &str| MeasureError::Stray {
-        deck: deck.to_path_buf(),
-        line,
-        text: text.to_string(),
-    };
+    let stray =
+        |line: usize, text: &str| MeasureError::Stray { deck: deck.to_path_buf(), line, text: text.to_string() };
 
     let mut blocks = Vec::new();
     let mut state = State::Before;
@@ -456,14 +339,10 @@ pub fn parse(output: &str, deck: &Path) -> Result<Vec<Block>, MeasureError> {
                     State::Done => return Err(garbled(line, text, "zd_point after zd_done")),
                     State::Before | State::Between => {
                         if point != blocks.len() {
-                            let reason =
-                                format!("point out of order, wanted zd_point {}", blocks.len());
+                            let reason = format!("point out of order, wanted zd_point {}", blocks.len());
                             return Err(garbled(line, text, &reason));
                         }
-                        let echo = pairs
-                            .into_iter()
-                            .map(|(key, value)| (key.to_string(), value.to_string()))
-                            .collect();
+                        let echo = pairs.into_iter().map(|(key, value)| (key.to_string(), value.to_string())).collect();
                         state = State::Open(Open {
                             block: Block {
                                 point,
@@ -539,11 +418,7 @@ pub fn parse(output: &str, deck: &Path) -> Result<Vec<Block>, MeasureError> {
                     if let State::Open(open) = &mut state {
                         open.settle();
                         let Some(number) = number else {
-                            return Err(garbled(
-                                line,
-                                text,
-                                "printed value is not a finite number",
-                            ));
+                            return Err(garbled(line, text, "printed value is not a finite number"));
                         };
                         open.store(name, number, line, deck)?;
                     }
@@ -562,15 +437,11 @@ pub fn parse(output: &str, deck: &Path) -> Result<Vec<Block>, MeasureError> {
         State::Done => Ok(blocks),
         State::Open(open) => Err(MeasureError::Truncated {
             deck: deck.to_path_buf(),
-            reason: format!(
-                "zd_point {} at line {} has no zd_end",
-                open.block.point, open.line
-            ),
+            reason: format!("zd_point {} at line {} has no zd_end", open.block.point, open.line),
         }),
-        State::Before | State::Between => Err(MeasureError::Truncated {
-            deck: deck.to_path_buf(),
-            reason: "no zd_done".to_string(),
-        }),
+        State::Before | State::Between => {
+            Err(MeasureError::Truncated { deck: deck.to_path_buf(), reason: "no zd_done".to_string() })
+        }
     }
 }
 
@@ -602,20 +473,11 @@ fn check_echo(block: &Block, wanted: &Expected, deck: &Path) -> Result<(), Measu
 
 /// Checks every point against what was asked. With `lenient`, a measure that ngspice could not
 /// take is recorded with its point instead of failing the job; every other fault still fails.
-pub fn check(
-    blocks: &[Block],
-    expected: &[Expected],
-    deck: &Path,
-    lenient: bool,
-) -> Result<Vec<Record>, MeasureError> {
+pub fn check(blocks: &[Block], expected: &[Expected], deck: &Path, lenient: bool) -> Result<Vec<Record>, MeasureError> {
     if blocks.len() < expected.len() {
         return Err(MeasureError::Truncated {
             deck: deck.to_path_buf(),
-            reason: format!(
-                "{} points printed, {} requested",
-                blocks.len(),
-                expected.len()
-            ),
+            reason: format!("{} points printed, {} requested", blocks.len(), expected.len()),
         });
     }
     if blocks.len() > expected.len() {
@@ -640,11 +502,7 @@ pub fn check(
         check_echo(block, wanted, deck)?;
 
         if let Some(text) = block.errors.first() {
-            return Err(MeasureError::Ngspice {
-                deck: deck.to_path_buf(),
-                point: block.point,
-                text: text.clone(),
-            });
+            return Err(MeasureError::Ngspice { deck: deck.to_path_buf(), point: block.point, text: text.clone() });
         }
 
         if let Some((name, message)) = block.failed.first() {
@@ -689,11 +547,7 @@ pub fn check(
             values.insert(name.clone(), got);
         }
 
-        records.push(Record {
-            point: block.point,
-            values,
-            failed: block.failed.clone(),
-        });
+        records.push(Record { point: block.point, values, failed: block.failed.clone() });
     }
     Ok(records)
 }
@@ -707,7 +561,10 @@ pub fn read(output: &str, expected: &[Expected], deck: &Path, lenient: bool) -> 
 pub fn read_one(block: &str, expected: &Expected, deck: &Path, lenient: bool) -> Result<Record, MeasureError> {
     let start = format!("zd_point {} ", expected.point);
     let end = format!("zd_end {}", expected.point);
-    let garbled = |reason: &str| MeasureError::Truncated { deck: deck.to_path_buf(), reason: format!("point {}: {}", expected.point, reason) };
+    let garbled = |reason: &str| MeasureError::Truncated {
+        deck: deck.to_path_buf(),
+        reason: format!("point {}: {}", expected.point, reason),
+    };
     let body = block.strip_prefix(start.as_str()).ok_or_else(|| garbled("block does not start at its zd_point"))?;
     let body = body.trim_end().strip_suffix(end.as_str()).ok_or_else(|| garbled("block does not end at its zd_end"))?;
     let renumbered = format!("zd_point 0 {}zd_end 0\nzd_done\n", body);
@@ -764,10 +621,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
 @cload[capacitance] = 5.000000e-15";
 
     fn on_deck(error: MeasureError) -> MeasureError {
-        assert!(
-            error.to_string().starts_with("decks/einvn_4_tt.sp: "),
-            "{error}"
-        );
+        assert!(error.to_string().starts_with("decks/einvn_4_tt.sp: "), "{error}");
         error
     }
 
@@ -791,18 +645,8 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     fn real_expected() -> Vec<Expected> {
         let measures = ["zd_delay", "zd_slew", "zd_q"];
         vec![
-            expected(
-                0,
-                "kind=enable edge=rise tr=2.000000e-11 load=1.000000e-14",
-                &measures,
-                1e-14,
-            ),
-            expected(
-                1,
-                "kind=enable edge=rise tr=2.000000e-10 load=5.000000e-14",
-                &measures,
-                5e-14,
-            ),
+            expected(0, "kind=enable edge=rise tr=2.000000e-11 load=1.000000e-14", &measures, 1e-14),
+            expected(1, "kind=enable edge=rise tr=2.000000e-10 load=5.000000e-14", &measures, 5e-14),
         ]
     }
 
@@ -815,10 +659,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
 
         let first = &blocks[0];
         assert_eq!(first.point, 0);
-        assert_eq!(
-            first.echo,
-            pairs("kind=enable edge=rise tr=2.000000e-11 load=1.000000e-14")
-        );
+        assert_eq!(first.echo, pairs("kind=enable edge=rise tr=2.000000e-11 load=1.000000e-14"));
         assert_eq!(first.values["zd_delay"], 7.332125e-11);
         assert_eq!(first.values["zd_slew"], 7.151649e-11);
         assert_eq!(first.values["zd_q"], -4.02806e-14);
@@ -832,20 +673,10 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
         assert_eq!(second.values["zd_q"], -1.46220e-14);
         assert_eq!(second.values[LOAD], 5e-14);
         assert_eq!(second.values.len(), 2);
-        let names: Vec<&str> = second
-            .failed
-            .iter()
-            .map(|(name, _)| name.as_str())
-            .collect();
+        let names: Vec<&str> = second.failed.iter().map(|(name, _)| name.as_str()).collect();
         assert_eq!(names, ["zd_delay", "zd_slew"]);
-        assert_eq!(
-            second.failed[0].1,
-            "Error: measure  zd_delay  trig(TARG) : out of interval"
-        );
-        assert_eq!(
-            second.failed[1].1,
-            "Error: measure  zd_slew  trig(TRIG) : out of interval"
-        );
+        assert_eq!(second.failed[0].1, "Error: measure  zd_delay  trig(TARG) : out of interval");
+        assert_eq!(second.failed[1].1, "Error: measure  zd_slew  trig(TRIG) : out of interval");
         assert!(second.errors.is_empty());
     }
 
@@ -863,13 +694,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     #[test]
     fn failed_measure_carries_ngspice_message() {
         let error = on_deck(read(TWO_POINTS, &real_expected(), &deck(), false).unwrap_err());
-        let MeasureError::Failed {
-            point,
-            name,
-            message,
-            ..
-        } = &error
-        else {
+        let MeasureError::Failed { point, name, message, .. } = &error else {
             panic!("{error}");
         };
         assert_eq!((*point, name.as_str()), (1, "zd_delay"));
@@ -877,10 +702,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
         let text = error.to_string();
         assert!(text.contains("decks/einvn_4_tt.sp"), "{text}");
         assert!(text.contains("point 1"), "{text}");
-        assert!(
-            text.contains("Error: measure  zd_delay  trig(TARG) : out of interval"),
-            "{text}"
-        );
+        assert!(text.contains("Error: measure  zd_delay  trig(TARG) : out of interval"), "{text}");
     }
 
     #[test]
@@ -896,7 +718,8 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
 
     #[test]
     fn lenient_check_still_fails_a_missing_measure() {
-        let body = GOOD_BODY.replace("zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10\n", "");
+        let body =
+            GOOD_BODY.replace("zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10\n", "");
         assert!(body != GOOD_BODY);
         let error = on_deck(read(&single(&body), &single_expected(), &deck(), true).unwrap_err());
         assert!(error.to_string().contains("zd_slew"), "{error}");
@@ -908,9 +731,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
             "zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10",
             "zd_slew             =   failed",
         );
-        let MeasureError::Failed { name, message, .. } = fails(&single(&body)) else {
-            panic!()
-        };
+        let MeasureError::Failed { name, message, .. } = fails(&single(&body)) else { panic!() };
         assert_eq!(name, "zd_slew");
         assert!(message.contains("failed"));
     }
@@ -918,13 +739,9 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     #[test]
     fn failed_meas_command() {
         let line = "meas tran zd_slew trig v(z) val=0.36 rise=1 targ v(z) val=1.44 rise=1 failed!";
-        let body = GOOD_BODY.replace(
-            "zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10",
-            line,
-        );
-        let MeasureError::Failed { name, message, .. } = fails(&single(&body)) else {
-            panic!()
-        };
+        let body =
+            GOOD_BODY.replace("zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10", line);
+        let MeasureError::Failed { name, message, .. } = fails(&single(&body)) else { panic!() };
         assert_eq!((name.as_str(), message.as_str()), ("zd_slew", line));
     }
 
@@ -941,27 +758,14 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     #[test]
     fn missing_measure_fails() {
         let body = GOOD_BODY.replace("zd_slew", "zd_other");
-        let MeasureError::Failed {
-            point,
-            name,
-            message,
-            ..
-        } = fails(&single(&body))
-        else {
-            panic!()
-        };
-        assert_eq!(
-            (point, name.as_str(), message.as_str()),
-            (0, "zd_slew", "not printed")
-        );
+        let MeasureError::Failed { point, name, message, .. } = fails(&single(&body)) else { panic!() };
+        assert_eq!((point, name.as_str(), message.as_str()), (0, "zd_slew", "not printed"));
     }
 
     #[test]
     fn missing_readback_fails() {
         let body = GOOD_BODY.replace("@cload[capacitance] = 5.000000e-15", "");
-        let MeasureError::Failed { name, message, .. } = fails(&single(&body)) else {
-            panic!()
-        };
+        let MeasureError::Failed { name, message, .. } = fails(&single(&body)) else { panic!() };
         assert_eq!((name.as_str(), message.as_str()), (LOAD, "not printed"));
     }
 
@@ -970,9 +774,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
         let line = "doAnalyses: TRAN:  Timestep too small; time = 1.20e-10, timestep = 1.25e-22";
         let body = format!("{line}\ntran simulation(s) aborted\n{GOOD_BODY}");
         let error = fails(&single(&body));
-        let MeasureError::Ngspice { point, text, .. } = &error else {
-            panic!("{error}")
-        };
+        let MeasureError::Ngspice { point, text, .. } = &error else { panic!("{error}") };
         assert_eq!((*point, text.as_str()), (0, line));
         assert!(error.to_string().contains(line));
     }
@@ -980,21 +782,14 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     #[test]
     fn lone_error_line_fails() {
         let body = format!("Error: no such vector v(zz)\n{GOOD_BODY}");
-        let MeasureError::Ngspice { text, .. } = fails(&single(&body)) else {
-            panic!()
-        };
+        let MeasureError::Ngspice { text, .. } = fails(&single(&body)) else { panic!() };
         assert_eq!(text, "Error: no such vector v(zz)");
     }
 
     #[test]
     fn error_outside_points_fails() {
-        let output = format!(
-            "Error: unknown model sky130_fd_pr__nfet_01v8\n{}",
-            single(GOOD_BODY)
-        );
-        let MeasureError::Stray { line, .. } = fails(&output) else {
-            panic!()
-        };
+        let output = format!("Error: unknown model sky130_fd_pr__nfet_01v8\n{}", single(GOOD_BODY));
+        let MeasureError::Stray { line, .. } = fails(&output) else { panic!() };
         assert_eq!(line, 1);
     }
 
@@ -1004,9 +799,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     fn non_finite_values_fail() {
         for value in ["nan", "-nan", "inf", "1.2.3e", "1e999", "7.3e-11x"] {
             let body = GOOD_BODY.replace("7.332125e-11", value);
-            let MeasureError::Garbled { line, .. } = fails(&single(&body)) else {
-                panic!("{value}")
-            };
+            let MeasureError::Garbled { line, .. } = fails(&single(&body)) else { panic!("{value}") };
             assert_eq!(line, 2, "{value}");
         }
     }
@@ -1014,66 +807,43 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     #[test]
     fn garbled_readback_fails() {
         let body = GOOD_BODY.replace("5.000000e-15", "nan");
-        let MeasureError::Garbled { line, .. } = fails(&single(&body)) else {
-            panic!()
-        };
+        let MeasureError::Garbled { line, .. } = fails(&single(&body)) else { panic!() };
         assert_eq!(line, 4);
     }
 
     #[test]
     fn garbled_side_value_fails() {
         let body = GOOD_BODY.replace("targ=  1.899879e-10", "targ=  nan");
-        assert!(matches!(
-            fails(&single(&body)),
-            MeasureError::Garbled { line: 2, .. }
-        ));
+        assert!(matches!(fails(&single(&body)), MeasureError::Garbled { line: 2, .. }));
     }
 
     #[test]
     fn echo_without_key_value_fails() {
         for echo in ["kind=enable edge", "kind=enable =rise", "kind==enable"] {
             let output = format!("zd_point 0 {echo}\n{GOOD_BODY}\nzd_end 0\nzd_done\n");
-            assert!(
-                matches!(fails(&output), MeasureError::Garbled { line: 1, .. }),
-                "{echo}"
-            );
+            assert!(matches!(fails(&output), MeasureError::Garbled { line: 1, .. }), "{echo}");
         }
     }
 
     #[test]
     fn end_of_another_point_fails() {
         let output = format!("zd_point 0 {ECHO}\n{GOOD_BODY}\nzd_end 1\nzd_done\n");
-        assert!(matches!(
-            fails(&output),
-            MeasureError::Garbled { line: 5, .. }
-        ));
+        assert!(matches!(fails(&output), MeasureError::Garbled { line: 5, .. }));
     }
 
     #[test]
     fn point_out_of_order_fails() {
         let output = format!("zd_point 1 {ECHO}\n{GOOD_BODY}\nzd_end 1\nzd_done\n");
-        assert!(matches!(
-            fails(&output),
-            MeasureError::Garbled { line: 1, .. }
-        ));
+        assert!(matches!(fails(&output), MeasureError::Garbled { line: 1, .. }));
 
-        let repeated = format!(
-            "{}zd_point 0 {ECHO}\nzd_end 0\nzd_done\n",
-            single(GOOD_BODY).replace("zd_done\n", "")
-        );
-        assert!(matches!(
-            fails(&repeated),
-            MeasureError::Garbled { line: 6, .. }
-        ));
+        let repeated = format!("{}zd_point 0 {ECHO}\nzd_end 0\nzd_done\n", single(GOOD_BODY).replace("zd_done\n", ""));
+        assert!(matches!(fails(&repeated), MeasureError::Garbled { line: 6, .. }));
     }
 
     #[test]
     fn result_outside_points_fails() {
         let output = format!("zd_delay = 1e-10\n{}", single(GOOD_BODY));
-        assert!(matches!(
-            fails(&output),
-            MeasureError::Garbled { line: 1, .. }
-        ));
+        assert!(matches!(fails(&output), MeasureError::Garbled { line: 1, .. }));
     }
 
     // truncated
@@ -1086,8 +856,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
 
     #[test]
     fn point_without_end_fails() {
-        let next =
-            format!("zd_point 0 {ECHO}\n{GOOD_BODY}\nzd_point 1 {ECHO}\nzd_end 1\nzd_done\n");
+        let next = format!("zd_point 0 {ECHO}\n{GOOD_BODY}\nzd_point 1 {ECHO}\nzd_end 1\nzd_done\n");
         assert!(matches!(fails(&next), MeasureError::Truncated { .. }));
 
         let done = format!("zd_point 0 {ECHO}\n{GOOD_BODY}\nzd_done\n");
@@ -1108,17 +877,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     #[test]
     fn more_points_than_requested_fails() {
         let error = on_deck(read(TWO_POINTS, &real_expected()[..1], &deck(), false).unwrap_err());
-        assert!(
-            matches!(
-                error,
-                MeasureError::Surplus {
-                    printed: 2,
-                    requested: 1,
-                    ..
-                }
-            ),
-            "{error}"
-        );
+        assert!(matches!(error, MeasureError::Surplus { printed: 2, requested: 1, .. }), "{error}");
     }
 
     #[test]
@@ -1139,68 +898,30 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
                 "load=5.000000e-15",
                 "load=5.000000e-14",
             ),
-            (
-                "kind=enable edge=rise tr=1e-10 load=5.000000e-15",
-                "tr",
-                "tr=1.000000e-10",
-                "tr=1e-10",
-            ),
-            (
-                "kind=enable tr=1.000000e-10 edge=rise load=5.000000e-15",
-                "edge",
-                "edge=rise",
-                "tr=1.000000e-10",
-            ),
-            (
-                "kind=enable edge=rise tr=1.000000e-10",
-                "load",
-                "load=5.000000e-15",
-                "nothing",
-            ),
+            ("kind=enable edge=rise tr=1e-10 load=5.000000e-15", "tr", "tr=1.000000e-10", "tr=1e-10"),
+            ("kind=enable tr=1.000000e-10 edge=rise load=5.000000e-15", "edge", "edge=rise", "tr=1.000000e-10"),
+            ("kind=enable edge=rise tr=1.000000e-10", "load", "load=5.000000e-15", "nothing"),
         ];
         for (echo, key, wanted, got) in cases {
             let output = format!("zd_point 0 {echo}\n{GOOD_BODY}\nzd_end 0\nzd_done\n");
             let error = fails(&output);
-            let MeasureError::Echo {
-                point,
-                key: k,
-                wanted: w,
-                got: g,
-                ..
-            } = &error
-            else {
-                panic!("{error}")
-            };
-            assert_eq!(
-                (*point, k.as_str(), w.as_str(), g.as_str()),
-                (0, key, wanted, got)
-            );
+            let MeasureError::Echo { point, key: k, wanted: w, got: g, .. } = &error else { panic!("{error}") };
+            assert_eq!((*point, k.as_str(), w.as_str(), g.as_str()), (0, key, wanted, got));
         }
     }
 
     #[test]
     fn echo_surplus_pair_fails() {
         let output = format!("zd_point 0 {ECHO} corner=tt\n{GOOD_BODY}\nzd_end 0\nzd_done\n");
-        let MeasureError::Echo {
-            key, wanted, got, ..
-        } = fails(&output)
-        else {
-            panic!()
-        };
-        assert_eq!(
-            (key.as_str(), wanted.as_str(), got.as_str()),
-            ("corner", "nothing", "corner=tt")
-        );
+        let MeasureError::Echo { key, wanted, got, .. } = fails(&output) else { panic!() };
+        assert_eq!((key.as_str(), wanted.as_str(), got.as_str()), ("corner", "nothing", "corner=tt"));
     }
 
     #[test]
     fn readback_tolerance() {
-        for (printed, pass) in [
-            ("1.0000099e-14", true),
-            ("0.9999901e-14", true),
-            ("1.0000101e-14", false),
-            ("0.9999899e-14", false),
-        ] {
+        for (printed, pass) in
+            [("1.0000099e-14", true), ("0.9999901e-14", true), ("1.0000101e-14", false), ("0.9999899e-14", false)]
+        {
             let body = GOOD_BODY.replace("5.000000e-15", printed);
             let wanted = vec![expected(0, ECHO, &["zd_delay"], 1e-14)];
             let result = read(&single(&body), &wanted, &deck(), false);
@@ -1222,29 +943,16 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     fn unequal_duplicate_fails_in_both_orders() {
         let first = "zd_delay = 7.332125e-11";
         let second = "zd_delay = 7.332126e-11";
-        for (a, b, want) in [
-            (first, second, (7.332125e-11, 7.332126e-11)),
-            (second, first, (7.332126e-11, 7.332125e-11)),
-        ] {
+        for (a, b, want) in
+            [(first, second, (7.332125e-11, 7.332126e-11)), (second, first, (7.332126e-11, 7.332125e-11))]
+        {
             let body = GOOD_BODY.replace(
                 "zd_delay            =  7.332125e-11 targ=  1.899879e-10 trig=  1.166667e-10",
                 &format!("{a}\n{b}"),
             );
             let error = fails(&single(&body));
-            let MeasureError::Conflict {
-                name,
-                first,
-                second,
-                line,
-                ..
-            } = &error
-            else {
-                panic!("{error}")
-            };
-            assert_eq!(
-                (name.as_str(), (*first, *second), *line),
-                ("zd_delay", want, 3)
-            );
+            let MeasureError::Conflict { name, first, second, line, .. } = &error else { panic!("{error}") };
+            assert_eq!((name.as_str(), (*first, *second), *line), ("zd_delay", want, 3));
         }
     }
 
@@ -1258,10 +966,7 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     #[test]
     fn unequal_duplicate_readback_fails() {
         let body = format!("{GOOD_BODY}\n@cload[capacitance] = 5.000001e-15");
-        assert!(matches!(
-            fails(&single(&body)),
-            MeasureError::Conflict { .. }
-        ));
+        assert!(matches!(fails(&single(&body)), MeasureError::Conflict { .. }));
     }
 
     #[test]
@@ -1270,14 +975,6 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
         let mut wanted = single_expected();
         wanted[0].point = 3;
         let error = on_deck(check(&blocks, &wanted, &deck(), false).unwrap_err());
-        assert!(matches!(
-            error,
-            MeasureError::Order {
-                index: 0,
-                wanted: 3,
-                got: 0,
-                ..
-            }
-        ));
+        assert!(matches!(error, MeasureError::Order { index: 0, wanted: 3, got: 0, .. }));
     }
 }

@@ -43,7 +43,8 @@ struct Read {
 /// Every file that any section of the library reaches through `.include`, `.inc` and
 /// `.lib FILE SECTION`, the top file included, sorted by path.
 pub fn library_files(top: &Path) -> Result<Vec<ModelFile>, String> {
-    let real = fs::canonicalize(top).map_err(|error| format!("{}: cannot read the model library: {}", top.display(), error))?;
+    let real = fs::canonicalize(top)
+        .map_err(|error| format!("{}: cannot read the model library: {}", top.display(), error))?;
     let base = real.parent().unwrap_or(Path::new("/")).to_path_buf();
 
     // the deck reaches the top file through .lib, so it is read from its real path
@@ -67,7 +68,9 @@ pub fn library_files(top: &Path) -> Result<Vec<ModelFile>, String> {
                     Reference::Library(name) => (name, true),
                 };
                 let path = folder.join(name);
-                let real = fs::canonicalize(&path).map_err(|error| format!("{}:{}: cannot find {} ({}): {}", visit.path.display(), line, name, path.display(), error))?;
+                let real = fs::canonicalize(&path).map_err(|error| {
+                    format!("{}:{}: cannot find {} ({}): {}", visit.path.display(), line, name, path.display(), error)
+                })?;
                 if seen.insert(real.clone()) {
                     next.push(Visit { path, real, by_library, named_at: Some((visit.path.clone(), line)) });
                 }
@@ -96,7 +99,9 @@ fn references(text: &str, file: &Path) -> Result<Vec<(usize, Reference)>, String
     let mut open: Option<(usize, String)> = None;
     let close = |open: Option<(usize, String)>, found: &mut Vec<(usize, Reference)>| -> Result<(), String> {
         if let Some((line, text)) = open {
-            if let Some(reference) = card(&text).map_err(|reason| format!("{}:{}: {} in `{}`", file.display(), line, reason, text))? {
+            if let Some(reference) =
+                card(&text).map_err(|reason| format!("{}:{}: {} in `{}`", file.display(), line, reason, text))?
+            {
                 found.push((line, reference));
             }
         }
@@ -254,7 +259,10 @@ mod tests {
                 "top.lib",
             ]
         );
-        assert!(files.iter().all(|file| file.sha256.len() == 64 && file.sha256.bytes().all(|byte| matches!(byte, b'0'..=b'9' | b'a'..=b'f'))));
+        assert!(files
+            .iter()
+            .all(|file| file.sha256.len() == 64
+                && file.sha256.bytes().all(|byte| matches!(byte, b'0'..=b'9' | b'a'..=b'f'))));
     }
 
     #[test]
@@ -275,7 +283,12 @@ mod tests {
         fs::remove_dir_all(&folder).unwrap();
 
         assert_eq!(paths(&after), paths(&original));
-        let differing: Vec<String> = after.iter().zip(&original).filter(|(a, b)| a.sha256 != b.sha256).map(|(a, _)| a.path.display().to_string()).collect();
+        let differing: Vec<String> = after
+            .iter()
+            .zip(&original)
+            .filter(|(a, b)| a.sha256 != b.sha256)
+            .map(|(a, _)| a.path.display().to_string())
+            .collect();
         assert_eq!(differing, ["nested/b_only.spice"]);
     }
 

@@ -37,7 +37,8 @@ impl State {
     /// Transient seconds per point, with the model load of every job taken off.
     fn per_point(&self) -> Option<f64> {
         let load = self.model_load()?;
-        (self.work_points > 0).then(|| ((self.work_cpu - load * self.work_jobs as f64) / self.work_points as f64).max(0.0))
+        (self.work_points > 0)
+            .then(|| ((self.work_cpu - load * self.work_jobs as f64) / self.work_points as f64).max(0.0))
     }
 }
 
@@ -180,7 +181,7 @@ impl<'a> Pool<'a> {
                     piece + 1
                 )),
                 setup: job.setup,
-            templates: job.templates,
+                templates: job.templates,
                 corner: job.corner,
                 driver: job.driver,
                 levels: job.levels,
@@ -193,7 +194,10 @@ impl<'a> Pool<'a> {
         self.progress(&format!("{}: {} points split over {} processes", job.label, job.points.len(), count));
         let results: Vec<Result<Ran, String>> = std::thread::scope(|scope| {
             let handles: Vec<_> = jobs.iter().map(|piece| scope.spawn(move || self.run_one(piece, role))).collect();
-            handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a job thread panicked".to_string()))).collect()
+            handles
+                .into_iter()
+                .map(|handle| handle.join().unwrap_or_else(|_| Err("a job thread panicked".to_string())))
+                .collect()
         });
 
         let mut merged: Vec<Option<Outcome>> = vec![None; job.points.len()];
@@ -215,7 +219,8 @@ impl<'a> Pool<'a> {
         if !errors.is_empty() {
             return Err(errors.join("\n"));
         }
-        ran.outcomes = merged.into_iter().map(|outcome| outcome.expect("every piece returned all its points")).collect();
+        ran.outcomes =
+            merged.into_iter().map(|outcome| outcome.expect("every piece returned all its points")).collect();
         Ok(ran)
     }
 }
@@ -260,7 +265,8 @@ mod tests {
 
     #[test]
     fn per_point_takes_off_one_model_load_a_job() {
-        let state = State { setup_cpu: 6.0, setup_jobs: 2, work_cpu: 33.0, work_points: 300, work_jobs: 2, ..State::default() };
+        let state =
+            State { setup_cpu: 6.0, setup_jobs: 2, work_cpu: 33.0, work_points: 300, work_jobs: 2, ..State::default() };
         assert_eq!(state.model_load(), Some(3.0));
         assert!((state.per_point().unwrap() - 0.09).abs() < 1e-12);
     }

@@ -54,7 +54,11 @@ fn stop(signal: libc::c_int) -> ! {
         unsafe { libc::kill(pid as libc::pid_t, libc::SIGKILL) };
     }
     let name = if signal == libc::SIGINT { "SIGINT" } else { "SIGTERM" };
-    eprintln!("zone-drift: {}: stopped {} ngspice processes; every finished point is in the cache", name, children.len());
+    eprintln!(
+        "zone-drift: {}: stopped {} ngspice processes; every finished point is in the cache",
+        name,
+        children.len()
+    );
     std::process::exit(128 + signal);
 }
 
