@@ -45,6 +45,7 @@ test: bin
 	$(MAKE) --no-print-directory pending
 
 unit:
+	cargo fmt --check
 	cargo test --release --locked
 
 # each configuration reads signoff/pending under its own name
