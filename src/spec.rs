@@ -475,16 +475,88 @@ fn check_option(word: &str) -> Result<(), String> {
         (Some(Takes::Nothing), Some(_)) => {
             Err(format!("ngspice 45 option {name} is a flag and takes no value, write `{name}` alone"))
         }
-        (Some(Takes::Value), None) => Err(format!("ngspice 45 option {name} takes a value, write `{name}=VALUE`")),
-        _ => Ok(()),
+        (Some(Takes::Nothing), None) => Ok(()),
+        (Some(_), None) => Err(format!("ngspice 45 option {name} takes a value, write `{name}=VALUE`")),
+        (Some(takes), Some(value)) => {
+            option_value(takes, value).map_err(|message| format!("{name}={value}: {message}"))
+        }
     }
 }
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+/// Checks an option's value for its type and range, because ngspice 45 only refuses a bad value
+/// once the deck runs.
+fn option_value(takes: Takes, value: &str) -> Result<(), String> {
+    match takes {
+        Takes::Nothing => Ok(()),
+        Takes::Real { low, low_included, high } => {
+            let number = spice_number(value).ok_or("the value is not a number")?;
+            let above_low = number > low || (low_included && number == low);
+            if above_low && number <= high {
+                return Ok(());
+            }
+            let lowest = if low_included { format!("at least {low}") } else { format!("above {low}") };
+            let highest = if high.is_finite() { format!(" and at most {high}") } else { String::new() };
+            Err(format!("the value must be {lowest}{highest}"))
+        }
+        Takes::Count(least, most) => {
+            let count: i64 = value.parse().map_err(|_| "the value is not a whole number")?;
+            if (least..=most).contains(&count) {
+                Ok(())
+            } else {
+                Err(format!("the value must be a whole number from {least} to {most}"))
+            }
+        }
+        Takes::Word(words) => {
+            if words.contains(&value.to_ascii_lowercase().as_str()) {
+                Ok(())
+            } else {
+                Err(format!("the value must be one of {}", words.join(", ")))
+            }
+        }
+    }
+}
+
+/// A number as SPICE writes it: a decimal with an optional exponent and scale factor.
+fn spice_number(text: &str) -> Option<f64> {
+    let lower = text.to_ascii_lowercase();
+    let split = lower.find(|c: char| c.is_ascii_alphabetic() && c != 'e').unwrap_or(lower.len());
+    let (digits, suffix) = lower.split_at(split);
+    let scale = match suffix {
+        "" => 1.0,
+        "t" => 1e12,
+        "g" => 1e9,
+        "meg" => 1e6,
+        "k" => 1e3,
+        "mil" => 25.4e-6,
+        "m" => 1e-3,
+        "u" => 1e-6,
+        "n" => 1e-9,
+        "p" => 1e-12,
+        "f" => 1e-15,
+        _ => return None,
+    };
+    let number: f64 = digits.parse().ok()?;
+    Some(number * scale).filter(|value| value.is_finite())
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
 enum Takes {
     Nothing,
-    Value,
+    /// a SPICE number above the low end, or from it where it is included, and at most the high end
+    Real {
+        low: f64,
+        low_included: bool,
+        high: f64,
+    },
+    /// a whole number from the first to the second
+    Count(i64, i64),
+    Word(&'static [&'static str]),
 }
+
+const POSITIVE: Takes = Takes::Real { low: 0.0, low_included: false, high: f64::INFINITY };
+const NON_NEGATIVE: Takes = Takes::Real { low: 0.0, low_included: true, high: f64::INFINITY };
+const FRACTION: Takes = Takes::Real { low: 0.0, low_included: false, high: 1.0 };
+const CELSIUS: Takes = Takes::Real { low: -273.15, low_included: false, high: f64::INFINITY };
 
 // Options of a `.options` line in ngspice 45, which ignores any other name without a word.
 // Sources: the settable entries of the option table of the circuit options analysis (OPTtbl,
@@ -499,65 +571,65 @@ enum Takes {
 // refused without one, because ngspice 45 then keeps the default.
 const NGSPICE_OPTIONS: [(&str, Takes); 70] = [
     // circuit options analysis
-    ("absdv", Takes::Value),
-    ("abstol", Takes::Value),
+    ("absdv", POSITIVE),
+    ("abstol", POSITIVE),
     ("autopartial", Takes::Nothing),
     ("badmos3", Takes::Nothing),
-    ("bypass", Takes::Value),
-    ("chgtol", Takes::Value),
-    ("convabsstep", Takes::Value),
+    ("bypass", Takes::Count(0, 1)),
+    ("chgtol", POSITIVE),
+    ("convabsstep", POSITIVE),
     ("convlimit", Takes::Nothing),
-    ("convstep", Takes::Value),
+    ("convstep", POSITIVE),
     ("copynodesets", Takes::Nothing),
-    ("cshunt", Takes::Value),
-    ("defad", Takes::Value),
-    ("defas", Takes::Value),
-    ("defl", Takes::Value),
-    ("defm", Takes::Value),
-    ("defw", Takes::Value),
-    ("epsmin", Takes::Value),
-    ("gmin", Takes::Value),
-    ("gminfactor", Takes::Value),
-    ("gminsteps", Takes::Value),
-    ("gshunt", Takes::Value),
-    ("indverbosity", Takes::Value),
-    ("itl1", Takes::Value),
-    ("itl2", Takes::Value),
-    ("itl4", Takes::Value),
-    ("itl6", Takes::Value),
+    ("cshunt", NON_NEGATIVE),
+    ("defad", NON_NEGATIVE),
+    ("defas", NON_NEGATIVE),
+    ("defl", POSITIVE),
+    ("defm", POSITIVE),
+    ("defw", POSITIVE),
+    ("epsmin", POSITIVE),
+    ("gmin", NON_NEGATIVE),
+    ("gminfactor", POSITIVE),
+    ("gminsteps", Takes::Count(0, 1000)),
+    ("gshunt", NON_NEGATIVE),
+    ("indverbosity", Takes::Count(0, 2)),
+    ("itl1", Takes::Count(1, 1_000_000)),
+    ("itl2", Takes::Count(1, 1_000_000)),
+    ("itl4", Takes::Count(1, 1_000_000)),
+    ("itl6", Takes::Count(0, 1000)),
     ("keepopinfo", Takes::Nothing),
     ("klu", Takes::Nothing),
-    ("klu_memgrow_factor", Takes::Value),
-    ("maxevtiter", Takes::Value),
-    ("maxopalter", Takes::Value),
-    ("maxord", Takes::Value),
-    ("method", Takes::Value),
-    ("minbreak", Takes::Value),
+    ("klu_memgrow_factor", POSITIVE),
+    ("maxevtiter", Takes::Count(1, 1_000_000)),
+    ("maxopalter", Takes::Count(1, 1_000_000)),
+    ("maxord", Takes::Count(1, 6)),
+    ("method", Takes::Word(&["gear", "trap", "trapezoidal"])),
+    ("minbreak", NON_NEGATIVE),
     ("nodedamping", Takes::Nothing),
     ("noopac", Takes::Nothing),
     ("noopalter", Takes::Nothing),
     ("noopiter", Takes::Nothing),
     ("oldlimit", Takes::Nothing),
-    ("pivrel", Takes::Value),
-    ("pivtol", Takes::Value),
-    ("ramptime", Takes::Value),
-    ("reldv", Takes::Value),
-    ("reltol", Takes::Value),
-    ("rshunt", Takes::Value),
+    ("pivrel", FRACTION),
+    ("pivtol", POSITIVE),
+    ("ramptime", NON_NEGATIVE),
+    ("reldv", POSITIVE),
+    ("reltol", FRACTION),
+    ("rshunt", POSITIVE),
     ("sparse", Takes::Nothing),
-    ("srcsteps", Takes::Value),
-    ("temp", Takes::Value),
-    ("tnom", Takes::Value),
-    ("trtol", Takes::Value),
+    ("srcsteps", Takes::Count(0, 1000)),
+    ("temp", CELSIUS),
+    ("tnom", CELSIUS),
+    ("trtol", POSITIVE),
     ("trytocompact", Takes::Nothing),
-    ("vntol", Takes::Value),
-    ("xmu", Takes::Value),
+    ("vntol", POSITIVE),
+    ("xmu", Takes::Real { low: 0.0, low_included: true, high: 0.5 }),
     // front end
     ("acct", Takes::Nothing),
     ("autostop", Takes::Nothing),
     ("interp", Takes::Nothing),
     ("list", Takes::Nothing),
-    ("maxwarns", Takes::Value),
+    ("maxwarns", Takes::Count(0, 1_000_000)),
     ("noacct", Takes::Nothing),
     ("node", Takes::Nothing),
     ("noinit", Takes::Nothing),
@@ -566,10 +638,10 @@ const NGSPICE_OPTIONS: [(&str, Takes); 70] = [
     ("norefvalue", Takes::Nothing),
     ("opts", Takes::Nothing),
     ("savecurrents", Takes::Nothing),
-    ("scale", Takes::Value),
-    ("seed", Takes::Value),
+    ("scale", POSITIVE),
+    ("seed", Takes::Count(0, 4_294_967_295)),
     ("seedinfo", Takes::Nothing),
-    ("warn", Takes::Value),
+    ("warn", Takes::Count(0, 1)),
 ];
 
 fn ngspice_option(name: &str) -> Option<Takes> {
@@ -1183,12 +1255,47 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
         for (name, takes) in NGSPICE_OPTIONS.iter().filter(|(name, _)| *name != "temp") {
             let word = match takes {
                 Takes::Nothing => name.to_string(),
-                Takes::Value => format!("{name}=1"),
+                Takes::Word(words) => format!("{name}={}", words[0]),
+                Takes::Count(least, _) => format!("{name}={least}"),
+                Takes::Real { high, .. } => format!("{name}={}", high.min(1.0)),
             };
             assert_eq!(check_option(&word), Ok(()), "{word}");
         }
         for word in DEFAULT_OPTIONS {
             assert_eq!(check_option(word), Ok(()), "{word}");
+        }
+    }
+
+    #[test]
+    fn option_values_are_checked_for_type_and_range() {
+        for word in [
+            "reltol=1e-4",
+            "reltol=1",
+            "abstol=1p",
+            "gmin=0",
+            "xmu=0.5",
+            "maxord=6",
+            "maxord=1",
+            "method=Gear",
+            "vntol=1u",
+        ] {
+            assert_eq!(check_option(word), Ok(()), "{word}");
+        }
+        for (word, message) in [
+            ("reltol=abc", "not a number"),
+            ("reltol=0", "above 0 and at most 1"),
+            ("reltol=1.001", "above 0 and at most 1"),
+            ("reltol=1e-3x", "not a number"),
+            ("gmin=-1e-20", "at least 0"),
+            ("xmu=0.51", "at most 0.5"),
+            ("maxord=7", "from 1 to 6"),
+            ("maxord=0", "from 1 to 6"),
+            ("itl4=1.5", "not a whole number"),
+            ("method=euler", "one of gear, trap, trapezoidal"),
+            ("abstol=nan", "not a number"),
+        ] {
+            let error = check_option(word).unwrap_err();
+            assert!(error.starts_with(&format!("{word}: ")) && error.contains(message), "{word}: {error}");
         }
     }
 
@@ -1204,7 +1311,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
     #[test]
     fn option_names_compared_without_case() {
         // the spec refuses upper case before the name is looked up
-        assert_eq!(ngspice_option("RELTOL"), Some(Takes::Value));
+        assert_eq!(ngspice_option("RELTOL"), Some(FRACTION));
         assert_eq!(ngspice_option("Klu"), Some(Takes::Nothing));
         assert_eq!(ngspice_option("RELTOLL"), None);
         assert!(check_option("RELTOL=1e-3").unwrap_err().contains("lower-case"));
