@@ -323,4 +323,133 @@ mod tests {
         }
         assert!(!text.contains("1.234500e-15") && !text.contains("5.000000e4"), "{}", text);
     }
+
+    // digests of the rendered decks and templates at the start of the house order; a change here
+    // changes a cache key or a record's template
+    fn golden_cases() -> Vec<(String, String)> {
+        let tt = corner("tt_025C_1v80", "tt", 25.0, 1.8);
+        let mut uneven = sky130_header();
+        uneven.input_threshold_pct_rise = 40.0;
+        uneven.output_threshold_pct_fall = 60.0;
+        uneven.slew_lower_threshold_pct_rise = 10.0;
+        uneven.slew_upper_threshold_pct_fall = 70.0;
+        let mut points = Vec::new();
+        for kind in [ArcKind::Combinational, ArcKind::ThreeStateEnable, ArcKind::ThreeStateDisable] {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let pull = if kind == ArcKind::ThreeStateDisable { 50e3 } else { 0.0 };
+                points.push(Point { kind: Kind::Arc(kind), edge, pull, ..arc() });
+            }
+        }
+        points.extend(bench::pins_points());
+
+        let mut cases = Vec::new();
+        for (name, header) in [("even", sky130_header()), ("uneven", uneven)] {
+            let levels = Levels::new(&tt, &header);
+            let pins = pins_digest(&SHIPPED, &driver(), &levels).unwrap();
+            cases.push((format!("{name} pins"), pins.clone()));
+            for point in &points {
+                let deck = deck_text(&SHIPPED, &driver(), &levels, point, 2000.0).unwrap();
+                let template = template_text(&SHIPPED, &driver(), &levels, point, 2000.0, &pins).unwrap();
+                let label = format!("{name} {:?} {:?}", point.kind, point.edge);
+                cases.push((format!("{label} deck"), sha256(deck.as_bytes())[..16].to_string()));
+                cases.push((format!("{label} template"), sha256(template.as_bytes())[..16].to_string()));
+            }
+        }
+        cases.push(("derivation".to_string(), bench::DERIVATION.to_string()));
+        cases
+    }
+
+    #[test]
+    fn rendered_decks_match_their_golden_digests() {
+        let found: Vec<String> =
+            golden_cases().into_iter().map(|(label, digest)| format!("{label}: {digest}")).collect();
+        let golden: Vec<&str> = GOLDEN.lines().map(str::trim).filter(|line| !line.is_empty()).collect();
+        assert_eq!(found, golden, "\n{}", found.join("\n"));
+    }
+
+    const GOLDEN: &str = "
+        even pins: 5869446dcbfbcc688081ca2e3339f0f769f346f1f67c96dda8bab1206a93fe8b
+        even Arc(Combinational) Rise deck: 2e23ebb4ac459fea
+        even Arc(Combinational) Rise template: 5be0a85517ce6cb3
+        even Arc(Combinational) Fall deck: fdfc59cbf30cc748
+        even Arc(Combinational) Fall template: 2229aa1ed7648fd6
+        even Arc(ThreeStateEnable) Rise deck: f1522ff40ee5cf03
+        even Arc(ThreeStateEnable) Rise template: 88eb09a021dd6ea6
+        even Arc(ThreeStateEnable) Fall deck: 08a61fe3260a1eb5
+        even Arc(ThreeStateEnable) Fall template: b82c2566945ca8ba
+        even Arc(ThreeStateDisable) Rise deck: d929ff0ea771044b
+        even Arc(ThreeStateDisable) Rise template: 82ea035e560b4cb4
+        even Arc(ThreeStateDisable) Fall deck: 79a7ad5b67c1cecb
+        even Arc(ThreeStateDisable) Fall template: 919abf4e6d96f07c
+        even PinCapacitance { pin: Input, side: false } Rise deck: f314192c807a9a8c
+        even PinCapacitance { pin: Input, side: false } Rise template: f314192c807a9a8c
+        even PinCapacitance { pin: Input, side: false } Fall deck: 323b8939dde40a88
+        even PinCapacitance { pin: Input, side: false } Fall template: 323b8939dde40a88
+        even PinCapacitance { pin: Input, side: true } Rise deck: a97b577329e1fe5e
+        even PinCapacitance { pin: Input, side: true } Rise template: a97b577329e1fe5e
+        even PinCapacitance { pin: Input, side: true } Fall deck: ff1ebc600089eec5
+        even PinCapacitance { pin: Input, side: true } Fall template: ff1ebc600089eec5
+        even PinCapacitance { pin: Enable, side: false } Rise deck: 940a7260da403029
+        even PinCapacitance { pin: Enable, side: false } Rise template: 940a7260da403029
+        even PinCapacitance { pin: Enable, side: false } Fall deck: 1780e3cd6d26e738
+        even PinCapacitance { pin: Enable, side: false } Fall template: 1780e3cd6d26e738
+        even PinCapacitance { pin: Enable, side: true } Rise deck: 2d673b805c350041
+        even PinCapacitance { pin: Enable, side: true } Rise template: 2d673b805c350041
+        even PinCapacitance { pin: Enable, side: true } Fall deck: 051c9e623a9aaefe
+        even PinCapacitance { pin: Enable, side: true } Fall template: 051c9e623a9aaefe
+        even ZCapacitance { side: false } Rise deck: f51de64f019a9748
+        even ZCapacitance { side: false } Rise template: f51de64f019a9748
+        even ZCapacitance { side: false } Fall deck: 8ec80bf6eb69bccb
+        even ZCapacitance { side: false } Fall template: 8ec80bf6eb69bccb
+        even ZCapacitance { side: true } Rise deck: 4aabf19d2cff810a
+        even ZCapacitance { side: true } Rise template: 4aabf19d2cff810a
+        even ZCapacitance { side: true } Fall deck: 50f985273b176539
+        even ZCapacitance { side: true } Fall template: 50f985273b176539
+        even Resistance Rise deck: e5814f0e2526f8c8
+        even Resistance Rise template: e5814f0e2526f8c8
+        even Resistance Fall deck: 05473f645fe39f85
+        even Resistance Fall template: 05473f645fe39f85
+        uneven pins: 9cba99dd4ab431a38773d4c4e66e02134a75e1fc5f187fb1da58b3f2146809fb
+        uneven Arc(Combinational) Rise deck: 80722241c916d098
+        uneven Arc(Combinational) Rise template: 69bf3b03bb87a244
+        uneven Arc(Combinational) Fall deck: 1f3ec2a2128fc49e
+        uneven Arc(Combinational) Fall template: f6cc46c06ad58318
+        uneven Arc(ThreeStateEnable) Rise deck: 25a1b5dc17ec34f4
+        uneven Arc(ThreeStateEnable) Rise template: 76d6458c807c5f03
+        uneven Arc(ThreeStateEnable) Fall deck: ed68effd497aa0f7
+        uneven Arc(ThreeStateEnable) Fall template: 8ee7702b9b382206
+        uneven Arc(ThreeStateDisable) Rise deck: c4bc0546e0e5cd6f
+        uneven Arc(ThreeStateDisable) Rise template: 1073de5da66be12f
+        uneven Arc(ThreeStateDisable) Fall deck: d3840b47c8f81072
+        uneven Arc(ThreeStateDisable) Fall template: b2a350ea4e2acdcf
+        uneven PinCapacitance { pin: Input, side: false } Rise deck: 6483a70156a319e4
+        uneven PinCapacitance { pin: Input, side: false } Rise template: 6483a70156a319e4
+        uneven PinCapacitance { pin: Input, side: false } Fall deck: 6851b528b710d472
+        uneven PinCapacitance { pin: Input, side: false } Fall template: 6851b528b710d472
+        uneven PinCapacitance { pin: Input, side: true } Rise deck: e0a11ed68f3c85e0
+        uneven PinCapacitance { pin: Input, side: true } Rise template: e0a11ed68f3c85e0
+        uneven PinCapacitance { pin: Input, side: true } Fall deck: 275823f4c23eb9a9
+        uneven PinCapacitance { pin: Input, side: true } Fall template: 275823f4c23eb9a9
+        uneven PinCapacitance { pin: Enable, side: false } Rise deck: c4acca4c70651108
+        uneven PinCapacitance { pin: Enable, side: false } Rise template: c4acca4c70651108
+        uneven PinCapacitance { pin: Enable, side: false } Fall deck: 49fc79f1bcd48da6
+        uneven PinCapacitance { pin: Enable, side: false } Fall template: 49fc79f1bcd48da6
+        uneven PinCapacitance { pin: Enable, side: true } Rise deck: bcfe7d28aba9c857
+        uneven PinCapacitance { pin: Enable, side: true } Rise template: bcfe7d28aba9c857
+        uneven PinCapacitance { pin: Enable, side: true } Fall deck: de135c91cabeeb1c
+        uneven PinCapacitance { pin: Enable, side: true } Fall template: de135c91cabeeb1c
+        uneven ZCapacitance { side: false } Rise deck: 2486ffe186054dab
+        uneven ZCapacitance { side: false } Rise template: 2486ffe186054dab
+        uneven ZCapacitance { side: false } Fall deck: a4c6403ed4f62d74
+        uneven ZCapacitance { side: false } Fall template: a4c6403ed4f62d74
+        uneven ZCapacitance { side: true } Rise deck: ff3ba5747ad41974
+        uneven ZCapacitance { side: true } Rise template: ff3ba5747ad41974
+        uneven ZCapacitance { side: true } Fall deck: 41dfc82dc9efff67
+        uneven ZCapacitance { side: true } Fall template: 41dfc82dc9efff67
+        uneven Resistance Rise deck: e5814f0e2526f8c8
+        uneven Resistance Rise template: e5814f0e2526f8c8
+        uneven Resistance Fall deck: 05473f645fe39f85
+        uneven Resistance Fall template: 05473f645fe39f85
+        derivation: 1
+    ";
 }
