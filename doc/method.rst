@@ -1,0 +1,208 @@
+Characterisation method
+=======================
+
+zone-drift simulates one testbench per job in ngspice and fills the Liberty tables of each cell and corner from the measured points.
+The cell is the kit's plain netlist, the corner is a section of the combined model library with its temperature and supply, and every stimulus level is a share of the ``vdd`` parameter of the job's header.
+A corner measures by the thresholds and slew derate of ``kit.header``, and every corner's own header must agree with them.
+
+Benches
+-------
+
+The bench is one circuit for every point of a job.
+Its ``.control`` block takes one fragment per point, and each fragment sets the bench parameters with ``alterparam``, runs the transient and prints its read-back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 30 20
+
+   * - Template
+     - Point
+     - Stimulus
+     - Result
+   * - decks/bench.sp
+     - every job
+     - PWL sources on A, the enable pin and Z (through ``rz``: 1 mohm, the disable pull or 1e15 ohm), behavioural trigger and output sources
+     - ``.meas`` cards ``zd_delay``, ``zd_slew``, ``zd_tin``, ``zd_hold``
+   * - decks/combinational.sp
+     - combinational arc
+     - ramp on the input, enable asserted, Z loaded
+     - delay and transition
+   * - decks/three_state_enable.sp
+     - three_state_enable arc
+     - ramp on the enable pin, Z held at the other rail by ``.ic`` alone
+     - delay and transition
+   * - decks/three_state_disable.sp
+     - three_state_disable arc
+     - driver on against the pull through ``rz``, operating point, then a ramp on the enable pin
+     - delay, and the held level ``zd_op`` with ``zd_vdd`` and ``zd_target``
+   * - decks/pin_capacitance.sp
+     - input and enable pin capacitance
+     - 100 ps ramp on the pin through its source
+     - charge ``zd_q`` over the swing
+   * - decks/z_capacitance.sp
+     - Z capacitance
+     - driver off, Z ramped through ``vz``
+     - charge ``zd_q`` over the swing
+   * - decks/resistance.sp
+     - on-resistance
+     - driver on, Z swept slowly over the fifth of the supply next to the rail it drives
+     - mean current from ``zd_q``
+
+Every point reads back the levels of all three sources, the full-swing time of the ramp and the load capacitor as ngspice holds them.
+Each must equal the request within a relative 1e-5, and the measured 20 to 80 % time of the input must equal the requested transition within a relative 1e-4, or the job fails.
+A wrong edge would otherwise give a plausible delay in the wrong table.
+
+The four ``.meas`` cards succeed in every kind of point, so autostop ends each transient.
+Charge is measured by a control-mode ``meas`` command after the transient, because ngspice disables autostop for the whole deck when an integ ``.meas`` card is present.
+``zd_hold`` sits at the end of the charge window to keep autostop from cutting the integral short.
+The ramp check ``zd_tin`` runs from the lower slew threshold to the delay threshold of the input, so autostop can end a slow ramp soon after Z has switched.
+Each point destroys its plots once they are read, because ngspice slows down as plots pile up in one process.
+
+Pins job
+--------
+
+Each cell and corner starts with one pins job, whose figures set the load index, the step and the disable pull of every other point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Measurement
+   * - input and enable pin capacitance, rise and fall
+     - charge over the swing of the pin's source during the ramp plus 500 ps, averaged over the two levels of the other input
+   * - Z capacitance, rise and fall
+     - charge over the swing of ``vz`` with the driver off, averaged over A = 0 and A = 1
+   * - on-resistance, up and down
+     - mean distance of Z from the rail (half the swing of the sweep) over the mean current
+
+Capacitance and on-resistance use the swing that ngspice read back, not the corner's supply, so every value derived from a point follows from its cache entry alone.
+
+Grid classes
+------------
+
+Every driver names a grid class of the spec, and each class gives the start grid of its tables: the input transitions (``transition_ns``) and the loads beyond Z's own capacitance (``load_pf``).
+spec/ci.toml holds the classes drive1, drive2 and drive4, one for each anchor, with the same transitions and loads sized to the drive strength.
+Every arc edge of a driver (combinational, three_state_enable and three_state_disable, rise and fall) starts on its class's grid.
+
+Load index
+----------
+
+The load index of a table for a rising Z edge is the measured rise_capacitance of Z plus each ``load_pf`` entry of its grid class, and for a falling edge the fall_capacitance plus the same entries.
+The bench applies the index less the capacitance of that edge, which is exactly the ``load_pf`` entry at every grid column.
+This matches OpenSTA, which adds every pin's capacitance on a net to the load, the driver's own included.
+In a two-line library whose driver pin has rise_capacitance 0.001 and fall_capacitance 0.003, ``report_net`` in OpenSTA 3.1 gives the driver's pin capacitance as ``0.001-0.003``, and the rising and falling paths use 0.001 and 0.003.
+The kit's tables follow the same convention, since einvn_4's first timing index of 0.0051797 pF is 0.0005 pF plus its Z capacitance of 0.00468 pF.
+
+``zone-drift first-index`` checks every written library for this rule.
+In every table on Z, index_2[0] less the rise_capacitance of Z (cell_rise, rise_transition) or its fall_capacitance (cell_fall, fall_transition) must equal the first ``load_pf`` entry of the driver's grid class within 0.01 % of index_2[0] plus 1e-9 pF.
+A miss, a cell that is not a driver of the spec, a missing Z capacitance or a library without a table on Z fails the check.
+
+The pin figures of run 58de3c1b25cd at tt_025C_1v80 are given below beside the kit's Z capacitance.
+The measured Z capacitance lies within 27 % of the kit's value for every anchor, which rules out a doubled or a missing capacitance.
+The plain netlists carry no wiring capacitance and the kit's figures come from its own characterisation, so no closer agreement is expected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 15 15 25
+
+   * - Cell
+     - Z capacitance rise/fall (fF)
+     - Kit Liberty (fF)
+     - Against the kit
+     - On-resistance up/down (kohm)
+   * - ebufn_2
+     - 2.853/2.827
+     - 2.754
+     - +3.6 %/+2.7 %
+     - 4.94/1.61
+   * - einvp_1
+     - 1.432/1.417
+     - 1.926
+     - -25.6 %/-26.4 %
+     - 9.56/3.21
+   * - einvn_4
+     - 5.704/5.653
+     - 4.68
+     - +21.9 %/+20.8 %
+     - 2.47/0.80
+
+Largest step
+------------
+
+The largest transient step of an arc point is a tenth of the expected output edge, rounded down to the ladder 0.5, 1, 2, 5, 10 and 20 ps.
+The expected edge is 1.4 times the measured on-resistance of the edge times the point's own load index.
+0.5 ps is the least step, even where the rule gives less.
+The step depends on nothing but the point's own inputs and the pins job, so a point renders alike whatever its neighbours and keeps its key once neighbours are added.
+
+The input ramp needs no term of its own, because the two corners of a PWL ramp are breakpoints.
+ngspice cuts the step at each breakpoint and lets it grow again, so the input's crossings lie on the straight ramp between time points.
+A stimulus other than a straight PWL ramp would need an input term again.
+
+Refinement
+----------
+
+The refiner probes the midpoints of both axes and the centres of the cells of the grid, and adds quarter points where the slopes of neighbouring intervals differ by a ratio of more than 2.
+A probe misses the refinement aim when it differs from the bilinear value by more than 2 % of \|probe\| or 0.8 ps, whichever is larger, and the point is then added to the axis that the miss needs.
+The aim leaves room for the 1 % that reltol may move an arc and for a bend a quarter into an interval, whose interpolation error can reach 1.5 times the centre's.
+Refinement takes at most 3 rounds and 12 points per axis.
+After the last round that added points, one more pass probes the new intervals and adds nothing.
+
+Accuracy bound
+--------------
+
+The accuracy bound of the specification is 5 % or 2 ps, whichever is larger, on the same terms as the aim.
+After refinement every simulated point off the final grid is judged against the final tables, and an arc edge with any point outside the bound is left out of the library.
+Its points outside the bound go to CELL.misses.csv, and the arc edge must stand on the pending list (see *Sign-off*, Pending list).
+An arc edge whose probes end between the aim and the bound is written, because the aim is a margin of the method and not a limit, and the run report names it with its worst probe.
+
+Direct-run check
+----------------
+
+Before the merge each cell is read back from a one-cell Liberty text and every table is simulated again at three grid points and three points between grid points.
+The latter lie one or two thirds into an interval on both axes and are chosen with a fixed seed.
+The steps are sized from the same measured on-resistance as the grid.
+An arc edge with a point outside the bound is left out, and a measure that ngspice cannot take (Z never crossing) counts as such a point.
+The job runs leniently, so a failed measure fails its own comparison and the run still writes the library.
+
+``zone-drift check-arcs`` runs the same check on a library alone.
+It takes the bench of the disable arcs from the library, measures the on-resistance again for the pull, and sizes the step of the other arcs from the slope of the transition table, because it has no pins job.
+
+In run 58de3c1b25cd, 852 of 852 values lie within the bound, half of them between grid points, and the largest error is 3.44 % (1.09 ps) on the einvn_4 A to Z rise transition.
+
+Point files
+-----------
+
+Each cell and corner of a run writes three CSV files beside its fragment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - File
+     - Columns
+   * - CELL.points.csv
+     - cell, corner, role, kind, edge, transition_ns, load_pf, applied_pf, delay_ns, transition_out_ns, charge_fc
+   * - CELL.misses.csv
+     - cell, corner, arc, edge, quantity, transition_ns, load_pf, table_ps, probe_ps, error_pct, source (probe, direct or signoff)
+   * - CELL.direct.csv
+     - cell, corner, arc, edge, quantity, transition_ns, load_pf, role (a grid point or a point between them), table_ps, measured_ps, error_pct
+
+The error of the direct CSV is (table - measured) / \|measured\|.
+
+Jobs and cost
+-------------
+
+Each job is one ngspice process in the folder build/work/PID/CORNER/CELL/JOB, where PID is the zone-drift process.
+The folder holds a .spiceinit with ``set num_threads=1``, HOME is set to it, OMP_NUM_THREADS is 1, and SPICE_USERINIT_DIR, SPICE_SCRIPTS and SPICE_LIB_DIR are removed.
+A command removes the folders of commands that no longer run when it starts.
+
+A cell and corner takes one job for the pins, one for each refinement batch and one for the direct-run check.
+All jobs of a run share one pool and wait in a single queue.
+When a worker takes a job while nothing else waits and other workers are idle, the job is split over several processes, each with at least three model loads of estimated transient work, and the outcomes are put back in point order.
+The pool learns the cost per point from simulated points only, and with every pins point taken from the cache it splits no job.
+The run prints the points, jobs and core-seconds (user plus system time of its ngspice processes) of every cell and corner, and a progress line at every tenth of a job of 50 points or more.
+
+The target is 100 core-seconds for each tri-state cell and corner.
+Run 58de3c1b25cd took 34206 points, of which 33987 were simulated in 89 ngspice jobs and 219 taken from the cache (direct-run points that fall on grid points).
+With .ci/run pinned to two cores it cost 2658 core-seconds, 122 to 259 (177 on average) for each cell and corner, so the target is not met and the row ``zd:budget:characterisation`` stands.
