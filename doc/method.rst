@@ -3,7 +3,6 @@ Characterisation method
 
 zone-drift simulates one testbench per job in ngspice and fills the Liberty tables of each cell and corner from the measured points.
 The cell is the kit's plain netlist, the corner is a section of the combined model library with its temperature and supply, and every stimulus level is a share of the ``vdd`` parameter of the job's header.
-A corner measures by the thresholds and slew derate of ``kit.header``, and every corner's own header must agree with them.
 
 Benches
 -------
@@ -205,4 +204,5 @@ The run prints the points, jobs and core-seconds (user plus system time of its n
 
 The target is 100 core-seconds for each tri-state cell and corner.
 Run 58de3c1b25cd took 34206 points, of which 33987 were simulated in 89 ngspice jobs and 219 taken from the cache (direct-run points that fall on grid points).
-With .ci/run pinned to two cores it cost 2658 core-seconds, 122 to 259 (177 on average) for each cell and corner, so the target is not met and the row ``zd:budget:characterisation`` stands.
+In .ci/run pinned to two cores with the sources of commit 1d13b90 it cost 2658 core-seconds, 122 to 259 (177 on average) for each cell and corner.
+The target is not met, and the row ``zd:budget:characterisation`` carries the figures of later runs.

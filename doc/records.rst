@@ -16,7 +16,7 @@ The key of a point is the SHA-256 of five fields, each written as its name and t
    * - Field
      - Text
    * - deck
-     - the bench with the point's fragment, rendered at point index 0, and the cell's subcircuit; every level is a share of the ``vdd`` parameter, and only the derived values (applied load, step, stop time, pull) are numbers
+     - the bench with the point's fragment, rendered at point index 0, and the cell's subcircuit, in which every level is a share of the ``vdd`` parameter, and only the derived values (applied load, step, stop time, pull) are numbers
    * - corner
      - model section, temperature and supply
    * - options
@@ -28,7 +28,7 @@ The key of a point is the SHA-256 of five fields, each written as its name and t
 
 The models field covers the whole library, so a change of corner changes the corner field alone.
 Because the deck field is rendered at index 0, neither a point's neighbours nor its place in a job enter its key.
-The thresholds and slew derate of the kit header enter the deck text and not the corner field, which is why every corner must measure by those of ``kit.header``.
+The thresholds and slew derate of the kit header enter the deck text and not the corner field, which is why a corner's own header must have those of ``kit.header``.
 A pins point's deck field is its whole deck.
 
 Cache

@@ -155,9 +155,9 @@ The project's own rows take the name ``zd``, which names no signoff configuratio
    * - NAME:arcs:ITEM, reason ``tool:``
      - must name one item that a reconciled CSV explains, even where the item is absent from the libraries
    * - NAME:arcs or NAME:reference, other rows
-     - fails unless the named cell, arc or corner is absent from the written libraries; a row without an item waives the whole check and fails
+     - fails unless the named cell, arc or corner is absent from the written libraries, and a row without an item, which waives the whole check, always fails
    * - NAME:liberty:CORNER/present
-     - fails for a corner whose medians pass; a corner whose medians fail needs one, whose reason gives each median as a number with %, equal to the CSV's value at the number's own decimals (27.4 % stands for 27.413)
+     - fails for a corner whose medians pass. A corner whose medians fail needs one, whose reason gives each median as a number with %, equal to the CSV's value at the number's own decimals (27.4 % stands for 27.413)
    * - zd:left_out:CELL/CORNER/KIND/EDGE
      - the libraries must lack the arc edge, a misses or removed CSV must list it, and the reason must give the measured error
    * - zd:reltol:CELL/CORNER/KIND/EDGE
@@ -165,9 +165,9 @@ The project's own rows take the name ``zd``, which names no signoff configuratio
    * - zd:unseen, zd:paths, zd:median
      - waives one of the project's own accuracy checks and fails
    * - zd:unbuilt:PART
-     - a part of the design that is not built; not judged
+     - a part of the design that is not built, not judged
    * - zd:budget:characterisation
-     - the measured cost of the CI sample against the target (see *Characterisation method*, Jobs and cost); not judged, because core-seconds follow the load on the machine
+     - the measured cost of the CI sample against the target (see *Characterisation method*, Jobs and cost), not judged because core-seconds follow the load on the machine
 
 The ``tool:`` rows are copied into the list from build/reports/tool-rows.txt.
 
@@ -197,8 +197,8 @@ Its build (run c8731e2fc2d3) leaves all six arc edges of einvn_4 out through fai
 Results of the CI run
 ---------------------
 
-Run 58de3c1b25cd was written by .ci/run pinned to two cores (``taskset -c 0,1``) on a clean clone with the sources of commit 1d13b90.
-That run passed in 1735 s, with the stages ``unit``, ``ci-lib``, ``first-pass``, ``prune``, ``signoff`` and ``checks`` at 102, 1349, 63, 0, 168 and 0 s.
+The figures below come from .ci/run pinned to two cores (``taskset -c 0,1``) on a clean clone with the sources of commit 1d13b90, which wrote run 58de3c1b25cd.
+It passed in 1735 s, with the stages ``unit``, ``ci-lib``, ``first-pass``, ``prune``, ``signoff`` and ``checks`` at 102, 1349, 63, 0, 168 and 0 s.
 On all 8 cores the same sources passed in 509 s and wrote the same libraries to the byte.
 
 .. list-table::
@@ -208,17 +208,17 @@ On all 8 cores the same sources passed in 509 s and wrote the same libraries to 
    * - Figure
      - Value
    * - signoff verdict of kit.toml
-     - SIGNOFF OPEN: lock 2 of 2, liberty 65 of 65, logic 15 of 15, reference 3 of 3 and faults 2 of 2 pass; arcs 79 of 250 pass, and its 171 failing delay and slew items stand as ``tool:`` rows
+     - SIGNOFF OPEN: lock 2 of 2, liberty 65 of 65, logic 15 of 15, reference 3 of 3 and faults 2 of 2 pass, and arcs 79 of 250 pass with its 171 failing delay and slew items stand as ``tool:`` rows
    * - reconciliation
-     - first pass 174 of 175 explained, and prune removed the einvp_1 enable rise arc at sf_025C_1v80 for the last one; second pass 171 of 171
+     - first pass 174 of 175 explained, and prune removed the einvp_1 enable rise arc at sf_025C_1v80 for the last one. Second pass 171 of 171.
    * - arc edges written
-     - 85 of 90; the 5 left out stand on the pending list with their error
+     - 85 of 90, and the 5 left out stand on the pending list with their error
    * - first-index
      - 140 tables in 5 libraries, the disable delay tables included
    * - OpenSTA slew test
-     - 60 items on the 15 cells and corners; 58 equal the expectation to the printed digit, and in the other 2 (einvn_4 fall with the enable arcs disabled at ff_n40C_1v95 and sf_025C_1v80, whose combinational fall arc is left out) OpenSTA gives no slew, as expected
+     - 60 items on the 15 cells and corners. 58 equal the expectation to the printed digit, and in the other 2 (einvn_4 fall with the enable arcs disabled at ff_n40C_1v95 and sf_025C_1v80, whose combinational fall arc is left out) OpenSTA gives no slew, as expected
    * - fault "cache key drops the corner"
-     - arcs item einvp_1 delay A to Z fall at ss_100C_1v60: the table gives 198.9 ps (the tt figure) against 326.8 ps from ngspice, -39.2 % against 16.3 ps allowed; the fault build simulated 526 points (56 core-seconds) at tt and took all 1084 points of its second run from the cache
+     - arcs item einvp_1 delay A to Z fall at ss_100C_1v60: the table gives 198.9 ps (the tt figure) against 326.8 ps from ngspice, -39.2 % against 16.3 ps allowed. The fault build simulated 526 points (56 core-seconds) at tt and took all 1084 points of its second run from the cache
    * - fault "enable polarity inverted on einvn"
      - logic item einvn_4 Z at tt_025C_1v80, 8 of 10 steps differ
 

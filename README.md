@@ -109,7 +109,7 @@ Paths may contain `$NAME` or `${NAME}` and must name existing files.
 
 | Key | Meaning | Allowed values |
 |---|---|---|
-| `options` | ngspice options for every deck | `name=value` or `name` (a flag), each a name that ngspice 45 knows other than `temp`, lower-case letters, digits and underscores, values without spaces; default `["reltol=1e-3"]` |
+| `options` | ngspice options for every deck | `name=value` or `name` (a flag), each a name that ngspice 45 knows other than `temp`, lower-case letters, digits and underscores, values without spaces (default `["reltol=1e-3"]`) |
 | `kit.name` | PDK | `sky130A` |
 | `kit.models` | combined model library | file |
 | `kit.header` | kit Liberty whose header is used | file |
