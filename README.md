@@ -99,6 +99,9 @@ A run ends with the points it simulated and took from the cache, the core-second
 | report/drift-BASE-NEW.md, .csv | drift report of two runs | `drift` |
 | report/reltol.csv, reltol-rows.txt | drift report of the reltol study and its pending rows | `make drift` |
 | report/histogram-SOURCE.csv, .svg | error histograms of kit, direct or drift | `histograms` |
+| drift/ | the model copy and the run names of the drift stage | `make drift` |
+| slew/LIBRARY/ | OpenSTA script and netlist of the slew test | `slew-test` |
+| bench/ | a build without a cache | `make bench` |
 | signoff/NAME/ | signoff's report.json, scripts and logs | `signoff run` |
 
 ## Spec file
