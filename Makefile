@@ -44,9 +44,11 @@ test: bin
 	time $(MAKE) --no-print-directory checks
 	$(MAKE) --no-print-directory pending
 
+# the lib tests run without the PDK and ngspice, so that one needing either fails here
 unit:
 	cargo fmt --check
-	cargo test --release --locked
+	env -u PDK_ROOT PATH="$$(dirname "$$(command -v cargo)"):/usr/bin:/bin" cargo test --release --locked --lib
+	cargo test --release --locked --test '*'
 
 # each configuration reads signoff/pending under its own name
 lock:

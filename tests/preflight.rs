@@ -75,3 +75,12 @@ fn stand_in_marks_a_start() {
         stderr
     );
 }
+
+#[test]
+fn kit_specs_pass() {
+    for file in ["spec/ci.toml", "spec/default.toml"] {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(file);
+        let spec = zone_drift::spec::read(&path).unwrap_or_else(|error| panic!("{error}"));
+        zone_drift::spec::check_drivers(&spec).unwrap_or_else(|errors| panic!("{errors}"));
+    }
+}

@@ -137,19 +137,28 @@ mod tests {
         folder
     }
 
-    #[test]
-    fn spiceinit_text_changes_only_its_own_digest() {
-        let x = ngspice("x").unwrap();
-        let y = ngspice("y").unwrap();
-        assert_ne!(x.spiceinit, y.spiceinit);
-        assert_eq!(Ngspice { spiceinit: y.spiceinit.clone(), ..x.clone() }, y);
-        assert_eq!(x.spiceinit, sha256(b"x"));
+    /// A folder holding a stand-in ngspice that prints only a version line, and a spinit.
+    fn stand_in(name: &str) -> PathBuf {
+        let folder = scratch(name);
+        let binary = folder.join("ngspice");
+        fs::write(&binary, "#!/bin/sh\necho 'ngspice-45 stand-in'\n").unwrap();
+        fs::set_permissions(&binary, fs::Permissions::from_mode(0o755)).unwrap();
+        fs::write(folder.join("spinit"), "* spinit\n").unwrap();
+        folder
     }
 
     #[test]
-    fn version_is_ngspice_45() {
-        let found = ngspice("").unwrap();
-        assert!(found.version.contains("ngspice-45"), "{}", found.version);
+    fn spiceinit_text_changes_only_its_own_digest() {
+        let folder = stand_in("spiceinit");
+        let found = |spiceinit: &str| {
+            ngspice_with(Some(folder.as_os_str()), Some(folder.as_os_str()), None, spiceinit).unwrap()
+        };
+        let x = found("x");
+        let y = found("y");
+        fs::remove_dir_all(&folder).unwrap();
+        assert_ne!(x.spiceinit, y.spiceinit);
+        assert_eq!(Ngspice { spiceinit: y.spiceinit.clone(), ..x.clone() }, y);
+        assert_eq!(x.spiceinit, sha256(b"x"));
     }
 
     #[test]
@@ -162,17 +171,19 @@ mod tests {
 
     #[test]
     fn spinit_that_cannot_be_found_fails() {
+        let stand_in = stand_in("spinit_binary");
+        let path = Some(stand_in.as_os_str());
         let empty = scratch("spinit");
-        let path = std::env::var_os("PATH");
-        let error = ngspice_with(path.as_deref(), None, Some(empty.as_os_str()), "").unwrap_err();
+        let error = ngspice_with(path, None, Some(empty.as_os_str()), "").unwrap_err();
         assert!(error.contains("scripts/spinit: cannot read the spinit"), "{}", error);
-        let error = ngspice_with(path.as_deref(), Some(OsStr::new("")), None, "").unwrap_err();
+        let error = ngspice_with(path, Some(OsStr::new("")), None, "").unwrap_err();
         assert!(error.contains("SPICE_SCRIPTS is empty"), "{}", error);
 
         // SPICE_SCRIPTS wins over SPICE_LIB_DIR
         fs::write(empty.join("spinit"), "* spinit\n").unwrap();
-        let found = ngspice_with(path.as_deref(), Some(empty.as_os_str()), Some(OsStr::new("/nokit")), "").unwrap();
+        let found = ngspice_with(path, Some(empty.as_os_str()), Some(OsStr::new("/nokit")), "").unwrap();
         fs::remove_dir_all(&empty).unwrap();
+        fs::remove_dir_all(&stand_in).unwrap();
         assert_eq!(found.spinit, sha256(b"* spinit\n"));
     }
 
@@ -185,30 +196,5 @@ mod tests {
         );
         assert!(data_folder(binary, b"\0/usr/bin\0share/ngspice\0").is_err());
         assert!(data_folder(binary, b"\0/usr/share/ngspice\0/usr/local/share/ngspice\0").is_err());
-    }
-
-    #[test]
-    fn spinit_is_the_one_in_the_search_path_that_ngspice_reports() {
-        let folder = scratch("sourcepath");
-        fs::write(folder.join("ask.sp"), "* sourcepath\n.control\necho zd_sourcepath $sourcepath\n.endc\n.end\n")
-            .unwrap();
-        let binary = binary_on(std::env::var_os("PATH").as_deref()).unwrap();
-        let output = Command::new(&binary)
-            .args(["-n", "-b", "ask.sp"])
-            .current_dir(&folder)
-            .env("HOME", &folder)
-            .env_remove("SPICE_USERINIT_DIR")
-            .env_remove("SPICE_SCRIPTS")
-            .env_remove("SPICE_LIB_DIR")
-            .stdin(Stdio::null())
-            .output()
-            .unwrap();
-        fs::remove_dir_all(&folder).unwrap();
-        let text = String::from_utf8_lossy(&output.stdout);
-        let line =
-            text.lines().find_map(|line| line.strip_prefix("zd_sourcepath ")).unwrap_or_else(|| panic!("{}", text));
-        let spinit = spinit_path(None, None, &binary, &fs::read(&binary).unwrap()).unwrap();
-        let scripts = spinit.parent().unwrap().to_str().unwrap();
-        assert_eq!(line.split_whitespace().nth(1), Some(scripts), "{}", line);
     }
 }

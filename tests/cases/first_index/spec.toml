@@ -1,8 +1,8 @@
 [kit]
 name = "sky130A"
-models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-header = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-lef = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+models = "tests/cases/kit/sky130A/libs.tech/combined/sky130.lib.spice"
+header = "tests/cases/kit/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+lef = "tests/cases/kit/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 [[corner]]
 name = "tt_025C_1v80"
@@ -20,7 +20,7 @@ load_pf = [0.005, 0.02, 0.08]
 
 [[driver]]
 name = "sky130_fd_sc_hd__ebufn_2"
-netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+netlist = "tests/cases/kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 function = "A"
 enable = "TE_B"
 enable_level = "low"
@@ -28,7 +28,7 @@ class = "small"
 
 [[driver]]
 name = "sky130_fd_sc_hd__einvp_2"
-netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+netlist = "tests/cases/kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 function = "!A"
 enable = "TE"
 enable_level = "high"

@@ -1,8 +1,8 @@
 [kit]
 name = "sky130A"
-models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-header = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-lef = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+models = "tests/cases/kit/sky130A/libs.tech/combined/sky130.lib.spice"
+header = "tests/cases/kit/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+lef = "tests/cases/kit/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 [[corner]]
 name = "tt_025C_1v80"
@@ -16,7 +16,7 @@ load_pf = [0.0025, 0.0055]
 
 [[driver]]
 name = "sky130_fd_sc_hd__einvp_1"
-netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+netlist = "tests/cases/kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 function = "!A"
 enable = "TE"
 enable_level = "high"
