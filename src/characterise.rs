@@ -8,11 +8,12 @@ use crate::liberty;
 use crate::liberty::reader;
 use crate::netlist;
 use crate::record::{self, ArcIndex};
-use crate::simulate::bench::{self, Driver, Kind, Levels, Pin, Point};
+use crate::simulate::bench::{self, Driver, Kind, Levels, Outcome, Pin, Pins, Point, RiseFall};
 use crate::simulate::deck::{Templates, SHIPPED};
-use crate::simulate::disable;
-use crate::simulate::job::{self, Job, Outcome, Ran, Setup, Timer};
+use crate::simulate::job::{self, Job, Ran, Setup, Timer};
+use crate::simulate::kinds::{disable, resistance};
 use crate::simulate::pool::{self, Pool, Role};
+use crate::simulate::render;
 use crate::spec;
 use crate::table::{Limits, Miss, Refiner};
 
@@ -33,31 +34,6 @@ fn quantities(kind: ArcKind) -> usize {
     } else {
         2
     }
-}
-
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct RiseFall {
-    pub rise: f64,
-    pub fall: f64,
-}
-
-impl RiseFall {
-    pub fn of(&self, edge: Edge) -> f64 {
-        match edge {
-            Edge::Rise => self.rise,
-            Edge::Fall => self.fall,
-        }
-    }
-}
-
-/// Pin capacitances (F) and on-resistance (ohm) of one cell and corner.
-#[derive(Debug, Clone)]
-pub struct Pins {
-    pub input: RiseFall,
-    pub enable: RiseFall,
-    pub z: RiseFall,
-    /// rise is the pull-up
-    pub resistance: RiseFall,
 }
 
 /// Which judgement found a point outside the specification's bound.
@@ -149,42 +125,6 @@ fn work_folder(build: &Path, corner: &Corner, cell: &str, job: &str) -> PathBuf 
     job::work_root(build).join(&corner.name).join(cell).join(job)
 }
 
-fn charge(outcome: &Outcome) -> Result<f64, String> {
-    outcome.values.get("zd_q").copied().ok_or_else(|| format!("{}: no charge measured", outcome.point.label()))
-}
-
-/// Swing (V) of the ramped source as ngspice read it back, so that a point's derived values
-/// follow from its own record and never from the corner that asked for it.
-pub fn swing(outcome: &Outcome) -> Result<f64, String> {
-    let name = match outcome.point.kind {
-        Kind::PinCapacitance { pin: Pin::Input, .. } => "a",
-        Kind::PinCapacitance { pin: Pin::Enable, .. } => "e",
-        _ => "z",
-    };
-    let level = |end: u8| {
-        let key = format!("rb_{}{}", name, end);
-        outcome.values.get(&key).copied().ok_or_else(|| format!("{}: no read-back {}", outcome.point.label(), key))
-    };
-    let swing = (level(1)? - level(0)?).abs();
-    if swing <= 0.0 || !swing.is_finite() {
-        return Err(format!("{}: the ramped source does not swing", outcome.point.label()));
-    }
-    Ok(swing)
-}
-
-/// Charge over swing, with the sign that the source must see for the edge.
-pub fn capacitance_of(outcome: &Outcome) -> Result<f64, String> {
-    let q = charge(outcome)?;
-    let sign = match outcome.point.edge {
-        Edge::Rise => -1.0,
-        Edge::Fall => 1.0,
-    };
-    if q * sign <= 0.0 {
-        return Err(format!("{}: charge {} C has the wrong sign for the edge", outcome.point.label(), q));
-    }
-    Ok(q.abs() / swing(outcome)?)
-}
-
 /// Where a cell and corner's jobs run: the pool, the build folder, the setup and the templates.
 pub struct Setting<'a> {
     pub pool: &'a Pool<'a>,
@@ -233,7 +173,6 @@ pub fn measure_pins_with(
         finished: None,
     };
     let ran = setting.pool.run(job, Role::Setup)?;
-    let outcomes = &ran.outcomes;
     setting.pool.progress(&format!(
         "{} {} pins: {} points, {:.1} s, {:.1} CPU s",
         driver.name,
@@ -243,114 +182,17 @@ pub fn measure_pins_with(
         ran.cpu
     ));
 
-    let mean = |select: &dyn Fn(&Outcome) -> bool| -> Result<f64, String> {
-        let chosen: Vec<&Outcome> = outcomes.iter().filter(|outcome| select(outcome)).collect();
-        if chosen.is_empty() {
-            return Err("no capacitance point was run".to_string());
-        }
-        let mut sum = 0.0;
-        for outcome in &chosen {
-            sum += capacitance_of(outcome)?;
-        }
-        Ok(sum / chosen.len() as f64)
-    };
-    let pin_pair = |pin: Pin| -> Result<RiseFall, String> {
-        Ok(RiseFall {
-            rise: mean(&|outcome| {
-                matches!(outcome.point.kind, Kind::PinCapacitance { pin: p, .. } if p == pin)
-                    && outcome.point.edge == Edge::Rise
-            })?,
-            fall: mean(&|outcome| {
-                matches!(outcome.point.kind, Kind::PinCapacitance { pin: p, .. } if p == pin)
-                    && outcome.point.edge == Edge::Fall
-            })?,
-        })
-    };
-    let z = RiseFall {
-        rise: mean(&|outcome| {
-            matches!(outcome.point.kind, Kind::ZCapacitance { .. }) && outcome.point.edge == Edge::Rise
-        })?,
-        fall: mean(&|outcome| {
-            matches!(outcome.point.kind, Kind::ZCapacitance { .. }) && outcome.point.edge == Edge::Fall
-        })?,
-    };
-
-    let resistance = resistance_pair(outcomes).map_err(|error| format!("{}: {}", driver.name, error))?;
-    let pins = Pins { input: pin_pair(Pin::Input)?, enable: pin_pair(Pin::Enable)?, z, resistance };
+    let pins = resistance::pins(driver, &ran.outcomes)?;
     Ok((pins, ran))
-}
-
-/// On-resistance that sizes an arc point: the edge's own, or for a disable point the one that
-/// holds Z before the edge, which with the pull makes the divider of the held level.
-pub fn point_resistance(pins: &Pins, point: &Point) -> f64 {
-    match point.kind {
-        Kind::Arc(ArcKind::ThreeStateDisable) => pins.resistance.of(disable::holding(point.edge)),
-        _ => pins.resistance.of(point.edge),
-    }
-}
-
-/// On-resistance of each sweep among the outcomes. The sweep covers the fifth of the supply next
-/// to the rail, so its mean distance from the rail is half its swing.
-pub fn resistance_pair(outcomes: &[Outcome]) -> Result<RiseFall, String> {
-    let mut found = [None, None];
-    for outcome in outcomes.iter().filter(|outcome| outcome.point.kind == Kind::Resistance) {
-        let q = charge(outcome)?;
-        let sign = match outcome.point.edge {
-            Edge::Rise => 1.0,
-            Edge::Fall => -1.0,
-        };
-        if q * sign <= 0.0 {
-            return Err(format!(
-                "{}: on-resistance sweep drew charge {} C of the wrong sign",
-                outcome.point.label(),
-                q
-            ));
-        }
-        let ohms = 0.5 * swing(outcome)? * outcome.point.transition / q.abs();
-        found[usize::from(outcome.point.edge == Edge::Fall)] = Some(ohms);
-    }
-    match found {
-        [Some(rise), Some(fall)] => Ok(RiseFall { rise, fall }),
-        _ => Err("the on-resistance of both edges was not measured".to_string()),
-    }
-}
-
-/// External load placed on Z for a load index: Z's own capacitance for the edge is taken out,
-/// because OpenSTA adds it to the net.
-pub fn applied_load(pins: &Pins, edge: Edge, index: f64) -> Result<f64, String> {
-    let applied = index - pins.z.of(edge);
-    if applied < 0.0 {
-        return Err(format!("load index {} F lies below Z's own {} capacitance {} F", index, edge, pins.z.of(edge)));
-    }
-    Ok(applied)
-}
-
-/// An arc point at one index point with its derived values: the applied load from Z's own
-/// capacitance and, for a disable point, the pull from the on-resistance that holds Z.
-pub fn arc_point(
-    pins: &Pins,
-    kind: ArcKind,
-    edge: Edge,
-    transition: f64,
-    index: f64,
-    pull_ratio: f64,
-) -> Result<Point, String> {
-    let applied = applied_load(pins, edge, index)?;
-    let pull = if kind == ArcKind::ThreeStateDisable {
-        disable::pull(pins.resistance.of(disable::holding(edge)), pull_ratio)
-    } else {
-        0.0
-    };
-    Ok(Point { kind: Kind::Arc(kind), edge, transition, load: index, applied, pull })
 }
 
 fn key(x: f64, y: f64) -> (u64, u64) {
     (x.to_bits(), y.to_bits())
 }
 
-/// Load index of a table of Z's edge: that edge's own capacitance plus the spec's load.
-pub fn load_index(pins: &Pins, edge: Edge, load_pf: &[f64]) -> Vec<f64> {
-    load_pf.iter().map(|pf| pins.z.of(edge) + pf * 1e-12).collect()
+/// Names a refinement job by its batch, which is not the refiner's round.
+fn batch_label(cell: &str, corner: &Corner, number: usize) -> String {
+    format!("{} {} batch {}", cell, corner.name, number)
 }
 
 /// Whether a simulated value lies outside the specification's bound around the table's.
@@ -481,11 +323,11 @@ pub fn characterise(
     let mut refiners: Vec<Refiner> = ARCS
         .iter()
         .map(|(kind, edge)| {
-            Refiner::new(index_1.clone(), load_index(&pins, *edge, &grid.load_pf), quantities(*kind), limits)
+            Refiner::new(index_1.clone(), bench::load_index(&pins, *edge, &grid.load_pf), quantities(*kind), limits)
         })
         .collect();
     let mut helds: BTreeMap<Edge, disable::Held> = BTreeMap::new();
-    let mut round = 0;
+    let mut number = 0;
     while refiners.iter().any(|refiner| !refiner.finished()) {
         let mut batch: Vec<Point> = Vec::new();
         let mut owners: Vec<(usize, f64, f64)> = Vec::new();
@@ -496,7 +338,7 @@ pub fn characterise(
             let (kind, edge) = ARCS[arc];
             for (x, y) in refiner.wanted() {
                 batch.push(
-                    arc_point(&pins, kind, edge, x, y, ratio)
+                    render::arc_point(&pins, kind, edge, x, y, ratio)
                         .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?,
                 );
                 owners.push((arc, x, y));
@@ -505,15 +347,16 @@ pub fn characterise(
 
         let timer = Timer::start();
         let count = batch.len();
+        let label = batch_label(&driver.name, corner, number);
         let job = Job {
-            label: format!("{} {} round {}", driver.name, corner.name, round),
-            folder: work_folder(context.build, corner, &driver.name, &format!("round{}", round)),
+            label: label.clone(),
+            folder: work_folder(context.build, corner, &driver.name, &format!("batch{}", number)),
             setup: &setup,
             templates: &SHIPPED,
             corner,
             driver: &driver,
             levels: &levels,
-            resistances: batch.iter().map(|point| point_resistance(&pins, point)).collect(),
+            resistances: batch.iter().map(|point| resistance::point_resistance(&pins, point)).collect(),
             points: batch,
             lenient: false,
             finished: None,
@@ -522,20 +365,12 @@ pub fn characterise(
         jobs += ran.processes;
         cpu += ran.cpu;
         simulated += ran.simulated;
-        context.pool.progress(&format!(
-            "{} {} round {}: {} points, {:.1} s, {:.1} CPU s",
-            driver.name,
-            corner.name,
-            round,
-            count,
-            timer.seconds(),
-            ran.cpu
-        ));
+        context.pool.progress(&format!("{}: {} points, {:.1} s, {:.1} CPU s", label, count, timer.seconds(), ran.cpu));
 
         for ((arc, x, y), outcome) in owners.into_iter().zip(ran.outcomes) {
             let delay = outcome.values["zd_delay"];
             let values = if ARCS[arc].0 == ArcKind::ThreeStateDisable {
-                let held = disable::held(&outcome, point_resistance(&pins, &outcome.point), levels.change)
+                let held = disable::held(&outcome, resistance::point_resistance(&pins, &outcome.point), levels.change)
                     .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
                 helds.insert(ARCS[arc].1, held);
                 vec![delay]
@@ -543,12 +378,12 @@ pub fn characterise(
                 vec![delay, outcome.values["zd_slew"] / header.slew_derate_from_library]
             };
             refiners[arc].supply(x, y, values)?;
-            points.push((format!("round{}", round), outcome));
+            points.push((format!("batch{}", number), outcome));
         }
         for refiner in refiners.iter_mut().filter(|refiner| !refiner.finished()) {
             refiner.advance()?;
         }
-        round += 1;
+        number += 1;
     }
 
     // an arc edge stays when every probe lies within the bound, whatever it missed of the aim
@@ -771,7 +606,7 @@ pub fn characterise_frozen(
                         *edge,
                         &Table {
                             index_1: index_1.clone(),
-                            index_2: load_index(&pins, *edge, load_pf),
+                            index_2: bench::load_index(&pins, *edge, load_pf),
                             values: Vec::new(),
                         },
                     )
@@ -803,7 +638,7 @@ pub fn characterise_frozen(
         for &x in &arc.index_1 {
             for &y in &arc.index_2 {
                 batch.push(
-                    arc_point(&pins, kind, edge, x, y, pull_ratio)
+                    render::arc_point(&pins, kind, edge, x, y, pull_ratio)
                         .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?,
                 );
             }
@@ -832,7 +667,7 @@ pub fn characterise_frozen(
                         corner,
                         driver,
                         levels,
-                        resistances: points.iter().map(|point| point_resistance(pins, point)).collect(),
+                        resistances: points.iter().map(|point| resistance::point_resistance(pins, point)).collect(),
                         points,
                         lenient: false,
                         finished: None,
@@ -874,7 +709,7 @@ pub fn characterise_frozen(
         ran.cpu
     ));
     for outcome in ran.outcomes.iter().filter(|outcome| outcome.point.kind == Kind::Arc(ArcKind::ThreeStateDisable)) {
-        disable::held(outcome, point_resistance(&pins, &outcome.point), levels.change)
+        disable::held(outcome, resistance::point_resistance(&pins, &outcome.point), levels.change)
             .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
     }
     Ok(FrozenRun {
@@ -930,34 +765,6 @@ pub fn points_csv(cell: &str, corner: &Corner, points: &[(String, Outcome)]) -> 
 #[cfg(test)]
 mod tests {
 
-    /// The pin figures of fixed outcomes, which belong to the derivation version as the derived values do.
-    #[test]
-    fn pin_figures_are_pinned_to_their_derivation_version() {
-        assert_eq!(bench::DERIVATION, 1, "the pinned values below belong to derivation 1");
-        let outcome = |point: Point, q: f64, from: f64, to: f64| Outcome {
-            point,
-            values: [("zd_q", q), ("rb_z0", from), ("rb_z1", to), ("rb_a0", 0.0), ("rb_a1", 1.8)]
-                .into_iter()
-                .map(|(name, value)| (name.to_string(), value))
-                .collect(),
-            failed: Vec::new(),
-        };
-        let [up, down] = [bench::resistance_points()[0], bench::resistance_points()[1]];
-        // 0.36 V of sweep over 10 ns: half the swing over the mean current
-        let pair = resistance_pair(&[outcome(up, 2e-13, 1.44, 1.8), outcome(down, -1e-13, 0.36, 0.0)]).unwrap();
-        assert!((pair.rise - 9000.0).abs() < 1e-9 && (pair.fall - 18000.0).abs() < 1e-9, "{:?}", pair);
-        let z = Point {
-            kind: Kind::ZCapacitance { side: false },
-            edge: Edge::Fall,
-            transition: bench::CAPACITANCE_RAMP,
-            load: 0.0,
-            applied: 0.0,
-            pull: 0.0,
-        };
-        assert!((capacitance_of(&outcome(z, 5.4e-15, 1.8, 0.0)).unwrap() - 3e-15).abs() < 1e-27);
-        assert!(capacitance_of(&outcome(z, -5.4e-15, 1.8, 0.0)).unwrap_err().contains("wrong sign"));
-    }
-
     use super::*;
 
     fn judged(table_ps: f64, probe_ps: f64) -> Miss {
@@ -988,6 +795,14 @@ mod tests {
     }
 
     #[test]
+    fn refinement_jobs_are_named_by_their_batch() {
+        let corner = Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temp: 25.0, vdd: 1.8 };
+        let label = batch_label("sky130_fd_sc_hd__einvp_1", &corner, 5);
+        assert_eq!(label, "sky130_fd_sc_hd__einvp_1 tt_025C_1v80 batch 5");
+        assert!(!label.contains("round"), "{}", label);
+    }
+
+    #[test]
     fn worst_probe_is_the_largest_error_over_the_aim_in_either_order() {
         let limits = Limits::project();
         // 3 % of 100 ps is 1.5 times its tolerance; 1.2 ps on 10 ps is 1.5 times 0.8 ps, plus a little
@@ -997,21 +812,5 @@ mod tests {
             assert_eq!(worst(&order, &limits), Some(&small_but_worse));
         }
         assert_eq!(worst(&[], &limits), None);
-    }
-
-    #[test]
-    fn load_index_takes_each_edge_its_own_capacitance() {
-        let pins = Pins {
-            input: RiseFall { rise: 1e-15, fall: 1e-15 },
-            enable: RiseFall { rise: 1e-15, fall: 1e-15 },
-            z: RiseFall { rise: 2.853e-15, fall: 2.827e-15 },
-            resistance: RiseFall { rise: 4.94e3, fall: 1.61e3 },
-        };
-        let rise = load_index(&pins, Edge::Rise, &[0.0005, 0.0013]);
-        let fall = load_index(&pins, Edge::Fall, &[0.0005, 0.0013]);
-        assert!((rise[0] - 3.353e-15).abs() < 1e-21 && (rise[1] - 4.153e-15).abs() < 1e-21, "{:?}", rise);
-        assert!((fall[0] - 3.327e-15).abs() < 1e-21 && (fall[1] - 4.127e-15).abs() < 1e-21, "{:?}", fall);
-        assert!((applied_load(&pins, Edge::Fall, fall[0]).unwrap() - 0.5e-15).abs() < 1e-21);
-        assert!(applied_load(&pins, Edge::Rise, 2.8e-15).is_err());
     }
 }

@@ -4,12 +4,14 @@ use std::path::{Path, PathBuf};
 use std::process::{Child, Command, Stdio};
 
 use zone_drift::characterise;
-use zone_drift::common::{Corner, Edge};
+use zone_drift::common::{ArcKind, Corner, Edge, Level};
 use zone_drift::liberty::header;
+use zone_drift::netlist;
 use zone_drift::simulate::bench::{Driver, Kind, Levels, Pin, Point, CAPACITANCE_RAMP};
 use zone_drift::simulate::cache::{self, Cache, Entry};
 use zone_drift::simulate::deck::SHIPPED;
 use zone_drift::simulate::job::{Job, Setup};
+use zone_drift::simulate::key::{self, Key, Shared};
 use zone_drift::simulate::pool::{Pool, Role};
 use zone_drift::spec;
 
@@ -267,4 +269,97 @@ fn a_closed_cache_gives_stored_points_and_refuses_to_simulate() {
         error
     );
     assert_eq!(closed.counts().0, 0);
+}
+
+#[test]
+fn temporary_files_of_dead_writers_are_removed_and_live_ones_kept() {
+    let build = folder("leftovers");
+    fs::create_dir_all(build.join("tmp")).unwrap();
+    let live = build.join("tmp").join(format!("abc.{}.0", std::process::id()));
+
+    // a child that has ended and been reaped stands for a writer that died
+    let mut child = Command::new("true").spawn().unwrap();
+    child.wait().unwrap();
+    let dead = build.join("tmp").join(format!("abc.{}.0", child.id()));
+    let nameless = build.join("tmp/abc");
+    for file in [&live, &dead, &nameless] {
+        fs::write(file, "{").unwrap();
+    }
+    Cache::open(&build, Shared::new(String::new(), String::new(), String::new()), Box::new(|_: &str| {})).unwrap();
+    assert!(live.exists() && !dead.exists() && !nameless.exists());
+    fs::remove_dir_all(&build).unwrap();
+}
+
+fn copy(from: &Path, to: &Path) {
+    fs::create_dir_all(to).unwrap();
+    for entry in fs::read_dir(from).unwrap().flatten() {
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy(&entry.path(), &target);
+        } else {
+            fs::copy(entry.path(), target).unwrap();
+        }
+    }
+}
+
+/// Keys of one combinational point of a bare inverting driver under two sets of shared fields.
+fn keys(old: &Shared, new: &Shared) -> (Key, Key) {
+    let text = ".subckt cell A TE_B VGND VNB VPB VPWR Z\n.ends\n";
+    let driver = Driver {
+        name: "cell".to_string(),
+        input: "A".to_string(),
+        enable: "TE_B".to_string(),
+        enable_level: Level::Low,
+        inverting: true,
+        subcircuit: netlist::subcircuit(text, "cell", Path::new("cell.sp")).unwrap(),
+    };
+    let corner = Corner { name: "a_025C_1v80".to_string(), process: "a".to_string(), temp: 25.0, vdd: 1.8 };
+    let kit = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/cache/thresholds_40.lib");
+    let levels = Levels::new(&corner, &header::read(&kit).unwrap_or_else(|error| panic!("{}", error)));
+    let point = Point {
+        kind: Kind::Arc(ArcKind::Combinational),
+        edge: Edge::Fall,
+        transition: 0.1e-9,
+        load: 5e-15,
+        applied: 3e-15,
+        pull: 0.0,
+    };
+    let key =
+        |shared: &Shared| key::point_key(shared, &SHIPPED, &driver, &levels, &corner, &point, 2000.0, "pins").unwrap();
+    (key(old), key(new))
+}
+
+#[test]
+fn an_option_changes_the_options_field_alone() {
+    let models = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/models/kit/top.lib");
+    let shared = |option: &str| {
+        cache::shared_fields(&Setup { models: models.clone(), options: vec![option.to_string()] }).unwrap()
+    };
+    let (old, new) = keys(&shared("reltol=1e-3"), &shared("reltol=1e-4"));
+    assert_ne!(old.key, new.key);
+    for field in 0..5 {
+        assert_eq!(old.fields[field] == new.fields[field], field != 2, "field {}", key::FIELDS[field]);
+    }
+}
+
+#[test]
+fn a_byte_that_only_another_section_reaches_changes_the_key() {
+    let models = folder("section");
+    copy(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/models"), &models);
+    let setup = Setup { models: models.join("kit/top.lib"), options: vec!["reltol=1e-3".to_string()] };
+    let before = cache::shared_fields(&setup).unwrap();
+
+    // nested/b_only.spice is reached from section b alone
+    let changed = models.join("kit/nested/b_only.spice");
+    let mut bytes = fs::read(&changed).unwrap();
+    bytes[0] ^= 1;
+    fs::write(&changed, bytes).unwrap();
+    let after = cache::shared_fields(&setup).unwrap();
+    fs::remove_dir_all(&models).unwrap();
+
+    let (old, new) = keys(&before, &after);
+    assert_ne!(old.key, new.key);
+    for field in 0..5 {
+        assert_eq!(old.fields[field] == new.fields[field], field != 3, "field {}", key::FIELDS[field]);
+    }
 }

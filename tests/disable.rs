@@ -5,11 +5,11 @@ use common::Bench;
 
 use zone_drift::characterise::{self, Context};
 use zone_drift::common::{ArcKind, Edge};
-use zone_drift::simulate::bench::{Kind, Point};
+use zone_drift::simulate::bench::{Kind, Outcome, Point};
 use zone_drift::simulate::cache::{self, Cache, Entry};
 use zone_drift::simulate::deck::SHIPPED;
-use zone_drift::simulate::disable;
-use zone_drift::simulate::job::{Job, Outcome};
+use zone_drift::simulate::job::Job;
+use zone_drift::simulate::kinds::disable;
 use zone_drift::simulate::pool::{Pool, Role};
 
 const CELL: &str = "sky130_fd_sc_hd__einvp_1";

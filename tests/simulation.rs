@@ -6,9 +6,10 @@ use common::Bench;
 use zone_drift::characterise::{self, Context};
 use zone_drift::common::{ArcKind, Edge, Level};
 use zone_drift::netlist;
-use zone_drift::simulate::bench::{self, Driver, Kind, Pin, Point};
+use zone_drift::simulate::bench::{self, Driver, Kind, Outcome, Pin, Point};
 use zone_drift::simulate::deck::SHIPPED;
-use zone_drift::simulate::job::{self, Job, Outcome};
+use zone_drift::simulate::job::{self, Job};
+use zone_drift::simulate::kinds::capacitance;
 use zone_drift::simulate::pool::Pool;
 
 const CELL: &str = "sky130_fd_sc_hd__einvn_4";
@@ -23,7 +24,7 @@ fn value(outcome: &Outcome, name: &str) -> f64 {
 }
 
 fn charge_over_swing(outcome: &Outcome) -> f64 {
-    characterise::capacitance_of(outcome).unwrap_or_else(|error| panic!("{}", error))
+    capacitance::capacitance_of(outcome).unwrap_or_else(|error| panic!("{}", error))
 }
 
 #[test]
@@ -55,7 +56,7 @@ fn enable_arc_counts_z_capacitance_once() {
         pull: 0.0,
     };
     let convention =
-        |index: f64| characterise::applied_load(&pins, Edge::Rise, index).unwrap_or_else(|error| panic!("{}", error));
+        |index: f64| bench::applied_load(&pins, Edge::Rise, index).unwrap_or_else(|error| panic!("{}", error));
     let points = [arc(first, convention(first)), arc(second, convention(second)), arc(first, first)];
     let setup = bench.setup();
     let job = Job {

@@ -3,15 +3,15 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::characterise;
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
 use crate::liberty::reader::{self, Library};
 use crate::liberty::{self, header};
 use crate::netlist;
-use crate::simulate::bench::{self, Driver, Kind, Levels, Point};
+use crate::simulate::bench::{self, Driver, Kind, Levels, Outcome, Point};
 use crate::simulate::deck::SHIPPED;
-use crate::simulate::disable;
-use crate::simulate::job::{self, Job, Outcome, Ran, Setup, Timer};
+use crate::simulate::job::{self, Job, Ran, Setup, Timer};
+use crate::simulate::kinds::disable;
+use crate::simulate::kinds::resistance::{self, sizing_resistance};
 use crate::simulate::pool::{self, Pool};
 use crate::spec::Spec;
 use crate::table::interpolate;
@@ -317,25 +317,6 @@ pub fn library_header(library: &Library, kit: &KitHeader) -> Result<KitHeader, S
         return Err(format!("library {} has slew thresholds whose lower one is not below the upper one", library.name));
     }
     Ok(header)
-}
-
-/// Output resistance (ohm) implied by the transition table's first row, which only sizes the end time
-/// and step of the run. An estimate that is too low keeps the step fine and still leaves 2 ns of settling.
-pub fn sizing_resistance(table: &Table, edge: Edge, header: &KitHeader) -> Result<f64, String> {
-    let last = table.index_2.len() - 1;
-    let slope = (table.values[0][last] - table.values[0][last - 1]) / (table.index_2[last] - table.index_2[last - 1]);
-    let span = match edge {
-        Edge::Rise => {
-            ((100.0 - header.slew_lower_threshold_pct_rise) / (100.0 - header.slew_upper_threshold_pct_rise)).ln()
-        }
-        Edge::Fall => (header.slew_upper_threshold_pct_fall / header.slew_lower_threshold_pct_fall).ln(),
-    };
-    let resistance = slope * header.slew_derate_from_library / span;
-    if resistance.is_finite() && resistance > 0.0 {
-        Ok(resistance)
-    } else {
-        Err(format!("{} transition does not grow with load, so the run cannot be sized", edge))
-    }
 }
 
 /// One point of a cell's run and the tables it is compared against.
@@ -681,8 +662,8 @@ fn measure_holding(
             finished: None,
         };
         let ran = pool.run(job, pool::Role::Setup)?;
-        let pair =
-            characterise::resistance_pair(&ran.outcomes).map_err(|error| format!("cell {}: {}", cell.name, error))?;
+        let pair = resistance::resistance_pair(&driver, &ran.outcomes)
+            .map_err(|error| format!("cell {}: {}", cell.name, error))?;
         measured.insert((cell.name.clone(), Edge::Rise), pair.rise);
         measured.insert((cell.name.clone(), Edge::Fall), pair.fall);
     }
@@ -1247,21 +1228,6 @@ mod tests {
         let mut library = small();
         library.thresholds.slew_lower_threshold_pct_rise = Some(75.0);
         assert!(library_header(&library, &kit()).is_err());
-    }
-
-    #[test]
-    fn sizing_resistance_follows_the_transition_slope() {
-        // 1.386 RC from 20 to 80 %: a slope of 1.386 ns/pF is 1 kohm
-        let slope = (4.0f64).ln();
-        let transition = Table {
-            index_1: vec![1e-10, 2e-10],
-            index_2: vec![1e-15, 2e-15],
-            values: vec![vec![1e-11, 1e-11 + slope * 1e-12], vec![2e-11, 3e-11]],
-        };
-        assert!((sizing_resistance(&transition, Edge::Rise, &kit()).unwrap() - 1e3).abs() < 1e-6);
-        assert!((sizing_resistance(&transition, Edge::Fall, &kit()).unwrap() - 1e3).abs() < 1e-6);
-        let flat = Table { values: vec![vec![1e-11, 1e-11], vec![2e-11, 3e-11]], ..transition };
-        assert!(sizing_resistance(&flat, Edge::Rise, &kit()).is_err());
     }
 
     fn planned(library: &Library, cell: &str) -> (usize, Vec<String>) {

@@ -12,6 +12,7 @@ use crate::netlist;
 use crate::simulate::bench::{Driver, Kind, Levels, Point};
 use crate::simulate::deck::SHIPPED;
 use crate::simulate::job::{self, Job, Setup, Timer};
+use crate::simulate::kinds::resistance;
 use crate::simulate::pool::{self, Pool};
 use crate::spec::Spec;
 
@@ -530,7 +531,7 @@ fn plan<'a>(given: &'a Given, cell_name: &str, items: &[(usize, &Failed)]) -> Re
                 z * 1e15
             )));
         }
-        let resistance = direct::sizing_resistance(arc.transition, edge, &given.header).map_err(fail)?;
+        let resistance = resistance::sizing_resistance(arc.transition, edge, &given.header).map_err(fail)?;
         run.resistance.insert((arc.kind, edge), resistance);
 
         let points = &mut run.points;

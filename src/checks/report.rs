@@ -6,7 +6,7 @@ use crate::characterise::{ArcMiss, ArcSummary, Characterised};
 use crate::checks::direct::{LIMIT_ABS, LIMIT_PCT};
 use crate::checks::pending::MISSES_HEADER;
 use crate::common::{ArcKind, Edge};
-use crate::simulate::disable;
+use crate::simulate::kinds::disable;
 use crate::spec::Disable;
 use crate::table::Limits;
 

@@ -6,10 +6,11 @@ use std::sync::{Condvar, Mutex};
 
 use serde::{Deserialize, Serialize};
 
-use crate::simulate::job::{self, Job, Outcome, Ran, Setup};
+use crate::simulate::bench::Outcome;
+use crate::simulate::job::{self, Job, Ran, Setup};
 use crate::simulate::key::{self, Key, Shared};
-use crate::simulate::pool::{Pool, Role};
-use crate::simulate::{bench, identity, models, stop};
+use crate::simulate::pool::{Pool, Role, Store};
+use crate::simulate::{identity, models, render, stop};
 
 /// One stored point: its key, the digests of its key fields, and what ngspice gave.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -77,6 +78,12 @@ pub fn shared_fields(setup: &Setup) -> Result<Shared, String> {
 
 fn entry_path(folder: &Path, key: &str) -> PathBuf {
     folder.join(&key[..2]).join(format!("{}.json", key))
+}
+
+impl Store for Cache {
+    fn run(&self, pool: &Pool, job: Job, role: Role) -> Result<Ran, String> {
+        Cache::run(self, pool, job, role)
+    }
 }
 
 impl Cache {
@@ -302,7 +309,7 @@ impl Cache {
                 ("load", outcome.point.load),
                 ("applied", outcome.point.applied),
                 ("resistance", job.resistances[index]),
-                ("step", bench::step_of(&outcome.point, job.resistances[index], job.levels)),
+                ("step", render::step_of(&outcome.point, job.resistances[index], job.levels)),
                 ("pull", outcome.point.pull),
             ]
             .into_iter()
@@ -351,21 +358,6 @@ impl Cache {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::common::{sky130_header, ArcKind, Corner, Edge};
-    use crate::simulate::bench::{Kind, Levels, Point};
-    use crate::simulate::deck::SHIPPED;
-
-    fn copy(from: &Path, to: &Path) {
-        fs::create_dir_all(to).unwrap();
-        for entry in fs::read_dir(from).unwrap().flatten() {
-            let target = to.join(entry.file_name());
-            if entry.file_type().unwrap().is_dir() {
-                copy(&entry.path(), &target);
-            } else {
-                fs::copy(entry.path(), target).unwrap();
-            }
-        }
-    }
 
     fn scratch(name: &str) -> PathBuf {
         let folder = std::env::temp_dir().join(format!("zone-drift-cache-{}-{}", name, std::process::id()));
@@ -426,83 +418,5 @@ mod tests {
         assert!(reports[1].contains("its key or key fields differ from its name"), "{:?}", reports);
         assert!(reports.iter().all(|line| line.ends_with("simulated again")), "{:?}", reports);
         fs::remove_dir_all(&folder).unwrap();
-    }
-
-    #[test]
-    fn temporary_files_of_dead_writers_are_removed_and_live_ones_kept() {
-        let folder = scratch("leftovers");
-        fs::create_dir_all(folder.join("tmp")).unwrap();
-        let live = folder.join("tmp").join(format!("abc.{}.0", std::process::id()));
-        // a child that has ended and been reaped stands for a writer that died
-        let mut child = std::process::Command::new("true").spawn().unwrap();
-        child.wait().unwrap();
-        let dead = folder.join("tmp").join(format!("abc.{}.0", child.id()));
-        let nameless = folder.join("tmp/abc");
-        for file in [&live, &dead, &nameless] {
-            fs::write(file, "{").unwrap();
-        }
-        Cache::open(&folder, Shared::new(String::new(), String::new(), String::new()), Box::new(|_: &str| {})).unwrap();
-        assert!(live.exists() && !dead.exists() && !nameless.exists());
-        fs::remove_dir_all(&folder).unwrap();
-    }
-
-    #[test]
-    fn an_option_changes_the_options_field_alone() {
-        let models = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/models/kit/top.lib");
-        let shared =
-            |option: &str| shared_fields(&Setup { models: models.clone(), options: vec![option.to_string()] }).unwrap();
-        let (coarse, fine) = (shared("reltol=1e-3"), shared("reltol=1e-4"));
-        let driver = crate::simulate::bench::test_driver();
-        let corner = Corner { name: "a_025C_1v80".to_string(), process: "a".to_string(), temp: 25.0, vdd: 1.8 };
-        let levels = Levels::new(&corner, &sky130_header());
-        let point = Point {
-            kind: Kind::Arc(ArcKind::Combinational),
-            edge: Edge::Fall,
-            transition: 0.1e-9,
-            load: 5e-15,
-            applied: 3e-15,
-            pull: 0.0,
-        };
-        let old = key::point_key(&coarse, &SHIPPED, &driver, &levels, &corner, &point, 2000.0, "pins").unwrap();
-        let new = key::point_key(&fine, &SHIPPED, &driver, &levels, &corner, &point, 2000.0, "pins").unwrap();
-        assert_ne!(old.key, new.key);
-        for field in 0..5 {
-            assert_eq!(old.fields[field] == new.fields[field], field != 2, "field {}", key::FIELDS[field]);
-        }
-    }
-
-    #[test]
-    fn a_byte_that_only_another_section_reaches_changes_the_key() {
-        let folder = std::env::temp_dir().join(format!("zone-drift-cache-section-{}", std::process::id()));
-        let _ = fs::remove_dir_all(&folder);
-        copy(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/models"), &folder);
-        let setup = Setup { models: folder.join("kit/top.lib"), options: vec!["reltol=1e-3".to_string()] };
-        let before = shared_fields(&setup).unwrap();
-
-        // nested/b_only.spice is reached from section b alone
-        let changed = folder.join("kit/nested/b_only.spice");
-        let mut bytes = fs::read(&changed).unwrap();
-        bytes[0] ^= 1;
-        fs::write(&changed, bytes).unwrap();
-        let after = shared_fields(&setup).unwrap();
-        fs::remove_dir_all(&folder).unwrap();
-
-        let driver = crate::simulate::bench::test_driver();
-        let corner = Corner { name: "a_025C_1v80".to_string(), process: "a".to_string(), temp: 25.0, vdd: 1.8 };
-        let levels = Levels::new(&corner, &sky130_header());
-        let point = Point {
-            kind: Kind::Arc(ArcKind::Combinational),
-            edge: Edge::Fall,
-            transition: 0.1e-9,
-            load: 5e-15,
-            applied: 3e-15,
-            pull: 0.0,
-        };
-        let old = key::point_key(&before, &SHIPPED, &driver, &levels, &corner, &point, 2000.0, "pins").unwrap();
-        let new = key::point_key(&after, &SHIPPED, &driver, &levels, &corner, &point, 2000.0, "pins").unwrap();
-        assert_ne!(old.key, new.key);
-        for field in 0..5 {
-            assert_eq!(old.fields[field] == new.fields[field], field != 3, "field {}", key::FIELDS[field]);
-        }
     }
 }

@@ -7,9 +7,10 @@ use std::process::{Child, Command, ExitStatus, Stdio};
 use std::time::Instant;
 
 use crate::common::Corner;
-use crate::simulate::bench::{self, Driver, Levels, Point};
+use crate::simulate::bench::{Driver, Levels, Outcome, Point};
 use crate::simulate::deck::Templates;
 use crate::simulate::measure;
+use crate::simulate::render;
 use crate::simulate::stop;
 
 /// What every job needs besides its points.
@@ -17,14 +18,6 @@ use crate::simulate::stop;
 pub struct Setup {
     pub models: PathBuf,
     pub options: Vec<String>,
-}
-
-#[derive(Debug, Clone)]
-pub struct Outcome {
-    pub point: Point,
-    pub values: BTreeMap<String, f64>,
-    /// measures that ngspice could not take, in a lenient job only
-    pub failed: Vec<(String, String)>,
 }
 
 pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
@@ -124,12 +117,12 @@ pub fn run(job: &Job, progress: &(dyn Fn(&str) + Sync)) -> Result<Ran, String> {
     let mut expected = Vec::new();
     let mut input_times = Vec::new();
     for (index, (point, resistance)) in points.iter().zip(&job.resistances).enumerate() {
-        let rendered = bench::render_with(job.templates, job.driver, job.levels, point, index, *resistance)?;
+        let rendered = render::render_with(job.templates, job.driver, job.levels, point, index, *resistance)?;
         fragments.push(rendered.fragment);
         expected.push(rendered.expected);
         input_times.push(rendered.input_time);
     }
-    let deck = bench::deck_with(job.templates, job.driver, &fragments)?;
+    let deck = render::deck_with(job.templates, job.driver, &fragments)?;
     let deck_path = folder.join("deck.sp");
     let write = |name: &str, text: &str| {
         fs::write(folder.join(name), text).map_err(|error| format!("{}/{}: {}", folder.display(), name, error))

@@ -1,6 +1,7 @@
 use crate::common::{sha256, Corner};
 use crate::simulate::bench::{self, Driver, Kind, Levels, Point};
 use crate::simulate::deck::Templates;
+use crate::simulate::render;
 
 /// Key fields in the order they are hashed.
 pub const FIELDS: [&str; 5] = ["deck", "corner", "options", "models", "ngspice"];
@@ -45,8 +46,8 @@ pub fn deck_text(
     point: &Point,
     resistance: f64,
 ) -> Result<String, String> {
-    let rendered = bench::render_with(templates, driver, levels, point, 0, resistance)?;
-    let deck = bench::deck_with(templates, driver, &[rendered.fragment])?;
+    let rendered = render::render_with(templates, driver, levels, point, 0, resistance)?;
+    let deck = render::deck_with(templates, driver, &[rendered.fragment])?;
     Ok(format!("{}\n{}", deck, driver.subcircuit.text))
 }
 
@@ -80,8 +81,8 @@ pub fn template_text(
     resistance: f64,
     pins: &str,
 ) -> Result<String, String> {
-    let fragment = bench::symbolic(templates, driver, levels, point, resistance)?;
-    let deck = bench::deck_with(templates, driver, &[fragment])?;
+    let fragment = render::symbolic(templates, driver, levels, point, resistance)?;
+    let deck = render::deck_with(templates, driver, &[fragment])?;
     let basis = match point.kind {
         Kind::Arc(_) => format!("* derivation {} pins {}\n", bench::DERIVATION, pins),
         _ => String::new(),

@@ -1,11 +1,14 @@
 pub mod bench;
-pub mod cache;
 pub mod deck;
-pub mod disable;
 pub mod identity;
-pub mod job;
-pub mod key;
+pub mod kinds;
 pub mod measure;
 pub mod models;
-pub mod pool;
+pub mod render;
 pub mod stop;
+
+pub mod job;
+pub mod key;
+pub mod pool;
+
+pub mod cache;

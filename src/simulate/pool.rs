@@ -1,8 +1,8 @@
 use std::collections::VecDeque;
 use std::sync::{Condvar, Mutex};
 
-use crate::simulate::cache::Cache;
-use crate::simulate::job::{self, Job, Outcome, Ran};
+use crate::simulate::bench::Outcome;
+use crate::simulate::job::{self, Job, Ran};
 
 /// Least estimated transient work of one piece of a split job, in model loads.
 pub const LOADS_PER_PIECE: f64 = 3.0;
@@ -65,13 +65,18 @@ pub fn deal(points: usize, pieces: usize) -> Vec<Vec<usize>> {
     dealt
 }
 
+/// Stored points that a pool takes before it simulates, as the cache keeps them.
+pub trait Store: Sync {
+    fn run(&self, pool: &Pool, job: Job, role: Role) -> Result<Ran, String>;
+}
+
 /// One pool of ngspice workers for a whole command: jobs of every cell and corner wait in one queue.
 pub struct Pool<'a> {
     workers: usize,
     progress: &'a (dyn Fn(&str) + Sync),
     state: Mutex<State>,
     turn: Condvar,
-    cache: Option<&'a Cache>,
+    cache: Option<&'a dyn Store>,
 }
 
 impl<'a> Pool<'a> {
@@ -83,7 +88,7 @@ impl<'a> Pool<'a> {
     }
 
     /// Takes stored points from the cache and stores every point simulated.
-    pub fn with_cache(self, cache: &'a Cache) -> Pool<'a> {
+    pub fn with_cache(self, cache: &'a dyn Store) -> Pool<'a> {
         Pool { cache: Some(cache), ..self }
     }
 

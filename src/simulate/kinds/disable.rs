@@ -1,6 +1,6 @@
 use crate::common::{Edge, Table};
-use crate::simulate::bench;
-use crate::simulate::job::Outcome;
+use crate::simulate::bench::{self, Arm, Driver, Levels, Outcome, Point};
+use crate::simulate::deck::Templates;
 
 /// Values that a disable point prints from its operating point, besides the bench's measures.
 pub const HELD: [&str; 3] = ["zd_op", "zd_vdd", "zd_target"];
@@ -32,6 +32,39 @@ pub fn stop(full: f64, pull: f64, load: f64) -> f64 {
 /// Largest step: a tenth of the time that the pull takes to move Z by the change on the load index.
 pub fn step(pull: f64, load: f64, change: f64) -> f64 {
     bench::on_ladder(pull * load * change / 10.0)
+}
+
+/// Rise is 0 to Z: the pull-down holds Z against a pull to vdd, and the reverse for fall.
+pub fn arm(templates: &Templates, driver: &Driver, levels: &Levels, point: &Point) -> Result<Arm, String> {
+    let mut values = Vec::new();
+    let mut set = |key: &str, value: String| values.push((key.to_string(), value));
+    let edge = bench::disable_edge(driver);
+    let held_high = point.edge == Edge::Fall;
+    let (ramp_from, _) = levels.slew_levels(edge);
+    let ramp_to = levels.input_threshold(edge);
+    let full = levels.full_swing(point.transition, edge);
+    let input_time = (ramp_to - ramp_from).abs() * full;
+    if !(point.pull > 0.0 && point.pull.is_finite()) {
+        return Err(format!("{}: a disable point needs a pull, not {}", point.label(), point.pull));
+    }
+    set("pull", bench::number(point.pull));
+    set("pull_to", bench::rail(!held_high));
+    set("toward", if held_high { "-" } else { "+" }.to_string());
+    set("change", bench::number(levels.change));
+    set("input_threshold", bench::share(levels.input_threshold(edge)));
+    set("ramp_from", bench::share(ramp_from));
+    set("ramp_to", bench::share(ramp_to));
+    set("held_at", bench::number(bench::START));
+    set("input_level", bench::rail(driver.input_for(held_high)));
+    set("enable_on", bench::rail(driver.enable_on()));
+    set("enable_off", bench::rail(!driver.enable_on()));
+    set("applied", bench::number(point.applied));
+    set("load", bench::number(point.load));
+    set("stop", bench::number(stop(full, point.pull, point.load)));
+    set("step", bench::number(step(point.pull, point.load, levels.change)));
+    set("full", bench::number(full));
+    let measures = bench::MEASURES.iter().chain(&HELD).map(|name| name.to_string()).collect();
+    Ok(Arm { template: templates.three_state_disable, values, ramped: "ven", input_time, measures })
 }
 
 /// Held level of a disable point and the level that the divider of on-resistance and pull gives.
@@ -177,7 +210,7 @@ pub fn hand_check(delay: &Table, held: &Held, resistance: f64, change: f64) -> R
 mod tests {
     use super::*;
     use crate::common::ArcKind;
-    use crate::simulate::bench::{Kind, Point};
+    use crate::simulate::bench::Kind;
     use std::collections::BTreeMap;
 
     const VDD: f64 = 1.6;
