@@ -194,6 +194,11 @@ pub fn count(number: usize, one: &str, many: &str) -> String {
     format!("{number} {}", if number == 1 { one } else { many })
 }
 
+/// A cell, corner or pin name as it stands in a signoff item or a CSV field.
+pub fn plain_word(text: &str) -> bool {
+    !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '-' | '.'))
+}
+
 #[cfg(test)]
 pub(crate) fn sky130_header() -> KitHeader {
     let unit = |symbol: &str, si: f64| Unit { multiplier: 1.0, symbol: symbol.to_string(), si };

@@ -7,4 +7,3 @@ pub mod netlist;
 pub mod record;
 pub mod simulate;
 pub mod spec;
-pub mod table;

@@ -4,11 +4,12 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use zone_drift::characterise::{self, Characterised, Context};
-use zone_drift::checks::{direct, first_index, medians, pending, prune, reconcile, report, slew};
+use zone_drift::characterise::flow::{self, Characterised, Context};
+use zone_drift::characterise::{direct, misses, report};
+use zone_drift::checks::{first_index, histogram, medians, pending, prune, reconcile, slew};
 use zone_drift::common::{sha256, Corner, KitHeader};
 use zone_drift::drift;
-use zone_drift::liberty::{self, header};
+use zone_drift::liberty::{header, writer};
 use zone_drift::record;
 use zone_drift::simulate::bench::Levels;
 use zone_drift::simulate::cache::{self, Cache};
@@ -247,7 +248,7 @@ fn main() -> ExitCode {
         Command::CheckArcs { library, spec, report, build, jobs } => {
             check_arcs(&library, spec.as_deref(), &report, &build, jobs)
         }
-        Command::Median { csv, max } => direct::median_check(&csv, max).map(|line| println!("{}", line)),
+        Command::Median { csv, max } => medians::median_check(&csv, max).map(|line| println!("{}", line)),
         Command::Medians { references, removed, out } => {
             medians::medians(&references, &removed, &out).map(|text| println!("{}", text))
         }
@@ -280,7 +281,7 @@ fn main() -> ExitCode {
                 flagged: list(flagged),
                 shares_of,
             };
-            let request = drift::Request {
+            let request = drift::run::Request {
                 base: &base,
                 new: &new,
                 build: &build,
@@ -289,10 +290,10 @@ fn main() -> ExitCode {
                 expect: &expect,
                 rows: rows.as_deref(),
             };
-            drift::drift(&request, &progress).map(|line| println!("{}", line))
+            drift::run::drift(&request, &progress).map(|line| println!("{}", line))
         }
         Command::Histograms { kit, direct, drift: reports, out } => {
-            drift::histogram::histograms(&kit, &direct, &reports, &out).map(|summary| println!("{}", summary))
+            histogram::histograms(&kit, &direct, &reports, &out).map(|summary| println!("{}", summary))
         }
         Command::SlewTest { libraries, out, build } => {
             slew::slew_test(&libraries, &build, out.as_deref()).map(|summary| println!("{}", summary))
@@ -421,7 +422,7 @@ enum Grid {
 fn inputs_of(spec: &spec::Spec) -> Result<record::Inputs, String> {
     let mut drivers = Vec::new();
     for driver in &spec.drivers {
-        drivers.push(record::DriverRecord::of(&characterise::driver_of(driver)?, &driver.netlist));
+        drivers.push(record::DriverRecord::of(&flow::driver_of(driver)?, &driver.netlist));
     }
     Ok(record::Inputs {
         options: spec.options.clone(),
@@ -476,7 +477,7 @@ fn run(
             .map(|(driver, (corner, header, _))| {
                 let context = &context;
                 scope.spawn(move || {
-                    characterise::characterise(context, driver, corner, header)
+                    flow::characterise(context, driver, corner, header)
                         .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))
                 })
             })
@@ -496,7 +497,7 @@ fn run(
         let library = format!("zone_drift_{}_{}", set, corner.name);
         heads.push(write_recorded(
             &folder.join("library.head"),
-            &liberty::header(&library, header, corner, &spec.disable, &generator),
+            &writer::header(&library, header, corner, &spec.disable, &generator),
         )?);
     }
     let mut fragments: Vec<Vec<record::CellFiles>> = vec![Vec::new(); headers.len()];
@@ -506,12 +507,12 @@ fn run(
             Ok(cell) => {
                 let folder = build.join("cells").join(set).join(&corner.name);
                 let name = &cell.cell.name;
-                let text = liberty::cell(&cell.cell, header)
-                    .map_err(|error| format!("{} {}: {}", name, corner.name, error))?;
+                let text =
+                    writer::cell(&cell.cell, header).map_err(|error| format!("{} {}: {}", name, corner.name, error))?;
                 let lib = write_recorded(&folder.join(format!("{}.lib", name)), &text)?;
                 let templates = write_recorded(
                     &folder.join(format!("{}.templates", name)),
-                    &(liberty::templates(&cell.cell).join("\n") + "\n"),
+                    &(writer::templates(&cell.cell).join("\n") + "\n"),
                 )?;
                 let position = headers
                     .iter()
@@ -521,20 +522,17 @@ fn run(
                     name: name.clone(),
                     lib: Some(lib),
                     templates: Some(templates),
-                    pins: characterise::pin_figures(&cell.pins),
+                    pins: record::pin_figures(&cell.pins),
                     arcs: cell.index.clone(),
                 });
                 write(
                     &folder.join(format!("{}.direct.csv", name)),
                     &report::comparisons_csv(&corner.name, &cell.checked.comparisons),
                 )?;
-                write(
-                    &folder.join(format!("{}.points.csv", name)),
-                    &characterise::points_csv(name, corner, &cell.points),
-                )?;
+                write(&folder.join(format!("{}.points.csv", name)), &flow::points_csv(name, corner, &cell.points))?;
                 write(
                     &folder.join(format!("{}.misses.csv", name)),
-                    &report::misses_csv(name, &corner.name, &cell.misses),
+                    &misses::csv(&misses::rows_of(name, &corner.name, &cell.misses)),
                 )?;
                 write(
                     &build.join("reports").join(format!("direct-{}-{}-{}.md", set, corner.name, name)),
@@ -590,7 +588,7 @@ fn run_frozen(
     cache: &Cache,
     pool: &Pool,
 ) -> Result<(), String> {
-    let setting = characterise::Setting {
+    let setting = flow::Setting {
         pool,
         build,
         setup: Setup { models: spec.kit.models.clone(), options: spec.options.clone() },
@@ -615,14 +613,11 @@ fn run_frozen(
                         base_corner.cells.iter().find(|cell| cell.name == driver.name).ok_or_else(|| {
                             format!("run {} holds no {} at {}", base.run, driver.name, base_corner.name)
                         })?;
-                    characterise::Frozen::Index(cell.arcs.clone())
+                    flow::Frozen::Index(cell.arcs.clone())
                 }
                 _ => {
                     let grid = spec.grid(driver);
-                    characterise::Frozen::Start {
-                        transition_ns: grid.transition_ns.clone(),
-                        load_pf: grid.load_pf.clone(),
-                    }
+                    flow::Frozen::Start { transition_ns: grid.transition_ns.clone(), load_pf: grid.load_pf.clone() }
                 }
             };
             tasks.push((driver, corner, header, frozen));
@@ -630,24 +625,17 @@ fn run_frozen(
     }
 
     let timer = Timer::start();
-    let results: Vec<Result<characterise::FrozenRun, String>> = std::thread::scope(|scope| {
+    let results: Vec<Result<flow::FrozenRun, String>> = std::thread::scope(|scope| {
         let handles: Vec<_> = tasks
             .iter()
             .map(|(driver, corner, header, frozen)| {
                 let setting = &setting;
                 scope.spawn(move || {
-                    let bench_driver = characterise::driver_of(driver)?;
+                    let bench_driver = flow::driver_of(driver)?;
                     let mut levels = Levels::new(corner, header);
                     levels.change = spec.disable.change_pct / 100.0;
-                    characterise::characterise_frozen(
-                        setting,
-                        &bench_driver,
-                        corner,
-                        &levels,
-                        spec.disable.pull_ratio,
-                        frozen,
-                    )
-                    .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))
+                    flow::characterise_frozen(setting, &bench_driver, corner, &levels, spec.disable.pull_ratio, frozen)
+                        .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))
                 })
             })
             .collect();
@@ -684,7 +672,7 @@ fn run_frozen(
                     .iter()
                     .position(|(other, _, _)| other.name == corner.name)
                     .expect("the task's corner is a header's");
-                cells[position].push(done.record(&driver.name));
+                cells[position].push(record::frozen_cell(&driver.name, &done));
             }
         }
     }
@@ -716,7 +704,7 @@ fn run_frozen(
         // a head of its own name, so that a refined run of the set keeps the head its record names
         let head = write_recorded(
             &folder.join("frozen.head"),
-            &liberty::header(
+            &writer::header(
                 &library,
                 header,
                 corner,

@@ -4,8 +4,9 @@ use std::path::{Path, PathBuf};
 
 use serde::{Deserialize, Serialize};
 
+use crate::characterise::flow::{ArcIndex, FrozenRun, Pins};
 use crate::common::{sha256, Corner, KitHeader, Level};
-use crate::liberty;
+use crate::liberty::writer;
 use crate::netlist;
 use crate::simulate::bench::Driver;
 use crate::simulate::cache::Taken;
@@ -18,18 +19,6 @@ use crate::simulate::stop;
 pub struct File {
     pub path: PathBuf,
     pub sha256: String,
-}
-
-/// Final index of one arc edge of a cell and corner, whether the edge was written or left out.
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct ArcIndex {
-    pub kind: String,
-    pub edge: String,
-    /// s
-    pub index_1: Vec<f64>,
-    /// load index (F)
-    pub index_2: Vec<f64>,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -55,6 +44,32 @@ pub const PIN_FIGURES: [&str; 8] = [
     "resistance_rise",
     "resistance_fall",
 ];
+
+/// Figures of the pins job by the names of a cell record.
+pub fn pin_figures(pins: &Pins) -> BTreeMap<String, f64> {
+    let values = [
+        pins.input.rise,
+        pins.input.fall,
+        pins.enable.rise,
+        pins.enable.fall,
+        pins.z.rise,
+        pins.z.fall,
+        pins.resistance.rise,
+        pins.resistance.fall,
+    ];
+    PIN_FIGURES.iter().map(|name| name.to_string()).zip(values).collect()
+}
+
+/// The cell record of a frozen run, which holds no library fragment.
+pub fn frozen_cell(name: &str, run: &FrozenRun) -> CellFiles {
+    CellFiles {
+        name: name.to_string(),
+        lib: None,
+        templates: None,
+        pins: pin_figures(&run.pins),
+        arcs: run.index.clone(),
+    }
+}
 
 /// Deck templates of a run, so that a drift chain can render its decks again.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -398,7 +413,7 @@ pub fn merge(manifests: &[Manifest], set: &str, build: &Path) -> Result<Vec<Path
             templates.extend(recorded(cell_templates)?.lines().map(str::to_string));
             fragments.push(recorded(lib)?);
         }
-        let text = liberty::merge(&recorded(head)?, &templates, &fragments);
+        let text = writer::merge(&recorded(head)?, &templates, &fragments);
         let path = folder.join(corner).join(format!("zone_drift_{}_{}.lib", set, corner));
         let parent = path.parent().expect("a library lies in a folder");
         stop::guarded(|| fs::create_dir_all(parent).map_err(|error| format!("{}: {}", parent.display(), error)))?;

@@ -10,6 +10,7 @@ use toml::Spanned;
 
 use crate::common::{Corner, Level};
 use crate::liberty::header;
+use crate::liberty::writer::Disable;
 use crate::netlist::{self, Netlist};
 
 pub const KITS: [&str; 1] = ["sky130A"];
@@ -41,20 +42,6 @@ pub struct Spec {
     pub grids: BTreeMap<String, Grid>,
     pub drivers: Vec<Driver>,
     pub disable: Disable,
-}
-
-/// Disable bench: the pull on Z as a multiple of the holding device's on-resistance, and
-/// the change of Z (percent of vdd) from its held level that ends the delay.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Disable {
-    pub pull_ratio: f64,
-    pub change_pct: f64,
-}
-
-impl Default for Disable {
-    fn default() -> Disable {
-        Disable { pull_ratio: DEFAULT_PULL_RATIO, change_pct: DEFAULT_CHANGE_PCT }
-    }
 }
 
 #[derive(Debug, Clone)]
@@ -252,7 +239,7 @@ pub fn parse(text: &str, file: &Path) -> Result<Spec, SpecError> {
             check_range(disable.change_pct, CHANGE_PCT, "%").map_err(|m| fail("disable.change_pct".into(), m))?;
             disable
         }
-        None => Disable::default(),
+        None => Disable { pull_ratio: DEFAULT_PULL_RATIO, change_pct: DEFAULT_CHANGE_PCT },
     };
 
     Ok(Spec { file: file.to_path_buf(), kit, options, corners, corner_headers, grids, drivers, disable })

@@ -3,7 +3,7 @@ use std::io::{BufRead, BufReader};
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, Stdio};
 
-use zone_drift::characterise;
+use zone_drift::characterise::flow as characterise;
 use zone_drift::common::{Corner, Edge};
 use zone_drift::liberty::header;
 use zone_drift::simulate::bench::{Driver, Kind, Levels, Pin, Point, CAPACITANCE_RAMP};

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 mod common;
 use common::Bench;
 
-use zone_drift::characterise::{self, Context};
+use zone_drift::characterise::flow::{self as characterise, Context};
 use zone_drift::common::{ArcKind, Edge, Level};
 use zone_drift::netlist;
 use zone_drift::simulate::bench::{self, Driver, Kind, Pin, Point};

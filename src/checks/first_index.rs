@@ -1,6 +1,5 @@
 use std::path::{Path, PathBuf};
 
-use crate::checks::direct;
 use crate::common::{count, Edge, Table};
 use crate::liberty::reader::{self, Library, Timing};
 use crate::spec::Spec;
@@ -48,7 +47,7 @@ pub fn check_library(library: &Library, path: &Path, spec: &Spec, problems: &mut
             problems.push(format!("{file}:{}: cell {} is no driver of {}", cell.line, cell.name, spec.file.display()));
             continue;
         };
-        let reading = match direct::reading(cell) {
+        let reading = match reader::reading(cell) {
             Ok(reading) => reading,
             Err(message) => {
                 problems.push(format!("{file}:{}: {message}", cell.line));

@@ -3,9 +3,8 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::checks::direct::{self, ReferenceRow};
-use crate::checks::pending::{self, kind_of, LeftOut};
-use crate::common::Edge;
+use crate::characterise::misses::{self, LeftOut};
+use crate::common::{plain_word, ArcKind, Edge};
 
 pub const HEADER: &str = "corner,enable_pct,enable_count,overall_pct,overall_count,passes";
 
@@ -19,7 +18,7 @@ pub fn corner_of(path: &Path) -> Result<String, String> {
     let name = path.file_name().and_then(|name| name.to_str()).unwrap_or("");
     name.strip_prefix("reference.")
         .and_then(|rest| rest.strip_suffix(".csv"))
-        .filter(|corner| crate::checks::reconcile::plain_word(corner))
+        .filter(|corner| plain_word(corner))
         .map(str::to_string)
         .ok_or_else(|| {
             format!("{}: the file is not named reference.CORNER.csv, so its corner is unknown", path.display())
@@ -35,7 +34,7 @@ pub fn removed(paths: &[PathBuf]) -> Result<BTreeSet<LeftOut>, String> {
     let mut arcs = BTreeSet::new();
     let mut errors = Vec::new();
     for path in paths {
-        match read_text(path).and_then(|text| pending::read_misses(&text, path)) {
+        match read_text(path).and_then(|text| misses::read(&text, path)) {
             Ok(listed) => arcs.extend(listed.into_iter().map(|(arc, _)| arc)),
             Err(message) => errors.push(message),
         }
@@ -71,7 +70,7 @@ fn of_removed(row: &ReferenceRow, corner: &str, removed: &BTreeSet<LeftOut>, fil
     related_of(&row.arc).ok_or_else(|| fail(format!("arc `{}` is not RELATED-PIN", row.arc)))?;
     let edge = edge_of_table(&row.table)
         .ok_or_else(|| fail(format!("table `{}` is no delay or transition table", row.table)))?;
-    let Some(kind) = kind_of(&row.timing_type) else {
+    let Some(kind) = ArcKind::from_name(&row.timing_type) else {
         return Ok(false);
     };
     let arc = LeftOut { cell: row.cell.clone(), corner: corner.to_string(), kind, edge };
@@ -135,12 +134,12 @@ pub fn corner_medians(
         }
     }
     let overall: Vec<f64> = kept.iter().map(|row| row.error_pct).collect();
-    let enable: Vec<f64> = kept.iter().filter(|row| direct::is_enable(row)).map(|row| row.error_pct).collect();
+    let enable: Vec<f64> = kept.iter().filter(|row| is_enable(row)).map(|row| row.error_pct).collect();
     let medians = CornerMedians {
         corner: corner.to_string(),
-        enable: direct::median(&enable).map(rounded),
+        enable: median(&enable).map(rounded),
         enable_count: enable.len(),
-        overall: direct::median(&overall).map(rounded),
+        overall: median(&overall).map(rounded),
         overall_count: overall.len(),
     };
     Ok((medians, rows.len() - kept.len()))
@@ -192,7 +191,7 @@ pub fn read(text: &str, file: &Path) -> Result<Vec<(CornerMedians, usize)>, Stri
             overall: percent(3)?,
             overall_count: count(4)?,
         };
-        if !crate::checks::reconcile::plain_word(&medians.corner) {
+        if !plain_word(&medians.corner) {
             return Err(fail(format!("corner `{}` is no plain name", medians.corner)));
         }
         if medians.enable.is_none() != (medians.enable_count == 0)
@@ -228,7 +227,7 @@ pub fn medians(references: &[PathBuf], removed_paths: &[PathBuf], out: &Path) ->
     let mut by_corner: BTreeMap<String, (CornerMedians, usize)> = BTreeMap::new();
     for path in references {
         let corner = corner_of(path)?;
-        let rows = direct::reference_rows(&read_text(path)?, path)?;
+        let rows = reference_rows(&read_text(path)?, path)?;
         let found = corner_medians(&corner, &rows, &removed, path)?;
         if by_corner.insert(corner.clone(), found).is_some() {
             return Err(format!("two reference CSVs are given for corner {}", corner));
@@ -261,6 +260,138 @@ pub fn medians(references: &[PathBuf], removed_paths: &[PathBuf], out: &Path) ->
     Ok(text)
 }
 
+// signoff's reference CSV
+
+pub const REFERENCE_HEADER: &str = "cell,arc,timing_type,table,index,own_ps,kit_ps";
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Medians {
+    /// percent
+    pub enable: f64,
+    pub enable_count: usize,
+    /// percent
+    pub overall: f64,
+    pub overall_count: usize,
+}
+
+impl Medians {
+    pub fn line(&self) -> String {
+        format!(
+            "enable-only median error: {:.3} % ({} entries); overall median error: {:.3} % ({} entries)",
+            self.enable, self.enable_count, self.overall, self.overall_count
+        )
+    }
+}
+
+/// Middle value, or the mean of the two middle values of an even count.
+pub fn median(values: &[f64]) -> Option<f64> {
+    let mut sorted = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let count = sorted.len();
+    match count {
+        0 => None,
+        _ if count % 2 == 1 => Some(sorted[count / 2]),
+        _ => Some((sorted[count / 2 - 1] + sorted[count / 2]) / 2.0),
+    }
+}
+
+/// One row of signoff's reference CSV, with its error against the kit in percent.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ReferenceRow {
+    pub cell: String,
+    pub arc: String,
+    pub timing_type: String,
+    pub table: String,
+    pub own_ps: f64,
+    pub kit_ps: f64,
+    pub error_pct: f64,
+    pub line: usize,
+}
+
+pub fn reference_rows(text: &str, file: &Path) -> Result<Vec<ReferenceRow>, String> {
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, header)) if header.trim_end_matches('\r') == REFERENCE_HEADER => {}
+        Some((_, header)) => {
+            return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, REFERENCE_HEADER))
+        }
+        None => return Err(format!("{}: empty file", file.display())),
+    }
+
+    let mut rows = Vec::new();
+    for (index, line) in lines {
+        let fail = |message: String| format!("{}:{}: {}", file.display(), index + 1, message);
+        let fields: Vec<&str> = line.trim_end_matches('\r').split(',').collect();
+        if fields.len() != 7 {
+            return Err(fail(format!("{} columns, expected 7", fields.len())));
+        }
+        let number = |column: usize| {
+            fields[column].trim().parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| {
+                fail(format!(
+                    "{} is `{}`, not a number",
+                    REFERENCE_HEADER.split(',').nth(column).unwrap_or(""),
+                    fields[column]
+                ))
+            })
+        };
+        let own = number(5)?;
+        let kit = number(6)?;
+        // the kit has negative delays at slow inputs, so the error is taken against |kit|
+        if kit == 0.0 {
+            return Err(fail(format!("kit_ps is {}, so no relative error can be formed", kit)));
+        }
+        rows.push(ReferenceRow {
+            cell: fields[0].trim().to_string(),
+            arc: fields[1].trim().to_string(),
+            timing_type: fields[2].trim().to_string(),
+            table: fields[3].trim().to_string(),
+            own_ps: own,
+            kit_ps: kit,
+            error_pct: (own - kit).abs() / kit.abs() * 100.0,
+            line: index + 1,
+        });
+    }
+    Ok(rows)
+}
+
+pub fn is_enable(row: &ReferenceRow) -> bool {
+    row.timing_type == "three_state_enable"
+}
+
+pub fn reference_medians(text: &str, file: &Path) -> Result<Medians, String> {
+    let rows = reference_rows(text, file)?;
+    let overall: Vec<f64> = rows.iter().map(|row| row.error_pct).collect();
+    let enable: Vec<f64> = rows.iter().filter(|row| is_enable(row)).map(|row| row.error_pct).collect();
+    let enable_median = median(&enable).ok_or_else(|| format!("{}: no three_state_enable row", file.display()))?;
+    let overall_median = median(&overall).expect("an enable row is a row");
+    Ok(Medians {
+        enable: enable_median,
+        enable_count: enable.len(),
+        overall: overall_median,
+        overall_count: overall.len(),
+    })
+}
+
+/// The medians line, or a failure when the enable-only median lies above `max` percent.
+pub fn median_check(path: &Path, max: f64) -> Result<String, String> {
+    let text = fs::read_to_string(path).map_err(|error| format!("{}: {}", path.display(), error))?;
+    limit(&reference_medians(&text, path)?, max)
+}
+
+pub fn limit(medians: &Medians, max: f64) -> Result<String, String> {
+    if !(max.is_finite() && max >= 0.0) {
+        return Err(format!("--max {} is not a usable limit", max));
+    }
+    let line = medians.line();
+    if medians.enable > max {
+        return Err(format!(
+            "{}\nenable-only median error {:.3} % lies above the limit of {} %",
+            line, medians.enable, max
+        ));
+    }
+    Ok(line)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -270,8 +401,8 @@ mod tests {
     const FILE: &str = "reference.tt_025C_1v80.csv";
 
     fn rows(lines: &[&str]) -> Vec<ReferenceRow> {
-        let text = format!("{}\n{}\n", direct::REFERENCE_HEADER, lines.join("\n"));
-        direct::reference_rows(&text, Path::new(FILE)).unwrap()
+        let text = format!("{}\n{}\n", REFERENCE_HEADER, lines.join("\n"));
+        reference_rows(&text, Path::new(FILE)).unwrap()
     }
 
     fn of(lines: &[&str], removed: &BTreeSet<LeftOut>) -> CornerMedians {
@@ -408,12 +539,9 @@ mod tests {
         };
         fails("c,TE_B-Z,three_state_enable,rise_constraint,0 0,101,100", "table `rise_constraint`");
         fails("c,TE_B,three_state_enable,cell_rise,0 0,101,100", "arc `TE_B`");
-        let text = format!(
-            "{}\n{}\nc,TE_B-Z,three_state_enable,cell_rise,0 0,1o1,100\n",
-            direct::REFERENCE_HEADER,
-            enable("101")
-        );
-        assert!(direct::reference_rows(&text, Path::new(FILE)).unwrap_err().contains("own_ps is `1o1`"));
+        let text =
+            format!("{}\n{}\nc,TE_B-Z,three_state_enable,cell_rise,0 0,1o1,100\n", REFERENCE_HEADER, enable("101"));
+        assert!(reference_rows(&text, Path::new(FILE)).unwrap_err().contains("own_ps is `1o1`"));
     }
 
     fn removed_file(folder: &Path, text: &str) -> PathBuf {
@@ -427,8 +555,8 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("zone-drift-medians-garbled-{}", std::process::id()));
         fs::create_dir_all(&folder).unwrap();
         let reference = folder.join(FILE);
-        fs::write(&reference, format!("{}\n{}\n", direct::REFERENCE_HEADER, enable("101"))).unwrap();
-        let removed = removed_file(&folder, &format!("{}\n", pending::MISSES_HEADER));
+        fs::write(&reference, format!("{}\n{}\n", REFERENCE_HEADER, enable("101"))).unwrap();
+        let removed = removed_file(&folder, &format!("{}\n", misses::HEADER));
         let out = folder.join("reports/medians.csv");
         let fails = |references: &[PathBuf], removed: &[PathBuf], wanted: &str| {
             let error = medians(references, removed, &out).unwrap_err();
@@ -441,10 +569,7 @@ mod tests {
         fails(std::slice::from_ref(&reference), &[folder.join("absent.csv")], "absent.csv: cannot read");
         let garbled = removed_file(
             &folder,
-            &format!(
-                "{}\nc,{CORNER},three_state_enable,up,delay,0.1,0.0069,95.2,72.6,31.1,signoff\n",
-                pending::MISSES_HEADER
-            ),
+            &format!("{}\nc,{CORNER},three_state_enable,up,delay,0.1,0.0069,95.2,72.6,31.1,signoff\n", misses::HEADER),
         );
         fails(std::slice::from_ref(&reference), &[garbled], "removed.csv:2: edge");
         let other = folder.join("medians.tt_025C_1v80.csv");
@@ -463,13 +588,13 @@ mod tests {
         fs::create_dir_all(&folder).unwrap();
         let typical = folder.join("reference.tt_025C_1v80.csv");
         let slow = folder.join("reference.ss_100C_1v60.csv");
-        fs::write(&typical, format!("{}\n{}\n{}\n", direct::REFERENCE_HEADER, enable("190"), enable("110"))).unwrap();
-        fs::write(&slow, format!("{}\n{}\n{}\n", direct::REFERENCE_HEADER, enable("130"), input("101"))).unwrap();
+        fs::write(&typical, format!("{}\n{}\n{}\n", REFERENCE_HEADER, enable("190"), enable("110"))).unwrap();
+        fs::write(&slow, format!("{}\n{}\n{}\n", REFERENCE_HEADER, enable("130"), input("101"))).unwrap();
         let removed = removed_file(
             &folder,
             &format!(
                 "{}\nc,{CORNER},three_state_enable,rise,delay,0.100000,0.006900,95.2000,72.6000,31.129,signoff\n",
-                pending::MISSES_HEADER
+                misses::HEADER
             ),
         );
         let out = folder.join("reports/medians.csv");
@@ -531,5 +656,134 @@ mod tests {
         let error = read("corner,passes\n", Path::new("medians.csv")).unwrap_err();
         assert!(error.contains(":1: header"), "{error}");
         assert!(read("", Path::new("medians.csv")).unwrap_err().contains("empty file"));
+    }
+
+    #[test]
+    fn median_of_odd_and_even_counts() {
+        assert_eq!(median(&[3.0, 1.0, 2.0]), Some(2.0));
+        assert_eq!(median(&[4.0, 1.0, 3.0, 2.0]), Some(2.5));
+        assert_eq!(median(&[7.0]), Some(7.0));
+        assert_eq!(median(&[]), None);
+    }
+
+    #[test]
+    fn median_of_unequal_values_in_both_orders() {
+        assert_eq!(median(&[1.0, 3.0]), Some(2.0));
+        assert_eq!(median(&[3.0, 1.0]), Some(2.0));
+        assert_eq!(median(&[1.0, 9.0, 5.0]), Some(5.0));
+        assert_eq!(median(&[9.0, 5.0, 1.0]), Some(5.0));
+    }
+
+    fn check_case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/check").join(name)
+    }
+
+    fn reference_text(lines: &[&str]) -> String {
+        format!("{}\n{}\n", REFERENCE_HEADER, lines.join("\n"))
+    }
+
+    #[test]
+    fn medians_of_the_case_file() {
+        let line = median_check(&check_case("reference.csv"), 25.0).unwrap();
+        assert_eq!(line, "enable-only median error: 10.000 % (3 entries); overall median error: 7.500 % (6 entries)");
+    }
+
+    #[test]
+    fn own_value_above_or_below_the_kit_counts_alike() {
+        let above = reference_medians(
+            &reference_text(&[
+                "c,TE-Z,three_state_enable,cell_rise,0 0,120,100",
+                "c,TE-Z,three_state_enable,cell_fall,0 0,90,100",
+            ]),
+            Path::new("above.csv"),
+        )
+        .unwrap();
+        let below = reference_medians(
+            &reference_text(&[
+                "c,TE-Z,three_state_enable,cell_fall,0 0,90,100",
+                "c,TE-Z,three_state_enable,cell_rise,0 0,120,100",
+            ]),
+            Path::new("below.csv"),
+        )
+        .unwrap();
+        assert_eq!(above, below);
+        assert!((above.enable - 15.0).abs() < 1e-9);
+        assert_eq!(above.enable_count, 2);
+        assert_eq!(above.overall_count, 2);
+    }
+
+    #[test]
+    fn median_just_past_and_just_inside_the_limit() {
+        let of = |own: &str| {
+            reference_medians(
+                &reference_text(&[&format!("c,TE-Z,three_state_enable,cell_rise,0 0,{own},100")]),
+                Path::new("limit.csv"),
+            )
+            .unwrap()
+        };
+        assert!(limit(&of("125.001"), 25.0).is_err());
+        assert!(limit(&of("124.999"), 25.0).is_ok());
+        assert!(limit(&of("74.999"), 25.0).is_err());
+        assert!(limit(&of("75.001"), 25.0).is_ok());
+        let error = limit(&of("140"), 25.0).unwrap_err();
+        assert!(error.starts_with("enable-only median error: 40.000 % (1 entries)"), "{error}");
+        assert!(limit(&of("100"), f64::NAN).is_err());
+        assert!(limit(&of("100"), -1.0).is_err());
+    }
+
+    #[test]
+    fn only_enable_rows_count_for_the_limit() {
+        let mixed = reference_medians(
+            &reference_text(&[
+                "c,A-Z,combinational,cell_rise,0 0,300,100",
+                "c,A-Z,combinational,cell_fall,0 0,300,100",
+                "c,TE-Z,three_state_enable,cell_rise,0 0,101,100",
+            ]),
+            Path::new("mixed.csv"),
+        )
+        .unwrap();
+        assert!((mixed.enable - 1.0).abs() < 1e-9);
+        assert!((mixed.overall - 200.0).abs() < 1e-9);
+        assert!(limit(&mixed, 25.0).is_ok());
+    }
+
+    #[test]
+    fn negative_kit_delays_are_taken_against_their_magnitude() {
+        let text = reference_text(&[
+            "c,TE-Z,three_state_enable,cell_rise,0 0,101,100",
+            "c,TE-Z,three_state_enable,cell_fall,6 0,-30,-20",
+        ]);
+        let found = reference_medians(&text, Path::new("negative.csv")).unwrap();
+        assert!((found.enable - 25.5).abs() < 1e-9, "{}", found.enable);
+        let swapped = reference_text(&[
+            "c,TE-Z,three_state_enable,cell_fall,6 0,-20,-30",
+            "c,TE-Z,three_state_enable,cell_rise,0 0,101,100",
+        ]);
+        let found = reference_medians(&swapped, Path::new("negative.csv")).unwrap();
+        assert!((found.enable - (1.0 + 100.0 / 3.0) / 2.0).abs() < 1e-9, "{}", found.enable);
+    }
+
+    #[test]
+    fn garbled_reference_files_fail() {
+        let file = Path::new("garbled.csv");
+        let good = "c,TE-Z,three_state_enable,cell_rise,0 0,101,100";
+        let fails = |text: &str, wanted: &str| {
+            let error = reference_medians(text, file).unwrap_err();
+            assert!(error.contains(wanted), "`{error}` lacks `{wanted}`");
+        };
+        fails(&reference_text(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101"]), ":3: 6 columns");
+        fails(&reference_text(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,100,7"]), ":3: 8 columns");
+        fails(&reference_text(&[good, ""]), ":3: 1 columns");
+        fails(&reference_text(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,1o1,100"]), "own_ps is `1o1`");
+        fails(&reference_text(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,"]), "kit_ps is ``");
+        fails(&reference_text(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,nan,100"]), "own_ps");
+        fails(&reference_text(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,inf"]), "kit_ps");
+        fails(&reference_text(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,0"]), "kit_ps is 0");
+        fails(&reference_text(&["c,A-Z,combinational,cell_rise,0 0,101,100"]), "no three_state_enable row");
+        fails(&format!("{REFERENCE_HEADER}\n"), "no three_state_enable row");
+        fails("cell,arc,table,index,own_ps,kit_ps\n", ":1: header");
+        fails("", "empty file");
+        let error = median_check(&check_case("absent.csv"), 25.0).unwrap_err();
+        assert!(error.contains("absent.csv"), "{error}");
     }
 }

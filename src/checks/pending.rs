@@ -2,18 +2,13 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::checks::direct::{self, Quantity};
+use crate::characterise::direct::Quantity;
+use crate::characterise::misses::{self, left_out, LeftOut};
 use crate::checks::medians::{self, CornerMedians};
-use crate::checks::reconcile::{self, arc_of, edge_of, place_word, plain_word, quantity_of};
-use crate::common::{ArcKind, Edge};
+use crate::checks::reconcile::{self, arc_of, edge_of, place_word, quantity_of};
+use crate::common::{plain_word, ArcKind, Edge};
 use crate::drift;
 use crate::liberty::reader::{self, Library};
-
-pub const MISSES_HEADER: &str =
-    "cell,corner,arc,edge,quantity,transition_ns,load_pf,table_ps,probe_ps,error_pct,source";
-
-/// What found a miss: a refinement probe, a direct-run point or signoff's arcs check.
-pub const SOURCES: [&str; 3] = ["probe", "direct", "signoff"];
 
 // accuracy checks of signoff, and prefixes of the project's own
 const ACCURACY_CHECKS: [&str; 2] = ["arcs", "reference"];
@@ -48,48 +43,11 @@ pub fn rows(text: &str) -> Vec<Row> {
 
 // keys
 
-/// An arc that the project left out of its library: zd:left_out:CELL/CORNER/KIND/EDGE.
-#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
-pub struct LeftOut {
-    pub cell: String,
-    pub corner: String,
-    pub kind: ArcKind,
-    pub edge: Edge,
-}
-
 impl LeftOut {
+    /// The key of a pending row: zd:left_out:CELL/CORNER/KIND/EDGE.
     pub fn key(&self) -> String {
         format!("zd:left_out:{}/{}/{}/{}", self.cell, self.corner, self.kind.name(), self.edge)
     }
-}
-
-pub fn kind_of(word: &str) -> Option<ArcKind> {
-    match word {
-        "combinational" => Some(ArcKind::Combinational),
-        "three_state_enable" => Some(ArcKind::ThreeStateEnable),
-        "three_state_disable" => Some(ArcKind::ThreeStateDisable),
-        _ => None,
-    }
-}
-
-pub fn left_out(item: &str) -> Result<LeftOut, String> {
-    let fields: Vec<&str> = item.split('/').collect();
-    if fields.len() != 4 {
-        return Err(format!("`{}` is not CELL/CORNER/KIND/EDGE", item));
-    }
-    for (field, what) in fields[..2].iter().zip(["cell", "corner"]) {
-        if !plain_word(field) {
-            return Err(format!("{} `{}` is no plain name", what, field));
-        }
-    }
-    Ok(LeftOut {
-        cell: fields[0].to_string(),
-        corner: fields[1].to_string(),
-        kind: kind_of(fields[2]).ok_or_else(|| {
-            format!("kind `{}` is not combinational, three_state_enable or three_state_disable", fields[2])
-        })?,
-        edge: edge_of(fields[3]).ok_or_else(|| format!("edge `{}` is neither rise nor fall", fields[3]))?,
-    })
 }
 
 /// The arc that a delay or slew item names.
@@ -362,7 +320,7 @@ impl Written {
                 }
                 groups.push(Group {
                     related: timing.related_pin.clone(),
-                    kind: direct::arc_kind(timing.timing_type.as_deref()).ok(),
+                    kind: reader::arc_kind(timing.timing_type.as_deref()).ok(),
                     sense: timing.timing_sense.clone(),
                     tables,
                 });
@@ -411,43 +369,6 @@ impl Written {
                 .any(|group| group.kind == Some(arc.kind) && group.tables.iter().any(|&(_, edge)| edge == arc.edge))
         })
     }
-}
-
-/// The arcs that a misses CSV lists, with the line of their first miss.
-pub fn read_misses(text: &str, file: &Path) -> Result<Vec<(LeftOut, usize)>, String> {
-    let mut lines = text.lines().enumerate();
-    match lines.next() {
-        Some((_, header)) if header.trim_end_matches('\r') == MISSES_HEADER => {}
-        Some((_, header)) => {
-            return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, MISSES_HEADER))
-        }
-        None => return Err(format!("{}: empty file", file.display())),
-    }
-    let mut arcs: Vec<(LeftOut, usize)> = Vec::new();
-    for (index, line) in lines {
-        let fail = |message: String| format!("{}:{}: {}", file.display(), index + 1, message);
-        let fields: Vec<&str> = line.trim_end_matches('\r').split(',').collect();
-        if fields.len() != 11 {
-            return Err(fail(format!("{} columns, expected 11", fields.len())));
-        }
-        let item = format!("{}/{}/{}/{}", fields[0], fields[1], fields[2], fields[3]);
-        let arc = left_out(&item).map_err(fail)?;
-        if !matches!(fields[4], "delay" | "transition") {
-            return Err(fail(format!("quantity is `{}`, not delay or transition", fields[4])));
-        }
-        if !SOURCES.contains(&fields[10]) {
-            return Err(fail(format!("source is `{}`, not one of {}", fields[10], SOURCES.join(", "))));
-        }
-        for (field, name) in fields.iter().zip(MISSES_HEADER.split(',')).skip(5).take(5) {
-            if !field.parse::<f64>().is_ok_and(f64::is_finite) {
-                return Err(fail(format!("{} is `{}`, not a number", name, field)));
-            }
-        }
-        if !arcs.iter().any(|(other, _)| *other == arc) {
-            arcs.push((arc, index + 1));
-        }
-    }
-    Ok(arcs)
 }
 
 // the gate
@@ -663,7 +584,7 @@ pub fn facts(
     let read =
         |path: &Path| fs::read_to_string(path).map_err(|error| format!("{}: cannot read: {}", path.display(), error));
     for path in misses {
-        match read(path).and_then(|text| read_misses(&text, path)) {
+        match read(path).and_then(|text| misses::read(&text, path)) {
             Ok(arcs) => {
                 for (arc, line) in arcs {
                     facts.missed.entry(arc).or_insert_with(|| format!("{}:{}", path.display(), line));
@@ -1083,34 +1004,11 @@ mod tests {
     #[test]
     fn misses_csv_lists_each_arc_once() {
         let text = std::fs::read_to_string(case("misses.csv")).unwrap();
-        let arcs = read_misses(&text, Path::new("misses.csv")).unwrap();
+        let arcs = misses::read(&text, Path::new("misses.csv")).unwrap();
         assert_eq!(arcs.len(), 1);
         assert_eq!(arcs[0].0.key(), left_out_row().split_whitespace().next().unwrap());
         assert_eq!(arcs[0].1, 2);
-        assert!(read_misses(&format!("{MISSES_HEADER}\n"), Path::new("none.csv")).unwrap().is_empty());
-    }
-
-    #[test]
-    fn garbled_misses_csv_fails() {
-        let good = "c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7,probe";
-        let fails = |line: &str, wanted: &str| {
-            let error =
-                read_misses(&format!("{MISSES_HEADER}\n{good}\n{line}\n"), Path::new("garbled.csv")).unwrap_err();
-            assert!(error.contains(wanted), "`{error}` lacks `{wanted}`");
-        };
-        fails("c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7", "10 columns");
-        fails("c,k,three_state_enabled,rise,delay,0.02,0.004,61.2,64.9,-5.7,probe", "three_state_enabled");
-        fails("c,k,combinational,up,delay,0.02,0.004,61.2,64.9,-5.7,probe", "edge");
-        fails("c,k,combinational,rise,slew,0.02,0.004,61.2,64.9,-5.7,probe", "quantity");
-        fails("c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,x,probe", "error_pct");
-        fails("c,k,combinational,rise,delay,nan,0.004,61.2,64.9,-5.7,probe", "transition_ns");
-        fails(",k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7,probe", "cell");
-        fails("c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7,guess", "source");
-        fails("", ":3: 1 columns");
-        let error = read_misses("", Path::new("empty.csv")).unwrap_err();
-        assert!(error.contains("empty file"), "{error}");
-        let error = read_misses("cell,corner,arc\n", Path::new("header.csv")).unwrap_err();
-        assert!(error.contains(":1: header"), "{error}");
+        assert!(misses::read(&format!("{}\n", misses::HEADER), Path::new("none.csv")).unwrap().is_empty());
     }
 
     #[test]

@@ -3,8 +3,7 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::checks::direct;
-use crate::checks::pending::MISSES_HEADER;
+use crate::characterise::misses;
 use crate::checks::reconcile::{self, Failed, ItemName, Row};
 use crate::common::{ArcKind, Edge};
 use crate::liberty::reader::{self, Library, Timing};
@@ -214,7 +213,7 @@ fn removal(item: &Unexplained, given: &Given) -> Result<Removal, String> {
     let fail = |message: String| format!("{}: item {}: {}", given.path.display(), item.failed.item, message);
     let place = place_of(&given.library, name).map_err(fail)?;
     let timing = &given.library.cells[place.cell].pins[place.pin].timing[place.timing];
-    let kind = direct::arc_kind(timing.timing_type.as_deref()).map_err(fail)?;
+    let kind = reader::arc_kind(timing.timing_type.as_deref()).map_err(fail)?;
     let error_pct = larger(signoff_error_pct(&item.failed), own_error_pct(&item.row));
     if !error_pct.is_finite() {
         return Err(fail("its error is not a number (a figure of zero)".to_string()));
@@ -527,30 +526,27 @@ fn replace(path: &Path, text: &str, expected: &Library) -> Result<(), String> {
 
 // output
 
-fn removed_line(removal: &Removal) -> String {
-    let (failed, row) = (&removal.item.failed, &removal.item.row);
-    format!(
-        "{},{},{},{},{},{:.6},{:.6},{:.4},{:.4},{:.3},signoff",
-        failed.name.cell,
-        removal.corner,
-        removal.kind.name(),
-        failed.name.edge,
-        failed.name.quantity.name(),
-        row.slew_ps / 1000.0,
-        row.load_ff / 1000.0,
-        failed.table_ps,
-        row.ours_project_ps,
-        removal.error_pct
-    )
-}
-
 pub fn removed_csv(removals: &[Removal]) -> String {
-    let mut text = format!("{}\n", MISSES_HEADER);
-    for removal in removals {
-        text.push_str(&removed_line(removal));
-        text.push('\n');
-    }
-    text
+    let rows: Vec<misses::Row> = removals
+        .iter()
+        .map(|removal| {
+            let (failed, row) = (&removal.item.failed, &removal.item.row);
+            misses::Row {
+                cell: &failed.name.cell,
+                corner: &removal.corner,
+                kind: removal.kind,
+                edge: failed.name.edge,
+                quantity: failed.name.quantity,
+                transition_ns: row.slew_ps / 1000.0,
+                load_pf: row.load_ff / 1000.0,
+                table_ps: failed.table_ps,
+                probe_ps: row.ours_project_ps,
+                error_pct: removal.error_pct,
+                source: "signoff",
+            }
+        })
+        .collect();
+    misses::csv(&rows)
 }
 
 /// One line per removed arc edge: its items and the error of largest magnitude among them.
@@ -663,7 +659,8 @@ pub fn prune(report_path: &Path, reconciled: &Path, library_paths: &[PathBuf], o
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::checks::pending::{self, LeftOut};
+    use crate::characterise::misses::LeftOut;
+    use crate::checks::pending;
 
     const BEND: &str = "sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/TE-Z/rise/bend1";
     const EXPLAINED: &str = "sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/A-Z/fall";
@@ -767,7 +764,7 @@ mod tests {
         // the removed CSV lists the arc with the larger error, and the pending gate reads it as a misses CSV
         let removed = fs::read_to_string(&copy.out).unwrap();
         assert_eq!(removed, fixture("removed.csv"));
-        let arcs = pending::read_misses(&removed, &copy.out).unwrap();
+        let arcs = misses::read(&removed, &copy.out).unwrap();
         let arc = LeftOut {
             cell: "sky130_fd_sc_hd__einvp_1".to_string(),
             corner: "tt_025C_1v80".to_string(),
@@ -788,7 +785,7 @@ mod tests {
         let summary = copy.run().unwrap();
         assert!(summary.starts_with("0 of 2 failed delay and slew items are not explained"), "{summary}");
         assert_eq!(copy.library_text(), fixture("kit.lib"));
-        assert_eq!(fs::read_to_string(&copy.out).unwrap(), format!("{MISSES_HEADER}\n"));
+        assert_eq!(fs::read_to_string(&copy.out).unwrap(), format!("{}\n", misses::HEADER));
     }
 
     #[test]

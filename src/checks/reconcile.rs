@@ -4,10 +4,11 @@ use std::path::{Path, PathBuf};
 
 use serde_json::Value;
 
-use crate::checks::direct::{self, Quantity, Reading};
-use crate::common::{sha256, ArcKind, Corner, Edge, KitHeader, Table};
+use crate::characterise::direct::{self, Quantity};
+use crate::characterise::refine::within;
+use crate::common::{plain_word, sha256, ArcKind, Corner, Edge, KitHeader, Table};
 use crate::liberty::header;
-use crate::liberty::reader::{self, Library};
+use crate::liberty::reader::{self, Library, Reading};
 use crate::netlist;
 use crate::simulate::bench::{Driver, Kind, Levels, Point};
 use crate::simulate::deck::SHIPPED;
@@ -35,11 +36,6 @@ pub struct ItemName {
     pub edge: Edge,
     /// "between" or "bendN"
     pub place: Option<String>,
-}
-
-/// A cell, corner or pin name as it stands in an item.
-pub fn plain_word(text: &str) -> bool {
-    !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '-' | '.'))
 }
 
 pub fn quantity_of(word: &str) -> Option<Quantity> {
@@ -317,8 +313,8 @@ impl Row {
     /// Our run with signoff's load agrees with signoff, and our run with the project's load agrees
     /// with the table, so the item fails only through the load convention.
     pub fn explained(&self) -> bool {
-        direct::within(self.ours_as_signoff_ps * 1e-12, self.signoff_ps * 1e-12)
-            && direct::within(self.table_ps * 1e-12, self.ours_project_ps * 1e-12)
+        within(self.ours_as_signoff_ps * 1e-12, self.signoff_ps * 1e-12)
+            && within(self.table_ps * 1e-12, self.ours_project_ps * 1e-12)
     }
 
     /// The pending row that lets an explained item stand, keyed under the configuration `name`.
@@ -457,7 +453,7 @@ fn arc_for<'a>(cell: &'a reader::Cell, reading: &Reading, name: &ItemName) -> Re
     let z = cell.pin("Z").expect("reading found Z");
     let mut groups = z.timing.iter().filter(|timing| {
         timing.related_pin == name.related
-            && direct::arc_kind(timing.timing_type.as_deref()) == Ok(kind)
+            && reader::arc_kind(timing.timing_type.as_deref()) == Ok(kind)
             && name.sense.as_ref().is_none_or(|sense| {
                 timing.timing_sense.as_deref().is_some_and(|given| given.starts_with(sense.as_str()))
             })
@@ -504,7 +500,7 @@ fn plan<'a>(given: &'a Given, cell_name: &str, items: &[(usize, &Failed)]) -> Re
         .library
         .cell(cell_name)
         .ok_or_else(|| format!("library {} has no cell {}", given.library.name, cell_name))?;
-    let reading = direct::reading(cell)?;
+    let reading = reader::reading(cell)?;
     let mut run = CellRun {
         given,
         cell: cell_name.to_string(),
@@ -1335,7 +1331,7 @@ mod tests {
         assert_eq!((delay.slew_ps, delay.load_ff, delay.z_capacitance_ff), (60.0, 7.0, 1.4));
         for row in [delay, slew] {
             // the table holds our own figure, and signoff's load adds 1.4 fF
-            assert!(direct::within(row.table_ps * 1e-12, row.ours_project_ps * 1e-12), "{row:?}");
+            assert!(within(row.table_ps * 1e-12, row.ours_project_ps * 1e-12), "{row:?}");
             assert!(row.ours_as_signoff_ps > row.ours_project_ps * 1.02, "{row:?}");
             assert_eq!(row.signoff_ps, 2.0);
         }

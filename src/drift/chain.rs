@@ -1,8 +1,8 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use crate::characterise::{self, Frozen, Setting};
-use crate::drift::{figures, CellView, Figures};
+use crate::characterise::flow::{self, Frozen, Setting};
+use crate::drift::compare::{figures, CellView, Figures};
 use crate::record::{self, CellFiles, CornerRecord, Manifest};
 use crate::simulate::bench::Levels;
 use crate::simulate::cache::{self, Cache, CLOSED};
@@ -139,7 +139,7 @@ pub fn take(
                         change: deck.inputs.change_pct / 100.0,
                     };
                     let frozen = Frozen::Index(index.clone());
-                    let run = characterise::characterise_frozen(
+                    let run = flow::characterise_frozen(
                         setting,
                         &bench_driver,
                         &corner.corner(),
@@ -177,7 +177,7 @@ pub fn take(
         return Err(if message.contains(CLOSED) { Missed::Gone(message) } else { Missed::Failed(message) });
     }
 
-    let records: Vec<CellFiles> = done.iter().map(|done| done.run.record(&done.cell)).collect();
+    let records: Vec<CellFiles> = done.iter().map(|done| record::frozen_cell(&done.cell, &done.run)).collect();
     let views: Vec<CellView> = done
         .iter()
         .zip(&records)
@@ -199,7 +199,7 @@ struct Done {
     corner: String,
     cell: String,
     slew_derate: f64,
-    run: characterise::FrozenRun,
+    run: flow::FrozenRun,
 }
 
 /// Why the machine cannot simulate for the recorded fields, or none where it can.

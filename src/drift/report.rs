@@ -3,7 +3,7 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::Path;
 
-use crate::drift::{Cause, Compared, CHAIN};
+use crate::drift::compare::{self, Cause, Compared, CHAIN};
 use crate::record::Manifest;
 
 pub const HEADER: &str = "cell,base_corner,corner,kind,edge,quantity,transition_ns,load_pf,unit,old,new,change,change_pct,cause,share_ngspice,share_options,share_models,share_corner,share_deck,out_of_tolerance";
@@ -161,8 +161,8 @@ pub fn markdown(summary: &Summary, compared: &[Compared]) -> String {
     let _ = writeln!(
         text,
         "An entry is out of tolerance when it moves by more than {} % of its old value or, for a time, {} ps, whichever is larger.\n",
-        super::TOLERANCE_PCT,
-        super::TOLERANCE_PS
+        compare::TOLERANCE_PCT,
+        compare::TOLERANCE_PS
     );
 
     text.push_str("| base corner | new corner |\n|---|---|\n");
@@ -499,7 +499,7 @@ fn shares_against(compared: &[Compared], path: &Path) -> Result<Vec<String>, Str
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::drift::{EntryId, Quantity};
+    use crate::drift::compare::{EntryId, Quantity};
 
     fn entry(kind: &str, edge: &str, old: f64, new: f64, fields: Vec<&'static str>, cause: Cause) -> Compared {
         let id = EntryId {
@@ -516,7 +516,7 @@ mod tests {
             corner: "tt".to_string(),
             old,
             new,
-            out_of_tolerance: crate::drift::out_of_tolerance(Quantity::Delay, old, new),
+            out_of_tolerance: compare::out_of_tolerance(Quantity::Delay, old, new),
             fields,
             cause,
         }

@@ -3,11 +3,10 @@ use std::fmt;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::common::{Table, Unit};
-use crate::liberty;
+use crate::common::{ArcKind, Edge, Level, Sense, Table, Unit};
 use crate::liberty::grammar::{self, Body, Statement, Value};
 use crate::liberty::header::{number, scaled, unit, CAPACITANCE, TIME, VOLTAGE};
-use crate::spec::Disable;
+use crate::liberty::writer::{self, Disable};
 
 /// A library in SI units: seconds, farads, volts and degrees Celsius.
 #[derive(Debug, Clone, PartialEq)]
@@ -285,11 +284,11 @@ impl<'a> Reader<'a> {
                     self.once(&mut seen, item)?;
                     default_operating_conditions = Some(self.text(item)?);
                 }
-                name if name == liberty::PULL_RATIO => {
+                name if name == writer::PULL_RATIO => {
                     self.once(&mut seen, item)?;
                     pull_ratio = Some(self.number(item)?);
                 }
-                name if name == liberty::CHANGE_PCT => {
+                name if name == writer::CHANGE_PCT => {
                     self.once(&mut seen, item)?;
                     change_pct = Some(self.number(item)?);
                 }
@@ -317,8 +316,8 @@ impl<'a> Reader<'a> {
         let disable = match (pull_ratio, change_pct) {
             (Some(pull_ratio), Some(change_pct)) => Some(Disable { pull_ratio, change_pct }),
             (None, None) => None,
-            (None, _) => return Err(missing(liberty::PULL_RATIO)),
-            (_, None) => return Err(missing(liberty::CHANGE_PCT)),
+            (None, _) => return Err(missing(writer::PULL_RATIO)),
+            (_, None) => return Err(missing(writer::CHANGE_PCT)),
         };
         let time_unit = time_unit.ok_or_else(|| missing("time_unit"))?;
         let capacitive_load_unit = capacitive_load_unit.ok_or_else(|| missing("capacitive_load_unit"))?;
@@ -663,6 +662,121 @@ impl<'a> Reader<'a> {
     }
 }
 
+// pins and polarity
+
+/// A single pin name, possibly negated with `!` or a trailing `'`, inside any number of parentheses.
+pub fn literal(expression: &str) -> Result<(String, bool), String> {
+    let garbled = || format!("`{}` is not a single pin or its negation", expression);
+    let mut text = expression.trim();
+    let mut negated = false;
+    loop {
+        if let Some(inner) = text.strip_prefix('(').and_then(|rest| rest.strip_suffix(')')) {
+            text = inner.trim();
+        } else if let Some(inner) = text.strip_prefix('!').or_else(|| text.strip_suffix('\'')) {
+            if negated {
+                return Err(garbled());
+            }
+            negated = true;
+            text = inner.trim();
+        } else {
+            break;
+        }
+    }
+    let plain = text.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+        && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+    if plain {
+        Ok((text.to_string(), negated))
+    } else {
+        Err(garbled())
+    }
+}
+
+/// Input pin and inversion from Z's function.
+pub fn input_of(function: &str) -> Result<(String, bool), String> {
+    literal(function).map_err(|message| format!("function {}", message))
+}
+
+/// Enable pin and the level that turns the driver on, from three_state, which is true while Z floats.
+pub fn enable_of(three_state: &str) -> Result<(String, Level), String> {
+    let (pin, negated) = literal(three_state).map_err(|message| format!("three_state {}", message))?;
+    Ok((pin, if negated { Level::High } else { Level::Low }))
+}
+
+pub fn arc_kind(timing_type: Option<&str>) -> Result<ArcKind, String> {
+    match timing_type {
+        None | Some("combinational") => Ok(ArcKind::Combinational),
+        Some("three_state_enable") => Ok(ArcKind::ThreeStateEnable),
+        Some("three_state_disable") => Ok(ArcKind::ThreeStateDisable),
+        Some(other) => Err(format!("timing_type {} has no bench", other)),
+    }
+}
+
+/// What the library says about a driver's pins.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Reading {
+    pub input: String,
+    pub inverting: bool,
+    pub enable: String,
+    pub enable_level: Level,
+    /// Z's own capacitance (F) for a rising and a falling edge
+    pub z_rise: f64,
+    pub z_fall: f64,
+}
+
+impl Reading {
+    pub fn z(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.z_rise,
+            Edge::Fall => self.z_fall,
+        }
+    }
+
+    pub fn sense(&self, kind: ArcKind) -> Sense {
+        kind.sense(self.inverting, self.enable_level)
+    }
+
+    pub fn related(&self, kind: ArcKind) -> &str {
+        match kind {
+            ArcKind::Combinational => &self.input,
+            ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable => &self.enable,
+        }
+    }
+}
+
+pub fn reading(cell: &Cell) -> Result<Reading, String> {
+    let z = cell.pin("Z").ok_or_else(|| format!("cell {} has no pin Z", cell.name))?;
+    if z.direction.as_deref() != Some("output") {
+        return Err(format!("cell {} pin Z is not an output", cell.name));
+    }
+    let function = z.function.as_deref().ok_or_else(|| format!("cell {} pin Z has no function", cell.name))?;
+    let three_state = z.three_state.as_deref().ok_or_else(|| format!("cell {} pin Z has no three_state", cell.name))?;
+    let (input, inverting) = input_of(function).map_err(|message| format!("cell {} pin Z: {}", cell.name, message))?;
+    let (enable, enable_level) =
+        enable_of(three_state).map_err(|message| format!("cell {} pin Z: {}", cell.name, message))?;
+    if input == enable {
+        return Err(format!("cell {}: function and three_state both use pin {}", cell.name, input));
+    }
+    for pin in [&input, &enable] {
+        match cell.pin(pin) {
+            Some(found) if found.direction.as_deref() == Some("input") => {}
+            _ => return Err(format!("cell {} has no input pin {}", cell.name, pin)),
+        }
+    }
+    let capacitance = |value: Option<f64>, what: &str| match value {
+        Some(value) if value > 0.0 => Ok(value),
+        Some(value) => Err(format!("cell {} pin Z {} is {} F", cell.name, what, value)),
+        None => Err(format!("cell {} pin Z has no {}", cell.name, what)),
+    };
+    Ok(Reading {
+        input,
+        inverting,
+        enable,
+        enable_level,
+        z_rise: capacitance(z.rise_capacitance, "rise_capacitance")?,
+        z_fall: capacitance(z.fall_capacitance, "fall_capacitance")?,
+    })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -686,8 +800,8 @@ mod tests {
         assert!(release.cell_rise.as_ref().is_some_and(|table| table.check().is_ok()));
 
         for (line, missing) in [
-            ("  zd_disable_change_pct : 10;\n", liberty::CHANGE_PCT),
-            ("  zd_disable_pull_ratio : 25;\n", liberty::PULL_RATIO),
+            ("  zd_disable_change_pct : 10;\n", writer::CHANGE_PCT),
+            ("  zd_disable_pull_ratio : 25;\n", writer::PULL_RATIO),
         ] {
             let error = parse(&text.replace(line, ""), &path).unwrap_err();
             assert!(error.message.contains(&format!("has no {missing}")), "{error}");
@@ -1092,5 +1206,89 @@ mod tests {
         let library = parse(&text, Path::new("pins.lib")).unwrap();
         let cell = library.cell("case_buf").unwrap();
         assert_eq!(cell.pin("EXTRA").unwrap().capacitance, cell.pin("OE_N").unwrap().capacitance);
+    }
+
+    // pins and polarity
+
+    fn near(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-9 * b.abs().max(1e-30)
+    }
+
+    #[test]
+    fn function_gives_input_and_inversion() {
+        assert_eq!(input_of("A"), Ok(("A".to_string(), false)));
+        assert_eq!(input_of("(!A)"), Ok(("A".to_string(), true)));
+        assert_eq!(input_of("!A"), Ok(("A".to_string(), true)));
+        assert_eq!(input_of("A'"), Ok(("A".to_string(), true)));
+        assert_eq!(input_of(" ( ( !A_1 ) ) "), Ok(("A_1".to_string(), true)));
+        assert_eq!(input_of("!(A)"), Ok(("A".to_string(), true)));
+    }
+
+    #[test]
+    fn three_state_gives_enable_and_level() {
+        assert_eq!(enable_of("TE_B"), Ok(("TE_B".to_string(), Level::Low)));
+        assert_eq!(enable_of("(!TE)"), Ok(("TE".to_string(), Level::High)));
+        assert_eq!(enable_of("TE'"), Ok(("TE".to_string(), Level::High)));
+    }
+
+    #[test]
+    fn garbled_expressions_fail() {
+        for garbled in
+            ["", " ", "()", "(!A", "!A)", "A B", "A&B", "(A)|(B)", "A+B", "!!A", "!A'", "!", "'", "1A", "(!)", "A!"]
+        {
+            assert!(input_of(garbled).is_err(), "function `{garbled}` was taken");
+            assert!(enable_of(garbled).is_err(), "three_state `{garbled}` was taken");
+        }
+    }
+
+    #[test]
+    fn timing_type_gives_arc_kind() {
+        assert_eq!(arc_kind(None), Ok(ArcKind::Combinational));
+        assert_eq!(arc_kind(Some("combinational")), Ok(ArcKind::Combinational));
+        assert_eq!(arc_kind(Some("three_state_enable")), Ok(ArcKind::ThreeStateEnable));
+        assert_eq!(arc_kind(Some("three_state_disable")), Ok(ArcKind::ThreeStateDisable));
+        assert!(arc_kind(Some("setup_rising")).is_err());
+        assert!(arc_kind(Some("")).is_err());
+    }
+
+    #[test]
+    fn reading_takes_the_library_not_the_name() {
+        let library = small();
+        let buffer = reading(library.cell("case_buf").unwrap()).unwrap();
+        assert_eq!(buffer.input, "A");
+        assert!(!buffer.inverting);
+        assert_eq!(buffer.enable, "OE_N");
+        assert_eq!(buffer.enable_level, Level::Low);
+        assert!(near(buffer.z(Edge::Rise), 3e-15));
+        assert!(near(buffer.z(Edge::Fall), 3.2e-15));
+        assert_eq!(buffer.sense(ArcKind::Combinational), Sense::PositiveUnate);
+        assert_eq!(buffer.sense(ArcKind::ThreeStateEnable), Sense::NegativeUnate);
+
+        let inverter = reading(library.cell("case_inv").unwrap()).unwrap();
+        assert!(inverter.inverting);
+        assert_eq!(inverter.enable, "OE");
+        assert_eq!(inverter.enable_level, Level::High);
+        assert_eq!(inverter.sense(ArcKind::Combinational), Sense::NegativeUnate);
+        assert_eq!(inverter.sense(ArcKind::ThreeStateEnable), Sense::PositiveUnate);
+    }
+
+    #[test]
+    fn reading_fails_on_a_broken_z() {
+        let base = small();
+        let cell = |change: &dyn Fn(&mut Pin)| {
+            let mut cell = base.cell("case_buf").unwrap().clone();
+            change(cell.pins.iter_mut().find(|pin| pin.name == "Z").unwrap());
+            reading(&cell)
+        };
+        assert!(cell(&|z| z.function = Some("A & OE_N".to_string())).unwrap_err().contains("function"));
+        assert!(cell(&|z| z.three_state = Some("(!OE_N".to_string())).unwrap_err().contains("three_state"));
+        assert!(cell(&|z| z.function = None).is_err());
+        assert!(cell(&|z| z.three_state = None).is_err());
+        assert!(cell(&|z| z.function = Some("B".to_string())).unwrap_err().contains("no input pin B"));
+        assert!(cell(&|z| z.three_state = Some("A".to_string())).unwrap_err().contains("both use"));
+        assert!(cell(&|z| z.rise_capacitance = None).unwrap_err().contains("rise_capacitance"));
+        assert!(cell(&|z| z.fall_capacitance = Some(0.0)).unwrap_err().contains("fall_capacitance"));
+        assert!(cell(&|z| z.direction = Some("input".to_string())).unwrap_err().contains("not an output"));
+        assert!(cell(&|z| z.name = "Y".to_string()).unwrap_err().contains("no pin Z"));
     }
 }

@@ -2,44 +2,20 @@ use std::collections::BTreeSet;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-use crate::characterise::{ArcMiss, ArcSummary, Characterised};
-use crate::checks::direct::{LIMIT_ABS, LIMIT_PCT};
-use crate::checks::pending::MISSES_HEADER;
+use crate::characterise::direct::Comparison;
+use crate::characterise::flow::{ArcSummary, Characterised};
+use crate::characterise::refine::{Limits, LIMIT_ABS, LIMIT_PCT};
 use crate::common::{ArcKind, Edge};
+use crate::liberty::writer::Disable;
 use crate::simulate::disable;
-use crate::spec::Disable;
-use crate::table::Limits;
 
 const QUANTITIES: [&str; 2] = ["delay", "transition"];
 
 pub const COMPARISONS_HEADER: &str =
     "cell,corner,arc,edge,quantity,transition_ns,load_pf,role,table_ps,measured_ps,error_pct";
 
-/// Every point beyond the bound of the arcs that a cell leaves out.
-pub fn misses_csv(cell: &str, corner: &str, misses: &[ArcMiss]) -> String {
-    let mut text = format!("{}\n", MISSES_HEADER);
-    for miss in misses {
-        let _ = writeln!(
-            text,
-            "{},{},{},{},{},{:.6},{:.6},{:.4},{:.4},{:.3},{}",
-            cell,
-            corner,
-            miss.kind.name(),
-            miss.edge,
-            QUANTITIES[miss.miss.quantity],
-            miss.miss.x * 1e9,
-            miss.miss.y * 1e12,
-            miss.miss.table * 1e12,
-            miss.miss.probe * 1e12,
-            miss.miss.error_pct,
-            miss.source.name()
-        );
-    }
-    text
-}
-
 /// Every point of the direct-run check, with the table's signed error against ngspice.
-pub fn comparisons_csv(corner: &str, comparisons: &[crate::checks::direct::Comparison]) -> String {
+pub fn comparisons_csv(corner: &str, comparisons: &[Comparison]) -> String {
     let mut text = format!("{}\n", COMPARISONS_HEADER);
     for comparison in comparisons {
         let _ = writeln!(
@@ -265,42 +241,10 @@ fn disable_section(text: &mut String, done: &[(String, Characterised)], bench: &
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::characterise::Source;
-    use crate::checks::pending::read_misses;
-    use crate::table::Miss;
-
-    #[test]
-    fn misses_csv_reads_back_through_the_pending_gate() {
-        let miss = ArcMiss {
-            kind: ArcKind::ThreeStateEnable,
-            edge: Edge::Fall,
-            source: Source::Direct,
-            miss: Miss {
-                quantity: 1,
-                x: 1.5e-9,
-                y: 7.879e-15,
-                table: 30.1e-12,
-                probe: 32.4e-12,
-                error_pct: 7.1,
-                error_abs: 2.3e-12,
-            },
-        };
-        let text = misses_csv("cell", "tt_025C_1v80", &[miss]);
-        assert!(
-            text.ends_with(
-                "cell,tt_025C_1v80,three_state_enable,fall,transition,1.500000,0.007879,30.1000,32.4000,7.100,direct\n"
-            ),
-            "{}",
-            text
-        );
-        let arcs = read_misses(&text, std::path::Path::new("cell.misses.csv")).unwrap();
-        assert_eq!(arcs.len(), 1);
-        assert_eq!(arcs[0].0.key(), "zd:left_out:cell/tt_025C_1v80/three_state_enable/fall");
-    }
 
     #[test]
     fn comparisons_csv_gives_the_signed_error() {
-        use crate::checks::direct::{Comparison, Quantity, Role, Spot};
+        use crate::characterise::direct::{Quantity, Role, Spot};
         let comparison = |table: f64, measured: f64| Comparison {
             cell: "cell".to_string(),
             related: "TE_B".to_string(),

@@ -122,6 +122,14 @@ impl Limits {
     }
 }
 
+/// A point passes within this percentage of ngspice or this many seconds, whichever is larger.
+pub const LIMIT_PCT: f64 = 5.0;
+pub const LIMIT_ABS: f64 = 2e-12;
+
+pub fn within(table: f64, measured: f64) -> bool {
+    (table - measured).abs() <= (LIMIT_PCT / 100.0 * measured.abs()).max(LIMIT_ABS)
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Miss {
     pub quantity: usize,
@@ -1451,5 +1459,30 @@ mod tests {
             assert!(refiner.advance().is_err());
             assert!(refiner.result().is_err());
         }
+    }
+
+    // pass and fail
+
+    #[test]
+    fn five_percent_rule_with_the_table_above_and_below() {
+        let measured = 100e-12;
+        assert!(within(104.99e-12, measured));
+        assert!(!within(105.01e-12, measured));
+        assert!(within(95.01e-12, measured));
+        assert!(!within(94.99e-12, measured));
+    }
+
+    #[test]
+    fn two_picosecond_rule_with_the_table_above_and_below() {
+        let measured = 20e-12;
+        assert!(within(21.99e-12, measured));
+        assert!(!within(22.01e-12, measured));
+        assert!(within(18.01e-12, measured));
+        assert!(!within(17.99e-12, measured));
+    }
+
+    #[test]
+    fn a_table_value_that_is_no_number_fails() {
+        assert!(!within(f64::NAN, 20e-12));
     }
 }

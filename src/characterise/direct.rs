@@ -3,10 +3,12 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::characterise;
-use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
-use crate::liberty::reader::{self, Library};
-use crate::liberty::{self, header};
+use crate::characterise::flow;
+use crate::characterise::refine::{interpolate, within, LIMIT_ABS, LIMIT_PCT};
+use crate::common::{ArcKind, Corner, Edge, KitHeader, Table};
+use crate::liberty::header;
+use crate::liberty::reader::{self, arc_kind, reading, Library, Reading};
+use crate::liberty::writer;
 use crate::netlist;
 use crate::simulate::bench::{self, Driver, Kind, Levels, Point};
 use crate::simulate::deck::SHIPPED;
@@ -14,132 +16,8 @@ use crate::simulate::disable;
 use crate::simulate::job::{self, Job, Outcome, Ran, Setup, Timer};
 use crate::simulate::pool::{self, Pool};
 use crate::spec::Spec;
-use crate::table::interpolate;
-
-/// A point passes within this percentage of ngspice or this many seconds, whichever is larger.
-pub const LIMIT_PCT: f64 = 5.0;
-pub const LIMIT_ABS: f64 = 2e-12;
 
 const SEED: u64 = 0x2d1f_7a3c_0b11_5eed;
-
-pub fn within(table: f64, measured: f64) -> bool {
-    (table - measured).abs() <= (LIMIT_PCT / 100.0 * measured.abs()).max(LIMIT_ABS)
-}
-
-// pins and polarity
-
-/// A single pin name, possibly negated with `!` or a trailing `'`, inside any number of parentheses.
-pub fn literal(expression: &str) -> Result<(String, bool), String> {
-    let garbled = || format!("`{}` is not a single pin or its negation", expression);
-    let mut text = expression.trim();
-    let mut negated = false;
-    loop {
-        if let Some(inner) = text.strip_prefix('(').and_then(|rest| rest.strip_suffix(')')) {
-            text = inner.trim();
-        } else if let Some(inner) = text.strip_prefix('!').or_else(|| text.strip_suffix('\'')) {
-            if negated {
-                return Err(garbled());
-            }
-            negated = true;
-            text = inner.trim();
-        } else {
-            break;
-        }
-    }
-    let plain = text.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
-        && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
-    if plain {
-        Ok((text.to_string(), negated))
-    } else {
-        Err(garbled())
-    }
-}
-
-/// Input pin and inversion from Z's function.
-pub fn input_of(function: &str) -> Result<(String, bool), String> {
-    literal(function).map_err(|message| format!("function {}", message))
-}
-
-/// Enable pin and the level that turns the driver on, from three_state, which is true while Z floats.
-pub fn enable_of(three_state: &str) -> Result<(String, Level), String> {
-    let (pin, negated) = literal(three_state).map_err(|message| format!("three_state {}", message))?;
-    Ok((pin, if negated { Level::High } else { Level::Low }))
-}
-
-pub fn arc_kind(timing_type: Option<&str>) -> Result<ArcKind, String> {
-    match timing_type {
-        None | Some("combinational") => Ok(ArcKind::Combinational),
-        Some("three_state_enable") => Ok(ArcKind::ThreeStateEnable),
-        Some("three_state_disable") => Ok(ArcKind::ThreeStateDisable),
-        Some(other) => Err(format!("timing_type {} has no bench", other)),
-    }
-}
-
-/// What the library says about a driver's pins.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Reading {
-    pub input: String,
-    pub inverting: bool,
-    pub enable: String,
-    pub enable_level: Level,
-    /// Z's own capacitance (F) for a rising and a falling edge
-    pub z_rise: f64,
-    pub z_fall: f64,
-}
-
-impl Reading {
-    pub fn z(&self, edge: Edge) -> f64 {
-        match edge {
-            Edge::Rise => self.z_rise,
-            Edge::Fall => self.z_fall,
-        }
-    }
-
-    pub fn sense(&self, kind: ArcKind) -> Sense {
-        kind.sense(self.inverting, self.enable_level)
-    }
-
-    pub fn related(&self, kind: ArcKind) -> &str {
-        match kind {
-            ArcKind::Combinational => &self.input,
-            ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable => &self.enable,
-        }
-    }
-}
-
-pub fn reading(cell: &reader::Cell) -> Result<Reading, String> {
-    let z = cell.pin("Z").ok_or_else(|| format!("cell {} has no pin Z", cell.name))?;
-    if z.direction.as_deref() != Some("output") {
-        return Err(format!("cell {} pin Z is not an output", cell.name));
-    }
-    let function = z.function.as_deref().ok_or_else(|| format!("cell {} pin Z has no function", cell.name))?;
-    let three_state = z.three_state.as_deref().ok_or_else(|| format!("cell {} pin Z has no three_state", cell.name))?;
-    let (input, inverting) = input_of(function).map_err(|message| format!("cell {} pin Z: {}", cell.name, message))?;
-    let (enable, enable_level) =
-        enable_of(three_state).map_err(|message| format!("cell {} pin Z: {}", cell.name, message))?;
-    if input == enable {
-        return Err(format!("cell {}: function and three_state both use pin {}", cell.name, input));
-    }
-    for pin in [&input, &enable] {
-        match cell.pin(pin) {
-            Some(found) if found.direction.as_deref() == Some("input") => {}
-            _ => return Err(format!("cell {} has no input pin {}", cell.name, pin)),
-        }
-    }
-    let capacitance = |value: Option<f64>, what: &str| match value {
-        Some(value) if value > 0.0 => Ok(value),
-        Some(value) => Err(format!("cell {} pin Z {} is {} F", cell.name, what, value)),
-        None => Err(format!("cell {} pin Z has no {}", cell.name, what)),
-    };
-    Ok(Reading {
-        input,
-        inverting,
-        enable,
-        enable_level,
-        z_rise: capacitance(z.rise_capacitance, "rise_capacitance")?,
-        z_fall: capacitance(z.fall_capacitance, "fall_capacitance")?,
-    })
-}
 
 // point choice
 
@@ -681,8 +559,7 @@ fn measure_holding(
             finished: None,
         };
         let ran = pool.run(job, pool::Role::Setup)?;
-        let pair =
-            characterise::resistance_pair(&ran.outcomes).map_err(|error| format!("cell {}: {}", cell.name, error))?;
+        let pair = flow::resistance_pair(&ran.outcomes).map_err(|error| format!("cell {}: {}", cell.name, error))?;
         measured.insert((cell.name.clone(), Edge::Rise), pair.rise);
         measured.insert((cell.name.clone(), Edge::Fall), pair.fall);
     }
@@ -730,8 +607,8 @@ pub fn compare_library(
             checked.errors.push(format!(
                 "library {} has three_state_disable arcs but records no {} and {}",
                 library.name,
-                liberty::PULL_RATIO,
-                liberty::CHANGE_PCT
+                writer::PULL_RATIO,
+                writer::CHANGE_PCT
             ));
             return checked;
         }
@@ -847,138 +724,6 @@ pub fn report(library_path: &Path, spec_path: &Path, checked: &Checked) -> Strin
     text
 }
 
-// enable-only median of signoff's reference table
-
-pub const REFERENCE_HEADER: &str = "cell,arc,timing_type,table,index,own_ps,kit_ps";
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct Medians {
-    /// percent
-    pub enable: f64,
-    pub enable_count: usize,
-    /// percent
-    pub overall: f64,
-    pub overall_count: usize,
-}
-
-impl Medians {
-    pub fn line(&self) -> String {
-        format!(
-            "enable-only median error: {:.3} % ({} entries); overall median error: {:.3} % ({} entries)",
-            self.enable, self.enable_count, self.overall, self.overall_count
-        )
-    }
-}
-
-/// Middle value, or the mean of the two middle values of an even count.
-pub fn median(values: &[f64]) -> Option<f64> {
-    let mut sorted = values.to_vec();
-    sorted.sort_by(f64::total_cmp);
-    let count = sorted.len();
-    match count {
-        0 => None,
-        _ if count % 2 == 1 => Some(sorted[count / 2]),
-        _ => Some((sorted[count / 2 - 1] + sorted[count / 2]) / 2.0),
-    }
-}
-
-/// One row of signoff's reference CSV, with its error against the kit in percent.
-#[derive(Debug, Clone, PartialEq)]
-pub struct ReferenceRow {
-    pub cell: String,
-    pub arc: String,
-    pub timing_type: String,
-    pub table: String,
-    pub own_ps: f64,
-    pub kit_ps: f64,
-    pub error_pct: f64,
-    pub line: usize,
-}
-
-pub fn reference_rows(text: &str, file: &Path) -> Result<Vec<ReferenceRow>, String> {
-    let mut lines = text.lines().enumerate();
-    match lines.next() {
-        Some((_, header)) if header.trim_end_matches('\r') == REFERENCE_HEADER => {}
-        Some((_, header)) => {
-            return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, REFERENCE_HEADER))
-        }
-        None => return Err(format!("{}: empty file", file.display())),
-    }
-
-    let mut rows = Vec::new();
-    for (index, line) in lines {
-        let fail = |message: String| format!("{}:{}: {}", file.display(), index + 1, message);
-        let fields: Vec<&str> = line.trim_end_matches('\r').split(',').collect();
-        if fields.len() != 7 {
-            return Err(fail(format!("{} columns, expected 7", fields.len())));
-        }
-        let number = |column: usize| {
-            fields[column].trim().parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| {
-                fail(format!(
-                    "{} is `{}`, not a number",
-                    REFERENCE_HEADER.split(',').nth(column).unwrap_or(""),
-                    fields[column]
-                ))
-            })
-        };
-        let own = number(5)?;
-        let kit = number(6)?;
-        // the kit has negative delays at slow inputs, so the error is taken against |kit|
-        if kit == 0.0 {
-            return Err(fail(format!("kit_ps is {}, so no relative error can be formed", kit)));
-        }
-        rows.push(ReferenceRow {
-            cell: fields[0].trim().to_string(),
-            arc: fields[1].trim().to_string(),
-            timing_type: fields[2].trim().to_string(),
-            table: fields[3].trim().to_string(),
-            own_ps: own,
-            kit_ps: kit,
-            error_pct: (own - kit).abs() / kit.abs() * 100.0,
-            line: index + 1,
-        });
-    }
-    Ok(rows)
-}
-
-pub fn is_enable(row: &ReferenceRow) -> bool {
-    row.timing_type == "three_state_enable"
-}
-
-pub fn medians(text: &str, file: &Path) -> Result<Medians, String> {
-    let rows = reference_rows(text, file)?;
-    let overall: Vec<f64> = rows.iter().map(|row| row.error_pct).collect();
-    let enable: Vec<f64> = rows.iter().filter(|row| is_enable(row)).map(|row| row.error_pct).collect();
-    let enable_median = median(&enable).ok_or_else(|| format!("{}: no three_state_enable row", file.display()))?;
-    let overall_median = median(&overall).expect("an enable row is a row");
-    Ok(Medians {
-        enable: enable_median,
-        enable_count: enable.len(),
-        overall: overall_median,
-        overall_count: overall.len(),
-    })
-}
-
-/// The medians line, or a failure when the enable-only median lies above `max` percent.
-pub fn median_check(path: &Path, max: f64) -> Result<String, String> {
-    let text = fs::read_to_string(path).map_err(|error| format!("{}: {}", path.display(), error))?;
-    limit(&medians(&text, path)?, max)
-}
-
-pub fn limit(medians: &Medians, max: f64) -> Result<String, String> {
-    if !(max.is_finite() && max >= 0.0) {
-        return Err(format!("--max {} is not a usable limit", max));
-    }
-    let line = medians.line();
-    if medians.enable > max {
-        return Err(format!(
-            "{}\nenable-only median error {:.3} % lies above the limit of {} %",
-            line, medians.enable, max
-        ));
-    }
-    Ok(line)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -1007,86 +752,6 @@ mod tests {
     fn table(index_1: &[f64], index_2: &[f64]) -> Table {
         let values = index_1.iter().map(|x| index_2.iter().map(|y| x + 2.0 * y).collect()).collect();
         Table { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values }
-    }
-
-    // pins and polarity
-
-    #[test]
-    fn function_gives_input_and_inversion() {
-        assert_eq!(input_of("A"), Ok(("A".to_string(), false)));
-        assert_eq!(input_of("(!A)"), Ok(("A".to_string(), true)));
-        assert_eq!(input_of("!A"), Ok(("A".to_string(), true)));
-        assert_eq!(input_of("A'"), Ok(("A".to_string(), true)));
-        assert_eq!(input_of(" ( ( !A_1 ) ) "), Ok(("A_1".to_string(), true)));
-        assert_eq!(input_of("!(A)"), Ok(("A".to_string(), true)));
-    }
-
-    #[test]
-    fn three_state_gives_enable_and_level() {
-        assert_eq!(enable_of("TE_B"), Ok(("TE_B".to_string(), Level::Low)));
-        assert_eq!(enable_of("(!TE)"), Ok(("TE".to_string(), Level::High)));
-        assert_eq!(enable_of("TE'"), Ok(("TE".to_string(), Level::High)));
-    }
-
-    #[test]
-    fn garbled_expressions_fail() {
-        for garbled in
-            ["", " ", "()", "(!A", "!A)", "A B", "A&B", "(A)|(B)", "A+B", "!!A", "!A'", "!", "'", "1A", "(!)", "A!"]
-        {
-            assert!(input_of(garbled).is_err(), "function `{garbled}` was taken");
-            assert!(enable_of(garbled).is_err(), "three_state `{garbled}` was taken");
-        }
-    }
-
-    #[test]
-    fn timing_type_gives_arc_kind() {
-        assert_eq!(arc_kind(None), Ok(ArcKind::Combinational));
-        assert_eq!(arc_kind(Some("combinational")), Ok(ArcKind::Combinational));
-        assert_eq!(arc_kind(Some("three_state_enable")), Ok(ArcKind::ThreeStateEnable));
-        assert_eq!(arc_kind(Some("three_state_disable")), Ok(ArcKind::ThreeStateDisable));
-        assert!(arc_kind(Some("setup_rising")).is_err());
-        assert!(arc_kind(Some("")).is_err());
-    }
-
-    #[test]
-    fn reading_takes_the_library_not_the_name() {
-        let library = small();
-        let buffer = reading(library.cell("case_buf").unwrap()).unwrap();
-        assert_eq!(buffer.input, "A");
-        assert!(!buffer.inverting);
-        assert_eq!(buffer.enable, "OE_N");
-        assert_eq!(buffer.enable_level, Level::Low);
-        assert!(near(buffer.z(Edge::Rise), 3e-15));
-        assert!(near(buffer.z(Edge::Fall), 3.2e-15));
-        assert_eq!(buffer.sense(ArcKind::Combinational), Sense::PositiveUnate);
-        assert_eq!(buffer.sense(ArcKind::ThreeStateEnable), Sense::NegativeUnate);
-
-        let inverter = reading(library.cell("case_inv").unwrap()).unwrap();
-        assert!(inverter.inverting);
-        assert_eq!(inverter.enable, "OE");
-        assert_eq!(inverter.enable_level, Level::High);
-        assert_eq!(inverter.sense(ArcKind::Combinational), Sense::NegativeUnate);
-        assert_eq!(inverter.sense(ArcKind::ThreeStateEnable), Sense::PositiveUnate);
-    }
-
-    #[test]
-    fn reading_fails_on_a_broken_z() {
-        let base = small();
-        let cell = |change: &dyn Fn(&mut reader::Pin)| {
-            let mut cell = base.cell("case_buf").unwrap().clone();
-            change(cell.pins.iter_mut().find(|pin| pin.name == "Z").unwrap());
-            reading(&cell)
-        };
-        assert!(cell(&|z| z.function = Some("A & OE_N".to_string())).unwrap_err().contains("function"));
-        assert!(cell(&|z| z.three_state = Some("(!OE_N".to_string())).unwrap_err().contains("three_state"));
-        assert!(cell(&|z| z.function = None).is_err());
-        assert!(cell(&|z| z.three_state = None).is_err());
-        assert!(cell(&|z| z.function = Some("B".to_string())).unwrap_err().contains("no input pin B"));
-        assert!(cell(&|z| z.three_state = Some("A".to_string())).unwrap_err().contains("both use"));
-        assert!(cell(&|z| z.rise_capacitance = None).unwrap_err().contains("rise_capacitance"));
-        assert!(cell(&|z| z.fall_capacitance = Some(0.0)).unwrap_err().contains("fall_capacitance"));
-        assert!(cell(&|z| z.direction = Some("input".to_string())).unwrap_err().contains("not an output"));
-        assert!(cell(&|z| z.name = "Y".to_string()).unwrap_err().contains("no pin Z"));
     }
 
     // point choice
@@ -1178,31 +843,6 @@ mod tests {
         let mut broken = table(&[1.0, 2.0], &[10.0, 20.0]);
         broken.index_1 = vec![2.0, 1.0];
         assert!(spots(&broken, &mut Generator::default()).is_err());
-    }
-
-    // pass and fail
-
-    #[test]
-    fn five_percent_rule_with_the_table_above_and_below() {
-        let measured = 100e-12;
-        assert!(within(104.99e-12, measured));
-        assert!(!within(105.01e-12, measured));
-        assert!(within(95.01e-12, measured));
-        assert!(!within(94.99e-12, measured));
-    }
-
-    #[test]
-    fn two_picosecond_rule_with_the_table_above_and_below() {
-        let measured = 20e-12;
-        assert!(within(21.99e-12, measured));
-        assert!(!within(22.01e-12, measured));
-        assert!(within(18.01e-12, measured));
-        assert!(!within(17.99e-12, measured));
-    }
-
-    #[test]
-    fn a_table_value_that_is_no_number_fails() {
-        assert!(!within(f64::NAN, 20e-12));
     }
 
     // library against spec
@@ -1424,7 +1064,7 @@ mod tests {
 
         // with the bench recorded, the pull still needs the measured on-resistance
         let library = reader::parse(&text, Path::new("sample.lib")).unwrap();
-        assert_eq!(library.disable, Some(crate::spec::Disable { pull_ratio: 25.0, change_pct: 10.0 }));
+        assert_eq!(library.disable, Some(writer::Disable { pull_ratio: 25.0, change_pct: 10.0 }));
         let mut errors = Vec::new();
         let header = library_header(&library, &kit()).unwrap();
         plan_cell(
@@ -1556,131 +1196,5 @@ mod tests {
         assert!(near(entry.table, 0.09902713e-9));
         assert!(check_arcs(&library, &spec, &build, &report_path, &quiet()).unwrap_err().contains("outside the limit"));
         fs::remove_dir_all(&folder).unwrap();
-    }
-
-    // enable-only median
-
-    #[test]
-    fn median_of_odd_and_even_counts() {
-        assert_eq!(median(&[3.0, 1.0, 2.0]), Some(2.0));
-        assert_eq!(median(&[4.0, 1.0, 3.0, 2.0]), Some(2.5));
-        assert_eq!(median(&[7.0]), Some(7.0));
-        assert_eq!(median(&[]), None);
-    }
-
-    #[test]
-    fn median_of_unequal_values_in_both_orders() {
-        assert_eq!(median(&[1.0, 3.0]), Some(2.0));
-        assert_eq!(median(&[3.0, 1.0]), Some(2.0));
-        assert_eq!(median(&[1.0, 9.0, 5.0]), Some(5.0));
-        assert_eq!(median(&[9.0, 5.0, 1.0]), Some(5.0));
-    }
-
-    const HEADER: &str = "cell,arc,timing_type,table,index,own_ps,kit_ps\n";
-
-    fn rows(lines: &[&str]) -> String {
-        HEADER.to_string() + &lines.join("\n") + "\n"
-    }
-
-    #[test]
-    fn medians_of_the_case_file() {
-        let line = median_check(&case("check/reference.csv"), 25.0).unwrap();
-        assert_eq!(line, "enable-only median error: 10.000 % (3 entries); overall median error: 7.500 % (6 entries)");
-    }
-
-    #[test]
-    fn own_value_above_or_below_the_kit_counts_alike() {
-        let above = medians(
-            &rows(&[
-                "c,TE-Z,three_state_enable,cell_rise,0 0,120,100",
-                "c,TE-Z,three_state_enable,cell_fall,0 0,90,100",
-            ]),
-            Path::new("above.csv"),
-        )
-        .unwrap();
-        let below = medians(
-            &rows(&[
-                "c,TE-Z,three_state_enable,cell_fall,0 0,90,100",
-                "c,TE-Z,three_state_enable,cell_rise,0 0,120,100",
-            ]),
-            Path::new("below.csv"),
-        )
-        .unwrap();
-        assert_eq!(above, below);
-        assert!((above.enable - 15.0).abs() < 1e-9);
-        assert_eq!(above.enable_count, 2);
-        assert_eq!(above.overall_count, 2);
-    }
-
-    #[test]
-    fn median_just_past_and_just_inside_the_limit() {
-        let of = |own: &str| {
-            medians(&rows(&[&format!("c,TE-Z,three_state_enable,cell_rise,0 0,{own},100")]), Path::new("limit.csv"))
-                .unwrap()
-        };
-        assert!(limit(&of("125.001"), 25.0).is_err());
-        assert!(limit(&of("124.999"), 25.0).is_ok());
-        assert!(limit(&of("74.999"), 25.0).is_err());
-        assert!(limit(&of("75.001"), 25.0).is_ok());
-        let error = limit(&of("140"), 25.0).unwrap_err();
-        assert!(error.starts_with("enable-only median error: 40.000 % (1 entries)"), "{error}");
-        assert!(limit(&of("100"), f64::NAN).is_err());
-        assert!(limit(&of("100"), -1.0).is_err());
-    }
-
-    #[test]
-    fn only_enable_rows_count_for_the_limit() {
-        let mixed = medians(
-            &rows(&[
-                "c,A-Z,combinational,cell_rise,0 0,300,100",
-                "c,A-Z,combinational,cell_fall,0 0,300,100",
-                "c,TE-Z,three_state_enable,cell_rise,0 0,101,100",
-            ]),
-            Path::new("mixed.csv"),
-        )
-        .unwrap();
-        assert!((mixed.enable - 1.0).abs() < 1e-9);
-        assert!((mixed.overall - 200.0).abs() < 1e-9);
-        assert!(limit(&mixed, 25.0).is_ok());
-    }
-
-    #[test]
-    fn negative_kit_delays_are_taken_against_their_magnitude() {
-        let text = rows(&[
-            "c,TE-Z,three_state_enable,cell_rise,0 0,101,100",
-            "c,TE-Z,three_state_enable,cell_fall,6 0,-30,-20",
-        ]);
-        let found = medians(&text, Path::new("negative.csv")).unwrap();
-        assert!((found.enable - 25.5).abs() < 1e-9, "{}", found.enable);
-        let swapped = rows(&[
-            "c,TE-Z,three_state_enable,cell_fall,6 0,-20,-30",
-            "c,TE-Z,three_state_enable,cell_rise,0 0,101,100",
-        ]);
-        let found = medians(&swapped, Path::new("negative.csv")).unwrap();
-        assert!((found.enable - (1.0 + 100.0 / 3.0) / 2.0).abs() < 1e-9, "{}", found.enable);
-    }
-
-    #[test]
-    fn garbled_reference_files_fail() {
-        let file = Path::new("garbled.csv");
-        let good = "c,TE-Z,three_state_enable,cell_rise,0 0,101,100";
-        let fails = |text: &str, wanted: &str| {
-            let error = medians(text, file).unwrap_err();
-            assert!(error.contains(wanted), "`{error}` lacks `{wanted}`");
-        };
-        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101"]), ":3: 6 columns");
-        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,100,7"]), ":3: 8 columns");
-        fails(&rows(&[good, ""]), ":3: 1 columns");
-        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,1o1,100"]), "own_ps is `1o1`");
-        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,"]), "kit_ps is ``");
-        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,nan,100"]), "own_ps");
-        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,inf"]), "kit_ps");
-        fails(&rows(&[good, "c,TE-Z,three_state_enable,cell_rise,0 0,101,0"]), "kit_ps is 0");
-        fails(&rows(&["c,A-Z,combinational,cell_rise,0 0,101,100"]), "no three_state_enable row");
-        fails(HEADER, "no three_state_enable row");
-        fails("cell,arc,table,index,own_ps,kit_ps\n", ":1: header");
-        fails("", "empty file");
-        let error = median_check(&case("check/absent.csv"), 25.0).unwrap_err();
-        assert!(error.contains("absent.csv"), "{error}");
     }
 }

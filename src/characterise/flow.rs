@@ -2,19 +2,19 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-use crate::checks::direct::{self, Checked, Comparison, Quantity};
+use serde::{Deserialize, Serialize};
+
+use crate::characterise::direct::{self, Checked, Comparison, Quantity};
+use crate::characterise::refine::{self, Limits, Miss, Refiner};
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
-use crate::liberty;
-use crate::liberty::reader;
+use crate::liberty::{reader, writer};
 use crate::netlist;
-use crate::record::{self, ArcIndex};
 use crate::simulate::bench::{self, Driver, Kind, Levels, Pin, Point};
 use crate::simulate::deck::{Templates, SHIPPED};
 use crate::simulate::disable;
 use crate::simulate::job::{self, Job, Outcome, Ran, Setup, Timer};
 use crate::simulate::pool::{self, Pool, Role};
 use crate::spec;
-use crate::table::{Limits, Miss, Refiner};
 
 pub const ARCS: [(ArcKind, Edge); 6] = [
     (ArcKind::Combinational, Edge::Rise),
@@ -112,7 +112,7 @@ pub struct DisableSummary {
 
 #[derive(Debug, Clone)]
 pub struct Characterised {
-    pub cell: liberty::Cell,
+    pub cell: writer::Cell,
     pub pins: Pins,
     pub disable: Vec<DisableSummary>,
     pub misses: Vec<ArcMiss>,
@@ -355,7 +355,7 @@ pub fn load_index(pins: &Pins, edge: Edge, load_pf: &[f64]) -> Vec<f64> {
 
 /// Whether a simulated value lies outside the specification's bound around the table's.
 fn over_bound(miss: &Miss) -> bool {
-    !direct::within(miss.table, miss.probe)
+    !refine::within(miss.table, miss.probe)
 }
 
 /// Error of a point over the aim's tolerance, which orders the probes of one arc.
@@ -368,25 +368,25 @@ pub fn worst<'m>(judged: &'m [Miss], limits: &Limits) -> Option<&'m Miss> {
     judged.iter().max_by(|a, b| severity(a, limits).total_cmp(&severity(b, limits)))
 }
 
-fn cell_group(driver: &Driver, pins: &Pins, area: f64, groups: Vec<liberty::Timing>) -> liberty::Cell {
-    let input = |name: &str, capacitance: &RiseFall| liberty::Pin {
+fn cell_group(driver: &Driver, pins: &Pins, area: f64, groups: Vec<writer::Timing>) -> writer::Cell {
+    let input = |name: &str, capacitance: &RiseFall| writer::Pin {
         name: name.to_string(),
-        direction: liberty::Direction::Input,
-        capacitance: Some(liberty::PinCapacitance { rise: capacitance.rise, fall: capacitance.fall }),
+        direction: writer::Direction::Input,
+        capacitance: Some(writer::PinCapacitance { rise: capacitance.rise, fall: capacitance.fall }),
         function: None,
         three_state: None,
         timing: Vec::new(),
     };
-    liberty::Cell {
+    writer::Cell {
         name: driver.name.clone(),
         area,
         pins: vec![
             input(&driver.input, &pins.input),
             input(&driver.enable, &pins.enable),
-            liberty::Pin {
+            writer::Pin {
                 name: "Z".to_string(),
-                direction: liberty::Direction::Output,
-                capacitance: Some(liberty::PinCapacitance { rise: pins.z.rise, fall: pins.z.fall }),
+                direction: writer::Direction::Output,
+                capacitance: Some(writer::PinCapacitance { rise: pins.z.rise, fall: pins.z.fall }),
                 function: Some(if driver.inverting { format!("(!{})", driver.input) } else { driver.input.clone() }),
                 three_state: Some(match driver.enable_level {
                     Level::Low => driver.enable.clone(),
@@ -399,10 +399,10 @@ fn cell_group(driver: &Driver, pins: &Pins, area: f64, groups: Vec<liberty::Timi
 }
 
 /// Timing groups of the arc edges that are kept, in the order of `ARCS`.
-fn timing_groups(driver: &Driver, tables: &BTreeMap<(ArcKind, Edge), (Table, Table)>) -> Vec<liberty::Timing> {
-    let mut timing: BTreeMap<ArcKind, liberty::Timing> = BTreeMap::new();
+fn timing_groups(driver: &Driver, tables: &BTreeMap<(ArcKind, Edge), (Table, Table)>) -> Vec<writer::Timing> {
+    let mut timing: BTreeMap<ArcKind, writer::Timing> = BTreeMap::new();
     for ((kind, edge), (delay, transition)) in tables {
-        let entry = timing.entry(*kind).or_insert_with(|| liberty::Timing {
+        let entry = timing.entry(*kind).or_insert_with(|| writer::Timing {
             related_pin: match kind {
                 ArcKind::Combinational => driver.input.clone(),
                 ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable => driver.enable.clone(),
@@ -624,10 +624,10 @@ pub fn characterise(
     if !kept.is_empty() {
         let cell = cell_group(&driver, &pins, area, timing_groups(&driver, &kept));
         let library = format!("zone_drift_check_{}", corner.name);
-        let text = liberty::merge(
-            &liberty::header(&library, header, corner, &context.spec.disable, "direct-run check of one cell"),
-            &liberty::templates(&cell),
-            &[liberty::cell(&cell, header)?],
+        let text = writer::merge(
+            &writer::header(&library, header, corner, &context.spec.disable, "direct-run check of one cell"),
+            &writer::templates(&cell),
+            &[writer::cell(&cell, header)?],
         );
         let path = work_folder(context.build, corner, &driver.name, "check.lib");
         let read = reader::parse(&text, &path)
@@ -692,6 +692,18 @@ pub fn characterise(
     })
 }
 
+/// Final index of one arc edge of a cell and corner, whether the edge was written or left out.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ArcIndex {
+    pub kind: String,
+    pub edge: String,
+    /// s
+    pub index_1: Vec<f64>,
+    /// load index (F)
+    pub index_2: Vec<f64>,
+}
+
 fn arc_index(kind: ArcKind, edge: Edge, table: &Table) -> ArcIndex {
     ArcIndex {
         kind: kind.name().to_string(),
@@ -699,21 +711,6 @@ fn arc_index(kind: ArcKind, edge: Edge, table: &Table) -> ArcIndex {
         index_1: table.index_1.clone(),
         index_2: table.index_2.clone(),
     }
-}
-
-/// Figures of the pins job by the names of a cell record.
-pub fn pin_figures(pins: &Pins) -> BTreeMap<String, f64> {
-    let values = [
-        pins.input.rise,
-        pins.input.fall,
-        pins.enable.rise,
-        pins.enable.fall,
-        pins.z.rise,
-        pins.z.fall,
-        pins.resistance.rise,
-        pins.resistance.fall,
-    ];
-    record::PIN_FIGURES.iter().map(|name| name.to_string()).zip(values).collect()
 }
 
 /// Least points of a piece of a frozen run, about three model loads of transient work.
@@ -737,19 +734,6 @@ pub struct FrozenRun {
     pub jobs: usize,
     pub simulated: usize,
     pub cpu: f64,
-}
-
-impl FrozenRun {
-    /// The cell record of the run, which holds no library fragment.
-    pub fn record(&self, name: &str) -> record::CellFiles {
-        record::CellFiles {
-            name: name.to_string(),
-            lib: None,
-            templates: None,
-            pins: pin_figures(&self.pins),
-            arcs: self.index.clone(),
-        }
-    }
 }
 
 pub fn characterise_frozen(

@@ -7,9 +7,10 @@ use plotters::coord::ranged1d::{DefaultFormatting, KeyPointHint};
 use plotters::coord::Shift;
 use plotters::prelude::*;
 
-use crate::checks::direct::{self, median, Quantity};
-use crate::checks::pending::kind_of;
-use crate::checks::report::COMPARISONS_HEADER;
+use crate::characterise::direct::Quantity;
+use crate::characterise::refine::{LIMIT_ABS, LIMIT_PCT};
+use crate::characterise::report::COMPARISONS_HEADER;
+use crate::checks::medians::{median, reference_rows};
 use crate::common::{count, ArcKind};
 
 pub const DRIFT_HEADER: &str = crate::drift::report::HEADER;
@@ -41,14 +42,13 @@ pub struct Bins {
 pub const KIT_BINS: Bins = Bins { low: -60.0, width: 5.0, count: 24, label_step: 20.0, bound: None };
 
 /// Direct-run errors mostly lie within the bound of the check, so 0.5 % bins span twice it.
-pub const DIRECT_BINS: Bins =
-    Bins { low: -10.0, width: 0.5, count: 40, label_step: 2.5, bound: Some(direct::LIMIT_PCT) };
+pub const DIRECT_BINS: Bins = Bins { low: -10.0, width: 0.5, count: 40, label_step: 2.5, bound: Some(LIMIT_PCT) };
 
 /// Drift changes mostly lie within a few percent, and 1 % is the out-of-tolerance line.
 pub const DRIFT_BINS: Bins =
     Bins { low: -5.0, width: 0.25, count: 40, label_step: 1.0, bound: Some(DRIFT_TOLERANCE_PCT) };
 
-pub const DRIFT_TOLERANCE_PCT: f64 = crate::drift::TOLERANCE_PCT;
+pub const DRIFT_TOLERANCE_PCT: f64 = crate::drift::compare::TOLERANCE_PCT;
 
 impl Bins {
     pub fn edge(&self, index: usize) -> f64 {
@@ -156,7 +156,7 @@ impl Source {
             Source::Kit => String::new(),
             Source::Direct => format!(
                 ", the percent bound of the direct-run check, which also passes a point within {} ps",
-                direct::LIMIT_ABS * 1e12
+                LIMIT_ABS * 1e12
             ),
             Source::Drift => ", the out-of-tolerance line".to_string(),
         }
@@ -222,7 +222,7 @@ impl Row<'_> {
 
     fn kind(&self, name: &str) -> Result<ArcKind, String> {
         let word = self.field(name);
-        kind_of(word).ok_or_else(|| self.fail(format!("{} `{}` is no arc class", name, word)))
+        ArcKind::from_name(word).ok_or_else(|| self.fail(format!("{} `{}` is no arc class", name, word)))
     }
 
     fn quantity(&self) -> Result<Quantity, String> {
@@ -261,9 +261,9 @@ fn rows<'a>(text: &'a str, file: &'a Path, header: &'static str) -> Result<Vec<R
 /// Signoff's reference.CORNER.csv, own value against the kit's.
 pub fn kit_samples(text: &str, file: &Path) -> Result<Vec<Sample>, String> {
     let mut samples = Vec::new();
-    for row in direct::reference_rows(text, file)? {
+    for row in reference_rows(text, file)? {
         let fail = |message: String| format!("{}:{}: {}", file.display(), row.line, message);
-        let kind = kind_of(&row.timing_type)
+        let kind = ArcKind::from_name(&row.timing_type)
             .ok_or_else(|| fail(format!("timing_type `{}` is no arc class", row.timing_type)))?;
         let quantity = quantity_of_table(&row.table)
             .ok_or_else(|| fail(format!("table `{}` is no delay or transition table", row.table)))?;
@@ -302,7 +302,8 @@ pub fn drift_samples(text: &str, file: &Path) -> Result<Vec<Sample>, String> {
         if PIN_KINDS.contains(&word) {
             continue;
         }
-        let kind = kind_of(word).ok_or_else(|| row.fail(format!("kind `{}` is no arc class or pin quantity", word)))?;
+        let kind = ArcKind::from_name(word)
+            .ok_or_else(|| row.fail(format!("kind `{}` is no arc class or pin quantity", word)))?;
         row.edge()?;
         let quantity = row.quantity()?;
         for name in ["transition_ns", "load_pf", "new", "change"] {
@@ -563,8 +564,8 @@ pub fn histograms(kit: &[PathBuf], direct: &[PathBuf], drift: &[PathBuf], out: &
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::checks::direct::{Comparison, Role, Spot};
-    use crate::checks::report::comparisons_csv;
+    use crate::characterise::direct::{Comparison, Role, Spot};
+    use crate::characterise::report::comparisons_csv;
     use crate::common::Edge;
 
     fn case(name: &str) -> PathBuf {

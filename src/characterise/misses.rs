@@ -1,0 +1,237 @@
+use std::fmt::Write as _;
+use std::path::Path;
+
+use crate::characterise::direct::Quantity;
+use crate::characterise::flow::ArcMiss;
+use crate::common::{plain_word, ArcKind, Edge};
+
+pub const HEADER: &str = "cell,corner,arc,edge,quantity,transition_ns,load_pf,table_ps,probe_ps,error_pct,source";
+
+/// What found a miss: a refinement probe, a direct-run point or signoff's arcs check.
+pub const SOURCES: [&str; 3] = ["probe", "direct", "signoff"];
+
+/// One point beyond the bound, as a line of the CSV.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row<'a> {
+    pub cell: &'a str,
+    pub corner: &'a str,
+    pub kind: ArcKind,
+    pub edge: Edge,
+    pub quantity: Quantity,
+    pub transition_ns: f64,
+    pub load_pf: f64,
+    pub table_ps: f64,
+    pub probe_ps: f64,
+    pub error_pct: f64,
+    /// one of SOURCES
+    pub source: &'static str,
+}
+
+pub fn csv(rows: &[Row]) -> String {
+    let mut text = format!("{}\n", HEADER);
+    for row in rows {
+        let _ = writeln!(
+            text,
+            "{},{},{},{},{},{:.6},{:.6},{:.4},{:.4},{:.3},{}",
+            row.cell,
+            row.corner,
+            row.kind.name(),
+            row.edge,
+            row.quantity.name(),
+            row.transition_ns,
+            row.load_pf,
+            row.table_ps,
+            row.probe_ps,
+            row.error_pct,
+            row.source
+        );
+    }
+    text
+}
+
+/// Every point beyond the bound of the arcs that a cell leaves out.
+pub fn rows_of<'a>(cell: &'a str, corner: &'a str, misses: &[ArcMiss]) -> Vec<Row<'a>> {
+    misses
+        .iter()
+        .map(|miss| Row {
+            cell,
+            corner,
+            kind: miss.kind,
+            edge: miss.edge,
+            quantity: [Quantity::Delay, Quantity::Transition][miss.miss.quantity],
+            transition_ns: miss.miss.x * 1e9,
+            load_pf: miss.miss.y * 1e12,
+            table_ps: miss.miss.table * 1e12,
+            probe_ps: miss.miss.probe * 1e12,
+            error_pct: miss.miss.error_pct,
+            source: miss.source.name(),
+        })
+        .collect()
+}
+
+// reading
+
+/// An arc that the project left out of its library.
+#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
+pub struct LeftOut {
+    pub cell: String,
+    pub corner: String,
+    pub kind: ArcKind,
+    pub edge: Edge,
+}
+
+/// An arc written CELL/CORNER/KIND/EDGE.
+pub fn left_out(item: &str) -> Result<LeftOut, String> {
+    let fields: Vec<&str> = item.split('/').collect();
+    if fields.len() != 4 {
+        return Err(format!("`{}` is not CELL/CORNER/KIND/EDGE", item));
+    }
+    for (field, what) in fields[..2].iter().zip(["cell", "corner"]) {
+        if !plain_word(field) {
+            return Err(format!("{} `{}` is no plain name", what, field));
+        }
+    }
+    Ok(LeftOut {
+        cell: fields[0].to_string(),
+        corner: fields[1].to_string(),
+        kind: ArcKind::from_name(fields[2]).ok_or_else(|| {
+            format!("kind `{}` is not combinational, three_state_enable or three_state_disable", fields[2])
+        })?,
+        edge: Edge::from_name(fields[3]).ok_or_else(|| format!("edge `{}` is neither rise nor fall", fields[3]))?,
+    })
+}
+
+/// The arcs that a misses CSV lists, with the line of their first miss.
+pub fn read(text: &str, file: &Path) -> Result<Vec<(LeftOut, usize)>, String> {
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, header)) if header.trim_end_matches('\r') == HEADER => {}
+        Some((_, header)) => {
+            return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, HEADER))
+        }
+        None => return Err(format!("{}: empty file", file.display())),
+    }
+    let mut arcs: Vec<(LeftOut, usize)> = Vec::new();
+    for (index, line) in lines {
+        let fail = |message: String| format!("{}:{}: {}", file.display(), index + 1, message);
+        let fields: Vec<&str> = line.trim_end_matches('\r').split(',').collect();
+        if fields.len() != 11 {
+            return Err(fail(format!("{} columns, expected 11", fields.len())));
+        }
+        let item = format!("{}/{}/{}/{}", fields[0], fields[1], fields[2], fields[3]);
+        let arc = left_out(&item).map_err(fail)?;
+        if !matches!(fields[4], "delay" | "transition") {
+            return Err(fail(format!("quantity is `{}`, not delay or transition", fields[4])));
+        }
+        if !SOURCES.contains(&fields[10]) {
+            return Err(fail(format!("source is `{}`, not one of {}", fields[10], SOURCES.join(", "))));
+        }
+        for (field, name) in fields.iter().zip(HEADER.split(',')).skip(5).take(5) {
+            if !field.parse::<f64>().is_ok_and(f64::is_finite) {
+                return Err(fail(format!("{} is `{}`, not a number", name, field)));
+            }
+        }
+        if !arcs.iter().any(|(other, _)| *other == arc) {
+            arcs.push((arc, index + 1));
+        }
+    }
+    Ok(arcs)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::characterise::flow::Source;
+    use crate::characterise::refine::Miss;
+
+    fn miss(kind: ArcKind, edge: Edge, quantity: usize, source: Source) -> ArcMiss {
+        let miss = Miss {
+            quantity,
+            x: 0.02e-9,
+            y: 0.00415e-12,
+            table: 61.2e-12,
+            probe: 64.9e-12,
+            error_pct: -5.7011,
+            error_abs: -3.7e-12,
+        };
+        ArcMiss { kind, edge, miss, source }
+    }
+
+    #[test]
+    fn written_rows_read_back_as_their_arcs() {
+        let misses = [
+            miss(ArcKind::ThreeStateEnable, Edge::Rise, 0, Source::Probe),
+            miss(ArcKind::ThreeStateEnable, Edge::Rise, 1, Source::Probe),
+            miss(ArcKind::Combinational, Edge::Fall, 0, Source::Direct),
+        ];
+        let text = csv(&rows_of("case_buf", "tt_025C_1v80", &misses));
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[0], HEADER);
+        assert_eq!(
+            lines[2],
+            "case_buf,tt_025C_1v80,three_state_enable,rise,transition,0.020000,0.004150,61.2000,64.9000,-5.701,probe"
+        );
+        assert!(lines[3].ends_with(",direct"));
+        let arcs = read(&text, Path::new("written.csv")).unwrap();
+        let found: Vec<(ArcKind, Edge, usize)> = arcs.iter().map(|(arc, line)| (arc.kind, arc.edge, *line)).collect();
+        assert_eq!(found, [(ArcKind::ThreeStateEnable, Edge::Rise, 2), (ArcKind::Combinational, Edge::Fall, 4)]);
+        assert_eq!(read(&csv(&[]), Path::new("none.csv")).unwrap(), []);
+    }
+
+    #[test]
+    fn a_direct_miss_reads_back_as_its_arc() {
+        let miss = ArcMiss {
+            kind: ArcKind::ThreeStateEnable,
+            edge: Edge::Fall,
+            source: Source::Direct,
+            miss: Miss {
+                quantity: 1,
+                x: 1.5e-9,
+                y: 7.879e-15,
+                table: 30.1e-12,
+                probe: 32.4e-12,
+                error_pct: 7.1,
+                error_abs: 2.3e-12,
+            },
+        };
+        let text = csv(&rows_of("cell", "tt_025C_1v80", &[miss]));
+        assert!(
+            text.ends_with(
+                "cell,tt_025C_1v80,three_state_enable,fall,transition,1.500000,0.007879,30.1000,32.4000,7.100,direct\n"
+            ),
+            "{}",
+            text
+        );
+        let arcs = read(&text, Path::new("cell.misses.csv")).unwrap();
+        assert_eq!(arcs.len(), 1);
+        let arc = LeftOut {
+            cell: "cell".to_string(),
+            corner: "tt_025C_1v80".to_string(),
+            kind: ArcKind::ThreeStateEnable,
+            edge: Edge::Fall,
+        };
+        assert_eq!(arcs[0], (arc, 2));
+    }
+
+    #[test]
+    fn garbled_misses_csv_fails() {
+        let good = "c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7,probe";
+        let fails = |line: &str, wanted: &str| {
+            let error = read(&format!("{HEADER}\n{good}\n{line}\n"), Path::new("garbled.csv")).unwrap_err();
+            assert!(error.contains(wanted), "`{error}` lacks `{wanted}`");
+        };
+        fails("c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7", "10 columns");
+        fails("c,k,three_state_enabled,rise,delay,0.02,0.004,61.2,64.9,-5.7,probe", "three_state_enabled");
+        fails("c,k,combinational,up,delay,0.02,0.004,61.2,64.9,-5.7,probe", "edge");
+        fails("c,k,combinational,rise,slew,0.02,0.004,61.2,64.9,-5.7,probe", "quantity");
+        fails("c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,x,probe", "error_pct");
+        fails("c,k,combinational,rise,delay,nan,0.004,61.2,64.9,-5.7,probe", "transition_ns");
+        fails(",k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7,probe", "cell");
+        fails("c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7,guess", "source");
+        fails("", ":3: 1 columns");
+        let error = read("", Path::new("empty.csv")).unwrap_err();
+        assert!(error.contains("empty file"), "{error}");
+        let error = read("cell,corner,arc\n", Path::new("header.csv")).unwrap_err();
+        assert!(error.contains(":1: header"), "{error}");
+    }
+}

@@ -1,0 +1,5 @@
+pub mod direct;
+pub mod flow;
+pub mod misses;
+pub mod refine;
+pub mod report;
