@@ -1,9 +1,9 @@
-pub mod characterise;
-pub mod checks;
 pub mod common;
-pub mod drift;
 pub mod liberty;
 pub mod netlist;
-pub mod record;
-pub mod simulate;
 pub mod spec;
+pub mod simulate;
+pub mod characterise;
+pub mod record;
+pub mod drift;
+pub mod checks;

@@ -1,5 +1,5 @@
+pub mod refine;
 pub mod direct;
 pub mod flow;
 pub mod misses;
-pub mod refine;
 pub mod report;

@@ -1,7 +1,7 @@
-pub mod first_index;
-pub mod histogram;
+pub mod reconcile;
 pub mod medians;
 pub mod pending;
 pub mod prune;
-pub mod reconcile;
+pub mod first_index;
 pub mod slew;
+pub mod histogram;

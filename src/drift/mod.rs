@@ -1,4 +1,4 @@
-pub mod chain;
 pub mod compare;
+pub mod chain;
 pub mod report;
 pub mod run;

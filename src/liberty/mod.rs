@@ -1,4 +1,4 @@
 pub mod grammar;
 pub mod header;
-pub mod reader;
 pub mod writer;
+pub mod reader;

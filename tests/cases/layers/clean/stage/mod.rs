@@ -1,0 +1,3 @@
+// parts in order
+pub mod first;
+pub mod second;

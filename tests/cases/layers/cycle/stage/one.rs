@@ -1,0 +1,3 @@
+use crate::stage::two::Two;
+
+pub struct One(pub Option<Box<Two>>);

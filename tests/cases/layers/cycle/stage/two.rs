@@ -1,0 +1,3 @@
+use super::one::One;
+
+pub struct Two(pub Option<Box<One>>);

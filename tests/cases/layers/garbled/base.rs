@@ -1,0 +1,1 @@
+pub const BASE: u32 = 1;

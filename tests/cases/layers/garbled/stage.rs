@@ -1,0 +1,1 @@
+pub const STAGE: u32 = 2;

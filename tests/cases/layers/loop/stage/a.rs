@@ -1,0 +1,5 @@
+use super::c;
+
+pub fn a() -> u32 {
+    c::c() + 1
+}

@@ -1,0 +1,5 @@
+use super::a;
+
+pub fn b() -> u32 {
+    a::a() + 1
+}

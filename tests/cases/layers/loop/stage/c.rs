@@ -1,0 +1,5 @@
+use super::b;
+
+pub fn c() -> u32 {
+    b::b() + 1
+}

@@ -1,0 +1,1 @@
+pub const SPARE: u32 = 1;

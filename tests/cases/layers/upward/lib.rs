@@ -1,0 +1,2 @@
+pub mod early;
+pub mod late;

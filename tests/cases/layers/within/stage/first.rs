@@ -1,0 +1,5 @@
+use super::second;
+
+pub fn one() -> u32 {
+    second::ONE
+}
