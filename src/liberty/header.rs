@@ -463,22 +463,22 @@ mod tests {
 
     // good headers
 
+    fn fixture(corner: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("tests/fixtures/kit_header/sky130_fd_sc_hd__{corner}.lib"))
+    }
+
     #[test]
     fn kit_header() {
-        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK installation");
-        let path = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
-        let header = read(&path).unwrap_or_else(|error| panic!("{error}"));
+        let header = read(&fixture("tt_025C_1v80")).unwrap_or_else(|error| panic!("{error}"));
         assert_eq!(header, crate::common::sky130_header());
     }
 
     #[test]
     fn kit_headers_read_as_before() {
-        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK installation");
         let expected = crate::common::sky130_header();
         let corners = [("tt_025C_1v80", 1.8, 25.0), ("ss_100C_1v60", 1.6, 100.0), ("ff_n40C_1v95", 1.95, -40.0)];
         for (corner, voltage, temperature) in corners {
-            let path =
-                Path::new(&root).join(format!("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"));
+            let path = fixture(corner);
             let header = read(&path).unwrap_or_else(|error| panic!("{error}"));
             assert_eq!(header, expected, "{corner}");
             let found = read_nominal(&path).unwrap_or_else(|error| panic!("{error}"));
@@ -824,9 +824,7 @@ mod tests {
     fn nominal_conditions() {
         assert_eq!(nominal(&with_nominal(NOMINAL)).unwrap(), Nominal { voltage: 1.8, temperature: 25.0 });
 
-        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK installation");
-        let path = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib");
-        let found = read_nominal(&path).unwrap_or_else(|error| panic!("{error}"));
+        let found = read_nominal(&fixture("ss_100C_1v60")).unwrap_or_else(|error| panic!("{error}"));
         assert_eq!((found.voltage, found.temperature), (1.6, 100.0));
     }
 
