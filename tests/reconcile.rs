@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 use serde_json::json;
 
-use zone_drift::checks::direct;
+use zone_drift::characterise::refine;
 use zone_drift::checks::reconcile::{read_rows, reconcile, rounded};
 use zone_drift::common::sha256;
 use zone_drift::simulate::job;
@@ -66,7 +66,7 @@ fn ngspice_reconciles_a_tiny_case() {
     assert_eq!((delay.slew_ps, delay.load_ff, delay.z_capacitance_ff), (60.0, 7.0, 1.4));
     for row in [delay, slew] {
         // the table holds our own figure, and signoff's load adds 1.4 fF
-        assert!(direct::within(row.table_ps * 1e-12, row.ours_project_ps * 1e-12), "{row:?}");
+        assert!(refine::within(row.table_ps * 1e-12, row.ours_project_ps * 1e-12), "{row:?}");
         assert!(row.ours_as_signoff_ps > row.ours_project_ps * 1.02, "{row:?}");
         assert_eq!(row.signoff_ps, 2.0);
     }
