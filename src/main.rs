@@ -7,7 +7,7 @@ use clap::{Parser, Subcommand};
 use zone_drift::characterise::flow::{self, Characterised, Context};
 use zone_drift::characterise::{direct, misses, report};
 use zone_drift::checks::{first_index, histogram, medians, pending, prune, reconcile, slew};
-use zone_drift::common::{sha256, Corner, KitHeader};
+use zone_drift::common::{sha256, ArcKind, Corner, KitHeader};
 use zone_drift::drift;
 use zone_drift::liberty::{header, writer};
 use zone_drift::record;
@@ -215,6 +215,18 @@ enum Command {
         #[arg(long, default_value = "build/report")]
         out: PathBuf,
     },
+    /// Fails on every arc edge of a cell and arc kind that misses CSVs flag outside the bound
+    Flagged {
+        /// cell name
+        #[arg(long)]
+        cell: String,
+        /// combinational, three_state_enable or three_state_disable
+        #[arg(long)]
+        arc: String,
+        /// misses CSVs of characterisation
+        #[arg(required = true)]
+        misses: Vec<PathBuf>,
+    },
     /// Checks in OpenSTA that Z's slew is the larger of the combinational and three_state_enable transitions, and the combinational one once the enable arcs are disabled
     SlewTest {
         /// written libraries
@@ -295,6 +307,10 @@ fn main() -> ExitCode {
         Command::Histograms { kit, direct, drift: reports, out } => {
             histogram::histograms(&kit, &direct, &reports, &out).map(|summary| println!("{}", summary))
         }
+        Command::Flagged { cell, arc, misses: files } => ArcKind::from_name(&arc)
+            .ok_or_else(|| format!("--arc {arc}: not combinational, three_state_enable or three_state_disable"))
+            .and_then(|kind| misses::check_flagged(&files, &cell, kind))
+            .map(|line| println!("{}", line)),
         Command::SlewTest { libraries, out, build } => {
             slew::slew_test(&libraries, &build, out.as_deref()).map(|summary| println!("{}", summary))
         }

@@ -1,8 +1,10 @@
 use std::fmt::Write as _;
-use std::path::Path;
+use std::fs;
+use std::path::{Path, PathBuf};
 
 use crate::characterise::direct::Quantity;
 use crate::characterise::flow::ArcMiss;
+use crate::characterise::refine::{LIMIT_ABS, LIMIT_PCT};
 use crate::common::{plain_word, ArcKind, Edge};
 
 pub const HEADER: &str = "cell,corner,arc,edge,quantity,transition_ns,load_pf,table_ps,probe_ps,error_pct,source";
@@ -101,8 +103,23 @@ pub fn left_out(item: &str) -> Result<LeftOut, String> {
     })
 }
 
-/// The arcs that a misses CSV lists, with the line of their first miss.
-pub fn read(text: &str, file: &Path) -> Result<Vec<(LeftOut, usize)>, String> {
+/// One line of a misses CSV as read back.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Line {
+    pub arc: LeftOut,
+    pub quantity: Quantity,
+    pub transition_ns: f64,
+    pub load_pf: f64,
+    pub table_ps: f64,
+    pub probe_ps: f64,
+    pub error_pct: f64,
+    pub source: String,
+    /// line number in its file
+    pub line: usize,
+}
+
+/// Every line of a misses CSV.
+pub fn lines(text: &str, file: &Path) -> Result<Vec<Line>, String> {
     let mut lines = text.lines().enumerate();
     match lines.next() {
         Some((_, header)) if header.trim_end_matches('\r') == HEADER => {}
@@ -111,7 +128,7 @@ pub fn read(text: &str, file: &Path) -> Result<Vec<(LeftOut, usize)>, String> {
         }
         None => return Err(format!("{}: empty file", file.display())),
     }
-    let mut arcs: Vec<(LeftOut, usize)> = Vec::new();
+    let mut read = Vec::new();
     for (index, line) in lines {
         let fail = |message: String| format!("{}:{}: {}", file.display(), index + 1, message);
         let fields: Vec<&str> = line.trim_end_matches('\r').split(',').collect();
@@ -120,22 +137,114 @@ pub fn read(text: &str, file: &Path) -> Result<Vec<(LeftOut, usize)>, String> {
         }
         let item = format!("{}/{}/{}/{}", fields[0], fields[1], fields[2], fields[3]);
         let arc = left_out(&item).map_err(fail)?;
-        if !matches!(fields[4], "delay" | "transition") {
-            return Err(fail(format!("quantity is `{}`, not delay or transition", fields[4])));
-        }
+        let quantity = match fields[4] {
+            "delay" => Quantity::Delay,
+            "transition" => Quantity::Transition,
+            other => return Err(fail(format!("quantity is `{}`, not delay or transition", other))),
+        };
         if !SOURCES.contains(&fields[10]) {
             return Err(fail(format!("source is `{}`, not one of {}", fields[10], SOURCES.join(", "))));
         }
-        for (field, name) in fields.iter().zip(HEADER.split(',')).skip(5).take(5) {
-            if !field.parse::<f64>().is_ok_and(f64::is_finite) {
-                return Err(fail(format!("{} is `{}`, not a number", name, field)));
-            }
+        let mut numbers = [0.0; 5];
+        for ((number, field), name) in numbers.iter_mut().zip(&fields[5..10]).zip(HEADER.split(',').skip(5)) {
+            *number = field
+                .parse::<f64>()
+                .ok()
+                .filter(|value| value.is_finite())
+                .ok_or_else(|| fail(format!("{} is `{}`, not a number", name, field)))?;
         }
-        if !arcs.iter().any(|(other, _)| *other == arc) {
-            arcs.push((arc, index + 1));
+        let [transition_ns, load_pf, table_ps, probe_ps, error_pct] = numbers;
+        read.push(Line {
+            arc,
+            quantity,
+            transition_ns,
+            load_pf,
+            table_ps,
+            probe_ps,
+            error_pct,
+            source: fields[10].to_string(),
+            line: index + 1,
+        });
+    }
+    Ok(read)
+}
+
+/// The arcs that a misses CSV lists, with the line of their first miss.
+pub fn read(text: &str, file: &Path) -> Result<Vec<(LeftOut, usize)>, String> {
+    let mut arcs: Vec<(LeftOut, usize)> = Vec::new();
+    for line in lines(text, file)? {
+        if !arcs.iter().any(|(other, _)| *other == line.arc) {
+            arcs.push((line.arc, line.line));
         }
     }
     Ok(arcs)
+}
+
+/// The arc edges of one cell and arc kind that the lines flag outside the bound, each with its
+/// count and worst line by the size of its error.
+pub fn flagged<'a>(lines: &'a [Line], cell: &str, kind: ArcKind) -> Vec<(&'a LeftOut, usize, &'a Line)> {
+    let mut found: Vec<(&LeftOut, usize, &Line)> = Vec::new();
+    for line in lines.iter().filter(|line| line.arc.cell == cell && line.arc.kind == kind) {
+        match found.iter_mut().find(|(arc, _, _)| **arc == line.arc) {
+            Some((_, count, worst)) => {
+                *count += 1;
+                if line.error_pct.abs() > worst.error_pct.abs() {
+                    *worst = line;
+                }
+            }
+            None => found.push((&line.arc, 1, line)),
+        }
+    }
+    found.sort_by(|a, b| a.0.cmp(b.0));
+    found
+}
+
+/// A flagged arc edge on one line of text.
+pub fn flag_text(arc: &LeftOut, count: usize, worst: &Line) -> String {
+    format!(
+        "{}/{}/{}/{}: {} {} outside {} % or {} ps, worst {:+.2} % on {} at {} ns, {} fF (table {:.2} ps, ngspice {:.2} ps, {})",
+        arc.cell,
+        arc.corner,
+        arc.kind.name(),
+        arc.edge,
+        count,
+        if count == 1 { "value" } else { "values" },
+        LIMIT_PCT,
+        LIMIT_ABS * 1e12,
+        worst.error_pct,
+        worst.quantity.name(),
+        worst.transition_ns,
+        worst.load_pf * 1e3,
+        worst.table_ps,
+        worst.probe_ps,
+        worst.source
+    )
+}
+
+/// Fails with a line for each arc edge of the cell and kind that a misses CSV flags outside the
+/// bound; a file that cannot be read fails too.
+pub fn check_flagged(paths: &[PathBuf], cell: &str, kind: ArcKind) -> Result<String, String> {
+    if paths.is_empty() {
+        return Err("no misses CSV given".to_string());
+    }
+    let mut read = Vec::new();
+    for path in paths {
+        let text = fs::read_to_string(path).map_err(|error| format!("{}: cannot read: {}", path.display(), error))?;
+        read.extend(lines(&text, path)?);
+    }
+    let found = flagged(&read, cell, kind);
+    if found.is_empty() {
+        return Ok(format!(
+            "no {} value of {} outside {} % or {} ps in {} misses CSVs",
+            kind.name(),
+            cell,
+            LIMIT_PCT,
+            LIMIT_ABS * 1e12,
+            paths.len()
+        ));
+    }
+    let lines: Vec<String> = found.iter().map(|(arc, count, worst)| flag_text(arc, *count, worst)).collect();
+    Err(lines.join("\n"))
 }
 
 #[cfg(test)]
@@ -233,5 +342,69 @@ mod tests {
         assert!(error.contains("empty file"), "{error}");
         let error = read("cell,corner,arc\n", Path::new("header.csv")).unwrap_err();
         assert!(error.contains(":1: header"), "{error}");
+    }
+
+    fn flag_lines(errors: &[(&str, &str, &str, f64)]) -> Vec<Line> {
+        let mut text = format!("{HEADER}\n");
+        for (cell, kind, edge, error) in errors {
+            text.push_str(&format!("{cell},tt_025C_1v80,{kind},{edge},delay,0.05,0.0012,120.4,75.2,{error},direct\n"));
+        }
+        lines(&text, Path::new("flag.csv")).unwrap()
+    }
+
+    #[test]
+    fn flagged_edges_take_their_worst_error_in_either_order() {
+        let enable = "three_state_enable";
+        for errors in [[-60.1, 12.0, -3.0], [12.0, -3.0, -60.1]] {
+            let mut rows = vec![("cell", enable, "rise", errors[0]), ("cell", enable, "rise", errors[1])];
+            rows.push(("cell", enable, "rise", errors[2]));
+            rows.push(("cell", enable, "fall", 7.5));
+            rows.push(("cell", "combinational", "rise", 90.0));
+            rows.push(("other", enable, "rise", 90.0));
+            let read = flag_lines(&rows);
+            let found = flagged(&read, "cell", ArcKind::ThreeStateEnable);
+            let summary: Vec<(Edge, usize, f64)> =
+                found.iter().map(|(arc, count, worst)| (arc.edge, *count, worst.error_pct)).collect();
+            assert_eq!(summary, [(Edge::Rise, 3, -60.1), (Edge::Fall, 1, 7.5)]);
+            let text = flag_text(found[0].0, found[0].1, found[0].2);
+            assert_eq!(
+                text,
+                "cell/tt_025C_1v80/three_state_enable/rise: 3 values outside 5 % or 2 ps, worst -60.10 % on delay \
+                 at 0.05 ns, 1.2 fF (table 120.40 ps, ngspice 75.20 ps, direct)"
+            );
+        }
+        assert!(flagged(&flag_lines(&[("cell", "combinational", "fall", 9.0)]), "cell", ArcKind::ThreeStateEnable)
+            .is_empty());
+    }
+
+    #[test]
+    fn check_fails_on_a_flag_and_on_a_missing_or_garbled_file() {
+        let folder = std::env::temp_dir().join(format!("zd-flagged-{}", std::process::id()));
+        fs::create_dir_all(&folder).unwrap();
+        let clean = folder.join("clean.misses.csv");
+        fs::write(
+            &clean,
+            format!("{HEADER}\ncell,tt_025C_1v80,combinational,fall,delay,1.5,0.0395,61.2,57.1,7.12,probe\n"),
+        )
+        .unwrap();
+        let flag = folder.join("flag.misses.csv");
+        fs::write(
+            &flag,
+            format!("{HEADER}\ncell,tt_025C_1v80,three_state_enable,fall,delay,1.5,0.0395,61.2,57.1,7.12,direct\n"),
+        )
+        .unwrap();
+        let garbled = folder.join("garbled.misses.csv");
+        fs::write(&garbled, "cell,corner\n").unwrap();
+
+        let passed = check_flagged(&[clean.clone()], "cell", ArcKind::ThreeStateEnable).unwrap();
+        assert_eq!(passed, "no three_state_enable value of cell outside 5 % or 2 ps in 1 misses CSVs");
+        let error = check_flagged(&[clean.clone(), flag], "cell", ArcKind::ThreeStateEnable).unwrap_err();
+        assert!(error.starts_with("cell/tt_025C_1v80/three_state_enable/fall: 1 value outside"), "{error}");
+        let error = check_flagged(&[clean.clone(), garbled], "cell", ArcKind::ThreeStateEnable).unwrap_err();
+        assert!(error.contains(":1: header"), "{error}");
+        let error = check_flagged(&[folder.join("absent.csv")], "cell", ArcKind::ThreeStateEnable).unwrap_err();
+        assert!(error.contains("cannot read"), "{error}");
+        assert!(check_flagged(&[], "cell", ArcKind::ThreeStateEnable).is_err());
+        fs::remove_dir_all(&folder).unwrap();
     }
 }
