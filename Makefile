@@ -17,7 +17,7 @@ report = build/report/drift-$$(cat $(DRIFT)/$(1).run)-$$(cat $(DRIFT)/$(2).run).
 # fall capacitance of A stay within tolerance
 MODEL_FLAGS := */combinational/fall,*/combinational/rise,*/three_state_enable/fall,*/three_state_enable/rise,*/three_state_disable/fall,*/three_state_disable/rise,*/resistance/fall,*/z_capacitance/fall,*/z_capacitance/rise,*/enable_capacitance/fall,*/enable_capacitance/rise,*/input_capacitance/rise
 
-.PHONY: all bin lib merge test unit lock ci-lib drift first-pass prune signoff checks bench fault-einvn fault-corner-key pending clean
+.PHONY: all bin lib merge test unit lock ci-lib drift first-pass prune signoff checks bench fault-einvn fault-corner-key flagged pending clean
 
 all: lib
 
@@ -114,7 +114,7 @@ checks:
 bench: bin
 	rm -rf build/bench
 	time $(BIN) run spec/ci.toml -j $(JOBS) --build build/bench --set kit | grep -v ' of [0-9]* points'
-	sed -n '/^## Cost/,/^## Arcs/p' build/bench/cells/kit/report.md
+	sed -n '/^## Cost/,/^## Arcs/p' build/bench/runs/$$(cat build/bench/runs/kit.last)/report.md
 
 # the einvn polarity fault: einvn_4 alone is characterised again and merged over the base run
 fault-einvn: bin
@@ -129,6 +129,12 @@ fault-corner-key: bin
 	$(BIN) run tests/faults/einvp_1_tt.toml -j $(JOBS) --build build --set kit; \
 	$(BIN) run tests/faults/einvp_1.toml -j $(JOBS) --build build --set kit; \
 	$(BIN) merge build/runs/$$base/manifest.json build/runs/$$(cat build/runs/kit.last)/manifest.json --set kit --build build
+
+# arc edges of one cell and arc kind that the misses CSVs of the kit set flag outside the bound
+CELL ?= sky130_fd_sc_hd__einvn_4
+ARC ?= three_state_enable
+flagged: bin
+	$(BIN) flagged --cell $(CELL) --arc $(ARC) build/cells/kit/*/$(CELL).misses.csv
 
 pending:
 	@echo "signoff/pending:"

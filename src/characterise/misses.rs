@@ -145,12 +145,16 @@ pub fn lines(text: &str, file: &Path) -> Result<Vec<Line>, String> {
         if !SOURCES.contains(&fields[10]) {
             return Err(fail(format!("source is `{}`, not one of {}", fields[10], SOURCES.join(", "))));
         }
+        // a direct-run point whose measure failed has no ngspice value and no error
         let mut numbers = [0.0; 5];
-        for ((number, field), name) in numbers.iter_mut().zip(&fields[5..10]).zip(HEADER.split(',').skip(5)) {
+        for (column, ((number, field), name)) in
+            numbers.iter_mut().zip(&fields[5..10]).zip(HEADER.split(',').skip(5)).enumerate()
+        {
+            let no_value = column >= 3 && *field == "NaN" && fields[10] == "direct";
             *number = field
                 .parse::<f64>()
                 .ok()
-                .filter(|value| value.is_finite())
+                .filter(|value| value.is_finite() || no_value)
                 .ok_or_else(|| fail(format!("{} is `{}`, not a number", name, field)))?;
         }
         let [transition_ns, load_pf, table_ps, probe_ps, error_pct] = numbers;
@@ -183,12 +187,14 @@ pub fn read(text: &str, file: &Path) -> Result<Vec<(LeftOut, usize)>, String> {
 /// The arc edges of one cell and arc kind that the lines flag outside the bound, each with its
 /// count and worst line by the size of its error.
 pub fn flagged<'a>(lines: &'a [Line], cell: &str, kind: ArcKind) -> Vec<(&'a LeftOut, usize, &'a Line)> {
+    // a point without an ngspice value is worse than any error
+    let size = |line: &Line| if line.error_pct.is_nan() { f64::INFINITY } else { line.error_pct.abs() };
     let mut found: Vec<(&LeftOut, usize, &Line)> = Vec::new();
     for line in lines.iter().filter(|line| line.arc.cell == cell && line.arc.kind == kind) {
         match found.iter_mut().find(|(arc, _, _)| **arc == line.arc) {
             Some((_, count, worst)) => {
                 *count += 1;
-                if line.error_pct.abs() > worst.error_pct.abs() {
+                if size(line) > size(worst) {
                     *worst = line;
                 }
             }
@@ -199,10 +205,21 @@ pub fn flagged<'a>(lines: &'a [Line], cell: &str, kind: ArcKind) -> Vec<(&'a Lef
     found
 }
 
+/// A figure to four significant digits, without trailing zeros.
+pub fn significant(value: f64) -> String {
+    let rounded: f64 = format!("{:.3e}", value).parse().unwrap_or(value);
+    format!("{}", rounded)
+}
+
 /// A flagged arc edge on one line of text.
 pub fn flag_text(arc: &LeftOut, count: usize, worst: &Line) -> String {
+    let (error, ngspice) = if worst.probe_ps.is_nan() {
+        ("no ngspice value".to_string(), "none".to_string())
+    } else {
+        (format!("{:+.2} %", worst.error_pct), format!("{:.2} ps", worst.probe_ps))
+    };
     format!(
-        "{}/{}/{}/{}: {} {} outside {} % or {} ps, worst {:+.2} % on {} at {} ns, {} fF (table {:.2} ps, ngspice {:.2} ps, {})",
+        "{}/{}/{}/{}: {} {} outside {} % or {} ps, worst {} on {} at {} ns, {} fF (table {:.2} ps, ngspice {}, {})",
         arc.cell,
         arc.corner,
         arc.kind.name(),
@@ -211,12 +228,12 @@ pub fn flag_text(arc: &LeftOut, count: usize, worst: &Line) -> String {
         if count == 1 { "value" } else { "values" },
         LIMIT_PCT,
         LIMIT_ABS * 1e12,
-        worst.error_pct,
+        error,
         worst.quantity.name(),
-        worst.transition_ns,
-        worst.load_pf * 1e3,
+        significant(worst.transition_ns),
+        significant(worst.load_pf * 1e3),
         worst.table_ps,
-        worst.probe_ps,
+        ngspice,
         worst.source
     )
 }
@@ -375,6 +392,24 @@ mod tests {
         }
         assert!(flagged(&flag_lines(&[("cell", "combinational", "fall", 9.0)]), "cell", ArcKind::ThreeStateEnable)
             .is_empty());
+
+        // a direct-run point whose measure failed is the worst in either order
+        let failed = format!("{HEADER}\ncell,tt,three_state_enable,rise,delay,0.05,0.0557,243.57,NaN,NaN,direct\n");
+        let finite = "cell,tt,three_state_enable,rise,delay,0.1625,0.019,144.69,-124.73,216.008,direct\n";
+        for text in [format!("{failed}{finite}"), format!("{HEADER}\n{finite}{}", &failed[HEADER.len() + 1..])] {
+            let read = lines(&text, Path::new("failed.csv")).unwrap();
+            let found = flagged(&read, "cell", ArcKind::ThreeStateEnable);
+            assert_eq!(
+                flag_text(found[0].0, found[0].1, found[0].2),
+                "cell/tt/three_state_enable/rise: 2 values outside 5 % or 2 ps, worst no ngspice value on delay at \
+                 0.05 ns, 55.7 fF (table 243.57 ps, ngspice none, direct)"
+            );
+        }
+        // only a direct-run point may lack its value
+        let probe = format!("{HEADER}\ncell,tt,three_state_enable,rise,delay,0.05,0.0557,243.57,NaN,NaN,probe\n");
+        assert!(lines(&probe, Path::new("probe.csv")).unwrap_err().contains("probe_ps is `NaN`"));
+        let table = format!("{HEADER}\ncell,tt,three_state_enable,rise,delay,0.05,0.0557,NaN,1.0,1.0,direct\n");
+        assert!(lines(&table, Path::new("table.csv")).unwrap_err().contains("table_ps is `NaN`"));
     }
 
     #[test]
