@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -505,8 +506,26 @@ fn run(
     });
     let wall = timer.seconds();
 
-    let mut failures = Vec::new();
-    let mut done = Vec::new();
+    let (simulated, taken, garbled) = cache.counts();
+    let counts = format!(
+        "{} points simulated, {} taken from the cache{}",
+        simulated,
+        taken,
+        if garbled > 0 { format!(", {} garbled entries simulated again", garbled) } else { String::new() }
+    );
+
+    // a failed cell and corner leaves no fragment, record or report of the run behind
+    let failures: Vec<String> = results.iter().filter_map(|result| result.as_ref().err().cloned()).collect();
+    if !failures.is_empty() {
+        return Err(format!(
+            "{}\n{} of {} cells and corners failed, so the run wrote nothing; {}",
+            failures.join("\n"),
+            failures.len(),
+            tasks.len(),
+            counts
+        ));
+    }
+
     let mut heads = Vec::new();
     for (corner, header, _) in &headers {
         let folder = build.join("cells").join(set).join(&corner.name);
@@ -516,68 +535,50 @@ fn run(
             &writer::header(&library, header, corner, &spec.disable, &generator),
         )?);
     }
+    let mut done = Vec::new();
     let mut fragments: Vec<Vec<record::CellFiles>> = vec![Vec::new(); headers.len()];
     for ((_, (corner, header, _)), result) in tasks.iter().zip(results) {
-        match result {
-            Err(message) => failures.push(message),
-            Ok(cell) => {
-                let folder = build.join("cells").join(set).join(&corner.name);
-                let name = &cell.cell.name;
-                let text =
-                    writer::cell(&cell.cell, header).map_err(|error| format!("{} {}: {}", name, corner.name, error))?;
-                let lib = write_recorded(&folder.join(format!("{}.lib", name)), &text)?;
-                let templates = write_recorded(
-                    &folder.join(format!("{}.templates", name)),
-                    &(writer::templates(&cell.cell).join("\n") + "\n"),
-                )?;
-                let position = headers
-                    .iter()
-                    .position(|(other, _, _)| other.name == corner.name)
-                    .expect("the task's corner is a header's");
-                fragments[position].push(record::CellFiles {
-                    name: name.clone(),
-                    lib: Some(lib),
-                    templates: Some(templates),
-                    pins: record::pin_figures(&cell.pins),
-                    arcs: cell.index.clone(),
-                });
-                write(
-                    &folder.join(format!("{}.direct.csv", name)),
-                    &report::comparisons_csv(&corner.name, &cell.checked.comparisons),
-                )?;
-                write(&folder.join(format!("{}.points.csv", name)), &flow::points_csv(name, corner, &cell.points))?;
-                write(
-                    &folder.join(format!("{}.misses.csv", name)),
-                    &misses::csv(&misses::rows_of(name, &corner.name, &cell.misses)),
-                )?;
-                write(
-                    &build.join("reports").join(format!("direct-{}-{}-{}.md", set, corner.name, name)),
-                    &direct::report(&folder.join(format!("{}.lib", name)), &spec.file, &cell.checked),
-                )?;
-                println!("{}", report::cell_line(&cell, &corner.name));
-                done.push((corner.name.clone(), cell));
-            }
+        let cell = result?;
+        let folder = build.join("cells").join(set).join(&corner.name);
+        let name = &cell.cell.name;
+        let text = writer::cell(&cell.cell, header).map_err(|error| format!("{} {}: {}", name, corner.name, error))?;
+        let lib = write_recorded(&folder.join(format!("{}.lib", name)), &text)?;
+        let templates = write_recorded(
+            &folder.join(format!("{}.templates", name)),
+            &(writer::templates(&cell.cell).join("\n") + "\n"),
+        )?;
+        let left_out = report::left_out_lines(&cell, &corner.name);
+        let position = headers
+            .iter()
+            .position(|(other, _, _)| other.name == corner.name)
+            .expect("the task's corner is a header's");
+        fragments[position].push(record::CellFiles {
+            name: name.clone(),
+            lib: Some(lib),
+            templates: Some(templates),
+            pins: record::pin_figures(&cell.pins),
+            arcs: cell.index.clone(),
+            cost: report::Cost::of(&cell),
+            left_out: left_out.clone(),
+        });
+        write(
+            &folder.join(format!("{}.direct.csv", name)),
+            &report::comparisons_csv(&corner.name, &cell.checked.comparisons),
+        )?;
+        write(&folder.join(format!("{}.points.csv", name)), &flow::points_csv(name, corner, &cell.points))?;
+        write(
+            &folder.join(format!("{}.misses.csv", name)),
+            &misses::csv(&misses::rows_of(name, &corner.name, &cell.misses)),
+        )?;
+        write(
+            &build.join("reports").join(format!("direct-{}-{}-{}.md", set, corner.name, name)),
+            &direct::report(&folder.join(format!("{}.lib", name)), &spec.file, &cell.checked),
+        )?;
+        println!("{}", report::cell_line(&cell, &corner.name));
+        for line in left_out {
+            println!("  left out {}", line);
         }
-    }
-
-    let sources: Vec<(String, PathBuf, bool)> = headers
-        .iter()
-        .map(|(corner, _, path)| {
-            (corner.name.clone(), path.clone(), spec::same_conditions(path, corner.vdd, corner.temp).is_ok())
-        })
-        .collect();
-    let text = report::run_report(&spec.file, set, &sources, &done, &spec.disable, wall, pool.workers());
-    write(&build.join("cells").join(set).join("report.md"), &text)?;
-    println!("{}", report::totals_line(&done, wall));
-    let (simulated, taken, garbled) = cache.counts();
-    println!(
-        "{} points simulated, {} taken from the cache{}",
-        simulated,
-        taken,
-        if garbled > 0 { format!(", {} garbled entries simulated again", garbled) } else { String::new() }
-    );
-    if !failures.is_empty() {
-        return Err(failures.join("\n"));
+        done.push((corner.name.clone(), cell));
     }
 
     let corners = headers
@@ -586,10 +587,39 @@ fn run(
         .zip(fragments)
         .map(|(((corner, header, path), head), cells)| record::corner_record(corner, path, header, head, cells))
         .collect();
-    let manifest =
+    let mut manifest =
         record::manifest(&spec.file, set, "refined", inputs_of(&spec)?, cache.shared(), corners, cache.taken())?;
-    let path = record::write(build, &manifest)?;
-    println!("run {}: {}", manifest.run, path.display());
+    let path = record::write(build, &mut manifest)?;
+
+    let costs: BTreeMap<(String, String), report::Cost> = manifest
+        .corners
+        .iter()
+        .flat_map(|corner| {
+            corner.cells.iter().map(|cell| ((corner.name.clone(), cell.name.clone()), cell.cost.clone()))
+        })
+        .collect();
+    let sources: Vec<(String, PathBuf, bool)> = headers
+        .iter()
+        .map(|(corner, _, path)| {
+            (corner.name.clone(), path.clone(), spec::same_conditions(path, corner.vdd, corner.temp).is_ok())
+        })
+        .collect();
+    let text = report::run_report(
+        &manifest.run,
+        &spec.file,
+        set,
+        &sources,
+        &done,
+        &costs,
+        &spec.disable,
+        wall,
+        pool.workers(),
+    );
+    let report_path = build.join("runs").join(&manifest.run).join("report.md");
+    write(&report_path, &text)?;
+    println!("{}", report::totals_line(&done, wall));
+    println!("{}", counts);
+    println!("run {}: {}, report {}", manifest.run, path.display(), report_path.display());
     Ok(())
 }
 
@@ -734,8 +764,9 @@ fn run_frozen(
         Some(base) => format!("index {}", base.run),
         None => "frozen".to_string(),
     };
-    let manifest = record::manifest(&spec.file, set, &grid, inputs_of(spec)?, cache.shared(), corners, cache.taken())?;
-    let path = record::write(build, &manifest)?;
+    let mut manifest =
+        record::manifest(&spec.file, set, &grid, inputs_of(spec)?, cache.shared(), corners, cache.taken())?;
+    let path = record::write(build, &mut manifest)?;
     println!("run {}: {}", manifest.run, path.display());
     Ok(())
 }

@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 use serde::{Deserialize, Serialize};
 
 use crate::characterise::flow::{ArcIndex, FrozenRun};
+use crate::characterise::report::{self, Cost, Supplied};
 use crate::common::{sha256, Corner, KitHeader, Level};
 use crate::liberty::writer;
 use crate::netlist;
@@ -31,6 +32,11 @@ pub struct CellFiles {
     /// pin capacitances (F) and on-resistances (ohm) by name, see `PIN_FIGURES`
     pub pins: BTreeMap<String, f64>,
     pub arcs: Vec<ArcIndex>,
+    #[serde(default)]
+    pub cost: Cost,
+    /// arc edges left out of the fragment, one line each
+    #[serde(default)]
+    pub left_out: Vec<String>,
 }
 
 /// Names of the figures of the pins job in a cell record.
@@ -68,6 +74,8 @@ pub fn frozen_cell(name: &str, run: &FrozenRun) -> CellFiles {
         templates: None,
         pins: pin_figures(&run.pins),
         arcs: run.index.clone(),
+        cost: Cost::default(),
+        left_out: Vec::new(),
     }
 }
 
@@ -335,14 +343,33 @@ pub fn pair_corners(base: &[String], new: &[String]) -> Result<Vec<usize>, Strin
 }
 
 /// Writes build/runs/RUN/manifest.json and build/runs/SET.last, which names the run.
-pub fn write(build: &Path, manifest: &Manifest) -> Result<PathBuf, String> {
+pub fn write(build: &Path, manifest: &mut Manifest) -> Result<PathBuf, String> {
     let folder = build.join("runs").join(&manifest.run);
+    carry_cost(manifest, &folder.join("manifest.json"));
     fs::create_dir_all(&folder).map_err(|error| format!("{}: {}", folder.display(), error))?;
     let path = folder.join("manifest.json");
     let text = serde_json::to_string(manifest).map_err(|error| format!("{}: {}", path.display(), error))?;
     replace(&path, &(text + "\n"))?;
     replace(&build.join("runs").join(format!("{}.last", manifest.set)), &format!("{}\n", manifest.run))?;
     Ok(path)
+}
+
+/// A cell and corner that this run took whole from the cache keeps the cost of the earlier record
+/// of the same run, which simulated its points; a record that cannot be read carries nothing.
+fn carry_cost(manifest: &mut Manifest, earlier: &Path) {
+    let Ok(earlier) = read(earlier) else {
+        return;
+    };
+    for corner in &mut manifest.corners {
+        let Some(before) = earlier.corners.iter().find(|other| other.name == corner.name) else {
+            continue;
+        };
+        for cell in corner.cells.iter_mut().filter(|cell| cell.cost.simulated == 0) {
+            if let Some(old) = before.cells.iter().find(|old| old.name == cell.name && old.cost.simulated > 0) {
+                cell.cost = Cost { carried: true, ..old.cost.clone() };
+            }
+        }
+    }
 }
 
 /// Writes a file under a temporary name beside it and renames it into place, unless a stop has begun.
@@ -375,13 +402,13 @@ pub fn merge(manifests: &[Manifest], set: &str, build: &Path) -> Result<Vec<Path
     }
 
     let mut heads: BTreeMap<&str, &File> = BTreeMap::new();
-    let mut cells: BTreeMap<&str, BTreeMap<&str, &CellFiles>> = BTreeMap::new();
+    let mut cells: BTreeMap<&str, BTreeMap<&str, (&CellFiles, &Manifest)>> = BTreeMap::new();
     for manifest in manifests {
         for corner in &manifest.corners {
             heads.insert(&corner.name, &corner.head);
             let corner_cells = cells.entry(&corner.name).or_default();
             for cell in &corner.cells {
-                corner_cells.insert(&cell.name, cell);
+                corner_cells.insert(&cell.name, (cell, manifest));
             }
         }
     }
@@ -391,7 +418,7 @@ pub fn merge(manifests: &[Manifest], set: &str, build: &Path) -> Result<Vec<Path
     if let Ok(listing) = fs::read_dir(&folder) {
         for entry in listing.flatten() {
             let name = entry.file_name().to_string_lossy().into_owned();
-            if !heads.contains_key(name.as_str()) {
+            if entry.path().is_dir() && !heads.contains_key(name.as_str()) {
                 stop::guarded(|| {
                     fs::remove_dir_all(entry.path()).map_err(|error| format!("{}: {}", entry.path().display(), error))
                 })?;
@@ -403,7 +430,8 @@ pub fn merge(manifests: &[Manifest], set: &str, build: &Path) -> Result<Vec<Path
     for (corner, head) in heads {
         let mut templates = Vec::new();
         let mut fragments = Vec::new();
-        for cell in cells[corner].values() {
+        let mut left_out = Vec::new();
+        for (cell, _) in cells[corner].values() {
             let (Some(lib), Some(cell_templates)) = (&cell.lib, &cell.templates) else {
                 return Err(format!(
                     "{} at {}: its run wrote no library fragment, because it ran on a frozen grid",
@@ -412,14 +440,30 @@ pub fn merge(manifests: &[Manifest], set: &str, build: &Path) -> Result<Vec<Path
             };
             templates.extend(recorded(cell_templates)?.lines().map(str::to_string));
             fragments.push(recorded(lib)?);
+            left_out.extend(cell.left_out.iter().cloned());
         }
-        let text = writer::merge(&recorded(head)?, &templates, &fragments);
+        let text = writer::merge(&recorded(head)?, &templates, &left_out, &fragments);
         let path = folder.join(corner).join(format!("zone_drift_{}_{}.lib", set, corner));
         let parent = path.parent().expect("a library lies in a folder");
         stop::guarded(|| fs::create_dir_all(parent).map_err(|error| format!("{}: {}", parent.display(), error)))?;
         replace(&path, &text)?;
         written.push(path);
     }
+
+    let supplied: Vec<Supplied> = cells
+        .iter()
+        .flat_map(|(corner, corner_cells)| {
+            corner_cells.values().map(|(cell, manifest)| Supplied {
+                corner: corner.to_string(),
+                cell: cell.name.clone(),
+                run: manifest.run.clone(),
+                spec: manifest.spec.clone(),
+                cost: cell.cost.clone(),
+                left_out: cell.left_out.clone(),
+            })
+        })
+        .collect();
+    replace(&folder.join("report.md"), &report::merged_report(set, &written, &supplied))?;
     Ok(written)
 }
 
@@ -456,6 +500,8 @@ mod tests {
                 )),
                 pins: BTreeMap::new(),
                 arcs: Vec::new(),
+                cost: Cost::default(),
+                left_out: Vec::new(),
             })
             .collect();
         let corner = Corner { name: corner.to_string(), process: "tt".to_string(), temp: 25.0, vdd: 1.8 };
@@ -605,13 +651,62 @@ mod tests {
     #[test]
     fn a_record_reads_back_and_a_garbled_one_fails() {
         let folder = scratch("read");
-        let manifest = record(&folder, "one", "tt_025C_1v80", &[("cell_a", "1")]);
-        let path = write(&folder, &manifest).unwrap();
+        let mut manifest = record(&folder, "one", "tt_025C_1v80", &[("cell_a", "1")]);
+        let path = write(&folder, &mut manifest).unwrap();
         assert_eq!(read(&path).unwrap(), manifest);
         assert_eq!(fs::read_to_string(folder.join("runs/kit.last")).unwrap(), "one\n");
         let text = fs::read_to_string(&path).unwrap();
         fs::write(&path, &text[..text.len() / 2]).unwrap();
         assert!(read(&path).unwrap_err().contains("not a run record"));
+        let _ = fs::remove_dir_all(&folder);
+    }
+
+    fn cost(simulated: usize) -> Cost {
+        Cost { simulated, jobs: 3, core_seconds: 12.5, carried: false }
+    }
+
+    #[test]
+    fn a_run_from_the_cache_keeps_the_cost_of_the_run_that_simulated_its_points() {
+        let folder = scratch("cost");
+        let mut first = record(&folder, "one", "tt_025C_1v80", &[("cell_a", "1"), ("cell_b", "2")]);
+        first.corners[0].cells[0].cost = cost(40);
+        first.corners[0].cells[1].cost = cost(7);
+        write(&folder, &mut first).unwrap();
+
+        let mut warm = record(&folder, "one", "tt_025C_1v80", &[("cell_a", "1"), ("cell_b", "2")]);
+        warm.corners[0].cells[1].cost = cost(2);
+        write(&folder, &mut warm).unwrap();
+        assert_eq!(warm.corners[0].cells[0].cost, Cost { carried: true, ..cost(40) });
+        assert_eq!(warm.corners[0].cells[1].cost, cost(2));
+
+        // a garbled earlier record carries nothing
+        let path = folder.join("runs/one/manifest.json");
+        fs::write(&path, "{").unwrap();
+        let mut again = record(&folder, "one", "tt_025C_1v80", &[("cell_a", "1")]);
+        write(&folder, &mut again).unwrap();
+        assert_eq!(again.corners[0].cells[0].cost, Cost::default());
+        let _ = fs::remove_dir_all(&folder);
+    }
+
+    #[test]
+    fn merged_libraries_name_left_out_arcs_and_the_report_covers_every_run() {
+        let folder = scratch("left_out");
+        let mut base = record(&folder, "base", "tt_025C_1v80", &[("cell_a", "1"), ("cell_b", "2")]);
+        base.corners[0].cells[0].cost = cost(40);
+        let mut second = record(&folder, "second", "tt_025C_1v80", &[("cell_b", "3")]);
+        second.spec = PathBuf::from("second.toml");
+        second.corners[0].cells[0].cost = cost(9);
+        second.corners[0].cells[0].left_out = vec!["cell_b/tt_025C_1v80/combinational/fall: 2 points".to_string()];
+        let written = merge(&[base, second], "kit", &folder).unwrap();
+
+        let library = fs::read_to_string(&written[0]).unwrap();
+        assert!(library.contains("  /* left out cell_b/tt_025C_1v80/combinational/fall: 2 points */\n"), "{library}");
+        let report = fs::read_to_string(folder.join("lib/kit/report.md")).unwrap();
+        assert!(report.contains("| cell_a | tt_025C_1v80 | base | 40 | 3 | 12.5 | 0 |"), "{report}");
+        assert!(report.contains("| cell_b | tt_025C_1v80 | second | 9 | 3 | 12.5 | 1 |"), "{report}");
+        assert!(
+            report.contains("- second (second.toml)") && report.contains("- cell_b/tt_025C_1v80/combinational/fall")
+        );
         let _ = fs::remove_dir_all(&folder);
     }
 }

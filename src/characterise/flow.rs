@@ -462,6 +462,7 @@ pub fn characterise(
         let text = writer::merge(
             &writer::header(&library, header, corner, &context.spec.disable, "direct-run check of one cell"),
             &writer::templates(&cell),
+            &[],
             &[writer::cell(&cell, header)?],
         );
         let path = work_folder(context.build, corner, &driver.name, "check.lib");

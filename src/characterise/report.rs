@@ -1,9 +1,12 @@
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
+use serde::{Deserialize, Serialize};
+
 use crate::characterise::direct::Comparison;
-use crate::characterise::flow::{ArcSummary, Characterised};
+use crate::characterise::flow::{ArcMiss, ArcSummary, Characterised, Source};
+use crate::characterise::misses::significant;
 use crate::characterise::refine::{Limits, LIMIT_ABS, LIMIT_PCT};
 use crate::common::{ArcKind, Edge};
 use crate::liberty::writer::Disable;
@@ -41,6 +44,113 @@ fn left_out(cell: &Characterised) -> usize {
     cell.misses.iter().map(|miss| (miss.kind, miss.edge)).collect::<BTreeSet<_>>().len()
 }
 
+/// Points, ngspice jobs and core-seconds of the run that simulated a cell and corner. A run that
+/// took every point from the cache carries the cost of the earlier run of the same name.
+#[derive(Debug, Clone, Default, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Cost {
+    pub simulated: usize,
+    pub jobs: usize,
+    pub core_seconds: f64,
+    /// the figures are those of an earlier run of the same name
+    pub carried: bool,
+}
+
+impl Cost {
+    pub fn of(cell: &Characterised) -> Cost {
+        Cost { simulated: cell.simulated, jobs: cell.jobs, core_seconds: cell.cpu, carried: false }
+    }
+}
+
+/// A cell and corner of a merged library and the run that supplied it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Supplied {
+    pub corner: String,
+    pub cell: String,
+    pub run: String,
+    pub spec: PathBuf,
+    pub cost: Cost,
+    pub left_out: Vec<String>,
+}
+
+/// The report of a set's libraries: every cell and corner with the run that supplied it, that
+/// run's cost and the arc edges it left out.
+pub fn merged_report(set: &str, libraries: &[PathBuf], supplied: &[Supplied]) -> String {
+    let mut text = format!("# Libraries of set {set}\n\n");
+    for library in libraries {
+        let _ = writeln!(text, "- {}", library.display());
+    }
+    let runs: BTreeSet<(&str, &Path)> = supplied.iter().map(|row| (row.run.as_str(), row.spec.as_path())).collect();
+    text.push_str("\nThe cells come from these runs, whose reports are build/runs/RUN/report.md:\n\n");
+    for (run, spec) in &runs {
+        let _ = writeln!(text, "- {} ({})", run, spec.display());
+    }
+    text.push_str("\n## Cells\n\nThe cost of each cell and corner is that of the run that simulated its points.\n\n");
+    text.push_str("| cell | corner | run | points | jobs | core-seconds | arc edges left out |\n| --- | --- | --- | ---: | ---: | ---: | ---: |\n");
+    for row in supplied {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {:.1} | {} |",
+            row.cell,
+            row.corner,
+            row.run,
+            row.cost.simulated,
+            row.cost.jobs,
+            row.cost.core_seconds,
+            row.left_out.len()
+        );
+    }
+    text.push_str("\n## Left out\n\n");
+    let left_out: Vec<String> =
+        supplied.iter().flat_map(|row| row.left_out.iter().map(|line| format!("- {line}"))).collect();
+    if left_out.is_empty() {
+        text.push_str("Every arc edge is written.\n");
+    } else {
+        text.push_str(&left_out.join("\n"));
+        text.push('\n');
+    }
+    text
+}
+
+/// Each arc edge that a cell leaves out: its points beyond the bound and the worst of them, by
+/// error over the bound's tolerance.
+pub fn left_out_lines(cell: &Characterised, corner: &str) -> Vec<String> {
+    let tolerance = |probe: f64| (LIMIT_PCT / 100.0 * probe.abs()).max(LIMIT_ABS);
+    let mut lines = Vec::new();
+    let edges: BTreeSet<(ArcKind, Edge)> = cell.misses.iter().map(|miss| (miss.kind, miss.edge)).collect();
+    for (kind, edge) in edges {
+        let misses: Vec<&ArcMiss> = cell.misses.iter().filter(|miss| miss.kind == kind && miss.edge == edge).collect();
+        let worst = misses
+            .iter()
+            .max_by(|a, b| {
+                let over = |miss: &ArcMiss| miss.miss.error_abs.abs() / tolerance(miss.miss.probe);
+                over(a).total_cmp(&over(b))
+            })
+            .expect("an edge comes from a miss");
+        lines.push(format!(
+            "{}/{}/{}/{}: {} {} outside {} % or {} ps; worst {:.2} ps ({:.2} %) on {} at {} ns, {} fF ({})",
+            cell.cell.name,
+            corner,
+            kind.name(),
+            edge,
+            misses.len(),
+            if misses.len() == 1 { "point" } else { "points" },
+            LIMIT_PCT,
+            LIMIT_ABS * 1e12,
+            worst.miss.error_abs.abs() * 1e12,
+            worst.miss.error_pct.abs(),
+            QUANTITIES[worst.miss.quantity],
+            significant(worst.miss.x * 1e9),
+            significant(worst.miss.y * 1e15),
+            match worst.source {
+                Source::Probe => "refinement probe",
+                Source::Direct => "direct run",
+            }
+        ));
+    }
+    lines
+}
+
 pub fn cell_line(cell: &Characterised, corner: &str) -> String {
     format!(
         "{} {}: Z {:.3}/{:.3} fF, on-resistance {:.2}/{:.2} kohm, {} points in {} jobs, {:.1} core-seconds, {} arcs left out",
@@ -60,7 +170,8 @@ pub fn cell_line(cell: &Characterised, corner: &str) -> String {
 pub fn totals_line(done: &[(String, Characterised)], wall: f64) -> String {
     let points: usize = done.iter().map(|(_, cell)| cell.simulated).sum();
     let jobs: usize = done.iter().map(|(_, cell)| cell.jobs).sum();
-    let cpu: f64 = done.iter().map(|(_, cell)| cell.cpu).sum();
+    // a sum of no floats is -0
+    let cpu: f64 = done.iter().fold(0.0, |sum, (_, cell)| sum + cell.cpu);
     format!(
         "simulated {} points in {} ngspice jobs, {:.0} core-seconds ({:.1} a cell and corner), {:.0} s wall",
         points,
@@ -87,17 +198,23 @@ fn worst_text(summary: &ArcSummary) -> String {
 
 /// The run report: headers, cost and arcs of every cell and corner.
 pub fn run_report(
+    run: &str,
     spec: &Path,
     set: &str,
     headers: &[(String, PathBuf, bool)],
     done: &[(String, Characterised)],
+    costs: &BTreeMap<(String, String), Cost>,
     disable: &Disable,
     wall: f64,
     workers: usize,
 ) -> String {
     let limits = Limits::project();
     let mut text = String::new();
-    let _ = writeln!(text, "# Characterisation of {} (set {})\n", spec.display(), set);
+    let _ = writeln!(text, "# Run {}: characterisation of {} (set {})\n", run, spec.display(), set);
+    let _ = writeln!(
+        text,
+        "Its cells go into the libraries of set {set} (build/lib/{set}/CORNER/zone_drift_{set}_CORNER.lib), which `zone-drift merge` writes from the run records.\n"
+    );
     let _ = writeln!(
         text,
         "Tables are refined until every probe lies within {} % or {} ps of bilinear interpolation, and an arc edge is written when every probe and every point of the direct-run check lies within {} % or {} ps, whichever is larger. {}\n",
@@ -120,14 +237,25 @@ pub fn run_report(
         );
     }
 
+    text.push_str("\n## Cost\n\nThe cost of each cell and corner is that of the run that simulated its points.\n\n");
     text.push_str(
-        "\n## Cost\n\n| cell | corner | points | jobs | core-seconds |\n| --- | --- | ---: | ---: | ---: |\n",
+        "| cell | corner | points | jobs | core-seconds | simulated by |\n| --- | --- | ---: | ---: | ---: | --- |\n",
     );
     for (corner, cell) in done {
+        let cost = costs.get(&(corner.clone(), cell.cell.name.clone())).cloned().unwrap_or_else(|| Cost::of(cell));
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {} | {:.1} |",
-            cell.cell.name, corner, cell.simulated, cell.jobs, cell.cpu
+            "| {} | {} | {} | {} | {:.1} | {} |",
+            cell.cell.name,
+            corner,
+            cost.simulated,
+            cost.jobs,
+            cost.core_seconds,
+            if cost.carried {
+                format!("an earlier run of the same points; this one took its {} from the cache", cell.points.len())
+            } else {
+                "this run".to_string()
+            }
         );
     }
 
@@ -150,6 +278,17 @@ pub fn run_report(
                 summary.over_bound
             );
         }
+    }
+
+    text.push_str("\n## Left out\n\n");
+    let left_out: Vec<String> =
+        done.iter().flat_map(|(corner, cell)| left_out_lines(cell, corner)).map(|line| format!("- {line}")).collect();
+    if left_out.is_empty() {
+        text.push_str("Every arc edge is written.\n");
+    } else {
+        text.push_str("These arc edges are left out of the libraries, each with its points beyond the bound.\n\n");
+        text.push_str(&left_out.join("\n"));
+        text.push('\n');
     }
 
     disable_section(&mut text, done, disable);
@@ -267,5 +406,66 @@ mod tests {
             "cell,ss_100C_1v60,three_state_disable,rise,delay,0.500000,0.012500,held-out,100.0000,105.0000,-4.762"
         );
         assert_eq!(lines.len(), 3);
+    }
+
+    fn characterised(misses: Vec<ArcMiss>) -> Characterised {
+        use crate::simulate::bench::{Pins, RiseFall};
+        let same = RiseFall { rise: 1e-15, fall: 1e-15 };
+        Characterised {
+            cell: crate::liberty::writer::Cell { name: "cell".to_string(), area: 0.0, pins: Vec::new() },
+            pins: Pins { input: same, enable: same, z: same, resistance: same },
+            disable: Vec::new(),
+            misses,
+            arcs: Vec::new(),
+            checked: Default::default(),
+            points: Vec::new(),
+            index: Vec::new(),
+            jobs: 0,
+            simulated: 0,
+            cpu: 0.0,
+        }
+    }
+
+    fn miss(kind: ArcKind, edge: Edge, table_ps: f64, probe_ps: f64, source: Source) -> ArcMiss {
+        use crate::characterise::refine::Miss;
+        let error = (table_ps - probe_ps).abs() * 1e-12;
+        let miss = Miss {
+            quantity: 0,
+            x: 1.5e-9,
+            y: 39.52e-15,
+            table: table_ps * 1e-12,
+            probe: probe_ps * 1e-12,
+            error_pct: 100.0 * (table_ps - probe_ps).abs() / probe_ps,
+            error_abs: error,
+        };
+        ArcMiss { kind, edge, miss, source }
+    }
+
+    #[test]
+    fn left_out_lines_name_each_edge_with_its_worst_point_in_either_order() {
+        // 4.12 ps on 57.86 ps is 2.06 times 2 ps; 9 ps on 400 ps is 0.45 times 20 ps
+        let worst = miss(ArcKind::Combinational, Edge::Fall, 61.98, 57.86, Source::Probe);
+        let large_but_within = miss(ArcKind::Combinational, Edge::Fall, 409.0, 400.0, Source::Direct);
+        let other = miss(ArcKind::ThreeStateEnable, Edge::Rise, 30.0, 20.0, Source::Direct);
+        for misses in [
+            vec![worst.clone(), large_but_within.clone(), other.clone()],
+            vec![other.clone(), large_but_within.clone(), worst.clone()],
+        ] {
+            let lines = left_out_lines(&characterised(misses), "ff_n40C_1v95");
+            assert_eq!(
+                lines,
+                [
+                    "cell/ff_n40C_1v95/combinational/fall: 2 points outside 5 % or 2 ps; worst 4.12 ps (7.12 %) on delay at 1.5 ns, 39.52 fF (refinement probe)",
+                    "cell/ff_n40C_1v95/three_state_enable/rise: 1 point outside 5 % or 2 ps; worst 10.00 ps (50.00 %) on delay at 1.5 ns, 39.52 fF (direct run)",
+                ]
+            );
+        }
+        assert!(left_out_lines(&characterised(Vec::new()), "tt_025C_1v80").is_empty());
+    }
+
+    #[test]
+    fn totals_of_no_cell_give_no_negative_zero() {
+        let line = totals_line(&[], 3.0);
+        assert_eq!(line, "simulated 0 points in 0 ngspice jobs, 0 core-seconds (0.0 a cell and corner), 3 s wall");
     }
 }

@@ -581,6 +581,8 @@ mod tests {
             templates: None,
             pins: PIN_FIGURES.iter().map(|name| (name.to_string(), 1.0)).collect(),
             arcs,
+            cost: Default::default(),
+            left_out: Vec::new(),
         }
     }
 

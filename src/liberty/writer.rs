@@ -444,12 +444,15 @@ pub fn cell(cell: &Cell, kit: &KitHeader) -> Result<String, String> {
 /// Joins the fragments the way the build does: header, the template lines
 /// sorted bytewise without repeats (`LC_ALL=C sort -u`), the cells, and the
 /// closing brace.
-pub fn merge(header: &str, template_lines: &[String], cells: &[String]) -> String {
+pub fn merge(header: &str, template_lines: &[String], left_out: &[String], cells: &[String]) -> String {
     let unique: BTreeSet<&str> = template_lines.iter().map(String::as_str).collect();
     let mut text = header.to_string();
     for line in unique {
         text.push_str(line);
         text.push('\n');
+    }
+    for line in left_out {
+        text.push_str(&format!("  /* left out {} */\n", line.replace("*/", "* /")));
     }
     for fragment in cells {
         text.push_str(fragment);
@@ -959,10 +962,21 @@ mod tests {
         let merged = merge(
             "head\n",
             &["  b".to_string(), "  a".to_string(), "  b".to_string(), "  B".to_string()],
+            &[],
             &["  cell one\n".to_string(), "  cell two\n".to_string()],
         );
         assert_eq!(merged, "head\n  B\n  a\n  b\n  cell one\n  cell two\n}\n");
-        assert_eq!(merge("head\n", &[], &[]), "head\n}\n");
+        assert_eq!(merge("head\n", &[], &[], &[]), "head\n}\n");
+    }
+
+    #[test]
+    fn left_out_arcs_are_named_in_comments_before_the_cells() {
+        let left_out = ["c/tt/combinational/fall: 2 points outside 5 % or 2 ps; worst 4.12 ps */ x".to_string()];
+        let merged = merge("head\n", &["  a".to_string()], &left_out, &["  cell c\n".to_string()]);
+        assert_eq!(
+            merged,
+            "head\n  a\n  /* left out c/tt/combinational/fall: 2 points outside 5 % or 2 ps; worst 4.12 ps * / x */\n  cell c\n}\n"
+        );
     }
 
     fn sample_library() -> String {
@@ -972,6 +986,7 @@ mod tests {
         merge(
             &header("zd_sample_tt_025C_1v80", &kit(), &corner(), &BENCH, generator),
             &templates(&sample),
+            &[],
             &[cell(&sample, &kit()).unwrap()],
         )
     }

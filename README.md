@@ -87,11 +87,12 @@ A run ends with the points it simulated and took from the cache, the core-second
 | cells/SET/CORNER/CELL.points.csv | every simulated point | `run` |
 | cells/SET/CORNER/CELL.misses.csv | every point outside the bound of the arcs left out | `run` |
 | cells/SET/CORNER/CELL.direct.csv | every comparison of the direct-run check | `run` |
-| cells/SET/report.md | run report | `run` |
 | runs/RUN/manifest.json, runs/SET.last | run record, and the name of the set's last run | `run` |
+| runs/RUN/report.md | run report: cost of the run that simulated the points, arcs, arc edges left out | `run` |
 | cache/KK/KEY.json | one simulated point (KK is the first two digits of its key) | `run` and every command that simulates |
 | work/PID/CORNER/CELL/JOB | deck and ngspice output of one job | every command that simulates |
-| lib/SET/CORNER/zone_drift_SET_CORNER.lib | merged library | `merge`, edited by `prune` |
+| lib/SET/CORNER/zone_drift_SET_CORNER.lib | merged library, with a comment for each arc edge left out | `merge`, edited by `prune` |
+| lib/SET/report.md | every cell and corner of the set's libraries with the run that supplied it, its cost and its arc edges left out | `merge` |
 | reports/direct-SET-CORNER-CELL.md | direct-run check of one cell and corner | `run` |
 | reports/reconciled*.csv, tool-rows.txt | reconciled items and their `tool:` rows | `reconcile` |
 | reports/removed.csv, medians.csv | removed arc edges and the medians per corner | `prune`, `medians` |
