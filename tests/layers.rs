@@ -486,6 +486,13 @@ fn check(root: &Path) -> Result<Vec<String>, Vec<String>> {
             fs::read_to_string(file).map_err(|error| vec![format!("{}: cannot read: {}", file.display(), error)])?;
         let code = code_of(&text).map_err(|message| vec![format!("{}: {}", file.display(), message)])?;
         let (paths, aliases) = references(&code);
+        for (name, line) in foreign_impls(&code) {
+            problems.push((
+                tree.file_name(module),
+                line,
+                format!("impl {name} adds methods to a type that another file declares"),
+            ));
+        }
 
         // names bound to modules by `use`, followed where code goes on through them
         let mut bound: BTreeMap<String, Module> = BTreeMap::new();
@@ -574,6 +581,52 @@ fn check(root: &Path) -> Result<Vec<String>, Vec<String>> {
     problems.sort();
     lines.extend(problems.into_iter().map(|(file, line, text)| format!("{file}:{line}: {text}")));
     Ok(lines)
+}
+
+/// Inherent impl blocks whose type the file does not declare. Such a block adds methods to a type
+/// of another file without any path naming that file, so the import it stands for is invisible.
+fn foreign_impls(code: &str) -> Vec<(String, usize)> {
+    let found = tokens(code);
+    let word = |i: usize| match found.get(i) {
+        Some((Token::Word(word), _)) => Some(word.as_str()),
+        _ => None,
+    };
+    let declared: BTreeSet<&str> = (0..found.len())
+        .filter(|&i| matches!(word(i), Some("struct" | "enum" | "union" | "trait" | "type")))
+        .filter_map(|i| word(i + 1))
+        .collect();
+    let mut foreign = Vec::new();
+    for i in 0..found.len() {
+        // an item, not `impl Trait` in the place of a type
+        let item =
+            i == 0 || matches!(found[i - 1].0, Token::Punct('}' | ';' | ']' | '{')) || word(i - 1) == Some("unsafe");
+        if word(i) != Some("impl") || !item {
+            continue;
+        }
+        // the words up to the block, skipping generic parameters
+        let mut depth = 0;
+        let mut words = Vec::new();
+        let mut j = i + 1;
+        while let Some((token, _)) = found.get(j) {
+            match token {
+                Token::Punct('<') => depth += 1,
+                Token::Punct('>') => depth -= 1,
+                Token::Punct('{') | Token::Punct(';') if depth == 0 => break,
+                Token::Word(word) if depth == 0 => words.push(word.as_str()),
+                _ => {}
+            }
+            j += 1;
+        }
+        if words.contains(&"for") || words.contains(&"where") {
+            continue;
+        }
+        if let Some(name) = words.last() {
+            if !declared.contains(name) {
+                foreign.push((name.to_string(), found[i].1));
+            }
+        }
+    }
+    foreign
 }
 
 /// One loop through each group of files that import each other, directly or round a loop, with the group.
@@ -720,4 +773,13 @@ fn comments_and_strings_are_not_code() {
     assert_eq!(code.lines().count(), 2);
     assert!(code_of("/* open").is_err());
     assert!(code_of("\"open").is_err());
+}
+
+#[test]
+fn an_inherent_impl_of_another_files_type_fails() {
+    let code = code_of(
+        "struct Own;\nimpl Own {}\nimpl<T: Clone> Wrapper<T> {}\nimpl Display for Own {}\nimpl Table {\n}\nimpl<T> From<T> for Own where T: Copy {}\nfn f(g: impl Fn(u8) -> u8) -> impl Iterator<Item = u8> {}\n",
+    )
+    .unwrap();
+    assert_eq!(foreign_impls(&code), [("Wrapper".to_string(), 3), ("Table".to_string(), 5)]);
 }

@@ -1,47 +1,6 @@
 use std::collections::BTreeMap;
 
-use crate::common::Table;
-
-impl Table {
-    pub fn check(&self) -> Result<(), String> {
-        check_axis("index_1", &self.index_1)?;
-        check_axis("index_2", &self.index_2)?;
-
-        if self.values.len() != self.index_1.len() {
-            return Err(format!(
-                "table has {} rows of values for {} index_1 points",
-                self.values.len(),
-                self.index_1.len()
-            ));
-        }
-        for (i, row) in self.values.iter().enumerate() {
-            if row.len() != self.index_2.len() {
-                return Err(format!(
-                    "row {i} of the table has {} values for {} index_2 points",
-                    row.len(),
-                    self.index_2.len()
-                ));
-            }
-            if let Some(j) = row.iter().position(|v| !v.is_finite()) {
-                return Err(format!("table value [{i}][{j}] is {}", row[j]));
-            }
-        }
-        Ok(())
-    }
-}
-
-fn check_axis(name: &str, index: &[f64]) -> Result<(), String> {
-    if index.len() < 2 {
-        return Err(format!("{name} has {} point(s), at least 2 are needed", index.len()));
-    }
-    if let Some(k) = index.iter().position(|v| !v.is_finite()) {
-        return Err(format!("{name}[{k}] is {}", index[k]));
-    }
-    if let Some(k) = index.windows(2).position(|pair| pair[1] <= pair[0]) {
-        return Err(format!("{name} is not strictly increasing at {} ({:e} then {:e})", k + 1, index[k], index[k + 1]));
-    }
-    Ok(())
-}
+use crate::common::{check_axis, Table};
 
 /// Bilinear lookup in the manner of OpenSTA: a point outside an axis is
 /// extrapolated from that axis's end interval. A scalar table gives its

@@ -43,11 +43,9 @@ pub fn rows(text: &str) -> Vec<Row> {
 
 // keys
 
-impl LeftOut {
-    /// The key of a pending row: zd:left_out:CELL/CORNER/KIND/EDGE.
-    pub fn key(&self) -> String {
-        format!("zd:left_out:{}/{}/{}/{}", self.cell, self.corner, self.kind.name(), self.edge)
-    }
+/// The key of a pending row of a left-out arc: zd:left_out:CELL/CORNER/KIND/EDGE.
+pub fn left_out_key(arc: &LeftOut) -> String {
+    format!("{PROJECT}:left_out:{}/{}/{}/{}", arc.cell, arc.corner, arc.kind.name(), arc.edge)
 }
 
 /// The arc that a delay or slew item names.
@@ -529,7 +527,7 @@ pub fn gate_text(text: &str, file: &Path, facts: &Facts) -> Gated {
                 arc.kind.name(),
                 arc.edge,
                 file.display(),
-                arc.key()
+                left_out_key(arc)
             ));
         }
     }
@@ -995,7 +993,7 @@ mod tests {
         let gated = gate_text(&format!("{}\n", left_out_row()), Path::new("pending"), &facts);
         assert_eq!(gated.failures.len(), 1, "{:?}", gated.failures);
         assert!(
-            gated.failures[0].starts_with("other.csv:2: ") && gated.failures[0].ends_with(&other.key()),
+            gated.failures[0].starts_with("other.csv:2: ") && gated.failures[0].ends_with(&left_out_key(&other)),
             "{}",
             gated.failures[0]
         );
@@ -1006,7 +1004,7 @@ mod tests {
         let text = std::fs::read_to_string(case("misses.csv")).unwrap();
         let arcs = misses::read(&text, Path::new("misses.csv")).unwrap();
         assert_eq!(arcs.len(), 1);
-        assert_eq!(arcs[0].0.key(), left_out_row().split_whitespace().next().unwrap());
+        assert_eq!(left_out_key(&arcs[0].0), left_out_row().split_whitespace().next().unwrap());
         assert_eq!(arcs[0].1, 2);
         assert!(misses::read(&format!("{}\n", misses::HEADER), Path::new("none.csv")).unwrap().is_empty());
     }
@@ -1025,13 +1023,13 @@ mod tests {
         };
         assert!(facts.missed[&arc].ends_with("prune/removed.csv:2"), "{}", facts.missed[&arc]);
 
-        let row = format!("{}   signoff's arcs check: the delay misses by +31.129 % at the bend", arc.key());
+        let row = format!("{}   signoff's arcs check: the delay misses by +31.129 % at the bend", left_out_key(&arc));
         let gated = gate_text(&format!("{}\n{row}\n", left_out_row()), Path::new("pending"), &facts);
         assert!(gated.failures.is_empty(), "{:?}", gated.failures);
         let gated = gate_text(&format!("{}\n", left_out_row()), Path::new("pending"), &facts);
         assert_eq!(gated.failures.len(), 1, "{:?}", gated.failures);
         assert!(
-            gated.failures[0].contains("removed.csv:2: ") && gated.failures[0].ends_with(&arc.key()),
+            gated.failures[0].contains("removed.csv:2: ") && gated.failures[0].ends_with(&left_out_key(&arc)),
             "{}",
             gated.failures[0]
         );
