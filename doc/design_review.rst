@@ -8,6 +8,7 @@ Findings Q1 to Q8 come from the review of the plan for the five corners, and S1 
 Findings F1 to F16 come from the review of the plan for the point cache, the run records and the safe stop.
 Findings T1 to T5 come from the review of the plan for the three_state_disable arcs.
 Findings G1 to G9 come from the review of the plan for the drift report, the reltol study and the histograms.
+Findings H1 to H12 come from the review of the plan for the source layout (*Source layout*).
 Where a part is not built yet, the table names the row of the signoff pending list that carries it.
 The detail of each fix is in the reference pages, named by title and section.
 
@@ -421,6 +422,81 @@ This review worked from the landed code and one ngspice case (G4).
      - Minor
      - The pull is a number times the holding on-resistance, a pins point's deck field is its whole deck, a disable arc gives its delay alone, an entry with one differing field keeps that cause whatever is gone, and corners pair by name, then by place.
      - Unit tests ``the_template_holds_no_derived_number``, ``figures_take_every_index_point_and_the_pins`` and ``corners_pair_by_name_then_by_place``, and the drift tests of single fields, the chain, gone states, the tolerance and garbled records
+
+Findings of the review of the source layout plan
+------------------------------------------------
+
+This review worked the plan through every import between files of the code as it stood before the layout changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason there is none yet
+     - Covered by
+   * - H1
+     - ``Table::check`` was an inherent impl in table.rs, which the plan puts in characterise, and liberty/reader.rs and the disable kind call it. No path names that dependency, so a check of paths alone would miss it.
+     - Serious
+     - Fixed. The check and its axis check stand beside ``Table`` in common.rs, and the layering test fails an inherent impl of a type that another file declares. It found one more (pending.rs added a method to ``LeftOut`` of misses.rs), now a function of pending.
+     - ``the_crate_is_in_data_flow_order`` and ``an_inherent_impl_of_another_files_type_fails`` in tests/layers.rs
+   * - H2
+     - characterise.rs imported ``ArcIndex``, ``CellFiles`` and ``PIN_FIGURES`` of record.rs, a later stage under the plan.
+     - Serious
+     - Fixed. ``ArcIndex`` lives in the cell flow, and record comes after characterise and takes it from there.
+     - ``the_crate_is_in_data_flow_order``
+   * - H3
+     - pool.rs and cache.rs import each other (the pool holds the cache, and the cache runs jobs on the pool), so no order of the two files breaks the cycle.
+     - Serious
+     - Fixed. pool.rs declares a ``Store`` trait, the pool holds a ``&dyn Store`` and cache.rs implements it, so cache comes after pool.
+     - ``the_crate_is_in_data_flow_order`` and the cache tests in tests/cache.rs, unchanged in what they assert
+   * - H4
+     - drift/histogram.rs used the reference CSV reader, ``median`` and ``pending::kind_of``, while checks/pending.rs calls ``drift::report::flagged_arcs``, so drift and checks would import each other.
+     - Serious
+     - Fixed. The histograms moved to checks, and ``kind_of`` gave way to ``ArcKind::from_name``.
+     - ``the_crate_is_in_data_flow_order``
+   * - H5
+     - drift/mod.rs called its children without ``crate::`` and its children imported it back, so its content could not become one file.
+     - Minor
+     - Fixed. The content is split into compare.rs (figures, causes, tolerances), chain.rs, report.rs and run.rs, and drift/mod.rs only declares them.
+     - ``a_mod_rs_with_an_item_fails`` and ``the_crate_is_in_data_flow_order``
+   * - H6
+     - The plan's orders inside characterise, liberty and checks were wrong or unstated (the cell flow calls the direct-run check, the reader used two names of the writer, medians called ``reconcile::plain_word``).
+     - Minor
+     - Fixed by the orders in *Source layout*, with ``plain_word`` moved to common.rs.
+     - ``the_crate_is_in_data_flow_order``
+   * - H7
+     - liberty needed ``spec::Disable``, and the plan kept it in spec.
+     - Minor
+     - Fixed. ``Disable`` lives in liberty/writer.rs with the Liberty attributes that record it, and liberty imports nothing of spec. The arithmetic of the disable change is unchanged.
+     - ``rendered_decks_match_their_golden_digests`` and the zero-point run on the cache of run 58de3c1b25cd
+   * - H8
+     - The on-resistance helpers return ``RiseFall`` and take ``Pins``, which the plan left in characterise.
+     - Minor
+     - Fixed. Both types live in simulate/bench.rs, and ``swing`` and ``charge`` in the capacitance kind.
+     - ``the_crate_is_in_data_flow_order``
+   * - H9
+     - The misses CSV had three homes (the header and reader in pending, the writer in the report, a second writer in prune), and the comparisons and drift CSVs were not in the plan.
+     - Minor
+     - Fixed for the misses CSV: characterise/misses.rs holds its header, row type, writer and reader, and prune writes removed.csv through it. The comparisons CSV is written in characterise/report.rs and read in checks/histogram.rs with the header of report.rs, and the drift CSV is written and read in drift/report.rs, with histogram.rs reading it through the same header.
+     - ``written_rows_read_back_as_their_arcs`` and ``garbled_misses_csv_fails``
+   * - H10
+     - No test pinned the rendered deck text, so a rewrite of the shared tail of the renderer (the resistance deck sets its own stop time) could change a key unseen.
+     - Serious
+     - Fixed. A test pins the digests of every deck and template kind on both edges at even and uneven thresholds, made before the layout changed, and ``DERIVATION``.
+     - ``rendered_decks_match_their_golden_digests``
+   * - H11
+     - A check of paths would miss calls through a module bound by ``use``, children called from a mod.rs, nested ``use`` groups, indented ``use`` lines, ``super::`` in test modules and inherent impls.
+     - Minor
+     - Fixed. The test follows names that ``use`` binds to modules and children named in a mod.rs, reads paths in code and nested groups, and fails inherent impls of other files' types. Glob imports and ``pub use`` outside mod.rs are not read as such, and none stands in src/.
+     - The tests of tests/layers.rs on the trees under tests/cases/layers/
+   * - H12
+     - The rule was undefined across nested folders (may kinds/disable.rs import simulate/bench.rs?).
+     - Minor
+     - Fixed. The order is that of the declarations read depth first, and a file may import any file before it.
+     - ``an_upward_import_inside_a_stage_fails`` and ``the_crate_is_in_data_flow_order``
 
 Cases of the second review
 --------------------------

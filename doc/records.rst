@@ -55,12 +55,17 @@ Run record
 
 The run record build/runs/RUN/manifest.json holds the spec, the set, the grid (``refined``, ``frozen`` or ``index RUN``), the option and ngspice texts, and every model file with its digest.
 It holds each corner with its kit header and the fragments it wrote with their digests.
-For each cell and corner it holds the pin capacitances, the on-resistances and the final index of all six arc edges, written or left out.
+For each cell and corner it holds the pin capacitances, the on-resistances, the final index of all six arc edges, written or left out, the line that names each left-out arc edge, and the cost (points simulated, ngspice jobs and core-seconds).
+A run that takes every point of a cell and corner from the cache keeps the cost of the earlier record of the same name, because the same points give the same run name, and marks it as carried.
 Every point taken is listed with its cell, corner, key, field digests, deck digest before the derived values, derived values and measured values, one row per cell, corner and key.
 The record also holds what rebuilds the decks of the run: the options, the top file of the model library, the disable bench, every deck template and each driver's pins, polarity and subcircuit text.
 RUN is the first 12 hex digits of the SHA-256 of the run's sorted point keys, and build/runs/SET.last names the set's last run.
 
+Each run writes its report to build/runs/RUN/report.md: the libraries its cells go into, the kit headers, the cost of the run that simulated each cell and corner, every arc edge with its worst probe, the arc edges left out and the disable benches.
+A run in which a cell and corner fails writes no fragment, record or report, and says how many cells and corners failed and how many points it simulated.
+
 The merge takes ``--set`` and refuses a record of another set or a fragment whose digest differs from the recorded one.
+It writes build/lib/SET/report.md, which lists every cell and corner of the set's libraries with the run that supplied it, that run's cost and its left-out arc edges, so a second spec merged into the same set is covered with the first.
 A later record replaces the library head of a corner and the cell of the same name at that corner, cells are written in order of name, and the library folder of a corner that no record names is removed.
 
 SIGINT or SIGTERM stops zone-drift.

@@ -174,7 +174,7 @@ The ``tool:`` rows are copied into the list from build/reports/tool-rows.txt.
 Fault builds
 ------------
 
-signoff/kit.toml plants two faults, each a patch in tests/faults/ that starts with the words "Deliberate test bug".
+signoff/kit.toml plants two faults, each a patch in tests/faults/ that starts with the words "Deliberate test bug", and the polarity fault has two entries with two catches.
 Each fault target saves the name of the base run, characterises its own small spec into the same build folder and merges its record over the base record.
 
 .. list-table::
@@ -187,12 +187,16 @@ Each fault target saves the name of the base run, characterises its own small sp
    * - the Liberty writer inverts einvn_4's enable
      - ``make fault-einvn``
      - signoff logic
+   * - the same patch (entry ``einvn_polarity_flagged``)
+     - ``make fault-einvn``
+     - the own check ``make flagged CELL=sky130_fd_sc_hd__einvn_4 ARC=three_state_enable``, which must name sky130_fd_sc_hd__einvn_4/tt_025C_1v80/three_state_enable/rise as values outside the bound
    * - the point key leaves out the corner field
      - ``make fault-corner-key``: einvp_1 at tt fills the cache, then einvp_1 at tt and ss takes every ss point from the tt entries
      - signoff arcs on einvp_1's A to Z fall delay at ss_100C_1v60
 
 The direct-run check runs leniently, so the polarity fault still writes a library for signoff to judge.
 Its build (run c8731e2fc2d3) leaves all six arc edges of einvn_4 out through failed direct-run points (46 of 48 fail, each of the 12 disable points because Z is not held) and writes the inverted three_state.
+In that build ``zone-drift flagged`` names the enable rise and fall of einvn_4 at tt_025C_1v80 with 11 values each, the rise worst with no ngspice value at 0.05 ns and 55.7 fF and the fall worst at +777.47 %; a build of the same spec without the patch (run 6c6f35ba86c0) flags none.
 
 Results of the CI run
 ---------------------

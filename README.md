@@ -63,6 +63,7 @@ Because every point is kept in build/cache, `make` on an unchanged tree simulate
 | `zone-drift first-index LIB... --spec SPEC` | checks the first load index of every table on Z |
 | `zone-drift slew-test LIB...` | checks the slew at Z in OpenSTA |
 | `zone-drift pending PENDING --lib LIB...` | gates the pending list |
+| `zone-drift flagged --cell CELL --arc KIND CSV...` | fails on each arc edge of the cell and arc kind that the misses CSVs flag outside the bound |
 
 `zone-drift SUB --help` lists the flags of each command.
 `-j N` sets the number of parallel ngspice jobs (one per core by default), and `--build DIR` the build folder (`build`).
@@ -113,7 +114,7 @@ Paths may contain `$NAME` or `${NAME}` and must name existing files.
 
 | Key | Meaning | Allowed values |
 |---|---|---|
-| `options` | ngspice options for every deck | `name=value` or `name` (a flag), each a name that ngspice 45 knows other than `temp`, lower-case letters, digits and underscores, values without spaces (default `["reltol=1e-3"]`) |
+| `options` | ngspice options for every deck | `name=value` or `name` (a flag), each a name that ngspice 45 knows other than `temp`, lower-case letters, digits and underscores, values without spaces, each value of its option's type and range (a tolerance above 0, `reltol` at most 1, a count a whole number, `method` gear or trap) (default `["reltol=1e-3"]`) |
 | `kit.name` | PDK | `sky130A` |
 | `kit.models` | combined model library | file |
 | `kit.header` | kit Liberty whose header is used | file |
