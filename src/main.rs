@@ -539,45 +539,11 @@ fn run(
     let mut fragments: Vec<Vec<record::CellFiles>> = vec![Vec::new(); headers.len()];
     for ((_, (corner, header, _)), result) in tasks.iter().zip(results) {
         let cell = result?;
-        let folder = build.join("cells").join(set).join(&corner.name);
-        let name = &cell.cell.name;
-        let text = writer::cell(&cell.cell, header).map_err(|error| format!("{} {}: {}", name, corner.name, error))?;
-        let lib = write_recorded(&folder.join(format!("{}.lib", name)), &text)?;
-        let templates = write_recorded(
-            &folder.join(format!("{}.templates", name)),
-            &(writer::templates(&cell.cell).join("\n") + "\n"),
-        )?;
-        let left_out = report::left_out_lines(&cell, &corner.name);
         let position = headers
             .iter()
             .position(|(other, _, _)| other.name == corner.name)
             .expect("the task's corner is a header's");
-        fragments[position].push(record::CellFiles {
-            name: name.clone(),
-            lib: Some(lib),
-            templates: Some(templates),
-            pins: record::pin_figures(&cell.pins),
-            arcs: cell.index.clone(),
-            cost: report::Cost::of(&cell),
-            left_out: left_out.clone(),
-        });
-        write(
-            &folder.join(format!("{}.direct.csv", name)),
-            &report::comparisons_csv(&corner.name, &cell.checked.comparisons),
-        )?;
-        write(&folder.join(format!("{}.points.csv", name)), &flow::points_csv(name, corner, &cell.points))?;
-        write(
-            &folder.join(format!("{}.misses.csv", name)),
-            &misses::csv(&misses::rows_of(name, &corner.name, &cell.misses)),
-        )?;
-        write(
-            &build.join("reports").join(format!("direct-{}-{}-{}.md", set, corner.name, name)),
-            &direct::report(&folder.join(format!("{}.lib", name)), &spec.file, &cell.checked),
-        )?;
-        println!("{}", report::cell_line(&cell, &corner.name));
-        for line in left_out {
-            println!("  left out {}", line);
-        }
+        fragments[position].push(write_cell(&cell, corner, header, &spec, build, set)?);
         done.push((corner.name.clone(), cell));
     }
 
@@ -621,6 +587,54 @@ fn run(
     println!("{}", counts);
     println!("run {}: {}, report {}", manifest.run, path.display(), report_path.display());
     Ok(())
+}
+
+/// Writes the fragment, templates and CSV files of one cell and corner, prints its lines and gives
+/// its cell record.
+fn write_cell(
+    cell: &Characterised,
+    corner: &Corner,
+    header: &KitHeader,
+    spec: &spec::Spec,
+    build: &Path,
+    set: &str,
+) -> Result<record::CellFiles, String> {
+    let folder = build.join("cells").join(set).join(&corner.name);
+    let name = &cell.cell.name;
+    let text = writer::cell(&cell.cell, header).map_err(|error| format!("{} {}: {}", name, corner.name, error))?;
+    let lib = write_recorded(&folder.join(format!("{}.lib", name)), &text)?;
+    let templates = write_recorded(
+        &folder.join(format!("{}.templates", name)),
+        &(writer::templates(&cell.cell).join("\n") + "\n"),
+    )?;
+    write(
+        &folder.join(format!("{}.direct.csv", name)),
+        &report::comparisons_csv(&corner.name, &cell.checked.comparisons),
+    )?;
+    write(&folder.join(format!("{}.points.csv", name)), &flow::points_csv(name, corner, &cell.points))?;
+    write(
+        &folder.join(format!("{}.misses.csv", name)),
+        &misses::csv(&misses::rows_of(name, &corner.name, &cell.misses)),
+    )?;
+    write(
+        &build.join("reports").join(format!("direct-{}-{}-{}.md", set, corner.name, name)),
+        &direct::report(&folder.join(format!("{}.lib", name)), &spec.file, &cell.checked),
+    )?;
+
+    let left_out = report::left_out_lines(cell, &corner.name);
+    println!("{}", report::cell_line(cell, &corner.name));
+    for line in &left_out {
+        println!("  left out {}", line);
+    }
+    Ok(record::CellFiles {
+        name: name.clone(),
+        lib: Some(lib),
+        templates: Some(templates),
+        pins: record::pin_figures(&cell.pins),
+        arcs: cell.index.clone(),
+        cost: report::Cost::of(cell),
+        left_out,
+    })
 }
 
 /// A run on a frozen grid: the start grid, or the final index of a base run. It writes the run

@@ -423,36 +423,7 @@ pub fn characterise(
     }
 
     // each disable edge against the time its pull takes to move Z
-    let mut disables = Vec::new();
-    for edge in [Edge::Rise, Edge::Fall] {
-        let table = &delays[&(ArcKind::ThreeStateDisable, edge)];
-        let held = *helds
-            .get(&edge)
-            .ok_or_else(|| format!("{} {}: no disable {} point was run", driver.name, corner.name, edge))?;
-        let resistance = pins.resistance.of(disable::holding(edge));
-        let hand = disable::hand_check(table, &held, resistance, levels.change)
-            .map_err(|error| format!("{} {}: disable {} hand check: {}", driver.name, corner.name, edge, error))?;
-        if !hand.passes() {
-            return Err(format!(
-                "{} {}: disable {} delay {:.1} ps at {} ns and {} fF lies {:.1} % from the {:.1} ps that its pull of {:.0} ohm gives, over {} %",
-                driver.name,
-                corner.name,
-                edge,
-                hand.table * 1e12,
-                hand.transition * 1e9,
-                hand.load * 1e15,
-                hand.error_pct(),
-                hand.predicted * 1e12,
-                held.pull,
-                disable::HAND_PCT
-            ));
-        }
-        let values = table.values.iter().flatten().copied();
-        let range = values
-            .clone()
-            .fold((f64::INFINITY, f64::NEG_INFINITY), |(least, most), value| (least.min(value), most.max(value)));
-        disables.push(DisableSummary { edge, held, range, hand });
-    }
+    let disables = disable_summaries(&driver, corner, &pins, &levels, &delays, &helds)?;
 
     // the direct-run check reads the cell back from its own Liberty, as any user would
     let mut checked = Checked::default();
@@ -494,6 +465,68 @@ pub fn characterise(
     }
     let cell = cell_group(&driver, &pins, area, timing_groups(&driver, &kept));
 
+    let marked = mark_points(points, &probes);
+
+    Ok(Characterised {
+        cell,
+        pins,
+        disable: disables,
+        misses,
+        arcs,
+        checked,
+        points: marked,
+        index,
+        jobs,
+        simulated,
+        cpu,
+    })
+}
+
+/// The hand check and table range of each disable edge, which fails the cell where its delay lies
+/// off the time that its pull takes to move Z.
+fn disable_summaries(
+    driver: &Driver,
+    corner: &Corner,
+    pins: &Pins,
+    levels: &Levels,
+    delays: &BTreeMap<(ArcKind, Edge), Table>,
+    helds: &BTreeMap<Edge, disable::Held>,
+) -> Result<Vec<DisableSummary>, String> {
+    let mut disables = Vec::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        let table = &delays[&(ArcKind::ThreeStateDisable, edge)];
+        let held = *helds
+            .get(&edge)
+            .ok_or_else(|| format!("{} {}: no disable {} point was run", driver.name, corner.name, edge))?;
+        let resistance = pins.resistance.of(disable::holding(edge));
+        let hand = disable::hand_check(table, &held, resistance, levels.change)
+            .map_err(|error| format!("{} {}: disable {} hand check: {}", driver.name, corner.name, edge, error))?;
+        if !hand.passes() {
+            return Err(format!(
+                "{} {}: disable {} delay {:.1} ps at {} ns and {} fF lies {:.1} % from the {:.1} ps that its pull of {:.0} ohm gives, over {} %",
+                driver.name,
+                corner.name,
+                edge,
+                hand.table * 1e12,
+                hand.transition * 1e9,
+                hand.load * 1e15,
+                hand.error_pct(),
+                hand.predicted * 1e12,
+                held.pull,
+                disable::HAND_PCT
+            ));
+        }
+        let values = table.values.iter().flatten().copied();
+        let range = values
+            .clone()
+            .fold((f64::INFINITY, f64::NEG_INFINITY), |(least, most), value| (least.min(value), most.max(value)));
+        disables.push(DisableSummary { edge, held, range, hand });
+    }
+    Ok(disables)
+}
+
+/// Each point with its role: pins, grid or probe.
+fn mark_points(points: Vec<(String, Outcome)>, probes: &[(usize, f64, f64)]) -> Vec<(String, Outcome)> {
     let mut marked = Vec::new();
     for (role, outcome) in points {
         let probe = matches!(outcome.point.kind, Kind::Arc(_))
@@ -512,20 +545,7 @@ pub fn characterise(
         };
         marked.push((role, outcome));
     }
-
-    Ok(Characterised {
-        cell,
-        pins,
-        disable: disables,
-        misses,
-        arcs,
-        checked,
-        points: marked,
-        index,
-        jobs,
-        simulated,
-        cpu,
-    })
+    marked
 }
 
 /// Final index of one arc edge of a cell and corner, whether the edge was written or left out.
