@@ -1,4 +1,5 @@
 use std::fmt;
+use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
@@ -238,6 +239,27 @@ pub fn plain_word(text: &str) -> bool {
     !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '-' | '.'))
 }
 
+/// The records of a CSV whose first line must be `header`, each with its line number and fields.
+/// A record with another count of fields than the header fails.
+pub fn csv_records<'a>(text: &'a str, file: &Path, header: &str) -> Result<Vec<(usize, Vec<&'a str>)>, String> {
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, first)) if first.trim_end_matches('\r') == header => {}
+        Some((_, first)) => return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), first, header)),
+        None => return Err(format!("{}: empty file", file.display())),
+    }
+    let columns = header.split(',').count();
+    let mut records = Vec::new();
+    for (index, line) in lines {
+        let fields: Vec<&str> = line.trim_end_matches('\r').split(',').collect();
+        if fields.len() != columns {
+            return Err(format!("{}:{}: {} columns, expected {}", file.display(), index + 1, fields.len(), columns));
+        }
+        records.push((index + 1, fields));
+    }
+    Ok(records)
+}
+
 #[cfg(test)]
 pub(crate) fn sky130_header() -> KitHeader {
     let unit = |symbol: &str, si: f64| Unit { multiplier: 1.0, symbol: symbol.to_string(), si };
@@ -277,5 +299,17 @@ mod tests {
         assert_ne!(header.measures(), base);
         header.time_unit.si = 1e-12;
         assert_eq!(sky130_header().measures(), base);
+    }
+
+    #[test]
+    fn csv_records_check_the_header_and_the_column_count() {
+        let file = Path::new("case.csv");
+        let records = csv_records("a,b\r\n1,2\r\n3,\n", file, "a,b").unwrap();
+        assert_eq!(records, [(2, vec!["1", "2"]), (3, vec!["3", ""])]);
+        assert_eq!(csv_records("a,b\n", file, "a,b").unwrap(), []);
+        assert_eq!(csv_records("", file, "a,b").unwrap_err(), "case.csv: empty file");
+        assert_eq!(csv_records("a,c\n", file, "a,b").unwrap_err(), "case.csv:1: header is `a,c`, expected `a,b`");
+        assert_eq!(csv_records("a,b\n1,2\n1\n", file, "a,b").unwrap_err(), "case.csv:3: 1 columns, expected 2");
+        assert_eq!(csv_records("a,b\n1,2,3\n", file, "a,b").unwrap_err(), "case.csv:2: 3 columns, expected 2");
     }
 }

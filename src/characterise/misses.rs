@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use crate::characterise::direct::Quantity;
 use crate::characterise::flow::ArcMiss;
 use crate::characterise::refine::{LIMIT_ABS, LIMIT_PCT};
-use crate::common::{plain_word, ArcKind, Edge};
+use crate::common::{csv_records, plain_word, ArcKind, Edge};
 
 pub const HEADER: &str = "cell,corner,arc,edge,quantity,transition_ns,load_pf,table_ps,probe_ps,error_pct,source";
 
@@ -120,21 +120,9 @@ pub struct Line {
 
 /// Every line of a misses CSV.
 pub fn lines(text: &str, file: &Path) -> Result<Vec<Line>, String> {
-    let mut lines = text.lines().enumerate();
-    match lines.next() {
-        Some((_, header)) if header.trim_end_matches('\r') == HEADER => {}
-        Some((_, header)) => {
-            return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, HEADER))
-        }
-        None => return Err(format!("{}: empty file", file.display())),
-    }
     let mut read = Vec::new();
-    for (index, line) in lines {
-        let fail = |message: String| format!("{}:{}: {}", file.display(), index + 1, message);
-        let fields: Vec<&str> = line.trim_end_matches('\r').split(',').collect();
-        if fields.len() != 11 {
-            return Err(fail(format!("{} columns, expected 11", fields.len())));
-        }
+    for (number, fields) in csv_records(text, file, HEADER)? {
+        let fail = |message: String| format!("{}:{}: {}", file.display(), number, message);
         let item = format!("{}/{}/{}/{}", fields[0], fields[1], fields[2], fields[3]);
         let arc = left_out(&item).map_err(fail)?;
         let quantity = match fields[4] {
@@ -167,7 +155,7 @@ pub fn lines(text: &str, file: &Path) -> Result<Vec<Line>, String> {
             probe_ps,
             error_pct,
             source: fields[10].to_string(),
-            line: index + 1,
+            line: number,
         });
     }
     Ok(read)

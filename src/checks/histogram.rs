@@ -11,7 +11,7 @@ use crate::characterise::direct::Quantity;
 use crate::characterise::refine::{LIMIT_ABS, LIMIT_PCT};
 use crate::characterise::report::COMPARISONS_HEADER;
 use crate::checks::medians::{median, reference_rows};
-use crate::common::{count, ArcKind};
+use crate::common::{count, csv_records, ArcKind};
 
 pub const DRIFT_HEADER: &str = crate::drift::report::HEADER;
 
@@ -239,23 +239,11 @@ impl Row<'_> {
 }
 
 fn rows<'a>(text: &'a str, file: &'a Path, header: &'static str) -> Result<Vec<Row<'a>>, String> {
-    let mut lines = text.lines().enumerate();
-    match lines.next() {
-        Some((_, first)) if first.trim_end_matches('\r') == header => {}
-        Some((_, first)) => return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), first, header)),
-        None => return Err(format!("{}: empty file", file.display())),
-    }
-
-    let columns = header.split(',').count();
-    let mut found = Vec::new();
-    for (index, line) in lines {
-        let fields: Vec<&str> = line.trim_end_matches('\r').split(',').map(str::trim).collect();
-        if fields.len() != columns {
-            return Err(format!("{}:{}: {} columns, expected {}", file.display(), index + 1, fields.len(), columns));
-        }
-        found.push(Row { file, line: index + 1, header, fields });
-    }
-    Ok(found)
+    let records = csv_records(text, file, header)?;
+    Ok(records
+        .into_iter()
+        .map(|(line, fields)| Row { file, line, header, fields: fields.into_iter().map(str::trim).collect() })
+        .collect())
 }
 
 /// Signoff's reference.CORNER.csv, own value against the kit's.

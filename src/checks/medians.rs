@@ -4,7 +4,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::characterise::misses::{self, LeftOut};
-use crate::common::{plain_word, ArcKind, Edge};
+use crate::common::{csv_records, plain_word, ArcKind, Edge};
 
 pub const HEADER: &str = "corner,enable_pct,enable_count,overall_pct,overall_count,passes";
 
@@ -156,21 +156,9 @@ pub fn csv(list: &[CornerMedians]) -> String {
 
 /// Rows of medians.csv with their lines. The passes column must agree with the medians.
 pub fn read(text: &str, file: &Path) -> Result<Vec<(CornerMedians, usize)>, String> {
-    let mut lines = text.lines().enumerate();
-    match lines.next() {
-        Some((_, header)) if header.trim_end_matches('\r') == HEADER => {}
-        Some((_, header)) => {
-            return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, HEADER))
-        }
-        None => return Err(format!("{}: empty file", file.display())),
-    }
     let mut found: Vec<(CornerMedians, usize)> = Vec::new();
-    for (index, line) in lines {
-        let fail = |message: String| format!("{}:{}: {}", file.display(), index + 1, message);
-        let fields: Vec<&str> = line.trim_end_matches('\r').split(',').collect();
-        if fields.len() != 6 {
-            return Err(fail(format!("{} columns, expected 6", fields.len())));
-        }
+    for (number, fields) in csv_records(text, file, HEADER)? {
+        let fail = |message: String| format!("{}:{}: {}", file.display(), number, message);
         let column = |at: usize| HEADER.split(',').nth(at).unwrap_or("");
         let percent = |at: usize| match fields[at] {
             "" => Ok(None),
@@ -210,7 +198,7 @@ pub fn read(text: &str, file: &Path) -> Result<Vec<(CornerMedians, usize)>, Stri
         if let Some((_, first)) = found.iter().find(|(other, _)| other.corner == medians.corner) {
             return Err(fail(format!("corner {} is given again, first on line {}", medians.corner, first)));
         }
-        found.push((medians, index + 1));
+        found.push((medians, number));
     }
     Ok(found)
 }
@@ -309,22 +297,9 @@ pub struct ReferenceRow {
 }
 
 pub fn reference_rows(text: &str, file: &Path) -> Result<Vec<ReferenceRow>, String> {
-    let mut lines = text.lines().enumerate();
-    match lines.next() {
-        Some((_, header)) if header.trim_end_matches('\r') == REFERENCE_HEADER => {}
-        Some((_, header)) => {
-            return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, REFERENCE_HEADER))
-        }
-        None => return Err(format!("{}: empty file", file.display())),
-    }
-
     let mut rows = Vec::new();
-    for (index, line) in lines {
-        let fail = |message: String| format!("{}:{}: {}", file.display(), index + 1, message);
-        let fields: Vec<&str> = line.trim_end_matches('\r').split(',').collect();
-        if fields.len() != 7 {
-            return Err(fail(format!("{} columns, expected 7", fields.len())));
-        }
+    for (line, fields) in csv_records(text, file, REFERENCE_HEADER)? {
+        let fail = |message: String| format!("{}:{}: {}", file.display(), line, message);
         let number = |column: usize| {
             fields[column].trim().parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| {
                 fail(format!(
@@ -348,7 +323,7 @@ pub fn reference_rows(text: &str, file: &Path) -> Result<Vec<ReferenceRow>, Stri
             own_ps: own,
             kit_ps: kit,
             error_pct: (own - kit).abs() / kit.abs() * 100.0,
-            line: index + 1,
+            line,
         });
     }
     Ok(rows)

@@ -6,7 +6,7 @@ use serde_json::Value;
 
 use crate::characterise::direct::{self, Quantity};
 use crate::characterise::refine::within;
-use crate::common::{plain_word, sha256, ArcKind, Corner, Edge, KitHeader, Table};
+use crate::common::{csv_records, plain_word, sha256, ArcKind, Corner, Edge, KitHeader, Table};
 use crate::liberty::header;
 use crate::liberty::reader::{self, Library, Reading};
 use crate::netlist;
@@ -377,21 +377,9 @@ pub fn csv(rows: &[Row]) -> String {
 
 /// Rows of a reconciled CSV with their explained column, which must agree with their numbers.
 pub fn read_rows(text: &str, file: &Path) -> Result<Vec<(Row, bool)>, String> {
-    let mut lines = text.lines().enumerate();
-    match lines.next() {
-        Some((_, header)) if header.trim_end_matches('\r') == HEADER => {}
-        Some((_, header)) => {
-            return Err(format!("{}:1: header is `{}`, expected `{}`", file.display(), header, HEADER))
-        }
-        None => return Err(format!("{}: empty file", file.display())),
-    }
     let mut rows = Vec::new();
-    for (index, line) in lines {
-        let fail = |message: String| format!("{}:{}: {}", file.display(), index + 1, message);
-        let fields: Vec<&str> = line.trim_end_matches('\r').split(',').collect();
-        if fields.len() != 9 {
-            return Err(fail(format!("{} columns, expected 9", fields.len())));
-        }
+    for (line, fields) in csv_records(text, file, HEADER)? {
+        let fail = |message: String| format!("{}:{}: {}", file.display(), line, message);
         if fields[0].is_empty() || fields[0].contains(char::is_whitespace) {
             return Err(fail(format!("item `{}` is no item name", fields[0])));
         }
