@@ -252,7 +252,7 @@ pub fn run_report(
             cost.jobs,
             cost.core_seconds,
             if cost.carried {
-                format!("an earlier run of the same points; this one took its {} from the cache", cell.points.len())
+                "an earlier run of the same points; this run took them all from the cache".to_string()
             } else {
                 "this run".to_string()
             }
