@@ -74,7 +74,7 @@ Prune
 
 An item names its arc by related pin, and by sense where it carries ``~neg`` or ``~pos``.
 Prune cuts the cell_rise and rise_transition groups (or the fall pair) out of that Z timing group, and a timing group left without a table is removed whole.
-The cut is made on the Liberty text, which is otherwise left as it was, and the edited text must read back as exactly the former contents less the removed tables before it replaces the library.
+The cut is made on the Liberty text, which is otherwise left as it was apart from a comment before the first cell that names each removed arc edge with its worst error, and the edited text must read back as exactly the former contents less the removed tables before it replaces the library.
 Because the edit changes the library's sha256, prune runs once for each report.
 
 Prune fails and leaves every library as it was in these cases:

@@ -577,6 +577,19 @@ fn arc_lines(removals: &[Removal], given: &BTreeMap<String, Given>) -> Vec<Strin
         .collect()
 }
 
+/// The library text with a comment for each removed arc edge before its first cell, as the merge
+/// names the arc edges that characterisation left out.
+fn with_comments(text: &str, lines: &[String]) -> String {
+    let comments: String = lines
+        .iter()
+        .map(|line| format!("  /* left out after signoff's first pass: {} */\n", line.replace("*/", "* /")))
+        .collect();
+    match text.find("\n  cell (") {
+        Some(at) => format!("{}{}{}", &text[..at + 1], comments, &text[at + 1..]),
+        None => text.to_string(),
+    }
+}
+
 fn counted(count: usize, noun: &str) -> String {
     let (noun, plural) = match noun.strip_suffix('y') {
         Some(stem) if count != 1 => (stem.to_string(), "ies"),
@@ -626,6 +639,8 @@ pub fn prune(report_path: &Path, reconciled: &Path, library_paths: &[PathBuf], o
         let expected = less(&library.library, &cuts);
         let text = edit(&library.text, &library.library, &cuts)
             .map_err(|message| format!("{}: {}", library.path.display(), message))?;
+        let text =
+            with_comments(&text, &arc_lines(&own.iter().map(|removal| (*removal).clone()).collect::<Vec<_>>(), &given));
         let found = reader::parse(&text, &library.path)
             .map_err(|error| format!("the edited library does not read: {}", error))?;
         same(&expected, &found, &library.path)?;
@@ -757,7 +772,7 @@ mod tests {
             ]
         );
 
-        // the rise tables of the enable group go, and every other byte stays
+        // the rise tables of the enable group go, a comment names the arc edge, and every other byte stays
         assert_eq!(copy.library_text(), fixture("kit.pruned.lib"));
         assert!(!copy.folder.join("zone_drift_kit_tt_025C_1v80.lib.prune").exists());
 

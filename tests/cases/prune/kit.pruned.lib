@@ -32,6 +32,7 @@ library ("zone_drift_kit_tt_025C_1v80") {
   default_operating_conditions : "tt_025C_1v80";
   lu_table_template (zd_delay_2x2) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; index_1 ("1, 2"); index_2 ("1, 2"); }
   lu_table_template (zd_delay_3x3) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; index_1 ("1, 2, 3"); index_2 ("1, 2, 3"); }
+  /* left out after signoff's first pass: removed sky130_fd_sc_hd__einvp_1 tt_025C_1v80 three_state_enable from TE rise: 1 failed item (delay), worst error +31.129 % */
   cell ("sky130_fd_sc_hd__einvp_1") {
     area : 6.256;
     pg_pin (VPWR) {
