@@ -201,9 +201,9 @@ In that build ``zone-drift flagged`` names the enable rise and fall of einvn_4 a
 Results of the CI run
 ---------------------
 
-The figures below come from .ci/run pinned to two cores (``taskset -c 0,1``) on a clean clone with the sources of commit 1d13b90, which wrote run 58de3c1b25cd.
-It passed in 1735 s, with the stages ``unit``, ``ci-lib``, ``first-pass``, ``prune``, ``signoff`` and ``checks`` at 102, 1349, 63, 0, 168 and 0 s.
-On all 8 cores the same sources passed in 509 s and wrote the same libraries to the byte.
+The figures below come from .ci/run pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 6bde68c, which wrote run 58de3c1b25cd, while a six-core run of the same commit used the other cores.
+It passed in 3645 s, with the stages ``unit``, ``lock``, ``ci-lib``, ``drift``, ``first-pass``, ``prune``, ``signoff`` and ``checks`` at 324, 2, 2226, 323, 78, 0, 543 and 2 s.
+The items of the two fault rows come from the signoff report of the two-core run at 1d13b90, which wrote the same run 58de3c1b25cd.
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +212,7 @@ On all 8 cores the same sources passed in 509 s and wrote the same libraries to 
    * - Figure
      - Value
    * - signoff verdict of kit.toml
-     - SIGNOFF OPEN: lock 2 of 2, liberty 65 of 65, logic 15 of 15, reference 3 of 3 and faults 2 of 2 pass, and arcs 79 of 250 pass with its 171 failing delay and slew items stand as ``tool:`` rows
+     - SIGNOFF OPEN: lock 2 of 2, liberty 65 of 65, logic 15 of 15, reference 3 of 3 and faults 3 of 3 pass, and arcs 79 of 250 pass with its 171 failing delay and slew items stand as ``tool:`` rows
    * - reconciliation
      - first pass 174 of 175 explained, and prune removed the einvp_1 enable rise arc at sf_025C_1v80 for the last one. Second pass 171 of 171.
    * - arc edges written
