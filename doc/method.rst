@@ -154,7 +154,7 @@ The accuracy bound of the specification is 5 % or 2 ps, whichever is larger, on 
 After refinement every simulated point off the final grid is judged against the final tables, and an arc edge with any point outside the bound is left out of the library.
 Its points outside the bound go to CELL.misses.csv, and the arc edge must stand on the pending list (see *Sign-off*, Pending list).
 Each left-out arc edge is named with its count of points outside the bound and the worst of them (by error over the bound's tolerance, with its point and whether a refinement probe or a direct run found it) on the terminal, in the "Left out" section of the run report, and in a comment of the merged library before the cells.
-``zone-drift flagged --cell CELL --arc KIND`` reads misses CSVs and fails on every arc edge of that cell and kind that they list, naming each with its worst value.
+``zone-drift flagged --cell CELL --arc KIND`` reads misses CSVs and fails on every arc edge of that cell and kind that they list, naming each in the same words, and a direct-run point without an ngspice value counts as the worst.
 An arc edge whose probes end between the aim and the bound is written, because the aim is a margin of the method and not a limit, and the run report names it with its worst probe.
 
 Direct-run check

@@ -196,7 +196,7 @@ Each fault target saves the name of the base run, characterises its own small sp
 
 The direct-run check runs leniently, so the polarity fault still writes a library for signoff to judge.
 Its build (run c8731e2fc2d3) leaves all six arc edges of einvn_4 out through failed direct-run points (46 of 48 fail, each of the 12 disable points because Z is not held) and writes the inverted three_state.
-In that build ``zone-drift flagged`` names the enable rise and fall of einvn_4 at tt_025C_1v80 with 11 values each, the rise worst with no ngspice value at 0.05 ns and 55.7 fF and the fall worst at +777.47 %; a build of the same spec without the patch (run 6c6f35ba86c0) flags none.
+In that build ``zone-drift flagged`` names the enable rise and fall of einvn_4 at tt_025C_1v80 with 11 points each, the rise worst without an ngspice value at 0.05 ns and 55.7 fF and the fall worst at 170.04 ps (777.47 %); a build of the same spec without the patch (run 6c6f35ba86c0) flags none.
 
 Results of the CI run
 ---------------------

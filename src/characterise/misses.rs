@@ -172,17 +172,43 @@ pub fn read(text: &str, file: &Path) -> Result<Vec<(LeftOut, usize)>, String> {
     Ok(arcs)
 }
 
-/// The arc edges of one cell and arc kind that the lines flag outside the bound, each with its
-/// count and worst line by the size of its error.
-pub fn flagged<'a>(lines: &'a [Line], cell: &str, kind: ArcKind) -> Vec<(&'a LeftOut, usize, &'a Line)> {
-    // a point without an ngspice value is worse than any error
-    let size = |line: &Line| if line.error_pct.is_nan() { f64::INFINITY } else { line.error_pct.abs() };
+/// The lines of a cell and corner's misses as the CSV holds them, at full precision.
+pub fn lines_of(cell: &str, corner: &str, misses: &[ArcMiss]) -> Vec<Line> {
+    rows_of(cell, corner, misses)
+        .into_iter()
+        .enumerate()
+        .map(|(index, row)| Line {
+            arc: LeftOut { cell: cell.to_string(), corner: corner.to_string(), kind: row.kind, edge: row.edge },
+            quantity: row.quantity,
+            transition_ns: row.transition_ns,
+            load_pf: row.load_pf,
+            table_ps: row.table_ps,
+            probe_ps: row.probe_ps,
+            error_pct: row.error_pct,
+            source: row.source.to_string(),
+            line: index + 2,
+        })
+        .collect()
+}
+
+/// Each arc edge of the lines with its count of points and its worst point, by error over the
+/// bound's tolerance; a point without an ngspice value is worse than any error.
+pub fn by_edge<'a>(lines: impl IntoIterator<Item = &'a Line>) -> Vec<(&'a LeftOut, usize, &'a Line)> {
+    let over = |line: &Line| {
+        let tolerance = (LIMIT_PCT / 100.0 * line.probe_ps.abs()).max(LIMIT_ABS * 1e12);
+        let over = (line.table_ps - line.probe_ps).abs() / tolerance;
+        if over.is_nan() {
+            f64::INFINITY
+        } else {
+            over
+        }
+    };
     let mut found: Vec<(&LeftOut, usize, &Line)> = Vec::new();
-    for line in lines.iter().filter(|line| line.arc.cell == cell && line.arc.kind == kind) {
+    for line in lines {
         match found.iter_mut().find(|(arc, _, _)| **arc == line.arc) {
             Some((_, count, worst)) => {
                 *count += 1;
-                if size(line) > size(worst) {
+                if over(line) > over(worst) {
                     *worst = line;
                 }
             }
@@ -193,36 +219,45 @@ pub fn flagged<'a>(lines: &'a [Line], cell: &str, kind: ArcKind) -> Vec<(&'a Lef
     found
 }
 
+/// The arc edges of one cell and arc kind that the lines flag outside the bound.
+pub fn flagged<'a>(lines: &'a [Line], cell: &str, kind: ArcKind) -> Vec<(&'a LeftOut, usize, &'a Line)> {
+    by_edge(lines.iter().filter(|line| line.arc.cell == cell && line.arc.kind == kind))
+}
+
 /// A figure to four significant digits, without trailing zeros.
-pub fn significant(value: f64) -> String {
+fn significant(value: f64) -> String {
     let rounded: f64 = format!("{:.3e}", value).parse().unwrap_or(value);
     format!("{}", rounded)
 }
 
-/// A flagged arc edge on one line of text.
-pub fn flag_text(arc: &LeftOut, count: usize, worst: &Line) -> String {
-    let (error, ngspice) = if worst.probe_ps.is_nan() {
-        ("no ngspice value".to_string(), "none".to_string())
+/// An arc edge outside the bound on one line of text, as the terminal, the reports, the libraries
+/// and `zone-drift flagged` name it.
+pub fn edge_text(arc: &LeftOut, count: usize, worst: &Line) -> String {
+    let error = if worst.probe_ps.is_nan() {
+        "without an ngspice value".to_string()
     } else {
-        (format!("{:+.2} %", worst.error_pct), format!("{:.2} ps", worst.probe_ps))
+        format!("{:.2} ps ({:.2} %)", (worst.table_ps - worst.probe_ps).abs(), worst.error_pct.abs())
+    };
+    let source = match worst.source.as_str() {
+        "probe" => "refinement probe",
+        "direct" => "direct run",
+        _ => "signoff's arcs check",
     };
     format!(
-        "{}/{}/{}/{}: {} {} outside {} % or {} ps, worst {} on {} at {} ns, {} fF (table {:.2} ps, ngspice {}, {})",
+        "{}/{}/{}/{}: {} {} outside {} % or {} ps; worst {} on {} at {} ns, {} fF ({})",
         arc.cell,
         arc.corner,
         arc.kind.name(),
         arc.edge,
         count,
-        if count == 1 { "value" } else { "values" },
+        if count == 1 { "point" } else { "points" },
         LIMIT_PCT,
         LIMIT_ABS * 1e12,
         error,
         worst.quantity.name(),
         significant(worst.transition_ns),
         significant(worst.load_pf * 1e3),
-        worst.table_ps,
-        ngspice,
-        worst.source
+        source
     )
 }
 
@@ -248,7 +283,7 @@ pub fn check_flagged(paths: &[PathBuf], cell: &str, kind: ArcKind) -> Result<Str
             paths.len()
         ));
     }
-    let lines: Vec<String> = found.iter().map(|(arc, count, worst)| flag_text(arc, *count, worst)).collect();
+    let lines: Vec<String> = found.iter().map(|(arc, count, worst)| edge_text(arc, *count, worst)).collect();
     Err(lines.join("\n"))
 }
 
@@ -352,7 +387,8 @@ mod tests {
     fn flag_lines(errors: &[(&str, &str, &str, f64)]) -> Vec<Line> {
         let mut text = format!("{HEADER}\n");
         for (cell, kind, edge, error) in errors {
-            text.push_str(&format!("{cell},tt_025C_1v80,{kind},{edge},delay,0.05,0.0012,120.4,75.2,{error},direct\n"));
+            let table = 100.0 + error;
+            text.push_str(&format!("{cell},tt_025C_1v80,{kind},{edge},delay,0.05,0.0012,{table},100,{error},direct\n"));
         }
         lines(&text, Path::new("flag.csv")).unwrap()
     }
@@ -371,11 +407,11 @@ mod tests {
             let summary: Vec<(Edge, usize, f64)> =
                 found.iter().map(|(arc, count, worst)| (arc.edge, *count, worst.error_pct)).collect();
             assert_eq!(summary, [(Edge::Rise, 3, -60.1), (Edge::Fall, 1, 7.5)]);
-            let text = flag_text(found[0].0, found[0].1, found[0].2);
+            let text = edge_text(found[0].0, found[0].1, found[0].2);
             assert_eq!(
                 text,
-                "cell/tt_025C_1v80/three_state_enable/rise: 3 values outside 5 % or 2 ps, worst -60.10 % on delay \
-                 at 0.05 ns, 1.2 fF (table 120.40 ps, ngspice 75.20 ps, direct)"
+                "cell/tt_025C_1v80/three_state_enable/rise: 3 points outside 5 % or 2 ps; worst 60.10 ps (60.10 %) \
+                 on delay at 0.05 ns, 1.2 fF (direct run)"
             );
         }
         assert!(flagged(&flag_lines(&[("cell", "combinational", "fall", 9.0)]), "cell", ArcKind::ThreeStateEnable)
@@ -388,9 +424,9 @@ mod tests {
             let read = lines(&text, Path::new("failed.csv")).unwrap();
             let found = flagged(&read, "cell", ArcKind::ThreeStateEnable);
             assert_eq!(
-                flag_text(found[0].0, found[0].1, found[0].2),
-                "cell/tt/three_state_enable/rise: 2 values outside 5 % or 2 ps, worst no ngspice value on delay at \
-                 0.05 ns, 55.7 fF (table 243.57 ps, ngspice none, direct)"
+                edge_text(found[0].0, found[0].1, found[0].2),
+                "cell/tt/three_state_enable/rise: 2 points outside 5 % or 2 ps; worst without an ngspice value on \
+                 delay at 0.05 ns, 55.7 fF (direct run)"
             );
         }
         // only a direct-run point may lack its value
@@ -422,7 +458,7 @@ mod tests {
         let passed = check_flagged(&[clean.clone()], "cell", ArcKind::ThreeStateEnable).unwrap();
         assert_eq!(passed, "no three_state_enable value of cell outside 5 % or 2 ps in 1 misses CSVs");
         let error = check_flagged(&[clean.clone(), flag], "cell", ArcKind::ThreeStateEnable).unwrap_err();
-        assert!(error.starts_with("cell/tt_025C_1v80/three_state_enable/fall: 1 value outside"), "{error}");
+        assert!(error.starts_with("cell/tt_025C_1v80/three_state_enable/fall: 1 point outside"), "{error}");
         let error = check_flagged(&[clean.clone(), garbled], "cell", ArcKind::ThreeStateEnable).unwrap_err();
         assert!(error.contains(":1: header"), "{error}");
         let error = check_flagged(&[folder.join("absent.csv")], "cell", ArcKind::ThreeStateEnable).unwrap_err();

@@ -5,8 +5,8 @@ use std::path::{Path, PathBuf};
 use serde::{Deserialize, Serialize};
 
 use crate::characterise::direct::Comparison;
-use crate::characterise::flow::{ArcMiss, ArcSummary, Characterised, Source};
-use crate::characterise::misses::significant;
+use crate::characterise::flow::{ArcSummary, Characterised};
+use crate::characterise::misses;
 use crate::characterise::refine::{Limits, LIMIT_ABS, LIMIT_PCT};
 use crate::common::{ArcKind, Edge};
 use crate::liberty::writer::Disable;
@@ -115,40 +115,8 @@ pub fn merged_report(set: &str, libraries: &[PathBuf], supplied: &[Supplied]) ->
 /// Each arc edge that a cell leaves out: its points beyond the bound and the worst of them, by
 /// error over the bound's tolerance.
 pub fn left_out_lines(cell: &Characterised, corner: &str) -> Vec<String> {
-    let tolerance = |probe: f64| (LIMIT_PCT / 100.0 * probe.abs()).max(LIMIT_ABS);
-    let mut lines = Vec::new();
-    let edges: BTreeSet<(ArcKind, Edge)> = cell.misses.iter().map(|miss| (miss.kind, miss.edge)).collect();
-    for (kind, edge) in edges {
-        let misses: Vec<&ArcMiss> = cell.misses.iter().filter(|miss| miss.kind == kind && miss.edge == edge).collect();
-        let worst = misses
-            .iter()
-            .max_by(|a, b| {
-                let over = |miss: &ArcMiss| miss.miss.error_abs.abs() / tolerance(miss.miss.probe);
-                over(a).total_cmp(&over(b))
-            })
-            .expect("an edge comes from a miss");
-        lines.push(format!(
-            "{}/{}/{}/{}: {} {} outside {} % or {} ps; worst {:.2} ps ({:.2} %) on {} at {} ns, {} fF ({})",
-            cell.cell.name,
-            corner,
-            kind.name(),
-            edge,
-            misses.len(),
-            if misses.len() == 1 { "point" } else { "points" },
-            LIMIT_PCT,
-            LIMIT_ABS * 1e12,
-            worst.miss.error_abs.abs() * 1e12,
-            worst.miss.error_pct.abs(),
-            QUANTITIES[worst.miss.quantity],
-            significant(worst.miss.x * 1e9),
-            significant(worst.miss.y * 1e15),
-            match worst.source {
-                Source::Probe => "refinement probe",
-                Source::Direct => "direct run",
-            }
-        ));
-    }
-    lines
+    let lines = misses::lines_of(&cell.cell.name, corner, &cell.misses);
+    misses::by_edge(&lines).into_iter().map(|(arc, count, worst)| misses::edge_text(arc, count, worst)).collect()
 }
 
 pub fn cell_line(cell: &Characterised, corner: &str) -> String {
@@ -407,6 +375,8 @@ mod tests {
         );
         assert_eq!(lines.len(), 3);
     }
+
+    use crate::characterise::flow::{ArcMiss, Source};
 
     fn characterised(misses: Vec<ArcMiss>) -> Characterised {
         use crate::simulate::bench::{Pins, RiseFall};
