@@ -110,11 +110,12 @@ checks:
 	$(BIN) slew-test $(KIT_LIBS) --out $(REPORTS)/slew.csv
 	$(BIN) histograms --kit build/signoff/kit/models/reference.*.csv --direct build/cells/kit/*/*.direct.csv --drift build/report/reltol.csv --out build/report
 
-# cost of the CI sample: points, jobs and core-seconds of every cell and corner, and the wall time
+# cost of the CI sample from an empty cache: points by role, processes, load and point CPU seconds and
+# core-seconds of every cell and corner, and the wall time
 bench: bin
 	rm -rf build/bench
 	time $(BIN) run spec/ci.toml -j $(JOBS) --build build/bench --set kit | grep -v ' of [0-9]* points'
-	sed -n '/^## Cost/,/^## Arcs/p' build/bench/runs/$$(cat build/bench/runs/kit.last)/report.md
+	$(BIN) bench build/bench/runs/$$(cat build/bench/runs/kit.last)/manifest.json | tee build/bench/table.md
 
 # the einvn polarity fault: einvn_4 alone is characterised again and merged over the base run
 fault-einvn: bin

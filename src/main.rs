@@ -228,6 +228,11 @@ enum Command {
         #[arg(required = true)]
         misses: Vec<PathBuf>,
     },
+    /// Prints the cost of each cell and corner of a run that simulated all its points
+    Bench {
+        /// run record (build/runs/RUN/manifest.json)
+        manifest: PathBuf,
+    },
     /// Checks in OpenSTA that Z's slew is the larger of the combinational and three_state_enable transitions, and the combinational one once the enable arcs are disabled
     SlewTest {
         /// written libraries
@@ -312,6 +317,9 @@ fn main() -> ExitCode {
             .ok_or_else(|| format!("--arc {arc}: not combinational, three_state_enable or three_state_disable"))
             .and_then(|kind| misses::check_flagged(&files, &cell, kind))
             .map(|line| println!("{}", line)),
+        Command::Bench { manifest } => {
+            record::read(&manifest).and_then(|manifest| record::bench_table(&manifest)).map(|text| print!("{}", text))
+        }
         Command::SlewTest { libraries, out, build } => {
             slew::slew_test(&libraries, &build, out.as_deref()).map(|summary| println!("{}", summary))
         }

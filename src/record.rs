@@ -467,6 +467,87 @@ pub fn merge(manifests: &[Manifest], set: &str, build: &Path) -> Result<Vec<Path
     Ok(written)
 }
 
+/// The cost of each cell and corner of a run that simulated every point itself: points by what
+/// they were for, ngspice processes, CPU seconds of loading against the points, and core-seconds.
+pub fn bench_table(manifest: &Manifest) -> Result<String, String> {
+    let mut rows = Vec::new();
+    for corner in &manifest.corners {
+        for cell in &corner.cells {
+            let cost = &cell.cost;
+            let roles = cost.pins + cost.grid + cost.probes + cost.direct;
+            if cost.carried || cost.simulated == 0 || roles != cost.simulated {
+                return Err(format!(
+                    "run {}: {} {} simulated {} of its points here ({} by role{}), and the bench needs a run that simulated all of them; make bench starts from an empty cache",
+                    manifest.run,
+                    cell.name,
+                    corner.name,
+                    cost.simulated,
+                    roles,
+                    if cost.carried { ", figures carried from an earlier run" } else { "" }
+                ));
+            }
+            if !(cost.load_seconds >= 0.0 && cost.load_seconds <= cost.core_seconds) {
+                return Err(format!(
+                    "run {}: {} {}: {} load seconds against {} core-seconds",
+                    manifest.run, cell.name, corner.name, cost.load_seconds, cost.core_seconds
+                ));
+            }
+            rows.push((cell.name.as_str(), corner.name.as_str(), cost));
+        }
+    }
+    if rows.is_empty() {
+        return Err(format!("run {}: no cell and corner", manifest.run));
+    }
+
+    let mut text =
+        format!("Cost of run {} ({}), one row per cell and corner\n\n", manifest.run, manifest.spec.display());
+    text.push_str(
+        "| cell | corner | pins | grid | probes | direct-run | processes | load CPU s | point CPU s | core-seconds |\n",
+    );
+    text.push_str("| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n");
+    let line = |cell: &str, corner: &str, cost: &Cost| {
+        format!(
+            "| {} | {} | {} | {} | {} | {} | {} | {:.1} | {:.1} | {:.1} |\n",
+            cell,
+            corner,
+            cost.pins,
+            cost.grid,
+            cost.probes,
+            cost.direct,
+            cost.jobs,
+            cost.load_seconds,
+            cost.core_seconds - cost.load_seconds,
+            cost.core_seconds
+        )
+    };
+    let mut total = Cost::default();
+    for (cell, corner, cost) in &rows {
+        text.push_str(&line(cell, corner, cost));
+        total.pins += cost.pins;
+        total.grid += cost.grid;
+        total.probes += cost.probes;
+        total.direct += cost.direct;
+        total.jobs += cost.jobs;
+        total.load_seconds += cost.load_seconds;
+        total.core_seconds += cost.core_seconds;
+    }
+    text.push_str(&line("all", &format!("{} cell-corners", rows.len()), &total));
+    let count = rows.len() as f64;
+    let (least, most) = rows.iter().fold((f64::INFINITY, 0.0f64), |(least, most), (_, _, cost)| {
+        (least.min(cost.core_seconds), most.max(cost.core_seconds))
+    });
+    text.push_str(&format!(
+        "\n{:.1} core-seconds per cell and corner on average ({:.1} to {:.1}), {:.0} points and {:.1} processes each, {:.1} of them loading\n",
+        total.core_seconds / count,
+        least,
+        most,
+        (total.pins + total.grid + total.probes + total.direct) as f64 / count,
+        total.jobs as f64 / count,
+        total.load_seconds / count
+    ));
+    Ok(text)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -662,7 +743,7 @@ mod tests {
     }
 
     fn cost(simulated: usize) -> Cost {
-        Cost { simulated, jobs: 3, core_seconds: 12.5, carried: false }
+        Cost { simulated, grid: simulated, jobs: 3, load_seconds: 2.5, core_seconds: 12.5, ..Cost::default() }
     }
 
     #[test]
@@ -707,6 +788,53 @@ mod tests {
         assert!(
             report.contains("- second (second.toml)") && report.contains("- cell_b/tt_025C_1v80/combinational/fall")
         );
+        let _ = fs::remove_dir_all(&folder);
+    }
+    #[test]
+    fn the_bench_table_gives_each_cell_and_the_spread() {
+        let folder = scratch("bench");
+        let mut manifest = record(&folder, "one", "tt_025C_1v80", &[("cell_a", "1"), ("cell_b", "2")]);
+        manifest.corners[0].cells[0].cost = cost(40);
+        manifest.corners[0].cells[1].cost = Cost {
+            simulated: 10,
+            pins: 4,
+            probes: 6,
+            jobs: 2,
+            load_seconds: 1.0,
+            core_seconds: 30.0,
+            ..Cost::default()
+        };
+        let table = bench_table(&manifest).unwrap();
+        assert!(table.contains("| cell_a | tt_025C_1v80 | 0 | 40 | 0 | 0 | 3 | 2.5 | 10.0 | 12.5 |"), "{table}");
+        assert!(table.contains("| cell_b | tt_025C_1v80 | 4 | 0 | 6 | 0 | 2 | 1.0 | 29.0 | 30.0 |"), "{table}");
+        assert!(table.contains("| all | 2 cell-corners | 4 | 40 | 6 | 0 | 5 | 3.5 | 39.0 | 42.5 |"), "{table}");
+        assert!(
+            table.contains("21.2 core-seconds per cell and corner on average (12.5 to 30.0), 25 points"),
+            "{table}"
+        );
+
+        // the spread holds whichever order the cells come in
+        manifest.corners[0].cells.reverse();
+        assert!(bench_table(&manifest).unwrap().contains("(12.5 to 30.0)"));
+        let _ = fs::remove_dir_all(&folder);
+    }
+
+    #[test]
+    fn the_bench_refuses_points_from_the_cache() {
+        let folder = scratch("bench_cache");
+        let mut manifest = record(&folder, "one", "tt_025C_1v80", &[("cell_a", "1")]);
+        manifest.corners[0].cells[0].cost = Cost { carried: true, ..cost(40) };
+        assert!(bench_table(&manifest).unwrap_err().contains("carried"));
+        manifest.corners[0].cells[0].cost = Cost { grid: 39, ..cost(40) };
+        assert!(bench_table(&manifest).unwrap_err().contains("(39 by role)"));
+        manifest.corners[0].cells[0].cost = Cost::default();
+        assert!(bench_table(&manifest).is_err());
+        manifest.corners[0].cells[0].cost = Cost { load_seconds: 12.6, ..cost(40) };
+        assert!(bench_table(&manifest).unwrap_err().contains("load seconds"));
+        manifest.corners[0].cells[0].cost = Cost { load_seconds: 12.5, ..cost(40) };
+        assert!(bench_table(&manifest).is_ok());
+        manifest.corners.clear();
+        assert!(bench_table(&manifest).unwrap_err().contains("no cell"));
         let _ = fs::remove_dir_all(&folder);
     }
 }

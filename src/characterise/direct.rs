@@ -435,6 +435,7 @@ pub struct Checked {
     pub absent: Vec<String>,
     /// CPU seconds and processes of the runs
     pub cpu: f64,
+    pub load_cpu: f64,
     pub jobs: usize,
     /// points that ngspice ran, as against points taken from the cache
     pub simulated: usize,
@@ -631,6 +632,7 @@ pub fn compare_library(
             Ok((comparisons, ran)) => {
                 checked.comparisons.extend(comparisons);
                 checked.cpu += ran.cpu;
+                checked.load_cpu += ran.load_cpu;
                 checked.jobs += ran.processes;
                 checked.simulated += ran.simulated;
             }
@@ -965,6 +967,7 @@ mod tests {
         };
         let checked = Checked {
             cpu: 0.0,
+            load_cpu: 0.0,
             jobs: 0,
             simulated: 0,
             library: "case_small".to_string(),

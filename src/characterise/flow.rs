@@ -99,8 +99,21 @@ pub struct Characterised {
     pub index: Vec<ArcIndex>,
     pub jobs: usize,
     pub simulated: usize,
+    /// points simulated here, by what they were for
+    pub roles: Roles,
     /// CPU seconds of every ngspice process of the cell and corner
     pub cpu: f64,
+    /// the part of `cpu` spent loading decks and models, before the first point of each job
+    pub load_cpu: f64,
+}
+
+/// Points that ngspice ran for one cell and corner, by what they were for.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
+pub struct Roles {
+    pub pins: usize,
+    pub grid: usize,
+    pub probes: usize,
+    pub direct: usize,
 }
 
 pub struct Context<'a> {
@@ -311,8 +324,10 @@ pub fn characterise(
 
     let (pins, pins_ran) = measure_pins(context, corner, &driver, &levels)?;
     let mut cpu = pins_ran.cpu;
+    let mut load_cpu = pins_ran.load_cpu;
     let mut jobs = pins_ran.processes;
     let mut simulated = pins_ran.simulated;
+    let mut fresh = pins_ran.fresh.clone();
     let mut points: Vec<(String, Outcome)> =
         pins_ran.outcomes.into_iter().map(|outcome| ("pins".to_string(), outcome)).collect();
 
@@ -364,7 +379,9 @@ pub fn characterise(
         let ran = context.pool.run(job, Role::Work)?;
         jobs += ran.processes;
         cpu += ran.cpu;
+        load_cpu += ran.load_cpu;
         simulated += ran.simulated;
+        fresh.extend(&ran.fresh);
         context.pool.progress(&format!("{}: {} points, {:.1} s, {:.1} CPU s", label, count, timer.seconds(), ran.cpu));
 
         for ((arc, x, y), outcome) in owners.into_iter().zip(ran.outcomes) {
@@ -450,6 +467,7 @@ pub fn characterise(
             return Err(format!("{} {}: direct-run check: {}", driver.name, corner.name, checked.errors.join("; ")));
         }
         cpu += checked.cpu;
+        load_cpu += checked.load_cpu;
         jobs += checked.jobs;
         simulated += checked.simulated;
         for comparison in checked.comparisons.iter().filter(|comparison| !comparison.passes()) {
@@ -466,6 +484,14 @@ pub fn characterise(
     let cell = cell_group(&driver, &pins, area, timing_groups(&driver, &kept));
 
     let marked = mark_points(points, &probes);
+    let mut roles = Roles { direct: checked.simulated, ..Roles::default() };
+    for ((role, _), _) in marked.iter().zip(&fresh).filter(|(_, &fresh)| fresh) {
+        match role.as_str() {
+            "pins" => roles.pins += 1,
+            "probe" => roles.probes += 1,
+            _ => roles.grid += 1,
+        }
+    }
 
     Ok(Characterised {
         cell,
@@ -478,7 +504,9 @@ pub fn characterise(
         index,
         jobs,
         simulated,
+        roles,
         cpu,
+        load_cpu,
     })
 }
 

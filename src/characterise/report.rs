@@ -50,7 +50,15 @@ fn left_out(cell: &Characterised) -> usize {
 #[serde(deny_unknown_fields)]
 pub struct Cost {
     pub simulated: usize,
+    /// points simulated for pin capacitance and on-resistance, on the final grids, as probes off
+    /// them, and by the direct-run check
+    pub pins: usize,
+    pub grid: usize,
+    pub probes: usize,
+    pub direct: usize,
     pub jobs: usize,
+    /// CPU seconds before the first point of each job, mostly loading the model library
+    pub load_seconds: f64,
     pub core_seconds: f64,
     /// the figures are those of an earlier run of the same name
     pub carried: bool,
@@ -58,7 +66,17 @@ pub struct Cost {
 
 impl Cost {
     pub fn of(cell: &Characterised) -> Cost {
-        Cost { simulated: cell.simulated, jobs: cell.jobs, core_seconds: cell.cpu, carried: false }
+        Cost {
+            simulated: cell.simulated,
+            pins: cell.roles.pins,
+            grid: cell.roles.grid,
+            probes: cell.roles.probes,
+            direct: cell.roles.direct,
+            jobs: cell.jobs,
+            load_seconds: cell.load_cpu,
+            core_seconds: cell.cpu,
+            carried: false,
+        }
     }
 }
 
@@ -392,7 +410,9 @@ mod tests {
             index: Vec::new(),
             jobs: 0,
             simulated: 0,
+            roles: Default::default(),
             cpu: 0.0,
+            load_cpu: 0.0,
         }
     }
 

@@ -215,6 +215,7 @@ impl Cache {
         let mut wanted: Vec<usize> = first.values().copied().collect();
         wanted.sort_unstable();
         let mut ran = Ran::default();
+        let mut fresh = BTreeSet::new();
         loop {
             for &index in &wanted {
                 if let Some(entry) = self.lookup(&keys[index]) {
@@ -250,8 +251,10 @@ impl Cache {
                 self.released.notify_all();
                 let (piece, entries) = result?;
                 ran.cpu += piece.cpu;
+                ran.load_cpu += piece.load_cpu;
                 ran.processes += piece.processes;
                 ran.simulated += piece.simulated;
+                fresh.extend(mine.iter().copied());
                 for entry in entries {
                     found.insert(entry.key.clone(), entry);
                 }
@@ -280,6 +283,7 @@ impl Cache {
             self.record(&job, entry);
             ran.outcomes.push(Outcome { point: *point, values: entry.values.clone(), failed: entry.failed.clone() });
         }
+        ran.fresh = (0..job.points.len()).map(|index| fresh.contains(&index)).collect();
         let taken = job.points.len() - ran.simulated;
         self.simulated.fetch_add(ran.simulated, Ordering::SeqCst);
         self.taken.fetch_add(taken, Ordering::SeqCst);

@@ -75,8 +75,12 @@ pub struct Job<'a> {
 #[derive(Debug, Clone, Default)]
 pub struct Ran {
     pub outcomes: Vec<Outcome>,
+    /// whether ngspice ran each point in this job, as against the cache or another job
+    pub fresh: Vec<bool>,
     /// user plus system seconds of the ngspice processes
     pub cpu: f64,
+    /// the share of `cpu` spent before the first point, mostly loading the model library
+    pub load_cpu: f64,
     pub processes: usize,
     /// points that ngspice ran, as against points taken from the cache
     pub simulated: usize,
@@ -197,7 +201,15 @@ pub fn run(job: &Job, progress: &(dyn Fn(&str) + Sync)) -> Result<Ran, String> {
         stimulus_check(&deck_path, point, wanted.point, input_time, &record.values)?;
         outcomes.push(Outcome { point: *point, values: record.values, failed: record.failed });
     }
-    Ok(Ran { outcomes, cpu, processes: 1, simulated: points.len() })
+    let timing = measure::timing(&text, &deck_path).map_err(|error| error.to_string())?;
+    Ok(Ran {
+        outcomes,
+        fresh: vec![true; points.len()],
+        cpu,
+        load_cpu: cpu * timing.load_share(),
+        processes: 1,
+        simulated: points.len(),
+    })
 }
 
 /// Whether text between points (or before the first) passes the read of the whole output.

@@ -55,6 +55,7 @@ pub enum MeasureError {
     Readback { deck: PathBuf, point: usize, name: String, wanted: f64, got: f64 },
     Order { deck: PathBuf, index: usize, wanted: usize, got: usize },
     Surplus { deck: PathBuf, printed: usize, requested: usize },
+    Timing { deck: PathBuf, reason: String },
 }
 
 impl MeasureError {
@@ -70,7 +71,8 @@ impl MeasureError {
             | MeasureError::Echo { deck, .. }
             | MeasureError::Readback { deck, .. }
             | MeasureError::Order { deck, .. }
-            | MeasureError::Surplus { deck, .. } => deck,
+            | MeasureError::Surplus { deck, .. }
+            | MeasureError::Timing { deck, .. } => deck,
         }
     }
 }
@@ -105,6 +107,7 @@ impl fmt::Display for MeasureError {
             MeasureError::Surplus { printed, requested, .. } => {
                 write!(f, "{printed} points printed, {requested} requested")
             }
+            MeasureError::Timing { reason, .. } => write!(f, "timing output: {reason}"),
         }
     }
 }
@@ -294,6 +297,76 @@ enum State {
     Open(Open),
     Between,
     Done,
+}
+
+/// ngspice's elapsed seconds, printed by `rusage totalcputime` once the deck is loaded and
+/// again after the last point.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Timing {
+    pub loaded: f64,
+    pub total: f64,
+}
+
+impl Timing {
+    /// The part of a job's CPU time that went before the first point.
+    pub fn load_share(&self) -> f64 {
+        if self.total > 0.0 {
+            self.loaded / self.total
+        } else {
+            1.0
+        }
+    }
+}
+
+// ngspice 45 prints wall seconds under this label for rusage totalcputime
+const TIMING_LABEL: &str = "Total elapsed time (seconds) =";
+
+/// The two timing lines of a job's output: one before the first point, one after the last and
+/// before zd_done.
+pub fn timing(output: &str, deck: &Path) -> Result<Timing, MeasureError> {
+    let failed = |reason: String| MeasureError::Timing { deck: deck.to_path_buf(), reason };
+    let mut points = 0;
+    let mut open = false;
+    let mut done = false;
+    let mut found = Vec::new();
+    for (number, raw) in output.lines().enumerate() {
+        let text = raw.trim();
+        if text.starts_with("zd_point ") {
+            points += 1;
+            open = true;
+        } else if text.starts_with("zd_end ") {
+            open = false;
+        } else if text == "zd_done" {
+            done = true;
+        } else if let Some(rest) = text.strip_prefix(TIMING_LABEL) {
+            let line = number + 1;
+            let value = rest.trim().parse::<f64>().ok().filter(|value| value.is_finite() && *value >= 0.0);
+            let value = value.ok_or_else(|| failed(format!("line {line}: {text:?} is not a number of seconds")))?;
+            if done || open {
+                return Err(failed(format!(
+                    "line {line}: timing {}",
+                    if done { "after zd_done" } else { "inside a point" }
+                )));
+            }
+            found.push((line, points, value));
+        }
+    }
+
+    let before: Vec<f64> = found.iter().filter(|(_, seen, _)| *seen == 0).map(|(_, _, value)| *value).collect();
+    let after: Vec<f64> =
+        found.iter().filter(|(_, seen, _)| *seen == points && points > 0).map(|(_, _, value)| *value).collect();
+    if let Some((line, _, _)) = found.iter().find(|(_, seen, _)| *seen > 0 && *seen < points) {
+        return Err(failed(format!("line {line}: timing between points")));
+    }
+    match (before.as_slice(), after.as_slice()) {
+        ([loaded], [total]) if total >= loaded => Ok(Timing { loaded: *loaded, total: *total }),
+        ([loaded], [total]) => Err(failed(format!("{total} s at the end is below {loaded} s after loading"))),
+        _ => Err(failed(format!(
+            "{} line(s) before the first point and {} after the last, one of each wanted",
+            before.len(),
+            after.len()
+        ))),
+    }
 }
 
 /// splits ngspice's output, stdout and stderr merged in one pipe, into one block per point
@@ -623,6 +696,48 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
     fn on_deck(error: MeasureError) -> MeasureError {
         assert!(error.to_string().starts_with("decks/einvn_4_tt.sp: "), "{error}");
         error
+    }
+
+    fn timed(before: &str, after: &str) -> String {
+        format!("Circuit: * bench\n{before}zd_point 0 {ECHO}\n{GOOD_BODY}\nzd_end 0\n{after}zd_done\n")
+    }
+
+    #[test]
+    fn timing_splits_load_from_the_points() {
+        let output = timed("Total elapsed time (seconds) = 0.250 \n", "Total elapsed time (seconds) = 1.000 \n");
+        let timing = timing(&output, &deck()).unwrap();
+        assert_eq!(timing, Timing { loaded: 0.25, total: 1.0 });
+        assert_eq!(timing.load_share(), 0.25);
+        assert_eq!(Timing { loaded: 0.0, total: 0.0 }.load_share(), 1.0);
+    }
+
+    #[test]
+    fn timing_equal_at_both_ends_reads_and_just_below_fails() {
+        let line = |seconds: &str| format!("Total elapsed time (seconds) = {seconds}\n");
+        assert!(timing(&timed(&line("0.500"), &line("0.500")), &deck()).is_ok());
+        let error = timing(&timed(&line("0.500"), &line("0.499")), &deck()).unwrap_err();
+        assert!(error.to_string().contains("below"), "{error}");
+    }
+
+    #[test]
+    fn missing_or_garbled_timing_fails() {
+        let line = "Total elapsed time (seconds) = 0.125\n";
+        for output in [
+            timed("", line),
+            timed(line, ""),
+            timed("", ""),
+            timed(&format!("{line}{line}"), line),
+            timed(line, "Total elapsed time (seconds) = soon\n"),
+            timed(line, "Total elapsed time (seconds) = -1.0\n"),
+            timed(line, "Total elapsed time (seconds) = nan\n"),
+            format!("{line}zd_point 0 {ECHO}\n{line}zd_end 0\n{line}zd_done\n"),
+            format!("{line}zd_point 0 {ECHO}\nzd_end 0\n{line}zd_point 1 {ECHO}\nzd_end 1\n{line}zd_done\n"),
+            format!("{line}zd_point 0 {ECHO}\nzd_end 0\nzd_done\n{line}"),
+        ] {
+            let error = timing(&output, &deck()).unwrap_err();
+            assert!(matches!(error, MeasureError::Timing { .. }), "{error}");
+            assert!(error.to_string().starts_with("decks/einvn_4_tt.sp: timing output: "), "{error}");
+        }
     }
 
     #[test]

@@ -206,16 +206,19 @@ impl<'a> Pool<'a> {
         });
 
         let mut merged: Vec<Option<Outcome>> = vec![None; job.points.len()];
+        let mut fresh = vec![false; job.points.len()];
         let mut ran = Ran::default();
         let mut errors = Vec::new();
         for (indices, result) in dealt.iter().zip(results) {
             match result {
                 Ok(piece) => {
                     ran.cpu += piece.cpu;
+                    ran.load_cpu += piece.load_cpu;
                     ran.processes += piece.processes;
                     ran.simulated += piece.simulated;
-                    for (&index, outcome) in indices.iter().zip(piece.outcomes) {
+                    for ((&index, outcome), was_fresh) in indices.iter().zip(piece.outcomes).zip(piece.fresh) {
                         merged[index] = Some(outcome);
+                        fresh[index] = was_fresh;
                     }
                 }
                 Err(message) => errors.push(message),
@@ -226,6 +229,7 @@ impl<'a> Pool<'a> {
         }
         ran.outcomes =
             merged.into_iter().map(|outcome| outcome.expect("every piece returned all its points")).collect();
+        ran.fresh = fresh;
         Ok(ran)
     }
 }
