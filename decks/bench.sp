@@ -27,11 +27,8 @@ bout out 0 v = so*v(z) + (1-so)*v(trig)
 .meas tran zd_hold find v(out) at='tend'
 
 * each point destroys its plots once they are read, because ngspice slows down as hundreds of plots pile up
-* the elapsed time after loading and at the end splits the job's CPU time between the two
 .control
-rusage totalcputime
 {points}
-rusage totalcputime
 echo "zd_done"
 quit
 .endc

@@ -52,7 +52,7 @@ impl Pins {
         let levels = Levels::new(&corner, &kit);
         let driver = characterise::driver_of(spec.driver(CELL).expect("einvn_4 in the spec"))
             .unwrap_or_else(|error| panic!("{}", error));
-        let setup = Setup { models: spec.kit.models.clone(), options: spec.options.clone() };
+        let setup = Setup::full(spec.kit.models.clone(), spec.options.clone());
         Pins { corner, levels, driver, setup }
     }
 
@@ -332,9 +332,7 @@ fn keys(old: &Shared, new: &Shared) -> (Key, Key) {
 #[test]
 fn an_option_changes_the_options_field_alone() {
     let models = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/models/kit/top.lib");
-    let shared = |option: &str| {
-        cache::shared_fields(&Setup { models: models.clone(), options: vec![option.to_string()] }).unwrap()
-    };
+    let shared = |option: &str| cache::shared_fields(&Setup::full(models.clone(), vec![option.to_string()])).unwrap();
     let (old, new) = keys(&shared("reltol=1e-3"), &shared("reltol=1e-4"));
     assert_ne!(old.key, new.key);
     for field in 0..5 {
@@ -346,7 +344,7 @@ fn an_option_changes_the_options_field_alone() {
 fn a_byte_that_only_another_section_reaches_changes_the_key() {
     let models = folder("section");
     copy(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/models"), &models);
-    let setup = Setup { models: models.join("kit/top.lib"), options: vec!["reltol=1e-3".to_string()] };
+    let setup = Setup::full(models.join("kit/top.lib"), vec!["reltol=1e-3".to_string()]);
     let before = cache::shared_fields(&setup).unwrap();
 
     // nested/b_only.spice is reached from section b alone

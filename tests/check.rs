@@ -7,6 +7,10 @@ use zone_drift::simulate::job;
 use zone_drift::simulate::pool::Pool;
 use zone_drift::spec;
 
+fn setup(spec: &spec::Spec, build: &Path) -> job::Setup {
+    zone_drift::characterise::flow::setup_of(spec, build).unwrap()
+}
+
 fn quiet() -> Pool<'static> {
     Pool::new(2, &|_| {}).unwrap()
 }
@@ -33,7 +37,8 @@ fn ngspice_checks_the_tiny_library() {
     fs::create_dir_all(&folder).unwrap();
 
     let report_path = folder.join("report.md");
-    let summary = check_arcs(&case("check/tiny.lib"), &spec, &build, &report_path, &quiet()).unwrap();
+    let summary =
+        check_arcs(&case("check/tiny.lib"), &spec, &build, &report_path, &quiet(), &setup(&spec, &build)).unwrap();
     assert!(summary.starts_with("48 of 48 values pass"), "{summary}");
     let text = fs::read_to_string(&report_path).unwrap();
     assert_eq!(text.lines().filter(|line| line.starts_with("| sky130_fd_sc_hd__einvp_1 |")).count(), 48);
@@ -47,7 +52,7 @@ fn ngspice_checks_the_tiny_library() {
     assert_ne!(raised, tiny_text());
     let library = folder.join("raised.lib");
     fs::write(&library, raised).unwrap();
-    let checked = compare(&library, &spec, &build, &quiet()).unwrap();
+    let checked = compare(&library, &spec, &build, &quiet(), &setup(&spec, &build)).unwrap();
     assert!(checked.errors.is_empty(), "{:?}", checked.errors);
     let failed: Vec<&Comparison> = checked.comparisons.iter().filter(|comparison| !comparison.passes()).collect();
     assert!(!failed.is_empty());
@@ -60,6 +65,8 @@ fn ngspice_checks_the_tiny_library() {
     let entry = failed.iter().find(|comparison| comparison.spot.role == Role::Grid).expect("the raised entry fails");
     assert!(near(entry.spot.transition, 0.03e-9) && near(entry.spot.load, 0.013e-12));
     assert!(near(entry.table, 0.09902713e-9));
-    assert!(check_arcs(&library, &spec, &build, &report_path, &quiet()).unwrap_err().contains("outside the limit"));
+    assert!(check_arcs(&library, &spec, &build, &report_path, &quiet(), &setup(&spec, &build))
+        .unwrap_err()
+        .contains("outside the limit"));
     fs::remove_dir_all(&folder).unwrap();
 }

@@ -38,7 +38,8 @@ fn derived_pull_holds_where_a_fixed_pull_fails() {
     let build = folder("hold");
     let progress = |line: &str| println!("{}", line);
     let pool = Pool::new(1, &progress).unwrap();
-    let context = Context { spec: &bench.spec, build: &build, pool: &pool };
+    let setup = bench.setup(&build);
+    let context = Context { spec: &bench.spec, build: &build, pool: &pool, setup: &setup };
     let (pins, _) = characterise::measure_pins(&context, &bench.corner, &driver, &levels)
         .unwrap_or_else(|error| panic!("{}", error));
     let up = pins.resistance.of(Edge::Rise);
@@ -56,7 +57,6 @@ fn derived_pull_holds_where_a_fixed_pull_fails() {
         disable_point(Edge::Rise, pins.z.rise + 10e-15, 10e-15, disable::pull(down, ratio)),
     ];
     let resistances: Vec<f64> = points.iter().map(|point| pins.resistance.of(disable::holding(point.edge))).collect();
-    let setup = bench.setup();
     let job = Job {
         label: "disable".to_string(),
         folder: build.join("disable"),

@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 
 use serde_json::json;
 
+use zone_drift::characterise::flow::setup_of;
 use zone_drift::characterise::refine;
 use zone_drift::checks::reconcile::{read_rows, reconcile, rounded};
 use zone_drift::common::sha256;
@@ -57,7 +58,17 @@ fn ngspice_reconciles_a_tiny_case() {
 
     fs::write(&report, report_json(vec![item(DELAY, 141.7177, [1.0, 2.0]), item(SLEW, 133.558, [1.0, 2.0])], &digest))
         .unwrap();
-    let summary = reconcile(&report, std::slice::from_ref(&library), &spec, &build, &out, None, &quiet()).unwrap();
+    let summary = reconcile(
+        &report,
+        std::slice::from_ref(&library),
+        &spec,
+        &build,
+        &out,
+        None,
+        &quiet(),
+        &setup_of(&spec, &build).unwrap(),
+    )
+    .unwrap();
     assert!(summary.starts_with("0 of 2 failed delay and slew items"), "{summary}");
     assert!(job::work_root(&build).join("reconcile/tt_025C_1v80/sky130_fd_sc_hd__einvp_1/deck.sp").exists());
     let first = read_rows(&fs::read_to_string(&out).unwrap(), &out).unwrap();
@@ -75,7 +86,17 @@ fn ngspice_reconciles_a_tiny_case() {
     let far_slew = [slew.ours_as_signoff_ps * 1.2, slew.ours_as_signoff_ps * 1.3];
     fs::write(&report, report_json(vec![item(DELAY, 141.7177, near_delay), item(SLEW, 133.558, far_slew)], &digest))
         .unwrap();
-    let summary = reconcile(&report, std::slice::from_ref(&library), &spec, &build, &out, None, &quiet()).unwrap();
+    let summary = reconcile(
+        &report,
+        std::slice::from_ref(&library),
+        &spec,
+        &build,
+        &out,
+        None,
+        &quiet(),
+        &setup_of(&spec, &build).unwrap(),
+    )
+    .unwrap();
     assert!(summary.starts_with("1 of 2 failed delay and slew items"), "{summary}");
     let second = read_rows(&fs::read_to_string(&out).unwrap(), &out).unwrap();
     assert_eq!((second[0].1, second[1].1), (true, false));

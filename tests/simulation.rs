@@ -36,7 +36,8 @@ fn enable_arc_counts_z_capacitance_once() {
     let build = folder("load_convention");
     let progress = |line: &str| println!("{}", line);
     let pool = Pool::new(1, &progress).unwrap();
-    let context = Context { spec: &bench.spec, build: &build, pool: &pool };
+    let setup = bench.setup(&build);
+    let context = Context { spec: &bench.spec, build: &build, pool: &pool, setup: &setup };
 
     // pins job
     let (pins, _) = characterise::measure_pins(&context, &bench.corner, &driver, &levels)
@@ -58,7 +59,6 @@ fn enable_arc_counts_z_capacitance_once() {
     let convention =
         |index: f64| bench::applied_load(&pins, Edge::Rise, index).unwrap_or_else(|error| panic!("{}", error));
     let points = [arc(first, convention(first)), arc(second, convention(second)), arc(first, first)];
-    let setup = bench.setup();
     let job = Job {
         label: "enable".to_string(),
         folder: build.join("enable"),
@@ -144,7 +144,7 @@ fn ideal_reads_back(test: &str, z_ff: f64, a_ff: f64) {
             });
         }
     }
-    let setup = bench.setup();
+    let setup = bench.setup(&folder(test));
     let job = Job {
         label: test.to_string(),
         folder: folder(test),

@@ -345,10 +345,6 @@ fn library_driver(name: &str, reading: &Reading, spec: &Spec) -> Result<Driver, 
     })
 }
 
-fn setup_of(spec: &Spec) -> Setup {
-    Setup { models: spec.kit.models.clone(), options: spec.options.clone() }
-}
-
 fn run_cell(
     plan: &CellPlan,
     spec: &Spec,
@@ -356,9 +352,9 @@ fn run_cell(
     levels: &Levels,
     folder: &Path,
     pool: &Pool,
+    setup: &Setup,
 ) -> Result<(Vec<Comparison>, Ran), String> {
     let driver = library_driver(&plan.name, &plan.reading, spec)?;
-    let setup = setup_of(spec);
     let points: Vec<Point> = plan.planned.iter().map(|planned| planned.point).collect();
     let resistances = points
         .iter()
@@ -370,7 +366,7 @@ fn run_cell(
     let job = Job {
         label: format!("{} {} check", plan.name, corner.name),
         folder: folder.to_path_buf(),
-        setup: &setup,
+        setup,
         templates: &SHIPPED,
         corner,
         driver: &driver,
@@ -455,8 +451,9 @@ pub fn check_arcs(
     build: &Path,
     report_path: &Path,
     pool: &Pool,
+    setup: &Setup,
 ) -> Result<String, String> {
-    let checked = compare(library_path, spec, build, pool)?;
+    let checked = compare(library_path, spec, build, pool, setup)?;
     let text = report(library_path, &spec.file, &checked);
     if let Some(parent) = report_path.parent() {
         fs::create_dir_all(parent).map_err(|error| format!("{}: {}", parent.display(), error))?;
@@ -483,15 +480,15 @@ pub fn check_arcs(
 
 /// The check of the library at `library_path`. A library or kit header that cannot be read fails
 /// here, before anything is compared, so that no report claims a check of nothing.
-pub fn compare(library_path: &Path, spec: &Spec, build: &Path, pool: &Pool) -> Result<Checked, String> {
+pub fn compare(library_path: &Path, spec: &Spec, build: &Path, pool: &Pool, setup: &Setup) -> Result<Checked, String> {
     let library = reader::read(library_path).map_err(|error| error.to_string())?;
     let kit = header::read(&spec.kit.header).map_err(|error| error.to_string())?;
     let folder = |cell: &str, corner: &str| job::work_root(build).join("check").join(corner).join(cell);
-    let measured = match measure_holding(&library, spec, &kit, &folder, pool) {
+    let measured = match measure_holding(&library, spec, &kit, &folder, pool, setup) {
         Ok(measured) => measured,
         Err(error) => return Ok(Checked { library: library.name.clone(), errors: vec![error], ..Checked::default() }),
     };
-    Ok(compare_library(&library, spec, &kit, &measured, &folder, pool))
+    Ok(compare_library(&library, spec, &kit, &measured, &folder, pool, setup))
 }
 
 fn has_disable(cell: &reader::Cell) -> bool {
@@ -507,11 +504,11 @@ fn measure_holding(
     kit: &KitHeader,
     folder: &(dyn Fn(&str, &str) -> PathBuf + Sync),
     pool: &Pool,
+    setup: &Setup,
 ) -> Result<Measured, String> {
     let corner = corner_of(library, &spec.corners)?;
     let header = library_header(library, kit)?;
     let levels = Levels::new(corner, &header);
-    let setup = setup_of(spec);
     let mut measured = Measured::new();
     for cell in library.cells.iter().filter(|cell| spec.driver(&cell.name).is_some()) {
         if !has_disable(cell) {
@@ -522,7 +519,7 @@ fn measure_holding(
         let job = Job {
             label: format!("{} {} on-resistance", cell.name, corner.name),
             folder: folder(&cell.name, &corner.name).join("resistance"),
-            setup: &setup,
+            setup,
             templates: &SHIPPED,
             corner,
             driver: &driver,
@@ -549,6 +546,7 @@ pub fn compare_library(
     measured: &Measured,
     folder: &(dyn Fn(&str, &str) -> PathBuf + Sync),
     pool: &Pool,
+    setup: &Setup,
 ) -> Checked {
     let mut checked = Checked { library: library.name.clone(), ..Checked::default() };
     let prepared = corner_of(library, &spec.corners).and_then(|corner| Ok((corner, library_header(library, kit)?)));
@@ -609,7 +607,7 @@ pub fn compare_library(
                 let levels = &levels;
                 scope.spawn(move || {
                     let timer = Timer::start();
-                    let result = run_cell(plan, spec, corner, levels, &folder(&plan.name, &corner.name), pool)
+                    let result = run_cell(plan, spec, corner, levels, &folder(&plan.name, &corner.name), pool, setup)
                         .map_err(|message| format!("cell {}: {}", plan.name, message));
                     pool.progress(&format!(
                         "{} {} check: {} points, {:.1} s",
@@ -706,6 +704,10 @@ mod tests {
 
     fn quiet() -> Pool<'static> {
         Pool::new(2, &|_| {}).unwrap()
+    }
+
+    fn full(spec: &Spec) -> Setup {
+        Setup::full(spec.kit.models.clone(), spec.options.clone())
     }
     use std::path::PathBuf;
 
@@ -1027,14 +1029,16 @@ mod tests {
         let report_path = folder.join("report.md");
         let spec = bare_spec(&kit_header(), "sky130_fd_sc_hd__einvp_1");
         let error =
-            check_arcs(&folder.join("absent.lib"), &spec, &folder.join("build"), &report_path, &quiet()).unwrap_err();
+            check_arcs(&folder.join("absent.lib"), &spec, &folder.join("build"), &report_path, &quiet(), &full(&spec))
+                .unwrap_err();
         assert!(error.contains("absent.lib") && error.contains("cannot read"), "{error}");
         assert!(!error.contains("values pass"), "{error}");
         assert!(!report_path.exists());
 
         let spec = bare_spec(&folder.join("absent_header.lib"), "sky130_fd_sc_hd__einvp_1");
         let error =
-            check_arcs(&case("check/tiny.lib"), &spec, &folder.join("build"), &report_path, &quiet()).unwrap_err();
+            check_arcs(&case("check/tiny.lib"), &spec, &folder.join("build"), &report_path, &quiet(), &full(&spec))
+                .unwrap_err();
         assert!(error.contains("absent_header.lib"), "{error}");
         assert!(!error.contains("values pass"), "{error}");
         assert!(!report_path.exists());
@@ -1049,12 +1053,14 @@ mod tests {
         fs::create_dir_all(&folder).unwrap();
         fs::write(&library, tiny_text().replace("sky130_fd_sc_hd__einvp_1", "nokit_einvp_1")).unwrap();
         let report_path = folder.join("report.md");
-        let error = check_arcs(&library, &spec, &folder.join("build"), &report_path, &quiet()).unwrap_err();
+        let error =
+            check_arcs(&library, &spec, &folder.join("build"), &report_path, &quiet(), &full(&spec)).unwrap_err();
         assert!(error.contains("no cell of the spec"), "{error}");
         assert!(fs::read_to_string(&report_path).unwrap().contains("no cell of the spec"));
 
         let error =
-            check_arcs(&folder.join("absent.lib"), &spec, &folder.join("build"), &report_path, &quiet()).unwrap_err();
+            check_arcs(&folder.join("absent.lib"), &spec, &folder.join("build"), &report_path, &quiet(), &full(&spec))
+                .unwrap_err();
         assert!(error.contains("cannot read"), "{error}");
         fs::remove_dir_all(&folder).unwrap();
     }
@@ -1071,7 +1077,7 @@ mod tests {
         let library = reader::parse(&bare, Path::new("bare.lib")).unwrap();
         assert_eq!(library.disable, None);
         let folder = |_: &str, _: &str| PathBuf::from("unused");
-        let checked = compare_library(&library, &spec, &kit(), &Measured::new(), &folder, &quiet());
+        let checked = compare_library(&library, &spec, &kit(), &Measured::new(), &folder, &quiet(), &full(&spec));
         assert_eq!(checked.errors.len(), 1, "{:?}", checked.errors);
         assert!(checked.errors[0].contains("records no zd_disable_pull_ratio"), "{:?}", checked.errors);
         assert!(checked.comparisons.is_empty());

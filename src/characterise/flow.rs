@@ -120,6 +120,17 @@ pub struct Context<'a> {
     pub spec: &'a spec::Spec,
     pub build: &'a Path,
     pub pool: &'a Pool<'a>,
+    pub setup: &'a Setup,
+}
+
+/// The setup of every job of a command on the spec: its jobs load the generated include of the
+/// devices that the spec's netlists use.
+pub fn setup_of(spec: &spec::Spec, build: &Path) -> Result<Setup, String> {
+    let mut netlists = Vec::new();
+    for driver in &spec.drivers {
+        netlists.push(netlist::read_subcircuit(&driver.netlist, &driver.name)?.text);
+    }
+    Ok(Setup::reduced(spec.kit.models.clone(), spec.options.clone(), build, netlists))
 }
 
 pub fn driver_of(spec_driver: &spec::Driver) -> Result<Driver, String> {
@@ -153,12 +164,8 @@ pub fn measure_pins(
     driver: &Driver,
     levels: &Levels,
 ) -> Result<(Pins, Ran), String> {
-    let setting = Setting {
-        pool: context.pool,
-        build: context.build,
-        setup: Setup { models: context.spec.kit.models.clone(), options: context.spec.options.clone() },
-        templates: &SHIPPED,
-    };
+    let setting =
+        Setting { pool: context.pool, build: context.build, setup: context.setup.clone(), templates: &SHIPPED };
     measure_pins_with(&setting, corner, driver, levels)
 }
 
@@ -319,7 +326,7 @@ pub fn characterise(
     let mut levels = Levels::new(corner, header);
     levels.change = context.spec.disable.change_pct / 100.0;
     let ratio = context.spec.disable.pull_ratio;
-    let setup = Setup { models: context.spec.kit.models.clone(), options: context.spec.options.clone() };
+    let setup = context.setup;
     let area = netlist::read_lef_area(&context.spec.kit.lef, &driver.name)?;
 
     let (pins, pins_ran) = measure_pins(context, corner, &driver, &levels)?;
@@ -366,7 +373,7 @@ pub fn characterise(
         let job = Job {
             label: label.clone(),
             folder: work_folder(context.build, corner, &driver.name, &format!("batch{}", number)),
-            setup: &setup,
+            setup,
             templates: &SHIPPED,
             corner,
             driver: &driver,
@@ -462,7 +469,7 @@ pub fn characterise(
             .into_iter()
             .map(|edge| ((driver.name.clone(), edge), pins.resistance.of(edge)))
             .collect();
-        checked = direct::compare_library(&read, context.spec, header, &measured, &folder, context.pool);
+        checked = direct::compare_library(&read, context.spec, header, &measured, &folder, context.pool, context.setup);
         if !checked.errors.is_empty() {
             return Err(format!("{} {}: direct-run check: {}", driver.name, corner.name, checked.errors.join("; ")));
         }
@@ -718,9 +725,7 @@ pub fn characterise_frozen(
     let mut placed: Vec<Option<Outcome>> = vec![None; count];
     for (indices, result) in dealt.iter().zip(results) {
         let piece = result?;
-        ran.cpu += piece.cpu;
-        ran.processes += piece.processes;
-        ran.simulated += piece.simulated;
+        ran.add_cost(&piece);
         for (&index, outcome) in indices.iter().zip(piece.outcomes) {
             placed[index] = Some(outcome);
         }

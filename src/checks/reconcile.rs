@@ -541,7 +541,7 @@ fn plan<'a>(given: &'a Given, cell_name: &str, items: &[(usize, &Failed)]) -> Re
 /// (item index, our figure with signoff's load, our figure with the project's load) in seconds
 type Figures = Vec<(usize, f64, f64)>;
 
-fn simulate(run: &CellRun, spec: &Spec, build: &Path, pool: &Pool) -> Result<Figures, String> {
+fn simulate(run: &CellRun, spec: &Spec, build: &Path, pool: &Pool, setup: &Setup) -> Result<Figures, String> {
     let given = run.given;
     let spec_driver = spec.driver(&run.cell).ok_or_else(|| format!("cell {} is no driver of the spec", run.cell))?;
     let subcircuit = netlist::read_subcircuit(&spec_driver.netlist, &run.cell)?;
@@ -553,7 +553,6 @@ fn simulate(run: &CellRun, spec: &Spec, build: &Path, pool: &Pool) -> Result<Fig
         inverting: run.reading.inverting,
         subcircuit,
     };
-    let setup = Setup { models: spec.kit.models.clone(), options: spec.options.clone() };
     let levels = Levels::new(&given.corner, &given.header);
     let resistances = run
         .points
@@ -566,7 +565,7 @@ fn simulate(run: &CellRun, spec: &Spec, build: &Path, pool: &Pool) -> Result<Fig
     let job = Job {
         label: format!("{} {} reconcile", run.cell, given.corner.name),
         folder: job::work_root(build).join("reconcile").join(&given.corner.name).join(&run.cell),
-        setup: &setup,
+        setup,
         templates: &SHIPPED,
         corner: &given.corner,
         driver: &driver,
@@ -634,6 +633,7 @@ pub fn reconcile(
     out: &Path,
     rows_out: Option<&Path>,
     pool: &Pool,
+    setup: &Setup,
 ) -> Result<String, String> {
     let text = fs::read_to_string(report_path)
         .map_err(|error| format!("{}: cannot read: {}", report_path.display(), error))?;
@@ -678,7 +678,7 @@ pub fn reconcile(
             .map(|run| {
                 scope.spawn(move || {
                     let timer = Timer::start();
-                    let result = simulate(run, spec, build, pool)
+                    let result = simulate(run, spec, build, pool, setup)
                         .map_err(|message| format!("{} {}: {}", run.cell, run.given.corner.name, message));
                     pool.progress(&format!(
                         "{} {} reconcile: {} points, {:.1} s",
@@ -1274,15 +1274,17 @@ mod tests {
             &out,
             None,
             &quiet(),
+            &Setup::full(spec.kit.models.clone(), spec.options.clone()),
         )
         .unwrap_err();
         assert!(error.contains("cannot read"), "{error}");
 
         let report = folder.join("report.json");
+        let full = Setup::full(spec.kit.models.clone(), spec.options.clone());
         fs::write(&report, report_json(vec![item(DELAY, "fail", json!([150.0, 151.0]))], "ab")).unwrap();
-        let error = reconcile(&report, &[library], &spec, &folder, &out, None, &quiet()).unwrap_err();
+        let error = reconcile(&report, &[library], &spec, &folder, &out, None, &quiet(), &full).unwrap_err();
         assert!(error.contains("sha256"), "{error}");
-        let error = reconcile(&report, &[], &spec, &folder, &out, None, &quiet()).unwrap_err();
+        let error = reconcile(&report, &[], &spec, &folder, &out, None, &quiet(), &full).unwrap_err();
         assert!(error.contains("no library"), "{error}");
         assert!(!out.exists());
         fs::remove_dir_all(&folder).unwrap();

@@ -96,7 +96,14 @@ pub fn take(
     let (options, models, ngspice, deck) = (from("options"), from("models"), from("ngspice"), from("deck"));
 
     let recorded = Shared::new(options.options.clone(), record::models_text(&models.models), ngspice.ngspice.clone());
-    let setup = Setup { models: models.inputs.models.clone(), options: options.inputs.options.clone() };
+    // the recorded model field tells whether the run loaded the whole library or the include
+    let (library, options_list) = (models.inputs.models.clone(), options.inputs.options.clone());
+    let setup = if models.models.iter().any(|file| file.path.as_os_str() == cache::INCLUDE_NAME) {
+        let netlists = deck.inputs.drivers.iter().map(|driver| driver.subcircuit.clone()).collect();
+        Setup::reduced(library, options_list, build, netlists)
+    } else {
+        Setup::full(library, options_list)
+    };
     let closed = match cache::shared_fields(&setup) {
         Err(error) => Some(format!("the model library of run {} cannot be read: {}", models.run, error)),
         Ok(installed) => installed_differs(&installed, &recorded, options, models, ngspice),
@@ -219,6 +226,14 @@ fn installed_differs(
     if installed.models != recorded.models {
         let now: BTreeMap<&str, &str> = installed.models.lines().filter_map(|line| line.rsplit_once(' ')).collect();
         let then: BTreeMap<&str, &str> = recorded.models.lines().filter_map(|line| line.rsplit_once(' ')).collect();
+        if let (Some(now), Some(then)) = (now.get(cache::INCLUDE_NAME), then.get(cache::INCLUDE_NAME)) {
+            if now != then {
+                return Some(format!(
+                    "run {} loaded its models through version {} of the model include, and this zone-drift has version {}",
+                    models.run, then, now
+                ));
+            }
+        }
         let changed: Vec<&str> = then
             .keys()
             .chain(now.keys())

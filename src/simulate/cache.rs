@@ -64,7 +64,8 @@ pub struct Cache {
 /// The shared key fields of a setup: options, model library and ngspice.
 pub fn shared_fields(setup: &Setup) -> Result<Shared, String> {
     let files = models::library_files(&setup.models)?;
-    let models: String = files.iter().map(|file| format!("{} {}\n", file.path.display(), file.sha256)).collect();
+    let mut models: String = files.iter().map(|file| format!("{} {}\n", file.path.display(), file.sha256)).collect();
+    models.push_str(&include_line(setup.include_version()));
     let ngspice = identity::ngspice(job::SPICEINIT)?;
     Ok(Shared::new(
         job::options_text(setup),
@@ -75,6 +76,14 @@ pub fn shared_fields(setup: &Setup) -> Result<Shared, String> {
         ),
     ))
 }
+
+/// The line that the generated include adds to the model field, the same at every corner
+/// because the include itself is derived from the files above it.
+pub fn include_line(version: Option<u32>) -> String {
+    version.map_or(String::new(), |version| format!("{} {}\n", INCLUDE_NAME, version))
+}
+
+pub const INCLUDE_NAME: &str = "zone-drift-model-include";
 
 fn entry_path(folder: &Path, key: &str) -> PathBuf {
     folder.join(&key[..2]).join(format!("{}.json", key))
@@ -250,10 +259,7 @@ impl Cache {
                 }
                 self.released.notify_all();
                 let (piece, entries) = result?;
-                ran.cpu += piece.cpu;
-                ran.load_cpu += piece.load_cpu;
-                ran.processes += piece.processes;
-                ran.simulated += piece.simulated;
+                ran.add_cost(&piece);
                 fresh.extend(mine.iter().copied());
                 for entry in entries {
                     found.insert(entry.key.clone(), entry);

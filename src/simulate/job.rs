@@ -4,11 +4,13 @@ use std::io::{BufRead, BufReader, Write};
 use std::os::unix::process::ExitStatusExt;
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, ExitStatus, Stdio};
+use std::sync::{Arc, Mutex};
 use std::time::Instant;
 
-use crate::common::Corner;
+use crate::common::{sha256, Corner};
 use crate::simulate::bench::{Driver, Levels, Outcome, Point};
 use crate::simulate::deck::Templates;
+use crate::simulate::include;
 use crate::simulate::measure;
 use crate::simulate::render;
 use crate::simulate::stop;
@@ -18,25 +20,79 @@ use crate::simulate::stop;
 pub struct Setup {
     pub models: PathBuf,
     pub options: Vec<String>,
+    pub library: Library,
 }
+
+/// How a job reaches the model library.
+#[derive(Debug, Clone)]
+pub enum Library {
+    /// `.lib` of the corner's section of the whole library
+    Full,
+    /// the section reduced to the devices of the netlists, generated once per section into `folder`
+    Include { folder: PathBuf, netlists: Vec<String>, written: Arc<Mutex<BTreeMap<String, PathBuf>>> },
+}
+
+impl Setup {
+    /// A setup whose jobs load the generated include of the netlists' devices, written under
+    /// the command's own job folder.
+    pub fn reduced(models: PathBuf, options: Vec<String>, build: &Path, netlists: Vec<String>) -> Setup {
+        let folder = work_root(build).join("models");
+        Setup { models, options, library: Library::Include { folder, netlists, written: Arc::default() } }
+    }
+
+    pub fn full(models: PathBuf, options: Vec<String>) -> Setup {
+        Setup { models, options, library: Library::Full }
+    }
+
+    /// The version of the include rules, or none where jobs load the whole library.
+    pub fn include_version(&self) -> Option<u32> {
+        match self.library {
+            Library::Full => None,
+            Library::Include { .. } => Some(include::VERSION),
+        }
+    }
+
+    /// The card that loads the corner's models: `.lib` of the whole library, or `.include` of
+    /// the generated file, which is made the first time a section is asked for.
+    fn model_card(&self, section: &str) -> Result<String, String> {
+        // the job runs in its own folder, so a relative library path is made absolute
+        let top = fs::canonicalize(&self.models)
+            .map_err(|error| format!("{}: cannot read the model library: {}", self.models.display(), error))?;
+        let Library::Include { folder, netlists, written } = &self.library else {
+            return Ok(format!(".lib \"{}\" {}", top.display(), section));
+        };
+        let mut written = written.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        if let Some(path) = written.get(section) {
+            return Ok(format!(".include \"{}\"", path.display()));
+        }
+        let texts: Vec<&str> = netlists.iter().map(String::as_str).collect();
+        let text = include::generate(&top, section, &texts)?;
+        let name = format!("{}-{}.spice", section, &sha256(format!("{}\n{}", top.display(), text).as_bytes())[..12]);
+        let path = folder.join(name);
+        let partial = folder.join(format!("{}.{}.partial", section, std::process::id()));
+        fs::create_dir_all(folder)
+            .and_then(|_| fs::write(&partial, &text))
+            .and_then(|_| fs::rename(&partial, &path))
+            .map_err(|error| format!("{}: {}", path.display(), error))?;
+        written.insert(section.to_string(), path.clone());
+        Ok(format!(".include \"{}\"", path.display()))
+    }
+}
+
+const TIMING: &str = "rusage totalcputime\n";
 
 pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
 
-/// The header that the runner writes for each job: model section, temperature, supply and options.
-pub fn header(setup: &Setup, corner: &Corner) -> String {
-    let mut lines = vec![
+/// The header that the runner writes for each job: models of the section, temperature, supply and options.
+pub fn header(setup: &Setup, corner: &Corner) -> Result<String, String> {
+    let lines = [
         format!("* {} {} {} C {} V", corner.name, corner.process, corner.temp, corner.vdd),
-        // the job runs in its own folder, so a relative library path is made absolute
-        format!(
-            ".lib \"{}\" {}",
-            fs::canonicalize(&setup.models).unwrap_or_else(|_| setup.models.clone()).display(),
-            corner.process
-        ),
+        setup.model_card(&corner.process)?,
         format!(".temp {}", corner.temp),
         format!(".param vdd={}", corner.vdd),
+        options_text(setup),
     ];
-    lines.push(options_text(setup));
-    lines.join("\n") + "\n"
+    Ok(lines.join("\n") + "\n")
 }
 
 /// The option lines of every job, lower case and sorted, which are also the options field of the point key.
@@ -86,6 +142,16 @@ pub struct Ran {
     pub simulated: usize,
 }
 
+impl Ran {
+    /// Adds another job's cost; the caller places its outcomes.
+    pub fn add_cost(&mut self, other: &Ran) {
+        self.cpu += other.cpu;
+        self.load_cpu += other.load_cpu;
+        self.processes += other.processes;
+        self.simulated += other.simulated;
+    }
+}
+
 /// Job folders of this command under the build folder. Each command has its own, so that two
 /// commands on one build folder never run each other's decks.
 pub fn work_root(build: &Path) -> PathBuf {
@@ -126,13 +192,16 @@ pub fn run(job: &Job, progress: &(dyn Fn(&str) + Sync)) -> Result<Ran, String> {
         expected.push(rendered.expected);
         input_times.push(rendered.input_time);
     }
+    // ngspice's elapsed time after loading and after the last point splits the CPU time of the job
+    fragments.insert(0, TIMING.to_string());
+    fragments.push(TIMING.to_string());
     let deck = render::deck_with(job.templates, job.driver, &fragments)?;
     let deck_path = folder.join("deck.sp");
     let write = |name: &str, text: &str| {
         fs::write(folder.join(name), text).map_err(|error| format!("{}/{}: {}", folder.display(), name, error))
     };
     write(".spiceinit", SPICEINIT)?;
-    write("header.sp", &header(job.setup, job.corner))?;
+    write("header.sp", &header(job.setup, job.corner)?)?;
     write("cell.sp", &job.driver.subcircuit.text)?;
     write("deck.sp", &deck)?;
 
@@ -418,12 +487,17 @@ mod tests {
 
     #[test]
     fn header_sorts_options_and_adds_autostop() {
-        let setup = Setup {
-            models: PathBuf::from("models.lib"),
-            options: vec!["RELTOL=1e-3".to_string(), "abstol=1e-12".to_string()],
-        };
+        let models = std::env::temp_dir().join(format!("zone-drift-header-{}.lib", std::process::id()));
+        fs::write(&models, "* empty\n").unwrap();
+        let setup = Setup::full(models.clone(), vec!["RELTOL=1e-3".to_string(), "abstol=1e-12".to_string()]);
         let corner = Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temp: 25.0, vdd: 1.8 };
-        let text = header(&setup, &corner);
-        assert!(text.contains(".lib \"models.lib\" tt\n.temp 25\n.param vdd=1.8\n.option abstol=1e-12 reltol=1e-3\n.option autostop\n"), "{}", text);
+        let text = header(&setup, &corner).unwrap();
+        fs::remove_file(&models).unwrap();
+        assert!(text.contains(&format!(".lib \"{}\" tt\n.temp 25", models.display())), "{}", text);
+        assert!(
+            text.contains("\n.temp 25\n.param vdd=1.8\n.option abstol=1e-12 reltol=1e-3\n.option autostop\n"),
+            "{}",
+            text
+        );
     }
 }

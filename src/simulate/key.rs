@@ -325,8 +325,8 @@ mod tests {
         assert!(!text.contains("1.234500e-15") && !text.contains("5.000000e4"), "{}", text);
     }
 
-    // digests of the rendered decks and templates since the bench prints ngspice's timing; a change
-    // here changes a cache key or a record's template
+    // digests of the rendered decks and templates at the start of the house order; a change here
+    // changes a cache key or a record's template
     fn golden_cases() -> Vec<(String, String)> {
         let tt = corner("tt_025C_1v80", "tt", 25.0, 1.8);
         let mut uneven = sky130_header();
@@ -369,88 +369,88 @@ mod tests {
     }
 
     const GOLDEN: &str = "
-        even pins: 069118ba29590de073c19b8b4bb8d2dbaf62445999c1d6ecb545be0a9c755cab
-        even Arc(Combinational) Rise deck: 738dca3a4c459437
-        even Arc(Combinational) Rise template: 8da1f0ccc8a9f320
-        even Arc(Combinational) Fall deck: 49e2adfd05843e94
-        even Arc(Combinational) Fall template: e8572d0d5ee0280f
-        even Arc(ThreeStateEnable) Rise deck: a8ed3e846aa33b8f
-        even Arc(ThreeStateEnable) Rise template: bcb581bb46105a6f
-        even Arc(ThreeStateEnable) Fall deck: ad74776e38d26dab
-        even Arc(ThreeStateEnable) Fall template: 02418c73f3205181
-        even Arc(ThreeStateDisable) Rise deck: 59ca2f139b1d2fbe
-        even Arc(ThreeStateDisable) Rise template: b715467091cf121b
-        even Arc(ThreeStateDisable) Fall deck: ea6910f85b88f400
-        even Arc(ThreeStateDisable) Fall template: cc8a81a9ca46d47a
-        even PinCapacitance { pin: Input, side: false } Rise deck: 77bfacee12e092d4
-        even PinCapacitance { pin: Input, side: false } Rise template: 77bfacee12e092d4
-        even PinCapacitance { pin: Input, side: false } Fall deck: 20ba7355e6b5f7ab
-        even PinCapacitance { pin: Input, side: false } Fall template: 20ba7355e6b5f7ab
-        even PinCapacitance { pin: Input, side: true } Rise deck: 2fdf23c37c2a51fa
-        even PinCapacitance { pin: Input, side: true } Rise template: 2fdf23c37c2a51fa
-        even PinCapacitance { pin: Input, side: true } Fall deck: c40feb76050373ee
-        even PinCapacitance { pin: Input, side: true } Fall template: c40feb76050373ee
-        even PinCapacitance { pin: Enable, side: false } Rise deck: 02a9ae44809bb556
-        even PinCapacitance { pin: Enable, side: false } Rise template: 02a9ae44809bb556
-        even PinCapacitance { pin: Enable, side: false } Fall deck: df13c8f6c294aea6
-        even PinCapacitance { pin: Enable, side: false } Fall template: df13c8f6c294aea6
-        even PinCapacitance { pin: Enable, side: true } Rise deck: 4051d0980c0783c6
-        even PinCapacitance { pin: Enable, side: true } Rise template: 4051d0980c0783c6
-        even PinCapacitance { pin: Enable, side: true } Fall deck: 9aab3bb5a70bde0f
-        even PinCapacitance { pin: Enable, side: true } Fall template: 9aab3bb5a70bde0f
-        even ZCapacitance { side: false } Rise deck: d091d5c17d9f6201
-        even ZCapacitance { side: false } Rise template: d091d5c17d9f6201
-        even ZCapacitance { side: false } Fall deck: b5706874b5a3af26
-        even ZCapacitance { side: false } Fall template: b5706874b5a3af26
-        even ZCapacitance { side: true } Rise deck: 98eefba7e138297d
-        even ZCapacitance { side: true } Rise template: 98eefba7e138297d
-        even ZCapacitance { side: true } Fall deck: e87307ba9a9ec468
-        even ZCapacitance { side: true } Fall template: e87307ba9a9ec468
-        even Resistance Rise deck: f6b60ef633c181f3
-        even Resistance Rise template: f6b60ef633c181f3
-        even Resistance Fall deck: 067c69a3ee9d7b98
-        even Resistance Fall template: 067c69a3ee9d7b98
-        uneven pins: 06851ef0c8ef2eecbf7f9ce8572b03994f424952c22fe656c995c7adf608d9bc
-        uneven Arc(Combinational) Rise deck: 1f114c13186e4f7b
-        uneven Arc(Combinational) Rise template: 85f0084a609dbc1c
-        uneven Arc(Combinational) Fall deck: 2657696d12dde259
-        uneven Arc(Combinational) Fall template: 7fdd235536d7c92c
-        uneven Arc(ThreeStateEnable) Rise deck: 8b9f679d285a195f
-        uneven Arc(ThreeStateEnable) Rise template: fa72d941ebe9f589
-        uneven Arc(ThreeStateEnable) Fall deck: dac261dd98d883a7
-        uneven Arc(ThreeStateEnable) Fall template: 92695bc42329d4f8
-        uneven Arc(ThreeStateDisable) Rise deck: 2ecc60fb2938fb66
-        uneven Arc(ThreeStateDisable) Rise template: 235c3664826fd5b2
-        uneven Arc(ThreeStateDisable) Fall deck: e030b609760db854
-        uneven Arc(ThreeStateDisable) Fall template: ce6a8560067b101d
-        uneven PinCapacitance { pin: Input, side: false } Rise deck: bb799a430731b07f
-        uneven PinCapacitance { pin: Input, side: false } Rise template: bb799a430731b07f
-        uneven PinCapacitance { pin: Input, side: false } Fall deck: 887c1a14d5ff98bf
-        uneven PinCapacitance { pin: Input, side: false } Fall template: 887c1a14d5ff98bf
-        uneven PinCapacitance { pin: Input, side: true } Rise deck: 495d26cfe2748559
-        uneven PinCapacitance { pin: Input, side: true } Rise template: 495d26cfe2748559
-        uneven PinCapacitance { pin: Input, side: true } Fall deck: 08a4bdce57a3c3de
-        uneven PinCapacitance { pin: Input, side: true } Fall template: 08a4bdce57a3c3de
-        uneven PinCapacitance { pin: Enable, side: false } Rise deck: c598f556c19e1e16
-        uneven PinCapacitance { pin: Enable, side: false } Rise template: c598f556c19e1e16
-        uneven PinCapacitance { pin: Enable, side: false } Fall deck: 448850730fc475c6
-        uneven PinCapacitance { pin: Enable, side: false } Fall template: 448850730fc475c6
-        uneven PinCapacitance { pin: Enable, side: true } Rise deck: 58e47b7299b4f8d0
-        uneven PinCapacitance { pin: Enable, side: true } Rise template: 58e47b7299b4f8d0
-        uneven PinCapacitance { pin: Enable, side: true } Fall deck: c6b02ce4d26ecdb5
-        uneven PinCapacitance { pin: Enable, side: true } Fall template: c6b02ce4d26ecdb5
-        uneven ZCapacitance { side: false } Rise deck: 7daad9fc16d02336
-        uneven ZCapacitance { side: false } Rise template: 7daad9fc16d02336
-        uneven ZCapacitance { side: false } Fall deck: e354004a976d2ee1
-        uneven ZCapacitance { side: false } Fall template: e354004a976d2ee1
-        uneven ZCapacitance { side: true } Rise deck: c4e0ed298c41e0f4
-        uneven ZCapacitance { side: true } Rise template: c4e0ed298c41e0f4
-        uneven ZCapacitance { side: true } Fall deck: c15b7968cdad015d
-        uneven ZCapacitance { side: true } Fall template: c15b7968cdad015d
-        uneven Resistance Rise deck: f6b60ef633c181f3
-        uneven Resistance Rise template: f6b60ef633c181f3
-        uneven Resistance Fall deck: 067c69a3ee9d7b98
-        uneven Resistance Fall template: 067c69a3ee9d7b98
+        even pins: 5869446dcbfbcc688081ca2e3339f0f769f346f1f67c96dda8bab1206a93fe8b
+        even Arc(Combinational) Rise deck: 2e23ebb4ac459fea
+        even Arc(Combinational) Rise template: 5be0a85517ce6cb3
+        even Arc(Combinational) Fall deck: fdfc59cbf30cc748
+        even Arc(Combinational) Fall template: 2229aa1ed7648fd6
+        even Arc(ThreeStateEnable) Rise deck: f1522ff40ee5cf03
+        even Arc(ThreeStateEnable) Rise template: 88eb09a021dd6ea6
+        even Arc(ThreeStateEnable) Fall deck: 08a61fe3260a1eb5
+        even Arc(ThreeStateEnable) Fall template: b82c2566945ca8ba
+        even Arc(ThreeStateDisable) Rise deck: d929ff0ea771044b
+        even Arc(ThreeStateDisable) Rise template: 82ea035e560b4cb4
+        even Arc(ThreeStateDisable) Fall deck: 79a7ad5b67c1cecb
+        even Arc(ThreeStateDisable) Fall template: 919abf4e6d96f07c
+        even PinCapacitance { pin: Input, side: false } Rise deck: f314192c807a9a8c
+        even PinCapacitance { pin: Input, side: false } Rise template: f314192c807a9a8c
+        even PinCapacitance { pin: Input, side: false } Fall deck: 323b8939dde40a88
+        even PinCapacitance { pin: Input, side: false } Fall template: 323b8939dde40a88
+        even PinCapacitance { pin: Input, side: true } Rise deck: a97b577329e1fe5e
+        even PinCapacitance { pin: Input, side: true } Rise template: a97b577329e1fe5e
+        even PinCapacitance { pin: Input, side: true } Fall deck: ff1ebc600089eec5
+        even PinCapacitance { pin: Input, side: true } Fall template: ff1ebc600089eec5
+        even PinCapacitance { pin: Enable, side: false } Rise deck: 940a7260da403029
+        even PinCapacitance { pin: Enable, side: false } Rise template: 940a7260da403029
+        even PinCapacitance { pin: Enable, side: false } Fall deck: 1780e3cd6d26e738
+        even PinCapacitance { pin: Enable, side: false } Fall template: 1780e3cd6d26e738
+        even PinCapacitance { pin: Enable, side: true } Rise deck: 2d673b805c350041
+        even PinCapacitance { pin: Enable, side: true } Rise template: 2d673b805c350041
+        even PinCapacitance { pin: Enable, side: true } Fall deck: 051c9e623a9aaefe
+        even PinCapacitance { pin: Enable, side: true } Fall template: 051c9e623a9aaefe
+        even ZCapacitance { side: false } Rise deck: f51de64f019a9748
+        even ZCapacitance { side: false } Rise template: f51de64f019a9748
+        even ZCapacitance { side: false } Fall deck: 8ec80bf6eb69bccb
+        even ZCapacitance { side: false } Fall template: 8ec80bf6eb69bccb
+        even ZCapacitance { side: true } Rise deck: 4aabf19d2cff810a
+        even ZCapacitance { side: true } Rise template: 4aabf19d2cff810a
+        even ZCapacitance { side: true } Fall deck: 50f985273b176539
+        even ZCapacitance { side: true } Fall template: 50f985273b176539
+        even Resistance Rise deck: e5814f0e2526f8c8
+        even Resistance Rise template: e5814f0e2526f8c8
+        even Resistance Fall deck: 05473f645fe39f85
+        even Resistance Fall template: 05473f645fe39f85
+        uneven pins: 9cba99dd4ab431a38773d4c4e66e02134a75e1fc5f187fb1da58b3f2146809fb
+        uneven Arc(Combinational) Rise deck: 80722241c916d098
+        uneven Arc(Combinational) Rise template: 69bf3b03bb87a244
+        uneven Arc(Combinational) Fall deck: 1f3ec2a2128fc49e
+        uneven Arc(Combinational) Fall template: f6cc46c06ad58318
+        uneven Arc(ThreeStateEnable) Rise deck: 25a1b5dc17ec34f4
+        uneven Arc(ThreeStateEnable) Rise template: 76d6458c807c5f03
+        uneven Arc(ThreeStateEnable) Fall deck: ed68effd497aa0f7
+        uneven Arc(ThreeStateEnable) Fall template: 8ee7702b9b382206
+        uneven Arc(ThreeStateDisable) Rise deck: c4bc0546e0e5cd6f
+        uneven Arc(ThreeStateDisable) Rise template: 1073de5da66be12f
+        uneven Arc(ThreeStateDisable) Fall deck: d3840b47c8f81072
+        uneven Arc(ThreeStateDisable) Fall template: b2a350ea4e2acdcf
+        uneven PinCapacitance { pin: Input, side: false } Rise deck: 6483a70156a319e4
+        uneven PinCapacitance { pin: Input, side: false } Rise template: 6483a70156a319e4
+        uneven PinCapacitance { pin: Input, side: false } Fall deck: 6851b528b710d472
+        uneven PinCapacitance { pin: Input, side: false } Fall template: 6851b528b710d472
+        uneven PinCapacitance { pin: Input, side: true } Rise deck: e0a11ed68f3c85e0
+        uneven PinCapacitance { pin: Input, side: true } Rise template: e0a11ed68f3c85e0
+        uneven PinCapacitance { pin: Input, side: true } Fall deck: 275823f4c23eb9a9
+        uneven PinCapacitance { pin: Input, side: true } Fall template: 275823f4c23eb9a9
+        uneven PinCapacitance { pin: Enable, side: false } Rise deck: c4acca4c70651108
+        uneven PinCapacitance { pin: Enable, side: false } Rise template: c4acca4c70651108
+        uneven PinCapacitance { pin: Enable, side: false } Fall deck: 49fc79f1bcd48da6
+        uneven PinCapacitance { pin: Enable, side: false } Fall template: 49fc79f1bcd48da6
+        uneven PinCapacitance { pin: Enable, side: true } Rise deck: bcfe7d28aba9c857
+        uneven PinCapacitance { pin: Enable, side: true } Rise template: bcfe7d28aba9c857
+        uneven PinCapacitance { pin: Enable, side: true } Fall deck: de135c91cabeeb1c
+        uneven PinCapacitance { pin: Enable, side: true } Fall template: de135c91cabeeb1c
+        uneven ZCapacitance { side: false } Rise deck: 2486ffe186054dab
+        uneven ZCapacitance { side: false } Rise template: 2486ffe186054dab
+        uneven ZCapacitance { side: false } Fall deck: a4c6403ed4f62d74
+        uneven ZCapacitance { side: false } Fall template: a4c6403ed4f62d74
+        uneven ZCapacitance { side: true } Rise deck: ff3ba5747ad41974
+        uneven ZCapacitance { side: true } Rise template: ff3ba5747ad41974
+        uneven ZCapacitance { side: true } Fall deck: 41dfc82dc9efff67
+        uneven ZCapacitance { side: true } Fall template: 41dfc82dc9efff67
+        uneven Resistance Rise deck: e5814f0e2526f8c8
+        uneven Resistance Rise template: e5814f0e2526f8c8
+        uneven Resistance Fall deck: 05473f645fe39f85
+        uneven Resistance Fall template: 05473f645fe39f85
         derivation: 1
     ";
 }

@@ -310,16 +310,21 @@ pub struct Timing {
 impl Timing {
     /// The part of a job's CPU time that went before the first point.
     pub fn load_share(&self) -> f64 {
-        if self.total > 0.0 {
-            self.loaded / self.total
-        } else {
-            1.0
-        }
+        self.loaded / self.total
     }
 }
 
-// ngspice 45 prints wall seconds under this label for rusage totalcputime
-const TIMING_LABEL: &str = "Total elapsed time (seconds) =";
+// ngspice 45 prints wall seconds under the first label for rusage totalcputime, and a build
+// that counts CPU time prints the second
+const TIMING_LABELS: [(&str, &str); 2] = [("Total elapsed time (seconds) =", ""), ("Total CPU time:", "seconds.")];
+
+fn timing_value(text: &str) -> Option<Option<f64>> {
+    TIMING_LABELS.iter().find_map(|(head, tail)| {
+        let rest = text.strip_prefix(head)?;
+        let number = rest.trim().strip_suffix(tail).unwrap_or(rest).trim();
+        Some(number.parse::<f64>().ok().filter(|value| value.is_finite() && *value >= 0.0))
+    })
+}
 
 /// The two timing lines of a job's output: one before the first point, one after the last and
 /// before zd_done.
@@ -338,9 +343,8 @@ pub fn timing(output: &str, deck: &Path) -> Result<Timing, MeasureError> {
             open = false;
         } else if text == "zd_done" {
             done = true;
-        } else if let Some(rest) = text.strip_prefix(TIMING_LABEL) {
+        } else if let Some(value) = timing_value(text) {
             let line = number + 1;
-            let value = rest.trim().parse::<f64>().ok().filter(|value| value.is_finite() && *value >= 0.0);
             let value = value.ok_or_else(|| failed(format!("line {line}: {text:?} is not a number of seconds")))?;
             if done || open {
                 return Err(failed(format!(
@@ -359,6 +363,7 @@ pub fn timing(output: &str, deck: &Path) -> Result<Timing, MeasureError> {
         return Err(failed(format!("line {line}: timing between points")));
     }
     match (before.as_slice(), after.as_slice()) {
+        ([_], [total]) if *total <= 0.0 => Err(failed("no time elapsed by the end".to_string())),
         ([loaded], [total]) if total >= loaded => Ok(Timing { loaded: *loaded, total: *total }),
         ([loaded], [total]) => Err(failed(format!("{total} s at the end is below {loaded} s after loading"))),
         _ => Err(failed(format!(
@@ -708,7 +713,8 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
         let timing = timing(&output, &deck()).unwrap();
         assert_eq!(timing, Timing { loaded: 0.25, total: 1.0 });
         assert_eq!(timing.load_share(), 0.25);
-        assert_eq!(Timing { loaded: 0.0, total: 0.0 }.load_share(), 1.0);
+        let cpu = timed("Total CPU time: 0.100 seconds.\n", "Total CPU time: 0.400 seconds.\n");
+        assert_eq!(super::timing(&cpu, &deck()).unwrap(), Timing { loaded: 0.1, total: 0.4 });
     }
 
     #[test]
@@ -730,6 +736,8 @@ zd_slew             =  7.151649e-11 targ=  2.319022e-10 trig=  1.603857e-10
             timed(line, "Total elapsed time (seconds) = soon\n"),
             timed(line, "Total elapsed time (seconds) = -1.0\n"),
             timed(line, "Total elapsed time (seconds) = nan\n"),
+            timed("Total elapsed time (seconds) = 0.000\n", "Total elapsed time (seconds) = 0.000\n"),
+            timed(line, "Total CPU time: 0.5 minutes.\n"),
             format!("{line}zd_point 0 {ECHO}\n{line}zd_end 0\n{line}zd_done\n"),
             format!("{line}zd_point 0 {ECHO}\nzd_end 0\n{line}zd_point 1 {ECHO}\nzd_end 1\n{line}zd_done\n"),
             format!("{line}zd_point 0 {ECHO}\nzd_end 0\nzd_done\n{line}"),

@@ -7,6 +7,7 @@ pub mod models;
 pub mod render;
 pub mod stop;
 
+pub mod include;
 pub mod job;
 pub mod key;
 pub mod pool;

@@ -138,7 +138,7 @@ fn is_reference_card(line: &str) -> bool {
 
 /// Cuts an end-of-line comment where ngspice does: at `;`, at `//`, and at `$` after a
 /// blank or a comma.
-fn strip_comment(line: &str) -> &str {
+pub fn strip_comment(line: &str) -> &str {
     let bytes = line.as_bytes();
     let mut end = bytes.len();
     for index in 1..bytes.len() {

@@ -25,8 +25,8 @@ struct State {
     setup_cpu: f64,
     setup_jobs: usize,
     work_cpu: f64,
+    work_load: f64,
     work_points: usize,
-    work_jobs: usize,
 }
 
 impl State {
@@ -34,11 +34,10 @@ impl State {
         (self.setup_jobs > 0).then(|| self.setup_cpu / self.setup_jobs as f64)
     }
 
-    /// Transient seconds per point, with the model load of every job taken off.
+    /// Transient seconds per point, with the load of every job taken off.
     fn per_point(&self) -> Option<f64> {
-        let load = self.model_load()?;
-        (self.work_points > 0)
-            .then(|| ((self.work_cpu - load * self.work_jobs as f64) / self.work_points as f64).max(0.0))
+        self.model_load()?;
+        (self.work_points > 0).then(|| ((self.work_cpu - self.work_load) / self.work_points as f64).max(0.0))
     }
 }
 
@@ -123,13 +122,13 @@ impl<'a> Pool<'a> {
         if let Some(ran) = ran {
             match role {
                 Role::Setup => {
-                    state.setup_cpu += ran.cpu;
+                    state.setup_cpu += ran.load_cpu;
                     state.setup_jobs += 1;
                 }
                 Role::Work => {
                     state.work_cpu += ran.cpu;
+                    state.work_load += ran.load_cpu;
                     state.work_points += points;
-                    state.work_jobs += 1;
                 }
             }
         }
@@ -212,10 +211,7 @@ impl<'a> Pool<'a> {
         for (indices, result) in dealt.iter().zip(results) {
             match result {
                 Ok(piece) => {
-                    ran.cpu += piece.cpu;
-                    ran.load_cpu += piece.load_cpu;
-                    ran.processes += piece.processes;
-                    ran.simulated += piece.simulated;
+                    ran.add_cost(&piece);
                     for ((&index, outcome), was_fresh) in indices.iter().zip(piece.outcomes).zip(piece.fresh) {
                         merged[index] = Some(outcome);
                         fresh[index] = was_fresh;
@@ -273,10 +269,17 @@ mod tests {
     }
 
     #[test]
-    fn per_point_takes_off_one_model_load_a_job() {
-        let state =
-            State { setup_cpu: 6.0, setup_jobs: 2, work_cpu: 33.0, work_points: 300, work_jobs: 2, ..State::default() };
+    fn per_point_takes_off_the_load_of_each_job() {
+        let state = State {
+            setup_cpu: 6.0,
+            setup_jobs: 2,
+            work_cpu: 33.0,
+            work_load: 6.0,
+            work_points: 300,
+            ..State::default()
+        };
         assert_eq!(state.model_load(), Some(3.0));
         assert!((state.per_point().unwrap() - 0.09).abs() < 1e-12);
+        assert_eq!(State { work_cpu: 33.0, work_points: 300, ..State::default() }.per_point(), None);
     }
 }

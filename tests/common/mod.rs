@@ -22,8 +22,9 @@ impl Bench {
         Bench { spec, kit, corner }
     }
 
-    pub fn setup(&self) -> Setup {
-        Setup { models: self.spec.kit.models.clone(), options: self.spec.options.clone() }
+    /// The setup of a command on the spec, which loads the generated include.
+    pub fn setup(&self, build: &Path) -> Setup {
+        zone_drift::characterise::flow::setup_of(&self.spec, build).unwrap_or_else(|error| panic!("{}", error))
     }
 
     /// Levels of the corner with the spec's disable change.

@@ -1,0 +1,313 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use crate::simulate::models;
+
+/// Version of the rules below. It enters the model field of every point key, because a point
+/// simulated through the include is only as good as the rules that made it.
+pub const VERSION: u32 = 1;
+
+/// One card of the library as ngspice joins it: the first line and its `+` continuations.
+#[derive(Debug, Clone)]
+struct Card {
+    /// the lines as written, comment lines between them left out
+    text: String,
+    /// the joined card with end-of-line comments cut, for reading
+    joined: String,
+}
+
+/// A definition at the top level of the library, or any other card, in library order.
+#[derive(Debug)]
+enum Part {
+    Subcircuit { name: String, text: String, tokens: BTreeSet<String> },
+    Model { name: String, text: String, tokens: BTreeSet<String> },
+    Parameters { names: Vec<String>, text: String, tokens: BTreeSet<String> },
+    Other { text: String, tokens: BTreeSet<String> },
+}
+
+/// The section of the model library flattened into one file that defines only what the given
+/// netlists reach: every subcircuit, model and parameter whose name a netlist or a kept card
+/// names, and every other card (options and the like) as it stands.
+pub fn generate(top: &Path, section: &str, netlists: &[&str]) -> Result<String, String> {
+    let mut parts = Vec::new();
+    let real = fs::canonicalize(top)
+        .map_err(|error| format!("{}: cannot read the model library: {}", top.display(), error))?;
+    let mut stack = Vec::new();
+    read_file(&real, &real, true, Some(section), &mut parts, &mut stack)?;
+
+    let wanted: BTreeSet<String> = netlists.iter().flat_map(|text| tokens(&strip_comments(text))).collect();
+    let kept = reach(&parts, wanted);
+
+    let mut text = format!(
+        "* section {} of {}, reduced to the devices of the netlists by zone-drift model include {}\n",
+        section,
+        top.display(),
+        VERSION
+    );
+    for (part, keep) in parts.iter().zip(&kept) {
+        if *keep {
+            text.push_str(match part {
+                Part::Subcircuit { text, .. }
+                | Part::Model { text, .. }
+                | Part::Parameters { text, .. }
+                | Part::Other { text, .. } => text,
+            });
+        }
+    }
+    Ok(text)
+}
+
+/// The include of each section, written under `folder` as SECTION.spice.
+pub fn write(
+    folder: &Path,
+    top: &Path,
+    sections: &[&str],
+    netlists: &[&str],
+) -> Result<BTreeMap<String, PathBuf>, String> {
+    fs::create_dir_all(folder).map_err(|error| format!("{}: {}", folder.display(), error))?;
+    let mut written = BTreeMap::new();
+    for section in sections {
+        if written.contains_key(*section) {
+            continue;
+        }
+        let text = generate(top, section, netlists)?;
+        let path = folder.join(format!("{}.spice", section));
+        fs::write(&path, text).map_err(|error| format!("{}: {}", path.display(), error))?;
+        written.insert(section.to_string(), path);
+    }
+    Ok(written)
+}
+
+/// Which parts to keep: a definition whose name is wanted, and whatever its own text names, to
+/// the end. A model named NAME.N is a bin of NAME.
+fn reach(parts: &[Part], mut wanted: BTreeSet<String>) -> Vec<bool> {
+    let mut kept = vec![false; parts.len()];
+    loop {
+        let mut grown = false;
+        for (index, part) in parts.iter().enumerate() {
+            if kept[index] {
+                continue;
+            }
+            let (hit, tokens) = match part {
+                Part::Subcircuit { name, tokens, .. } => (wanted.contains(name), tokens),
+                Part::Model { name, tokens, .. } => (wanted.contains(name) || wanted.contains(bin_base(name)), tokens),
+                Part::Parameters { names, tokens, .. } => (names.iter().any(|name| wanted.contains(name)), tokens),
+                Part::Other { tokens, .. } => (true, tokens),
+            };
+            if hit {
+                kept[index] = true;
+                grown = true;
+                wanted.extend(tokens.iter().cloned());
+            }
+        }
+        if !grown {
+            return kept;
+        }
+    }
+}
+
+fn bin_base(name: &str) -> &str {
+    match name.rsplit_once('.') {
+        Some((base, bin)) if !bin.is_empty() && bin.bytes().all(|byte| byte.is_ascii_digit()) => base,
+        _ => name,
+    }
+}
+
+/// Lower-case words of a card: names, parameters and numbers, split at anything else.
+fn tokens(text: &str) -> BTreeSet<String> {
+    text.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_' || c == '.'))
+        .filter(|word| !word.is_empty())
+        .flat_map(|word| {
+            let word = word.to_ascii_lowercase();
+            let base = bin_base(&word).to_string();
+            [word, base]
+        })
+        .collect()
+}
+
+fn strip_comments(text: &str) -> String {
+    text.lines()
+        .map(str::trim_start)
+        .filter(|line| !line.starts_with('*'))
+        .map(models::strip_comment)
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+fn keyword(card: &Card) -> String {
+    card.joined.split_whitespace().next().unwrap_or("").to_ascii_lowercase()
+}
+
+fn words(card: &Card) -> Vec<String> {
+    card.joined.split_whitespace().map(str::to_ascii_lowercase).collect()
+}
+
+/// Cards of a file in order, each with its first line number.
+fn cards(text: &str) -> Vec<(usize, Card)> {
+    let mut found: Vec<(usize, Card)> = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let line = raw.trim_start();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        let cut = models::strip_comment(line);
+        if let Some(rest) = cut.strip_prefix('+') {
+            if let Some((_, card)) = found.last_mut() {
+                card.text.push_str(raw);
+                card.text.push('\n');
+                card.joined.push(' ');
+                card.joined.push_str(rest);
+                continue;
+            }
+        }
+        found.push((index + 1, Card { text: format!("{}\n", raw), joined: cut.to_string() }));
+    }
+    found
+}
+
+/// Reads one file, or one section of it, into `parts`. `stack` holds the files being read, so
+/// that a file that reaches itself fails rather than looping.
+fn read_file(
+    path: &Path,
+    real: &Path,
+    by_library: bool,
+    section: Option<&str>,
+    parts: &mut Vec<Part>,
+    stack: &mut Vec<(PathBuf, Option<String>)>,
+) -> Result<(), String> {
+    let visit = (real.to_path_buf(), section.map(str::to_ascii_lowercase));
+    if stack.contains(&visit) {
+        return Err(format!("{}: reaches itself through its includes", path.display()));
+    }
+    stack.push(visit);
+    let text = fs::read_to_string(path).map_err(|error| format!("{}: cannot read: {}", path.display(), error))?;
+
+    // names in a .lib file resolve from its real folder, in an included file from where it was named
+    let folder = if by_library { real.parent() } else { path.parent() }.unwrap_or(Path::new("/")).to_path_buf();
+    let at = |line: usize| format!("{}:{}", path.display(), line);
+
+    let mut inside = section.is_none();
+    let mut found_section = false;
+    let mut block: Option<(String, usize, String, String)> = None;
+    for (line, card) in cards(&text) {
+        let keyword = keyword(&card);
+        let words = words(&card);
+
+        // only the asked section of a .lib file
+        if let Some(wanted) = section {
+            if keyword == ".lib" && words.len() == 2 {
+                if !inside && words[1].eq_ignore_ascii_case(wanted) {
+                    inside = true;
+                    found_section = true;
+                }
+                continue;
+            }
+            if keyword == ".endl" {
+                inside = false;
+                continue;
+            }
+            if !inside {
+                continue;
+            }
+        } else if keyword == ".lib" && words.len() == 2 || keyword == ".endl" {
+            return Err(format!("{}: section card in a file that is not read by section", at(line)));
+        }
+
+        // a subcircuit is kept or left whole, nested ones with it
+        if let Some((name, depth, text, joined)) = block.as_mut() {
+            text.push_str(&card.text);
+            joined.push('\n');
+            joined.push_str(&card.joined);
+            if keyword == ".subckt" {
+                *depth += 1;
+            } else if keyword.starts_with(".ends") {
+                *depth -= 1;
+                if *depth == 0 {
+                    let tokens = tokens(joined);
+                    parts.push(Part::Subcircuit { name: name.clone(), text: text.clone(), tokens });
+                    block = None;
+                }
+            }
+            continue;
+        }
+
+        match keyword.as_str() {
+            ".subckt" => {
+                let name = words.get(1).ok_or_else(|| format!("{}: .subckt without a name", at(line)))?;
+                block = Some((name.clone(), 1, card.text.clone(), card.joined.clone()));
+            }
+            ".model" => {
+                let name = words.get(1).ok_or_else(|| format!("{}: .model without a name", at(line)))?;
+                parts.push(Part::Model { name: name.clone(), text: card.text.clone(), tokens: tokens(&card.joined) });
+            }
+            ".param" => {
+                let names = parameter_names(&card.joined).map_err(|reason| format!("{}: {}", at(line), reason))?;
+                parts.push(Part::Parameters { names, text: card.text.clone(), tokens: tokens(&card.joined) });
+            }
+            ".end" => {}
+            _ if keyword.starts_with(".inc") || keyword == ".lib" => {
+                let (name, inner) = match (keyword.starts_with(".inc"), words.len()) {
+                    (true, 2) => (unquote(card.joined.split_whitespace().nth(1).unwrap_or("")), None),
+                    (false, 3) => {
+                        (unquote(card.joined.split_whitespace().nth(1).unwrap_or("")), Some(words[2].clone()))
+                    }
+                    _ => return Err(format!("{}: cannot read {:?}", at(line), card.joined)),
+                };
+                let named = folder.join(name);
+                let real = fs::canonicalize(&named)
+                    .map_err(|error| format!("{}: cannot find {} ({}): {}", at(line), name, named.display(), error))?;
+                read_file(&named, &real, inner.is_some(), inner.as_deref(), parts, stack)?;
+            }
+            _ => parts.push(Part::Other { text: card.text.clone(), tokens: tokens(&card.joined) }),
+        }
+    }
+    if let Some((name, _, _, _)) = block {
+        return Err(format!("{}: subcircuit {} has no .ends", path.display(), name));
+    }
+    if let (Some(wanted), false) = (section, found_section) {
+        return Err(format!("{}: no section {}", path.display(), wanted));
+    }
+    stack.pop();
+    Ok(())
+}
+
+fn unquote(name: &str) -> &str {
+    name.trim_matches(|c| c == '"' || c == '\'')
+}
+
+/// Names that a `.param` card defines: the word before each `=` outside braces and quotes.
+fn parameter_names(joined: &str) -> Result<Vec<String>, String> {
+    let body = joined.split_once(char::is_whitespace).map_or("", |(_, rest)| rest);
+    let mut names = Vec::new();
+    let mut depth = 0i32;
+    let mut quoted = false;
+    let mut word = String::new();
+    let mut last_word = String::new();
+    for c in body.chars() {
+        match c {
+            '\'' | '"' => quoted = !quoted,
+            '{' | '(' if !quoted => depth += 1,
+            '}' | ')' if !quoted => depth -= 1,
+            '=' if !quoted && depth == 0 => {
+                let name = if word.is_empty() { last_word.clone() } else { word.clone() };
+                if name.is_empty() {
+                    return Err(format!("no parameter name before = in {:?}", joined));
+                }
+                names.push(name.to_ascii_lowercase());
+                word.clear();
+                continue;
+            }
+            _ => {}
+        }
+        if !quoted && depth == 0 && (c.is_ascii_alphanumeric() || c == '_') {
+            word.push(c);
+        } else if !word.is_empty() {
+            last_word = std::mem::take(&mut word);
+        }
+    }
+    if names.is_empty() {
+        return Err(format!("no parameter in {:?}", joined));
+    }
+    Ok(names)
+}
