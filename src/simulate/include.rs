@@ -311,3 +311,114 @@ fn parameter_names(joined: &str) -> Result<Vec<String>, String> {
     }
     Ok(names)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/include").join(name)
+    }
+
+    fn cards_of(text: &str) -> Vec<String> {
+        cards(text).into_iter().map(|(_, card)| card.joined).collect()
+    }
+
+    #[test]
+    fn the_include_keeps_what_the_netlist_reaches() {
+        let text = generate(&case("kit/top.lib"), "a", &["X1 d g s b dev_n w=1 l=0.15\n"]).unwrap();
+        let kept = cards_of(&text);
+        assert_eq!(
+            kept,
+            [
+                ".param corner_factor=1",
+                ".option scale=1.0u",
+                ".param dev_n_vth = {0.4*corner_factor}",
+                ".subckt DEV_N d g s b w=1 l=1",
+                "mn d g s b nmod l={l} w={w}",
+                ".model nmod nmos level=1 vto={dev_n_vth}",
+                ".ends DEV_N",
+            ]
+        );
+        assert!(text.starts_with("* section a of "), "{text}");
+    }
+
+    #[test]
+    fn subcircuits_bins_and_parameters_are_followed_to_the_end() {
+        let text = generate(&case("kit/top.lib"), "b", &["X1 d g s b DEV_P w=1 l=0.15\n"]).unwrap();
+        let kept = cards_of(&text);
+        for wanted in [
+            ".param corner_factor=2",
+            ".param  dev_p_vth = {-0.4*corner_factor} helper_r = 'base_r*2'",
+            ".param base_r = 10",
+            ".model pmod.1 pmos level=1 vto={dev_p_vth}",
+            ".model pmod.2 pmos level=1 vto={dev_p_vth}",
+        ] {
+            assert!(kept.iter().any(|card| card == wanted), "{wanted} not in {kept:?}");
+        }
+        assert!(kept.iter().any(|card| card.starts_with(".subckt dev_p")));
+        assert!(kept.iter().any(|card| card.starts_with(".subckt helper")));
+        for dropped in ["dev_unused", "lonely", "DEV_N", "dev_n_vth", "corner_factor=1", "tail_only", "unused_top"] {
+            assert!(!text.contains(dropped), "{dropped} in\n{text}");
+        }
+
+        // the continued card keeps its lines, the comment between them left out
+        assert!(text.contains(".param\n+ dev_p_vth = {-0.4*corner_factor} helper_r = 'base_r*2'\n"), "{text}");
+    }
+
+    #[test]
+    fn a_library_card_reads_only_its_section() {
+        let text = generate(&case("kit/top.lib"), "a", &["X1 d g s b dev_n\nm2 d g s b spare\n"]).unwrap();
+        assert!(text.contains(".model spare nmos level=1"), "{text}");
+        assert!(!text.contains("tail_only") && !text.contains("other_only"), "{text}");
+    }
+
+    #[test]
+    fn names_match_whatever_their_case() {
+        let lower = generate(&case("kit/top.lib"), "a", &["x1 d g s b dev_n\n"]).unwrap();
+        let upper = generate(&case("kit/top.lib"), "a", &["X1 D G S B DEV_N\n"]).unwrap();
+        assert_eq!(lower, upper);
+        assert!(lower.contains(".subckt DEV_N"));
+    }
+
+    #[test]
+    fn bins_belong_to_their_base_name_only() {
+        assert_eq!(bin_base("pmod.12"), "pmod");
+        assert_eq!(bin_base("pmod.x"), "pmod.x");
+        assert_eq!(bin_base("pmod."), "pmod.");
+        assert_eq!(bin_base("pmod"), "pmod");
+    }
+
+    #[test]
+    fn parameter_names_skip_expressions() {
+        assert_eq!(parameter_names(".param a = 1 b={c=2} d='e=3'").unwrap(), ["a", "b", "d"]);
+        assert_eq!(parameter_names(".param f(x)=1").unwrap(), ["f"]);
+        assert!(parameter_names(".param").is_err());
+        assert!(parameter_names(".param = 1").is_err());
+    }
+
+    #[test]
+    fn a_library_that_cannot_be_read_fails() {
+        let netlist = ["X1 d s open\n"];
+        for (file, section, reason) in [
+            ("kit/top.lib", "zz", "no section zz"),
+            ("bad/no_ends.lib", "a", "subcircuit open has no .ends"),
+            ("bad/cycle.lib", "a", "reaches itself"),
+            ("bad/nested_section.lib", "a", "section card in a file that is not read by section"),
+            ("bad/missing.lib", "a", "cannot find absent.spice"),
+            ("nokit/top.lib", "a", "cannot read the model library"),
+        ] {
+            let error = generate(&case(file), section, &netlist).unwrap_err();
+            assert!(error.contains(reason), "{file}: {error}");
+        }
+    }
+
+    #[test]
+    fn write_names_each_section_once() {
+        let folder = std::env::temp_dir().join(format!("zone-drift-include-{}", std::process::id()));
+        let written = write(&folder, &case("kit/top.lib"), &["a", "b", "a"], &["X1 d g s b dev_n\n"]).unwrap();
+        assert_eq!(written.keys().collect::<Vec<_>>(), ["a", "b"]);
+        assert!(fs::read_to_string(&written["b"]).unwrap().contains(".param corner_factor=2"));
+        fs::remove_dir_all(&folder).unwrap();
+    }
+}

@@ -55,7 +55,6 @@ impl Setup {
     /// The card that loads the corner's models: `.lib` of the whole library, or `.include` of
     /// the generated file, which is made the first time a section is asked for.
     fn model_card(&self, section: &str) -> Result<String, String> {
-        // the job runs in its own folder, so a relative library path is made absolute
         let top = fs::canonicalize(&self.models)
             .map_err(|error| format!("{}: cannot read the model library: {}", self.models.display(), error))?;
         let Library::Include { folder, netlists, written } = &self.library else {
@@ -68,10 +67,14 @@ impl Setup {
         let texts: Vec<&str> = netlists.iter().map(String::as_str).collect();
         let text = include::generate(&top, section, &texts)?;
         let name = format!("{}-{}.spice", section, &sha256(format!("{}\n{}", top.display(), text).as_bytes())[..12]);
+
+        // the job runs in its own folder, so the include is named by its absolute path
+        let folder = fs::create_dir_all(folder)
+            .and_then(|_| fs::canonicalize(folder))
+            .map_err(|error| format!("{}: {}", folder.display(), error))?;
         let path = folder.join(name);
         let partial = folder.join(format!("{}.{}.partial", section, std::process::id()));
-        fs::create_dir_all(folder)
-            .and_then(|_| fs::write(&partial, &text))
+        fs::write(&partial, &text)
             .and_then(|_| fs::rename(&partial, &path))
             .map_err(|error| format!("{}: {}", path.display(), error))?;
         written.insert(section.to_string(), path.clone());

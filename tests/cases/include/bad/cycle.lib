@@ -1,0 +1,3 @@
+.lib a
+.include cycle.spice
+.endl a

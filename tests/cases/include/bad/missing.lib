@@ -1,0 +1,3 @@
+.lib a
+.include absent.spice
+.endl a

@@ -1,0 +1,3 @@
+.lib a
+.include sectioned.spice
+.endl a

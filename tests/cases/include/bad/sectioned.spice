@@ -1,0 +1,3 @@
+.lib inner
+.param y=1
+.endl inner
