@@ -228,6 +228,13 @@ enum Command {
         #[arg(required = true)]
         misses: Vec<PathBuf>,
     },
+    /// Lists the arc edges of two runs whose final grid differs or that one run left out
+    Grids {
+        /// run record of the base run
+        base: PathBuf,
+        /// run record of the new run
+        new: PathBuf,
+    },
     /// Prints the cost of each cell and corner of a run that simulated all its points
     Bench {
         /// run record (build/runs/RUN/manifest.json)
@@ -317,6 +324,10 @@ fn main() -> ExitCode {
             .ok_or_else(|| format!("--arc {arc}: not combinational, three_state_enable or three_state_disable"))
             .and_then(|kind| misses::check_flagged(&files, &cell, kind))
             .map(|line| println!("{}", line)),
+        Command::Grids { base, new } => record::read(&base)
+            .and_then(|base| Ok((base, record::read(&new)?)))
+            .and_then(|(base, new)| record::grids_table(&base, &new))
+            .map(|text| print!("{}", text)),
         Command::Bench { manifest } => {
             record::read(&manifest).and_then(|manifest| record::bench_table(&manifest)).map(|text| print!("{}", text))
         }

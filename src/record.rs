@@ -548,6 +548,100 @@ pub fn bench_table(manifest: &Manifest) -> Result<String, String> {
     Ok(text)
 }
 
+/// Arc edges of two runs of the same cells and corners: every table whose final grid differs,
+/// every arc edge written by one run and left out by the other, and the counts of each.
+pub fn grids_table(base: &Manifest, new: &Manifest) -> Result<String, String> {
+    let left_out = |cell: &CellFiles, corner: &str, arc: &ArcIndex| {
+        let name = format!("{}/{}/{}/{}:", cell.name, corner, arc.kind, arc.edge);
+        cell.left_out.iter().any(|line| line.starts_with(&name))
+    };
+    let mut changed = Vec::new();
+    let mut status = Vec::new();
+    let (mut edges, mut kept, mut points) = (0, [0, 0], [0, 0]);
+    for old_corner in &base.corners {
+        let new_corner = new
+            .corners
+            .iter()
+            .find(|corner| corner.name == old_corner.name)
+            .ok_or_else(|| format!("run {} has no corner {}", new.run, old_corner.name))?;
+        for old_cell in &old_corner.cells {
+            let new_cell = new_corner
+                .cells
+                .iter()
+                .find(|cell| cell.name == old_cell.name)
+                .ok_or_else(|| format!("run {} has no cell {} at {}", new.run, old_cell.name, old_corner.name))?;
+            for old_arc in &old_cell.arcs {
+                let new_arc =
+                    new_cell.arcs.iter().find(|arc| arc.kind == old_arc.kind && arc.edge == old_arc.edge).ok_or_else(
+                        || {
+                            format!(
+                                "run {} has no {} {} of {} at {}",
+                                new.run, old_arc.kind, old_arc.edge, old_cell.name, old_corner.name
+                            )
+                        },
+                    )?;
+                let name = format!("{}/{}/{}/{}", old_cell.name, old_corner.name, old_arc.kind, old_arc.edge);
+                let out =
+                    [left_out(old_cell, &old_corner.name, old_arc), left_out(new_cell, &new_corner.name, new_arc)];
+                edges += 1;
+                for (run, arc) in [old_arc, new_arc].into_iter().enumerate() {
+                    kept[run] += usize::from(!out[run]);
+                    points[run] += arc.index_1.len() * arc.index_2.len();
+                }
+                if old_arc.index_1 != new_arc.index_1 || old_arc.index_2 != new_arc.index_2 {
+                    changed.push(format!(
+                        "| {} | {} x {} | {} x {} |\n",
+                        name,
+                        old_arc.index_1.len(),
+                        old_arc.index_2.len(),
+                        new_arc.index_1.len(),
+                        new_arc.index_2.len()
+                    ));
+                }
+                if out[0] != out[1] {
+                    let words = |out: bool| if out { "left out" } else { "written" };
+                    status.push(format!("| {} | {} | {} |\n", name, words(out[0]), words(out[1])));
+                }
+            }
+        }
+    }
+    let cells = |manifest: &Manifest| manifest.corners.iter().map(|corner| corner.cells.len()).sum::<usize>();
+    if cells(new) != cells(base) {
+        return Err(format!(
+            "run {} has {} cells and corners, run {} has {}",
+            base.run,
+            cells(base),
+            new.run,
+            cells(new)
+        ));
+    }
+    if edges == 0 {
+        return Err(format!("run {} has no arc edge", base.run));
+    }
+
+    let mut text = format!(
+        "Arc edges of run {} against run {}: {} in all, {} and {} written, {} and {} grid points, {} grids changed, {} written by one run only\n",
+        base.run,
+        new.run,
+        edges,
+        kept[0],
+        kept[1],
+        points[0],
+        points[1],
+        changed.len(),
+        status.len()
+    );
+    if !status.is_empty() {
+        text.push_str(&format!("\n| arc edge | run {} | run {} |\n| --- | --- | --- |\n", base.run, new.run));
+        text.extend(status);
+    }
+    if !changed.is_empty() {
+        text.push_str(&format!("\n| grid changed | run {} | run {} |\n| --- | ---: | ---: |\n", base.run, new.run));
+        text.extend(changed);
+    }
+    Ok(text)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -1,4 +1,4 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use crate::common::{check_axis, Table};
 
@@ -117,11 +117,21 @@ pub struct Refined {
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 enum Stage {
+    /// new grid points and the centres of new cells
     Base,
-    Quarter,
-    Final,
+    /// edge midpoints that the centres and the grid call for
+    Edges,
+    /// quarter points of bent intervals whose edge midpoint strays from the grid
+    Quarters,
+    /// the last pass over the intervals just made, which adds nothing
+    FinalCentres,
+    FinalEdges,
     Done,
 }
+
+/// An edge midpoint is probed where the curvature seen on the grid would put its interpolation
+/// error above this share of the aim.
+const EDGE_SHARE: f64 = 0.5;
 
 #[derive(Debug, Clone, Copy)]
 struct Probe {
@@ -334,15 +344,18 @@ impl Refiner {
 
     fn step(&mut self) -> Result<(), String> {
         match self.stage {
-            Stage::Base => {
-                let quarter = self.quarter_probes()?;
-                let points: Vec<(f64, f64)> = quarter.iter().map(|p| (p.x, p.y)).collect();
-                self.probes.extend(quarter);
-                self.set_batch(points);
-                self.stage = Stage::Quarter;
+            Stage::Base | Stage::FinalCentres => {
+                let edges = self.edge_probes()?;
+                self.add_probes(edges);
+                self.stage = if self.stage == Stage::Base { Stage::Edges } else { Stage::FinalEdges };
             }
-            Stage::Quarter => self.judge()?,
-            Stage::Final => {
+            Stage::Edges => {
+                let quarters = self.quarter_probes()?;
+                self.add_probes(quarters);
+                self.stage = Stage::Quarters;
+            }
+            Stage::Quarters => self.judge()?,
+            Stage::FinalEdges => {
                 self.misses = self.final_misses()?;
                 self.stage = Stage::Done;
             }
@@ -351,8 +364,15 @@ impl Refiner {
         Ok(())
     }
 
+    fn add_probes(&mut self, probes: Vec<Probe>) {
+        let points: Vec<(f64, f64)> = probes.iter().map(|p| (p.x, p.y)).collect();
+        self.probes.extend(probes);
+        self.set_batch(points);
+    }
+
+    /// New grid points and the centre of every new cell; the edges follow once these are known.
     fn start_round(&mut self) {
-        self.probes = self.base_probes();
+        self.probes = self.centre_probes();
         let mut points = self.grid_points();
         points.extend(self.probes.iter().map(|p| (p.x, p.y)));
         self.set_batch(points);
@@ -390,33 +410,9 @@ impl Refiner {
         Ok(tables)
     }
 
-    // midpoints of new edges, centres of new cells
-    fn base_probes(&self) -> Vec<Probe> {
+    // centres of new cells
+    fn centre_probes(&self) -> Vec<Probe> {
         let mut probes = Vec::new();
-
-        // along index_1
-        for pair in self.index_1.windows(2) {
-            let mid = midpoint(pair[0], pair[1]);
-            let new = is_new_interval(&self.previous_1, pair[0], pair[1]);
-            for &y in &self.index_2 {
-                if new || is_new_line(&self.previous_2, y) {
-                    probes.push(Probe { x: mid, y, add_1: Some(mid), add_2: None });
-                }
-            }
-        }
-
-        // along index_2
-        for pair in self.index_2.windows(2) {
-            let mid = midpoint(pair[0], pair[1]);
-            let new = is_new_interval(&self.previous_2, pair[0], pair[1]);
-            for &x in &self.index_1 {
-                if new || is_new_line(&self.previous_1, x) {
-                    probes.push(Probe { x, y: mid, add_1: None, add_2: Some(mid) });
-                }
-            }
-        }
-
-        // cell centres
         for pair_1 in self.index_1.windows(2) {
             let new_1 = is_new_interval(&self.previous_1, pair_1[0], pair_1[1]);
             let x = midpoint(pair_1[0], pair_1[1]);
@@ -431,7 +427,96 @@ impl Refiner {
         probes
     }
 
-    // quarter points of bent intervals on new edges, on the lines where the bend shows
+    /// Midpoints of new edges where a cell beside the edge missed the aim at its centre, where
+    /// the slopes on either side of an end of the edge differ by more than the slope ratio, or
+    /// where the change of slope along the line predicts a midpoint error above `EDGE_SHARE` of
+    /// the aim. An axis of two points shows no curvature, so each of its new edges is probed.
+    /// Centres alone would miss curvatures of opposite sign along the two axes, which cancel
+    /// at the centre and not at the edges.
+    fn edge_probes(&self) -> Result<Vec<Probe>, String> {
+        let tables = self.grid_tables()?;
+        let missed = self.missed_cells(&tables);
+        let ratio = self.limits.slope_ratio;
+        let (n1, n2) = (self.index_1.len(), self.index_2.len());
+        let mut probes = Vec::new();
+
+        // along index_1, interval i on line j, between cells (i, j - 1) and (i, j)
+        for i in 0..n1 - 1 {
+            let new = is_new_interval(&self.previous_1, self.index_1[i], self.index_1[i + 1]);
+            for j in 0..n2 {
+                if !(new || is_new_line(&self.previous_2, self.index_2[j])) {
+                    continue;
+                }
+                let beside = (j > 0 && missed.contains(&(i, j - 1))) || (j + 1 < n2 && missed.contains(&(i, j)));
+                let curved = tables.iter().any(|table| {
+                    let line: Vec<f64> = (0..n1).map(|k| table.values[k][j]).collect();
+                    self.curved(&self.index_1, &line, i, ratio)
+                });
+                if beside || curved {
+                    let x = midpoint(self.index_1[i], self.index_1[i + 1]);
+                    probes.push(Probe { x, y: self.index_2[j], add_1: Some(x), add_2: None });
+                }
+            }
+        }
+
+        // along index_2, interval j on line i, between cells (i - 1, j) and (i, j)
+        for j in 0..n2 - 1 {
+            let new = is_new_interval(&self.previous_2, self.index_2[j], self.index_2[j + 1]);
+            for i in 0..n1 {
+                if !(new || is_new_line(&self.previous_1, self.index_1[i])) {
+                    continue;
+                }
+                let beside = (i > 0 && missed.contains(&(i - 1, j))) || (i + 1 < n1 && missed.contains(&(i, j)));
+                let curved = tables.iter().any(|table| self.curved(&self.index_2, &table.values[i], j, ratio));
+                if beside || curved {
+                    let y = midpoint(self.index_2[j], self.index_2[j + 1]);
+                    probes.push(Probe { x: self.index_1[i], y, add_1: None, add_2: Some(y) });
+                }
+            }
+        }
+        Ok(probes)
+    }
+
+    /// Whether interval `i` of a line bends, or its slopes predict a midpoint error above
+    /// `EDGE_SHARE` of the aim. For a parabola through three grid points the midpoint error of
+    /// an interval of width h is the change of slope over the span of the two intervals times h²/4.
+    fn curved(&self, index: &[f64], line: &[f64], i: usize, ratio: f64) -> bool {
+        if index.len() < 3 {
+            return true;
+        }
+        let slope = |k: usize| (line[k + 1] - line[k]) / (index[k + 1] - index[k]);
+        let width = index[i + 1] - index[i];
+        let middle = (line[i] + line[i + 1]) / 2.0;
+        [i, i + 1].into_iter().filter(|&node| node >= 1 && node + 1 < index.len()).any(|node| {
+            let (left, right) = (slope(node - 1), slope(node));
+            let predicted = (right - left).abs() / (index[node + 1] - index[node - 1]) * width * width / 4.0;
+            slopes_differ(left, right, ratio) || predicted > EDGE_SHARE * self.limits.tolerance(middle)
+        })
+    }
+
+    /// Cells whose centre, where simulated, misses the aim against the grid in any quantity.
+    fn missed_cells(&self, tables: &[Table]) -> BTreeSet<(usize, usize)> {
+        let mut missed = BTreeSet::new();
+        for i in 0..self.index_1.len() - 1 {
+            let x = midpoint(self.index_1[i], self.index_1[i + 1]);
+            for j in 0..self.index_2.len() - 1 {
+                let y = midpoint(self.index_2[j], self.index_2[j + 1]);
+                let Some(values) = self.known.get(&key(x, y)) else {
+                    continue;
+                };
+                if tables.iter().zip(values).any(|(table, &value)| self.limits.misses(value, interpolate(table, x, y)))
+                {
+                    missed.insert((i, j));
+                }
+            }
+        }
+        missed
+    }
+
+    /// Quarter points of bent intervals on new edges, on the lines where the bend shows and its
+    /// edge midpoint lies more than `EDGE_SHARE` of the aim off the grid. A single kink inside an
+    /// interval is off the chord by at most twice what the midpoint is, so a quieter midpoint
+    /// leaves the kink within the aim.
     fn quarter_probes(&self) -> Result<Vec<Probe>, String> {
         let tables = self.grid_tables()?;
         let ratio = self.limits.slope_ratio;
@@ -449,13 +534,26 @@ impl Refiner {
             }
         }
 
+        // an edge midpoint not simulated counts as straying
+        let strays = |(x, y): (f64, f64), (low_x, low_y): (f64, f64), (high_x, high_y): (f64, f64)| {
+            let Some(values) = self.known.get(&key(x, y)) else {
+                return true;
+            };
+            tables.iter().zip(values).any(|(table, &value)| {
+                let low = interpolate(table, low_x, low_y);
+                let high = interpolate(table, high_x, high_y);
+                (value - (low + high) / 2.0).abs() > EDGE_SHARE * self.limits.tolerance(value)
+            })
+        };
+
         let mut probes = Vec::new();
 
         for (pair, lines) in self.index_1.windows(2).zip(&bent_1) {
             let new = is_new_interval(&self.previous_1, pair[0], pair[1]);
             let (low, high) = quarters(pair[0], pair[1]);
+            let mid = midpoint(pair[0], pair[1]);
             for (&y, _) in self.index_2.iter().zip(lines).filter(|(_, &bent)| bent) {
-                if new || is_new_line(&self.previous_2, y) {
+                if (new || is_new_line(&self.previous_2, y)) && strays((mid, y), (pair[0], y), (pair[1], y)) {
                     for x in [low, high] {
                         probes.push(Probe { x, y, add_1: Some(x), add_2: None });
                     }
@@ -466,8 +564,9 @@ impl Refiner {
         for (pair, lines) in self.index_2.windows(2).zip(&bent_2) {
             let new = is_new_interval(&self.previous_2, pair[0], pair[1]);
             let (low, high) = quarters(pair[0], pair[1]);
+            let mid = midpoint(pair[0], pair[1]);
             for (&x, _) in self.index_1.iter().zip(lines).filter(|(_, &bent)| bent) {
-                if new || is_new_line(&self.previous_1, x) {
+                if (new || is_new_line(&self.previous_1, x)) && strays((x, mid), (x, pair[0]), (x, pair[1])) {
                     for y in [low, high] {
                         probes.push(Probe { x, y, add_1: None, add_2: Some(y) });
                     }
@@ -525,11 +624,11 @@ impl Refiner {
             self.start_round();
         } else if added {
             // one more pass probes the intervals just made, and adds nothing
-            self.probes = self.base_probes();
+            self.probes = self.centre_probes();
             let mut points = self.grid_points();
             points.extend(self.probes.iter().map(|p| (p.x, p.y)));
             self.set_batch(points);
-            self.stage = Stage::Final;
+            self.stage = Stage::FinalCentres;
         } else {
             self.misses = self.final_misses()?;
             self.probes.clear();
