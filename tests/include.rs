@@ -8,6 +8,7 @@ use zone_drift::simulate::cache;
 use zone_drift::simulate::deck::SHIPPED;
 use zone_drift::simulate::job::{self, Job, Setup};
 use zone_drift::simulate::key;
+use zone_drift::simulate::pool::{Pool, Role};
 use zone_drift::spec;
 
 const CELL: &str = "sky130_fd_sc_hd__einvp_1";
@@ -132,4 +133,44 @@ fn with_the_include_a_corner_moves_the_corner_field_alone() {
     let differing: Vec<&str> =
         (0..5).filter(|&field| tt.fields[field] != ss.fields[field]).map(|field| key::FIELDS[field]).collect();
     assert_eq!(differing, ["corner"]);
+}
+
+/// A job split over three processes gives the outcomes of the unsplit job, in point order,
+/// with the cost of all three.
+#[test]
+fn a_split_job_puts_outcomes_back_in_point_order() {
+    let spec = spec::read(Path::new(env!("CARGO_MANIFEST_DIR")).join("spec/ci.toml").as_path()).unwrap();
+    let build = folder("split");
+    let setup = characterise::setup_of(&spec, &build).unwrap();
+    let driver = characterise::driver_of(spec.driver(CELL).unwrap()).unwrap();
+    let corner = spec.corner("tt_025C_1v80").unwrap();
+    let levels = Levels::new(corner, &header::read(spec.header_of(&corner.name)).unwrap());
+    let (points, resistances) = sample();
+    let job = |name: &str| Job {
+        label: name.to_string(),
+        folder: build.join(name),
+        setup: &setup,
+        templates: &SHIPPED,
+        corner,
+        driver: &driver,
+        levels: &levels,
+        points: points.clone(),
+        resistances: resistances.clone(),
+        lenient: false,
+        finished: None,
+    };
+    let whole = job::run(&job("whole"), &|_| {}).unwrap();
+    let pool = Pool::new(3, &|_| {}).unwrap();
+    let split = pool.run_split(job("split"), Role::Work, 3).unwrap();
+
+    assert_eq!(split.processes, 3);
+    assert_eq!(split.simulated, points.len());
+    assert_eq!(split.fresh, vec![true; points.len()]);
+    assert!(split.load_cpu > 0.0 && split.load_cpu < split.cpu, "{} of {}", split.load_cpu, split.cpu);
+    let order = |ran: &job::Ran| ran.outcomes.iter().map(|outcome| outcome.point.label()).collect::<Vec<_>>();
+    assert_eq!(order(&split), order(&whole));
+    assert_eq!(order(&split), points.iter().map(Point::label).collect::<Vec<_>>());
+    for (one, other) in split.outcomes.iter().zip(&whole.outcomes) {
+        assert_eq!(one.values, other.values, "{}", one.point.label());
+    }
 }

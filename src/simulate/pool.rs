@@ -161,8 +161,14 @@ impl<'a> Pool<'a> {
         if count <= 1 || role == Role::Setup {
             return self.run_one(&job, role);
         }
+        self.run_split(job, role, count)
+    }
 
+    /// Runs the job as `count` processes, its points dealt in turn, and puts the outcomes back
+    /// in point order.
+    pub fn run_split(&self, job: Job, role: Role, count: usize) -> Result<Ran, String> {
         let dealt = deal(job.points.len(), count);
+        let count = dealt.len();
         let parent = job.finished;
         let callbacks: Vec<Box<dyn Fn(usize, &Outcome) + Sync + '_>> = dealt
             .iter()
