@@ -9,6 +9,7 @@ Findings F1 to F16 come from the review of the plan for the point cache, the run
 Findings T1 to T5 come from the review of the plan for the three_state_disable arcs.
 Findings G1 to G9 come from the review of the plan for the drift report, the reltol study and the histograms.
 Findings H1 to H12 come from the review of the plan for the source layout (*Source layout*).
+Findings C1 to C8 come from the review of the plan for the characterisation cost (*Characterisation cost*).
 Where a part is not built yet, the table names the row of the signoff pending list that carries it.
 The detail of each fix is in the reference pages, named by title and section.
 
@@ -497,6 +498,61 @@ This review worked the plan through every import between files of the code as it
      - Minor
      - Fixed. The order is that of the declarations read depth first, and a file may import any file before it.
      - ``an_upward_import_inside_a_stage_fails`` and ``the_crate_is_in_data_flow_order``
+
+Findings of the review of the cost plan
+---------------------------------------
+
+This review worked the plan through the code, the decks and the sky130A library, and ran its own version of the include generator through ngspice at all five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason there is none yet
+     - Covered by
+   * - C1
+     - Centres first with edge midpoints only where a centre misses or the slopes differ by 2 would write an arc edge outside the bound. On 10 ps × (9 + x² - y²) over a grid of 1, 2 and 3 every slope ratio is 1.67 and every centre matches, yet the edge midpoint (1.5, 3) is 11 % off, and the direct-run points at thirds of both axes cancel too.
+     - Serious
+     - Fixed. An edge midpoint is also probed where the change of slope along its grid line predicts a midpoint error above half the aim, and on every axis of two points (*Characterisation method*, Refinement).
+     - The cancelling-curvatures test in refine.rs, the tests of ``curved`` just inside and just past half the aim, and ``zone-drift grids`` on the CI sample (*Characterisation cost*)
+   * - C2
+     - The final pass was one batch of midpoints and centres. With the edges after the centres, one batch would leave the edges of the intervals just made unprobed.
+     - Moderate
+     - Fixed. The final pass is a centres batch and an edges batch, and adds nothing.
+     - The final-pass tests in refine.rs
+   * - C3
+     - One include per section cannot tell apart the kit library and the edited copy that the model case of ``make drift`` uses in the same command, and the drift command has no spec to make it from.
+     - Moderate
+     - Fixed. The setup owns its includes, named by section and the digest of the library path and the include text, and a drift chain makes its own from the recorded library and drivers.
+     - The model case of ``make drift`` (``--expect models --expect-files continuous/parameters_fet_tt.spice``)
+   * - C4
+     - Timing lines in decks/bench.sp would change every key and break a drift chain that renders the recorded templates of an older run.
+     - Moderate
+     - Fixed. The runner writes the two ``rusage`` lines around the fragments, outside the template, so the deck field and the golden digests are unchanged.
+     - ``rendered_decks_match_their_golden_digests`` and the timing tests in measure.rs
+   * - C5
+     - Records without an include version, or with another, would not read or would be refused for the wrong reason.
+     - Moderate
+     - Fixed. The version is a line of the model field, kept among the model files of the record, so older records read as before. A chain loads the whole library for a record without the line and names both versions where they differ.
+     - ``another_include_version_is_named_with_both_versions`` and ``with_the_include_a_corner_moves_the_corner_field_alone``
+   * - C6
+     - The cost was summed by hand at four merge sites, and counting points by role needed to know which point each job simulated.
+     - Moderate
+     - Fixed. ``Ran::add_cost`` sums every figure at each site, and a job returns which of its points it simulated.
+     - ``a_split_job_puts_outcomes_back_in_point_order`` and the bench tests in record.rs
+   * - C7
+     - "Every .param card" and "other dot cards" could be read as moving parameters out of subcircuits, copying ``.include`` cards or reading every section.
+     - Minor
+     - Fixed. Cards inside a subcircuit stay with it, ``.include`` and ``.lib`` are followed depth first by section, and names match whatever their case.
+     - The tests of include.rs on tests/cases/include/ and ``the_include_prints_what_the_whole_library_prints``
+   * - C8
+     - A zero total would give 0/0, a build that counts CPU time prints another label, and the pool took the whole CPU of the pins job as its model load.
+     - Minor
+     - Fixed. A zero total fails, both labels are read, and the pool learns the load from the timing line. A timing failure after the points have been stored does not repeat on a rerun, which takes them from the cache.
+     - ``missing_or_garbled_timing_fails`` and ``per_point_takes_off_the_load_of_each_job``
 
 Cases of the second review
 --------------------------

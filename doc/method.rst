@@ -141,11 +141,29 @@ A stimulus other than a straight PWL ramp would need an input term again.
 Refinement
 ----------
 
-The refiner probes the midpoints of both axes and the centres of the cells of the grid, and adds quarter points where the slopes of neighbouring intervals differ by a ratio of more than 2.
 A probe misses the refinement aim when it differs from the bilinear value by more than 2 % of \|probe\| or 0.8 ps, whichever is larger, and the point is then added to the axis that the miss needs.
 The aim leaves room for the 1 % that reltol may move an arc and for a bend a quarter into an interval, whose interpolation error can reach 1.5 times the centre's.
+Each round takes three batches, and every arc edge of the cell and corner shares each batch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Batch
+     - Points
+   * - centres
+     - new grid points and the centre of every new cell
+   * - edges
+     - the midpoint of a new edge where a cell beside it missed the aim at its centre, where the slopes on either side of a node at an end of the edge differ by a ratio of more than 2, or where the change of slope along the grid line predicts a midpoint error above half the aim, and every new edge of an axis of two points
+   * - quarters
+     - the quarter points of an interval next to such a slope change, on the grid lines where it shows, where the interval's edge midpoint lies more than half the aim off the chord
+
+For a parabola through three grid points the midpoint error of an interval of width h is the change of slope over the span of the two intervals times h²/4, which is the prediction of the edges batch.
+Centres alone would not do, because curvatures of opposite sign along the two axes cancel at a centre and not at the edges (10 ps × (9 + x² - y²) on a grid of 1, 2 and 3 matches the table at every centre and misses it by 11 % at the edge midpoint (1.5, 3)).
+A single kink inside an interval lies at most twice as far off the chord as the interval's midpoint does, so a midpoint within half the aim keeps the kink within the aim, and its quarter points are not needed.
 Refinement takes at most 3 rounds and 12 points per axis.
-After the last round that added points, one more pass probes the new intervals and adds nothing.
+After the last round that added points, one more pass of a centres batch and an edges batch probes the new intervals and adds nothing.
+Every simulated point off the final grid, whatever its batch, is judged against the bound below.
 
 Accuracy bound
 --------------
@@ -198,13 +216,29 @@ Each job is one ngspice process in the folder build/work/PID/CORNER/CELL/JOB, wh
 The folder holds a .spiceinit with ``set num_threads=1``, HOME is set to it, OMP_NUM_THREADS is 1, and SPICE_USERINIT_DIR, SPICE_SCRIPTS and SPICE_LIB_DIR are removed.
 A command removes the folders of commands that no longer run when it starts.
 
+The header of every job loads the corner's models through a generated include (see Model include below).
+The runner adds ``rusage totalcputime`` before the first point of a job and again after the last.
+ngspice 45 prints the elapsed seconds there (``Total elapsed time (seconds) = X``), and the CPU time of the process, from its rusage, is split between loading and points in the proportion of the two figures.
+A job whose output lacks either line, holds a third, or gives a garbled or decreasing figure fails.
+
 A cell and corner takes one job for the pins, one for each refinement batch and one for the direct-run check.
 All jobs of a run share one pool and wait in a single queue.
 When a worker takes a job while nothing else waits and other workers are idle, the job is split over several processes, each with at least three model loads of estimated transient work, and the outcomes are put back in point order.
 The pool learns the cost per point from simulated points only, and with every pins point taken from the cache it splits no job.
 The run prints the points, jobs and core-seconds (user plus system time of its ngspice processes) of every cell and corner, and a progress line at every tenth of a job of 50 points or more.
 
-The target is 100 core-seconds for each tri-state cell and corner.
-Run 58de3c1b25cd took 34206 points, of which 33987 were simulated in 89 ngspice jobs and 219 taken from the cache (direct-run points that fall on grid points).
-In .ci/run pinned to two cores with the sources of commit 1d13b90 it cost 2658 core-seconds, 122 to 259 (177 on average) for each cell and corner.
-The target is not met, and the row ``zd:budget:characterisation`` carries the figures of later runs.
+The target is 100 core-seconds for each tri-state cell and corner, and *Characterisation cost* gives the measured figures.
+
+Model include
+-------------
+
+A job loads its corner's models through one file that the command generates for each section it needs, build/work/PID/models/SECTION-DIGEST.spice.
+The generator reads the section of ``kit.models`` as ngspice does, following ``.lib FILE SECTION`` into that section alone and ``.include`` into the whole file, each name resolved from the folder ngspice resolves it from.
+It writes, in library order, every card other than a subcircuit, model or parameter card (the ``.option`` cards among them), and every subcircuit, model and parameter card whose name the netlists of the spec's drivers name or a kept card names, followed to the end.
+Names match whatever their case, and a model named NAME.N is a bin of NAME.
+A section that is missing, a subcircuit without ``.ends``, a file that includes itself and a section card in a file read whole each fail the command.
+
+For the three anchors at tt the include keeps 2 of the library's subcircuits (nfet_01v8 and pfet_01v8_hvt) in 585 kB.
+Loading it takes about 0.15 CPU seconds against 8.5 to 9.5 for the whole section, and each point's ``reset`` parses the smaller deck again in about a third of the time.
+The include is a derived value of a point like its applied load, so the model field of the key names the library's files and the version of the generator, the same at every corner.
+The test ``the_include_prints_what_the_whole_library_prints`` runs the pins points and one arc point of each kind and edge of einvp_1 at all five corners of the CI sample through both, and every printed value must be equal.

@@ -22,11 +22,13 @@ The key of a point is the SHA-256 of five fields, each written as its name and t
    * - options
      - the ``.option`` lines of every job, lower case and sorted, then ``autostop``
    * - models
-     - the path (relative to the top file's folder) and SHA-256 of every file that any section of ``kit.models`` reaches through ``.lib`` and ``.include``, sorted by path
+     - the path (relative to the top file's folder) and SHA-256 of every file that any section of ``kit.models`` reaches through ``.lib`` and ``.include``, sorted by path, then the line ``zone-drift-model-include N`` with the version of the rules that make the generated model include (see *Characterisation method*, Model include)
    * - ngspice
      - the whole ``ngspice -v`` output and the SHA-256 of the binary found on PATH, of its spinit and of the job's .spiceinit
 
 The models field covers the whole library, so a change of corner changes the corner field alone.
+The generated include that a job loads is derived from the files of this field like the applied load from the pins job, and is not digested itself, so a point keys alike at every corner apart from the corner field.
+The record keeps the include line among the model files, and a drift chain loads the whole library for a record without it and refuses a record of another include version with both versions named.
 Because the deck field is rendered at index 0, neither a point's neighbours nor its place in a job enter its key.
 The thresholds and slew derate of the kit header enter the deck text and not the corner field, which is why a corner's own header must have those of ``kit.header``.
 A pins point's deck field is its whole deck.
@@ -55,7 +57,7 @@ Run record
 
 The run record build/runs/RUN/manifest.json holds the spec, the set, the grid (``refined``, ``frozen`` or ``index RUN``), the option and ngspice texts, and every model file with its digest.
 It holds each corner with its kit header and the fragments it wrote with their digests.
-For each cell and corner it holds the pin capacitances, the on-resistances, the final index of all six arc edges, written or left out, the line that names each left-out arc edge, and the cost (points simulated, ngspice jobs and core-seconds).
+For each cell and corner it holds the pin capacitances, the on-resistances, the final index of all six arc edges, written or left out, the line that names each left-out arc edge, and the cost (points simulated, by role for the pins, the grid, the probes and the direct-run check, ngspice jobs, CPU seconds of loading and core-seconds).
 A run that takes every point of a cell and corner from the cache keeps the cost of the earlier record of the same name, because the same points give the same run name, and marks it as carried.
 Every point taken is listed with its cell, corner, key, field digests, deck digest before the derived values, derived values and measured values, one row per cell, corner and key.
 The record also holds what rebuilds the decks of the run: the options, the top file of the model library, the disable bench, every deck template and each driver's pins, polarity and subcircuit text.

@@ -290,4 +290,26 @@ mod tests {
             .unwrap()
             .contains("not the one of run ngs"));
     }
+    #[test]
+    fn another_include_version_is_named_with_both_versions() {
+        let files = "sky130.lib.spice 11\n";
+        let with = |version: u32| {
+            Shared::new("o".to_string(), format!("{}{} {}\n", files, cache::INCLUDE_NAME, version), "n".to_string())
+        };
+        let (options, models, ngspice) = (record("opt"), record("mod"), record("ngs"));
+        assert_eq!(installed_differs(&with(1), &with(1), &options, &models, &ngspice), None);
+        for (now, then) in [(2, 1), (1, 2)] {
+            let reason = installed_differs(&with(now), &with(then), &options, &models, &ngspice).unwrap();
+            assert!(
+                reason.contains(&format!("run mod loaded its models through version {then} of the model include"))
+                    && reason.contains(&format!("this zone-drift has version {now}")),
+                "{reason}"
+            );
+        }
+
+        // a record of the whole library against an include is a model change
+        let whole = Shared::new("o".to_string(), files.to_string(), "n".to_string());
+        let reason = installed_differs(&with(1), &whole, &options, &models, &ngspice).unwrap();
+        assert!(reason.contains(cache::INCLUDE_NAME), "{reason}");
+    }
 }

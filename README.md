@@ -9,6 +9,7 @@ A spec file names the kit, the corners, the drivers and a start grid for each gr
 For each cell and corner a pins job first measures the input pin capacitances, the capacitance of Z with the driver off and the on-resistance of the pull-up and pull-down.
 These figures set the load index of every table, the largest transient step and the pull of the disable bench.
 The grid is then simulated and refined until bilinear interpolation meets the refinement aim, and a direct-run check reads the written cell back and simulates it again at grid points and between them.
+Every job loads its corner's models through an include generated from the kit's model library that reaches only the devices of the cells' netlists, and gives the printed values of the whole library.
 An arc edge that misses the accuracy bound anywhere is left out of the library and listed with its error.
 
 Every simulated point is stored in a content-addressed cache under a key made of its deck, corner, options, model library and ngspice build.
@@ -64,6 +65,8 @@ Because every point is kept in build/cache, `make` on an unchanged tree simulate
 | `zone-drift slew-test LIB...` | checks the slew at Z in OpenSTA |
 | `zone-drift pending PENDING --lib LIB...` | gates the pending list |
 | `zone-drift flagged --cell CELL --arc KIND CSV...` | fails on each arc edge of the cell and arc kind that the misses CSVs flag outside the bound |
+| `zone-drift bench RECORD` | cost of each cell and corner of a run that simulated every point: points by role, processes, CPU seconds of loading and of points |
+| `zone-drift grids BASE NEW` | arc edges of two runs whose final grid differs or that one run leaves out |
 
 `zone-drift SUB --help` lists the flags of each command.
 `-j N` sets the number of parallel ngspice jobs (one per core by default), and `--build DIR` the build folder (`build`).
@@ -77,7 +80,7 @@ The options of `run` are these:
 | `--option WORD` | an ngspice option (`name=value`, or `name` for a flag) that replaces the spec's option of that name |
 
 A run ends with the points it simulated and took from the cache, the core-seconds, the wall time and the name of its run record.
-`make merge SET=NAME` merges the set's last run, and `make bench` characterises spec/ci.toml into an empty build/bench and prints the cost table with the wall time.
+`make merge SET=NAME` merges the set's last run, and `make bench` characterises spec/ci.toml into an empty build/bench and prints the cost table (build/bench/table.md) with the wall time.
 
 ## Outputs
 
@@ -92,6 +95,7 @@ A run ends with the points it simulated and took from the cache, the core-second
 | runs/RUN/report.md | run report: cost of the run that simulated the points, arcs, arc edges left out | `run` |
 | cache/KK/KEY.json | one simulated point (KK is the first two digits of its key) | `run` and every command that simulates |
 | work/PID/CORNER/CELL/JOB | deck and ngspice output of one job | every command that simulates |
+| work/PID/models/SECTION-DIGEST.spice | generated model include of one section | every command that simulates |
 | lib/SET/CORNER/zone_drift_SET_CORNER.lib | merged library, with a comment for each arc edge left out | `merge`, edited by `prune` |
 | lib/SET/report.md | every cell and corner of the set's libraries with the run that supplied it, its cost and its arc edges left out | `merge` |
 | reports/direct-SET-CORNER-CELL.md | direct-run check of one cell and corner | `run` |
