@@ -470,6 +470,7 @@ mod tests {
         assert!(gap_reads(b"", deck));
         assert!(gap_reads(b"\n  \n", deck));
         assert!(gap_reads(b"Circuit: * zone-drift bench for cell\nDoing analysis at TEMP = 25.000000\n", deck));
+        assert!(gap_reads(b"Total elapsed time (seconds) = 0.150 \n", deck));
         assert!(!gap_reads(b"Error: unknown model sky130_fd_pr__nfet_01v8\n", deck));
         assert!(!gap_reads(b"zd_end 3\n", deck));
         assert!(!gap_reads(b"\xff\xfe\n", deck));
