@@ -840,6 +840,28 @@ mod tests {
         panic!("refinement did not finish");
     }
 
+    fn supply_batches(
+        refiner: &mut Refiner,
+        simulate: impl Fn(f64, f64) -> Vec<f64>,
+        count: usize,
+    ) -> Vec<Vec<(f64, f64)>> {
+        let mut batches = Vec::new();
+        for _ in 0..count {
+            let points = refiner.wanted();
+            assert!(!points.is_empty(), "no batch to supply");
+            for &(x, y) in &points {
+                refiner.supply(x, y, simulate(x, y)).unwrap();
+            }
+            batches.push(points);
+            refiner.advance().unwrap();
+        }
+        batches
+    }
+
+    fn key_set(points: &[(f64, f64)]) -> BTreeSet<Key> {
+        points.iter().map(|&(x, y)| key(x, y)).collect()
+    }
+
     fn assert_no_repeats(batches: &[Vec<(f64, f64)>]) {
         let all: Vec<Key> = batches.iter().flatten().map(|&(x, y)| key(x, y)).collect();
         let unique: BTreeSet<Key> = all.iter().copied().collect();
@@ -864,13 +886,13 @@ mod tests {
         let mut refiner = Refiner::new(index_1.clone(), index_2.clone(), 2, Limits::project());
         let batches = drive(&mut refiner, simulate);
 
-        // 12 grid points, 9 + 8 edge midpoints, 6 centres
-        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![35]);
+        // 12 grid points and 6 centres; the grid shows no curvature, so no edge is probed
+        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![18]);
 
         let refined = refiner.result().unwrap();
         assert_eq!(refined.rounds, 1);
         assert!(refined.misses.is_empty());
-        assert_eq!(refined.probes.len(), 23);
+        assert_eq!(refined.probes.len(), 6);
         for &(x, y) in &refined.probes {
             assert!(!(index_1.contains(&x) && index_2.contains(&y)));
         }
@@ -1034,17 +1056,19 @@ mod tests {
     #[test]
     fn centre_explained_along_index_1_adds_only_x() {
         let centre = cell_centre();
+        // final pass: 2 centres, then the 4 edges along index_1, where the slopes are 4 ps/ns and 16 ps/ns
         let (refined, batches) = centre_case(3.0 * PS, 0.0, 0.0);
         assert_eq!(refined.tables[0].index_1, vec![0.1 * NS, centre.0, 1.1 * NS]);
         assert_eq!(refined.tables[0].index_2, pf(&[0.01, 0.05]));
-        assert_eq!(batches, vec![9, 6]);
+        assert_eq!(batches, vec![5, 4, 2, 4]);
         assert_eq!(refined.rounds, 1);
         assert!(refined.misses.is_empty());
 
+        // slopes of 7 and 13 ps/ns predict 0.375 ps at the final edges, below 0.4 ps, so none is probed
         let (refined, batches) = centre_case(1.5 * PS, 0.7 * PS, 1.2 * PS);
         assert_eq!(refined.tables[0].index_1, vec![0.1 * NS, centre.0, 1.1 * NS]);
         assert_eq!(refined.tables[0].index_2, pf(&[0.01, 0.05]));
-        assert_eq!(batches, vec![9, 6]);
+        assert_eq!(batches, vec![5, 4, 2]);
         assert!(refined.misses.is_empty());
     }
 
@@ -1054,7 +1078,7 @@ mod tests {
         let (refined, batches) = centre_case(0.0, 3.0 * PS, 0.0);
         assert_eq!(refined.tables[0].index_1, ns(&[0.1, 1.1]));
         assert_eq!(refined.tables[0].index_2, vec![0.01 * PF, centre.1, 0.05 * PF]);
-        assert_eq!(batches, vec![9, 6]);
+        assert_eq!(batches, vec![5, 4, 2, 4]);
         assert!(refined.misses.is_empty());
     }
 
@@ -1064,16 +1088,18 @@ mod tests {
         let both_1 = vec![0.1 * NS, centre.0, 1.1 * NS];
         let both_2 = vec![0.01 * PF, centre.1, 0.05 * PF];
 
+        // final pass: 4 centres, then all 12 new edges, each bent by a tent
         let (refined, batches) = centre_case(3.0 * PS, 3.0 * PS, 0.0);
         assert_eq!(refined.tables[0].index_1, both_1);
         assert_eq!(refined.tables[0].index_2, both_2);
-        assert_eq!(batches, vec![9, 16]);
+        assert_eq!(batches, vec![5, 4, 4, 12]);
         assert!(refined.misses.is_empty());
 
+        // only the 4 final edges through the moved centre bend
         let (refined, batches) = centre_case(0.0, 0.0, -2.0 * PS);
         assert_eq!(refined.tables[0].index_1, both_1);
         assert_eq!(refined.tables[0].index_2, both_2);
-        assert_eq!(batches, vec![9, 16]);
+        assert_eq!(batches, vec![5, 4, 4, 4]);
         let missed: BTreeSet<Key> = refined.misses.iter().map(|m| key(m.x, m.y)).collect();
         let next_to_centre: BTreeSet<Key> = [
             (midpoint(0.1 * NS, centre.0), centre.1),
@@ -1131,6 +1157,13 @@ mod tests {
         let both = (Some(centre.0), Some(centre.1));
         assert_eq!(refiner.centre_axes(&probe, 0, 10.0 * PS), both);
 
+        for (x, y) in refiner.wanted() {
+            refiner.supply(x, y, vec![10.0 * PS]).unwrap();
+        }
+        refiner.advance().unwrap();
+        assert_eq!(refiner.wanted().len(), 4);
+        assert_eq!(refiner.centre_axes(&probe, 0, 10.0 * PS), both);
+
         refiner.supply(centre.0, 0.01 * PF, vec![10.0 * PS]).unwrap();
         assert_eq!(refiner.centre_axes(&probe, 0, 10.0 * PS), both);
 
@@ -1141,42 +1174,34 @@ mod tests {
         assert_eq!(refiner.centre_axes(&edge, 0, 20.0 * PS), (Some(centre.0), None));
     }
 
-    /// Supplies the first batch of a 3 x 2 grid whose values have slope
-    /// `left` on the first index_1 interval and `right` on the second, and
-    /// returns what is wanted next.
-    fn after_first_batch(left: f64, right: f64) -> (Vec<(f64, f64)>, bool) {
-        let index_1 = ns(&[0.0, 1.0, 2.0]);
-        let index_2 = pf(&[0.01, 0.05]);
-        let simulate = |x: f64, y: f64| {
-            let along = if x <= 1.0 * NS { left * x } else { left * NS + right * (x - 1.0 * NS) };
-            vec![10.0 * PS + along + 100.0 * y]
-        };
-        let mut refiner = Refiner::new(index_1, index_2, 1, Limits::project());
-        for (x, y) in refiner.wanted() {
-            refiner.supply(x, y, simulate(x, y)).unwrap();
+    /// A 3 x 2 grid with slopes of `left` and `right` ps/ns along index_1 on either side of 1 ns,
+    /// too small for the curvature to call for edges, and the index_1 midpoints 0.6 ps off the
+    /// chord, which sends for quarter points without missing the aim.
+    fn kinked(left: f64, right: f64) -> impl Fn(f64, f64) -> Vec<f64> {
+        move |x, y| {
+            let u = x / NS;
+            let along = if u <= 1.0 { left * u } else { left + right * (u - 1.0) };
+            let stray = if x == midpoint(0.0, NS) || x == midpoint(NS, 2.0 * NS) { 0.6 } else { 0.0 };
+            vec![10.0 * PS + (along + stray) * PS + 100.0 * y]
         }
-        refiner.advance().unwrap();
-        (refiner.wanted(), refiner.finished())
     }
 
     #[test]
     fn quarter_probes_stay_on_the_bent_line() {
-        // the slope along index_1 changes by 3 at the load 0.05 pF only; at 0.01 pF it is straight
-        let index_1 = ns(&[0.0, 1.0, 2.0]);
-        let index_2 = pf(&[0.01, 0.05]);
+        // a parabola along index_1 at the load 0.05 pF, fading to a straight line at 0.01 pF
         let simulate = |x: f64, y: f64| {
-            let bend = if y > 0.03 * PF && x > 1.0 * NS { 2.0 * (x - 1.0 * NS) * 10.0 * PS / NS } else { 0.0 };
-            vec![10.0 * PS + 10.0 * PS / NS * x + 100.0 * y + bend]
+            let u = x / NS;
+            let weight = (y - 0.01 * PF) / (0.04 * PF);
+            vec![10.0 * PS + 10.0 * PS * u + 100.0 * y + 20.0 * PS * u * u * weight]
         };
-        let mut refiner = Refiner::new(index_1, index_2, 1, Limits::project());
-        for (x, y) in refiner.wanted() {
-            refiner.supply(x, y, simulate(x, y)).unwrap();
-        }
-        refiner.advance().unwrap();
-        let quarter: Vec<(f64, f64)> =
-            refiner.wanted().into_iter().filter(|&(x, _)| x != 0.5 * NS && x != 1.5 * NS).collect();
-        assert_eq!(quarter.len(), 4, "{quarter:?}");
-        assert!(quarter.iter().all(|&(_, y)| y == 0.05 * PF), "{quarter:?}");
+        let mut refiner = Refiner::new(ns(&[0.0, 1.0, 2.0]), pf(&[0.01, 0.05]), 1, Limits::project());
+        supply_batches(&mut refiner, simulate, 2);
+        let quarter = refiner.wanted();
+        let expected: BTreeSet<Key> = [quarters(0.0, NS), quarters(NS, 2.0 * NS)]
+            .iter()
+            .flat_map(|&(low, high)| [key(low, 0.05 * PF), key(high, 0.05 * PF)])
+            .collect();
+        assert_eq!(key_set(&quarter), expected, "{quarter:?}");
     }
 
     fn quarter_points() -> BTreeSet<Key> {
@@ -1192,27 +1217,115 @@ mod tests {
 
     #[test]
     fn slope_ratio_edges() {
-        for (left, right, bent) in [
-            (0.1, 0.2001, true),
-            (0.2001, 0.1, true),
-            (0.1, 0.1999, false),
-            (0.1999, 0.1, false),
-            (0.1, -0.1, true),
-            (-0.1, 0.1, true),
-            (0.0, 0.1, true),
-            (0.1, 0.0, true),
-            (0.0, 0.0, false),
-        ] {
-            let (wanted, finished) = after_first_batch(left, right);
-            if bent {
-                let points: BTreeSet<Key> = wanted.iter().map(|&(x, y)| key(x, y)).collect();
-                assert_eq!(points, quarter_points(), "slopes {left} and {right}");
-                assert!(!finished);
-            } else {
-                assert!(wanted.is_empty(), "slopes {left} and {right}");
-                assert!(finished);
+        let middle = midpoint(0.01 * PF, 0.05 * PF);
+        let along_2: BTreeSet<Key> = ns(&[0.0, 1.0, 2.0]).iter().map(|&x| key(x, middle)).collect();
+        let mut along_1 = along_2.clone();
+        for x in [midpoint(0.0, NS), midpoint(NS, 2.0 * NS)] {
+            for y in pf(&[0.01, 0.05]) {
+                along_1.insert(key(x, y));
             }
         }
+
+        for (left, right, bent) in [
+            (1.0, 2.001, true),
+            (2.001, 1.0, true),
+            (1.0, 1.999, false),
+            (1.999, 1.0, false),
+            (1.0, -1.0, true),
+            (-1.0, 1.0, true),
+            (0.0, 1.0, true),
+            (1.0, 0.0, true),
+            (0.0, 0.0, false),
+        ] {
+            let simulate = kinked(left, right);
+            let mut refiner = Refiner::new(ns(&[0.0, 1.0, 2.0]), pf(&[0.01, 0.05]), 1, Limits::project());
+            supply_batches(&mut refiner, &simulate, 1);
+            let edges = key_set(&refiner.wanted());
+            supply_batches(&mut refiner, &simulate, 1);
+            let quarter = key_set(&refiner.wanted());
+            if bent {
+                assert_eq!(edges, along_1, "slopes {left} and {right}");
+                assert_eq!(quarter, quarter_points(), "slopes {left} and {right}");
+                assert!(!refiner.finished());
+            } else {
+                assert_eq!(edges, along_2, "slopes {left} and {right}");
+                assert!(quarter.is_empty(), "slopes {left} and {right}");
+                assert!(refiner.finished());
+            }
+        }
+    }
+
+    #[test]
+    fn curvature_prediction_edges() {
+        let refiner = Refiner::new(ns(&[0.0, 1.0]), pf(&[0.01, 0.05]), 1, Limits::project());
+        let limits = Limits::project();
+        let index = ns(&[0.0, 1.0, 2.0]);
+
+        // the 0.8 ps part rules near 12 ps and the 2 % part near 105 ps
+        for (start, slope) in [(10.0, 5.0), (100.0, 10.0)] {
+            let tolerance = limits.tolerance((start + slope / 2.0) * PS);
+            for (share, curved) in [(0.999, false), (1.001, true)] {
+                // over 1 ns intervals a change of slope of c ps/ns predicts c / 8 ps at the midpoint
+                let change = share * EDGE_SHARE * tolerance / PS * 8.0;
+                assert!(!slopes_differ(slope, slope + change, limits.slope_ratio));
+                let line = [start, start + slope, start + 2.0 * slope + change].map(|v| v * PS);
+                let reversed = [line[2], line[1], line[0]];
+                assert_eq!(refiner.curved(&index, &line, 0, limits.slope_ratio), curved, "{line:?}");
+                assert_eq!(refiner.curved(&index, &reversed, 1, limits.slope_ratio), curved, "{reversed:?}");
+            }
+        }
+
+        let flat = [10.0 * PS, 10.0 * PS];
+        assert!(refiner.curved(&ns(&[0.0, 1.0]), &flat, 0, limits.slope_ratio));
+    }
+
+    #[test]
+    fn cancelling_curvatures_are_caught_at_the_edges() {
+        let simulate = |x: f64, y: f64| {
+            let (u, v) = (x / NS, y / PF);
+            vec![10.0 * PS * (9.0 + u * u - v * v)]
+        };
+        let index = [1.0, 2.0, 3.0];
+        let mut refiner = Refiner::new(ns(&index), pf(&index), 1, Limits::project());
+        let mut batches = supply_batches(&mut refiner, simulate, 1);
+
+        // slope ratios of 5/3 everywhere, and centres on the table
+        let tables = refiner.grid_tables().unwrap();
+        let values = &tables[0].values;
+        let along_1 = bent_intervals(&ns(&index), 3, |i, j| values[i][j], 2.0);
+        let along_2 = bent_intervals(&pf(&index), 3, |j, i| values[i][j], 2.0);
+        assert!(along_1.iter().chain(&along_2).flatten().all(|&bent| !bent));
+        for i in 0..2 {
+            for j in 0..2 {
+                let x = midpoint(index[i] * NS, index[i + 1] * NS);
+                let y = midpoint(index[j] * PF, index[j + 1] * PF);
+                assert!((simulate(x, y)[0] - interpolate(&tables[0], x, y)).abs() < 1e-6 * PS);
+            }
+        }
+        assert!(refiner.missed_cells(&tables).is_empty());
+
+        // 25 ps on the table against 22.5 ps simulated
+        let edge = (midpoint(NS, 2.0 * NS), 3.0 * PF);
+        close(interpolate(&tables[0], edge.0, edge.1) / PS, 25.0);
+        close(simulate(edge.0, edge.1)[0] / PS, 22.5);
+        let line: Vec<f64> = values.iter().map(|row| row[2]).collect();
+        assert!(refiner.curved(&ns(&index), &line, 0, 2.0));
+        assert!(key_set(&refiner.wanted()).contains(&key(edge.0, edge.1)));
+
+        batches.extend(drive(&mut refiner, simulate));
+        assert_no_repeats(&batches);
+        // round 1 adds every midpoint, since edges off by 2.5 ps miss below 125 ps, and round 2 is clean
+        let refined = refiner.result().unwrap();
+        let halves = |scale: f64| vec![1.0, 1.5, 2.0, 2.5, 3.0].into_iter().map(|v| v * scale).collect::<Vec<_>>();
+        assert!(refined.tables[0].index_1.contains(&edge.0));
+        for (axis, expected) in [(&refined.tables[0].index_1, halves(NS)), (&refined.tables[0].index_2, halves(PF))] {
+            assert_eq!(axis.len(), expected.len());
+            for (&value, expected) in axis.iter().zip(expected) {
+                close(value / expected, 1.0);
+            }
+        }
+        assert_eq!(refined.rounds, 2);
+        assert!(refined.misses.is_empty());
     }
 
     #[test]
@@ -1225,10 +1338,17 @@ mod tests {
         assert!(!slopes_differ(0.0, -0.0, 2.0));
     }
 
-    /// Bent at 1 ns, with a 2 ps bump on the lower quarter point of the first interval.
+    /// Bent at 1 ns, with a 1 ps dip on the midpoint of the first interval, which sends for its
+    /// quarter points without missing the aim, and a 2 ps bump on the lower quarter point.
     fn quarter_bump(x: f64, y: f64) -> Vec<f64> {
         let along = if x <= 1.0 * NS { 0.1 * x } else { 0.1 * NS + 0.3 * (x - 1.0 * NS) };
-        let bump = if x == quarters(0.0, NS).0 { 2.0 * PS } else { 0.0 };
+        let bump = if x == quarters(0.0, NS).0 {
+            2.0 * PS
+        } else if x == midpoint(0.0, NS) {
+            -1.0 * PS
+        } else {
+            0.0
+        };
         vec![10.0 * PS + along + 100.0 * y + bump]
     }
 
@@ -1250,9 +1370,52 @@ mod tests {
             [0.125 * NS, 0.5 * NS].iter().flat_map(|&x| lines.iter().map(move |&y| key(x, y))).collect();
         assert_eq!(missed, expected);
         for miss in &refined.misses {
-            let error = if miss.x == 0.125 * NS { 1.0 } else { 4.0 / 3.0 };
+            let error = if miss.x == 0.125 * NS { 1.0 } else { 7.0 / 3.0 };
             close(miss.error_abs / PS, error);
         }
+    }
+
+    #[test]
+    fn quarter_stray_edges() {
+        let index_2 = pf(&[0.01, 0.05]);
+        let first: BTreeSet<Key> = index_2
+            .iter()
+            .flat_map(|&y| {
+                let (low, high) = quarters(0.0, NS);
+                [key(low, y), key(high, y)]
+            })
+            .collect();
+
+        // slopes of 1 and 3 ps/ns near 11 ps, so the 0.8 ps part of the aim rules
+        for sign in [1.0, -1.0] {
+            for (share, strays) in [(0.999, false), (1.001, true)] {
+                let offset = sign * share * EDGE_SHARE * Limits::project().abs;
+                let simulate = move |x: f64, y: f64| {
+                    let u = x / NS;
+                    let along = if u <= 1.0 { u } else { 1.0 + 3.0 * (u - 1.0) };
+                    let moved = if x == midpoint(0.0, NS) { offset } else { 0.0 };
+                    vec![10.0 * PS + along * PS + 100.0 * y + moved]
+                };
+                let mut refiner = Refiner::new(ns(&[0.0, 1.0, 2.0]), index_2.clone(), 1, Limits::project());
+                supply_batches(&mut refiner, simulate, 2);
+                let quarter = key_set(&refiner.wanted());
+                if strays {
+                    assert_eq!(quarter, first, "offset {offset:e}");
+                    assert!(!refiner.finished());
+                } else {
+                    assert!(quarter.is_empty(), "offset {offset:e}");
+                    assert!(refiner.finished());
+                    assert!(refiner.result().unwrap().misses.is_empty());
+                }
+            }
+        }
+
+        // a bent interval whose edge midpoint is not known counts as straying
+        let mut refiner = Refiner::new(ns(&[0.0, 1.0, 2.0]), index_2, 1, Limits::project());
+        supply_batches(&mut refiner, kinked(1.0, 3.0), 1);
+        let unknown = refiner.quarter_probes().unwrap();
+        let points: Vec<(f64, f64)> = unknown.iter().map(|p| (p.x, p.y)).collect();
+        assert_eq!(key_set(&points), quarter_points());
     }
 
     /// Linear in y, bent at 1.5 ns: round 1 adds the bend, round 2 is clean.
@@ -1268,13 +1431,14 @@ mod tests {
         let mut refiner = Refiner::new(index_1, index_2, 1, Limits::project());
         let batches = drive(&mut refiner, bent_at_midpoint);
 
-        // round 1 asks for 9 grid points, 6 + 6 midpoints and 4 centres, then 4 x 3 quarter points
-        // round 2 asks only for the 4 centres of the new cells, then 4 x 3 quarter points
-        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![25, 12, 4, 12]);
+        // round 1 asks for 9 grid points and 4 centres, 6 edges along index_1 (bent) and 4 along
+        // index_2 (beside the missed centres), then 2 x 3 quarter points of the straying interval;
+        // round 2 asks only for the 4 centres of the new cells, its edges being round 1's quarters
+        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![13, 10, 6, 4]);
         assert_no_repeats(&batches);
 
         // known quarter points of round 1 are midpoints in round 2
-        let round_2: BTreeSet<Key> = batches[2].iter().map(|&(x, y)| key(x, y)).collect();
+        let round_2: BTreeSet<Key> = batches[3].iter().map(|&(x, y)| key(x, y)).collect();
         assert!(!round_2.contains(&key(1.25 * NS, 0.0)));
         assert!(round_2.contains(&key(1.25 * NS, 0.5 * PF)));
 
@@ -1285,7 +1449,7 @@ mod tests {
         assert_eq!(refined.tables[0].index_2, pf(&[0.0, 1.0, 2.0]));
         assert!(!refined.probes.contains(&(1.5 * NS, 0.0)));
         assert!(refined.probes.contains(&(1.25 * NS, 0.0)));
-        assert_eq!(refined.probes.len(), 53 - 12);
+        assert_eq!(refined.probes.len(), 33 - 12);
     }
 
     #[test]
@@ -1343,8 +1507,9 @@ mod tests {
             }
             values
         });
-        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![25, 12, 4]);
-        let last: BTreeSet<Key> = batches[2].iter().map(|&(x, y)| key(x, y)).collect();
+        // the final edges are round 1's quarter points, so the final pass is the 4 centres alone
+        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![13, 10, 6, 4]);
+        let last: BTreeSet<Key> = batches[3].iter().map(|&(x, y)| key(x, y)).collect();
         let centres: BTreeSet<Key> =
             [lower, upper].iter().flat_map(|&x| [0.5 * PF, 1.5 * PF].map(|y| key(x, y))).collect();
         assert_eq!(last, centres);
@@ -1365,18 +1530,109 @@ mod tests {
         let index_2 = pf(&[0.01, 0.05]);
         let mut refiner = Refiner::new(ns(&[0.0, 1.0, 2.0]), index_2.clone(), 1, short);
         let batches = drive(&mut refiner, quarter_bump);
-        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![15, 8, 7]);
+        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![8, 7, 4, 2, 5]);
         let added = quarters(0.0, NS).0;
         let middle = midpoint(index_2[0], index_2[1]);
-        let last: BTreeSet<Key> = batches[2].iter().map(|&(x, y)| key(x, y)).collect();
-        let mut expected = BTreeSet::new();
+        let centres: BTreeSet<Key> = [midpoint(0.0, added), midpoint(added, NS)].map(|x| key(x, middle)).into();
+        assert_eq!(key_set(&batches[3]), centres);
+
+        // beside the missed centre at 0.125 ns, and bent by the 1 ns knee at 0.625 ns
+        let mut edges = BTreeSet::from([key(added, middle)]);
         for x in [midpoint(0.0, added), midpoint(added, NS)] {
-            for y in [index_2[0], middle, index_2[1]] {
-                expected.insert(key(x, y));
+            for y in [index_2[0], index_2[1]] {
+                edges.insert(key(x, y));
             }
         }
-        expected.insert(key(added, middle));
-        assert_eq!(last, expected);
+        assert_eq!(key_set(&batches[4]), edges);
+    }
+
+    /// A 2 x 2 grid and one round, where a 1.2 ps tent along index_1 adds 0.6 ns without
+    /// bending the final lines, with a dip of `across` ps along every load and one of `alone` ps
+    /// at the final cell centre (0.35 ns) alone.
+    fn final_centre_case(across: f64, alone: f64) -> (Refined, Vec<Vec<(f64, f64)>>) {
+        let (added, middle) = cell_centre();
+        let centre = (midpoint(0.1 * NS, added), middle);
+        let limits = Limits { rounds: 1, ..Limits::project() };
+        let mut refiner = Refiner::new(ns(&[0.1, 1.1]), pf(&[0.01, 0.05]), 1, limits);
+        let batches = drive(&mut refiner, |x, y| {
+            let tent = |at: f64, width: f64, depth: f64| depth * PS * (1.0 - (x - at).abs() / width).max(0.0);
+            let point = if key(x, y) == key(centre.0, centre.1) { alone * PS } else { 0.0 };
+            vec![
+                10.0 * PS + 0.01 * x + 100.0 * y
+                    - tent(added, 0.5 * NS, 1.2)
+                    - tent(centre.0, 0.25 * NS, across)
+                    - point,
+            ]
+        });
+        (refiner.result().unwrap(), batches)
+    }
+
+    #[test]
+    fn final_centre_miss_probes_its_edges() {
+        let (added, middle) = cell_centre();
+        let x = midpoint(0.1 * NS, added);
+        let edges = BTreeSet::from([key(x, 0.01 * PF), key(x, 0.05 * PF)]);
+
+        // slopes of 7.6 and 12.4 ps/ns predict 0.3 ps at the final edges, so none is probed
+        let (refined, batches) = final_centre_case(0.0, 0.0);
+        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![5, 4, 2]);
+        assert_eq!(refined.tables[0].index_1, vec![0.1 * NS, added, 1.1 * NS]);
+        assert!(refined.misses.is_empty());
+
+        let (refined, batches) = final_centre_case(1.5, 0.0);
+        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![5, 4, 2, 2]);
+        assert_eq!(key_set(&batches[3]), edges);
+        assert_eq!(refined.tables[0].index_1, vec![0.1 * NS, added, 1.1 * NS]);
+        let missed: Vec<(f64, f64)> = refined.misses.iter().map(|m| (m.x, m.y)).collect();
+        assert_eq!(key_set(&missed), BTreeSet::from([key(x, 0.01 * PF), key(x, middle), key(x, 0.05 * PF)]));
+        for miss in &refined.misses {
+            close(miss.error_abs / PS, 1.5);
+        }
+
+        let (refined, batches) = final_centre_case(0.0, 1.5);
+        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![5, 4, 2, 2]);
+        assert_eq!(key_set(&batches[3]), edges);
+        assert_eq!(refined.misses.len(), 1);
+        assert_eq!((refined.misses[0].x, refined.misses[0].y), (x, middle));
+        for point in [(x, 0.01 * PF), (x, 0.05 * PF)] {
+            let judged = refined.judged.iter().find(|m| key(m.x, m.y) == key(point.0, point.1)).unwrap();
+            assert!(judged.error_abs < 1e-6 * PS);
+        }
+    }
+
+    #[test]
+    fn missed_cells_edges() {
+        // two cells along index_1 near 15 ps, so the 0.8 ps aim rules; offsets on the second centre
+        let centre = (midpoint(NS, 2.0 * NS), midpoint(0.01 * PF, 0.05 * PF));
+        let missed = |offsets: [f64; 2]| {
+            let mut refiner = Refiner::new(ns(&[0.0, 1.0, 2.0]), pf(&[0.01, 0.05]), 2, Limits::project());
+            for (x, y) in refiner.wanted() {
+                let mut values = vec![10.0 * PS + 2.0 * PS * x / NS + 100.0 * y, 15.0 * PS - PS * x / NS + 50.0 * y];
+                if key(x, y) == key(centre.0, centre.1) {
+                    values[0] += offsets[0];
+                    values[1] += offsets[1];
+                }
+                refiner.supply(x, y, values).unwrap();
+            }
+            let tables = refiner.grid_tables().unwrap();
+            refiner.missed_cells(&tables)
+        };
+
+        let abs = Limits::project().abs;
+        let second = BTreeSet::from([(1, 0)]);
+        assert!(missed([0.0, 0.0]).is_empty());
+        for sign in [1.0, -1.0] {
+            let (inside, past) = (sign * 0.999 * abs, sign * 1.001 * abs);
+            assert!(missed([inside, 0.0]).is_empty());
+            assert_eq!(missed([past, 0.0]), second);
+            assert!(missed([0.0, inside]).is_empty());
+            assert_eq!(missed([0.0, past]), second);
+            assert!(missed([inside, inside]).is_empty());
+            assert_eq!(missed([past, inside]), second);
+            assert_eq!(missed([inside, past]), second);
+            assert_eq!(missed([3.0 * past, past]), second);
+            assert_eq!(missed([past, 3.0 * past]), second);
+        }
     }
 
     #[test]
@@ -1385,7 +1641,8 @@ mod tests {
         let full = Limits { max_points: 4, ..Limits::project() };
         let mut refiner = Refiner::new(ns(&[0.0, 1.0, 2.0]), index_2.clone(), 1, full);
         let batches = drive(&mut refiner, quarter_bump);
-        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![15, 8, 7, 4]);
+        assert_eq!(batches.iter().map(Vec::len).collect::<Vec<_>>(), vec![8, 7, 4, 2, 5, 4]);
+        assert_no_repeats(&batches);
 
         let refined = refiner.result().unwrap();
         assert_eq!(refined.rounds, 2);
@@ -1411,7 +1668,7 @@ mod tests {
             let error = if miss.x == lower {
                 1.5
             } else if miss.x == 0.5 * NS {
-                4.0 / 3.0
+                7.0 / 3.0
             } else {
                 1.0
             };
@@ -1472,7 +1729,7 @@ mod tests {
         let simulate = |x: f64, y: f64| vec![10.0 * PS + 0.01 * x, 5.0 * PS + 100.0 * y];
         let mut refiner = Refiner::new(index_1, index_2, 2, Limits::project());
         let wanted = refiner.wanted();
-        assert_eq!(wanted.len(), 9);
+        assert_eq!(wanted.len(), 5);
 
         assert!(refiner.supply(0.3 * NS, 0.02 * PF, vec![1.0, 2.0]).is_err());
         let (x, y) = wanted[0];
@@ -1484,9 +1741,21 @@ mod tests {
 
         assert!(refiner.advance().is_err());
         assert!(refiner.result().is_err());
-        assert_eq!(refiner.wanted().len(), 8);
+        assert_eq!(refiner.wanted().len(), 4);
 
         for &(x, y) in &wanted[1..] {
+            refiner.supply(x, y, simulate(x, y)).unwrap();
+        }
+        refiner.advance().unwrap();
+        assert!(!refiner.finished());
+        assert!(refiner.result().is_err());
+
+        // the edge midpoints of an axis of two points
+        let edges = refiner.wanted();
+        assert_eq!(edges.len(), 4);
+        assert!(refiner.advance().is_err());
+        assert!(refiner.supply(x, y, simulate(x, y)).is_err());
+        for &(x, y) in &edges {
             refiner.supply(x, y, simulate(x, y)).unwrap();
         }
         refiner.advance().unwrap();
