@@ -494,14 +494,16 @@ impl Refiner {
         })
     }
 
-    /// Cells whose centre, where simulated, misses the aim against the grid in any quantity.
+    /// Cells whose centre misses the aim against the grid in any quantity, or was not simulated.
     fn missed_cells(&self, tables: &[Table]) -> BTreeSet<(usize, usize)> {
         let mut missed = BTreeSet::new();
         for i in 0..self.index_1.len() - 1 {
             let x = midpoint(self.index_1[i], self.index_1[i + 1]);
             for j in 0..self.index_2.len() - 1 {
                 let y = midpoint(self.index_2[j], self.index_2[j + 1]);
+                // a centre not simulated counts as missed, so its edges are probed
                 let Some(values) = self.known.get(&key(x, y)) else {
+                    missed.insert((i, j));
                     continue;
                 };
                 if tables.iter().zip(values).any(|(table, &value)| self.limits.misses(value, interpolate(table, x, y)))
@@ -1621,6 +1623,14 @@ mod tests {
         let abs = Limits::project().abs;
         let second = BTreeSet::from([(1, 0)]);
         assert!(missed([0.0, 0.0]).is_empty());
+
+        // a cell whose centre was never simulated counts as missed
+        let mut bare = Refiner::new(ns(&[0.0, 1.0]), pf(&[0.01, 0.05]), 1, Limits::project());
+        for (x, y) in bare.grid_points() {
+            bare.supply(x, y, vec![10.0 * PS]).unwrap();
+        }
+        let tables = bare.grid_tables().unwrap();
+        assert_eq!(bare.missed_cells(&tables), BTreeSet::from([(0, 0)]));
         for sign in [1.0, -1.0] {
             let (inside, past) = (sign * 0.999 * abs, sign * 1.001 * abs);
             assert!(missed([inside, 0.0]).is_empty());
