@@ -55,7 +55,7 @@ No median against the kit is therefore taken for disable arcs, and signoff does 
 Results
 -------
 
-In run 58de3c1b25cd (spec/ci.toml) all 30 disable arc edges are written.
+In run 825c3ea980f3 (spec/ci.toml) all 30 disable arc edges are written.
 
 .. list-table::
    :header-rows: 1

@@ -97,7 +97,7 @@ The kit's tables follow the same convention, since einvn_4's first timing index 
 In every table on Z, index_2[0] less the rise_capacitance of Z (cell_rise, rise_transition) or its fall_capacitance (cell_fall, fall_transition) must equal the first ``load_pf`` entry of the driver's grid class within 0.01 % of index_2[0] plus 1e-9 pF.
 A miss, a cell that is not a driver of the spec, a missing Z capacitance or a library without a table on Z fails the check.
 
-The pin figures of run 58de3c1b25cd at tt_025C_1v80 are given below beside the kit's Z capacitance.
+The pin figures of run 825c3ea980f3 at tt_025C_1v80 are given below beside the kit's Z capacitance.
 The measured Z capacitance lies within 27 % of the kit's value for every anchor, which rules out a doubled or a missing capacitance.
 The plain netlists carry no wiring capacitance and the kit's figures come from its own characterisation, so no closer agreement is expected.
 
@@ -187,7 +187,7 @@ The job runs leniently, so a failed measure fails its own comparison and the run
 ``zone-drift check-arcs`` runs the same check on a library alone.
 It takes the bench of the disable arcs from the library, measures the on-resistance again for the pull, and sizes the step of the other arcs from the slope of the transition table, because it has no pins job.
 
-In run 58de3c1b25cd, 852 of 852 values lie within the bound, half of them between grid points, and the largest error is 3.44 % (1.09 ps) on the einvn_4 A to Z rise transition.
+In run 825c3ea980f3, 852 of 852 values lie within the bound, half of them between grid points, and the largest error is 3.44 % (1.09 ps) on the einvn_4 A to Z rise transition.
 
 Point files
 -----------

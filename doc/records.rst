@@ -149,7 +149,7 @@ It keeps the kit's layout of libs.tech/combined and libs.ref/sky130_fd_pr/spice,
 Its one change is ``sw_vth0_sky130_fd_pr__nfet_01v8`` from 0.0 to 0.05 in continuous/parameters_fet_tt.spice, and the script fails unless exactly one line of one file differs from the kit.
 The switch is read by the nfet_01v8 model of the tt section and not by ss, ff, sf or fs, which include their own parameter files.
 
-In the CI run of this version the base is run 0cd934318948, and each report has 1132 entries.
+In the CI run of this version the base is run 316cea2cd39e, and each report has 1132 entries.
 
 .. list-table::
    :header-rows: 1
@@ -163,37 +163,37 @@ In the CI run of this version the base is run 0cd934318948, and each report has 
      - Flagged arc edges and pin figures
    * - control
      - none, ``--expect none``
-     - 58273ce0dc7b
+     - 28734551acad
      - 0
      - 0
      - none
    * - reltol
      - ``--option reltol=1e-4``, options
-     - 0fcb3b274785
+     - dc524109f52b
      - 1076
      - 0
      - none
    * - corner
      - ff_n40C_1v95, corner
-     - b857321a209b
+     - 5bdc8119b5e0
      - 1132
      - 1129
      - all 12
    * - models
      - the model copy, models and that file alone
-     - 5280bbd8f761
+     - dd0817baa98f
      - 1132
      - 889
      - 12, all but the pull-up resistance and A's fall capacitance
    * - two
      - reltol 1e-4 and ff_n40C_1v95, options and corner with each options share equal to the reltol run's change
-     - 6a42838ea0d6
+     - fcb390ccfe4a
      - 1132
      - 1129
      - all 12
 
-In run 5280bbd8f761 the pull-down on-resistance rises 20.33 % and the pull-up moves 0.001 %.
-In run 6a42838ea0d6 the options shares lie within 2.67 ps and the corner shares have a median of 37.1 ps.
+In run dd0817baa98f the pull-down on-resistance rises 20.33 % and the pull-up moves 0.001 %.
+In run fcb390ccfe4a the options shares lie within 2.67 ps and the corner shares have a median of 37.1 ps.
 
 Reltol study
 ------------
@@ -202,7 +202,7 @@ The three anchors, one of each grid class, run at tt_025C_1v80 and ss_100C_1v60 
 Their drift report is build/report/reltol.csv.
 Every arc edge that it flags must stand on signoff/pending as ``zd:reltol:CELL/CORNER/KIND/EDGE`` with its largest move in percent, and every such row must name a flagged edge.
 
-In the CI run of this version (run 4b0bc128d8ad against fd0bf53fa431) 3255 of 3408 entries move.
+In the CI run of this version (run d7054f6e8ef6 against a7059129a74d) 3255 of 3408 entries move.
 Two are out of tolerance, both ebufn_2's disable fall delay at 10 ps and the first load: +1.31 % (+3.03 ps) at tt_025C_1v80 and +1.13 % (+2.93 ps) at ss_100C_1v60.
 
 Histograms

@@ -163,7 +163,8 @@ The pages under doc/ give the detail.
 
 | Page | Subject |
 |---|---|
-| doc/method.rst | benches, grid classes, refinement, the accuracy bound, the largest step and the load convention |
+| doc/method.rst | benches, grid classes, refinement, the accuracy bound, the largest step, the load convention and the model include |
+| doc/cost.rst | the cost of a cell and corner, the bench table before and after the model include and the probing order, and what is left |
 | doc/disable_arcs.rst | the three_state_disable bench and its checks |
 | doc/records.rst | the cache, run records, frozen and indexed runs, the drift report and the reltol study |
 | doc/signoff.rst | signoff's configurations, the two passes, prune and reconcile, the pending gate and the fault builds |
