@@ -536,10 +536,10 @@ This review worked the plan through the code, the decks and the sky130A library,
    * - C5
      - Records without an include version, or with another, would not read or would be refused for the wrong reason.
      - Moderate
-     - Fixed. The version is a line of the model field, kept among the model files of the record, so older records read as before. A chain loads the whole library for a record without the line and names both versions where they differ.
-     - ``another_include_version_is_named_with_both_versions`` and ``with_the_include_a_corner_moves_the_corner_field_alone``
+     - Fixed. The version is a line of the model field, kept among the model files of the record, and the new cost figures of a cell read as 0 from an older record, so older records read as before. A chain loads the whole library for a record without the line and names both versions where they differ.
+     - ``another_include_version_is_named_with_both_versions``, ``a_cost_recorded_before_the_roles_reads_and_the_bench_refuses_it`` and ``with_the_include_a_corner_moves_the_corner_field_alone``
    * - C6
-     - The cost was summed by hand at four merge sites, and counting points by role needed to know which point each job simulated.
+     - The cost was summed field by field at four merge sites, and counting points by role needed to know which point each job simulated.
      - Moderate
      - Fixed. ``Ran::add_cost`` sums every figure at each site, and a job returns which of its points it simulated.
      - ``a_split_job_puts_outcomes_back_in_point_order`` and the bench tests in record.rs

@@ -931,4 +931,16 @@ mod tests {
         assert!(bench_table(&manifest).unwrap_err().contains("no cell"));
         let _ = fs::remove_dir_all(&folder);
     }
+    #[test]
+    fn a_cost_recorded_before_the_roles_reads_and_the_bench_refuses_it() {
+        let old: Cost =
+            serde_json::from_str("{\"simulated\": 40, \"jobs\": 3, \"core_seconds\": 12.5, \"carried\": false}")
+                .unwrap();
+        assert_eq!(old, Cost { simulated: 40, jobs: 3, core_seconds: 12.5, ..Cost::default() });
+        let folder = scratch("bench_old");
+        let mut manifest = record(&folder, "one", "tt_025C_1v80", &[("cell_a", "1")]);
+        manifest.corners[0].cells[0].cost = old;
+        assert!(bench_table(&manifest).unwrap_err().contains("(0 by role)"));
+        let _ = fs::remove_dir_all(&folder);
+    }
 }

@@ -51,13 +51,18 @@ fn left_out(cell: &Characterised) -> usize {
 pub struct Cost {
     pub simulated: usize,
     /// points simulated for pin capacitance and on-resistance, on the final grids, as probes off
-    /// them, and by the direct-run check
+    /// them, and by the direct-run check; a record made before these were kept reads them as 0
+    #[serde(default)]
     pub pins: usize,
+    #[serde(default)]
     pub grid: usize,
+    #[serde(default)]
     pub probes: usize,
+    #[serde(default)]
     pub direct: usize,
     pub jobs: usize,
     /// CPU seconds before the first point of each job, mostly loading the model library
+    #[serde(default)]
     pub load_seconds: f64,
     pub core_seconds: f64,
     /// the figures are those of an earlier run of the same name

@@ -290,6 +290,7 @@ mod tests {
             .unwrap()
             .contains("not the one of run ngs"));
     }
+
     #[test]
     fn another_include_version_is_named_with_both_versions() {
         let files = "sky130.lib.spice 11\n";

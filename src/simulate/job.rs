@@ -4,6 +4,7 @@ use std::io::{BufRead, BufReader, Write};
 use std::os::unix::process::ExitStatusExt;
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, ExitStatus, Stdio};
+use std::sync::atomic::{AtomicU64, Ordering};
 use std::sync::{Arc, Mutex};
 use std::time::Instant;
 
@@ -73,7 +74,10 @@ impl Setup {
             .and_then(|_| fs::canonicalize(folder))
             .map_err(|error| format!("{}: {}", folder.display(), error))?;
         let path = folder.join(name);
-        let partial = folder.join(format!("{}.{}.partial", section, std::process::id()));
+        // setups of one command may write the same section at once, so each writes its own file first
+        static WRITES: AtomicU64 = AtomicU64::new(0);
+        let write = WRITES.fetch_add(1, Ordering::SeqCst);
+        let partial = folder.join(format!("{}.{}.{}.partial", section, std::process::id(), write));
         fs::write(&partial, &text)
             .and_then(|_| fs::rename(&partial, &path))
             .map_err(|error| format!("{}: {}", path.display(), error))?;
