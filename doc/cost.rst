@@ -425,6 +425,9 @@ Run 825c3ea980f3 (the sources of commit 34d04b3) gave the table below.
 Over the 15 cells and corners the run cost 129.7 core-seconds on average (68.4 to 227.8), with 1527 points and 9.2 processes each, of which 1.5 CPU seconds went to loading.
 It took 290 s on eight cores, against 773 s for run 5b8528694d9e on the same machine.
 
+.ci/run pinned to two cores on a clean clone of commit edea05d passed in 1921 s, with 1010 s in ``ci-lib`` (1966 core-seconds, 131.1 for each cell and corner), against 3645 s and 2226 s for commit 6bde68c before the include and the probing order.
+A six-core run of the same commit used the other cores during the first 15 minutes.
+
 The target of 100 core-seconds is not met, and the row ``zd:budget:characterisation`` of the pending list carries the figures.
 What is left is the work of each point, about 0.08 CPU seconds on average, of which the operating point and the ``reset`` of a job's deck take about a third (einvn_4 at tt: 588 points in 25.6 s with the transients cut to 1 ps, against 74 s whole).
 Keeping only the model bins that the netlists' widths and lengths reach would cut that third by about a tenth, because the operating point, not the parsing, dominates.

@@ -167,7 +167,7 @@ The project's own rows take the name ``zd``, which names no signoff configuratio
    * - zd:unbuilt:PART
      - a part of the design that is not built, not judged
    * - zd:budget:characterisation
-     - the measured cost of the CI sample against the target (see *Characterisation method*, Jobs and cost), not judged because core-seconds follow the load on the machine
+     - the measured cost of the CI sample against the target (see *Characterisation cost*), not judged because core-seconds follow the load on the machine
 
 The ``tool:`` rows are copied into the list from build/reports/tool-rows.txt.
 
@@ -201,9 +201,9 @@ In that build ``zone-drift flagged`` names the enable rise and fall of einvn_4 a
 Results of the CI run
 ---------------------
 
-The figures below come from .ci/run pinned to two cores (``taskset -c 0,1``) on a clean clone of commit 6bde68c, which wrote run 58de3c1b25cd, while a six-core run of the same commit used the other cores.
-It passed in 3645 s, with the stages ``unit``, ``lock``, ``ci-lib``, ``drift``, ``first-pass``, ``prune``, ``signoff`` and ``checks`` at 324, 2, 2226, 323, 78, 0, 543 and 2 s.
-The items of the two fault rows come from the signoff report of the two-core run at 1d13b90, which wrote the same run 58de3c1b25cd.
+The figures below come from .ci/run pinned to two cores (``taskset -c 0,1``) on a clean clone of commit edea05d, which wrote run 825c3ea980f3, while a six-core run of the same commit used the other cores for its first 15 minutes.
+It passed in 1921 s, with the stages ``unit``, ``lock``, ``ci-lib``, ``drift``, ``first-pass``, ``prune``, ``signoff`` and ``checks`` at 236, 3, 1010, 146, 30, 0, 349 and 2 s.
+The six-core run passed in 889 s.
 
 .. list-table::
    :header-rows: 1
@@ -222,11 +222,11 @@ The items of the two fault rows come from the signoff report of the two-core run
    * - OpenSTA slew test
      - 60 items on the 15 cells and corners. 58 equal the expectation to the printed digit, and in the other 2 (einvn_4 fall with the enable arcs disabled at ff_n40C_1v95 and sf_025C_1v80, whose combinational fall arc is left out) OpenSTA gives no slew, as expected
    * - fault "cache key drops the corner"
-     - arcs item einvp_1 delay A to Z fall at ss_100C_1v60: the table gives 198.9 ps (the tt figure) against 326.8 ps from ngspice, -39.2 % against 16.3 ps allowed. The fault build simulated 526 points (56 core-seconds) at tt and took all 1084 points of its second run from the cache
+     - arcs item einvp_1 delay A to Z fall at ss_100C_1v60: the table gives 198.9 ps (the tt figure) against 326.8 ps from ngspice, -39.2 % against 16.3 ps allowed. The fault build simulated 386 points (13.6 core-seconds) at tt and took all 804 points of its second run from the cache
    * - fault "enable polarity inverted on einvn"
      - logic item einvn_4 Z at tt_025C_1v80, 8 of 10 steps differ
 
-The kit medians of run 58de3c1b25cd are given below, overall as signoff gives it and enable-only from signoff's reference CSV.
+The kit medians of run 825c3ea980f3 are given below, overall as signoff gives it and enable-only from signoff's reference CSV.
 The overall median of ``zone-drift medians`` equals signoff's figure at every corner to the printed digits, which checks the reading of the CSV.
 The kit ships no library at sf_025C_1v80 or fs_025C_1v80, so signoff compares none there.
 
