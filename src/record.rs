@@ -943,4 +943,62 @@ mod tests {
         assert!(bench_table(&manifest).unwrap_err().contains("(0 by role)"));
         let _ = fs::remove_dir_all(&folder);
     }
+    fn arc(kind: &str, edge: &str, index_1: &[f64], index_2: &[f64]) -> ArcIndex {
+        ArcIndex {
+            kind: kind.to_string(),
+            edge: edge.to_string(),
+            index_1: index_1.to_vec(),
+            index_2: index_2.to_vec(),
+        }
+    }
+
+    #[test]
+    fn grids_name_each_changed_table_and_each_edge_written_by_one_run() {
+        let folder = scratch("grids");
+        let mut base = record(&folder, "base", "tt_025C_1v80", &[("cell_a", "1"), ("cell_b", "2")]);
+        for cell in &mut base.corners[0].cells {
+            cell.arcs = vec![
+                arc("combinational", "rise", &[1.0, 2.0], &[1.0, 2.0, 3.0]),
+                arc("combinational", "fall", &[1.0, 2.0], &[1.0, 2.0]),
+            ];
+        }
+        base.corners[0].cells[1].left_out = vec!["cell_b/tt_025C_1v80/combinational/fall: 1 point".to_string()];
+        let mut new = base.clone();
+        new.run = "new".to_string();
+        new.corners[0].cells[0].arcs[0].index_2 = vec![1.0, 3.0];
+        new.corners[0].cells[1].left_out.clear();
+        new.corners[0].cells[0].left_out = vec!["cell_a/tt_025C_1v80/combinational/rise: 2 points".to_string()];
+
+        let text = grids_table(&base, &new).unwrap();
+        assert!(text.starts_with("Arc edges of run base against run new: 4 in all, 3 and 3 written, 20 and 18 grid points, 1 grids changed, 2 written by one run only\n"), "{text}");
+        assert!(text.contains("| cell_a/tt_025C_1v80/combinational/rise | 2 x 3 | 2 x 2 |"), "{text}");
+        assert!(text.contains("| cell_a/tt_025C_1v80/combinational/rise | written | left out |"), "{text}");
+        assert!(text.contains("| cell_b/tt_025C_1v80/combinational/fall | left out | written |"), "{text}");
+
+        // the same run against itself lists nothing
+        assert!(grids_table(&base, &base).unwrap().contains("0 grids changed, 0 written by one run only\n"));
+        let _ = fs::remove_dir_all(&folder);
+    }
+
+    #[test]
+    fn grids_of_runs_that_do_not_pair_fail() {
+        let folder = scratch("grids_pair");
+        let mut base = record(&folder, "base", "tt_025C_1v80", &[("cell_a", "1")]);
+        base.corners[0].cells[0].arcs = vec![arc("combinational", "rise", &[1.0, 2.0], &[1.0, 2.0])];
+        let other_corner = record(&folder, "new", "ss_100C_1v60", &[("cell_a", "1")]);
+        assert!(grids_table(&base, &other_corner).unwrap_err().contains("has no corner tt_025C_1v80"));
+        let mut other_cell = base.clone();
+        other_cell.corners[0].cells[0].name = "cell_z".to_string();
+        assert!(grids_table(&base, &other_cell).unwrap_err().contains("has no cell cell_a"));
+        let mut no_arc = base.clone();
+        no_arc.corners[0].cells[0].arcs.clear();
+        assert!(grids_table(&base, &no_arc).unwrap_err().contains("has no combinational rise"));
+        let mut more = base.clone();
+        let copy = more.corners[0].cells[0].clone();
+        more.corners[0].cells.push(copy);
+        more.corners[0].cells[1].name = "cell_b".to_string();
+        assert!(grids_table(&base, &more).unwrap_err().contains("1 cells and corners"));
+        assert!(grids_table(&no_arc, &no_arc).unwrap_err().contains("no arc edge"));
+        let _ = fs::remove_dir_all(&folder);
+    }
 }
