@@ -70,6 +70,15 @@ pub struct Driver {
     pub enable: String,
     pub enable_level: Level,
     pub class: String,
+    pub area: Area,
+}
+
+/// Where a cell's area comes from: the kit's LEF macro, or the devices of its netlist by the
+/// rule of `netlist::device_area` for cells that have no layout.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Area {
+    Lef,
+    Devices,
 }
 
 #[derive(Debug, Clone)]
@@ -230,6 +239,13 @@ fn parse_with(text: &str, file: &Path, lookup: &Lookup) -> Result<Spec, SpecErro
                 format!("no grid class `{}`, the spec defines: {}", driver.class, classes.join(", ")),
             ));
         }
+        let area = match driver.area.as_deref() {
+            None | Some("lef") => Area::Lef,
+            Some("devices") => Area::Devices,
+            Some(other) => {
+                return Err(fail(key("area"), format!("unknown area source `{other}`, expected lef or devices")))
+            }
+        };
         drivers.push(Driver {
             name: driver.name,
             netlist,
@@ -239,6 +255,7 @@ fn parse_with(text: &str, file: &Path, lookup: &Lookup) -> Result<Spec, SpecErro
             enable: driver.enable,
             enable_level,
             class: driver.class,
+            area,
         });
     }
 
@@ -346,9 +363,22 @@ fn check_drivers_reading(spec: &Spec, read: &mut dyn FnMut(&Path) -> Result<Stri
             },
         }
 
-        if let Some(text) = &lef {
-            if let Err(message) = netlist::lef_area(text, &driver.name, &spec.kit.lef) {
-                errors.push(fail(key("name"), message));
+        match driver.area {
+            Area::Lef => {
+                if let Some(text) = &lef {
+                    if let Err(message) = netlist::lef_area(text, &driver.name, &spec.kit.lef) {
+                        errors.push(fail(key("name"), message));
+                    }
+                }
+            }
+            Area::Devices => {
+                if let Some(Ok(netlist)) = netlists.get(path) {
+                    if let Err(message) =
+                        netlist.subcircuit(&driver.name).and_then(|found| netlist::device_area(&found))
+                    {
+                        errors.push(fail(key("area"), message));
+                    }
+                }
             }
         }
     }
@@ -416,6 +446,7 @@ struct RawDriver {
     enable: String,
     enable_level: String,
     class: String,
+    area: Option<String>,
 }
 
 // value checks
@@ -1897,5 +1928,28 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
             (PathBuf::from("tests/cases/preflight/cells.spice"), 1),
         ]);
         assert_eq!(reads, expected);
+    }
+    #[test]
+    fn area_from_the_devices_needs_no_lef_macro() {
+        let unplaced = [("name = \"drv_inverter\"", "name = \"drv_unplaced\"\narea = \"devices\"")];
+        check_drivers(&preflight_spec(&unplaced)).unwrap_or_else(|errors| panic!("{errors}"));
+        assert_eq!(preflight_spec(&unplaced).drivers[1].area, Area::Devices);
+        assert_eq!(preflight_spec(&[]).drivers[1].area, Area::Lef);
+        let lef = [("name = \"drv_inverter\"", "name = \"drv_inverter\"\narea = \"lef\"")];
+        assert_eq!(preflight_spec(&lef).drivers[1].area, Area::Lef);
+    }
+
+    #[test]
+    fn area_from_devices_that_cannot_be_read_fails() {
+        refused(
+            &[("name = \"drv_inverter\"", "name = \"drv_no_length\"\narea = \"devices\"")],
+            &[("driver[1].area", &["drv_no_length: X0: no length"])],
+        );
+    }
+
+    #[test]
+    fn unknown_area_source() {
+        let text = SPEC.replacen("class = \"anchor\"", "class = \"anchor\"\narea = \"layout\"", 1);
+        rejects_text(&text, "driver[0].area", &["unknown area source `layout`"]);
     }
 }

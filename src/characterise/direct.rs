@@ -1014,6 +1014,7 @@ mod tests {
                 enable: "TE".to_string(),
                 enable_level: crate::common::Level::High,
                 class: "small".to_string(),
+                area: crate::spec::Area::Lef,
             }],
             disable: writer::Disable { pull_ratio: 25.0, change_pct: 10.0 },
         }

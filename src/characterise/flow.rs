@@ -327,7 +327,10 @@ pub fn characterise(
     levels.change = context.spec.disable.change_pct / 100.0;
     let ratio = context.spec.disable.pull_ratio;
     let setup = context.setup;
-    let area = netlist::read_lef_area(&context.spec.kit.lef, &driver.name)?;
+    let area = match spec_driver.area {
+        spec::Area::Lef => netlist::read_lef_area(&context.spec.kit.lef, &driver.name)?,
+        spec::Area::Devices => netlist::device_area(&driver.subcircuit)?,
+    };
 
     let (pins, pins_ran) = measure_pins(context, corner, &driver, &levels)?;
     let mut cpu = pins_ran.cpu;

@@ -20,3 +20,8 @@ X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 .subckt drv_unplaced A TE VGND VNB VPB VPWR Z
 X0 Z A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 .ends
+
+* a device with no length, for the area taken from the devices
+.subckt drv_no_length A TE VGND VNB VPB VPWR Z
+X0 Z A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u
+.ends
