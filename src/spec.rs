@@ -23,7 +23,8 @@ const VDD_V: (f64, f64) = (1.2, 1.95);
 
 const GRID_ENTRIES: (usize, usize) = (2, 12);
 const TRANSITION_NS_MAX: f64 = 10.0;
-const LOAD_PF: (f64, f64) = (0.0005, 10.0);
+// the upper end takes the whole capacitance of the 50 cm lines that zd_ebufn_io drives
+const LOAD_PF: (f64, f64) = (0.0005, 100.0);
 
 // disable bench: at a ratio of 19 the divider alone leaves Z 5 % of vdd off its rail
 const PULL_RATIO: (f64, f64) = (20.0, 100.0);
@@ -1633,18 +1634,18 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
 
     #[test]
     fn load_first_below_range() {
-        rejects(&[(LOADS, "load_pf = [0.00049, 0.004]")], "grid.anchor.load_pf[0]", &["0.00049", "0.0005 to 10 pF"]);
+        rejects(&[(LOADS, "load_pf = [0.00049, 0.004]")], "grid.anchor.load_pf[0]", &["0.00049", "0.0005 to 100 pF"]);
     }
 
     #[test]
     fn load_above_range() {
-        rejects(&[(LOADS, "load_pf = [0.0005, 10.01]")], "grid.anchor.load_pf[1]", &["10.01", "0.0005 to 10 pF"]);
+        rejects(&[(LOADS, "load_pf = [0.0005, 100.01]")], "grid.anchor.load_pf[1]", &["100.01", "0.0005 to 100 pF"]);
     }
 
     #[test]
     fn load_at_limits() {
-        let spec = accepts(&[(LOADS, "load_pf = [0.0005, 10]")]);
-        assert_eq!(spec.grids["anchor"].load_pf, vec![0.0005, 10.0]);
+        let spec = accepts(&[(LOADS, "load_pf = [0.0005, 100]")]);
+        assert_eq!(spec.grids["anchor"].load_pf, vec![0.0005, 100.0]);
     }
 
     #[test]

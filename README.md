@@ -129,13 +129,14 @@ Paths may contain `$NAME` or `${NAME}` and must name existing files.
 | `corner[].vdd` | supply (V) | 1.2 to 1.95 |
 | `corner[].header` | kit Liberty made at the corner's own conditions, used in place of `kit.header` | file whose nom_voltage and nom_temperature equal `vdd` and `temp` to 1 ppm of the larger value (at least 1e-6), with the thresholds and slew derate of `kit.header` |
 | `grid.CLASS.transition_ns` | input transitions of the start grid (ns) | 2 to 12 entries, strictly increasing, above 0 and at most 10 |
-| `grid.CLASS.load_pf` | load beyond the Z capacitance (pF) | 2 to 12 entries, strictly increasing, 0.0005 to 10 |
+| `grid.CLASS.load_pf` | load beyond the Z capacitance (pF) | 2 to 12 entries, strictly increasing, 0.0005 to 100 |
 | `driver[].name` | cell subcircuit | letters, digits and underscores, unique |
 | `driver[].netlist` | SPICE file that holds the subcircuit | file |
 | `driver[].function` | logic function of Z | `PIN` or `!PIN`, not Z |
 | `driver[].enable` | enable pin | a pin other than the function's input and Z |
 | `driver[].enable_level` | level that enables the driver | `high` or `low` |
 | `driver[].class` | grid class of the driver | a `grid.CLASS` of the spec |
+| `driver[].area` | where the cell's area comes from: the LEF macro of `kit.lef`, or its devices (m · W · (L + 0.31 um), times 1.79, plus 2.85 um²) | `lef` (default) or `devices` |
 | `disable.pull_ratio` | pull of a disable point as a multiple of the holding on-resistance | 20 to 100, default 25 |
 | `disable.change_pct` | change of Z from its held level that ends a disable delay (% of vdd) | 2 to 25, default 10 |
 
