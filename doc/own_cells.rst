@@ -1,0 +1,565 @@
+Own drivers
+===========
+
+The project's own tri-state drivers are 1.8 V push-pull cells on the kit's sky130_fd_pr devices.
+Each cell is one subcircuit in its own file under cells/, with its ports in the kit's order (``A TE_B VGND VNB VPB VPWR Z``, or ``A TE VGND VNB VPB VPWR Z`` for zd_einvp_4).
+Devices are X instances of the sky130_fd_pr subcircuits with W and L in micrometres, and ``m`` gives parallel copies of one finger.
+Every nfet body is tied to VNB and every pfet body to VPB.
+
+The output stage is one pull-up PMOS (source VPWR, drain Z) and one pull-down NMOS (source VGND, drain Z), with no tri-state device stacked in series.
+A NAND of the data and the internal enable drives the pull-up gate, and a NOR of the data and the inverted enable drives the pull-down gate.
+With the driver off, the NAND output is high and the NOR output is low, so both output devices are off and Z is left to the net.
+The gates of the output devices do not move while the driver is off, whatever A does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 18 25 25
+
+   * - Cell
+     - Function
+     - Enable
+     - Devices
+     - Drive
+   * - zd_ebufn_4
+     - Z = A
+     - TE_B, asserted low
+     - nfet_01v8, pfet_01v8_hvt
+     - that of the kit's ebufn_4 within 20 %
+   * - zd_einvp_4
+     - Z = !A
+     - TE, asserted high
+     - nfet_01v8, pfet_01v8_hvt
+     - that of the kit's einvp_4 within 20 %
+   * - zd_ebufn_lvt_4
+     - Z = A
+     - TE_B, asserted low
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - zd_ebufn_4's sizes where the bins allow
+   * - zd_ebufn_io
+     - Z = A
+     - TE_B, asserted low
+     - nfet_01v8, pfet_01v8_hvt
+     - 20 ohm each way within 15 %
+
+The pre-drive gates of the _4 cells have the sizes of the kit's inv_2, nand2_2 and nor2_2 (nfet 0.65 um and pfet 1.0 um, two copies each), which are the transistors of the pre-driver cells zd_inv_2, zd_nand2_2 and zd_nor2_2.
+zd_ebufn_io has its own tapered pre-drive.
+
+Drive
+-----
+
+On-resistance is measured by one method for the kit cells and the own cells.
+In a DC operating point at tt, 25 C and vdd 1.8 V, the driver is on, A is at the level that drives Z to a rail, and a voltage source holds Z 0.1 V from that rail.
+The on-resistance is 0.1 V over the current of that source.
+
+All figures below are printed by ``cargo test --release --locked --test own_cells -- --nocapture``.
+The kit and _4 rows come from ``four_cells_follow_a_and_drive_like_the_kit``, zd_ebufn_lvt_4 from ``lvt_cell_follows_a`` and zd_ebufn_io from ``io_cell_follows_a_at_20_ohm``.
+The first test fails when a _4 cell lies more than 20 % from the kit in either direction, and the last when zd_ebufn_io lies more than 15 % from 20 ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 20 22
+
+   * - Cell
+     - Pull-up (ohm)
+     - Pull-down (ohm)
+     - Reference
+     - Against the reference, up/down
+   * - sky130_fd_sc_hd__ebufn_4
+     - 2266.5
+     - 738.8
+     -
+     -
+   * - zd_ebufn_4
+     - 2215.8
+     - 752.0
+     - kit ebufn_4
+     - -2.2 %/+1.8 %
+   * - sky130_fd_sc_hd__einvp_4
+     - 2266.5
+     - 738.8
+     -
+     -
+   * - zd_einvp_4
+     - 2215.8
+     - 752.0
+     - kit einvp_4
+     - -2.2 %/+1.8 %
+   * - zd_ebufn_lvt_4
+     - 2308.7
+     - 655.3
+     - none
+     -
+   * - zd_ebufn_io
+     - 20.1
+     - 19.3
+     - 20 ohm
+     - +0.3 %/-3.3 %
+
+The kit's ebufn_4 and einvp_4 give the same figures, because both output stages are four parallel stacks of the same devices (nfet 0.65 um and 0.65 um, pfet 1.0 um and 0.94 um).
+
+Length of the pull-down
+-----------------------
+
+A later fault doubles the length of zd_ebufn_4's Xpull_down from 0.15 um to 0.30 um.
+At its finger width of 0.65 um that device stays inside nfet_01v8 bin nshort_model.38, which covers L from 0.25 um to 0.5 um and W from 0.55 um to 1.0 um.
+Integration test ``pull_down_at_twice_the_length_stays_in_its_bin`` runs the changed cell through the same testbench with no model error and prints a pull-down of 1197.7 ohm and an unchanged pull-up of 2215.8 ohm.
+
+zd_ebufn_4
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 14 7 7 5 20 30
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - m
+     - Role
+     - Reason
+   * - Xenable_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - inverter, TE_B to enable
+     - kit inv_2
+   * - Xenable_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - inverter, TE_B to enable
+     - kit inv_2
+   * - Xnand_a_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - NAND stack, A
+     - kit nand2_2
+   * - Xnand_enable_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - NAND stack, enable
+     - kit nand2_2
+   * - Xnand_a_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - NAND pull-up, A
+     - kit nand2_2
+   * - Xnand_enable_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - NAND pull-up, enable
+     - kit nand2_2
+   * - Xnor_a_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - NOR pull-down, A
+     - kit nor2_2
+   * - Xnor_te_b_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - NOR pull-down, TE_B
+     - kit nor2_2
+   * - Xnor_te_b_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - NOR stack, TE_B
+     - kit nor2_2
+   * - Xnor_a_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - NOR stack, A
+     - kit nor2_2
+   * - Xpull_up
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - output pull-up
+     - one device in place of the kit's four stacks of 1.0 um and 0.94 um
+   * - Xpull_down
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - output pull-down
+     - one device in place of the kit's four stacks of two 0.65 um devices
+
+zd_einvp_4
+----------
+
+zd_einvp_4 inverts A into ``a_b`` and TE into ``te_b`` and then has the gates of zd_ebufn_4.
+The NAND takes ``a_b`` and TE, and the NOR takes ``a_b`` and ``te_b``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 14 7 7 5 20 30
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - m
+     - Role
+     - Reason
+   * - Xa_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - inverter, A to a_b
+     - kit inv_2
+   * - Xa_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - inverter, A to a_b
+     - kit inv_2
+   * - Xenable_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - inverter, TE to te_b
+     - kit inv_2
+   * - Xenable_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - inverter, TE to te_b
+     - kit inv_2
+   * - Xnand_a_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - NAND stack, a_b
+     - kit nand2_2
+   * - Xnand_te_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - NAND stack, TE
+     - kit nand2_2
+   * - Xnand_a_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - NAND pull-up, a_b
+     - kit nand2_2
+   * - Xnand_te_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - NAND pull-up, TE
+     - kit nand2_2
+   * - Xnor_a_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - NOR pull-down, a_b
+     - kit nor2_2
+   * - Xnor_te_b_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - NOR pull-down, te_b
+     - kit nor2_2
+   * - Xnor_te_b_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - NOR stack, te_b
+     - kit nor2_2
+   * - Xnor_a_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - NOR stack, a_b
+     - kit nor2_2
+   * - Xpull_up
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - output pull-up
+     - one device in place of the kit's four stacks of 1.0 um and 0.94 um
+   * - Xpull_down
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - output pull-down
+     - one device in place of the kit's four stacks of two 0.65 um devices
+
+zd_ebufn_lvt_4
+--------------
+
+zd_ebufn_lvt_4 has the devices and nets of zd_ebufn_4 on low-threshold devices.
+Every nfet keeps its W and L, because nfet_01v8_lvt has bins from W 0.42 um at L 0.15 um.
+Every pfet keeps its W and takes L 0.35 um, the shortest length of any pfet_01v8_lvt bin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 14 7 7 5 20 30
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - m
+     - Role
+     - Reason
+   * - Xenable_n
+     - nfet_01v8_lvt
+     - 0.65
+     - 0.15
+     - 2
+     - inverter, TE_B to enable
+     - as zd_ebufn_4
+   * - Xenable_p
+     - pfet_01v8_lvt
+     - 1.0
+     - 0.35
+     - 2
+     - inverter, TE_B to enable
+     - W as zd_ebufn_4, shortest lvt pfet bin
+   * - Xnand_a_n, Xnand_enable_n
+     - nfet_01v8_lvt
+     - 0.65
+     - 0.15
+     - 2
+     - NAND stack
+     - as zd_ebufn_4
+   * - Xnand_a_p, Xnand_enable_p
+     - pfet_01v8_lvt
+     - 1.0
+     - 0.35
+     - 2
+     - NAND pull-up
+     - W as zd_ebufn_4, shortest lvt pfet bin
+   * - Xnor_a_n, Xnor_te_b_n
+     - nfet_01v8_lvt
+     - 0.65
+     - 0.15
+     - 2
+     - NOR pull-down
+     - as zd_ebufn_4
+   * - Xnor_te_b_p, Xnor_a_p
+     - pfet_01v8_lvt
+     - 1.0
+     - 0.35
+     - 2
+     - NOR stack
+     - W as zd_ebufn_4, shortest lvt pfet bin
+   * - Xpull_up
+     - pfet_01v8_lvt
+     - 1.0
+     - 0.35
+     - 2
+     - output pull-up
+     - W as zd_ebufn_4, shortest lvt pfet bin
+   * - Xpull_down
+     - nfet_01v8_lvt
+     - 0.65
+     - 0.15
+     - 2
+     - output pull-down
+     - as zd_ebufn_4
+
+The lower threshold and the longer pull-up roughly cancel, so the pull-up is within 5 % of zd_ebufn_4's and the pull-down is 13 % lower.
+
+zd_ebufn_io
+-----------
+
+zd_ebufn_io is sized for 20 ohm each way at tt.
+The output devices are 6.0 um fingers in the nfet_01v8 and pfet_01v8_hvt bins for W from 5 um to 7 um.
+The enable inverter, the NAND and the NOR have the sizes of the kit's inv_1, nand2_1 and nor2_1, and two inverters after each of them taper up to the output gate, so the logic is that of zd_ebufn_4.
+
+The fan-out of a stage is the gate width that it drives over the gate width of its own input (nfet plus pfet).
+The pull-up gate (204 um) is 124 times the NAND input (1.65 um), so each of the three stages drives about 5.
+The pull-down gate (42 um) is only 25 times the NOR input, so with the same even chain its stages drive about 3.
+A NOR of minimum widths (0.84 um input) would reach only 3.7 per stage, with two 0.42 um pfets in series on its rising edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 14 7 7 5 20 30
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - m
+     - Role
+     - Reason
+   * - Xenable_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 1
+     - inverter, TE_B to enable
+     - kit inv_1, drives the NAND only
+   * - Xenable_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 1
+     - inverter, TE_B to enable
+     - kit inv_1
+   * - Xnand_a_n, Xnand_enable_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 1
+     - NAND stack
+     - kit nand2_1, input 1.65 um
+   * - Xnand_a_p, Xnand_enable_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 1
+     - NAND pull-up
+     - kit nand2_1
+   * - Xup_first_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 5
+     - first pull-up gate inverter
+     - 8.25 um input, fan-out 5.0 from the NAND
+   * - Xup_first_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 5
+     - first pull-up gate inverter
+     - as Xup_first_n
+   * - Xup_second_n
+     - nfet_01v8
+     - 1.3
+     - 0.15
+     - 12
+     - second pull-up gate inverter
+     - 39.6 um input, fan-out 4.8
+   * - Xup_second_p
+     - pfet_01v8_hvt
+     - 2.0
+     - 0.15
+     - 12
+     - second pull-up gate inverter
+     - as Xup_second_n, drives the pull-up at fan-out 5.2
+   * - Xnor_a_n, Xnor_te_b_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 1
+     - NOR pull-down
+     - kit nor2_1, input 1.65 um
+   * - Xnor_te_b_p, Xnor_a_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 1
+     - NOR stack
+     - kit nor2_1
+   * - Xdown_first_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 3
+     - first pull-down gate inverter
+     - 4.95 um input, fan-out 3.0 from the NOR
+   * - Xdown_first_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 3
+     - first pull-down gate inverter
+     - as Xdown_first_n
+   * - Xdown_second_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 9
+     - second pull-down gate inverter
+     - 14.85 um input, fan-out 3.0
+   * - Xdown_second_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 9
+     - second pull-down gate inverter
+     - as Xdown_second_n, drives the pull-down at fan-out 2.8
+   * - Xpull_up
+     - pfet_01v8_hvt
+     - 6.0
+     - 0.15
+     - 34
+     - output pull-up
+     - 204 um for 20 ohm
+   * - Xpull_down
+     - nfet_01v8
+     - 6.0
+     - 0.15
+     - 7
+     - output pull-down
+     - 42 um for 20 ohm
+
+Testbench
+---------
+
+Each test writes one deck for its cells with the kit's full model library at tt, runs ngspice in batch mode with one thread (``set num_threads=1`` and ``set ngbehavior=hsa`` in a .spiceinit beside the deck, HOME set to the run folder and OMP_NUM_THREADS=1), and keeps its run folder under CARGO_TARGET_TMPDIR.
+Every cell gets five instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Instance
+     - Bench
+     - Pass
+   * - down, up
+     - driver on, Z held 0.1 V from the driven rail, operating point
+     - positive on-resistance
+   * - on
+     - driver on, A pulsed, Z loaded by 1 fF
+     - Z within 5 % of vdd of the rail that A selects
+   * - high, low
+     - driver off, A pulsed, Z loaded by 1 fF and pulled by 100 kohm to VPWR or VGND
+     - Z within 5 % of vdd of the pull's rail
+
+A rises at 1 ns and falls at 11 ns with 50 ps edges, and Z is sampled at 0.9 ns, 10.9 ns and 20.9 ns of a 21 ns transient.
+A is held 10 ns at each level because the kit's stacked cells share the charge of their internal nodes with Z when A switches while they are off, and the 100 kohm pull needs several nanoseconds to restore Z.
+Any line that contains ``could not find a valid modelname`` or starts with ``Error``, a failed ngspice exit and a missing or unreadable value fail the test.
+The kit cells pass the same checks, which confirms the expected levels of both polarities.
+
+Two cases must fail.
+``device_out_of_its_bin_fails`` runs a copy of zd_ebufn_lvt_4 whose pull-up has L 0.15 um, below every pfet_01v8_lvt bin (tests/cases/own_cells), and expects the model error.
+``missing_subcircuit_fails`` asks the netlist reader for a subcircuit that the file does not hold, and runs a deck that instantiates a subcircuit name that its text does not define, and expects ngspice to report the unknown subcircuit.

@@ -1,0 +1,380 @@
+use std::collections::HashMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+use zone_drift::netlist::{read_subcircuit, Subcircuit};
+
+const VDD: f64 = 1.8;
+const FORCED: f64 = 0.1;
+const LEVEL_SHARE: f64 = 0.05;
+const KIT_SHARE: f64 = 0.20;
+const IO_OHMS: f64 = 20.0;
+const IO_SHARE: f64 = 0.15;
+const KIT: &str = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+const MODELS: &str = "sky130A/libs.tech/combined/sky130.lib.spice";
+
+// level of A at each sample, on a pulse that rises at 1 ns and falls at 11 ns
+const SAMPLES: [(&str, bool); 3] = [("0.9n", false), ("10.9n", true), ("20.9n", false)];
+
+struct Driver {
+    label: String,
+    subcircuit: Subcircuit,
+    inverting: bool,
+}
+
+#[derive(Debug, PartialEq)]
+struct Drive {
+    up: f64,
+    down: f64,
+}
+
+fn root() -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set"))
+}
+
+fn folder(test: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("own_cells").join(test);
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap_or_else(|error| panic!("{}: {}", folder.display(), error));
+    folder
+}
+
+fn own(name: &str, inverting: bool) -> Driver {
+    let file = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{}.spice", name));
+    let subcircuit = read_subcircuit(&file, name).unwrap_or_else(|error| panic!("{}", error));
+    Driver { label: name.to_string(), subcircuit, inverting }
+}
+
+fn kit(name: &str, inverting: bool) -> Driver {
+    let full = format!("sky130_fd_sc_hd__{}", name);
+    let subcircuit = read_subcircuit(&root().join(KIT), &full).unwrap_or_else(|error| panic!("{}", error));
+    Driver { label: format!("kit_{}", name), subcircuit, inverting }
+}
+
+fn case(file: &str, name: &str, inverting: bool) -> Driver {
+    let file = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/own_cells").join(file);
+    let subcircuit = read_subcircuit(&file, name).unwrap_or_else(|error| panic!("{}", error));
+    Driver { label: name.to_string(), subcircuit, inverting }
+}
+
+/// Instance line with the given A, enable and Z nodes.
+fn instance(driver: &Driver, name: &str, a: &str, enable: bool, z: &str) -> Result<String, String> {
+    let mut nodes = Vec::new();
+    for port in &driver.subcircuit.ports {
+        let node = match port.as_str() {
+            "A" => a,
+            "TE" => ["low", "high"][usize::from(enable)],
+            "TE_B" => ["high", "low"][usize::from(enable)],
+            "VGND" | "VNB" => "vgnd",
+            "VPWR" | "VPB" => "vpwr",
+            "Z" => z,
+            other => return Err(format!("{}: port {} has no bench node", driver.subcircuit.name, other)),
+        };
+        nodes.push(node);
+    }
+    Ok(format!("x{} {} {}", name, nodes.join(" "), driver.subcircuit.name))
+}
+
+fn deck(drivers: &[Driver]) -> Result<String, String> {
+    let mut lines = vec![
+        "* own cells at tt".to_string(),
+        format!(".lib \"{}\" tt", root().join(MODELS).display()),
+        ".temp 25".to_string(),
+        format!(".param vdd={}", VDD),
+    ];
+    for driver in drivers {
+        lines.push(driver.subcircuit.text.trim_end().to_string());
+    }
+    lines.extend([
+        "vpwr vpwr 0 'vdd'".to_string(),
+        "vgnd vgnd 0 0".to_string(),
+        "vhigh high 0 'vdd'".to_string(),
+        "vlow low 0 0".to_string(),
+        "va pulse 0 pulse(0 'vdd' 1n 50p 50p 9.95n 20n)".to_string(),
+    ]);
+
+    let mut control = vec![".control".to_string(), "op".to_string()];
+    let mut samples = Vec::new();
+    for driver in drivers {
+        let label = &driver.label;
+
+        // on-resistance with Z forced 0.1 V from the rail it is driven to
+        let (down_a, up_a) = if driver.inverting { ("high", "low") } else { ("low", "high") };
+        lines.push(instance(driver, &format!("{}_down", label), down_a, true, &format!("{}_down", label))?);
+        lines.push(format!("v{0}_down {0}_down 0 {1}", label, FORCED));
+        lines.push(instance(driver, &format!("{}_up", label), up_a, true, &format!("{}_up", label))?);
+        lines.push(format!("v{0}_up {0}_up 0 '{1}-{2}'", label, VDD, FORCED));
+        control.push(format!("let zd_{0}_r_down = -{1}/i(v{0}_down)", label, FORCED));
+        control.push(format!("let zd_{0}_r_up = {1}/i(v{0}_up)", label, FORCED));
+        control.push(format!("echo \"zd {0}_r_down $&zd_{0}_r_down\"", label));
+        control.push(format!("echo \"zd {0}_r_up $&zd_{0}_r_up\"", label));
+
+        // driver on, and off against a pull to either rail
+        for (role, enable, pull) in [("on", true, None), ("high", false, Some("vpwr")), ("low", false, Some("vgnd"))] {
+            let z = format!("{}_{}", label, role);
+            lines.push(instance(driver, &z, "pulse", enable, &z)?);
+            lines.push(format!("c{0} {0} 0 1f", z));
+            if let Some(rail) = pull {
+                lines.push(format!("r{0} {0} {1} 100k", z, rail));
+            }
+            for (index, (time, _)) in SAMPLES.iter().enumerate() {
+                samples.push(format!("meas tran zd_{0}_{1} find v({0}) at={2}", z, index, time));
+                samples.push(format!("echo \"zd {0}_{1} $&zd_{0}_{1}\"", z, index));
+            }
+        }
+    }
+    control.push("tran 0.2n 21n".to_string());
+    control.extend(samples);
+    control.extend(["quit".to_string(), ".endc".to_string(), ".end".to_string()]);
+    lines.extend(control);
+    Ok(lines.join("\n") + "\n")
+}
+
+/// Runs ngspice on the deck and gives its output, or every line that shows a fault.
+fn run(folder: &Path, deck: &str) -> Result<String, String> {
+    fs::write(folder.join(".spiceinit"), "set num_threads=1\nset ngbehavior=hsa\n")
+        .map_err(|error| error.to_string())?;
+    fs::write(folder.join("deck.sp"), deck).map_err(|error| error.to_string())?;
+    let output = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(folder)
+        .env("HOME", folder)
+        .env("OMP_NUM_THREADS", "1")
+        .env_remove("SPICE_USERINIT_DIR")
+        .env_remove("SPICE_LIB_DIR")
+        .env_remove("SPICE_SCRIPTS")
+        .stdin(Stdio::null())
+        .output()
+        .map_err(|error| format!("cannot start ngspice: {}", error))?;
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    let _ = fs::write(folder.join("ngspice.log"), &text);
+    faults(&text, output.status.success()).map_err(|fault| format!("{}/deck.sp: {}", folder.display(), fault))?;
+    Ok(text)
+}
+
+fn faults(text: &str, success: bool) -> Result<(), String> {
+    let mut found: Vec<String> = text
+        .lines()
+        .filter(|line| line.contains("could not find a valid modelname") || line.trim_start().starts_with("Error"))
+        .map(|line| line.trim().to_string())
+        .collect();
+    if !success {
+        found.push("ngspice failed".to_string());
+    }
+    if found.is_empty() {
+        Ok(())
+    } else {
+        Err(found.join("\n"))
+    }
+}
+
+fn values(text: &str) -> Result<HashMap<String, f64>, String> {
+    let mut found = HashMap::new();
+    for line in text.lines().filter(|line| line.starts_with("zd ")) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let value = match words[..] {
+            [_, _, value] => value.parse::<f64>().ok().filter(|value| value.is_finite()),
+            _ => None,
+        };
+        match value {
+            Some(value) => found.insert(words[1].to_string(), value),
+            None => return Err(format!("garbled value line: {}", line)),
+        };
+    }
+    Ok(found)
+}
+
+fn level(name: &str, value: f64, wanted: f64) -> Result<(), String> {
+    if (value - wanted).abs() <= LEVEL_SHARE * VDD {
+        Ok(())
+    } else {
+        Err(format!("{} is {:.4} V, more than {} % of vdd from {} V", name, value, LEVEL_SHARE * 100.0, wanted))
+    }
+}
+
+fn near(name: &str, value: f64, target: f64, share: f64) -> Result<(), String> {
+    if (value / target - 1.0).abs() <= share {
+        Ok(())
+    } else {
+        Err(format!("{} is {:.2} ohm, more than {} % from {:.2} ohm", name, value, share * 100.0, target))
+    }
+}
+
+/// Checks the levels of one driver and gives its on-resistance up and down.
+fn judge(driver: &Driver, values: &HashMap<String, f64>) -> Result<Drive, String> {
+    let label = &driver.label;
+    let mut failures = Vec::new();
+    let mut take = |name: String| match values.get(&name) {
+        Some(&value) => Some(value),
+        None => {
+            failures.push(format!("no value {}", name));
+            None
+        }
+    };
+
+    let down = take(format!("{}_r_down", label));
+    let up = take(format!("{}_r_up", label));
+    let mut levels = Vec::new();
+    for (index, &(_, a_high)) in SAMPLES.iter().enumerate() {
+        let driven = if a_high != driver.inverting { VDD } else { 0.0 };
+        for (role, wanted) in [("on", driven), ("high", VDD), ("low", 0.0)] {
+            let name = format!("{}_{}_{}", label, role, index);
+            if let Some(value) = take(name.clone()) {
+                levels.push((name, value, wanted));
+            }
+        }
+    }
+
+    for (name, value, wanted) in levels {
+        if let Err(failure) = level(&name, value, wanted) {
+            failures.push(failure);
+        }
+    }
+    for (name, value) in [("pull-down", down), ("pull-up", up)] {
+        if value.is_some_and(|ohms| ohms <= 0.0) {
+            failures.push(format!("{} {} on-resistance {:?} ohm is not positive", label, name, value));
+        }
+    }
+    match (up, down) {
+        (Some(up), Some(down)) if failures.is_empty() => Ok(Drive { up, down }),
+        _ => Err(failures.join("\n")),
+    }
+}
+
+fn simulate(test: &str, drivers: &[Driver]) -> Vec<Drive> {
+    let folder = folder(test);
+    let deck = deck(drivers).unwrap_or_else(|error| panic!("{}", error));
+    let text = run(&folder, &deck).unwrap_or_else(|error| panic!("{}", error));
+    let values = values(&text).unwrap_or_else(|error| panic!("{}", error));
+    let drives: Vec<Result<Drive, String>> = drivers.iter().map(|driver| judge(driver, &values)).collect();
+    let failures: Vec<&String> = drives.iter().filter_map(|drive| drive.as_ref().err()).collect();
+    assert!(failures.is_empty(), "{}", failures.iter().map(|failure| failure.as_str()).collect::<Vec<_>>().join("\n"));
+    let drives: Vec<Drive> = drives.into_iter().map(Result::unwrap).collect();
+    for (driver, drive) in drivers.iter().zip(&drives) {
+        println!("{} at tt: pull-up {:.1} ohm, pull-down {:.1} ohm", driver.label, drive.up, drive.down);
+    }
+    drives
+}
+
+#[test]
+fn four_cells_follow_a_and_drive_like_the_kit() {
+    let drivers = [kit("ebufn_4", false), own("zd_ebufn_4", false), kit("einvp_4", true), own("zd_einvp_4", true)];
+    let drives = simulate("four", &drivers);
+
+    let mut failures = Vec::new();
+    for pair in [0, 2] {
+        let (reference, cell) = (&drives[pair], &drives[pair + 1]);
+        let label = &drivers[pair + 1].label;
+        for (name, value, target) in [("pull-up", cell.up, reference.up), ("pull-down", cell.down, reference.down)] {
+            println!("{} {}: {:+.1} % against {}", label, name, (value / target - 1.0) * 100.0, drivers[pair].label);
+            if let Err(failure) = near(&format!("{} {}", label, name), value, target, KIT_SHARE) {
+                failures.push(failure);
+            }
+        }
+    }
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
+}
+
+#[test]
+fn lvt_cell_follows_a() {
+    simulate("lvt", &[own("zd_ebufn_lvt_4", false)]);
+}
+
+#[test]
+fn io_cell_follows_a_at_20_ohm() {
+    let drives = simulate("io", &[own("zd_ebufn_io", false)]);
+    for (name, value) in [("pull-up", drives[0].up), ("pull-down", drives[0].down)] {
+        println!("zd_ebufn_io {}: {:+.1} % against {} ohm", name, (value / IO_OHMS - 1.0) * 100.0, IO_OHMS);
+        near(&format!("zd_ebufn_io {}", name), value, IO_OHMS, IO_SHARE)
+            .unwrap_or_else(|failure| panic!("{}", failure));
+    }
+}
+
+#[test]
+fn pull_down_at_twice_the_length_stays_in_its_bin() {
+    let mut driver = own("zd_ebufn_4", false);
+    let text = driver.subcircuit.text.clone();
+    let long: Vec<String> = text
+        .lines()
+        .map(|line| if line.starts_with("Xpull_down ") { line.replace("l=0.15", "l=0.30") } else { line.to_string() })
+        .collect();
+    driver.subcircuit.text = long.join("\n") + "\n";
+    assert_ne!(driver.subcircuit.text, text, "zd_ebufn_4 has no Xpull_down at L 0.15 um");
+    driver.label = "zd_ebufn_4_long".to_string();
+    simulate("long", &[driver]);
+}
+
+#[test]
+fn device_out_of_its_bin_fails() {
+    let driver = case("zd_ebufn_lvt_short.spice", "zd_ebufn_lvt_short", false);
+    let error = run(&folder("bin"), &deck(&[driver]).unwrap()).expect_err("a pfet_01v8_lvt at L 0.15 um ran");
+    assert!(error.contains("could not find a valid modelname"), "{}", error);
+}
+
+#[test]
+fn missing_subcircuit_fails() {
+    let file = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/zd_ebufn_4.spice");
+    let error = read_subcircuit(&file, "zd_ebufn_8").expect_err("zd_ebufn_8 found in zd_ebufn_4.spice");
+    assert!(error.ends_with("no subcircuit named zd_ebufn_8"), "{}", error);
+
+    // the deck names a subcircuit that its text does not define
+    let mut driver = own("zd_ebufn_4", false);
+    driver.subcircuit.name = "zd_ebufn_8".to_string();
+    let error = run(&folder("missing"), &deck(&[driver]).unwrap()).expect_err("an undefined subcircuit ran");
+    assert!(error.contains("unknown subckt"), "{}", error);
+}
+
+#[test]
+fn levels_just_past_the_limit_fail() {
+    let limit = LEVEL_SHARE * VDD;
+    assert!(level("z", 0.999 * limit, 0.0).is_ok());
+    assert!(level("z", 1.001 * limit, 0.0).is_err());
+    assert!(level("z", VDD - 0.999 * limit, VDD).is_ok());
+    assert!(level("z", VDD - 1.001 * limit, VDD).is_err());
+}
+
+#[test]
+fn drive_just_past_the_share_fails() {
+    assert!(near("r", 1.199, 1.0, KIT_SHARE).is_ok());
+    assert!(near("r", 1.201, 1.0, KIT_SHARE).is_err());
+    assert!(near("r", 0.801, 1.0, KIT_SHARE).is_ok());
+    assert!(near("r", 0.799, 1.0, KIT_SHARE).is_err());
+    assert!(near("r", IO_OHMS * 1.149, IO_OHMS, IO_SHARE).is_ok());
+    assert!(near("r", IO_OHMS * 1.151, IO_OHMS, IO_SHARE).is_err());
+    assert!(near("r", IO_OHMS * 0.851, IO_OHMS, IO_SHARE).is_ok());
+    assert!(near("r", IO_OHMS * 0.849, IO_OHMS, IO_SHARE).is_err());
+}
+
+#[test]
+fn faults_in_the_output_fail() {
+    assert!(faults("Circuit: x\nzd a 1\n", true).is_ok());
+    assert!(faults("could not find a valid modelname\n", true).is_err());
+    assert!(faults("Error: unknown subckt: x1\n", true).is_err());
+    assert!(faults("zd a 1\n", false).is_err());
+}
+
+#[test]
+fn missing_or_garbled_values_fail() {
+    let driver = Driver {
+        label: "cell".to_string(),
+        subcircuit: Subcircuit { name: "cell".to_string(), ports: Vec::new(), text: String::new() },
+        inverting: false,
+    };
+    let mut text = String::from("zd cell_r_down 700\nzd cell_r_up 2200\n");
+    for (index, &(_, a_high)) in SAMPLES.iter().enumerate() {
+        let driven = if a_high { VDD } else { 0.0 };
+        text += &format!("zd cell_on_{0} {1}\nzd cell_high_{0} {2}\nzd cell_low_{0} 0\n", index, driven, VDD);
+    }
+    assert_eq!(judge(&driver, &values(&text).unwrap()), Ok(Drive { up: 2200.0, down: 700.0 }));
+
+    let missing = text.replace("zd cell_low_1 0\n", "");
+    assert!(judge(&driver, &values(&missing).unwrap()).unwrap_err().contains("no value cell_low_1"));
+    assert!(values(&text.replace("cell_r_up 2200", "cell_r_up $&zd_cell_r_up")).is_err());
+    assert!(values(&text.replace("cell_r_up 2200", "cell_r_up")).is_err());
+    assert!(values(&text.replace("cell_r_up 2200", "cell_r_up nan")).is_err());
+    assert!(judge(&driver, &values(&text.replace("cell_r_down 700", "cell_r_down -700")).unwrap()).is_err());
+    assert!(judge(&driver, &values(&text.replace("cell_r_up 2200", "cell_r_up 0")).unwrap()).is_err());
+    let inverted = Driver { inverting: true, ..driver };
+    assert!(judge(&inverted, &values(&text).unwrap()).is_err());
+}
