@@ -7,6 +7,7 @@ export TIMEFORMAT := stage time %0R s
 
 REPORTS := build/reports
 KIT_LIBS = $(wildcard build/lib/kit/*/zone_drift_kit_*.lib)
+OWN_LIBS = $(wildcard build/lib/own/*/zone_drift_own_*.lib)
 DRIFT := build/drift
 CASES := tests/cases/drift
 # record of a run of the drift set, saved under a name by `save`
@@ -17,7 +18,7 @@ report = build/report/drift-$$(cat $(DRIFT)/$(1).run)-$$(cat $(DRIFT)/$(2).run).
 # fall capacitance of A stay within tolerance
 MODEL_FLAGS := */combinational/fall,*/combinational/rise,*/three_state_enable/fall,*/three_state_enable/rise,*/three_state_disable/fall,*/three_state_disable/rise,*/resistance/fall,*/z_capacitance/fall,*/z_capacitance/rise,*/enable_capacitance/fall,*/enable_capacitance/rise,*/input_capacitance/rise
 
-.PHONY: all bin lib merge test unit lock ci-lib drift first-pass prune signoff checks bench fault-einvn fault-corner-key flagged pending clean
+.PHONY: all bin lib own-lib signoff-all merge test unit lock ci-lib ci-own drift first-pass prune signoff checks bench fault-einvn fault-corner-key flagged pending clean
 
 all: lib
 
@@ -29,6 +30,16 @@ lib: bin
 	$(BIN) run -j $(JOBS) --build build --set kit
 	$(MAKE) --no-print-directory merge SET=kit
 
+# the own drivers at every corner of spec/own.toml, for the release configuration
+own-lib: bin
+	$(BIN) run spec/own.toml -j $(JOBS) --build build --set own
+	$(MAKE) --no-print-directory merge SET=own
+
+# the release configurations on the full build of each set
+signoff-all:
+	signoff run signoff/kit.toml | tail -n 1
+	signoff run signoff/own.toml | tail -n 1
+
 # one library per corner of the set's last run, from the fragments that its record names
 merge:
 	$(BIN) merge build/runs/$$(cat build/runs/$(SET).last)/manifest.json --set $(SET) --build build
@@ -37,6 +48,7 @@ test: bin
 	time $(MAKE) --no-print-directory unit
 	time $(MAKE) --no-print-directory lock
 	time $(MAKE) --no-print-directory ci-lib
+	time $(MAKE) --no-print-directory ci-own
 	time $(MAKE) --no-print-directory drift
 	time $(MAKE) --no-print-directory first-pass
 	time $(MAKE) --no-print-directory prune
@@ -61,6 +73,12 @@ ci-lib:
 	rm -rf build/cells/kit build/lib/kit build/runs $(REPORTS)
 	$(BIN) run spec/ci.toml -j $(JOBS) --build build --set kit
 	$(MAKE) --no-print-directory merge SET=kit
+
+# the own drivers at tt, the CI sample of the own library
+ci-own:
+	rm -rf build/cells/own build/lib/own
+	$(BIN) run spec/own-ci.toml -j $(JOBS) --build build --set own
+	$(MAKE) --no-print-directory merge SET=own
 
 # drift reports of einvp_1 at tt against runs on its final index that change one input each, or
 # two, and the reltol study; the base points come from the cache of ci-lib
@@ -93,21 +111,29 @@ first-pass:
 	  tail -n 1 $(REPORTS)/signoff-kit-first.txt; \
 	  [ $$status -le 1 ] || { cat $(REPORTS)/signoff-kit-first.txt; exit 1; }
 	$(BIN) reconcile build/signoff/kit-first/report.json -j $(JOBS) --spec spec/ci.toml --out $(REPORTS)/reconciled-first.csv --lib $(KIT_LIBS)
+	status=0; signoff run signoff/own-ci-first.toml --only arcs > $(REPORTS)/signoff-own-ci-first.txt || status=$$?; \
+	  tail -n 1 $(REPORTS)/signoff-own-ci-first.txt; \
+	  [ $$status -le 1 ] || { cat $(REPORTS)/signoff-own-ci-first.txt; exit 1; }
+	$(BIN) reconcile build/signoff/own-ci-first/report.json -j $(JOBS) --spec spec/own-ci.toml --out $(REPORTS)/reconciled-own-first.csv --lib $(OWN_LIBS)
 
 # arcs outside the bound leave the libraries, then the medians of every corner are taken without them
 prune:
 	$(BIN) prune build/signoff/kit-first/report.json --reconciled $(REPORTS)/reconciled-first.csv --lib $(KIT_LIBS) --out $(REPORTS)/removed.csv
 	$(BIN) medians build/signoff/kit-first/models/reference.*.csv --removed $(REPORTS)/removed.csv --out $(REPORTS)/medians.csv
 	$(BIN) first-index $(KIT_LIBS) --spec spec/ci.toml
+	$(BIN) prune build/signoff/own-ci-first/report.json --reconciled $(REPORTS)/reconciled-own-first.csv --lib $(OWN_LIBS) --out $(REPORTS)/removed-own.csv
+	$(BIN) first-index $(OWN_LIBS) --spec spec/own-ci.toml
 
 signoff:
 	signoff run signoff/kit.toml | tee $(REPORTS)/signoff-kit.txt
+	signoff run signoff/own-ci.toml | tee $(REPORTS)/signoff-own-ci.txt
 
 checks:
 	for csv in build/signoff/kit/models/reference.*.csv; do $(BIN) median $$csv --max 25; done
 	$(BIN) reconcile build/signoff/kit/report.json -j $(JOBS) --spec spec/ci.toml --out $(REPORTS)/reconciled.csv --rows $(REPORTS)/tool-rows.txt --lib $$(grep -o 'build/lib/kit/[^"]*\.lib' signoff/kit.toml)
-	$(BIN) pending signoff/pending --lib $(KIT_LIBS) --misses build/cells/kit/*/*.misses.csv $(REPORTS)/removed.csv --reconciled $(REPORTS)/reconciled.csv --medians $(REPORTS)/medians.csv --reltol build/report/reltol.csv
-	$(BIN) slew-test $(KIT_LIBS) --out $(REPORTS)/slew.csv
+	$(BIN) reconcile build/signoff/own-ci/report.json -j $(JOBS) --spec spec/own-ci.toml --out $(REPORTS)/reconciled-own.csv --rows $(REPORTS)/tool-rows-own.txt --lib $(OWN_LIBS)
+	$(BIN) pending signoff/pending --lib $(KIT_LIBS) $(OWN_LIBS) --misses build/cells/kit/*/*.misses.csv build/cells/own/*/*.misses.csv $(REPORTS)/removed.csv $(REPORTS)/removed-own.csv --reconciled $(REPORTS)/reconciled.csv $(REPORTS)/reconciled-own.csv --medians $(REPORTS)/medians.csv --reltol build/report/reltol.csv
+	$(BIN) slew-test $(KIT_LIBS) $(OWN_LIBS) --out $(REPORTS)/slew.csv
 	$(BIN) histograms --kit build/signoff/kit/models/reference.*.csv --direct build/cells/kit/*/*.direct.csv --drift build/report/reltol.csv --out build/report
 
 # cost of the CI sample from an empty cache: points by role, processes, load and point CPU seconds and
