@@ -18,7 +18,7 @@ report = build/report/drift-$$(cat $(DRIFT)/$(1).run)-$$(cat $(DRIFT)/$(2).run).
 # fall capacitance of A stay within tolerance
 MODEL_FLAGS := */combinational/fall,*/combinational/rise,*/three_state_enable/fall,*/three_state_enable/rise,*/three_state_disable/fall,*/three_state_disable/rise,*/resistance/fall,*/z_capacitance/fall,*/z_capacitance/rise,*/enable_capacitance/fall,*/enable_capacitance/rise,*/input_capacitance/rise
 
-.PHONY: all bin lib own-lib signoff-all merge test unit lock ci-lib ci-own drift first-pass prune signoff checks bench fault-einvn fault-corner-key flagged pending clean
+.PHONY: all bin lib own-lib signoff-all merge test unit lock ci-lib ci-own sample sample-lib fault-pulldown drift-sample drift first-pass prune signoff checks bench fault-einvn fault-corner-key flagged pending clean
 
 all: lib
 
@@ -74,11 +74,21 @@ ci-lib:
 	$(BIN) run spec/ci.toml -j $(JOBS) --build build --set kit
 	$(MAKE) --no-print-directory merge SET=kit
 
-# the own drivers at tt, the CI sample of the own library
+# the own drivers at tt, the CI sample of the own library, then the sample library of zd_ebufn_4
+# at tt from the same points, which signoff's rebuilt check compares with lib/
 ci-own:
-	rm -rf build/cells/own build/lib/own
+	rm -rf build/cells/own build/lib/own build/cells/sample build/lib/sample
 	$(BIN) run spec/own-ci.toml -j $(JOBS) --build build --set own
 	$(MAKE) --no-print-directory merge SET=own
+	$(MAKE) --no-print-directory sample
+
+sample:
+	$(BIN) run spec/own-sample.toml -j $(JOBS) --build build --set sample
+	$(MAKE) --no-print-directory merge SET=sample
+
+# renews the committed sample library after a change that moves its figures
+sample-lib: bin sample
+	cp build/lib/sample/tt_025C_1v80/zone_drift_sample_tt_025C_1v80.lib lib/
 
 # drift reports of einvp_1 at tt against runs on its final index that change one input each, or
 # two, and the reltol study; the base points come from the cache of ci-lib
@@ -156,6 +166,16 @@ fault-corner-key: bin
 	$(BIN) run tests/faults/einvp_1_tt.toml -j $(JOBS) --build build --set kit; \
 	$(BIN) run tests/faults/einvp_1.toml -j $(JOBS) --build build --set kit; \
 	$(BIN) merge build/runs/$$base/manifest.json build/runs/$$(cat build/runs/kit.last)/manifest.json --set kit --build build
+
+# the pull-down fault: the sample library built again from the patched netlist of zd_ebufn_4
+fault-pulldown: bin sample
+
+# own test of the sample: zd_ebufn_4 at tt run again on the index of the last sample run, whose
+# drift against that run must find nothing move; the pull-down fault makes it name the netlist
+drift-sample: bin
+	base=build/runs/$$(cat build/runs/sample.last)/manifest.json; \
+	$(BIN) run spec/own-sample.toml -j $(JOBS) --build build --set sample_index --index $$base && \
+	$(BIN) drift $$base build/runs/$$(cat build/runs/sample_index.last)/manifest.json -j $(JOBS) --expect none
 
 # arc edges of one cell and arc kind that the misses CSVs of the kit set flag outside the bound
 CELL ?= sky130_fd_sc_hd__einvn_4

@@ -34,6 +34,34 @@ fn grid_words(grid: &str) -> String {
     }
 }
 
+/// What of the deck text differs between two runs: the netlist of each driver whose subcircuit
+/// text differs, and each deck template that differs.
+pub fn deck_inputs(base: &Manifest, new: &Manifest) -> Vec<String> {
+    let mut found = Vec::new();
+    for driver in &base.inputs.drivers {
+        match new.inputs.drivers.iter().find(|other| other.name == driver.name) {
+            Some(other) if other.subcircuit != driver.subcircuit => found.push(format!("netlist of {}", driver.name)),
+            None => found.push(format!("netlist of {} (absent from run {})", driver.name, new.run)),
+            Some(_) => {}
+        }
+    }
+    let (old, now) = (&base.inputs.templates, &new.inputs.templates);
+    for (name, one, other) in [
+        ("bench", &old.bench, &now.bench),
+        ("combinational", &old.combinational, &now.combinational),
+        ("three_state_enable", &old.three_state_enable, &now.three_state_enable),
+        ("three_state_disable", &old.three_state_disable, &now.three_state_disable),
+        ("pin_capacitance", &old.pin_capacitance, &now.pin_capacitance),
+        ("z_capacitance", &old.z_capacitance, &now.z_capacitance),
+        ("resistance", &old.resistance, &now.resistance),
+    ] {
+        if one != other {
+            found.push(format!("template {name}"));
+        }
+    }
+    found
+}
+
 /// Files of the model library whose digests differ: path, base digest, new digest.
 pub fn model_files(base: &Manifest, new: &Manifest) -> Vec<(String, Option<String>, Option<String>)> {
     let old: BTreeMap<String, &str> =
@@ -201,6 +229,10 @@ pub fn markdown(summary: &Summary, compared: &[Compared]) -> String {
                 now.as_deref().unwrap_or("absent")
             );
         }
+    }
+    let decks = deck_inputs(base, new);
+    if !decks.is_empty() {
+        let _ = writeln!(text, "\nDeck inputs that differ: {}.", decks.join(", "));
     }
     if !summary.states.is_empty() {
         text.push_str("\n## Chain\n\nEach state switches one more field from the base run's input to the new run's, in the order ngspice, options, models, corner, deck.\n\n| fields switched | state |\n|---|---|\n");
@@ -625,5 +657,26 @@ mod tests {
         let missing = Expect { shares_of: Some(folder.join("absent.csv")), ..Expect::default() };
         assert!(check(&missing, &chain(0.5e-12), &[]).is_err());
         let _ = fs::remove_dir_all(&folder);
+    }
+    fn run_with(run: &str, subcircuit: &str, bench: &str) -> Manifest {
+        let driver = format!(
+            "{{\"name\":\"drv\",\"input\":\"A\",\"enable\":\"TE_B\",\"enable_level\":\"low\",\"inverting\":false,\"netlist\":\"cells/drv.spice\",\"subcircuit\":\"{subcircuit}\"}}"
+        );
+        serde_json::from_str(&format!(
+            "{{\"run\":\"{run}\",\"spec\":\"s.toml\",\"set\":\"own\",\"grid\":\"refined\",\"inputs\":{{\"options\":[],\"models\":\"m/sky130.lib.spice\",\"pull_ratio\":25.0,\"change_pct\":10.0,\"templates\":{{\"bench\":\"{bench}\",\"combinational\":\"\",\"three_state_enable\":\"\",\"three_state_disable\":\"\",\"pin_capacitance\":\"\",\"z_capacitance\":\"\",\"resistance\":\"\"}},\"drivers\":[{driver}]}},\"options\":\"\",\"ngspice\":\"\",\"models\":[],\"corners\":[],\"points\":[]}}"
+        ))
+        .unwrap()
+    }
+
+    #[test]
+    fn deck_inputs_name_the_netlist_and_the_template_that_differ() {
+        let base = run_with("base", "l=0.15", "bench");
+        assert!(deck_inputs(&base, &base).is_empty());
+        assert_eq!(deck_inputs(&base, &run_with("new", "l=0.30", "bench")), ["netlist of drv"]);
+        assert_eq!(deck_inputs(&run_with("new", "l=0.30", "bench"), &base), ["netlist of drv"]);
+        assert_eq!(deck_inputs(&base, &run_with("new", "l=0.15", "bench2")), ["template bench"]);
+        let mut other = run_with("new", "l=0.15", "bench");
+        other.inputs.drivers[0].name = "drv2".to_string();
+        assert_eq!(deck_inputs(&base, &other), ["netlist of drv (absent from run new)"]);
     }
 }

@@ -104,7 +104,19 @@ pub fn drift(request: &Request, progress: &(dyn Fn(&str) + Sync)) -> Result<Stri
         out_count,
         report::flagged(&compared).len(),
         unattributed,
-        if fields.is_empty() { "none".to_string() } else { fields.into_iter().collect::<Vec<_>>().join(", ") },
+        if fields.is_empty() {
+            "none".to_string()
+        } else {
+            let decks = report::deck_inputs(&base, &new);
+            fields
+                .into_iter()
+                .map(|field| match field {
+                    "deck" if !decks.is_empty() => format!("deck ({})", decks.join(", ")),
+                    other => other.to_string(),
+                })
+                .collect::<Vec<_>>()
+                .join(", ")
+        },
         path.len().saturating_sub(1),
         timer.seconds(),
         stem.display()
