@@ -378,3 +378,49 @@ fn missing_or_garbled_values_fail() {
     let inverted = Driver { inverting: true, ..driver };
     assert!(judge(&inverted, &values(&text).unwrap()).is_err());
 }
+
+/// Hand check of zd_ebufn_io's on-resistance: 0.1 V over the current of one output device at
+/// tt (Vgs of vdd, Vds of 0.1 V) times its copies, against the pins job's figure, which sweeps Z
+/// over the fifth of the supply next to the rail.
+#[test]
+fn io_on_resistance_against_the_current_of_one_device() {
+    let deck = [
+        "* one output device of each kind of zd_ebufn_io at tt".to_string(),
+        format!(".lib \"{}\" tt", root().join(MODELS).display()),
+        ".temp 25".to_string(),
+        "vdd vdd 0 1.8".to_string(),
+        "vdn dn 0 0.1".to_string(),
+        "vdp dp 0 1.7".to_string(),
+        "xn dn vdd 0 0 sky130_fd_pr__nfet_01v8 w=6.0 l=0.15".to_string(),
+        "xp dp 0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6.0 l=0.15".to_string(),
+        ".control".to_string(),
+        "op".to_string(),
+        "let down = -i(vdn)".to_string(),
+        "let up = i(vdp)".to_string(),
+        "echo \"zd down $&down\"".to_string(),
+        "echo \"zd up $&up\"".to_string(),
+        "quit".to_string(),
+        ".endc".to_string(),
+        ".end".to_string(),
+    ]
+    .join("\n");
+    let folder = folder("io_hand");
+    let currents = values(&run(&folder, &deck).unwrap()).unwrap();
+    let hand_down = FORCED / (7.0 * currents["down"]);
+    let hand_up = FORCED / (34.0 * currents["up"]);
+
+    let spec = zone_drift::spec::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("spec/own-ci.toml")).unwrap();
+    let setup = zone_drift::characterise::flow::setup_of(&spec, &folder).unwrap();
+    let progress = |_: &str| {};
+    let pool = zone_drift::simulate::pool::Pool::new(1, &progress).unwrap();
+    let context = zone_drift::characterise::flow::Context { spec: &spec, build: &folder, pool: &pool, setup: &setup };
+    let driver = zone_drift::characterise::flow::driver_of(spec.driver("zd_ebufn_io").unwrap()).unwrap();
+    let corner = spec.corner("tt_025C_1v80").unwrap();
+    let kit = zone_drift::liberty::header::read(spec.header_of(&corner.name)).unwrap();
+    let levels = zone_drift::simulate::bench::Levels::new(corner, &kit);
+    let (pins, _) = zone_drift::characterise::flow::measure_pins(&context, corner, &driver, &levels).unwrap();
+    let (down, up) = (pins.resistance.fall, pins.resistance.rise);
+    println!("zd_ebufn_io at tt: pull-down {down:.2} ohm against {hand_down:.2} by hand, pull-up {up:.2} ohm against {hand_up:.2}");
+    near("pull-down", down, hand_down, 0.25).unwrap();
+    near("pull-up", up, hand_up, 0.25).unwrap();
+}
