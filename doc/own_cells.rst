@@ -100,7 +100,7 @@ The kit's ebufn_4 and einvp_4 give the same figures, because both output stages 
 Length of the pull-down
 -----------------------
 
-A later fault doubles the length of zd_ebufn_4's Xpull_down from 0.15 um to 0.30 um.
+The pull-down fault (see Library and sign-off below) doubles the length of zd_ebufn_4's Xpull_down from 0.15 um to 0.30 um.
 At its finger width of 0.65 um that device stays inside nfet_01v8 bin nshort_model.38, which covers L from 0.25 um to 0.5 um and W from 0.55 um to 1.0 um.
 Integration test ``pull_down_at_twice_the_length_stays_in_its_bin`` runs the changed cell through the same testbench with no model error and prints a pull-down of 1197.7 ohm and an unchanged pull-up of 2215.8 ohm.
 
@@ -563,3 +563,37 @@ The kit cells pass the same checks, which confirms the expected levels of both p
 Two cases must fail.
 ``device_out_of_its_bin_fails`` runs a copy of zd_ebufn_lvt_4 whose pull-up has L 0.15 um, below every pfet_01v8_lvt bin (tests/cases/own_cells), and expects the model error.
 ``missing_subcircuit_fails`` asks the netlist reader for a subcircuit that the file does not hold, and runs a deck that instantiates a subcircuit name that its text does not define, and expects ngspice to report the unknown subcircuit.
+
+Area
+----
+
+The cells have no layout, so the library gives each the area that its devices take by one rule: 2.85 um² for rails, wells and pins, and 1.79 times the sum over its devices of m · W · (L + 0.31 um), the channel with the contacted diffusion beside it.
+The two factors were fitted on the LEF sizes of the kit's einvp_1 (6.256 um²) and ebufn_4 (16.266 um²), which the rule gives within 1 % (unit test ``device_area_meets_the_kit_lef_on_the_fitted_cells`` on the two netlists in tests/fixtures/netlists).
+A driver takes this rule with ``area = "devices"`` in its spec, and every device must then be an X instance of a sky130_fd_pr device with a width and a length.
+zd_ebufn_4 gets 19.15 um² by it, against 16.27 um² for the kit's ebufn_4.
+
+Library and sign-off
+--------------------
+
+spec/own.toml holds the four drivers at the five 1.8 V corners and spec/own-ci.toml at tt, the CI sample.
+The _4 cells take the kit's drive4 grid, and zd_ebufn_io the io grid, whose loads reach 60 pF beyond Z's own capacitance, about the 58 pF of a 50 cm line of 60 ohm at 70 ps/cm.
+The set is ``own`` (build/lib/own/CORNER/zone_drift_own_CORNER.lib), with the arcs of the anchors: combinational, three_state_enable and three_state_disable.
+
+CI runs signoff/own-ci.toml with its two passes as for the kit set: the first reads the arcs, ``zone-drift reconcile`` simulates each failed item again at both load conventions, ``zone-drift prune`` removes the arc edges that the convention does not explain, and the second gives the verdict.
+The locked cell list of the own libraries also holds the pre-driver gates zd_inv_2, zd_nand2_2, zd_nor2_2 and the receiver zd_rx_inv, which are not built yet and stand on the pending list as their ``present`` items.
+signoff/own.toml is the release configuration at every corner, run by ``make signoff-all`` after ``make own-lib``.
+
+lib/zone_drift_sample_tt_025C_1v80.lib is the committed sample: zd_ebufn_4 at tt from spec/own-sample.toml, made by ``make sample-lib``.
+``make ci-own`` builds it again from the points of the CI sample, and signoff's rebuilt check compares the two.
+The pull-down fault (tests/faults/pulldown_length.patch, zd_ebufn_4's pull-down at L 0.30 um) is caught twice: by the rebuilt check of the sample built again from the patched netlist, and by ``make drift-sample``, an own test that runs the sample again on the index of the last sample run and whose drift report must find nothing move.
+With the patch the drift differ names ``deck (netlist of zd_ebufn_4)`` as the cause and flags the combinational fall (+40.3 %), three_state_enable fall (+40.7 %) and three_state_disable rise (+66.2 %, the pull follows the pull-down's on-resistance) arcs and the pull-down on-resistance (+57.0 %), while the disable fall stays within tolerance.
+The combinational rise is flagged as well at slow input ramps (+13.1 % at 1.5 ns and 1.5 fF), where the longer pull-down conducts against the pull-up for longer.
+These figures come from drift run a9f295c732b0 to d04168a20d4f of ``make drift-sample`` on the patched netlist.
+
+Hand checks
+-----------
+
+``io_on_resistance_against_the_current_of_one_device`` takes the current of one output device of zd_ebufn_io (W 6.0 um, L 0.15 um) at tt with its gate at vdd and 0.1 V across it, and gives the hand figure 0.1 V over that current times the device's copies (7 for the pull-down, 34 for the pull-up).
+The pins job, which sweeps Z over the fifth of the supply next to the rail, gives 21.71 ohm down and 22.22 ohm up against 19.33 ohm and 20.07 ohm by hand, and the test fails beyond 25 %, so a factor of 2 is caught.
+The disable delays of zd_ebufn_io are held to the RC hand check of every run (*Disable arcs*), which in run 03261f66187c gives 3718.7 ps for the rise at the first transition and last load against 3737.3 ps by hand (-0.5 %, within 10 %).
+

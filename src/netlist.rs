@@ -125,7 +125,7 @@ pub fn read_lef_area(file: &Path, name: &str) -> Result<f64, String> {
 
 /// Cell area from its devices (um²): a fixed part for rails, wells and pins, and a part per
 /// device for its channel and the contacted diffusion beside it, m · W · (L + 0.31 um). The two
-/// factors are fitted on the kit's einvp_1 and ebufn_4 LEF sizes (see *Own cells*, Area).
+/// factors are fitted on the kit's einvp_1 and ebufn_4 LEF sizes (see *Own drivers*, Area).
 pub const AREA_FIXED_UM2: f64 = 2.85;
 pub const AREA_PER_DEVICE: f64 = 1.79;
 pub const DIFFUSION_UM: f64 = 0.31;

@@ -152,10 +152,11 @@ Each driver's subcircuit must be in its netlist with its function's input, its e
 | `unit` | `cargo fmt --check`, then the library tests without ngspice or the PDK, then the tests under tests/ on ngspice |
 | `lock` | signoff's lock check under the name of every configuration in signoff/ |
 | `ci-lib` | characterises spec/ci.toml (the three anchors at the five 1.8 V corners) into build/lib/kit/ |
+| `ci-own` | characterises spec/own-ci.toml (the four own drivers at tt) into build/lib/own/, and the sample of zd_ebufn_4 into build/lib/sample/ |
 | `drift` | the drift demonstration runs and the reltol study, on the cache of `ci-lib` |
-| `first-pass` | signoff's arcs and reference checks on every corner's library, then `reconcile` |
+| `first-pass` | signoff's arcs and reference checks on every corner's kit library and its arcs check on the own library, then `reconcile` of each |
 | `prune` | `prune`, `medians` and `first-index` on the libraries |
-| `signoff` | `signoff run signoff/kit.toml`, whose last line is the verdict that counts |
+| `signoff` | `signoff run signoff/kit.toml` and `signoff run signoff/own-ci.toml`, whose last lines are the verdicts that count |
 | `checks` | the enable-only medians, `reconcile --rows`, the pending gate, the OpenSTA slew test and the histograms |
 
 ## Reference manual
@@ -165,6 +166,7 @@ The pages under doc/ give the detail.
 | Page | Subject |
 |---|---|
 | doc/method.rst | benches, grid classes, refinement, the accuracy bound, the largest step, the load convention and the model include |
+| doc/own_cells.rst | the own drivers: devices, drive, area rule, library, sign-off, the pull-down fault and the hand checks |
 | doc/cost.rst | the cost of a cell and corner, the bench table before and after the model include and the probing order, and what is left |
 | doc/disable_arcs.rst | the three_state_disable bench and its checks |
 | doc/records.rst | the cache, run records, frozen and indexed runs, the drift report and the reltol study |
