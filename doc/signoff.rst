@@ -23,7 +23,15 @@ Configurations
    * - signoff/kit.toml
      - second pass and verdict, a ``lib`` for every corner whose medians pass, and the two fault builds
    * - signoff/own.limits.toml, own-ci.limits.toml
-     - locked limits of the own cells, which are not built (``zd:unbuilt:own_cells_1v8``)
+     - locked limits: kind ``models``, kit ``sky130`` (transistor level), the eight own 1.8 V cells at the five corners and at tt
+   * - signoff/own-ci-first.toml
+     - first pass of the own library's CI sample, run with ``--only arcs``
+   * - signoff/own-ci.toml
+     - second pass and verdict of the own CI sample, each cell's netlist from cells/, the rebuilt check of the sample library and the two entries of the pull-down fault
+   * - signoff/own.toml
+     - release configuration of the own library at the five corners, run by ``make signoff-all``
+
+The pre-driver gates and the receiver of the own cell list are not built yet, and their ``present`` items stand on the pending list (*Own drivers*, Library and sign-off).
 
 signoff's lock check requires the locked limits files to equal those of the shared lock, and every configuration to include a locked limits file.
 A corner is left out of a configuration by giving it no ``lib``, and it must then stand on the pending list as NAME:liberty:CORNER/present.
@@ -174,7 +182,7 @@ The ``tool:`` rows are copied into the list from build/reports/tool-rows.txt.
 Fault builds
 ------------
 
-signoff/kit.toml plants two faults, each a patch in tests/faults/ that starts with the words "Deliberate test bug", and the polarity fault has two entries with two catches.
+signoff/kit.toml plants two faults and signoff/own-ci.toml one, each a patch in tests/faults/ that starts with the words "Deliberate test bug", and the polarity and pull-down faults have two entries with two catches each.
 Each fault target saves the name of the base run, characterises its own small spec into the same build folder and merges its record over the base record.
 
 .. list-table::
@@ -193,6 +201,12 @@ Each fault target saves the name of the base run, characterises its own small sp
    * - the point key leaves out the corner field
      - ``make fault-corner-key``: einvp_1 at tt fills the cache, then einvp_1 at tt and ss takes every ss point from the tt entries
      - signoff arcs on einvp_1's A to Z fall delay at ss_100C_1v60
+   * - zd_ebufn_4's output pull-down at twice its length (signoff/own-ci.toml)
+     - ``make fault-pulldown``: the sample library of zd_ebufn_4 at tt built again from the patched netlist
+     - signoff rebuilt against lib/zone_drift_sample_tt_025C_1v80.lib
+   * - the same patch (entry ``pulldown_length_drift``)
+     - none
+     - the own test ``make drift-sample``, whose drift report must find nothing move and names ``deck (netlist of zd_ebufn_4)``
 
 The direct-run check runs leniently, so the polarity fault still writes a library for signoff to judge.
 Its build (run c8731e2fc2d3) leaves all six arc edges of einvn_4 out through failed direct-run points (46 of 48 fail, each of the 12 disable points because Z is not held) and writes the inverted three_state.
