@@ -33,6 +33,20 @@ fn root() -> PathBuf {
     PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set"))
 }
 
+/// The tt section of the kit's models, reduced to the devices of the netlists as every job of
+/// the project loads it, so that each run here loads in a fraction of a second.
+fn models_card(netlists: &[&str]) -> String {
+    let text = zone_drift::simulate::include::generate(&root().join(MODELS), "tt", netlists)
+        .unwrap_or_else(|error| panic!("{}", error));
+    let name = format!("models-{}.spice", &zone_drift::common::sha256(text.as_bytes())[..12]);
+    let path = Path::new(env!("CARGO_TARGET_TMPDIR")).join("own_cells").join(name);
+    fs::create_dir_all(path.parent().unwrap()).unwrap();
+    let partial = path.with_extension(format!("{}.partial", std::process::id()));
+    fs::write(&partial, &text).unwrap();
+    fs::rename(&partial, &path).unwrap();
+    format!(".include \"{}\"", path.display())
+}
+
 fn folder(test: &str) -> PathBuf {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("own_cells").join(test);
     let _ = fs::remove_dir_all(&folder);
@@ -79,7 +93,7 @@ fn instance(driver: &Driver, name: &str, a: &str, enable: bool, z: &str) -> Resu
 fn deck(drivers: &[Driver]) -> Result<String, String> {
     let mut lines = vec![
         "* own cells at tt".to_string(),
-        format!(".lib \"{}\" tt", root().join(MODELS).display()),
+        models_card(&drivers.iter().map(|driver| driver.subcircuit.text.as_str()).collect::<Vec<_>>()),
         ".temp 25".to_string(),
         format!(".param vdd={}", VDD),
     ];
@@ -386,7 +400,7 @@ fn missing_or_garbled_values_fail() {
 fn io_on_resistance_against_the_current_of_one_device() {
     let deck = [
         "* one output device of each kind of zd_ebufn_io at tt".to_string(),
-        format!(".lib \"{}\" tt", root().join(MODELS).display()),
+        models_card(&["xn sky130_fd_pr__nfet_01v8\nxp sky130_fd_pr__pfet_01v8_hvt\n"]),
         ".temp 25".to_string(),
         "vdd vdd 0 1.8".to_string(),
         "vdn dn 0 0.1".to_string(),
