@@ -484,6 +484,7 @@ fn run(
         spec::set_option(&mut spec, option)?;
     }
     spec::check_drivers(&spec).map_err(|errors| errors.to_string())?;
+    flow::check_bins(&spec)?;
     if !set.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || set.is_empty() {
         return Err(format!("--set {}: letters, digits and underscores only", set));
     }

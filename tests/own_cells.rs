@@ -438,3 +438,28 @@ fn io_on_resistance_against_the_current_of_one_device() {
     near("pull-down", down, hand_down, 0.25).unwrap();
     near("pull-up", up, hand_up, 0.25).unwrap();
 }
+
+/// Every device of the own and the kit specs lies in a bin of its model, and a device out of
+/// every bin fails the spec before any simulation.
+#[test]
+fn devices_out_of_their_bins_fail_before_any_simulation() {
+    let project = Path::new(env!("CARGO_MANIFEST_DIR"));
+    for name in ["spec/own.toml", "spec/ci.toml"] {
+        let spec = zone_drift::spec::read(&project.join(name)).unwrap();
+        zone_drift::characterise::flow::check_bins(&spec).unwrap_or_else(|error| panic!("{name}: {error}"));
+    }
+
+    let text = fs::read_to_string(project.join("spec/own-ci.toml")).unwrap().replace(
+        "name = \"zd_ebufn_lvt_4\"\nnetlist = \"cells/zd_ebufn_lvt_4.spice\"",
+        "name = \"zd_ebufn_lvt_short\"\nnetlist = \"tests/cases/own_cells/zd_ebufn_lvt_short.spice\"",
+    );
+    assert!(text.contains("zd_ebufn_lvt_short"));
+    let spec = zone_drift::spec::parse(&text, &project.join("spec/own-ci.toml")).unwrap();
+    let error = zone_drift::characterise::flow::check_bins(&spec).unwrap_err();
+    assert!(
+        error.contains(
+            "zd_ebufn_lvt_short Xpull_up: sky130_fd_pr__pfet_01v8_lvt with L 0.15 um and W 1 um lies in no bin"
+        ),
+        "{error}"
+    );
+}

@@ -11,6 +11,7 @@ use crate::liberty::{reader, writer};
 use crate::netlist;
 use crate::simulate::bench::{self, Driver, Kind, Levels, Outcome, Pin, Pins, Point, RiseFall};
 use crate::simulate::deck::{Templates, SHIPPED};
+use crate::simulate::include;
 use crate::simulate::job::{self, Job, Ran, Setup, Timer};
 use crate::simulate::kinds::{disable, resistance};
 use crate::simulate::pool::{self, Pool, Role};
@@ -131,6 +132,45 @@ pub fn setup_of(spec: &spec::Spec, build: &Path) -> Result<Setup, String> {
         netlists.push(netlist::read_subcircuit(&driver.netlist, &driver.name)?.text);
     }
     Ok(Setup::reduced(spec.kit.models.clone(), spec.options.clone(), build, netlists))
+}
+
+/// Every device of every driver must lie in a size bin of its model at each section that the
+/// spec runs, because ngspice would otherwise stop at the first job of the cell.
+pub fn check_bins(spec: &spec::Spec) -> Result<(), String> {
+    let mut subcircuits = Vec::new();
+    for driver in &spec.drivers {
+        subcircuits.push(netlist::read_subcircuit(&driver.netlist, &driver.name)?);
+    }
+    let texts: Vec<&str> = subcircuits.iter().map(|subcircuit| subcircuit.text.as_str()).collect();
+    let mut sections: Vec<&str> = spec.corners.iter().map(|corner| corner.process.as_str()).collect();
+    sections.dedup();
+    let mut errors = Vec::new();
+    for section in sections {
+        let text = include::generate(&spec.kit.models, section, &texts)?;
+        let bins = include::bins(&text)?;
+        let scale = include::scale(&text)?;
+        for subcircuit in &subcircuits {
+            for device in netlist::devices(subcircuit)? {
+                let (length, width) = (device.l * scale, device.w * scale);
+                match bins.get(&device.model.to_ascii_lowercase()) {
+                    Some(found) if include::in_a_bin(found, length, width) => {}
+                    Some(_) => errors.push(format!(
+                        "{} {}: {} with L {} um and W {} um lies in no bin of {} at section {}",
+                        subcircuit.name, device.name, device.model, device.l, device.w, device.model, section
+                    )),
+                    None => errors.push(format!(
+                        "{} {}: the models of section {} hold no binned {}",
+                        subcircuit.name, device.name, section, device.model
+                    )),
+                }
+            }
+        }
+    }
+    if errors.is_empty() {
+        Ok(())
+    } else {
+        Err(errors.join("\n"))
+    }
 }
 
 pub fn driver_of(spec_driver: &spec::Driver) -> Result<Driver, String> {

@@ -312,6 +312,72 @@ fn parameter_names(joined: &str) -> Result<Vec<String>, String> {
     Ok(names)
 }
 
+/// The size bins of every binned model in a generated include, by the subcircuit that holds
+/// them (lower case): lmin, lmax, wmin and wmax in metres.
+pub fn bins(text: &str) -> Result<BTreeMap<String, Vec<[f64; 4]>>, String> {
+    let mut found: BTreeMap<String, Vec<[f64; 4]>> = BTreeMap::new();
+    let mut inside: Option<String> = None;
+    for (line, card) in cards(text) {
+        let words = words(&card);
+        match words.first().map(String::as_str) {
+            Some(".subckt") => inside = words.get(1).cloned(),
+            Some(word) if word.starts_with(".ends") => inside = None,
+            Some(".model") => {
+                let (Some(subcircuit), Some(name)) = (&inside, words.get(1)) else {
+                    continue;
+                };
+                if bin_base(name) == name.as_str() {
+                    continue;
+                }
+                let value = |key: &str| -> Result<f64, String> {
+                    let at = card
+                        .joined
+                        .to_ascii_lowercase()
+                        .split_whitespace()
+                        .collect::<Vec<_>>()
+                        .join(" ")
+                        .replace(" = ", "=")
+                        .split(' ')
+                        .find_map(|word| word.strip_prefix(&format!("{key}=")).map(str::to_string));
+                    at.and_then(|number| number.parse::<f64>().ok())
+                        .ok_or_else(|| format!("line {line}: model {name} gives no number for {key}"))
+                };
+                let bin = [value("lmin")?, value("lmax")?, value("wmin")?, value("wmax")?];
+                found.entry(subcircuit.clone()).or_default().push(bin);
+            }
+            _ => {}
+        }
+    }
+    Ok(found)
+}
+
+/// The scale that the include's `.option scale=` sets on instance sizes, 1 where none does.
+pub fn scale(text: &str) -> Result<f64, String> {
+    let mut found = 1.0;
+    for (line, card) in cards(text) {
+        let words = words(&card);
+        if !matches!(words.first().map(String::as_str), Some(".option" | ".options")) {
+            continue;
+        }
+        for word in words.iter().skip(1) {
+            if let Some(value) = word.strip_prefix("scale=") {
+                found = crate::netlist::spice_number(value)
+                    .ok_or_else(|| format!("line {line}: scale {value} is not a number"))?;
+            }
+        }
+    }
+    Ok(found)
+}
+
+/// Whether a device of length and width in metres lies in one of the bins, ends included as
+/// ngspice takes them (within 1e-15 m).
+pub fn in_a_bin(bins: &[[f64; 4]], length: f64, width: f64) -> bool {
+    let within = |value: f64, low: f64, high: f64| {
+        (value - low).abs() < 1e-15 || (value - high).abs() < 1e-15 || (low < value && value < high)
+    };
+    bins.iter().any(|[lmin, lmax, wmin, wmax]| within(length, *lmin, *lmax) && within(width, *wmin, *wmax))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -420,5 +486,30 @@ mod tests {
         assert_eq!(written.keys().collect::<Vec<_>>(), ["a", "b"]);
         assert!(fs::read_to_string(&written["b"]).unwrap().contains(".param corner_factor=2"));
         fs::remove_dir_all(&folder).unwrap();
+    }
+    #[test]
+    fn bins_and_scale_of_an_include() {
+        let text = generate(&case("kit/top.lib"), "a", &["X1 d g s b dev_binned w=0.5 l=0.15\n"]).unwrap();
+        let found = bins(&text).unwrap();
+        assert_eq!(found["dev_binned"], vec![[1.5e-7, 1.8e-7, 4.2e-7, 1e-6], [1.8e-7, 5e-7, 4.2e-7, 1e-6]]);
+        assert!(!found.contains_key("dev_n"));
+        assert_eq!(scale(&text).unwrap(), 1e-6);
+        assert_eq!(scale("* none\n").unwrap(), 1.0);
+        assert!(scale(".option scale=abc\n").unwrap_err().contains("not a number"));
+        let garbled = ".subckt d a\n.model m.1 nmos lmin=1 lmax=x wmin=1 wmax=2\n.ends\n";
+        assert!(bins(garbled).unwrap_err().contains("model m.1 gives no number for lmax"));
+    }
+
+    #[test]
+    fn a_device_lies_in_a_bin_with_its_ends_and_not_past_them() {
+        let two = [[1.5e-7, 1.8e-7, 4.2e-7, 1e-6], [1.8e-7, 5e-7, 4.2e-7, 1e-6]];
+        assert!(in_a_bin(&two, 1.5e-7, 4.2e-7));
+        assert!(in_a_bin(&two, 1.8e-7, 1e-6));
+        assert!(in_a_bin(&two, 3e-7, 6.5e-7));
+        assert!(!in_a_bin(&two, 1.4999e-7, 6.5e-7));
+        assert!(!in_a_bin(&two, 5.0001e-7, 6.5e-7));
+        assert!(!in_a_bin(&two, 3e-7, 4.1999e-7));
+        assert!(!in_a_bin(&two, 3e-7, 1.0001e-6));
+        assert!(!in_a_bin(&[], 3e-7, 6.5e-7));
     }
 }

@@ -22,3 +22,9 @@ rh d s {helper_r}
 .subckt dev_unused a b
 r1 a b {lonely}
 .ends dev_unused
+.subckt dev_binned d g s b l=1 w=1
+mb d g s b bmod l={l} w={w}
+.model bmod.0 nmos level=54 lmin = 1.5e-7 lmax = 1.8e-7
++ wmin = 4.2e-7 wmax = 1e-6
+.model bmod.1 nmos level=54 lmin=1.8e-7 lmax=5e-7 wmin=4.2e-7 wmax=1e-6
+.ends dev_binned
