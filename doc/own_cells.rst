@@ -564,6 +564,166 @@ Two cases must fail.
 ``device_out_of_its_bin_fails`` runs a copy of zd_ebufn_lvt_4 whose pull-up has L 0.15 um, below every pfet_01v8_lvt bin (tests/cases/own_cells), and expects the model error.
 ``missing_subcircuit_fails`` asks the netlist reader for a subcircuit that the file does not hold, and runs a deck that instantiates a subcircuit name that its text does not define, and expects ngspice to report the unknown subcircuit.
 
+Figures at the five corners
+---------------------------
+
+Run 22b5fa09a1dd (``make own-lib`` on spec/own.toml) gives the figures below, all from the pins job and the run's cost.
+The on-resistance is the pins job's, which sweeps Z over the fifth of the supply next to the rail, so it lies about a tenth above the 0.1 V figures of the tables above.
+Every one of the 120 arc edges is written, and no point lies outside 5 % or 2 ps.
+zd_ebufn_4 at tt took every point from the cache of a run of the sample, so its cost reads 0 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 14 14 14 12 12
+
+   * - Cell
+     - Corner
+     - Pull-up (ohm)
+     - Pull-down (ohm)
+     - Z rise/fall (fF)
+     - Arc edges left out
+     - Core-seconds
+   * - zd_ebufn_4
+     - tt_025C_1v80
+     - 2434.5
+     - 836.8
+     - 1.025/1.025
+     - 0
+     - 0.0
+   * - zd_ebufn_4
+     - ss_100C_1v60
+     - 3304.4
+     - 1366.4
+     - 1.080/1.080
+     - 0
+     - 101.9
+   * - zd_ebufn_4
+     - ff_n40C_1v95
+     - 2108.0
+     - 552.0
+     - 0.973/0.973
+     - 0
+     - 125.5
+   * - zd_ebufn_4
+     - sf_025C_1v80
+     - 2789.5
+     - 767.7
+     - 1.013/1.013
+     - 0
+     - 133.7
+   * - zd_ebufn_4
+     - fs_025C_1v80
+     - 2139.8
+     - 920.3
+     - 1.031/1.031
+     - 0
+     - 97.1
+   * - zd_einvp_4
+     - tt_025C_1v80
+     - 2434.5
+     - 836.8
+     - 1.025/1.025
+     - 0
+     - 144.2
+   * - zd_einvp_4
+     - ss_100C_1v60
+     - 3304.4
+     - 1366.4
+     - 1.080/1.080
+     - 0
+     - 106.6
+   * - zd_einvp_4
+     - ff_n40C_1v95
+     - 2108.0
+     - 552.0
+     - 0.973/0.973
+     - 0
+     - 153.5
+   * - zd_einvp_4
+     - sf_025C_1v80
+     - 2789.5
+     - 767.7
+     - 1.013/1.013
+     - 0
+     - 156.5
+   * - zd_einvp_4
+     - fs_025C_1v80
+     - 2139.8
+     - 920.3
+     - 1.031/1.031
+     - 0
+     - 98.2
+   * - zd_ebufn_lvt_4
+     - tt_025C_1v80
+     - 2448.2
+     - 719.7
+     - 0.786/0.789
+     - 0
+     - 147.6
+   * - zd_ebufn_lvt_4
+     - ss_100C_1v60
+     - 3479.1
+     - 1182.4
+     - 0.834/0.843
+     - 0
+     - 100.1
+   * - zd_ebufn_lvt_4
+     - ff_n40C_1v95
+     - 1811.6
+     - 488.7
+     - 0.745/0.745
+     - 0
+     - 139.2
+   * - zd_ebufn_lvt_4
+     - sf_025C_1v80
+     - 2901.7
+     - 666.4
+     - 0.787/0.787
+     - 0
+     - 131.3
+   * - zd_ebufn_lvt_4
+     - fs_025C_1v80
+     - 2167.5
+     - 786.1
+     - 0.762/0.893
+     - 0
+     - 110.2
+   * - zd_ebufn_io
+     - tt_025C_1v80
+     - 22.2
+     - 21.7
+     - 68.668/68.659
+     - 0
+     - 237.7
+   * - zd_ebufn_io
+     - ss_100C_1v60
+     - 28.6
+     - 32.0
+     - 72.519/72.509
+     - 0
+     - 240.3
+   * - zd_ebufn_io
+     - ff_n40C_1v95
+     - 24.0
+     - 13.1
+     - 65.108/65.098
+     - 0
+     - 259.5
+   * - zd_ebufn_io
+     - sf_025C_1v80
+     - 24.6
+     - 20.7
+     - 70.569/70.559
+     - 0
+     - 236.7
+   * - zd_ebufn_io
+     - fs_025C_1v80
+     - 20.1
+     - 22.8
+     - 66.402/66.393
+     - 0
+     - 213.8
+
 Area
 ----
 
