@@ -754,6 +754,6 @@ Hand checks
 -----------
 
 ``io_on_resistance_against_the_current_of_one_device`` takes the current of one output device of zd_ebufn_io (W 6.0 um, L 0.15 um) at tt with its gate at vdd and 0.1 V across it, and gives the hand figure 0.1 V over that current times the device's copies (7 for the pull-down, 34 for the pull-up).
-The pins job, which sweeps Z over the fifth of the supply next to the rail, gives 21.71 ohm down and 22.22 ohm up against 19.33 ohm and 20.07 ohm by hand, and the test fails beyond 25 %, so a factor of 2 is caught.
-The disable delays of zd_ebufn_io are held to the RC hand check of every run (*Disable arcs*), which in run 03261f66187c gives 3718.7 ps for the rise at the first transition and last load against 3737.3 ps by hand (-0.5 %, within 10 %).
+The pins job, which sweeps Z over the fifth of the supply next to the rail, gives 21.71 ohm down and 22.22 ohm up against 19.33 ohm and 20.07 ohm from the device current, and the test fails beyond 25 %, so a factor of 2 is caught.
+The disable delays of zd_ebufn_io are held to the RC hand check of every run (*Disable arcs*), which in run 03261f66187c gives 3718.7 ps for the rise at the first transition and last load against an RC figure of 3737.3 ps (-0.5 %, within 10 %).
 

@@ -434,7 +434,7 @@ fn io_on_resistance_against_the_current_of_one_device() {
     let levels = zone_drift::simulate::bench::Levels::new(corner, &kit);
     let (pins, _) = zone_drift::characterise::flow::measure_pins(&context, corner, &driver, &levels).unwrap();
     let (down, up) = (pins.resistance.fall, pins.resistance.rise);
-    println!("zd_ebufn_io at tt: pull-down {down:.2} ohm against {hand_down:.2} by hand, pull-up {up:.2} ohm against {hand_up:.2}");
+    println!("zd_ebufn_io at tt: pull-down {down:.2} ohm against {hand_down:.2} from one device, pull-up {up:.2} ohm against {hand_up:.2}");
     near("pull-down", down, hand_down, 0.25).unwrap();
     near("pull-up", up, hand_up, 0.25).unwrap();
 }
