@@ -237,7 +237,7 @@ impl Refiner {
             return refiner;
         }
 
-        refiner.start_round();
+        refiner.start_pass(Stage::Base);
         refiner
     }
 
@@ -370,13 +370,14 @@ impl Refiner {
         self.set_batch(points);
     }
 
-    /// New grid points and the centre of every new cell; the edges follow once these are known.
-    fn start_round(&mut self) {
+    /// New grid points and the centre of every new cell, the first batch of a round (`Base`) or
+    /// of the final pass (`FinalCentres`); the edges follow once these are known.
+    fn start_pass(&mut self, stage: Stage) {
         self.probes = self.centre_probes();
         let mut points = self.grid_points();
         points.extend(self.probes.iter().map(|p| (p.x, p.y)));
         self.set_batch(points);
-        self.stage = Stage::Base;
+        self.stage = stage;
     }
 
     fn set_batch(&mut self, mut points: Vec<(f64, f64)>) {
@@ -623,14 +624,10 @@ impl Refiner {
         }
 
         if added && !dropped_1 && !dropped_2 && self.rounds < self.limits.rounds {
-            self.start_round();
+            self.start_pass(Stage::Base);
         } else if added {
             // one more pass probes the intervals just made, and adds nothing
-            self.probes = self.centre_probes();
-            let mut points = self.grid_points();
-            points.extend(self.probes.iter().map(|p| (p.x, p.y)));
-            self.set_batch(points);
-            self.stage = Stage::FinalCentres;
+            self.start_pass(Stage::FinalCentres);
         } else {
             self.misses = self.final_misses()?;
             self.probes.clear();

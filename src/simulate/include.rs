@@ -58,27 +58,6 @@ pub fn generate(top: &Path, section: &str, netlists: &[&str]) -> Result<String, 
     Ok(text)
 }
 
-/// The include of each section, written under `folder` as SECTION.spice.
-pub fn write(
-    folder: &Path,
-    top: &Path,
-    sections: &[&str],
-    netlists: &[&str],
-) -> Result<BTreeMap<String, PathBuf>, String> {
-    fs::create_dir_all(folder).map_err(|error| format!("{}: {}", folder.display(), error))?;
-    let mut written = BTreeMap::new();
-    for section in sections {
-        if written.contains_key(*section) {
-            continue;
-        }
-        let text = generate(top, section, netlists)?;
-        let path = folder.join(format!("{}.spice", section));
-        fs::write(&path, text).map_err(|error| format!("{}: {}", path.display(), error))?;
-        written.insert(section.to_string(), path);
-    }
-    Ok(written)
-}
-
 /// Which parts to keep: a definition whose name is wanted, and whatever its own text names, to
 /// the end. A model named NAME.N is a bin of NAME.
 fn reach(parts: &[Part], mut wanted: BTreeSet<String>) -> Vec<bool> {
@@ -479,14 +458,6 @@ mod tests {
         }
     }
 
-    #[test]
-    fn write_names_each_section_once() {
-        let folder = std::env::temp_dir().join(format!("zone-drift-include-{}", std::process::id()));
-        let written = write(&folder, &case("kit/top.lib"), &["a", "b", "a"], &["X1 d g s b dev_n\n"]).unwrap();
-        assert_eq!(written.keys().collect::<Vec<_>>(), ["a", "b"]);
-        assert!(fs::read_to_string(&written["b"]).unwrap().contains(".param corner_factor=2"));
-        fs::remove_dir_all(&folder).unwrap();
-    }
     #[test]
     fn bins_and_scale_of_an_include() {
         let text = generate(&case("kit/top.lib"), "a", &["X1 d g s b dev_binned w=0.5 l=0.15\n"]).unwrap();
