@@ -2,6 +2,7 @@ use std::collections::HashMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicU64, Ordering};
 
 use zone_drift::netlist::{read_subcircuit, Subcircuit};
 
@@ -41,7 +42,10 @@ fn models_card(netlists: &[&str]) -> String {
     let name = format!("models-{}.spice", &zone_drift::common::sha256(text.as_bytes())[..12]);
     let path = Path::new(env!("CARGO_TARGET_TMPDIR")).join("own_cells").join(name);
     fs::create_dir_all(path.parent().unwrap()).unwrap();
-    let partial = path.with_extension(format!("{}.partial", std::process::id()));
+    // tests of one process may write the same include at once, so each writes its own file first
+    static WRITES: AtomicU64 = AtomicU64::new(0);
+    let write = WRITES.fetch_add(1, Ordering::SeqCst);
+    let partial = path.with_extension(format!("{}.{}.partial", std::process::id(), write));
     fs::write(&partial, &text).unwrap();
     fs::rename(&partial, &path).unwrap();
     format!(".include \"{}\"", path.display())
