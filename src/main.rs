@@ -507,16 +507,17 @@ fn run(
 
     // one thread per cell and corner, each waiting on the one pool for its ngspice jobs
     let timer = Timer::start();
-    let tasks: Vec<(&spec::Driver, &(Corner, KitHeader, PathBuf))> =
-        headers.iter().flat_map(|entry| spec.drivers.iter().map(move |driver| (driver, entry))).collect();
+    let cells = flow::cells_of(&spec);
+    let tasks: Vec<(flow::CellSpec, &(Corner, KitHeader, PathBuf))> =
+        headers.iter().flat_map(|entry| cells.iter().map(move |cell| (*cell, entry))).collect();
     let results: Vec<Result<Characterised, String>> = std::thread::scope(|scope| {
         let handles: Vec<_> = tasks
             .iter()
-            .map(|(driver, (corner, header, _))| {
+            .map(|(cell, (corner, header, _))| {
                 let context = &context;
                 scope.spawn(move || {
-                    flow::characterise(context, driver, corner, header)
-                        .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))
+                    flow::characterise(context, *cell, corner, header)
+                        .map_err(|error| format!("{} {}: {}", cell.name(), corner.name, error))
                 })
             })
             .collect();
@@ -651,7 +652,11 @@ fn write_cell(
         name: name.clone(),
         lib: Some(lib),
         templates: Some(templates),
-        pins: record::pin_figures(&cell.pins),
+        pins: if cell.inputs.is_empty() {
+            record::pin_figures(&cell.pins)
+        } else {
+            record::input_figures(&cell.inputs)
+        },
         arcs: cell.index.clone(),
         cost: report::Cost::of(cell),
         left_out,
@@ -670,6 +675,13 @@ fn run_frozen(
     pool: &Pool,
     setup: &Setup,
 ) -> Result<(), String> {
+    if let Some(gate) = spec.gates.first() {
+        return Err(format!(
+            "{}: gate {} cannot run on a frozen grid, which serves drivers only",
+            spec.file.display(),
+            gate.name
+        ));
+    }
     let setting = flow::Setting { pool, build, setup: setup.clone(), templates: &SHIPPED };
     let names: Vec<String> = headers.iter().map(|(corner, _, _)| corner.name.clone()).collect();
     let paired: Vec<Option<usize>> = match base {
@@ -693,7 +705,7 @@ fn run_frozen(
                     flow::Frozen::Index(cell.arcs.clone())
                 }
                 _ => {
-                    let grid = spec.grid(driver);
+                    let grid = spec.grid(&driver.class);
                     flow::Frozen::Start { transition_ns: grid.transition_ns.clone(), load_pf: grid.load_pf.clone() }
                 }
             };

@@ -67,6 +67,18 @@ pub fn pin_figures(pins: &Pins) -> BTreeMap<String, f64> {
 }
 
 /// The cell record of a frozen run, which holds no library fragment.
+/// A gate's pin figures: each input's capacitance and the on-resistance of its bench.
+pub fn input_figures(inputs: &[(String, Pins)]) -> BTreeMap<String, f64> {
+    let mut figures = BTreeMap::new();
+    for (pin, pins) in inputs {
+        for (what, pair) in [("capacitance", pins.input), ("resistance", pins.resistance)] {
+            figures.insert(format!("{}_{}_rise", pin, what), pair.rise);
+            figures.insert(format!("{}_{}_fall", pin, what), pair.fall);
+        }
+    }
+    figures
+}
+
 pub fn frozen_cell(name: &str, run: &FrozenRun) -> CellFiles {
     CellFiles {
         name: name.to_string(),
@@ -168,6 +180,7 @@ impl DriverRecord {
             enable_level,
             inverting: self.inverting,
             subcircuit: netlist::subcircuit(&self.subcircuit, &self.name, &self.netlist)?,
+            gate: None,
         })
     }
 }

@@ -9,6 +9,7 @@ use serde::Deserialize;
 use toml::Spanned;
 
 use crate::common::{Corner, Level};
+use crate::function::{self, Sensitised};
 use crate::liberty::header;
 use crate::liberty::writer::Disable;
 use crate::netlist::{self, Netlist};
@@ -42,6 +43,7 @@ pub struct Spec {
     pub corner_headers: BTreeMap<String, PathBuf>,
     pub grids: BTreeMap<String, Grid>,
     pub drivers: Vec<Driver>,
+    pub gates: Vec<Gate>,
     pub disable: Disable,
 }
 
@@ -73,6 +75,21 @@ pub struct Driver {
     pub class: String,
     pub area: Area,
 }
+
+/// A combinational cell whose output Y is never three-state, such as a pre-driver gate or the
+/// receiver. Each input is characterised with the other held at the level that lets it move Y.
+#[derive(Debug, Clone)]
+pub struct Gate {
+    pub name: String,
+    pub netlist: PathBuf,
+    pub function: String,
+    pub inputs: Vec<Sensitised>,
+    pub class: String,
+    pub area: Area,
+}
+
+/// The output pin of every gate.
+pub const GATE_OUTPUT: &str = "Y";
 
 /// Where a cell's area comes from: the kit's LEF macro, or the devices of its netlist by the
 /// rule of `netlist::device_area` for cells that have no layout.
@@ -106,14 +123,18 @@ impl Spec {
         self.drivers.iter().find(|driver| driver.name == name)
     }
 
+    pub fn gate(&self, name: &str) -> Option<&Gate> {
+        self.gates.iter().find(|gate| gate.name == name)
+    }
+
     pub fn corner(&self, name: &str) -> Option<&Corner> {
         self.corners.iter().find(|corner| corner.name == name)
     }
 
-    /// Panics if the driver's class is not a grid of this spec, which
-    /// cannot happen for a driver taken from it.
-    pub fn grid(&self, driver: &Driver) -> &Grid {
-        &self.grids[&driver.class]
+    /// Panics if the class is not a grid of this spec, which cannot
+    /// happen for the class of a cell taken from it.
+    pub fn grid(&self, class: &str) -> &Grid {
+        &self.grids[class]
     }
 
     /// The kit Liberty whose header serves a corner: its own, or `kit.header`.
@@ -215,8 +236,8 @@ fn parse_with(text: &str, file: &Path, lookup: &Lookup) -> Result<Spec, SpecErro
     }
 
     // drivers
-    if raw.driver.is_empty() {
-        return Err(fail("driver".into(), "at least one [[driver]] is required".into()));
+    if raw.driver.is_empty() && raw.gate.is_empty() {
+        return Err(fail("driver".into(), "at least one [[driver]] or [[gate]] is required".into()));
     }
     let mut drivers: Vec<Driver> = Vec::new();
     for (index, driver) in raw.driver.into_iter().enumerate() {
@@ -233,20 +254,8 @@ fn parse_with(text: &str, file: &Path, lookup: &Lookup) -> Result<Spec, SpecErro
             "low" => Level::Low,
             other => return Err(fail(key("enable_level"), format!("unknown level `{other}`, expected high or low"))),
         };
-        if !grids.contains_key(&driver.class) {
-            let classes: Vec<&str> = grids.keys().map(String::as_str).collect();
-            return Err(fail(
-                key("class"),
-                format!("no grid class `{}`, the spec defines: {}", driver.class, classes.join(", ")),
-            ));
-        }
-        let area = match driver.area.as_deref() {
-            None | Some("lef") => Area::Lef,
-            Some("devices") => Area::Devices,
-            Some(other) => {
-                return Err(fail(key("area"), format!("unknown area source `{other}`, expected lef or devices")))
-            }
-        };
+        check_class(&driver.class, &grids).map_err(|m| fail(key("class"), m))?;
+        let area = area_of(driver.area.as_deref()).map_err(|m| fail(key("area"), m))?;
         drivers.push(Driver {
             name: driver.name,
             netlist,
@@ -258,6 +267,28 @@ fn parse_with(text: &str, file: &Path, lookup: &Lookup) -> Result<Spec, SpecErro
             class: driver.class,
             area,
         });
+    }
+
+    // gates
+    let mut gates: Vec<Gate> = Vec::new();
+    for (index, gate) in raw.gate.into_iter().enumerate() {
+        let key = |field: &str| format!("gate[{index}].{field}");
+        check_name(&gate.name).map_err(|m| fail(key("name"), m))?;
+        if drivers.iter().any(|driver| driver.name == gate.name) || gates.iter().any(|other| other.name == gate.name) {
+            return Err(fail(key("name"), format!("cell name `{}` is already used", gate.name)));
+        }
+        let netlist = existing_file(&gate.netlist, lookup).map_err(|m| fail(key("netlist"), m))?;
+        let expression = function::parse(&gate.function).map_err(|m| fail(key("function"), m))?;
+        let pins = expression.pins();
+        if let Some(pin) =
+            pins.iter().find(|pin| pin.eq_ignore_ascii_case(GATE_OUTPUT) || pin.eq_ignore_ascii_case("Z"))
+        {
+            return Err(fail(key("function"), format!("`{}` uses the output pin {} as an input", gate.function, pin)));
+        }
+        let inputs = function::sensitise(&expression, &pins).map_err(|m| fail(key("function"), m))?;
+        check_class(&gate.class, &grids).map_err(|m| fail(key("class"), m))?;
+        let area = area_of(gate.area.as_deref()).map_err(|m| fail(key("area"), m))?;
+        gates.push(Gate { name: gate.name, netlist, function: gate.function, inputs, class: gate.class, area });
     }
 
     // disable bench
@@ -275,7 +306,7 @@ fn parse_with(text: &str, file: &Path, lookup: &Lookup) -> Result<Spec, SpecErro
         None => Disable { pull_ratio: DEFAULT_PULL_RATIO, change_pct: DEFAULT_CHANGE_PCT },
     };
 
-    Ok(Spec { file: file.to_path_buf(), kit, options, corners, corner_headers, grids, drivers, disable })
+    Ok(Spec { file: file.to_path_buf(), kit, options, corners, corner_headers, grids, drivers, gates, disable })
 }
 
 /// A corner's own kit Liberty must be made at the corner's supply and temperature.
@@ -384,12 +415,80 @@ fn check_drivers_reading(spec: &Spec, read: &mut dyn FnMut(&Path) -> Result<Stri
         }
     }
 
+    for (index, gate) in spec.gates.iter().enumerate() {
+        let key = |field: &str| format!("gate[{index}].{field}");
+        let path = gate.netlist.as_path();
+        let netlist = netlists.entry(path).or_insert_with(|| {
+            read(path)
+                .map_err(|error| format!("cannot read {}: {error}", path.display()))
+                .and_then(|text| Netlist::parse(&text, path))
+        });
+        let subcircuit = match netlist {
+            Err(message) => {
+                errors.push(fail(key("netlist"), message.clone()));
+                continue;
+            }
+            Ok(netlist) => match netlist.subcircuit(&gate.name) {
+                Err(message) => {
+                    errors.push(fail(key("name"), message));
+                    continue;
+                }
+                Ok(subcircuit) => subcircuit,
+            },
+        };
+
+        // every port is an input of the function, Y or a kit supply, and each of those is a port
+        let ports = subcircuit.ports.join(" ");
+        for input in &gate.inputs {
+            if !subcircuit.ports.contains(&input.pin) {
+                errors.push(fail(
+                    key("function"),
+                    format!("pin {} is not a port of {} in {} (ports: {ports})", input.pin, gate.name, path.display()),
+                ));
+            }
+        }
+        if !subcircuit.ports.iter().any(|port| port == GATE_OUTPUT) {
+            errors.push(fail(
+                key("name"),
+                format!("{} in {} has no output port {GATE_OUTPUT} (ports: {ports})", gate.name, path.display()),
+            ));
+        }
+        for port in &subcircuit.ports {
+            let known = SUPPLIES.contains(&port.as_str())
+                || port == GATE_OUTPUT
+                || gate.inputs.iter().any(|input| &input.pin == port);
+            if !known {
+                errors.push(fail(
+                    key("function"),
+                    format!(
+                        "port {port} of {} is neither an input of the function, {GATE_OUTPUT} nor a supply",
+                        gate.name
+                    ),
+                ));
+            }
+        }
+
+        let area = match gate.area {
+            Area::Lef => match &lef {
+                Some(text) => netlist::lef_area(text, &gate.name, &spec.kit.lef).map(|_| ()),
+                None => Ok(()),
+            },
+            Area::Devices => netlist::device_area(&subcircuit).map(|_| ()),
+        };
+        if let Err(message) = area {
+            errors.push(fail(key("area"), message));
+        }
+    }
+
     if errors.is_empty() {
         Ok(())
     } else {
         Err(SpecErrors(errors))
     }
 }
+
+/// Supply ports of the kit's cells, which the bench ties to its rails.
+pub const SUPPLIES: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields, expecting = "a table")]
@@ -402,6 +501,8 @@ struct RawSpec {
     grid: BTreeMap<String, RawGrid>,
     #[serde(default)]
     driver: Vec<RawDriver>,
+    #[serde(default)]
+    gate: Vec<RawGate>,
     disable: Option<RawDisable>,
 }
 
@@ -450,7 +551,33 @@ struct RawDriver {
     area: Option<String>,
 }
 
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields, expecting = "a table")]
+struct RawGate {
+    name: String,
+    netlist: String,
+    function: String,
+    class: String,
+    area: Option<String>,
+}
+
 // value checks
+
+fn check_class(class: &str, grids: &BTreeMap<String, Grid>) -> Result<(), String> {
+    if grids.contains_key(class) {
+        return Ok(());
+    }
+    let classes: Vec<&str> = grids.keys().map(String::as_str).collect();
+    Err(format!("no grid class `{}`, the spec defines: {}", class, classes.join(", ")))
+}
+
+fn area_of(source: Option<&str>) -> Result<Area, String> {
+    match source {
+        None | Some("lef") => Ok(Area::Lef),
+        Some("devices") => Ok(Area::Devices),
+        Some(other) => Err(format!("unknown area source `{other}`, expected lef or devices")),
+    }
+}
 
 fn is_name(text: &str) -> bool {
     !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')

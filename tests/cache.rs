@@ -312,6 +312,7 @@ fn keys(old: &Shared, new: &Shared) -> (Key, Key) {
         enable_level: Level::Low,
         inverting: true,
         subcircuit: netlist::subcircuit(text, "cell", Path::new("cell.sp")).unwrap(),
+        gate: None,
     };
     let corner = Corner { name: "a_025C_1v80".to_string(), process: "a".to_string(), temp: 25.0, vdd: 1.8 };
     let kit = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/cache/thresholds_40.lib");

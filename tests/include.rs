@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use zone_drift::characterise::flow::{self as characterise};
 use zone_drift::common::{ArcKind, Edge};
 use zone_drift::liberty::header;
-use zone_drift::simulate::bench::{self, Kind, Levels, Outcome, Point};
+use zone_drift::simulate::bench::{self, Driver, Kind, Levels, Outcome, Point};
 use zone_drift::simulate::cache;
 use zone_drift::simulate::deck::SHIPPED;
 use zone_drift::simulate::job::{self, Job, Setup};
@@ -18,8 +18,8 @@ fn folder(test: &str) -> PathBuf {
 }
 
 /// The pins points and one arc point of each kind and edge, at loads and pulls fixed here.
-fn sample() -> (Vec<Point>, Vec<f64>) {
-    let mut points = bench::pins_points();
+fn sample(driver: &Driver) -> (Vec<Point>, Vec<f64>) {
+    let mut points = bench::pins_points(driver);
     let mut resistances = vec![0.0; points.len()];
     for kind in [ArcKind::Combinational, ArcKind::ThreeStateEnable, ArcKind::ThreeStateDisable] {
         for edge in [Edge::Rise, Edge::Fall] {
@@ -34,7 +34,7 @@ fn sample() -> (Vec<Point>, Vec<f64>) {
 fn run(setup: &Setup, corner: &zone_drift::common::Corner, levels: &Levels, test: &str) -> Vec<Outcome> {
     let spec = spec::read(Path::new(env!("CARGO_MANIFEST_DIR")).join("spec/ci.toml").as_path()).unwrap();
     let driver = characterise::driver_of(spec.driver(CELL).unwrap()).unwrap();
-    let (points, resistances) = sample();
+    let (points, resistances) = sample(&driver);
     let job = Job {
         label: test.to_string(),
         folder: folder(test),
@@ -145,7 +145,7 @@ fn a_split_job_puts_outcomes_back_in_point_order() {
     let driver = characterise::driver_of(spec.driver(CELL).unwrap()).unwrap();
     let corner = spec.corner("tt_025C_1v80").unwrap();
     let levels = Levels::new(corner, &header::read(spec.header_of(&corner.name)).unwrap());
-    let (points, resistances) = sample();
+    let (points, resistances) = sample(&driver);
     let job = |name: &str| Job {
         label: name.to_string(),
         folder: build.join(name),

@@ -114,6 +114,7 @@ fn ideal_driver(z_ff: f64, a_ff: f64) -> Driver {
         enable_level: Level::Low,
         inverting: true,
         subcircuit,
+        gate: None,
     }
 }
 

@@ -4,18 +4,20 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::characterise::refine::{interpolate, within, LIMIT_ABS, LIMIT_PCT};
-use crate::common::{ArcKind, Corner, Edge, KitHeader, Table};
+use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
+use crate::function::Sensitised;
 use crate::liberty::header;
 use crate::liberty::reader::{self, arc_kind, reading, Library, Reading};
 use crate::liberty::writer;
 use crate::netlist;
-use crate::simulate::bench::{self, Driver, Kind, Levels, Outcome, Point};
+use crate::netlist::Subcircuit;
+use crate::simulate::bench::{self, Driver, GateSide, Kind, Levels, Outcome, Point};
 use crate::simulate::deck::SHIPPED;
 use crate::simulate::job::{self, Job, Ran, Setup, Timer};
 use crate::simulate::kinds::disable;
 use crate::simulate::kinds::resistance::{self, sizing_resistance};
 use crate::simulate::pool::{self, Pool};
-use crate::spec::Spec;
+use crate::spec::{Spec, GATE_OUTPUT};
 
 const SEED: u64 = 0x2d1f_7a3c_0b11_5eed;
 
@@ -208,31 +210,56 @@ struct Planned {
     transition: Option<Table>,
 }
 
+/// The points of one bench: a driver's, or one input's of a gate.
 struct CellPlan {
     name: String,
-    reading: Reading,
+    driver: Driver,
     planned: Vec<Planned>,
     resistance: BTreeMap<(ArcKind, Edge), f64>,
 }
 
-/// On-resistance (ohm) of a cell's Z edge where the caller measured it; the check otherwise takes it from the transition table.
+/// On-resistance (ohm) of an output edge of each bench, by bench name (the cell, or CELL/PIN for a
+/// gate's input), where the caller measured it; the check otherwise takes it from the transition table.
 pub type Measured = BTreeMap<(String, Edge), f64>;
+
+/// The bench of one input of a gate, with its other input at the level that the function gives.
+pub fn gate_bench(name: &str, input: &Sensitised, subcircuit: Subcircuit) -> Result<Driver, String> {
+    let (enable, enable_level) = match input.side.as_slice() {
+        [] => (String::new(), Level::Low),
+        [(pin, level)] => (pin.clone(), *level),
+        _ => return Err(format!("{}: input {} has more than one side input", name, input.pin)),
+    };
+    Ok(Driver {
+        name: name.to_string(),
+        input: input.pin.clone(),
+        enable,
+        enable_level,
+        inverting: input.inverting,
+        subcircuit,
+        gate: Some(GateSide { forced: input.forced }),
+    })
+}
 
 fn plan_cell(
     cell: &reader::Cell,
+    spec: &Spec,
     header: &KitHeader,
     measured: &Measured,
     ratio: f64,
     generator: &mut Generator,
     errors: &mut Vec<String>,
-) -> Result<CellPlan, String> {
+) -> Result<Vec<CellPlan>, String> {
+    if spec.gate(&cell.name).is_some() {
+        return plan_gate(cell, spec, header, measured, generator, errors);
+    }
     let reading = reading(cell)?;
-    let z = cell.pin("Z").expect("reading found Z");
-    let mut plan = CellPlan { name: cell.name.clone(), reading, planned: Vec::new(), resistance: BTreeMap::new() };
+    let driver = library_driver(&cell.name, &reading, spec)?;
+    let z = cell.pin("Z").ok_or_else(|| format!("cell {} has no pin Z", cell.name))?;
+    let mut plan = CellPlan { name: cell.name.clone(), driver, planned: Vec::new(), resistance: BTreeMap::new() };
     let mut kinds = BTreeMap::new();
     for timing in &z.timing {
         let group = format!("cell {} timing group from {} (line {})", cell.name, timing.related_pin, timing.line);
-        match plan_group(&mut plan, timing, header, measured, ratio, generator, &mut kinds) {
+        match plan_group(&mut plan, &reading, timing, header, measured, ratio, generator, &mut kinds) {
             Ok(()) => {}
             Err(message) => errors.push(format!("{}: {}", group, message)),
         }
@@ -240,11 +267,104 @@ fn plan_cell(
     if z.timing.is_empty() {
         errors.push(format!("cell {} has no timing group on Z", cell.name));
     }
-    Ok(plan)
+    Ok(vec![plan])
 }
 
+/// One plan per timing group on a gate's Y, each run on the bench of its related pin, whose side
+/// input and sense the library's function gives.
+fn plan_gate(
+    cell: &reader::Cell,
+    spec: &Spec,
+    header: &KitHeader,
+    measured: &Measured,
+    generator: &mut Generator,
+    errors: &mut Vec<String>,
+) -> Result<Vec<CellPlan>, String> {
+    let reading = reader::gate_reading(cell)?;
+    let gate = spec.gate(&cell.name).ok_or_else(|| format!("cell {} is no gate of the spec", cell.name))?;
+    let subcircuit = netlist::read_subcircuit(&gate.netlist, &cell.name)?;
+    let y = cell.pin(GATE_OUTPUT).ok_or_else(|| format!("cell {} has no pin {}", cell.name, GATE_OUTPUT))?;
+    if y.timing.is_empty() {
+        errors.push(format!("cell {} has no timing group on {}", cell.name, GATE_OUTPUT));
+    }
+    let mut plans: Vec<CellPlan> = Vec::new();
+    for timing in &y.timing {
+        let group = format!("cell {} timing group from {} (line {})", cell.name, timing.related_pin, timing.line);
+        let planned = (|| -> Result<CellPlan, String> {
+            let kind = arc_kind(timing.timing_type.as_deref())?;
+            if kind != ArcKind::Combinational {
+                return Err(format!("a gate's output has a {} group", kind.name()));
+            }
+            let input = reading.input(&timing.related_pin).ok_or_else(|| {
+                format!("related_pin {} is no input of Y's function {}", timing.related_pin, reading.function)
+            })?;
+            if plans.iter().any(|plan| plan.driver.input == input.pin) {
+                return Err(format!("a second group from {}", input.pin));
+            }
+            let sense = if input.inverting { Sense::NegativeUnate } else { Sense::PositiveUnate };
+            if let Some(given) = &timing.timing_sense {
+                if given != sense.name() {
+                    return Err(format!(
+                        "timing_sense {} disagrees with Y's function, which gives {}",
+                        given,
+                        sense.name()
+                    ));
+                }
+            }
+            let driver = gate_bench(&cell.name, input, subcircuit.clone())?;
+            let mut plan =
+                CellPlan { name: cell.name.clone(), driver, planned: Vec::new(), resistance: BTreeMap::new() };
+            for (edge, delay, transition) in [
+                (Edge::Rise, &timing.cell_rise, &timing.rise_transition),
+                (Edge::Fall, &timing.cell_fall, &timing.fall_transition),
+            ] {
+                let (delay, transition) = match (delay, transition) {
+                    (Some(delay), Some(transition)) => (delay, transition),
+                    (None, None) => continue,
+                    _ => return Err(format!("both cell_{0} and {0}_transition are needed", edge)),
+                };
+                if transition.is_scalar() {
+                    return Err(format!("{}_transition of a combinational arc must be a table", edge));
+                }
+                let resistance = match measured.get(&(plan.driver.bench_name(), edge)) {
+                    Some(&resistance) => resistance,
+                    None => sizing_resistance(transition, edge, header)?,
+                };
+                for spot in spots(delay, generator)? {
+                    // Y has no capacitance of its own, so the index is the applied load
+                    let point = Point {
+                        kind: Kind::Arc(kind),
+                        edge,
+                        transition: spot.transition,
+                        load: spot.load,
+                        applied: spot.load,
+                        pull: 0.0,
+                    };
+                    plan.planned.push(Planned {
+                        related: input.pin.clone(),
+                        kind,
+                        spot,
+                        point,
+                        delay: delay.clone(),
+                        transition: Some(transition.clone()),
+                    });
+                }
+                plan.resistance.insert((kind, edge), resistance);
+            }
+            Ok(plan)
+        })();
+        match planned {
+            Ok(plan) => plans.push(plan),
+            Err(message) => errors.push(format!("{}: {}", group, message)),
+        }
+    }
+    Ok(plans)
+}
+
+#[allow(clippy::too_many_arguments)]
 fn plan_group(
     plan: &mut CellPlan,
+    reading: &Reading,
     timing: &reader::Timing,
     header: &KitHeader,
     measured: &Measured,
@@ -256,7 +376,7 @@ fn plan_group(
     if let Some(first) = kinds.insert(kind, timing.line) {
         return Err(format!("a second {} group, the first is on line {}", kind.name(), first));
     }
-    let related = plan.reading.related(kind).to_string();
+    let related = reading.related(kind).to_string();
     if timing.related_pin != related {
         return Err(format!(
             "related_pin {} is not {}, which Z's function and three_state make the {} pin",
@@ -265,7 +385,7 @@ fn plan_group(
             kind.name()
         ));
     }
-    let sense = plan.reading.sense(kind);
+    let sense = reading.sense(kind);
     if let Some(given) = &timing.timing_sense {
         if given != sense.name() {
             return Err(format!(
@@ -311,7 +431,7 @@ fn plan_group(
             (resistance, 0.0)
         };
         for spot in spots(delay, generator)? {
-            let applied = spot.load - plan.reading.z(edge);
+            let applied = spot.load - reading.z(edge);
             if applied < 0.0 {
                 return Err(format!("load index {} F lies below Z's own {} capacitance", spot.load, edge));
             }
@@ -342,19 +462,19 @@ fn library_driver(name: &str, reading: &Reading, spec: &Spec) -> Result<Driver, 
         enable_level: reading.enable_level,
         inverting: reading.inverting,
         subcircuit: netlist::read_subcircuit(&spec_driver.netlist, name)?,
+        gate: None,
     })
 }
 
 fn run_cell(
     plan: &CellPlan,
-    spec: &Spec,
     corner: &Corner,
     levels: &Levels,
     folder: &Path,
     pool: &Pool,
     setup: &Setup,
 ) -> Result<(Vec<Comparison>, Ran), String> {
-    let driver = library_driver(&plan.name, &plan.reading, spec)?;
+    let driver = &plan.driver;
     let points: Vec<Point> = plan.planned.iter().map(|planned| planned.point).collect();
     let resistances = points
         .iter()
@@ -364,12 +484,12 @@ fn run_cell(
         })
         .collect();
     let job = Job {
-        label: format!("{} {} check", plan.name, corner.name),
+        label: format!("{} {} check", driver.bench_name(), corner.name),
         folder: folder.to_path_buf(),
         setup,
         templates: &SHIPPED,
         corner,
-        driver: &driver,
+        driver,
         levels,
         points,
         resistances,
@@ -561,11 +681,14 @@ pub fn compare_library(
     checked.absent = spec
         .drivers
         .iter()
-        .filter(|driver| library.cell(&driver.name).is_none())
-        .map(|driver| driver.name.clone())
+        .map(|driver| &driver.name)
+        .chain(spec.gates.iter().map(|gate| &gate.name))
+        .filter(|name| library.cell(name).is_none())
+        .cloned()
         .collect();
 
-    let cells: Vec<&reader::Cell> = library.cells.iter().filter(|cell| spec.driver(&cell.name).is_some()).collect();
+    let of_spec = |name: &str| spec.driver(name).is_some() || spec.gate(name).is_some();
+    let cells: Vec<&reader::Cell> = library.cells.iter().filter(|cell| of_spec(&cell.name)).collect();
     if cells.is_empty() {
         checked.errors.push(format!("library {} has no cell of the spec", library.name));
         return checked;
@@ -591,8 +714,8 @@ pub fn compare_library(
     let mut generator = Generator::default();
     let mut plans = Vec::new();
     for cell in cells {
-        match plan_cell(cell, &header, measured, bench.pull_ratio, &mut generator, &mut checked.errors) {
-            Ok(plan) => plans.push(plan),
+        match plan_cell(cell, spec, &header, measured, bench.pull_ratio, &mut generator, &mut checked.errors) {
+            Ok(cell_plans) => plans.extend(cell_plans),
             Err(message) => checked.errors.push(message),
         }
     }
@@ -607,11 +730,12 @@ pub fn compare_library(
                 let levels = &levels;
                 scope.spawn(move || {
                     let timer = Timer::start();
-                    let result = run_cell(plan, spec, corner, levels, &folder(&plan.name, &corner.name), pool, setup)
-                        .map_err(|message| format!("cell {}: {}", plan.name, message));
+                    let place = format!("{}{}", plan.name, plan.driver.bench_tag());
+                    let result = run_cell(plan, corner, levels, &folder(&place, &corner.name), pool, setup)
+                        .map_err(|message| format!("cell {}: {}", plan.driver.bench_name(), message));
                     pool.progress(&format!(
                         "{} {} check: {} points, {:.1} s",
-                        plan.name,
+                        plan.driver.bench_name(),
                         corner.name,
                         plan.planned.len(),
                         timer.seconds()

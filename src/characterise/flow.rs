@@ -9,7 +9,7 @@ use crate::characterise::refine::{self, Limits, Miss, Refiner};
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
 use crate::liberty::{reader, writer};
 use crate::netlist;
-use crate::simulate::bench::{self, Driver, Kind, Levels, Outcome, Pin, Pins, Point, RiseFall};
+use crate::simulate::bench::{self, Driver, GateSide, Kind, Levels, Outcome, Pin, Pins, Point, RiseFall};
 use crate::simulate::deck::{Templates, SHIPPED};
 use crate::simulate::include;
 use crate::simulate::job::{self, Job, Ran, Setup, Timer};
@@ -58,6 +58,8 @@ impl Source {
 #[derive(Debug, Clone)]
 pub struct ArcMiss {
     pub kind: ArcKind,
+    /// a gate's related pin; a driver's arcs name none
+    pub related: Option<String>,
     pub edge: Edge,
     pub miss: Miss,
     pub source: Source,
@@ -67,6 +69,7 @@ pub struct ArcMiss {
 #[derive(Debug, Clone)]
 pub struct ArcSummary {
     pub kind: ArcKind,
+    pub related: Option<String>,
     pub edge: Edge,
     /// the probe with the largest error over the aim's tolerance
     pub worst: Option<Miss>,
@@ -90,12 +93,16 @@ pub struct DisableSummary {
 #[derive(Debug, Clone)]
 pub struct Characterised {
     pub cell: writer::Cell,
+    /// pins of the driver, or of a gate's first input
     pub pins: Pins,
+    /// each input of a gate with the pins of its bench; none for a driver
+    pub inputs: Vec<(String, Pins)>,
     pub disable: Vec<DisableSummary>,
     pub misses: Vec<ArcMiss>,
     pub arcs: Vec<ArcSummary>,
     pub checked: Checked,
-    pub points: Vec<(String, Outcome)>,
+    /// role, gate input where the cell is a gate, and outcome of every point
+    pub points: Vec<(String, Option<String>, Outcome)>,
     /// final index of each arc edge, written or left out
     pub index: Vec<ArcIndex>,
     pub jobs: usize,
@@ -128,8 +135,8 @@ pub struct Context<'a> {
 /// devices that the spec's netlists use.
 pub fn setup_of(spec: &spec::Spec, build: &Path) -> Result<Setup, String> {
     let mut netlists = Vec::new();
-    for driver in &spec.drivers {
-        netlists.push(netlist::read_subcircuit(&driver.netlist, &driver.name)?.text);
+    for cell in cells_of(spec) {
+        netlists.push(netlist::read_subcircuit(cell.netlist(), cell.name())?.text);
     }
     Ok(Setup::reduced(spec.kit.models.clone(), spec.options.clone(), build, netlists))
 }
@@ -138,8 +145,8 @@ pub fn setup_of(spec: &spec::Spec, build: &Path) -> Result<Setup, String> {
 /// spec runs, because ngspice would otherwise stop at the first job of the cell.
 pub fn check_bins(spec: &spec::Spec) -> Result<(), String> {
     let mut subcircuits = Vec::new();
-    for driver in &spec.drivers {
-        subcircuits.push(netlist::read_subcircuit(&driver.netlist, &driver.name)?);
+    for cell in cells_of(spec) {
+        subcircuits.push(netlist::read_subcircuit(cell.netlist(), cell.name())?);
     }
     let texts: Vec<&str> = subcircuits.iter().map(|subcircuit| subcircuit.text.as_str()).collect();
     let mut sections: Vec<&str> = spec.corners.iter().map(|corner| corner.process.as_str()).collect();
@@ -182,7 +189,92 @@ pub fn driver_of(spec_driver: &spec::Driver) -> Result<Driver, String> {
         enable_level: spec_driver.enable_level,
         inverting: spec_driver.inverting,
         subcircuit,
+        gate: None,
     })
+}
+
+/// A cell of the spec: a tri-state driver, or a gate each of whose inputs has a bench of its own.
+#[derive(Debug, Clone, Copy)]
+pub enum CellSpec<'a> {
+    Driver(&'a spec::Driver),
+    Gate(&'a spec::Gate),
+}
+
+impl CellSpec<'_> {
+    pub fn name(&self) -> &str {
+        match self {
+            CellSpec::Driver(driver) => &driver.name,
+            CellSpec::Gate(gate) => &gate.name,
+        }
+    }
+
+    pub fn netlist(&self) -> &Path {
+        match self {
+            CellSpec::Driver(driver) => &driver.netlist,
+            CellSpec::Gate(gate) => &gate.netlist,
+        }
+    }
+
+    pub fn class(&self) -> &str {
+        match self {
+            CellSpec::Driver(driver) => &driver.class,
+            CellSpec::Gate(gate) => &gate.class,
+        }
+    }
+
+    pub fn area(&self) -> spec::Area {
+        match self {
+            CellSpec::Driver(driver) => driver.area,
+            CellSpec::Gate(gate) => gate.area,
+        }
+    }
+}
+
+/// The drivers of the spec, then its gates.
+pub fn cells_of(spec: &spec::Spec) -> Vec<CellSpec<'_>> {
+    spec.drivers.iter().map(CellSpec::Driver).chain(spec.gates.iter().map(CellSpec::Gate)).collect()
+}
+
+/// The benches of a cell: a driver's one, or one per input of a gate, the other input held at
+/// the level that lets this one move Y.
+pub fn benches_of(cell: CellSpec) -> Result<Vec<Driver>, String> {
+    let gate = match cell {
+        CellSpec::Driver(driver) => return Ok(vec![driver_of(driver)?]),
+        CellSpec::Gate(gate) => gate,
+    };
+    let subcircuit = netlist::read_subcircuit(&gate.netlist, &gate.name)?;
+    let mut benches = Vec::new();
+    for input in &gate.inputs {
+        let (enable, enable_level) = match input.side.as_slice() {
+            [] => (String::new(), Level::Low),
+            [(pin, level)] => (pin.clone(), *level),
+            _ => return Err(format!("{}: input {} has more than one side input", gate.name, input.pin)),
+        };
+        benches.push(Driver {
+            name: gate.name.clone(),
+            input: input.pin.clone(),
+            enable,
+            enable_level,
+            inverting: input.inverting,
+            subcircuit: subcircuit.clone(),
+            gate: Some(GateSide { forced: input.forced }),
+        });
+    }
+    Ok(benches)
+}
+
+/// The arc edges of a bench: a driver's six, or a gate input's combinational rise and fall.
+pub fn arcs_of(driver: &Driver) -> &'static [(ArcKind, Edge)] {
+    if driver.gate.is_some() {
+        &ARCS[..2]
+    } else {
+        &ARCS
+    }
+}
+
+/// The related pin that names a gate's arc, none for a driver's.
+pub fn related_of(driver: &Driver) -> Option<String> {
+    driver.gate.map(|_| driver.input.clone())
 }
 
 fn work_folder(build: &Path, corner: &Corner, cell: &str, job: &str) -> PathBuf {
@@ -215,13 +307,13 @@ pub fn measure_pins_with(
     driver: &Driver,
     levels: &Levels,
 ) -> Result<(Pins, Ran), String> {
-    let points = bench::pins_points();
+    let points = bench::pins_points(driver);
 
     let timer = Timer::start();
     let count = points.len();
     let job = Job {
-        label: format!("{} {} pins", driver.name, corner.name),
-        folder: work_folder(setting.build, corner, &driver.name, "pins"),
+        label: format!("{} {} pins", driver.bench_name(), corner.name),
+        folder: work_folder(setting.build, corner, &driver.name, &format!("pins{}", driver.bench_tag())),
         setup: &setting.setup,
         templates: setting.templates,
         corner,
@@ -235,7 +327,7 @@ pub fn measure_pins_with(
     let ran = setting.pool.run(job, Role::Setup)?;
     setting.pool.progress(&format!(
         "{} {} pins: {} points, {:.1} s, {:.1} CPU s",
-        driver.name,
+        driver.bench_name(),
         corner.name,
         count,
         timer.seconds(),
@@ -331,10 +423,11 @@ fn timing_groups(driver: &Driver, tables: &BTreeMap<(ArcKind, Edge), (Table, Tab
 }
 
 /// A comparison of the direct-run check as a miss of its arc.
-fn direct_miss(comparison: &Comparison) -> ArcMiss {
+fn direct_miss(comparison: &Comparison, related: Option<String>) -> ArcMiss {
     let error = (comparison.table - comparison.measured).abs();
     ArcMiss {
         kind: comparison.kind,
+        related,
         edge: comparison.edge,
         source: Source::Direct,
         miss: Miss {
@@ -358,94 +451,160 @@ fn direct_miss(comparison: &Comparison) -> ArcMiss {
 
 pub fn characterise(
     context: &Context,
-    spec_driver: &spec::Driver,
+    spec_cell: CellSpec,
     corner: &Corner,
     header: &KitHeader,
 ) -> Result<Characterised, String> {
-    let driver = driver_of(spec_driver)?;
+    let benches = benches_of(spec_cell)?;
+    let name = spec_cell.name().to_string();
     let mut levels = Levels::new(corner, header);
     levels.change = context.spec.disable.change_pct / 100.0;
     let ratio = context.spec.disable.pull_ratio;
     let setup = context.setup;
-    let area = match spec_driver.area {
-        spec::Area::Lef => netlist::read_lef_area(&context.spec.kit.lef, &driver.name)?,
-        spec::Area::Devices => netlist::device_area(&driver.subcircuit)?,
+    let area = match spec_cell.area() {
+        spec::Area::Lef => netlist::read_lef_area(&context.spec.kit.lef, &name)?,
+        spec::Area::Devices => netlist::device_area(&benches[0].subcircuit)?,
     };
 
-    let (pins, pins_ran) = measure_pins(context, corner, &driver, &levels)?;
-    let mut cpu = pins_ran.cpu;
-    let mut load_cpu = pins_ran.load_cpu;
-    let mut jobs = pins_ran.processes;
-    let mut simulated = pins_ran.simulated;
-    let mut fresh = pins_ran.fresh.clone();
-    let mut points: Vec<(String, Outcome)> =
-        pins_ran.outcomes.into_iter().map(|outcome| ("pins".to_string(), outcome)).collect();
+    // the pins job of every bench at once
+    let measured: Vec<Result<(Pins, Ran), String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = benches
+            .iter()
+            .map(|driver| {
+                let levels = &levels;
+                scope.spawn(move || measure_pins(context, corner, driver, levels))
+            })
+            .collect();
+        handles
+            .into_iter()
+            .map(|handle| handle.join().unwrap_or_else(|_| Err("a pins job panicked".to_string())))
+            .collect()
+    });
+    let mut pins = Vec::new();
+    let mut ran = Ran::default();
+    let mut points: Vec<(String, usize, Outcome)> = Vec::new();
+    for (bench, result) in measured.into_iter().enumerate() {
+        let (bench_pins, pins_ran) = result?;
+        ran.add_cost(&pins_ran);
+        ran.fresh.extend(&pins_ran.fresh);
+        points.extend(pins_ran.outcomes.into_iter().map(|outcome| ("pins".to_string(), bench, outcome)));
+        pins.push(bench_pins);
+    }
 
-    // each edge's load index starts the spec's first load above Z's own capacitance for that edge
-    let grid = context.spec.grid(spec_driver);
+    // each edge's load index starts the spec's first load above Z's own capacitance for that edge,
+    // and at the first load itself for a gate, whose Y has none
+    let grid = context.spec.grid(spec_cell.class());
     let index_1: Vec<f64> = grid.transition_ns.iter().map(|ns| ns * 1e-9).collect();
     let limits = Limits::project();
-    let mut refiners: Vec<Refiner> = ARCS
+    let arcs: Vec<(usize, ArcKind, Edge)> = benches
         .iter()
-        .map(|(kind, edge)| {
-            Refiner::new(index_1.clone(), bench::load_index(&pins, *edge, &grid.load_pf), quantities(*kind), limits)
+        .enumerate()
+        .flat_map(|(bench, driver)| arcs_of(driver).iter().map(move |(kind, edge)| (bench, *kind, *edge)))
+        .collect();
+    let mut refiners: Vec<Refiner> = arcs
+        .iter()
+        .map(|(bench, kind, edge)| {
+            Refiner::new(
+                index_1.clone(),
+                bench::load_index(&pins[*bench], *edge, &grid.load_pf),
+                quantities(*kind),
+                limits,
+            )
         })
         .collect();
     let mut helds: BTreeMap<Edge, disable::Held> = BTreeMap::new();
     let mut number = 0;
     while refiners.iter().any(|refiner| !refiner.finished()) {
-        let mut batch: Vec<Point> = Vec::new();
-        let mut owners: Vec<(usize, f64, f64)> = Vec::new();
+        // one job a bench, each holding every wanted point of its arcs
+        let mut batches: Vec<(Vec<Point>, Vec<(usize, f64, f64)>)> = vec![(Vec::new(), Vec::new()); benches.len()];
         for (arc, refiner) in refiners.iter().enumerate() {
             if refiner.finished() {
                 continue;
             }
-            let (kind, edge) = ARCS[arc];
+            let (bench, kind, edge) = arcs[arc];
             for (x, y) in refiner.wanted() {
-                batch.push(
-                    render::arc_point(&pins, kind, edge, x, y, ratio)
-                        .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?,
+                batches[bench].0.push(
+                    render::arc_point(&pins[bench], kind, edge, x, y, ratio)
+                        .map_err(|error| format!("{} {}: {}", name, corner.name, error))?,
                 );
-                owners.push((arc, x, y));
+                batches[bench].1.push((arc, x, y));
             }
         }
 
-        let timer = Timer::start();
-        let count = batch.len();
-        let label = batch_label(&driver.name, corner, number);
-        let job = Job {
-            label: label.clone(),
-            folder: work_folder(context.build, corner, &driver.name, &format!("batch{}", number)),
-            setup,
-            templates: &SHIPPED,
-            corner,
-            driver: &driver,
-            levels: &levels,
-            resistances: batch.iter().map(|point| resistance::point_resistance(&pins, point)).collect(),
-            points: batch,
-            lenient: false,
-            finished: None,
-        };
-        let ran = context.pool.run(job, Role::Work)?;
-        jobs += ran.processes;
-        cpu += ran.cpu;
-        load_cpu += ran.load_cpu;
-        simulated += ran.simulated;
-        fresh.extend(&ran.fresh);
-        context.pool.progress(&format!("{}: {} points, {:.1} s, {:.1} CPU s", label, count, timer.seconds(), ran.cpu));
+        let results: Vec<(usize, Result<Ran, String>)> = std::thread::scope(|scope| {
+            let handles: Vec<_> = batches
+                .iter()
+                .enumerate()
+                .filter(|(_, (batch, _))| !batch.is_empty())
+                .map(|(bench, (batch, _))| {
+                    let (driver, bench_pins, levels) = (&benches[bench], &pins[bench], &levels);
+                    scope.spawn(move || {
+                        let timer = Timer::start();
+                        let label = batch_label(&driver.bench_name(), corner, number);
+                        let job = Job {
+                            label: label.clone(),
+                            folder: work_folder(
+                                context.build,
+                                corner,
+                                &driver.name,
+                                &format!("batch{}{}", number, driver.bench_tag()),
+                            ),
+                            setup,
+                            templates: &SHIPPED,
+                            corner,
+                            driver,
+                            levels,
+                            resistances: batch
+                                .iter()
+                                .map(|point| resistance::point_resistance(bench_pins, point))
+                                .collect(),
+                            points: batch.clone(),
+                            lenient: false,
+                            finished: None,
+                        };
+                        let result = context.pool.run(job, Role::Work);
+                        if let Ok(done) = &result {
+                            context.pool.progress(&format!(
+                                "{}: {} points, {:.1} s, {:.1} CPU s",
+                                label,
+                                batch.len(),
+                                timer.seconds(),
+                                done.cpu
+                            ));
+                        }
+                        (bench, result)
+                    })
+                })
+                .collect();
+            handles
+                .into_iter()
+                .map(|handle| handle.join().unwrap_or_else(|_| (0, Err("a refinement job panicked".to_string()))))
+                .collect()
+        });
 
-        for ((arc, x, y), outcome) in owners.into_iter().zip(ran.outcomes) {
-            let delay = outcome.values["zd_delay"];
-            let values = if ARCS[arc].0 == ArcKind::ThreeStateDisable {
-                let held = disable::held(&outcome, resistance::point_resistance(&pins, &outcome.point), levels.change)
-                    .map_err(|error| format!("{} {}: {}", driver.name, corner.name, error))?;
-                helds.insert(ARCS[arc].1, held);
-                vec![delay]
-            } else {
-                vec![delay, outcome.values["zd_slew"] / header.slew_derate_from_library]
-            };
-            refiners[arc].supply(x, y, values)?;
-            points.push((format!("batch{}", number), outcome));
+        for (bench, result) in results {
+            let done = result?;
+            ran.add_cost(&done);
+            ran.fresh.extend(&done.fresh);
+            let owners = std::mem::take(&mut batches[bench].1);
+            for ((arc, x, y), outcome) in owners.into_iter().zip(done.outcomes) {
+                let (_, kind, edge) = arcs[arc];
+                let delay = outcome.values["zd_delay"];
+                let values = if kind == ArcKind::ThreeStateDisable {
+                    let held = disable::held(
+                        &outcome,
+                        resistance::point_resistance(&pins[bench], &outcome.point),
+                        levels.change,
+                    )
+                    .map_err(|error| format!("{} {}: {}", name, corner.name, error))?;
+                    helds.insert(edge, held);
+                    vec![delay]
+                } else {
+                    vec![delay, outcome.values["zd_slew"] / header.slew_derate_from_library]
+                };
+                refiners[arc].supply(x, y, values)?;
+                points.push((format!("batch{}", number), bench, outcome));
+            }
         }
         for refiner in refiners.iter_mut().filter(|refiner| !refiner.finished()) {
             refiner.advance()?;
@@ -455,19 +614,21 @@ pub fn characterise(
 
     // an arc edge stays when every probe lies within the bound, whatever it missed of the aim
     let mut misses = Vec::new();
-    let mut arcs = Vec::new();
-    let mut kept = BTreeMap::new();
+    let mut summaries = Vec::new();
+    let mut kept: BTreeMap<(usize, ArcKind, Edge), (Table, Table)> = BTreeMap::new();
     let mut delays = BTreeMap::new();
     let mut probes: Vec<(usize, f64, f64)> = Vec::new();
     let mut index = Vec::new();
     for (arc, refiner) in refiners.iter().enumerate() {
-        let (kind, edge) = ARCS[arc];
+        let (bench, kind, edge) = arcs[arc];
+        let related = related_of(&benches[bench]);
         let refined = refiner.result()?;
-        index.push(arc_index(kind, edge, &refined.tables[0]));
+        index.push(ArcIndex { pin: related.clone(), ..arc_index(kind, edge, &refined.tables[0]) });
         probes.extend(refined.probes.iter().map(|(x, y)| (arc, *x, *y)));
         let outside: Vec<&Miss> = refined.judged.iter().filter(|miss| over_bound(miss)).collect();
-        arcs.push(ArcSummary {
+        summaries.push(ArcSummary {
             kind,
+            related: related.clone(),
             edge,
             worst: worst(&refined.judged, &limits).cloned(),
             over_aim: refined.misses.len(),
@@ -478,10 +639,11 @@ pub fn characterise(
             if kind == ArcKind::ThreeStateDisable { Table::scalar(0.0) } else { refined.tables[1].clone() };
         delays.insert((kind, edge), refined.tables[0].clone());
         if outside.is_empty() {
-            kept.insert((kind, edge), (refined.tables[0].clone(), transition));
+            kept.insert((bench, kind, edge), (refined.tables[0].clone(), transition));
         } else {
             misses.extend(outside.into_iter().map(|miss| ArcMiss {
                 kind,
+                related: related.clone(),
                 edge,
                 miss: miss.clone(),
                 source: Source::Probe,
@@ -490,12 +652,15 @@ pub fn characterise(
     }
 
     // each disable edge against the time its pull takes to move Z
-    let disables = disable_summaries(&driver, corner, &pins, &levels, &delays, &helds)?;
+    let disables = match spec_cell {
+        CellSpec::Driver(_) => disable_summaries(&benches[0], corner, &pins[0], &levels, &delays, &helds)?,
+        CellSpec::Gate(_) => Vec::new(),
+    };
 
     // the direct-run check reads the cell back from its own Liberty, as any user would
     let mut checked = Checked::default();
     if !kept.is_empty() {
-        let cell = cell_group(&driver, &pins, area, timing_groups(&driver, &kept));
+        let cell = cell_of(spec_cell, &benches, &pins, area, &kept);
         let library = format!("zone_drift_check_{}", corner.name);
         let text = writer::merge(
             &writer::header(&library, header, corner, &context.spec.disable, "direct-run check of one cell"),
@@ -503,61 +668,119 @@ pub fn characterise(
             &[],
             &[writer::cell(&cell, header)?],
         );
-        let path = work_folder(context.build, corner, &driver.name, "check.lib");
+        let path = work_folder(context.build, corner, &name, "check.lib");
         let read = reader::parse(&text, &path)
-            .map_err(|error| format!("{} {}: the cell does not read back: {}", driver.name, corner.name, error))?;
+            .map_err(|error| format!("{} {}: the cell does not read back: {}", name, corner.name, error))?;
         let folder = |cell: &str, corner: &str| job::work_root(context.build).join(corner).join(cell).join("check");
         // the check sizes its steps from the same on-resistance as the grid, so both run the same decks
-        let measured: BTreeMap<(String, Edge), f64> = [Edge::Rise, Edge::Fall]
-            .into_iter()
-            .map(|edge| ((driver.name.clone(), edge), pins.resistance.of(edge)))
+        let measured: BTreeMap<(String, Edge), f64> = benches
+            .iter()
+            .zip(&pins)
+            .flat_map(|(driver, bench_pins)| {
+                [Edge::Rise, Edge::Fall].map(|edge| ((driver.bench_name(), edge), bench_pins.resistance.of(edge)))
+            })
             .collect();
         checked = direct::compare_library(&read, context.spec, header, &measured, &folder, context.pool, context.setup);
         if !checked.errors.is_empty() {
-            return Err(format!("{} {}: direct-run check: {}", driver.name, corner.name, checked.errors.join("; ")));
+            return Err(format!("{} {}: direct-run check: {}", name, corner.name, checked.errors.join("; ")));
         }
-        cpu += checked.cpu;
-        load_cpu += checked.load_cpu;
-        jobs += checked.jobs;
-        simulated += checked.simulated;
+        ran.cpu += checked.cpu;
+        ran.load_cpu += checked.load_cpu;
+        ran.processes += checked.jobs;
+        ran.simulated += checked.simulated;
         for comparison in checked.comparisons.iter().filter(|comparison| !comparison.passes()) {
-            kept.remove(&(comparison.kind, comparison.edge));
-            misses.push(direct_miss(comparison));
-            if let Some(summary) =
-                arcs.iter_mut().find(|summary| summary.kind == comparison.kind && summary.edge == comparison.edge)
-            {
+            let bench = bench_of(&benches, &comparison.related);
+            let related = related_of(&benches[bench]);
+            kept.remove(&(bench, comparison.kind, comparison.edge));
+            misses.push(direct_miss(comparison, related.clone()));
+            if let Some(summary) = summaries.iter_mut().find(|summary| {
+                summary.kind == comparison.kind && summary.edge == comparison.edge && summary.related == related
+            }) {
                 summary.over_bound += 1;
                 summary.written = false;
             }
         }
     }
-    let cell = cell_group(&driver, &pins, area, timing_groups(&driver, &kept));
+    let cell = cell_of(spec_cell, &benches, &pins, area, &kept);
 
-    let marked = mark_points(points, &probes);
+    let marked = mark_points(points, &probes, &arcs);
     let mut roles = Roles { direct: checked.simulated, ..Roles::default() };
-    for ((role, _), _) in marked.iter().zip(&fresh).filter(|(_, &fresh)| fresh) {
+    for ((role, _, _), _) in marked.iter().zip(&ran.fresh).filter(|(_, &fresh)| fresh) {
         match role.as_str() {
             "pins" => roles.pins += 1,
             "probe" => roles.probes += 1,
             _ => roles.grid += 1,
         }
     }
+    let inputs = match spec_cell {
+        CellSpec::Driver(_) => Vec::new(),
+        CellSpec::Gate(_) => benches.iter().map(|driver| driver.input.clone()).zip(pins.iter().cloned()).collect(),
+    };
 
     Ok(Characterised {
         cell,
-        pins,
+        pins: pins[0].clone(),
+        inputs,
         disable: disables,
         misses,
-        arcs,
+        arcs: summaries,
         checked,
-        points: marked,
+        points: marked.into_iter().map(|(role, bench, outcome)| (role, related_of(&benches[bench]), outcome)).collect(),
         index,
-        jobs,
-        simulated,
+        jobs: ran.processes,
+        simulated: ran.simulated,
         roles,
-        cpu,
-        load_cpu,
+        cpu: ran.cpu,
+        load_cpu: ran.load_cpu,
     })
+}
+
+/// The bench of a cell whose arcs a related pin names: a driver's one, or the gate input's own.
+fn bench_of(benches: &[Driver], related: &str) -> usize {
+    benches.iter().position(|driver| driver.gate.is_some() && driver.input == related).unwrap_or(0)
+}
+
+/// The Liberty cell of the kept arc edges: a driver's, or a gate's with one timing group an input.
+fn cell_of(
+    spec_cell: CellSpec,
+    benches: &[Driver],
+    pins: &[Pins],
+    area: f64,
+    kept: &BTreeMap<(usize, ArcKind, Edge), (Table, Table)>,
+) -> writer::Cell {
+    let of_bench = |bench: usize| -> BTreeMap<(ArcKind, Edge), (Table, Table)> {
+        kept.iter()
+            .filter(|((owner, _, _), _)| *owner == bench)
+            .map(|((_, kind, edge), tables)| ((*kind, *edge), tables.clone()))
+            .collect()
+    };
+    let gate = match spec_cell {
+        CellSpec::Driver(_) => {
+            return cell_group(&benches[0], &pins[0], area, timing_groups(&benches[0], &of_bench(0)))
+        }
+        CellSpec::Gate(gate) => gate,
+    };
+    let mut cell_pins: Vec<writer::Pin> = benches
+        .iter()
+        .zip(pins)
+        .map(|(driver, bench_pins)| writer::Pin {
+            name: driver.input.clone(),
+            direction: writer::Direction::Input,
+            capacitance: Some(writer::PinCapacitance { rise: bench_pins.input.rise, fall: bench_pins.input.fall }),
+            function: None,
+            three_state: None,
+            timing: Vec::new(),
+        })
+        .collect();
+    cell_pins.push(writer::Pin {
+        name: spec::GATE_OUTPUT.to_string(),
+        direction: writer::Direction::Output,
+        capacitance: None,
+        function: Some(gate.function.clone()),
+        three_state: None,
+        timing: (0..benches.len()).flat_map(|bench| timing_groups(&benches[bench], &of_bench(bench))).collect(),
+    });
+    writer::Cell { name: gate.name.clone(), area, pins: cell_pins }
 }
 
 /// The hand check and table range of each disable edge, which fails the cell where its delay lies
@@ -604,13 +827,18 @@ fn disable_summaries(
 }
 
 /// Each point with its role: pins, grid or probe.
-fn mark_points(points: Vec<(String, Outcome)>, probes: &[(usize, f64, f64)]) -> Vec<(String, Outcome)> {
+fn mark_points(
+    points: Vec<(String, usize, Outcome)>,
+    probes: &[(usize, f64, f64)],
+    arcs: &[(usize, ArcKind, Edge)],
+) -> Vec<(String, usize, Outcome)> {
     let mut marked = Vec::new();
-    for (role, outcome) in points {
+    for (role, bench, outcome) in points {
         let probe = matches!(outcome.point.kind, Kind::Arc(_))
             && probes.iter().any(|(arc, x, y)| {
-                let (kind, edge) = ARCS[*arc];
-                outcome.point.kind == Kind::Arc(kind)
+                let (owner, kind, edge) = arcs[*arc];
+                owner == bench
+                    && outcome.point.kind == Kind::Arc(kind)
                     && outcome.point.edge == edge
                     && key(*x, *y) == key(outcome.point.transition, outcome.point.load)
             });
@@ -621,7 +849,7 @@ fn mark_points(points: Vec<(String, Outcome)>, probes: &[(usize, f64, f64)]) -> 
         } else {
             "grid".to_string()
         };
-        marked.push((role, outcome));
+        marked.push((role, bench, outcome));
     }
     marked
 }
@@ -631,6 +859,9 @@ fn mark_points(points: Vec<(String, Outcome)>, probes: &[(usize, f64, f64)]) -> 
 #[serde(deny_unknown_fields)]
 pub struct ArcIndex {
     pub kind: String,
+    /// a gate's related pin; a driver's arcs name none
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub pin: Option<String>,
     pub edge: String,
     /// s
     pub index_1: Vec<f64>,
@@ -641,6 +872,7 @@ pub struct ArcIndex {
 fn arc_index(kind: ArcKind, edge: Edge, table: &Table) -> ArcIndex {
     ArcIndex {
         kind: kind.name().to_string(),
+        pin: None,
         edge: edge.name().to_string(),
         index_1: table.index_1.clone(),
         index_2: table.index_2.clone(),
@@ -808,18 +1040,30 @@ pub fn sense_of(driver: &Driver, kind: ArcKind) -> Sense {
 }
 
 /// Every simulated point of a cell, for later checks that must use other points.
-pub fn points_csv(cell: &str, corner: &Corner, points: &[(String, Outcome)]) -> String {
+pub fn points_csv(cell: &str, corner: &Corner, points: &[(String, Option<String>, Outcome)]) -> String {
     let mut text = String::from(
         "cell,corner,role,kind,edge,transition_ns,load_pf,applied_pf,pull_kohm,delay_ns,transition_out_ns,charge_fc\n",
     );
-    for (role, outcome) in points {
+    for (role, related, outcome) in points {
         let point = &outcome.point;
-        let kind = match point.kind {
-            Kind::Arc(arc) => arc.name().to_string(),
-            Kind::PinCapacitance { pin: Pin::Input, side } => format!("input_capacitance_side{}", u8::from(side)),
-            Kind::PinCapacitance { pin: Pin::Enable, side } => format!("enable_capacitance_side{}", u8::from(side)),
-            Kind::ZCapacitance { side } => format!("z_capacitance_side{}", u8::from(side)),
-            Kind::Resistance => "resistance".to_string(),
+        let kind = match (point.kind, related) {
+            (Kind::Arc(arc), Some(pin)) => format!("{}/{}", arc.name(), pin),
+            (Kind::PinCapacitance { pin: Pin::Input, side }, Some(pin)) => {
+                format!("{}_capacitance_side{}", pin, u8::from(side))
+            }
+            (Kind::Resistance, Some(pin)) => format!("resistance/{}", pin),
+            _ => String::new(),
+        };
+        let kind = if !kind.is_empty() {
+            kind
+        } else {
+            match point.kind {
+                Kind::Arc(arc) => arc.name().to_string(),
+                Kind::PinCapacitance { pin: Pin::Input, side } => format!("input_capacitance_side{}", u8::from(side)),
+                Kind::PinCapacitance { pin: Pin::Enable, side } => format!("enable_capacitance_side{}", u8::from(side)),
+                Kind::ZCapacitance { side } => format!("z_capacitance_side{}", u8::from(side)),
+                Kind::Resistance => "resistance".to_string(),
+            }
         };
         let value =
             |name: &str, scale: f64| outcome.values.get(name).map_or(String::new(), |v| format!("{:.7e}", v * scale));

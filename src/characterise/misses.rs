@@ -18,6 +18,8 @@ pub struct Row<'a> {
     pub cell: &'a str,
     pub corner: &'a str,
     pub kind: ArcKind,
+    /// a gate's related pin
+    pub pin: Option<&'a str>,
     pub edge: Edge,
     pub quantity: Quantity,
     pub transition_ns: f64,
@@ -37,7 +39,7 @@ pub fn csv(rows: &[Row]) -> String {
             "{},{},{},{},{},{:.6},{:.6},{:.4},{:.4},{:.3},{}",
             row.cell,
             row.corner,
-            row.kind.name(),
+            arc_name(row.kind, row.pin),
             row.edge,
             row.quantity.name(),
             row.transition_ns,
@@ -52,13 +54,14 @@ pub fn csv(rows: &[Row]) -> String {
 }
 
 /// Every point beyond the bound of the arcs that a cell leaves out.
-pub fn rows_of<'a>(cell: &'a str, corner: &'a str, misses: &[ArcMiss]) -> Vec<Row<'a>> {
+pub fn rows_of<'a>(cell: &'a str, corner: &'a str, misses: &'a [ArcMiss]) -> Vec<Row<'a>> {
     misses
         .iter()
         .map(|miss| Row {
             cell,
             corner,
             kind: miss.kind,
+            pin: miss.related.as_deref(),
             edge: miss.edge,
             quantity: [Quantity::Delay, Quantity::Transition][miss.miss.quantity],
             transition_ns: miss.miss.x * 1e9,
@@ -79,16 +82,35 @@ pub struct LeftOut {
     pub cell: String,
     pub corner: String,
     pub kind: ArcKind,
+    /// a gate's related pin; a driver's arcs name none
+    pub pin: Option<String>,
     pub edge: Edge,
 }
 
-/// An arc written CELL/CORNER/KIND/EDGE.
+impl LeftOut {
+    /// CELL/CORNER/KIND/EDGE, or CELL/CORNER/KIND/PIN/EDGE for a gate.
+    pub fn item(&self) -> String {
+        format!("{}/{}/{}/{}", self.cell, self.corner, arc_name(self.kind, self.pin.as_deref()), self.edge)
+    }
+}
+
+/// An arc's kind, and a gate's related pin after it.
+pub fn arc_name(kind: ArcKind, pin: Option<&str>) -> String {
+    match pin {
+        Some(pin) => format!("{}/{}", kind.name(), pin),
+        None => kind.name().to_string(),
+    }
+}
+
+/// An arc written CELL/CORNER/KIND/EDGE, or CELL/CORNER/KIND/PIN/EDGE for a gate.
 pub fn left_out(item: &str) -> Result<LeftOut, String> {
     let fields: Vec<&str> = item.split('/').collect();
-    if fields.len() != 4 {
-        return Err(format!("`{}` is not CELL/CORNER/KIND/EDGE", item));
-    }
-    for (field, what) in fields[..2].iter().zip(["cell", "corner"]) {
+    let (pin, edge) = match fields.len() {
+        4 => (None, fields[3]),
+        5 => (Some(fields[3]), fields[4]),
+        _ => return Err(format!("`{}` is not CELL/CORNER/KIND/EDGE or CELL/CORNER/KIND/PIN/EDGE", item)),
+    };
+    for (field, what) in fields[..2].iter().chain(&pin).zip(["cell", "corner", "pin"]) {
         if !plain_word(field) {
             return Err(format!("{} `{}` is no plain name", what, field));
         }
@@ -99,7 +121,8 @@ pub fn left_out(item: &str) -> Result<LeftOut, String> {
         kind: ArcKind::from_name(fields[2]).ok_or_else(|| {
             format!("kind `{}` is not combinational, three_state_enable or three_state_disable", fields[2])
         })?,
-        edge: Edge::from_name(fields[3]).ok_or_else(|| format!("edge `{}` is neither rise nor fall", fields[3]))?,
+        pin: pin.map(str::to_string),
+        edge: Edge::from_name(edge).ok_or_else(|| format!("edge `{}` is neither rise nor fall", edge))?,
     })
 }
 
@@ -178,7 +201,13 @@ pub fn lines_of(cell: &str, corner: &str, misses: &[ArcMiss]) -> Vec<Line> {
         .into_iter()
         .enumerate()
         .map(|(index, row)| Line {
-            arc: LeftOut { cell: cell.to_string(), corner: corner.to_string(), kind: row.kind, edge: row.edge },
+            arc: LeftOut {
+                cell: cell.to_string(),
+                corner: corner.to_string(),
+                kind: row.kind,
+                pin: row.pin.map(str::to_string),
+                edge: row.edge,
+            },
             quantity: row.quantity,
             transition_ns: row.transition_ns,
             load_pf: row.load_pf,
@@ -244,11 +273,8 @@ pub fn edge_text(arc: &LeftOut, count: usize, worst: &Line) -> String {
         _ => "signoff's arcs check",
     };
     format!(
-        "{}/{}/{}/{}: {} {} outside {} % or {} ps; worst {} on {} at {} ns, {} fF ({})",
-        arc.cell,
-        arc.corner,
-        arc.kind.name(),
-        arc.edge,
+        "{}: {} {} outside {} % or {} ps; worst {} on {} at {} ns, {} fF ({})",
+        arc.item(),
         count,
         if count == 1 { "point" } else { "points" },
         LIMIT_PCT,

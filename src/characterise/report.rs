@@ -41,7 +41,7 @@ pub fn comparisons_csv(corner: &str, comparisons: &[Comparison]) -> String {
 }
 
 fn left_out(cell: &Characterised) -> usize {
-    cell.misses.iter().map(|miss| (miss.kind, miss.edge)).collect::<BTreeSet<_>>().len()
+    cell.misses.iter().map(|miss| (miss.kind, miss.related.clone(), miss.edge)).collect::<BTreeSet<_>>().len()
 }
 
 /// Points, ngspice jobs and core-seconds of the run that simulated a cell and corner. A run that
@@ -143,6 +143,23 @@ pub fn left_out_lines(cell: &Characterised, corner: &str) -> Vec<String> {
 }
 
 pub fn cell_line(cell: &Characterised, corner: &str) -> String {
+    if !cell.inputs.is_empty() {
+        let resistances: Vec<String> = cell
+            .inputs
+            .iter()
+            .map(|(pin, pins)| format!("{} {:.2}/{:.2}", pin, pins.resistance.rise / 1e3, pins.resistance.fall / 1e3))
+            .collect();
+        return format!(
+            "{} {}: on-resistance from {} kohm, {} points in {} jobs, {:.1} core-seconds, {} arcs left out",
+            cell.cell.name,
+            corner,
+            resistances.join(", "),
+            cell.simulated,
+            cell.jobs,
+            cell.cpu,
+            left_out(cell)
+        );
+    }
     format!(
         "{} {}: Z {:.3}/{:.3} fF, on-resistance {:.2}/{:.2} kohm, {} points in {} jobs, {:.1} core-seconds, {} arcs left out",
         cell.cell.name,
@@ -261,7 +278,7 @@ pub fn run_report(
                 "| {} | {} | {} | {} | {} | {} | {} | {} |",
                 cell.cell.name,
                 corner,
-                summary.kind.name(),
+                misses::arc_name(summary.kind, summary.related.as_deref()),
                 summary.edge,
                 if summary.written { "yes" } else { "no" },
                 worst_text(summary),
@@ -292,7 +309,7 @@ pub fn run_report(
                     "- {} {} {} {}: worst probe {}",
                     cell.cell.name,
                     corner,
-                    summary.kind.name(),
+                    misses::arc_name(summary.kind, summary.related.as_deref()),
                     summary.edge,
                     worst_text(summary)
                 )

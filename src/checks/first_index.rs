@@ -2,7 +2,7 @@ use std::path::{Path, PathBuf};
 
 use crate::common::{count, Edge, Table};
 use crate::liberty::reader::{self, Library, Timing};
-use crate::spec::Spec;
+use crate::spec::{Spec, GATE_OUTPUT};
 
 /// The writer prints numbers to 0.01 %, so an index is taken as matching within that
 /// fraction of itself. The absolute part only keeps rounding of tiny indices from failing.
@@ -43,37 +43,51 @@ pub fn check_library(library: &Library, path: &Path, spec: &Spec, problems: &mut
     let file = path.display();
     let mut checked = 0;
     for cell in &library.cells {
-        let Some(driver) = spec.driver(&cell.name) else {
-            problems.push(format!("{file}:{}: cell {} is no driver of {}", cell.line, cell.name, spec.file.display()));
-            continue;
+        // a gate's Y is never three-state, so its first index is the spec's first load itself
+        let own = match (spec.driver(&cell.name), spec.gate(&cell.name)) {
+            (Some(driver), _) => reader::reading(cell).map(|reading| ("Z", &driver.class, Some(reading))),
+            (None, Some(gate)) => reader::gate_reading(cell).map(|_| (GATE_OUTPUT, &gate.class, None)),
+            (None, None) => {
+                problems.push(format!(
+                    "{file}:{}: cell {} is no cell of {}",
+                    cell.line,
+                    cell.name,
+                    spec.file.display()
+                ));
+                continue;
+            }
         };
-        let reading = match reader::reading(cell) {
-            Ok(reading) => reading,
+        let (output, class, reading) = match own {
+            Ok(own) => own,
             Err(message) => {
                 problems.push(format!("{file}:{}: {message}", cell.line));
                 continue;
             }
         };
-        let wanted = spec.grid(driver).load_pf[0];
-        let z = cell.pin("Z").expect("reading found Z");
+        let own_capacitance = |edge: Edge| reading.as_ref().map_or(0.0, |reading| reading.z(edge));
+        let wanted = spec.grid(class).load_pf[0];
+        let Some(pin) = cell.pin(output) else {
+            problems.push(format!("{file}:{}: cell {} has no pin {output}", cell.line, cell.name));
+            continue;
+        };
 
-        for timing in &z.timing {
+        for timing in &pin.timing {
             for (name, edge, table) in tables(timing) {
                 checked += 1;
                 let Some(&index) = table.index_2.first() else {
                     problems.push(format!(
-                        "{file}:{}: cell {} {name} of the {}-Z group has no index_2",
+                        "{file}:{}: cell {} {name} of the {}-{output} group has no index_2",
                         timing.line, cell.name, timing.related_pin
                     ));
                     continue;
                 };
                 let index_pf = index / PF;
-                let found = index_pf - reading.z(edge) / PF;
+                let found = index_pf - own_capacitance(edge) / PF;
                 if !matches(index_pf, found, wanted) {
                     problems.push(format!(
-                        "{file}:{}: cell {} {name} of the {}-Z group: index_2[0] less Z's {edge}_capacitance \
-                         is {found:.8} pF, wanted {wanted} pF (load_pf[0] of grid.{})",
-                        timing.line, cell.name, timing.related_pin, driver.class
+                        "{file}:{}: cell {} {name} of the {}-{output} group: index_2[0] less {output}'s {edge}_capacitance \
+                         is {found:.8} pF, wanted {wanted} pF (load_pf[0] of grid.{class})",
+                        timing.line, cell.name, timing.related_pin
                     ));
                 }
             }
@@ -81,7 +95,7 @@ pub fn check_library(library: &Library, path: &Path, spec: &Spec, problems: &mut
     }
 
     if checked == 0 {
-        problems.push(format!("{file}: library {} has no table on Z, so nothing was checked", library.name));
+        problems.push(format!("{file}: library {} has no table on an output, so nothing was checked", library.name));
     }
     checked
 }
@@ -249,7 +263,7 @@ mod tests {
         let (summary, found) = problems(&["stranger.lib"]);
         assert!(summary.starts_with("first index: 8 tables checked in 1 library"), "{summary}");
         assert_eq!(found.len(), 1, "{found:#?}");
-        assert!(found[0].contains("cell sky130_fd_sc_hd__ebufn_1 is no driver of"), "{}", found[0]);
+        assert!(found[0].contains("cell sky130_fd_sc_hd__ebufn_1 is no cell of"), "{}", found[0]);
         assert!(found[0].ends_with("first_index/spec.toml"), "{}", found[0]);
     }
 
@@ -257,7 +271,7 @@ mod tests {
     fn missing_rise_capacitance_fails() {
         let (summary, found) = problems(&["no_rise_capacitance.lib"]);
         assert!(found[0].contains("cell sky130_fd_sc_hd__ebufn_2 pin Z has no rise_capacitance"), "{}", found[0]);
-        assert!(found[1].contains("has no table on Z"), "{}", found[1]);
+        assert!(found[1].contains("has no table on an output"), "{}", found[1]);
         assert_eq!(found.len(), 2, "{found:#?}");
         assert!(summary.starts_with("first index: 0 tables checked"), "{summary}");
     }
@@ -269,7 +283,7 @@ mod tests {
         assert_eq!(
             found,
             vec![format!(
-                "{}: library zone_drift_case_tt_025C_1v80 has no table on Z, so nothing was checked",
+                "{}: library zone_drift_case_tt_025C_1v80 has no table on an output, so nothing was checked",
                 case("no_tables.lib").display()
             )]
         );

@@ -73,7 +73,7 @@ fn of_removed(row: &ReferenceRow, corner: &str, removed: &BTreeSet<LeftOut>, fil
     let Some(kind) = ArcKind::from_name(&row.timing_type) else {
         return Ok(false);
     };
-    let arc = LeftOut { cell: row.cell.clone(), corner: corner.to_string(), kind, edge };
+    let arc = LeftOut { cell: row.cell.clone(), corner: corner.to_string(), kind, pin: None, edge };
     Ok(removed.contains(&arc))
 }
 

@@ -9,6 +9,7 @@ use crate::checks::reconcile::{self, arc_of, edge_of, place_word, quantity_of};
 use crate::common::{plain_word, ArcKind, Edge};
 use crate::drift;
 use crate::liberty::reader::{self, Library};
+use crate::spec::GATE_OUTPUT;
 
 // accuracy checks of signoff, and prefixes of the project's own
 const ACCURACY_CHECKS: [&str; 2] = ["arcs", "reference"];
@@ -43,9 +44,10 @@ pub fn rows(text: &str) -> Vec<Row> {
 
 // keys
 
-/// The key of a pending row of a left-out arc: zd:left_out:CELL/CORNER/KIND/EDGE.
+/// The key of a pending row of a left-out arc: zd:left_out:CELL/CORNER/KIND/EDGE, with a gate's
+/// related pin before the edge.
 pub fn left_out_key(arc: &LeftOut) -> String {
-    format!("{PROJECT}:left_out:{}/{}/{}/{}", arc.cell, arc.corner, arc.kind.name(), arc.edge)
+    format!("{PROJECT}:left_out:{}", arc.item())
 }
 
 /// The arc that a delay or slew item names.
@@ -118,7 +120,7 @@ pub fn arcs_pattern(item: &str) -> Result<Pattern, String> {
         if exact && fields.len() < 5 {
             return Err(fail("a delay or slew item is CELL/CORNER/QUANTITY/ARC/EDGE".to_string()));
         }
-        if let (Some((related, sense)), Some(edge)) = (arc, edge) {
+        if let (Some((related, sense, _)), Some(edge)) = (arc, edge) {
             timing = Some(Timing { quantity, related, sense, edge });
         }
     } else if exact && fields.len() < 3 {
@@ -291,7 +293,7 @@ struct Group {
     tables: Vec<(Quantity, Edge)>,
 }
 
-/// The cells and Z timing groups of the written libraries, by corner.
+/// The cells and the timing groups of Z or a gate's Y in the written libraries, by corner.
 #[derive(Debug, Clone, Default)]
 pub struct Written {
     corners: BTreeSet<String>,
@@ -304,7 +306,8 @@ impl Written {
         self.corners.insert(corner.clone());
         for cell in &library.cells {
             let groups = self.cells.entry((corner.clone(), cell.name.clone())).or_default();
-            for timing in cell.pin("Z").map(|z| z.timing.as_slice()).unwrap_or_default() {
+            let outputs = ["Z", GATE_OUTPUT].into_iter().filter_map(|name| cell.pin(name));
+            for timing in outputs.flat_map(|output| output.timing.iter()) {
                 let mut tables = Vec::new();
                 for (table, quantity, edge) in [
                     (&timing.cell_rise, Quantity::Delay, Edge::Rise),
@@ -362,9 +365,11 @@ impl Written {
     /// Whether the library of the arc's corner has a group of its kind with a table for its edge.
     pub fn holds(&self, arc: &LeftOut) -> bool {
         self.cells.get(&(arc.corner.clone(), arc.cell.clone())).is_some_and(|groups| {
-            groups
-                .iter()
-                .any(|group| group.kind == Some(arc.kind) && group.tables.iter().any(|&(_, edge)| edge == arc.edge))
+            groups.iter().any(|group| {
+                group.kind == Some(arc.kind)
+                    && arc.pin.as_ref().is_none_or(|pin| &group.related == pin)
+                    && group.tables.iter().any(|&(_, edge)| edge == arc.edge)
+            })
         })
     }
 }

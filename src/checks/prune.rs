@@ -7,6 +7,7 @@ use crate::characterise::misses;
 use crate::checks::reconcile::{self, Failed, ItemName, Row};
 use crate::common::{ArcKind, Edge};
 use crate::liberty::reader::{self, Library, Timing};
+use crate::spec::GATE_OUTPUT;
 
 const TABLES: [&str; 4] = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"];
 
@@ -160,7 +161,7 @@ fn edge_tables(edge: Edge) -> [&'static str; 2] {
     }
 }
 
-/// The Z timing group that an item names, by related pin and, where the item carries one, sense.
+/// The timing group of Z or a gate's Y that an item names, by related pin and, where the item carries one, sense.
 pub fn place_of(library: &Library, name: &ItemName) -> Result<Place, String> {
     let cell = library
         .cells
@@ -168,7 +169,11 @@ pub fn place_of(library: &Library, name: &ItemName) -> Result<Place, String> {
         .position(|cell| cell.name == name.cell)
         .ok_or_else(|| format!("library {} has no cell {}", library.name, name.cell))?;
     let pins = &library.cells[cell].pins;
-    let pin = pins.iter().position(|pin| pin.name == "Z").ok_or_else(|| format!("cell {} has no pin Z", name.cell))?;
+    let output = &name.output;
+    let pin = pins
+        .iter()
+        .position(|pin| &pin.name == output)
+        .ok_or_else(|| format!("cell {} has no pin {}", name.cell, output))?;
     let groups: Vec<usize> = pins[pin]
         .timing
         .iter()
@@ -178,10 +183,11 @@ pub fn place_of(library: &Library, name: &ItemName) -> Result<Place, String> {
         .collect();
     let timing = match groups.as_slice() {
         [one] => *one,
-        [] => return Err(format!("Z of {} has no timing group from {}", name.cell, name.related)),
+        [] => return Err(format!("{} of {} has no timing group from {}", output, name.cell, name.related)),
         _ => {
             return Err(format!(
-                "Z of {} has {} timing groups from {}, and the item tells no sense",
+                "{} of {} has {} timing groups from {}, and the item tells no sense",
+                output,
                 name.cell,
                 groups.len(),
                 name.related
@@ -535,6 +541,7 @@ pub fn removed_csv(removals: &[Removal]) -> String {
                 cell: &failed.name.cell,
                 corner: &removal.corner,
                 kind: removal.kind,
+                pin: (failed.name.output == GATE_OUTPUT).then_some(failed.name.related.as_str()),
                 edge: failed.name.edge,
                 quantity: failed.name.quantity,
                 transition_ns: row.slew_ps / 1000.0,

@@ -7,6 +7,7 @@ use serde_json::Value;
 use crate::characterise::direct::{self, Quantity};
 use crate::characterise::refine::within;
 use crate::common::{csv_records, plain_word, sha256, ArcKind, Corner, Edge, KitHeader, Table};
+use crate::function::Sensitised;
 use crate::liberty::header;
 use crate::liberty::reader::{self, Library, Reading};
 use crate::netlist;
@@ -15,7 +16,7 @@ use crate::simulate::deck::SHIPPED;
 use crate::simulate::job::{self, Job, Setup, Timer};
 use crate::simulate::kinds::resistance;
 use crate::simulate::pool::{self, Pool};
-use crate::spec::Spec;
+use crate::spec::{Spec, GATE_OUTPUT};
 
 pub const HEADER: &str =
     "item,slew_ps,load_ff,z_capacitance_ff,table_ps,signoff_ps,ours_as_signoff_ps,ours_project_ps,explained";
@@ -31,6 +32,8 @@ pub struct ItemName {
     pub quantity: Quantity,
     /// related pin
     pub related: String,
+    /// Z, or Y of a gate
+    pub output: String,
     /// "neg" or "pos" where signoff tells two groups of one pin apart
     pub sense: Option<String>,
     /// Z's edge
@@ -55,20 +58,24 @@ pub fn edge_of(word: &str) -> Option<Edge> {
     }
 }
 
-/// Related pin and sense suffix of an arc word such as `TE_B-Z~neg`.
-pub fn arc_of(word: &str) -> Result<(String, Option<String>), String> {
+/// Related pin, sense suffix and output of an arc word such as `TE_B-Z~neg` or a gate's `B-Y`.
+pub fn arc_of(word: &str) -> Result<(String, Option<String>, String), String> {
     let (rest, sense) = match word.rsplit_once('~') {
         Some((rest, sense @ ("neg" | "pos"))) => (rest, Some(sense.to_string())),
         Some(_) => return Err(format!("arc `{}` has a sense other than ~neg or ~pos", word)),
         None => (word, None),
     };
-    let related = rest.strip_suffix("-Z").ok_or_else(|| format!("arc `{}` does not end on Z", word))?;
+    let (related, output) = match (rest.strip_suffix("-Z"), rest.strip_suffix(&format!("-{}", GATE_OUTPUT))) {
+        (Some(related), _) => (related, "Z"),
+        (None, Some(related)) => (related, GATE_OUTPUT),
+        (None, None) => return Err(format!("arc `{}` ends on neither Z nor {}", word, GATE_OUTPUT)),
+    };
     let identifier = related.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
         && related.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
     if !identifier {
         return Err(format!("arc `{}` has no plain related pin", word));
     }
-    Ok((related.to_string(), sense))
+    Ok((related.to_string(), sense, output.to_string()))
 }
 
 pub fn place_word(word: &str) -> bool {
@@ -98,14 +105,23 @@ pub fn parse_name(name: &str) -> Result<ItemName, String> {
         }
     }
     let quantity = quantity_of(fields[2]).ok_or_else(|| fail(format!("`{}` is neither delay nor slew", fields[2])))?;
-    let (related, sense) = arc_of(fields[3]).map_err(fail)?;
+    let (related, sense, output) = arc_of(fields[3]).map_err(fail)?;
     let edge = edge_of(fields[4]).ok_or_else(|| fail(format!("`{}` is neither rise nor fall", fields[4])))?;
     let place = match fields.get(5) {
         Some(word) if place_word(word) => Some(word.to_string()),
         Some(word) => return Err(fail(format!("`{}` is neither between nor a bend", word))),
         None => None,
     };
-    Ok(ItemName { cell: fields[0].to_string(), corner: fields[1].to_string(), quantity, related, sense, edge, place })
+    Ok(ItemName {
+        cell: fields[0].to_string(),
+        corner: fields[1].to_string(),
+        quantity,
+        related,
+        output,
+        sense,
+        edge,
+        place,
+    })
 }
 
 // item text
@@ -312,9 +328,11 @@ pub struct Row {
 
 impl Row {
     /// Our run with signoff's load agrees with signoff, and our run with the project's load agrees
-    /// with the table, so the item fails only through the load convention.
+    /// with the table, so the item fails only through the load convention. A gate's Y has no
+    /// capacitance of its own, so both loads are one and its items are never explained.
     pub fn explained(&self) -> bool {
-        within(self.ours_as_signoff_ps * 1e-12, self.signoff_ps * 1e-12)
+        self.z_capacitance_ff > 0.0
+            && within(self.ours_as_signoff_ps * 1e-12, self.signoff_ps * 1e-12)
             && within(self.table_ps * 1e-12, self.ours_project_ps * 1e-12)
     }
 
@@ -431,15 +449,16 @@ struct Arc<'a> {
     transition: &'a Table,
 }
 
-fn arc_for<'a>(cell: &'a reader::Cell, reading: &Reading, name: &ItemName) -> Result<Arc<'a>, String> {
-    let kind = if name.related == reading.input {
-        ArcKind::Combinational
-    } else if name.related == reading.enable {
-        ArcKind::ThreeStateEnable
-    } else {
-        return Err(format!("pin {} is neither the input nor the enable of Z", name.related));
+fn arc_for<'a>(cell: &'a reader::Cell, reading: &Bench, name: &ItemName) -> Result<Arc<'a>, String> {
+    let kind = match reading {
+        Bench::Gate(input) if name.related == input.pin => ArcKind::Combinational,
+        Bench::Gate(input) => return Err(format!("pin {} is not the input {} of this bench", name.related, input.pin)),
+        Bench::Driver(reading) if name.related == reading.input => ArcKind::Combinational,
+        Bench::Driver(reading) if name.related == reading.enable => ArcKind::ThreeStateEnable,
+        Bench::Driver(_) => return Err(format!("pin {} is neither the input nor the enable of Z", name.related)),
     };
-    let z = cell.pin("Z").expect("reading found Z");
+    let output = reading.output();
+    let z = cell.pin(output).ok_or_else(|| format!("cell {} has no pin {}", cell.name, output))?;
     let mut groups = z.timing.iter().filter(|timing| {
         timing.related_pin == name.related
             && reader::arc_kind(timing.timing_type.as_deref()) == Ok(kind)
@@ -447,9 +466,10 @@ fn arc_for<'a>(cell: &'a reader::Cell, reading: &Reading, name: &ItemName) -> Re
                 timing.timing_sense.as_deref().is_some_and(|given| given.starts_with(sense.as_str()))
             })
     });
-    let group = groups.next().ok_or_else(|| format!("Z has no {} group from {}", kind.name(), name.related))?;
+    let group =
+        groups.next().ok_or_else(|| format!("{} has no {} group from {}", output, kind.name(), name.related))?;
     if groups.next().is_some() {
-        return Err(format!("Z has two {} groups from {}", kind.name(), name.related));
+        return Err(format!("{} has two {} groups from {}", output, kind.name(), name.related));
     }
     let (delay, transition) = match name.edge {
         Edge::Rise => (&group.cell_rise, &group.rise_transition),
@@ -475,21 +495,56 @@ struct Planned {
     z: f64,
 }
 
+/// What the library says about the bench of a run: a driver's pins, or one input of a gate.
+enum Bench {
+    Driver(Reading),
+    Gate(Sensitised),
+}
+
+impl Bench {
+    fn output(&self) -> &'static str {
+        match self {
+            Bench::Driver(_) => "Z",
+            Bench::Gate(_) => GATE_OUTPUT,
+        }
+    }
+
+    fn z(&self, edge: Edge) -> f64 {
+        match self {
+            Bench::Driver(reading) => reading.z(edge),
+            Bench::Gate(_) => 0.0,
+        }
+    }
+}
+
 struct CellRun<'a> {
     given: &'a Given,
     cell: String,
-    reading: Reading,
+    reading: Bench,
     points: Vec<Point>,
     resistance: BTreeMap<(ArcKind, Edge), f64>,
     planned: Vec<Planned>,
 }
 
-fn plan<'a>(given: &'a Given, cell_name: &str, items: &[(usize, &Failed)]) -> Result<CellRun<'a>, String> {
+fn plan<'a>(
+    given: &'a Given,
+    cell_name: &str,
+    bench: Option<&str>,
+    items: &[(usize, &Failed)],
+) -> Result<CellRun<'a>, String> {
     let cell = given
         .library
         .cell(cell_name)
         .ok_or_else(|| format!("library {} has no cell {}", given.library.name, cell_name))?;
-    let reading = reader::reading(cell)?;
+    let reading = match bench {
+        None => Bench::Driver(reader::reading(cell)?),
+        Some(pin) => Bench::Gate(
+            reader::gate_reading(cell)?
+                .input(pin)
+                .cloned()
+                .ok_or_else(|| format!("cell {} has no input {} in its function", cell_name, pin))?,
+        ),
+    };
     let mut run = CellRun {
         given,
         cell: cell_name.to_string(),
@@ -509,7 +564,7 @@ fn plan<'a>(given: &'a Given, cell_name: &str, items: &[(usize, &Failed)]) -> Re
         let z = run.reading.z(edge);
         if load < z {
             return Err(fail(format!(
-                "load {} fF lies below Z's own {} capacitance {} fF",
+                "load {} fF lies below the output's own {} capacitance {} fF",
                 load * 1e15,
                 edge,
                 z * 1e15
@@ -543,15 +598,24 @@ type Figures = Vec<(usize, f64, f64)>;
 
 fn simulate(run: &CellRun, spec: &Spec, build: &Path, pool: &Pool, setup: &Setup) -> Result<Figures, String> {
     let given = run.given;
-    let spec_driver = spec.driver(&run.cell).ok_or_else(|| format!("cell {} is no driver of the spec", run.cell))?;
-    let subcircuit = netlist::read_subcircuit(&spec_driver.netlist, &run.cell)?;
-    let driver = Driver {
-        name: run.cell.clone(),
-        input: run.reading.input.clone(),
-        enable: run.reading.enable.clone(),
-        enable_level: run.reading.enable_level,
-        inverting: run.reading.inverting,
-        subcircuit,
+    let driver = match &run.reading {
+        Bench::Driver(reading) => {
+            let spec_driver =
+                spec.driver(&run.cell).ok_or_else(|| format!("cell {} is no driver of the spec", run.cell))?;
+            Driver {
+                name: run.cell.clone(),
+                input: reading.input.clone(),
+                enable: reading.enable.clone(),
+                enable_level: reading.enable_level,
+                inverting: reading.inverting,
+                subcircuit: netlist::read_subcircuit(&spec_driver.netlist, &run.cell)?,
+                gate: None,
+            }
+        }
+        Bench::Gate(input) => {
+            let gate = spec.gate(&run.cell).ok_or_else(|| format!("cell {} is no gate of the spec", run.cell))?;
+            direct::gate_bench(&run.cell, input, netlist::read_subcircuit(&gate.netlist, &run.cell)?)?
+        }
     };
     let levels = Levels::new(&given.corner, &given.header);
     let resistances = run
@@ -563,8 +627,12 @@ fn simulate(run: &CellRun, spec: &Spec, build: &Path, pool: &Pool, setup: &Setup
         })
         .collect();
     let job = Job {
-        label: format!("{} {} reconcile", run.cell, given.corner.name),
-        folder: job::work_root(build).join("reconcile").join(&given.corner.name).join(&run.cell),
+        label: format!("{} {} reconcile", driver.bench_name(), given.corner.name),
+        folder: job::work_root(build).join("reconcile").join(&given.corner.name).join(format!(
+            "{}{}",
+            run.cell,
+            driver.bench_tag()
+        )),
         setup,
         templates: &SHIPPED,
         corner: &given.corner,
@@ -651,11 +719,12 @@ pub fn reconcile(
         }
     }
 
-    // one run per cell and corner, in the report's order
-    let mut keys: Vec<(String, String)> = Vec::new();
+    // one run per cell and corner, and per input of a gate, in the report's order
+    let mut keys: Vec<(String, String, Option<String>)> = Vec::new();
     let mut groups: Vec<Vec<(usize, &Failed)>> = Vec::new();
     for (index, failed) in report.failed.iter().enumerate() {
-        let key = (failed.name.corner.clone(), failed.name.cell.clone());
+        let bench = (failed.name.output == GATE_OUTPUT).then(|| failed.name.related.clone());
+        let key = (failed.name.corner.clone(), failed.name.cell.clone(), bench);
         match keys.iter().position(|other| *other == key) {
             Some(place) => groups[place].push((index, failed)),
             None => {
@@ -665,11 +734,14 @@ pub fn reconcile(
         }
     }
     let mut runs = Vec::new();
-    for ((corner, cell), items) in keys.iter().zip(&groups) {
+    for ((corner, cell, bench), items) in keys.iter().zip(&groups) {
         let library = given
             .get(corner)
             .ok_or_else(|| format!("no library of corner {} is given, which item {} needs", corner, items[0].1.item))?;
-        runs.push(plan(library, cell, items).map_err(|message| format!("{} {}: {}", cell, corner, message))?);
+        runs.push(
+            plan(library, cell, bench.as_deref(), items)
+                .map_err(|message| format!("{} {}: {}", cell, corner, message))?,
+        );
     }
 
     let results: Vec<Result<Figures, String>> = std::thread::scope(|scope| {

@@ -6,6 +6,7 @@ use std::process::{Command, Stdio};
 use crate::characterise::refine::interpolate;
 use crate::common::{count, Edge, Table};
 use crate::liberty::reader::{self, Cell, Library, Pin, Timing};
+use crate::spec::GATE_OUTPUT;
 
 const RELATIVE: f64 = 1e-3;
 const ABSOLUTE: f64 = 0.1e-12;
@@ -234,6 +235,15 @@ fn check_library(
 
     let mut tested = 0;
     for cell in &library.cells {
+        // the rule is about the arcs into a three-state Z, which a gate's Y is not
+        let gate = cell.pin("Z").is_none() && cell.pin(GATE_OUTPUT).is_some_and(|output| output.three_state.is_none());
+        if gate {
+            notes.push(format!(
+                "{file}: cell {} is not tested, because its output {} is never three-state",
+                cell.name, GATE_OUTPUT
+            ));
+            continue;
+        }
         let plan = match plan(cell) {
             Ok(Some(plan)) => plan,
             Ok(None) => {

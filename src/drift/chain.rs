@@ -32,8 +32,19 @@ pub fn pairing(base: &Manifest, new: &Manifest) -> Result<Pairing, String> {
         base.inputs.drivers.iter().chain(&new.inputs.drivers).map(|driver| driver.name.clone()).collect();
     names.sort();
     names.dedup();
-    let (cells, unpaired) =
+    let (cells, mut unpaired): (Vec<String>, Vec<String>) =
         names.into_iter().partition(|name| corners.iter().all(|&(b, n)| held(base, b, name) && held(new, n, name)));
+
+    // a gate's record holds no bench to rebuild, so its drift is not taken
+    let mut gates: Vec<String> = [base, new]
+        .iter()
+        .flat_map(|manifest| manifest.corners.iter().flat_map(|corner| &corner.cells))
+        .filter(|cell| cell.arcs.iter().any(|arc| arc.pin.is_some()))
+        .map(|cell| format!("{} (a gate, whose drift is not built)", cell.name))
+        .collect();
+    gates.sort();
+    gates.dedup();
+    unpaired.extend(gates);
     Ok(Pairing { corners, cells, unpaired })
 }
 

@@ -4,6 +4,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::common::{ArcKind, Edge, Level, Sense, Table, Unit};
+use crate::function::{self, Sensitised};
 use crate::liberty::grammar::{self, Body, Statement, Value};
 use crate::liberty::header::{number, scaled, unit, CAPACITANCE, TIME, VOLTAGE};
 use crate::liberty::writer::{self, Disable};
@@ -741,6 +742,39 @@ impl Reading {
             ArcKind::ThreeStateEnable | ArcKind::ThreeStateDisable => &self.enable,
         }
     }
+}
+
+/// What the library says about a gate: Y's function and, for each input in pin order, the state of
+/// the other input under which it moves Y and the sense.
+#[derive(Debug, Clone, PartialEq)]
+pub struct GateReading {
+    pub function: String,
+    pub inputs: Vec<Sensitised>,
+}
+
+impl GateReading {
+    pub fn input(&self, pin: &str) -> Option<&Sensitised> {
+        self.inputs.iter().find(|input| input.pin == pin)
+    }
+}
+
+pub fn gate_reading(cell: &Cell) -> Result<GateReading, String> {
+    let output = crate::spec::GATE_OUTPUT;
+    let y = cell.pin(output).ok_or_else(|| format!("cell {} has no pin {}", cell.name, output))?;
+    if y.direction.as_deref() != Some("output") {
+        return Err(format!("cell {} pin {} is not an output", cell.name, output));
+    }
+    if y.three_state.is_some() {
+        return Err(format!("cell {} pin {} of a gate is three-state", cell.name, output));
+    }
+    let function = y.function.as_deref().ok_or_else(|| format!("cell {} pin {} has no function", cell.name, output))?;
+    let inputs: Vec<String> =
+        cell.pins.iter().filter(|pin| pin.direction.as_deref() == Some("input")).map(|pin| pin.name.clone()).collect();
+    let expression = function::parse(function)
+        .map_err(|message| format!("cell {} pin {}: function {}", cell.name, output, message))?;
+    let inputs = function::sensitise(&expression, &inputs)
+        .map_err(|message| format!("cell {} pin {}: {}", cell.name, output, message))?;
+    Ok(GateReading { function: function.to_string(), inputs })
 }
 
 pub fn reading(cell: &Cell) -> Result<Reading, String> {

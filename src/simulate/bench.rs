@@ -24,7 +24,12 @@ pub const DERIVATION: u32 = 1;
 
 /// The points of a pins job: each signal pin's capacitance, rise and fall, at both levels of the
 /// other pin, Z's capacitance with the driver off at both input levels, and the on-resistance sweeps.
-pub fn pins_points() -> Vec<Point> {
+/// A gate's bench takes its input's capacitance alone, because the other input has a bench of
+/// its own, and at one side level where it has no other input.
+pub fn pins_points(driver: &Driver) -> Vec<Point> {
+    if driver.gate.is_some() {
+        return gate_pins_points(driver);
+    }
     let mut points = Vec::new();
     let edges = [Edge::Rise, Edge::Fall];
     for pin in [Pin::Input, Pin::Enable] {
@@ -57,6 +62,25 @@ pub fn pins_points() -> Vec<Point> {
     points
 }
 
+fn gate_pins_points(driver: &Driver) -> Vec<Point> {
+    let sides: &[bool] = if driver.enable.is_empty() { &[false] } else { &[false, true] };
+    let mut points = Vec::new();
+    for &side in sides {
+        for edge in [Edge::Rise, Edge::Fall] {
+            points.push(Point {
+                kind: Kind::PinCapacitance { pin: Pin::Input, side },
+                edge,
+                transition: CAPACITANCE_RAMP,
+                load: 0.0,
+                applied: 0.5e-15,
+                pull: 0.0,
+            });
+        }
+    }
+    points.extend(resistance_points());
+    points
+}
+
 /// Points of the on-resistance sweeps, pull-up (rise) and pull-down.
 pub fn resistance_points() -> Vec<Point> {
     [Edge::Rise, Edge::Fall]
@@ -81,9 +105,41 @@ pub struct Driver {
     pub enable_level: Level,
     pub inverting: bool,
     pub subcircuit: Subcircuit,
+    /// a gate's bench: its output is Y, never three-state, and `enable` names the other input
+    /// (empty where there is none), held at `enable_level` through the enable's source
+    pub gate: Option<GateSide>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct GateSide {
+    /// Y while the other input is at its other level, where that input sets it alone
+    pub forced: Option<bool>,
 }
 
 impl Driver {
+    /// The cell, or a gate's cell and the input of this bench, as job labels and folders name it.
+    pub fn bench_name(&self) -> String {
+        match self.gate {
+            Some(_) => format!("{}/{}", self.name, self.input),
+            None => self.name.clone(),
+        }
+    }
+
+    pub fn bench_tag(&self) -> String {
+        match self.gate {
+            Some(_) => format!("_{}", self.input),
+            None => String::new(),
+        }
+    }
+
+    pub fn output(&self) -> &str {
+        if self.gate.is_some() {
+            crate::spec::GATE_OUTPUT
+        } else {
+            "Z"
+        }
+    }
+
     /// Port map onto the bench's nodes; a port that is neither a signal pin nor a kit supply fails.
     pub fn instance(&self) -> Result<String, String> {
         let mut nodes = Vec::new();
@@ -91,14 +147,17 @@ impl Driver {
             let node = match port.as_str() {
                 "VPWR" | "VPB" => "vpwr",
                 "VGND" | "VNB" => "vgnd",
-                "Z" => "z",
+                name if name == self.output() => "z",
                 name if name == self.input => "a",
                 name if name == self.enable => "en",
-                other => return Err(format!("{}: port {} is no pin of the spec's driver", self.name, other)),
+                other => return Err(format!("{}: port {} is no pin of the spec's cell", self.name, other)),
             };
             nodes.push(node);
         }
-        for (pin, node) in [(self.input.as_str(), "a"), (self.enable.as_str(), "en"), ("Z", "z")] {
+        for (pin, node) in [(self.input.as_str(), "a"), (self.enable.as_str(), "en"), (self.output(), "z")] {
+            if pin.is_empty() && self.gate.is_some() {
+                continue;
+            }
             if !nodes.contains(&node) {
                 return Err(format!("{}: the netlist has no port {}", self.name, pin));
             }
@@ -384,6 +443,23 @@ pub(crate) fn test_driver() -> Driver {
         inverting: true,
         subcircuit: crate::netlist::subcircuit(text, "cell", std::path::Path::new("cell.sp"))
             .expect("the test subcircuit parses"),
+        gate: None,
+    }
+}
+
+/// The bench of a NAND's input A, with B held high.
+#[cfg(test)]
+pub(crate) fn test_gate() -> Driver {
+    let text = ".subckt nand A B VGND VNB VPB VPWR Y\n.ends\n";
+    Driver {
+        name: "nand".to_string(),
+        input: "A".to_string(),
+        enable: "B".to_string(),
+        enable_level: Level::High,
+        inverting: true,
+        subcircuit: crate::netlist::subcircuit(text, "nand", std::path::Path::new("nand.sp"))
+            .expect("the test subcircuit parses"),
+        gate: Some(GateSide { forced: Some(true) }),
     }
 }
 

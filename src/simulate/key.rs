@@ -64,7 +64,7 @@ fn key_of_digests(fields: [String; 5]) -> Key {
 /// Digest of the decks of a cell's pins job, from which every derived value of its arc points follows.
 pub fn pins_digest(templates: &Templates, driver: &Driver, levels: &Levels) -> Result<String, String> {
     let mut text = String::new();
-    for point in bench::pins_points() {
+    for point in bench::pins_points(driver) {
         text.push_str(&deck_text(templates, driver, levels, &point, 0.0)?);
     }
     Ok(sha256(text.as_bytes()))
@@ -341,7 +341,7 @@ mod tests {
                 points.push(Point { kind: Kind::Arc(kind), edge, pull, ..arc() });
             }
         }
-        points.extend(bench::pins_points());
+        points.extend(bench::pins_points(&driver()));
 
         let mut cases = Vec::new();
         for (name, header) in [("even", sky130_header()), ("uneven", uneven)] {

@@ -32,8 +32,10 @@ pub fn pin_arm(templates: &Templates, driver: &Driver, levels: &Levels, point: &
     set("enable_from", bench::rail(enable.0));
     set("enable_to", bench::rail(enable.1));
 
-    // Z starts at the level that the input drives once the ramp has passed
-    set("z_from", bench::rail(input.1 != driver.inverting));
+    // Z starts at the level that the input drives once the ramp has passed, or that a gate's other
+    // input sets while it is at its controlling level
+    let forced = driver.gate.and_then(|gate| gate.forced).filter(|_| enable.0 != driver.enable_on());
+    set("z_from", bench::rail(forced.unwrap_or(input.1 != driver.inverting)));
     let source = match pin {
         Pin::Input => "va",
         Pin::Enable => "ven",
@@ -112,8 +114,10 @@ pub fn capacitance_of(outcome: &Outcome) -> Result<f64, String> {
     Ok(q.abs() / swing(outcome)?)
 }
 
-/// Input, enable and Z capacitance of a pins job, each the mean of its points of one edge.
-pub fn capacitances(outcomes: &[Outcome]) -> Result<[RiseFall; 3], String> {
+/// Input, enable and Z capacitance of a pins job, each the mean of its points of one edge. A
+/// gate's bench measures its input alone, and its output is never three-state, so the other two
+/// are 0.
+pub fn capacitances(outcomes: &[Outcome], gate: bool) -> Result<[RiseFall; 3], String> {
     let mean = |select: &dyn Fn(&Kind) -> bool, edge: Edge| -> Result<f64, String> {
         let chosen: Vec<&Outcome> =
             outcomes.iter().filter(|outcome| select(&outcome.point.kind) && outcome.point.edge == edge).collect();
@@ -129,8 +133,17 @@ pub fn capacitances(outcomes: &[Outcome]) -> Result<[RiseFall; 3], String> {
     let pair = |select: &dyn Fn(&Kind) -> bool| -> Result<RiseFall, String> {
         Ok(RiseFall { rise: mean(select, Edge::Rise)?, fall: mean(select, Edge::Fall)? })
     };
-    let z = pair(&|kind| matches!(kind, Kind::ZCapacitance { .. }))?;
     let input = pair(&|kind| matches!(kind, Kind::PinCapacitance { pin: Pin::Input, .. }))?;
+    if gate {
+        let other =
+            |kind: &Kind| matches!(kind, Kind::ZCapacitance { .. } | Kind::PinCapacitance { pin: Pin::Enable, .. });
+        if let Some(outcome) = outcomes.iter().find(|outcome| other(&outcome.point.kind)) {
+            return Err(format!("{}: a gate's pins job has no such point", outcome.point.label()));
+        }
+        let none = RiseFall { rise: 0.0, fall: 0.0 };
+        return Ok([input, none, none]);
+    }
+    let z = pair(&|kind| matches!(kind, Kind::ZCapacitance { .. }))?;
     let enable = pair(&|kind| matches!(kind, Kind::PinCapacitance { pin: Pin::Enable, .. }))?;
     Ok([input, enable, z])
 }
@@ -177,7 +190,7 @@ mod tests {
         missing.values.remove("zd_q");
         assert!(capacitance_of(&missing).unwrap_err().contains("no charge measured"));
         let only_z = [outcome(Kind::ZCapacitance { side: false }, Edge::Rise, -1e-15, 1.8)];
-        assert!(capacitances(&only_z).unwrap_err().contains("no capacitance point"));
+        assert!(capacitances(&only_z, false).unwrap_err().contains("no capacitance point"));
     }
 
     #[test]

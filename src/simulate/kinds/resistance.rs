@@ -57,12 +57,18 @@ pub fn resistance_pair(driver: &Driver, outcomes: &[Outcome]) -> Result<RiseFall
             .zip(&charges)
             .map(|(outcome, q)| format!("{:.3e} C on the {} sweep", q, outcome.point.edge))
             .collect();
+        let source = if driver.gate.is_some() {
+            "the level at which the function lets the input move Y"
+        } else {
+            "the level that the spec gives as enable_level of the driver"
+        };
         return Err(format!(
-            "Z did not follow {} with {} {}, the level that the spec gives as enable_level of the driver \
-             (the on-resistance sweeps drew {}, of the wrong sign)",
+            "{} did not follow {} with {} {}, {} (the on-resistance sweeps drew {}, of the wrong sign)",
+            driver.output(),
             driver.input,
             driver.enable,
             level,
+            source,
             drawn.join(" and ")
         ));
     }
@@ -89,7 +95,7 @@ pub fn resistance_pair(driver: &Driver, outcomes: &[Outcome]) -> Result<RiseFall
 /// first, because a driver that never turns on also spoils every capacitance point.
 pub fn pins(driver: &Driver, outcomes: &[Outcome]) -> Result<Pins, String> {
     let resistance = resistance_pair(driver, outcomes).map_err(|error| format!("{}: {}", driver.name, error))?;
-    let [input, enable, z] = capacitance::capacitances(outcomes)?;
+    let [input, enable, z] = capacitance::capacitances(outcomes, driver.gate.is_some())?;
     Ok(Pins { input, enable, z, resistance })
 }
 
@@ -145,7 +151,7 @@ mod tests {
 
     /// A pins job of a driver that works: every charge has the sign of its edge.
     fn working() -> Vec<Outcome> {
-        bench::pins_points()
+        bench::pins_points(&test_driver())
             .into_iter()
             .map(|point| {
                 let q = match (point.kind, point.edge) {
