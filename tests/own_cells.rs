@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicU64, Ordering};
 
-use zone_drift::netlist::{read_subcircuit, Subcircuit};
+use zone_drift::netlist::{devices, read_subcircuit, Device, Subcircuit};
 
 const VDD: f64 = 1.8;
 const FORCED: f64 = 0.1;
@@ -14,6 +14,8 @@ const IO_OHMS: f64 = 20.0;
 const IO_SHARE: f64 = 0.15;
 const KIT: &str = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
 const MODELS: &str = "sky130A/libs.tech/combined/sky130.lib.spice";
+const THRESHOLD_SPAN: f64 = 0.05;
+const SWEEP_STEP: f64 = 0.0005;
 
 // level of A at each sample, on a pulse that rises at 1 ns and falls at 11 ns
 const SAMPLES: [(&str, bool); 3] = [("0.9n", false), ("10.9n", true), ("20.9n", false)];
@@ -94,23 +96,25 @@ fn instance(driver: &Driver, name: &str, a: &str, enable: bool, z: &str) -> Resu
     Ok(format!("x{} {} {}", name, nodes.join(" "), driver.subcircuit.name))
 }
 
-fn deck(drivers: &[Driver]) -> Result<String, String> {
-    let mut lines = vec![
-        "* own cells at tt".to_string(),
-        models_card(&drivers.iter().map(|driver| driver.subcircuit.text.as_str()).collect::<Vec<_>>()),
-        ".temp 25".to_string(),
-        format!(".param vdd={}", VDD),
-    ];
-    for driver in drivers {
-        lines.push(driver.subcircuit.text.trim_end().to_string());
+/// Title, models, subcircuits and the supply and level sources of a deck.
+fn head(title: &str, texts: &[&str]) -> Vec<String> {
+    let mut lines = vec![title.to_string(), models_card(texts), ".temp 25".to_string(), format!(".param vdd={}", VDD)];
+    for text in texts {
+        lines.push(text.trim_end().to_string());
     }
     lines.extend([
         "vpwr vpwr 0 'vdd'".to_string(),
         "vgnd vgnd 0 0".to_string(),
         "vhigh high 0 'vdd'".to_string(),
         "vlow low 0 0".to_string(),
-        "va pulse 0 pulse(0 'vdd' 1n 50p 50p 9.95n 20n)".to_string(),
     ]);
+    lines
+}
+
+fn deck(drivers: &[Driver]) -> Result<String, String> {
+    let texts: Vec<&str> = drivers.iter().map(|driver| driver.subcircuit.text.as_str()).collect();
+    let mut lines = head("* own cells at tt", &texts);
+    lines.push("va pulse 0 pulse(0 'vdd' 1n 50p 50p 9.95n 20n)".to_string());
 
     let mut control = vec![".control".to_string(), "op".to_string()];
     let mut samples = Vec::new();
@@ -466,4 +470,321 @@ fn devices_out_of_their_bins_fail_before_any_simulation() {
         ),
         "{error}"
     );
+}
+
+struct Gate {
+    name: &'static str,
+    function: fn(&[bool]) -> bool,
+}
+
+const GATES: [Gate; 4] = [
+    Gate { name: "zd_inv_2", function: |inputs| !inputs[0] },
+    Gate { name: "zd_nand2_2", function: |inputs| !(inputs[0] && inputs[1]) },
+    Gate { name: "zd_nor2_2", function: |inputs| !(inputs[0] || inputs[1]) },
+    Gate { name: "zd_rx_inv", function: |inputs| !inputs[0] },
+];
+
+// each gate's devices by the zd_ebufn_4 pre-drive device that it copies
+const PRE_DRIVE: [(&str, &[(&str, &str)]); 3] = [
+    ("zd_inv_2", &[("Xa_n", "Xenable_n"), ("Xa_p", "Xenable_p")]),
+    (
+        "zd_nand2_2",
+        &[("Xa_n", "Xnand_a_n"), ("Xb_n", "Xnand_enable_n"), ("Xa_p", "Xnand_a_p"), ("Xb_p", "Xnand_enable_p")],
+    ),
+    ("zd_nor2_2", &[("Xa_n", "Xnor_a_n"), ("Xb_n", "Xnor_te_b_n"), ("Xb_p", "Xnor_te_b_p"), ("Xa_p", "Xnor_a_p")]),
+];
+
+fn inputs(cell: &Subcircuit) -> Vec<&str> {
+    let fixed = ["VGND", "VNB", "VPB", "VPWR", "Y"];
+    cell.ports.iter().map(String::as_str).filter(|port| !fixed.contains(port)).collect()
+}
+
+fn vectors(count: usize) -> Vec<Vec<bool>> {
+    (0..1usize << count).map(|code| (0..count).map(|bit| (code >> (count - 1 - bit)) & 1 == 1).collect()).collect()
+}
+
+fn bits(vector: &[bool]) -> String {
+    vector.iter().map(|&high| if high { '1' } else { '0' }).collect()
+}
+
+fn label(name: &str, vector: &[bool]) -> String {
+    format!("{}_{}", name, bits(vector))
+}
+
+/// Instance line of a cell with its supplies on the rails and every other port on its given node.
+fn wire(cell: &Subcircuit, name: &str, nodes: &[(&str, &str)]) -> Result<String, String> {
+    let mut found = Vec::new();
+    for port in &cell.ports {
+        let node = match port.as_str() {
+            "VGND" | "VNB" => "vgnd",
+            "VPWR" | "VPB" => "vpwr",
+            other => nodes
+                .iter()
+                .find(|(pin, _)| *pin == other)
+                .map(|(_, node)| *node)
+                .ok_or_else(|| format!("{}: port {} has no bench node", cell.name, other))?,
+        };
+        found.push(node);
+    }
+    Ok(format!("x{} {} {}", name, found.join(" "), cell.name))
+}
+
+/// One instance of each gate for every input vector, read in one operating point.
+fn gate_deck(cells: &[Subcircuit]) -> Result<String, String> {
+    let texts: Vec<&str> = cells.iter().map(|cell| cell.text.as_str()).collect();
+    let mut lines = head("* own gates at tt", &texts);
+    let mut control = vec![".control".to_string(), "op".to_string()];
+    for cell in cells {
+        let inputs = inputs(cell);
+        for vector in vectors(inputs.len()) {
+            let label = label(&cell.name, &vector);
+            let mut nodes: Vec<(&str, &str)> =
+                inputs.iter().zip(&vector).map(|(&pin, &high)| (pin, if high { "high" } else { "low" })).collect();
+            nodes.push(("Y", &label));
+            lines.push(wire(cell, &label, &nodes)?);
+            control.push(format!("let zd_{0} = v({0})", label));
+            control.push(format!("echo \"zd {0} $&zd_{0}\"", label));
+        }
+    }
+    control.extend(["quit".to_string(), ".endc".to_string(), ".end".to_string()]);
+    lines.extend(control);
+    Ok(lines.join("\n") + "\n")
+}
+
+/// Output of the gate on every input vector, each within 5 % of vdd of the rail that its function gives.
+fn judge_gate(gate: &Gate, cell: &Subcircuit, values: &HashMap<String, f64>) -> Result<Vec<f64>, String> {
+    let mut levels = Vec::new();
+    let mut failures = Vec::new();
+    for vector in vectors(inputs(cell).len()) {
+        let name = label(&cell.name, &vector);
+        let wanted = if (gate.function)(&vector) { VDD } else { 0.0 };
+        match values.get(&name) {
+            Some(&value) => {
+                levels.push(value);
+                if let Err(failure) = level(&name, value, wanted) {
+                    failures.push(failure);
+                }
+            }
+            None => failures.push(format!("no value {}", name)),
+        }
+    }
+    if failures.is_empty() {
+        Ok(levels)
+    } else {
+        Err(failures.join("\n"))
+    }
+}
+
+/// DC sweep of A with the output read where it equals the input.
+fn threshold_deck(cell: &Subcircuit) -> Result<String, String> {
+    let mut lines = head("* receiver threshold at tt", &[cell.text.as_str()]);
+    lines.push("va a 0 0".to_string());
+    lines.push(wire(cell, "receiver", &[("A", "a"), ("Y", "y")])?);
+    lines.extend([
+        ".control".to_string(),
+        format!("dc va 0 {} {}", VDD, SWEEP_STEP),
+        "let difference = v(y) - v(a)".to_string(),
+        "meas dc threshold when difference=0".to_string(),
+        "echo \"zd threshold $&threshold\"".to_string(),
+        "quit".to_string(),
+        ".endc".to_string(),
+        ".end".to_string(),
+    ]);
+    Ok(lines.join("\n") + "\n")
+}
+
+fn read_threshold(text: &str) -> Result<f64, String> {
+    values(text)?.get("threshold").copied().ok_or_else(|| "no switching threshold in the output".to_string())
+}
+
+fn threshold(test: &str, cell: &Subcircuit) -> Result<f64, String> {
+    let text = run(&folder(test), &threshold_deck(cell)?)?;
+    read_threshold(&text)
+}
+
+fn centred(name: &str, value: f64) -> Result<(), String> {
+    let offset = value - VDD / 2.0;
+    if offset.abs() <= THRESHOLD_SPAN {
+        Ok(())
+    } else {
+        Err(format!(
+            "{} switches at {:.4} V, {:+.1} mV from vdd/2, outside {} mV",
+            name,
+            value,
+            offset * 1000.0,
+            THRESHOLD_SPAN * 1000.0
+        ))
+    }
+}
+
+/// Compares each gate device with the driver device that it copies by model, W, L and m.
+fn same_devices(gate: &Subcircuit, driver: &Subcircuit, pairs: &[(&str, &str)]) -> Result<(), String> {
+    let own = devices(gate)?;
+    let original = devices(driver)?;
+    let find = |list: &[Device], name: &str| list.iter().find(|device| device.name == name).cloned();
+    let size = |device: &Device| (device.model.to_ascii_lowercase(), device.w, device.l, device.m);
+    let show = |device: &Device| format!("{} W {} L {} m {}", device.model, device.w, device.l, device.m);
+
+    let mut failures = Vec::new();
+    for device in &own {
+        if !pairs.iter().any(|(name, _)| *name == device.name) {
+            failures.push(format!("{} {} copies no device of {}", gate.name, device.name, driver.name));
+        }
+    }
+    for (name, copied) in pairs {
+        match (find(&own, name), find(&original, copied)) {
+            (Some(device), Some(source)) if size(&device) == size(&source) => {}
+            (Some(device), Some(source)) => failures.push(format!(
+                "{} {} is {}, but {} {} is {}",
+                gate.name,
+                name,
+                show(&device),
+                driver.name,
+                copied,
+                show(&source)
+            )),
+            (None, _) => failures.push(format!("{} has no device {}", gate.name, name)),
+            (_, None) => failures.push(format!("{} has no device {}", driver.name, copied)),
+        }
+    }
+    if failures.is_empty() {
+        Ok(())
+    } else {
+        Err(failures.join("\n"))
+    }
+}
+
+#[test]
+fn gates_follow_their_function_on_every_vector() {
+    let cells: Vec<Subcircuit> = GATES.iter().map(|gate| own(gate.name, true).subcircuit).collect();
+    let deck = gate_deck(&cells).unwrap_or_else(|error| panic!("{}", error));
+    let text = run(&folder("gates"), &deck).unwrap_or_else(|error| panic!("{}", error));
+    let values = values(&text).unwrap_or_else(|error| panic!("{}", error));
+
+    let mut failures = Vec::new();
+    for (gate, cell) in GATES.iter().zip(&cells) {
+        match judge_gate(gate, cell, &values) {
+            Ok(levels) => {
+                let shown: Vec<String> = vectors(inputs(cell).len())
+                    .iter()
+                    .zip(&levels)
+                    .map(|(vector, value)| format!("{} {:.4} V", bits(vector), value))
+                    .collect();
+                println!("{} at tt, {}: {}", cell.name, inputs(cell).join(" "), shown.join(", "));
+            }
+            Err(failure) => failures.push(failure),
+        }
+    }
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
+}
+
+#[test]
+fn receiver_switches_near_half_vdd() {
+    let cell = own("zd_rx_inv", true).subcircuit;
+    let value = threshold("receiver", &cell).unwrap_or_else(|error| panic!("{}", error));
+    println!("zd_rx_inv at tt: switching threshold {:.4} V, {:+.1} mV from vdd/2", value, (value - VDD / 2.0) * 1000.0);
+    centred("zd_rx_inv", value).unwrap_or_else(|failure| panic!("{}", failure));
+}
+
+#[test]
+fn receivers_just_past_the_threshold_span_fail() {
+    for name in ["zd_rx_inv_low", "zd_rx_inv_high"] {
+        let cell = case(&format!("{}.spice", name), name, true).subcircuit;
+        let value = threshold(name, &cell).unwrap_or_else(|error| panic!("{}", error));
+        println!(
+            "{} at tt: switching threshold {:.4} V, {:+.1} mV from vdd/2",
+            name,
+            value,
+            (value - VDD / 2.0) * 1000.0
+        );
+        assert!(centred(name, value).is_err(), "{} passed at {:.4} V", name, value);
+        // a case far outside would not show where the limit lies
+        assert!((value - VDD / 2.0).abs() < THRESHOLD_SPAN + 0.01, "{} lies far outside at {:.4} V", name, value);
+    }
+}
+
+#[test]
+fn threshold_just_past_the_span_fails() {
+    let middle = VDD / 2.0;
+    assert!(centred("y", middle + 0.999 * THRESHOLD_SPAN).is_ok());
+    assert!(centred("y", middle + 1.001 * THRESHOLD_SPAN).is_err());
+    assert!(centred("y", middle - 0.999 * THRESHOLD_SPAN).is_ok());
+    assert!(centred("y", middle - 1.001 * THRESHOLD_SPAN).is_err());
+}
+
+#[test]
+fn missing_or_garbled_threshold_fails() {
+    assert_eq!(read_threshold("zd threshold 0.9011\n"), Ok(0.9011));
+    assert!(read_threshold("Circuit: x\n").is_err());
+    assert!(read_threshold("zd threshold $&threshold\n").is_err());
+    assert!(read_threshold("zd threshold\n").is_err());
+}
+
+#[test]
+fn gate_levels_follow_the_function_or_fail() {
+    let cell = Subcircuit {
+        name: "nand".to_string(),
+        ports: ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
+        text: String::new(),
+    };
+    let text = "zd nand_00 1.8\nzd nand_01 1.79\nzd nand_10 1.8\nzd nand_11 0.01\n";
+    let good = values(text).unwrap();
+    assert_eq!(judge_gate(&GATES[1], &cell, &good), Ok(vec![1.8, 1.79, 1.8, 0.01]));
+
+    // nor's function on nand's levels, one level past the limit, one value missing
+    assert!(judge_gate(&GATES[2], &cell, &good).is_err());
+    let low = values(&text.replace("nand_01 1.79", &format!("nand_01 {}", VDD * (1.0 - 1.001 * LEVEL_SHARE)))).unwrap();
+    assert!(judge_gate(&GATES[1], &cell, &low).unwrap_err().contains("nand_01"));
+    let missing = values(&text.replace("zd nand_10 1.8\n", "")).unwrap();
+    assert!(judge_gate(&GATES[1], &cell, &missing).unwrap_err().contains("no value nand_10"));
+}
+
+#[test]
+fn gates_have_the_pre_drive_devices_of_zd_ebufn_4() {
+    let driver = own("zd_ebufn_4", false).subcircuit;
+    for (name, pairs) in PRE_DRIVE {
+        let gate = own(name, true).subcircuit;
+        same_devices(&gate, &driver, pairs).unwrap_or_else(|failure| panic!("{}", failure));
+        println!("{}: {} devices equal to those of zd_ebufn_4", name, pairs.len());
+    }
+}
+
+#[test]
+fn changed_pre_drive_device_fails() {
+    let driver = case("zd_ebufn_4_narrow_nand.spice", "zd_ebufn_4_narrow_nand", false).subcircuit;
+    for (name, pairs) in PRE_DRIVE {
+        let gate = own(name, true).subcircuit;
+        let result = same_devices(&gate, &driver, pairs);
+        if name == "zd_nand2_2" {
+            let failure = result.expect_err("zd_nand2_2 matched a pre-drive with a narrower nfet");
+            assert!(
+                failure.contains("zd_ebufn_4_narrow_nand Xnand_enable_n is sky130_fd_pr__nfet_01v8 W 0.55"),
+                "{}",
+                failure
+            );
+        } else {
+            result.unwrap_or_else(|failure| panic!("{}", failure));
+        }
+    }
+}
+
+#[test]
+fn missing_extra_or_garbled_devices_fail() {
+    let driver = own("zd_ebufn_4", false).subcircuit;
+    let gate = own("zd_inv_2", true).subcircuit;
+    let pairs = PRE_DRIVE[0].1;
+    assert!(same_devices(&gate, &driver, pairs).is_ok());
+
+    let mut changed = gate.clone();
+    changed.text = gate.text.lines().filter(|line| !line.starts_with("Xa_p ")).collect::<Vec<_>>().join("\n");
+    assert!(same_devices(&changed, &driver, pairs).unwrap_err().contains("zd_inv_2 has no device Xa_p"));
+
+    changed.text = gate.text.replace(".ends", "Xextra_n Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends");
+    assert!(same_devices(&changed, &driver, pairs).unwrap_err().contains("Xextra_n copies no device"));
+
+    changed.text = gate.text.replace("w=1.0", "w=1.0q");
+    assert!(same_devices(&changed, &driver, pairs).unwrap_err().contains("w=1.0q is not a number"));
+
+    let renamed = [("Xa_n", "Xenable_n"), ("Xa_p", "Xenable_pfet")];
+    assert!(same_devices(&gate, &driver, &renamed).unwrap_err().contains("zd_ebufn_4 has no device Xenable_pfet"));
 }
