@@ -532,6 +532,140 @@ A NOR of minimum widths (0.84 um input) would reach only 3.7 per stage, with two
      - output pull-down
      - 42 um for 20 ohm
 
+Pre-driver gates and receiver
+-----------------------------
+
+zd_inv_2, zd_nand2_2 and zd_nor2_2 are the pre-drive of zd_ebufn_4 as cells of their own.
+Their ports are ``A VGND VNB VPB VPWR Y``, or ``A B VGND VNB VPB VPWR Y`` for the two-input gates.
+Every device is a copy of one zd_ebufn_4 device with the same model, W, L and m, and the stacks keep the driver's order.
+The NAND has its A nfet next to Y and its B nfet next to VGND, and the NOR has its B pfet next to VPWR and its A pfet next to Y.
+zd_einvp_4 holds the same gates, with a_b in place of A and TE or te_b in place of B.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 8 8 5 39
+
+   * - Cell
+     - Device
+     - Type
+     - W (um)
+     - L (um)
+     - m
+     - Device of zd_ebufn_4
+   * - zd_inv_2
+     - Xa_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - Xenable_n, enable inverter
+   * - zd_inv_2
+     - Xa_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - Xenable_p, enable inverter
+   * - zd_nand2_2
+     - Xa_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - Xnand_a_n, NAND stack on A
+   * - zd_nand2_2
+     - Xb_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - Xnand_enable_n, NAND stack on the enable
+   * - zd_nand2_2
+     - Xa_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - Xnand_a_p, NAND pull-up on A
+   * - zd_nand2_2
+     - Xb_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - Xnand_enable_p, NAND pull-up on the enable
+   * - zd_nor2_2
+     - Xa_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - Xnor_a_n, NOR pull-down on A
+   * - zd_nor2_2
+     - Xb_n
+     - nfet_01v8
+     - 0.65
+     - 0.15
+     - 2
+     - Xnor_te_b_n, NOR pull-down on TE_B
+   * - zd_nor2_2
+     - Xb_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - Xnor_te_b_p, NOR stack on TE_B
+   * - zd_nor2_2
+     - Xa_p
+     - pfet_01v8_hvt
+     - 1.0
+     - 0.15
+     - 2
+     - Xnor_a_p, NOR stack on A
+   * - zd_rx_inv
+     - Xa_n
+     - nfet_01v8
+     - 0.42
+     - 1.5
+     - 1
+     - none, receiver
+   * - zd_rx_inv
+     - Xa_p
+     - pfet_01v8_hvt
+     - 2.0
+     - 0.15
+     - 1
+     - none, receiver
+
+zd_rx_inv is the receiver whose DC transfer curve gives V_IL and V_IH for the noise margins.
+It is one inverter with one finger of each device, sized so that it switches near vdd/2 at tt.
+The hvt pfet conducts far less than the nfet at the same gate drive, so with both devices at L 0.15 um a 6.0 um pfet against a 0.42 um nfet still switches at 0.885 V.
+The nfet is lengthened to 1.5 um instead, which reaches vdd/2 with a pfet of 2.0 um at about the same gate area (0.93 um² against 0.96 um²) and raises the peak gain of the transfer curve from 18 to 23.
+The nfet lies in nfet_01v8 bin nshort_model.44 (L 1 um to 2 um, W 0.42 um to 0.55 um) and the pfet in pfet_01v8_hvt bin phighvt_model.32 (L 0.15 um to 0.18 um, W 1 um to 3 um).
+
+Each gate is checked at tt on every input vector, with one instance per vector in a DC operating point and Y within 5 % of vdd of the rail that its function gives.
+The switching threshold is read from a DC sweep of A from 0 to 1.8 V in 0.5 mV steps, where V(Y) equals V(A), and must lie within 50 mV of vdd/2.
+``cargo test --release --locked --test own_cells receiver_switches_near_half_vdd -- --nocapture`` prints a threshold of 0.9011 V for zd_rx_inv, 1.1 mV above vdd/2.
+
+Three cases in tests/cases/own_cells must fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Case
+     - Change
+     - Result
+   * - zd_rx_inv_low
+     - pfet narrowed to 0.5 um
+     - 0.8459 V, 54.1 mV below vdd/2
+   * - zd_rx_inv_high
+     - pfet widened to 6.9 um
+     - 0.9539 V, 53.9 mV above vdd/2
+   * - zd_ebufn_4_narrow_nand
+     - Xnand_enable_n at W 0.55 um
+     - zd_nand2_2 Xb_n differs from it
+
 Testbench
 ---------
 
@@ -740,7 +874,9 @@ The _4 cells take the kit's drive4 grid, and zd_ebufn_io the io grid, whose load
 The set is ``own`` (build/lib/own/CORNER/zone_drift_own_CORNER.lib), with the arcs of the anchors: combinational, three_state_enable and three_state_disable.
 
 CI runs signoff/own-ci.toml with its two passes as for the kit set: the first reads the arcs, ``zone-drift reconcile`` simulates each failed item again at both load conventions, ``zone-drift prune`` removes the arc edges that the convention does not explain, and the second gives the verdict.
-The locked cell list of the own libraries also holds the pre-driver gates zd_inv_2, zd_nand2_2, zd_nor2_2 and the receiver zd_rx_inv, which are not built yet and stand on the pending list as their ``present`` items.
+The locked cell list of the own libraries also holds the pre-driver gates zd_inv_2, zd_nand2_2, zd_nor2_2 and the receiver zd_rx_inv, which the library does not hold yet, so they stand on the pending list as their ``present`` items.
+Every own cell has a Verilog model in cells/ with the netlist's signal ports and one gate primitive: ``bufif0`` for the TE_B drivers, ``notif1`` for zd_einvp_4, and ``not``, ``nand`` or ``nor`` for the gates.
+Signoff's logic check compares the Verilog and the Liberty function with ngspice of the netlist on every input vector, and passes the four drivers at tt.
 signoff/own.toml is the release configuration at every corner, run by ``make signoff-all`` after ``make own-lib``.
 
 lib/zone_drift_sample_tt_025C_1v80.lib is the committed sample: zd_ebufn_4 at tt from spec/own-sample.toml, made by ``make sample-lib``.

@@ -166,7 +166,7 @@ The pages under doc/ give the detail.
 | Page | Subject |
 |---|---|
 | doc/method.rst | benches, grid classes, refinement, the accuracy bound, the largest step, the load convention and the model include |
-| doc/own_cells.rst | the own drivers: devices, drive, area rule, library, sign-off, the pull-down fault and the hand checks |
+| doc/own_cells.rst | the own drivers: devices, drive, area rule, the pre-driver gates and the receiver, library, sign-off, the pull-down fault and the hand checks |
 | doc/cost.rst | the cost of a cell and corner, the bench table before and after the model include and the probing order, and what is left |
 | doc/disable_arcs.rst | the three_state_disable bench and its checks |
 | doc/records.rst | the cache, run records, frozen and indexed runs, the drift report and the reltol study |
