@@ -18,7 +18,7 @@ report = build/report/drift-$$(cat $(DRIFT)/$(1).run)-$$(cat $(DRIFT)/$(2).run).
 # fall capacitance of A stay within tolerance
 MODEL_FLAGS := */combinational/fall,*/combinational/rise,*/three_state_enable/fall,*/three_state_enable/rise,*/three_state_disable/fall,*/three_state_disable/rise,*/resistance/fall,*/z_capacitance/fall,*/z_capacitance/rise,*/enable_capacitance/fall,*/enable_capacitance/rise,*/input_capacitance/rise
 
-.PHONY: all bin lib own-lib signoff-all merge test unit lock ci-lib ci-own sample sample-lib fault-pulldown drift-sample drift first-pass prune signoff checks bench fault-einvn fault-corner-key flagged pending clean
+.PHONY: all bin lib own-lib signoff-all merge test unit lock ci-lib ci-own mapping sample sample-lib fault-pulldown drift-sample drift first-pass prune signoff checks bench fault-einvn fault-corner-key flagged pending clean
 
 all: lib
 
@@ -49,6 +49,7 @@ test: bin
 	time $(MAKE) --no-print-directory lock
 	time $(MAKE) --no-print-directory ci-lib
 	time $(MAKE) --no-print-directory ci-own
+	time $(MAKE) --no-print-directory mapping
 	time $(MAKE) --no-print-directory drift
 	time $(MAKE) --no-print-directory first-pass
 	time $(MAKE) --no-print-directory prune
@@ -81,6 +82,19 @@ ci-own:
 	$(BIN) run spec/own-ci.toml -j $(JOBS) --build build --set own
 	$(MAKE) --no-print-directory merge SET=own
 	$(MAKE) --no-print-directory sample
+
+# the bus onto each kit corner's library and onto the own and sample libraries, each with the
+# own gates at tt, and the proof of each mapped netlist against the RTL
+OWN_GATES := build/lib/own/tt_025C_1v80/zone_drift_own_tt_025C_1v80.lib
+CI_CORNERS := $(shell awk '/^\[/ { section = $$0 } section == "[[corner]]" && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' spec/ci.toml)
+MAPPED_LIBS := $(foreach corner,$(CI_CORNERS),build/lib/kit/$(corner)/zone_drift_kit_$(corner).lib) \
+  $(OWN_GATES) build/lib/sample/tt_025C_1v80/zone_drift_sample_tt_025C_1v80.lib
+mapping:
+	[ -n "$(CI_CORNERS)" ] || { echo "mapping: spec/ci.toml names no corner"; exit 1; }
+	for lib in $(MAPPED_LIBS); do \
+	  name=$$(basename $$lib .lib); \
+	  synth/mapping.sh $$lib $(OWN_GATES) build/mapping/$${name#zone_drift_}; \
+	done
 
 sample:
 	$(BIN) run spec/own-sample.toml -j $(JOBS) --build build --set sample

@@ -29,11 +29,12 @@ The project's own checks cover what signoff does not simulate, and signoff/pendi
 | ngspice 45 | `ngspice -v` reports ngspice-45 |
 | OpenSTA | `sta` on the PATH |
 | Yosys | `yosys` on the PATH |
+| Icarus Verilog | `iverilog` and `vvp` on the PATH |
 | `stdbuf` | on the PATH |
 | sky130A PDK | `$PDK_ROOT` is set and holds sky130A |
 | Rust toolchain with rustfmt | `cargo` on the PATH, `cargo fmt --version` runs |
 
-.ci/run installs make, coreutils and git with apt when they are missing.
+.ci/run installs make, coreutils, git and patch with apt when they are missing.
 signoff judges the Liberty that zone-drift writes.
 Its last line gives the verdict, and only `SIGNOFF PASS` is signed off.
 
@@ -107,6 +108,7 @@ A run ends with the points it simulated and took from the cache, the core-second
 | report/histogram-SOURCE.csv, .svg | error histograms of kit, direct or drift | `histograms` |
 | drift/ | the model copy and the run names of the drift stage | `make drift` |
 | slew/LIBRARY/ | OpenSTA script and netlist of the slew test | `slew-test` |
+| mapping/SET_CORNER/ | the bus mapped onto one library: Verilog, SPICE, cell counts and the proof's output | `make mapping` |
 | bench/ | a build without a cache | `make bench` |
 | signoff/NAME/ | signoff's report.json, scripts and logs | `signoff run` |
 
@@ -153,6 +155,7 @@ Each driver's subcircuit must be in its netlist with its function's input, its e
 | `lock` | signoff's lock check under the name of every configuration in signoff/ |
 | `ci-lib` | characterises spec/ci.toml (the three anchors at the five 1.8 V corners) into build/lib/kit/ |
 | `ci-own` | characterises spec/own-ci.toml (the four own drivers at tt) into build/lib/own/, and the sample of zd_ebufn_4 into build/lib/sample/ |
+| `mapping` | maps the bus design onto every library of `ci-lib` and `ci-own`, each with the own gates, and proves each mapped netlist against the RTL |
 | `drift` | the drift demonstration runs and the reltol study, on the cache of `ci-lib` |
 | `first-pass` | signoff's arcs and reference checks on every corner's kit library and its arcs check on the own library, then `reconcile` of each |
 | `prune` | `prune`, `medians` and `first-index` on the libraries |
@@ -169,6 +172,7 @@ The pages under doc/ give the detail.
 | doc/own_cells.rst | the own drivers: devices, drive, area rule, library, sign-off, the pull-down fault and the hand checks |
 | doc/cost.rst | the cost of a cell and corner, the bench table before and after the model include and the probing order, and what is left |
 | doc/disable_arcs.rst | the three_state_disable bench and its checks |
+| doc/mapping.rst | the bus design, its mapping onto the written libraries and the proof of each mapped netlist |
 | doc/records.rst | the cache, run records, frozen and indexed runs, the drift report and the reltol study |
 | doc/signoff.rst | signoff's configurations, the two passes, prune and reconcile, the pending gate and the fault builds |
 | doc/source_layout.rst | the stages of src/ and their import rule |
