@@ -1,0 +1,7 @@
+module flop (
+    input  wire clock,
+    input  wire d,
+    output reg  q
+);
+    always @(posedge clock) q <= d;
+endmodule
