@@ -27,7 +27,7 @@ Configurations
    * - signoff/own-ci-first.toml
      - first pass of the own library's CI sample, run with ``--only arcs``
    * - signoff/own-ci.toml
-     - second pass and verdict of the own CI sample, each cell's netlist from cells/, the rebuilt check of the sample library and the two entries of the pull-down fault
+     - second pass and verdict of the own CI sample, each cell's netlist from cells/, the rebuilt check of the sample library, the two entries of the pull-down fault and the enable fault of the bus mapping
    * - signoff/own.toml
      - release configuration of the own library at the five corners, run by ``make signoff-all``
 
@@ -182,7 +182,7 @@ The ``tool:`` rows are copied into the list from build/reports/tool-rows.txt.
 Fault builds
 ------------
 
-signoff/kit.toml plants two faults and signoff/own-ci.toml one, each a patch in tests/faults/ that starts with the words "Deliberate test bug", and the polarity and pull-down faults have two entries with two catches each.
+signoff/kit.toml plants two faults and signoff/own-ci.toml two, each a patch in tests/faults/ that starts with the words "Deliberate test bug", and the polarity and pull-down faults have two entries with two catches each.
 Each fault target saves the name of the base run, characterises its own small spec into the same build folder and merges its record over the base record.
 
 .. list-table::
@@ -207,6 +207,9 @@ Each fault target saves the name of the base run, characterises its own small sp
    * - the same patch (entry ``pulldown_length_drift``)
      - none
      - the own test ``make drift-sample``, whose drift report must find nothing move and names ``deck (netlist of zd_ebufn_4)``
+   * - the tri-state map drives the active-low enable of the driver without its inverter (entry ``tbuf_enable``)
+     - none
+     - the own test ``make mapping``, whose proof prints ``proof: the mapped netlist differs from the RTL`` (see *Bus mapping*, Planted fault)
 
 The direct-run check runs leniently, so the polarity fault still writes a library for signoff to judge.
 Its build (run c8731e2fc2d3) leaves all six arc edges of einvn_4 out through failed direct-run points (46 of 48 fail, each of the 12 disable points because Z is not held) and writes the inverted three_state.
