@@ -168,6 +168,8 @@ Tests
      - 16 drivers on two enable nets, each driven by one zd_inv_2 from its own enable
    * - ``spice_lines_follow_the_port_order_of_each_subcircuit``
      - every X line against the subcircuit's ports in its netlist (cells/ or the kit's), for the own and the kit driver
+   * - ``every_blackbox_has_the_port_order_of_its_subcircuit``
+     - the port lists of synth/blackboxes.v against the netlists, for all 11 cells
    * - ``the_spice_check_fails_on_a_wrong_line``
      - one receiver line with a supply swapped, a net lost, or input and output exchanged
    * - ``the_proof_passes_on_the_case_libraries``

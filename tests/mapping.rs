@@ -279,6 +279,23 @@ fn spice_lines_follow_the_port_order_of_each_subcircuit() {
     }
 }
 
+/// Every cell of synth/blackboxes.v, the unused ones too, has the ports of its subcircuit in their order.
+#[test]
+fn every_blackbox_has_the_port_order_of_its_subcircuit() {
+    let text = read(&root().join("synth/blackboxes.v"));
+    let mut count = 0;
+    for line in text.lines().filter(|line| line.starts_with("module ")) {
+        let cell = line.split_whitespace().nth(1).unwrap();
+        let list = &line[line.find('(').unwrap() + 1..line.rfind(')').unwrap()];
+        let declared: Vec<&str> =
+            list.split(',').map(|port| port.split_whitespace().nth(1).expect("a direction and a name")).collect();
+        let order = ports(cell).unwrap_or_else(|error| panic!("{error}"));
+        assert_eq!(declared, order, "{cell}");
+        count += 1;
+    }
+    assert_eq!(count, 11);
+}
+
 /// The SPICE check finds one swapped pair of nets, a lost net and a receiver turned round.
 #[test]
 fn the_spice_check_fails_on_a_wrong_line() {
