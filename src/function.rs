@@ -366,7 +366,7 @@ mod tests {
     fn inputs_that_need_a_when_or_move_nothing_fail() {
         let error = sensitise(&parse("A^B").unwrap(), &pins(&["A", "B"])).unwrap_err();
         assert!(error.contains("under 2 states"), "{}", error);
-        let error = sensitise(&parse("!A").unwrap(), &pins(&["A", "B"])).unwrap_err();
+        let error = sensitise(&parse("!A").unwrap(), &pins(&["B", "A"])).unwrap_err();
         assert!(error.contains("never follows input B"), "{}", error);
         let error = sensitise(&parse("!(A&C)").unwrap(), &pins(&["A", "B"])).unwrap_err();
         assert!(error.contains("uses C, which is no input"), "{}", error);

@@ -959,6 +959,7 @@ mod tests {
     fn arc(kind: &str, edge: &str, index_1: &[f64], index_2: &[f64]) -> ArcIndex {
         ArcIndex {
             kind: kind.to_string(),
+            pin: None,
             edge: edge.to_string(),
             index_1: index_1.to_vec(),
             index_2: index_2.to_vec(),

@@ -1145,7 +1145,7 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
         assert_eq!(inverter.netlist, buffer.netlist);
         assert!(spec.driver("sky130_fd_sc_hd__ebufn_1").is_none());
 
-        let grid = spec.grid(buffer);
+        let grid = spec.grid(&buffer.class);
         assert_eq!(grid.transition_ns, vec![0.01, 0.04, 0.15, 0.5, 1.5]);
         assert_eq!(grid.load_pf, vec![0.0005, 0.004, 0.016, 0.06, 0.24]);
     }
@@ -1818,8 +1818,8 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
             (GRID, &format!("{GRID}\n[grid.strong]\n{TRANSITIONS}\nload_pf = [0.001, 0.5]\n")),
             ("enable_level = \"high\"\nclass = \"anchor\"", "enable_level = \"high\"\nclass = \"strong\""),
         ]);
-        assert_eq!(spec.grid(&spec.drivers[0]).load_pf.len(), 5);
-        assert_eq!(spec.grid(&spec.drivers[1]).load_pf, vec![0.001, 0.5]);
+        assert_eq!(spec.grid(&spec.drivers[0].class).load_pf.len(), 5);
+        assert_eq!(spec.grid(&spec.drivers[1].class).load_pf, vec![0.001, 0.5]);
     }
 
     // drivers

@@ -210,10 +210,12 @@ struct Planned {
     transition: Option<Table>,
 }
 
-/// The points of one bench: a driver's, or one input's of a gate.
+/// The points of one bench: a driver's, whose pins the library's reading gives, or one input's
+/// of a gate, whose bench is made as it is planned.
 struct CellPlan {
     name: String,
-    driver: Driver,
+    reading: Option<Reading>,
+    gate: Option<Driver>,
     planned: Vec<Planned>,
     resistance: BTreeMap<(ArcKind, Edge), f64>,
 }
@@ -242,20 +244,21 @@ pub fn gate_bench(name: &str, input: &Sensitised, subcircuit: Subcircuit) -> Res
 
 fn plan_cell(
     cell: &reader::Cell,
-    spec: &Spec,
     header: &KitHeader,
     measured: &Measured,
     ratio: f64,
     generator: &mut Generator,
     errors: &mut Vec<String>,
-) -> Result<Vec<CellPlan>, String> {
-    if spec.gate(&cell.name).is_some() {
-        return plan_gate(cell, spec, header, measured, generator, errors);
-    }
+) -> Result<CellPlan, String> {
     let reading = reading(cell)?;
-    let driver = library_driver(&cell.name, &reading, spec)?;
     let z = cell.pin("Z").ok_or_else(|| format!("cell {} has no pin Z", cell.name))?;
-    let mut plan = CellPlan { name: cell.name.clone(), driver, planned: Vec::new(), resistance: BTreeMap::new() };
+    let mut plan = CellPlan {
+        name: cell.name.clone(),
+        reading: Some(reading.clone()),
+        gate: None,
+        planned: Vec::new(),
+        resistance: BTreeMap::new(),
+    };
     let mut kinds = BTreeMap::new();
     for timing in &z.timing {
         let group = format!("cell {} timing group from {} (line {})", cell.name, timing.related_pin, timing.line);
@@ -267,7 +270,7 @@ fn plan_cell(
     if z.timing.is_empty() {
         errors.push(format!("cell {} has no timing group on Z", cell.name));
     }
-    Ok(vec![plan])
+    Ok(plan)
 }
 
 /// One plan per timing group on a gate's Y, each run on the bench of its related pin, whose side
@@ -298,7 +301,7 @@ fn plan_gate(
             let input = reading.input(&timing.related_pin).ok_or_else(|| {
                 format!("related_pin {} is no input of Y's function {}", timing.related_pin, reading.function)
             })?;
-            if plans.iter().any(|plan| plan.driver.input == input.pin) {
+            if plans.iter().any(|plan| plan.gate.as_ref().is_some_and(|bench| bench.input == input.pin)) {
                 return Err(format!("a second group from {}", input.pin));
             }
             let sense = if input.inverting { Sense::NegativeUnate } else { Sense::PositiveUnate };
@@ -312,8 +315,14 @@ fn plan_gate(
                 }
             }
             let driver = gate_bench(&cell.name, input, subcircuit.clone())?;
-            let mut plan =
-                CellPlan { name: cell.name.clone(), driver, planned: Vec::new(), resistance: BTreeMap::new() };
+            let bench = driver.bench_name();
+            let mut plan = CellPlan {
+                name: cell.name.clone(),
+                reading: None,
+                gate: Some(driver),
+                planned: Vec::new(),
+                resistance: BTreeMap::new(),
+            };
             for (edge, delay, transition) in [
                 (Edge::Rise, &timing.cell_rise, &timing.rise_transition),
                 (Edge::Fall, &timing.cell_fall, &timing.fall_transition),
@@ -326,7 +335,7 @@ fn plan_gate(
                 if transition.is_scalar() {
                     return Err(format!("{}_transition of a combinational arc must be a table", edge));
                 }
-                let resistance = match measured.get(&(plan.driver.bench_name(), edge)) {
+                let resistance = match measured.get(&(bench.clone(), edge)) {
                     Some(&resistance) => resistance,
                     None => sizing_resistance(transition, edge, header)?,
                 };
@@ -468,13 +477,19 @@ fn library_driver(name: &str, reading: &Reading, spec: &Spec) -> Result<Driver, 
 
 fn run_cell(
     plan: &CellPlan,
+    spec: &Spec,
     corner: &Corner,
     levels: &Levels,
     folder: &Path,
     pool: &Pool,
     setup: &Setup,
 ) -> Result<(Vec<Comparison>, Ran), String> {
-    let driver = &plan.driver;
+    let driver = match (&plan.gate, &plan.reading) {
+        (Some(gate), _) => gate.clone(),
+        (None, Some(reading)) => library_driver(&plan.name, reading, spec)?,
+        (None, None) => return Err(format!("cell {} has no bench", plan.name)),
+    };
+    let driver = &driver;
     let points: Vec<Point> = plan.planned.iter().map(|planned| planned.point).collect();
     let resistances = points
         .iter()
@@ -714,7 +729,12 @@ pub fn compare_library(
     let mut generator = Generator::default();
     let mut plans = Vec::new();
     for cell in cells {
-        match plan_cell(cell, spec, &header, measured, bench.pull_ratio, &mut generator, &mut checked.errors) {
+        let planned = match spec.gate(&cell.name) {
+            Some(_) => plan_gate(cell, spec, &header, measured, &mut generator, &mut checked.errors),
+            None => plan_cell(cell, &header, measured, bench.pull_ratio, &mut generator, &mut checked.errors)
+                .map(|plan| vec![plan]),
+        };
+        match planned {
             Ok(cell_plans) => plans.extend(cell_plans),
             Err(message) => checked.errors.push(message),
         }
@@ -730,12 +750,16 @@ pub fn compare_library(
                 let levels = &levels;
                 scope.spawn(move || {
                     let timer = Timer::start();
-                    let place = format!("{}{}", plan.name, plan.driver.bench_tag());
-                    let result = run_cell(plan, corner, levels, &folder(&place, &corner.name), pool, setup)
-                        .map_err(|message| format!("cell {}: {}", plan.driver.bench_name(), message));
+                    let (name, tag) = match &plan.gate {
+                        Some(gate) => (gate.bench_name(), gate.bench_tag()),
+                        None => (plan.name.clone(), String::new()),
+                    };
+                    let place = format!("{}{}", plan.name, tag);
+                    let result = run_cell(plan, spec, corner, levels, &folder(&place, &corner.name), pool, setup)
+                        .map_err(|message| format!("cell {}: {}", name, message));
                     pool.progress(&format!(
                         "{} {} check: {} points, {:.1} s",
-                        plan.driver.bench_name(),
+                        name,
                         corner.name,
                         plan.planned.len(),
                         timer.seconds()
@@ -1025,7 +1049,7 @@ mod tests {
         )
         .unwrap();
         for item in &plan.planned {
-            assert!(near(item.point.applied, item.spot.load - plan.reading.z(item.point.edge)));
+            assert!(near(item.point.applied, item.spot.load - plan.reading.as_ref().unwrap().z(item.point.edge)));
             assert_eq!(item.point.kind, Kind::Arc(item.kind));
         }
     }
@@ -1140,6 +1164,7 @@ mod tests {
                 class: "small".to_string(),
                 area: crate::spec::Area::Lef,
             }],
+            gates: Vec::new(),
             disable: writer::Disable { pull_ratio: 25.0, change_pct: 10.0 },
         }
     }
@@ -1280,6 +1305,7 @@ mod tests {
         let cell = CellPlan {
             name: plan.name.clone(),
             reading: plan.reading.clone(),
+            gate: None,
             planned: vec![clone_planned(chosen[0])],
             resistance: plan.resistance.clone(),
         };

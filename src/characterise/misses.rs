@@ -329,7 +329,7 @@ mod tests {
             error_pct: -5.7011,
             error_abs: -3.7e-12,
         };
-        ArcMiss { kind, edge, miss, source }
+        ArcMiss { kind, related: None, edge, miss, source }
     }
 
     #[test]
@@ -357,6 +357,7 @@ mod tests {
     fn a_direct_miss_reads_back_as_its_arc() {
         let miss = ArcMiss {
             kind: ArcKind::ThreeStateEnable,
+            related: None,
             edge: Edge::Fall,
             source: Source::Direct,
             miss: Miss {
@@ -383,6 +384,7 @@ mod tests {
             cell: "cell".to_string(),
             corner: "tt_025C_1v80".to_string(),
             kind: ArcKind::ThreeStateEnable,
+            pin: None,
             edge: Edge::Fall,
         };
         assert_eq!(arcs[0], (arc, 2));

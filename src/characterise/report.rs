@@ -424,6 +424,7 @@ mod tests {
         Characterised {
             cell: crate::liberty::writer::Cell { name: "cell".to_string(), area: 0.0, pins: Vec::new() },
             pins: Pins { input: same, enable: same, z: same, resistance: same },
+            inputs: Vec::new(),
             disable: Vec::new(),
             misses,
             arcs: Vec::new(),
@@ -450,7 +451,7 @@ mod tests {
             error_pct: 100.0 * (table_ps - probe_ps).abs() / probe_ps,
             error_abs: error,
         };
-        ArcMiss { kind, edge, miss, source }
+        ArcMiss { kind, related: None, edge, miss, source }
     }
 
     #[test]

@@ -385,7 +385,7 @@ mod tests {
     }
 
     fn arc(cell: &str, corner: &str, kind: ArcKind, edge: Edge) -> LeftOut {
-        LeftOut { cell: cell.to_string(), corner: corner.to_string(), kind, edge }
+        LeftOut { cell: cell.to_string(), corner: corner.to_string(), kind, pin: None, edge }
     }
 
     fn enable(own: &str) -> String {

@@ -761,7 +761,7 @@ mod tests {
             "kit:arcs:c//k/delay/A-Z/rise",
             "kit:arcs:c/k/Delay/A-Z/rise",
             "kit:arcs:c/k/delay/A-Z",
-            "kit:arcs:c/k/delay/A-Y/rise",
+            "kit:arcs:c/k/delay/A-Q/rise",
             "kit:arcs:c/k/delay/A-Z~non/rise",
             "kit:arcs:c/k/delay/A-Z/up",
             "kit:arcs:c/k/delay/A-Z/rise/beside",
@@ -852,8 +852,13 @@ mod tests {
     #[test]
     fn held_arcs_need_their_kind_and_edge() {
         let written = written();
-        let arc =
-            |kind: ArcKind, edge: Edge| LeftOut { cell: CELL.to_string(), corner: CORNER.to_string(), kind, edge };
+        let arc = |kind: ArcKind, edge: Edge| LeftOut {
+            cell: CELL.to_string(),
+            corner: CORNER.to_string(),
+            kind,
+            pin: None,
+            edge,
+        };
         assert!(written.holds(&arc(ArcKind::ThreeStateEnable, Edge::Fall)));
         assert!(!written.holds(&arc(ArcKind::ThreeStateEnable, Edge::Rise)));
         assert!(written.holds(&arc(ArcKind::Combinational, Edge::Rise)));
@@ -876,7 +881,7 @@ mod tests {
         passes("zd:unbuilt:cache   the cache is not built");
         fails("zd:unbuilt   ", "no reason");
         fails("unbuilt   the cache is not built", "garbled key");
-        fails("kit:arcs:c/k/delay/A-Y/rise   tool: anything", "garbled key");
+        fails("kit:arcs:c/k/delay/A-Q/rise   tool: anything", "garbled key");
     }
 
     #[test]
@@ -992,6 +997,7 @@ mod tests {
             cell: CELL.to_string(),
             corner: CORNER.to_string(),
             kind: ArcKind::Combinational,
+            pin: None,
             edge: Edge::Fall,
         };
         facts.missed.insert(other.clone(), "other.csv:2".to_string());
@@ -1024,6 +1030,7 @@ mod tests {
             cell: "sky130_fd_sc_hd__einvp_1".to_string(),
             corner: CORNER.to_string(),
             kind: ArcKind::ThreeStateEnable,
+            pin: None,
             edge: Edge::Rise,
         };
         assert!(facts.missed[&arc].ends_with("prune/removed.csv:2"), "{}", facts.missed[&arc]);

@@ -791,6 +791,7 @@ mod tests {
             cell: "sky130_fd_sc_hd__einvp_1".to_string(),
             corner: "tt_025C_1v80".to_string(),
             kind: ArcKind::ThreeStateEnable,
+            pin: None,
             edge: Edge::Rise,
         };
         assert_eq!(arcs, vec![(arc.clone(), 2)]);

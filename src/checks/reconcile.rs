@@ -564,8 +564,9 @@ fn plan<'a>(
         let z = run.reading.z(edge);
         if load < z {
             return Err(fail(format!(
-                "load {} fF lies below the output's own {} capacitance {} fF",
+                "load {} fF lies below {}'s own {} capacitance {} fF",
                 load * 1e15,
+                run.reading.output(),
                 edge,
                 z * 1e15
             )));
@@ -907,7 +908,7 @@ mod tests {
             "c/k/delay/A-Z",
             "c/k/delay/A-Z/rise/between/more",
             "c/k/capacitance/A-Z/rise",
-            "c/k/delay/A-Y/rise",
+            "c/k/delay/A-Q/rise",
             "c/k/delay/A/rise",
             "c/k/delay/-Z/rise",
             "c/k/delay/1A-Z/rise",
@@ -1177,7 +1178,10 @@ mod tests {
         fails(&report_json(vec![item(DELAY, "fail", json!([150.0]))], "ab"), "two numbers");
         fails(&report_json(vec![item(DELAY, "fail", json!([]))], "ab"), "two numbers");
         fails(&report_json(vec![item(DELAY, "fail", json!([150.0, "x"]))], "ab"), "two numbers");
-        fails(&report_json(vec![item("c/k/delay/A-Y/rise", "fail", json!([1.0, 2.0]))], "ab"), "does not end on Z");
+        fails(
+            &report_json(vec![item("c/k/delay/A-Q/rise", "fail", json!([1.0, 2.0]))], "ab"),
+            "ends on neither Z nor Y",
+        );
         let mut missing = item(DELAY, "fail", json!([1.0, 2.0]));
         missing.as_object_mut().unwrap().remove("table_ps");
         fails(&report_json(vec![missing], "ab"), "no table_ps");
@@ -1267,7 +1271,7 @@ mod tests {
     fn planned(items: &[Failed]) -> Result<Plan, String> {
         let given = given();
         let listed: Vec<(usize, &Failed)> = items.iter().enumerate().collect();
-        let run = plan(&given, "sky130_fd_sc_hd__einvp_1", &listed)?;
+        let run = plan(&given, "sky130_fd_sc_hd__einvp_1", None, &listed)?;
         Ok((run.points.clone(), run.planned.iter().map(|planned| (planned.as_signoff, planned.project)).collect()))
     }
 
@@ -1314,7 +1318,7 @@ mod tests {
 
         let given = given();
         let listed = [(0, &failing(DELAY, 60.0, 7.0))];
-        let error = plan(&given, "nokit_einvp_1", &listed).map(|_| ()).unwrap_err();
+        let error = plan(&given, "nokit_einvp_1", None, &listed).map(|_| ()).unwrap_err();
         assert!(error.contains("no cell nokit_einvp_1"), "{error}");
     }
 

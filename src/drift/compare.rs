@@ -608,12 +608,14 @@ mod tests {
         let arcs = vec![
             crate::characterise::flow::ArcIndex {
                 kind: "combinational".to_string(),
+                pin: None,
                 edge: "rise".to_string(),
                 index_1: vec![1e-11, 2e-11],
                 index_2: vec![5e-15],
             },
             crate::characterise::flow::ArcIndex {
                 kind: "three_state_disable".to_string(),
+                pin: None,
                 edge: "fall".to_string(),
                 index_1: vec![1e-11],
                 index_2: vec![5e-15],
