@@ -243,24 +243,7 @@ pub fn benches_of(cell: CellSpec) -> Result<Vec<Driver>, String> {
         CellSpec::Gate(gate) => gate,
     };
     let subcircuit = netlist::read_subcircuit(&gate.netlist, &gate.name)?;
-    let mut benches = Vec::new();
-    for input in &gate.inputs {
-        let (enable, enable_level) = match input.side.as_slice() {
-            [] => (String::new(), Level::Low),
-            [(pin, level)] => (pin.clone(), *level),
-            _ => return Err(format!("{}: input {} has more than one side input", gate.name, input.pin)),
-        };
-        benches.push(Driver {
-            name: gate.name.clone(),
-            input: input.pin.clone(),
-            enable,
-            enable_level,
-            inverting: input.inverting,
-            subcircuit: subcircuit.clone(),
-            gate: Some(GateSide { forced: input.forced }),
-        });
-    }
-    Ok(benches)
+    gate.inputs.iter().map(|input| direct::gate_bench(&gate.name, input, subcircuit.clone())).collect()
 }
 
 /// The arc edges of a bench: a driver's six, or a gate input's combinational rise and fall.
@@ -1103,6 +1086,56 @@ mod tests {
             error_pct: 100.0 * (probe_ps - table_ps).abs() / probe_ps.abs(),
             error_abs: error,
         }
+    }
+
+    fn own_gate(name: &str, function: &str) -> spec::Gate {
+        let expression = crate::function::parse(function).unwrap();
+        let inputs = crate::function::sensitise(&expression, &expression.pins()).unwrap();
+        spec::Gate {
+            name: name.to_string(),
+            netlist: Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{name}.spice")),
+            function: function.to_string(),
+            inputs,
+            class: "gate2".to_string(),
+            area: spec::Area::Devices,
+        }
+    }
+
+    #[test]
+    fn each_input_of_a_gate_gets_a_bench_with_the_other_at_its_sensitising_level() {
+        let nand = own_gate("zd_nand2_2", "!(A&B)");
+        let benches = benches_of(CellSpec::Gate(&nand)).unwrap();
+        let found: Vec<(&str, &str, Level, bool)> = benches
+            .iter()
+            .map(|bench| (bench.input.as_str(), bench.enable.as_str(), bench.enable_level, bench.inverting))
+            .collect();
+        assert_eq!(found, vec![("A", "B", Level::High, true), ("B", "A", Level::High, true)]);
+        assert!(benches.iter().all(|bench| bench.gate == Some(GateSide { forced: Some(true) })));
+        assert_eq!(benches[1].instance().unwrap(), "xdut en a vgnd vgnd vpwr vpwr z zd_nand2_2");
+
+        let nor = own_gate("zd_nor2_2", "!(A|B)");
+        let benches = benches_of(CellSpec::Gate(&nor)).unwrap();
+        assert!(benches.iter().all(|bench| bench.enable_level == Level::Low));
+        assert!(benches.iter().all(|bench| bench.gate == Some(GateSide { forced: Some(false) })));
+
+        let inverter = own_gate("zd_rx_inv", "!A");
+        let benches = benches_of(CellSpec::Gate(&inverter)).unwrap();
+        assert_eq!((benches.len(), benches[0].enable.as_str()), (1, ""));
+        assert_eq!(arcs_of(&benches[0]), &ARCS[..2]);
+        assert_eq!(related_of(&benches[0]), Some("A".to_string()));
+    }
+
+    #[test]
+    fn a_related_pin_finds_its_own_bench() {
+        let nand = own_gate("zd_nand2_2", "!(A&B)");
+        let benches = benches_of(CellSpec::Gate(&nand)).unwrap();
+        assert_eq!((bench_of(&benches, "A"), bench_of(&benches, "B")), (0, 1));
+        let reversed: Vec<Driver> = benches.iter().rev().cloned().collect();
+        assert_eq!((bench_of(&reversed, "A"), bench_of(&reversed, "B")), (1, 0));
+        // a driver's arcs all belong to its one bench, whichever pin relates them
+        let driver = vec![bench::test_driver()];
+        assert_eq!((bench_of(&driver, "A"), bench_of(&driver, "TE_B")), (0, 0));
+        assert_eq!((arcs_of(&driver[0]).len(), related_of(&driver[0])), (6, None));
     }
 
     #[test]

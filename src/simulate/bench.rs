@@ -467,6 +467,57 @@ pub(crate) fn test_gate() -> Driver {
 mod tests {
     use super::*;
 
+    fn gate(text: &str, name: &str, input: &str, enable: &str) -> Driver {
+        Driver {
+            name: name.to_string(),
+            input: input.to_string(),
+            enable: enable.to_string(),
+            subcircuit: crate::netlist::subcircuit(text, name, std::path::Path::new("gate.sp")).unwrap(),
+            ..test_gate()
+        }
+    }
+
+    #[test]
+    fn a_gate_bench_holds_its_other_input_through_the_enable_source() {
+        assert_eq!(test_gate().instance().unwrap(), "xdut a en vgnd vgnd vpwr vpwr z nand");
+        let nand = ".subckt nand A B VGND VNB VPB VPWR Y\n.ends\n";
+        assert_eq!(gate(nand, "nand", "B", "A").instance().unwrap(), "xdut en a vgnd vgnd vpwr vpwr z nand");
+        let inverter = ".subckt inv A VGND VNB VPB VPWR Y\n.ends\n";
+        assert_eq!(gate(inverter, "inv", "A", "").instance().unwrap(), "xdut a vgnd vgnd vpwr vpwr z inv");
+        assert_eq!((test_gate().bench_name(), test_gate().bench_tag()), ("nand/A".to_string(), "_A".to_string()));
+        assert_eq!((test_driver().bench_name(), test_driver().bench_tag()), ("cell".to_string(), String::new()));
+    }
+
+    #[test]
+    fn a_gate_without_y_or_with_a_stray_port_fails() {
+        let on_z = ".subckt nand A B VGND VNB VPB VPWR Z\n.ends\n";
+        assert!(gate(on_z, "nand", "A", "B").instance().unwrap_err().contains("port Z is no pin"));
+        let stray = ".subckt nand A B C VGND VNB VPB VPWR Y\n.ends\n";
+        assert!(gate(stray, "nand", "A", "B").instance().unwrap_err().contains("port C is no pin"));
+        let one_input = ".subckt inv A VGND VNB VPB VPWR Y\n.ends\n";
+        assert!(gate(one_input, "inv", "A", "B").instance().unwrap_err().contains("has no port B"));
+    }
+
+    #[test]
+    fn a_gate_bench_measures_its_own_input_alone() {
+        let kinds = |driver: &Driver| -> Vec<(Kind, Edge)> {
+            pins_points(driver).iter().map(|point| (point.kind, point.edge)).collect()
+        };
+        let input = |side| Kind::PinCapacitance { pin: Pin::Input, side };
+        let both = vec![
+            (input(false), Edge::Rise),
+            (input(false), Edge::Fall),
+            (input(true), Edge::Rise),
+            (input(true), Edge::Fall),
+            (Kind::Resistance, Edge::Rise),
+            (Kind::Resistance, Edge::Fall),
+        ];
+        assert_eq!(kinds(&test_gate()), both);
+        let inverter = gate(".subckt inv A VGND VNB VPB VPWR Y\n.ends\n", "inv", "A", "");
+        assert_eq!(kinds(&inverter), [&both[..2], &both[4..]].concat());
+        assert_eq!(pins_points(&test_driver()).len(), 14);
+    }
+
     #[test]
     fn step_rounds_down_to_the_ladder() {
         // 1.4 R C of exactly ten times each ladder value, then just short of it

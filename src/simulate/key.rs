@@ -453,4 +453,44 @@ mod tests {
         uneven Resistance Fall template: 05473f645fe39f85
         derivation: 1
     ";
+
+    // an own driver through the spec's path, whose keys the gates must leave as they were
+    fn own_driver() -> Driver {
+        let netlist = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/zd_einvp_4.spice");
+        let spec_driver = crate::spec::Driver {
+            name: "zd_einvp_4".to_string(),
+            netlist,
+            function: "!A".to_string(),
+            input: "A".to_string(),
+            inverting: true,
+            enable: "TE".to_string(),
+            enable_level: crate::common::Level::High,
+            class: "drive4".to_string(),
+            area: crate::spec::Area::Devices,
+        };
+        crate::characterise::flow::driver_of(&spec_driver).unwrap()
+    }
+
+    #[test]
+    fn an_own_driver_keys_as_it_did_before_the_gates() {
+        let tt = corner("tt_025C_1v80", "tt", 25.0, 1.8);
+        let levels = Levels::new(&tt, &sky130_header());
+        let driver = own_driver();
+        let pins = pins_digest(&SHIPPED, &driver, &levels).unwrap();
+        let mut found = vec![format!("pins {}", &pins[..16])];
+        for kind in [ArcKind::Combinational, ArcKind::ThreeStateEnable, ArcKind::ThreeStateDisable] {
+            let pull = if kind == ArcKind::ThreeStateDisable { 50e3 } else { 0.0 };
+            let point = Point { kind: Kind::Arc(kind), pull, ..arc() };
+            let key = point_key(&shared(), &SHIPPED, &driver, &levels, &tt, &point, 2000.0, &pins).unwrap();
+            found.push(format!("{:?} {}", kind, &key.key[..16]));
+        }
+        assert_eq!(found.join("\n"), OWN_GOLDEN.trim().lines().map(str::trim).collect::<Vec<_>>().join("\n"));
+    }
+
+    const OWN_GOLDEN: &str = "
+        pins 39dfe61d69da6c03
+        Combinational 82c5991c7855dcda
+        ThreeStateEnable e9c7e8f12ae3815c
+        ThreeStateDisable cc2885d90215c1c1
+    ";
 }

@@ -163,6 +163,43 @@ mod tests {
     }
 
     #[test]
+    fn a_gate_starts_y_where_its_other_input_sets_it() {
+        let levels = Levels::new(
+            &crate::common::Corner { name: "tt".into(), process: "tt".into(), temp: 25.0, vdd: 1.8 },
+            &crate::common::sky130_header(),
+        );
+        let start = |driver: &Driver, side: bool, edge: Edge| {
+            let point = Point { edge, ..bench::pins_points(driver)[0] };
+            let arm = pin_arm(&crate::simulate::deck::SHIPPED, driver, &levels, &point, Pin::Input, side);
+            arm.values.into_iter().find(|(name, _)| name == "z_from").unwrap().1
+        };
+        // B low holds a NAND's Y high whatever A does; B high lets A drive it
+        let nand = bench::test_gate();
+        assert_eq!(start(&nand, false, Edge::Rise), bench::rail(true));
+        assert_eq!(start(&nand, false, Edge::Fall), bench::rail(true));
+        assert_eq!(start(&nand, true, Edge::Rise), bench::rail(false));
+        assert_eq!(start(&nand, true, Edge::Fall), bench::rail(true));
+        // a driver's Z starts where its input drives it at either enable level
+        let driver = bench::test_driver();
+        assert_eq!(start(&driver, false, Edge::Rise), bench::rail(false));
+        assert_eq!(start(&driver, true, Edge::Rise), bench::rail(false));
+    }
+
+    #[test]
+    fn a_gate_has_no_enable_or_output_capacitance_and_no_such_point() {
+        let input = |side| Kind::PinCapacitance { pin: Pin::Input, side };
+        let outcomes =
+            vec![outcome(input(true), Edge::Rise, -3e-15, 1.8), outcome(input(false), Edge::Fall, 2e-15, 1.8)];
+        let [found, enable, z] = capacitances(&outcomes, true).unwrap();
+        assert!((found.rise - 3e-15 / 1.8).abs() < 1e-21 && (found.fall - 2e-15 / 1.8).abs() < 1e-21);
+        assert_eq!((enable.rise, enable.fall, z.rise, z.fall), (0.0, 0.0, 0.0, 0.0));
+        assert!(capacitances(&outcomes, false).unwrap_err().contains("no capacitance point"));
+        let mut stray = outcomes.clone();
+        stray.push(outcome(Kind::ZCapacitance { side: false }, Edge::Rise, -1e-15, 1.8));
+        assert!(capacitances(&stray, true).unwrap_err().contains("a gate's pins job has no such point"));
+    }
+
+    #[test]
     fn charge_just_past_zero_on_either_edge() {
         let input = Kind::PinCapacitance { pin: Pin::Input, side: false };
         assert!((capacitance_of(&outcome(input, Edge::Rise, -3.6e-15, 1.8)).unwrap() - 2e-15).abs() < 1e-27);
