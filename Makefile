@@ -18,7 +18,7 @@ report = build/report/drift-$$(cat $(DRIFT)/$(1).run)-$$(cat $(DRIFT)/$(2).run).
 # fall capacitance of A stay within tolerance
 MODEL_FLAGS := */combinational/fall,*/combinational/rise,*/three_state_enable/fall,*/three_state_enable/rise,*/three_state_disable/fall,*/three_state_disable/rise,*/resistance/fall,*/z_capacitance/fall,*/z_capacitance/rise,*/enable_capacitance/fall,*/enable_capacitance/rise,*/input_capacitance/rise
 
-.PHONY: all bin lib own-lib signoff-all merge test unit lock ci-lib ci-own mapping sample sample-lib fault-pulldown drift-sample drift first-pass prune signoff checks bench fault-einvn fault-corner-key flagged pending clean
+.PHONY: all bin lib own-lib signoff-all merge test unit lock ci-lib ci-own mapping verilog sample sample-lib fault-pulldown drift-sample drift first-pass prune signoff checks bench fault-einvn fault-corner-key flagged pending clean
 
 all: lib
 
@@ -96,6 +96,10 @@ mapping:
 	  synth/mapping.sh $$lib $(OWN_GATES) build/mapping/$${name#zone_drift_}; \
 	done
 
+# the specify blocks of the own cells' Verilog models from the CI sample's library at tt
+verilog: bin
+	$(BIN) specify spec/own-ci.toml $(OWN_GATES)
+
 sample:
 	$(BIN) run spec/own-sample.toml -j $(JOBS) --build build --set sample
 	$(MAKE) --no-print-directory merge SET=sample
@@ -158,6 +162,7 @@ checks:
 	$(BIN) reconcile build/signoff/own-ci/report.json -j $(JOBS) --spec spec/own-ci.toml --out $(REPORTS)/reconciled-own.csv --rows $(REPORTS)/tool-rows-own.txt --lib $(OWN_LIBS)
 	$(BIN) pending signoff/pending --lib $(KIT_LIBS) $(OWN_LIBS) --misses build/cells/kit/*/*.misses.csv build/cells/own/*/*.misses.csv $(REPORTS)/removed.csv $(REPORTS)/removed-own.csv --reconciled $(REPORTS)/reconciled.csv $(REPORTS)/reconciled-own.csv --medians $(REPORTS)/medians.csv --reltol build/report/reltol.csv
 	$(BIN) slew-test $(KIT_LIBS) $(OWN_LIBS) --out $(REPORTS)/slew.csv
+	$(BIN) specify spec/own-ci.toml $(OWN_GATES) --check
 	$(BIN) histograms --kit build/signoff/kit/models/reference.*.csv --direct build/cells/kit/*/*.direct.csv --drift build/report/reltol.csv --out build/report
 
 # cost of the CI sample from an empty cache: points by role, processes, load and point CPU seconds and

@@ -5,4 +5,9 @@ module zd_rx_inv (
     output Y
 );
     not (Y, A);
+
+    specify
+        // delays of zone_drift_own_tt_025C_1v80 at 0.15 ns and 0.01 pF beyond the output's own, written by zone-drift specify
+        (A -=> Y) = (0.1236, 0.3944);
+    endspecify
 endmodule

@@ -170,6 +170,19 @@ enum Command {
         #[arg(long)]
         spec: PathBuf,
     },
+    /// Writes the specify block of each cell's Verilog model from a library, or with --check compares it
+    Specify {
+        /// spec of the cells, whose grid classes name the entry
+        spec: PathBuf,
+        /// written library
+        library: PathBuf,
+        /// folder of the models, CELL.v
+        #[arg(long, default_value = "cells")]
+        cells: PathBuf,
+        /// compare the committed blocks with the library instead of writing them
+        #[arg(long)]
+        check: bool,
+    },
     /// Compares two run records on the base run's final index and names the input that moved each entry
     Drift {
         /// the base run's build/runs/RUN/manifest.json
@@ -287,6 +300,9 @@ fn main() -> ExitCode {
             pending::gate(&list, &libraries, &misses, &reconciled, medians.as_deref(), reltol.as_deref())
                 .map(|summary| println!("{}", summary))
         }
+        Command::Specify { spec, library, cells, check } => load_spec(Some(&spec))
+            .and_then(|spec| zone_drift::liberty::verilog::specify(&spec, &library, &cells, check))
+            .map(|summary| println!("{}", summary)),
         Command::FirstIndex { libraries, spec } => load_spec(Some(&spec))
             .and_then(|spec| first_index::first_index(&libraries, &spec))
             .map(|summary| println!("{}", summary)),

@@ -9,7 +9,7 @@ use crate::characterise::refine::{self, Limits, Miss, Refiner};
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
 use crate::liberty::{reader, writer};
 use crate::netlist;
-use crate::simulate::bench::{self, Driver, GateSide, Kind, Levels, Outcome, Pin, Pins, Point, RiseFall};
+use crate::simulate::bench::{self, Driver, Kind, Levels, Outcome, Pin, Pins, Point, RiseFall};
 use crate::simulate::deck::{Templates, SHIPPED};
 use crate::simulate::include;
 use crate::simulate::job::{self, Job, Ran, Setup, Timer};
@@ -1074,6 +1074,7 @@ pub fn points_csv(cell: &str, corner: &Corner, points: &[(String, Option<String>
 mod tests {
 
     use super::*;
+    use crate::simulate::bench::GateSide;
 
     fn judged(table_ps: f64, probe_ps: f64) -> Miss {
         let error = (probe_ps - table_ps).abs() * 1e-12;

@@ -2,3 +2,4 @@ pub mod grammar;
 pub mod header;
 pub mod writer;
 pub mod reader;
+pub mod verilog;
