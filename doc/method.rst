@@ -77,6 +77,21 @@ Each cell and corner starts with one pins job, whose figures set the load index,
 
 Capacitance and on-resistance use the swing that ngspice read back, not the corner's supply, so every value derived from a point follows from its cache entry alone.
 
+Gates
+-----
+
+A gate (``[[gate]]`` in the spec) is a cell whose output Y is never three-state, such as the pre-driver gates and the receiver.
+Each input of a gate has a bench of its own.
+The bench ramps that input through the source of A and holds the other input, through the enable's source, at the level under which the input moves Y (B high for a NAND, low for a NOR); an inverter leaves the enable's source unconnected.
+The spec reader finds that level from Y's function and refuses a function that has more than two inputs, an input that never moves Y, or an input that moves Y under both levels of the other, which would need a ``when`` group per level.
+The decks are those of the drivers, so a driver's points keep their keys.
+
+The pins job of a gate's bench measures its own input's capacitance, averaged over the two levels of the other input, and the on-resistance up and down under the sensitising level.
+Y carries no capacitance, so its load index is the class's ``load_pf`` itself and the bench applies it as it is.
+Each bench has its combinational rise and fall, refined and judged as a driver's, and the Liberty cell has one timing group per input with no ``when``.
+The direct-run check reads the gate back from its library, takes each group's other level and sense from Y's function there, and runs the group's points on the bench of its related pin.
+An arc of a gate is named with its related pin, as ``zd_nand2_2/tt_025C_1v80/combinational/B/rise``.
+
 Grid classes
 ------------
 
@@ -95,7 +110,8 @@ The kit's tables follow the same convention, since einvn_4's first timing index 
 
 ``zone-drift first-index`` checks every written library for this rule.
 In every table on Z, index_2[0] less the rise_capacitance of Z (cell_rise, rise_transition) or its fall_capacitance (cell_fall, fall_transition) must equal the first ``load_pf`` entry of the driver's grid class within 0.01 % of index_2[0] plus 1e-9 pF.
-A miss, a cell that is not a driver of the spec, a missing Z capacitance or a library without a table on Z fails the check.
+In every table on a gate's Y, index_2[0] itself must equal that entry.
+A miss, a cell that is no cell of the spec, a missing Z capacitance or a library without a table on an output fails the check.
 
 The pin figures of run 825c3ea980f3 at tt_025C_1v80 are given below beside the kit's Z capacitance.
 The measured Z capacitance lies within 27 % of the kit's value for every anchor, which rules out a doubled or a missing capacitance.

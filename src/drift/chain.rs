@@ -275,6 +275,55 @@ mod tests {
         .unwrap()
     }
 
+    /// A run of one corner holding a driver and a gate, whose record names the driver alone.
+    fn with_gate(run: &str) -> Manifest {
+        let mut manifest = record(run);
+        let arc = |pin: Option<&str>| crate::characterise::flow::ArcIndex {
+            kind: "combinational".to_string(),
+            pin: pin.map(str::to_string),
+            edge: "rise".to_string(),
+            index_1: vec![1e-11],
+            index_2: vec![1e-15],
+        };
+        let cell = |name: &str, pin: Option<&str>| CellFiles {
+            name: name.to_string(),
+            lib: None,
+            templates: None,
+            pins: Default::default(),
+            arcs: vec![arc(pin)],
+            cost: Default::default(),
+            left_out: Vec::new(),
+        };
+        manifest.corners.push(CornerRecord {
+            name: "tt_025C_1v80".to_string(),
+            section: "tt".to_string(),
+            temp: 25.0,
+            vdd: 1.8,
+            header: "kit.lib".into(),
+            kit_header: crate::common::sky130_header(),
+            head: crate::record::File { path: "head".into(), sha256: String::new() },
+            cells: vec![cell("drv", None), cell("nand", Some("A"))],
+        });
+        let driver = crate::record::DriverRecord::of(&crate::simulate::bench::test_driver(), Path::new("drv.spice"));
+        manifest.inputs.drivers.push(crate::record::DriverRecord { name: "drv".to_string(), ..driver });
+        manifest
+    }
+
+    #[test]
+    fn a_gate_is_listed_as_not_compared_and_the_driver_is_paired() {
+        let pairing = pairing(&with_gate("base"), &with_gate("new")).unwrap();
+        assert_eq!(pairing.cells, vec!["drv".to_string()]);
+        assert_eq!(pairing.unpaired, vec!["nand (a gate, whose drift is not built)".to_string()]);
+        let mut plain = with_gate("plain");
+        plain.corners[0].cells.pop();
+        let pairing = pairing_of(&plain);
+        assert!(pairing.unpaired.is_empty(), "{:?}", pairing.unpaired);
+    }
+
+    fn pairing_of(manifest: &Manifest) -> Pairing {
+        pairing(manifest, manifest).unwrap()
+    }
+
     #[test]
     fn the_machine_must_have_the_recorded_library_and_ngspice() {
         let recorded = Shared::new(
