@@ -930,6 +930,8 @@ struct Outline {
     grid: BTreeMap<String, Spanned<toml::Value>>,
     #[serde(default)]
     driver: Vec<Spanned<toml::Value>>,
+    #[serde(default)]
+    gate: Vec<Spanned<toml::Value>>,
     disable: Option<Spanned<toml::Value>>,
 }
 
@@ -976,6 +978,9 @@ fn table_at(text: &str, offset: usize) -> Option<(String, usize)> {
     }
     for (index, driver) in outline.driver.iter().enumerate() {
         tables.push((format!("driver[{index}]"), driver.span()));
+    }
+    for (index, gate) in outline.gate.iter().enumerate() {
+        tables.push((format!("gate[{index}]"), gate.span()));
     }
     tables.into_iter().find(|(_, span)| contains(span.clone())).map(|(name, span)| (name, span.start))
 }
@@ -1918,7 +1923,11 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
     }
 
     fn refused(edits: &[(&str, &str)], expected: &[(&str, &[&str])]) {
-        let errors = match check_drivers(&preflight_spec(edits)) {
+        refused_spec(&preflight_spec(edits), expected);
+    }
+
+    fn refused_spec(spec: &Spec, expected: &[(&str, &[&str])]) {
+        let errors = match check_drivers(spec) {
             Ok(()) => panic!("passed drivers that must fail"),
             Err(errors) => errors,
         };
@@ -2079,5 +2088,198 @@ load_pf = [0.0005, 0.004, 0.016, 0.06, 0.24]
     fn unknown_area_source() {
         let text = SPEC.replacen("class = \"anchor\"", "class = \"anchor\"\narea = \"layout\"", 1);
         rejects_text(&text, "driver[0].area", &["unknown area source `layout`"]);
+    }
+
+    // gates
+
+    const GATES: &str = include_str!("../tests/cases/gates/spec.toml");
+    const NAND: &str = "function = \"!(A&B)\"";
+
+    fn gate_text(edits: &[(&str, &str)]) -> String {
+        let mut text = GATES.to_string();
+        for (from, to) in edits {
+            assert_eq!(text.matches(from).count(), 1, "`{from}` must occur once in the gate spec");
+            text = text.replacen(from, to, 1);
+        }
+        text
+    }
+
+    fn gates(edits: &[(&str, &str)]) -> Spec {
+        parse_with(&gate_text(edits), Path::new(CASE), &made_up_kit).unwrap_or_else(|error| panic!("{error}"))
+    }
+
+    fn input(pin: &str, side: &[(&str, Level)], forced: Option<bool>) -> Sensitised {
+        let side = side.iter().map(|(other, level)| (other.to_string(), *level)).collect();
+        Sensitised { pin: pin.to_string(), side, inverting: true, forced }
+    }
+
+    #[test]
+    fn a_gates_only_spec_reads() {
+        let spec = gates(&[]);
+        assert!(spec.drivers.is_empty());
+        assert_eq!(spec.gates.len(), 1);
+        let nand = spec.gate("zd_case_nand2").expect("gate zd_case_nand2");
+        assert_eq!(nand.function, "!(A&B)");
+        assert_eq!(nand.netlist, PathBuf::from("tests/cases/gates/zd_case_nand2.spice"));
+        assert_eq!(nand.class, "gate");
+        assert_eq!(nand.area, Area::Devices);
+        assert_eq!(
+            nand.inputs,
+            vec![input("A", &[("B", Level::High)], Some(true)), input("B", &[("A", Level::High)], Some(true))]
+        );
+        assert_eq!(spec.grid(&nand.class).load_pf, vec![0.0025, 0.01, 0.04]);
+        assert!(spec.driver("zd_case_nand2").is_none());
+        assert!(spec.gate("zd_case_nor2").is_none());
+    }
+
+    #[test]
+    fn a_nor_holds_the_other_input_low_and_an_inverter_holds_none() {
+        let nor = gates(&[(NAND, "function = \"!(A|B)\"")]);
+        assert_eq!(
+            nor.gates[0].inputs,
+            vec![input("A", &[("B", Level::Low)], Some(false)), input("B", &[("A", Level::Low)], Some(false))]
+        );
+        let inverter = gates(&[(NAND, "function = \"!A\"")]);
+        assert_eq!(inverter.gates[0].inputs, vec![input("A", &[], None)]);
+        let and = gates(&[(NAND, "function = \"A&B\"")]);
+        assert!(and.gates[0].inputs.iter().all(|input| !input.inverting && input.forced == Some(false)));
+    }
+
+    #[test]
+    fn gates_and_drivers_share_a_spec() {
+        let gate =
+            GATES.split("[[gate]]").nth(1).expect("gate table").replace("class = \"gate\"", "class = \"anchor\"");
+        let spec = parse_with(&format!("{SPEC}\n[[gate]]{gate}"), Path::new(CASE), &made_up_kit)
+            .unwrap_or_else(|error| panic!("{error}"));
+        assert_eq!((spec.drivers.len(), spec.gates.len()), (2, 1));
+        assert_eq!(spec.gates[0].area, Area::Devices);
+
+        // neither table at all
+        let bare = &GATES[..GATES.find("[[gate]]").expect("gate table")];
+        rejects_text(bare, "driver", &["at least one [[driver]] or [[gate]]"]);
+    }
+
+    #[test]
+    fn a_gate_takes_two_inputs_and_not_three() {
+        let error = rejects_text(&gate_text(&[(NAND, "function = \"!(A&B&C)\"")]), "gate[0].function", &[]);
+        assert!(error.message.contains("3 inputs, the benches serve at most 2"), "{error}");
+    }
+
+    #[test]
+    fn an_input_that_needs_a_when_or_moves_nothing_fails() {
+        rejects_text(&gate_text(&[(NAND, "function = \"A^B\"")]), "gate[0].function", &["under 2 states", "`when`"]);
+        rejects_text(
+            &gate_text(&[(NAND, "function = \"(B & !B) | A\"")]),
+            "gate[0].function",
+            &["never follows input B"],
+        );
+        rejects_text(&gate_text(&[(NAND, "function = \"A & !A\"")]), "gate[0].function", &["never follows input A"]);
+    }
+
+    #[test]
+    fn a_gate_function_over_its_output_fails() {
+        for (function, pin) in [("!(A&Y)", "Y"), ("!Z", "Z"), ("!(y|B)", "y")] {
+            let text = gate_text(&[(NAND, &format!("function = \"{function}\""))]);
+            rejects_text(&text, "gate[0].function", &[&format!("uses the output pin {pin} as an input")]);
+        }
+    }
+
+    #[test]
+    fn garbled_or_missing_gate_fields_fail() {
+        rejects_text(&gate_text(&[(NAND, "function = \"!(A&\"")]), "gate[0].function", &["missing"]);
+        rejects_text(&gate_text(&[(NAND, "function = \"\"")]), "gate[0].function", &["empty"]);
+        rejects_text(&gate_text(&[(NAND, "function = \"A # B\"")]), "gate[0].function", &["#"]);
+        rejects_text(&gate_text(&[(NAND, "")]), "gate[0]", &["missing field `function`"]);
+        rejects_text(&gate_text(&[(NAND, &format!("{NAND}\nenable = \"B\""))]), "gate[0].enable", &["unknown field"]);
+        rejects_text(&gate_text(&[("class = \"gate\"", "class = 1")]), "gate[0].class", &["invalid type"]);
+        let name = "name = \"zd_case_nand2\"";
+        rejects_text(&gate_text(&[(name, "name = \"zd case\"")]), "gate[0].name", &["zd case"]);
+        let netlist = "netlist = \"tests/cases/gates/zd_case_nand2.spice\"";
+        let absent = "netlist = \"tests/cases/gates/absent.spice\"";
+        rejects_text(&gate_text(&[(netlist, absent)]), "gate[0].netlist", &["absent.spice"]);
+    }
+
+    #[test]
+    fn a_name_of_a_driver_or_of_another_gate_fails() {
+        let gate =
+            GATES.split("[[gate]]").nth(1).expect("gate table").replace("class = \"gate\"", "class = \"anchor\"");
+        let taken = gate.replace("zd_case_nand2\"", "sky130_fd_sc_hd__einvp_2\"");
+        let text = format!("{SPEC}\n[[gate]]{taken}");
+        rejects_text(&text, "gate[0].name", &["`sky130_fd_sc_hd__einvp_2` is already used"]);
+        let text = format!("{SPEC}\n[[gate]]{gate}\n[[gate]]{gate}");
+        rejects_text(&text, "gate[1].name", &["`zd_case_nand2` is already used"]);
+    }
+
+    #[test]
+    fn a_gate_of_an_unknown_class_fails() {
+        let text = gate_text(&[("class = \"gate\"", "class = \"anchor\"")]);
+        rejects_text(&text, "gate[0].class", &["no grid class `anchor`", "the spec defines: gate"]);
+    }
+
+    #[test]
+    fn a_gate_of_an_unknown_area_source_fails() {
+        let area = "area = \"devices\"";
+        rejects_text(&gate_text(&[(area, "area = \"layout\"")]), "gate[0].area", &["unknown area source `layout`"]);
+        assert_eq!(gates(&[(area, "")]).gates[0].area, Area::Lef);
+        assert_eq!(gates(&[(area, "area = \"lef\"")]).gates[0].area, Area::Lef);
+    }
+
+    // gates against their netlists
+
+    const NAND_NAME: &str = "name = \"zd_case_nand2\"\nnetlist = \"tests/cases/gates/zd_case_nand2.spice\"";
+
+    fn ported(name: &str) -> Spec {
+        let variant = format!("name = \"{name}\"\nnetlist = \"tests/cases/gates/ports.spice\"");
+        gates(&[(NAND_NAME, &variant)])
+    }
+
+    #[test]
+    fn gate_case_passes_preflight() {
+        check_drivers(&gates(&[])).unwrap_or_else(|errors| panic!("{errors}"));
+    }
+
+    #[test]
+    fn a_gate_port_outside_the_function_fails() {
+        refused_spec(
+            &ported("zd_case_extra_port"),
+            &[(
+                "gate[0].function",
+                &["port C of zd_case_extra_port is neither an input of the function, Y nor a supply"],
+            )],
+        );
+    }
+
+    #[test]
+    fn a_gate_without_y_fails() {
+        refused_spec(
+            &ported("zd_case_no_y"),
+            &[
+                ("gate[0].name", &["zd_case_no_y in", "has no output port Y", "(ports: A B VGND VNB VPB VPWR Z)"]),
+                ("gate[0].function", &["port Z of zd_case_no_y is neither"]),
+            ],
+        );
+    }
+
+    #[test]
+    fn a_gate_input_that_is_no_port_fails() {
+        refused_spec(
+            &ported("zd_case_no_b"),
+            &[("gate[0].function", &["pin B is not a port of zd_case_no_b", "ports.spice", "(ports: A VGND"])],
+        );
+    }
+
+    #[test]
+    fn a_gate_missing_from_its_netlist_or_the_lef_fails() {
+        refused_spec(
+            &ported("zd_case_absent"),
+            &[("gate[0].name", &["ports.spice: no subcircuit named zd_case_absent"])],
+        );
+        refused_spec(
+            &gates(&[("area = \"devices\"", "")]),
+            &[("gate[0].area", &["sky130_fd_sc_hd.lef: no macro named zd_case_nand2"])],
+        );
+        let mut spec = gates(&[]);
+        spec.gates[0].netlist = PathBuf::from("tests/cases/gates/absent.spice");
+        refused_spec(&spec, &[("gate[0].netlist", &["cannot read tests/cases/gates/absent.spice"])]);
     }
 }

@@ -1,0 +1,8 @@
+* a two-input NAND gate for the gate checks
+
+.subckt zd_case_nand2 A B VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 Y A mid VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
