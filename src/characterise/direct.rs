@@ -1326,4 +1326,138 @@ mod tests {
             transition: planned.transition.clone(),
         }
     }
+
+    // gates
+
+    const NAND: &str = "zd_case_nand2";
+
+    fn gate_spec() -> Spec {
+        crate::spec::read(&case("gates/spec.toml")).unwrap_or_else(|error| panic!("{error}"))
+    }
+
+    fn nand_text() -> String {
+        fs::read_to_string(case("gates/nand2.lib")).unwrap()
+    }
+
+    fn gate_plans(text: &str, measured: &Measured) -> (Vec<CellPlan>, Vec<String>) {
+        let library = reader::parse(text, Path::new("nand2.lib")).unwrap();
+        let header = library_header(&library, &kit()).unwrap();
+        let mut errors = Vec::new();
+        let plans = plan_gate(
+            library.cell(NAND).unwrap(),
+            &gate_spec(),
+            &header,
+            measured,
+            &mut Generator::default(),
+            &mut errors,
+        )
+        .unwrap_or_else(|error| panic!("{error}"));
+        (plans, errors)
+    }
+
+    fn bench_of(plan: &CellPlan) -> &Driver {
+        plan.gate.as_ref().expect("a gate's plan carries its bench")
+    }
+
+    #[test]
+    fn each_input_of_a_gate_gets_its_own_bench() {
+        let (plans, errors) = gate_plans(&nand_text(), &Measured::new());
+        assert!(errors.is_empty(), "{errors:?}");
+        assert_eq!(plans.len(), 2);
+        for (plan, (input, other)) in plans.iter().zip([("A", "B"), ("B", "A")]) {
+            let bench = bench_of(plan);
+            assert_eq!(plan.name, NAND);
+            assert!(plan.reading.is_none());
+            assert_eq!(bench.bench_name(), format!("{NAND}/{input}"));
+            assert_eq!((bench.input.as_str(), bench.enable.as_str()), (input, other));
+            assert_eq!(bench.enable_level, Level::High, "{input}");
+            assert!(bench.inverting);
+            assert_eq!(bench.gate, Some(GateSide { forced: Some(true) }));
+            assert_eq!(bench.subcircuit.ports, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+            assert_eq!(plan.planned.len(), 2 * 6, "{input}");
+            for planned in &plan.planned {
+                assert_eq!(planned.related, input);
+                assert_eq!(planned.kind, ArcKind::Combinational);
+                assert_eq!(planned.point.kind, Kind::Arc(ArcKind::Combinational));
+                assert_eq!(planned.point.load, planned.spot.load);
+                assert_eq!(planned.point.applied, planned.spot.load);
+                assert_eq!(planned.point.pull, 0.0);
+            }
+            let keys: Vec<&(ArcKind, Edge)> = plan.resistance.keys().collect();
+            assert_eq!(keys, [&(ArcKind::Combinational, Edge::Rise), &(ArcKind::Combinational, Edge::Fall)]);
+        }
+        // the two inputs have tables of their own
+        assert_ne!(plans[0].planned[0].delay, plans[1].planned[0].delay);
+    }
+
+    #[test]
+    fn a_gate_takes_its_measured_resistance_by_bench_name() {
+        let (sized, _) = gate_plans(&nand_text(), &Measured::new());
+        let rise = (ArcKind::Combinational, Edge::Rise);
+        for (taken, other) in [(0, 1), (1, 0)] {
+            let input = &bench_of(&sized[taken]).input;
+            let measured = Measured::from([((format!("{NAND}/{input}"), Edge::Rise), 4321.0)]);
+            let (plans, errors) = gate_plans(&nand_text(), &measured);
+            assert!(errors.is_empty(), "{errors:?}");
+            assert_eq!(plans[taken].resistance[&rise], 4321.0);
+            assert_eq!(plans[other].resistance[&rise], sized[other].resistance[&rise]);
+            assert_ne!(sized[taken].resistance[&rise], 4321.0);
+        }
+        // the cell's own name keys a driver's figure, never a gate input's
+        let (plans, _) = gate_plans(&nand_text(), &Measured::from([((NAND.to_string(), Edge::Rise), 4321.0)]));
+        assert!(plans.iter().all(|plan| plan.resistance[&rise] != 4321.0));
+    }
+
+    #[test]
+    fn gate_groups_that_cannot_be_simulated_are_errors() {
+        let text = nand_text();
+        let b_group =
+            "related_pin : \"B\";\n        timing_sense : negative_unate;\n        timing_type : combinational;";
+        assert_eq!(text.matches(b_group).count(), 1);
+        let broken = |to: &str| {
+            let (plans, errors) = gate_plans(&text.replacen(b_group, to, 1), &Measured::new());
+            assert_eq!(errors.len(), 1, "{errors:?}");
+            assert_eq!(plans.len(), 1, "the group from A keeps its plan");
+            assert_eq!(bench_of(&plans[0]).input, "A");
+            assert_eq!(plans[0].planned.len(), 2 * 6);
+            errors[0].clone()
+        };
+        let error = broken(&b_group.replace("\"B\"", "\"C\""));
+        assert!(error.starts_with("cell zd_case_nand2 timing group from C (line "), "{error}");
+        assert!(error.ends_with("related_pin C is no input of Y's function !(A&B)"), "{error}");
+        let error = broken(&b_group.replace("negative_unate", "positive_unate"));
+        assert!(error.ends_with("timing_sense positive_unate disagrees with Y's function, which gives negative_unate"));
+        let error = broken(&b_group.replace("\"B\"", "\"A\""));
+        assert!(error.ends_with("a second group from A"), "{error}");
+        let error = broken(&b_group.replace("timing_type : combinational", "timing_type : three_state_enable"));
+        assert!(error.ends_with("a gate's output has a three_state_enable group"), "{error}");
+    }
+
+    #[test]
+    fn a_gate_that_cannot_be_planned_fails() {
+        let text = nand_text();
+        let library = reader::parse(&text, Path::new("nand2.lib")).unwrap();
+        let header = library_header(&library, &kit()).unwrap();
+        let cell = library.cell(NAND).unwrap();
+        let plan = |cell: &reader::Cell, spec: &Spec, errors: &mut Vec<String>| {
+            plan_gate(cell, spec, &header, &Measured::new(), &mut Generator::default(), errors).map(|plans| plans.len())
+        };
+
+        let mut errors = Vec::new();
+        let mut spec = gate_spec();
+        spec.gates[0].name = "zd_case_nor2".to_string();
+        assert!(plan(cell, &spec, &mut errors).unwrap_err().contains("cell zd_case_nand2 is no gate of the spec"));
+        let mut spec = gate_spec();
+        spec.gates[0].netlist = case("gates/absent.spice");
+        assert!(plan(cell, &spec, &mut errors).unwrap_err().contains("absent.spice"));
+        let mut three_state = cell.clone();
+        three_state.pins.iter_mut().find(|pin| pin.name == "Y").unwrap().three_state = Some("!B".to_string());
+        assert!(plan(&three_state, &gate_spec(), &mut errors).unwrap_err().contains("three-state"));
+        assert!(errors.is_empty(), "{errors:?}");
+
+        let mut bare = cell.clone();
+        bare.pins.iter_mut().find(|pin| pin.name == "Y").unwrap().timing.clear();
+        assert_eq!(plan(&bare, &gate_spec(), &mut errors), Ok(0));
+        assert_eq!(errors, ["cell zd_case_nand2 has no timing group on Y"]);
+    }
 }

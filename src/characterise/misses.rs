@@ -391,6 +391,51 @@ mod tests {
     }
 
     #[test]
+    fn a_gate_arc_names_its_input() {
+        let item = "zd_case_nand2/tt_025C_1v80/combinational/B/rise";
+        let arc = left_out(item).unwrap();
+        assert_eq!(
+            arc,
+            LeftOut {
+                cell: "zd_case_nand2".to_string(),
+                corner: "tt_025C_1v80".to_string(),
+                kind: ArcKind::Combinational,
+                pin: Some("B".to_string()),
+                edge: Edge::Rise,
+            }
+        );
+        assert_eq!(arc.item(), item);
+        let driver = "case_buf/tt_025C_1v80/three_state_enable/fall";
+        assert_eq!(left_out(driver).unwrap().pin, None);
+        assert_eq!(left_out(driver).unwrap().item(), driver);
+
+        let fails = |item: &str, wanted: &str| {
+            let error = left_out(item).unwrap_err();
+            assert!(error.contains(wanted), "`{error}` lacks `{wanted}`");
+        };
+        let shape = "is not CELL/CORNER/KIND/EDGE or CELL/CORNER/KIND/PIN/EDGE";
+        fails("zd_case_nand2/tt_025C_1v80/combinational/B/rise/more", shape);
+        fails("zd_case_nand2/tt_025C_1v80/rise", shape);
+        fails("zd_case_nand2/tt_025C_1v80/combinational/B C/rise", "pin `B C` is no plain name");
+        fails("zd_case_nand2/tt_025C_1v80/combinational//rise", "pin `` is no plain name");
+        fails("zd_case_nand2/tt_025C_1v80/combinational/B/up", "edge `up`");
+        fails("zd_case_nand2/tt_025C_1v80/B/combinational/rise", "kind `B`");
+    }
+
+    #[test]
+    fn a_gate_miss_reads_back_with_its_input() {
+        let misses = [
+            ArcMiss { related: Some("B".to_string()), ..miss(ArcKind::Combinational, Edge::Rise, 0, Source::Probe) },
+            ArcMiss { related: Some("A".to_string()), ..miss(ArcKind::Combinational, Edge::Rise, 0, Source::Probe) },
+        ];
+        let text = csv(&rows_of("zd_case_nand2", "tt_025C_1v80", &misses));
+        assert!(text.lines().nth(1).unwrap().starts_with("zd_case_nand2,tt_025C_1v80,combinational/B,rise,delay,"));
+        let pins: Vec<Option<String>> =
+            read(&text, Path::new("gate.csv")).unwrap().into_iter().map(|(arc, _)| arc.pin).collect();
+        assert_eq!(pins, [Some("B".to_string()), Some("A".to_string())]);
+    }
+
+    #[test]
     fn garbled_misses_csv_fails() {
         let good = "c,k,combinational,rise,delay,0.02,0.004,61.2,64.9,-5.7,probe";
         let fails = |line: &str, wanted: &str| {

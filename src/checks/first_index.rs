@@ -361,4 +361,72 @@ mod tests {
             assert!(found[0].starts_with(&case("past_above.lib").display().to_string()), "{}", found[0]);
         }
     }
+
+    // gates
+
+    fn gate_case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/gates").join(name)
+    }
+
+    fn gate_spec() -> Spec {
+        crate::spec::read(&gate_case("spec.toml")).unwrap_or_else(|error| panic!("{error}"))
+    }
+
+    const GATE_INDEX: &str = "index_2 (\"0.0025, 0.01, 0.04\");";
+
+    /// The gate case with the `nth` load index (from 0) replaced, checked as a built library.
+    fn gate_problems(nth: usize, first: &str) -> (usize, Vec<String>) {
+        let text = std::fs::read_to_string(gate_case("nand2.lib")).unwrap();
+        let at = text.match_indices(GATE_INDEX).nth(nth).expect("load index in the gate case").0;
+        let index = format!("index_2 (\"{first}, 0.01, 0.04\");");
+        let edited = format!("{}{}{}", &text[..at], index, &text[at + GATE_INDEX.len()..]);
+        let library = reader::parse(&edited, Path::new("gate.lib")).unwrap();
+        let mut found = Vec::new();
+        let checked = check_library(&library, Path::new("gate.lib"), &gate_spec(), &mut found);
+        (checked, found)
+    }
+
+    #[test]
+    fn a_gate_index_on_the_first_load_passes() {
+        let paths = [gate_case("nand2.lib")];
+        assert_eq!(first_index(&paths, &gate_spec()), Ok("first index: 8 tables checked in 1 library".to_string()));
+        // just inside the rounding step on either side
+        for first in ["0.00250025", "0.00249975"] {
+            assert_eq!(gate_problems(0, first), (8, Vec::new()), "{first}");
+        }
+    }
+
+    #[test]
+    fn a_gate_index_one_rounding_step_off_fails() {
+        let (checked, found) = gate_problems(0, "0.00250026");
+        assert_eq!(checked, 8);
+        assert_eq!(
+            found,
+            vec!["gate.lib:77: cell zd_case_nand2 cell_rise of the A-Y group: index_2[0] less Y's rise_capacitance \
+                  is 0.00250026 pF, wanted 0.0025 pF (load_pf[0] of grid.gate)"
+                .to_string()]
+        );
+        let (_, found) = gate_problems(7, "0.00249974");
+        assert_eq!(found.len(), 1, "{found:#?}");
+        assert!(found[0].contains("fall_transition of the B-Y group"), "{}", found[0]);
+        assert!(found[0].contains("fall_capacitance is 0.00249974 pF, wanted 0.0025 pF"), "{}", found[0]);
+    }
+
+    #[test]
+    fn a_gate_that_cannot_be_read_fails() {
+        let mut library = reader::read(&gate_case("nand2.lib")).unwrap();
+        let y = library.cells[0].pins.iter_mut().find(|pin| pin.name == "Y").unwrap();
+        y.function = None;
+        let mut found = Vec::new();
+        assert_eq!(check_library(&library, Path::new("gate.lib"), &gate_spec(), &mut found), 0);
+        assert_eq!(found.len(), 2, "{found:#?}");
+        assert!(found[0].contains("cell zd_case_nand2 pin Y has no function"), "{}", found[0]);
+        assert!(found[1].contains("has no table on an output"), "{}", found[1]);
+
+        // a gate's library against a spec that names only drivers
+        let library = reader::read(&gate_case("nand2.lib")).unwrap();
+        let mut found = Vec::new();
+        check_library(&library, Path::new("gate.lib"), &spec(), &mut found);
+        assert!(found[0].contains("cell zd_case_nand2 is no cell of"), "{}", found[0]);
+    }
 }

@@ -867,6 +867,29 @@ mod tests {
         assert!(!written.holds(&other));
     }
 
+    #[test]
+    fn a_gate_arc_is_held_only_by_the_group_of_its_input() {
+        let full = reader::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/gates/nand2.lib")).unwrap();
+        let arc = |pin: Option<&str>| LeftOut {
+            cell: "zd_case_nand2".to_string(),
+            corner: CORNER.to_string(),
+            kind: ArcKind::Combinational,
+            pin: pin.map(str::to_string),
+            edge: Edge::Rise,
+        };
+        for (kept, other) in [("A", "B"), ("B", "A")] {
+            let mut library = full.clone();
+            let y = library.cells[0].pins.iter_mut().find(|pin| pin.name == "Y").unwrap();
+            y.timing.retain(|timing| timing.related_pin == kept);
+            let mut written = Written::default();
+            written.add(&library).unwrap();
+            assert!(written.holds(&arc(Some(kept))), "{kept}");
+            assert!(!written.holds(&arc(Some(other))), "{other}");
+            assert!(written.holds(&arc(None)));
+            assert!(!written.holds(&LeftOut { kind: ArcKind::ThreeStateEnable, ..arc(Some(kept)) }));
+        }
+    }
+
     // rule 1: reason and key
 
     #[test]

@@ -961,6 +961,67 @@ mod tests {
         assert!(error.contains("holds no rise table"), "{error}");
     }
 
+    const GATE_ITEM: &str = "zd_case_nand2/tt_025C_1v80/delay/B-Y/rise";
+
+    fn gate_library() -> Library {
+        reader::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/gates/nand2.lib")).unwrap()
+    }
+
+    #[test]
+    fn a_gate_item_finds_the_group_of_its_input_on_y() {
+        let library = gate_library();
+        let y = library.cells[0].pins.iter().position(|pin| pin.name == "Y").unwrap();
+        assert_eq!(place_of(&library, &named(GATE_ITEM)), Ok(Place { cell: 0, pin: y, timing: 1 }));
+        let from_a = GATE_ITEM.replace("B-Y", "A-Y~neg");
+        assert_eq!(place_of(&library, &named(&from_a)), Ok(Place { cell: 0, pin: y, timing: 0 }));
+
+        let fails = |item: &str, wanted: &str| {
+            let error = place_of(&library, &named(item)).unwrap_err();
+            assert!(error.contains(wanted), "`{error}` lacks `{wanted}`");
+        };
+        fails(&GATE_ITEM.replace("B-Y", "C-Y"), "Y of zd_case_nand2 has no timing group from C");
+        fails(&GATE_ITEM.replace("B-Y", "B-Y~pos"), "Y of zd_case_nand2 has no timing group from B");
+        fails(&GATE_ITEM.replace("B-Y", "B-Z"), "cell zd_case_nand2 has no pin Z");
+    }
+
+    fn removal(item: &str, kind: ArcKind) -> Removal {
+        let failed = Failed {
+            item: item.to_string(),
+            name: named(item),
+            slew_ps: 60.0,
+            load_ff: 7.0,
+            table_ps: 95.2,
+            signoff_ps: [80.4, 81.0],
+        };
+        let row = reconcile::row(&failed, 60.0, 7.0, 0.0, 80.5, 72.6);
+        Removal {
+            item: Unexplained { failed, row },
+            corner: "tt_025C_1v80".to_string(),
+            place: Place { cell: 0, pin: 2, timing: 1 },
+            kind,
+            error_pct: 31.129,
+        }
+    }
+
+    #[test]
+    fn removed_csv_names_the_input_of_a_gate_arc() {
+        let removals = [removal(GATE_ITEM, ArcKind::Combinational), removal(EXPLAINED, ArcKind::Combinational)];
+        let text = removed_csv(&removals);
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(
+            lines[1],
+            "zd_case_nand2,tt_025C_1v80,combinational/B,rise,delay,0.060000,0.007000,95.2000,72.6000,31.129,signoff"
+        );
+        assert!(
+            lines[2].starts_with("sky130_fd_sc_hd__einvp_1,tt_025C_1v80,combinational,fall,delay,"),
+            "{}",
+            lines[2]
+        );
+        let pins: Vec<Option<String>> =
+            misses::read(&text, Path::new("removed.csv")).unwrap().into_iter().map(|(arc, _)| arc.pin).collect();
+        assert_eq!(pins, [Some("B".to_string()), None]);
+    }
+
     #[test]
     fn structure_less_the_cut_tables() {
         let library = library();

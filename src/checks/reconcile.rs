@@ -902,6 +902,24 @@ mod tests {
     }
 
     #[test]
+    fn a_gate_arc_ends_on_y() {
+        assert_eq!(arc_of("B-Y"), Ok(("B".to_string(), None, "Y".to_string())));
+        assert_eq!(arc_of("A-Y~neg"), Ok(("A".to_string(), Some("neg".to_string()), "Y".to_string())));
+        assert_eq!(arc_of("TE_B-Z"), Ok(("TE_B".to_string(), None, "Z".to_string())));
+        for garbled in ["B-Q", "B-y", "B-YY", "B-Y-", "-Y", "B Y", "B-Y~up", "Y"] {
+            assert!(arc_of(garbled).is_err(), "`{garbled}` was taken");
+        }
+        assert!(arc_of("B-Q").unwrap_err().contains("ends on neither Z nor Y"));
+        assert!(arc_of("-Y").unwrap_err().contains("no plain related pin"));
+
+        let name = parse_name("zd_case_nand2/tt_025C_1v80/delay/B-Y/rise").unwrap();
+        assert_eq!((name.cell.as_str(), name.related.as_str(), name.output.as_str()), ("zd_case_nand2", "B", "Y"));
+        assert_eq!((name.quantity, name.edge, name.sense, name.place), (Quantity::Delay, Edge::Rise, None, None));
+        assert_eq!(parse_name(DELAY).unwrap().output, "Z");
+        assert!(parse_name("zd_case_nand2/tt_025C_1v80/delay/B-Q/rise").is_err());
+    }
+
+    #[test]
     fn garbled_names_fail() {
         for garbled in [
             "",
@@ -1048,6 +1066,36 @@ mod tests {
         assert!(!decided(60.0, 82.0, 70.0, 60.5));
         assert!(decided(60.0, 82.0, 83.0, 60.5));
         assert!(!decided(f64::NAN, 82.0, 83.0, 60.5));
+    }
+
+    fn gate_row(z_capacitance_ff: f64) -> Row {
+        Row {
+            item: "zd_case_nand2/tt_025C_1v80/delay/B-Y/fall".to_string(),
+            slew_ps: 60.0,
+            load_ff: 7.0,
+            z_capacitance_ff,
+            table_ps: 82.0,
+            signoff_ps: 82.0,
+            ours_as_signoff_ps: 82.0,
+            ours_project_ps: 82.0,
+        }
+    }
+
+    #[test]
+    fn a_load_without_own_capacitance_explains_nothing() {
+        // both figures agree, so only the own capacitance decides
+        assert!(!gate_row(0.0).explained());
+        assert!(gate_row(1.0).explained());
+        assert!(gate_row(0.000001).explained());
+        assert!(!gate_row(-1.0).explained());
+        assert!(gate_row(0.0).pending_row("kit").is_none());
+
+        // a CSV that calls a row of no own capacitance explained is refused
+        let line = gate_row(0.0).line();
+        assert!(line.ends_with(",0.000000,82.000000,82.000000,82.000000,82.000000,no"), "{line}");
+        let yes = format!("{HEADER}\n{}yes\n", line.strip_suffix("no").unwrap());
+        let error = read_rows(&yes, Path::new("gate.csv")).unwrap_err();
+        assert!(error.contains("gate.csv:2: explained is yes but the numbers say no"), "{error}");
     }
 
     fn failed(signoff: [f64; 2]) -> Failed {

@@ -1325,4 +1325,69 @@ mod tests {
         assert!(cell(&|z| z.direction = Some("input".to_string())).unwrap_err().contains("not an output"));
         assert!(cell(&|z| z.name = "Y".to_string()).unwrap_err().contains("no pin Z"));
     }
+
+    fn nand() -> Cell {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/gates/nand2.lib");
+        read(&path).unwrap().cell("zd_case_nand2").expect("the case holds zd_case_nand2").clone()
+    }
+
+    fn gate_read(change: &dyn Fn(&mut Cell)) -> Result<GateReading, String> {
+        let mut cell = nand();
+        change(&mut cell);
+        gate_reading(&cell)
+    }
+
+    fn y(cell: &mut Cell) -> &mut Pin {
+        cell.pins.iter_mut().find(|pin| pin.name == "Y").expect("pin Y")
+    }
+
+    #[test]
+    fn a_nand_holds_each_input_with_the_other_high() {
+        let reading = gate_reading(&nand()).unwrap();
+        assert_eq!(reading.function, "!(A&B)");
+        let pins: Vec<&str> = reading.inputs.iter().map(|input| input.pin.as_str()).collect();
+        assert_eq!(pins, ["A", "B"]);
+        for (pin, other) in [("A", "B"), ("B", "A")] {
+            let input = reading.input(pin).unwrap();
+            assert_eq!(input.side, vec![(other.to_string(), Level::High)], "{pin}");
+            assert!(input.inverting, "{pin}");
+            assert_eq!(input.forced, Some(true), "{pin}");
+        }
+        assert!(reading.input("Y").is_none());
+        assert!(reading.input("C").is_none());
+
+        let nor = gate_read(&|cell| y(cell).function = Some("!(A|B)".to_string())).unwrap();
+        assert_eq!(nor.input("B").unwrap().side, vec![("A".to_string(), Level::Low)]);
+        let and = gate_read(&|cell| y(cell).function = Some("A B".to_string())).unwrap();
+        assert!(!and.input("A").unwrap().inverting);
+    }
+
+    #[test]
+    fn a_gate_with_a_broken_y_fails() {
+        let fails = |change: &dyn Fn(&mut Cell), wanted: &str| {
+            let error = gate_read(change).unwrap_err();
+            assert!(error.contains(wanted), "`{error}` lacks `{wanted}`");
+        };
+        fails(&|cell| y(cell).three_state = Some("!B".to_string()), "pin Y of a gate is three-state");
+        fails(&|cell| y(cell).name = "Z".to_string(), "cell zd_case_nand2 has no pin Y");
+        fails(&|cell| cell.pins.retain(|pin| pin.name != "Y"), "has no pin Y");
+        fails(&|cell| y(cell).direction = Some("input".to_string()), "pin Y is not an output");
+        fails(&|cell| y(cell).function = None, "pin Y has no function");
+        fails(&|cell| y(cell).function = Some("!(A&C)".to_string()), "uses C, which is no input");
+        fails(&|cell| y(cell).function = Some("!(A&".to_string()), "pin Y: function");
+        fails(&|cell| y(cell).function = Some("A^B".to_string()), "under 2 states");
+        fails(
+            &|cell| {
+                let mut third = cell.pin("A").unwrap().clone();
+                third.name = "C".to_string();
+                cell.pins.insert(2, third);
+            },
+            "3 inputs",
+        );
+        // an input pin whose direction is lost is no input of the function
+        fails(
+            &|cell| cell.pins.iter_mut().find(|pin| pin.name == "B").unwrap().direction = None,
+            "uses B, which is no input",
+        );
+    }
 }
