@@ -1360,6 +1360,25 @@ mod tests {
     }
 
     #[test]
+    fn a_gate_bench_holds_its_one_side_input() {
+        let made = bench::test_gate();
+        let side = |pins: &[&str]| pins.iter().map(|pin| (pin.to_string(), Level::High)).collect();
+        let input =
+            |pins: &[&str], forced| Sensitised { pin: "A".to_string(), side: side(pins), inverting: true, forced };
+        let found = gate_bench("nand", &input(&["B"], Some(true)), made.subcircuit.clone()).unwrap();
+        assert_eq!(
+            (found.name, found.input, found.enable, found.enable_level, found.inverting, found.gate),
+            (made.name, made.input, made.enable, made.enable_level, made.inverting, made.gate)
+        );
+        assert_eq!(found.subcircuit, made.subcircuit);
+
+        let inverter = gate_bench("nand", &input(&[], None), made.subcircuit.clone()).unwrap();
+        assert_eq!((inverter.enable.as_str(), inverter.gate), ("", Some(GateSide { forced: None })));
+        let error = gate_bench("nand", &input(&["B", "C"], None), made.subcircuit).unwrap_err();
+        assert_eq!(error, "nand: input A has more than one side input");
+    }
+
+    #[test]
     fn each_input_of_a_gate_gets_its_own_bench() {
         let (plans, errors) = gate_plans(&nand_text(), &Measured::new());
         assert!(errors.is_empty(), "{errors:?}");
