@@ -84,9 +84,13 @@ pub fn check_library(library: &Library, path: &Path, spec: &Spec, problems: &mut
                 let index_pf = index / PF;
                 let found = index_pf - own_capacitance(edge) / PF;
                 if !matches(index_pf, found, wanted) {
+                    let what = match reading {
+                        Some(_) => format!("index_2[0] less {output}'s {edge}_capacitance"),
+                        None => "index_2[0]".to_string(),
+                    };
                     problems.push(format!(
-                        "{file}:{}: cell {} {name} of the {}-{output} group: index_2[0] less {output}'s {edge}_capacitance \
-                         is {found:.8} pF, wanted {wanted} pF (load_pf[0] of grid.{class})",
+                        "{file}:{}: cell {} {name} of the {}-{output} group: {what} is {found:.8} pF, wanted {wanted} pF \
+                         (load_pf[0] of grid.{class})",
                         timing.line, cell.name, timing.related_pin
                     ));
                 }
@@ -402,8 +406,8 @@ mod tests {
         assert_eq!(checked, 8);
         assert_eq!(
             found,
-            vec!["gate.lib:77: cell zd_case_nand2 cell_rise of the A-Y group: index_2[0] less Y's rise_capacitance \
-                  is 0.00250026 pF, wanted 0.0025 pF (load_pf[0] of grid.gate)"
+            vec!["gate.lib:77: cell zd_case_nand2 cell_rise of the A-Y group: index_2[0] is 0.00250026 pF, \
+                  wanted 0.0025 pF (load_pf[0] of grid.gate)"
                 .to_string()]
         );
         let (_, found) = gate_problems(7, "0.00249974");
