@@ -413,7 +413,7 @@ mod tests {
         let (_, found) = gate_problems(7, "0.00249974");
         assert_eq!(found.len(), 1, "{found:#?}");
         assert!(found[0].contains("fall_transition of the B-Y group"), "{}", found[0]);
-        assert!(found[0].contains("fall_capacitance is 0.00249974 pF, wanted 0.0025 pF"), "{}", found[0]);
+        assert!(found[0].contains("index_2[0] is 0.00249974 pF, wanted 0.0025 pF"), "{}", found[0]);
     }
 
     #[test]
