@@ -10,6 +10,7 @@ Findings T1 to T5 come from the review of the plan for the three_state_disable a
 Findings G1 to G9 come from the review of the plan for the drift report, the reltol study and the histograms.
 Findings H1 to H12 come from the review of the plan for the source layout (*Source layout*).
 Findings C1 to C8 come from the review of the plan for the characterisation cost (*Characterisation cost*).
+Findings K1 to K14 come from the review of the plan for the gate cells (*Characterisation method*, Gates).
 Where a part is not built yet, the table names the row of the signoff pending list that carries it.
 The detail of each fix is in the reference pages, named by title and section.
 
@@ -58,12 +59,12 @@ Findings of the architecture review
    * - R7
      - The anchors give no inverter for the active-high enable of ``$_TBUF_``, and ``write_spice`` wrote 3 nodes per blackbox against subcircuits with 7 ports.
      - Serious
-     - Not built.
-     - Not built yet (``zd:unbuilt:mapping``)
+     - Fixed. The own pre-driver gates give the inverter and the decode, a techmap takes ``$_TBUF_`` to the library's active-low driver through zd_inv_2, and the blackboxes of ``write_spice`` carry each subcircuit's full port order.
+     - ``make mapping``, which maps the bus design onto every library of CI with the own gates and proves each mapping against the RTL (*Bus mapping*), and tests/mapping.rs
    * - R8
      - The signoff configurations named 70 cell-corners while CI built 30, so every corner without a library needed a pending row that a full build must remove again.
      - Serious
-     - CI runs signoff/kit.toml whole, with a library for every corner whose medians pass. The kit-ci configuration and its rows are gone. The own and 5 V sets are not built (``zd:unbuilt:own_cells_1v8``, ``zd:unbuilt:hv_set``).
+     - CI runs signoff/kit.toml whole, with a library for every corner whose medians pass. The kit-ci configuration and its rows are gone. CI runs the own set at tt through signoff/own-ci.toml, and the release configuration signoff/own.toml once in ``make signoff-all`` (``zd:unbuilt:own_release_flow``). The 5 V set is not built (``zd:unbuilt:hv_set``).
      - Stage ``signoff`` of ``make test``, and the pending gate, which fails a corner row for a corner whose medians pass
    * - R9
      - A KLU build and a Sparse build of ngspice 45 print the same version line, and a .spiceinit in HOME or in the run folder was not keyed.
@@ -553,6 +554,89 @@ This review worked the plan through the code, the decks and the sky130A library,
      - Minor
      - Fixed. A zero total fails, both labels are read, and the pool learns the load from the timing line. A timing failure after the points have been stored does not repeat on a rerun, which takes them from the cache.
      - ``missing_or_garbled_timing_fails`` and ``per_point_takes_off_the_load_of_each_job``
+
+Findings of the review of the plan for the gate cells
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Case
+     - Severity
+     - Fix, or the reason there is none yet
+     - Covered by
+   * - K1
+     - Two benches of one gate would share the pins and batch folders of their cell, and a job empties its folder first, so one bench's job would delete the other's decks while ngspice ran them.
+     - Serious
+     - Fixed. Every job folder and label of a gate's bench carries its input (``pins_A``, ``batch3_B``, ``zd_nand2_2_B`` under the check and reconcile folders).
+     - ``a_gate_bench_holds_its_other_input_through_the_enable_source`` (bench names and tags), and run b2a1570fd056 of spec/own-ci.toml, whose two benches of each gate ran at once
+   * - K2
+     - The direct-run check refused a second combinational group on one output, and ran every group of a cell on one bench, so a NAND's B table would have been checked on A's run, which it can pass.
+     - Serious
+     - Fixed. A gate is planned per timing group, each on the bench of its related pin with the other input and the sense taken from Y's function in the library, and on-resistance is looked up by bench name (``CELL/PIN``).
+     - ``each_input_of_a_gate_gets_its_own_bench``, ``a_gate_takes_its_measured_resistance_by_bench_name``, ``gate_groups_that_cannot_be_simulated_are_errors``
+   * - K3
+     - The direct-run check, first-index, reconcile and the list of absent cells looked cells up among the spec's drivers only, so a gate's library would have failed, or been skipped silently.
+     - Serious
+     - Fixed. Each looks a cell up among the drivers and the gates, and absent gates are listed.
+     - ``a_gate_index_on_the_first_load_passes``, ``a_gate_that_cannot_be_planned_fails``
+   * - K4
+     - Three places took pin Z with an expect once a reading had been made, and would have panicked inside a characterisation thread on a gate.
+     - Moderate
+     - Fixed. Each names the output it needs and fails with a message when the cell lacks it.
+     - ``a_gate_with_a_broken_y_fails``, ``a_gate_that_cannot_be_read_fails``
+   * - K5
+     - An item of signoff's arcs check on a gate (``delay/B-Y/rise``) did not parse, which made reconcile and prune refuse the whole report, the drivers' items included.
+     - Serious
+     - Fixed. An item names its output, Z or Y, and prune finds the group on that output.
+     - ``a_gate_arc_ends_on_y``, ``a_gate_item_finds_the_group_of_its_input_on_y``
+   * - K6
+     - Y has no capacitance, so both of reconcile's runs of a gate item are one point and its explanation would rest on two 5 % tests around one figure, which can waive a table 10 % from signoff.
+     - Serious
+     - Fixed. An item whose output has no capacitance of its own is never explained, so prune removes its arc edge in the second pass.
+     - ``a_load_without_own_capacitance_explains_nothing``
+   * - K7
+     - Left-out arcs, the misses CSV and pending's written groups knew cell, corner, kind and edge only, so misses of a gate's two inputs would merge and a pending row could not name them.
+     - Moderate
+     - Fixed. A gate's arc carries its related pin (``combinational/B`` in the CSV, ``CELL/CORNER/combinational/B/rise`` as a key), and pending matches a row on that pin.
+     - ``a_gate_arc_names_its_input``, ``a_gate_miss_reads_back_with_its_input``, ``a_gate_arc_is_held_only_by_the_group_of_its_input``, ``removed_csv_names_the_input_of_a_gate_arc``
+   * - K8
+     - New fields would make records written before the gates unreadable under deny_unknown_fields, or change their bytes.
+     - Moderate
+     - Fixed. The arc index's pin is optional and left out where it is empty, and the driver records gained no field, so the sample's run keeps its name a9f295c732b0.
+     - ``make ci-own`` at the head gives the sample run a9f295c732b0, as before the gates
+   * - K9
+     - The drift differ would pair a gate by name and rebuild one bench of it, or fail on its pin figures.
+     - Moderate
+     - A gate is listed as not compared, and a run on a frozen grid refuses a spec with gates. The drift of gates is not built (``zd:unbuilt:gate_drift``).
+     - ``a_gate_is_listed_as_not_compared_and_the_driver_is_paired``
+   * - K10
+     - The generated model include and the bin check read the drivers' netlists only, so a gate with a device that no driver uses would find no model.
+     - Moderate
+     - Fixed. Both take every cell of the spec.
+     - Run b2a1570fd056, whose gates load the include of the own spec
+   * - K11
+     - The planned key test asserted that a driver's keys differ before and after, and the golden digests cover only the test driver.
+     - Moderate
+     - Fixed. A test pins the keys of zd_einvp_4 built through the spec's path to the digests taken before the gates.
+     - ``an_own_driver_keys_as_it_did_before_the_gates``; spec/ci.toml still gives run 825c3ea980f3 from the cache
+   * - K12
+     - The port rule would have refused Y, a spec of gates alone was refused, and a name could be used by a driver and a gate.
+     - Minor
+     - Fixed. Ports other than the inputs and Y must be supplies, Y must be present, a spec may hold gates alone, and names are unique over both tables.
+     - ``a_gates_only_spec_reads``, ``a_gate_port_outside_the_function_fails``, ``a_gate_without_y_fails``, ``a_name_of_a_driver_or_of_another_gate_fails``
+   * - K13
+     - The key of a pins job would have rendered the enable and Z capacitance decks that a gate never runs.
+     - Minor
+     - Fixed. The pins points follow the bench, so a gate's bench measures its own input alone, at one side level where it has no other input.
+     - ``a_gate_bench_measures_its_own_input_alone``
+   * - K14
+     - A test that swaps the A and B tables of a NAND can pass, because the two can lie within 5 % or 2 ps of each other.
+     - Minor
+     - The direct-run tests use a related pin outside the function and a wrong sense instead.
+     - ``gate_groups_that_cannot_be_simulated_are_errors``
 
 Cases of the second review
 --------------------------

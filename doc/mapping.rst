@@ -129,19 +129,17 @@ Every mapped design holds 30 cells, and only the driver changes from one library
      - 8
      - the receivers
 
-CI's own library does not hold the gates yet, so ``make mapping`` stops at its first library with ``map: build/lib/own/tt_025C_1v80/zone_drift_own_tt_025C_1v80.lib has no cell zd_inv_2, zd_nand2_2, zd_nor2_2, zd_rx_inv``.
-The counts above come from the same target with tests/cases/mapping/gates.lib in place of the own library (``make mapping OWN_GATES=tests/cases/mapping/gates.lib``), whose gate areas are not characterised.
-On it all seven mappings pass the proof.
-The driver areas are 11.2608 um² for sky130_fd_sc_hd__ebufn_2 and 19.15332 um² for zd_ebufn_4.
+The gate library is CI's own library at tt_025C_1v80, whose gates come from run b2a1570fd056 of spec/own-ci.toml, and all seven mappings pass the proof.
+The designs on the kit libraries have an area of 265.871 um² (sky130_fd_sc_hd__ebufn_2 at 11.2608 um²) and those on the own and sample libraries 392.151 um² (zd_ebufn_4 at 19.15332 um²), as ``stat -liberty`` gives them.
 
 Planted fault
 -------------
 
 tests/faults/tbuf_enable.patch drives the driver's enable pin straight from the enable of ``$_TBUF_``, without the inverter, so each source drives exactly while it should be off.
 The entry ``tbuf_enable`` of signoff/own-ci.toml runs ``make mapping`` on the patched copy and expects ``proof: the mapped netlist differs from the RTL``.
-On the stand-in gate library every one of the 64 vectors differs.
+Every one of the 64 vectors differs.
 Where one source is selected the lines carry the other source's data, and where neither is they are x, because both sources drive.
-signoff counts the fault as caught only if ``make mapping`` passes on a clean copy, which requires the gates in CI's own library.
+signoff counts the fault as caught only because ``make mapping`` passes on a clean copy.
 
 Tests
 -----
