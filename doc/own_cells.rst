@@ -869,14 +869,17 @@ zd_ebufn_4 gets 19.15 um² by it, against 16.27 um² for the kit's ebufn_4.
 Library and sign-off
 --------------------
 
-spec/own.toml holds the four drivers at the five 1.8 V corners and spec/own-ci.toml at tt, the CI sample.
+spec/own.toml holds the four drivers, the three pre-driver gates and the receiver at the five 1.8 V corners, and spec/own-ci.toml holds them at tt, the CI sample.
 The _4 cells take the kit's drive4 grid, and zd_ebufn_io the io grid, whose loads reach 60 pF beyond Z's own capacitance, about the 58 pF of a 50 cm line of 60 ohm at 70 ps/cm.
-The set is ``own`` (build/lib/own/CORNER/zone_drift_own_CORNER.lib), with the arcs of the anchors: combinational, three_state_enable and three_state_disable.
+The gates take the gate2 grid (loads of 0.5 to 60 fF, the gates of a driver's output stage and a few fanouts) and the receiver the receiver grid (0.5 to 25 fF), with the transitions of drive4.
+The set is ``own`` (build/lib/own/CORNER/zone_drift_own_CORNER.lib), with the arcs of the anchors on the drivers (combinational, three_state_enable and three_state_disable) and one combinational arc per input on the gates (*Characterisation method*, Gates).
 
 CI runs signoff/own-ci.toml with its two passes as for the kit set: the first reads the arcs, ``zone-drift reconcile`` simulates each failed item again at both load conventions, ``zone-drift prune`` removes the arc edges that the convention does not explain, and the second gives the verdict.
-The locked cell list of the own libraries also holds the pre-driver gates zd_inv_2, zd_nand2_2, zd_nor2_2 and the receiver zd_rx_inv, which the library does not hold yet, so they stand on the pending list as their ``present`` items.
 Every own cell has a Verilog model in cells/ with the netlist's signal ports and one gate primitive: ``bufif0`` for the TE_B drivers, ``notif1`` for zd_einvp_4, and ``not``, ``nand`` or ``nor`` for the gates.
-Signoff's logic check compares the Verilog and the Liberty function with ngspice of the netlist on every input vector, and passes the four drivers at tt.
+Signoff's logic check compares the Verilog and the Liberty function with ngspice of the netlist on every input vector, and passes all eight cells at tt.
+Each model's specify block carries the delays of the CI sample's library at tt, at the fourth transition and the fourth load of the cell's grid class, and says so; a driver's data path is conditioned on its enable and its enable path lists the six transitions t01, t10, t0Z, tZ1, t1Z and tZ0, where t01 and t10 repeat tZ1 and tZ0.
+``make verilog`` writes the blocks, and the ``checks`` stage of ``make test`` fails when a committed delay lies more than 1 % or 0.5 ps from the library just built (``zone-drift specify --check``).
+Signoff's liberty check holds every such delay inside its tables' range at each corner of the configuration.
 signoff/own.toml is the release configuration at every corner, run by ``make signoff-all`` after ``make own-lib``.
 
 lib/zone_drift_sample_tt_025C_1v80.lib is the committed sample: zd_ebufn_4 at tt from spec/own-sample.toml, made by ``make sample-lib``.
@@ -885,6 +888,52 @@ The pull-down fault (tests/faults/pulldown_length.patch, zd_ebufn_4's pull-down 
 With the patch the drift differ names ``deck (netlist of zd_ebufn_4)`` as the cause and flags the combinational fall (+40.3 %), three_state_enable fall (+40.7 %) and three_state_disable rise (+66.2 %, the pull follows the pull-down's on-resistance) arcs and the pull-down on-resistance (+57.0 %), while the disable fall stays within tolerance.
 The combinational rise is flagged as well at slow input ramps (+13.1 % at 1.5 ns and 1.5 fF), where the longer pull-down conducts against the pull-up for longer.
 These figures come from drift run a9f295c732b0 to d04168a20d4f of ``make drift-sample`` on the patched netlist.
+
+Gates at tt
+-----------
+
+Run 70ab9f90d49c characterised the four gates alone at tt with four workers on six cores shared with other work, and run b2a1570fd056 of spec/own-ci.toml took the same points from the cache.
+Every arc edge is written, and no probe or direct-run point lies outside 5 % or 2 ps.
+On-resistance is that of the pins job of each input's bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 18 18 22 18
+
+   * - Cell
+     - Area (um²)
+     - Input capacitance rise/fall (fF)
+     - On-resistance up/down (kohm)
+     - Worst probe
+     - Points, core-seconds
+   * - zd_inv_2
+     - 5.567
+     - A 3.402/3.482
+     - A 2.43/0.84
+     - 4.93 % (1.64 ps), A fall
+     - 648, 39.3
+   * - zd_nand2_2
+     - 8.284
+     - A 3.121/3.104, B 3.523/3.638
+     - A 2.44/1.61, B 2.44/1.61
+     - 4.30 % (1.57 ps), B fall
+     - 1183, 85.8
+   * - zd_nor2_2
+     - 8.284
+     - A 2.836/3.025, B 3.561/3.566
+     - A 4.78/0.84, B 4.78/0.84
+     - 4.20 % (1.60 ps), A fall
+     - 1152, 89.6
+   * - zd_rx_inv
+     - 5.858
+     - A 5.854/5.280
+     - A 2.35/17.10
+     - 3.47 % (4.13 ps), A fall transition
+     - 544, 21.1
+
+zd_inv_2 has the devices of zd_ebufn_4's output stage, and its bench gives the same on-resistance, 2.43 kohm up and 0.84 kohm down, as the driver's own bench, which is a second simulation of one figure through another bench.
+The NAND's pull-down through two nfets in series is 1.92 times the inverter's and its pull-up that of one pfet, and the NOR's pull-up through two pfets 1.97 times the inverter's, as the stacks give.
+The receiver's long nfet (L 1.5 um) makes it 20 times weaker down than up, which the noise-margin work accepts for a switching threshold at vdd/2.
 
 Hand checks
 -----------

@@ -1,7 +1,7 @@
 pub mod common;
+pub mod function;
 pub mod liberty;
 pub mod netlist;
-pub mod function;
 pub mod spec;
 pub mod simulate;
 pub mod characterise;

@@ -301,7 +301,7 @@ fn main() -> ExitCode {
                 .map(|summary| println!("{}", summary))
         }
         Command::Specify { spec, library, cells, check } => load_spec(Some(&spec))
-            .and_then(|spec| zone_drift::liberty::verilog::specify(&spec, &library, &cells, check))
+            .and_then(|spec| zone_drift::characterise::verilog::specify(&spec, &library, &cells, check))
             .map(|summary| println!("{}", summary)),
         Command::FirstIndex { libraries, spec } => load_spec(Some(&spec))
             .and_then(|spec| first_index::first_index(&libraries, &spec))

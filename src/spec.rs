@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 use toml::Spanned;
 
-use crate::common::{Corner, Level};
+use crate::common::{Corner, Level, GATE_OUTPUT};
 use crate::function::{self, Sensitised};
 use crate::liberty::header;
 use crate::liberty::writer::Disable;
@@ -87,9 +87,6 @@ pub struct Gate {
     pub class: String,
     pub area: Area,
 }
-
-/// The output pin of every gate.
-pub const GATE_OUTPUT: &str = "Y";
 
 /// Where a cell's area comes from: the kit's LEF macro, or the devices of its netlist by the
 /// rule of `netlist::device_area` for cells that have no layout.

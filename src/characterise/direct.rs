@@ -4,6 +4,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::characterise::refine::{interpolate, within, LIMIT_ABS, LIMIT_PCT};
+use crate::common::GATE_OUTPUT;
 use crate::common::{ArcKind, Corner, Edge, KitHeader, Level, Sense, Table};
 use crate::function::Sensitised;
 use crate::liberty::header;
@@ -17,7 +18,7 @@ use crate::simulate::job::{self, Job, Ran, Setup, Timer};
 use crate::simulate::kinds::disable;
 use crate::simulate::kinds::resistance::{self, sizing_resistance};
 use crate::simulate::pool::{self, Pool};
-use crate::spec::{Spec, GATE_OUTPUT};
+use crate::spec::Spec;
 
 const SEED: u64 = 0x2d1f_7a3c_0b11_5eed;
 

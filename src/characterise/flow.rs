@@ -756,7 +756,7 @@ fn cell_of(
         })
         .collect();
     cell_pins.push(writer::Pin {
-        name: spec::GATE_OUTPUT.to_string(),
+        name: crate::common::GATE_OUTPUT.to_string(),
         direction: writer::Direction::Output,
         capacitance: None,
         function: Some(gate.function.clone()),

@@ -3,3 +3,4 @@ pub mod direct;
 pub mod flow;
 pub mod misses;
 pub mod report;
+pub mod verilog;

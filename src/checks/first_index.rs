@@ -1,8 +1,9 @@
 use std::path::{Path, PathBuf};
 
+use crate::common::GATE_OUTPUT;
 use crate::common::{count, Edge, Table};
 use crate::liberty::reader::{self, Library, Timing};
-use crate::spec::{Spec, GATE_OUTPUT};
+use crate::spec::Spec;
 
 /// The writer prints numbers to 0.01 %, so an index is taken as matching within that
 /// fraction of itself. The absolute part only keeps rounding of tiny indices from failing.

@@ -6,10 +6,10 @@ use crate::characterise::direct::Quantity;
 use crate::characterise::misses::{self, left_out, LeftOut};
 use crate::checks::medians::{self, CornerMedians};
 use crate::checks::reconcile::{self, arc_of, edge_of, place_word, quantity_of};
+use crate::common::GATE_OUTPUT;
 use crate::common::{plain_word, ArcKind, Edge};
 use crate::drift;
 use crate::liberty::reader::{self, Library};
-use crate::spec::GATE_OUTPUT;
 
 // accuracy checks of signoff, and prefixes of the project's own
 const ACCURACY_CHECKS: [&str; 2] = ["arcs", "reference"];

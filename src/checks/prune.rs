@@ -5,9 +5,9 @@ use std::path::{Path, PathBuf};
 
 use crate::characterise::misses;
 use crate::checks::reconcile::{self, Failed, ItemName, Row};
+use crate::common::GATE_OUTPUT;
 use crate::common::{ArcKind, Edge};
 use crate::liberty::reader::{self, Library, Timing};
-use crate::spec::GATE_OUTPUT;
 
 const TABLES: [&str; 4] = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"];
 

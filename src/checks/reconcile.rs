@@ -6,6 +6,7 @@ use serde_json::Value;
 
 use crate::characterise::direct::{self, Quantity};
 use crate::characterise::refine::within;
+use crate::common::GATE_OUTPUT;
 use crate::common::{csv_records, plain_word, sha256, ArcKind, Corner, Edge, KitHeader, Table};
 use crate::function::Sensitised;
 use crate::liberty::header;
@@ -16,7 +17,7 @@ use crate::simulate::deck::SHIPPED;
 use crate::simulate::job::{self, Job, Setup, Timer};
 use crate::simulate::kinds::resistance;
 use crate::simulate::pool::{self, Pool};
-use crate::spec::{Spec, GATE_OUTPUT};
+use crate::spec::Spec;
 
 pub const HEADER: &str =
     "item,slew_ps,load_ff,z_capacitance_ff,table_ps,signoff_ps,ours_as_signoff_ps,ours_project_ps,explained";

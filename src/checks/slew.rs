@@ -4,9 +4,9 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
 use crate::characterise::refine::interpolate;
+use crate::common::GATE_OUTPUT;
 use crate::common::{count, Edge, Table};
 use crate::liberty::reader::{self, Cell, Library, Pin, Timing};
-use crate::spec::GATE_OUTPUT;
 
 const RELATIVE: f64 = 1e-3;
 const ABSOLUTE: f64 = 0.1e-12;

@@ -2,4 +2,3 @@ pub mod grammar;
 pub mod header;
 pub mod writer;
 pub mod reader;
-pub mod verilog;

@@ -759,7 +759,7 @@ impl GateReading {
 }
 
 pub fn gate_reading(cell: &Cell) -> Result<GateReading, String> {
-    let output = crate::spec::GATE_OUTPUT;
+    let output = crate::common::GATE_OUTPUT;
     let y = cell.pin(output).ok_or_else(|| format!("cell {} has no pin {}", cell.name, output))?;
     if y.direction.as_deref() != Some("output") {
         return Err(format!("cell {} pin {} is not an output", cell.name, output));

@@ -134,7 +134,7 @@ impl Driver {
 
     pub fn output(&self) -> &str {
         if self.gate.is_some() {
-            crate::spec::GATE_OUTPUT
+            crate::common::GATE_OUTPUT
         } else {
             "Z"
         }

@@ -454,21 +454,18 @@ mod tests {
         derivation: 1
     ";
 
-    // an own driver through the spec's path, whose keys the gates must leave as they were
+    // an own driver as the spec makes it, whose keys the gates must leave as they were
     fn own_driver() -> Driver {
         let netlist = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/zd_einvp_4.spice");
-        let spec_driver = crate::spec::Driver {
+        Driver {
             name: "zd_einvp_4".to_string(),
-            netlist,
-            function: "!A".to_string(),
             input: "A".to_string(),
-            inverting: true,
             enable: "TE".to_string(),
             enable_level: crate::common::Level::High,
-            class: "drive4".to_string(),
-            area: crate::spec::Area::Devices,
-        };
-        crate::characterise::flow::driver_of(&spec_driver).unwrap()
+            inverting: true,
+            subcircuit: crate::netlist::read_subcircuit(&netlist, "zd_einvp_4").unwrap(),
+            gate: None,
+        }
     }
 
     #[test]

@@ -3,9 +3,10 @@ use std::fs;
 use std::path::Path;
 
 use crate::characterise::refine::interpolate;
+use crate::common::GATE_OUTPUT;
 use crate::common::{ArcKind, Edge, Level, Table};
 use crate::liberty::reader::{self, Cell, Library, Timing};
-use crate::spec::{Spec, GATE_OUTPUT};
+use crate::spec::Spec;
 
 /// The grid entry whose delays the Verilog models carry: the fourth transition and the fourth
 /// load of the cell's class, or the last where an axis is shorter.

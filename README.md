@@ -2,10 +2,11 @@
 
 zone-drift characterises the tri-state output drivers of the sky130 process with ngspice 45 in batch mode and writes Liberty for them.
 Each library holds combinational and three_state_enable arcs with delay and transition tables, three_state_disable arcs with delay tables, and the capacitance of every input pin and of Z.
+The own set also holds the pre-driver gates and the receiver, with one combinational arc per input, and every own cell has a Verilog model whose delays come from the library.
 Every number comes from ngspice runs of the kit's own cell netlists.
 The kit Liberty is read only for its header (thresholds, slew derate and units), a failed point is never given a default value, and no tolerance is widened to pass.
 
-A spec file names the kit, the corners, the drivers and a start grid for each grid class of driver.
+A spec file names the kit, the corners, the drivers, the gates and a start grid for each grid class.
 For each cell and corner a pins job first measures the input pin capacitances, the capacitance of Z with the driver off and the on-resistance of the pull-up and pull-down.
 These figures set the load index of every table, the largest transient step and the pull of the disable bench.
 The grid is then simulated and refined until bilinear interpolation meets the refinement aim, and a direct-run check reads the written cell back and simulates it again at grid points and between them.
@@ -62,7 +63,8 @@ Because every point is kept in build/cache, `make` on an unchanged tree simulate
 | `zone-drift prune REPORT` | removes the arc edges of failed items that reconcile does not explain |
 | `zone-drift medians REFERENCE...` | enable-only and overall median errors per corner, less the removed arcs |
 | `zone-drift median CSV` | enable-only median of one reference CSV against `--max` |
-| `zone-drift first-index LIB... --spec SPEC` | checks the first load index of every table on Z |
+| `zone-drift first-index LIB... --spec SPEC` | checks the first load index of every table on Z or a gate's Y |
+| `zone-drift specify SPEC LIB` | writes the specify block of each cell's Verilog model from a library, or with `--check` compares it |
 | `zone-drift slew-test LIB...` | checks the slew at Z in OpenSTA |
 | `zone-drift pending PENDING --lib LIB...` | gates the pending list |
 | `zone-drift flagged --cell CELL --arc KIND CSV...` | fails on each arc edge of the cell and arc kind that the misses CSVs flag outside the bound |
@@ -139,11 +141,17 @@ Paths may contain `$NAME` or `${NAME}` and must name existing files.
 | `driver[].enable_level` | level that enables the driver | `high` or `low` |
 | `driver[].class` | grid class of the driver | a `grid.CLASS` of the spec |
 | `driver[].area` | where the cell's area comes from: the LEF macro of `kit.lef`, or its devices (m · W · (L + 0.31 um), times 1.79, plus 2.85 um²) | `lef` (default) or `devices` |
+| `gate[].name` | cell subcircuit of a gate, whose output Y is never three-state | letters, digits and underscores, unique over drivers and gates |
+| `gate[].netlist` | SPICE file that holds the subcircuit | file |
+| `gate[].function` | Liberty function of Y | one or two input pins with `!`, `'`, `&`, `*`, `\|`, `+`, `^` and parentheses, not Y or Z; each input must move Y under exactly one level of the other |
+| `gate[].class` | grid class of the gate | a `grid.CLASS` of the spec |
+| `gate[].area` | as `driver[].area` | `lef` (default) or `devices` |
 | `disable.pull_ratio` | pull of a disable point as a multiple of the holding on-resistance | 20 to 100, default 25 |
 | `disable.change_pct` | change of Z from its held level that ends a disable delay (% of vdd) | 2 to 25, default 10 |
 
-At least one corner, one grid class and one driver are required.
+At least one corner, one grid class and one driver or gate are required.
 Each driver's subcircuit must be in its netlist with its function's input, its enable pin and Z among its ports, and the cell must be in the LEF.
+Each gate's subcircuit must have its function's inputs and Y among its ports, and its other ports must be the kit's supplies.
 
 ## Tests
 
@@ -154,13 +162,13 @@ Each driver's subcircuit must be in its netlist with its function's input, its e
 | `unit` | `cargo fmt --check`, then the library tests without ngspice or the PDK, then the tests under tests/ on ngspice |
 | `lock` | signoff's lock check under the name of every configuration in signoff/ |
 | `ci-lib` | characterises spec/ci.toml (the three anchors at the five 1.8 V corners) into build/lib/kit/ |
-| `ci-own` | characterises spec/own-ci.toml (the four own drivers at tt) into build/lib/own/, and the sample of zd_ebufn_4 into build/lib/sample/ |
+| `ci-own` | characterises spec/own-ci.toml (the four own drivers, the three pre-driver gates and the receiver at tt) into build/lib/own/, and the sample of zd_ebufn_4 into build/lib/sample/ |
 | `mapping` | maps the bus design onto every library of `ci-lib` and `ci-own`, each with the own gates, and proves each mapped netlist against the RTL |
 | `drift` | the drift demonstration runs and the reltol study, on the cache of `ci-lib` |
 | `first-pass` | signoff's arcs and reference checks on every corner's kit library and its arcs check on the own library, then `reconcile` of each |
 | `prune` | `prune`, `medians` and `first-index` on the libraries |
 | `signoff` | `signoff run signoff/kit.toml` and `signoff run signoff/own-ci.toml`, whose last lines are the verdicts that count |
-| `checks` | the enable-only medians, `reconcile --rows`, the pending gate, the OpenSTA slew test and the histograms |
+| `checks` | the enable-only medians, `reconcile --rows`, the pending gate, the OpenSTA slew test, the specify blocks of the own models against the library and the histograms |
 
 ## Reference manual
 
