@@ -4,7 +4,14 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicU64, Ordering};
 
+use zone_drift::characterise::flow::{self, CellSpec, Setting};
+use zone_drift::common::Corner;
+use zone_drift::liberty::header;
 use zone_drift::netlist::{devices, read_subcircuit, Device, Subcircuit};
+use zone_drift::simulate::bench::{Driver as Bench, Levels};
+use zone_drift::simulate::deck::SHIPPED;
+use zone_drift::simulate::job::Setup;
+use zone_drift::simulate::pool::Pool;
 
 const VDD: f64 = 1.8;
 const FORCED: f64 = 0.1;
@@ -787,4 +794,212 @@ fn missing_extra_or_garbled_devices_fail() {
 
     let renamed = [("Xa_n", "Xenable_n"), ("Xa_p", "Xenable_pfet")];
     assert!(same_devices(&gate, &driver, &renamed).unwrap_err().contains("zd_ebufn_4 has no device Xenable_pfet"));
+}
+
+const AGREE_SHARE: f64 = 0.15;
+const TT_LIBERTY: &str = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+const ABOUT_ONCE: (f64, f64) = (0.8, 1.25);
+const ABOUT_TWICE: (f64, f64) = (1.6, 2.4);
+
+// pull-up and pull-down of each gate over those of zd_inv_2
+const RATIOS: [(&str, (f64, f64), (f64, f64)); 2] =
+    [("zd_nand2_2", ABOUT_ONCE, ABOUT_TWICE), ("zd_nor2_2", ABOUT_TWICE, ABOUT_ONCE)];
+
+fn own_gate(name: &str, function: &str) -> zone_drift::spec::Gate {
+    let expression = zone_drift::function::parse(function).unwrap_or_else(|error| panic!("{}: {}", function, error));
+    let inputs = zone_drift::function::sensitise(&expression, &expression.pins())
+        .unwrap_or_else(|error| panic!("{}: {}", function, error));
+    zone_drift::spec::Gate {
+        name: name.to_string(),
+        netlist: Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{}.spice", name)),
+        function: function.to_string(),
+        inputs,
+        class: "gate2".to_string(),
+        area: zone_drift::spec::Area::Devices,
+    }
+}
+
+fn bench_label(bench: &Bench) -> String {
+    format!("{}_{}", bench.name, bench.input)
+}
+
+/// Each bench twice in one operating point, Y forced 0.1 V from the rail that its input drives
+/// it to and the other input at its sensitising level.
+fn forced_deck(benches: &[Bench]) -> Result<String, String> {
+    let mut texts: Vec<&str> = benches.iter().map(|bench| bench.subcircuit.text.as_str()).collect();
+    texts.dedup();
+    let mut lines = head("* gate on-resistance with Y forced at tt", &texts);
+    let mut control = vec![".control".to_string(), "op".to_string()];
+    let rail = |high: bool| if high { "high" } else { "low" };
+    for bench in benches {
+        let label = bench_label(bench);
+        for (side, high, forced) in [("down", false, FORCED.to_string()), ("up", true, format!("'{}-{}'", VDD, FORCED))]
+        {
+            let y = format!("{}_{}", label, side);
+            let mut nodes = vec![(bench.input.as_str(), rail(bench.input_for(high))), ("Y", y.as_str())];
+            if !bench.enable.is_empty() {
+                nodes.push((bench.enable.as_str(), rail(bench.enable_on())));
+            }
+            lines.push(wire(&bench.subcircuit, &y, &nodes)?);
+            lines.push(format!("v{0} {0} 0 {1}", y, forced));
+        }
+        control.push(format!("let zd_{0}_r_down = -{1}/i(v{0}_down)", label, FORCED));
+        control.push(format!("let zd_{0}_r_up = {1}/i(v{0}_up)", label, FORCED));
+        control.push(format!("echo \"zd {0}_r_down $&zd_{0}_r_down\"", label));
+        control.push(format!("echo \"zd {0}_r_up $&zd_{0}_r_up\"", label));
+    }
+    control.extend(["quit".to_string(), ".endc".to_string(), ".end".to_string()]);
+    lines.extend(control);
+    Ok(lines.join("\n") + "\n")
+}
+
+fn forced_drive(label: &str, values: &HashMap<String, f64>) -> Result<Drive, String> {
+    let take = |side: &str| {
+        let name = format!("{}_r_{}", label, side);
+        match values.get(&name) {
+            Some(&ohms) if ohms > 0.0 => Ok(ohms),
+            Some(&ohms) => Err(format!("{} is {} ohm, not positive", name, ohms)),
+            None => Err(format!("no value {}", name)),
+        }
+    };
+    Ok(Drive { up: take("up")?, down: take("down")? })
+}
+
+/// The larger of the two figures may lie at most 15 % above the smaller.
+fn agree(name: &str, pins: f64, forced: f64) -> Result<(), String> {
+    let (small, large) = (pins.min(forced), pins.max(forced));
+    if pins.is_finite() && forced.is_finite() && small > 0.0 && large <= small * (1.0 + AGREE_SHARE) {
+        Ok(())
+    } else {
+        Err(format!(
+            "{}: {:.2} ohm from the pins job and {:.2} ohm with Y forced lie more than {} % apart",
+            name,
+            pins,
+            forced,
+            AGREE_SHARE * 100.0
+        ))
+    }
+}
+
+fn ratio_within(name: &str, ratio: f64, (low, high): (f64, f64)) -> Result<(), String> {
+    if (low..=high).contains(&ratio) {
+        Ok(())
+    } else {
+        Err(format!("{} is {:.3}, outside {} to {}", name, ratio, low, high))
+    }
+}
+
+#[test]
+fn gate_on_resistance_against_a_second_simulation() {
+    let gates = [own_gate("zd_inv_2", "!A"), own_gate("zd_nand2_2", "!(A&B)"), own_gate("zd_nor2_2", "!(A|B)")];
+    let mut benches = Vec::new();
+    for gate in &gates {
+        benches.extend(flow::benches_of(CellSpec::Gate(gate)).unwrap_or_else(|error| panic!("{}", error)));
+    }
+    let labels: Vec<String> = benches.iter().map(bench_label).collect();
+    assert_eq!(labels, ["zd_inv_2_A", "zd_nand2_2_A", "zd_nand2_2_B", "zd_nor2_2_A", "zd_nor2_2_B"]);
+
+    // pins job of each bench
+    let build = folder("gate_pins");
+    let netlists: Vec<String> = benches.iter().map(|bench| bench.subcircuit.text.clone()).collect();
+    let progress = |_: &str| {};
+    let pool = Pool::new(1, &progress).unwrap();
+    let setup = Setup::reduced(root().join(MODELS), Vec::new(), &build, netlists);
+    let setting = Setting { pool: &pool, build: &build, setup, templates: &SHIPPED };
+    let corner = Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temp: 25.0, vdd: VDD };
+    let kit = header::read(&root().join(TT_LIBERTY)).unwrap_or_else(|error| panic!("{}", error));
+    let levels = Levels::new(&corner, &kit);
+    let pins: Vec<Drive> = benches
+        .iter()
+        .map(|bench| {
+            let (pins, _) = flow::measure_pins_with(&setting, &corner, bench, &levels)
+                .unwrap_or_else(|error| panic!("{}: {}", bench.bench_name(), error));
+            Drive { up: pins.resistance.rise, down: pins.resistance.fall }
+        })
+        .collect();
+
+    // second simulation with Y forced
+    let deck = forced_deck(&benches).unwrap_or_else(|error| panic!("{}", error));
+    let text = run(&folder("gate_forced"), &deck).unwrap_or_else(|error| panic!("{}", error));
+    let values = values(&text).unwrap_or_else(|error| panic!("{}", error));
+
+    let mut failures = Vec::new();
+    for (label, pins) in labels.iter().zip(&pins) {
+        let forced = match forced_drive(label, &values) {
+            Ok(forced) => forced,
+            Err(failure) => {
+                failures.push(failure);
+                continue;
+            }
+        };
+        for (side, from_pins, from_forced) in [("pull-up", pins.up, forced.up), ("pull-down", pins.down, forced.down)] {
+            println!(
+                "{} {} at tt: {:.1} ohm from the pins job, {:.1} ohm with Y forced, {:+.1} %",
+                label,
+                side,
+                from_pins,
+                from_forced,
+                (from_pins / from_forced - 1.0) * 100.0
+            );
+            if let Err(failure) = agree(&format!("{} {}", label, side), from_pins, from_forced) {
+                failures.push(failure);
+            }
+        }
+    }
+
+    // ratios to the inverter
+    let inverter = &pins[0];
+    for (label, drive) in labels.iter().zip(&pins).skip(1) {
+        let (_, up_range, down_range) = RATIOS
+            .iter()
+            .find(|(name, _, _)| label.starts_with(name))
+            .unwrap_or_else(|| panic!("{} has no expected ratio", label));
+        for (side, ratio, range) in
+            [("pull-up", drive.up / inverter.up, *up_range), ("pull-down", drive.down / inverter.down, *down_range)]
+        {
+            println!("{} {} over zd_inv_2: {:.3}, expected {} to {}", label, side, ratio, range.0, range.1);
+            if let Err(failure) = ratio_within(&format!("{} {} over zd_inv_2", label, side), ratio, range) {
+                failures.push(failure);
+            }
+        }
+    }
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
+}
+
+#[test]
+fn agreement_just_past_the_share_fails() {
+    for (pins, forced) in [(1.149, 1.0), (1.0, 1.149), (1149.0, 1000.0), (1000.0, 1149.0)] {
+        assert!(agree("r", pins, forced).is_ok(), "{} against {}", pins, forced);
+    }
+    for (pins, forced) in [(1.151, 1.0), (1.0, 1.151), (1151.0, 1000.0), (1000.0, 1151.0)] {
+        assert!(agree("r", pins, forced).is_err(), "{} against {}", pins, forced);
+    }
+    for (pins, forced) in [(f64::NAN, 1.0), (1.0, f64::NAN), (f64::INFINITY, 1.0), (0.0, 0.0), (-1.0, -1.1)] {
+        assert!(agree("r", pins, forced).is_err(), "{} against {}", pins, forced);
+    }
+}
+
+#[test]
+fn ratio_just_past_its_range_fails() {
+    for (ratio, range) in [(1.601, ABOUT_TWICE), (2.399, ABOUT_TWICE), (0.801, ABOUT_ONCE), (1.249, ABOUT_ONCE)] {
+        assert!(ratio_within("ratio", ratio, range).is_ok(), "{} in {:?}", ratio, range);
+    }
+    for (ratio, range) in [(1.599, ABOUT_TWICE), (2.401, ABOUT_TWICE), (0.799, ABOUT_ONCE), (1.251, ABOUT_ONCE)] {
+        assert!(ratio_within("ratio", ratio, range).is_err(), "{} in {:?}", ratio, range);
+    }
+    assert!(ratio_within("ratio", f64::NAN, ABOUT_ONCE).is_err());
+}
+
+#[test]
+fn missing_or_garbled_forced_values_fail() {
+    let text = "zd nand_A_r_down 1500\nzd nand_A_r_up 900\n";
+    assert_eq!(forced_drive("nand_A", &values(text).unwrap()), Ok(Drive { up: 900.0, down: 1500.0 }));
+
+    let missing = values(&text.replace("zd nand_A_r_up 900\n", "")).unwrap();
+    assert_eq!(forced_drive("nand_A", &missing).unwrap_err(), "no value nand_A_r_up");
+    assert!(forced_drive("nand_B", &values(text).unwrap()).is_err());
+    let reversed = values(&text.replace("r_down 1500", "r_down -1500")).unwrap();
+    assert!(forced_drive("nand_A", &reversed).unwrap_err().contains("not positive"));
+    assert!(values(&text.replace("r_up 900", "r_up $&zd_nand_A_r_up")).is_err());
+    assert!(values(&text.replace("r_up 900", "r_up")).is_err());
 }
