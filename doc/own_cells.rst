@@ -931,8 +931,10 @@ On-resistance is that of the pins job of each input's bench.
      - 3.47 % (4.13 ps), A fall transition
      - 544, 21.1
 
-zd_inv_2 has the devices of zd_ebufn_4's output stage, and its bench gives the same on-resistance, 2.43 kohm up and 0.84 kohm down, as the driver's own bench, which is a second simulation of one figure through another bench.
+zd_inv_2 has the devices of zd_ebufn_4's output stage, and its bench gives the same on-resistance, 2.43 kohm up and 0.84 kohm down, as the driver's own bench.
 The NAND's pull-down through two nfets in series is 1.92 times the inverter's and its pull-up that of one pfet, and the NOR's pull-up through two pfets 1.97 times the inverter's, as the stacks give.
+``gate_on_resistance_against_a_second_simulation`` runs the pins job of each gate bench and compares its on-resistance with the DC method of the drivers (Y held 0.1 V from the rail), within 15 %.
+The pins job reads 8.6 % to 11.3 % higher (2434.4 against 2215.8 ohm for the inverter's pull-up, 1605.1 against 1477.5 ohm for the NAND's pull-down), because its sweep lies further from the rail, and the test holds the NAND and NOR ratios to the inverter within 1.6 to 2.4 for the stack and 0.8 to 1.25 for the single device.
 The receiver's long nfet (L 1.5 um) makes it 20 times weaker down than up, which the noise-margin work accepts for a switching threshold at vdd/2.
 
 Hand checks
