@@ -324,15 +324,7 @@ fn plan_gate(
                 planned: Vec::new(),
                 resistance: BTreeMap::new(),
             };
-            for (edge, delay, transition) in [
-                (Edge::Rise, &timing.cell_rise, &timing.rise_transition),
-                (Edge::Fall, &timing.cell_fall, &timing.fall_transition),
-            ] {
-                let (delay, transition) = match (delay, transition) {
-                    (Some(delay), Some(transition)) => (delay, transition),
-                    (None, None) => continue,
-                    _ => return Err(format!("both cell_{0} and {0}_transition are needed", edge)),
-                };
+            for (edge, delay, transition) in edges_of(timing)? {
                 if transition.is_scalar() {
                     return Err(format!("{}_transition of a combinational arc must be a table", edge));
                 }
@@ -371,6 +363,23 @@ fn plan_gate(
     Ok(plans)
 }
 
+/// Each edge of a group with its delay and transition tables. An edge left out by the refinement
+/// has neither table, and one table alone is an error.
+fn edges_of(timing: &reader::Timing) -> Result<Vec<(Edge, &Table, &Table)>, String> {
+    let mut edges = Vec::new();
+    for (edge, delay, transition) in [
+        (Edge::Rise, &timing.cell_rise, &timing.rise_transition),
+        (Edge::Fall, &timing.cell_fall, &timing.fall_transition),
+    ] {
+        match (delay, transition) {
+            (Some(delay), Some(transition)) => edges.push((edge, delay, transition)),
+            (None, None) => {}
+            _ => return Err(format!("both cell_{0} and {0}_transition are needed", edge)),
+        }
+    }
+    Ok(edges)
+}
+
 #[allow(clippy::too_many_arguments)]
 fn plan_group(
     plan: &mut CellPlan,
@@ -407,16 +416,7 @@ fn plan_group(
     }
 
     let mut planned = Vec::new();
-    for (edge, delay, transition) in [
-        (Edge::Rise, &timing.cell_rise, &timing.rise_transition),
-        (Edge::Fall, &timing.cell_fall, &timing.fall_transition),
-    ] {
-        // an edge left out by the refinement has neither table; one table alone is an error
-        let (delay, transition) = match (delay, transition) {
-            (Some(delay), Some(transition)) => (delay, transition),
-            (None, None) => continue,
-            _ => return Err(format!("both cell_{0} and {0}_transition are needed", edge)),
-        };
+    for (edge, delay, transition) in edges_of(timing)? {
         let disabling = kind == ArcKind::ThreeStateDisable;
         if disabling != transition.is_scalar() || (disabling && transition.values[0][0] != 0.0) {
             return Err(format!(
