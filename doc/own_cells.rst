@@ -866,6 +866,120 @@ The two factors were fitted on the LEF sizes of the kit's einvp_1 (6.256 um²) a
 A driver takes this rule with ``area = "devices"`` in its spec, and every device must then be an X instance of a sky130_fd_pr device with a width and a length.
 zd_ebufn_4 gets 19.15 um² by it, against 16.27 um² for the kit's ebufn_4.
 
+Run 596e0d019c69 (``make own-lib`` on spec/own.toml) characterised the gates at the other four corners, with four workers on six cores, and took the drivers and the gates at tt from the cache.
+It simulated 13794 points in 168 ngspice jobs, 817 core-seconds in all.
+Five gate arc edges have a refinement probe outside 5 % or 2 ps and are left out of their libraries, each a falling edge at a slow input ramp where the delay is small; they stand on signoff/pending under ``zd:release_left_out``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 34 14 20
+
+   * - Cell
+     - Corner
+     - On-resistance up/down by input (kohm)
+     - Arc edges left out
+     - Core-seconds
+   * - zd_inv_2
+     - tt_025C_1v80
+     - A 2.43/0.84
+     - 0
+     - 39.3 (run 70ab9f90d49c)
+   * - zd_inv_2
+     - ss_100C_1v60
+     - A 3.30/1.37
+     - 0
+     - 35.5
+   * - zd_inv_2
+     - ff_n40C_1v95
+     - A 2.11/0.55
+     - 0
+     - 36.6
+   * - zd_inv_2
+     - sf_025C_1v80
+     - A 2.79/0.77
+     - 1
+     - 37.5
+   * - zd_inv_2
+     - fs_025C_1v80
+     - A 2.14/0.92
+     - 0
+     - 31.9
+   * - zd_nand2_2
+     - tt_025C_1v80
+     - A 2.44/1.61, B 2.44/1.61
+     - 0
+     - 85.8 (run 70ab9f90d49c)
+   * - zd_nand2_2
+     - ss_100C_1v60
+     - A 3.31/2.66, B 3.31/2.66
+     - 0
+     - 65.6
+   * - zd_nand2_2
+     - ff_n40C_1v95
+     - A 2.11/1.05, B 2.11/1.05
+     - 0
+     - 77.8
+   * - zd_nand2_2
+     - sf_025C_1v80
+     - A 2.79/1.47, B 2.79/1.47
+     - 0
+     - 76.1
+   * - zd_nand2_2
+     - fs_025C_1v80
+     - A 2.14/1.77, B 2.14/1.77
+     - 0
+     - 63.5
+   * - zd_nor2_2
+     - tt_025C_1v80
+     - A 4.78/0.84, B 4.78/0.84
+     - 0
+     - 89.6 (run 70ab9f90d49c)
+   * - zd_nor2_2
+     - ss_100C_1v60
+     - A 6.62/1.37, B 6.62/1.37
+     - 0
+     - 70.0
+   * - zd_nor2_2
+     - ff_n40C_1v95
+     - A 4.04/0.55, B 4.04/0.55
+     - 1
+     - 83.7
+   * - zd_nor2_2
+     - sf_025C_1v80
+     - A 5.47/0.77, B 5.47/0.77
+     - 2
+     - 81.1
+   * - zd_nor2_2
+     - fs_025C_1v80
+     - A 4.21/0.92, B 4.21/0.92
+     - 0
+     - 66.4
+   * - zd_rx_inv
+     - tt_025C_1v80
+     - A 2.35/17.10
+     - 0
+     - 21.1 (run 70ab9f90d49c)
+   * - zd_rx_inv
+     - ss_100C_1v60
+     - A 3.12/30.85
+     - 0
+     - 19.9
+   * - zd_rx_inv
+     - ff_n40C_1v95
+     - A 2.08/9.98
+     - 1
+     - 23.2
+   * - zd_rx_inv
+     - sf_025C_1v80
+     - A 2.65/16.26
+     - 0
+     - 21.0
+   * - zd_rx_inv
+     - fs_025C_1v80
+     - A 2.10/18.01
+     - 0
+     - 27.3
+
 Library and sign-off
 --------------------
 
