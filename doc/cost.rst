@@ -428,6 +428,50 @@ It took 290 s on eight cores, against 773 s for run 5b8528694d9e on the same mac
 .ci/run pinned to two cores on a clean clone of commit edea05d passed in 1921 s, with 1010 s in ``ci-lib`` (1966 core-seconds, 131.1 for each cell and corner), against 3645 s and 2226 s for commit 6bde68c before the include and the probing order.
 A six-core run of the same commit used the other cores during the first 15 minutes.
 
+With the own set at tt (four drivers, three pre-driver gates and the receiver), the own sample and the bus mapping, .ci/run pinned to two cores on a clean clone of commit b43997f passed in 2829 s, past the plan's 45 minutes (2700 s), with nothing else running on the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Stage
+     - Seconds
+     - Running total
+   * - unit
+     - 273
+     - 273
+   * - lock
+     - 7
+     - 280
+   * - ci-lib
+     - 1090
+     - 1370
+   * - ci-own
+     - 458
+     - 1828
+   * - mapping
+     - 2
+     - 1830
+   * - drift
+     - 135
+     - 1965
+   * - first-pass
+     - 46
+     - 2011
+   * - prune
+     - 0
+     - 2011
+   * - signoff
+     - 653
+     - 2664
+   * - checks
+     - 2
+     - 2666
+
+The other 163 s are .ci/run's own build of the binary before ``make test``.
+The gates cost 198 core-seconds of ``ci-own`` (31.7, 71.8, 75.2 and 19.3 for zd_inv_2, zd_nand2_2, zd_nor2_2 and zd_rx_inv), and ``ci-own`` grew from 347 s at commit 8a7be78 to 458 s.
+Of ``signoff``, the planted faults take 391 s for the kit set and 221 s for the own set, most of it the build of the patched binary in each fault's copy and the characterisation of the patched cell there.
+
 The target of 100 core-seconds is not met, and the row ``zd:budget:characterisation`` of the pending list carries the figures.
 What is left is the work of each point, about 0.08 CPU seconds on average, of which the operating point and the ``reset`` of a job's deck take about a third (einvn_4 at tt: 588 points in 25.6 s with the transients cut to 1 ps, against 74 s whole).
 Keeping only the model bins that the netlists' widths and lengths reach would cut that third by about a tenth, because the operating point, not the parsing, dominates.

@@ -564,8 +564,13 @@ pub fn bench_table(manifest: &Manifest) -> Result<String, String> {
 /// Arc edges of two runs of the same cells and corners: every table whose final grid differs,
 /// every arc edge written by one run and left out by the other, and the counts of each.
 pub fn grids_table(base: &Manifest, new: &Manifest) -> Result<String, String> {
+    // a gate's arc carries its related pin in its name
+    let arc_name = |arc: &ArcIndex| match &arc.pin {
+        Some(pin) => format!("{}/{}", arc.kind, pin),
+        None => arc.kind.clone(),
+    };
     let left_out = |cell: &CellFiles, corner: &str, arc: &ArcIndex| {
-        let name = format!("{}/{}/{}/{}:", cell.name, corner, arc.kind, arc.edge);
+        let name = format!("{}/{}/{}/{}:", cell.name, corner, arc_name(arc), arc.edge);
         cell.left_out.iter().any(|line| line.starts_with(&name))
     };
     let mut changed = Vec::new();
@@ -584,16 +589,21 @@ pub fn grids_table(base: &Manifest, new: &Manifest) -> Result<String, String> {
                 .find(|cell| cell.name == old_cell.name)
                 .ok_or_else(|| format!("run {} has no cell {} at {}", new.run, old_cell.name, old_corner.name))?;
             for old_arc in &old_cell.arcs {
-                let new_arc =
-                    new_cell.arcs.iter().find(|arc| arc.kind == old_arc.kind && arc.edge == old_arc.edge).ok_or_else(
-                        || {
-                            format!(
-                                "run {} has no {} {} of {} at {}",
-                                new.run, old_arc.kind, old_arc.edge, old_cell.name, old_corner.name
-                            )
-                        },
-                    )?;
-                let name = format!("{}/{}/{}/{}", old_cell.name, old_corner.name, old_arc.kind, old_arc.edge);
+                let new_arc = new_cell
+                    .arcs
+                    .iter()
+                    .find(|arc| arc.kind == old_arc.kind && arc.pin == old_arc.pin && arc.edge == old_arc.edge)
+                    .ok_or_else(|| {
+                        format!(
+                            "run {} has no {} {} of {} at {}",
+                            new.run,
+                            arc_name(old_arc),
+                            old_arc.edge,
+                            old_cell.name,
+                            old_corner.name
+                        )
+                    })?;
+                let name = format!("{}/{}/{}/{}", old_cell.name, old_corner.name, arc_name(old_arc), old_arc.edge);
                 let out =
                     [left_out(old_cell, &old_corner.name, old_arc), left_out(new_cell, &new_corner.name, new_arc)];
                 edges += 1;
@@ -991,6 +1001,31 @@ mod tests {
 
         // the same run against itself lists nothing
         assert!(grids_table(&base, &base).unwrap().contains("0 grids changed, 0 written by one run only\n"));
+        let _ = fs::remove_dir_all(&folder);
+    }
+
+    #[test]
+    fn a_gate_pairs_each_input_with_its_own_arc() {
+        let folder = scratch("grids_gate");
+        let mut base = record(&folder, "base", "tt_025C_1v80", &[("nand", "1")]);
+        let on = |pin: &str, index_1: &[f64]| ArcIndex {
+            pin: Some(pin.to_string()),
+            ..arc("combinational", "rise", index_1, &[1.0, 2.0])
+        };
+        base.corners[0].cells[0].arcs = vec![on("A", &[1.0, 2.0]), on("B", &[1.0, 3.0])];
+        base.corners[0].cells[0].left_out = vec!["nand/tt_025C_1v80/combinational/B/rise: 1 point".to_string()];
+        let mut new = base.clone();
+        new.run = "new".to_string();
+        new.corners[0].cells[0].arcs.reverse();
+        new.corners[0].cells[0].arcs[0].index_1 = vec![1.0, 2.0, 3.0];
+        new.corners[0].cells[0].left_out.clear();
+
+        let text = grids_table(&base, &new).unwrap();
+        assert!(text.contains("| nand/tt_025C_1v80/combinational/B/rise | 2 x 2 | 3 x 2 |"), "{text}");
+        assert!(!text.contains("combinational/A/rise | 2 x 2"), "{text}");
+        assert!(text.contains("| nand/tt_025C_1v80/combinational/B/rise | left out | written |"), "{text}");
+        new.corners[0].cells[0].arcs[1].pin = Some("C".to_string());
+        assert!(grids_table(&base, &new).unwrap_err().contains("has no combinational/A rise"));
         let _ = fs::remove_dir_all(&folder);
     }
 

@@ -141,7 +141,7 @@ pub fn setup_of(spec: &spec::Spec, build: &Path) -> Result<Setup, String> {
     Ok(Setup::reduced(spec.kit.models.clone(), spec.options.clone(), build, netlists))
 }
 
-/// Every device of every driver must lie in a size bin of its model at each section that the
+/// Every device of every cell must lie in a size bin of its model at each section that the
 /// spec runs, because ngspice would otherwise stop at the first job of the cell.
 pub fn check_bins(spec: &spec::Spec) -> Result<(), String> {
     let mut subcircuits = Vec::new();
