@@ -211,12 +211,18 @@ struct Planned {
     transition: Option<Table>,
 }
 
-/// The points of one bench: a driver's, whose pins the library's reading gives, or one input's
-/// of a gate, whose bench is made as it is planned.
+/// The bench of a plan: a driver's, whose pins the library's reading gives, or one input's of a
+/// gate, made as it is planned.
+#[derive(Debug, Clone)]
+enum PlanBench {
+    Driver(Reading),
+    Gate(Driver),
+}
+
+/// The points of one bench.
 struct CellPlan {
     name: String,
-    reading: Option<Reading>,
-    gate: Option<Driver>,
+    bench: PlanBench,
     planned: Vec<Planned>,
     resistance: BTreeMap<(ArcKind, Edge), f64>,
 }
@@ -255,8 +261,7 @@ fn plan_cell(
     let z = cell.pin("Z").ok_or_else(|| format!("cell {} has no pin Z", cell.name))?;
     let mut plan = CellPlan {
         name: cell.name.clone(),
-        reading: Some(reading.clone()),
-        gate: None,
+        bench: PlanBench::Driver(reading.clone()),
         planned: Vec::new(),
         resistance: BTreeMap::new(),
     };
@@ -302,7 +307,7 @@ fn plan_gate(
             let input = reading.input(&timing.related_pin).ok_or_else(|| {
                 format!("related_pin {} is no input of Y's function {}", timing.related_pin, reading.function)
             })?;
-            if plans.iter().any(|plan| plan.gate.as_ref().is_some_and(|bench| bench.input == input.pin)) {
+            if plans.iter().any(|plan| matches!(&plan.bench, PlanBench::Gate(bench) if bench.input == input.pin)) {
                 return Err(format!("a second group from {}", input.pin));
             }
             let sense = if input.inverting { Sense::NegativeUnate } else { Sense::PositiveUnate };
@@ -319,8 +324,7 @@ fn plan_gate(
             let bench = driver.bench_name();
             let mut plan = CellPlan {
                 name: cell.name.clone(),
-                reading: None,
-                gate: Some(driver),
+                bench: PlanBench::Gate(driver),
                 planned: Vec::new(),
                 resistance: BTreeMap::new(),
             };
@@ -463,7 +467,7 @@ fn plan_group(
 }
 
 /// The spec's netlist of a cell, with the polarity that its Liberty gives.
-fn library_driver(name: &str, reading: &Reading, spec: &Spec) -> Result<Driver, String> {
+pub fn library_driver(name: &str, reading: &Reading, spec: &Spec) -> Result<Driver, String> {
     let spec_driver = spec.driver(name).ok_or_else(|| format!("cell {} is no driver of the spec", name))?;
     Ok(Driver {
         name: name.to_string(),
@@ -485,10 +489,9 @@ fn run_cell(
     pool: &Pool,
     setup: &Setup,
 ) -> Result<(Vec<Comparison>, Ran), String> {
-    let driver = match (&plan.gate, &plan.reading) {
-        (Some(gate), _) => gate.clone(),
-        (None, Some(reading)) => library_driver(&plan.name, reading, spec)?,
-        (None, None) => return Err(format!("cell {} has no bench", plan.name)),
+    let driver = match &plan.bench {
+        PlanBench::Gate(gate) => gate.clone(),
+        PlanBench::Driver(reading) => library_driver(&plan.name, reading, spec)?,
     };
     let driver = &driver;
     let points: Vec<Point> = plan.planned.iter().map(|planned| planned.point).collect();
@@ -751,9 +754,9 @@ pub fn compare_library(
                 let levels = &levels;
                 scope.spawn(move || {
                     let timer = Timer::start();
-                    let (name, tag) = match &plan.gate {
-                        Some(gate) => (gate.bench_name(), gate.bench_tag()),
-                        None => (plan.name.clone(), String::new()),
+                    let (name, tag) = match &plan.bench {
+                        PlanBench::Gate(gate) => (gate.bench_name(), gate.bench_tag()),
+                        PlanBench::Driver(_) => (plan.name.clone(), String::new()),
                     };
                     let place = format!("{}{}", plan.name, tag);
                     let result = run_cell(plan, spec, corner, levels, &folder(&place, &corner.name), pool, setup)
@@ -1050,7 +1053,8 @@ mod tests {
         )
         .unwrap();
         for item in &plan.planned {
-            assert!(near(item.point.applied, item.spot.load - plan.reading.as_ref().unwrap().z(item.point.edge)));
+            let PlanBench::Driver(reading) = &plan.bench else { panic!("a driver's plan reads its pins") };
+            assert!(near(item.point.applied, item.spot.load - reading.z(item.point.edge)));
             assert_eq!(item.point.kind, Kind::Arc(item.kind));
         }
     }
@@ -1305,8 +1309,7 @@ mod tests {
         };
         let cell = CellPlan {
             name: plan.name.clone(),
-            reading: plan.reading.clone(),
-            gate: None,
+            bench: plan.bench.clone(),
             planned: vec![clone_planned(chosen[0])],
             resistance: plan.resistance.clone(),
         };
@@ -1357,7 +1360,10 @@ mod tests {
     }
 
     fn bench_of(plan: &CellPlan) -> &Driver {
-        plan.gate.as_ref().expect("a gate's plan carries its bench")
+        match &plan.bench {
+            PlanBench::Gate(bench) => bench,
+            PlanBench::Driver(_) => panic!("a gate's plan carries its bench"),
+        }
     }
 
     #[test]
@@ -1387,7 +1393,6 @@ mod tests {
         for (plan, (input, other)) in plans.iter().zip([("A", "B"), ("B", "A")]) {
             let bench = bench_of(plan);
             assert_eq!(plan.name, NAND);
-            assert!(plan.reading.is_none());
             assert_eq!(bench.bench_name(), format!("{NAND}/{input}"));
             assert_eq!((bench.input.as_str(), bench.enable.as_str()), (input, other));
             assert_eq!(bench.enable_level, Level::High, "{input}");

@@ -51,12 +51,11 @@ fn ns(value: f64) -> String {
 /// The path delays of one cell: a driver's data path under its enable and its enable path with
 /// the six transitions, or each input of a gate.
 pub fn paths(cell: &Cell, entry: Entry, gate: bool) -> Result<Vec<String>, String> {
-    let (output, own): (&str, [f64; 2]) = if gate {
-        reader::gate_reading(cell)?;
-        (GATE_OUTPUT, [0.0, 0.0])
-    } else {
-        let reading = reader::reading(cell)?;
-        ("Z", [reading.z_rise, reading.z_fall])
+    let (inputs, reading) =
+        if gate { (reader::gate_reading(cell)?.inputs, None) } else { (Vec::new(), Some(reader::reading(cell)?)) };
+    let (output, own) = match &reading {
+        Some(reading) => ("Z", [reading.z_rise, reading.z_fall]),
+        None => (GATE_OUTPUT, [0.0, 0.0]),
     };
     let pin = cell.pin(output).ok_or_else(|| format!("cell {} has no pin {}", cell.name, output))?;
     let delay = |timing: &Timing, edge: Edge| -> Result<f64, String> {
@@ -78,8 +77,8 @@ pub fn paths(cell: &Cell, entry: Entry, gate: bool) -> Result<Vec<String>, Strin
     let arrow = |timing: &Timing| if timing.timing_sense.as_deref() == Some("negative_unate") { "-=>" } else { "+=>" };
 
     let mut lines = Vec::new();
-    if gate {
-        for input in &reader::gate_reading(cell)?.inputs {
+    let Some(reading) = reading else {
+        for input in &inputs {
             let timing = group(ArcKind::Combinational, &input.pin)?;
             lines.push(format!(
                 "({} {} {}) = ({}, {});",
@@ -91,10 +90,9 @@ pub fn paths(cell: &Cell, entry: Entry, gate: bool) -> Result<Vec<String>, Strin
             ));
         }
         return Ok(lines);
-    }
+    };
 
     // a three-state path lists t01, t10, t0Z, tZ1, t1Z and tZ0; the enable moves Z only from or to Z
-    let reading = reader::reading(cell)?;
     let data = group(ArcKind::Combinational, &reading.input)?;
     let on = match reading.enable_level {
         Level::Low => format!("~{}", reading.enable),

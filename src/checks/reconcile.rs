@@ -12,7 +12,7 @@ use crate::function::Sensitised;
 use crate::liberty::header;
 use crate::liberty::reader::{self, Library, Reading};
 use crate::netlist;
-use crate::simulate::bench::{Driver, Kind, Levels, Point};
+use crate::simulate::bench::{Kind, Levels, Point};
 use crate::simulate::deck::SHIPPED;
 use crate::simulate::job::{self, Job, Setup, Timer};
 use crate::simulate::kinds::resistance;
@@ -601,19 +601,7 @@ type Figures = Vec<(usize, f64, f64)>;
 fn simulate(run: &CellRun, spec: &Spec, build: &Path, pool: &Pool, setup: &Setup) -> Result<Figures, String> {
     let given = run.given;
     let driver = match &run.reading {
-        Bench::Driver(reading) => {
-            let spec_driver =
-                spec.driver(&run.cell).ok_or_else(|| format!("cell {} is no driver of the spec", run.cell))?;
-            Driver {
-                name: run.cell.clone(),
-                input: reading.input.clone(),
-                enable: reading.enable.clone(),
-                enable_level: reading.enable_level,
-                inverting: reading.inverting,
-                subcircuit: netlist::read_subcircuit(&spec_driver.netlist, &run.cell)?,
-                gate: None,
-            }
-        }
+        Bench::Driver(reading) => direct::library_driver(&run.cell, reading, spec)?,
         Bench::Gate(input) => {
             let gate = spec.gate(&run.cell).ok_or_else(|| format!("cell {} is no gate of the spec", run.cell))?;
             direct::gate_bench(&run.cell, input, netlist::read_subcircuit(&gate.netlist, &run.cell)?)?

@@ -35,14 +35,7 @@ pub fn pins_points(driver: &Driver) -> Vec<Point> {
     for pin in [Pin::Input, Pin::Enable] {
         for side in [false, true] {
             for edge in edges {
-                points.push(Point {
-                    kind: Kind::PinCapacitance { pin, side },
-                    edge,
-                    transition: CAPACITANCE_RAMP,
-                    load: 0.0,
-                    applied: 0.5e-15,
-                    pull: 0.0,
-                });
+                points.push(pin_point(pin, side, edge));
             }
         }
     }
@@ -67,18 +60,22 @@ fn gate_pins_points(driver: &Driver) -> Vec<Point> {
     let mut points = Vec::new();
     for &side in sides {
         for edge in [Edge::Rise, Edge::Fall] {
-            points.push(Point {
-                kind: Kind::PinCapacitance { pin: Pin::Input, side },
-                edge,
-                transition: CAPACITANCE_RAMP,
-                load: 0.0,
-                applied: 0.5e-15,
-                pull: 0.0,
-            });
+            points.push(pin_point(Pin::Input, side, edge));
         }
     }
     points.extend(resistance_points());
     points
+}
+
+fn pin_point(pin: Pin, side: bool, edge: Edge) -> Point {
+    Point {
+        kind: Kind::PinCapacitance { pin, side },
+        edge,
+        transition: CAPACITANCE_RAMP,
+        load: 0.0,
+        applied: 0.5e-15,
+        pull: 0.0,
+    }
 }
 
 /// Points of the on-resistance sweeps, pull-up (rise) and pull-down.
