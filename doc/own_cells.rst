@@ -1008,7 +1008,7 @@ Gates at tt
 
 Run 70ab9f90d49c characterised the four gates alone at tt with four workers on six cores shared with other work, and run b2a1570fd056 of spec/own-ci.toml took the same points from the cache.
 Every arc edge is written, and no probe or direct-run point lies outside 5 % or 2 ps.
-On-resistance is that of the pins job of each input's bench.
+Input capacitance and on-resistance are those of the pins job of each input's bench, and the capacitance leaves out the Miller charge of Y's own swing (*Characterisation method*, Pins job).
 
 .. list-table::
    :header-rows: 1
