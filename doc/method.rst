@@ -78,9 +78,9 @@ Each cell and corner starts with one pins job, whose figures set the load index,
 Capacitance and on-resistance use the swing that ngspice read back, not the corner's supply, so every value derived from a point follows from its cache entry alone.
 
 The output of a pin capacitance point starts, by ``.ic``, at the level that the input drives once the ramp has passed, or at the level that a gate's other input forces while it is at its controlling level.
-Where the ramped pin drives the gate of a device on the output, the output swings away in the 50 ps before the ramp and back during it.
+Where the ramped pin moves the output through the gate of a device on it, the output swings away in the 50 ps before the ramp and back during it.
 The Miller charge of that swing cancels in the integral, so the figure is that of an input whose output is held at its final rail, and it leaves out the Miller charge of the cell's own output swing.
-This holds for every input of a gate, and for A of the kit's einvn_4 and einvp_1 in the points with the enable asserted, since A is on the gates of their output devices.
+This holds for every input of a gate in the points with the other input at its sensitising level, and for A of the kit's einvn_4 and einvp_1 in the points with the enable asserted, since A is on the gates of their output devices.
 The own drivers and ebufn_2 reach Z from A and the enable only through their pre-drive gates.
 A gate that switches therefore loads the stage that drives it more than its Liberty capacitance says, and OpenSTA times a chain of gates fast (``zd:unbuilt:timed_paths``).
 
